@@ -1,0 +1,38 @@
+import re
+from pathlib import Path
+
+from .spice import ROOT
+
+FET = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*")
+
+
+def subckt(name, root=ROOT):
+    """Ports and transistor lines of one cell file."""
+    path = Path(root) / "cells" / f"{name}.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"no cell file {path}")
+    ports, devices = None, []
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+        elif words[0][0] in "xX" and len(words) > 5 and FET.fullmatch(words[5].lower()):
+            devices.append(dict(name=words[0].lower(), drain=words[1].lower(), gate=words[2].lower(),
+                                source=words[3].lower(), model=words[5].lower()))
+    if ports is None:
+        raise ValueError(f"{path}: no .subckt line")
+    return ports, devices
+
+
+def logical_lines(text):
+    """SPICE lines with comments dropped and '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"[$;]", raw)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines

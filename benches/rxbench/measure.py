@@ -1,0 +1,347 @@
+import numpy as np
+
+
+# INPUT CHECKS
+
+def _vector(name, values, kind=float):
+    try:
+        array = np.asarray(values, dtype=kind)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name}: not numeric ({error})") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name}: expected a 1-D array, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name}: empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: contains NaN or inf")
+    return array
+
+
+def _series(t, v, names=("t", "v"), minimum=2):
+    t = _vector(names[0], t)
+    v = _vector(names[1], v)
+    if t.size != v.size:
+        raise ValueError(f"{names[1]}: {v.size} samples against {t.size} time points")
+    if t.size < minimum:
+        raise ValueError(f"{names[0]}: need at least {minimum} samples, got {t.size}")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise ValueError(f"{names[0]}: time must increase")
+    return t, v
+
+
+def _scalar(name, value, positive=False):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not a number ({value!r})") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{name}: not finite")
+    if positive and value <= 0:
+        raise ValueError(f"{name}: must be positive, got {value}")
+    return value
+
+
+def _count(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+        raise ValueError(f"{name}: must be a non-negative integer, got {value!r}")
+    return int(value)
+
+
+def _bits(name, values):
+    array = _vector(name, values)
+    if not np.all((array == 0) | (array == 1)):
+        raise ValueError(f"{name}: values other than 0 and 1")
+    return array.astype(np.uint8)
+
+
+# CROSSINGS, PERIOD AND DUTY
+
+def crossings(t, v, level=0.0, direction=0):
+    """Times where v passes through level, linearly interpolated.
+
+    A sample lying exactly on the level takes the side of the sample before
+    it, so a waveform that only touches the level gives no crossing.
+    """
+    t, v = _series(t, v)
+    level = _scalar("level", level)
+    if direction not in (-1, 0, 1):
+        raise ValueError(f"direction must be -1, 0 or +1, got {direction!r}")
+
+    offset = v - level
+    side = np.sign(offset)
+    known = np.flatnonzero(side)
+    if known.size == 0:
+        return np.empty(0)
+    last = np.maximum.accumulate(np.where(side != 0, np.arange(side.size), -1))
+    last[last < 0] = known[0]
+    side = side[last]
+
+    index = np.flatnonzero(side[1:] != side[:-1])
+    if direction:
+        index = index[side[index + 1] == direction]
+    before, after = offset[index], offset[index + 1]
+    return t[index] + (t[index + 1] - t[index]) * (-before) / (after - before)
+
+
+def _rising_after(t, v, level, skip):
+    skip = _count("skip", skip)
+    rising = crossings(t, v, level, +1)[skip:]
+    if rising.size < 2:
+        raise ValueError(f"fewer than two rising crossings of {level} V after skipping {skip}")
+    return rising
+
+
+def period(t, v, level, skip=0):
+    rising = _rising_after(t, v, level, skip)
+    return float((rising[-1] - rising[0]) / (rising.size - 1))
+
+
+def duty(t, v, level, skip=0):
+    rising = _rising_after(t, v, level, skip)
+    falling = crossings(t, v, level, -1)
+    following = np.searchsorted(falling, rising[:-1], side="right")
+    if following.max() >= falling.size:
+        raise ValueError("a period without a falling crossing")
+    ends = falling[following]
+    if np.any(ends >= rising[1:]):
+        raise ValueError("a period without a falling crossing")
+    high = np.sum(ends - rising[:-1])
+    return float(high / (rising[-1] - rising[0]))
+
+
+# BIT STREAMS
+
+def align(sent, received, max_shift, min_checked=None):
+    """Best shift s in 0..max_shift with received[i] compared against sent[i + s].
+
+    Shifts are ranked on error fraction, then on bits checked, then on the
+    smaller shift. A shift must check at least min_checked bits (half the
+    received length by default) so that a short tail cannot win by luck.
+    """
+    sent = _bits("sent", sent)
+    received = _bits("received", received)
+    max_shift = _count("max_shift", max_shift)
+    if min_checked is None:
+        min_checked = (received.size + 1) // 2
+    min_checked = max(1, _count("min_checked", min_checked))
+
+    best = None
+    for shift in range(min(max_shift, sent.size - 1) + 1):
+        checked = min(received.size, sent.size - shift)
+        if checked < min_checked:
+            break
+        errors = int(np.count_nonzero(sent[shift:shift + checked] != received[:checked]))
+        rank = (errors / checked, -checked, shift)
+        if best is None or rank < best[0]:
+            best = (rank, shift, errors, checked)
+    if best is None:
+        raise ValueError(
+            f"no shift up to {max_shift} overlaps {min_checked} bits "
+            f"({sent.size} sent, {received.size} received)"
+        )
+    return best[1], best[2], best[3]
+
+
+def sample_bus(t, waves, clock, level, margin=0.0):
+    """Bits of every wave at each falling crossing of clock, as [word, bit].
+
+    With a positive margin a sample closer than margin to the level raises,
+    because it means the bus was still moving at the sampling edge.
+    """
+    t, clock = _series(t, clock, ("t", "clock"))
+    level = _scalar("level", level)
+    margin = _scalar("margin", margin)
+    if isinstance(waves, np.ndarray) and waves.ndim == 1:
+        raise ValueError("waves: expected a list of arrays, bit 0 first")
+    waves = [_series(t, wave, ("t", f"waves[{bit}]"))[1] for bit, wave in enumerate(waves)]
+    if not waves:
+        raise ValueError("waves: no signals")
+
+    edges = crossings(t, clock, level, -1)
+    if edges.size == 0:
+        raise ValueError(f"clock never falls through {level} V")
+    values = np.column_stack([np.interp(edges, t, wave) for wave in waves])
+    if margin > 0:
+        close = np.argwhere(np.abs(values - level) < margin)
+        if close.size:
+            word, bit = close[0]
+            raise ValueError(
+                f"bit {bit} of word {word} is {values[word, bit]:.3f} V at the clock edge, "
+                f"within {margin} V of {level} V"
+            )
+    return (values > level).astype(np.uint8)
+
+
+# EYE
+
+def eye(t, v, ui, t_first, bits, points=64):
+    """Eye of v over the expected bits, UI k spanning [t_first + k ui, t_first + (k + 1) ui).
+
+    The height at each phase is the lowest one less the highest zero. Phases
+    run from 0 to 1 inclusive, so the edge at the end of every UI is seen
+    with the bit that it ends, and the open width is found by interpolating
+    the height to zero on each side of the best phase.
+    """
+    t, v = _series(t, v)
+    ui = _scalar("ui", ui, positive=True)
+    t_first = _scalar("t_first", t_first)
+    bits = _bits("bits", bits)
+    points = _count("points", points)
+    if points < 2:
+        raise ValueError(f"points: need at least 2, got {points}")
+    if not bits.any():
+        raise ValueError("bits: no ones")
+    if bits.all():
+        raise ValueError("bits: no zeros")
+    slack = 1e-9 * ui
+    t_last = t_first + bits.size * ui
+    if t_first < t[0] - slack or t_last > t[-1] + slack:
+        raise ValueError(
+            f"{bits.size} bits from {t_first:.4g} s to {t_last:.4g} s do not fit "
+            f"in the waveform ({t[0]:.4g} s to {t[-1]:.4g} s)"
+        )
+
+    phase = np.linspace(0.0, 1.0, points + 1)
+    times = t_first + (np.arange(bits.size)[:, None] + phase[None, :]) * ui
+    samples = np.interp(np.clip(times, t[0], t[-1]), t, v)
+    lowest_one = samples[bits == 1].min(axis=0)
+    highest_zero = samples[bits == 0].max(axis=0)
+    height = lowest_one - highest_zero
+
+    # middle of the flat top
+    tolerance = 1e-9 * max(np.ptp(v), 1e-12)
+    top = height >= height.max() - tolerance
+    start = int(np.argmax(top))
+    stop = start
+    while stop + 1 <= points and top[stop + 1]:
+        stop += 1
+    best = (start + stop) // 2
+
+    width = 0.0
+    if height[best] > 0:
+        left = best
+        while left > 0 and height[left - 1] > 0:
+            left -= 1
+        right = best
+        while right < points and height[right + 1] > 0:
+            right += 1
+        open_from = phase[left]
+        if left > 0:
+            open_from -= (phase[left] - phase[left - 1]) * height[left] / (height[left] - height[left - 1])
+        open_to = phase[right]
+        if right < points:
+            open_to += (phase[right + 1] - phase[right]) * height[right] / (height[right] - height[right + 1])
+        width = open_to - open_from
+    return dict(height=float(height[best]), width_ui=float(width), phase=float(phase[best]))
+
+
+# FREQUENCY RESPONSE
+
+def _spectrum(freq, response, name):
+    freq = _vector("freq", freq)
+    response = _vector(name, response, complex)
+    if freq.size != response.size:
+        raise ValueError(f"{name}: {response.size} points against {freq.size} frequencies")
+    return freq, response
+
+
+def return_loss_db(freq, zdiff, zref=100.0, fmin=10e6, fmax=1e9):
+    freq, zdiff = _spectrum(freq, zdiff, "zdiff")
+    zref = _scalar("zref", zref, positive=True)
+    fmin = _scalar("fmin", fmin)
+    fmax = _scalar("fmax", fmax)
+    inside = (freq >= fmin) & (freq <= fmax)
+    if not inside.any():
+        raise ValueError(f"no frequency point between {fmin:.4g} and {fmax:.4g} Hz")
+    z = zdiff[inside]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        reflection = np.abs((z - zref) / (z + zref))
+        loss = -20 * np.log10(reflection)
+    loss[reflection == 0] = np.inf
+    return float(loss.min())
+
+
+def peaking_db(freq, h, f=1e9):
+    """Gain at f over gain at the lowest frequency, in dB.
+
+    The gain in dB is interpolated on log frequency between the points
+    either side of f.
+    """
+    freq, h = _spectrum(freq, h, "h")
+    f = _scalar("f", f, positive=True)
+    if freq.size < 2 or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ValueError("freq: need two or more positive, increasing frequencies")
+    if not freq[0] <= f <= freq[-1]:
+        raise ValueError(f"f = {f:.4g} Hz is outside the data ({freq[0]:.4g} to {freq[-1]:.4g} Hz)")
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0):
+        raise ValueError("h: zero magnitude, gain in dB undefined")
+    gain = 20 * np.log10(magnitude)
+    return float(np.interp(np.log(f), np.log(freq), gain) - gain[0])
+
+
+# RING BANDS
+
+def band_overlap_mhz(fmin, fmax, lo=450e6, hi=550e6):
+    """Least overlap of adjacent bands, negative for a gap.
+
+    Only pairs whose joint range reaches into lo..hi count, and a part of
+    lo..hi below the lowest band or above the highest is a gap of its own. A
+    band that does not rise with the fine code, or bands that do not rise with
+    the band code, raise.
+    """
+    fmin = _vector("fmin", fmin)
+    fmax = _vector("fmax", fmax)
+    lo = _scalar("lo", lo)
+    hi = _scalar("hi", hi)
+    if fmin.size != fmax.size:
+        raise ValueError(f"fmax: {fmax.size} bands against {fmin.size} in fmin")
+    if fmin.size < 2:
+        raise ValueError("need at least two bands")
+    if hi <= lo:
+        raise ValueError(f"hi ({hi:.4g}) must lie above lo ({lo:.4g})")
+    falling = np.flatnonzero(fmax <= fmin)
+    if falling.size:
+        raise ValueError(f"band {falling[0]}: fine 255 is not above fine 0")
+    if np.any(np.diff(fmin) <= 0) or np.any(np.diff(fmax) <= 0):
+        raise ValueError("bands do not rise with the band code")
+    # a part of lo..hi that no band reaches counts as a gap
+    reach = (fmax[1:] > lo) & (fmin[:-1] < hi)
+    overlap = list(fmax[:-1][reach] - fmin[1:][reach])
+    overlap += [gap for gap in (lo - fmin[0], fmax[-1] - hi) if gap < 0]
+    return float(min(overlap) / 1e6)
+
+
+# DELAY LINE
+
+def delay_metrics(delays, middle=32, ui=500e-12, codes=64):
+    delays = _vector("delays", delays)
+    ui = _scalar("ui", ui, positive=True)
+    if delays.size != codes:
+        raise ValueError(f"delays: {delays.size} values, expected one for each of {codes} codes")
+    middle = _count("middle", middle)
+    if middle >= codes:
+        raise ValueError(f"middle code {middle} is outside 0..{codes - 1}")
+    early = (delays[middle] - delays[0]) / ui
+    late = (delays[-1] - delays[middle]) / ui
+    step = np.max(np.abs(np.diff(delays))) / ui
+    return float(early), float(late), float(step)
+
+
+# SUPPLY ENERGY
+
+def energy_pj_per_bit(t, current, vdd, bitrate, start, stop):
+    t, current = _series(t, current, ("t", "current"))
+    vdd = _scalar("vdd", vdd, positive=True)
+    bitrate = _scalar("bitrate", bitrate, positive=True)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(
+            f"window {start:.4g} to {stop:.4g} s is empty or outside the data ({t[0]:.4g} to {t[-1]:.4g} s)"
+        )
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    magnitude = np.abs(np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)])))
+    charge = np.sum(0.5 * (magnitude[1:] + magnitude[:-1]) * np.diff(times))
+    return float(charge / (stop - start) * vdd / bitrate * 1e12)

@@ -1,0 +1,91 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# ngspice reports most failures on stdout and still exits 0
+FAILURE = re.compile(
+    r"(^|\s)error\b|aborted|timestep too small|singular matrix|no such vector"
+    r"|could not find a valid modelname|unknown subckt|measure.*failed|failed to converge",
+    re.IGNORECASE,
+)
+BENIGN = re.compile(r"^\s*(warning|note)\b", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Context:
+    corner: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+    @classmethod
+    def from_env(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        return cls(
+            corner=os.environ.get("SIGNOFF_CORNER", "tt"),
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            workdir=Path(os.environ["SIGNOFF_DIR"]),
+        )
+
+
+def run(ctx, name, body, includes=()):
+    """Write one deck in a folder of its own, run it in batch mode and return that folder."""
+    folder = ctx.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {name}", f".include {ctx.header}", f".include {ctx.netlist}"]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    lines += [body.strip(), ".end", ""]
+    (folder / "deck.sp").write_text("\n".join(lines))
+    result = subprocess.run(
+        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True
+    )
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.splitlines() if FAILURE.search(line) and not BENIGN.match(line)]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit {result.returncode}"
+        raise SimulationError(f"{name}: {detail} (see {folder / 'run.log'})")
+    return folder
+
+
+def read(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no data file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    if rows.size == 0 or rows.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names but {rows.shape[1] if rows.size else 0} columns")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def code_sources(prefix, value, bits, vdd, node=None):
+    """DC sources for a digital code, one net a bit (prefix0 is the LSB)."""
+    if not 0 <= value < 2**bits:
+        raise ValueError(f"{prefix}: code {value} does not fit {bits} bits")
+    node = node or prefix
+    return "\n".join(
+        f"v{node}{bit} {node}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(bits)
+    )
+
+
+WRITE = "set wr_singlescale\nset wr_vecnames\noption numdgt=10"

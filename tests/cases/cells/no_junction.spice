@@ -1,0 +1,3 @@
+.subckt no_junction inp out vdd vss
+XM1 out inp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 pd=2.58
+.ends no_junction

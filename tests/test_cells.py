@@ -1,0 +1,64 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from cellrules import check, check_top, leaf_files
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "cells"
+LEAVES = {"bias", "tia", "ctle", "slicer", "demux", "ring", "clkbuf", "delay"}
+
+
+def test_every_planned_leaf_is_there():
+    assert {path.stem for path in leaf_files(ROOT)} == LEAVES
+
+
+@pytest.mark.parametrize("path", leaf_files(ROOT), ids=lambda path: path.stem)
+def test_leaf_keeps_the_device_rules(path):
+    assert check(path, LEAVES) == []
+
+
+def test_top_only_connects_leaves():
+    assert check_top(ROOT / "cells" / "rx_lane.spice", LEAVES) == []
+
+
+def test_good_case_passes():
+    assert check(CASES / "good.spice", set()) == []
+
+
+@pytest.mark.parametrize(
+    "case, words",
+    [
+        ("ideal_resistor", "R1 is no kit device"),
+        ("behavioural", "B1 is no kit device"),
+        ("plain_capacitor", "c1 is no kit device"),
+        ("lvt_load", "lvt off the input pair"),
+        ("no_junction", "lacks as, ps"),
+        ("other_resistor", "res_xhigh_po, not allowed"),
+    ],
+)
+def test_bad_case_is_caught(case, words):
+    problems = check(CASES / f"{case}.spice", set())
+    assert any(words in problem for problem in problems), problems
+
+
+def test_configuration_lists_every_leaf_in_both_benches():
+    config = tomllib.loads((ROOT / "signoff" / "lane.toml").read_text())
+    assert {cell["name"] for cell in config["cell"]} == LEAVES
+    for bench in config["bench"]:
+        if bench["name"] in ("blocks", "lane"):
+            assert set(bench["cell"]) == LEAVES
+
+
+def test_configuration_has_the_three_corners():
+    config = tomllib.loads((ROOT / "signoff" / "lane.toml").read_text())
+    assert config["include"] == "signoff/lane.limits.toml"
+    limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    assert set(corners) == {"tt", "ss", "ff"}
+    assert (corners["tt"]["process"], corners["tt"]["vdd"], corners["tt"]["temp"]) == ("tt", 1.8, 27)
+    assert (corners["ss"]["process"], corners["ss"]["vdd"], corners["ss"]["temp"]) == ("ss", 1.71, 125)
+    assert (corners["ff"]["process"], corners["ff"]["vdd"], corners["ff"]["temp"]) == ("ff", 1.89, -40)
+    assert corners["ss"]["res"] == corners["ss"]["cap"] == "high"
+    assert corners["ff"]["res"] == corners["ff"]["cap"] == "low"

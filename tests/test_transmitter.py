@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+
+from rxbench import measure, spice, transmitter
+from rxbench.prbs import prbs
+
+UI = 500e-12
+START = 1.3e-9
+VTT = 0.75
+FAR_CM = VTT - 0.2             # far-end termination voltage, as the TIA's input
+SEEDS = (0x1234567, 0x5A5A5A5)
+PATTERN = np.array([1] * 12 + [0] * 12 + [1, 0, 1, 0, 1, 1, 0, 0, 1, 0] + [1] * 6)
+
+
+@pytest.fixture
+def ctx(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    return spice.Context("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+@pytest.fixture
+def wave(ctx):
+    stop = START + PATTERN.size * UI + 2e-9
+    folder = ctx.workdir / "tx"
+    folder.mkdir()
+    outputs = [f"tx_{lane}{pole}" for lane in "vab" for pole in "pn"]
+    loads = "\n".join(f"rfar_{node} {node} far {50}" for node in outputs)
+    body = f"""
+{transmitter.lane(folder, PATTERN, UI, START, stop, SEEDS, VTT)}
+vfar far 0 dc {FAR_CM}
+{loads}
+.control
+{spice.WRITE}
+tran 1p {stop:g} 0 1p
+wrdata tx.dat {' '.join(f'v({node})' for node in outputs)}
+.endc
+"""
+    data = spice.read(spice.run(ctx, "tx", body) / "tx.dat")
+    return data, stop
+
+
+def centres(count, first):
+    return first + (np.arange(count) + 0.5) * UI
+
+
+def test_long_run_levels(wave):
+    data, _ = wave
+    t, p, n = data["time"], data["v(tx_vp)"], data["v(tx_vn)"]
+    diff = np.interp(centres(PATTERN.size, START), t, p - n)
+    ones, zeros = diff[PATTERN == 1], diff[PATTERN == 0]
+    # 8 mA into 25 ohm on each side, a one has p above n
+    assert ones.min() == pytest.approx(0.200, abs=0.004)
+    assert ones.max() == pytest.approx(0.200, abs=0.004)
+    assert zeros.min() == pytest.approx(-0.200, abs=0.004)
+    assert zeros.max() == pytest.approx(-0.200, abs=0.004)
+    high = np.interp(centres(PATTERN.size, START), t, p)[PATTERN == 1]
+    assert high.mean() == pytest.approx((VTT + FAR_CM) / 2, abs=0.003)
+
+
+def test_idle_before_start_is_a_zero(wave):
+    data, _ = wave
+    early = data["time"] < START - transmitter.RAMP
+    assert np.all(data["v(tx_vp)"][early] - data["v(tx_vn)"][early] < -0.19)
+
+
+def test_edge_time_and_position(wave):
+    data, _ = wave
+    t, diff = data["time"], data["v(tx_vp)"] - data["v(tx_vn)"]
+    rising = measure.crossings(t, diff, -0.16, +1)
+    tops = measure.crossings(t, diff, 0.16, +1)
+    assert rising.size == tops.size == 6
+    assert np.all(tops - rising == pytest.approx(100e-12, rel=0.1))
+    middle = measure.crossings(t, diff, 0.0, 0)
+    boundaries = (middle - START) / UI
+    assert np.allclose(boundaries, np.round(boundaries), atol=0.01)
+
+
+def test_aggressors_switch_at_victim_eye_centre(wave):
+    data, stop = wave
+    t = data["time"]
+    for lane, seed in zip("ab", SEEDS):
+        diff = data[f"v(tx_{lane}p)"] - data[f"v(tx_{lane}n)"]
+        middle = measure.crossings(t, diff, 0.0, 0)
+        assert middle.size > 8
+        phase = ((middle - START) / UI) % 1
+        assert np.allclose(phase, 0.5, atol=0.01)
+
+        bits, first = transmitter.aggressor_bits(seed, UI, START, stop)
+        times = centres(bits.size, first)
+        keep = (times > 0.5e-9) & (times < stop - UI)
+        received = np.interp(times[keep], t, diff) > 0
+        assert np.array_equal(received, bits[keep].astype(bool))
+        assert np.allclose(np.abs(np.interp(times[keep], t, diff)), 0.2, atol=0.004)
+
+
+def test_aggressors_uncorrelated():
+    victim = 2.0 * prbs(7, 127) - 1
+    streams = [2.0 * transmitter.aggressor_bits(seed, UI, START, 127 * UI)[0][:127] - 1 for seed in SEEDS]
+    for first, second in ((victim, streams[0]), (victim, streams[1]), (streams[0], streams[1])):
+        assert abs(np.mean(first * second)) < 0.25
+
+
+def test_steering_shape():
+    times, share = transmitter.steering(np.array([0, 1, 1, 0]), UI, 1e-9)
+    assert np.all(np.diff(times) > 0)
+    assert np.interp(1.5e-9, times, share) == pytest.approx(0.5)
+    assert np.interp(1.25e-9, times, share) == 0
+    assert np.interp(2.0e-9, times, share) == 1
+    assert np.interp(2.5e-9, times, share) == pytest.approx(0.5)
+    rise = np.interp([0.1, 0.9], share[(times > 1.4e-9) & (times < 1.6e-9)],
+                     times[(times > 1.4e-9) & (times < 1.6e-9)])
+    assert rise[1] - rise[0] == pytest.approx(100e-12, rel=0.02)
+
+
+def test_steering_rejects_bad_input():
+    with pytest.raises(ValueError):
+        transmitter.steering(np.array([0, 2, 1]), UI, 0)
+    with pytest.raises(ValueError):
+        transmitter.steering(np.array([], dtype=int), UI, 0)
+    with pytest.raises(ValueError):
+        transmitter.steering(np.array([0, 1]), 150e-12, 0)
+    with pytest.raises(ValueError):
+        transmitter.lane("/nonexistent", np.array([0, 1]), UI, 0, 1e-9, (1, 1), VTT)
