@@ -1,9 +1,9 @@
 PYTHON ?= python3
 STAMP := build/.setup
 
-.PHONY: all setup channel test lane-tt blocks-tt signoff pending clean
+.PHONY: all setup channel cells test lane-tt blocks-tt signoff pending clean
 
-all: channel
+all: channel cells
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -17,6 +17,17 @@ channel: $(STAMP)
 	mkdir -p build/channel
 	$(PYTHON) channel/make_channel.py --out build/channel/channel.spice
 	cmp build/channel/channel.spice channel/channel.spice
+
+# CELLS
+# A generated cell must equal a fresh run of its generator, so a hand edit fails the build.
+cells: $(STAMP)
+	mkdir -p build/cells
+	$(PYTHON) cells/gen/delay.py --out build/cells/delay.spice
+	cmp build/cells/delay.spice cells/delay.spice
+	$(PYTHON) cells/gen/demux.py --out build/cells/demux.spice
+	cmp build/cells/demux.spice cells/demux.spice
+	$(PYTHON) cells/gen/ring.py --out build/cells/ring.spice
+	cmp build/cells/ring.spice cells/ring.spice
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

@@ -17,24 +17,24 @@ xctle2 ca_p ca_n si_p si_n cb0 cb1 cb2 mute ib_ctle2 vdd vss ctle
 
 * CLOCKS
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 ib_ring vdd vss ring
-xcb0 ph0 cb0 vdd vss clkbuf
-xcb1 ph1 cb1 vdd vss clkbuf
-xcb2 ph2 cb2 vdd vss clkbuf
-xcb3 ph3 cb3 vdd vss clkbuf
-xcb4 ph4 cb4 vdd vss clkbuf
-xcb5 ph5 cb5 vdd vss clkbuf
-xcb6 ph6 cb6 vdd vss clkbuf
-xcb7 ph7 cb7 vdd vss clkbuf
+xcb0 ph0 bk0 vdd vss clkbuf
+xcb1 ph1 bk1 vdd vss clkbuf
+xcb2 ph2 bk2 vdd vss clkbuf
+xcb3 ph3 bk3 vdd vss clkbuf
+xcb4 ph4 bk4 vdd vss clkbuf
+xcb5 ph5 bk5 vdd vss clkbuf
+xcb6 ph6 bk6 vdd vss clkbuf
+xcb7 ph7 bk7 vdd vss clkbuf
 
 * DATA CLOCKS AT THE LANE CODE, EDGE CLOCKS AT THE MIDDLE CODE
-xdd0 cb0 dck0 dly0 dly1 dly2 dly3 dly4 dly5 vdd vss delay
-xdd1 cb2 dck1 dly0 dly1 dly2 dly3 dly4 dly5 vdd vss delay
-xdd2 cb4 dck2 dly0 dly1 dly2 dly3 dly4 dly5 vdd vss delay
-xdd3 cb6 dck3 dly0 dly1 dly2 dly3 dly4 dly5 vdd vss delay
-xde0 cb1 eck0 vss vss vss vss vss vdd vdd vss delay
-xde1 cb3 eck1 vss vss vss vss vss vdd vdd vss delay
-xde2 cb5 eck2 vss vss vss vss vss vdd vdd vss delay
-xde3 cb7 eck3 vss vss vss vss vss vdd vdd vss delay
+xdd0 bk0 dck0 dly0 dly1 dly2 dly3 dly4 dly5 vdd vss delay
+xdd1 bk2 dck1 dly0 dly1 dly2 dly3 dly4 dly5 vdd vss delay
+xdd2 bk4 dck2 dly0 dly1 dly2 dly3 dly4 dly5 vdd vss delay
+xdd3 bk6 dck3 dly0 dly1 dly2 dly3 dly4 dly5 vdd vss delay
+xde0 bk1 eck0 vss vss vss vss vss vdd vdd vss delay
+xde1 bk3 eck1 vss vss vss vss vss vdd vdd vss delay
+xde2 bk5 eck2 vss vss vss vss vss vdd vdd vss delay
+xde3 bk7 eck3 vss vss vss vss vss vdd vdd vss delay
 
 * SLICERS
 xsd0 si_p si_n dck0 dp0 dn0 td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_6 ib_s0 vdd vss slicer

@@ -20,20 +20,6 @@ from rxbench import channel, spice
 OUTPUT = ROOT / "doc" / "channel.png"    # this script generates it, rerun after make_channel.py
 
 
-def sdd21(ctx, drive):
-    body = channel.bench(drive) + f"""
-.control
-{spice.WRITE}
-ac dec 40 10e6 5e9
-let h = {channel.RESPONSE}
-wrdata ac.dat real(h) imag(h)
-.endc
-"""
-    data = spice.read(spice.run(ctx, f"ac_{drive}", body) / "ac.dat")
-    freq, real, imag = (data[name] for name in data)
-    return freq, 2 * (real + 1j * imag)
-
-
 def main():
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
@@ -42,8 +28,8 @@ def main():
         empty = folder / "empty.spice"
         empty.write_text("* empty\n")
         ctx = spice.Context("tt", 1.8, 27.0, empty, empty, folder)
-        freq, thru = sdd21(ctx, "v")
-        fext = {drive: sdd21(ctx, drive)[1] for drive in ("a", "b")}
+        freq, thru = channel.sdd21(ctx, "ac_v", "v")
+        fext = {drive: channel.sdd21(ctx, f"ac_{drive}", drive)[1] for drive in ("a", "b")}
 
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     axis.semilogx(freq / 1e9, 20 * np.log10(abs(thru)), label="victim Sdd21")

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -79,3 +80,24 @@ def check_top(path, leaves):
 
 def leaf_files(root):
     return sorted(path for path in (Path(root) / "cells").glob("*.spice") if path.stem != "rx_lane")
+
+
+CODE_PIN = re.compile(r"^(b\d|f\d|c\d|mute|d\d|t\d)$")
+
+
+def code_nets(path, leaf_ports):
+    """Top-level code ports that reach a leaf pin other than a code input."""
+    lines = logical_lines(Path(path).read_text())
+    header = next(line for line in lines if line.lower().startswith(".subckt")).split()
+    ports = [word.lower() for word in header[2:]]
+    codes = {port for port in ports if re.match(r"^(b|f|ca|cb|dly|td\d_|te\d_)\d$|^mute$", port)}
+    problems = []
+    for line in lines:
+        words = line.split()
+        if words[0][0] not in "xX":
+            continue
+        pins = leaf_ports[words[-1].lower()]
+        for pin, net in zip(pins, (word.lower() for word in words[1:-1])):
+            if net in codes and not CODE_PIN.match(pin):
+                problems.append(f"{words[0]}: code port {net} reaches pin {pin}")
+    return problems

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from cellrules import check, check_top, leaf_files
+from cellrules import check, check_top, code_nets, leaf_files
+from rxbench.cells import subckt
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cells"
@@ -21,6 +22,17 @@ def test_leaf_keeps_the_device_rules(path):
 
 def test_top_only_connects_leaves():
     assert check_top(ROOT / "cells" / "rx_lane.spice", LEAVES) == []
+
+
+def test_lane_codes_reach_only_code_pins():
+    ports = {name: subckt(name, ROOT)[0] for name in LEAVES}
+    assert code_nets(ROOT / "cells" / "rx_lane.spice", ports) == []
+
+
+def test_code_net_shorted_to_a_clock_is_caught():
+    ports = {name: subckt(name, ROOT)[0] for name in LEAVES}
+    problems = code_nets(CASES / "lane_code_short.spice", ports)
+    assert problems == ["xcb0: code port cb0 reaches pin out", "xdd0: code port cb0 reaches pin in"]
 
 
 def test_good_case_passes():

@@ -8,28 +8,8 @@ PULSE_TOLERANCE = 0.01
 PULSE = (1e-9, 100e-12, 400e-12)
 
 
-@pytest.fixture
-def ctx(tmp_path, monkeypatch):
-    # the channel needs no kit models, so an empty header and netlist will do
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    return spice.Context("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-
-
 def sdd21(ctx, name, drive, freq=1e9):
-    body = channel.bench(drive) + f"""
-.control
-{spice.WRITE}
-ac lin 1 {freq:g} {freq:g}
-let h = {channel.RESPONSE}
-wrdata ac.dat real(h) imag(h)
-.endc
-"""
-    data = spice.read(spice.run(ctx, name, body) / "ac.dat")
-    columns = list(data)
-    return 2 * (data[columns[1]][0] + 1j * data[columns[2]][0])
+    return channel.sdd21(ctx, name, drive, f"lin 1 {freq:g} {freq:g}")[1][0]
 
 
 def db(x):

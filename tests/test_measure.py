@@ -587,3 +587,44 @@ def test_energy_rejects_bad_input():
     broken[10] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         measure.energy_pj_per_bit(t, broken, 1.8, 2e9, 1e-9, 9e-9)
+
+
+# TIMING
+
+def test_circular_mean_plain_and_across_the_wrap():
+    assert measure.circular_mean([0.1, 0.2, 0.3], 1.0) == pytest.approx(0.2, abs=1e-12)
+    wrapped = measure.circular_mean([0.95, 0.07], 1.0)
+    assert min(wrapped, 1.0 - wrapped) == pytest.approx(0.01, abs=1e-9)
+    # events one period apart land on the same phase
+    assert measure.circular_mean([0.25e-9, 2.25e-9, 4.25e-9], 2e-9) == pytest.approx(0.25e-9, abs=1e-18)
+
+
+def test_circular_mean_rejects_bad_input():
+    with pytest.raises(ValueError, match="no mean phase"):
+        measure.circular_mean([0.0, 0.5], 1.0)
+    with pytest.raises(ValueError, match="period"):
+        measure.circular_mean([0.1], 0.0)
+    with pytest.raises(ValueError, match="empty"):
+        measure.circular_mean([], 1.0)
+
+
+def delayed_levels(bits, ui, start, latency, step=0.01):
+    t = np.arange(0.0, start + latency + (len(bits) + 2) * ui, step * ui)
+    index = np.floor((t - start - latency) / ui).astype(int)
+    level = np.where((index >= 0) & (index < len(bits)), 2.0 * bits[np.clip(index, 0, len(bits) - 1)] - 1, -1.0)
+    return t, level
+
+
+def test_bit_latency_finds_the_whole_part():
+    bits = prbs(7, 100)
+    t, signal = delayed_levels(bits, 1.0, 2.0, 7.3)
+    assert measure.bit_latency(t, signal, bits, 1.0, 2.0, 0.3, (20.0, 90.0)) == pytest.approx(7.3)
+    t, signal = delayed_levels(bits, 1.0, 2.0, 12.3)
+    assert measure.bit_latency(t, signal, bits, 1.0, 2.0, 0.3, (20.0, 90.0)) == pytest.approx(12.3)
+
+
+def test_bit_latency_rejects_a_window_with_too_few_bits():
+    bits = prbs(7, 100)
+    t, signal = delayed_levels(bits, 1.0, 2.0, 7.3)
+    with pytest.raises(ValueError, match="16 bits"):
+        measure.bit_latency(t, signal, bits, 1.0, 2.0, 0.3, (20.0, 30.0))

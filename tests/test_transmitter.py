@@ -2,23 +2,15 @@ import numpy as np
 import pytest
 
 from rxbench import measure, spice, transmitter
+from rxbench.levels import AGGRESSOR_SEEDS
 from rxbench.prbs import prbs
 
 UI = 500e-12
 START = 1.3e-9
 VTT = 0.75
 FAR_CM = VTT - 0.2             # far-end termination voltage, as the TIA's input
-SEEDS = (0x1234567, 0x5A5A5A5)
 PATTERN = np.array([1] * 12 + [0] * 12 + [1, 0, 1, 0, 1, 1, 0, 0, 1, 0] + [1] * 6)
 
-
-@pytest.fixture
-def ctx(tmp_path, monkeypatch):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    return spice.Context("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 
 @pytest.fixture
@@ -29,7 +21,7 @@ def wave(ctx):
     outputs = [f"tx_{lane}{pole}" for lane in "vab" for pole in "pn"]
     loads = "\n".join(f"rfar_{node} {node} far {50}" for node in outputs)
     body = f"""
-{transmitter.lane(folder, PATTERN, UI, START, stop, SEEDS, VTT)}
+{transmitter.lane(folder, PATTERN, UI, START, stop, AGGRESSOR_SEEDS, VTT)}
 vfar far 0 dc {FAR_CM}
 {loads}
 .control
@@ -81,7 +73,7 @@ def test_edge_time_and_position(wave):
 def test_aggressors_switch_at_victim_eye_centre(wave):
     data, stop = wave
     t = data["time"]
-    for lane, seed in zip("ab", SEEDS):
+    for lane, seed in zip("ab", AGGRESSOR_SEEDS):
         diff = data[f"v(tx_{lane}p)"] - data[f"v(tx_{lane}n)"]
         middle = measure.crossings(t, diff, 0.0, 0)
         assert middle.size > 8
@@ -98,7 +90,7 @@ def test_aggressors_switch_at_victim_eye_centre(wave):
 
 def test_aggressors_uncorrelated():
     victim = 2.0 * prbs(7, 127) - 1
-    streams = [2.0 * transmitter.aggressor_bits(seed, UI, START, 127 * UI)[0][:127] - 1 for seed in SEEDS]
+    streams = [2.0 * transmitter.aggressor_bits(seed, UI, START, 127 * UI)[0][:127] - 1 for seed in AGGRESSOR_SEEDS]
     for first, second in ((victim, streams[0]), (victim, streams[1]), (streams[0], streams[1])):
         assert abs(np.mean(first * second)) < 0.25
 

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
 from .spice import ROOT, SimulationError
 
 PATH = ROOT / "channel" / "channel.spice"
@@ -76,3 +77,18 @@ def lane(rx_p, rx_n, path=PATH):
     lines = [f".include {netlist(path)}", "xchannel " + " ".join(ports) + " 0 channel"]
     lines += [f"rterm_{port} {port} 0 {TERMINATION:g}" for port in PORTS if port.startswith(("rx_a", "rx_b"))]
     return "\n".join(lines)
+
+
+def sdd21(ctx, name, drive, sweep="dec 40 10e6 5e9"):
+    """Frequencies and the victim's differential response to one driven lane, 100 ohm reference."""
+    body = bench(drive) + f"""
+.control
+{spice.WRITE}
+ac {sweep}
+let h = {RESPONSE}
+wrdata ac.dat real(h) imag(h)
+.endc
+"""
+    data = spice.read(spice.run(ctx, name, body) / "ac.dat")
+    freq, real, imag = (data[column] for column in data)
+    return freq, 2 * (real + 1j * imag)

@@ -95,18 +95,7 @@ def run(ctx):
 
 def channel_loss_db(ctx):
     """Victim Sdd21 at 1 GHz over DC."""
-    body = channel.bench("v") + f"""
-.control
-{spice.WRITE}
-ac dec 20 1e6 2e9
-let h = {channel.RESPONSE}
-wrdata channel.dat real(h) imag(h)
-.endc
-"""
-    folder = spice.run(ctx, "channel_ac", body)
-    data = spice.read(folder / "channel.dat")
-    keys = list(data)
-    return measure.peaking_db(data[keys[0]], data[keys[1]] + 1j * data[keys[2]])
+    return measure.peaking_db(*channel.sdd21(ctx, "channel_ac", "v", "dec 20 1e6 2e9"))
 
 
 def choose(ctx):

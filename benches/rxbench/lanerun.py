@@ -1,5 +1,7 @@
+import json
 import resource
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -65,12 +67,6 @@ wrdata lane.dat {' '.join(probes)}
 """
 
 
-def circular_mean(times, period):
-    angle = 2 * np.pi * np.asarray(times) / period
-    mean = np.angle(np.mean(np.exp(1j * angle)))
-    return (mean % (2 * np.pi)) * period / (2 * np.pi)
-
-
 def first_pass(ctx, codes, ui):
     """Ring period, edge-clock phase and data latency of the settled lane."""
     bits = prbs(7, int(FIRST_PASS / ui) + 8)
@@ -90,33 +86,22 @@ def first_pass(ctx, codes, ui):
         raise spice.SimulationError("lane_pass1: the ring gave fewer than four settled periods")
     period = float(np.mean(np.diff(ring_edges)))
     lane_ui = period / 4
-    phase = circular_mean(edges, lane_ui)
+    phase = measure.circular_mean(edges, lane_ui)
     signal = data["v(xlane.si_p)"] - data["v(xlane.si_n)"]
     crossings = measure.crossings(t, signal, 0.0)
     crossings = crossings[crossings > settled]
     if crossings.size < 8:
         raise spice.SimulationError("lane_pass1: fewer than eight data crossings at the slicer input")
-    latency = circular_mean(crossings - start, ui)
+    latency = measure.circular_mean(crossings - start, ui)
     return dict(period=period, ui=lane_ui, edge_phase=phase, latency_fraction=latency)
 
 
-def bit_latency(t, signal, bits, ui, start, fraction, window):
-    """Whole-UI latency from transmitter to slicer input, by correlating UI-centre signs."""
-    best = None
-    for whole in range(0, 40):
-        latency = whole * ui + fraction
-        index = np.arange(bits.size)
-        centres = start + latency + (index + 0.5) * ui
-        keep = (centres > window[0]) & (centres < window[1])
-        if keep.sum() < 16:
-            continue
-        signs = np.interp(centres[keep], t, signal) > 0
-        score = np.mean(signs == bits[keep].astype(bool))
-        if best is None or score > best[0]:
-            best = (score, latency)
-    if best is None:
-        raise spice.SimulationError("no latency fits the slicer-input window")
-    return best[1]
+def read_timing(folder):
+    """Ring period, UI, edge phase and latency that the first pass of a lane run found."""
+    path = Path(folder) / "timing.json"
+    if not path.is_file():
+        raise spice.SimulationError(f"no first-pass timing in {folder}")
+    return json.loads(path.read_text())
 
 
 def choose_codes(ctx, figures):
@@ -165,6 +150,7 @@ def run(ctx, codes=None):
         muted = pool.submit(mute_residual, ctx, codes)
         timing = timing.result()
         figures.update(muted.result())
+    (ctx.workdir / "timing.json").write_text(json.dumps(timing, indent=1))
     ui = timing["ui"]
     start = (timing["edge_phase"] - timing["latency_fraction"]) % ui + 1e-9
     stop = SETTLE + WORDS * 8 * ui + 40 * ui
@@ -190,7 +176,7 @@ def run(ctx, codes=None):
     # EYE AT THE SLICER INPUT
     signal = data["v(xlane.si_p)"] - data["v(xlane.si_n)"]
     window = (SETTLE, stop - 4 * ui)
-    latency = bit_latency(t, signal, victim, ui, start, timing["latency_fraction"], window)
+    latency = measure.bit_latency(t, signal, victim, ui, start, timing["latency_fraction"], window)
     first = int(np.ceil((window[0] - start - latency) / ui))
     count = int((window[1] - start - latency) / ui) - first
     eye = measure.eye(t, signal, ui, start + latency + first * ui, victim[first:first + count])

@@ -345,3 +345,39 @@ def energy_pj_per_bit(t, current, vdd, bitrate, start, stop):
     magnitude = np.abs(np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)])))
     charge = np.sum(0.5 * (magnitude[1:] + magnitude[:-1]) * np.diff(times))
     return float(charge / (stop - start) * vdd / bitrate * 1e12)
+
+
+# TIMING
+
+def circular_mean(times, period):
+    """Mean position of events within one period, in 0..period, immune to the wrap."""
+    times = _vector("times", times)
+    period = _scalar("period", period, positive=True)
+    angle = 2 * np.pi * times / period
+    resultant = np.mean(np.exp(1j * angle))
+    if abs(resultant) < 1e-6:
+        raise ValueError("times are spread evenly over the period, so they have no mean phase")
+    return float((np.angle(resultant) % (2 * np.pi)) * period / (2 * np.pi))
+
+
+def bit_latency(t, signal, bits, ui, start, fraction, window, longest=40):
+    """Latency from the first bit's start to the signal, fraction plus a whole number of UIs.
+
+    The whole part is the one whose UI-centre signs agree best with the bits inside window.
+    """
+    t, signal = _series(t, signal, ("t", "signal"))
+    bits = _bits("bits", bits)
+    ui = _scalar("ui", ui, positive=True)
+    best = None
+    for whole in range(longest):
+        latency = whole * ui + fraction
+        centres = start + latency + (np.arange(bits.size) + 0.5) * ui
+        keep = (centres > window[0]) & (centres < window[1])
+        if keep.sum() < 16:
+            continue
+        agreement = np.mean((np.interp(centres[keep], t, signal) > 0) == bits[keep].astype(bool))
+        if best is None or agreement > best[0]:
+            best = (agreement, latency)
+    if best is None:
+        raise ValueError("no latency leaves 16 bits inside the window")
+    return float(best[1])
