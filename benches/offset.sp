@@ -43,6 +43,8 @@ save v(qp)
 * SETTINGS
 * Every tran starts from a fresh operating point, so the trim gates are settled at the first clock edge.
 * The first decision of a tran starts from the latch's midpoint and is not counted.
+* The bisection limits the step to 10 ps, which keeps the threshold within 0.2 mV of a 2 ps run. The votes
+* take the default step (0.6 mV off) at a quarter of the cost, since the bisection measures whatever code they pick.
 let supply = @vsup[dc]
 let common = 1.2
 let span = 0.128 $ bisection range, volts either side of zero
@@ -121,7 +123,7 @@ while pass lt 2
     alter vinp dc = common + middle / 2
     alter vinn dc = common - middle / 2
     let stop = (first + spacing * checks + 1) * 50p
-    tran 50p $&stop
+    tran 50p $&stop 0 10p
     linearize v(qp)
     let ones = 0
     let n = 1

@@ -86,7 +86,7 @@ def run(ctx):
     }
     first, second, residual = best_code(table, loss)
     figures.update(ctle1_code=first, ctle2_code=second, flatness_db=residual)
-    figures.update(headroom(ctx))
+    figures.update(headroom(ctx, first, second))
     print("front-end peaking at 1 GHz over DC, dB (rows CTLE1 code, columns CTLE2 code)")
     for first in STAGE_CODES:
         print(f"  {first}: " + " ".join(f"{peaking[first, second]:5.1f}" for second in STAGE_CODES))

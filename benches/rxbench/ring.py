@@ -5,7 +5,7 @@ from . import measure, spice
 BANDS = 16
 FINE = 256
 PHASES = 8
-LOAD = "10f"
+LOAD = "5f"  # delay-cell input; the clock buffer carries its own wire load
 STOP = "30n"
 STEP = "5p"
 MAX_STEP = "10p"

@@ -108,6 +108,9 @@ def build():
                                  note="latch, half of main"))
         lines.append("")
 
+    lines.append("* WIRE LOADS")
+    for phase in range(8):
+        lines.append(f"cw_p{phase} p{phase} vss 5f ; route to its clock buffer")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
