@@ -8,10 +8,18 @@ xbias iref 0 0 0 0 ib 0 0 0 0 0 0 0 vdd 0 bias
 * INPUT THROUGH THE CTLE OUTPUT RESISTANCE
 vinp inps 0 1.2
 vinn inns 0 1.2
-rinp inps inp 300
-rinn inns inn 300
+rinp inph inp 300
+rinn innh inn 300
 cinp inp 0 30f
 cinn inn 0 30f
+
+* HISTORY DECISION
+* The slicer repeats its last decision within a few mV, so the first cycle of every run carries
+* 50 mV of either sign (vhistory at +1 or -1) to set that decision, and is not counted.
+vhistory sign 0 0
+vshape shape 0 pwl(0 1 1.4n 1 1.6n 0)
+bhistp inph inps v = 0.025 * v(sign) * v(shape)
+bhistn innh inns v = -0.025 * v(sign) * v(shape)
 
 * CLOCK
 vclk clks 0 pulse(0 {vdd} 185p 30p 30p 970p 2n)
@@ -42,14 +50,12 @@ save v(qp)
 
 * SETTINGS
 * Every tran starts from a fresh operating point, so the trim gates are settled at the first clock edge.
-* The first decision of a tran starts from the latch's midpoint and is not counted.
 * The bisection limits the step to 10 ps, which keeps the threshold within 0.2 mV of a 2 ps run. The votes
 * take the default step (0.6 mV off) at a quarter of the cost, since the bisection measures whatever code they pick.
 let supply = @vsup[dc]
 let common = 1.2
 let span = 0.128 $ bisection range, volts either side of zero
 let halvings = 10
-let checks = 3 $ counted decisions a bisection step
 let votes = 32
 let first = 23 $ 1.15 ns on the 50 ps grid, 50 ps before the first falling clock edge
 let spacing = 40 $ one clock period on the grid
@@ -59,22 +65,27 @@ let pass = 0
 let u = 64
 let bit = 6
 let trial = 64
+let last = -1
 let k = 0
 let level = 0
 let stop = 0
 let ones = 0
 let n = 0
+let side = 0
 let low = 0
 let high = 0
 let middle = 0
 let halving = 0
-let before = 0
-let after = 0
+let after_one = 0
+let after_zero = 0
+let centre = 0
+let untrimmed = 0
 
 while pass lt 2
 
   * TRIM SEARCH
-  * Successive approximation on u = code + 64. The pass at bit -1 only applies the result.
+  * Successive approximation on u = code + 64. Each step starts from the decision of the step before, as
+  * in the lane, and the pass at bit -1 only applies the result.
   if pass eq 1
     alter vinp dc = common
     alter vinn dc = common
@@ -95,6 +106,7 @@ while pass lt 2
         let k = k + 1
       end
       if bit ge 0
+        alter vhistory dc = last
         let stop = (first + spacing * votes + 1) * 50p
         tran 50p $&stop
         linearize v(qp)
@@ -104,6 +116,7 @@ while pass lt 2
           let ones = ones + (v(qp)[first + spacing * n] gt supply / 2)
           let n = n + 1
         end
+        let last = 2 * (v(qp)[first + spacing * votes] gt supply / 2) - 1
         if ones gt votes / 2
           let u = trial
         end
@@ -114,47 +127,56 @@ while pass lt 2
   end
 
   * OFFSET BISECTION
-  * qp = 1 means the input lies above the threshold.
-  let low = -span
-  let high = span
-  let halving = 0
-  while halving lt halvings
-    let middle = (low + high) / 2
-    alter vinp dc = common + middle / 2
-    alter vinn dc = common - middle / 2
-    let stop = (first + spacing * checks + 1) * 50p
-    tran 50p $&stop 0 10p
-    linearize v(qp)
-    let ones = 0
-    let n = 1
-    while n le checks
-      let ones = ones + (v(qp)[first + spacing * n] gt supply / 2)
-      let n = n + 1
+  * One threshold after a decision of qp = 1 and one after qp = 0. The offset is their mean and the
+  * hysteresis half their difference. Only the cycle right after the history is read, since a later
+  * cycle follows the slicer's own decision.
+  let side = 1
+  while side ge -1
+    alter vhistory dc = side
+    let low = -span
+    let high = span
+    let halving = 0
+    while halving lt halvings
+      let middle = (low + high) / 2
+      alter vinp dc = common + middle / 2
+      alter vinn dc = common - middle / 2
+      let stop = (first + spacing + 1) * 50p
+      tran 50p $&stop 0 10p
+      linearize v(qp)
+      if v(qp)[first + spacing] gt supply / 2
+        let high = middle
+      else
+        let low = middle
+      end
+      destroy all
+      let halving = halving + 1
     end
-    if ones gt checks / 2
-      let high = middle
+    if side eq 1
+      let after_one = (low + high) / 2
     else
-      let low = middle
+      let after_zero = (low + high) / 2
     end
-    destroy all
-    let halving = halving + 1
+    let side = side - 2
   end
+  let centre = (after_one + after_zero) / 2
   if pass eq 0
-    let before = (low + high) / 2
-  else
-    let after = (low + high) / 2
+    let untrimmed = centre
   end
 
   let pass = pass + 1
 end
 
 * FIGURES
-let untrimmed_mv = abs(before) * 1000
-let trimmed_mv = abs(after) * 1000
+let untrimmed_mv = abs(untrimmed) * 1000
+let trimmed_mv = abs(centre) * 1000
+let trimmed_edge_mv = max(abs(after_one), abs(after_zero)) * 1000
+let hysteresis_mv = (after_zero - after_one) / 2 * 1000
 let trim_code = u - 64
 let trim_rail = (u eq 0) + (u eq 127)
 print untrimmed_mv
 print trimmed_mv
+print trimmed_edge_mv
+print hysteresis_mv
 print trim_code
 print trim_rail
 .endc

@@ -4,10 +4,10 @@
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA diode, unit of every mirror
 * Each tail gate line holds about 1 pF, so the lines are driven from a local diode at five
 * times the bias current to shorten a mute change.
-XMX1 lift ibias vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 100 uA
+XMX1 lift ibias vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 mult=5 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 100 uA
 XMX2 lift lift vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for headroom at ss
 XMX3 local lift vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMX2
-XMX4 local local vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 100 uA diode for the tails
+XMX4 local local vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 mult=5 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 100 uA diode for the tails
 XMI1 active mute vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mute inverter, minimum
 XMI2 active mute vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice XMI1 for mobility
 XMS1 local active main vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes bias, carries no DC
@@ -16,9 +16,9 @@ XMS3 local mute dummy vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.2
 XMS4 dummy active vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy tail off when live
 
 * TAILS
-XMT1 sp main vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 m=90 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 90 units, 1.6 mA, vdsat near 0.14 V at ss
-XMT2 sn main vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 m=90 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 90 units, 1.6 mA
-XMT3 ds dummy vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 m=180 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ both main tails in one, 3.2 mA
+XMT1 sp main vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 mult=90 m=90 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 90 units, 1.6 mA, vdsat near 0.14 V at ss
+XMT2 sn main vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 mult=90 m=90 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 90 units, 1.6 mA
+XMT3 ds dummy vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 mult=180 m=180 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ both main tails in one, 3.2 mA
 
 * INPUT PAIR AND DUMMY PAIR
 XM1 outn inp sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide for source headroom at 1.6 mA

@@ -48,18 +48,18 @@ XCtp vtp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds vtp against kickback
 XCtn vtn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds vtn against kickback
 
 * CURRENT DAC
-XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 $ 200 units, unit current 100 nA
-XMpm pd ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 $ 3.2 uA to the pfet diode
-XMpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 $ pfet reference
-XMsp vtp pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 $ 64 units back into vtp
-XMsn vtn pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 $ 64 units back into vtn
+XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=20 m=20 $ 200 units, unit current 100 nA
+XMpm pd ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32 m=32 $ 3.2 uA to the pfet diode
+XMpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32 m=32 $ pfet reference
+XMsp vtp pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=64 m=64 $ 64 units back into vtp
+XMsn vtn pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=64 m=64 $ 64 units back into vtn
 XMu0 c0 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit
-XMu1 c1 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 $ 2 units
-XMu2 c2 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 $ 4 units
-XMu3 c3 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 $ 8 units
-XMu4 c4 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 $ 16 units
-XMu5 c5 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 $ 32 units
-XMu6 c6 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 $ sign, 64 units
+XMu1 c1 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2 $ 2 units
+XMu2 c2 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4 $ 4 units
+XMu3 c3 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8 $ 8 units
+XMu4 c4 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16 $ 16 units
+XMu5 c5 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32 m=32 $ 32 units
+XMu6 c6 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=64 m=64 $ sign, 64 units
 XMu7 c7 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fixed unit that centres code 0
 
 * STEERING
@@ -67,18 +67,18 @@ XMu7 c7 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 p
 * always goes to vtn. Then vtn - vtp = 2 * code * 3 mV, and a positive code raises the threshold.
 XMp0 vtp t0 c0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XMn0 vtn tb0 c0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XMp1 vtp t1 c1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ unit switches, equal drops
-XMn1 vtn tb1 c1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ unit switches, equal drops
-XMp2 vtp t2 c2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ unit switches, equal drops
-XMn2 vtn tb2 c2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ unit switches, equal drops
-XMp3 vtp t3 c3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ unit switches, equal drops
-XMn3 vtn tb3 c3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ unit switches, equal drops
-XMp4 vtp t4 c4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ unit switches, equal drops
-XMn4 vtn tb4 c4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ unit switches, equal drops
-XMp5 vtp t5 c5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 $ unit switches, equal drops
-XMn5 vtn tb5 c5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 $ unit switches, equal drops
-XMp6 vtp tb6 c6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 $ unit switches, equal drops
-XMn6 vtn t6 c6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 $ unit switches, equal drops
+XMp1 vtp t1 c1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ unit switches, equal drops
+XMn1 vtn tb1 c1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 $ unit switches, equal drops
+XMp2 vtp t2 c2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ unit switches, equal drops
+XMn2 vtn tb2 c2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ unit switches, equal drops
+XMp3 vtp t3 c3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ unit switches, equal drops
+XMn3 vtn tb3 c3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ unit switches, equal drops
+XMp4 vtp t4 c4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16 $ unit switches, equal drops
+XMn4 vtn tb4 c4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16 $ unit switches, equal drops
+XMp5 vtp t5 c5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32 $ unit switches, equal drops
+XMn5 vtn tb5 c5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32 $ unit switches, equal drops
+XMp6 vtp tb6 c6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=64 m=64 $ unit switches, equal drops
+XMn6 vtn t6 c6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=64 m=64 $ unit switches, equal drops
 XMn7 vtn vdd c7 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, matches the switches
 
 * CODE INVERTERS

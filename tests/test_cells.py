@@ -48,6 +48,7 @@ def test_good_case_passes():
         ("lvt_load", "lvt off the input pair"),
         ("no_junction", "lacks as, ps"),
         ("other_resistor", "res_xhigh_po, not allowed"),
+        ("multiplier_mismatch", "has m=8 but mult=1"),
     ],
 )
 def test_bad_case_is_caught(case, words):

@@ -10,7 +10,7 @@ from .levels import AGGRESSOR_SEEDS, MIDDLE_DELAY, UI, VTT
 from .prbs import prbs
 
 ROOT = spice.ROOT
-FIRST_PASS = 30e-9
+FIRST_PASS = 20e-9
 SETTLE = 20e-9
 WORDS = 17
 
@@ -52,8 +52,9 @@ xlane {' '.join(lane_ports())} rx_lane
 cl_clk250 clk250 0 50f
 cl_clk250e clk250_e 0 10f
 {sources}
-* hold one ring phase low in the operating point so that the ring starts
-.ic v(xlane.ph0)=0
+* One ring phase is held a little below mid-rail in the operating point so that the ring starts.
+* Holding it at 0 V stops the operating point converging at ff, and so does 0.7 V.
+.ic v(xlane.ph0)=0.5
 * both demux dividers start low, so the data and edge words line up
 .ic v(xlane.xdmd.div)=0 v(xlane.xdmd.fdiv_s1)={ctx.vdd} v(xlane.xdme.div)=0 v(xlane.xdme.fdiv_s1)={ctx.vdd}
 * KLU and device bypass roughly halve the run time of this deck
@@ -153,7 +154,7 @@ def run(ctx, codes=None):
     (ctx.workdir / "timing.json").write_text(json.dumps(timing, indent=1))
     ui = timing["ui"]
     start = (timing["edge_phase"] - timing["latency_fraction"]) % ui + 1e-9
-    stop = SETTLE + WORDS * 8 * ui + 40 * ui
+    stop = SETTLE + WORDS * 8 * ui + 24 * ui
     victim = prbs(7, int((stop - start) / ui) + 8)
 
     folder = ctx.workdir / "lane_pass2"

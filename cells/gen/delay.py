@@ -25,13 +25,13 @@ def fet(name, drain, gate, source, kind, width, note, count=1):
     bulk = "vss" if kind == "n" else "vdd"
     model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
     area, perimeter = junction(width)
-    multiplier = f" m={count}" if count != 1 else ""
+    multiplier = f" mult={count} m={count}" if count != 1 else ""
     return (f"{name} {drain} {gate} {source} {bulk} {model} L=0.15 W={width:g} nf=1 "
             f"ad={area} as={area} pd={perimeter} ps={perimeter}{multiplier} $ {note}")
 
 
 def cap(name, top, bottom, side, note, count=1):
-    multiplier = f" m={count}" if count != 1 else ""
+    multiplier = f" mult={count} m={count}" if count != 1 else ""
     return f"{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}{multiplier} $ {note}"
 
 

@@ -27,7 +27,7 @@ def fet(name, drain, gate, source, kind, width, length, count=1, note=""):
     model = "sky130_fd_pr__pfet_01v8" if kind == "p" else "sky130_fd_pr__nfet_01v8"
     area = round(width * 0.29, 4)
     perimeter = round(2 * (width + 0.29), 4)
-    multiplier = f" m={count}" if count != 1 else ""
+    multiplier = f" mult={count} m={count}" if count != 1 else ""
     line = (f"{name} {drain} {gate} {source} {bulk} {model} L={length} W={width}{multiplier} "
             f"ad={area} as={area} pd={perimeter} ps={perimeter}")
     return line + (f" ; {note}" if note else "")
