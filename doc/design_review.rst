@@ -4,7 +4,8 @@ Design review of the lane plan
 The plan was read against the requirements by reviewers who had no part in it. They worked concrete
 cases through it by hand and with small numpy models, and reported only faults that they could show.
 Every fix below is in the plan, and no limit was eased. The last column names the test or run that
-covers each finding today, and says plainly where nothing covers it yet.
+covers each finding today, and says plainly where nothing covers it yet. Figures quoted there come
+from the ``.ci/run`` of commit 1e41619 on a clean clone (schematic netlists, transistor level).
 
 .. list-table::
    :header-rows: 1
@@ -24,15 +25,18 @@ covers each finding today, and says plainly where nothing covers it yet.
        long-run current, the TIA common mode near 0.5 to 0.6 V, VTT 0.2 V above the typical input
        common mode, CTLE1 fed from the first-stage drains.
      - Headroom table of the ``blocks`` bench (vds - vdsat of every TIA and CTLE1 device during a
-       31-bit run) at every corner, and row ``return_loss`` at ss.
+       31-bit run through the channel, aggressors on) at every corner, and row ``return_loss`` at ss.
+       The table shows one device of the CTLE common-mode loop (``xmo1``, under 10 uA) leaving
+       saturation during the run, so the printed worst figure is negative. No row bounds it.
    * - R2
      - The pad sees the open-loop A(s). Open-loop poles at 1.3 GHz leave A(1 GHz) 3.5 dB down and
        8.9 dB of return loss.
      - breaks return_loss, peaking_high
      - TIA targets set on A(s): natural frequency of at least 2.5 GHz at ss, A(1 GHz) within 1 dB of
        A0, Zin within 50 +- 15 ohm to 1 GHz.
-     - TIA AC with the pad and a CTLE1 load in the ``blocks`` bench (V(out)/V(pad), S11, Zin), row
-       ``return_loss``.
+     - TIA AC with the pad and a CTLE1 load in the ``blocks`` bench (V(out)/V(pad), S11, Zin, and a
+       rational fit of the open-loop poles and zero), row ``return_loss``. The fitted natural frequency
+       at ss is 2.3 GHz, short of the 2.5 GHz of the fix, and A(1 GHz) stays within 1 dB of A0.
    * - R3
      - Ring bands of 350 to 720 MHz at typical reach only 504 MHz at ss and start at 455 MHz at ff.
      - breaks ring_high at ss, ring_low at ff
@@ -59,7 +63,7 @@ covers each finding today, and says plainly where nothing covers it yet.
      - breaks offset_trimmed in the lane
      - Mute at CTLE1 as well, steering its pair current to a dummy pair, with a small short at CTLE2.
      - The ``lane`` bench prints the slicer-input residual with mute on, transmitter and both
-       aggressors running. Offset calibration on the model is not built yet.
+       aggressors running (about 0.1 mV). Offset calibration on the model is not built yet.
    * - R7
      - Two CTLE stages at 2 dB each at code 0 use the whole 4 dB, and the TIA's zero adds 0.2 to 0.8 dB.
      - breaks peaking_low
@@ -72,7 +76,8 @@ covers each finding today, and says plainly where nothing covers it yet.
      - Loads split over two nodes with restoring inverters, no node above 300 ps at ss, upper bits
        thermometer-coded.
      - Rows ``delay_early``, ``delay_late`` and ``delay_step`` at every corner, with the loaded-node
-       swing printed by the ``blocks`` bench.
+       swing printed by the ``blocks`` bench. The rows are met, but the slowest node takes 710 ps at
+       ss against the 300 ps of the fix, because two nodes must carry all of the reach at ff.
    * - R9
      - The planted TIA fault of RF halved gives about 14 dB of return loss and passes.
      - the fault would not be caught
