@@ -12,22 +12,18 @@ $(STAMP): requirements.txt
 setup: $(STAMP)
 
 # CHANNEL
-# The committed netlist must equal a fresh fit, so a hand edit or a stale file fails the build.
+# signoff's rebuilt check compares the fresh fit with the committed netlist.
 channel: $(STAMP)
 	mkdir -p build/channel
 	$(PYTHON) channel/make_channel.py --out build/channel/channel.spice
-	cmp build/channel/channel.spice channel/channel.spice
 
 # CELLS
-# A generated cell must equal a fresh run of its generator, so a hand edit fails the build.
+# signoff's rebuilt check compares each fresh cell with the committed one.
 cells: $(STAMP)
 	mkdir -p build/cells
 	$(PYTHON) cells/gen/delay.py --out build/cells/delay.spice
-	cmp build/cells/delay.spice cells/delay.spice
 	$(PYTHON) cells/gen/demux.py --out build/cells/demux.spice
-	cmp build/cells/demux.spice cells/demux.spice
 	$(PYTHON) cells/gen/ring.py --out build/cells/ring.spice
-	cmp build/cells/ring.spice cells/ring.spice
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

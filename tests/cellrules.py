@@ -45,12 +45,11 @@ def check(path, known_cells):
             continue
         nets = [word for word in words[1:] if "=" not in word]
         model = nets[-1].lower()
-        params = {word.split("=")[0].lower() for word in words[1:] if "=" in word}
         values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
         if values.get("m", "1") != values.get("mult", "1"):
             problems.append(f"{path.name}: {words[0]} has m={values.get('m', '1')} but mult={values.get('mult', '1')}")
         if model in TRANSISTORS:
-            missing = [key for key in JUNCTION if key not in params]
+            missing = [key for key in JUNCTION if key not in values]
             if missing:
                 problems.append(f"{path.name}: {words[0]} lacks {', '.join(missing)}")
             if model == "sky130_fd_pr__nfet_01v8_lvt":

@@ -10,7 +10,9 @@ A cross-coupled latch has an unstable equilibrium at mid-rail, and the DC soluti
 
 ## Fix
 
-The divider state is now pinned with `.ic v(div)=0 v(fdiv_s1)={vdd}` inside the cell. This state is consistent for either static level of `ck2`, so `clk250` rises on the first full rising edge of `ck2` at every corner, and the bench reports word phase 0 at tt, ss and ff.
+The divider state is pinned with `.ic` on `div` (low) and `fdiv_s1` (high). This state is consistent for either static level of `ck2`, so `clk250` rises on the first full rising edge of `ck2` at every corner, and the bench reports word phase 0 at tt, ss and ff.
+
+The `.ic` first sat inside the cell, written as `{vdd}`. In the lane, ngspice expanded that line into a new top-level node named `{vdd}`, and a control line has no place in a leaf cell. The `.ic` lines are now in the benches (`demux` and the lane decks, which pin both instances), and the cell only says that its start must be pinned.
 
 The divider input is also taken from its own inverter on `div` rather than from the slave node. That adds two gate delays to the toggle loop, so the master has closed before its input moves (111 ps at ff, 151 ps at tt).
 

@@ -10,4 +10,4 @@ The SKY130 models divide each device's threshold mismatch by sqrt(l · w · mult
 
 ## Fix
 
-Every device with m=N must also carry mult=N, so that its mismatch is that of N independent units. With mult added to a copy of the slicer cell, sample 3 at tt kept a range of -133 to +81 mV, the trim gates were 5 mV apart at code 0, and 20 samples at tt trimmed to 5.1 mV or less with no code at a rail (run before the history cycle of "Slicer hysteresis in the offset search" was added). The slicer cell itself still carries m alone, so the offset rows read pessimistic until it is changed. The ctle, delay and ring cells also use m without mult, which matters only for rows that draw mismatch.
+Every device with m=N must also carry mult=N, so that its mismatch is that of N independent units. With mult added to a copy of the slicer cell, sample 3 at tt kept a range of -133 to +81 mV, the trim gates were 5 mV apart at code 0, and 20 samples at tt trimmed to 5.1 mV or less with no code at a rail (run before the history cycle of "Slicer hysteresis in the offset search" was added). Every cell now carries mult=N beside m=N (the delay and ring generators write both), and the netlist-rule tests fail a device whose m and mult differ.
