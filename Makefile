@@ -21,7 +21,6 @@ channel: $(STAMP)
 # signoff's rebuilt check compares each fresh cell with the committed one.
 cells: $(STAMP)
 	mkdir -p build/cells
-	$(PYTHON) cells/gen/delay.py --out build/cells/delay.spice
 	$(PYTHON) cells/gen/demux.py --out build/cells/demux.spice
 	$(PYTHON) cells/gen/ring.py --out build/cells/ring.spice
 

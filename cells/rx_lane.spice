@@ -1,6 +1,6 @@
 .subckt rx_lane padp padn iref
 + b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7
-+ ca0 ca1 ca2 cb0 cb1 cb2 mute dly0 dly1 dly2 dly3 dly4 dly5
++ ca0 ca1 ca2 cb0 cb1 cb2 mute dly0 dly1 dly2 dly3 dly4 dly5 dly6
 + td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_6 td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_6
 + td2_0 td2_1 td2_2 td2_3 td2_4 td2_5 td2_6 td3_0 td3_1 td3_2 td3_3 td3_4 td3_5 td3_6
 + te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6 te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_6
@@ -27,14 +27,14 @@ xcb6 ph6 bk6 vdd vss clkbuf
 xcb7 ph7 bk7 vdd vss clkbuf
 
 * DATA CLOCKS AT THE LANE CODE, EDGE CLOCKS AT THE MIDDLE CODE
-xdd0 bk0 dck0 dly0 dly1 dly2 dly3 dly4 dly5 vdd vss delay
-xdd1 bk2 dck1 dly0 dly1 dly2 dly3 dly4 dly5 vdd vss delay
-xdd2 bk4 dck2 dly0 dly1 dly2 dly3 dly4 dly5 vdd vss delay
-xdd3 bk6 dck3 dly0 dly1 dly2 dly3 dly4 dly5 vdd vss delay
-xde0 bk1 eck0 vss vss vss vss vss vdd vdd vss delay
-xde1 bk3 eck1 vss vss vss vss vss vdd vdd vss delay
-xde2 bk5 eck2 vss vss vss vss vss vdd vdd vss delay
-xde3 bk7 eck3 vss vss vss vss vss vdd vdd vss delay
+xdd0 bk0 dck0 dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss delay
+xdd1 bk2 dck1 dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss delay
+xdd2 bk4 dck2 dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss delay
+xdd3 bk6 dck3 dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss delay
+xde0 bk1 eck0 vss vss vss vss vss vss vdd vdd vss delay
+xde1 bk3 eck1 vss vss vss vss vss vss vdd vdd vss delay
+xde2 bk5 eck2 vss vss vss vss vss vss vdd vdd vss delay
+xde3 bk7 eck3 vss vss vss vss vss vss vdd vdd vss delay
 
 * SLICERS
 xsd0 si_p si_n dck0 dp0 dn0 td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_6 ib_s0 vdd vss slicer

@@ -1,30 +1,38 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from . import measure, spice
+from .levels import MIDDLE_DELAY, UI
 
-CODES = 64
-MIDDLE = 32
-UI = 500e-12
+BITS = 7
+CODES = 2**BITS
+NODES = tuple(f"n{k}" for k in range(1, 9))  # loaded nodes of the cell
 RING = 2e-9
 EDGE = 60e-12
 SOURCE_OHMS = 200.0
 FIRST_EDGE = 0.1e-9
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 1
 KEPT_CYCLES = 2
+LATEST = 1.5 * RING  # longest insertion delay the window leaves room for
 STEP = "1p"
-MAX_STEP = "2p"
+MAX_STEP = "10p"
 LOAD = "35f"  # slicer clk, demux ck and wire
+WORKERS = 2
 
+_sweeps = {}
+
+
+# DECK
 
 def _code_lines(code, vdd):
-    return "\n".join(f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6))
+    return "\n".join(f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(BITS))
 
 
-def _deck(ctx, codes):
+def _deck(ctx, name, codes):
     netlist = ctx.netlist.read_text().lower()
     high = RING / 2 - EDGE
-    stop = FIRST_EDGE + (SETTLE_CYCLES + KEPT_CYCLES + 0.5) * RING
-    start = FIRST_EDGE + SETTLE_CYCLES * RING - 0.2e-9
+    stop = FIRST_EDGE + (SETTLE_CYCLES + KEPT_CYCLES - 1) * RING + LATEST
 
     # Drive through the ring's own phase buffer when the cell is there.
     if ".subckt clkbuf" in netlist:
@@ -32,37 +40,68 @@ def _deck(ctx, codes):
     else:
         driver = "rsrc src in 50"
 
+    # The window starts at zero because edges are paired by count, and the
+    # insertion delay at ss is longer than one period.
+    nodes = " ".join(f"v(xdelay.{node})" for node in NODES)
     runs = []
     for code in codes:
+        probes = "v(in) v(out) i(vvdd)" + (f" {nodes}" if code == CODES - 1 else "")
         runs += [
             _code_lines(code, ctx.vdd),
-            f"tran {STEP} {stop:.4e} {start:.4e} {MAX_STEP}",
-            f"wrdata code{code:02d}.txt v(in) v(out) v(xdelay.n1) v(xdelay.n2) i(vvdd)",
+            f"tran {STEP} {stop:.4e} 0 {MAX_STEP}",
+            f"wrdata code{code:03d}.txt {probes}",
         ]
     body = f"""
 vvdd vdd 0 {{vdd}}
 vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.1e} {EDGE:.1e} {high:.4e} {RING:.1e})
 rclk clk src {SOURCE_OHMS}
 {driver}
-{spice.code_sources("d", 0, 6, ctx.vdd)}
-xdelay in out d0 d1 d2 d3 d4 d5 vdd 0 delay
+{spice.code_sources("d", 0, BITS, ctx.vdd)}
+xdelay in out {' '.join(f"d{bit}" for bit in range(BITS))} vdd 0 delay
 cload out 0 {LOAD}
+* With a tight truncation limit, 10 ps steps give every code step within 1 ps of a 2 ps run at ff, at a quarter of the CPU.
+.options trtol=1
 .control
 {spice.WRITE}
+save v(in) v(out) i(vvdd) {nodes}
 {chr(10).join(runs)}
 .endc
 """
-    return spice.run(ctx, "delay", body)
+    return spice.run(ctx, name, body)
 
 
-def _edges(name, t, v, level, direction, count):
-    found = measure.crossings(t, v, level, direction)
-    if found.size < count:
-        raise spice.SimulationError(f"delay: {name} has {found.size} crossings, expected {count}")
-    return found
+def _sweep(ctx, codes):
+    """Run the codes in two decks side by side and return each code's data file."""
+    halves = (codes[: len(codes) // 2], codes[len(codes) // 2:])
+    with ThreadPoolExecutor(WORKERS) as pool:
+        folders = list(pool.map(lambda item: _deck(ctx, *item), [(f"delay{k}", half) for k, half in enumerate(halves)]))
+    return {code: folder / f"code{code:03d}.txt" for folder, half in zip(folders, halves) for code in half}
 
 
-def _swing(t, v, vdd):
+# EDGES
+
+def paired_delays(t, source, target, level, direction, count):
+    """Delay from each of the first count source edges to the target edge of the same rank.
+
+    Both waveforms start settled at zero time, so the k-th target edge answers
+    the k-th source edge whatever the insertion delay.
+    """
+    count = int(count)
+    if count < 1:
+        raise ValueError(f"count must be at least 1, got {count}")
+    starts = measure.crossings(t, source, level, direction)
+    ends = measure.crossings(t, target, level, direction)
+    if starts.size < count or ends.size < count:
+        raise ValueError(f"{starts.size} source and {ends.size} target edges, expected {count} of each")
+    if ends.size > starts.size:
+        raise ValueError(f"{ends.size} target edges against {starts.size} source edges")
+    delays = ends[:count] - starts[:count]
+    if np.any(delays <= 0):
+        raise ValueError("a target edge comes before its source edge")
+    return delays
+
+
+def slowest_swing(t, v, vdd):
     """Slowest 10-90 transition of a node, rising or falling."""
     worst = 0.0
     for direction in (+1, -1):
@@ -73,62 +112,69 @@ def _swing(t, v, vdd):
             after = second[second > begin]
             if after.size:
                 worst = max(worst, after[0] - begin)
+    if worst == 0.0:
+        raise ValueError("no complete 10-90 transition")
     return worst
 
 
-def _figures(folder, vdd):
+# FIGURES
 
-    rise = np.empty(CODES)
-    fall = np.empty(CODES)
-    settle = np.empty(CODES)
-    duty = np.empty(CODES)
-    for code in range(CODES):
-        data = spice.read(folder / f"code{code:02d}.txt")
-        t = data["time"]
+def _code_figures(path, vdd, last):
+    data = spice.read(path)
+    t = data["time"]
+    count = SETTLE_CYCLES + KEPT_CYCLES
+    try:
+        rise = paired_delays(t, data["v(in)"], data["v(out)"], vdd / 2, +1, count)
+        fall = paired_delays(t, data["v(in)"], data["v(out)"], vdd / 2, -1, count - 1)
+    except ValueError as error:
+        raise spice.SimulationError(f"delay: {path.name}: {error}") from None
+    figures = dict(rise=rise[-1], fall=fall[-1], settle=abs(rise[-1] - rise[-2]))
 
-        # DELAY FROM THE LATEST INPUT EDGE
-        delays = {}
-        for direction in (+1, -1):
-            source = _edges("in", t, data["v(in)"], vdd / 2, direction, KEPT_CYCLES)
-            target = _edges("out", t, data["v(out)"], vdd / 2, direction, KEPT_CYCLES)
-            target = target[target > source[0]]
-            before = np.searchsorted(source, target) - 1
-            delays[direction] = target - source[before]
-        if delays[+1].size < 2 or delays[-1].size < 1:
-            raise spice.SimulationError(f"delay: code {code} has too few output edges after the first input edge")
-        rise[code] = delays[+1][-1]
-        fall[code] = delays[-1][-1]
-        settle[code] = abs(delays[+1][-1] - delays[+1][-2])
+    # OUTPUT DUTY AND CURRENT OVER THE KEPT CYCLES
+    starts = measure.crossings(t, data["v(in)"], vdd / 2, +1)
+    kept = t >= starts[SETTLE_CYCLES] + rise[SETTLE_CYCLES] - EDGE
+    figures["duty"] = measure.duty(t[kept], data["v(out)"][kept], vdd / 2)
+    cycle = (t >= starts[SETTLE_CYCLES]) & (t <= starts[SETTLE_CYCLES] + RING)
+    figures["current"] = -np.trapezoid(data["i(vvdd)"][cycle], t[cycle]) / (t[cycle][-1] - t[cycle][0])
 
-        # OUTPUT DUTY
-        # Start a little early so that the first rising crossing is inside the window.
-        window = t >= _edges("out", t, data["v(out)"], vdd / 2, +1, 1)[0] - EDGE
-        duty[code] = measure.duty(t[window], data["v(out)"][window], vdd / 2)
+    if last:
+        settled = t >= starts[SETTLE_CYCLES]
+        figures["swing"] = max(slowest_swing(t[settled], data[f"v(xdelay.{node})"][settled], vdd) for node in NODES)
+    return figures
 
-        if code == CODES - 1:
-            swing = max(_swing(t, data[f"v(xdelay.{node})"], vdd) for node in ("n1", "n2"))
-        if code == MIDDLE:
-            edges = _edges("in", t, data["v(in)"], vdd / 2, +1, 2)
-            window = (t >= edges[-2]) & (t <= edges[-1])
-            current = -np.trapezoid(data["i(vvdd)"][window], t[window]) / (edges[-1] - edges[-2])
+
+def _measured(ctx):
+    key = (str(ctx.workdir), ctx.corner, str(ctx.netlist))
+    if key not in _sweeps:
+        files = _sweep(ctx, list(range(CODES)))
+        _sweeps[key] = [_code_figures(files[code], ctx.vdd, code == CODES - 1) for code in range(CODES)]
+    return _sweeps[key]
+
+
+def table(ctx):
+    """Rising delay of every code into the lane's slicer-clock load, in seconds."""
+    return np.array([code["rise"] for code in _measured(ctx)])
+
+
+def run(ctx):
+    codes = _measured(ctx)
+    rise = np.array([code["rise"] for code in codes])
+    settle = max(code["settle"] for code in codes)
 
     # A delay still moving between the kept cycles means the nodes have not settled.
-    if settle.max() > 1e-12:
-        raise spice.SimulationError(f"delay: rising delay moves {settle.max() * 1e12:.2f} ps between cycles")
+    if settle > 1e-12:
+        raise spice.SimulationError(f"delay: rising delay moves {settle * 1e12:.2f} ps between cycles")
 
-    early, late, step = measure.delay_metrics(rise, middle=MIDDLE, ui=UI, codes=CODES)
-    worst_duty = duty[np.argmax(np.abs(duty - 0.5))]
+    early, late, step = measure.delay_metrics(rise, middle=MIDDLE_DELAY, ui=UI, codes=CODES)
+    duty = np.array([code["duty"] for code in codes])
+    middle = codes[MIDDLE_DELAY]
     return {
         "delay_early_ui": early,
         "delay_late_ui": late,
         "delay_step_ui": step,
-        "delay_mid_ps": float(rise[MIDDLE] * 1e12),
-        "delay_fall_mid_ps": float(fall[MIDDLE] * 1e12),
-        "delay_node_swing_ps": float(swing * 1e12),
-        "delay_duty_pct": float(worst_duty * 100),
-        "delay_current_ua": float(current * 1e6),
+        "delay_mid_ps": float(middle["rise"] * 1e12),
+        "delay_fall_mid_ps": float(middle["fall"] * 1e12),
+        "delay_node_swing_ps": float(codes[-1]["swing"] * 1e12),
+        "delay_duty_pct": float(duty[np.argmax(np.abs(duty - 0.5))] * 100),
+        "delay_current_ua": float(middle["current"] * 1e6),
     }
-
-
-def run(ctx):
-    return _figures(_deck(ctx, range(CODES)), ctx.vdd)

@@ -18,7 +18,7 @@ WORDS = 17
 def codes_text(ctx, codes):
     lines = [spice.code_sources("b", codes["band"], 4, ctx.vdd), spice.code_sources("f", codes["fine"], 8, ctx.vdd)]
     lines += [spice.code_sources("ca", codes["ctle1"], 3, ctx.vdd), spice.code_sources("cb", codes["ctle2"], 3, ctx.vdd)]
-    lines += [spice.code_sources("dly", codes["delay"], 6, ctx.vdd), f"vmute mute 0 {ctx.vdd if codes['mute'] else 0}"]
+    lines += [spice.code_sources("dly", codes["delay"], 7, ctx.vdd), f"vmute mute 0 {ctx.vdd if codes['mute'] else 0}"]
     for kind in ("td", "te"):
         for slicer in range(4):
             trim = codes["trims"][kind][slicer] & 0x7F
@@ -28,7 +28,7 @@ def codes_text(ctx, codes):
 
 def lane_ports():
     names = ["padp", "padn", "iref"] + [f"b{k}" for k in range(4)] + [f"f{k}" for k in range(8)]
-    names += [f"ca{k}" for k in range(3)] + [f"cb{k}" for k in range(3)] + ["mute"] + [f"dly{k}" for k in range(6)]
+    names += [f"ca{k}" for k in range(3)] + [f"cb{k}" for k in range(3)] + ["mute"] + [f"dly{k}" for k in range(7)]
     names += [f"{kind}{slicer}_{bit}" for kind in ("td", "te") for slicer in range(4) for bit in range(7)]
     names += [f"dq{k}" for k in range(8)] + [f"eq{k}" for k in range(8)] + ["clk250", "clk250_e", "supply", "0"]
     return names

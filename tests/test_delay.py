@@ -1,0 +1,91 @@
+import numpy as np
+import pytest
+
+from rxbench import measure
+from rxbench.delay import paired_delays, slowest_swing
+
+PERIOD = 2e-9
+
+
+def clock(t, first, rise_delay=0.0, fall_delay=0.0, edge=60e-12, count=4, high=1.8):
+    """Trapezoid clock from zero, its rising and falling edges moved separately."""
+    knots_t, knots_v = [0.0], [0.0]
+    for k in range(count):
+        rise = first + k * PERIOD + rise_delay
+        fall = first + k * PERIOD + PERIOD / 2 + fall_delay
+        knots_t += [rise, rise + edge, fall, fall + edge]
+        knots_v += [0.0, high, high, 0.0]
+    return np.interp(t, knots_t, knots_v)
+
+
+def ramps(t, rise_time, fall_time, high=1.8):
+    """One slow rise at 1 ns and one slow fall at 3 ns, each a straight ramp."""
+    knots_t = [0.0, 1e-9, 1e-9 + rise_time, 3e-9, 3e-9 + fall_time, 5e-9]
+    return np.interp(t, knots_t, [0.0, 0.0, high, high, 0.0, 0.0])
+
+
+T = np.arange(0.0, 12e-9, 1e-12)
+
+
+# DELAYS PAIRED BY COUNT
+
+def test_delay_longer_than_a_period_is_not_folded():
+    source = clock(T, 0.1e-9)
+    target = clock(T, 0.1e-9, rise_delay=2.3e-9, fall_delay=2.3e-9)
+    delays = paired_delays(T, source, target, 0.9, +1, 3)
+    assert delays == pytest.approx([2.3e-9] * 3, abs=0.1e-12)
+
+
+def test_rising_and_falling_delays_are_kept_apart():
+    source = clock(T, 0.1e-9)
+    target = clock(T, 0.1e-9, rise_delay=400e-12, fall_delay=250e-12)
+    assert paired_delays(T, source, target, 0.9, +1, 2)[-1] == pytest.approx(400e-12, abs=0.1e-12)
+    assert paired_delays(T, source, target, 0.9, -1, 2)[-1] == pytest.approx(250e-12, abs=0.1e-12)
+
+
+def test_pairing_fails_on_missing_or_extra_edges():
+    source = clock(T, 0.1e-9)
+    late = clock(T, 0.1e-9, rise_delay=2.3e-9, fall_delay=2.3e-9, count=2)
+    with pytest.raises(ValueError, match="expected 3"):
+        paired_delays(T, source, late, 0.9, +1, 3)
+    glitch = clock(T, 0.1e-9, rise_delay=300e-12, fall_delay=300e-12, count=5)
+    with pytest.raises(ValueError, match="5 target edges against 4"):
+        paired_delays(T, source, glitch, 0.9, +1, 3)
+    with pytest.raises(ValueError, match="at least 1"):
+        paired_delays(T, source, source, 0.9, +1, 0)
+    with pytest.raises(ValueError, match="NaN"):
+        paired_delays(T, np.where(T > 5e-9, np.nan, source), source, 0.9, +1, 2)
+
+
+def test_target_ahead_of_its_source_fails():
+    source = clock(T, 0.5e-9)
+    early = clock(T, 0.3e-9)
+    with pytest.raises(ValueError, match="before its source"):
+        paired_delays(T, source, early, 0.9, +1, 2)
+
+
+# NODE SWING
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 300e-12), (300e-12, 100e-12)])
+def test_slowest_swing_takes_the_slower_edge_in_both_orders(rise, fall):
+    assert slowest_swing(T, ramps(T, rise, fall), 1.8) == pytest.approx(0.8 * 300e-12, abs=0.5e-12)
+
+
+def test_swing_of_a_node_that_never_switches_fails():
+    with pytest.raises(ValueError, match="no complete"):
+        slowest_swing(T, np.full(T.size, 0.9), 1.8)
+
+
+# 128 CODES
+
+def test_delay_metrics_at_128_codes():
+    delays = 300e-12 + np.arange(128) * 4e-12
+    early, late, step = measure.delay_metrics(delays, middle=64, codes=128)
+    assert (early, late, step) == pytest.approx((0.512, 0.504, 0.008), abs=1e-12)
+
+
+def test_delay_metrics_128_codes_reject_a_short_table():
+    with pytest.raises(ValueError, match="128 codes"):
+        measure.delay_metrics(np.zeros(127), middle=64, codes=128)
+    with pytest.raises(ValueError, match="middle"):
+        measure.delay_metrics(np.zeros(128), middle=128, codes=128)

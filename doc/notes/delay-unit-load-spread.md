@@ -15,3 +15,5 @@ The LSB now sits on the first node only, so one unit a step is shared by the two
 ## Open point
 
 The slowest loaded node still swings in about 710 ps (10-90) at ss at code 63, against the 300 ps target. With two nodes sharing the delay, 0.3 UI at ff and a spread of 2.1 need about 370 ps of added delay a node at ss, which no 300 ps ramp gives. The nodes do settle within the half period, so the delay does not move between cycles (less than 1 ps in the bench). Meeting 300 ps would take more loaded nodes or a smaller corner spread.
+
+The seven-bit cell with eight loaded nodes takes this up (design note "Delay: seventh bit for the margin scan, and node swing at ss").
