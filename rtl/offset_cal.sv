@@ -1,0 +1,109 @@
+// Successive approximation of the eight slicer trims against the muted front end.
+module offset_cal #(
+  parameter int MUTE_WORDS   = 16,    // CTLE mute settling
+  parameter int SETTLE_WORDS = 4,     // trim to word latency
+  parameter int VOTE_WORDS   = 4      // 8 samples a slicer a word, 32 a step
+) (
+  input  logic        clk,            // word clock
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic [31:0] data_word,
+  input  logic [31:0] edge_word,
+  output logic        mute,
+  output logic [63:0] trim,
+  output logic        finished,
+  output logic        at_rail
+);
+
+  typedef enum logic [1:0] {IDLE, SETTLE, VOTE, DONE} state_t;
+
+  state_t     state;
+  logic [7:0] code [8];              // offset binary, 128 is trim 0
+  logic [5:0] ones [8];
+  logic [2:0] bit_index;
+  logic [4:0] words;
+
+  // SAMPLES A SLICER
+  // Slicer k gives bits k and k+4 of every byte.
+  logic [3:0] word_ones [8];
+
+  always_comb
+    for (int s = 0; s < 8; s++) begin
+      word_ones[s] = '0;
+      for (int b = 0; b < 4; b++) begin
+        word_ones[s] = word_ones[s] + 4'(s < 4 ? data_word[8*b + s]     : edge_word[8*b + s - 4]);
+        word_ones[s] = word_ones[s] + 4'(s < 4 ? data_word[8*b + s + 4] : edge_word[8*b + s]);
+      end
+    end
+
+  always_comb
+    for (int s = 0; s < 8; s++)
+      trim[8*s +: 8] = code[s] ^ 8'h80;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state     <= IDLE;
+      mute      <= 1'b0;
+      finished  <= 1'b0;
+      at_rail   <= 1'b0;
+      bit_index <= '0;
+      words     <= '0;
+      for (int s = 0; s < 8; s++) begin
+        code[s] <= 8'd128;
+        ones[s] <= '0;
+      end
+    end else if (start) begin
+      state     <= SETTLE;
+      mute      <= 1'b1;
+      finished  <= 1'b0;
+      at_rail   <= 1'b0;
+      bit_index <= 3'd7;
+      words     <= 5'(MUTE_WORDS - 1);
+      for (int s = 0; s < 8; s++) begin
+        code[s] <= 8'd128;
+        ones[s] <= '0;
+      end
+    end else
+      case (state)
+        SETTLE:
+          if (words == 0) begin
+            state <= VOTE;
+            words <= 5'(VOTE_WORDS - 1);
+            for (int s = 0; s < 8; s++)
+              ones[s] <= '0;
+          end else
+            words <= words - 5'd1;
+
+        // a slicer that mostly reads one has its threshold below zero, so the trial bit stays
+        VOTE: begin
+          for (int s = 0; s < 8; s++)
+            ones[s] <= ones[s] + 6'(word_ones[s]);
+          if (words == 0) begin
+            for (int s = 0; s < 8; s++) begin
+              logic [7:0] kept;
+              kept = ones[s] + 6'(word_ones[s]) >= 6'(VOTE_WORDS * 4) ? code[s] : code[s] & ~(8'd1 << bit_index);
+              code[s] <= bit_index == 0 ? kept : kept | (8'd1 << (bit_index - 3'd1));
+            end
+            if (bit_index == 0)
+              state <= DONE;
+            else begin
+              bit_index <= bit_index - 3'd1;
+              words     <= 5'(SETTLE_WORDS - 1);
+              state     <= SETTLE;
+            end
+          end else
+            words <= words - 5'd1;
+        end
+
+        DONE: begin
+          mute     <= 1'b0;
+          finished <= 1'b1;
+          for (int s = 0; s < 8; s++)
+            if (code[s] == 8'd0 || code[s] == 8'd255)
+              at_rail <= 1'b1;
+        end
+
+        default: ;
+      endcase
+
+endmodule

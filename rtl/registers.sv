@@ -1,0 +1,134 @@
+// Host register file on the word clock, with an override on every code.
+module registers (
+  input  logic        clk,            // word clock
+  input  logic        rst_n,
+  input  logic        bus_write,
+  input  logic [5:0]  bus_addr,
+  input  logic [31:0] bus_wdata,
+  output logic [31:0] bus_rdata,
+
+  // control
+  output logic        restart,
+  output logic        prbs_test,
+  output logic        pattern,
+  output logic        loopback,
+  output logic        clear_errors,
+  output logic        inject,
+
+  // host codes
+  output logic [2:0]  ctle1,
+  output logic [2:0]  ctle2,
+  output logic [6:0]  delay,
+
+  // overrides
+  output logic        band_override,
+  output logic [3:0]  band_value,
+  output logic        fine_override,
+  output logic [7:0]  fine_value,
+  output logic        mute_override,
+  output logic        mute_value,
+  output logic [7:0]  trim_override,
+  output logic [63:0] trim_value,
+
+  // status
+  input  logic [15:0] status,
+  input  logic [2:0]  state,
+  input  logic [3:0]  error_code,
+  input  logic [31:0] error_count,
+  input  logic [15:0] lock_ticks,
+  input  logic [15:0] last_count,
+  input  logic [3:0]  band,
+  input  logic [7:0]  fine,
+  input  logic        mute,
+  input  logic [63:0] trim
+);
+
+  // ADDRESS MAP
+  localparam logic [5:0] CONTROL = 6'd0, STATUS = 6'd1, STATE = 6'd2, ERROR_CODE = 6'd3,
+                         ERROR_COUNT = 6'd4, LOCK_TIME = 6'd5, FREQ_COUNT = 6'd6,
+                         BAND = 6'd7, FINE = 6'd8, MUTE = 6'd9, TRIM = 6'd10,
+                         CTLE1 = 6'd18, CTLE2 = 6'd19, DELAY = 6'd20;
+
+  // WRITES
+  // restart, clear_errors and inject are pulses of one word clock.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      restart       <= 1'b0;
+      prbs_test     <= 1'b0;
+      pattern       <= 1'b0;
+      loopback      <= 1'b0;
+      clear_errors  <= 1'b0;
+      inject        <= 1'b0;
+      ctle1         <= 3'd0;
+      ctle2         <= 3'd0;
+      delay         <= 7'd64;
+      band_override <= 1'b0;
+      band_value    <= 4'd8;
+      fine_override <= 1'b0;
+      fine_value    <= 8'd128;
+      mute_override <= 1'b0;
+      mute_value    <= 1'b0;
+      trim_override <= '0;
+      trim_value    <= '0;
+    end else begin
+      restart      <= 1'b0;
+      clear_errors <= 1'b0;
+      inject       <= 1'b0;
+      if (bus_write)
+        case (bus_addr)
+          CONTROL: begin
+            restart      <= bus_wdata[0];
+            prbs_test    <= bus_wdata[1];
+            pattern      <= bus_wdata[2];
+            loopback     <= bus_wdata[3];
+            clear_errors <= bus_wdata[4];
+            inject       <= bus_wdata[5];
+          end
+          BAND: {band_override, band_value} <= {bus_wdata[31], bus_wdata[3:0]};
+          FINE: {fine_override, fine_value} <= {bus_wdata[31], bus_wdata[7:0]};
+          MUTE: {mute_override, mute_value} <= {bus_wdata[31], bus_wdata[0]};
+          CTLE1: ctle1 <= bus_wdata[2:0];
+          CTLE2: ctle2 <= bus_wdata[2:0];
+          DELAY: delay <= bus_wdata[6:0];
+          default:
+            for (int i = 0; i < 8; i++)
+              if (bus_addr == TRIM + 6'(i)) begin
+                trim_override[i]      <= bus_wdata[31];
+                trim_value[8*i +: 8]  <= bus_wdata[7:0];
+              end
+        endcase
+    end
+
+  // READS, one word clock after the address
+  logic [31:0] read_data;
+
+  always_comb begin
+    read_data = '0;
+    case (bus_addr)
+      CONTROL:     read_data = {28'd0, loopback, pattern, prbs_test, 1'b0};
+      STATUS:      read_data = {16'd0, status};
+      STATE:       read_data = {29'd0, state};
+      ERROR_CODE:  read_data = {28'd0, error_code};
+      ERROR_COUNT: read_data = error_count;
+      LOCK_TIME:   read_data = {16'd0, lock_ticks};
+      FREQ_COUNT:  read_data = {16'd0, last_count};
+      BAND:        read_data = {band_override, 7'd0, 4'd0, band, 12'd0, band_value};
+      FINE:        read_data = {fine_override, 7'd0, fine, 8'd0, fine_value};
+      MUTE:        read_data = {mute_override, 7'd0, 7'd0, mute, 15'd0, mute_value};
+      CTLE1:       read_data = {29'd0, ctle1};
+      CTLE2:       read_data = {29'd0, ctle2};
+      DELAY:       read_data = {25'd0, delay};
+      default:
+        for (int i = 0; i < 8; i++)
+          if (bus_addr == TRIM + 6'(i))
+            read_data = {trim_override[i], 7'd0, trim[8*i +: 8], 8'd0, trim_value[8*i +: 8]};
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      bus_rdata <= '0;
+    else
+      bus_rdata <= read_data;
+
+endmodule

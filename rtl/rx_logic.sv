@@ -1,0 +1,202 @@
+// Receive lane logic: reset and clocks, training, CDR, PRBS and the host registers.
+module rx_logic (
+  input  logic        clk250,
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic [7:0]  dq,
+  input  logic [7:0]  eq,
+  input  logic        bus_write,
+  input  logic [5:0]  bus_addr,
+  input  logic [31:0] bus_wdata,
+  output logic [31:0] bus_rdata,
+  output logic        word_clk,
+  output logic [31:0] word,
+  output logic        locked,
+  output logic        demux_rst,
+  output logic [3:0]  band,
+  output logic [7:0]  fine,
+  output logic [2:0]  ctle1,
+  output logic [2:0]  ctle2,
+  output logic        mute,
+  output logic [6:0]  delay,
+  output logic [63:0] trim
+);
+
+  // RESETS
+  // demux_rst is released on ref_clk, because clk250 only starts once the demux divider runs.
+  // The clk250 and word domains are cleared with it and released on their own clocks.
+  logic [1:0] ref_sync;
+  logic       ref_rst_n;
+  logic [1:0] sync250;
+  logic       rst250_n;
+  logic [1:0] word_sync;
+  logic       word_rst_n;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n)
+      ref_sync <= '0;
+    else
+      ref_sync <= {ref_sync[0], 1'b1};
+
+  assign ref_rst_n = ref_sync[1];
+  assign demux_rst = !ref_rst_n;
+
+  always_ff @(posedge clk250 or negedge ref_rst_n)
+    if (!ref_rst_n)
+      sync250 <= '0;
+    else
+      sync250 <= {sync250[0], 1'b1};
+
+  assign rst250_n = sync250[1];
+
+  always_ff @(posedge word_clk or negedge rst250_n)
+    if (!rst250_n)
+      word_sync <= '0;
+    else
+      word_sync <= {word_sync[0], 1'b1};
+
+  assign word_rst_n = word_sync[1];
+
+  // TICK, 64 ref_clk cycles
+  logic [5:0] ref_divider;
+  logic       tick_toggle;
+  logic [2:0] tick_sync;
+  logic       tick;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      ref_divider <= '0;
+      tick_toggle <= 1'b0;
+    end else begin
+      ref_divider <= ref_divider + 6'd1;
+      if (ref_divider == '1)
+        tick_toggle <= ~tick_toggle;
+    end
+
+  always_ff @(posedge word_clk or negedge word_rst_n)
+    if (!word_rst_n)
+      tick_sync <= '0;
+    else
+      tick_sync <= {tick_sync[1:0], tick_toggle};
+
+  assign tick = tick_sync[2] != tick_sync[1];
+
+  // DESERIALIZER
+  logic [31:0] data_word;
+  logic [31:0] edge_word;
+
+  deserializer demux_words (
+    .clk250(clk250), .rst_n(rst250_n), .dq(dq), .eq(eq),
+    .word_clk(word_clk), .data_word(data_word), .edge_word(edge_word)
+  );
+
+  always_ff @(posedge word_clk or negedge word_rst_n)
+    if (!word_rst_n)
+      word <= '0;
+    else
+      word <= data_word;
+
+  // REGISTERS
+  logic        restart, prbs_test, pattern, loopback, clear_errors, inject;
+  logic        band_override, fine_override, mute_override;
+  logic [3:0]  band_value;
+  logic [7:0]  fine_value;
+  logic        mute_value;
+  logic [7:0]  trim_override;
+  logic [63:0] trim_value;
+  logic [15:0] status;
+  logic [2:0]  state;
+  logic [3:0]  error_code;
+  logic [31:0] error_count;
+  logic [15:0] lock_ticks;
+  logic [15:0] last_count;
+
+  registers host (
+    .clk(word_clk), .rst_n(word_rst_n),
+    .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
+    .restart(restart), .prbs_test(prbs_test), .pattern(pattern), .loopback(loopback),
+    .clear_errors(clear_errors), .inject(inject),
+    .ctle1(ctle1), .ctle2(ctle2), .delay(delay),
+    .band_override(band_override), .band_value(band_value),
+    .fine_override(fine_override), .fine_value(fine_value),
+    .mute_override(mute_override), .mute_value(mute_value),
+    .trim_override(trim_override), .trim_value(trim_value),
+    .status(status), .state(state), .error_code(error_code), .error_count(error_count),
+    .lock_ticks(lock_ticks), .last_count(last_count),
+    .band(band), .fine(fine), .mute(mute), .trim(trim)
+  );
+
+  // FREQUENCY ACQUISITION
+  logic       freq_start, band_found, freq_finished, freq_rail, freq_fold;
+  logic [3:0] search_band;
+  logic [7:0] search_fine;
+
+  freq_acq frequency (
+    .clk(word_clk), .rst_n(word_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
+    .clk250(clk250), .rst250_n(rst250_n), .start(freq_start | restart),
+    .band(search_band), .fine(search_fine), .band_found(band_found), .finished(freq_finished),
+    .at_rail(freq_rail), .fold_error(freq_fold), .last_count(last_count)
+  );
+
+  // OFFSET CALIBRATION
+  logic        cal_start, cal_mute, cal_finished, cal_rail;
+  logic [63:0] cal_trim;
+
+  offset_cal offsets (
+    .clk(word_clk), .rst_n(word_rst_n), .start(cal_start), .data_word(data_word), .edge_word(edge_word),
+    .mute(cal_mute), .trim(cal_trim), .finished(cal_finished), .at_rail(cal_rail)
+  );
+
+  // CDR
+  logic              cdr_load, cdr_run, cdr_track;
+  logic [7:0]        cdr_fine;
+  logic              balanced, balance_ready, lock_ok, lock_ready, misaligned;
+  logic signed [15:0] vote_sum;
+
+  cdr loop (
+    .clk(word_clk), .rst_n(word_rst_n), .data_word(data_word), .edge_word(edge_word),
+    .load(cdr_load), .initial_fine(search_fine), .run(cdr_run), .track(cdr_track),
+    .fine(cdr_fine), .balanced(balanced), .balance_ready(balance_ready),
+    .lock_ok(lock_ok), .lock_ready(lock_ready), .misaligned(misaligned), .vote_sum(vote_sum)
+  );
+
+  // PRBS
+  logic        synced, trained;
+  logic [6:0]  clean_words;
+  logic [31:0] generated;
+
+  prbs pattern_check (
+    .clk(word_clk), .rst_n(word_rst_n), .pattern(trained && pattern), .loopback(loopback),
+    .inject(inject), .clear(clear_errors), .data_word(data_word), .generated(generated),
+    .synced(synced), .error_count(error_count), .clean_words(clean_words)
+  );
+
+  // SEQUENCER
+  logic [7:0] relocks;
+
+  sequencer control (
+    .clk(word_clk), .rst_n(word_rst_n), .tick(tick), .restart(restart), .prbs_test(prbs_test),
+    .freq_start(freq_start), .band_found(band_found), .freq_finished(freq_finished), .freq_fold(freq_fold),
+    .cal_start(cal_start), .cal_finished(cal_finished), .cal_rail(cal_rail),
+    .cdr_load(cdr_load), .cdr_run(cdr_run), .cdr_track(cdr_track),
+    .balance_ready(balance_ready), .balanced(balanced), .lock_ready(lock_ready), .lock_ok(lock_ok),
+    .misaligned(misaligned), .prbs_synced(synced), .clean_words(clean_words),
+    .state(state), .error_code(error_code), .locked(locked), .trained(trained),
+    .relocks(relocks), .lock_ticks(lock_ticks)
+  );
+
+  assign status = {relocks, 1'b0, freq_rail, misaligned, lock_ok, synced, cdr_track, trained, locked};
+
+  // CODES TO THE LANE
+  logic in_loop;
+  assign in_loop = cdr_run || state == 3'd3 || state == 3'd4 || state == 3'd5 || state == 3'd6;
+
+  always_comb begin
+    band = band_override ? band_value : search_band;
+    fine = fine_override ? fine_value : in_loop ? cdr_fine : search_fine;
+    mute = mute_override ? mute_value : cal_mute;
+    for (int i = 0; i < 8; i++)
+      trim[8*i +: 8] = trim_override[i] ? trim_value[8*i +: 8] : cal_trim[8*i +: 8];
+  end
+
+endmodule
