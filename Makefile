@@ -1,9 +1,9 @@
 PYTHON ?= python3
 STAMP := build/.setup
 
-.PHONY: all setup channel cells test lane-tt blocks-tt signoff pending clean
+.PHONY: all setup channel cells logic test lane-tt blocks-tt signoff pending clean
 
-all: channel cells
+all: channel cells logic
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -24,6 +24,40 @@ cells: $(STAMP)
 	$(PYTHON) cells/gen/delay.py --out build/cells/delay.spice
 	$(PYTHON) cells/gen/demux.py --out build/cells/demux.spice
 	$(PYTHON) cells/gen/ring.py --out build/cells/ring.spice
+
+# LOGIC
+# Verilator binaries of the training harness and the self-checking bench, the Icarus reset
+# test, and a synthesis of rx_logic for sky130hd that must hold no latch.
+LOGIC_RTL := $(wildcard rtl/*.sv)
+MODEL_SV ?= $(wildcard model/*.sv)
+LOGIC_OUT := build/logic
+SKY130_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+VERILATOR_FLAGS := --binary --timing --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style
+
+logic: $(LOGIC_OUT)/train/Vtrain $(LOGIC_OUT)/tb/Vlogic_tb $(LOGIC_OUT)/reset/reset_tb.vvp $(LOGIC_OUT)/synth/rx_logic.v
+
+$(LOGIC_OUT)/train/Vtrain: tb/train.sv $(LOGIC_RTL) $(MODEL_SV)
+	@test -n "$(MODEL_SV)" || { echo "no lane model in model/"; exit 1; }
+	mkdir -p $(@D)
+	verilator $(VERILATOR_FLAGS) --top-module train -Mdir $(LOGIC_OUT)/train -o Vtrain tb/train.sv $(LOGIC_RTL) $(MODEL_SV)
+
+$(LOGIC_OUT)/tb/Vlogic_tb: tb/logic_tb.sv $(LOGIC_RTL) $(MODEL_SV)
+	@test -n "$(MODEL_SV)" || { echo "no lane model in model/"; exit 1; }
+	mkdir -p $(@D)
+	verilator $(VERILATOR_FLAGS) --top-module logic_tb -Mdir $(LOGIC_OUT)/tb -o Vlogic_tb tb/logic_tb.sv $(LOGIC_RTL) $(MODEL_SV)
+
+$(LOGIC_OUT)/reset/reset_tb.vvp: tb/reset_tb.sv $(LOGIC_RTL)
+	mkdir -p $(LOGIC_OUT)/reset
+	iverilog -g2012 -s reset_tb -o $@ tb/reset_tb.sv $(LOGIC_RTL)
+
+$(LOGIC_OUT)/synth/rx_logic.v: $(LOGIC_RTL)
+	mkdir -p $(LOGIC_OUT)/synth
+	yosys -q -l $(LOGIC_OUT)/synth/yosys.log -p "read_liberty -lib $(SKY130_LIB); read_slang $(LOGIC_RTL) --top rx_logic; \
+	  synth -top rx_logic -flatten; select -assert-none t:\$$*latch* t:\$$_DLATCH* t:\$$_SR_*; \
+	  dfflibmap -liberty $(SKY130_LIB); abc -liberty $(SKY130_LIB); opt_clean; \
+	  select -assert-none t:\$$*; check -assert; tee -o $(LOGIC_OUT)/synth/stat.txt stat -liberty $(SKY130_LIB); \
+	  write_verilog -noattr $(LOGIC_OUT)/synth/rx_logic.v.tmp"
+	mv $(LOGIC_OUT)/synth/rx_logic.v.tmp $@
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

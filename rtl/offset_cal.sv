@@ -36,6 +36,13 @@ module offset_cal #(
       end
     end
 
+  // a slicer that mostly reads one has its threshold below zero, so the trial bit stays
+  logic [7:0] kept [8];
+
+  always_comb
+    for (int s = 0; s < 8; s++)
+      kept[s] = ones[s] + 6'(word_ones[s]) >= 6'(VOTE_WORDS * 4) ? code[s] : code[s] & ~(8'd1 << bit_index);
+
   always_comb
     for (int s = 0; s < 8; s++)
       trim[8*s +: 8] = code[s] ^ 8'h80;
@@ -74,16 +81,12 @@ module offset_cal #(
           end else
             words <= words - 5'd1;
 
-        // a slicer that mostly reads one has its threshold below zero, so the trial bit stays
         VOTE: begin
           for (int s = 0; s < 8; s++)
             ones[s] <= ones[s] + 6'(word_ones[s]);
           if (words == 0) begin
-            for (int s = 0; s < 8; s++) begin
-              logic [7:0] kept;
-              kept = ones[s] + 6'(word_ones[s]) >= 6'(VOTE_WORDS * 4) ? code[s] : code[s] & ~(8'd1 << bit_index);
-              code[s] <= bit_index == 0 ? kept : kept | (8'd1 << (bit_index - 3'd1));
-            end
+            for (int s = 0; s < 8; s++)
+              code[s] <= bit_index == 0 ? kept[s] : kept[s] | (8'd1 << (bit_index - 3'd1));
             if (bit_index == 0)
               state <= DONE;
             else begin

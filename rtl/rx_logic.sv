@@ -166,7 +166,7 @@ module rx_logic (
   logic [31:0] generated;
 
   prbs pattern_check (
-    .clk(word_clk), .rst_n(word_rst_n), .pattern(trained && pattern), .loopback(loopback),
+    .clk(word_clk), .rst_n(word_rst_n), .pattern(pattern && (trained || prbs_test)), .loopback(loopback),
     .inject(inject), .clear(clear_errors), .data_word(data_word), .generated(generated),
     .synced(synced), .error_count(error_count), .clean_words(clean_words)
   );

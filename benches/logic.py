@@ -1,0 +1,188 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "logic"
+TB_BINARY = BUILD / "tb" / "Vlogic_tb"
+RESET_IMAGE = BUILD / "reset" / "reset_tb.vvp"
+PARAMS = ROOT / "model" / "params_tt.txt"
+
+CASE_LINE = re.compile(r"^case (\w+): (pass|fail)(?: (.*))?$")
+MEASURE_LINE = re.compile(r"^measure band=(\d+) fine=(\d+) mhz=(\d+\.\d+)$")
+RESET_LINE = re.compile(r"^(reset_unknowns|reset_checked_bits) = (\d+)$")
+VERILATOR_FINISH = re.compile(r"^- \S+: Verilog \$finish$")
+ICARUS_FINISH = re.compile(r"^\S+: \$finish called at \d+ \(\w+\)$")
+
+TARGET_MHZ = 500.0          # ring for 2 GBd at four bits a ring period
+EVENT_US = 70.0             # phase step or data stop, after lock in every case
+MEASURED_CODES = (64, 128)
+
+
+class BenchError(Exception):
+    pass
+
+
+# PARSERS
+def parse_case(text, name):
+    """The one case line of a bench run, as (passed, details)."""
+    found = []
+    for line in text.splitlines():
+        if not line.strip() or VERILATOR_FINISH.match(line):
+            continue
+        match = CASE_LINE.match(line)
+        if not match:
+            raise BenchError(f"unparsed line in case {name}: {line!r}")
+        found.append(match)
+    if len(found) != 1:
+        raise BenchError(f"case {name} printed {len(found)} case lines, expected 1")
+    match = found[0]
+    if match.group(1) != name:
+        raise BenchError(f"case {name} reported itself as {match.group(1)}")
+    return match.group(2) == "pass", match.group(3) or ""
+
+
+def parse_measure(text):
+    """Ring frequency in MHz for every band at each measured fine code."""
+    table = {}
+    for line in text.splitlines():
+        if not line.strip() or VERILATOR_FINISH.match(line):
+            continue
+        match = MEASURE_LINE.match(line)
+        if not match:
+            raise BenchError(f"unparsed line in the ring measurement: {line!r}")
+        table[int(match.group(1)), int(match.group(2))] = float(match.group(3))
+    missing = [(b, c) for c in MEASURED_CODES for b in range(16) if (b, c) not in table]
+    if missing:
+        raise BenchError(f"ring measurement lacks {len(missing)} points, first band {missing[0][0]} fine {missing[0][1]}")
+    return table
+
+
+def parse_reset(text):
+    """(unknown bits, checked bits) of the Icarus reset test."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.strip() or ICARUS_FINISH.match(line):
+            continue
+        match = RESET_LINE.match(line)
+        if not match:
+            raise BenchError(f"unparsed line in the reset test: {line!r}")
+        if match.group(1) in figures:
+            raise BenchError(f"reset test printed {match.group(1)} twice")
+        figures[match.group(1)] = int(match.group(2))
+    for name in ("reset_unknowns", "reset_checked_bits"):
+        if name not in figures:
+            raise BenchError(f"reset test printed no {name}")
+    return figures["reset_unknowns"], figures["reset_checked_bits"]
+
+
+# CASE PLAN
+def ring_places(table):
+    """Reference offsets in ppm that put the target where the cases need it."""
+    middle = [table[b, 128] for b in range(16)]
+    below = [b for b in range(15) if middle[b] <= TARGET_MHZ < middle[b + 1]]
+    if not below:
+        raise BenchError("no two bands bracket the target at the middle fine code")
+    low = below[0]
+    # halfway between two middle codes is the fine set's largest first step
+    worst = (middle[low] + middle[low + 1]) / 2.0
+    # half a percent below the upper band's middle code
+    edge = middle[low + 1] * 0.995
+    # with the fine MSB at half weight the middle code runs like code 64, and a target
+    # a percent below that makes the fine set step down across the fold
+    folded = min(range(16), key=lambda b: abs(table[b, 64] - TARGET_MHZ))
+    fold = table[folded, 64] * 0.99
+    return {
+        "worst": (worst / TARGET_MHZ - 1.0) * 1e6,
+        "edge": (edge / TARGET_MHZ - 1.0) * 1e6,
+        "fold": (fold / TARGET_MHZ - 1.0) * 1e6,
+    }
+
+
+def case_plan(places):
+    """Every case as (name, reference ppm, transmitter ppm against the reference, model plusargs)."""
+    worst, edge, fold = places["worst"], places["edge"], places["fold"]
+    return [
+        ("lock_0", worst, 0.0, []),
+        ("lock_p300", worst, 300.0, []),
+        ("lock_m300", worst, -300.0, []),
+        ("band_edge", edge, 0.0, []),
+        ("overshoot", worst, 300.0, ["+tx_phase_ui=0.5"]),
+        ("offset_rail", 0.0, 0.0, ["+offsets_mv=0,0,400,0,0,0,0,0"]),
+        ("cannot_reach", 0.0, 0.0, []),
+        ("relock_step", 0.0, 300.0, [f"+step_at_us={EVENT_US}", "+step_ui=0.5"]),
+        ("data_stop", 0.0, -300.0, [f"+stop_at_us={EVENT_US}"]),
+        ("prbs7_errors", 0.0, 0.0, []),
+        ("prbs31_errors", 0.0, 0.0, ["+pattern=prbs31"]),
+        ("overrides", 0.0, 0.0, []),
+        ("edge_late", 0.0, 0.0, []),
+        ("fine_fold", fold, 0.0, []),
+        ("payload_lock", 0.0, 0.0, []),
+    ]
+
+
+# RUNS
+def run(command, cwd):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"{Path(command[0]).name} exited {result.returncode}: {result.stderr.strip()[-400:]}")
+    return result.stdout
+
+
+def run_case(name, ref_ppm, tx_ppm, extra, params, workdir):
+    # the transmitter rides on the moved reference
+    tx_total = ((1.0 + ref_ppm * 1e-6) * (1.0 + tx_ppm * 1e-6) - 1.0) * 1e6
+    command = [
+        str(TB_BINARY), f"+params={params}", f"+case={name}", f"+ref_ppm={ref_ppm:.3f}",
+        f"+tx_ppm={tx_total:.3f}", f"+event_us={EVENT_US}", "+verilator+quiet", *extra,
+    ]
+    return parse_case(run(command, workdir), name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic bench around the lane model")
+    parser.add_argument("--params", type=Path, default=PARAMS)
+    parser.add_argument("--no-build", action="store_true", help="use the binaries as they are")
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.no_build:
+            run(["make", "-s", "logic"], ROOT)
+        for needed in (TB_BINARY, RESET_IMAGE, args.params):
+            if not Path(needed).is_file():
+                raise BenchError(f"missing {needed}")
+        params = Path(args.params).resolve()
+        workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+        workdir.mkdir(parents=True, exist_ok=True)
+
+        measure = [str(TB_BINARY), f"+params={params}", "+case=measure", "+verilator+quiet"]
+        places = ring_places(parse_measure(run(measure, workdir)))
+        print("ring places (ppm): " + " ".join(f"{k}={v:.0f}" for k, v in places.items()), file=sys.stderr)
+
+        failures = 0
+        cases = 0
+        for name, ref_ppm, tx_ppm, extra in case_plan(places):
+            passed, details = run_case(name, ref_ppm, tx_ppm, extra, params, workdir)
+            cases += 1
+            if not passed:
+                failures += 1
+            print(f"{'pass' if passed else 'MISS'} {name}: {details}", file=sys.stderr)
+
+        unknowns, checked = parse_reset(run(["vvp", "-n", str(RESET_IMAGE)], workdir))
+    except (BenchError, OSError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"reset_checked_bits = {checked}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

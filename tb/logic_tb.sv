@@ -1,0 +1,369 @@
+`timescale 1ps/1fs
+// Self-checking bench of the logic around the lane model, one case a run.
+module logic_tb;
+
+  // DUT AND MODEL
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        bus_write = 1'b0;
+  logic [5:0]  bus_addr = '0;
+  logic [31:0] bus_wdata = '0;
+  logic [31:0] bus_rdata;
+  logic        word_clk, locked, demux_rst, mute, clk250;
+  logic [31:0] word;
+  logic [3:0]  band, lane_band;
+  logic [7:0]  fine, lane_fine, dq, eq, logic_dq, logic_eq;
+  logic [2:0]  ctle1, ctle2;
+  logic [6:0]  delay;
+  logic [63:0] trim;
+  real         phase_error_ui;
+
+  rx_logic dut (
+    .clk250(clk250), .ref_clk(ref_clk), .rst_n(rst_n), .dq(logic_dq), .eq(logic_eq),
+    .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
+    .word_clk(word_clk), .word(word), .locked(locked), .demux_rst(demux_rst),
+    .band(band), .fine(fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay), .trim(trim)
+  );
+
+  lane_model lane (
+    .band(lane_band), .fine(lane_fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay),
+    .trim(trim), .demux_rst(demux_rst), .clk250(clk250), .dq(dq), .eq(eq), .phase_error_ui(phase_error_ui)
+  );
+
+  // CASE AND FAULTS
+  string case_name = "";
+  real   ref_ppm = 0.0;
+  real   tx_ppm = 0.0;
+  real   ref_phase_ps = 0.0;
+  real   event_us = 70.0;           // phase step or data stop
+  logic  band_stuck, fine_folded, edge_late;
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "no +case");
+    void'($value$plusargs("ref_ppm=%f", ref_ppm));
+    void'($value$plusargs("tx_ppm=%f", tx_ppm));
+    void'($value$plusargs("ref_phase_ps=%f", ref_phase_ps));
+    void'($value$plusargs("event_us=%f", event_us));
+  end
+
+  assign band_stuck  = case_name == "cannot_reach";
+  assign fine_folded = case_name == "fine_fold";
+  assign edge_late   = case_name == "edge_late";
+
+  // Ring that cannot reach: band bits 3 and 2 stuck at zero.
+  // Folded fine table: the fine MSB carries half its weight, so code 128 runs like code 64.
+  assign lane_band = band_stuck ? {2'b00, band[1:0]} : band;
+  assign lane_fine = fine_folded && fine[7] ? {1'b0, fine[6:0]} + 8'd64 : fine;
+
+  logic [7:0] last_eq = '0;
+  logic [7:0] flip = '0;
+
+  always_ff @(posedge clk250)
+    last_eq <= eq;
+
+  assign logic_eq = edge_late ? {eq[3:0], last_eq[7:4]} : eq;
+  assign logic_dq = dq ^ flip;
+
+  // REFERENCE
+  initial begin
+    #(ref_phase_ps);
+    forever #(8000.0 / (1.0 + ref_ppm * 1e-6)) ref_clk = ~ref_clk;
+  end
+
+  // BUS
+  task automatic write_register(input logic [5:0] address, input logic [31:0] data);
+    @(negedge word_clk);
+    bus_addr  = address;
+    bus_wdata = data;
+    bus_write = 1'b1;
+    @(negedge word_clk);
+    bus_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [5:0] address, output logic [31:0] data);
+    @(negedge word_clk);
+    bus_addr = address;
+    @(negedge word_clk);
+    data = bus_rdata;
+  endtask
+
+  // MONITORS
+  // A cycle slip shows as a jump of the wrapped phase error by more than half a UI.
+  real    last_phase = 0.0;
+  int     slips_after_gear = 0;
+  logic   geared = 1'b0;
+  real    gear_us = -1.0;
+  real    lock_us = -1.0;
+  int     lock_drops = 0;
+  logic   was_locked = 1'b0;
+  real    last_edge_ps = 0.0;
+  real    period_sum_ps = 0.0;
+  int     period_count = 0;
+
+  always @(posedge clk250) begin
+    if (geared && (phase_error_ui - last_phase > 0.5 || last_phase - phase_error_ui > 0.5))
+      slips_after_gear++;
+    last_phase = phase_error_ui;
+    if (dut.cdr_track && !geared) begin
+      geared  = 1'b1;
+      gear_us = $realtime / 1e6;
+    end
+    if (last_edge_ps > 0.0) begin
+      period_sum_ps += $realtime - last_edge_ps;
+      period_count++;
+    end
+    last_edge_ps = $realtime;
+  end
+
+  always @(posedge locked)
+    if (lock_us < 0.0)
+      lock_us = $realtime / 1e6;
+
+  always @(negedge locked)
+    if (rst_n)
+      lock_drops++;
+
+  function automatic real now_us();
+    return $realtime / 1e6;
+  endfunction
+
+  // ring error against the transmitter over the periods since the last clear, ppm
+  function automatic real ring_ppm();
+    real tx_period;
+    tx_period = 8.0 * 500.0 / (1.0 + tx_ppm * 1e-6);
+    return period_count == 0 ? 1e6 : (tx_period / (period_sum_ps / period_count) - 1.0) * 1e6;
+  endfunction
+
+  task automatic clear_period();
+    period_sum_ps = 0.0;
+    period_count  = 0;
+  endtask
+
+  task automatic wait_us(input real us);
+    #(us * 1e6);
+  endtask
+
+  task automatic wait_lock(input real limit_us);
+    while (!locked && now_us() < limit_us)
+      wait_us(0.1);
+  endtask
+
+  task automatic wait_failed(input real limit_us);
+    while (dut.state != 3'd7 && now_us() < limit_us)
+      wait_us(0.1);
+  endtask
+
+  task automatic report(input logic pass, input string details);
+    $display("case %s: %s %s", case_name, pass ? "pass" : "fail", details);
+  endtask
+
+  // inject single bit errors on the data bits, one every 20 clk250 cycles
+  task automatic inject_lane_errors(input int count);
+    for (int i = 0; i < count; i++) begin
+      repeat (20) @(negedge clk250);
+      flip = 8'd1 << (i % 8);
+      @(negedge clk250);
+      flip = '0;
+    end
+  endtask
+
+  // CASES
+  logic [31:0] value;
+  logic        pass;
+  string       details;
+  int          errors_read, loop_errors;
+  real         ppm;
+  logic [3:0]  trained_band;
+
+  initial begin
+    #100000;
+    rst_n = 1'b1;
+    repeat (4) @(posedge word_clk);
+
+    case (case_name)
+
+      // ring table for the bench to place the target
+      "measure": begin
+        for (int code = 64; code <= 128; code += 64)
+          for (int b = 0; b < 16; b++) begin
+            write_register(6'd7, 32'h8000_0000 | 32'(b));
+            write_register(6'd8, 32'h8000_0000 | 32'(code));
+            wait_us(0.3);
+            clear_period();
+            wait_us(1.0);
+            $display("measure band=%0d fine=%0d mhz=%.4f", b, code, 2.0e6 / (period_sum_ps / period_count));
+          end
+        $finish;
+      end
+
+      // reach lock, hold it for 10 us without a slip
+      "lock_0", "lock_p300", "lock_m300", "overshoot", "band_edge": begin
+        wait_lock(60.0);
+        value = fine;
+        wait_us(8.0);
+        clear_period();
+        wait_us(2.0);
+        ppm = ring_ppm();
+        pass = lock_us > 0.0 && dut.error_code == 0 && slips_after_gear == 0 && lock_drops == 0
+               && ppm < 150.0 && ppm > -150.0 && value >= 16 && value <= 239;
+        $sformat(details, "lock_time_us=%.3f band=%0d fine=%0d slips_after_gear=%0d drops=%0d ring_ppm=%.0f error_code=%0d gear_us=%.3f",
+                 lock_us, band, value, slips_after_gear, lock_drops, ppm, dut.error_code, gear_us);
+        report(pass, details);
+      end
+
+      "offset_rail": begin
+        wait_failed(60.0);
+        pass = dut.state == 3'd7 && dut.error_code == 4'd5 && lock_us < 0.0;
+        $sformat(details, "error_code=%0d state=%0d at_us=%.3f", dut.error_code, dut.state, now_us());
+        report(pass, details);
+      end
+
+      "cannot_reach": begin
+        wait_failed(80.0);
+        pass = dut.state == 3'd7 && dut.error_code == 4'd3 && lock_us < 0.0;
+        $sformat(details, "error_code=%0d state=%0d at_us=%.3f band=%0d fine=%0d", dut.error_code, dut.state,
+                 now_us(), band, fine);
+        report(pass, details);
+      end
+
+      "fine_fold": begin
+        wait_failed(60.0);
+        pass = dut.state == 3'd7 && dut.error_code == 4'd4 && lock_us < 0.0;
+        $sformat(details, "error_code=%0d state=%0d at_us=%.3f band=%0d fine=%0d", dut.error_code, dut.state,
+                 now_us(), band, fine);
+        report(pass, details);
+      end
+
+      "edge_late": begin
+        wait_failed(80.0);
+        pass = dut.state == 3'd7 && dut.error_code == 4'd7 && lock_us < 0.0;
+        $sformat(details, "error_code=%0d state=%0d at_us=%.3f", dut.error_code, dut.state, now_us());
+        report(pass, details);
+      end
+
+      // transmitter phase steps by half a UI at event_us
+      "relock_step": begin
+        wait_lock(event_us);
+        pass = locked;
+        while (now_us() < event_us + 0.5)
+          wait_us(0.1);
+        wait_lock(event_us + 10.0);
+        pass = pass && locked;
+        value = 32'(dut.relocks);
+        wait_us(5.0);
+        pass = pass && locked && dut.error_code == 0;
+        $sformat(details, "lock_time_us=%.3f relocks=%0d drops=%0d locked_at_end=%0d error_code=%0d",
+                 lock_us, value, lock_drops, locked, dut.error_code);
+        report(pass, details);
+      end
+
+      // transmitter stops at event_us: lock must drop, and the sequencer must end in an error
+      "data_stop": begin
+        wait_lock(event_us);
+        pass = locked;
+        while (now_us() < event_us + 5.0)
+          wait_us(0.1);
+        pass = pass && !locked;
+        wait_failed(event_us + 40.0);
+        pass = pass && dut.state == 3'd7 && dut.error_code == 4'd6;
+        $sformat(details, "lock_time_us=%.3f drops=%0d error_code=%0d state=%0d at_us=%.3f",
+                 lock_us, lock_drops, dut.error_code, dut.state, now_us());
+        report(pass, details);
+      end
+
+      // errors on the lane and from the generator in loopback, counted exactly
+      "prbs7_errors", "prbs31_errors": begin
+        logic [31:0] test_mode;
+        test_mode = case_name == "prbs31_errors" ? 32'h6 : 32'h2;
+        write_register(6'd0, test_mode);
+        wait_lock(60.0);
+        wait_us(1.0);
+        pass = locked;
+        write_register(6'd0, test_mode | 32'h10);
+        inject_lane_errors(10);
+        wait_us(1.0);
+        read_register(6'd4, value);
+        errors_read = value;
+        pass = pass && errors_read == 10;
+
+        write_register(6'd0, test_mode | 32'h8);
+        wait_us(2.0);
+        write_register(6'd0, test_mode | 32'h18);
+        for (int i = 0; i < 7; i++) begin
+          write_register(6'd0, test_mode | 32'h28);
+          repeat (8) @(posedge word_clk);
+        end
+        wait_us(0.5);
+        read_register(6'd4, value);
+        loop_errors = value;
+        pass = pass && loop_errors == 7;
+        $sformat(details, "lock_time_us=%.3f lane_errors=%0d of 10 loopback_errors=%0d of 7",
+                 lock_us, errors_read, loop_errors);
+        report(pass, details);
+      end
+
+      // every code follows its override and returns to the logic's value
+      "overrides": begin
+        logic [63:0] trims;
+        wait_lock(60.0);
+        pass = locked;
+        trained_band = band;
+        write_register(6'd7, 32'h8000_0000 | 32'(trained_band ^ 4'd5));
+        write_register(6'd8, 32'h8000_0025);
+        write_register(6'd9, 32'h8000_0001);
+        for (int i = 0; i < 8; i++)
+          write_register(6'd10 + 6'(i), 32'h8000_0000 | 32'(8'(17 * i - 60)));
+        write_register(6'd18, 32'd5);
+        write_register(6'd19, 32'd3);
+        write_register(6'd20, 32'd99);
+        repeat (2) @(posedge word_clk);
+        for (int i = 0; i < 8; i++)
+          trims[8*i +: 8] = 8'(17 * i - 60);
+        pass = pass && band == (trained_band ^ 4'd5) && fine == 8'h25 && mute && trim == trims
+               && ctle1 == 3'd5 && ctle2 == 3'd3 && delay == 7'd99;
+        read_register(6'd8, value);
+        pass = pass && value == {1'b1, 7'd0, 8'h25, 8'd0, 8'h25};
+        read_register(6'd13, value);
+        pass = pass && value == {1'b1, 7'd0, trims[31:24], 8'd0, trims[31:24]};
+        read_register(6'd20, value);
+        pass = pass && value == 32'd99;
+
+        write_register(6'd7, 32'd0);
+        write_register(6'd8, 32'd0);
+        write_register(6'd9, 32'd0);
+        for (int i = 0; i < 8; i++)
+          write_register(6'd10 + 6'(i), 32'd0);
+        repeat (2) @(posedge word_clk);
+        pass = pass && band == dut.search_band && (fine == dut.cdr_fine || fine == dut.search_fine)
+               && mute == dut.cal_mute && trim == dut.cal_trim && band == trained_band;
+        $sformat(details, "lock_time_us=%.3f band=%0d fine=%0d mute=%0d ctle1=%0d ctle2=%0d delay=%0d",
+                 lock_us, band, fine, mute, ctle1, ctle2, delay);
+        report(pass, details);
+      end
+
+      // After training, a checker out of sync (payload) must not drop lock outside the PRBS test mode.
+      "payload_lock": begin
+        wait_lock(60.0);
+        pass = locked;
+        wait_us(1.0);
+        write_register(6'd0, 32'h4);
+        value = lock_drops;
+        wait_us(20.0);
+        pass = pass && locked && lock_drops == value && !dut.synced;
+        value = lock_drops - value;
+        write_register(6'd0, 32'h6);
+        wait_us(2.0);
+        pass = pass && !locked;
+        $sformat(details, "lock_time_us=%.3f drops_in_data_mode=%0d checker_synced=%0d locked_in_test_mode=%0d",
+                 lock_us, value, dut.synced, locked);
+        report(pass, details);
+      end
+
+      default:
+        $fatal(1, "unknown case %s", case_name);
+    endcase
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,84 @@
+from pathlib import Path
+
+import pytest
+
+import logic
+
+CASES = Path(__file__).resolve().parent / "cases" / "logic"
+
+
+def text(name):
+    return (CASES / name).read_text()
+
+
+# CASE LINES
+
+def test_passed_case_is_read_with_its_details():
+    passed, details = logic.parse_case(text("case_pass.log"), "lock_p300")
+    assert passed
+    assert "lock_time_us=37.640" in details
+
+
+def test_failed_case_is_read_as_failed():
+    passed, details = logic.parse_case(text("case_fail.log"), "edge_late")
+    assert not passed
+    assert "error_code=6" in details
+
+
+def test_case_under_another_name_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_case(text("case_pass.log"), "lock_m300")
+
+
+def test_garbled_case_log_fails():
+    with pytest.raises(logic.BenchError, match="unparsed"):
+        logic.parse_case(text("case_garbled.log"), "lock_p300")
+
+
+def test_truncated_case_log_fails():
+    with pytest.raises(logic.BenchError, match="0 case lines"):
+        logic.parse_case(text("case_truncated.log"), "lock_p300")
+
+
+# RESET TEST
+
+def test_reset_figures_are_read():
+    assert logic.parse_reset(text("reset_pass.log")) == (3, 2363)
+
+
+def test_truncated_reset_log_fails():
+    with pytest.raises(logic.BenchError, match="reset_checked_bits"):
+        logic.parse_reset(text("reset_truncated.log"))
+
+
+def test_reset_log_with_a_foreign_line_fails():
+    with pytest.raises(logic.BenchError, match="unparsed"):
+        logic.parse_reset(text("reset_pass.log") + "VCD warning: something\n")
+
+
+# RING PLACES
+
+def test_ring_places_on_a_known_table():
+    # 330 MHz at band 0, 6.3 % a band, code 64 2.4 % below code 128:
+    # bands 6 and 7 bracket 500 MHz at 476.3 and 506.3 MHz
+    places = logic.ring_places(logic.parse_measure(text("measure.log")))
+    assert places["worst"] == pytest.approx(-17771.0, abs=1.0)
+    assert places["edge"] == pytest.approx(7163.2, abs=1.0)
+    assert places["fold"] == pytest.approx(-21948.3, abs=1.0)
+
+
+def test_ring_places_do_not_depend_on_line_order():
+    lines = text("measure.log").splitlines()
+    shuffled = "\n".join(reversed(lines)) + "\n"
+    assert logic.ring_places(logic.parse_measure(shuffled)) == logic.ring_places(logic.parse_measure(text("measure.log")))
+
+
+def test_short_ring_measurement_fails():
+    with pytest.raises(logic.BenchError, match="lacks 1 points"):
+        logic.parse_measure(text("measure_short.log"))
+
+
+def test_ring_that_never_brackets_the_target_fails():
+    table = {(b, c): 300.0 + b for b in range(16) for c in logic.MEASURED_CODES}
+    with pytest.raises(logic.BenchError, match="bracket"):
+        logic.ring_places(table)
