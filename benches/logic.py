@@ -133,13 +133,23 @@ def run(command, cwd):
     return result.stdout
 
 
+def ctle_codes(params):
+    """CTLE codes of the pulse responses in a parameter file, 0 where it names none."""
+    codes = {"ctle1": 0, "ctle2": 0}
+    for line in Path(params).read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if len(fields) >= 2 and fields[0] in codes:
+            codes[fields[0]] = int(fields[1])
+    return codes
+
+
 def run_case(name, ref_ppm, tx_ppm, extra, params, workdir):
     # the transmitter rides on the moved reference
     tx_total = ((1.0 + ref_ppm * 1e-6) * (1.0 + tx_ppm * 1e-6) - 1.0) * 1e6
     command = [
         str(TB_BINARY), f"+params={params}", f"+case={name}", f"+ref_ppm={ref_ppm:.3f}",
         f"+tx_ppm={tx_total:.3f}", f"+event_us={EVENT_US}", "+verilator+quiet", *extra,
-    ]
+    ] + [f"+{key}={code}" for key, code in ctle_codes(params).items()]
     return parse_case(run(command, workdir), name)
 
 
@@ -160,6 +170,7 @@ def main(argv=None):
         workdir.mkdir(parents=True, exist_ok=True)
 
         measure = [str(TB_BINARY), f"+params={params}", "+case=measure", "+verilator+quiet"]
+        measure += [f"+{key}={code}" for key, code in ctle_codes(params).items()]
         places = ring_places(parse_measure(run(measure, workdir)))
         print("ring places (ppm): " + " ".join(f"{k}={v:.0f}" for k, v in places.items()), file=sys.stderr)
 

@@ -20,8 +20,7 @@ module cdr #(
   output logic        balance_ready,  // pulse at the end of a balance window
   output logic        lock_ok,        // latest lock window: transitions, balanced votes, edges aligned
   output logic        lock_ready,     // pulse at the end of a lock window
-  output logic        misaligned,     // latest lock window: edge bits disagree with steady data
-  output logic signed [15:0] vote_sum
+  output logic        misaligned      // latest lock window: edge bits disagree with steady data
 );
 
   // PHASE DETECTOR
@@ -95,6 +94,9 @@ module cdr #(
     end
 
   // BALANCE AND LOCK WINDOWS
+  localparam logic signed [15:0] BALANCE_LIMIT = 16'(BALANCE_WORDS / 4);
+  localparam logic signed [15:0] LOCK_LIMIT    = 16'(LOCK_WORDS / 4);
+
   logic [7:0]         balance_words;
   logic signed [15:0] balance_sum;
   logic [7:0]         balance_votes;
@@ -103,6 +105,20 @@ module cdr #(
   logic [15:0]        transitions;
   logic [15:0]        steady_total;
   logic [15:0]        odd_total;
+
+  logic signed [15:0] vote_wide, balance_next, lock_next;
+  logic [7:0]         votes_next;
+  logic [15:0]        transitions_next, steady_next, odd_next;
+  logic               odd_next_high;
+
+  assign vote_wide        = 16'(vote);
+  assign balance_next     = balance_sum + vote_wide;
+  assign votes_next       = balance_votes + 8'(vote != 0);
+  assign lock_next        = lock_sum + vote_wide;
+  assign transitions_next = transitions + 16'(early_count) + 16'(late_count);
+  assign steady_next      = steady_total + 16'(steady_count);
+  assign odd_next         = odd_total + 16'(odd_count);
+  assign odd_next_high    = {odd_next, 2'b00} > {2'b00, steady_next};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -119,7 +135,6 @@ module cdr #(
       lock_ok       <= 1'b0;
       lock_ready    <= 1'b0;
       misaligned    <= 1'b0;
-      vote_sum      <= '0;
     end else begin
       balance_ready <= 1'b0;
       lock_ready    <= 1'b0;
@@ -127,14 +142,14 @@ module cdr #(
       if (balance_words == 8'(BALANCE_WORDS - 1)) begin
         balance_words <= '0;
         balance_sum   <= '0;
-        balanced      <= (balance_sum + vote) <= BALANCE_WORDS / 4 && (balance_sum + vote) >= -BALANCE_WORDS / 4
-                         && balance_votes + 8'(vote != 0) >= 8'(BALANCE_WORDS / 2);
         balance_votes <= '0;
+        balanced      <= balance_next <= BALANCE_LIMIT && balance_next >= -BALANCE_LIMIT
+                         && votes_next >= 8'(BALANCE_WORDS / 2);
         balance_ready <= 1'b1;
       end else begin
         balance_words <= balance_words + 8'd1;
-        balance_sum   <= balance_sum + vote;
-        balance_votes <= balance_votes + 8'(vote != 0);
+        balance_sum   <= balance_next;
+        balance_votes <= votes_next;
       end
 
       if (lock_words == 8'(LOCK_WORDS - 1)) begin
@@ -143,18 +158,16 @@ module cdr #(
         transitions  <= '0;
         steady_total <= '0;
         odd_total    <= '0;
-        vote_sum     <= lock_sum + vote;
-        misaligned   <= (odd_total + odd_count) * 4 > (steady_total + steady_count);
-        lock_ok      <= (transitions + early_count + late_count) >= 16'(LOCK_WORDS * 2)
-                        && (lock_sum + vote) <= LOCK_WORDS / 4 && (lock_sum + vote) >= -LOCK_WORDS / 4
-                        && !((odd_total + odd_count) * 4 > (steady_total + steady_count));
+        misaligned   <= odd_next_high;
+        lock_ok      <= transitions_next >= 16'(LOCK_WORDS * 2) && lock_next <= LOCK_LIMIT
+                        && lock_next >= -LOCK_LIMIT && !odd_next_high;
         lock_ready   <= 1'b1;
       end else begin
         lock_words   <= lock_words + 8'd1;
-        lock_sum     <= lock_sum + vote;
-        transitions  <= transitions + early_count + late_count;
-        steady_total <= steady_total + steady_count;
-        odd_total    <= odd_total + odd_count;
+        lock_sum     <= lock_next;
+        transitions  <= transitions_next;
+        steady_total <= steady_next;
+        odd_total    <= odd_next;
       end
     end
 

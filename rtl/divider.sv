@@ -11,7 +11,7 @@ module divider #(
   output logic signed [WIDTH-1:0] quotient
 );
 
-  logic [WIDTH:0]         remainder;
+  logic [WIDTH-1:0]       remainder;
   logic [WIDTH-1:0]       dividend;
   logic [WIDTH-1:0]       divisor;
   logic [WIDTH-1:0]       result;
@@ -25,7 +25,7 @@ module divider #(
 
   assign numerator_mag   = numerator[WIDTH-1] ? WIDTH'(-numerator) : WIDTH'(numerator);
   assign denominator_mag = denominator[WIDTH-1] ? WIDTH'(-denominator) : WIDTH'(denominator);
-  assign trial           = {remainder[WIDTH-1:0], dividend[WIDTH-1]} - {1'b0, divisor};
+  assign trial           = {remainder, dividend[WIDTH-1]} - {1'b0, divisor};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -55,10 +55,10 @@ module divider #(
           quotient <= negative ? -$signed(result) : $signed(result);
         end else begin
           if (!trial[WIDTH]) begin
-            remainder <= trial;
+            remainder <= trial[WIDTH-1:0];
             result    <= {result[WIDTH-2:0], 1'b1};
           end else begin
-            remainder <= {remainder[WIDTH-1:0], dividend[WIDTH-1]};
+            remainder <= {remainder[WIDTH-2:0], dividend[WIDTH-1]};
             result    <= {result[WIDTH-2:0], 1'b0};
           end
           dividend  <= {dividend[WIDTH-2:0], 1'b0};

@@ -21,7 +21,9 @@ module freq_acq #(
   output logic [15:0] last_count     // latest count at the 1024-cycle scale
 );
 
-  localparam logic signed [15:0] TARGET = 16'sd4096;
+  localparam logic signed [15:0] TARGET     = 16'sd4096;
+  localparam logic signed [15:0] SLOPE_LOW  = 16'(SLOPE_MIN);
+  localparam logic signed [15:0] SLOPE_HIGH = 16'(SLOPE_MAX);
 
   // WINDOW COUNTER, ref_clk
   // window_code is held by the word domain from before the request until the answer,
@@ -126,7 +128,8 @@ module freq_acq #(
   logic signed [15:0] count_step;
   logic signed [9:0]  fine_step;
   logic signed [19:0] next_fine;
-  logic signed [19:0] slope_clamped;
+  logic signed [15:0] slope_clamped;
+  logic signed [15:0] slope_used;
   logic signed [15:0] noise;
 
   assign low_estimate  = have_low ? low_count : high_count - (high_count >>> 4);
@@ -135,8 +138,8 @@ module freq_acq #(
   assign count_step    = current_count - previous_count;
   assign fine_step     = $signed({2'b0, fine}) - $signed({2'b0, previous_fine});
   assign next_fine     = $signed({12'b0, fine}) + quotient;
-  assign slope_clamped = quotient < SLOPE_MIN ? 20'(SLOPE_MIN) :
-                         quotient > SLOPE_MAX ? 20'(SLOPE_MAX) : quotient;
+  assign slope_clamped = quotient < 20'(SLOPE_LOW) ? SLOPE_LOW : quotient > 20'(SLOPE_HIGH) ? SLOPE_HIGH : quotient[15:0];
+  assign slope_used    = slope < SLOPE_LOW ? SLOPE_LOW : slope > SLOPE_HIGH ? SLOPE_HIGH : slope;
   assign noise         = pass == 2'd1 ? 16'(BAND_NOISE) : 16'(FINE_NOISE);
 
   always_ff @(posedge clk or negedge rst_n)
@@ -224,7 +227,7 @@ module freq_acq #(
           // next fine code from the latest count
           STEP: begin
             divide_numerator   <= 20'(TARGET - current_count) <<< 4;
-            divide_denominator <= 20'(slope < SLOPE_MIN ? 16'(SLOPE_MIN) : slope > SLOPE_MAX ? 16'(SLOPE_MAX) : slope);
+            divide_denominator <= 20'(slope_used);
             divide_start       <= 1'b1;
             state              <= STEP_WAIT;
           end
@@ -269,7 +272,7 @@ module freq_acq #(
                 pass <= 2'd2;
               state <= STEP;
             end else if (divide_done) begin
-              slope <= slope_clamped[15:0];
+              slope <= slope_clamped;
               if (at_rail)
                 pass <= 2'd2;
               state <= STEP;

@@ -11,7 +11,6 @@ module prbs #(
   input  logic        inject,         // flip the generator's bit 0 for one word
   input  logic        clear,          // clear the error counter
   input  logic [31:0] data_word,
-  output logic [31:0] generated,
   output logic        synced,
   output logic [31:0] error_count,
   output logic [6:0]  clean_words     // error-free synced words in a row, saturates at 127
@@ -34,6 +33,7 @@ module prbs #(
 
   // GENERATOR
   logic [30:0] generator_state;
+  logic [31:0] generated;
   logic [31:0] generator_next;
 
   assign generator_next = extend(generator_state, pattern);

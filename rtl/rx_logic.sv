@@ -151,23 +151,21 @@ module rx_logic (
   logic              cdr_load, cdr_run, cdr_track;
   logic [7:0]        cdr_fine;
   logic              balanced, balance_ready, lock_ok, lock_ready, misaligned;
-  logic signed [15:0] vote_sum;
 
   cdr loop (
     .clk(word_clk), .rst_n(word_rst_n), .data_word(data_word), .edge_word(edge_word),
     .load(cdr_load), .initial_fine(search_fine), .run(cdr_run), .track(cdr_track),
     .fine(cdr_fine), .balanced(balanced), .balance_ready(balance_ready),
-    .lock_ok(lock_ok), .lock_ready(lock_ready), .misaligned(misaligned), .vote_sum(vote_sum)
+    .lock_ok(lock_ok), .lock_ready(lock_ready), .misaligned(misaligned)
   );
 
   // PRBS
   logic        synced, trained;
   logic [6:0]  clean_words;
-  logic [31:0] generated;
 
   prbs pattern_check (
     .clk(word_clk), .rst_n(word_rst_n), .pattern(pattern && (trained || prbs_test)), .loopback(loopback),
-    .inject(inject), .clear(clear_errors), .data_word(data_word), .generated(generated),
+    .inject(inject), .clear(clear_errors), .data_word(data_word),
     .synced(synced), .error_count(error_count), .clean_words(clean_words)
   );
 

@@ -25,8 +25,12 @@ module logic_tb;
     .band(band), .fine(fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay), .trim(trim)
   );
 
+  // The model holds the pulse responses of one CTLE code pair, so it gets those codes and the
+  // logic's CTLE ports are checked on their own.
+  logic [2:0] lane_ctle1, lane_ctle2;
+
   lane_model lane (
-    .band(lane_band), .fine(lane_fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay),
+    .band(lane_band), .fine(lane_fine), .ctle1(lane_ctle1), .ctle2(lane_ctle2), .mute(mute), .delay(delay),
     .trim(trim), .demux_rst(demux_rst), .clk250(clk250), .dq(dq), .eq(eq), .phase_error_ui(phase_error_ui)
   );
 
@@ -36,6 +40,8 @@ module logic_tb;
   real   tx_ppm = 0.0;
   real   ref_phase_ps = 0.0;
   real   event_us = 70.0;           // phase step or data stop
+  int    ctle1_code = 0;
+  int    ctle2_code = 0;
   logic  band_stuck, fine_folded, edge_late;
 
   initial begin
@@ -45,7 +51,12 @@ module logic_tb;
     void'($value$plusargs("tx_ppm=%f", tx_ppm));
     void'($value$plusargs("ref_phase_ps=%f", ref_phase_ps));
     void'($value$plusargs("event_us=%f", event_us));
+    void'($value$plusargs("ctle1=%d", ctle1_code));
+    void'($value$plusargs("ctle2=%d", ctle2_code));
   end
+
+  assign lane_ctle1 = 3'(ctle1_code);
+  assign lane_ctle2 = 3'(ctle2_code);
 
   assign band_stuck  = case_name == "cannot_reach";
   assign fine_folded = case_name == "fine_fold";
@@ -180,6 +191,8 @@ module logic_tb;
     #100000;
     rst_n = 1'b1;
     repeat (4) @(posedge word_clk);
+    write_register(6'd18, 32'(ctle1_code));
+    write_register(6'd19, 32'(ctle2_code));
 
     case (case_name)
 
@@ -314,14 +327,14 @@ module logic_tb;
         write_register(6'd9, 32'h8000_0001);
         for (int i = 0; i < 8; i++)
           write_register(6'd10 + 6'(i), 32'h8000_0000 | 32'(8'(17 * i - 60)));
-        write_register(6'd18, 32'd5);
-        write_register(6'd19, 32'd3);
+        write_register(6'd18, 32'(3'(ctle1_code) ^ 3'd5));
+        write_register(6'd19, 32'(3'(ctle2_code) ^ 3'd3));
         write_register(6'd20, 32'd99);
         repeat (2) @(posedge word_clk);
         for (int i = 0; i < 8; i++)
           trims[8*i +: 8] = 8'(17 * i - 60);
         pass = pass && band == (trained_band ^ 4'd5) && fine == 8'h25 && mute && trim == trims
-               && ctle1 == 3'd5 && ctle2 == 3'd3 && delay == 7'd99;
+               && ctle1 == (3'(ctle1_code) ^ 3'd5) && ctle2 == (3'(ctle2_code) ^ 3'd3) && delay == 7'd99;
         read_register(6'd8, value);
         pass = pass && value == {1'b1, 7'd0, 8'h25, 8'd0, 8'h25};
         read_register(6'd13, value);
