@@ -152,6 +152,7 @@ def write_ac(path, freq, h, pad=None):
 def synthetic_run(folder, tau_of=lambda code: TAU * (1 + code[0] / 8), crosstalk=0.05, bad_tail=None):
     """Files as the deck writes them, each code a single pole, the aggressors a fixed share."""
     freq = frequencies()
+    (folder / "dc.dat").write_text(" v(si_p)-v(si_n) v(si_p)-v(si_n)\n 1.2e-3 1.2e-3\n")
     delay = pulse.bulk_delay()
     pad = 0.5 * np.exp(-2j * np.pi * freq * delay)
     for first in pulse.STAGE_CODES:
@@ -187,6 +188,7 @@ def test_analysis_of_a_synthetic_run(tmp_path):
     assert np.allclose(pulses.aggressor["a"][(5, 2)], 0.05 * pulses.victim[(5, 2)], atol=1e-9)
     assert pulses.checks["pulse_crosstalk_ratio_error_pct"] < 1e-6
     assert pulses.gain == pytest.approx(0.9, rel=1e-3)
+    assert pulses.v_dc == pytest.approx(1.2e-3)
     assert pulses.checks["pulse_tran_error_pct"] == pytest.approx(10.0, rel=0.02)
     assert pulses.checks["pulse_tran_scaled_error_pct"] < 0.5
 

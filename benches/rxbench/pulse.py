@@ -39,6 +39,7 @@ class Pulses:
     bulk_delay: float
     checks: dict = field(default_factory=dict)
     gain: float = 1.0              # large-signal gain from the isolated bit
+    v_dc: float = 0.0              # differential level at the balanced operating point
 
     @property
     def dt(self):
@@ -185,7 +186,7 @@ def _ac(name, pad=False):
 
 
 def deck(ctx, folder):
-    steps = []
+    steps = ["op", "wrdata dc.dat v(si_p)-v(si_n)"]
     for code in [(first, second) for first in STAGE_CODES for second in STAGE_CODES]:
         steps += _code_lines(ctx, code)
         label = f"{code[0]}{code[1]}"
@@ -256,10 +257,18 @@ def analyse(folder):
     if checks["pulse_alias_pct"] > 100 * ALIAS_LIMIT:
         raise spice.SimulationError(f"pulse window too short: {checks['pulse_alias_pct']:.2g} % of the main "
                                     "cursor before the symbol starts")
-    pulses = Pulses(t, victim, aggressor, delay, checks)
+    pulses = Pulses(t, victim, aggressor, delay, checks, v_dc=read_dc(folder / "dc.dat"))
     checks.update(transient_check(folder / "check.dat", pulses))
     pulses.gain = checks["pulse_tran_gain"]
     return pulses
+
+
+def read_dc(path):
+    data = spice.read(path)
+    values = data[list(data)[-1]]
+    if values.size != 1:
+        raise spice.SimulationError(f"{path}: expected one operating point")
+    return float(values[0])
 
 
 def transient_check(path, pulses, code=CHECK_CODE):

@@ -1,0 +1,369 @@
+#!/usr/bin/env python3
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __name__ == "__main__":
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from rxbench import measure, pulse, spice  # noqa: E402
+from rxbench.levels import AGGRESSOR_SEEDS, UI  # noqa: E402
+from rxbench.prbs import prbs  # noqa: E402
+
+ROOT = spice.ROOT
+EYE_HARNESS = ROOT / "build" / "model" / "eye" / "Veye"
+TYPICAL = ROOT / "model" / "params_tt.txt"
+HEIGHT_LIMIT = 0.050           # V, the specification's eye height
+WIDTH_LIMIT = 0.40             # UI, the specification's eye width
+MIDDLE = 64
+DELAY_CODES = 128
+PULSE_FROM = -UI               # first pulse sample kept, against the bit boundary
+PULSE_TO = 16e-9               # last pulse sample kept
+CHOICE_START = 1e-9            # bit 0 of the choice pattern, as on the transistor bench
+CHOICE_SETTLE = 40             # bits before the choice eye, longer than the pulse response
+CHOICE_BITS = 127
+WAVE_STEP = UI / 64
+
+
+# PARAMETER FILE
+
+def _line(name, values):
+    values = np.atleast_1d(values)
+    return name + " " + " ".join(f"{float(value):.7g}" for value in values)
+
+
+def block_parameters(ctx, figures, ring_table, delays, slicer_figures, mute_residual, noise):
+    """Every parameter but the CTLE code and its pulses, in the model's names."""
+    low, high = np.asarray(ring_table["low"], float), np.asarray(ring_table["high"], float)
+    delays = np.asarray(delays, float)
+    if low.shape != (16,) or high.shape != (16,):
+        raise spice.SimulationError("ring.table: expected 16 bands at fine 0 and fine 255")
+    if delays.shape != (DELAY_CODES,):
+        raise spice.SimulationError(f"delay.table: expected {DELAY_CODES} codes, got {delays.size}")
+    if not ring_table["weights"]:
+        raise spice.SimulationError("ring.table: no fine-bit weights for any band")
+    if "demux_latency_ui" not in figures:
+        raise spice.SimulationError("no demux_latency_ui among the block figures")
+    lines = [
+        _line("ring_low_hz", low),
+        _line("ring_high_hz", high),
+    ]
+    for band in sorted(ring_table["weights"]):
+        weights = np.asarray(ring_table["weights"][band], float)
+        if weights.shape != (8,):
+            raise spice.SimulationError(f"ring.table: band {band} has {weights.size} fine weights, not 8")
+        lines.append(_line("ring_weight_hz", np.concatenate([[band], weights])))
+    lines += [
+        _line("delay_s", delays),
+        _line("slicer_offset_v", np.full(8, slicer_figures["offset_v"])),
+        _line("slicer_trim_step_v", slicer_figures["trim_step_v"]),
+        _line("slicer_hysteresis_v", slicer_figures["hysteresis_v"]),
+        _line("slicer_noise_v", noise["slicer_noise_v"]),
+        _line("slicer_sensitivity_v", slicer_figures["sensitivity_v"]),
+        _line("slicer_aperture_s", slicer_figures["aperture_s"]),
+        _line("demux_latency_ui", figures["demux_latency_ui"]),
+        _line("tx_jitter_rms_s", noise["tx_jitter_rms_s"]),
+        _line("mute_residual_v", mute_residual),
+    ]
+    return lines
+
+
+def pulse_lines(pulses, code):
+    """The three pulses at one code, scaled by the isolated bit's large-signal gain."""
+    keep = (pulses.t >= PULSE_FROM - 1e-15) & (pulses.t <= PULSE_TO)
+    if not keep.any():
+        raise spice.SimulationError("no pulse samples inside the kept span")
+    lanes = [("pulse_victim", pulses.victim[code])]
+    lanes += [(f"pulse_aggressor_{lane}", pulses.aggressor[lane][code]) for lane in pulse.AGGRESSORS]
+    return [
+        _line("ctle", code),
+        _line("pulse_step_s", pulses.dt),
+        _line("pulse_start_s", pulses.t[keep][0]),
+        _line("v_dc", pulses.v_dc),
+    ] + [_line(name, pulses.gain * values[keep]) for name, values in lanes]
+
+
+def write(path, corner, header, block_lines, pulses, code, ui=UI):
+    text = [f"# {line}" for line in header]
+    text += [f"corner {corner}", _line("ui_s", ui)]
+    text += pulse_lines(pulses, code) + list(block_lines)
+    Path(path).write_text("\n".join(text) + "\n")
+    return Path(path)
+
+
+def read(path):
+    """Parameter file as {name: [values]} (ring_weight_hz as a list of lines), for checks and tests."""
+    table = {}
+    for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        line = raw.split("#")[0].split()
+        if not line:
+            continue
+        name, values = line[0], line[1:]
+        if not values:
+            raise ValueError(f"{path}:{number}: {name} has no value")
+        if name == "corner":
+            table[name] = values[0]
+            continue
+        numbers = [float(value) for value in values]
+        if name == "ring_weight_hz":
+            table.setdefault(name, []).append(numbers)
+        elif name in table:
+            raise ValueError(f"{path}:{number}: {name} given twice")
+        else:
+            table[name] = numbers
+    return table
+
+
+# MODEL EYE
+
+def model_wave(ctx, params_path, ui, start, count, aggressor_seeds, harness=EYE_HARNESS, label="eye"):
+    """Slicer input of the model over count bits of PRBS7 from start, the neighbours on PRBS31."""
+    harness = Path(harness)
+    if not harness.is_file():
+        raise spice.SimulationError(f"no model eye harness {harness} (make model)")
+    folder = ctx.workdir / "model_eye"
+    folder.mkdir(parents=True, exist_ok=True)
+    wave = folder / f"{label}.csv"
+    wave.unlink(missing_ok=True)
+    stop = start + (count + 1) * ui
+
+    # the harness runs at the file's ui_s, so a copy carries the UI of the run compared
+    if not Path(params_path).is_file():
+        raise spice.SimulationError(f"no model parameters {params_path}")
+    lines = [(_line("ui_s", ui) if line.split()[:1] == ["ui_s"] else line)
+             for line in Path(params_path).read_text().splitlines()]
+    params = folder / f"{label}_params.txt"
+    params.write_text("\n".join(lines) + "\n")
+    command = [str(harness), f"+params={params}",
+               f"+tx_phase_ui={start / ui:.9g}", "+pattern=prbs7", "+tx_seed=127",
+               f"+aggressor_seeds={aggressor_seeds[0]},{aggressor_seeds[1]}",
+               f"+wave={wave}", f"+wave_from_s={start:.9g}", f"+wave_to_s={stop:.9g}",
+               f"+wave_step_s={WAVE_STEP:.9g}"]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"{label}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        detail = (result.stderr or result.stdout).strip().splitlines()
+        raise spice.SimulationError(f"model eye: exit {result.returncode}" + (f" ({detail[-1]})" if detail else ""))
+    return read_wave(wave, start, stop)
+
+
+def read_wave(path, start, stop):
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"model eye: no waveform {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != "time_s,v":
+        raise spice.SimulationError(f"{path}: header is not 'time_s,v'")
+    try:
+        rows = np.array([[float(value) for value in line.split(",")] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 16:
+        raise spice.SimulationError(f"{path}: expected rows of time_s,v")
+    t, v = rows[:, 0], rows[:, 1]
+    if np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise spice.SimulationError(f"{path}: time does not rise or a value is not finite")
+    if t[0] > start + 1e-15 or t[-1] < stop - WAVE_STEP:
+        raise spice.SimulationError(f"{path}: covers {t[0]:.4g} to {t[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
+    return t, v
+
+
+def model_eye(ctx, params_path, victim, ui, start, aggressor_seeds, harness=EYE_HARNESS):
+    """measure.eye() of the model's slicer input over the bits of a transistor run."""
+    victim = np.asarray(victim)
+    if not np.array_equal(victim, prbs(7, victim.size)):
+        raise ValueError("model_eye: the victim bits are not PRBS7 from its all-ones seed")
+    t, v = model_wave(ctx, params_path, ui, start, victim.size, aggressor_seeds, harness)
+    return measure.eye(t, v, ui, start + latency(t, v, victim, ui, start), victim)
+
+
+def latency(t, v, bits, ui, start):
+    """Delay from the transmitter to the slicer input, the fraction from the crossings and the
+    whole UIs from the bits."""
+    crossings = measure.crossings(t, v, 0.0)
+    if crossings.size < 8:
+        raise spice.SimulationError("model eye: fewer than eight crossings at the slicer input")
+    fraction = measure.circular_mean(crossings - start, ui)
+    return measure.bit_latency(t, v, bits, ui, start, fraction, (t[0], t[-1]))
+
+
+def heights(t, v, ui, t_first, bits, phases):
+    """Lowest one less highest zero at each phase, as in measure.eye()."""
+    bits = np.asarray(bits)
+    times = t_first + (np.arange(bits.size)[:, None] + np.asarray(phases)[None, :]) * ui
+    samples = np.interp(times, t, v)
+    return samples[bits == 1].min(axis=0) - samples[bits == 0].max(axis=0)
+
+
+def margin(eye):
+    """Smaller of the height and width margins, each as a share of its limit."""
+    return min(eye["height"] / HEIGHT_LIMIT, eye["width_ui"] / WIDTH_LIMIT)
+
+
+def best_code(eyes):
+    """Code with the largest smaller margin, then the larger other margin, then the lower code."""
+    if not eyes:
+        raise ValueError("no eyes to choose from")
+
+    def rank(code):
+        eye = eyes[code]
+        pair = sorted([eye["height"] / HEIGHT_LIMIT, eye["width_ui"] / WIDTH_LIMIT])
+        return (pair[0], pair[1], [-c for c in code])
+    return max(eyes, key=rank)
+
+
+def delay_choice(delays, crossing_phase, phase_margins, phases, ui=UI):
+    """Delay code whose data-clock phase is nearest the phase of largest margin.
+
+    The edge clocks sit on the crossings at the middle code, so a data clock at code c samples
+    at crossing + ui / 2 + delay(c) - delay(middle)."""
+    delays = np.asarray(delays, float)
+    target = phases[int(np.argmax(phase_margins))]
+    sampled = (crossing_phase + 0.5 + (delays - delays[MIDDLE]) / ui) % 1.0
+    distance = np.abs((sampled - target + 0.5) % 1.0 - 0.5)
+    code = int(np.argmin(distance))
+    return code, float(sampled[code])
+
+
+def phase_margins(t, v, ui, t_first, bits, phases):
+    """Margin at each sampling phase: height over its limit, or the distance to the nearer eye
+    edge over half the width limit, whichever is smaller."""
+    height = heights(t, v, ui, t_first, bits, phases)
+    open_phases = phases[height > 0]
+    result = np.full(phases.size, -np.inf)
+    if open_phases.size == 0:
+        return height, result
+    for k, phase in enumerate(phases):
+        if height[k] <= 0:
+            continue
+        left = phases[:k + 1][height[:k + 1] <= 0]
+        right = phases[k:][height[k:] <= 0]
+        edge_left = left[-1] if left.size else phases[0]
+        edge_right = right[0] if right.size else phases[-1]
+        distance = min(phase - edge_left, edge_right - phase)
+        result[k] = min(height[k] / HEIGHT_LIMIT, distance / (WIDTH_LIMIT / 2))
+    return height, result
+
+
+# FIT
+
+def load_budget():
+    import importlib.util
+
+    path = ROOT / "model" / "budget.py"
+    if not path.is_file():
+        raise spice.SimulationError(f"no {path}")
+    spec = importlib.util.spec_from_file_location("budget", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def collect(ctx):
+    """Block figures that the model takes, each from the bench that owns it."""
+    from rxbench import delay, frontend, ring, slicer
+
+    budget = load_budget()
+
+    return dict(
+        ring_table=ring.table(ctx),
+        delays=delay.table(ctx),
+        slicer_figures=slicer.model_figures(ctx),
+        mute_residual=frontend.mute_residual_v(ctx),
+        noise=budget.model_noise(),
+    )
+
+
+def choose(ctx, pulses, block_lines, harness=EYE_HARNESS):
+    """Model eye of the choice pattern at every code."""
+    folder = ctx.workdir / "model_fit"
+    folder.mkdir(parents=True, exist_ok=True)
+    bits = prbs(7, CHOICE_SETTLE + CHOICE_BITS)
+    eyes, waves = {}, {}
+    for code in sorted(pulses.victim):
+        path = write(folder / f"params_{code[0]}{code[1]}.txt", ctx.corner, [], block_lines, pulses, code)
+        t, v = model_wave(ctx, path, UI, CHOICE_START, bits.size, AGGRESSOR_SEEDS, harness,
+                          label=f"choice_{code[0]}{code[1]}")
+        offset = latency(t, v, bits, UI, CHOICE_START)
+        first = CHOICE_START + offset + CHOICE_SETTLE * UI
+        eyes[code] = measure.eye(t, v, UI, first, bits[CHOICE_SETTLE:])
+        waves[code] = (t, v, first)
+    return eyes, waves
+
+
+def fit(ctx, figures, harness=EYE_HARNESS):
+    pulses = pulse.responses(ctx)
+    blocks = collect(ctx)
+    block_lines = block_parameters(ctx, figures, **blocks)
+    eyes, waves = choose(ctx, pulses, block_lines, harness)
+    code = best_code(eyes)
+    eye = eyes[code]
+
+    # DATA-CLOCK DELAY
+    t, v, first = waves[code]
+    bits = prbs(7, CHOICE_SETTLE + CHOICE_BITS)[CHOICE_SETTLE:]
+    crossings = measure.crossings(t, v, 0.0)
+    crossing_phase = measure.circular_mean(crossings - first, UI) / UI
+    phases = np.linspace(0.0, 1.0, 65)
+    height, margins = phase_margins(t, v, UI, first, bits, phases)
+    delay_code, phase = delay_choice(blocks["delays"], crossing_phase, margins, phases)
+    height_at_delay = float(heights(t, v, UI, first, bits, [phase])[0])
+
+    header = [f"Fitted model parameters at {ctx.corner} from the block benches, written by benches/rxbench/model_fit.py"]
+    path = write(ctx.workdir / "model_params.txt", ctx.corner, header, block_lines, pulses, code)
+    codes = {"ctle1": code[0], "ctle2": code[1], "delay": delay_code}
+    printed = {
+        "model_ctle1": code[0],
+        "model_ctle2": code[1],
+        "model_delay_code": delay_code,
+        "model_eye_height_mv": 1e3 * eye["height"],
+        "model_eye_width_ui": eye["width_ui"],
+        "model_height_margin": eye["height"] / HEIGHT_LIMIT,
+        "model_width_margin": eye["width_ui"] / WIDTH_LIMIT,
+        "model_margin": margin(eye),
+        "model_eye_height_at_delay_mv": 1e3 * height_at_delay,
+        "model_eye_bits": len(bits),
+    }
+    printed.update(pulse.figures(pulses, code))
+    printed.update(pulses.checks)
+    return path, codes, printed
+
+
+# TYPICAL SET
+
+def typical(out, run):
+    """Committed typical set from the parameter file that a blocks run at tt wrote in its folder."""
+    source = Path(run) / "model_params.txt"
+    if not source.is_file():
+        raise spice.SimulationError(f"no {source} (run signoff sim signoff/lane.toml blocks --corner tt first)")
+    table = read(source)
+    if table.get("corner") != "tt":
+        raise spice.SimulationError(f"{source} is for corner {table.get('corner')}, not tt")
+    lines = [line for line in source.read_text().splitlines() if not line.startswith("#")]
+    header = ["# Generated by benches/rxbench/model_fit.py --typical from a blocks run at tt "
+              "(make model-params-tt), do not edit by hand"]
+    Path(out).write_text("\n".join(header + lines) + "\n")
+    return table
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="write the committed typical model parameter set")
+    parser.add_argument("--typical", metavar="OUT", required=True, type=Path)
+    parser.add_argument("--run", metavar="FOLDER", required=True, type=Path,
+                        help="folder of a blocks run at tt, which holds model_params.txt")
+    args = parser.parse_args(argv)
+    try:
+        table = typical(args.typical, args.run)
+    except (OSError, ValueError, spice.SimulationError) as error:
+        print(f"model_fit: {error}", file=sys.stderr)
+        return 1
+    print(f"{args.typical}: ctle {int(table['ctle'][0])} {int(table['ctle'][1])}, "
+          f"{len(table['pulse_victim'])} pulse samples a lane")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,210 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rxbench import delay, frontend, measure, model_fit, pulse, ring, slicer, spice
+from rxbench.levels import UI
+from rxbench.prbs import prbs
+
+CASES = Path(__file__).resolve().parent / "cases"
+HARNESS = CASES / "model_eye_standin.py"
+sys.path.insert(0, str(CASES))
+
+import standin_blocks  # noqa: E402
+
+BEST = (2, 5)
+CODES = [(0, 0), (2, 4), BEST, (3, 4), (3, 5), (7, 7)]
+
+
+def single_pole_pulses(best=BEST, codes=CODES):
+    """Single-pole pulses whose time constant is shortest, and the eye best, at one code."""
+    freq = np.arange(121) * pulse.STEP
+    victim, aggressor = {}, {"a": {}, "b": {}}
+    for first, second in codes:
+        tau = 120e-12 + 40e-12 * (abs(first - best[0]) + abs(second - best[1]))
+        h = 1.0 / (1 + 2j * np.pi * freq * tau)
+        t, victim[first, second] = pulse.to_time(freq, h)
+        coupling = 2j * np.pi * freq * 1e-10 * h / (1 + 2j * np.pi * freq * 1e-10) ** 2
+        for lane, share in (("a", 0.04), ("b", 0.03)):
+            aggressor[lane][first, second] = share * pulse.to_time(freq, coupling)[1]
+    return pulse.Pulses(t, victim, aggressor, 1e-9, {"pulse_tran_error_pct": 3.0}, gain=0.9, v_dc=0.0)
+
+
+@pytest.fixture
+def blocks(monkeypatch):
+    monkeypatch.setattr(ring, "table", standin_blocks.ring_table, raising=False)
+    monkeypatch.setattr(delay, "table", standin_blocks.delay_table, raising=False)
+    monkeypatch.setattr(slicer, "model_figures", standin_blocks.slicer_figures, raising=False)
+    monkeypatch.setattr(frontend, "mute_residual_v", standin_blocks.mute_residual_v, raising=False)
+    monkeypatch.setattr(pulse, "responses", lambda ctx: single_pole_pulses(), raising=False)
+
+
+# CHOICE RULES
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_code_takes_the_larger_smaller_margin_in_either_order(order):
+    # (1, 1) is taller but narrower; its width margin 0.45 / 0.40 is below (3, 3)'s height margin 60 / 50
+    eyes = {(1, 1): {"height": 0.200, "width_ui": 0.45}, (3, 3): {"height": 0.060, "width_ui": 0.80}}
+    eyes = dict(list(eyes.items())[::order])
+    assert model_fit.best_code(eyes) == (3, 3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_code_breaks_a_tie_on_the_other_margin(order):
+    eyes = {(4, 0): {"height": 0.100, "width_ui": 0.60}, (0, 4): {"height": 0.200, "width_ui": 0.60}}
+    eyes = dict(list(eyes.items())[::order])
+    assert model_fit.best_code(eyes) == (0, 4)
+
+
+def test_margin_is_the_smaller_share_of_its_limit():
+    assert model_fit.margin({"height": 0.100, "width_ui": 0.50}) == pytest.approx(1.25)
+    assert model_fit.margin({"height": 0.040, "width_ui": 0.90}) == pytest.approx(0.8)
+
+
+def test_delay_choice_moves_the_data_clock_to_the_best_phase():
+    delays = 100e-12 + 4e-12 * np.arange(128)
+    phases = np.linspace(0, 1, 65)
+    # crossings at 0.1 UI, best phase at 0.7 UI: the data clock must move 0.1 UI (12.5 codes) late
+    margins = -np.abs(phases - 0.7)
+    code, phase = model_fit.delay_choice(delays, 0.1, margins, phases)
+    assert code in (76, 77)
+    assert phase == pytest.approx(0.7, abs=0.005)
+    code, phase = model_fit.delay_choice(delays, 0.1, -np.abs(phases - 0.5), phases)
+    assert code in (51, 52)
+
+
+def test_phase_margins_of_a_known_eye():
+    t = np.linspace(0, 40 * UI, 40 * 200 + 1)
+    bits = prbs(7, 40)
+    # a raised-cosine eye 0.2 V high at its centre, closed at the boundaries
+    v = (2.0 * bits[np.minimum((t / UI).astype(int), 39)] - 1) * 0.1 * np.sin(np.pi * (t / UI % 1))
+    phases = np.linspace(0, 1, 65)
+    height, margins = model_fit.phase_margins(t, v, UI, 0.0, bits[:39], phases)
+    assert height[32] == pytest.approx(0.2, rel=1e-3)
+    assert phases[np.argmax(margins)] == pytest.approx(0.5)
+    assert margins[32] == pytest.approx(min(0.2 / 0.05, 0.5 / 0.2), rel=0.02)
+
+
+# PARAMETER FILE
+
+def test_parameter_file_round_trip(tmp_path, ctx):
+    pulses = single_pole_pulses()
+    lines = model_fit.block_parameters(ctx, {"demux_latency_ui": 6.5}, standin_blocks.ring_table(ctx),
+                                       standin_blocks.delay_table(ctx), standin_blocks.slicer_figures(ctx),
+                                       1e-4, {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12})
+    path = model_fit.write(tmp_path / "params.txt", "tt", ["made by a test"], lines, pulses, (3, 4))
+    table = model_fit.read(path)
+    assert path.read_text().startswith("# made by a test\n")
+    assert table["corner"] == "tt" and table["ctle"] == [3, 4]
+    assert len(table["delay_s"]) == 128 and len(table["ring_low_hz"]) == 16
+    assert len(table["ring_weight_hz"]) == 5 and table["ring_weight_hz"][0][0] == 5
+    assert table["pulse_start_s"][0] == pytest.approx(-UI)
+    kept = (pulses.t >= -UI - 1e-15) & (pulses.t <= model_fit.PULSE_TO)
+    assert np.allclose(table["pulse_victim"], 0.9 * pulses.victim[3, 4][kept], rtol=1e-6, atol=1e-9)
+    assert len(table["pulse_aggressor_a"]) == kept.sum()
+    assert table["slicer_offset_v"] == [1.5e-3] * 8
+    assert table["demux_latency_ui"] == [6.5]
+
+
+@pytest.mark.parametrize("broken, message", [
+    ("ring", "16 bands"),
+    ("delay", "128 codes"),
+    ("weights", "fine weights"),
+    ("demux", "demux_latency_ui"),
+])
+def test_block_parameters_fail_on_bad_tables(ctx, broken, message):
+    table = standin_blocks.ring_table(ctx)
+    delays = standin_blocks.delay_table(ctx)
+    figures = {"demux_latency_ui": 6.5}
+    if broken == "ring":
+        table["low"] = table["low"][:15]
+    elif broken == "delay":
+        delays = delays[:64]
+    elif broken == "weights":
+        table["weights"][7] = table["weights"][7][:7]
+    else:
+        figures = {}
+    with pytest.raises(spice.SimulationError, match=message):
+        model_fit.block_parameters(ctx, figures, table, delays, standin_blocks.slicer_figures(ctx), 1e-4,
+                                   {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12})
+
+
+def test_read_fails_on_a_repeated_name(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("ui_s 5e-10\nui_s 5e-10\n")
+    with pytest.raises(ValueError, match="given twice"):
+        model_fit.read(path)
+
+
+# MODEL WAVEFORM
+
+@pytest.mark.parametrize("text, message", [
+    ("t,v\n0,1\n", "header"),
+    ("time_s,v\n0,1\n1e-12,x\n", "could not convert"),
+    ("time_s,v\n" + "".join(f"{k * 1e-12},0.1\n" for k in range(20, 0, -1)), "does not rise"),
+    ("time_s,v\n" + "".join(f"{k * 1e-12},0.1\n" for k in range(20)), "covers"),
+])
+def test_read_wave_fails_on_garbled_output(tmp_path, text, message):
+    path = tmp_path / "eye.csv"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError, match=message):
+        model_fit.read_wave(path, 0.0, 1e-9)
+
+
+def test_model_eye_fails_without_the_harness(ctx, tmp_path):
+    with pytest.raises(spice.SimulationError, match="no model eye harness"):
+        model_fit.model_eye(ctx, tmp_path / "p.txt", prbs(7, 40), UI, 1e-9, (1, 2), harness=tmp_path / "Veye")
+
+
+def test_model_eye_refuses_other_bits(ctx, tmp_path):
+    with pytest.raises(ValueError, match="not PRBS7"):
+        model_fit.model_eye(ctx, tmp_path / "p.txt", 1 - prbs(7, 40), UI, 1e-9, (1, 2), harness=HARNESS)
+
+
+def test_fit_fails_when_a_block_function_is_missing(ctx, monkeypatch):
+    monkeypatch.setattr(pulse, "responses", lambda ctx: single_pole_pulses(), raising=False)
+    monkeypatch.delattr(ring, "table", raising=False)
+    with pytest.raises(AttributeError):
+        model_fit.fit(ctx, {"demux_latency_ui": 6.5}, harness=HARNESS)
+
+
+# WHOLE FIT ON STAND-INS
+
+def test_fit_on_stand_ins(ctx, blocks):
+    path, codes, printed = model_fit.fit(ctx, {"demux_latency_ui": 6.5}, harness=HARNESS)
+    assert path == ctx.workdir / "model_params.txt"
+    assert (codes["ctle1"], codes["ctle2"]) == BEST
+    table = model_fit.read(path)
+    assert table["ctle"] == list(BEST)
+    assert printed["model_margin"] == pytest.approx(min(printed["model_height_margin"], printed["model_width_margin"]))
+    assert printed["model_eye_height_mv"] > 50 and 0.4 < printed["model_eye_width_ui"] <= 1.0
+    # the stand-in delay moves 2.5 ps a code, and its eye is best half a UI from the crossings
+    assert abs(codes["delay"] - model_fit.MIDDLE) <= 16
+    assert printed["model_eye_height_at_delay_mv"] == pytest.approx(printed["model_eye_height_mv"], rel=0.1)
+
+    # model_eye on the chosen set gives the choice's eye again
+    bits = prbs(7, 160)
+    eye = model_fit.model_eye(ctx, path, bits, UI, 1e-9, (0x1234567, 0x5A5A5A5), harness=HARNESS)
+    assert eye["height"] > 0.05
+    reference = measure.eye(*model_fit.read_wave(ctx.workdir / "model_eye" / "eye.csv", 1e-9, 1e-9 + 161 * UI),
+                            UI, 1e-9 + model_fit.latency(*model_fit.read_wave(ctx.workdir / "model_eye" / "eye.csv",
+                                                                               1e-9, 1e-9 + 161 * UI),
+                                                          bits, UI, 1e-9), bits)
+    assert eye == reference
+
+
+def test_typical_set_says_it_is_generated(tmp_path, ctx, blocks):
+    path, _, _ = model_fit.fit(ctx, {"demux_latency_ui": 6.5}, harness=HARNESS)
+    out = tmp_path / "params_tt.txt"
+    model_fit.typical(out, ctx.workdir)
+    first = out.read_text().splitlines()[0]
+    assert first.startswith("# Generated by benches/rxbench/model_fit.py")
+    assert model_fit.read(out)["ctle"] == list(BEST)
+
+
+def test_typical_set_refuses_another_corner(tmp_path):
+    (tmp_path / "model_params.txt").write_text("corner ss\nui_s 5e-10\n")
+    with pytest.raises(spice.SimulationError, match="not tt"):
+        model_fit.typical(tmp_path / "out.txt", tmp_path)
