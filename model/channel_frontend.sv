@@ -1,0 +1,136 @@
+// Channel and front end as the sum of fitted pulse responses, evaluated at each slicer clock.
+module channel_frontend (
+  input  longint     count,
+  input  real        victim_time_s,
+  input  logic       victim_bit,
+  input  real        aggressor_a_time_s,
+  input  logic       aggressor_a_bit,
+  input  real        aggressor_b_time_s,
+  input  logic       aggressor_b_bit,
+  input  logic       mute,
+  input  logic [7:0] sample_clock,
+  output real        held_v [8],      // slicer input at the last rising edge of each clock
+  output logic [7:0] held_clock,      // sample_clock, passed on once held_v is set
+  output real        crossing_s       // transmitter boundary to its crossing at the slicer input
+);
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  localparam int HISTORY = 1024;
+  localparam int LONGEST = 4096;
+  localparam int VICTIM = 0, AGGRESSOR_A = 1, AGGRESSOR_B = 2;
+
+  // PULSES
+  real pulse [3][LONGEST];
+  int  pulse_length [3];
+  real pulse_start, pulse_step, pulse_end;
+  real v_dc, mute_residual;
+
+  // BITS SENT
+  real bit_time [3][HISTORY];
+  real bit_sign [3][HISTORY];
+
+  function automatic real pulse_at(int lane, real tau);
+    real position = (tau - pulse_start) / pulse_step;
+    int  k;
+    if (position < 0.0 || position >= pulse_length[lane] - 1) return 0.0;
+    k = int'($floor(position));
+    return pulse[lane][k] + (position - k) * (pulse[lane][k + 1] - pulse[lane][k]);
+  endfunction
+
+  function automatic real lane_sum(int lane, real t);
+    real sum = 0.0;
+    for (longint n = count - 1; n >= 0 && n >= count - HISTORY; n--) begin
+      int  i = int'(n % HISTORY);
+      real tau = t - bit_time[lane][i];
+      if (tau >= pulse_end) return sum;
+      if (tau >= pulse_start)
+        sum += bit_sign[lane][i] * pulse_at(lane, tau);
+    end
+    $fatal(1, "channel_frontend: bit history shorter than the pulse response");
+    return sum;
+  endfunction
+
+  function automatic real voltage(real t);
+    real victim = lane_sum(VICTIM, t);
+    if (mute)
+      return (victim >= 0.0 ? 0.5 : -0.5) * mute_residual;
+    return v_dc + victim + lane_sum(AGGRESSOR_A, t) + lane_sum(AGGRESSOR_B, t);
+  endfunction
+
+  // STEP RESPONSE CROSSING
+  // A lone rising edge at tau = 0 gives sum(k >= 0) p(tau - k ui) - sum(k >= 1) p(tau + k ui).
+  function automatic real edge_response(real tau, real ui);
+    real sum = 0.0;
+    for (real shift = 0.0; tau - shift >= pulse_start; shift += ui)
+      sum += pulse_at(VICTIM, tau - shift);
+    for (real shift = ui; tau + shift < pulse_end; shift += ui)
+      sum -= pulse_at(VICTIM, tau + shift);
+    return sum;
+  endfunction
+
+  function automatic real find_crossing(real ui);
+    real step = pulse_step / 8.0;
+    real previous = edge_response(pulse_start, ui);
+    real present;
+    for (real tau = pulse_start + step; tau < pulse_end; tau += step) begin
+      present = edge_response(tau, ui);
+      if (previous < 0.0 && present >= 0.0)
+        return tau - step * present / (present - previous);
+      previous = present;
+    end
+    $fatal(1, "channel_frontend: the victim pulse gives no rising crossing");
+    return 0.0;
+  endfunction
+
+  // LOAD
+  initial begin
+    string name [3] = '{"pulse_victim", "pulse_aggressor_a", "pulse_aggressor_b"};
+    real   ui = model_params::value("ui_s");
+    pulse_start = model_params::value("pulse_start_s");
+    pulse_step = model_params::value("pulse_step_s");
+    if (pulse_step <= 0.0)
+      $fatal(1, "pulse_step_s must be positive");
+    if (pulse_start < -1.5 * ui)
+      $fatal(1, "pulse_start_s must not lie more than 1.5 UI previous the bit");
+    for (int lane = 0; lane < 3; lane++) begin
+      pulse_length[lane] = model_params::count(name[lane]);
+      if (pulse_length[lane] > LONGEST)
+        $fatal(1, "%s holds more than %0d samples", name[lane], LONGEST);
+      for (int k = 0; k < pulse_length[lane]; k++)
+        pulse[lane][k] = model_params::value(name[lane], k);
+    end
+    pulse_end = pulse_start + pulse_step * (pulse_length[VICTIM] - 1);
+    for (int lane = 1; lane < 3; lane++)
+      if (pulse_start + pulse_step * (pulse_length[lane] - 1) > pulse_end)
+        pulse_end = pulse_start + pulse_step * (pulse_length[lane] - 1);
+    if (pulse_end > 700 * ui)
+      $fatal(1, "pulse responses longer than 700 UI");
+    v_dc = model_params::value("v_dc");
+    mute_residual = model_params::value("mute_residual_v");
+    crossing_s = find_crossing(ui);
+  end
+
+  // BITS
+  int slot;
+
+  always @(count) begin
+    slot = int'((count - 1) % HISTORY);
+    bit_time[VICTIM][slot]      = victim_time_s;
+    bit_sign[VICTIM][slot]      = victim_bit ? 1.0 : -1.0;
+    bit_time[AGGRESSOR_A][slot] = aggressor_a_time_s;
+    bit_sign[AGGRESSOR_A][slot] = aggressor_a_bit ? 1.0 : -1.0;
+    bit_time[AGGRESSOR_B][slot] = aggressor_b_time_s;
+    bit_sign[AGGRESSOR_B][slot] = aggressor_b_bit ? 1.0 : -1.0;
+  end
+
+  // SAMPLE AND HOLD
+  for (genvar k = 0; k < 8; k++) begin : sampler
+    always @(sample_clock[k]) begin
+      if (sample_clock[k] === 1'b1)
+        held_v[k] = voltage($realtime * 1e-12);
+      held_clock[k] = sample_clock[k];
+    end
+  end
+
+endmodule

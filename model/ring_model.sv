@@ -1,0 +1,148 @@
+// Four-stage ring as a phase accumulator on its band and fine table, with the slicer clocks.
+module ring_model (
+  input  logic [3:0] band,
+  input  logic [7:0] fine,
+  input  real        delay_s,           // data-clock delay at the present code
+  input  real        middle_delay_s,    // edge-clock delay, code 64
+  output logic [3:0] data_clock,
+  output logic [3:0] edge_clock,
+  output longint     data_cycle,        // ring cycle of the last rising edge of data_clock[0]
+  output longint     edge_cycle,        // and of edge_clock[0]
+  output real        ui_s               // a quarter of the ring period at the present code
+);
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  localparam int KEPT = 16;
+
+  // TABLE
+  real low_hz [16], high_hz [16];
+  real weight_hz [16][8];
+  bit  measured [16];
+  real aperture_s;
+
+  function automatic real frequency_of(logic [3:0] b, logic [7:0] f);
+    real sum;
+    if ($isunknown(b)) b = 4'd0;
+    if ($isunknown(f)) f = 8'd0;
+    if (!measured[b])
+      return low_hz[b] + (high_hz[b] - low_hz[b]) * f / 255.0;
+    sum = low_hz[b];
+    for (int k = 0; k < 8; k++)
+      if (f[k]) sum += weight_hz[b][k];
+    return sum;
+  endfunction
+
+  // PHASE ACCUMULATOR
+  real    frequency_hz;
+  real    phase = 0.0;                  // cycles since the last edge
+  real    updated_s = 0.0;
+  longint cycles = 0;
+  real    edge_time_s [KEPT];
+  real    edge_ui_s [KEPT];
+  real    edge_delay_s [KEPT];
+  bit     loaded = 0;
+
+  function automatic real now_s();
+    return $realtime * 1e-12;
+  endfunction
+
+  function automatic void advance();
+    phase += (now_s() - updated_s) * frequency_hz;
+    updated_s = now_s();
+  endfunction
+
+  always @(band or fine)
+    if (loaded) begin
+      advance();
+      frequency_hz = frequency_of(band, fine);
+      ui_s = 0.25 / frequency_hz;
+    end
+
+  initial begin
+    int  band_index;
+    real index;
+    for (int b = 0; b < 16; b++) begin
+      low_hz[b] = model_params::value("ring_low_hz", b);
+      high_hz[b] = model_params::value("ring_high_hz", b);
+      measured[b] = 0;
+      if (low_hz[b] <= 0.0 || high_hz[b] <= low_hz[b])
+        $fatal(1, "ring band %0d: ring_high_hz must lie above ring_low_hz > 0", b);
+    end
+    for (int line = 0; line < model_params::lines("ring_weight_hz"); line++) begin
+      index = model_params::line_value("ring_weight_hz", line, 0);
+      band_index = int'(index);
+      if (index != band_index || band_index < 0 || band_index > 15 || measured[band_index])
+        $fatal(1, "ring_weight_hz line %0d: band %g is not a new band 0 to 15", line, index);
+      measured[band_index] = 1;
+      for (int k = 0; k < 8; k++)
+        weight_hz[band_index][k] = model_params::line_value("ring_weight_hz", line, k + 1);
+    end
+    aperture_s = model_params::value("slicer_aperture_s");
+
+    frequency_hz = frequency_of(band, fine);
+    ui_s = 0.25 / frequency_hz;
+    loaded = 1;
+
+    // RING EDGES
+    // A code change wakes no one, so a higher frequency can leave the edge found a few ps late.
+    // Its true time is kept, and the clocks are placed from it.
+    forever begin
+      #((1.0 - phase) / frequency_hz * 1e12);
+      advance();
+      if (phase >= 1.0 - 1e-6) begin
+        edge_time_s[cycles % KEPT] = now_s() - (phase - 1.0) / frequency_hz;
+        edge_ui_s[cycles % KEPT] = 0.25 / frequency_hz;
+        edge_delay_s[cycles % KEPT] = delay_s;
+        phase -= 1.0;
+        cycles++;
+      end
+    end
+  end
+
+  // SLICER CLOCKS
+  // Data clock k rises at the ring edge + k UI + delay(code) + aperture, and edge clock k half a
+  // UI later with the delay of code 64.
+  for (genvar k = 0; k < 4; k++) begin : clocks
+    initial begin : data
+      longint m = 0;
+      int     slot;
+      real    at_s;
+      data_clock[k] = 1'b0;
+      forever begin
+        wait (cycles > m);
+        slot = int'(m % KEPT);
+        at_s = edge_time_s[slot] + k * edge_ui_s[slot] + edge_delay_s[slot] + aperture_s;
+        if (at_s > now_s())
+          #((at_s - now_s()) * 1e12);
+        if (k == 0)
+          data_cycle = m;
+        data_clock[k] = 1'b1;
+        #(2.0 * edge_ui_s[slot] * 1e12);
+        data_clock[k] = 1'b0;
+        m++;
+      end
+    end
+
+    initial begin : edges
+      longint m = 0;
+      int     slot;
+      real    at_s;
+      edge_clock[k] = 1'b0;
+      forever begin
+        wait (cycles > m);
+        slot = int'(m % KEPT);
+        at_s = edge_time_s[slot] + (k + 0.5) * edge_ui_s[slot] + middle_delay_s + aperture_s;
+        if (at_s > now_s())
+          #((at_s - now_s()) * 1e12);
+        if (k == 0)
+          edge_cycle = m;
+        edge_clock[k] = 1'b1;
+        #(2.0 * edge_ui_s[slot] * 1e12);
+        edge_clock[k] = 1'b0;
+        m++;
+      end
+    end
+  end
+
+endmodule
