@@ -1,9 +1,9 @@
 PYTHON ?= python3
 STAMP := build/.setup
 
-.PHONY: all setup channel cells logic test lane-tt blocks-tt signoff pending clean
+.PHONY: all setup channel cells logic model test lane-tt blocks-tt signoff pending clean
 
-all: channel cells logic
+all: channel cells logic model
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -58,6 +58,29 @@ $(LOGIC_OUT)/synth/rx_logic.v: $(LOGIC_RTL)
 	  select -assert-none t:\$$*; check -assert; tee -o $(LOGIC_OUT)/synth/stat.txt stat -liberty $(SKY130_LIB); \
 	  write_verilog -noattr $(LOGIC_OUT)/synth/rx_logic.v.tmp"
 	mv $(LOGIC_OUT)/synth/rx_logic.v.tmp $@
+
+# MODEL
+# Verilator binaries of the model's harnesses: the slicer-input eye, the ring, the slicers and
+# the lane with fixed codes. The package comes first, as Icarus needs it.
+MODEL_SOURCES := model/model_params.sv model/tx_model.sv model/channel_frontend.sv model/slicer_model.sv \
+  model/delay_model.sv model/ring_model.sv model/demux_model.sv model/lane_model.sv
+MODEL_OUT := build/model
+MODEL_BUILD = verilator --binary --timing --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
+  --top-module $(basename $(notdir $<)) -Mdir $(@D) -o $(@F) $(MODEL_SOURCES) $<
+
+model: $(MODEL_OUT)/eye/Veye_tb $(MODEL_OUT)/ring/Vring_tb $(MODEL_OUT)/slicer/Vslicer_tb $(MODEL_OUT)/lane/Vlane_tb
+
+$(MODEL_OUT)/eye/Veye_tb: model/harness/eye_tb.sv $(MODEL_SOURCES)
+	$(MODEL_BUILD)
+
+$(MODEL_OUT)/ring/Vring_tb: model/harness/ring_tb.sv $(MODEL_SOURCES)
+	$(MODEL_BUILD)
+
+$(MODEL_OUT)/slicer/Vslicer_tb: model/harness/slicer_tb.sv $(MODEL_SOURCES)
+	$(MODEL_BUILD)
+
+$(MODEL_OUT)/lane/Vlane_tb: model/harness/lane_tb.sv $(MODEL_SOURCES)
+	$(MODEL_BUILD)
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

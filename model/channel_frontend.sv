@@ -39,20 +39,24 @@ module channel_frontend (
   endfunction
 
   function automatic real lane_sum(int lane, real t);
-    real sum = 0.0;
-    for (longint n = count - 1; n >= 0 && n >= count - HISTORY; n--) begin
-      int  i = int'(n % HISTORY);
-      real tau = t - bit_time[lane][i];
+    real    sum = 0.0;
+    real    tau;
+    int     slot;
+    longint n;
+    for (n = count - 1; n >= 0 && n >= count - HISTORY; n--) begin
+      slot = int'(n % HISTORY);
+      tau = t - bit_time[lane][slot];
       if (tau >= pulse_end) return sum;
       if (tau >= pulse_start)
-        sum += bit_sign[lane][i] * pulse_at(lane, tau);
+        sum += bit_sign[lane][slot] * pulse_at(lane, tau);
     end
     $fatal(1, "channel_frontend: bit history shorter than the pulse response");
     return sum;
   endfunction
 
   function automatic real voltage(real t);
-    real victim = lane_sum(VICTIM, t);
+    real victim;
+    victim = lane_sum(VICTIM, t);
     if (mute)
       return (victim >= 0.0 ? 0.5 : -0.5) * mute_residual;
     return v_dc + victim + lane_sum(AGGRESSOR_A, t) + lane_sum(AGGRESSOR_B, t);
@@ -85,8 +89,12 @@ module channel_frontend (
 
   // LOAD
   initial begin
-    string name [3] = '{"pulse_victim", "pulse_aggressor_a", "pulse_aggressor_b"};
-    real   ui = model_params::value("ui_s");
+    string name [3];
+    real   ui;
+    name[VICTIM] = "pulse_victim";
+    name[AGGRESSOR_A] = "pulse_aggressor_a";
+    name[AGGRESSOR_B] = "pulse_aggressor_b";
+    ui = model_params::value("ui_s");
     pulse_start = model_params::value("pulse_start_s");
     pulse_step = model_params::value("pulse_step_s");
     if (pulse_step <= 0.0)
@@ -112,16 +120,16 @@ module channel_frontend (
   end
 
   // BITS
-  int slot;
+  int newest;
 
   always @(count) begin
-    slot = int'((count - 1) % HISTORY);
-    bit_time[VICTIM][slot]      = victim_time_s;
-    bit_sign[VICTIM][slot]      = victim_bit ? 1.0 : -1.0;
-    bit_time[AGGRESSOR_A][slot] = aggressor_a_time_s;
-    bit_sign[AGGRESSOR_A][slot] = aggressor_a_bit ? 1.0 : -1.0;
-    bit_time[AGGRESSOR_B][slot] = aggressor_b_time_s;
-    bit_sign[AGGRESSOR_B][slot] = aggressor_b_bit ? 1.0 : -1.0;
+    newest = int'((count - 1) % HISTORY);
+    bit_time[VICTIM][newest]      = victim_time_s;
+    bit_sign[VICTIM][newest]      = victim_bit ? 1.0 : -1.0;
+    bit_time[AGGRESSOR_A][newest] = aggressor_a_time_s;
+    bit_sign[AGGRESSOR_A][newest] = aggressor_a_bit ? 1.0 : -1.0;
+    bit_time[AGGRESSOR_B][newest] = aggressor_b_time_s;
+    bit_sign[AGGRESSOR_B][newest] = aggressor_b_bit ? 1.0 : -1.0;
   end
 
   // SAMPLE AND HOLD

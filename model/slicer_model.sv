@@ -26,7 +26,8 @@ module slicer_model #(
   endfunction
 
   initial begin
-    longint seed = 1;
+    longint seed;
+    seed = 1;
     void'($value$plusargs("noise_seed=%d", seed));
     noise_state = 64'h9E3779B97F4A7C15 ^ (seed * 64'd1000003 + INDEX * 64'd7919);
     offset = model_params::slicer_offset(INDEX);

@@ -1,0 +1,66 @@
+module ring_tb;
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  logic [3:0] band = '0;
+  logic [7:0] fine = '0;
+  logic [6:0] delay = 7'd64;
+  real        delay_s, middle_delay_s, ui_s;
+  logic [3:0] data_clock, edge_clock;
+  longint     data_cycle, edge_cycle;
+
+  delay_model delay_cell (.code(delay), .delay_s(delay_s), .middle_delay_s(middle_delay_s));
+
+  ring_model ring (
+    .band(band), .fine(fine), .delay_s(delay_s), .middle_delay_s(middle_delay_s),
+    .data_clock(data_clock), .edge_clock(edge_clock), .data_cycle(data_cycle), .edge_cycle(edge_cycle),
+    .ui_s(ui_s)
+  );
+
+  // SETTINGS
+  int cycles = 2000;
+  int skip = 10;
+  int value;
+
+  initial begin
+    if ($value$plusargs("band=%d", value)) band = 4'(value);
+    if ($value$plusargs("fine=%d", value)) fine = 8'(value);
+    if ($value$plusargs("delay=%d", value)) delay = 7'(value);
+    void'($value$plusargs("cycles=%d", cycles));
+    if (cycles < 1)
+      $fatal(1, "+cycles must be 1 or more");
+  end
+
+  // PERIOD AND CLOCK PLACEMENT
+  // Each clock is timed against the last rising edge of data clock 0, in ring UIs within +-2.
+  int  seen = 0;
+  real first_s, latest_s;
+  real offset_ui [8];
+
+  function automatic real wrapped(real at_ui);
+    return at_ui - 4.0 * $floor((at_ui + 2.0) / 4.0);
+  endfunction
+
+  always @(posedge data_clock[0]) begin
+    latest_s = $realtime * 1e-12;
+    if (seen == skip) first_s = latest_s;
+    if (seen == skip + cycles) begin
+      $display("period_s = %.12e", (latest_s - first_s) / cycles);
+      $display("frequency_hz = %.9e", cycles / (latest_s - first_s));
+      for (int k = 1; k < 4; k++)
+        $display("data_clock_%0d_ui = %.6f", k, offset_ui[k]);
+      for (int k = 0; k < 4; k++)
+        $display("edge_clock_%0d_ui = %.6f", k, offset_ui[4 + k]);
+      $finish;
+    end
+    seen++;
+  end
+
+  for (genvar k = 0; k < 4; k++) begin : offsets
+    always @(posedge data_clock[k])
+      if (seen > 0) offset_ui[k] = wrapped(($realtime * 1e-12 - latest_s) / ui_s);
+    always @(posedge edge_clock[k])
+      if (seen > 0) offset_ui[4 + k] = wrapped(($realtime * 1e-12 - latest_s) / ui_s);
+  end
+
+endmodule
