@@ -140,17 +140,31 @@ def test_read_fails_on_a_repeated_name(tmp_path):
 
 # MODEL WAVEFORM
 
+HEADER = "# ui_s 5e-10\n# first_bit_s 1e-9\n# crossing_s 6e-10\n# bits 0110\n"
+ROWS = "".join(f"{1e-9 + k * 1e-11:.6e} {0.1 * np.sin(k):.6e}\n" for k in range(40))
+
+
 @pytest.mark.parametrize("text, message", [
-    ("t,v\n0,1\n", "header"),
-    ("time_s,v\n0,1\n1e-12,x\n", "could not convert"),
-    ("time_s,v\n" + "".join(f"{k * 1e-12},0.1\n" for k in range(20, 0, -1)), "does not rise"),
-    ("time_s,v\n" + "".join(f"{k * 1e-12},0.1\n" for k in range(20)), "covers"),
+    (ROWS, "no ui_s, first_bit_s, crossing_s, bits"),
+    (HEADER.replace("0110", "01x0") + ROWS, "not 0 and 1"),
+    (HEADER + "# noise 3\n" + ROWS, "unknown header line"),
+    (HEADER + ROWS + "2e-9 0.1 0.2\n", "expected time and value"),
+    (HEADER + ROWS + "3e-9 x\n", "could not convert"),
+    (HEADER + ROWS + "1e-9 0.1\n", "does not rise"),
+    (HEADER + ROWS[:200], "fewer than 16 rows"),
 ])
 def test_read_wave_fails_on_garbled_output(tmp_path, text, message):
-    path = tmp_path / "eye.csv"
+    path = tmp_path / "eye.txt"
     path.write_text(text)
     with pytest.raises(spice.SimulationError, match=message):
-        model_fit.read_wave(path, 0.0, 1e-9)
+        model_fit.read_wave(path)
+
+
+def test_read_wave_of_a_good_file(tmp_path):
+    path = tmp_path / "eye.txt"
+    path.write_text(HEADER + ROWS)
+    t, v, header = model_fit.read_wave(path)
+    assert t.size == 40 and header["crossing_s"] == 6e-10 and header["bits"].tolist() == [0, 1, 1, 0]
 
 
 def test_model_eye_fails_without_the_harness(ctx, tmp_path):
@@ -184,15 +198,14 @@ def test_fit_on_stand_ins(ctx, blocks):
     assert abs(codes["delay"] - model_fit.MIDDLE) <= 16
     assert printed["model_eye_height_at_delay_mv"] == pytest.approx(printed["model_eye_height_mv"], rel=0.1)
 
-    # model_eye on the chosen set gives the choice's eye again
+    # model_eye over a later part of a longer pattern, at a UI a little off 500 ps
     bits = prbs(7, 160)
-    eye = model_fit.model_eye(ctx, path, bits, UI, 1e-9, (0x1234567, 0x5A5A5A5), harness=HARNESS)
+    ui = 1.001 * UI
+    eye = model_fit.model_eye(ctx, path, bits, ui, 1.3e-9, (0x1234567, 0x5A5A5A5), harness=HARNESS, first=40)
+    t, v, header = model_fit.read_wave(ctx.workdir / "model_eye" / "eye.txt")
+    assert header["ui_s"] == pytest.approx(ui) and header["bits"].tolist() == bits.tolist()
+    assert eye == measure.eye(t, v, ui, 1.3e-9 + header["crossing_s"] + 40 * ui, bits[40:])
     assert eye["height"] > 0.05
-    reference = measure.eye(*model_fit.read_wave(ctx.workdir / "model_eye" / "eye.csv", 1e-9, 1e-9 + 161 * UI),
-                            UI, 1e-9 + model_fit.latency(*model_fit.read_wave(ctx.workdir / "model_eye" / "eye.csv",
-                                                                               1e-9, 1e-9 + 161 * UI),
-                                                          bits, UI, 1e-9), bits)
-    assert eye == reference
 
 
 def test_typical_set_says_it_is_generated(tmp_path, ctx, blocks):

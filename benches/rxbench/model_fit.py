@@ -14,7 +14,8 @@ from rxbench.levels import AGGRESSOR_SEEDS, UI  # noqa: E402
 from rxbench.prbs import prbs  # noqa: E402
 
 ROOT = spice.ROOT
-EYE_HARNESS = ROOT / "build" / "model" / "eye" / "Veye"
+EYE_HARNESS = ROOT / "build" / "model" / "eye" / "Veye_tb"
+HARNESS_EARLIEST = 1e-9        # s, the eye harness's earliest grid start
 TYPICAL = ROOT / "model" / "params_tt.txt"
 HEIGHT_LIMIT = 0.050           # V, the specification's eye height
 WIDTH_LIMIT = 0.40             # UI, the specification's eye width
@@ -22,10 +23,9 @@ MIDDLE = 64
 DELAY_CODES = 128
 PULSE_FROM = -UI               # first pulse sample kept, against the bit boundary
 PULSE_TO = 16e-9               # last pulse sample kept
-CHOICE_START = 1e-9            # bit 0 of the choice pattern, as on the transistor bench
+CHOICE_START = 1.25e-9         # bit 0 of the choice pattern
 CHOICE_SETTLE = 40             # bits before the choice eye, longer than the pulse response
 CHOICE_BITS = 127
-WAVE_STEP = UI / 64
 
 
 # PARAMETER FILE
@@ -120,74 +120,98 @@ def read(path):
 # MODEL EYE
 
 def model_wave(ctx, params_path, ui, start, count, aggressor_seeds, harness=EYE_HARNESS, label="eye"):
-    """Slicer input of the model over count bits of PRBS7 from start, the neighbours on PRBS31."""
+    """Slicer input of the model over count bits of PRBS7 from start, the neighbours on PRBS31.
+
+    Returns (t, v, crossing), crossing being the model's own delay from a transmitter boundary to
+    its crossing at the slicer input."""
     harness = Path(harness)
     if not harness.is_file():
         raise spice.SimulationError(f"no model eye harness {harness} (make model)")
-    folder = ctx.workdir / "model_eye"
-    folder.mkdir(parents=True, exist_ok=True)
-    wave = folder / f"{label}.csv"
-    wave.unlink(missing_ok=True)
-    stop = start + (count + 1) * ui
-
-    # the harness runs at the file's ui_s, so a copy carries the UI of the run compared
     if not Path(params_path).is_file():
         raise spice.SimulationError(f"no model parameters {params_path}")
+    folder = ctx.workdir / "model_eye"
+    folder.mkdir(parents=True, exist_ok=True)
+    wave = folder / f"{label}.txt"
+    wave.unlink(missing_ok=True)
+
+    # The harness runs at the file's ui_s, so a copy carries the UI of the run compared. Over a
+    # hundred bits even the ring's 0.1 % from 500 ps would move the model a tenth of a UI.
     lines = [(_line("ui_s", ui) if line.split()[:1] == ["ui_s"] else line)
              for line in Path(params_path).read_text().splitlines()]
     params = folder / f"{label}_params.txt"
     params.write_text("\n".join(lines) + "\n")
-    command = [str(harness), f"+params={params}",
-               f"+tx_phase_ui={start / ui:.9g}", "+pattern=prbs7", "+tx_seed=127",
-               f"+aggressor_seeds={aggressor_seeds[0]},{aggressor_seeds[1]}",
-               f"+wave={wave}", f"+wave_from_s={start:.9g}", f"+wave_to_s={stop:.9g}",
-               f"+wave_step_s={WAVE_STEP:.9g}"]
+    # The harness lists the bits that start at or after its start_s, so the grid begins a little
+    # before bit 0 and the phase is rounded up, to avoid losing bit 0 to rounding.
+    if start < HARNESS_EARLIEST:
+        raise spice.SimulationError(f"model eye: bit 0 at {start:.4g} s, before the harness's {HARNESS_EARLIEST:g} s")
+    grid_start = max(HARNESS_EARLIEST, start - ui / 4)
+    command = [str(harness), f"+params={params}", f"+tx_phase_ui={start / ui * (1 + 1e-12):.15g}",
+               "+pattern=prbs7", "+tx_seed=127", f"+aggressor_seeds={aggressor_seeds[0]},{aggressor_seeds[1]}",
+               f"+bits={count}", f"+start_s={grid_start:.15g}", f"+out={wave}"]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{label}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0:
         detail = (result.stderr or result.stdout).strip().splitlines()
         raise spice.SimulationError(f"model eye: exit {result.returncode}" + (f" ({detail[-1]})" if detail else ""))
-    return read_wave(wave, start, stop)
+    t, v, header = read_wave(wave)
+    if abs(header["ui_s"] - ui) > 1e-6 * ui or abs(header["first_bit_s"] - start) > 1e-3 * ui:
+        raise spice.SimulationError(f"{wave}: the model ran at ui {header['ui_s']:.6g} s from "
+                                    f"{header['first_bit_s']:.6g} s, not {ui:.6g} s from {start:.6g} s")
+    if not np.array_equal(header["bits"], prbs(7, count)):
+        raise spice.SimulationError(f"{wave}: the model sent other bits than PRBS7 from its all-ones seed")
+    if t[-1] < start + header["crossing_s"] + count * ui:
+        raise spice.SimulationError(f"{wave}: ends before the last bit has crossed")
+    return t, v, header["crossing_s"]
 
 
-def read_wave(path, start, stop):
+def read_wave(path):
+    """Grid and header of the eye harness's file: '# ui_s', '# first_bit_s', '# crossing_s' and
+    '# bits' lines, then 'time value' rows."""
     path = Path(path)
     if not path.is_file():
         raise spice.SimulationError(f"model eye: no waveform {path}")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].strip() != "time_s,v":
-        raise spice.SimulationError(f"{path}: header is not 'time_s,v'")
-    try:
-        rows = np.array([[float(value) for value in line.split(",")] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise spice.SimulationError(f"{path}: {error}") from None
-    if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 16:
-        raise spice.SimulationError(f"{path}: expected rows of time_s,v")
+    header, rows = {}, []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "#":
+                if len(words) != 3 or words[1] not in ("ui_s", "first_bit_s", "crossing_s", "bits"):
+                    raise ValueError("unknown header line")
+                header[words[1]] = words[2] if words[1] == "bits" else float(words[2])
+            elif len(words) == 2:
+                rows.append([float(words[0]), float(words[1])])
+            else:
+                raise ValueError("expected time and value")
+        except ValueError as error:
+            raise spice.SimulationError(f"{path}:{number}: {error}: {line!r}") from None
+    missing = [name for name in ("ui_s", "first_bit_s", "crossing_s", "bits") if name not in header]
+    if missing:
+        raise spice.SimulationError(f"{path}: no {', '.join(missing)} in the header")
+    if set(header["bits"]) - {"0", "1"}:
+        raise spice.SimulationError(f"{path}: bits are not 0 and 1")
+    header["bits"] = np.array([int(bit) for bit in header["bits"]], dtype=np.uint8)
+    rows = np.array(rows)
+    if rows.shape[0] < 16:
+        raise spice.SimulationError(f"{path}: fewer than 16 rows")
     t, v = rows[:, 0], rows[:, 1]
     if np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
         raise spice.SimulationError(f"{path}: time does not rise or a value is not finite")
-    if t[0] > start + 1e-15 or t[-1] < stop - WAVE_STEP:
-        raise spice.SimulationError(f"{path}: covers {t[0]:.4g} to {t[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
-    return t, v
+    return t, v, header
 
 
-def model_eye(ctx, params_path, victim, ui, start, aggressor_seeds, harness=EYE_HARNESS):
-    """measure.eye() of the model's slicer input over the bits of a transistor run."""
+def model_eye(ctx, params_path, victim, ui, start, aggressor_seeds, harness=EYE_HARNESS, first=0, count=None):
+    """measure.eye() of the model's slicer input over the bits of a transistor run.
+
+    victim holds every bit sent from start, PRBS7 from its all-ones seed, and the eye takes
+    victim[first:first + count], each UI from the model's crossing."""
     victim = np.asarray(victim)
     if not np.array_equal(victim, prbs(7, victim.size)):
         raise ValueError("model_eye: the victim bits are not PRBS7 from its all-ones seed")
-    t, v = model_wave(ctx, params_path, ui, start, victim.size, aggressor_seeds, harness)
-    return measure.eye(t, v, ui, start + latency(t, v, victim, ui, start), victim)
-
-
-def latency(t, v, bits, ui, start):
-    """Delay from the transmitter to the slicer input, the fraction from the crossings and the
-    whole UIs from the bits."""
-    crossings = measure.crossings(t, v, 0.0)
-    if crossings.size < 8:
-        raise spice.SimulationError("model eye: fewer than eight crossings at the slicer input")
-    fraction = measure.circular_mean(crossings - start, ui)
-    return measure.bit_latency(t, v, bits, ui, start, fraction, (t[0], t[-1]))
+    count = victim.size - first if count is None else count
+    t, v, crossing = model_wave(ctx, params_path, ui, start, victim.size, aggressor_seeds, harness)
+    return measure.eye(t, v, ui, start + crossing + first * ui, victim[first:first + count])
 
 
 def heights(t, v, ui, t_first, bits, phases):
@@ -285,10 +309,9 @@ def choose(ctx, pulses, block_lines, harness=EYE_HARNESS):
     eyes, waves = {}, {}
     for code in sorted(pulses.victim):
         path = write(folder / f"params_{code[0]}{code[1]}.txt", ctx.corner, [], block_lines, pulses, code)
-        t, v = model_wave(ctx, path, UI, CHOICE_START, bits.size, AGGRESSOR_SEEDS, harness,
-                          label=f"choice_{code[0]}{code[1]}")
-        offset = latency(t, v, bits, UI, CHOICE_START)
-        first = CHOICE_START + offset + CHOICE_SETTLE * UI
+        t, v, crossing = model_wave(ctx, path, UI, CHOICE_START, bits.size, AGGRESSOR_SEEDS, harness,
+                                    label=f"choice_{code[0]}{code[1]}")
+        first = CHOICE_START + crossing + CHOICE_SETTLE * UI
         eyes[code] = measure.eye(t, v, UI, first, bits[CHOICE_SETTLE:])
         waves[code] = (t, v, first)
     return eyes, waves
@@ -308,7 +331,7 @@ def fit(ctx, figures, harness=EYE_HARNESS):
     crossings = measure.crossings(t, v, 0.0)
     crossing_phase = measure.circular_mean(crossings - first, UI) / UI
     phases = np.linspace(0.0, 1.0, 65)
-    height, margins = phase_margins(t, v, UI, first, bits, phases)
+    _, margins = phase_margins(t, v, UI, first, bits, phases)
     delay_code, phase = delay_choice(blocks["delays"], crossing_phase, margins, phases)
     height_at_delay = float(heights(t, v, UI, first, bits, [phase])[0])
 
