@@ -95,7 +95,7 @@ def test_train_counts_a_run_that_never_locks(ctx):
 
 
 def test_train_fails_on_a_crash(ctx):
-    with pytest.raises(SimulationError, match="exit 1"):
+    with pytest.raises(SimulationError, match=r"exit 1 \(%Error: tb/train.sv:54: Assertion failed\)"):
         training.train(ctx, params(ctx.workdir, "crash"), (5, 1), 64, harness=STANDIN)
 
 

@@ -12,6 +12,7 @@ if __name__ == "__main__":
 from rxbench import measure, pulse, spice  # noqa: E402
 from rxbench.levels import AGGRESSOR_SEEDS, UI  # noqa: E402
 from rxbench.prbs import prbs  # noqa: E402
+from rxbench.training import first_fatal  # noqa: E402
 
 ROOT = spice.ROOT
 EYE_HARNESS = ROOT / "build" / "model" / "eye" / "Veye_tb"
@@ -151,8 +152,7 @@ def model_wave(ctx, params_path, ui, start, count, aggressor_seeds, harness=EYE_
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{label}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0:
-        detail = (result.stderr or result.stdout).strip().splitlines()
-        raise spice.SimulationError(f"model eye: exit {result.returncode}" + (f" ({detail[-1]})" if detail else ""))
+        raise spice.SimulationError(f"model eye: exit {result.returncode}{first_fatal(result.stdout + result.stderr)}")
     t, v, header = read_wave(wave)
     if abs(header["ui_s"] - ui) > 1e-6 * ui or abs(header["first_bit_s"] - start) > 1e-3 * ui:
         raise spice.SimulationError(f"{wave}: the model ran at ui {header['ui_s']:.6g} s from "

@@ -46,6 +46,15 @@ def parse(text, source="Vtrain"):
     return figures
 
 
+def first_fatal(text):
+    """The first %Fatal or %Error line of a Verilator run, or its last line, for a message."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines:
+        return ""
+    fatal = [line for line in lines if "%Fatal" in line or "%Error" in line]
+    return f" ({fatal[0] if fatal else lines[-1]})"
+
+
 def cases():
     """(ppm, reference phase in ps) of every run, in a fixed order."""
     return [(ppm, REFERENCE_PERIOD_PS * k / PHASES) for ppm in PPM for k in range(PHASES)]
@@ -60,8 +69,7 @@ def run_once(folder, params_path, ctle, delay, ppm, phase_ps, harness=HARNESS):
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (Path(folder) / f"{name}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0:
-        detail = (result.stderr or result.stdout).strip().splitlines()
-        raise SimulationError(f"{name}: exit {result.returncode}" + (f" ({detail[-1]})" if detail else ""))
+        raise SimulationError(f"{name}: exit {result.returncode}{first_fatal(result.stdout + result.stderr)}")
     if result.stderr.strip():
         raise SimulationError(f"{name}: unexpected output on stderr: {result.stderr.strip().splitlines()[0]!r}")
     figures = parse(result.stdout, name)
