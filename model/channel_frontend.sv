@@ -13,7 +13,7 @@ module channel_frontend (
   output logic [7:0] held_clock,      // sample_clock, passed on once held_v is set
   output real        crossing_s       // transmitter boundary to its crossing at the slicer input
 );
-  timeunit 1ps;
+  timeunit 1fs;
   timeprecision 1fs;
 
   localparam int HISTORY = 1024;
@@ -136,7 +136,7 @@ module channel_frontend (
   for (genvar k = 0; k < 8; k++) begin : sampler
     always @(sample_clock[k]) begin
       if (sample_clock[k] === 1'b1)
-        held_v[k] = voltage($realtime * 1e-12);
+        held_v[k] = voltage($realtime * 1e-15);
       held_clock[k] = sample_clock[k];
     end
   end

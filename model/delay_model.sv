@@ -4,7 +4,7 @@ module delay_model (
   output real        delay_s,
   output real        middle_delay_s   // code 64, where the edge clocks' own cell is held
 );
-  timeunit 1ps;
+  timeunit 1fs;
   timeprecision 1fs;
 
   real table_s [128];

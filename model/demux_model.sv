@@ -12,7 +12,7 @@ module demux_model (
   output logic [7:0] dq,
   output logic [7:0] eq
 );
-  timeunit 1ps;
+  timeunit 1fs;
   timeprecision 1fs;
 
   localparam int WORDS = 4;           // words in flight
@@ -38,7 +38,7 @@ module demux_model (
   longint queued = 0, emitted = 0;
 
   function automatic real now_s();
-    return $realtime * 1e-12;
+    return $realtime * 1e-15;
   endfunction
 
   initial begin
@@ -119,7 +119,7 @@ module demux_model (
     wait (queued > emitted);
     slot = int'(emitted % QUEUE);
     if (queue_at_s[slot] > now_s())
-      #((queue_at_s[slot] - now_s()) * 1e12);
+      #((queue_at_s[slot] - now_s()) * 1e15);
     if (queue_generation[slot] == generation) begin
       w = int'(queue_word[slot] % WORDS);
       if (word_number[w] != queue_word[slot] || data_halves[w] != 2'b11 || edge_halves[w] != 2'b11)

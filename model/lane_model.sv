@@ -12,7 +12,7 @@ module lane_model (
   output logic [7:0]  eq,
   output real         phase_error_ui    // edge clocks against the transmitter crossings, + late
 );
-  timeunit 1ps;
+  timeunit 1fs;
   timeprecision 1fs;
 
   // TRANSMITTER
@@ -80,7 +80,7 @@ module lane_model (
     real sent_s, origin, error;
 
     always @(posedge edge_clock[k]) begin
-      sent_s = $realtime * 1e-12 - crossing_s;
+      sent_s = $realtime * 1e-15 - crossing_s;
       origin = (sent_s >= step_at_s) ? stepped_origin_s : origin_s;
       error = (sent_s - origin) / tx_ui_s;
       phase_error_ui = error - $floor(error + 0.5);

@@ -10,7 +10,7 @@ module ring_model (
   output longint     edge_cycle,        // and of edge_clock[0]
   output real        ui_s               // a quarter of the ring period at the present code
 );
-  timeunit 1ps;
+  timeunit 1fs;
   timeprecision 1fs;
 
   localparam int KEPT = 16;
@@ -44,7 +44,7 @@ module ring_model (
   bit     loaded = 0;
 
   function automatic real now_s();
-    return $realtime * 1e-12;
+    return $realtime * 1e-15;
   endfunction
 
   function automatic void advance();
@@ -88,7 +88,7 @@ module ring_model (
     // A code change wakes no one, so a higher frequency can leave the edge found a few ps late.
     // Its true time is kept, and the clocks are placed from it.
     forever begin
-      #((1.0 - phase) / frequency_hz * 1e12);
+      #((1.0 - phase) / frequency_hz * 1e15);
       advance();
       if (phase >= 1.0 - 1e-6) begin
         edge_time_s[cycles % KEPT] = now_s() - (phase - 1.0) / frequency_hz;
@@ -114,11 +114,11 @@ module ring_model (
         slot = int'(m % KEPT);
         at_s = edge_time_s[slot] + k * edge_ui_s[slot] + edge_delay_s[slot] + aperture_s;
         if (at_s > now_s())
-          #((at_s - now_s()) * 1e12);
+          #((at_s - now_s()) * 1e15);
         if (k == 0)
           data_cycle = m;
         data_clock[k] = 1'b1;
-        #(2.0 * edge_ui_s[slot] * 1e12);
+        #(2.0 * edge_ui_s[slot] * 1e15);
         data_clock[k] = 1'b0;
         m++;
       end
@@ -134,11 +134,11 @@ module ring_model (
         slot = int'(m % KEPT);
         at_s = edge_time_s[slot] + (k + 0.5) * edge_ui_s[slot] + middle_delay_s + aperture_s;
         if (at_s > now_s())
-          #((at_s - now_s()) * 1e12);
+          #((at_s - now_s()) * 1e15);
         if (k == 0)
           edge_cycle = m;
         edge_clock[k] = 1'b1;
-        #(2.0 * edge_ui_s[slot] * 1e12);
+        #(2.0 * edge_ui_s[slot] * 1e15);
         edge_clock[k] = 1'b0;
         m++;
       end

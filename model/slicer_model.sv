@@ -7,7 +7,7 @@ module slicer_model #(
   input  logic signed [7:0] trim,
   output logic             decision
 );
-  timeunit 1ps;
+  timeunit 1fs;
   timeprecision 1fs;
 
   real offset, trim_step, hysteresis, noise, sensitivity;

@@ -15,7 +15,7 @@ module tx_model #(
   output real    stepped_origin_s,  // and on stepped_origin_s + n ui_s from then on
   output real    step_at_s
 );
-  timeunit 1ps;
+  timeunit 1fs;
   timeprecision 1fs;
 
   localparam longint PREROLL = 768; // idle bits before the first, longer than any pulse
@@ -160,10 +160,10 @@ module tx_model #(
 
       // Bits already due, the idle ones among them, go out 1 fs apart so that the frontend
       // takes each. A #0 would do, but a long run of them stops Verilator's scheduler.
-      if (wake_s > $realtime * 1e-12)
-        #((wake_s - $realtime * 1e-12) * 1e12);
+      if (wake_s > $realtime * 1e-15)
+        #((wake_s - $realtime * 1e-15) * 1e15);
       else
-        #0.001;
+        #1;
 
       victim = (n < 0) ? 1'b0 : victim_next();
       if (n >= 0 && boundary(n) >= stop_s)

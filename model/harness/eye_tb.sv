@@ -1,5 +1,5 @@
 module eye_tb;
-  timeunit 1ps;
+  timeunit 1fs;
   timeprecision 1fs;
 
   localparam int POINTS = 64;         // grid points a UI
@@ -68,16 +68,16 @@ module eye_tb;
   initial begin
     int  file, points;
     real at_s;
-    #1;
+    #1ps;
     points = int'($ceil((first_bit_s + crossing_s + (bits + 1) * ui_s - start_s) / ui_s * POINTS)) + 1;
     for (int j = 0; j < points; j++) begin
       at_s = start_s + j * ui_s / POINTS;
-      #((at_s - $realtime * 1e-12) * 1e12);
+      #((at_s - $realtime * 1e-15) * 1e15);
       sample_clock[0] = 1'b1;
       wait (held_clock[0] === 1'b1);
       grid_s.push_back(at_s);
       grid_v.push_back(held_v[0]);
-      #(ui_s / POINTS / 2 * 1e12);
+      #(ui_s / POINTS / 2 * 1e15);
       sample_clock[0] = 1'b0;
       wait (held_clock[0] === 1'b0);
     end

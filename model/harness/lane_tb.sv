@@ -1,5 +1,5 @@
 module lane_tb;
-  timeunit 1ps;
+  timeunit 1fs;
   timeprecision 1fs;
 
   logic [3:0]  band = 4'd7;
@@ -29,7 +29,9 @@ module lane_tb;
     if ($value$plusargs("mute=%d", value)) mute = 1'(value);
     ctle1 = 3'(int'(model_params::value("ctle", 0)));
     ctle2 = 3'(int'(model_params::value("ctle", 1)));
-    #20000 demux_rst = 1'b0;
+    if ($value$plusargs("ctle1=%d", value)) ctle1 = 3'(value);
+    if ($value$plusargs("ctle2=%d", value)) ctle2 = 3'(value);
+    #20ns demux_rst = 1'b0;
   end
 
   // PRBS7 CHECK
@@ -42,7 +44,7 @@ module lane_tb;
   always @(negedge clk250) begin
     words++;
     for (int k = 0; k < 8; k++) begin
-      if ($realtime > settle_us * 1e6) begin
+      if ($realtime > settle_us * 1e9) begin
         checked++;
         ones += dq[k];
         if (dq[k] != (history[6] ^ history[5]))
@@ -50,7 +52,7 @@ module lane_tb;
       end
       history = {history[5:0], dq[k]};
     end
-    if ($realtime > settle_us * 1e6) begin
+    if ($realtime > settle_us * 1e9) begin
       error_sum += phase_error_ui;
       error_square += phase_error_ui * phase_error_ui;
       error_count++;
@@ -59,13 +61,13 @@ module lane_tb;
 
   // END
   initial begin
-    #(limit_us * 1e6);
+    #(limit_us * 1e9);
     $display("words = %0d", words);
     $display("bits_checked = %0d", checked);
     $display("bit_errors = %0d", errors);
     $display("ones = %0d", ones);
     $display("phase_error_mean_ui = %.4f", error_count ? error_sum / error_count : 0.0);
-    $display("simulated_us = %.3f", $realtime * 1e-6);
+    $display("simulated_us = %.3f", $realtime * 1e-9);
     $finish;
   end
 

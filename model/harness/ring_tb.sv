@@ -1,5 +1,5 @@
 module ring_tb;
-  timeunit 1ps;
+  timeunit 1fs;
   timeprecision 1fs;
 
   logic [3:0] band = '0;
@@ -42,7 +42,7 @@ module ring_tb;
   endfunction
 
   always @(posedge data_clock[0]) begin
-    latest_s = $realtime * 1e-12;
+    latest_s = $realtime * 1e-15;
     if (seen == skip) first_s = latest_s;
     if (seen == skip + cycles) begin
       $display("period_s = %.12e", (latest_s - first_s) / cycles);
@@ -58,9 +58,9 @@ module ring_tb;
 
   for (genvar k = 0; k < 4; k++) begin : offsets
     always @(posedge data_clock[k])
-      if (seen > 0) offset_ui[k] = wrapped(($realtime * 1e-12 - latest_s) / ui_s);
+      if (seen > 0) offset_ui[k] = wrapped(($realtime * 1e-15 - latest_s) / ui_s);
     always @(posedge edge_clock[k])
-      if (seen > 0) offset_ui[4 + k] = wrapped(($realtime * 1e-12 - latest_s) / ui_s);
+      if (seen > 0) offset_ui[4 + k] = wrapped(($realtime * 1e-15 - latest_s) / ui_s);
   end
 
 endmodule

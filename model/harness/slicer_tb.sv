@@ -1,5 +1,5 @@
 module slicer_tb;
-  timeunit 1ps;
+  timeunit 1fs;
   timeprecision 1fs;
 
   localparam int SLICERS = 8;
@@ -20,8 +20,8 @@ module slicer_tb;
 
   task automatic strobe(input real input_v);
     v = input_v;
-    #250 clock = 1'b1;
-    #250 clock = 1'b0;
+    #250ps clock = 1'b1;
+    #250ps clock = 1'b0;
   endtask
 
   // THRESHOLD SEARCH

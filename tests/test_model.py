@@ -1,0 +1,241 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rxbench import measure
+from rxbench.prbs import prbs
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "model" / "single_cursor.txt"
+BUILD = ROOT / "build" / "model"
+SOURCES = ["model_params", "tx_model", "channel_frontend", "slicer_model", "delay_model", "ring_model",
+           "demux_model", "lane_model"]
+UI = 500e-12
+MAIN = 0.1                     # V, the single cursor of the case
+
+
+# BUILD AND RUN
+
+@pytest.fixture(scope="module")
+def harness():
+    result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: BUILD / name / f"V{name}_tb" for name in ("eye", "ring", "slicer", "lane")}
+
+
+def run(binary, *args, fail=False):
+    result = subprocess.run([str(binary), *map(str, args)], capture_output=True, text=True, timeout=120)
+    if fail:
+        assert result.returncode != 0, result.stdout
+        return result.stdout + result.stderr
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return figures
+
+
+def variant(tmp_path, name, replace=None, drop=None, add=None):
+    """Copy of the case with whole lines replaced by name, one dropped, or one added."""
+    lines = []
+    for line in CASE.read_text().splitlines():
+        key = line.split()[0] if line.split() else ""
+        if key == drop:
+            continue
+        if replace and key in replace:
+            line = f"{key} {replace[key]}"
+        lines.append(line)
+    if add:
+        lines.append(add)
+    path = tmp_path / f"{name}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def values(name):
+    for line in CASE.read_text().splitlines():
+        if line.split()[:1] == [name]:
+            return np.array([float(value) for value in line.split("#")[0].split()[1:]])
+    raise KeyError(name)
+
+
+def wave(harness, tmp_path, params, label, bits=64, extra=()):
+    out = tmp_path / f"{label}.txt"
+    run(harness["eye"], f"+params={params}", f"+bits={bits}", "+start_s=20e-9", f"+out={out}", *extra)
+    header, rows = {}, []
+    for line in out.read_text().splitlines():
+        words = line.split()
+        if words[0] == "#":
+            header[words[1]] = words[2]
+        else:
+            rows.append([float(words[0]), float(words[1])])
+    rows = np.array(rows)
+    bits = np.array([int(bit) for bit in header["bits"]])
+    return rows[:, 0], rows[:, 1], float(header["first_bit_s"]) + float(header["crossing_s"]), bits
+
+
+def eye(harness, tmp_path, params, label, extra=()):
+    t, v, first, bits = wave(harness, tmp_path, params, label, extra=extra)
+    return measure.eye(t, v, UI, first, bits)
+
+
+# EYE HARNESS
+
+def test_single_cursor_gives_its_eye_height(harness, tmp_path):
+    result = eye(harness, tmp_path, CASE, "single")
+    assert result["height"] == pytest.approx(2 * MAIN, abs=1e-9)
+    assert 0.85 < result["width_ui"] <= 1.0
+
+
+def test_eye_bits_are_prbs7_from_the_first_bit_after_start(harness, tmp_path):
+    _, _, first, bits = wave(harness, tmp_path, CASE, "bits")
+    assert first == pytest.approx(20e-9 + 475e-12, abs=1e-15)
+    assert np.array_equal(bits, prbs(7, 40 + 64)[40:])
+
+
+def test_doubled_pulse_doubles_the_eye(harness, tmp_path):
+    pulse = values("pulse_victim")
+    pulse[20] = pulse[21] = 0.03           # a post-cursor over the next UI's first 100 ps
+    pulse = np.concatenate([pulse, [0.03] * 8, [0.0]])
+    single = variant(tmp_path, "isi", {"pulse_victim": " ".join(map(str, pulse))})
+    double = variant(tmp_path, "isi_double", {"pulse_victim": " ".join(map(str, 2 * pulse))})
+    height = eye(harness, tmp_path, single, "isi")["height"]
+    assert height == pytest.approx(2 * (MAIN - 0.03), abs=1e-9)
+    assert eye(harness, tmp_path, double, "isi_double")["height"] == pytest.approx(2 * height, abs=1e-9)
+
+
+def test_silent_aggressor_changes_nothing(harness, tmp_path):
+    _, base, _, _ = wave(harness, tmp_path, CASE, "seeds_default")
+    _, other, _, _ = wave(harness, tmp_path, CASE, "seeds_other", extra=["+aggressor_seeds=11,22"])
+    assert np.array_equal(base, other)
+
+    loud = variant(tmp_path, "loud", {"pulse_aggressor_b": "0 0 0 0 0.02 0.02 0.02 0"})
+    _, first, _, _ = wave(harness, tmp_path, loud, "loud_default")
+    _, second, _, _ = wave(harness, tmp_path, loud, "loud_other", extra=["+aggressor_seeds=11,22"])
+    assert np.max(np.abs(first - base)) == pytest.approx(0.02, abs=1e-9)
+    assert not np.array_equal(first, second)
+
+
+# SLICER
+
+def threshold(harness, slicer, trim, params=CASE):
+    figures = run(harness["slicer"], f"+params={params}", f"+slicer={slicer}", f"+trim={trim}")
+    return figures["threshold_after_zero_v"], figures["threshold_after_one_v"]
+
+
+@pytest.mark.parametrize("slicer, offset", [(3, 4e-3), (6, -7e-3)])
+def test_trim_moves_the_threshold_by_its_sign(harness, slicer, offset):
+    step, hysteresis = 2e-3, 1e-3
+    for trim in (20, -20):
+        after_zero, after_one = threshold(harness, slicer, trim)
+        assert after_zero == pytest.approx(offset + trim * step + hysteresis, abs=1e-6)
+        assert after_one == pytest.approx(offset + trim * step - hysteresis, abs=1e-6)
+
+
+def test_offset_override_replaces_the_file(harness):
+    figures = run(harness["slicer"], f"+params={CASE}", "+slicer=5", "+trim=0",
+                  "+offsets_mv=0,0,0,0,0,12.5,0,0")
+    assert figures["offset_v"] == pytest.approx(12.5e-3, abs=1e-6)
+
+
+# RING AND DELAY
+
+def table_frequency(band, fine):
+    low, high = values("ring_low_hz")[band], values("ring_high_hz")[band]
+    weights = {7: values_line(7), 8: values_line(8)}
+    if band not in weights:
+        return low + (high - low) * fine / 255
+    return low + sum(weight for bit, weight in enumerate(weights[band]) if fine >> bit & 1)
+
+
+def values_line(band):
+    for line in CASE.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words[:2] == ["ring_weight_hz", str(band)]:
+            return [float(value) for value in words[2:]]
+    raise KeyError(band)
+
+
+@pytest.mark.parametrize("band, fine", [(7, 181), (8, 127), (8, 128), (3, 100), (15, 255)])
+def test_ring_period_follows_the_table(harness, band, fine):
+    figures = run(harness["ring"], f"+params={CASE}", f"+band={band}", f"+fine={fine}")
+    assert figures["period_s"] * table_frequency(band, fine) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_halved_fine_msb_folds_the_ring_back(harness):
+    below = run(harness["ring"], f"+params={CASE}", "+band=8", "+fine=127")["frequency_hz"]
+    above = run(harness["ring"], f"+params={CASE}", "+band=8", "+fine=128")["frequency_hz"]
+    assert above < below
+
+
+def test_delay_code_moves_only_the_data_clocks(harness):
+    middle = run(harness["ring"], f"+params={CASE}", "+band=8", "+fine=0", "+delay=64")
+    early = run(harness["ring"], f"+params={CASE}", "+band=8", "+fine=0", "+delay=24")
+    ui = 0.25 / 500e6
+    assert middle["edge_clock_0_ui"] == pytest.approx(0.5, abs=1e-6)
+    assert early["edge_clock_0_ui"] == pytest.approx(0.5 + 40 * 5e-12 / ui, abs=1e-6)
+    assert early["data_clock_1_ui"] == pytest.approx(1.0, abs=1e-6)
+
+
+# LANE
+
+def lane(harness, *args):
+    # band 8 at fine 0 runs at exactly 500 MHz, the transmitter's rate at 0 ppm
+    return run(harness["lane"], f"+params={CASE}", "+band=8", "+fine=0", "+limit_us=2", "+settle_us=0.5", *args)
+
+
+def test_lane_recovers_prbs7_and_reports_its_phase(harness):
+    start = lane(harness, "+tx_phase_ui=0")
+    assert start["bit_errors"] == 0 and start["bits_checked"] > 2000
+    later = lane(harness, "+tx_phase_ui=0.2")
+    shift = later["phase_error_mean_ui"] - start["phase_error_mean_ui"]
+    assert (shift + 0.5) % 1.0 - 0.5 == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_lane_stops_on_a_ctle_code_other_than_the_pulses(harness):
+    assert "fitted at 2 5" in run(harness["lane"], f"+params={CASE}", "+ctle1=3", "+limit_us=0.1", fail=True)
+
+
+# INPUTS THAT MUST FAIL
+
+def test_missing_parameter_file_fails(harness, tmp_path):
+    assert "no parameter file" in run(harness["eye"], f"+out={tmp_path / 'x.txt'}", fail=True)
+    assert "cannot read" in run(harness["eye"], f"+params={tmp_path / 'none.txt'}", f"+out={tmp_path / 'x.txt'}",
+                                fail=True)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"replace": {"ui_s": "5e-10x"}}, "not a number"),
+    ({"replace": {"delay_s": " ".join(["5e-10"] * 127)}}, "takes 128 values"),
+    ({"add": "ring_low_hz_extra 1"}, "unknown parameter"),
+    ({"add": "v_dc 0"}, "given twice"),
+    ({"add": "ring_weight_hz 16 1 1 1 1 1 1 1 1"}, "not a new band"),
+    ({"drop": "slicer_noise_v"}, "slicer_noise_v is missing"),
+    ({"drop": "pulse_victim"}, "pulse_victim is missing"),
+])
+def test_bad_parameter_file_fails(harness, tmp_path, change, message):
+    params = variant(tmp_path, "bad", **change)
+    assert message in run(harness["lane"], f"+params={params}", "+limit_us=0.1", fail=True)
+
+
+# ICARUS
+
+def test_icarus_gives_the_verilator_eye(harness, tmp_path):
+    binary = tmp_path / "eye_tb.vvp"
+    sources = [ROOT / "model" / f"{name}.sv" for name in SOURCES] + [ROOT / "model" / "harness" / "eye_tb.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-s", "eye_tb", "-o", str(binary), *map(str, sources)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    out = {}
+    for name, command in (("icarus", ["vvp", "-n", str(binary)]), ("verilator", [str(harness["eye"])])):
+        out[name] = tmp_path / f"{name}.txt"
+        subprocess.run(command + [f"+params={CASE}", "+bits=16", f"+out={out[name]}"], check=True,
+                       capture_output=True)
+    # the two round a delay of half a femtosecond differently
+    icarus, verilator = (np.loadtxt(out[name]) for name in ("icarus", "verilator"))
+    assert icarus.shape == verilator.shape
+    assert np.max(np.abs(icarus - verilator)) < 1e-5

@@ -1,6 +1,6 @@
 # Lane model
 
-The lane model is real-number SystemVerilog, one module a block. It computes the slicer input only at each sampling instant, as the sum of the fitted pulse responses of the victim's bits and of the two aggressors' bits, and carries the decisions through the demux to `dq` and `eq`. It runs in Verilator 5.046 with `--timing` and in Icarus 13 with `-g2012`. Every module sets `timeunit 1ps` and `timeprecision 1fs`, so a harness without a timescale of its own needs `--timescale 1ps/1fs` in Verilator.
+The lane model is real-number SystemVerilog, one module a block. It computes the slicer input only at each sampling instant, as the sum of the fitted pulse responses of the victim's bits and of the two aggressors' bits, and carries the decisions through the demux to `dq` and `eq`. It runs in Verilator 5.046 with `--timing` and in Icarus 13 with `-g2012`. Every module sets `timeunit 1fs` and `timeprecision 1fs`. Verilator 5.046 misplaces a real delay by up to a picosecond when the time unit is coarser than the precision, so the model keeps both at 1 fs. A harness without a timescale of its own needs `--timescale 1ps/1fs` in Verilator.
 
 The package `model_params` must be compiled first in Icarus. Verilator takes the files in any order.
 
