@@ -23,6 +23,8 @@ ALIAS_LIMIT = 0.02             # share of the main cursor
 TOP_LIMIT = 0.02               # top fifth of the spectrum against the pulse peak
 RATIO_LIMIT = 0.02             # share of the largest victim response
 
+NODE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+]?\d\.\d+e[-+]\d+)$", re.MULTILINE)
+
 _cache = {}
 
 
@@ -185,7 +187,7 @@ def _ac(name, pad=False):
             f"wrdata {name}.dat {vectors}"]
 
 
-def deck(ctx, folder):
+def deck(ctx, folder, nodesets=""):
     steps = ["op", "wrdata dc.dat v(si_p)-v(si_n)"]
     for code in [(first, second) for first in STAGE_CODES for second in STAGE_CODES]:
         steps += _code_lines(ctx, code)
@@ -201,8 +203,23 @@ def deck(ctx, folder):
     steps += [f"alter iac_{lane}{pole} dc=0" for lane in "v" for pole in "pn"]
     steps += _code_lines(ctx, CHECK_CODE)
     steps += [f"tran 5p {CHECK_STOP:g} 0 10p", "wrdata check.dat v(si_p)-v(si_n)"]
-    # noopiter goes straight to gmin stepping, which the operating point needs at every code anyway
-    return chain(ctx, folder) + "\n.options klu noopiter\n.control\n" + spice.WRITE + "\n" + "\n".join(steps) + "\n.endc\n"
+    return (chain(ctx, folder) + "\n" + nodesets + "\n.options klu\n.control\n" + spice.WRITE + "\n"
+            + "\n".join(steps) + "\n.endc\n")
+
+
+def operating_point(ctx, folder):
+    """Node voltages of the chain at its balanced point, as .nodeset lines for the code loop.
+
+    Every analysis starts its operating point afresh, which costs about a second at each code
+    from nothing but a few Newton steps from these."""
+    # noopiter goes straight to gmin stepping, which this first operating point needs
+    body = chain(ctx, folder) + "\n.options klu noopiter\n.control\nop\nprint all\n.endc\n"
+    log = (spice.run(ctx, "pulse_op", body) / "run.log").read_text()
+    # device-internal nodes carry a '#' and are left to the models
+    nodes = NODE.findall(log)
+    if len(nodes) < 16 or not any(name == "si_p" for name, _ in nodes):
+        raise spice.SimulationError(f"pulse_op: only {len(nodes)} node voltages in the log")
+    return "\n".join(f".nodeset v({name})={value}" for name, value in nodes)
 
 
 # RESULTS
@@ -303,7 +320,7 @@ def responses(ctx):
     if key not in _cache:
         folder = ctx.workdir / "pulse"
         folder.mkdir(parents=True, exist_ok=True)
-        spice.run(ctx, "pulse", deck(ctx, folder))
+        spice.run(ctx, "pulse", deck(ctx, folder, operating_point(ctx, folder)))
         _cache[key] = analyse(folder)
     return _cache[key]
 
