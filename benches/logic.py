@@ -134,13 +134,14 @@ def run(command, cwd):
 
 
 def ctle_codes(params):
-    """CTLE codes of the pulse responses in a parameter file, 0 where it names none."""
-    codes = {"ctle1": 0, "ctle2": 0}
+    """CTLE codes of the pulse responses in a parameter file (its line "ctle C1 C2"), 0 where it has none."""
     for line in Path(params).read_text().splitlines():
         fields = line.split("#", 1)[0].split()
-        if len(fields) >= 2 and fields[0] in codes:
-            codes[fields[0]] = int(fields[1])
-    return codes
+        if fields and fields[0] == "ctle":
+            if len(fields) != 3:
+                raise BenchError(f"ctle line of {params} needs two codes: {line!r}")
+            return {"ctle1": int(fields[1]), "ctle2": int(fields[2])}
+    return {"ctle1": 0, "ctle2": 0}
 
 
 def run_case(name, ref_ppm, tx_ppm, extra, params, workdir):

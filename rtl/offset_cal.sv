@@ -6,6 +6,7 @@ module offset_cal #(
 ) (
   input  logic        clk,            // word clock
   input  logic        rst_n,
+  input  logic        arm,            // mute now, calibrate on start
   input  logic        start,
   input  logic [31:0] data_word,
   input  logic [31:0] edge_word,
@@ -47,10 +48,12 @@ module offset_cal #(
     for (int s = 0; s < 8; s++)
       trim[8*s +: 8] = code[s] ^ 8'h80;
 
+  // The front end stays muted from reset or restart until the calibration ends, so the host can
+  // write its CTLE codes before any data decision depends on them.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state     <= IDLE;
-      mute      <= 1'b0;
+      mute      <= 1'b1;
       finished  <= 1'b0;
       at_rail   <= 1'b0;
       bit_index <= '0;
@@ -59,6 +62,11 @@ module offset_cal #(
         code[s] <= 8'd128;
         ones[s] <= '0;
       end
+    end else if (arm) begin
+      state    <= IDLE;
+      mute     <= 1'b1;
+      finished <= 1'b0;
+      at_rail  <= 1'b0;
     end else if (start) begin
       state     <= SETTLE;
       mute      <= 1'b1;

@@ -110,13 +110,15 @@ module rx_logic (
   logic [31:0] error_count;
   logic [15:0] lock_ticks;
   logic [15:0] last_count;
+  logic [2:0]  host_ctle1, host_ctle2;
+  logic [6:0]  host_delay;
 
   registers host (
     .clk(word_clk), .rst_n(word_rst_n),
     .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
     .restart(restart), .prbs_test(prbs_test), .pattern(pattern), .loopback(loopback),
     .clear_errors(clear_errors), .inject(inject),
-    .ctle1(ctle1), .ctle2(ctle2), .delay(delay),
+    .ctle1(host_ctle1), .ctle2(host_ctle2), .delay(host_delay),
     .band_override(band_override), .band_value(band_value),
     .fine_override(fine_override), .fine_value(fine_value),
     .mute_override(mute_override), .mute_value(mute_value),
@@ -143,7 +145,7 @@ module rx_logic (
   logic [63:0] cal_trim;
 
   offset_cal offsets (
-    .clk(word_clk), .rst_n(word_rst_n), .start(cal_start), .data_word(data_word), .edge_word(edge_word),
+    .clk(word_clk), .rst_n(word_rst_n), .arm(restart), .start(cal_start), .data_word(data_word), .edge_word(edge_word),
     .mute(cal_mute), .trim(cal_trim), .finished(cal_finished), .at_rail(cal_rail)
   );
 
@@ -186,15 +188,29 @@ module rx_logic (
   assign status = {relocks, 1'b0, freq_rail, misaligned, lock_ok, synced, cdr_track, trained, locked};
 
   // CODES TO THE LANE
+  // While the word domain is held in reset the codes are forced to their reset values, so that
+  // the lane never sees a code that waits for the word clock to have run.
   logic in_loop;
   assign in_loop = cdr_run || state == 3'd3 || state == 3'd4 || state == 3'd5 || state == 3'd6;
 
   always_comb begin
-    band = band_override ? band_value : search_band;
-    fine = fine_override ? fine_value : in_loop ? cdr_fine : search_fine;
-    mute = mute_override ? mute_value : cal_mute;
+    band  = band_override ? band_value : search_band;
+    fine  = fine_override ? fine_value : in_loop ? cdr_fine : search_fine;
+    mute  = mute_override ? mute_value : cal_mute;
+    ctle1 = host_ctle1;
+    ctle2 = host_ctle2;
+    delay = host_delay;
     for (int i = 0; i < 8; i++)
       trim[8*i +: 8] = trim_override[i] ? trim_value[8*i +: 8] : cal_trim[8*i +: 8];
+    if (!word_rst_n) begin
+      band  = 4'd8;
+      fine  = 8'd128;
+      mute  = 1'b1;
+      ctle1 = 3'd0;
+      ctle2 = 3'd0;
+      delay = 7'd64;
+      trim  = '0;
+    end
   end
 
 endmodule

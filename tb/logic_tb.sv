@@ -4,7 +4,7 @@ module logic_tb;
 
   // DUT AND MODEL
   logic        ref_clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        bus_write = 1'b0;
   logic [5:0]  bus_addr = '0;
   logic [31:0] bus_wdata = '0;
@@ -187,7 +187,9 @@ module logic_tb;
   real         ppm;
   logic [3:0]  trained_band;
 
+  // Reset falls after time zero, so that every asynchronous reset sees an edge.
   initial begin
+    #1 rst_n = 1'b0;
     #100000;
     rst_n = 1'b1;
     repeat (4) @(posedge word_clk);

@@ -3,7 +3,7 @@
 module train;
 
   logic        ref_clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        bus_write = 1'b0;
   logic [5:0]  bus_addr = '0;
   logic [31:0] bus_wdata = '0;
@@ -72,7 +72,9 @@ module train;
   endtask
 
   // RESET AND HOST WRITES
+  // Reset falls after time zero, so that every asynchronous reset sees an edge.
   initial begin
+    #1 rst_n = 1'b0;
     #100000;
     rst_n = 1'b1;
     repeat (4) @(posedge word_clk);

@@ -82,3 +82,18 @@ def test_ring_that_never_brackets_the_target_fails():
     table = {(b, c): 300.0 + b for b in range(16) for c in logic.MEASURED_CODES}
     with pytest.raises(logic.BenchError, match="bracket"):
         logic.ring_places(table)
+
+
+# CTLE CODES
+
+def test_ctle_codes_come_from_the_parameter_file(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("# fitted\nui_s 5e-10\nctle 5 2  # pulse responses\n")
+    assert logic.ctle_codes(params) == {"ctle1": 5, "ctle2": 2}
+
+
+def test_ctle_line_with_one_code_fails(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("ctle 5\n")
+    with pytest.raises(logic.BenchError, match="two codes"):
+        logic.ctle_codes(params)

@@ -1,0 +1,207 @@
+# Receive logic
+
+The logic takes the eight data and eight edge bits that the demuxes deliver on `clk250` (ring / 2),
+packs them into 32-bit words, and trains the lane from reset: it picks the ring's band and fine code
+against `ref_clk`, trims the eight slicers, pulls the ring onto the incoming edges with a bang-bang
+loop and confirms the result on PRBS7. The top is `rx_logic` in `rtl/`, one module a file.
+
+| Module | Clock | Job |
+|---|---|---|
+| `deserializer` | clk250 | 8:32 for data and edges, makes `word_clk` = clk250 / 4 |
+| `freq_acq` | word_clk, ref_clk, clk250 | counts clk250 over a window of ref_clk cycles, band search, secant fine set |
+| `divider` | word_clk | sequential signed divider for the fine steps |
+| `offset_cal` | word_clk | successive approximation of the eight trims with the front end muted |
+| `cdr` | word_clk | Alexander phase detector and second-order loop on the fine code, lock and alignment detectors |
+| `prbs` | word_clk | PRBS7 and PRBS31 generator and self-synchronising checker, 32-bit error counter |
+| `sequencer` | word_clk | training steps with their time-outs and error codes, `locked` |
+| `registers` | word_clk | host registers and overrides |
+
+## Ports
+
+| Port | Dir | Width | Use |
+|---|---|---|---|
+| clk250 | in | 1 | demux clock, ring / 2 |
+| ref_clk | in | 1 | 62.5 MHz reference, asynchronous to the ring |
+| rst_n | in | 1 | asynchronous reset, active low |
+| dq | in | 8 | data bits, dq[0] earliest |
+| eq | in | 8 | edge bits, eq[k] between dq[k] and dq[k+1] |
+| bus_write, bus_addr, bus_wdata | in | 1, 6, 32 | register bus on word_clk, word addresses |
+| bus_rdata | out | 32 | read data, one word clock after the address |
+| word_clk | out | 1 | clk250 / 4, 62.5 MHz when locked |
+| word | out | 32 | received word, word[0] earliest |
+| locked | out | 1 | see below |
+| demux_rst | out | 1 | holds the demux divider, active high |
+| band, fine | out | 4, 8 | ring codes |
+| ctle1, ctle2 | out | 3, 3 | CTLE codes from the host |
+| mute | out | 1 | CTLE mute |
+| delay | out | 7 | data-clock delay code from the host |
+| trim | out | 64 | signed trims: [7:0] data 0 to [31:24] data 3, [39:32] edge 0 to [63:56] edge 3 |
+
+## Clocks and reset
+
+`demux_rst` is asserted at once by `rst_n` and released by a two-flop synchroniser on `ref_clk`,
+because `clk250` only runs once the divider that `demux_rst` holds is free. The clk250 domain is
+cleared by the same signal and released by its own two flops, and the word domain is released by two
+flops on `word_clk`, which the deserializer makes from clk250. The word register changes on the
+clk250 edge after the fourth byte and `word_clk` rises two clk250 cycles later, so the word domain
+samples it 8 ns from either change.
+
+Only three crossings leave the word domain, all in `freq_acq` and the tick:
+
+- A count request toggles into the ref domain through two flops. The window length is held steady
+  from before the request until the answer, so the ref domain reads it directly.
+- The ref domain's window gate reaches the clk250 counter through two flops.
+- The answer toggles back through two flops three ref cycles after the gate falls, when the count
+  has long stopped. The count is read in the word domain, which is synchronous to clk250.
+- A toggle every 64 ref cycles gives the sequencer a tick of 1.024 µs through two flops, so every
+  time-out is timed by the reference and not by the ring, whose frequency is unknown until the
+  fine set ends.
+
+## Training
+
+| State | Code | Leaves when | Time-out | Error codes |
+|---|---|---|---|---|
+| RESET | 0 | two ticks (≥ 1.024 µs) for the ring and bias to settle | 4096 word clocks without a tick | 1 no reference |
+| BAND | 1 | the band search has picked a band | 16 ticks | 2 band time-out |
+| FINE | 2 | the fine set and the offset calibration have both finished | 40 ticks | 3 frequency-acquisition time-out, 4 count moved against its step, 5 trim at a rail |
+| ACQUIRE | 3 | a 64-word balance window has votes both ways | 16 ticks | 6 acquisition time-out, 7 edge word misaligned |
+| TRACK | 4 | a 128-word lock window is good | 8 ticks | 8 tracking time-out, 7 edge word misaligned |
+| PRBS_SYNC | 5 | checker synchronised and 64 error-free words | 8 ticks | 9 PRBS time-out |
+| LOCKED | 6 | a lock window fails, which starts a relock in ACQUIRE | none | none (the relock counter in STATUS counts) |
+| FAILED | 7 | the host writes restart | none | holds the code |
+
+The first window that ends in a state began before it and is skipped.
+
+**Band search.** Four counts of 128 ref cycles at fine code 128 run a binary search over the 16 bands.
+The search ends with the two bands that bracket the target, both measured (the last kept and the last
+dropped trial), and the one whose count is nearer the target is taken. The target is 4096 counts at
+the 1024-cycle scale, four clk250 cycles a ref cycle. At the ends of the range the missing band is
+estimated 1/16 away.
+
+**Fine set.** The first step uses a slope taken from the two bracketing counts (a fine range is about
+1.5 band steps). A 256-cycle count then gives the secant slope over codes 128 and the new code, and
+the next step. A 1024-cycle count gives the last step, again with the secant of the last two counts,
+and the CDR takes over without a confirming count. Slopes are clamped to 215 to 610 ppm a code. If
+the last step would leave the fine range, the code stays at the rail and the fine set keeps counting
+on 1024 cycles, because only a count shows whether the ring has come within reach. A ring that
+cannot reach the target therefore ends in the FINE time-out (code 3). A count that moves against its
+step by more than the count noise (24 counts after the 256-cycle count, 12 after the 1024-cycle count,
+at the 1024-cycle scale) stops the fine set with code 4. This is how a folded fine table shows.
+
+**Offset calibration** runs during the fine set. It mutes the CTLE, waits 16 words, then decides each
+of the eight trim bits from MSB down on all slicers at once, 4 words of settling and 4 words of votes
+a bit (8 samples of a slicer a word, 32 a step). Data slicer k gives bits k and k+4 of every byte,
+edge slicer k the same bits of the edge word. A slicer that reads one in at least 16 of 32 samples
+has its threshold below zero, so the trial bit stays. A trim that ends at -128 or +127 fails the
+calibration with code 5.
+
+**CDR.** For each pair of data bits with a transition, the edge bit equal to the earlier data bit
+means the edge clock came early, and the fine code goes down. The majority of the 32 pairs of a word
+gives a vote of -1, 0 or +1, and the fine code is the integrator (8 integer and 8 fraction bits) plus
+the proportional step times the vote. The fine code moves two word clocks after the word register
+loads, which is less than three word clocks after the earliest bit of the word was sampled.
+
+| Gear | Proportional | Integral | Phase step a word |
+|---|---|---|---|
+| Acquisition | 4 codes | 1/16 code a word | about 0.04 UI at 300 ppm a code |
+| Tracking | 1 code | 1/256 code a word | one fine LSB, about 0.01 UI |
+
+We checked the sign on the model: the loop holds `phase_error_ui` near zero with this polarity and
+slips continuously with the swapped one (the planted fault).
+
+## Word alignment
+
+Words start wherever the demux divider happens to start, and no framing is done here, since the
+PRBS checker synchronises itself at any bit offset. What matters is that data and edge words come
+from the same divider state. With the edge word four bits late, each edge bit is compared with data
+4 UI away and the early and late votes cancel at any phase. The CDR therefore also counts the steady
+pairs (no transition) whose edge bit differs from the data around it. Such pairs are rare when the
+words are aligned and about half of all steady pairs when they are not. If more than a quarter of the
+steady pairs in a lock window disagree, the sequencer stops with code 7 instead of letting the loop
+wander.
+
+## Lock in data mode
+
+During training, `locked` rises when the sequencer reaches LOCKED, which needs the tracking gear, the
+checker in sync on PRBS7 and the last 64 words error-free. After that the host may send payload, so
+in LOCKED `locked` follows the CDR's own lock window and not the checker. A lock window of 128 words
+is good when it holds at least 256 transitions, the sum of the votes stays within ±32 and the edge
+word is aligned. A bad window starts a relock through ACQUIRE and TRACK that skips the PRBS step. In
+the PRBS test mode (CONTROL bit 1), `locked` also needs the checker in sync and 64 error-free words,
+and the training ends on the pattern selected in CONTROL bit 2.
+
+## Registers
+
+Word addresses, read data one word clock after the address. An override register reads back its
+override value in [7:0], the code on the port in [23:16] and the enable in bit 31.
+
+| Addr | Name | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | 0 restart (pulse), 1 PRBS test mode, 2 pattern (0 PRBS7, 1 PRBS31), 3 loopback from the generator, 4 clear error counter (pulse), 5 inject one error in the generator (pulse) | 0 |
+| 1 | STATUS | r | 0 locked, 1 trained, 2 tracking gear, 3 checker in sync, 4 CDR lock window good, 5 edge word misaligned, 6 fine at a rail, 15:8 relocks | 0 |
+| 2 | STATE | r | 2:0 sequencer state | 0 |
+| 3 | ERROR_CODE | r | 3:0 error code | 0 |
+| 4 | ERROR_COUNT | r | 31:0 checker errors, saturating | 0 |
+| 5 | LOCK_TIME | r | 15:0 ticks of 1.024 µs from reset to the end of training | 0 |
+| 6 | FREQ_COUNT | r | 15:0 latest ring count at the 1024-cycle scale (target 4096) | 0 |
+| 7 | BAND | rw | 3:0 override value, 31 enable | 8, off |
+| 8 | FINE | rw | 7:0 override value, 31 enable | 128, off |
+| 9 | MUTE | rw | 0 override value, 31 enable | 0, off |
+| 10 to 17 | TRIM_D0 to TRIM_E3 | rw | 7:0 signed override value, 31 enable | 0, off |
+| 18 | CTLE1 | rw | 2:0 code | 0 |
+| 19 | CTLE2 | rw | 2:0 code | 0 |
+| 20 | DELAY | rw | 6:0 code | 64 |
+
+The CTLE and delay codes have no logic-driven value, so their registers are the codes themselves.
+The logic keeps running under an override, and a released code returns to the logic's own value.
+
+## Benches
+
+| Bench | Simulator | Checks |
+|---|---|---|
+| `tb/train.sv` | Verilator | training harness for `benches/rxbench/training.py`, prints the lock figures and writes the trace |
+| `tb/logic_tb.sv` | Verilator | one case a run, each with its own pass or fail line |
+| `tb/reset_tb.sv` | Icarus | every output bit and every register bit read over the bus, X or Z counted |
+
+`benches/logic.py` (the signoff bench `logic`) first runs the `measure` case, which reads the
+model's ring at fine codes 64 and 128 in every band through the overrides. It then moves the bench
+reference, and the transmitter with it, so that the target sits where a case needs it relative to
+the model's bands: halfway between two band middles for the worst first fine step, 0.5 % below a
+band's middle code, or 1 % below the middle of a folded table. It prints `failures`, `cases`,
+`reset_unknowns` and `reset_checked_bits`, lists every miss on stderr, and fails on any unparsed line
+or crash.
+
+| Case | Set-up | Passes when |
+|---|---|---|
+| lock_0, lock_p300, lock_m300 | target halfway between two band middles, transmitter 0, +300, -300 ppm | locked within 60 µs, no slip after the gear change, no drop, ring within 150 ppm of the transmitter, fine code 16 to 239, error code 0 |
+| band_edge | target 0.5 % below a band's middle code | as above, the fine code 16 codes or more from either rail |
+| overshoot | as lock_p300 with the transmitter half a UI off | as above |
+| offset_rail | slicer data 2 offset by 400 mV | FAILED with code 5, never locked |
+| cannot_reach | band bits 3 and 2 stuck at zero between logic and model | FAILED with code 3 |
+| relock_step | transmitter phase steps by 0.5 UI at 70 µs | locked before, locked 10 µs after and 5 µs later, error code 0 |
+| data_stop | transmitter stops at 70 µs | locked before, dropped within 5 µs, FAILED with code 6 |
+| prbs7_errors, prbs31_errors | PRBS test mode, 10 bit errors on dq, then 7 from the generator in loopback | exactly 10, then exactly 7 errors counted |
+| overrides | every code overridden after lock, then released | ports and read-back follow the overrides, released codes return to the logic's values |
+| edge_late | edge word four bits late | FAILED with code 7, never locked |
+| fine_fold | fine MSB at half weight between logic and model | FAILED with code 4 |
+| payload_lock | checker switched to PRBS31 on PRBS7 data after training | `locked` holds for 20 µs, then drops in the PRBS test mode |
+
+## Synthesis
+
+`make logic` synthesises `rx_logic` with Yosys (read_slang) for sky130_fd_sc_hd at tt, 1.8 V, 25 °C,
+into `build/logic/synth/`. The script asserts that no latch is left before mapping and that no
+generic cell is left after it, and runs `check -assert`.
+
+| Figure | Value |
+|---|---|
+| Cells | 6435 |
+| Flip-flops | 1117 (1066 dfrtp, 51 dfstp) |
+| Area | 62 718 µm² |
+| Latches | 0 |
+
+Two warnings remain, both from ABC:
+
+- "Detected 9 multi-output cells (sky130_fd_sc_hd__fa_1 ...)". ABC's Liberty reader leaves the full
+  and half adders out of its mapping library, so they are never used.
+- "The network is combinational". ABC gets only the combinational logic, since the flops are mapped
+  by dfflibmap before it.
