@@ -120,6 +120,11 @@ def test_silent_aggressor_changes_nothing(harness, tmp_path):
     assert not np.array_equal(first, second)
 
 
+def test_mute_leaves_the_residual(harness, tmp_path):
+    t, v, first, bits = wave(harness, tmp_path, CASE, "muted", extra=["+mute"])
+    assert set(np.round(v[t > first] * 1e9).astype(int)) == {-50000, 50000}
+
+
 # SLICER
 
 def threshold(harness, slicer, trim, params=CASE):
@@ -140,6 +145,23 @@ def test_offset_override_replaces_the_file(harness):
     figures = run(harness["slicer"], f"+params={CASE}", "+slicer=5", "+trim=0",
                   "+offsets_mv=0,0,0,0,0,12.5,0,0")
     assert figures["offset_v"] == pytest.approx(12.5e-3, abs=1e-6)
+
+
+def ones_fraction(harness, params, level):
+    return run(harness["slicer"], f"+params={params}", "+slicer=3", f"+level_v={level}", "+trials=4000")["ones_fraction"]
+
+
+def test_noise_has_the_fitted_sigma(harness, tmp_path):
+    noisy = variant(tmp_path, "noisy", {"slicer_noise_v": "1e-3", "slicer_hysteresis_v": "0"})
+    assert ones_fraction(harness, noisy, 4e-3 + 1e-3) == pytest.approx(0.8413, abs=0.025)
+    assert ones_fraction(harness, noisy, 4e-3 - 2e-3) == pytest.approx(0.0228, abs=0.015)
+
+
+def test_input_inside_the_sensitivity_is_decided_by_noise(harness, tmp_path):
+    blunt = variant(tmp_path, "blunt", {"slicer_noise_v": "1e-3", "slicer_hysteresis_v": "0",
+                                        "slicer_sensitivity_v": "5e-3"})
+    assert ones_fraction(harness, blunt, 4e-3 + 3e-3) == pytest.approx(0.5, abs=0.04)
+    assert ones_fraction(harness, blunt, 4e-3 + 6e-3) > 0.99
 
 
 # RING AND DELAY
@@ -194,6 +216,15 @@ def test_lane_recovers_prbs7_and_reports_its_phase(harness):
     later = lane(harness, "+tx_phase_ui=0.2")
     shift = later["phase_error_mean_ui"] - start["phase_error_mean_ui"]
     assert (shift + 0.5) % 1.0 - 0.5 == pytest.approx(-0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("delay, same, after", [(114, 1.0, 0.5), (14, 0.5, 1.0)])
+def test_edge_bits_sit_between_their_data_bits(harness, delay, same, after):
+    # Half a UI of delay either way puts the data clocks on the edge clocks, so eq[k] repeats
+    # dq[k] when they are late and dq[k + 1] when they are early.
+    figures = lane(harness, f"+delay={delay}")
+    assert figures["edge_equals_bit_before"] / figures["bits_checked"] == pytest.approx(same, abs=0.05)
+    assert figures["edge_equals_bit_after"] / figures["bits_checked"] == pytest.approx(after, abs=0.05)
 
 
 def test_lane_stops_on_a_ctle_code_other_than_the_pulses(harness):

@@ -10,6 +10,7 @@ module eye_tb;
   longint     count;
   logic       victim_bit, aggressor_a_bit, aggressor_b_bit;
   logic [7:0] sample_clock = '0;
+  logic       mute = 1'b0;
   real        held_v [8];
   logic [7:0] held_clock;
   real        crossing_s;
@@ -27,7 +28,7 @@ module eye_tb;
     .victim_time_s(victim_time_s), .victim_bit(victim_bit),
     .aggressor_a_time_s(aggressor_a_time_s), .aggressor_a_bit(aggressor_a_bit),
     .aggressor_b_time_s(aggressor_b_time_s), .aggressor_b_bit(aggressor_b_bit),
-    .mute(1'b0), .sample_clock(sample_clock),
+    .mute(mute), .sample_clock(sample_clock),
     .held_v(held_v), .held_clock(held_clock), .crossing_s(crossing_s)
   );
 
@@ -41,6 +42,7 @@ module eye_tb;
   initial begin
     void'($value$plusargs("bits=%d", bits));
     void'($value$plusargs("start_s=%f", start_s));
+    mute = $test$plusargs("mute");
     if (!$value$plusargs("out=%s", out_file))
       $fatal(1, "no output file: give +out=FILE");
     if (bits < 2)

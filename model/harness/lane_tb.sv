@@ -37,7 +37,9 @@ module lane_tb;
   // PRBS7 CHECK
   // Each received bit must equal b[n - 7] ^ b[n - 6] of the bits before it.
   logic [6:0] history = '0;
+  logic [7:0] last_dq = '0, last_eq = '0;
   longint     checked = 0, errors = 0, words = 0, ones = 0;
+  longint     edge_same = 0, edge_next = 0;
   real        error_sum = 0.0, error_square = 0.0;
   longint     error_count = 0;
 
@@ -52,11 +54,18 @@ module lane_tb;
       end
       history = {history[5:0], dq[k]};
     end
+    // eq[k] lies between dq[k] and dq[k + 1], and eq[7] of a word reaches into the next word
     if ($realtime > settle_us * 1e9) begin
+      for (int k = 0; k < 8; k++) begin
+        edge_same += last_eq[k] == last_dq[k];
+        edge_next += last_eq[k] == (k < 7 ? last_dq[k + 1] : dq[0]);
+      end
       error_sum += phase_error_ui;
       error_square += phase_error_ui * phase_error_ui;
       error_count++;
     end
+    last_dq = dq;
+    last_eq = eq;
   end
 
   // END
@@ -66,6 +75,8 @@ module lane_tb;
     $display("bits_checked = %0d", checked);
     $display("bit_errors = %0d", errors);
     $display("ones = %0d", ones);
+    $display("edge_equals_bit_before = %0d", edge_same);
+    $display("edge_equals_bit_after = %0d", edge_next);
     $display("phase_error_mean_ui = %.4f", error_count ? error_sum / error_count : 0.0);
     $display("simulated_us = %.3f", $realtime * 1e-9);
     $finish;

@@ -17,6 +17,8 @@ module slicer_tb;
   int  index = 0;
   int  code = 0;
   real range_v = 0.5;
+  real level_v;
+  int  trials = 2000;
 
   task automatic strobe(input real input_v);
     v = input_v;
@@ -24,17 +26,33 @@ module slicer_tb;
     #250ps clock = 1'b0;
   endtask
 
-  // THRESHOLD SEARCH
-  // Each trial follows a large input of the chosen sign, so that the threshold is read after a
-  // known previous decision, as the offset deck does. Bisection ends 0.1 uV wide.
+  // TRIALS
+  // Each trial follows a large input of known sign, so that the previous decision is set, as
+  // the offset deck does.
   initial begin
     real threshold [2];
     real low, high, middle;
+    int  ones;
     void'($value$plusargs("slicer=%d", index));
     void'($value$plusargs("trim=%d", code));
     if (index < 0 || index >= SLICERS || code < -128 || code > 127)
       $fatal(1, "+slicer must be 0 to 7 and +trim -128 to 127");
     trim = 8'(code);
+
+    // share of ones at one input, after alternating previous decisions
+    if ($value$plusargs("level_v=%f", level_v)) begin
+      void'($value$plusargs("trials=%d", trials));
+      ones = 0;
+      for (int n = 0; n < trials; n++) begin
+        strobe(n % 2 ? range_v : -range_v);
+        strobe(level_v);
+        ones += decision[index];
+      end
+      $display("ones_fraction = %.6f", real'(ones) / trials);
+      $finish;
+    end
+
+    // threshold after each previous decision, by bisection to 0.1 uV
     for (int previous = 0; previous < 2; previous++) begin
       low = -range_v;
       high = range_v;
