@@ -1,27 +1,49 @@
 # Lane model
 
-The lane model is real-number SystemVerilog, one module a block. It computes the slicer input only at each sampling instant, as the sum of the fitted pulse responses of the victim's bits and of the two aggressors' bits, and carries the decisions through the demux to `dq` and `eq`. It runs in Verilator 5.046 with `--timing` and in Icarus 13 with `-g2012`. Every module sets `timeunit 1fs` and `timeprecision 1fs`. Verilator 5.046 misplaces a real delay by up to a picosecond when the time unit is coarser than the precision, so the model keeps both at 1 fs. A harness without a timescale of its own needs `--timescale 1ps/1fs` in Verilator.
-
-The package `model_params` must be compiled first in Icarus. Verilator takes the files in any order.
+The lane model is real-number SystemVerilog, one module a block. It computes the slicer input only at each sampling instant, as the sum of the fitted pulse responses of the victim's bits and of the two aggressors' bits, and carries the decisions through the demux to `dq` and `eq`. The top `lane_model` has the ports of the transistor lane as the logic sees them, so the logic's benches close their loops around it.
 
 | File | Block |
 |---|---|
-| `model_params.sv` | Reads the parameter file named by `+params` |
+| `model_params.sv` | Package that reads the parameter file named by `+params` |
 | `tx_model.sv` | Far-end transmitter: victim pattern, two PRBS31 aggressors, ppm, phase, stop and step |
-| `channel_frontend.sv` | Channel, TIA and CTLE as pulse responses, sampled at each slicer clock |
+| `channel_frontend.sv` | Channel, TIA and CTLE as pulse responses, held at each slicer clock |
 | `slicer_model.sv` | Offset, trim, hysteresis, noise and sensitivity |
 | `ring_model.sv` | Phase accumulator on the band and fine table, and the eight slicer clocks |
 | `delay_model.sv` | Data-clock delay, a table over its 128 codes |
 | `demux_model.sv` | The ring/2 divider and the 4:8 data and edge demuxes |
-| `lane_model.sv` | The top, with the ports of the logic's lane |
+| `lane_model.sv` | The top, and the phase error of the edge clocks |
 
-## Timing
+The model runs in Verilator 5.046 with `--timing` and in Icarus 13 with `-g2012`, where the package must be compiled first (the order of `MODEL_SOURCES` in the Makefile). Every module has `timeunit 1fs` and `timeprecision 1fs`, because Verilator 5.046 misplaces a real-valued delay by up to a picosecond when the unit is coarser than the precision. A harness with no time scale of its own needs `--timescale 1ps/1fs` in Verilator.
 
-The ring's phase advances at f(band, fine). Data clock k rises at the ring edge + k UI + delay(code) + aperture and edge clock k at the ring edge + (k + 0.5) UI + delay(64) + aperture, with UI = 1 / (4 f). The edge clocks thus sit half a UI after the data clocks at the middle delay code, as in the lane, where the edge clocks pass through the same cell held at code 64.
+## Operation
 
-`clk250` is the divider on data clock 2. It is held low while `demux_rst` is asserted, and the word it starts with is the ring cycle of its first rising edge after the release. `dq` and `eq` change `demux_latency_ui` ring UIs after the sampling instant of that word's `dq[0]`. The logic should sample them on the falling edge of `clk250`, as the transistor bench does.
+The transmitter sends bit n from t_n = (n + tx_phase_ui) UI with UI = (1 / (62.5 MHz × 32)) / (1 + tx_ppm × 1e-6). Each aggressor sends PRBS31 with its boundaries half a UI after the victim's, so that they fall at the victim's UI centres, and starts its sequence on the last such boundary before time 0, as `benches/rxbench/transmitter.py` does. Before its first bit the victim idles at 0 and each aggressor at its first bit. A step moves the boundaries of all three lanes, and jitter is added to the victim's boundaries only.
 
-`phase_error_ui` is updated at every edge clock. It is the time of the edge clock less the nearest transmitter boundary delayed by the step-response crossing of the victim pulse, in transmitter UIs, wrapped to ±0.5 and positive when the clock is late.
+The slicer input is
+
+v(t) = v_dc + Σ s_n p_v(t − t_n) + the same sums over each aggressor's bits and its own pulse,
+
+with s_n = 2 b_n − 1. With `mute` asserted the slicer input is ±`mute_residual_v` / 2, with the sign of the victim's own sum.
+
+The ring's phase advances at f(band, fine), and a code change takes effect at once. Data clock k rises at the ring edge + k UI + delay(code) + aperture and edge clock k at the ring edge + (k + 0.5) UI + delay(64) + aperture, with UI = 1 / (4 f). The edge clocks thus sit half a UI after the data clocks at the middle delay code, as in the lane, where the edge clocks pass through their own delay cell held at code 64. Each slicer decides on its clock:
+
+decision = (v + noise − threshold > 0), threshold = offset + trim × trim_step − h (after a 1) or + h (after a 0).
+
+An input within the sensitivity of the threshold is decided by the sign of the noise draw alone. The noise is Gaussian with a fixed seed for each slicer (`+noise_seed` changes it).
+
+`clk250` is the divider on data clock 2. It is held low while `demux_rst` is asserted, and the first word after the release starts on the ring cycle of its first rising edge. A word holds the data decisions of two ring cycles, `dq[0]` earliest, and the edge decisions of the same cycles, so that `eq[k]` is the edge between `dq[k]` and `dq[k + 1]` and `eq[7]` the edge before the next word's `dq[0]`. Both change `demux_latency_ui` ring UIs after the sampling instant of the word's `dq[0]`. The logic should sample them on the falling edge of `clk250`, as the transistor bench does.
+
+`phase_error_ui` is updated at every edge clock. It is the time of the edge clock less the nearest transmitter boundary delayed by the crossing of a lone rising edge at the slicer input (the victim's step response), in transmitter UIs, wrapped to ±0.5 and positive when the clock is late. With ISI the loop settles a little early of this reference, because most crossings come sooner than that of a lone edge.
+
+## Checks
+
+The model stops with `$fatal` in these cases:
+- `+params` is missing or the file cannot be read,
+- a line holds a name that is not in the table below, a value that is not a number or the wrong number of values, or a name given twice,
+- a required parameter is absent,
+- a data sample is taken with `mute` and `demux_rst` both low while `ctle1` and `ctle2` differ from the `ctle` codes of the pulses,
+- a word is not complete when `demux_latency_ui` has passed,
+- the pulses start more than 1.5 UI before their bit or reach past 700 UI, or the victim pulse gives no crossing.
 
 ## Plusargs
 
@@ -31,18 +53,18 @@ The ring's phase advances at f(band, fine). Data clock k rises at the ring edge 
 | `+tx_ppm=R` | 0 | Transmitter frequency against 62.5 MHz × 32, positive when faster |
 | `+tx_phase_ui=R` | 0 | Boundary of the first bit, in UI from time 0 |
 | `+pattern=prbs7\|prbs31\|payload` | prbs7 | Victim pattern |
-| `+tx_seed=N` | all ones | PRBS seed, or the payload generator's seed |
+| `+tx_seed=N` | all ones | PRBS seed, or the payload generator's seed (1) |
 | `+aggressor_seeds=A,B` | 19088743,95790501 | PRBS31 seeds of the two aggressors |
-| `+stop_at_us=R` | none | The victim holds its last bit from then, the aggressors go on |
+| `+stop_at_us=R` | none | The victim holds its last bit from then, while the aggressors go on |
 | `+step_at_us=R`, `+step_ui=R` | none | Boundaries from then on move by the step, positive later |
 | `+offsets_mv=a,...` | file | Eight slicer offsets, data 0 to 3 then edge 0 to 3 |
 | `+noise_seed=N` | 1 | Seed of the slicer noise |
 
-The payload pattern is bytes from a 32-bit linear congruential generator (multiplier 1664525, increment 1013904223, top byte, LSB first), which no PRBS checker locks to. Before its first bit the victim idles at 0, and each aggressor idles at its first bit, as on the transistor bench.
+A PRBS follows b[n] = b[n − order] ⊕ b[n − tap] (taps 7, 6 and 31, 28), and bit k of the seed is b[−1 − k], as in `benches/rxbench/prbs.py`. The payload pattern is bytes from a 32-bit linear congruential generator (multiplier 1664525, increment 1013904223, top byte, LSB first), which no PRBS checker locks to.
 
 ## Parameter file
 
-One `name value [value ...]` a line, `#` to the end of a line is a comment, and blank lines are allowed. Every name below is required except `ring_weight_hz`. A name that is not in the table, a value that is not a number, a wrong count or a name given twice stops the model with `$fatal`.
+One `name value [value ...]` a line. A `#` starts a comment that runs to the end of the line, and blank lines are allowed. Every name is required except `ring_weight_hz`.
 
 | Name | Values | Unit | Meaning |
 |---|---|---|---|
@@ -50,25 +72,55 @@ One `name value [value ...]` a line, `#` to the end of a line is a comment, and 
 | `ui_s` | 1 | s | UI at which the pulses were fitted |
 | `ctle` | 2 | code | CTLE1 and CTLE2 codes of the pulses |
 | `pulse_step_s` | 1 | s | Grid step of the three pulses |
-| `pulse_start_s` | 1 | s | Delay of the first sample after the bit's start at the transmitter, at least −1.5 UI |
-| `pulse_victim` | 2 or more | V | Slicer-input response to one victim bit of +1 against a 0 of −1 |
+| `pulse_start_s` | 1 | s | Time of the first sample from the start of its bit at the transmitter, −1.5 UI or later |
+| `pulse_victim` | 2 or more | V | Slicer-input response to one victim bit of +1 in a run of −1 |
 | `pulse_aggressor_a` | 2 or more | V | The same for a bit of aggressor a |
 | `pulse_aggressor_b` | 2 or more | V | The same for a bit of aggressor b |
 | `v_dc` | 1 | V | Differential slicer-input offset of the front end |
 | `mute_residual_v` | 1 | V | Peak-to-peak data at the slicer input with mute asserted |
 | `ring_low_hz` | 16 | Hz | Ring frequency at fine 0, band 0 first |
 | `ring_high_hz` | 16 | Hz | Ring frequency at fine 255 |
-| `ring_weight_hz` | 9 | , Hz | One line a measured band: the band, then the weight of fine bits 0 to 7 |
+| `ring_weight_hz` | 9 | band, Hz | One line a measured band: the band, then the weights of fine bits 0 to 7 |
 | `delay_s` | 128 | s | Delay of the delay cell from input to output, code 0 first |
 | `slicer_offset_v` | 8 | V | Input offsets, data 0 to 3 then edge 0 to 3 |
 | `slicer_trim_step_v` | 1 | V | Threshold step of one trim code |
 | `slicer_hysteresis_v` | 1 | V | Half-width of the hysteresis |
 | `slicer_noise_v` | 1 | V | Input-referred noise, rms |
 | `slicer_sensitivity_v` | 1 | V | Input below which the decision is set by the noise alone |
-| `slicer_aperture_s` | 1 | s | Clock edge to effective sampling instant |
+| `slicer_aperture_s` | 1 | s | Clock edge to the effective sampling instant |
 | `demux_latency_ui` | 1 | UI | Sampling instant of `dq[0]` to the change of `dq`, at most 24 |
 | `tx_jitter_rms_s` | 1 | s | Random jitter of the victim's boundaries, rms |
 
-A pulse is sampled at `pulse_start_s + k pulse_step_s` and interpolated linearly, and it is zero outside its samples. The slicer input is v(t) = v_dc + Σ s_n p_v(t − t_n) + the same sums over each aggressor's bits, with s_n = ±1 and t_n the start of bit n at the transmitter. The three pulses share one grid, and none may reach past 700 UI. A band without a `ring_weight_hz` line follows the straight line between its two ends. `delay_s` plus `slicer_aperture_s` must not be negative.
+The three pulses share the grid `pulse_start_s + k pulse_step_s` and may differ in length. Each is interpolated linearly and is zero outside its samples. A band with a `ring_weight_hz` line has f(band, fine) = ring_low_hz + Σ fine[k] weight[k], so a fine DAC that folds back shows in the model. Any other band follows the straight line between its two ends. `delay_s` plus `slicer_aperture_s` must not be negative, because no clock may sample before its own ring edge.
 
-`model/params_tt.txt` is a placeholder typical set until `benches/rxbench/model_fit.py` writes the fitted one.
+`model/params_tt.txt` is a placeholder typical set written by hand until `benches/rxbench/model_fit.py` generates the fitted one.
+
+## Harnesses
+
+`make model` builds four Verilator harnesses in `build/model/`, and each prints its results as `name = number`.
+
+| Harness | Command | Prints |
+|---|---|---|
+| Eye | `build/model/eye/Veye_tb +params=F +out=FILE [+bits=127] [+start_s=20e-9] [+mute]` and the transmitter plusargs | `points` |
+| Ring | `build/model/ring/Vring_tb +params=F +band=B +fine=N [+delay=64] [+cycles=2000]` | `period_s`, `frequency_hz`, clock placement against data clock 0 in UI |
+| Slicer | `build/model/slicer/Vslicer_tb +params=F +slicer=K +trim=N [+level_v=R +trials=N]` | thresholds after a 0 and after a 1, `offset_v`, `hysteresis_v`, or `ones_fraction` |
+| Lane | `build/model/lane/Vlane_tb +params=F [+band=7 +fine=75 +delay=64 +limit_us=4 +settle_us=1]` and the model's plusargs | PRBS7 errors of `dq`, edge-bit pairing, mean phase error |
+
+The eye harness runs the transmitter at the file's `ui_s` (with `+tx_ppm` on top) without jitter, and writes the slicer input on a grid of 64 points a UI from `start_s` to one UI past the crossing of the last bit. The file begins with four lines:
+
+```
+# ui_s 5.000000000e-10
+# first_bit_s 2.000000000e-08
+# crossing_s 8.569019965e-10
+# bits 1110101001...
+```
+
+The listed bits are the victim's first `bits` bits that start at or after `start_s`, and `first_bit_s` is the start of the first of them. Then come `time value` rows in seconds and volts. `measure.eye(t, v, ui_s, first_bit_s + crossing_s, bits)` gives the model eye with each UI taken from crossing to crossing.
+
+The lane harness releases `demux_rst` at 20 ns and checks each received bit against the two before it in PRBS7 from `settle_us` on, so it needs a transmitter that matches the ring (band 7, fine 75 of the placeholder set runs at +346 ppm).
+
+With the placeholder set at tt, the lane harness simulates 53 µs of lane a CPU second in Verilator (`build/model/lane/Vlane_tb +params=model/params_tt.txt +limit_us=100 +tx_ppm=345.967`) and about 0.33 µs a second in Icarus.
+
+## Tests
+
+`tests/test_model.py` builds the harnesses with `make model` and runs them on `tests/cases/model/single_cursor.txt` and copies of it with one line changed. The case has a victim pulse of a single 100 mV cursor one UI wide, silent aggressors, and a ring table whose band 8 runs at exactly 500 MHz at fine 0 and has its fine MSB halved.
