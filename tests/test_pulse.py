@@ -255,3 +255,26 @@ vdd#branch = -3.210000e-02
 xchannel.tbulk_vp#int1 = 5.900000e-01
 """
     assert pulse.NODE.findall(log) == [("si_p", "1.205569e+00"), ("xtia.gp", "-3.500000e-02")]
+
+
+# DECK TEXT
+
+def test_chain_keeps_one_pad_load(ctx):
+    text = pulse.chain(ctx, ctx.workdir).lower()
+    assert "cpadp" not in text and "cpadn" not in text
+    assert "xchannel tx_vp tx_vn tx_ap tx_an tx_bp tx_bn padp padn" in text
+    assert text.count("iac_") == 6
+
+
+def test_chain_fails_when_the_front_end_has_no_pad_capacitors(ctx, monkeypatch):
+    monkeypatch.setattr(pulse.frontend, "netlist", lambda ctx, first, second: "xtia padp padn ta_p ta_n ib vdd vss tia\n")
+    with pytest.raises(spice.SimulationError, match="pad capacitors"):
+        pulse.chain(ctx, ctx.workdir)
+
+
+def test_deck_runs_every_code_and_the_checks(ctx):
+    text = pulse.deck(ctx, ctx.workdir, ".nodeset v(si_p)=1.2")
+    assert text.count("ac lin 121 0 6e+09") == 64 + 4
+    assert text.count("wrdata v_") == 64 and text.count("wrdata a_") == 2 and text.count("wrdata b_") == 2
+    assert ".nodeset v(si_p)=1.2" in text and "bypass" not in text
+    assert text.count("tran ") == 1 and "alter iac_vp dc=0" in text

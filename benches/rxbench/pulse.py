@@ -210,8 +210,8 @@ def deck(ctx, folder, nodesets=""):
 def operating_point(ctx, folder):
     """Node voltages of the chain at its balanced point, as .nodeset lines for the code loop.
 
-    Every analysis starts its operating point afresh, which costs about a second at each code
-    from nothing but a few Newton steps from these."""
+    Every analysis finds its operating point afresh. From nothing that takes about a second at
+    each code, from these a few Newton steps."""
     # noopiter goes straight to gmin stepping, which this first operating point needs
     body = chain(ctx, folder) + "\n.options klu noopiter\n.control\nop\nprint all\n.endc\n"
     log = (spice.run(ctx, "pulse_op", body) / "run.log").read_text()
@@ -240,15 +240,13 @@ def analyse(folder):
     """Pulses from the files that deck() wrote in folder."""
     delay = bulk_delay()
     victim, spectra = {}, {}
-    freq, h, pad = _read_ac(folder, "v_" + "".join(map(str, RATIO_CODE)), pad=True)
+    freq, _, pad = _read_ac(folder, "v_" + "".join(map(str, RATIO_CODE)), pad=True)
     for code in [(first, second) for first in STAGE_CODES for second in STAGE_CODES]:
         label = f"{code[0]}{code[1]}"
-        if code != RATIO_CODE:
-            other, h = _read_ac(folder, f"v_{label}")
-            if not np.array_equal(other, freq):
-                raise spice.SimulationError(f"v_{label}.dat: frequencies differ from the first code")
-        spectra[code] = h
-        t, victim[code] = to_time(freq, h, delay=delay)
+        grid, spectra[code] = _read_ac(folder, f"v_{label}", pad=code == RATIO_CODE)[:2]
+        if not np.array_equal(grid, freq):
+            raise spice.SimulationError(f"v_{label}.dat: frequencies differ from code {RATIO_CODE}")
+        t, victim[code] = to_time(freq, spectra[code], delay=delay)
 
     # The front end loads every lane's path alike, so an aggressor reaches the slicer input through
     # the victim's own gain, in the ratio of their pad voltages. That ratio is taken at one code
