@@ -97,6 +97,39 @@ def test_eye_bits_are_prbs7_from_the_first_bit_after_start(harness, tmp_path):
     assert np.array_equal(bits, prbs(7, 40 + 64)[40:])
 
 
+def payload(seed, count):
+    state, bits = seed, []
+    while len(bits) < count:
+        state = (state * 1664525 + 1013904223) % 2**32
+        bits += [(state >> (24 + k)) & 1 for k in range(8)]
+    return np.array(bits[:count])
+
+
+@pytest.mark.parametrize("pattern, expected", [
+    ("prbs31", prbs(31, 40 + 64)[40:]),
+    ("payload", payload(5, 40 + 64)[40:]),
+])
+def test_victim_patterns(harness, tmp_path, pattern, expected):
+    seed = "+tx_seed=5" if pattern == "payload" else "+tx_seed=2147483647"
+    _, _, _, bits = wave(harness, tmp_path, CASE, pattern, extra=[f"+pattern={pattern}", seed])
+    assert np.array_equal(bits, expected)
+
+
+def test_faster_transmitter_has_a_shorter_ui(harness, tmp_path):
+    out = tmp_path / "fast.txt"
+    run(harness["eye"], f"+params={CASE}", "+bits=16", "+tx_ppm=1000", f"+out={out}")
+    ui = float(out.read_text().splitlines()[0].split()[2])
+    assert ui == pytest.approx(UI / 1.001, rel=1e-9)
+
+
+def test_stopped_victim_holds_its_last_bit(harness, tmp_path):
+    t, v, _, _ = wave(harness, tmp_path, CASE, "stop", extra=["+stop_at_us=0.03"])
+    held = v[t > 30e-9 + 1.1e-9]
+    assert abs(held[0]) == pytest.approx(MAIN, abs=1e-12)
+    assert np.all(held == held[0])
+    assert np.ptp(v[t < 30e-9]) == pytest.approx(2 * MAIN, abs=1e-12)
+
+
 def test_doubled_pulse_doubles_the_eye(harness, tmp_path):
     pulse = values("pulse_victim")
     pulse[20] = pulse[21] = 0.03           # a post-cursor over the next UI's first 100 ps
@@ -225,6 +258,12 @@ def test_edge_bits_sit_between_their_data_bits(harness, delay, same, after):
     figures = lane(harness, f"+delay={delay}")
     assert figures["edge_equals_bit_before"] / figures["bits_checked"] == pytest.approx(same, abs=0.05)
     assert figures["edge_equals_bit_after"] / figures["bits_checked"] == pytest.approx(after, abs=0.05)
+
+
+def test_phase_step_makes_the_edge_clocks_early(harness):
+    plain = lane(harness)["phase_error_mean_ui"]
+    stepped = lane(harness, "+step_at_us=0.3", "+step_ui=0.25")["phase_error_mean_ui"]
+    assert (stepped - plain + 0.5) % 1.0 - 0.5 == pytest.approx(-0.25, abs=1e-6)
 
 
 def test_lane_stops_on_a_ctle_code_other_than_the_pulses(harness):
