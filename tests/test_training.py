@@ -112,3 +112,9 @@ def test_train_fails_without_the_harness(ctx):
 def test_train_fails_without_parameters(ctx):
     with pytest.raises(SimulationError, match="no model parameters"):
         training.train(ctx, ctx.workdir / "absent.txt", (5, 1), 64, harness=STANDIN)
+
+
+def test_parse_fails_on_verilator_s_closing_report():
+    report = "- S i m u l a t i o n   R e p o r t: Verilator 5.046 2026-02-28\n"
+    with pytest.raises(SimulationError, match="unparsed line"):
+        training.parse(GOOD + report)

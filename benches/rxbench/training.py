@@ -63,7 +63,8 @@ def cases():
 def run_once(folder, params_path, ctle, delay, ppm, phase_ps, harness=HARNESS):
     name = f"train_{ppm:+.0f}ppm_{phase_ps:.0f}ps"
     trace = Path(folder) / f"{name}.csv"
-    command = [str(harness), f"+params={Path(params_path).resolve()}", f"+tx_ppm={ppm:g}",
+    # +verilator+quiet drops Verilator's closing report, so that every other line is a figure
+    command = [str(harness), "+verilator+quiet", f"+params={Path(params_path).resolve()}", f"+tx_ppm={ppm:g}",
                f"+ref_phase_ps={phase_ps:g}", f"+tx_seed={TX_SEED}", f"+ctle1={ctle[0]}", f"+ctle2={ctle[1]}",
                f"+delay={delay}", f"+limit_us={LIMIT_US:g}", f"+trace={trace}"]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import sys
 
-args = dict(arg[1:].split("=", 1) for arg in sys.argv[1:])
+args = dict(arg[1:].split("=", 1) for arg in sys.argv[1:] if "=" in arg)
 if "params" not in args:
     print("%Error: no +params", file=sys.stderr)
     sys.exit(1)
