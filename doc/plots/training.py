@@ -43,12 +43,13 @@ def plot(trace, out):
     time = trace["time_us"]
     axes[0].step(time, trace["state"], where="post", color="tab:gray")
     axes[0].set_ylabel("state")
-    axes[1].step(time, trace["fine"], where="post", color="tab:blue", label="fine")
-    axes[1].set_ylabel("fine code")
+    axes[1].step(time, trace["fine"], where="post", color="tab:blue")
+    axes[1].set_ylabel("fine code", color="tab:blue")
     band = axes[1].twinx()
     band.step(time, trace["band"], where="post", color="tab:orange")
     band.set_ylabel("band", color="tab:orange")
-    axes[2].plot(time, trace["phase_error_ui"], color="tab:green")
+    # dots, because the error wraps at half a UI
+    axes[2].plot(time, trace["phase_error_ui"], ".", markersize=2, color="tab:green")
     axes[2].set_ylabel("phase error (UI)")
     axes[2].set_ylim(-0.5, 0.5)
     axes[2].set_xlabel("time from reset (us)")
