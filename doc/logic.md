@@ -106,8 +106,9 @@ loads, which is less than three word clocks after the earliest bit of the word w
 | Acquisition | 4 codes | 1/16 code a word | about 0.04 UI at 300 ppm a code |
 | Tracking | 1 code | 1/256 code a word | one fine LSB, about 0.01 UI |
 
-We checked the sign on the model: the loop holds `phase_error_ui` near zero with this polarity and
-slips continuously with the swapped one (the planted fault).
+The sign was checked on the model. With this polarity the loop holds `phase_error_ui` near zero,
+and with early and late swapped (the planted fault) it slips cycles after the gear change and never
+passes the PRBS step.
 
 ## Word alignment
 
@@ -185,6 +186,43 @@ or crash.
 | edge_late | edge word four bits late | FAILED with code 7, never locked |
 | fine_fold | fine MSB at half weight between logic and model | FAILED with code 4 |
 | payload_lock | checker switched to PRBS31 on PRBS7 data after training | `locked` holds for 20 µs, then drops in the PRBS test mode |
+
+## Results on the model
+
+Both runs below use the lane model with the typical parameter set `model/params_tt.txt` as it stood
+when they were made (the hand-written placeholder, CTLE 4 and 4), with the reference and the
+transmitter seeds at their defaults.
+
+`build/logic/train/Vtrain +params=model/params_tt.txt +ctle1=4 +ctle2=4 +tx_ppm=P +limit_us=60`
+locked at 37.06 µs for P = 0, +300 and -300. Over 36 runs with the transmitter phase at 0, 0.3, 0.6
+and 0.9 UI and the reference phase at 0, 5 and 11 ns, every run locked, between 37.06 and 39.12 µs,
+against the 60 µs limit. In the trace of the run at 0 ppm (rows every 0.1 µs) the band search
+runs from 2.3 to 11.0 µs, the fine set to 33.7 µs, the acquisition to 35.0 µs, and tracking and the
+PRBS step take the last 2 µs.
+
+`python3 benches/logic.py` (also `signoff sim signoff/lane.toml logic`) passed all 15 cases:
+
+| Case | Result |
+|---|---|
+| lock_0 | locked at 39.33 µs, band 7, fine 52, no slip, ring -13 ppm from the transmitter |
+| lock_p300 | locked at 41.40 µs, fine 53, no slip, -10 ppm |
+| lock_m300 | locked at 37.27 µs, fine 51, no slip, +1 ppm |
+| band_edge | locked at 40.73 µs, fine 115 |
+| overshoot | locked at 39.33 µs, fine 50, no slip |
+| offset_rail | code 5 at 12.2 µs |
+| cannot_reach | code 3 at 51.4 µs, fine at 255 |
+| relock_step | locked at 37.06 µs, held through the step with no relock |
+| data_stop | lock dropped after the stop, code 6 at 88.3 µs |
+| prbs7_errors, prbs31_errors | 10 of 10 and 7 of 7 |
+| overrides | pass |
+| edge_late | code 7 at 37.1 µs |
+| fine_fold | code 4 at 15.8 µs |
+| payload_lock | no drop in data mode, dropped in the test mode |
+| reset test | 0 unknown of 2363 bits |
+
+With the planted fault `tests/faults/cdr_pd_swapped.patch` applied to a copy of the tree and
+`make logic` run there, the same bench failed 11 of its 15 cases (every case that needs lock). The
+loop slipped 1 to 27 cycles after the gear change and training ended in the PRBS time-out (code 9).
 
 ## Synthesis
 
