@@ -91,7 +91,7 @@ def test_phase_margins_of_a_known_eye():
 
 def test_parameter_file_round_trip(tmp_path, ctx):
     pulses = single_pole_pulses()
-    lines = model_fit.block_parameters(ctx, {"demux_latency_ui": 6.5}, standin_blocks.ring_table(ctx),
+    lines = model_fit.block_parameters({"demux_latency_ui": 6.5}, standin_blocks.ring_table(ctx),
                                        standin_blocks.delay_table(ctx), standin_blocks.slicer_figures(ctx),
                                        1e-4, {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12})
     path = model_fit.write(tmp_path / "params.txt", "tt", ["made by a test"], lines, pulses, (3, 4))
@@ -127,7 +127,7 @@ def test_block_parameters_fail_on_bad_tables(ctx, broken, message):
     else:
         figures = {}
     with pytest.raises(spice.SimulationError, match=message):
-        model_fit.block_parameters(ctx, figures, table, delays, standin_blocks.slicer_figures(ctx), 1e-4,
+        model_fit.block_parameters(figures, table, delays, standin_blocks.slicer_figures(ctx), 1e-4,
                                    {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12})
 
 

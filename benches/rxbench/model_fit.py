@@ -17,7 +17,6 @@ from rxbench.training import first_fatal  # noqa: E402
 ROOT = spice.ROOT
 EYE_HARNESS = ROOT / "build" / "model" / "eye" / "Veye_tb"
 HARNESS_EARLIEST = 1e-9        # s, the eye harness's earliest grid start
-TYPICAL = ROOT / "model" / "params_tt.txt"
 HEIGHT_LIMIT = 0.050           # V, the specification's eye height
 WIDTH_LIMIT = 0.40             # UI, the specification's eye width
 MIDDLE = 64
@@ -36,7 +35,7 @@ def _line(name, values):
     return name + " " + " ".join(f"{float(value):.7g}" for value in values)
 
 
-def block_parameters(ctx, figures, ring_table, delays, slicer_figures, mute_residual, noise):
+def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual, noise):
     """Every parameter but the CTLE code and its pulses, in the model's names."""
     low, high = np.asarray(ring_table["low"], float), np.asarray(ring_table["high"], float)
     delays = np.asarray(delays, float)
@@ -57,6 +56,7 @@ def block_parameters(ctx, figures, ring_table, delays, slicer_figures, mute_resi
         if weights.shape != (8,):
             raise spice.SimulationError(f"ring.table: band {band} has {weights.size} fine weights, not 8")
         lines.append(_line("ring_weight_hz", np.concatenate([[band], weights])))
+    # the block benches hold no mismatch, so all eight slicers carry the systematic offset
     lines += [
         _line("delay_s", delays),
         _line("slicer_offset_v", np.full(8, slicer_figures["offset_v"])),
@@ -320,7 +320,7 @@ def choose(ctx, pulses, block_lines, harness=EYE_HARNESS):
 def fit(ctx, figures, harness=EYE_HARNESS):
     pulses = pulse.responses(ctx)
     blocks = collect(ctx)
-    block_lines = block_parameters(ctx, figures, **blocks)
+    block_lines = block_parameters(figures, **blocks)
     eyes, waves = choose(ctx, pulses, block_lines, harness)
     code = best_code(eyes)
     eye = eyes[code]
