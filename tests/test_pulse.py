@@ -195,15 +195,17 @@ def test_analysis_of_a_synthetic_run(tmp_path):
 
 @pytest.mark.parametrize("code", [(0, 1), (6, 7)])
 def test_analysis_fails_on_one_long_tail(tmp_path, code):
+    # one code early and one late in the loop, so the worst is found wherever it lies
     synthetic_run(tmp_path, bad_tail=code)
     with pytest.raises(spice.SimulationError, match="window too short"):
         pulse.analyse(tmp_path)
 
 
-def test_analysis_fails_when_the_aggressor_ratio_does_not_hold(tmp_path):
+@pytest.mark.parametrize("lane", pulse.AGGRESSORS)
+def test_analysis_fails_when_the_aggressor_ratio_does_not_hold(tmp_path, lane):
     freq = synthetic_run(tmp_path)
     label = "".join(map(str, pulse.CROSS_CODE))
-    write_ac(tmp_path / f"b_{label}.dat", freq, 0.2 * single_pole(freq, TAU, 1, pulse.bulk_delay()))
+    write_ac(tmp_path / f"{lane}_{label}.dat", freq, 0.2 * single_pole(freq, TAU, 1, pulse.bulk_delay()))
     with pytest.raises(spice.SimulationError, match="differs from the ratio"):
         pulse.analyse(tmp_path)
 
@@ -278,3 +280,13 @@ def test_deck_runs_every_code_and_the_checks(ctx):
     assert text.count("wrdata v_") == 64 and text.count("wrdata a_") == 2 and text.count("wrdata b_") == 2
     assert ".nodeset v(si_p)=1.2" in text and "bypass" not in text
     assert text.count("tran ") == 1 and "alter iac_vp dc=0" in text
+
+
+def test_transient_check_fails_on_a_short_run(tmp_path):
+    synthetic_run(tmp_path)
+    t, expected = pulse.to_time(frequencies(), single_pole(frequencies()))
+    reference = pulse.Pulses(t, {pulse.CHECK_CODE: expected}, {}, pulse.bulk_delay())
+    np.savetxt(tmp_path / "check.dat", np.column_stack([np.arange(50) * 5e-12, np.zeros(50)]),
+               header="time v(si_p)-v(si_n)", comments=" ")
+    with pytest.raises(spice.SimulationError, match="too short"):
+        pulse.transient_check(tmp_path / "check.dat", reference)
