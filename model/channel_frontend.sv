@@ -33,8 +33,9 @@ module channel_frontend (
   function automatic real pulse_at(int lane, real tau);
     real position = (tau - pulse_start) / pulse_step;
     int  k;
-    if (position < 0.0 || position >= pulse_length[lane] - 1) return 0.0;
+    if (position < 0.0 || position > pulse_length[lane] - 1) return 0.0;
     k = int'($floor(position));
+    if (k == pulse_length[lane] - 1) return pulse[lane][k];
     return pulse[lane][k] + (position - k) * (pulse[lane][k + 1] - pulse[lane][k]);
   endfunction
 
@@ -100,7 +101,7 @@ module channel_frontend (
     if (pulse_step <= 0.0)
       $fatal(1, "pulse_step_s must be positive");
     if (pulse_start < -1.5 * ui)
-      $fatal(1, "pulse_start_s must not lie more than 1.5 UI previous the bit");
+      $fatal(1, "pulse_start_s must not lie more than 1.5 UI before the bit");
     for (int lane = 0; lane < 3; lane++) begin
       pulse_length[lane] = model_params::count(name[lane]);
       if (pulse_length[lane] > LONGEST)

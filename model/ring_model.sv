@@ -86,11 +86,12 @@ module ring_model (
 
     // RING EDGES
     // A code change wakes no one, so a higher frequency can leave the edge found a few ps late.
-    // Its true time is kept, and the clocks are placed from it.
+    // Its true time is kept, and the clocks are placed from it. An edge less than 2 fs away
+    // counts as reached, since a shorter delay rounds to zero.
     forever begin
       #((1.0 - phase) / frequency_hz * 1e15);
       advance();
-      if (phase >= 1.0 - 1e-6) begin
+      if ((1.0 - phase) / frequency_hz < 2e-15) begin
         edge_time_s[cycles % KEPT] = now_s() - (phase - 1.0) / frequency_hz;
         edge_ui_s[cycles % KEPT] = 0.25 / frequency_hz;
         edge_delay_s[cycles % KEPT] = delay_s;

@@ -41,10 +41,11 @@ module slicer_model #(
   // DECISION
   // The threshold moves by the hysteresis in the direction that repeats the last decision, and
   // an input within the sensitivity of it is decided by the noise alone.
-  real threshold, draw, input_v;
+  real code, threshold, draw, input_v;
 
   always @(posedge clock) begin
-    threshold = offset + ($isunknown(trim) ? 0.0 : real'(trim)) * trim_step + (decision ? -hysteresis : hysteresis);
+    code = $isunknown(trim) ? 0.0 : real'(trim);
+    threshold = offset + code * trim_step + (decision ? -hysteresis : hysteresis);
     draw = gaussian();
     input_v = v - threshold;
     if (input_v < sensitivity && input_v > -sensitivity)
