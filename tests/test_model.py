@@ -294,18 +294,32 @@ def test_bad_parameter_file_fails(harness, tmp_path, change, message):
 
 # ICARUS
 
-def test_icarus_gives_the_verilator_eye(harness, tmp_path):
-    binary = tmp_path / "eye_tb.vvp"
-    sources = [ROOT / "model" / f"{name}.sv" for name in SOURCES] + [ROOT / "model" / "harness" / "eye_tb.sv"]
-    result = subprocess.run(["iverilog", "-g2012", "-s", "eye_tb", "-o", str(binary), *map(str, sources)],
+def icarus(tmp_path, top, names):
+    binary = tmp_path / f"{top}.vvp"
+    sources = [ROOT / "model" / f"{name}.sv" for name in names] + [ROOT / "model" / "harness" / f"{top}.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), *map(str, sources)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+    return binary
+
+
+def test_victim_jitter_has_the_fitted_rms(tmp_path):
+    binary = icarus(tmp_path, "tx_tb", ["model_params", "tx_model"])
+    jittered = variant(tmp_path, "jittered", {"tx_jitter_rms_s": "2e-12"})
+    figures = run("vvp", "-n", binary, f"+params={jittered}")
+    assert figures["jitter_rms_s"] == pytest.approx(2e-12, rel=0.05)
+    assert abs(figures["jitter_mean_s"]) < 0.2e-12
+    assert run("vvp", "-n", binary, f"+params={CASE}")["jitter_rms_s"] == 0.0
+
+
+def test_icarus_gives_the_verilator_eye(harness, tmp_path):
+    binary = icarus(tmp_path, "eye_tb", SOURCES)
     out = {}
     for name, command in (("icarus", ["vvp", "-n", str(binary)]), ("verilator", [str(harness["eye"])])):
         out[name] = tmp_path / f"{name}.txt"
         subprocess.run(command + [f"+params={CASE}", "+bits=16", f"+out={out[name]}"], check=True,
                        capture_output=True)
     # the two round a delay of half a femtosecond differently
-    icarus, verilator = (np.loadtxt(out[name]) for name in ("icarus", "verilator"))
-    assert icarus.shape == verilator.shape
-    assert np.max(np.abs(icarus - verilator)) < 1e-5
+    first, second = (np.loadtxt(out[name]) for name in ("icarus", "verilator"))
+    assert first.shape == second.shape
+    assert np.max(np.abs(first - second)) < 1e-5
