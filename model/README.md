@@ -106,6 +106,8 @@ The three pulses share the grid `pulse_start_s + k pulse_step_s` and may differ 
 | Slicer | `build/model/slicer/Vslicer_tb +params=F +slicer=K +trim=N [+level_v=R +trials=N]` | thresholds after a 0 and after a 1, `offset_v`, `hysteresis_v`, or `ones_fraction` |
 | Lane | `build/model/lane/Vlane_tb +params=F [+band=7 +fine=75 +delay=64 +limit_us=4 +settle_us=1]` and the model's plusargs | PRBS7 errors of `dq`, edge-bit pairing, mean phase error |
 
+`model/harness/tx_tb.sv` (the victim's boundary jitter) is built by the tests in Icarus only.
+
 The eye harness runs the transmitter at the file's `ui_s` (with `+tx_ppm` on top) without jitter, and writes the slicer input on a grid of 64 points a UI from `start_s` to one UI past the crossing of the last bit. The file begins with four lines:
 
 ```
@@ -123,4 +125,4 @@ With the placeholder set at tt, the lane harness simulates 53 µs of lane a CPU 
 
 ## Tests
 
-`tests/test_model.py` builds the harnesses with `make model` and runs them on `tests/cases/model/single_cursor.txt` and copies of it with one line changed. The case has a victim pulse of a single 100 mV cursor one UI wide, silent aggressors, and a ring table whose band 8 runs at exactly 500 MHz at fine 0 and has its fine MSB halved.
+`tests/test_model.py` builds the harnesses with `make model` and runs them on `tests/cases/model/single_cursor.txt` and on copies of it with one line changed. The case has a victim pulse of a single 100 mV cursor one UI wide, silent aggressors, and a ring table whose band 8 runs at exactly 500 MHz at fine 0 and has its fine MSB halved. Two of the tests build the eye and transmitter harnesses in Icarus, and the Icarus eye must match the Verilator eye to 10 µV.
