@@ -116,6 +116,7 @@ def case_plan(places):
         ("cannot_reach", 0.0, 0.0, []),
         ("relock_step", 0.0, 300.0, [f"+step_at_us={EVENT_US}", "+step_ui=0.5"]),
         ("data_stop", 0.0, -300.0, [f"+stop_at_us={EVENT_US}"]),
+        ("data_gap", 0.0, 300.0, []),
         ("prbs7_errors", 0.0, 0.0, []),
         ("prbs31_errors", 0.0, 0.0, ["+pattern=prbs31"]),
         ("overrides", 0.0, 0.0, []),

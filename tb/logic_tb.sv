@@ -69,12 +69,13 @@ module logic_tb;
 
   logic [7:0] last_eq = '0;
   logic [7:0] flip = '0;
+  logic       gap = 1'b0;             // demux outputs held low
 
   always_ff @(posedge clk250)
     last_eq <= eq;
 
-  assign logic_eq = edge_late ? {eq[3:0], last_eq[7:4]} : eq;
-  assign logic_dq = dq ^ flip;
+  assign logic_eq = gap ? 8'd0 : edge_late ? {eq[3:0], last_eq[7:4]} : eq;
+  assign logic_dq = gap ? 8'd0 : dq ^ flip;
 
   // REFERENCE
   initial begin
@@ -284,6 +285,26 @@ module logic_tb;
         pass = pass && dut.state == 3'd7 && dut.error_code == 4'd6;
         $sformat(details, "lock_time_us=%.3f drops=%0d error_code=%0d state=%0d at_us=%.3f",
                  lock_us, lock_drops, dut.error_code, dut.state, now_us());
+        report(pass, details);
+      end
+
+      // The demux outputs stay low for 5 us from event_us: lock must drop, and the CDR must relock
+      // in data mode without a new training.
+      "data_gap": begin
+        wait_lock(event_us);
+        pass = locked;
+        while (now_us() < event_us)
+          wait_us(0.1);
+        gap = 1'b1;
+        wait_us(5.0);
+        gap = 1'b0;
+        pass = pass && !locked && lock_drops > 0;
+        wait_lock(event_us + 20.0);
+        value = 32'(dut.relocks);
+        wait_us(5.0);
+        pass = pass && locked && value > 0 && dut.error_code == 0 && dut.trained;
+        $sformat(details, "lock_time_us=%.3f drops=%0d relocks=%0d relocked_us=%.3f locked_at_end=%0d error_code=%0d",
+                 lock_us, lock_drops, value, now_us() - 5.0, locked, dut.error_code);
         report(pass, details);
       end
 

@@ -181,6 +181,7 @@ or crash.
 | cannot_reach | band bits 3 and 2 stuck at zero between logic and model | FAILED with code 3 |
 | relock_step | transmitter phase steps by 0.5 UI at 70 µs | locked before, locked 10 µs after and 5 µs later, error code 0 |
 | data_stop | transmitter stops at 70 µs | locked before, dropped within 5 µs, FAILED with code 6 |
+| data_gap | dq and eq held low for 5 µs from 70 µs | lock dropped, relocked in data mode within 20 µs and held 5 µs more, error code 0 |
 | prbs7_errors, prbs31_errors | PRBS test mode, 10 bit errors on dq, then 7 from the generator in loopback | exactly 10, then exactly 7 errors counted |
 | overrides | every code overridden after lock, then released | ports and read-back follow the overrides, released codes return to the logic's values |
 | edge_late | edge word four bits late | FAILED with code 7, never locked |
@@ -200,7 +201,7 @@ against the 60 µs limit. In the trace of the run at 0 ppm (rows every 0.1 µs) 
 runs from 2.3 to 11.0 µs, the fine set to 33.7 µs, the acquisition to 35.0 µs, and tracking and the
 PRBS step take the last 2 µs.
 
-`python3 benches/logic.py` (also `signoff sim signoff/lane.toml logic`) passed all 15 cases:
+`python3 benches/logic.py` (also `signoff sim signoff/lane.toml logic`) passed all 16 cases:
 
 | Case | Result |
 |---|---|
@@ -213,6 +214,7 @@ PRBS step take the last 2 µs.
 | cannot_reach | code 3 at 51.4 µs, fine at 255 |
 | relock_step | locked at 37.06 µs, held through the step with no relock |
 | data_stop | lock dropped after the stop, code 6 at 88.3 µs |
+| data_gap | lock dropped in the gap, relocked at 80.1 µs (5 µs after the gap), error code 0 |
 | prbs7_errors, prbs31_errors | 10 of 10 and 7 of 7 |
 | overrides | pass |
 | edge_late | code 7 at 37.1 µs |
@@ -221,7 +223,7 @@ PRBS step take the last 2 µs.
 | reset test | 0 unknown of 2363 bits |
 
 With the planted fault `tests/faults/cdr_pd_swapped.patch` applied to a copy of the tree and
-`make logic` run there, the same bench failed 11 of its 15 cases (every case that needs lock). The
+`make logic` run there, the same bench failed 11 of its 15 cases then (every case that needs lock). The
 loop slipped 1 to 27 cycles after the gear change and training ended in the PRBS time-out (code 9).
 
 ## Synthesis
@@ -232,9 +234,9 @@ generic cell is left after it, and runs `check -assert`.
 
 | Figure | Value |
 |---|---|
-| Cells | 6435 |
-| Flip-flops | 1117 (1066 dfrtp, 51 dfstp) |
-| Area | 62 718 µm² |
+| Cells | 6637 |
+| Flip-flops | 1117 (1065 dfrtp, 52 dfstp) |
+| Area | 62 869 µm² |
 | Latches | 0 |
 
 Two warnings remain, both from ABC:
