@@ -32,3 +32,20 @@ of 10 ps leaves 7 %, so most of what remains is the shape of the compressed peak
 post-cursor (−42 mV against −31 mV), which a linear pulse cannot follow. The bench prints the error
 before and after the scaling, and the model's agreement with the transistor eye is judged by its own
 rows.
+
+## Still open at ss
+
+At ss (scratch decks on the ss models with high R and C, 1.71 V, 125 °C) the gain is 0.997 but the
+error left is 25 % of the main cursor. The rising half of the bit matches the AC pulse within 2 %,
+while its falling half lags, at 111 mV against 47 mV half a UI after the bit ends. The long-run level
+grows instead of shrinking:
+
+| Node | Transient (mV) | AC at DC (mV) |
+|---|---|---|
+| Pad | −226 | −208 |
+| TIA output | −443 | −529 |
+| CTLE1 output | −473 | −386 |
+| Slicer input | −379 | −287 |
+
+So at ss CTLE1 has more gain for a large signal than at its balanced point, and a linear pulse
+cannot hold both halves of the bit. The model's agreement rows at ss will show what this costs.
