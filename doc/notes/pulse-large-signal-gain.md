@@ -38,8 +38,7 @@ rows.
 At ss (scratch decks on the ss models with high R and C, 1.71 V, 125 °C) the gain is 0.997 but the
 error left is 25 % of the main cursor. The rising half of the bit matches the AC pulse within 2 %,
 while its falling half lags, at 111 mV against 47 mV 1 ns after the bit starts at the transmitter
-(bulk delay taken out). The long-run level
-grows instead of shrinking:
+(bulk delay taken out). The long-run level grows instead of shrinking:
 
 | Node | Transient (mV) | AC at DC (mV) |
 |---|---|---|
