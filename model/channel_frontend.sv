@@ -23,7 +23,7 @@ module channel_frontend (
   // PULSES
   real pulse [3][LONGEST];
   int  pulse_length [3];
-  real pulse_start, pulse_step, pulse_end;
+  real pulse_start, pulse_step, pulse_end, samples_per_s;
   real v_dc, mute_residual;
 
   // BITS SENT
@@ -31,10 +31,10 @@ module channel_frontend (
   real bit_sign [3][HISTORY];
 
   function automatic real pulse_at(int lane, real tau);
-    real position = (tau - pulse_start) / pulse_step;
+    real position = (tau - pulse_start) * samples_per_s;
     int  k;
     if (position < 0.0 || position > pulse_length[lane] - 1) return 0.0;
-    k = int'($floor(position));
+    k = $rtoi(position);
     if (k == pulse_length[lane] - 1) return pulse[lane][k];
     return pulse[lane][k] + (position - k) * (pulse[lane][k + 1] - pulse[lane][k]);
   endfunction
@@ -100,6 +100,7 @@ module channel_frontend (
     pulse_step = model_params::value("pulse_step_s");
     if (pulse_step <= 0.0)
       $fatal(1, "pulse_step_s must be positive");
+    samples_per_s = 1.0 / pulse_step;
     if (pulse_start < -1.5 * ui)
       $fatal(1, "pulse_start_s must not lie more than 1.5 UI before the bit");
     for (int lane = 0; lane < 3; lane++) begin
