@@ -121,7 +121,7 @@ The listed bits are the victim's first `bits` bits that start at or after `start
 
 The lane harness releases `demux_rst` at 20 ns and checks each received bit against the two before it in PRBS7 from `settle_us` on, so it needs a transmitter that matches the ring (band 7, fine 75 of the placeholder set runs at +346 ppm).
 
-With the placeholder set at tt, the lane harness simulates 53 µs of lane a CPU second in Verilator (`build/model/lane/Vlane_tb +params=model/params_tt.txt +limit_us=100 +tx_ppm=345.967`) and about 0.33 µs a second in Icarus.
+With the placeholder set at tt, the lane harness simulated 100 µs of lane in 1.6 s of CPU in Verilator (61 µs a CPU second, `build/model/lane/Vlane_tb +params=model/params_tt.txt +limit_us=100 +tx_ppm=345.967`) and 1 µs in 3.1 s in Icarus. Pulses of the fitted length (1057 samples from −0.5 ns to 16 ns) brought the Verilator figure down to about 50 µs a CPU second.
 
 ## Tests
 
