@@ -185,6 +185,7 @@ module logic_tb;
   logic        pass;
   string       details;
   int          errors_read, loop_errors;
+  int          slips_seen, drops_seen;
   real         ppm;
   logic [3:0]  trained_band;
 
@@ -221,10 +222,18 @@ module logic_tb;
         clear_period();
         wait_us(2.0);
         ppm = ring_ppm();
-        pass = lock_us > 0.0 && dut.error_code == 0 && slips_after_gear == 0 && lock_drops == 0
+        slips_seen = slips_after_gear;
+        drops_seen = lock_drops;
+        pass = lock_us > 0.0 && dut.error_code == 0 && slips_seen == 0 && drops_seen == 0
                && ppm < 150.0 && ppm > -150.0 && value >= 16 && value <= 239;
-        $sformat(details, "lock_time_us=%.3f band=%0d fine=%0d slips_after_gear=%0d drops=%0d ring_ppm=%.0f error_code=%0d gear_us=%.3f",
-                 lock_us, band, value, slips_after_gear, lock_drops, ppm, dut.error_code, gear_us);
+
+        // ring error that the fine set handed to the CDR, read at its last code once the checks are done
+        write_register(6'd8, 32'h8000_0000 | 32'(dut.search_fine));
+        wait_us(0.3);
+        clear_period();
+        wait_us(2.0);
+        $sformat(details, "lock_time_us=%.3f band=%0d fine=%0d slips_after_gear=%0d drops=%0d ring_ppm=%.0f error_code=%0d gear_us=%.3f fine_set_ppm=%.0f",
+                 lock_us, band, value, slips_seen, drops_seen, ppm, dut.error_code, gear_us, ring_ppm());
         report(pass, details);
       end
 
