@@ -1,9 +1,9 @@
 // Bang-bang phase detector and second-order loop on the ring's fine code.
 module cdr #(
   parameter int ACQUIRE_KP    = 4,    // codes, about 0.04 UI a word
-  parameter int ACQUIRE_KI    = 16,   // 1/256 code a word
+  parameter int ACQUIRE_KI    = 16,   // 1/256 codes a word
   parameter int TRACK_KP      = 1,
-  parameter int TRACK_KI      = 1,
+  parameter int TRACK_KI      = 4,
   parameter int BALANCE_WORDS = 64,   // acquisition balance window
   parameter int LOCK_WORDS    = 128   // lock-detect window
 ) (
@@ -25,7 +25,7 @@ module cdr #(
 
   // PHASE DETECTOR
   // Pair k is edge bit k between data bits k and k+1, and pair 31 closes on the next word's bit 0,
-  // so the pairs run one bit behind: pair 0 here is the previous word's pair 31.
+  // so the pairs run one bit behind and pair 0 here is the previous word's pair 31.
   logic        last_data;
   logic        last_edge;
   logic [31:0] bit_before, edge_bit, bit_after;

@@ -1,6 +1,6 @@
 // Ring frequency acquisition: band search, then a secant fine set on clk250 counts against ref_clk.
 module freq_acq #(
-  parameter int SLOPE_MIN = 14,      // Q4 counts a code at the 1024-cycle scale, 220 ppm
+  parameter int SLOPE_MIN = 14,      // Q4 counts a code at the 1024-cycle scale, 215 ppm
   parameter int SLOPE_MAX = 40,      // 610 ppm
   parameter int BAND_NOISE = 24,     // counts, first secant at the 1024-cycle scale
   parameter int FINE_NOISE = 12      // counts, second secant

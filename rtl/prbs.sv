@@ -48,8 +48,8 @@ module prbs #(
     end
 
   // CHECKER
-  // Out of sync the checker predicts each bit from the received ones; in sync it runs free,
-  // so one wrong bit counts once and not once for every tap it passes through.
+  // Out of sync the checker predicts each bit from the received ones. In sync it runs free, so
+  // one wrong bit counts once and not once for every tap it passes through.
   logic [31:0] received;
   logic [30:0] received_history;
   logic [30:0] local_history;

@@ -104,7 +104,7 @@ loads, which is less than three word clocks after the earliest bit of the word w
 | Gear | Proportional | Integral | Phase step a word |
 |---|---|---|---|
 | Acquisition | 4 codes | 1/16 code a word | about 0.04 UI at 300 ppm a code |
-| Tracking | 1 code | 1/256 code a word | one fine LSB, about 0.01 UI |
+| Tracking | 1 code | 1/64 code a word | one fine LSB, about 0.01 UI |
 
 The sign was checked on the model. With this polarity the loop holds `phase_error_ui` near zero,
 and with early and late swapped (the planted fault) it slips cycles after the gear change and never
@@ -196,7 +196,7 @@ transmitter seeds at their defaults.
 
 `build/logic/train/Vtrain +params=model/params_tt.txt +ctle1=4 +ctle2=4 +tx_ppm=P +limit_us=60`
 locked at 37.06 µs for P = 0, +300 and -300. Over 36 runs with the transmitter phase at 0, 0.3, 0.6
-and 0.9 UI and the reference phase at 0, 5 and 11 ns, every run locked, between 37.06 and 39.12 µs,
+and 0.9 UI and the reference phase at 0, 5 and 11 ns, every run locked, between 37.06 and 37.07 µs,
 against the 60 µs limit. In the trace of the run at 0 ppm (rows every 0.1 µs) the band search
 runs from 2.3 to 11.0 µs, the fine set to 33.7 µs, the acquisition to 35.0 µs, and tracking and the
 PRBS step take the last 2 µs.
@@ -205,16 +205,16 @@ PRBS step take the last 2 µs.
 
 | Case | Result |
 |---|---|
-| lock_0 | locked at 39.33 µs, band 7, fine 52, no slip, ring -13 ppm from the transmitter |
-| lock_p300 | locked at 41.40 µs, fine 53, no slip, -10 ppm |
-| lock_m300 | locked at 37.27 µs, fine 51, no slip, +1 ppm |
-| band_edge | locked at 40.73 µs, fine 115 |
-| overshoot | locked at 39.33 µs, fine 50, no slip |
+| lock_0 | locked at 37.27 µs, band 7, fine 52, no slip, ring +4 ppm from the transmitter, fine set -267 ppm |
+| lock_p300 | locked at 39.33 µs, fine 53, no slip, +18 ppm, fine set -567 ppm |
+| lock_m300 | locked at 37.27 µs, fine 51, no slip, -2 ppm, fine set +33 ppm |
+| band_edge | locked at 36.69 µs, fine 115, fine set +106 ppm |
+| overshoot | locked at 37.27 µs, fine 52, no slip, fine set -567 ppm |
 | offset_rail | code 5 at 12.2 µs |
 | cannot_reach | code 3 at 51.4 µs, fine at 255 |
 | relock_step | locked at 37.06 µs, held through the step with no relock |
 | data_stop | lock dropped after the stop, code 6 at 88.3 µs |
-| data_gap | lock dropped in the gap, relocked at 80.1 µs (5 µs after the gap), error code 0 |
+| data_gap | lock dropped in the gap, relocked at 78.0 µs (3 µs after the gap), error code 0 |
 | prbs7_errors, prbs31_errors | 10 of 10 and 7 of 7 |
 | overrides | pass |
 | edge_late | code 7 at 37.1 µs |
@@ -222,9 +222,14 @@ PRBS step take the last 2 µs.
 | payload_lock | no drop in data mode, dropped in the test mode |
 | reset test | 0 unknown of 2363 bits |
 
+The fine-set figure is the ring at the fine set's last code against the transmitter. The fine set
+left the ring 267 ppm below its target, inside the 400 ppm that the acquisition gear is sized for,
+and the transmitter offset adds to it.
+
 With the planted fault `tests/faults/cdr_pd_swapped.patch` applied to a copy of the tree and
-`make logic` run there, the same bench failed 11 of its 15 cases then (every case that needs lock). The
-loop slipped 1 to 27 cycles after the gear change and training ended in the PRBS time-out (code 9).
+the Verilator bench and the reset test built there, the same bench failed 12 of its 16 cases (every
+case that needs lock). The loop slipped 1 to 27 cycles after the gear change, and training ended in
+the PRBS time-out (code 9).
 
 ## Synthesis
 
