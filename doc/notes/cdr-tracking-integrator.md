@@ -17,4 +17,5 @@ over the offset. Until then the votes stayed one-sided enough to fail the lock w
 
 The tracking integrator now moves 1/64 code a vote, the same ratio to its proportional step as in
 the acquisition gear (1/16 code against 4 codes). The same scratch run then held 0 to 4 net votes a
-window and kept `locked`, and on the committed design every lock case of the bench locks 2 µs sooner.
+window and kept `locked`. On the committed design the cases lock_0, lock_p300, band_edge and
+overshoot now lock 2 to 4 µs sooner.
