@@ -228,7 +228,7 @@ and the transmitter offset adds to it.
 
 With the planted fault `tests/faults/cdr_pd_swapped.patch` applied to a copy of the tree and
 the Verilator bench and the reset test built there, the same bench failed 12 of its 16 cases (every
-case that needs lock). The loop slipped 1 to 27 cycles after the gear change, and training ended in
+case that needs lock). The loop slipped 1 to 29 cycles after the gear change, and training ended in
 the PRBS time-out (code 9).
 
 ## Synthesis
@@ -239,9 +239,9 @@ generic cell is left after it, and runs `check -assert`.
 
 | Figure | Value |
 |---|---|
-| Cells | 6637 |
-| Flip-flops | 1117 (1065 dfrtp, 52 dfstp) |
-| Area | 62 869 µm² |
+| Cells | 6602 |
+| Flip-flops | 1115 (1063 dfrtp, 52 dfstp) |
+| Area | 62 810 µm² |
 | Latches | 0 |
 
 Two warnings remain, both from ABC:
