@@ -46,7 +46,7 @@ flops on `word_clk`, which the deserializer makes from clk250. The word register
 clk250 edge after the fourth byte and `word_clk` rises two clk250 cycles later, so the word domain
 samples it 8 ns from either change.
 
-Only three crossings leave the word domain, all in `freq_acq` and the tick:
+Every crossing between the three clocks is in `freq_acq` or in the tick:
 
 - A count request toggles into the ref domain through two flops. The window length is held steady
   from before the request until the answer, so the ref domain reads it directly.
@@ -64,7 +64,7 @@ Only three crossings leave the word domain, all in `freq_acq` and the tick:
 | RESET | 0 | two ticks (≥ 1.024 µs) for the ring and bias to settle | 4096 word clocks without a tick | 1 no reference |
 | BAND | 1 | the band search has picked a band | 16 ticks | 2 band time-out |
 | FINE | 2 | the fine set and the offset calibration have both finished | 40 ticks | 3 frequency-acquisition time-out, 4 count moved against its step, 5 trim at a rail |
-| ACQUIRE | 3 | a 64-word balance window has votes both ways | 16 ticks | 6 acquisition time-out, 7 edge word misaligned |
+| ACQUIRE | 3 | a 64-word balance window has a vote in half its words or more and a net vote within ±16 | 16 ticks | 6 acquisition time-out, 7 edge word misaligned |
 | TRACK | 4 | a 128-word lock window is good | 8 ticks | 8 tracking time-out, 7 edge word misaligned |
 | PRBS_SYNC | 5 | checker synchronised and 64 error-free words | 8 ticks | 9 PRBS time-out |
 | LOCKED | 6 | a lock window fails, which starts a relock in ACQUIRE | none | none (the relock counter in STATUS counts) |
@@ -103,8 +103,8 @@ loads, which is less than three word clocks after the earliest bit of the word w
 
 | Gear | Proportional | Integral | Phase step a word |
 |---|---|---|---|
-| Acquisition | 4 codes | 1/16 code a word | about 0.04 UI at 300 ppm a code |
-| Tracking | 1 code | 1/64 code a word | one fine LSB, about 0.01 UI |
+| Acquisition | 4 codes | 1/16 code a vote | about 0.04 UI at 300 ppm a code |
+| Tracking | 1 code | 1/64 code a vote | one fine LSB, about 0.01 UI |
 
 The sign was checked on the model. With this polarity the loop holds `phase_error_ui` near zero,
 and with early and late swapped (the planted fault) it slips cycles after the gear change and never
@@ -116,10 +116,10 @@ Words start wherever the demux divider happens to start, and no framing is done 
 PRBS checker synchronises itself at any bit offset. What matters is that data and edge words come
 from the same divider state. With the edge word four bits late, each edge bit is compared with data
 4 UI away and the early and late votes cancel at any phase. The CDR therefore also counts the steady
-pairs (no transition) whose edge bit differs from the data around it. Such pairs are rare when the
-words are aligned and about half of all steady pairs when they are not. If more than a quarter of the
-steady pairs in a lock window disagree, the sequencer stops with code 7 instead of letting the loop
-wander.
+pairs (no transition) whose edge bit differs from the data around it. On the model none of them
+did in lock and about 5 % before lock with aligned words, against 50 % (1026 of 2032 in a window)
+with the edge word four bits late. If more than a quarter of the steady pairs in a lock window
+disagree, the sequencer stops with code 7 instead of letting the loop wander.
 
 ## Lock in data mode
 
@@ -162,7 +162,7 @@ The logic keeps running under an override, and a released code returns to the lo
 |---|---|---|
 | `tb/train.sv` | Verilator | training harness for `benches/rxbench/training.py`, prints the lock figures and writes the trace |
 | `tb/logic_tb.sv` | Verilator | one case a run, each with its own pass or fail line |
-| `tb/reset_tb.sv` | Icarus | every output bit and every register bit read over the bus, X or Z counted |
+| `tb/reset_tb.sv` | Icarus | every output bit in and after reset and every register bit read over the bus, X or Z counted, with all inputs unknown in reset and random after it. A `demux_rst` still high 1 µs after reset with no clk250 counts as one more unknown bit |
 
 `benches/logic.py` (the signoff bench `logic`) first runs the `measure` case, which reads the
 model's ring at fine codes 64 and 128 in every band through the overrides. It then moves the bench
