@@ -120,6 +120,7 @@ def case_plan(places):
         ("prbs7_errors", 0.0, 0.0, []),
         ("prbs31_errors", 0.0, 0.0, ["+pattern=prbs31"]),
         ("overrides", 0.0, 0.0, []),
+        ("restart", 0.0, 0.0, []),
         ("edge_late", 0.0, 0.0, []),
         ("fine_fold", fold, 0.0, []),
         ("payload_lock", 0.0, 0.0, []),

@@ -387,6 +387,25 @@ module logic_tb;
         report(pass, details);
       end
 
+      // a restart from the host trains the lane again from the band search
+      "restart": begin
+        real restart_us;
+        wait_lock(60.0);
+        pass = locked;
+        wait_us(1.0);
+        write_register(6'd0, 32'h1);
+        repeat (2) @(posedge word_clk);
+        pass = pass && !locked && dut.state == 3'd0 && !dut.trained && mute;
+        restart_us = now_us();
+        while (!locked && now_us() < restart_us + 60.0)
+          wait_us(0.1);
+        read_register(6'd5, value);
+        pass = pass && locked && dut.error_code == 0 && value > 0;
+        $sformat(details, "lock_time_us=%.3f relock_after_restart_us=%.3f lock_ticks=%0d error_code=%0d",
+                 lock_us, now_us() - restart_us, value, dut.error_code);
+        report(pass, details);
+      end
+
       // After training, a checker out of sync (payload) must not drop lock outside the PRBS test mode.
       "payload_lock": begin
         wait_lock(60.0);

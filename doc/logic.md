@@ -184,6 +184,7 @@ or crash.
 | data_gap | dq and eq held low for 5 µs from 70 µs | lock dropped, relocked in data mode within 20 µs and held 5 µs more, error code 0 |
 | prbs7_errors, prbs31_errors | PRBS test mode, 10 bit errors on dq, then 7 from the generator in loopback | exactly 10, then exactly 7 errors counted |
 | overrides | every code overridden after lock, then released | ports and read-back follow the overrides, released codes return to the logic's values |
+| restart | CONTROL restart written after lock | lock drops at once with the front end muted, and training locks again with error code 0 |
 | edge_late | edge word four bits late | FAILED with code 7, never locked |
 | fine_fold | fine MSB at half weight between logic and model | FAILED with code 4 |
 | payload_lock | checker switched to PRBS31 on PRBS7 data after training | `locked` holds for 20 µs, then drops in the PRBS test mode |
@@ -201,7 +202,7 @@ against the 60 µs limit. In the trace of the run at 0 ppm (rows every 0.1 µs) 
 runs from 2.3 to 11.0 µs, the fine set to 33.7 µs, the acquisition to 35.0 µs, and tracking and the
 PRBS step take the last 2 µs.
 
-`python3 benches/logic.py` (also `signoff sim signoff/lane.toml logic`) passed all 16 cases:
+`python3 benches/logic.py` (also `signoff sim signoff/lane.toml logic`) passed all 17 cases:
 
 | Case | Result |
 |---|---|
@@ -217,6 +218,7 @@ PRBS step take the last 2 µs.
 | data_gap | lock dropped in the gap, relocked at 78.0 µs (3 µs after the gap), error code 0 |
 | prbs7_errors, prbs31_errors | 10 of 10 and 7 of 7 |
 | overrides | pass |
+| restart | locked again 35.8 µs after the restart, LOCK_TIME read 35 ticks |
 | edge_late | code 7 at 37.1 µs |
 | fine_fold | code 4 at 15.8 µs |
 | payload_lock | no drop in data mode, dropped in the test mode |
