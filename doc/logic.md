@@ -229,8 +229,8 @@ left the ring 267 ppm below its target, inside the 400 ppm that the acquisition 
 and the transmitter offset adds to it.
 
 With the planted fault `tests/faults/cdr_pd_swapped.patch` applied to a copy of the tree and
-`make logic` run there, the same bench failed 13 of its 17 cases (every case that needs lock). The loop slipped 1 to 29 cycles after the gear change, and training ended in
-the PRBS time-out (code 9).
+`make logic` run there, the same bench failed 13 of its 17 cases (every case that needs lock). The
+loop slipped 1 to 29 cycles after the gear change, and training ended in the PRBS time-out (code 9).
 
 ## Synthesis
 
