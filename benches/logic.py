@@ -111,7 +111,9 @@ def case_plan(places):
         ("lock_p300", worst, 300.0, []),
         ("lock_m300", worst, -300.0, []),
         ("band_edge", edge, 0.0, []),
-        ("overshoot", worst, 300.0, ["+tx_phase_ui=0.5"]),
+        # the fine set's 400 ppm allowance plus the transmitter's 300 at the CDR's entry
+        ("overshoot_p700", 0.0, 700.0, ["+tx_phase_ui=0.5"]),
+        ("overshoot_m700", 0.0, -700.0, ["+tx_phase_ui=0.5"]),
         ("offset_rail", 0.0, 0.0, ["+offsets_mv=0,0,400,0,0,0,0,0"]),
         ("cannot_reach", 0.0, 0.0, []),
         ("relock_step", 0.0, 300.0, [f"+step_at_us={EVENT_US}", "+step_ui=0.5"]),

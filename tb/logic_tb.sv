@@ -215,7 +215,7 @@ module logic_tb;
       end
 
       // reach lock, hold it for 10 us without a slip
-      "lock_0", "lock_p300", "lock_m300", "overshoot", "band_edge": begin
+      "lock_0", "lock_p300", "lock_m300", "overshoot_p700", "overshoot_m700", "band_edge": begin
         wait_lock(60.0);
         value = fine;
         wait_us(8.0);

@@ -176,7 +176,7 @@ or crash.
 |---|---|---|
 | lock_0, lock_p300, lock_m300 | target halfway between two band middles, transmitter 0, +300, -300 ppm | locked within 60 µs, no slip after the gear change, no drop, ring within 150 ppm of the transmitter, fine code 16 to 239, error code 0 |
 | band_edge | target 0.5 % below a band's middle code | as above, the fine code 16 codes or more from either rail |
-| overshoot | as lock_p300 with the transmitter half a UI off | as above |
+| overshoot_p700, overshoot_m700 | reference at nominal, transmitter +700 and -700 ppm against it (the fine set's 400 ppm allowance plus the transmitter's 300) and half a UI off | as lock_0 |
 | offset_rail | slicer data 2 offset by 400 mV | FAILED with code 5, never locked |
 | cannot_reach | band bits 3 and 2 stuck at zero between logic and model | FAILED with code 3 |
 | relock_step | transmitter phase steps by 0.5 UI at 70 µs | locked before, locked 10 µs after and 5 µs later, error code 0 |
@@ -202,7 +202,7 @@ against the 60 µs limit. In the trace of the run at 0 ppm (rows every 0.1 µs) 
 runs from 2.3 to 11.0 µs, the fine set to 33.7 µs, the acquisition to 35.0 µs, and tracking and the
 PRBS step take the last 2 µs.
 
-`python3 benches/logic.py` (also `signoff sim signoff/lane.toml logic`) passed all 17 cases:
+`python3 benches/logic.py` (also `signoff sim signoff/lane.toml logic`) passed all 18 cases:
 
 | Case | Result |
 |---|---|
@@ -210,7 +210,8 @@ PRBS step take the last 2 µs.
 | lock_p300 | locked at 39.33 µs, fine 53, no slip, +18 ppm, fine set -567 ppm |
 | lock_m300 | locked at 37.27 µs, fine 51, no slip, -2 ppm, fine set +33 ppm |
 | band_edge | locked at 36.69 µs, fine 115, fine set +106 ppm |
-| overshoot | locked at 37.27 µs, fine 52, no slip, fine set -567 ppm |
+| overshoot_p700 | locked at 37.06 µs, fine 76, no slip, fine set -710 ppm |
+| overshoot_m700 | locked at 37.06 µs, fine 73, no slip, fine set +690 ppm |
 | offset_rail | code 5 at 12.2 µs |
 | cannot_reach | code 3 at 51.4 µs, fine at 255 |
 | relock_step | locked at 37.06 µs, held through the step with no relock |
