@@ -229,6 +229,13 @@ The fine-set figure is the ring at the fine set's last code against the transmit
 left the ring 267 ppm below its target, inside the 400 ppm that the acquisition gear is sized for,
 and the transmitter offset adds to it.
 
+Two scratch copies showed that the cases see the failures they were written for. With the plan
+from before the design review (an acquisition step of 10 codes, about 0.1 UI, and the fine set
+ending on its 256-cycle count), the bench failed overshoot_p700 alone: the fine set left 1066 ppm
+and the loop slipped one cycle after the gear change. With the band pick forced to the lower band,
+band_edge failed with the fine code at 255 and code 3 (and fine_fold, whose target placement assumes
+the nearer band).
+
 With the planted fault `tests/faults/cdr_pd_swapped.patch` applied to a copy of the tree and
 `make logic` run there, the same bench failed 13 of its 17 cases (every case that needs lock). The
 loop slipped 1 to 29 cycles after the gear change, and training ended in the PRBS time-out (code 9).
