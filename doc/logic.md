@@ -237,8 +237,8 @@ band_edge failed with the fine code at 255 and code 3 (and fine_fold, whose targ
 the nearer band).
 
 With the planted fault `tests/faults/cdr_pd_swapped.patch` applied to a copy of the tree and
-`make logic` run there, the same bench failed 13 of its 17 cases (every case that needs lock). The
-loop slipped 1 to 29 cycles after the gear change, and training ended in the PRBS time-out (code 9).
+`make logic` run there, the same bench failed 14 of its 18 cases (every case that needs lock). The
+loop slipped 1 to 36 cycles after the gear change, and training ended in the PRBS time-out (code 9).
 
 ## Synthesis
 
