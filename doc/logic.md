@@ -225,9 +225,9 @@ PRBS step take the last 2 µs.
 | payload_lock | no drop in data mode, dropped in the test mode |
 | reset test | 0 unknown of 2363 bits |
 
-The fine-set figure is the ring at the fine set's last code against the transmitter. The fine set
-left the ring 267 ppm below its target, inside the 400 ppm that the acquisition gear is sized for,
-and the transmitter offset adds to it.
+The fine-set figure is the ring at the fine set's last code against the transmitter. Without the
+transmitter's offset, the fine set left the ring between 267 ppm below and 106 ppm above its target
+in these runs, inside the 400 ppm that the acquisition gear is sized for.
 
 Two scratch copies showed that the cases see the failures they were written for. With the plan
 from before the design review (an acquisition step of 10 codes, about 0.1 UI, and the fine set
