@@ -13,9 +13,9 @@ rinn innh inn 300
 cinp inp 0 30f
 cinn inn 0 30f
 
-* HISTORY DECISION
-* The slicer repeats its last decision within a few mV, so the first cycle of every run carries
-* 50 mV of either sign (vhistory at +1 or -1) to set that decision, and is not counted.
+* PREVIOUS DECISION
+* The first cycle of every run carries 50 mV of either sign (vhistory at +1 or -1) to set the
+* previous decision, and is not counted, so that the threshold can be read after each state.
 vhistory sign 0 0
 vshape shape 0 pwl(0 1 1.4n 1 1.6n 0)
 bhistp inph inps v = 0.025 * v(sign) * v(shape)
@@ -34,8 +34,9 @@ vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 0
 vt6 t6 0 0
+vt7 t7 0 0
 
-xslicer inp inn clk qp qn t0 t1 t2 t3 t4 t5 t6 ib vdd 0 slicer
+xslicer inp inn clk qp qn t0 t1 t2 t3 t4 t5 t6 t7 ib vdd 0 slicer
 
 * DEMUX FLIP-FLOP INPUTS
 xloadpn qpb qp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,9 +63,9 @@ let spacing = 40 $ one clock period on the grid
 
 * LOOP STATE
 let pass = 0
-let u = 64
-let bit = 6
-let trial = 64
+let u = 128
+let bit = 7
+let trial = 128
 let last = -1
 let k = 0
 let level = 0
@@ -84,22 +85,22 @@ let untrimmed = 0
 while pass lt 2
 
   * TRIM SEARCH
-  * Successive approximation on u = code + 64. Each step starts from the decision of the step before, as
-  * in the lane, and the pass at bit -1 only applies the result.
+  * Successive approximation on u = code + 128, so that bit 7 is the inverted sign. Each step starts
+  * from the decision of the step before, as in the lane, and the pass at bit -1 only applies the result.
   if pass eq 1
     alter vinp dc = common
     alter vinn dc = common
     let u = 0
-    let bit = 6
+    let bit = 7
     while bit ge -1
       let trial = u
       if bit ge 0
         let trial = u + 2^bit
       end
       let k = 0
-      while k lt 7
+      while k lt 8
         let level = supply * (floor(trial / 2^k) - 2 * floor(trial / 2^(k + 1)))
-        if k eq 6
+        if k eq 7
           let level = supply - level
         end
         alter vt$&k dc = level
@@ -170,9 +171,9 @@ end
 let untrimmed_mv = abs(untrimmed) * 1000
 let trimmed_mv = abs(centre) * 1000
 let trimmed_edge_mv = max(abs(after_one), abs(after_zero)) * 1000
-let hysteresis_mv = (after_zero - after_one) / 2 * 1000
-let trim_code = u - 64
-let trim_rail = (u eq 0) + (u eq 127)
+let hysteresis_mv = abs(after_zero - after_one) / 2 * 1000
+let trim_code = u - 128
+let trim_rail = (u eq 0) + (u eq 255)
 print untrimmed_mv
 print trimmed_mv
 print trimmed_edge_mv

@@ -1,10 +1,14 @@
 .subckt rx_lane padp padn iref
 + b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7
 + ca0 ca1 ca2 cb0 cb1 cb2 mute dly0 dly1 dly2 dly3 dly4 dly5
-+ td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_6 td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_6
-+ td2_0 td2_1 td2_2 td2_3 td2_4 td2_5 td2_6 td3_0 td3_1 td3_2 td3_3 td3_4 td3_5 td3_6
-+ te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6 te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_6
-+ te2_0 te2_1 te2_2 te2_3 te2_4 te2_5 te2_6 te3_0 te3_1 te3_2 te3_3 te3_4 te3_5 te3_6
++ td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_6 td0_7
++ td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_6 td1_7
++ td2_0 td2_1 td2_2 td2_3 td2_4 td2_5 td2_6 td2_7
++ td3_0 td3_1 td3_2 td3_3 td3_4 td3_5 td3_6 td3_7
++ te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6 te0_7
++ te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_6 te1_7
++ te2_0 te2_1 te2_2 te2_3 te2_4 te2_5 te2_6 te2_7
++ te3_0 te3_1 te3_2 te3_3 te3_4 te3_5 te3_6 te3_7
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 clk250_e vdd vss
 
 * BIAS
@@ -37,14 +41,14 @@ xde2 bk5 eck2 vss vss vss vss vss vdd vdd vss delay
 xde3 bk7 eck3 vss vss vss vss vss vdd vdd vss delay
 
 * SLICERS
-xsd0 si_p si_n dck0 dp0 dn0 td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_6 ib_s0 vdd vss slicer
-xsd1 si_p si_n dck1 dp1 dn1 td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_6 ib_s1 vdd vss slicer
-xsd2 si_p si_n dck2 dp2 dn2 td2_0 td2_1 td2_2 td2_3 td2_4 td2_5 td2_6 ib_s2 vdd vss slicer
-xsd3 si_p si_n dck3 dp3 dn3 td3_0 td3_1 td3_2 td3_3 td3_4 td3_5 td3_6 ib_s3 vdd vss slicer
-xse0 si_p si_n eck0 ep0 en0 te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6 ib_s4 vdd vss slicer
-xse1 si_p si_n eck1 ep1 en1 te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_6 ib_s5 vdd vss slicer
-xse2 si_p si_n eck2 ep2 en2 te2_0 te2_1 te2_2 te2_3 te2_4 te2_5 te2_6 ib_s6 vdd vss slicer
-xse3 si_p si_n eck3 ep3 en3 te3_0 te3_1 te3_2 te3_3 te3_4 te3_5 te3_6 ib_s7 vdd vss slicer
+xsd0 si_p si_n dck0 dp0 dn0 td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_6 td0_7 ib_s0 vdd vss slicer
+xsd1 si_p si_n dck1 dp1 dn1 td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_6 td1_7 ib_s1 vdd vss slicer
+xsd2 si_p si_n dck2 dp2 dn2 td2_0 td2_1 td2_2 td2_3 td2_4 td2_5 td2_6 td2_7 ib_s2 vdd vss slicer
+xsd3 si_p si_n dck3 dp3 dn3 td3_0 td3_1 td3_2 td3_3 td3_4 td3_5 td3_6 td3_7 ib_s3 vdd vss slicer
+xse0 si_p si_n eck0 ep0 en0 te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6 te0_7 ib_s4 vdd vss slicer
+xse1 si_p si_n eck1 ep1 en1 te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_6 te1_7 ib_s5 vdd vss slicer
+xse2 si_p si_n eck2 ep2 en2 te2_0 te2_1 te2_2 te2_3 te2_4 te2_5 te2_6 te2_7 ib_s6 vdd vss slicer
+xse3 si_p si_n eck3 ep3 en3 te3_0 te3_1 te3_2 te3_3 te3_4 te3_5 te3_6 te3_7 ib_s7 vdd vss slicer
 
 * DEMUXES
 xdmd dp0 dp1 dp2 dp3 dck0 dck1 dck2 dck3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 clk250 vdd vss demux

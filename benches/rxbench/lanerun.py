@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import channel, frontend, measure, ring, spice, transmitter
+from . import slicer as slicer_bench
 from .levels import AGGRESSOR_SEEDS, MIDDLE_DELAY, UI, VTT
 from .prbs import prbs
 
@@ -21,15 +22,16 @@ def codes_text(ctx, codes):
     lines += [spice.code_sources("dly", codes["delay"], 6, ctx.vdd), f"vmute mute 0 {ctx.vdd if codes['mute'] else 0}"]
     for kind in ("td", "te"):
         for slicer in range(4):
-            trim = codes["trims"][kind][slicer] & 0x7F
-            lines.append(spice.code_sources(f"{kind}{slicer}_", trim, 7, ctx.vdd, node=f"{kind}{slicer}_"))
+            trim = slicer_bench.code_bits(codes["trims"][kind][slicer])
+            prefix = f"{kind}{slicer}_"
+            lines.append(spice.code_sources(prefix, trim, slicer_bench.BITS, ctx.vdd, node=prefix))
     return "\n".join(lines)
 
 
 def lane_ports():
     names = ["padp", "padn", "iref"] + [f"b{k}" for k in range(4)] + [f"f{k}" for k in range(8)]
     names += [f"ca{k}" for k in range(3)] + [f"cb{k}" for k in range(3)] + ["mute"] + [f"dly{k}" for k in range(6)]
-    names += [f"{kind}{slicer}_{bit}" for kind in ("td", "te") for slicer in range(4) for bit in range(7)]
+    names += [f"{kind}{slicer}_{bit}" for kind in ("td", "te") for slicer in range(4) for bit in range(8)]
     names += [f"dq{k}" for k in range(8)] + [f"eq{k}" for k in range(8)] + ["clk250", "clk250_e", "supply", "0"]
     return names
 
