@@ -64,7 +64,7 @@ $(LOGIC_OUT)/synth/rx_logic.v: $(LOGIC_RTL)
 MODEL_SOURCES := model/model_params.sv model/tx_model.sv model/channel_frontend.sv model/slicer_model.sv \
   model/delay_model.sv model/ring_model.sv model/demux_model.sv model/lane_model.sv
 MODEL_OUT := build/model
-MODEL_BUILD = verilator --binary --timing --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
+MODEL_BUILD = mkdir -p $(@D) && verilator --binary --timing --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
   --top-module $(basename $(notdir $<)) -Mdir $(@D) -o $(@F) $(MODEL_SOURCES) $<
 
 model: $(MODEL_OUT)/eye/Veye_tb $(MODEL_OUT)/ring/Vring_tb $(MODEL_OUT)/slicer/Vslicer_tb $(MODEL_OUT)/lane/Vlane_tb

@@ -11,7 +11,7 @@ def netlist(ctx, ctle1=0, ctle2=0, mute=0):
     """TIA, two CTLE stages and eight idle slicers as the lane has them, fed by the real bias cell."""
     vdd = ctx.vdd
     slicers = "\n".join(
-        f"xs{k} si_p si_n sclk sq{k}p sq{k}n {' '.join(['vss'] * 7)} ib_s{k} vdd vss slicer" for k in range(8)
+        f"xs{k} si_p si_n sclk sq{k}p sq{k}n {' '.join(['vss'] * 8)} ib_s{k} vdd vss slicer" for k in range(8)
     )
     return f"""
 vdd vdd 0 {vdd}
