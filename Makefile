@@ -22,8 +22,6 @@ channel: $(STAMP)
 cells: $(STAMP)
 	mkdir -p build/cells
 	$(PYTHON) cells/gen/delay.py --out build/cells/delay.spice
-	$(PYTHON) cells/gen/demux.py --out build/cells/demux.spice
-	$(PYTHON) cells/gen/ring.py --out build/cells/ring.spice
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

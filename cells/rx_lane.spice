@@ -5,7 +5,7 @@
 + td2_0 td2_1 td2_2 td2_3 td2_4 td2_5 td2_6 td3_0 td3_1 td3_2 td3_3 td3_4 td3_5 td3_6
 + te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6 te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_6
 + te2_0 te2_1 te2_2 te2_3 te2_4 te2_5 te2_6 te3_0 te3_1 te3_2 te3_3 te3_4 te3_5 te3_6
-+ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 clk250_e vdd vss
++ rst dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 vdd vss
 
 * BIAS
 xbias iref ib_tia ib_ctle1 ib_ctle2 ib_ring ib_s0 ib_s1 ib_s2 ib_s3 ib_s4 ib_s5 ib_s6 ib_s7 vdd vss bias
@@ -47,6 +47,7 @@ xse2 si_p si_n eck2 ep2 en2 te2_0 te2_1 te2_2 te2_3 te2_4 te2_5 te2_6 ib_s6 vdd 
 xse3 si_p si_n eck3 ep3 en3 te3_0 te3_1 te3_2 te3_3 te3_4 te3_5 te3_6 ib_s7 vdd vss slicer
 
 * DEMUXES
-xdmd dp0 dp1 dp2 dp3 dck0 dck1 dck2 dck3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 clk250 vdd vss demux
-xdme ep0 ep1 ep2 ep3 eck0 eck1 eck2 eck3 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250_e vdd vss demux
+* The data demux's divider clocks the words of both, and the edge demux holds its own in reset.
+xdmd dp0 dp1 dp2 dp3 dck0 dck1 dck2 dck3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 clk250 clk250 rst vdd vss demux
+xdme ep0 ep1 ep2 ep3 eck0 eck1 eck2 eck3 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 clk250_edge vdd vdd vss demux
 .ends rx_lane

@@ -19,49 +19,101 @@ LVT_CELLS = {"tia": {"inp", "inn"}, "slicer": {"inp", "inn"}}
 JUNCTION = ("ad", "as", "pd", "ps")
 
 
-def check(path, known_cells):
-    """Rule violations of one leaf cell file, as readable strings."""
-    path = Path(path)
-    name = path.stem
-    problems = []
-    lines = logical_lines(path.read_text())
-    subckts = [line for line in lines if line.split()[0].lower() == ".subckt"]
-    if len(subckts) != 1:
-        return [f"{path.name}: {len(subckts)} subcircuits, expected one"]
-    header = subckts[0].split()
-    if header[1].lower() != name:
-        problems.append(f"{path.name}: subcircuit {header[1]} is not named after its file")
+def subcircuits(lines):
+    """Blocks of a cell file as (header words, body lines), and the lines that stand outside them."""
+    blocks, outside, current = [], [], None
     for line in lines:
+        head = line.split()[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                outside.append(line)
+                continue
+            current = (line.split(), [])
+        elif head == ".ends":
+            if current is None:
+                outside.append(line)
+                continue
+            blocks.append(current)
+            current = None
+        elif current is None:
+            outside.append(line)
+        else:
+            current[1].append(line)
+    if current is not None:
+        outside.append(" ".join(current[0]))
+    return blocks, outside
+
+
+def _device_problems(label, cell, body, known_cells):
+    problems = []
+    for line in body:
         words = line.split()
         head = words[0].lower()
         if head.startswith("."):
-            if head not in (".subckt", ".ends", ".param"):
-                problems.append(f"{path.name}: control line {words[0]}")
+            if head != ".param":
+                problems.append(f"{label}: control line {words[0]}")
             continue
         if head.startswith("cw_"):
             continue
         if head[0] != "x":
-            problems.append(f"{path.name}: element {words[0]} is no kit device or wire load")
+            problems.append(f"{label}: element {words[0]} is no kit device or wire load")
             continue
         nets = [word for word in words[1:] if "=" not in word]
         model = nets[-1].lower()
         values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
         if values.get("m", "1") != values.get("mult", "1"):
-            problems.append(f"{path.name}: {words[0]} has m={values.get('m', '1')} but mult={values.get('mult', '1')}")
+            problems.append(f"{label}: {words[0]} has m={values.get('m', '1')} but mult={values.get('mult', '1')}")
         if model in TRANSISTORS:
             missing = [key for key in JUNCTION if key not in values]
             if missing:
-                problems.append(f"{path.name}: {words[0]} lacks {', '.join(missing)}")
+                problems.append(f"{label}: {words[0]} lacks {', '.join(missing)}")
             if model == "sky130_fd_pr__nfet_01v8_lvt":
-                allowed = LVT_CELLS.get(name, set())
+                allowed = LVT_CELLS.get(cell, set())
                 if nets[1].lower() not in allowed:
-                    problems.append(f"{path.name}: {words[0]} is lvt off the input pair")
+                    problems.append(f"{label}: {words[0]} is lvt off the input pair")
         elif model in (RESISTOR, CAPACITOR):
             pass
         elif model.startswith("sky130_fd_pr__"):
-            problems.append(f"{path.name}: {words[0]} uses {model}, not allowed here")
+            problems.append(f"{label}: {words[0]} uses {model}, not allowed here")
         elif model not in known_cells:
-            problems.append(f"{path.name}: {words[0]} instantiates unknown {model}")
+            problems.append(f"{label}: {words[0]} instantiates unknown {model}")
+    return problems
+
+
+def _instantiated(body):
+    return {[word for word in line.split() if "=" not in word][-1].lower()
+            for line in body if line.split()[0][0] in "xX"}
+
+
+def check(path, known_cells):
+    """Rule violations of one leaf cell file, as readable strings.
+
+    The file holds one subcircuit named after it, and any unit subcircuits that it instantiates.
+    """
+    path = Path(path)
+    name = path.stem
+    blocks, outside = subcircuits(logical_lines(path.read_text()))
+    problems = [f"{path.name}: line outside a subcircuit: {line}" for line in outside]
+    names = [words[1].lower() for words, _ in blocks]
+    if names.count(name) != 1:
+        return problems + [f"{path.name}: {names.count(name)} subcircuits named {name}, expected one"]
+    units = {unit for unit in names if unit != name}
+    if len(units) != len(names) - 1:
+        problems.append(f"{path.name}: a unit subcircuit is defined twice")
+    bodies = {words[1].lower(): body for words, body in blocks}
+    reached, queue = set(), [name]
+    while queue:
+        for model in _instantiated(bodies[queue.pop()]) & units - reached:
+            reached.add(model)
+            queue.append(model)
+    for unit in sorted(units - reached):
+        problems.append(f"{path.name}: subcircuit {unit} is not instantiated by {name}")
+    for unit in sorted(units & set(known_cells)):
+        problems.append(f"{path.name}: unit {unit} has the name of a leaf cell")
+    for words, body in blocks:
+        block = words[1].lower()
+        label = path.name if block == name else f"{path.name} ({block})"
+        problems += _device_problems(label, name, body, set(known_cells) | units - {block})
     return problems
 
 

@@ -39,6 +39,37 @@ def test_good_case_passes():
     assert check(CASES / "good.spice", set()) == []
 
 
+def test_unit_subcircuit_is_allowed():
+    assert check(CASES / "with_unit.spice", set()) == []
+
+
+def test_unit_that_nothing_instantiates_is_caught():
+    problems = check(CASES / "unit_unused.spice", set())
+    assert problems == ["unit_unused.spice: subcircuit unit_unused_spare is not instantiated by unit_unused"]
+
+
+def test_unit_keeps_the_device_rules():
+    problems = check(CASES / "unit_bad_device.spice", set())
+    assert problems == [
+        "unit_bad_device.spice (unit_bad_device_flop): XM1 lacks as, ps",
+        "unit_bad_device.spice (unit_bad_device_flop): element R1 is no kit device or wire load",
+    ]
+
+
+def test_cell_without_its_own_subcircuit_fails(tmp_path):
+    path = tmp_path / "stray.spice"
+    path.write_text((CASES / "with_unit.spice").read_text())
+    assert check(path, set()) == ["stray.spice: 0 subcircuits named stray, expected one"]
+
+
+def test_port_list_is_that_of_the_cell_itself():
+    # subckt() keeps the last .subckt line, so unit subcircuits must come first in a cell file
+    for name in LEAVES:
+        text = (ROOT / "cells" / f"{name}.spice").read_text().lower()
+        last = [line for line in text.splitlines() if line.startswith(".subckt")][-1]
+        assert last.split()[1] == name
+
+
 @pytest.mark.parametrize(
     "case, words",
     [

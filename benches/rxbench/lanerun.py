@@ -12,6 +12,7 @@ from .prbs import prbs
 ROOT = spice.ROOT
 FIRST_PASS = 20e-9
 SETTLE = 20e-9
+RESET_RELEASE = 5e-9
 WORDS = 17
 
 
@@ -30,7 +31,7 @@ def lane_ports():
     names = ["padp", "padn", "iref"] + [f"b{k}" for k in range(4)] + [f"f{k}" for k in range(8)]
     names += [f"ca{k}" for k in range(3)] + [f"cb{k}" for k in range(3)] + ["mute"] + [f"dly{k}" for k in range(6)]
     names += [f"{kind}{slicer}_{bit}" for kind in ("td", "te") for slicer in range(4) for bit in range(7)]
-    names += [f"dq{k}" for k in range(8)] + [f"eq{k}" for k in range(8)] + ["clk250", "clk250_e", "supply", "0"]
+    names += ["rst"] + [f"dq{k}" for k in range(8)] + [f"eq{k}" for k in range(8)] + ["clk250", "supply", "0"]
     return names
 
 
@@ -50,13 +51,12 @@ iref supply iref 20u
 xlane {' '.join(lane_ports())} rx_lane
 {loads}
 cl_clk250 clk250 0 50f
-cl_clk250e clk250_e 0 10f
+* The logic holds the demux reset while the ring and bias settle after power-up, then releases it.
+vrst rst 0 pwl(0 {ctx.vdd} {RESET_RELEASE:.4g} {ctx.vdd} {RESET_RELEASE + 100e-12:.4g} 0)
 {sources}
 * One ring phase is held a little below mid-rail in the operating point so that the ring starts.
 * Holding it at 0 V stops the operating point converging at ff, and so does 0.7 V.
 .ic v(xlane.ph0)=0.5
-* both demux dividers start low, so the data and edge words line up
-.ic v(xlane.xdmd.div)=0 v(xlane.xdmd.fdiv_s1)={ctx.vdd} v(xlane.xdme.div)=0 v(xlane.xdme.fdiv_s1)={ctx.vdd}
 * KLU and device bypass roughly halve the run time of this deck
 .options method=gear klu bypass=1
 .control

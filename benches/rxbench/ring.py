@@ -1,161 +1,393 @@
+import re
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
-from . import measure, spice
+from . import cells, measure, spice
 
 BANDS = 16
 FINE = 256
+FINE_BITS = 8
 PHASES = 8
-LOAD = "5f"  # delay-cell input; the clock buffer carries its own wire load
-STOP = "30n"
+LOCK_RANGE = (450e6, 550e6)
+TARGET = 500e6
+REFERENCE = "20u"  # into the bias cell, which feeds the ring as in the lane
+CONTROL = "@m.xring.xs0.msky130_fd_pr__pfet_01v8[id]"  # the vp diode carries the whole control current
+FIT_POINTS = 7
+FIT_DEGREE = 4
+SETTLE = 16e-9  # after the start-up kick, at least this long
+SETTLE_PERIODS = 10  # and at least this many periods, which take longer below 600 MHz
+KEPT = 3
+SHORT_SETTLE = 4  # periods
+SLOWEST = 280e6  # below band 0 fine 0 at every corner, sets the length of each run
 STEP = "5p"
-MAX_STEP = "10p"
-SKIP = 3
+MAX_STEP = "10p"  # 20p beats with the period and moves it by 250 ppm
+DECKS = 2
+SLICER_INPUT = (1.25, 0.05)  # CTLE output common mode, half the differential input
 
 _tables = {}
 
 
-# DECK
+# LANE CLOCK LOAD
 
-def _deck(ctx, codes):
-    """One deck that runs a short transient for every (band, fine) pair in codes."""
-    phases = " ".join(f"ph{k}" for k in range(PHASES))
-    bits = " ".join([f"b{k}" for k in range(4)] + [f"f{k}" for k in range(8)])
+def _instance(name, cell, nets):
+    """An instance line of a leaf cell, its pins taken from the cell's own port list."""
+    ports = cells.subckt(cell)[0]
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise spice.SimulationError(f"ring: no net for {cell} pin {', '.join(missing)}")
+    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def _code_nets(cell, prefix, value, high, low="0"):
+    """Nets of a code bus, bit k of value on pin prefix k, for as many bits as the cell has."""
+    pins = [port for port in cells.subckt(cell)[0] if re.fullmatch(rf"{prefix}\d+", port)]
+    if not pins:
+        raise spice.SimulationError(f"ring: {cell} has no {prefix} code pins")
+    return {pin: high if value >> int(pin[len(prefix):]) & 1 else low for pin in pins}
+
+
+def lane_load():
+    """Every phase as the lane loads it: clock buffer, delay at its middle code, slicer clock and demux clock."""
+    middle = 1 << (len(_code_nets("delay", "d", 0, "1")) - 1)
     lines = [
+        "vload vload 0 {vdd}",
+        f"vsip sip 0 {SLICER_INPUT[0] + SLICER_INPUT[1]:.4g}",
+        f"vsin sin 0 {SLICER_INPUT[0] - SLICER_INPUT[1]:.4g}",
+        "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
+    ]
+    lines += [f"xcb{k} ph{k} bk{k} vbuf 0 clkbuf" for k in range(PHASES)]
+    for j in range(4):
+        for kind, phase in (("d", 2 * j), ("e", 2 * j + 1)):
+            clock = f"{kind}ck{j}"
+            nets = {"in": f"bk{phase}", "out": clock, "vdd": "vload", "vss": "0"}
+            nets.update(_code_nets("delay", "d", middle, "vload"))
+            lines.append(_instance(f"x{kind}d{j}", "delay", nets))
+            nets = dict(inp="sip", inn="sin", clk=clock, qp=f"{kind}p{j}", qn=f"{kind}n{j}",
+                        ibias=f"ib{kind}{j}", vdd="vload", vss="0")
+            nets.update(_code_nets("slicer", "t", 0, "vload"))
+            lines.append(_instance(f"xs{kind}{j}", "slicer", nets))
+            lines.append(f"ib{kind}{j} vload ib{kind}{j} 20u")
+    for kind, divided, reset in (("d", "clk250", "rst"), ("e", "clk250_edge", "vload")):
+        nets = dict(wck="clk250", clk250=divided, rst=reset, vdd="vload", vss="0")
+        nets.update({f"d{j}": f"{kind}p{j}" for j in range(4)})
+        nets.update({f"ck{j}": f"{kind}ck{j}" for j in range(4)})
+        nets.update({f"q{k}": f"{kind}q{k}" for k in range(8)})
+        lines.append(_instance(f"xdm{kind}", "demux", nets))
+        lines += [f"cl_{kind}q{k} {kind}q{k} 0 10f" for k in range(8)]
+    lines.append("cl_clk250 clk250 0 50f")
+    return "\n".join(lines)
+
+
+def buffer_load():
+    """Clock buffers alone, each with 5 fF for the delay input."""
+    return "\n".join(f"xcb{k} ph{k} bk{k} vbuf 0 clkbuf\ncl_bk{k} bk{k} 0 5f" for k in range(PHASES))
+
+
+# DECKS
+
+def _ring():
+    phases = " ".join(f"ph{k}" for k in range(PHASES))
+    bits = " ".join([f"b{k}" for k in range(4)] + [f"f{k}" for k in range(FINE_BITS)])
+
+    # the other bias outputs sit at vdd, where their mirrors carry nothing
+    nets = {port: "vbias" for port in cells.subckt("bias")[0]}
+    nets.update(iref="iref", o_ring="ibias", vss="0")
+    return "\n".join([
         "vring vring 0 {vdd}",
         "vbuf vbuf 0 {vdd}",
         "vbias vbias 0 {vdd}",
-        "iib vbias ibias 20u",
-        spice.code_sources("b", 0, 4, ctx.vdd),
-        spice.code_sources("f", 0, 8, ctx.vdd),
+        f"iref vbias iref {REFERENCE}",
+        _instance("xbias", "bias", nets),
+        spice.code_sources("b", 0, 4, 0),
+        spice.code_sources("f", 0, FINE_BITS, 0),
         f"xring {phases} {bits} ibias vring 0 ring",
-    ]
-    for k in range(PHASES):
-        lines.append(f"xbuf{k} ph{k} out{k} vbuf 0 clkbuf")
-        lines.append(f"cload{k} out{k} 0 {LOAD}")
+    ])
 
+
+def _alter(ctx, band, fine):
+    lines = [f"alter @vb{bit}[dc]={ctx.vdd if band >> bit & 1 else 0}" for bit in range(4)]
+    return lines + [f"alter @vf{bit}[dc]={ctx.vdd if fine >> bit & 1 else 0}" for bit in range(FINE_BITS)]
+
+
+def _current_deck(ctx, codes):
+    """Operating point of every code, writing the control current to currents.txt."""
+    lines = [_ring(), ".ic v(ph0)=0", ".options reltol=1e-7", ".control", spice.WRITE, "echo > currents.txt"]
+    for band, fine in codes:
+        lines += _alter(ctx, band, fine)
+        lines += ["op", f"let control_{band}_{fine} = abs({CONTROL})", f"print control_{band}_{fine} >> currents.txt"]
+    return "\n".join(lines + [".endc"])
+
+
+def _transient_deck(ctx, runs, load):
+    """A transient for every (band, fine, stop) in runs, each from its own operating point."""
     # The ring has a metastable DC point with every phase at mid rail. Holding
     # ph0 low during the operating point gives the kick that starts it.
-    lines.append(".ic v(ph0)=0")
-
-    saved = " ".join(["v(ph0)"] + [f"v(out{k})" for k in range(PHASES)] + ["i(vring)", "i(vbuf)"])
-    control = [".control", spice.WRITE]
-    for index, (band, fine) in enumerate(codes):
-        for bit in range(4):
-            control.append(f"alter @vb{bit}[dc]={ctx.vdd if band >> bit & 1 else 0}")
-        for bit in range(8):
-            control.append(f"alter @vf{bit}[dc]={ctx.vdd if fine >> bit & 1 else 0}")
-        control.append(f"tran {STEP} {STOP} 0 {MAX_STEP}")
-        control.append(f"wrdata run{index}.txt {saved}")
-    control.append(".endc")
-    return "\n".join(lines + control)
+    lines = [_ring(), load, ".ic v(ph0)=0", ".options klu"]
+    saved = " ".join([f"v(bk{k})" for k in range(PHASES)] + ["i(vring)", "i(vbuf)"])
+    lines += [".control", spice.WRITE, f"save {saved}"]
+    for index, (band, fine, stop) in enumerate(runs):
+        lines += _alter(ctx, band, fine)
+        lines += [f"tran {STEP} {stop:.4g} 0 {MAX_STEP}", f"wrdata run{index}.txt {saved}", "destroy all"]
+    return "\n".join(lines + [".endc"])
 
 
-def _figures(ctx, data):
+# MEASUREMENT
+
+def settled_period(t, v, level, kept, skip=None):
+    """Mean period over kept periods, and how far the last of them moved from the first.
+
+    The periods are the last ones of the run, or with skip those that follow the first skip periods.
+    Returns the period, the drift and the number of rising edges left out before them.
+    """
+    if kept < 2:
+        raise ValueError(f"need at least two kept periods, got {kept}")
+    rising = measure.crossings(t, v, level, +1)
+    first = rising.size - kept - 1 if skip is None else skip
+    if first < 1 or first + kept >= rising.size:
+        raise ValueError(f"{rising.size} rising edges, need {kept} periods after at least one other")
+    edges = rising[first:first + kept + 1]
+    period = (edges[-1] - edges[0]) / kept
+    drift = abs((edges[-1] - edges[-2]) - (edges[1] - edges[0])) / period
+    return float(period), float(drift), int(first)
+
+
+def _duty(t, v, level, start, count):
+    """High time over period of count periods from the first rising edge at or after start."""
+    rising = measure.crossings(t, v, level, +1)
+    falling = measure.crossings(t, v, level, -1)
+    rising = rising[rising >= start][:count + 1]
+    if rising.size < count + 1 or falling[-1] < rising[-2]:
+        raise spice.SimulationError(f"ring: a phase has fewer than {count} whole periods")
+    high = sum(falling[falling > edge][0] - edge for edge in rising[:-1])
+    return float(high / (rising[-1] - rising[0]))
+
+
+def _figures(ctx, data, skip=None):
     t = data["time"]
     level = ctx.vdd / 2
-    clock = data["v(out0)"]
-
-    # The stage rails take a few periods to settle after the kick, so only the
-    # second half of the rising edges (at least SKIP left out) is measured.
-    edges = measure.crossings(t, clock, level, +1)
-    skip = max(SKIP, edges.size // 2)
-    period = measure.period(t, clock, level, skip=skip)
-    rising = edges[skip:]
-    start, stop = rising[0], rising[-1]
-    window = (t >= start) & (t <= stop)
+    try:
+        period, drift, first = settled_period(t, data["v(bk0)"], level, KEPT, skip)
+    except ValueError as error:
+        raise spice.SimulationError(f"ring: {error}") from None
+    rising = measure.crossings(t, data["v(bk0)"], level, +1)[first:first + KEPT + 1]
+    window = (t >= rising[0]) & (t <= rising[-1])
 
     def average(name):
         return float(-np.trapezoid(data[name][window], t[window]) / (t[window][-1] - t[window][0]))
 
-    duty = [measure.duty(t, data[f"v(out{k})"], level, skip=skip) for k in range(PHASES)]
+    duty = [_duty(t, data[f"v(bk{k})"], level, rising[0] - period, KEPT) for k in range(PHASES)]
 
     # phase k must lag phase 0 by k * 45 degrees
     lag_error = 0.0
     for k in range(1, PHASES):
-        later = measure.crossings(t, data[f"v(out{k})"], level, +1)
+        later = measure.crossings(t, data[f"v(bk{k})"], level, +1)
         index = np.searchsorted(later, rising[:-1])
         if np.any(index >= later.size):
-            raise spice.SimulationError(f"phase {k} stops before phase 0")
+            raise spice.SimulationError(f"ring: phase {k} stops before phase 0")
         lag = ((later[index] - rising[:-1]) / period * 360.0) % 360.0
         error = (lag - 45.0 * k + 180.0) % 360.0 - 180.0
         lag_error = max(lag_error, float(np.abs(error).max()))
 
-    return dict(
-        frequency=1.0 / period,
-        duty=duty,
-        ring_current=average("i(vring)"),
-        buffer_current=average("i(vbuf)") / PHASES,
-        phase_error=lag_error,
-    )
+    return dict(frequency=1.0 / period, drift=drift, duty=duty, ring_current=average("i(vring)"),
+                buffer_current=average("i(vbuf)") / PHASES, phase_error=lag_error)
 
 
-def _simulate(ctx, name, codes):
-    folder = spice.run(ctx, name, _deck(ctx, codes))
-    return [_figures(ctx, spice.read(folder / f"run{index}.txt")) for index in range(len(codes))]
+def _parallel(function, groups):
+    with ThreadPoolExecutor(min(DECKS, len(groups))) as pool:
+        return list(pool.map(function, range(len(groups))))
 
 
-# BAND TABLE
+def control_currents(ctx, codes):
+    """DC control current of every code, in A. The clock load does not reach vp, so the ring runs alone."""
+    groups = [codes[index::DECKS] for index in range(DECKS) if codes[index::DECKS]]
 
-def sweep(ctx):
-    """Frequencies at fine 0 and fine 255 for every band, as two arrays in Hz."""
+    def one(index):
+        folder = spice.run(ctx, f"ring_current{index}", _current_deck(ctx, groups[index]))
+        text = (folder / "currents.txt").read_text()
+        values = {(int(band), int(fine)): float(value)
+                  for band, fine, value in re.findall(r"^control_(\d+)_(\d+) = (\S+)$", text, re.MULTILINE)}
+        if sorted(values) != sorted(groups[index]):
+            raise spice.SimulationError(f"ring_current{index}: {len(values)} currents for {len(groups[index])} codes")
+        return values
+
+    found = {}
+    for result in _parallel(one, groups):
+        found.update(result)
+    return found
+
+
+def _frequencies(ctx, name, runs, load, skip=None):
+    groups = [runs[index::DECKS] for index in range(DECKS) if runs[index::DECKS]]
+
+    def one(index):
+        folder = spice.run(ctx, f"{name}{index}", _transient_deck(ctx, groups[index], load))
+        return [_figures(ctx, spice.read(folder / f"run{run}.txt"), skip) for run in range(len(groups[index]))]
+
+    found = {}
+    for group, result in zip(groups, _parallel(one, groups)):
+        found.update(((band, fine), figures) for (band, fine, _), figures in zip(group, result))
+    return [found[(band, fine)] for band, fine, _ in runs]
+
+
+def _stop(current, lowest, periods, settle=0.0, settle_periods=0):
+    """Run length for a settling time, or as many periods if they last longer, and a number of periods
+    after it, from a frequency that rises no faster than the control current."""
+    period = 1.0 / (SLOWEST * (current / lowest) ** 0.9)
+    return max(settle, settle_periods * period) + periods * period
+
+
+# FREQUENCY AGAINST CONTROL CURRENT
+# Band and fine codes reach the stages only through the current in the vp diode, so the frequency is
+# one smooth function of that current. A few transients fit it, and DC operating points place every code on it.
+
+def fit_codes(currents, count):
+    """Codes whose currents lie nearest count points spaced evenly in log current, both ends included."""
+    codes = sorted(currents, key=lambda code: currents[code])
+    logs = np.log([currents[code] for code in codes])
+    chosen = []
+    for target in np.linspace(logs[0], logs[-1], count):
+        code = codes[int(np.argmin(np.abs(logs - target)))]
+        if code not in chosen:
+            chosen.append(code)
+    return chosen
+
+
+def fit_frequency(currents, frequencies, degree=FIT_DEGREE):
+    """Frequency as a polynomial in log current, fitted on log frequency. Returns the function and its worst residual."""
+    currents = np.asarray(currents, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if currents.size != frequencies.size or currents.size <= degree:
+        raise ValueError(f"{currents.size} currents and {frequencies.size} frequencies for degree {degree}")
+    if np.any(currents <= 0) or np.any(frequencies <= 0):
+        raise ValueError("currents and frequencies must be positive")
+    centre = np.exp(np.mean(np.log(currents)))
+    coefficients = np.polyfit(np.log(currents / centre), np.log(frequencies), degree)
+
+    def frequency(current):
+        return np.exp(np.polyval(coefficients, np.log(np.asarray(current, dtype=float) / centre)))
+
+    residual = float(np.max(np.abs(frequency(currents) / frequencies - 1.0)))
+    return frequency, residual
+
+
+def lock_bands(low, high, reach=LOCK_RANGE):
+    """Bands whose fine range touches the lock range."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    return [int(band) for band in np.flatnonzero((high >= reach[0]) & (low <= reach[1]))]
+
+
+def fine_lsb_ppm(low, weights):
+    """Frequency step of the fine LSB in ppm of the band's fine-0 frequency, for each band."""
+    return {band: float(weight[0] / low[band] * 1e6) for band, weight in weights.items()}
+
+
+def predict(found, band, fine):
+    """Frequency of a code from the band's fine-0 point and its bit weights."""
+    weights = found["weights"][band]
+    return float(found["low"][band] + sum(weights[bit] for bit in range(FINE_BITS) if fine >> bit & 1))
+
+
+def pick(found, target_hz):
+    """The band whose middle code lies nearest the target, and the fine code nearest it in that band."""
+    bands = list(found["weights"])
+    if not bands:
+        raise ValueError("no band with measured weights")
+    low, high = found["low"], found["high"]
+    candidates = [band for band in bands if low[band] <= target_hz <= high[band]] or bands
+    band = min(candidates, key=lambda band: abs(np.log(predict(found, band, FINE // 2) / target_hz)))
+    fine = min(range(FINE), key=lambda fine: abs(predict(found, band, fine) - target_hz))
+    return band, fine
+
+
+# TABLE
+
+def _measure(ctx):
+    codes = [(band, fine) for band in range(BANDS) for fine in [0, FINE - 1] + [1 << bit for bit in range(FINE_BITS)]]
+    currents = control_currents(ctx, codes)
+    lowest = currents[(0, 0)]
+
+    # frequency against current on the ring with its clock buffers
+    points = fit_codes(currents, FIT_POINTS)
+    runs = [(band, fine, _stop(currents[(band, fine)], lowest, KEPT + 2, SETTLE, SETTLE_PERIODS)) for band, fine in points]
+    fitted = _frequencies(ctx, "ring_fit", runs, buffer_load())
+    frequency, residual = fit_frequency([currents[code] for code in points], [run["frequency"] for run in fitted])
+    low = frequency([currents[(band, 0)] for band in range(BANDS)])
+    high = frequency([currents[(band, FINE - 1)] for band in range(BANDS)])
+    weights = {band: frequency([currents[(band, 1 << bit)] for bit in range(FINE_BITS)]) - low[band]
+               for band in lock_bands(low, high)}
+    if not weights:
+        raise spice.SimulationError("ring: no band reaches into 450 to 550 MHz")
+    found = dict(low=low, high=high, weights=weights)
+
+    # The whole lane load is run once, at the code nearest 500 MHz, beside the same short run with the
+    # clock buffers alone. Their start-up tails are alike, so the ratio of the same periods in both is
+    # the load's own shift long before either has settled.
+    band, fine = pick(found, TARGET)
+    run = [(band, fine, (SHORT_SETTLE + KEPT + 1.5) / predict(found, band, fine))]
+    with ThreadPoolExecutor(min(2, DECKS)) as pool:
+        loaded = pool.submit(_frequencies, ctx, "ring_lane_load", run, lane_load(), SHORT_SETTLE)
+        light = pool.submit(_frequencies, ctx, "ring_buffer_load", run, buffer_load(), SHORT_SETTLE)
+        loaded, light = loaded.result()[0], light.result()[0]
+    shift = loaded["frequency"] / light["frequency"]
+    found = dict(low=low * shift, high=high * shift, weights={key: value * shift for key, value in weights.items()})
+    details = dict(band=band, fine=fine, loaded=loaded, shift=shift, residual=residual, frequency=frequency,
+                   drift=max(run["drift"] for run in fitted), currents=currents)
+    return found, details
+
+
+def _cached(ctx):
     key = (str(ctx.workdir), str(ctx.netlist), ctx.corner)
     if key not in _tables:
-        codes = [(band, fine) for band in range(BANDS) for fine in (0, FINE - 1)]
-        results = _simulate(ctx, "ring_sweep", codes)
-        frequency = np.array([result["frequency"] for result in results]).reshape(BANDS, 2)
-        _tables[key] = (frequency[:, 0], frequency[:, 1])
+        _tables[key] = _measure(ctx)
     return _tables[key]
 
 
-def _fine_for(target, low, high):
-    """Fine code on a straight line between the two ends of a band."""
-    return int(min(FINE - 1, max(0, round((FINE - 1) * (target - low) / (high - low)))))
+def table(ctx):
+    """Frequency at fine 0 and 255 of every band, and the weight of every fine bit in the bands that
+    reach into 450 to 550 MHz, all in Hz and with the lane's clock load."""
+    found = _cached(ctx)[0]
+    return dict(low=found["low"].copy(), high=found["high"].copy(),
+                weights={band: weight.copy() for band, weight in found["weights"].items()})
 
 
-def _choose(ctx, target_hz):
-    low, high = sweep(ctx)
-
-    # the band whose middle code lies nearest the target
-    middle = np.sqrt(low * high)
-    inside = np.flatnonzero((low <= target_hz) & (high >= target_hz))
-    candidates = inside if inside.size else np.arange(BANDS)
-    band = int(candidates[np.argmin(np.abs(np.log(middle[candidates] / target_hz)))])
-
-    fine = _fine_for(target_hz, low[band], high[band])
-    first = _simulate(ctx, "ring_choose", [(band, fine)])[0]
-    best = (fine, first)
-
-    # one secant step on the band's end-to-end slope
-    slope = (high[band] - low[band]) / (FINE - 1)
-    refined = int(min(FINE - 1, max(0, round(fine + (target_hz - first["frequency"]) / slope))))
-    if refined != fine:
-        second = _simulate(ctx, "ring_refine", [(band, refined)])[0]
-        if abs(second["frequency"] - target_hz) < abs(first["frequency"] - target_hz):
-            best = (refined, second)
-    return band, best[0], best[1]
+def sweep(ctx):
+    found = table(ctx)
+    return found["low"], found["high"]
 
 
 def choose(ctx, target_hz):
-    band, fine, result = _choose(ctx, target_hz)
-    return band, fine, result["frequency"]
+    found = table(ctx)
+    band, fine = pick(found, target_hz)
+    return band, fine, predict(found, band, fine)
 
 
 # FIGURES
 
 def run(ctx):
-    low, high = sweep(ctx)
-    band, fine, result = _choose(ctx, 500e6)
-    step = (high[band] / low[band]) ** (1.0 / (FINE - 1)) - 1.0
-    return {
+    found, details = _cached(ctx)
+    low, high = found["low"], found["high"]
+    band, fine, loaded = details["band"], details["fine"], details["loaded"]
+    steps = fine_lsb_ppm(low, found["weights"])
+    figures = {
         "ring_low_mhz": low[0] / 1e6,
         "ring_high_mhz": high[-1] / 1e6,
         "ring_overlap_mhz": measure.band_overlap_mhz(low, high),
-        "ring_fine_lsb_ppm": step * 1e6,
-        "ring_current_ma": result["ring_current"] * 1e3,
-        "clkbuf_duty_pct": max(result["duty"], key=lambda duty: abs(duty - 0.5)) * 100.0,
-        "clkbuf_current_ma": result["buffer_current"] * 1e3,
-        "ring_phase_error_deg": result["phase_error"],
+        "ring_fine_lsb_ppm": max(steps.values()),
+        "ring_current_ma": loaded["ring_current"] * 1e3,
+        "clkbuf_duty_pct": max(loaded["duty"], key=lambda duty: abs(duty - 0.5)) * 100.0,
+        "clkbuf_current_ma": loaded["buffer_current"] * 1e3,
+        "ring_phase_error_deg": loaded["phase_error"],
         "ring_band_500": float(band),
         "ring_fine_500": float(fine),
-        "ring_freq_500_mhz": result["frequency"] / 1e6,
+        "ring_freq_500_mhz": predict(found, band, fine) / 1e6,
+        "ring_lane_load_ppm": (details["shift"] - 1.0) * 1e6,
+        "ring_fit_residual_ppm": details["residual"] * 1e6,
+        "ring_settle_ppm": details["drift"] * 1e6,
     }
+    for band_code, step in steps.items():
+        figures[f"ring_fine_lsb_ppm_b{band_code}"] = step
+    for band_code, weights in found["weights"].items():
+        figures[f"ring_f7_weight_mhz_b{band_code}"] = weights[FINE_BITS - 1] / 1e6
+    return figures

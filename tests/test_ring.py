@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from rxbench import ring
+
+
+def square(periods, level=0.9, start=0.5e-9, points=40):
+    """Clock with rising edges spaced by the given periods, sampled evenly within each period."""
+    edges = start + np.concatenate([[0.0], np.cumsum(periods)])
+    t, v = [], []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        phase = np.linspace(0.0, 1.0, points, endpoint=False)
+        t.append(begin + phase * (end - begin))
+        v.append(np.where(phase < 0.5, 2 * level, 0.0) + np.where(phase < 0.02, -2 * level * (1 - phase / 0.02), 0))
+    return np.concatenate(t), np.concatenate(v)
+
+
+def test_settled_period_takes_the_last_periods():
+    t, v = square([2.5e-9, 2.2e-9, 2.0e-9, 2.0e-9, 2.0e-9, 2.0e-9, 2.0e-9])
+    period, drift, first = ring.settled_period(t, v, 0.9, 3)
+    assert period == pytest.approx(2.0e-9, rel=1e-3)
+    assert drift < 1e-3
+
+
+def test_settled_period_after_skip_and_its_drift():
+    t, v = square([2.5e-9, 2.4e-9, 2.2e-9, 2.1e-9, 2.0e-9, 2.0e-9])
+    period, drift, first = ring.settled_period(t, v, 0.9, 2, skip=1)
+    assert first == 1
+    assert period == pytest.approx(2.3e-9, rel=2e-3)
+    assert drift == pytest.approx(0.2 / 2.3, rel=0.05)
+
+
+def test_settled_period_needs_enough_edges():
+    t, v = square([2e-9, 2e-9])
+    with pytest.raises(ValueError):
+        ring.settled_period(t, v, 0.9, 3)
+
+
+def test_fit_recovers_a_known_curve_and_its_slope():
+    currents = np.geomspace(38e-6, 120e-6, 7)
+    truth = lambda current: 5e12 * current ** 0.92 * (1 + 0.05 * np.log(current / 60e-6) ** 2)
+    frequency, residual = ring.fit_frequency(currents, truth(currents))
+    assert residual < 1e-6
+    probe = np.array([50e-6, 61e-6, 100e-6])
+    assert np.allclose(frequency(probe), truth(probe), rtol=1e-4)
+    step = 1e-8
+    assert frequency(61e-6 + step) - frequency(61e-6) == pytest.approx(truth(61e-6 + step) - truth(61e-6), rel=1e-2)
+
+
+def test_fit_rejects_too_few_points_and_bad_values():
+    with pytest.raises(ValueError):
+        ring.fit_frequency([1e-5, 2e-5, 3e-5], [1e8, 2e8, 3e8])
+    with pytest.raises(ValueError):
+        ring.fit_frequency([1e-5, -2e-5, 3e-5, 4e-5, 5e-5, 6e-5], [1e8] * 6)
+
+
+def test_fit_codes_span_both_ends_in_log_current():
+    currents = {(band, fine): 40e-6 * 1.063 ** band * (1 + 0.135 * fine / 255)
+                for band in range(16) for fine in (0, 255)}
+    codes = ring.fit_codes(currents, 5)
+    assert codes[0] == (0, 0) and codes[-1] == (15, 255)
+    logs = np.log([currents[code] for code in codes])
+    assert np.all(np.diff(logs) > 0)
+
+
+def test_lock_bands_touch_the_range():
+    low = np.array([400e6, 430e6, 460e6, 540e6, 560e6])
+    high = np.array([440e6, 449e6, 500e6, 600e6, 620e6])
+    assert ring.lock_bands(low, high) == [2, 3]
+
+
+def test_lsb_step_follows_bit_zero():
+    low = np.array([400e6, 500e6])
+    weights = {0: np.full(8, 200e3), 1: np.full(8, 180e3)}
+    assert ring.fine_lsb_ppm(low, weights) == pytest.approx({0: 500.0, 1: 360.0})
+
+
+def found_table(msb=1.0):
+    weights = 100e3 * 2.0 ** np.arange(8)
+    weights[7] *= msb
+    low = np.array([470e6, 485e6])
+    return dict(low=low, high=low + weights.sum(), weights={0: weights, 1: weights.copy()})
+
+
+def test_predict_adds_the_bits_that_are_set():
+    found = found_table()
+    assert ring.predict(found, 0, 0) == 470e6
+    assert ring.predict(found, 0, 0b10000001) == pytest.approx(470e6 + 100e3 + 12.8e6)
+
+
+def test_pick_takes_the_band_centred_nearest_and_its_code():
+    # both bands hold 490 and 492 MHz, and their middles lie at 482.75 and 497.75 MHz
+    found = found_table()
+    band, fine = ring.pick(found, 490e6)
+    assert band == 0
+    assert abs(ring.predict(found, band, fine) - 490e6) <= 50e3
+    band, fine = ring.pick(found, 492e6)
+    assert band == 1
+    assert abs(ring.predict(found, band, fine) - 492e6) <= 50e3
+    assert ring.pick(found, 505e6)[0] == 1
+
+
+def test_halved_msb_folds_the_table_back():
+    found = found_table(msb=0.5)
+    assert ring.predict(found, 0, 128) < ring.predict(found, 0, 127)
+
+
+def test_lane_load_holds_every_block_of_every_phase():
+    from rxbench import cells
+
+    lines = [line.split() for line in ring.lane_load().splitlines() if line[:1] == "x"]
+    by_cell = {}
+    for words in lines:
+        by_cell.setdefault(words[-1], []).append(words)
+    assert {cell: len(found) for cell, found in by_cell.items()} == {"clkbuf": 8, "delay": 8, "slicer": 8, "demux": 2}
+    for cell, found in by_cell.items():
+        ports = cells.subckt(cell)[0]
+        for words in found:
+            assert len(words) == len(ports) + 2
+    inputs = sorted(dict(zip(cells.subckt("delay")[0], words[1:]))["in"] for words in by_cell["delay"])
+    assert inputs == sorted(f"bk{k}" for k in range(8))
+    codes = [port for port in cells.subckt("delay")[0] if port[0] == "d" and port[1:].isdigit()]
+    for words in by_cell["delay"]:
+        pins = dict(zip(cells.subckt("delay")[0], words[1:]))
+        assert [pins[code] for code in codes] == ["0"] * (len(codes) - 1) + ["vload"]
+    data, edge = (dict(zip(cells.subckt("demux")[0], words[1:])) for words in by_cell["demux"])
+    assert data["wck"] == edge["wck"] == data["clk250"] == "clk250"
+    assert (data["rst"], edge["rst"]) == ("rst", "vload")
+    assert edge["clk250"] != "clk250"

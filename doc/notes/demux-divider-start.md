@@ -8,14 +8,14 @@ The first cut of the demux used a plain static master-slave flop as the ring/2 d
 
 A cross-coupled latch has an unstable equilibrium at mid-rail, and the DC solution is free to converge there. A `.nodeset` on `div` fixed tt and ss. At ff the operating point needed dynamic gmin stepping, which drops the nodeset, and the divider came up high there (word phase 4).
 
+## First fix
+
+The benches pinned the divider with `.ic` on `div` (low) and its slave node (high), which made the runs repeatable but gave the simulation a start that silicon does not have. The data and edge demuxes could still start in opposite states, half a word apart.
+
 ## Fix
 
-The divider state is pinned with `.ic` on `div` (low) and `fdiv_s1` (high). This state is consistent for either static level of `ck2`, so `clk250` rises on the first full rising edge of `ck2` at every corner, and the bench reports word phase 0 at tt, ss and ff.
+The divider now has an asynchronous reset `rst`, active high. It clears the master, sets the slave and blocks the toggle through a NOR gate in the feedback, so `div` is held low whether or not `ck2` runs, and the operating point has only one solution while `rst` is high. After release the divider toggles on the next rising edge of `ck2`. No deck holds an `.ic` on the divider any more. The lane's `rst` comes from the logic, and the lane deck holds it high for the first 5 ns while the ring and bias settle.
 
-The `.ic` first sat inside the cell, written as `{vdd}`. In the lane, ngspice expanded that line into a new top-level node named `{vdd}`, and a control line has no place in a leaf cell. The `.ic` lines are now in the benches (`demux` and the lane decks, which pin both instances), and the cell only says that its start must be pinned.
+The divider input still comes from its own gate on `div` rather than from the slave node, so the master has closed before its input moves. The NOR gate has two pfets in series, which slows that path a little further.
 
-The divider input is also taken from its own inverter on `div` rather than from the slave node. That adds two gate delays to the toggle loop, so the master has closed before its input moves (111 ps at ff, 151 ps at tt).
-
-## What stays open
-
-The `.ic` only makes the simulation repeatable. Silicon has no preferred state, so the data and edge demuxes can start half a word apart. The edge word would then change 0.3 to 0.6 ns after the falling edge of the data `clk250`, where the words are sampled. A correct lane needs either a reset or enable pin on the divider, released on the ring clock, or an input that lets the edge demux use the data demux's divided clock. Both change the port list.
+Where the divider starts relative to the data is now set by when `rst` falls, and both states are legal. The `demux` bench releases `rst` 0.5 ns before and 0.5 ns after a rising edge of `ck2` and gets word phase 0 and 4, with no bit errors in either run (note "Demux word alignment").
