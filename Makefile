@@ -1,9 +1,9 @@
 PYTHON ?= python3
 STAMP := build/.setup
 
-.PHONY: all setup channel cells logic model test lane-tt blocks-tt signoff pending clean
+.PHONY: all setup channel logic model test lane-tt blocks-tt signoff pending clean
 
-all: channel cells logic model
+all: channel logic model
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -16,13 +16,6 @@ setup: $(STAMP)
 channel: $(STAMP)
 	mkdir -p build/channel
 	$(PYTHON) channel/make_channel.py --out build/channel/channel.spice
-
-# CELLS
-# signoff's rebuilt check compares each fresh cell with the committed one.
-cells: $(STAMP)
-	mkdir -p build/cells
-	$(PYTHON) cells/gen/demux.py --out build/cells/demux.spice
-	$(PYTHON) cells/gen/ring.py --out build/cells/ring.spice
 
 # LOGIC
 # Verilator binaries of the training harness and the self-checking bench, the Icarus reset
@@ -90,8 +83,9 @@ lane-tt: $(STAMP) channel
 blocks-tt: $(STAMP) channel
 	signoff sim signoff/lane.toml blocks --corner tt
 
-signoff: $(STAMP) channel
+signoff: $(STAMP) channel logic model
 	signoff run signoff/lane.toml
+	signoff run signoff/tia.toml
 
 pending:
 	@cat signoff/pending
