@@ -68,3 +68,29 @@ def test_releases_straddle_one_ck2_edge():
     early, late = demux.RELEASES
     assert late - early == pytest.approx(demux.RING / 2)
     assert early < edge < late
+
+
+def test_word_latency_reads_the_last_change_before_each_read():
+    sampled = np.arange(40) * 1e-9
+    falls = np.array([10.5, 18.5, 26.5, 34.5]) * 1e-9
+    changes = np.array([16.0, 17.0, 25.5, 33.0]) * 1e-9
+    # words 1, 2 and 3 start at bits 8, 16 and 24 and last change 9, 9.5 and 9 ns later
+    assert demux.word_latency(sampled, 0, changes, falls) == pytest.approx(9.5e-9)
+    assert demux.word_latency(sampled, 2, changes, falls) == pytest.approx(7.5e-9)
+
+
+def test_word_latency_picks_the_longest_in_either_order():
+    sampled = np.arange(40) * 1e-9
+    falls = np.array([10.5, 18.5, 26.5, 34.5]) * 1e-9
+    first = demux.word_latency(sampled, 0, np.array([18.0, 25.0]) * 1e-9, falls)
+    second = demux.word_latency(sampled, 0, np.array([17.0, 26.0]) * 1e-9, falls)
+    assert first == pytest.approx(10e-9)
+    assert second == pytest.approx(10e-9)
+    assert demux.word_latency(sampled, 0, np.array([17.0, 25.0]) * 1e-9, falls) == pytest.approx(9e-9)
+
+
+def test_word_latency_needs_changes_and_reads():
+    with pytest.raises(ValueError):
+        demux.word_latency(np.arange(8) * 1e-9, 0, [], [0.0, 1e-9])
+    with pytest.raises(ValueError):
+        demux.word_latency(np.arange(8) * 1e-9, 0, [1e-9], [0.0])

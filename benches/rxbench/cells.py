@@ -7,16 +7,21 @@ FET = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*")
 
 
 def subckt(name, root=ROOT):
-    """Ports and transistor lines of one cell file."""
+    """Ports and transistor lines of the subcircuit named after its cell file, unit subcircuits left out."""
     path = Path(root) / "cells" / f"{name}.spice"
     if not path.is_file():
         raise FileNotFoundError(f"no cell file {path}")
-    ports, devices = None, []
+    ports, devices, inside = None, [], None
     for line in logical_lines(path.read_text()):
         words = line.split()
-        if words[0].lower() == ".subckt":
-            ports = [word.lower() for word in words[2:] if "=" not in word]
-        elif words[0][0] in "xX" and len(words) > 5 and FET.fullmatch(words[5].lower()):
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower()
+            if inside == name:
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+        elif head == ".ends":
+            inside = None
+        elif inside == name and head[0] == "x" and len(words) > 5 and FET.fullmatch(words[5].lower()):
             devices.append(dict(name=words[0].lower(), drain=words[1].lower(), gate=words[2].lower(),
                                 source=words[3].lower(), model=words[5].lower()))
     if ports is None:

@@ -105,6 +105,31 @@ def edge_alignment_errors(data_sent, edge_sent, data_words, edge_words, max_shif
     return misplaced + edge_errors, data_shift, data_errors
 
 
+def word_latency(sampled, shift, changes, falls):
+    """Longest time from the sampling instant of a word's first bit to the last pin change before its read.
+
+    sampled[j] is the sampling instant of bit j sent, shift the data shift of the first word read, changes
+    the q pin crossings and falls the clk250 edges at which the words are read, one a word.
+    """
+    sampled = np.asarray(sampled, dtype=float)
+    changes = np.sort(np.asarray(changes, dtype=float))
+    falls = np.asarray(falls, dtype=float)
+    if falls.size < 2 or changes.size == 0:
+        raise ValueError("need two read edges and at least one pin change")
+    worst = None
+    for word, read in enumerate(falls[1:], start=1):
+        first = shift + 8 * word
+        if first >= sampled.size:
+            break
+        inside = changes[(changes > falls[word - 1]) & (changes < read)]
+        if inside.size:
+            latency = inside[-1] - sampled[first]
+            worst = latency if worst is None else max(worst, latency)
+    if worst is None:
+        raise ValueError("no word changed its pins between two reads")
+    return float(worst)
+
+
 def sampling_margins(changes, edges):
     """Least time from an input change to the next sampling edge (setup) and from an edge to the next change (hold).
 
@@ -160,6 +185,11 @@ def _run(ctx, release, index):
     pins = [measure.crossings(t, data[f"v({kind}q{k})"], level, 0) for kind in "de" for k in range(8)]
     setup, hold = sampling_margins(np.concatenate(pins), falls[falls > settle])
 
+    # LATENCY FROM THE FIRST BIT'S SAMPLING INSTANT TO ITS WORD ON THE PINS
+    bit = np.arange(sent.size)
+    sampled = FIRST_EDGE + (bit % 4) * UI + (bit // 4) * RING + EDGE / 2
+    latency = word_latency(sampled, shift, np.concatenate(pins[:8]), falls[falls > settle])
+
     # WORD FLOPS AGAINST THEIR OWN CLOCK
     word_setup, word_hold = np.inf, np.inf
     for kind in ("data", "edge"):
@@ -176,7 +206,7 @@ def _run(ctx, release, index):
     high = [falls[falls > rise][0] - rise for rise in settled[:-1]]
     return dict(errors=errors, checked=words["d"].size, phase=shift % 8, misplaced=misplaced, toggles=toggles,
                 current=current["data"], edge_current=current["edge"], setup=setup, hold=hold,
-                word_setup=word_setup, word_hold=word_hold, duty=float(np.mean(high) / (2 * RING)))
+                word_setup=word_setup, word_hold=word_hold, latency=latency, duty=float(np.mean(high) / (2 * RING)))
 
 
 def run(ctx):
@@ -195,5 +225,6 @@ def run(ctx):
         "demux_hold_margin_ps": min(run["hold"] for run in runs) * 1e12,
         "demux_word_setup_ps": min(run["word_setup"] for run in runs) * 1e12,
         "demux_word_hold_ps": min(run["word_hold"] for run in runs) * 1e12,
+        "demux_latency_ui": max(run["latency"] for run in runs) / UI,
         "demux_clk250_duty": max((run["duty"] for run in runs), key=lambda duty: abs(duty - 0.5)),
     }
