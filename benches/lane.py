@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rxbench import spice  # noqa: E402
 
 
-def blocks(ctx):
+def block_figures(ctx):
     from rxbench import ctle, delay, demux, frontend, ring, slicer, tia
 
     figures = {}
@@ -17,10 +17,37 @@ def blocks(ctx):
     return figures
 
 
+def model(ctx, figures):
+    """Fit the model at this corner, train the logic on it, and budget its noise and jitter."""
+    from rxbench import model_fit, pulse, training
+
+    pulses = pulse.responses(ctx)
+    params, chosen, printed = model_fit.fit(ctx, figures, pulses=pulses)
+    figures.update(printed)
+    ctle = (chosen["ctle1"], chosen["ctle2"])
+    lock, codes, _ = training.train(ctx, params, ctle, chosen["delay"])
+    figures.update(lock)
+    figures.update(model_fit.load_budget().run(ctx, pulses, ctle))
+
+    # The lane runs at the codes that the logic found, the ring at the period the model's table gives them.
+    frequency = model_fit.ring_frequency(model_fit.read(params), codes["band"], codes["fine"])
+    codes.update(mute=0, model_period=1 / frequency, ui=1 / (4 * frequency))
+    return params, codes
+
+
+def blocks(ctx):
+    figures = block_figures(ctx)
+    model(ctx, figures)
+    return figures
+
+
 def lane(ctx):
     from rxbench import lanerun
 
-    return lanerun.run(ctx)
+    figures = block_figures(ctx)
+    params, codes = model(ctx, figures)
+    figures.update(lanerun.run(ctx, codes, params))
+    return figures
 
 
 def main(argv):

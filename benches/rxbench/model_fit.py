@@ -118,6 +118,17 @@ def read(path):
     return table
 
 
+def ring_frequency(table, band, fine):
+    """Ring frequency that the model's table gives at one band and fine code, as ring_model.sv has it."""
+    if not 0 <= band < 16 or not 0 <= fine < 256:
+        raise ValueError(f"band {band} or fine {fine} out of range")
+    low, high = table["ring_low_hz"][band], table["ring_high_hz"][band]
+    for line in table.get("ring_weight_hz", []):
+        if int(line[0]) == band:
+            return low + sum(weight for bit, weight in enumerate(line[1:9]) if fine >> bit & 1)
+    return low + (high - low) * fine / 255
+
+
 # MODEL EYE
 
 def model_wave(ctx, params_path, ui, start, count, aggressor_seeds, harness=EYE_HARNESS, label="eye"):
@@ -317,8 +328,9 @@ def choose(ctx, pulses, block_lines, harness=EYE_HARNESS):
     return eyes, waves
 
 
-def fit(ctx, figures, harness=EYE_HARNESS):
-    pulses = pulse.responses(ctx)
+def fit(ctx, figures, harness=EYE_HARNESS, pulses=None):
+    if pulses is None:
+        pulses = pulse.responses(ctx)
     blocks = collect(ctx)
     block_lines = block_parameters(figures, **blocks)
     eyes, waves = choose(ctx, pulses, block_lines, harness)
