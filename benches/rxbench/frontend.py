@@ -6,6 +6,20 @@ from .prbs import prbs
 
 STAGE_CODES = range(8)
 
+# Gate lines that switch a device fully on or off. Any net that an inverter drives from one of
+# them is added by device_roles.
+CONTROLS = {"tia": (), "ctle": ("c0", "c1", "c2", "mute")}
+
+# Transmitter at rest behind its 50 ohm, with a differential AC source on VTT
+DRIVE = f"""
+itxp padp 0 dc {TAIL / 2}
+itxn padn 0 dc {TAIL / 2}
+rtxp padp vttp 50
+rtxn padn vttn 50
+vvttp vttp 0 dc {VTT} ac 0.5
+vvttn vttn 0 dc {VTT} ac 0.5 180
+"""
+
 
 def netlist(ctx, ctle1=0, ctle2=0, mute=0):
     """TIA, two CTLE stages and eight idle slicers as the lane has them, fed by the real bias cell."""
@@ -35,14 +49,6 @@ cpadn padn 0 {PAD_CAP}
 def ac_deck(ctx):
     """Pad to slicer input at every pair of stage codes, in one deck."""
     vdd = ctx.vdd
-    drive = f"""
-itxp padp 0 dc {TAIL / 2}
-itxn padn 0 dc {TAIL / 2}
-rtxp padp vttp 50
-rtxn padn vttn 50
-vvttp vttp 0 dc {VTT} ac 0.5
-vvttn vttn 0 dc {VTT} ac 0.5 180
-"""
     steps = []
     for first in STAGE_CODES:
         for second in STAGE_CODES:
@@ -55,7 +61,9 @@ vvttn vttn 0 dc {VTT} ac 0.5 180
                 "let ht = (v(ta_p) - v(ta_n)) / pad",
                 f"wrdata fe_{first}{second}.dat real(hs) imag(hs) real(ht) imag(ht)",
             ]
-    body = netlist(ctx) + drive + "\n.control\n" + spice.WRITE + "\n" + "\n".join(steps) + "\n.endc\n"
+    # Each of the 64 operating points needs gmin stepping. KLU halves the deck's time and moves
+    # no figure by more than a part in 10^7.
+    body = netlist(ctx) + DRIVE + "\n.options klu\n.control\n" + spice.WRITE + "\n" + "\n".join(steps) + "\n.endc\n"
     return spice.run(ctx, "frontend_ac", body)
 
 
@@ -86,6 +94,7 @@ def run(ctx):
     }
     first, second, residual = best_code(table, loss)
     figures.update(ctle1_code=first, ctle2_code=second, flatness_db=residual)
+    figures.update(cmrr(ctx, first, second))
     figures.update(headroom(ctx, first, second))
     print("front-end peaking at 1 GHz over DC, dB (rows CTLE1 code, columns CTLE2 code)")
     for first in STAGE_CODES:
@@ -116,6 +125,73 @@ def pattern(count=31):
     return bits[start:start + count]
 
 
+def cmrr(ctx, first=0, second=0):
+    """Differential over common-mode gain from pad to slicer input at 1 GHz, at the given codes."""
+    steps = []
+    for mode, phase in (("dm", 180), ("cm", 0)):
+        steps += [
+            f"alter @vvttn[acphase] = {phase}",
+            "ac lin 1 1e9 1e9",
+            "let padd = v(padp) - v(padn)",
+            "let padc = (v(padp) + v(padn)) / 2",
+            "let outd = v(si_p) - v(si_n)",
+            "let outc = (v(si_p) + v(si_n)) / 2",
+            f"wrdata {mode}.dat real(padd) imag(padd) real(padc) imag(padc) real(outd) imag(outd) real(outc) imag(outc)",
+        ]
+    body = netlist(ctx, first, second) + DRIVE + "\n.control\n" + spice.WRITE + "\n" + "\n".join(steps) + "\n.endc\n"
+    folder = spice.run(ctx, "frontend_cmrr", body)
+    waves = {}
+    for mode in ("dm", "cm"):
+        data = spice.read(folder / f"{mode}.dat")
+        waves[mode] = {name: data[f"real({name})"][0] + 1j * data[f"imag({name})"][0]
+                       for name in ("padd", "padc", "outd", "outc")}
+    dm, cm = waves["dm"], waves["cm"]
+    return {"frontend_cmrr_1g_db": cmrr_db(dm["outd"], dm["padd"], cm["outc"], cm["padc"])}
+
+
+def cmrr_db(out_dm, in_dm, out_cm, in_cm):
+    """Differential gain over common-mode gain in dB, from complex phasors."""
+    values = [complex(value) for value in (out_dm, in_dm, out_cm, in_cm)]
+    if not all(np.isfinite(value.real) and np.isfinite(value.imag) for value in values):
+        raise ValueError("cmrr: phasor not finite")
+    if any(abs(value) == 0 for value in values):
+        raise ValueError("cmrr: zero phasor, gain undefined")
+    out_dm, in_dm, out_cm, in_cm = values
+    return float(20 * np.log10(abs(out_dm / in_dm) / abs(out_cm / in_cm)))
+
+
+def device_roles(devices, controls):
+    """Switch or amplifier for each device, from what drives its gate.
+
+    A switch is a device whose gate is a code or mute line, or the output of an inverter (an
+    NMOS to vss and a PMOS to vdd on one such line). Its vds says nothing about its role, because
+    an amplifier pushed out of saturation has a small vds as well."""
+    lines = {net.lower() for net in controls}
+    grown = True
+    while grown:
+        grown = False
+        for low in devices:
+            for high in devices:
+                inverter = (low["gate"] == high["gate"] and low["gate"] in lines and low["drain"] == high["drain"]
+                            and low["source"] == "vss" and high["source"] == "vdd" and "nfet" in low["model"]
+                            and "pfet" in high["model"])
+                if inverter and low["drain"] not in lines:
+                    lines.add(low["drain"])
+                    grown = True
+    return {device["name"]: "switch" if device["gate"] in lines else "amplifier" for device in devices}
+
+
+def common_mode_range(t, positive, negative, start):
+    """Least and greatest (positive + negative) / 2 after start."""
+    t, positive = measure._series(t, positive, ("t", "positive"))
+    _, negative = measure._series(t, negative, ("t", "negative"))
+    window = t >= start
+    if window.sum() < 2:
+        raise ValueError(f"fewer than two samples after {start:.4g} s")
+    middle = (positive[window] + negative[window]) / 2
+    return float(middle.min()), float(middle.max())
+
+
 def headroom(ctx, first=0, second=0):
     """vds - vdsat of every TIA and CTLE1 transistor through a 31-bit run from the channel."""
     folder = ctx.workdir / "frontend_headroom"
@@ -124,38 +200,51 @@ def headroom(ctx, first=0, second=0):
     start, stop = 2e-9, 2e-9 + (bits.size + 6) * UI
     devices = []
     for instance, cell in (("xtia", "tia"), ("xctle1", "ctle")):
-        for device in cells.subckt(cell)[1]:
-            model = device["model"]
-            devices.append((f"{instance}.{device['name']}", f"@m.{instance}.{device['name']}.m{model}"))
-    probes = [f"{vector}[{key}]" for _, vector in devices for key in ("vds", "vdsat", "id")]
+        cell_devices = cells.subckt(cell)[1]
+        roles = device_roles(cell_devices, CONTROLS[cell])
+        for device in cell_devices:
+            name, model = device["name"], device["model"]
+            devices.append((f"{instance}.{name}", f"@m.{instance}.{name}.m{model}", roles[name]))
+    probes = [f"{vector}[{key}]" for _, vector, _ in devices for key in ("vds", "vdsat", "id")]
+    nodes = ["v(ta_p)", "v(ta_n)", "v(ca_p)", "v(ca_n)", "v(si_p)", "v(si_n)"]
+    # Bypass is kept here because this run times no clock and samples no data.
     body = netlist(ctx, first, second) + f"""
 {channel.lane("padp", "padn")}
 {transmitter.lane(folder, bits, UI, start, stop, AGGRESSOR_SEEDS, VTT)}
 .options method=gear klu bypass=1
 .control
 {spice.WRITE}
-save {' '.join(probes)}
+save {' '.join(probes + nodes)}
 tran 1p {stop:.4g} 0 10p
-wrdata headroom.dat {' '.join(probes)}
+wrdata headroom.dat {' '.join(probes + nodes)}
 .endc
 """
     spice.run(ctx, "frontend_headroom", body)
     data = spice.read(folder / "headroom.dat")
-    window = data["time"] > start + 2e-9
+    settled = start + 2e-9
+    window = data["time"] > settled
     rows = []
-    for name, vector in devices:
+    for name, vector, role in devices:
         vds = data[f"{vector}[vds]"][window]
         margin = vds - data[f"{vector}[vdsat]"][window]
         current = np.abs(data[f"{vector}[id]"][window])
-        if current.max() < 1e-6:
+        if role == "amplifier" and current.max() < 1e-6:
             role = "off"
-        elif vds.max() < 0.05:
-            role = "switch"
-        else:
-            role = "saturated"
         rows.append((name, role, float(margin.min()), float(current.mean())))
-    print(f"headroom through a {bits.size}-bit run at {ctx.corner}: device, role, least vds - vdsat (mV), mean id (uA)")
-    for name, role, margin, current in rows:
-        print(f"  {name:28s} {role:9s} {1e3 * margin:8.1f} {1e6 * current:9.1f}")
-    worst = min(margin for _, role, margin, _ in rows if role == "saturated")
-    return {"headroom_min_mv": 1e3 * worst}
+    print(f"headroom through a {bits.size}-bit run at {ctx.corner}: device, least vds - vdsat (mV), mean id (uA)")
+    for group in ("amplifier", "off", "switch"):
+        print(f"  {group}:")
+        for name, role, margin, current in rows:
+            if role == group:
+                print(f"    {name:28s} {1e3 * margin:8.1f} {1e6 * current:9.1f}")
+    amplifiers = [(margin, name) for name, role, margin, _ in rows if role == "amplifier"]
+    worst, worst_name = min(amplifiers)
+    print(f"  least margin of a saturated device: {worst_name} {1e3 * worst:.1f} mV")
+
+    figures = {"headroom_min_mv": 1e3 * worst}
+    ranges = {}
+    for label, stem in (("tia", "ta"), ("ctle1", "ca"), ("slicer", "si")):
+        ranges[label] = common_mode_range(data["time"], data[f"v({stem}_p)"], data[f"v({stem}_n)"], settled)
+        print(f"  {label} output common mode {ranges[label][0]:.3f} to {ranges[label][1]:.3f} V")
+    figures["frontend_slicer_cm_min_v"], figures["frontend_slicer_cm_max_v"] = ranges["slicer"]
+    return figures

@@ -1,0 +1,94 @@
+import numpy as np
+import pytest
+
+from rxbench import cells, frontend
+
+
+# COMMON-MODE REJECTION
+
+def test_cmrr_known_ratio():
+    # differential gain 4, common-mode gain 2
+    assert frontend.cmrr_db(4, 1, 0.5, 0.25) == pytest.approx(20 * np.log10(2), abs=1e-9)
+
+
+def test_cmrr_sign_follows_which_gain_is_larger():
+    assert frontend.cmrr_db(1, 1, 2, 1) == pytest.approx(-20 * np.log10(2), abs=1e-9)
+
+
+def test_cmrr_uses_magnitudes_of_phasors():
+    assert frontend.cmrr_db(3j, 1, -1.5, 1j) == pytest.approx(20 * np.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("values", [(0, 1, 1, 1), (1, 1, 0, 1), (1, np.nan, 1, 1), (1, 1, 1, complex(np.inf, 0))])
+def test_cmrr_rejects_zero_or_garbled_phasor(values):
+    with pytest.raises(ValueError):
+        frontend.cmrr_db(*values)
+
+
+# COMMON-MODE RANGE
+
+def wave(points, t_end=10e-9, count=201):
+    t = np.linspace(0, t_end, count)
+    return t, np.interp(t, np.linspace(0, t_end, len(points)), points)
+
+
+@pytest.mark.parametrize("order", [(1.1, 1.3), (1.3, 1.1)])
+def test_cm_range_in_both_orders(order):
+    t, middle = wave([1.2, order[0], 1.2, order[1], 1.2])
+    swing = 0.2 * np.sin(2 * np.pi * t / 1e-9)
+    low, high = frontend.common_mode_range(t, middle + swing, middle - swing, 0.0)
+    assert low == pytest.approx(1.1, abs=1e-9)
+    assert high == pytest.approx(1.3, abs=1e-9)
+
+
+def test_cm_range_skips_before_start():
+    t, middle = wave([0.5, 1.2, 1.2, 1.25, 1.2])
+    low, high = frontend.common_mode_range(t, middle, middle, 4e-9)
+    assert low == pytest.approx(1.2, abs=1e-9)
+    assert high == pytest.approx(1.25, abs=1e-9)
+
+
+def test_cm_range_rejects_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        frontend.common_mode_range(t, np.ones(11), np.ones(10), 0.0)
+    with pytest.raises(ValueError):
+        frontend.common_mode_range(t, np.full(11, np.nan), np.ones(11), 0.0)
+    with pytest.raises(ValueError):
+        frontend.common_mode_range(t, np.ones(11), np.ones(11), 2e-9)
+
+
+# DEVICE ROLES
+
+def fet(name, drain, gate, source, kind="nfet"):
+    return dict(name=name, drain=drain, gate=gate, source=source, model=f"sky130_fd_pr__{kind}_01v8")
+
+
+def test_roles_follow_the_gate_not_vds():
+    devices = [
+        fet("xn", "en_b", "en", "vss"), fet("xp", "en_b", "en", "vdd", "pfet"),
+        fet("xpass", "a", "en_b", "b"), fet("xcode", "c", "c0", "d"),
+        fet("xtail", "s", "bias", "vss"), fet("xsink", "line", "en", "vss"),
+        fet("xmirror", "out", "line", "vss"),
+    ]
+    roles = frontend.device_roles(devices, ("en", "c0"))
+    assert [name for name, role in roles.items() if role == "switch"] == ["xn", "xp", "xpass", "xcode", "xsink"]
+    # a net pulled low by a single switch is no logic line, so the device it biases stays an amplifier
+    assert roles["xmirror"] == "amplifier"
+    assert roles["xtail"] == "amplifier"
+
+
+def test_ctle_roles():
+    roles = frontend.device_roles(cells.subckt("ctle")[1], frontend.CONTROLS["ctle"])
+    switches = {name for name, role in roles.items() if role == "switch"}
+    assert switches == {"xmi1", "xmi2", "xms1", "xms2", "xms3", "xms4", "xms", "xw0", "xw1", "xw2"}
+
+
+def test_tia_has_no_switch():
+    roles = frontend.device_roles(cells.subckt("tia")[1], frontend.CONTROLS["tia"])
+    assert set(roles.values()) == {"amplifier"}
+
+
+def test_roles_reject_a_device_without_gate():
+    with pytest.raises(KeyError):
+        frontend.device_roles([dict(name="x1", drain="a", source="vss", model="nfet")], ("en",))
