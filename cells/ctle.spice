@@ -10,7 +10,11 @@ XMX3 local lift vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=4.64 as=4.64 
 XMX4 local local vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 mult=5 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 100 uA diode for the tails
 XMI1 active mute vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mute inverter, minimum
 XMI2 active mute vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice XMI1 for mobility
-XMS1 local active main vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes bias, carries no DC
+XMS1 local active main vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes bias, carries no DC, wide to hold the line
+* The tails' drain-gate overlap couples the source common mode onto the tail gate line. With the
+* line held only through the switch, the tails stopped rejecting common mode above about 40 MHz,
+* so the line is bypassed here. Releasing mute then takes about 90 ns to settle instead of 45 ns.
+XCB main vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF, tail gates quiet to 1 GHz
 XMS2 main mute vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ main tails off when muted
 XMS3 local mute dummy vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes bias, carries no DC
 XMS4 dummy active vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy tail off when live
@@ -31,8 +35,8 @@ XMD1 outn ref ds vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=11.6 as=11.6 pd
 XMD2 outp ref ds vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half width, small drain load
 
 * LOADS
-XRD1 vdd outp vss sky130_fd_pr__res_high_po w=3 l=3.55 $ 520 ohm with heads, 0.6 V drop at 1.15 mA
-XRD2 vdd outn vss sky130_fd_pr__res_high_po w=3 l=3.55 $ 520 ohm with heads
+XRD1 vdd outp vss sky130_fd_pr__res_high_po w=3 l=4.1 $ 580 ohm with heads, so the bleeders still carry current at ff
+XRD2 vdd outn vss sky130_fd_pr__res_high_po w=3 l=4.1 $ 580 ohm with heads
 XMS outp active outn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ light short when muted
 cw_outp outp vss 15f
 cw_outn outn vss 15f
@@ -45,9 +49,9 @@ XW0 a0 c0 b0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58
 XC1P sp a1 sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ 360 fF
 XC1N sn b1 sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 XW1 a1 c1 b1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ scaled with its cap
-XC2P sp a2 sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8 $ 720 fF
-XC2N sn b2 sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
-XW2 a2 c2 b2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ scaled with its cap
+XC2P sp a2 sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF, restores code 7 peaking lost to the larger load
+XC2N sn b2 sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1
+XW2 a2 c2 b2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ scaled with its cap
 
 * Switch nodes sit at vss through 50 kohm so that a switch sees the full gate drive.
 XRA0 a0 vss vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 50 kohm, far above the cap reactance
@@ -69,9 +73,9 @@ XRC2 outn cm vss sky130_fd_pr__res_high_po w=0.5 l=30
 XMO0 tail ibias vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one unit, 20 uA
 XMO1 sense cm tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain
 XMO2 control ref tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain
-XMO3 sense sense vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain
-XMO4 control sense vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain
+XMO3 sense sense vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so sense sits high enough for XMO1
+XMO4 control sense vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMO3
 XCC control vdd sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.5 pF dominant pole, to vdd like the bleeder sources
-XML1 outp control vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ bleeder, 0.15 to 0.75 mA over corners
-XML2 outn control vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ bleeder
+XML1 outp control vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ bleeder, 0.15 to 0.75 mA over corners, wide for vdsat at ss
+XML2 outn control vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ bleeder
 .ends

@@ -10,6 +10,6 @@ The load drop scales with the poly sheet, which is about 21 % high at ss (corner
 
 ## Fix
 
-Two PMOS bleeders from vdd feed the outputs, and a small loop (NMOS pair at 20 µA, 0.5 pF dominant pole) holds the sensed common mode at 2/3 vdd from a resistor divider. The loads are sized so that the bleeders carry about 0.15 mA a side at ff and 0.75 mA at ss. The schematic runs gave 1.21 V at tt, 1.14 V at ss and 1.27 V at ff, muted or live.
+Two PMOS bleeders from vdd feed the outputs, and a small loop (NMOS pair at 20 µA, 0.5 pF dominant pole) holds the sensed common mode at 2/3 vdd from a resistor divider. The 580 Ω loads are sized so that the bleeders carry about 0.25 mA a side at ff and 0.75 mA at ss, which keeps the loop off its rails at both ends. In the 31-bit headroom run through the channel the slicer-input common mode stayed within 1.18 to 1.24 V at tt, 1.11 to 1.19 V at ss and 1.25 to 1.29 V at ff.
 
-The loop slews at about 35 mV/ns, and while the tail gate lines are switched on a mute change the stage briefly carries no current. A mute change therefore takes about 40 ns at tt and ss (15 ns at ff) to settle within 20 mV, and the output common mode rises toward vdd meanwhile. Mute should be held steady while anything is measured. The loop's phase margin has not been measured yet.
+While the tail gate lines are switched on a mute change the stage briefly carries no current, and the output common mode rises toward vdd. At tt the slicer-input common mode settles within 20 mV 36 ns after mute is set and 92 ns after it is released, because the 4 pF bypass on the tail gate line must be recharged from the 100 µA local diode (design note "CTLE common-mode loop headroom and common-mode rejection"). Mute should be held steady while anything is measured. The loop's phase margin has not been measured yet.
