@@ -73,7 +73,8 @@ ngspice.
 - Cc1 is 98 fF. RF was trimmed from 125 Ω to 118 Ω to bring Zin at ss down to 54 Ω at DC.
 
 Thirteen bench runs (two decks each) and one resistor deck were run in all. The figures below are
-those of the cell as it stands.
+those of the cell at that point. The drain tap and the narrower XM7P current of the design note
+"TIA drain level in a long run" came later and moved them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -99,8 +100,10 @@ loop, and the return loss at ss comes from the rise of Zin to 69 Ω at 1 GHz as 
 ## Still open
 
 - The slowest pole at ss has a natural frequency of 2.32 GHz, short of the 2.5 GHz target.
-- A0 at ss is 1.53, close to the 1.5 floor, and the return loss at ss has 0.3 dB of margin on 12 dB.
-- In a long run at ss the PMOS source on the high gate has only 22 mV of vds − vdsat.
+- A0 at ss is 1.49, just under the 1.5 floor (1.53 before the drain tap), and the return loss at ss
+  has 0.3 dB of margin on 12 dB.
+- In a long run at ss the PMOS source on the high gate had only 22 mV of vds − vdsat (67 mV since
+  the design note "TIA drain level in a long run").
 - The pseudo-differential pair compresses in a long run, so the pad swing is 0.39 to 0.45 Vppd.
 - The tt input common mode is now 0.59 V, so VTT becomes 0.79 V. The TIA bench uses that value, but the
   shared bench levels still hold 0.76 V.
