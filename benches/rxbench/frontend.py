@@ -243,8 +243,8 @@ wrdata headroom.dat {' '.join(probes + nodes)}
 
     figures = {"headroom_min_mv": 1e3 * worst}
     ranges = {}
-    for label, stem in (("tia", "ta"), ("ctle1", "ca"), ("slicer", "si")):
-        ranges[label] = common_mode_range(data["time"], data[f"v({stem}_p)"], data[f"v({stem}_n)"], settled)
-        print(f"  {label} output common mode {ranges[label][0]:.3f} to {ranges[label][1]:.3f} V")
-    figures["frontend_slicer_cm_min_v"], figures["frontend_slicer_cm_max_v"] = ranges["slicer"]
+    for label, stem in (("tia output", "ta"), ("ctle1 output", "ca"), ("slicer input", "si")):
+        ranges[stem] = common_mode_range(data["time"], data[f"v({stem}_p)"], data[f"v({stem}_n)"], settled)
+        print(f"  {label} common mode {ranges[stem][0]:.3f} to {ranges[stem][1]:.3f} V")
+    figures["frontend_slicer_cm_min_v"], figures["frontend_slicer_cm_max_v"] = ranges["si"]
     return figures
