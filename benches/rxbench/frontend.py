@@ -46,6 +46,16 @@ cpadn padn 0 {PAD_CAP}
 """
 
 
+def nodeset(ctx):
+    """Starting guesses for the operating point of the front end.
+
+    An on switch with both ends at 0 V, and the two stages' common-mode loops in cascade, each
+    defeat the first Newton solve, so without these every operating point needs gmin stepping."""
+    switches = [f"v(xctle{stage}.{side}{bit})=1m" for stage in (1, 2) for bit in range(3) for side in "ab"]
+    outputs = [f"v({net})={2 * ctx.vdd / 3:.4g}" for net in ("ca_p", "ca_n", "si_p", "si_n")]
+    return "\n.nodeset " + " ".join(switches + outputs) + "\n"
+
+
 def ac_deck(ctx):
     """Pad to slicer input at every pair of stage codes, in one deck."""
     vdd = ctx.vdd
@@ -61,9 +71,7 @@ def ac_deck(ctx):
                 "let ht = (v(ta_p) - v(ta_n)) / pad",
                 f"wrdata fe_{first}{second}.dat real(hs) imag(hs) real(ht) imag(ht)",
             ]
-    # Each of the 64 operating points needs gmin stepping. KLU halves the deck's time and moves
-    # no figure by more than a part in 10^7.
-    body = netlist(ctx) + DRIVE + "\n.options klu\n.control\n" + spice.WRITE + "\n" + "\n".join(steps) + "\n.endc\n"
+    body = netlist(ctx) + DRIVE + nodeset(ctx) + "\n.options klu\n.control\n" + spice.WRITE + "\n" + "\n".join(steps) + "\n.endc\n"
     return spice.run(ctx, "frontend_ac", body)
 
 
@@ -138,7 +146,7 @@ def cmrr(ctx, first=0, second=0):
             "let outc = (v(si_p) + v(si_n)) / 2",
             f"wrdata {mode}.dat real(padd) imag(padd) real(padc) imag(padc) real(outd) imag(outd) real(outc) imag(outc)",
         ]
-    body = netlist(ctx, first, second) + DRIVE + "\n.control\n" + spice.WRITE + "\n" + "\n".join(steps) + "\n.endc\n"
+    body = netlist(ctx, first, second) + DRIVE + nodeset(ctx) + "\n.control\n" + spice.WRITE + "\n" + "\n".join(steps) + "\n.endc\n"
     folder = spice.run(ctx, "frontend_cmrr", body)
     waves = {}
     for mode in ("dm", "cm"):
