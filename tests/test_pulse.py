@@ -268,10 +268,9 @@ def test_chain_keeps_one_pad_load(ctx):
     assert text.count("iac_") == 6
 
 
-def test_chain_fails_when_the_front_end_has_no_pad_capacitors(ctx, monkeypatch):
-    monkeypatch.setattr(pulse.frontend, "netlist", lambda ctx, first, second: "xtia padp padn ta_p ta_n ib vdd vss tia\n")
-    with pytest.raises(spice.SimulationError, match="pad capacitors"):
-        pulse.chain(ctx, ctx.workdir)
+def test_front_end_pads_only_where_asked(ctx):
+    assert pulse.frontend.netlist(ctx).lower().count("cpad") == 2
+    assert "cpad" not in pulse.frontend.netlist(ctx, pads=False).lower()
 
 
 def test_deck_runs_every_code_and_the_checks(ctx):

@@ -21,8 +21,10 @@ vvttn vttn 0 dc {VTT} ac 0.5 180
 """
 
 
-def netlist(ctx, ctle1=0, ctle2=0, mute=0):
-    """TIA, two CTLE stages and eight idle slicers as the lane has them, fed by the real bias cell."""
+def netlist(ctx, ctle1=0, ctle2=0, mute=0, pads=True):
+    """TIA, two CTLE stages and eight idle slicers as the lane has them, fed by the real bias cell.
+
+    Behind the channel, which ends in its own 200 fF pads, pads=False keeps one pad load."""
     vdd = ctx.vdd
     slicers = "\n".join(
         f"xs{k} si_p si_n sclk sq{k}p sq{k}n {' '.join(['vss'] * 8)} ib_s{k} vdd vss slicer" for k in range(8)
@@ -41,9 +43,7 @@ vsclk sclk 0 0
 vmute mute 0 {vdd if mute else 0}
 {spice.code_sources('ca', ctle1, 3, vdd)}
 {spice.code_sources('cb', ctle2, 3, vdd)}
-cpadp padp 0 {PAD_CAP}
-cpadn padn 0 {PAD_CAP}
-"""
+""" + (f"cpadp padp 0 {PAD_CAP}\ncpadn padn 0 {PAD_CAP}\n" if pads else "")
 
 
 def nodeset(ctx):
@@ -216,7 +216,7 @@ def headroom(ctx, first=0, second=0):
     probes = [f"{vector}[{key}]" for _, vector, _ in devices for key in ("vds", "vdsat", "id")]
     nodes = ["v(ta_p)", "v(ta_n)", "v(ca_p)", "v(ca_n)", "v(si_p)", "v(si_n)"]
     # Bypass is kept here because this run times no clock and samples no data.
-    body = netlist(ctx, first, second) + f"""
+    body = netlist(ctx, first, second, pads=False) + f"""
 {channel.lane("padp", "padn")}
 {transmitter.lane(folder, bits, UI, start, stop, AGGRESSOR_SEEDS, VTT)}
 .options method=gear klu bypass=1

@@ -126,7 +126,7 @@ def mute_residual(ctx, codes):
     folder.mkdir(parents=True, exist_ok=True)
     stop = 25e-9
     victim = prbs(7, int(stop / UI) + 8)
-    body = frontend.netlist(ctx, codes["ctle1"], codes["ctle2"], mute=1) + f"""
+    body = frontend.netlist(ctx, codes["ctle1"], codes["ctle2"], mute=1, pads=False) + f"""
 {channel.lane("padp", "padn")}
 {transmitter.lane(folder, victim, UI, 1e-9, stop, AGGRESSOR_SEEDS, VTT)}
 .options method=gear klu bypass=1

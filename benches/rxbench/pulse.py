@@ -139,14 +139,7 @@ def bulk_delay(path=channel.PATH):
 def chain(ctx, folder):
     """Front end behind the coupled channel, the victim on the real transmitter and the neighbours
     on their Thevenin equivalents, with AC injections for each lane."""
-    text = frontend.netlist(ctx, 0, 0)
-    lines = text.splitlines()
-    # The channel ends in its own 200 fF pads, as in the lane, so the front end's pad
-    # capacitors are dropped to keep one pad load.
-    pads = [line for line in lines if line.split()[:1] in (["cpadp"], ["cpadn"])]
-    if len(pads) != 2:
-        raise spice.SimulationError("frontend.netlist: expected its two pad capacitors cpadp and cpadn")
-    parts = ["\n".join(line for line in lines if line not in pads), channel.lane("padp", "padn")]
+    parts = [frontend.netlist(ctx, 0, 0, pads=False), channel.lane("padp", "padn")]
 
     # VICTIM, ONE ISOLATED BIT
     parts.append(f"vtx_vtt {transmitter.VTT_NODE} 0 dc {VTT:g}")
