@@ -116,3 +116,95 @@ def test_steering_rejects_bad_input():
         transmitter.steering(np.array([0, 1]), 150e-12, 0)
     with pytest.raises(ValueError):
         transmitter.lane("/nonexistent", np.array([0, 1]), UI, 0, 1e-9, (1, 1), VTT)
+
+
+# DRIVER ON GIVEN BOUNDARIES
+
+SPACINGS = UI * (1 + 0.04 * np.sin(np.arange(PATTERN.size)))
+BOUNDARIES = START + np.concatenate([[0.0], np.cumsum(SPACINGS[:-1])])
+
+
+@pytest.fixture
+def placed(ctx):
+    stop = BOUNDARIES[-1] + 2e-9
+    folder = ctx.workdir / "tx_at"
+    folder.mkdir()
+    outputs = [f"tx_{lane}{pole}" for lane in "vab" for pole in "pn"]
+    loads = "\n".join(f"rfar_{node} {node} far {50}" for node in outputs)
+    body = f"""
+{transmitter.lane_at(folder, PATTERN, BOUNDARIES, stop, AGGRESSOR_SEEDS, VTT)}
+vfar far 0 dc {FAR_CM}
+{loads}
+.control
+{spice.WRITE}
+tran 1p {stop:g} 0 1p
+wrdata tx.dat {' '.join(f'v({node})' for node in outputs)}
+.endc
+"""
+    data = spice.read(spice.run(ctx, "tx_at", body) / "tx.dat")
+    return data, stop
+
+
+def test_boundaries_exactly_where_given(placed):
+    data, _ = placed
+    t, diff = data["time"], data["v(tx_vp)"] - data["v(tx_vn)"]
+    middle = measure.crossings(t, diff, 0.0, 0)
+    changes = BOUNDARIES[np.flatnonzero(np.diff(np.concatenate([[0], PATTERN])))]
+    assert middle.size == changes.size
+    assert np.abs(middle - changes).max() < 0.5e-12
+
+
+def test_placed_edges_are_100_ps(placed):
+    data, _ = placed
+    t, diff = data["time"], data["v(tx_vp)"] - data["v(tx_vn)"]
+    for direction in (+1, -1):
+        low = measure.crossings(t, diff, -0.16 * direction, direction)
+        high = measure.crossings(t, diff, 0.16 * direction, direction)
+        assert low.size == high.size > 2
+        assert np.allclose(high - low, 100e-12, atol=2e-12)
+
+
+def test_placed_levels(placed):
+    data, _ = placed
+    t, diff = data["time"], data["v(tx_vp)"] - data["v(tx_vn)"]
+    centres = (BOUNDARIES[:-1] + BOUNDARIES[1:]) / 2
+    level = np.interp(centres, t, diff)
+    assert np.allclose(level, 0.4 * PATTERN[:-1] - 0.2, atol=0.004)
+
+
+def test_placed_aggressors_switch_halfway(placed):
+    data, stop = placed
+    t = data["time"]
+    for lane in "ab":
+        middle = measure.crossings(t, data[f"v(tx_{lane}p)"] - data[f"v(tx_{lane}n)"], 0.0, 0)
+        inside = middle[(middle > BOUNDARIES[0]) & (middle < BOUNDARIES[-1])]
+        assert inside.size > 8
+        nearest = np.abs(inside[:, None] - (BOUNDARIES[:-1] + BOUNDARIES[1:])[None, :] / 2).min(axis=1)
+        assert nearest.max() < 0.5e-12
+
+
+def test_aggressor_boundaries_cover_the_run():
+    boundaries = np.array([1.0e-9, 1.5e-9, 2.1e-9, 2.6e-9])
+    times = transmitter.aggressor_boundaries(boundaries, 4e-9)
+    assert np.all(np.diff(times) > 0)
+    assert -0.5e-9 <= times[0] < 0
+    assert times[-1] >= 4e-9
+    assert np.allclose(times[(times > 1e-9) & (times < 2.6e-9)], [1.25e-9, 1.8e-9, 2.35e-9])
+
+
+def test_steering_at_rejects_bad_boundaries():
+    bits = np.array([0, 1, 0, 1])
+    with pytest.raises(ValueError, match="increase"):
+        transmitter.steering_at(bits, [1e-9, 1.5e-9, 1.5e-9, 2e-9])
+    with pytest.raises(ValueError, match="increase"):
+        transmitter.steering_at(bits, [1e-9, 1.5e-9, 1.4e-9, 2e-9])
+    with pytest.raises(ValueError, match="increase"):
+        transmitter.steering_at(bits, [1e-9, 1.5e-9, 1.55e-9, 2e-9])
+    with pytest.raises(ValueError, match="boundaries for"):
+        transmitter.steering_at(bits, [1e-9, 1.5e-9, 2e-9])
+    with pytest.raises(ValueError, match="numbers"):
+        transmitter.steering_at(bits, [1e-9, "late", 2e-9, 2.5e-9])
+    with pytest.raises(ValueError, match="finite"):
+        transmitter.steering_at(bits, [1e-9, np.nan, 2e-9, 2.5e-9])
+    with pytest.raises(ValueError):
+        transmitter.aggressor_boundaries([1e-9], 2e-9)
