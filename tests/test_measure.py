@@ -628,3 +628,169 @@ def test_bit_latency_rejects_a_window_with_too_few_bits():
     t, signal = delayed_levels(bits, 1.0, 2.0, 7.3)
     with pytest.raises(ValueError, match="16 bits"):
         measure.bit_latency(t, signal, bits, 1.0, 2.0, 0.3, (20.0, 30.0))
+
+
+# LANE TIMING AND LEVELS
+
+def edge_clocks(count=160, ui=UI, first=2e-9, late=(0.0, 0.0, 0.0, 0.0), drift=0.0):
+    """Four quarter-rate clocks, clock k on UIs k, k + 4, ..., each late by its own share of a UI
+    and all walking by drift UI over the run."""
+    index = np.arange(count)
+    times = first + ui * (index + np.asarray(late)[index % 4] + drift * index / (count - 1))
+    return [times[k::4] for k in range(4)]
+
+
+def crossings_for(clocks, bits_seed=3, jitter=0.0):
+    """Crossings on every UI where a PRBS changes, each jitter UI early or late in turn."""
+    times = np.sort(np.concatenate(clocks))
+    change = np.flatnonzero(np.diff(prbs(7, times.size + 1)))
+    change = change[change < times.size]
+    wobble = jitter * UI * np.where(np.arange(change.size) % 2, 1.0, -1.0)
+    return times[change] + wobble, times
+
+
+def test_lock_phase_error_late_and_early_clocks():
+    for late in (0.1, -0.1):
+        truth = edge_clocks()
+        crossings, times = crossings_for(truth)
+        clocks = [edges + late * UI for edges in truth]
+        window = (times[4], times[-5])
+        assert measure.lock_phase_error(clocks, crossings, UI, window) == pytest.approx(late, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, -0.07), (-0.07, 0.03), (0.07, -0.03)])
+def test_lock_phase_error_worst_clock_in_both_orders(first, second):
+    truth = edge_clocks()
+    crossings, times = crossings_for(truth)
+    clocks = [edges + shift * UI for edges, shift in zip(truth, (first, 0.0, second, 0.0))]
+    worst = first if abs(first) > abs(second) else second
+    window = (times[4], times[-5])
+    assert measure.lock_phase_error(clocks, crossings, UI, window) == pytest.approx(worst, abs=1e-3)
+
+
+def test_lock_phase_error_sees_a_walk():
+    truth = edge_clocks()
+    crossings, times = crossings_for(truth)
+    walked = edge_clocks(drift=0.3)
+    clocks = [edges - 0.1 * UI for edges in walked]
+    # from -0.1 UI at the first crossing to +0.2 UI at the last
+    window = (crossings[0], crossings[-1])
+    assert measure.lock_phase_error(clocks, crossings, UI, window) == pytest.approx(
+        -0.1 + 0.3 * (crossings[-1] - times[0]) / (times[-1] - times[0]), abs=1e-3)
+
+
+def test_lock_phase_error_averages_crossing_spread():
+    truth = edge_clocks()
+    crossings, times = crossings_for(truth, jitter=0.08)
+    clocks = [edges + 0.02 * UI for edges in truth]
+    value = measure.lock_phase_error(clocks, crossings, UI, (times[4], times[-5]))
+    assert value == pytest.approx(0.02, abs=0.015)
+
+
+def test_lock_phase_error_rejects_bad_input():
+    truth = edge_clocks()
+    crossings, times = crossings_for(truth)
+    window = (times[4], times[-5])
+    with pytest.raises(ValueError, match="fewer than two crossings"):
+        measure.lock_phase_error(truth, crossings, UI, (0.0, 1e-9))
+    with pytest.raises(ValueError, match="empty"):
+        measure.lock_phase_error(truth, [], UI, window)
+    with pytest.raises(ValueError, match="list"):
+        measure.lock_phase_error(np.concatenate(truth), crossings, UI, window)
+    with pytest.raises(ValueError, match="list"):
+        measure.lock_phase_error([], crossings, UI, window)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.lock_phase_error([truth[0], truth[1], np.full(3, np.nan), truth[3]], crossings, UI, window)
+    with pytest.raises(ValueError, match="fewer than two edges"):
+        measure.lock_phase_error(truth + [np.array([0.0, 1.0])], crossings, UI, window)
+    with pytest.raises(ValueError, match="outside"):
+        measure.lock_phase_error(truth, np.append(crossings, times[-1] + UI), UI, (0.0, 1.0))
+    with pytest.raises(ValueError, match="apart"):
+        measure.lock_phase_error(truth, crossings, UI / 3, window)
+    with pytest.raises(ValueError, match="ui"):
+        measure.lock_phase_error(truth, crossings, 0.0, window)
+    with pytest.raises(ValueError, match="not numeric"):
+        measure.lock_phase_error(truth, ["late"], UI, window)
+
+
+def test_sampling_instants_one_edge_each():
+    edges = np.array([0.3, 1.2, 2.6, 3.1])
+    assert np.array_equal(measure.sampling_instants(edges, [0.0, 1.0, 2.0, 3.0, 4.0]), edges)
+    assert np.array_equal(measure.sampling_instants(edges[::-1], [1.0, 2.0, 3.0]), [1.2, 2.6])
+
+
+def test_sampling_instants_rejects_missing_or_extra_edges():
+    with pytest.raises(ValueError, match="interval 1 holds 0"):
+        measure.sampling_instants([0.3, 2.6], [0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(ValueError, match="interval 0 holds 2"):
+        measure.sampling_instants([0.3, 0.6, 1.2], [0.0, 1.0, 2.0])
+    with pytest.raises(ValueError, match="increasing"):
+        measure.sampling_instants([0.3, 1.2], [1.0, 0.0])
+    with pytest.raises(ValueError, match="empty"):
+        measure.sampling_instants([], [0.0, 1.0])
+
+
+def test_eye_height_at_own_instants():
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    t, v = nrz(0.2 * (2 * bits - 1), t0=0.0)
+    centres = (np.arange(bits.size) + 0.5) * UI
+    assert measure.eye_height_at(t, v, centres, bits) == pytest.approx(0.4)
+    # the zero of bit 1 read 25 ps before the edge into bit 2 comes out at -0.1
+    late = centres.copy()
+    late[1] = 2 * UI - 25e-12
+    assert measure.eye_height_at(t, v, late, bits) == pytest.approx(0.2 + 0.1)
+
+
+@pytest.mark.parametrize("one, zero", [(0.15, -0.2), (0.2, -0.15)])
+def test_eye_height_at_worst_in_both_orders(one, zero):
+    bits = np.array([1, 0, 1, 0])
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([one, zero, 0.3, -0.3, 0.0])
+    assert measure.eye_height_at(t, v, [0.0, 1.0, 2.0, 3.0], bits) == pytest.approx(one - zero)
+
+
+def test_eye_height_at_rejects_bad_input():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.2, -0.2, 0.2])
+    with pytest.raises(ValueError, match="instants for"):
+        measure.eye_height_at(t, v, [0.0, 1.0], [1, 0, 1])
+    with pytest.raises(ValueError, match="outside"):
+        measure.eye_height_at(t, v, [0.0, 3.0], [1, 0])
+    with pytest.raises(ValueError, match="ones and zeros"):
+        measure.eye_height_at(t, v, [0.0, 2.0], [1, 1])
+    with pytest.raises(ValueError, match="other than 0 and 1"):
+        measure.eye_height_at(t, v, [0.0, 1.0], [1, 2])
+    with pytest.raises(ValueError, match="empty"):
+        measure.eye_height_at(t, v, [], [])
+
+
+def test_common_mode_range_inside_window():
+    t = np.linspace(0.0, 10.0, 101)
+    p = 1.2 + 0.1 * np.sin(t) + 0.05 * t
+    n = 1.2 - 0.1 * np.sin(t) + 0.05 * t
+    low, high = measure.common_mode_range(t, p, n, (2.0, 6.0))
+    assert (low, high) == (pytest.approx(1.3), pytest.approx(1.5))
+    # a differential swing alone leaves the common mode flat
+    assert measure.common_mode_range(t, 1.2 + np.sin(t), 1.2 - np.sin(t), (0.0, 10.0)) == (
+        pytest.approx(1.2), pytest.approx(1.2))
+
+
+def test_common_mode_range_rejects_bad_input():
+    t = np.linspace(0.0, 10.0, 101)
+    with pytest.raises(ValueError, match="fewer than two"):
+        measure.common_mode_range(t, t, t, (20.0, 30.0))
+    with pytest.raises(ValueError, match="fewer than two"):
+        measure.common_mode_range(t, t, t, (6.0, 2.0))
+    with pytest.raises(ValueError, match="samples against"):
+        measure.common_mode_range(t, t, t[:-1], (2.0, 6.0))
+    with pytest.raises(ValueError, match="not numeric"):
+        measure.common_mode_range(t, t, ["x"] * t.size, (2.0, 6.0))
+
+
+def test_period_error_ppm_sign_and_size():
+    assert measure.period_error_ppm(2.002e-9, 2.0e-9) == pytest.approx(1000.0)
+    assert measure.period_error_ppm(1.998e-9, 2.0e-9) == pytest.approx(-1000.0)
+    with pytest.raises(ValueError, match="reference"):
+        measure.period_error_ppm(2e-9, 0.0)
+    with pytest.raises(ValueError, match="period"):
+        measure.period_error_ppm("fast", 2e-9)

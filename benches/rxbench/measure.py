@@ -381,3 +381,104 @@ def bit_latency(t, signal, bits, ui, start, fraction, window, longest=40):
     if best is None:
         raise ValueError("no latency leaves 16 bits inside the window")
     return float(best[1])
+
+
+# LANE TIMING AND LEVELS
+
+def lock_phase_error(clocks, crossings, ui, window):
+    """Worst offset of the edge clocks from the signal's crossings in window, in UI, + when late.
+
+    Every crossing is paired with the nearest rising edge of any clock. The skew of each clock is
+    taken from the clocks alone, as its mean distance from a straight line through all their edges,
+    and the rest of the offsets is fitted with one level and one drift. The worst of level, drift
+    and skew at the first and last crossing is returned, so that the spread of the crossings from
+    ISI is averaged out while a static offset, a skewed clock or a walk through the window is kept.
+    """
+    if not isinstance(clocks, (list, tuple)) or not clocks:
+        raise ValueError("clocks: expected a list of edge-time arrays, one a clock")
+    clocks = [np.sort(_vector(f"clocks[{k}]", edges)) for k, edges in enumerate(clocks)]
+    crossings = _vector("crossings", crossings)
+    ui = _scalar("ui", ui, positive=True)
+    begin, end = (_scalar("window", edge) for edge in window)
+    crossings = np.sort(crossings[(crossings >= begin) & (crossings <= end)])
+    if crossings.size < 2:
+        raise ValueError("fewer than two crossings inside the window")
+
+    times = np.concatenate(clocks)
+    owner = np.concatenate([np.full(edges.size, k) for k, edges in enumerate(clocks)])
+    order = np.argsort(times)
+    times, owner = times[order], owner[order]
+    if crossings[0] < times[0] or crossings[-1] > times[-1]:
+        raise ValueError("a crossing in the window lies outside the clocks' edges")
+
+    # skew of each clock against a line through the edges near the window
+    near = np.flatnonzero((times >= crossings[0] - ui) & (times <= crossings[-1] + ui))
+    counts = np.bincount(owner[near], minlength=len(clocks))
+    if np.any(counts < 2):
+        raise ValueError(f"clock {int(np.argmax(counts < 2))} has fewer than two edges in the window")
+    slope, intercept = np.polyfit(near, times[near], 1)
+    if not 0.5 * ui < slope < 2 * ui:
+        raise ValueError(f"the clocks' edges are {slope:.4g} s apart against a UI of {ui:.4g} s")
+    residual = (times[near] - (intercept + slope * near)) / ui
+    skew = np.array([residual[owner[near] == k].mean() for k in range(len(clocks))])
+
+    # level and drift of what the skew leaves
+    after = np.clip(np.searchsorted(times, crossings), 1, times.size - 1)
+    before = after - 1
+    nearest = np.where(np.abs(times[after] - crossings) < np.abs(times[before] - crossings), after, before)
+    offset = (times[nearest] - crossings) / ui - skew[owner[nearest]]
+    middle = (crossings[0] + crossings[-1]) / 2
+    half = max((crossings[-1] - crossings[0]) / 2, ui)
+    drift, level = np.polyfit((crossings - middle) / half, offset, 1)
+    ends = np.array([-1.0, 1.0]) * (crossings[-1] - crossings[0]) / (2 * half)
+    fitted = (skew[:, None] + level + drift * ends[None, :]).ravel()
+    return float(fitted[np.argmax(np.abs(fitted))])
+
+
+def sampling_instants(edges, boundaries):
+    """The one clock edge inside each interval [boundaries[k], boundaries[k + 1])."""
+    edges = np.sort(_vector("edges", edges))
+    boundaries = _vector("boundaries", boundaries)
+    if boundaries.size < 2 or np.any(np.diff(boundaries) <= 0):
+        raise ValueError("boundaries: need two or more increasing times")
+    first = np.searchsorted(edges, boundaries[:-1], side="left")
+    last = np.searchsorted(edges, boundaries[1:], side="left")
+    count = last - first
+    if np.any(count != 1):
+        k = int(np.flatnonzero(count != 1)[0])
+        raise ValueError(f"interval {k} holds {count[k]} clock edges, expected one")
+    return edges[first]
+
+
+def eye_height_at(t, v, times, bits):
+    """Lowest one less the highest zero, with each bit read at its own instant."""
+    t, v = _series(t, v)
+    times = _vector("times", times)
+    bits = _bits("bits", bits)
+    if times.size != bits.size:
+        raise ValueError(f"times: {times.size} instants for {bits.size} bits")
+    if not bits.any() or bits.all():
+        raise ValueError("bits: need both ones and zeros")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("times: an instant lies outside the waveform")
+    samples = np.interp(times, t, v)
+    return float(samples[bits == 1].min() - samples[bits == 0].max())
+
+
+def common_mode_range(t, p, n, window):
+    """Least and greatest (p + n) / 2 inside window."""
+    t, p = _series(t, p, ("t", "p"))
+    n = _series(t, n, ("t", "n"))[1]
+    begin, end = (_scalar("window", edge) for edge in window)
+    inside = (t >= begin) & (t <= end)
+    if not begin < end or inside.sum() < 2:
+        raise ValueError(f"window {begin:.4g} to {end:.4g} s holds fewer than two samples")
+    common = (p[inside] + n[inside]) / 2
+    return float(common.min()), float(common.max())
+
+
+def period_error_ppm(period, reference):
+    """Period against a reference period, in ppm, + when the period is longer."""
+    period = _scalar("period", period, positive=True)
+    reference = _scalar("reference", reference, positive=True)
+    return float(1e6 * (period - reference) / reference)
