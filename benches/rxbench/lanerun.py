@@ -10,9 +10,13 @@ from .levels import AGGRESSOR_SEEDS, MIDDLE_DELAY, UI, VTT
 from .prbs import prbs
 
 ROOT = spice.ROOT
-FIRST_PASS = 20e-9
-SETTLE = 20e-9
-WORDS = 17
+START = 1e-9        # first bit sent
+SWITCH = 8e-9       # later passes leave the first pass's transmitter here
+PULL_STOP = 24e-9   # end of the pull pass
+SETTLE = 20e-9      # compared words begin after this
+WORDS = 16
+PROBES = (["v(xlane.si_p)", "v(xlane.si_n)", "v(clk250)", "i(vsupply)"] + [f"v(dq{k})" for k in range(8)]
+          + [f"v(xlane.dck{k})" for k in range(4)] + [f"v(xlane.eck{k})" for k in range(4)])
 
 
 def codes_text(ctx, codes):
@@ -34,13 +38,12 @@ def lane_ports():
     return names
 
 
-def deck(ctx, folder, codes, victim, ui, start, stop):
-    """Whole transistor lane behind the channel, both aggressors switching."""
-    sources = transmitter.lane(folder, victim, ui, start, stop, AGGRESSOR_SEEDS, VTT)
+def deck(ctx, folder, codes, victim, boundaries, stop, notes):
+    """Whole transistor lane behind the channel, victim bit k sent from boundaries[k], both
+    aggressors switching halfway between."""
+    sources = transmitter.lane_at(folder, victim, boundaries, stop, AGGRESSOR_SEEDS, VTT)
     loads = "\n".join(f"cl_dq{k} dq{k} 0 10f\ncl_eq{k} eq{k} 0 10f" for k in range(8))
-    probes = ["v(xlane.si_p)", "v(xlane.si_n)", "v(clk250)", "i(vsupply)"]
-    probes += [f"v(dq{k})" for k in range(8)]
-    probes += [f"v(xlane.dck{k})" for k in range(4)] + [f"v(xlane.eck{k})" for k in range(4)]
+    comments = "\n".join(f"* {line}" for line in notes)
     return f"""
 .include {ROOT / 'cells' / 'rx_lane.spice'}
 {channel.lane("padp", "padn")}
@@ -51,50 +54,131 @@ xlane {' '.join(lane_ports())} rx_lane
 {loads}
 cl_clk250 clk250 0 50f
 cl_clk250e clk250_e 0 10f
+
+* TRANSMITTER
+{comments}
 {sources}
-* One ring phase is held a little below mid-rail in the operating point so that the ring starts.
-* Holding it at 0 V stops the operating point converging at ff, and so does 0.7 V.
+
+* START
+* The bias and the front end start from their operating point with the transmitter idle.
+* The ring is kicked: phase 0 is held at 0.5 V in the operating point so that it leaves its
+* metastable point. Holding it at 0 V stops the operating point converging at ff, and so does 0.7 V.
 .ic v(xlane.ph0)=0.5
 * both demux dividers start low, so the data and edge words line up
 .ic v(xlane.xdmd.div)=0 v(xlane.xdmd.fdiv_s1)={ctx.vdd} v(xlane.xdme.div)=0 v(xlane.xdme.fdiv_s1)={ctx.vdd}
-* KLU and device bypass roughly halve the run time of this deck
-.options method=gear klu bypass=1
+* No device bypass, because it moves the ring's period and phase.
+.options method=gear klu
 .control
 {spice.WRITE}
-save {' '.join(probes)}
+save {' '.join(PROBES)}
 tran 1p {stop:.4g} 0 10p
-wrdata lane.dat {' '.join(probes)}
+wrdata lane.dat {' '.join(PROBES)}
 .endc
 """
 
 
-def first_pass(ctx, codes, ui):
-    """Ring period, edge-clock phase and data latency of the settled lane."""
-    bits = prbs(7, int(FIRST_PASS / ui) + 8)
-    start = 1e-9
-    folder = ctx.workdir / "lane_pass1"
+def simulate(ctx, name, codes, victim, boundaries, stop, notes):
+    """Run one pass and return its data and the CPU seconds it took."""
+    folder = ctx.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(ctx, "lane_pass1", deck(ctx, folder, codes, bits, ui, start, FIRST_PASS))
-    data = spice.read(folder / "lane.dat")
+    count = min(victim.size, len(boundaries))
+    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(ctx, name, deck(ctx, folder, codes, victim[:count], boundaries[:count], stop, notes))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+    return spice.read(folder / "lane.dat"), cpu
+
+
+def edge_clocks(ctx, data):
+    return [measure.crossings(data["time"], data[f"v(xlane.eck{k})"], ctx.vdd / 2, +1) for k in range(4)]
+
+
+def slicer_input(data):
+    return data["v(xlane.si_p)"] - data["v(xlane.si_n)"]
+
+
+def plan(ui):
+    """Stop time and victim bits for both passes."""
+    # The ring may run a few percent slower in the lane than the UI of the codes, so both passes
+    # run 3 % longer than the compared words need at that UI.
+    stop = SETTLE + 1.03 * (WORDS * 8 + 2) * ui
+    return stop, prbs(7, int(1.2 * (stop - START) / ui) + 16)
+
+
+def first_pass(ctx, codes):
+    """Edge clocks of the free-running ring and the front end's latency, at the nominal UI."""
+    ui = codes["ui"]
+    stop, victim = plan(ui)
+    boundaries = START + ui * np.arange(victim.size)
+    notes = [f"Pass 1 sends at a fixed UI of {1e12 * ui:.3f} ps from {1e9 * START:g} ns and records the edge clocks."]
+    data, cpu = simulate(ctx, "lane_pass1", codes, victim, boundaries, stop, notes)
     t = data["time"]
-    half = ctx.vdd / 2
-    settled = FIRST_PASS / 2
-    edges = np.concatenate([measure.crossings(t, data[f"v(xlane.eck{k})"], half, +1) for k in range(4)])
-    edges = np.sort(edges[edges > settled])
-    ring_edges = measure.crossings(t, data["v(xlane.eck0)"], half, +1)
-    ring_edges = ring_edges[ring_edges > settled]
-    if ring_edges.size < 4:
-        raise spice.SimulationError("lane_pass1: the ring gave fewer than four settled periods")
-    period = float(np.mean(np.diff(ring_edges)))
-    lane_ui = period / 4
-    phase = measure.circular_mean(edges, lane_ui)
-    signal = data["v(xlane.si_p)"] - data["v(xlane.si_n)"]
+    clocks = edge_clocks(ctx, data)
+    settled = np.concatenate(clocks)
+    settled = np.sort(settled[settled > SWITCH])
+    if settled.size < 16:
+        raise spice.SimulationError("lane_pass1: the ring gave fewer than 16 settled edge clocks")
+    lane_ui = float(np.polyfit(np.arange(settled.size), settled, 1)[0])
+
+    signal = slicer_input(data)
     crossings = measure.crossings(t, signal, 0.0)
-    crossings = crossings[crossings > settled]
+    crossings = crossings[crossings > SWITCH]
     if crossings.size < 8:
         raise spice.SimulationError("lane_pass1: fewer than eight data crossings at the slicer input")
-    latency = measure.circular_mean(crossings - start, ui)
-    return dict(period=period, ui=lane_ui, edge_phase=phase, latency_fraction=latency)
+    fraction = measure.circular_mean(crossings - START, ui)
+    latency = measure.bit_latency(t, signal, victim, ui, START, fraction, (SWITCH, stop - 4 * ui))
+    return dict(clocks=[edges.tolist() for edges in clocks], latency=latency, ui=lane_ui,
+                edge_phase=measure.circular_mean(settled, lane_ui), nominal_ui=ui, stop=stop, cpu=cpu,
+                boundaries=boundaries.tolist())
+
+
+def locked_boundaries(timing, pull=(0.0, 0.0)):
+    """Pass 1's boundaries up to SWITCH, then the recorded edge clocks moved by the pull (slope,
+    offset), less the latency and each clock's own skew, then the settled UI to the end."""
+    ui, latency, stop = timing["ui"], timing["latency"], timing["stop"]
+    clocks = [np.asarray(edges) for edges in timing["clocks"]]
+    times = np.concatenate(clocks)
+    owner = np.concatenate([np.full(edges.size, k) for k, edges in enumerate(clocks)])
+    order = np.argsort(times)
+    times, owner = times[order], owner[order]
+
+    # Each clock's skew is left in the clocks and taken out of the transmitter, because a locked
+    # loop holds the four edge clocks' mean on the crossings and can't remove a skew between them.
+    keep = times - latency > SWITCH
+    times, owner = times[keep], owner[keep]
+    times = times + pull[1] + pull[0] * times
+    index = np.arange(times.size)
+    line = np.polyval(np.polyfit(index, times, 1), index)
+    skew = np.array([np.mean((times - line)[owner == k]) for k in range(len(clocks))])
+    locked = times - skew[owner] - latency
+
+    before = np.asarray(timing["boundaries"])
+    before = before[before < SWITCH]
+    locked = locked[locked > before[-1] + ui / 2]
+    count = int(np.ceil((stop - locked[-1]) / ui)) + 1
+    after = locked[-1] + ui * np.arange(1, count + 1)
+    return np.concatenate([before, locked, after])
+
+
+def pull_pass(ctx, codes, timing):
+    """How far the ring moves from pass 1 once the transmitter follows it, as a line in time."""
+    ui, latency = timing["ui"], timing["latency"]
+    _, victim = plan(codes["ui"])
+    notes = [
+        f"The pull pass sends the same bits at the same times as pass 1 up to {1e9 * SWITCH:g} ns, and from",
+        f"then on places every bit boundary on an edge clock recorded by pass 1, {1e12 * latency:.1f} ps earlier.",
+    ]
+    data, cpu = simulate(ctx, "lane_pull", codes, victim, locked_boundaries(timing), PULL_STOP, notes)
+    locked = np.sort(np.concatenate(edge_clocks(ctx, data)))
+    locked = locked[(locked > SWITCH + latency + 4 * ui) & (locked < PULL_STOP - ui)]
+    recorded = np.sort(np.concatenate([np.asarray(edges) for edges in timing["clocks"]]))
+    nearest = recorded[np.abs(locked[:, None] - recorded[None, :]).argmin(axis=1)]
+    if locked.size < 16:
+        raise spice.SimulationError("lane_pull: fewer than 16 edge clocks to fit the pull")
+    moved = locked - nearest
+    if np.abs(moved).max() > ui / 4:
+        raise spice.SimulationError(f"lane_pull: the ring moved {1e12 * np.abs(moved).max():.1f} ps from pass 1")
+    slope, offset = np.polyfit(nearest, moved, 1)
+    return dict(slope=float(slope), offset=float(offset), cpu=cpu)
 
 
 def read_timing(folder):
@@ -127,7 +211,7 @@ def mute_residual(ctx, codes):
     body = frontend.netlist(ctx, codes["ctle1"], codes["ctle2"], mute=1) + f"""
 {channel.lane("padp", "padn")}
 {transmitter.lane(folder, victim, UI, 1e-9, stop, AGGRESSOR_SEEDS, VTT)}
-.options method=gear klu bypass=1
+.options method=gear klu
 .control
 {spice.WRITE}
 save v(si_p) v(si_n)
@@ -146,23 +230,40 @@ def run(ctx, codes=None):
     figures = {}
     if codes is None:
         codes = choose_codes(ctx, figures)
-    with ThreadPoolExecutor(2) as pool:
-        timing = pool.submit(first_pass, ctx, codes, codes["ui"])
-        muted = pool.submit(mute_residual, ctx, codes)
-        timing = timing.result()
-        figures.update(muted.result())
+    timing = first_pass(ctx, codes)
+    timing["pull"] = pull_pass(ctx, codes, timing)
     (ctx.workdir / "timing.json").write_text(json.dumps(timing, indent=1))
-    ui = timing["ui"]
-    start = (timing["edge_phase"] - timing["latency_fraction"]) % ui + 1e-9
-    stop = SETTLE + WORDS * 8 * ui + 24 * ui
-    victim = prbs(7, int((stop - start) / ui) + 8)
+    figures.update(mute_residual(ctx, codes))
 
-    folder = ctx.workdir / "lane_pass2"
-    folder.mkdir(parents=True, exist_ok=True)
-    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(ctx, "lane_pass2", deck(ctx, folder, codes, victim, ui, start, stop))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
-    data = spice.read(folder / "lane.dat")
+    ui, latency, pull = timing["ui"], timing["latency"], timing["pull"]
+    stop, victim = plan(codes["ui"])
+    boundaries = locked_boundaries(timing, (pull["slope"], pull["offset"]))
+    notes = [
+        f"Pass 2 sends the same bits at the same times as pass 1 up to {1e9 * SWITCH:g} ns, so the ring",
+        "starts exactly as it did there. From then on every bit boundary is placed on an edge clock",
+        f"recorded by pass 1, {1e12 * latency:.1f} ps earlier (the front end's latency), so that the",
+        "slicer-input crossings fall on the edge clocks as a locked loop holds them. The recorded edges",
+        f"are moved by {1e6 * pull['slope']:.0f} ppm, the pull on the ring that the pull pass measured once",
+        "the transmitter followed it.",
+        f"The words compared begin after {1e9 * SETTLE:g} ns, when the ring and the bias have settled.",
+    ]
+    data, cpu = simulate(ctx, "lane_pass2", codes, victim, boundaries, stop, notes)
+    figures.update(second_pass_figures(ctx, timing, data, victim, boundaries))
+    figures.update(
+        ring_pull_ppm=1e6 * pull["slope"],
+        cpu_seconds_per_bit=cpu / ((stop - START) / ui),
+        cpu_first_pass_seconds_per_bit=timing["cpu"] / ((timing["stop"] - START) / timing["nominal_ui"]),
+        cpu_pull_pass_seconds_per_bit=pull["cpu"] / ((PULL_STOP - START) / ui),
+    )
+    if codes.get("model_period"):
+        figures["ring_table_error_ppm"] = measure.period_error_ppm(1e-12 * figures["ring_period_ps"], codes["model_period"])
+    return figures
+
+
+def second_pass_figures(ctx, timing, data, victim, boundaries):
+    ui, latency = timing["ui"], timing["latency"]
+    count = min(victim.size, boundaries.size)
+    victim, boundaries = victim[:count], boundaries[:count]
     t = data["time"]
 
     # BITS THROUGH THE DEMUX
@@ -173,23 +274,53 @@ def run(ctx, codes=None):
         raise spice.SimulationError(f"lane_pass2: only {len(words)} settled words")
     received = words.reshape(-1)
     shift, errors, checked = measure.align(victim, received, victim.size - received.size, min_checked=received.size)
+    if boundaries[shift] < SWITCH + 4 * ui:
+        raise spice.SimulationError(
+            f"lane_pass2: the compared bits begin at {1e9 * boundaries[shift]:.2f} ns, before the transmitter follows the ring")
 
-    # EYE AT THE SLICER INPUT
-    signal = data["v(xlane.si_p)"] - data["v(xlane.si_n)"]
-    window = (SETTLE, stop - 4 * ui)
-    latency = measure.bit_latency(t, signal, victim, ui, start, timing["latency_fraction"], window)
-    first = int(np.ceil((window[0] - start - latency) / ui))
-    count = int((window[1] - start - latency) / ui) - first
-    eye = measure.eye(t, signal, ui, start + latency + first * ui, victim[first:first + count])
+    # COMPARED BITS AT THE SLICER INPUT
+    arrivals = boundaries[shift:shift + checked + 1] + latency
+    window = (arrivals[0], arrivals[-1])
+    compared = victim[shift:shift + checked]
+    signal = slicer_input(data)
 
-    figures.update(
+    # The eye is read against the bits' own arrival times, resampled on a grid of 128 points a bit,
+    # because the boundaries follow the ring and are not exactly one UI apart.
+    position = np.linspace(0.0, checked, 128 * checked + 1)
+    resampled = np.interp(np.interp(position, np.arange(arrivals.size), arrivals), t, signal)
+    eye = measure.eye(position, resampled, 1.0, 0.0, compared)
+
+    clocks = edge_clocks(ctx, data)
+    crossings = measure.crossings(t, signal, 0.0)
+    lock = measure.lock_phase_error(clocks, crossings, ui, window)
+    data_clocks = np.concatenate([measure.crossings(t, data[f"v(xlane.dck{k})"], ctx.vdd / 2, +1) for k in range(4)])
+    samples = measure.sampling_instants(data_clocks, arrivals)
+    sample_phase = float(np.mean((samples - arrivals[:-1]) / np.diff(arrivals)))
+    low, high = measure.common_mode_range(t, data["v(xlane.si_p)"], data["v(xlane.si_n)"], window)
+
+    # RING AGAINST PASS 1 AND THE MODEL
+    merged = np.sort(np.concatenate(clocks))
+    merged = merged[(merged >= window[0]) & (merged <= window[1])]
+    period = 4 * float(np.polyfit(np.arange(merged.size), merged, 1)[0])
+    recorded = np.concatenate([np.asarray(edges) for edges in timing["clocks"]])
+    pull = timing.get("pull", {"slope": 0.0, "offset": 0.0})
+    recorded = recorded + pull["offset"] + pull["slope"] * recorded
+    prediction = np.abs(merged[:, None] - recorded[None, :]).min(axis=1)
+
+    return dict(
         bit_errors=errors,
         bits_checked=checked,
         eye_height_mv=1e3 * eye["height"],
         eye_width_ui=eye["width_ui"],
+        eye_height_at_sample_mv=1e3 * measure.eye_height_at(t, signal, samples, compared),
+        sample_phase_ui=sample_phase,
+        eye_best_phase_ui=eye["phase"],
+        lock_phase_error_ui=lock,
+        slicer_cm_min_v=low,
+        slicer_cm_max_v=high,
         energy_pj_per_bit=measure.energy_pj_per_bit(t, data["i(vsupply)"], ctx.vdd, 1 / ui, *window),
-        ring_period_ps=1e12 * timing["period"],
-        eye_bits=count,
-        cpu_seconds_per_bit=cpu / ((stop - start) / ui),
+        ring_period_ps=1e12 * period,
+        edge_clock_prediction_ps=1e12 * float(prediction.max()),
+        front_end_latency_ps=1e12 * latency,
+        eye_bits=checked,
     )
-    return figures
