@@ -42,3 +42,22 @@ The lane decks run without device bypass. Every pass sends the same bits at the 
 The words compared begin after 20 ns. Pass 2 prints `lock_phase_error_ui` (the worst offset of the
 edge clocks from the crossings, + late), which must stay within ±0.05 UI at every corner, and
 `edge_clock_prediction_ps`, how far its edge clocks landed from the moved record.
+
+## Results
+
+The tt figures come from `signoff sim signoff/lane.toml lane --corner tt`. The ss figures come from
+a scratch run of the same code on the header and netlist that signoff writes for ss, with the codes
+that `choose_codes` found there (band 7, fine 218, CTLE 7 and 1).
+
+| Figure | tt | ss |
+|---|---|---|
+| Bit errors, bits compared | 0 of 128 | 0 of 128 |
+| Eye height, best phase (mVppd) | 271 | 338 |
+| Eye height where the data clocks sample (mVppd) | 166 | 266 |
+| Eye width (UI) | 0.90 | 0.87 |
+| Data-clock phase, eye's best phase (UI after the crossing) | 0.50, 0.20 | 0.50, 0.20 |
+| Lock phase error (UI) | +0.023 | +0.011 |
+| Edge clocks from the moved record, worst (ps) | 13.6 | 6.6 |
+| Pull on the ring (ppm) | +402 | −127 |
+| Slicer-input common mode (V) | 1.09 to 1.33 | 0.94 to 1.29 |
+| Ring period (ps) | 2035.3 | 2025.5 |
