@@ -256,3 +256,27 @@ wrdata headroom.dat {' '.join(probes + nodes)}
         print(f"  {label} common mode {ranges[stem][0]:.3f} to {ranges[stem][1]:.3f} V")
     figures["frontend_slicer_cm_min_v"], figures["frontend_slicer_cm_max_v"] = ranges["si"]
     return figures
+
+
+def mute_residual_v(ctx, ctle1=0, ctle2=0):
+    """Peak-to-peak data left at the slicer input with both stages muted, transmitter and aggressors running."""
+    folder = ctx.workdir / f"mute_{ctle1}{ctle2}"
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = 25e-9
+    victim = prbs(7, int(stop / UI) + 8)
+    body = netlist(ctx, ctle1, ctle2, mute=1, pads=False) + f"""
+{channel.lane("padp", "padn")}
+{transmitter.lane(folder, victim, UI, 1e-9, stop, AGGRESSOR_SEEDS, VTT)}
+* No device bypass, because it would hide a residual of microvolts.
+.options method=gear klu
+.control
+{spice.WRITE}
+save v(si_p) v(si_n)
+tran 1p {stop:.4g} 0 10p
+wrdata mute.dat v(si_p) v(si_n)
+.endc
+"""
+    spice.run(ctx, f"mute_{ctle1}{ctle2}", body)
+    data = spice.read(folder / "mute.dat")
+    settled = data["time"] > stop / 2
+    return float(np.ptp((data["v(si_p)"] - data["v(si_n)"])[settled]))
