@@ -1,7 +1,7 @@
 PYTHON ?= python3
 STAMP := build/.setup
 
-.PHONY: all setup channel logic model test lane-tt blocks-tt signoff pending clean
+.PHONY: all setup channel logic model model-params-tt test lane-tt blocks-tt signoff pending clean
 
 all: channel logic model
 
@@ -73,6 +73,12 @@ $(MODEL_OUT)/slicer/Vslicer_tb: model/harness/slicer_tb.sv $(MODEL_SOURCES)
 
 $(MODEL_OUT)/lane/Vlane_tb: model/harness/lane_tb.sv $(MODEL_SOURCES)
 	$(MODEL_BUILD)
+
+# TYPICAL MODEL PARAMETERS
+# The logic bench runs on model/params_tt.txt, which a blocks run at tt fits and this target copies.
+model-params-tt: $(STAMP) channel logic model
+	signoff sim signoff/lane.toml blocks --corner tt
+	$(PYTHON) benches/rxbench/model_fit.py --typical model/params_tt.txt --run build/signoff/lane.sim.blocks/spec/blocks/tt
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

@@ -234,3 +234,15 @@ def test_ring_frequency_uses_the_measured_weights_of_a_band():
     assert model_fit.ring_frequency(table, 4, 51) == pytest.approx(440e6 + 20e6)
     with pytest.raises(ValueError):
         model_fit.ring_frequency(table, 16, 0)
+
+
+def test_delay_choice_stays_within_half_a_ui_of_the_middle():
+    # steps of 0.02 UI reach well past one UI, as at ss, and the best phase lies 0.3 UI before the
+    # middle: the code must move the clock 14 codes early, never 0.7 UI late into the next bit
+    delays = 1e-9 + 10e-12 * np.arange(128)
+    phases = np.linspace(0, 1, 65)
+    code, phase = model_fit.delay_choice(delays, 0.98, -np.abs(phases - 0.2), phases)
+    assert code in (49, 50, 51)
+    assert phase == pytest.approx(0.2, abs=0.02)
+    code, _ = model_fit.delay_choice(delays, 0.02, -np.abs(phases - 0.8), phases)
+    assert code in (77, 78, 79)

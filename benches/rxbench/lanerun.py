@@ -65,9 +65,9 @@ vrst rst 0 pwl(0 {ctx.vdd} {RESET_RELEASE:.4g} {ctx.vdd} {RESET_RELEASE + 100e-1
 
 * START
 * The bias and the front end start from their operating point with the transmitter idle.
-* The ring is kicked: phase 0 is held at 0.5 V in the operating point so that it leaves its
-* metastable point. Holding it at 0 V stops the operating point converging at ff, and so does 0.7 V.
-.ic v(xlane.ph0)=0.5
+* The ring is kicked: phase 0 is held at 0.4 V in the operating point so that it leaves its
+* metastable point. Holding it at 0 V, 0.5 V or 0.75 V stops the operating point converging at ff.
+.ic v(xlane.ph0)=0.4
 * No device bypass, because it moves the ring's period and phase.
 .options method=gear klu
 .control

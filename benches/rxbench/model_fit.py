@@ -254,11 +254,15 @@ def delay_choice(delays, crossing_phase, phase_margins, phases, ui=UI):
     """Delay code whose data-clock phase is nearest the phase of largest margin.
 
     The edge clocks sit on the crossings at the middle code, so a data clock at code c samples
-    at crossing + ui / 2 + delay(c) - delay(middle)."""
+    at crossing + ui / 2 + delay(c) - delay(middle). Only codes within half a UI of the middle
+    are taken, because a data clock moved further samples the neighbouring bit, and the logic
+    would then pair each edge bit with the wrong data bits."""
     delays = np.asarray(delays, float)
     target = phases[int(np.argmax(phase_margins))]
-    sampled = (crossing_phase + 0.5 + (delays - delays[MIDDLE]) / ui) % 1.0
-    distance = np.abs((sampled - target + 0.5) % 1.0 - 0.5)
+    crossing = (crossing_phase + 0.5) % 1.0 - 0.5
+    offset = (delays - delays[MIDDLE]) / ui
+    sampled = crossing + 0.5 + offset
+    distance = np.where(np.abs(offset) < 0.5, np.abs(sampled - target), np.inf)
     code = int(np.argmin(distance))
     return code, float(sampled[code])
 

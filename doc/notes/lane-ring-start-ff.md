@@ -13,3 +13,12 @@ not converge.
 
 Fix: the lane deck holds ring phase 0 at 0.5 V. The ring's own bench keeps its 0 V hold, which converges
 there because the ring is alone.
+
+## Again with the reworked cells
+
+With the seven-bit delay, the eight-bit slicers, the demux reset and the new CTLE loop, the 0.5 V hold
+failed at ff once more: gmin and source stepping failed and the transient operating point stopped with
+"timestep too small". A 0.2 ns transient of the same deck converged at ff with the hold at 0.2 V and
+0.4 V, and failed at 0.5 V and 0.75 V. The hold at 0.4 V also converged at tt and ss, so the lane deck
+now holds ring phase 0 at 0.4 V. A plain `op` without the hold converges at every corner, but leaves the
+ring at its metastable point.
