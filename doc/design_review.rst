@@ -5,7 +5,8 @@ The plan was read against the requirements by reviewers who had no part in it. T
 cases through it by hand and with small numpy models, and reported only faults that they could show.
 Every fix below is in the plan, and no limit was eased. The last column names the test or run that
 covers each finding today, and says plainly where nothing covers it yet. Figures quoted there come
-from the ``.ci/run`` of commit 1e41619 on a clean clone (schematic netlists, transistor level).
+from the ``.ci/run`` of commit 3903add on a clean clone (schematic netlists at transistor level, the
+fitted model and the logic in Verilator).
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +27,8 @@ from the ``.ci/run`` of commit 1e41619 on a clean clone (schematic netlists, tra
        common mode, CTLE1 fed from the first-stage drains.
      - Headroom table of the ``blocks`` bench (vds - vdsat of every TIA and CTLE1 device during a
        31-bit run through the channel, aggressors on) at every corner, and row ``return_loss`` at ss.
-       The table shows one device of the CTLE common-mode loop (``xmo1``, under 10 uA) leaving
-       saturation during the run, so the printed worst figure is negative. No row bounds it.
+       Every device that must stay saturated keeps a positive margin at every corner since the CTLE
+       common-mode loop was reworked (worst 13.5 mV, ``xtia.xm7p`` at ss). Switches are listed apart.
    * - R2
      - The pad sees the open-loop A(s). Open-loop poles at 1.3 GHz leave A(1 GHz) 3.5 dB down and
        8.9 dB of return loss.
@@ -49,21 +50,25 @@ from the ``.ci/run`` of commit 1e41619 on a clean clone (schematic netlists, tra
      - breaks lock_time
      - At most 4 word clocks of latency, secant fine steps, exit on a 1024-cycle count within +-1,
        0.04 UI acquisition step.
-     - Not covered yet. The logic and the model are not built, so rows ``lock_time`` and
-       ``logic_bench`` are pending.
+     - Logic bench cases ``lock_p300`` and ``lock_m300`` (entering the fine set at its worst residual)
+       and ``overshoot_p700`` and ``overshoot_m700`` (no cycle slip after the gear change), and row
+       ``lock_time`` at every corner. A copy with the plan's first fine set and step failed
+       ``overshoot_p700`` with one slip.
    * - R5
      - A band search at the middle fine code keeps the lower band just below the next band's middle,
        and the fine code clips at 255.
      - breaks lock_time near a band edge
      - Keep whichever bracketing band has its middle-code count nearer the target.
-     - Not covered yet. The logic bench case of the plan does not exist, so the row stays pending.
+     - Logic bench case ``band_edge`` (target 0.5 % below a band's middle code, fine code at lock at
+       least 16 codes from either rail). A copy that always kept the lower band failed it at fine 255.
    * - R6
      - Offset calibration runs while the host sends, and a 40 to 50 ohm output short passes about
        15 mV of data, which decides the 32-sample vote.
      - breaks offset_trimmed in the lane
      - Mute at CTLE1 as well, steering its pair current to a dummy pair, with a small short at CTLE2.
-     - The ``lane`` bench prints the slicer-input residual with mute on, transmitter and both
-       aggressors running (about 0.1 mV). Offset calibration on the model is not built yet.
+     - The ``blocks`` and ``lane`` benches print the slicer-input residual with mute on, transmitter and
+       both aggressors running, without device bypass, and the model takes it as its mute residual, so
+       ``offset_cal`` runs on the model with it in every training run.
    * - R7
      - Two CTLE stages at 2 dB each at code 0 use the whole 4 dB, and the TIA's zero adds 0.2 to 0.8 dB.
      - breaks peaking_low
@@ -76,19 +81,130 @@ from the ``.ci/run`` of commit 1e41619 on a clean clone (schematic netlists, tra
      - Loads split over two nodes with restoring inverters, no node above 300 ps at ss, upper bits
        thermometer-coded.
      - Rows ``delay_early``, ``delay_late`` and ``delay_step`` at every corner, with the loaded-node
-       swing printed by the ``blocks`` bench. The rows are met, but the slowest node takes 710 ps at
-       ss against the 300 ps of the fix, because two nodes must carry all of the reach at ff.
+       swing printed by the ``blocks`` bench. The seven-bit cell spreads equal MIM units over eight
+       loaded nodes so that every code step adds one unit, which keeps every carry at one step without
+       a thermometer decoder. Its slowest node takes 278 ps at ss.
    * - R9
      - The planted TIA fault of RF halved gives about 14 dB of return loss and passes.
      - the fault would not be caught
      - Plant RF doubled instead (the 100 ohm differential value used on each side).
-     - Not covered yet. The faults are not planted in this first lane and stand in the pending list.
+     - Fault ``tia_rf_doubled`` (RF doubled), whose run of ``return_loss`` fails at tt (9.7 dB) and ss
+       (7.0 dB).
    * - R10
      - The eye estimate assumed 20 % residual ISI and 35 mVpp of crosstalk an aggressor, where a
        pulse-response model gives 32 to 40 % and 40 to 58 mVpp.
      - costs margin on eye_height and eye_width
      - Slicer-input swing of about 400 mVppd, a peak-distortion budget at ss, CTLE code chosen on the
        smaller of the two margins.
-     - Partly covered. Rows ``eye_height`` and ``eye_width`` run on transistors at every corner. The
-       budget in ``model/budget.py`` is not written yet, and the CTLE code is chosen here on the
-       flattest response at 1 GHz, not on the margins.
+     - Rows ``eye_height`` and ``eye_width`` on transistors at every corner, at the CTLE code that the
+       model chooses on the smaller of the two margins. ``model/budget.py`` prints the peak-distortion
+       eye of the fitted pulses beside them (106, 147 and 126 mVppd at tt, ss and ff).
+
+
+Second round: the logic and model stage against the first lane
+---------------------------------------------------------------
+
+The plan's logic, model and scan were read again against the first transistor lane, with hand
+calculations and a small numpy model of the fine set. The first lane's waveforms were also read with a
+separate script. Every fix is in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R11
+     - Two secant steps on 256-cycle counts and a confirming 1024-cycle count within +-1 miss that
+       window in 30 to 35 % of starts, and the retry takes lock past 60 us.
+     - breaks lock_time
+     - The last fine step is computed from one 1024-cycle count, and the CDR takes over with no
+       confirming count.
+     - Logic bench cases ``lock_p300`` and ``lock_m300`` (fine-set residual printed, -376 to +224 ppm on
+       the typical set), and row ``lock_time`` at every corner over four reference phases at +300 and
+       -300 ppm.
+   * - R12
+     - The data and edge demux dividers have no common reset, so in about half of power-ups each edge
+       bit is compared with data 4 UI away and the loop wanders to its time-out.
+     - breaks lock in silicon
+     - One divider for both demuxes, with a reset driven from the logic, and no ``.ic`` on any divider.
+     - The ``demux`` bench runs the lane's pair from both starting states of the divider and prints
+       ``demux_edge_alignment_errors`` (0 at every corner). Logic bench case ``edge_late`` (edge word
+       four bits late) ends in error code 7. The lane decks release the reset from a source and pin no
+       divider.
+   * - R13
+     - The ring bench measured fine codes 0 and 255 only, so the model's fine DAC was a straight line and
+       the planted fault of a halved MSB went unseen.
+     - the planted fault would not be caught
+     - The ring bench measures every fine bit's weight in the bands that hold 450 to 550 MHz, the model
+       builds its DAC from them, and ``freq_acq`` stops with an error code when a count moves against
+       its step.
+     - Fault ``ring_fine_msb_halved`` on row ``lock_time``, and logic bench case ``fine_fold`` (error
+       code 4).
+   * - R14
+     - The trim reached +-131 to +-141 mV and the delay 0.32 to 0.81 UI against an eye of up to
+       322 mVppd and 0.91 UI, and the slicer's hysteresis of up to 8 mV shortened a voltage scan.
+     - breaks scan_height and scan_width
+     - An eighth trim bit (about +-215 mV in steps of 3 mV or less), a seventh delay bit (half the widest
+       eye), and no hysteresis in the slicer.
+     - The ``blocks`` bench prints the trim reach (+229 / -231 mV at tt, steps of 2.4 mV or less) and the
+       delay reach (0.55 / 0.50 UI at ff), and the ``offset`` deck prints ``hysteresis_mv`` (0.125 mV, its
+       bisection step, at every corner). The scan rows wait for the scan.
+   * - R15
+     - The lane bench placed the transmitter on a ring phase that its second pass no longer had (edge
+       clocks 0.24 UI early at tt), and device bypass moved the ring by 1.5 to 2.5 %.
+     - the lane was not held as locked
+     - No device bypass in a deck that times a clock, the ring bench under the lane's own clock load,
+       and the transmitter's bit boundaries placed on the edge clocks that a first pass recorded.
+     - ``lock_phase_error_ui`` and ``ring_table_error_ppm`` in every ``lane`` run.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+These cases were found by reading the plan and the specification. Each was then run in the shortest
+simulation that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - Two unreset ring/2 dividers can start opposite, so the edge word sits 4 UI from the data word.
+     - breaks lock in half of power-ups
+     - As R12: one divider with a reset for both demuxes.
+     - As R12.
+   * - C2
+     - After band selection only part of the fine range is left on one side, and the ring drifts with
+       temperature while locked. At tt, band 8, a fixed code moves 15.5 % from -40 to 125 C and 2.7 %
+       for 5 % of supply, against 1.8 % and 7.6 % of fine range left either side of the lock point.
+     - breaks reception over temperature
+     - Not fixed. It needs a fine DAC with more bits at the same LSB, or a band change while locked.
+     - Ring sweep at tt at -40, 27 and 125 C and at 1.71, 1.8 and 1.89 V (recorded in the note "Ring
+       fine range against temperature"). Listed as ``fine_range_drift`` in ``signoff/pending``.
+   * - C3
+     - With locked tied to the PRBS checker, a host that sends payload after training drops locked,
+       and a reset under payload times out in PRBS sync.
+     - users who gate words with locked get no data
+     - PRBS only ends training or serves the test mode. In data mode locked follows the CDR's own
+       state (transitions present, votes balanced).
+     - Logic bench case ``payload_lock`` (no drop in data mode) and ``data_gap`` (drop and relock).
+   * - C4
+     - A second 1024-cycle count, needed when the last 256-cycle count lands near a count boundary,
+       takes lock past 60 us.
+     - breaks lock_time
+     - As R11: no confirming count. The lock-time runs sweep the reference phase.
+     - Row ``lock_time``: eight runs a corner (+300 and -300 ppm, four reference phases each).
+   * - C5
+     - The margin scan moves the data slicers whose bits the CDR uses, so the loop drifts during a scan.
+     - the scan measures at a wrong phase
+     - Scan one data slicer at a time with its own delay code, leave its bits out of the phase votes and
+       check them against a PRBS generator synchronised beforehand.
+     - Not built yet. The rule stands in the pending row ``margin_scan``.

@@ -60,7 +60,7 @@ def test_deck_has_no_device_bypass_and_says_how_it_starts(ctx):
     text = lanerun.deck(ctx, ctx.workdir, CODES, victim, boundaries, 20e-9, ["Pass 9 is a test."])
     options = [line for line in text.lower().splitlines() if line.startswith(".option")]
     assert options and not any("bypass" in line for line in options)
-    assert ".ic v(xlane.ph0)=0.5" in text
+    assert ".ic v(xlane.ph0)=0.4" in text
     assert "* Pass 9 is a test." in text
     assert "kicked" in text
 
