@@ -6,6 +6,11 @@ from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
+# The fit must come out the same to the last digit on every host, because signoff's rebuilt check
+# compares it with the committed netlist. AVX-512 kernels in NumPy and OpenBLAS move the ninth digit,
+# so both are held to the AVX2 kernels with which the committed fit was made.
+os.environ["OPENBLAS_CORETYPE"] = "Haswell"
+os.environ["NPY_DISABLE_CPU_FEATURES"] = "AVX512F AVX512CD AVX512VL AVX512BW AVX512DQ AVX512_SKX X86_V4"
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
