@@ -5,7 +5,7 @@ The plan was read against the requirements by reviewers who had no part in it. T
 cases through it by hand and with small numpy models, and reported only faults that they could show.
 Every fix below is in the plan, and no limit was eased. The last column names the test or run that
 covers each finding today, and says plainly where nothing covers it yet. Figures quoted there come
-from the ``.ci/run`` of commit 3903add on a clean clone (schematic netlists at transistor level, the
+from the ``.ci/run`` of commit 6dca968 on a clean clone (schematic netlists at transistor level, the
 fitted model and the logic in Verilator).
 
 .. list-table::
@@ -89,7 +89,7 @@ fitted model and the logic in Verilator).
      - the fault would not be caught
      - Plant RF doubled instead (the 100 ohm differential value used on each side).
      - Fault ``tia_rf_doubled`` (RF doubled), whose run of ``return_loss`` fails at tt (9.7 dB) and ss
-       (7.0 dB).
+       (6.9 dB).
    * - R10
      - The eye estimate assumed 20 % residual ISI and 35 mVpp of crosstalk an aggressor, where a
        pulse-response model gives 32 to 40 % and 40 to 58 mVpp.
@@ -142,8 +142,8 @@ separate script. Every fix is in the plan.
      - The ring bench measures every fine bit's weight in the bands that hold 450 to 550 MHz, the model
        builds its DAC from them, and ``freq_acq`` stops with an error code when a count moves against
        its step.
-     - Fault ``ring_fine_msb_halved`` on row ``lock_time``, and logic bench case ``fine_fold`` (error
-       code 4).
+     - Fault ``ring_fine_msb_halved``, whose run of ``lock_time`` finds no lock within 100 us at tt and
+       ss (error code 4), and logic bench case ``fine_fold`` (error code 4).
    * - R14
      - The trim reached +-131 to +-141 mV and the delay 0.32 to 0.81 UI against an eye of up to
        322 mVppd and 0.91 UI, and the slicer's hysteresis of up to 8 mV shortened a voltage scan.

@@ -156,8 +156,10 @@ def model_wave(ctx, params_path, ui, start, count, aggressor_seeds, harness=EYE_
     # before bit 0 and the phase is rounded up, to avoid losing bit 0 to rounding.
     if start < HARNESS_EARLIEST:
         raise spice.SimulationError(f"model eye: bit 0 at {start:.4g} s, before the harness's {HARNESS_EARLIEST:g} s")
+    # Bit 0 is moved 1e-4 UI late (50 fs at 500 ps), because the model rounds its times to the
+    # femtosecond, and a bit 0 rounded to just before start_s would drop it from the list.
     grid_start = max(HARNESS_EARLIEST, start - ui / 4)
-    command = [str(harness), f"+params={params}", f"+tx_phase_ui={start / ui * (1 + 1e-12):.15g}",
+    command = [str(harness), f"+params={params}", f"+tx_phase_ui={start / ui + 1e-4:.15g}",
                "+pattern=prbs7", "+tx_seed=127", f"+aggressor_seeds={aggressor_seeds[0]},{aggressor_seeds[1]}",
                f"+bits={count}", f"+start_s={grid_start:.15g}", f"+out={wave}"]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)

@@ -5,108 +5,177 @@ the pad to 32-bit words at 62.5 MHz and recovers its own clock. Its front end is
 whose open-loop amplifier is compensated by an Rc1–Cc1 network, after "Techniques for Simultaneous
 Optimization of Transimpedance Gain and Bandwidth for the Development of High-Speed, Low-Noise and
 Area-Efficient Transimpedance Amplifier Designs" (M. B. Babar, McGill University, 2023), section 4.2.
-Behind it sit two CTLE stages, eight quarter-rate StrongARM slicers (four data, four edge) with trim
-DACs and two 4:8 demuxes, clocked by a four-stage ring through clock buffers and switched-load delays.
+Behind it sit two CTLE stages, eight quarter-rate StrongARM slicers (four data, four edge) with 8-bit
+trim DACs and two 4:8 demuxes that share one divider, clocked by a four-stage ring through clock buffers
+and 7-bit switched-load delays.
 
-This first lane is built at transistor level at the typical corner, with every block of the data and
-clock path present. The logic, the real-number model, the layout and the margin scan are not built
-yet, and stand in `signoff/pending`.
+The logic (`rtl/`, SystemVerilog) packs the demux bits into words and trains the lane from reset: band
+search and fine set against the reference, offset calibration with the front end muted, a bang-bang
+CDR on the fine code, and PRBS7 to finish. A real-number model of the lane (`model/`, SystemVerilog) is
+fitted at each corner from the block simulations of the same bench run, and the logic trains on it.
+The transistor lane then runs at the codes that the logic found. The OpenROAD flow, the TIA layout, the
+margin scan, the jitter-tolerance estimate and the datasheet are not built yet and stand in
+`signoff/pending`.
 
 ## Block diagram
 
 ```
            200 fF                                       ┌─ slicer x4 (data) ─ demux 4:8 ─┐ dq[7:0]
- tx ─ channel ─ pad ─ tia ─ ctle ─ ctle ─ slicer input ─┤                                ├─ logic (not built)
-                                                        └─ slicer x4 (edge) ─ demux 4:8 ─┘ eq[7:0]
- ring (band, fine) ─ clkbuf x8 ─┬─ delay x4 (code) ────── data-slicer clocks         clk250 = ring / 2
-                                └─ delay x4 (code 32) ─── edge-slicer clocks
+ tx ─ channel ─ pad ─ tia ─ ctle ─ ctle ─ slicer input ─┤          divider, rst ─┐       ├─ logic ─ word[31:0], 62.5 MHz
+                                                        └─ slicer x4 (edge) ─ demux 4:8 ─┘ eq[7:0]    │   ▲
+ ring (band, fine) ─ clkbuf x8 ─┬─ delay x4 (code) ────── data-slicer clocks       clk250 ────────────┘   │ ref_clk
+                                └─ delay x4 (code 64) ─── edge-slicer clocks        band, fine, trims, delay, ctle, mute, rst
  bias: 20 uA reference mirrored to the TIA, both CTLE stages, the ring and the eight slicer DACs
 ```
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 1e41619 (2026-12-19),
-which ran `signoff run signoff/lane.toml` with the verdict SIGNOFF OPEN. All of them are transistor
-simulations in ngspice of the schematic netlists (estimated wire loads, no layout extracted), at the
-three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
-(1.89 V, −40 °C, low R and C). The transistor runs are noiseless, so the PRBS rows show that 136 bits
-were decided correctly, not a bit error rate.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 6dca968 (2026-12-19),
+which ran `signoff run signoff/lane.toml` at the three corners of the specification: tt (1.8 V,
+27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). Transistor figures are
+ngspice runs of the schematic netlists with estimated wire loads (no layout is extracted), and model
+figures come from the real-number model fitted in the same bench run. The transistor lane runs at the
+band, fine code and trims that the logic found on the model, and at the CTLE and delay codes that the
+model chose. Its runs are noiseless, so the PRBS rows show that 128 bits were decided correctly, not a
+bit error rate.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| PRBS7 bit errors, aggressors switching | 0 | 0 | 0 | 0 |
-| PRBS7 bits compared | ≥ 127 | 136 | 136 | 136 |
-| Eye height at the slicer input (mVppd) | ≥ 50 | 255 | 314 | 322 |
-| Eye width at the slicer input (UI) | ≥ 0.40 | 0.89 | 0.87 | 0.91 |
-| Energy per bit, clock buffers included (pJ/bit) | ≤ 40 | 17.6 | | |
-| Return loss at the pad, 10 MHz to 1 GHz (dB) | ≥ 10 | 15.6 | 12.2 | 15.6 |
-| Front-end peaking at 1 GHz, least code (dB) | ≤ 4 | 1.5 | 2.2 | 0.8 |
-| Front-end peaking at 1 GHz, greatest code (dB) | ≥ 14 | 19.2 | 20.6 | 17.2 |
-| Ring, band 0 fine 0 (MHz) | ≤ 450 | 306 | 305 | 323 |
-| Ring, band 15 fine 255 (MHz) | ≥ 550 | 821 | 787 | 907 |
-| Least band overlap, 450 to 550 MHz (MHz) | ≥ 0 | 12.1 | 10.3 | 11.2 |
-| Delay reach before code 32 (UI) | ≥ 0.3 | 0.56 | 0.81 | 0.38 |
-| Delay reach after code 32 (UI) | ≥ 0.3 | 0.48 | 0.68 | 0.32 |
-| Largest delay step (UI) | ≤ 0.03125 | 0.026 | 0.029 | 0.026 |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | ≤ 15 | 5.0 | 3.8 | 8.4 |
-| Slicer offset before trim, worst of 20 (mV, reported) | | 40.9 | 41.1 | 44.3 |
+That run failed two checks, and both were fixed afterwards:
+- signoff's rebuilt check found the fresh channel fit different from the committed netlist in the
+  ninth digit (note "Channel fit on another host"). The generator now pins its numerical kernels, and
+  its fit on this host equals the committed netlist exactly, so no figure moves.
+- At ff the `lane` bench stopped after the transistor lane had finished, when the model's eye
+  harness dropped bit 0 by a femtosecond rounding. The ff column of the lane rows was therefore
+  measured afterwards from that run's own pass-2 waveforms with the fixed model-eye call, by a
+  separate script that calls the bench's `second_pass_figures` and `model_eye` on the files it left.
 
-The rows on lock time, the model's agreement with the transistors, the logic's bench and its flow are
-not measured, because the logic and the model are not built yet. They stand in `signoff/pending`, as do
-the TIA layout, the margin scan, the datasheet and the four planted faults. The slicer-input eye at tt
-from the same run is in `doc/eye_tt.png` (generated by `doc/plots/eye.py`), and the channel's loss and
-crosstalk in `doc/channel.png` (generated by `channel/plot_channel.py`).
+| Row | Source | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, aggressors switching (bits compared) | transistors | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
+| Eye height at the slicer input, best phase (mVppd) | transistors | ≥ 50 | 195 | 246 | 216 |
+| Eye width at the slicer input (UI) | transistors | ≥ 0.40 | 0.91 | 0.90 | 0.91 |
+| Eye height where the data clocks sample (mVppd, reported) | transistors | | 191 | 239 | 135 |
+| Energy per bit, clock buffers included (pJ/bit) | transistors | ≤ 40 | 20.8 | | |
+| Return loss at the pad, 10 MHz to 1 GHz (dB) | transistors | ≥ 10 | 16.1 | 12.3 | 15.9 |
+| Front-end peaking at 1 GHz, least code (dB) | transistors | ≤ 4 | 1.3 | 1.8 | 0.8 |
+| Front-end peaking at 1 GHz, greatest code (dB) | transistors | ≥ 14 | 20.8 | 21.9 | 19.3 |
+| Ring, band 0 fine 0 (MHz) | transistors | ≤ 450 | 301 | 301 | 318 |
+| Ring, band 15 fine 255 (MHz) | transistors | ≥ 550 | 809 | 778 | 893 |
+| Least band overlap, 450 to 550 MHz (MHz) | transistors | ≥ 0 | 11.8 | 10.4 | 10.9 |
+| Delay reach before code 64 (UI) | transistors | ≥ 0.3 | 0.85 | 1.23 | 0.55 |
+| Delay reach after code 64 (UI) | transistors | ≥ 0.3 | 0.77 | 1.12 | 0.50 |
+| Largest delay step (UI) | transistors | ≤ 0.03125 | 0.014 | 0.020 | 0.010 |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | transistors | ≤ 15 | 2.6 | 2.4 | 3.1 |
+| Slicer offset before trim, worst of 20 (mV, reported) | transistors | | 35.6 | 36.1 | 39.6 |
+| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 37.6 | 37.7 | 38.9 |
+| Model against transistors, eye height (%) | model | ≤ 20 | 15.2 | 8.5 | 11.6 |
+| Model against transistors, eye width (%) | model | ≤ 20 | 0.4 | 0.5 | 1.1 |
+| Logic bench, failed checks of 18 cases | model and RTL | 0 | 0 | | |
+| Reset test, unknown bits of 2363 checked | RTL (Icarus) | 0 | 0 | | |
 
-Block figures from the `blocks` bench of the same run:
+The three planted faults of `signoff/lane.toml` were caught in the same run: `cdr_pd_swapped` fails
+`logic_bench` (14 of 18 cases), `tia_rf_doubled` fails `return_loss` (9.7 dB at tt, 6.9 dB at ss), and
+`ring_fine_msb_halved` fails `lock_time` (no lock within 100 µs at tt and ss, error code 4, a count that
+moved against its step).
+
+Codes and training figures from the `blocks` bench of the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| TIA open-loop slowest pole, fitted (GHz) | 3.0 | 2.3 | 4.5 |
-| TIA pole spreading factor eta (complex pair) | 0.46 | 0.55 | 0.42 |
-| TIA open-loop A0 (dB) | 4.4 | 3.7 | 4.9 |
+| CTLE codes chosen on the model (stage 1, stage 2) | 6, 0 | 4, 0 | 7, 3 |
+| Data-clock delay code chosen on the model | 65 | 63 | 59 |
+| Band and fine code at lock, worst run | 7, 218 | 8, 53 | 6, 169 |
+| Trims at lock, data 0 to 3 and edge 0 to 3 | −1 −1 0 −1, −1 0 0 −1 | 0 1 1 0, 0 1 0 1 | 0 −1 0 0, 0 −1 −1 −1 |
+| Model eye at the chosen code (mVppd, UI) | 160, 0.92 | 217, 0.91 | 180, 0.93 |
+| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 799 | 283 | 792 |
+| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.020 | −0.026 | +0.017 |
+| Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.23 | 1.12 to 1.17 | 1.25 to 1.29 |
+
+The training trace at tt (the worst of the eight runs, +300 ppm) is in `doc/training_tt.png`
+(generated by `doc/plots/training.py`), the slicer-input eye at tt in `doc/eye_tt.png` (generated by
+`doc/plots/eye.py`), and the channel's loss and crosstalk in `doc/channel.png` (generated by
+`channel/plot_channel.py`). The noise and jitter budget of `model/budget.py` assumes the front-end noise
+of an ngspice `.noise` run (1.2, 1.4 and 1.5 mV rms at the slicer input), 1 mV rms of slicer noise (its
+design limit, not simulated), 2 ps rms of transmitter jitter and a ring jitter of 1.0 to 1.3 ps rms
+estimated after Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators" (IEEE
+JSSC, 1999). Its peak-distortion eye of the fitted pulses is 106, 147 and 126 mVppd.
+
+Block figures from the `blocks` bench of the same run (transistors):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| TIA open-loop slowest pole, fitted (GHz) | 3.0 | 2.3 | 4.4 |
+| TIA pole spreading factor eta (complex pair) | 0.45 | 0.54 | 0.36 |
+| TIA open-loop A0 (dB) | 4.1 | 3.4 | 4.9 |
 | TIA share of the front-end peaking (dB) | −0.5 | −0.8 | −0.3 |
-| TIA current (mA) | 10.4 | 10.4 | 10.6 |
-| Slicer resolution of ±10 mV (ps) | 199 | 256 | 166 |
-| Slicer trim step (mV) | 2.2 | 2.4 | 2.3 |
-| Slicer kickback (mV) | 0.7 | 1.4 | 0.2 |
-| Clock buffer duty, worst of eight (%) | 50.9 | 50.0 | 51.2 |
-| Slowest delay node at code 63 (ps) | 513 | 710 | 375 |
-| Slicer-input residual with mute on (mV, `lane` bench) | 0.08 | 0.10 | 0.17 |
+| TIA current (mA) | 10.3 | 10.2 | 10.5 |
+| Least vds − vdsat of the TIA and CTLE1 devices that must stay saturated, 31-bit run (mV) | 172 | 14 | 183 |
+| Front-end common-mode rejection at 1 GHz (dB) | 12.4 | 12.3 | 13.0 |
+| Slicer resolution of ±10 mV (ps) | 203 | 272 | 155 |
+| Slicer trim step (mV) and reach (mV) | 2.4, +229 / −231 | 2.8, +297 / −300 | 2.3, +224 / −226 |
+| Slicer hysteresis (mV) | 0.006 | 0.04 | 0.0 |
+| Slicer kickback (mV) | 1.4 | 1.9 | 0.7 |
+| Clock buffer duty, worst of eight (%) | 50.9 | 50.0 | 51.3 |
+| Slowest delay node at code 127 (ps) | 193 | 278 | 132 |
+| Fine DAC step, worst measured band (ppm) | 386 | 401 | 392 |
+| Demux edge bits outside their data word, both divider start states | 0 | 0 | 0 |
+
+Against the first lane (`.ci/run` of commit 1e41619), the ring, delay and demux are now written by
+hand, and these figures moved:
+- Ring: band 0 fine 0 went from 306, 305 and 323 MHz to 301, 301 and 318 MHz, band 15 fine 255 from
+  821, 787 and 907 MHz to 809, 778 and 893 MHz, and the least overlap from 12.1, 10.3 and 11.2 MHz to
+  11.8, 10.4 and 10.9 MHz. The netlist's devices are the same. The ring bench now carries the lane's
+  clock load and takes its reference through the bias cell, which accounts for the move.
+- Delay: the cell was redesigned for its seventh bit, so its reach and steps changed as the table shows
+  (the largest step went from 0.026 to 0.029 UI to 0.010 to 0.020 UI).
+- Demux: one divider now serves both demuxes, and its supply current rose from 174 to 216 µA at tt
+  with the 50 fF load on its `clk250` pin.
 
 Known shortfalls against the plan's block targets, none of them a row:
 - The TIA's Rc1–Cc1 network gives the open-loop amplifier a complex pole pair, but its fitted zero lies
-  at 8 to 25 GHz rather than near 1/(Cin·RF), and the slowest pole at ss is 2.3 GHz against the 2.5 GHz
-  target (design note "TIA gain spread and bandwidth").
-- The slowest loaded node of the delay cell takes 710 ps at ss against the 300 ps target.
-- The slicer holds its last decision by 1 to 8 mV of hysteresis (design note "Slicer hysteresis in the offset search").
-- The data and edge demuxes have no common reset, so in silicon their words may start half a word
-  apart. The benches pin both dividers low at the start (design note "Demux divider start-up").
+  at 9 to 23 GHz rather than near 1/(Cin·RF), the slowest pole at ss is 2.3 GHz against the 2.5 GHz
+  target, and A0 at ss is 1.49 against 1.5 (notes "TIA gain spread and bandwidth" and "TIA drain level
+  in a long run").
+- The ring cannot follow the full temperature range while locked (note "Ring fine range against
+  temperature"), which stands in `signoff/pending` as `fine_range_drift`.
+- The eye is tallest about 0.2 UI after the crossing, where the aggressors' edges are farthest, while
+  the delay code the model picks keeps the data clocks near mid-UI at ff, so the height where the data
+  clocks sample is 135 mVppd against 216 at best there.
+- The pulse responses are fitted by AC analysis and scaled to an isolated-bit transient, because the
+  front end is not linear over a long run (note "Large-signal gain of the pulse responses").
+- The delay cells draw 0.55 to 0.65 mA each against the 0.25 mA budget, and the transistor lane takes
+  about 5 CPU seconds a bit in each of its three passes without device bypass, so `.ci/run` takes about
+  85 minutes on 8 cores against the 30 aimed at.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block, and `rx_lane.spice`, which only connects them |
-| `cells/gen/` | Generators of the three regular cells (delay, demux, ring), which say so in their first line |
+| `cells/` | One hand-written SPICE subcircuit a block, and `rx_lane.spice`, which only connects them |
+| `rtl/` | The logic, one module a file, top `rx_logic` (ports and registers in `doc/logic.md`) |
+| `tb/` | The logic's self-checking bench around the model, its Icarus reset test and the training harness |
+| `model/` | The real-number lane model, its harnesses, the noise and jitter budget and the typical parameter set |
 | `channel/` | Bench channel (coupled RLGC ladder) and its generator |
 | `benches/lane.py` | The command bench behind `blocks` and `lane` |
-| `benches/rxbench/` | Deck builders, the transmitter model and the measurement code |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Measurement, channel, transmitter and netlist-rule tests |
-| `doc/` | Design review table, design notes and plots |
+| `benches/logic.py` | The command bench behind `logic` |
+| `benches/rxbench/` | Deck builders, the transmitter model, the model fit, training and the measurement code |
+| `signoff/` | Sign-off configurations, the locked limits and the pending list |
+| `tests/` | Measurement, model, logic-bench, channel, transmitter and netlist-rule tests, and the planted faults |
+| `doc/` | Design review table, logic notes, design notes and plots |
 
 ## Running it
 
 The sign-off tool `signoff` must be installed; the project cannot judge itself without it. Only its
 last line SIGNOFF PASS means signed off. While rows stand in `signoff/pending`, a clean run ends in
-SIGNOFF OPEN.
-
-Two commands do all the set-up on a fresh machine (Python packages from `requirements.txt`):
+SIGNOFF OPEN. The benches also need ngspice 45, Verilator 5.046, Icarus 13 and Yosys with `read_slang`,
+which come with the machine image, and the Python packages of `requirements.txt`.
 
 ```
-make lane-tt     # the whole transistor lane at the typical corner, through signoff sim
+make all         # channel netlist, Verilator binaries of the logic and the model, synthesis check
 make test        # the project's tests
+make lane-tt     # the whole transistor lane at the typical corner, through signoff sim
+make model-params-tt   # refit the committed typical model parameters from a blocks run at tt
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs the packages,
-rebuilds the channel, runs the tests and `signoff run signoff/lane.toml`, and prints the pending list.
+`make signoff` runs both configurations, and `.ci/run` is what CI runs: it checks its tools, installs
+the packages, builds, runs the tests and `signoff run` on every configuration in `signoff/`, and prints
+the pending list.
