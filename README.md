@@ -46,7 +46,7 @@ That run failed two checks, and both were fixed afterwards:
 - At ff the `lane` bench stopped after the transistor lane had finished, when the model's eye
   harness dropped bit 0 by a femtosecond rounding. The ff column of the lane rows was therefore
   measured afterwards from that run's own pass-2 waveforms with the fixed model-eye call, by a
-  separate script that calls the bench's `second_pass_figures` and `model_eye` on the files it left.
+  separate script (not committed) that calls the bench's `second_pass_figures` and `model_eye` on the files it left.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
