@@ -143,8 +143,8 @@ Known shortfalls against the plan's block targets, none of them a row:
 - The pulse responses are fitted by AC analysis and scaled to an isolated-bit transient, because the
   front end is not linear over a long run (note "Large-signal gain of the pulse responses").
 - The delay cells draw 0.55 to 0.65 mA each against the 0.25 mA budget, and the transistor lane takes
-  about 5 CPU seconds a bit in each of its three passes without device bypass, so `.ci/run` takes about
-  85 minutes on 8 cores against the 30 aimed at.
+  about 5 CPU seconds a bit in each of its three passes without device bypass, so `.ci/run` took
+  87 minutes on 8 cores against the 30 aimed at.
 
 ## Layout of the repository
 
