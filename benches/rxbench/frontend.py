@@ -115,11 +115,6 @@ def channel_loss_db(ctx):
     return measure.peaking_db(*channel.sdd21(ctx, "channel_ac", "v", "dec 20 1e6 2e9"))
 
 
-def choose(ctx):
-    """Stage codes whose front-end peaking best cancels the channel's loss at 1 GHz."""
-    return best_code(responses(ac_deck(ctx)), channel_loss_db(ctx))
-
-
 def best_code(table, loss):
     residual = {code: measure.peaking_db(freq, slicer) + loss for code, (freq, slicer, _) in table.items()}
     first, second = min(residual, key=lambda code: (abs(residual[code]), code))

@@ -1,13 +1,12 @@
 import json
 import resource
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import channel, frontend, measure, ring, spice, transmitter
+from . import channel, frontend, measure, spice, transmitter
 from . import slicer as slicer_bench
-from .levels import AGGRESSOR_SEEDS, MIDDLE_DELAY, UI, VTT
+from .levels import AGGRESSOR_SEEDS, VTT
 from .prbs import prbs
 
 ROOT = spice.ROOT
@@ -191,28 +190,13 @@ def read_timing(folder):
     return json.loads(path.read_text())
 
 
-def choose_codes(ctx, figures):
-    """Codes from this corner's block runs: ring nearest 500 MHz, CTLE flattest against the channel at 1 GHz."""
-    with ThreadPoolExecutor(2) as pool:
-        clock = pool.submit(ring.choose, ctx, 1 / (4 * UI))
-        equalizer = pool.submit(frontend.choose, ctx)
-        band, fine, frequency = clock.result()
-        first, second, residual = equalizer.result()
-    figures.update(lane_band=band, lane_fine=fine, lane_ctle1=first, lane_ctle2=second, lane_flatness_db=residual)
-    trims = {"td": [0] * 4, "te": [0] * 4}
-    return dict(band=band, fine=fine, ctle1=first, ctle2=second, delay=MIDDLE_DELAY, mute=0, trims=trims,
-                ui=1 / (4 * frequency))
-
-
 def mute_residual(ctx, codes):
     """Data left at the slicer input with both stages muted, transmitter and aggressors running."""
     return {"mute_residual_mv": 1e3 * frontend.mute_residual_v(ctx, codes["ctle1"], codes["ctle2"])}
 
 
-def run(ctx, codes=None, params=None):
+def run(ctx, codes, params=None):
     figures = {}
-    if codes is None:
-        codes = choose_codes(ctx, figures)
     timing = first_pass(ctx, codes)
     timing["pull"] = pull_pass(ctx, codes, timing)
     (ctx.workdir / "timing.json").write_text(json.dumps(timing, indent=1))

@@ -119,14 +119,17 @@ def read(path):
 
 
 def ring_frequency(table, band, fine):
-    """Ring frequency that the model's table gives at one band and fine code, as ring_model.sv has it."""
+    """Ring frequency that the model's table gives at one band and fine code, as ring_model.sv has it:
+    the measured bit weights where the file has them, else the straight line between fine 0 and 255."""
+    from rxbench import ring
+
     if not 0 <= band < 16 or not 0 <= fine < 256:
         raise ValueError(f"band {band} or fine {fine} out of range")
-    low, high = table["ring_low_hz"][band], table["ring_high_hz"][band]
-    for line in table.get("ring_weight_hz", []):
-        if int(line[0]) == band:
-            return low + sum(weight for bit, weight in enumerate(line[1:9]) if fine >> bit & 1)
-    return low + (high - low) * fine / 255
+    low, high = table["ring_low_hz"], table["ring_high_hz"]
+    weights = {int(line[0]): line[1:9] for line in table.get("ring_weight_hz", [])}
+    if band in weights:
+        return ring.predict({"low": low, "weights": weights}, band, fine)
+    return low[band] + (high[band] - low[band]) * fine / 255
 
 
 # MODEL EYE

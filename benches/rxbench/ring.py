@@ -357,12 +357,6 @@ def sweep(ctx):
     return found["low"], found["high"]
 
 
-def choose(ctx, target_hz):
-    found = table(ctx)
-    band, fine = pick(found, target_hz)
-    return band, fine, predict(found, band, fine)
-
-
 # FIGURES
 
 def run(ctx):

@@ -47,7 +47,7 @@ edge clocks from the crossings, + late), which must stay within ±0.05 UI at eve
 
 The tt figures come from `signoff sim signoff/lane.toml lane --corner tt`. The ss figures come from
 a scratch run of the same code on the header and netlist that signoff writes for ss, with the codes
-that `choose_codes` found there (band 7, fine 218, CTLE 7 and 1).
+that `choose_codes` found there (band 7, fine 218, CTLE 7 and 1), the bench stand-in for the trained codes, which has since been removed.
 
 | Figure | tt | ss |
 |---|---|---|
