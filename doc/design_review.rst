@@ -5,7 +5,7 @@ The plan was read against the requirements by reviewers who had no part in it. T
 cases through it by hand and with small numpy models, and reported only faults that they could show.
 Every fix below is in the plan, and no limit was eased. The last column names the test or run that
 covers each finding today, and says plainly where nothing covers it yet. Figures quoted there come
-from the ``.ci/run`` of commit 6dca968 on a clean clone (schematic netlists at transistor level, the
+from the ``.ci/run`` of commit 9ee681e on a clean clone (schematic netlists at transistor level, the
 fitted model and the logic in Verilator).
 
 .. list-table::

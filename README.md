@@ -30,23 +30,18 @@ margin scan, the jitter-tolerance estimate and the datasheet are not built yet a
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 6dca968 (2026-12-19),
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 9ee681e (2026-12-19),
 which ran `signoff run signoff/lane.toml` at the three corners of the specification: tt (1.8 V,
-27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). Transistor figures are
-ngspice runs of the schematic netlists with estimated wire loads (no layout is extracted), and model
-figures come from the real-number model fitted in the same bench run. The transistor lane runs at the
-band, fine code and trims that the logic found on the model, and at the CTLE and delay codes that the
-model chose. Its runs are noiseless, so the PRBS rows show that 128 bits were decided correctly, not a
-bit error rate.
+27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). It passed, with the
+verdict SIGNOFF OPEN and every open item on `signoff/pending`. Transistor figures are ngspice runs of
+the schematic netlists with estimated wire loads (no layout is extracted), and model figures come from
+the real-number model fitted in the same bench run. The transistor lane runs at the band, fine code and
+trims that the logic found on the model, and at the CTLE and delay codes that the model chose. Its runs
+are noiseless, so the PRBS rows show that 128 bits were decided correctly, not a bit error rate.
 
-That run failed two checks, and both were fixed afterwards:
-- signoff's rebuilt check found the fresh channel fit different from the committed netlist in the
-  ninth digit (note "Channel fit on another host"). The generator now pins its numerical kernels, and
-  its fit on this host equals the committed netlist exactly, so no figure moves.
-- At ff the `lane` bench stopped after the transistor lane had finished, when the model's eye
-  harness dropped bit 0 by a femtosecond rounding. The ff column of the lane rows was therefore
-  measured afterwards from that run's own pass-2 waveforms with the fixed model-eye call, by a
-  separate script (not committed) that calls the bench's `second_pass_figures` and `model_eye` on the files it left.
+An earlier clean run of commit 6dca968 had failed signoff's rebuilt check on the channel (note "Channel
+fit on another host") and stopped the ff `lane` bench at the model eye (note "Model eye losing bit 0 at
+ff"). Both were fixed before 9ee681e, whose run gave the same figures at every corner.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -144,7 +139,7 @@ Known shortfalls against the plan's block targets, none of them a row:
   front end is not linear over a long run (note "Large-signal gain of the pulse responses").
 - The delay cells draw 0.55 to 0.65 mA each against the 0.25 mA budget, and the transistor lane takes
   about 5 CPU seconds a bit in each of its three passes without device bypass, so `.ci/run` took
-  87 minutes on 8 cores against the 30 aimed at.
+  93 minutes on 8 cores against the 30 aimed at (the run of 9ee681e).
 
 ## Layout of the repository
 

@@ -16,5 +16,6 @@ bits, and the logic's alignment detector stopped training, as it should.
 ## Fix
 
 `model_fit.delay_choice` takes only codes within half a UI of the middle code and compares phases
-without wrapping. It chose codes 65, 63 and 59 at tt, ss and ff in the clean CI run of commit 6dca968,
+without wrapping. It chose codes 65, 63 and 59 at tt, ss and ff in the clean CI runs of commits 6dca968
+and 9ee681e,
 and the logic locked at every corner. A test holds a case with steps of 0.02 UI.

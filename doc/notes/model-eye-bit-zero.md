@@ -20,3 +20,5 @@ femtosecond.
 below anything the eye can see. The ff figures of that run were measured again from its own pass-2
 waveforms with the fixed call: the model's eye was 191 mVppd and 0.92 UI against the transistors'
 216 mVppd and 0.91 UI.
+The clean CI run of commit 9ee681e, with the fix in place, finished the ff `lane` bench and printed the
+same figures.
