@@ -9,7 +9,7 @@ import numpy as np
 if __name__ == "__main__":
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from rxbench import measure, pulse, spice  # noqa: E402
+from rxbench import measure, pulse, ring, spice  # noqa: E402
 from rxbench.levels import AGGRESSOR_SEEDS, UI  # noqa: E402
 from rxbench.prbs import prbs  # noqa: E402
 from rxbench.training import first_fatal  # noqa: E402
@@ -121,8 +121,6 @@ def read(path):
 def ring_frequency(table, band, fine):
     """Ring frequency that the model's table gives at one band and fine code, as ring_model.sv has it:
     the measured bit weights where the file has them, else the straight line between fine 0 and 255."""
-    from rxbench import ring
-
     if not 0 <= band < 16 or not 0 <= fine < 256:
         raise ValueError(f"band {band} or fine {fine} out of range")
     low, high = table["ring_low_hz"], table["ring_high_hz"]
@@ -155,12 +153,11 @@ def model_wave(ctx, params_path, ui, start, count, aggressor_seeds, harness=EYE_
              for line in Path(params_path).read_text().splitlines()]
     params = folder / f"{label}_params.txt"
     params.write_text("\n".join(lines) + "\n")
-    # The harness lists the bits that start at or after its start_s, so the grid begins a little
-    # before bit 0 and the phase is rounded up, to avoid losing bit 0 to rounding.
     if start < HARNESS_EARLIEST:
         raise spice.SimulationError(f"model eye: bit 0 at {start:.4g} s, before the harness's {HARNESS_EARLIEST:g} s")
-    # Bit 0 is moved 1e-4 UI late (50 fs at 500 ps), because the model rounds its times to the
-    # femtosecond, and a bit 0 rounded to just before start_s would drop it from the list.
+    # The harness lists the bits that start at or after its start_s and rounds its times to the
+    # femtosecond. The grid therefore begins a quarter UI before bit 0, and bit 0 is moved 1e-4 UI
+    # late (50 fs at 500 ps), so that rounding never drops it from the list.
     grid_start = max(HARNESS_EARLIEST, start - ui / 4)
     command = [str(harness), f"+params={params}", f"+tx_phase_ui={start / ui + 1e-4:.15g}",
                "+pattern=prbs7", "+tx_seed=127", f"+aggressor_seeds={aggressor_seeds[0]},{aggressor_seeds[1]}",

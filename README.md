@@ -45,22 +45,22 @@ ff"). Both were fixed before 9ee681e, whose run gave the same figures at every c
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, aggressors switching (bits compared) | transistors | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
-| Eye height at the slicer input, best phase (mVppd) | transistors | ≥ 50 | 195 | 246 | 216 |
-| Eye width at the slicer input (UI) | transistors | ≥ 0.40 | 0.91 | 0.90 | 0.91 |
-| Eye height where the data clocks sample (mVppd, reported) | transistors | | 191 | 239 | 135 |
-| Energy per bit, clock buffers included (pJ/bit) | transistors | ≤ 40 | 20.8 | | |
-| Return loss at the pad, 10 MHz to 1 GHz (dB) | transistors | ≥ 10 | 16.1 | 12.3 | 15.9 |
-| Front-end peaking at 1 GHz, least code (dB) | transistors | ≤ 4 | 1.3 | 1.8 | 0.8 |
-| Front-end peaking at 1 GHz, greatest code (dB) | transistors | ≥ 14 | 20.8 | 21.9 | 19.3 |
-| Ring, band 0 fine 0 (MHz) | transistors | ≤ 450 | 301 | 301 | 318 |
-| Ring, band 15 fine 255 (MHz) | transistors | ≥ 550 | 809 | 778 | 893 |
-| Least band overlap, 450 to 550 MHz (MHz) | transistors | ≥ 0 | 11.8 | 10.4 | 10.9 |
-| Delay reach before code 64 (UI) | transistors | ≥ 0.3 | 0.85 | 1.23 | 0.55 |
-| Delay reach after code 64 (UI) | transistors | ≥ 0.3 | 0.77 | 1.12 | 0.50 |
-| Largest delay step (UI) | transistors | ≤ 0.03125 | 0.014 | 0.020 | 0.010 |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | transistors | ≤ 15 | 2.6 | 2.4 | 3.1 |
-| Slicer offset before trim, worst of 20 (mV, reported) | transistors | | 35.6 | 36.1 | 39.6 |
+| PRBS7 bit errors, aggressors switching (bits compared) | schematic | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
+| Eye height at the slicer input, best phase (mVppd) | schematic | ≥ 50 | 195 | 246 | 216 |
+| Eye width at the slicer input (UI) | schematic | ≥ 0.40 | 0.91 | 0.90 | 0.91 |
+| Eye height where the data clocks sample (mVppd, reported) | schematic | | 191 | 239 | 135 |
+| Energy per bit, clock buffers included (pJ/bit) | schematic | ≤ 40 | 20.8 | | |
+| Return loss at the pad, 10 MHz to 1 GHz (dB) | schematic | ≥ 10 | 16.1 | 12.3 | 15.9 |
+| Front-end peaking at 1 GHz, least code (dB) | schematic | ≤ 4 | 1.3 | 1.8 | 0.8 |
+| Front-end peaking at 1 GHz, greatest code (dB) | schematic | ≥ 14 | 20.8 | 21.9 | 19.3 |
+| Ring, band 0 fine 0 (MHz) | schematic | ≤ 450 | 301 | 301 | 318 |
+| Ring, band 15 fine 255 (MHz) | schematic | ≥ 550 | 809 | 778 | 893 |
+| Least band overlap, 450 to 550 MHz (MHz) | schematic | ≥ 0 | 11.8 | 10.4 | 10.9 |
+| Delay reach before code 64 (UI) | schematic | ≥ 0.3 | 0.85 | 1.23 | 0.55 |
+| Delay reach after code 64 (UI) | schematic | ≥ 0.3 | 0.77 | 1.12 | 0.50 |
+| Largest delay step (UI) | schematic | ≤ 0.03125 | 0.014 | 0.020 | 0.010 |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | schematic | ≤ 15 | 2.6 | 2.4 | 3.1 |
+| Slicer offset before trim, worst of 20 (mV, reported) | schematic | | 35.6 | 36.1 | 39.6 |
 | Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 37.6 | 37.7 | 38.9 |
 | Model against transistors, eye height (%) | model | ≤ 20 | 15.2 | 8.5 | 11.6 |
 | Model against transistors, eye width (%) | model | ≤ 20 | 0.4 | 0.5 | 1.1 |
@@ -94,7 +94,7 @@ design limit, not simulated), 2 ps rms of transmitter jitter and a ring jitter o
 estimated after Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators" (IEEE
 JSSC, 1999). Its peak-distortion eye of the fitted pulses is 106, 147 and 126 mVppd.
 
-Block figures from the `blocks` bench of the same run (transistors):
+Block figures from the `blocks` bench of the same run (schematic netlists):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
