@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from cellrules import check, check_top, code_nets, leaf_files
+from rxbench import cells
 from rxbench.cells import subckt
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -106,3 +107,55 @@ def test_configuration_has_the_three_corners():
     assert (corners["ff"]["process"], corners["ff"]["vdd"], corners["ff"]["temp"]) == ("ff", 1.89, -40)
     assert corners["ss"]["res"] == corners["ss"]["cap"] == "high"
     assert corners["ff"]["res"] == corners["ff"]["cap"] == "low"
+
+
+# SCHEMATIC DEVICES IN AN EXTRACTED NETLIST
+PAIR = """.subckt amp inp inn outp outn vss
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
+XM3 tail bias vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1
+.ends amp
+"""
+
+EXTRACTED = """.subckt amp inp inn outp outn vss
+X0 tail inp outn vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.6 ps=5.2 w=2 l=0.15
+X1 outn inp tail vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.6 ps=5.2 w=2 l=0.15
+X2 vss bias tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+X3 outp inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+C0 outp vss 1.2f
+.ends
+"""
+
+
+def write_cell(root, text):
+    (root / "cells").mkdir()
+    (root / "cells" / "amp.spice").write_text(text)
+
+
+def test_extracted_fingers_found_by_their_nets(tmp_path):
+    write_cell(tmp_path, PAIR)
+    names = cells.probe_names("amp", EXTRACTED, root=tmp_path)
+    assert names == {"xm1": "x0", "xm2": "x3", "xm3": "x2"}
+
+
+def test_schematic_maps_to_itself(tmp_path):
+    write_cell(tmp_path, PAIR)
+    assert cells.probe_names("amp", PAIR, root=tmp_path) == {"xm1": "xm1", "xm2": "xm2", "xm3": "xm3"}
+
+
+def test_device_missing_from_extraction_fails(tmp_path):
+    write_cell(tmp_path, PAIR)
+    with pytest.raises(ValueError, match="xm2"):
+        cells.probe_names("amp", EXTRACTED.replace("X3 outp inn", "X3 outp inp"), root=tmp_path)
+
+
+def test_wrong_model_is_not_matched(tmp_path):
+    write_cell(tmp_path, PAIR)
+    with pytest.raises(ValueError, match="xm3"):
+        cells.probe_names("amp", EXTRACTED.replace("nfet_01v8_lvt", "nfet_01v8"), root=tmp_path)
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    write_cell(tmp_path, PAIR)
+    with pytest.raises(ValueError, match="no transistor"):
+        cells.probe_names("amp", EXTRACTED.replace("amp", "other"), root=tmp_path)

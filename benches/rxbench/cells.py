@@ -41,3 +41,40 @@ def logical_lines(text):
         else:
             lines.append(line)
     return lines
+
+
+def netlist_devices(text, name):
+    """Transistor lines of subcircuit `name` in a netlist's text, schematic or extracted."""
+    devices, inside = [], False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower() == name
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] == "x" and len(words) > 5 and FET.fullmatch(words[5].lower()):
+            devices.append(dict(name=words[0].lower(), drain=words[1].lower(), gate=words[2].lower(),
+                                source=words[3].lower(), model=words[5].lower()))
+    return devices
+
+
+def probe_names(name, netlist_text, root=ROOT):
+    """Schematic device name -> name of one equal device in the simulated netlist.
+
+    An extracted netlist renumbers the devices and splits them into fingers, so each schematic
+    device is found by its model, gate and the pair of nets on its channel."""
+    ports, schematic = subckt(name, root)
+    simulated = netlist_devices(netlist_text, name)
+    if not simulated:
+        raise ValueError(f"no transistor of {name} in the simulated netlist")
+    names = {}
+    for device in schematic:
+        channel = {device["drain"], device["source"]}
+        found = [other["name"] for other in simulated
+                 if other["model"] == device["model"] and other["gate"] == device["gate"]
+                 and {other["drain"], other["source"]} == channel]
+        if not found:
+            raise ValueError(f"{name}.{device['name']}: no device with its model and nets in the simulated netlist")
+        names[device["name"]] = found[0]
+    return names

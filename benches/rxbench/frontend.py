@@ -202,12 +202,14 @@ def headroom(ctx, first=0, second=0):
     bits = pattern()
     start, stop = 2e-9, 2e-9 + (bits.size + 6) * UI
     devices = []
+    text = ctx.netlist.read_text()
     for instance, cell in (("xtia", "tia"), ("xctle1", "ctle")):
         cell_devices = cells.subckt(cell)[1]
         roles = device_roles(cell_devices, CONTROLS[cell])
+        simulated = cells.probe_names(cell, text)
         for device in cell_devices:
             name, model = device["name"], device["model"]
-            devices.append((f"{instance}.{name}", f"@m.{instance}.{name}.m{model}", roles[name]))
+            devices.append((f"{instance}.{name}", f"@m.{instance}.{simulated[name]}.m{model}", roles[name]))
     probes = [f"{vector}[{key}]" for _, vector, _ in devices for key in ("vds", "vdsat", "id")]
     nodes = ["v(ta_p)", "v(ta_n)", "v(ca_p)", "v(ca_n)", "v(si_p)", "v(si_n)"]
     # Bypass is kept here because this run times no clock and samples no data.

@@ -1,6 +1,6 @@
 import numpy as np
 
-from . import measure, spice
+from . import cells, measure, spice
 from .levels import PAD_CAP, TAIL, VTT
 
 BACK_OHMS = 50.0  # transmitter back-termination, each side
@@ -57,8 +57,9 @@ def small_signal_deck(ctx):
 def headroom_deck(ctx):
     names = []
     lets = []
+    simulated = cells.probe_names("tia", ctx.netlist.read_text())
     for device, model in DEVICES.items():
-        probe = f"@m.xtia.{device}.msky130_fd_pr__{model}"
+        probe = f"@m.xtia.{simulated[device]}.msky130_fd_pr__{model}"
         lets.append(f"let h_{device} = abs({probe}[vds]) - abs({probe}[vdsat])")
         names.append(f"h_{device}")
     lines = [
