@@ -1,9 +1,9 @@
 PYTHON ?= python3
 STAMP := build/.setup
 
-.PHONY: all setup channel logic model model-params-tt test lane-tt blocks-tt signoff pending clean
+.PHONY: all setup channel logic model layout model-params-tt test lane-tt blocks-tt signoff pending clean
 
-all: channel logic model
+all: channel logic model layout
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -73,6 +73,19 @@ $(MODEL_OUT)/slicer/Vslicer_tb: model/harness/slicer_tb.sv $(MODEL_SOURCES)
 
 $(MODEL_OUT)/lane/Vlane_tb: model/harness/lane_tb.sv $(MODEL_SOURCES)
 	$(MODEL_BUILD)
+
+# LAYOUT
+# The TIA drawn with klayout.db, and a picture of it.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/tia.gds build/layout/tia.png
+
+build/layout/tia.gds: layout/tia.py
+	mkdir -p $(@D)
+	$(LAYOUT_PYTHON) layout/tia.py $@
+
+build/layout/tia.png: build/layout/tia.gds layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py $< $@
 
 # TYPICAL MODEL PARAMETERS
 # The logic bench runs on model/params_tt.txt, which a blocks run at tt fits and this target copies.
