@@ -609,9 +609,9 @@ def build(path):
         x = bar.center().x // 5 * 5
         if device == "XM2N":
             d.via("via", pad(x, middle(bar), 600, bar.height()))
-            d.wire("met2", [(x, middle(bar)), (x, level_gn)], 600)
+            d.wire("met2", [(x, middle(bar)), (x, level_gn)], 300)
         else:
-            d.wire("met1", [(x, middle(bar)), (x, level_gp)], 600)
+            d.wire("met1", [(x, middle(bar)), (x, level_gp)], 300)
             d.via("via", pad(x, level_gp, 600, 600))
 
     # LOAD RESISTORS
@@ -631,10 +631,10 @@ def build(path):
             d.wire("met4", [(x, y), (x, plate.top - 400)], 700)
         x = gate["b"].center().x // 5 * 5
         d.via("via", pad(x, middle(gate["b"]), 600, 600))
-        d.wire("met2", [(x, middle(gate["b"])), (x, level_gp if side < 0 else level_gn)], 600)
+        d.wire("met2", [(x, middle(gate["b"])), (x, level_gp if side < 0 else level_gn)], 300)
         loads[side] = (tap_resistor, load, gate, output)
-    gp = d.wire("met2", [(-gate_column, level_gp), (followers[3].bar["top"].center().x, level_gp)], 600)
-    gn = d.wire("met2", [(followers[1].bar["top"].center().x, level_gn), (gate_column, level_gn)], 600)
+    gp = d.wire("met2", [(-gate_column, level_gp), (followers[3].bar["top"].center().x, level_gp)], 300)
+    gn = d.wire("met2", [(followers[1].bar["top"].center().x, level_gn), (gate_column, level_gn)], 300)
 
     # PMOS LOADS
     pmos_bottom = deep.top + 4600 + 1400
