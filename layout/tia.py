@@ -237,7 +237,9 @@ def mos_row(drawing, x, y, width, length, order, terminals, kind, buses, top=Non
     height = (width - 400 * (len(buses) - 1)) // len(buses) // 5 * 5
     bands = [(net, dy + index * (height + 400)) for index, net in enumerate(buses)]
     for center, net in strips:
-        spans = [(low, low + height) for band, low in bands if band == net] if net in trim else None
+        spans = None
+        if net in trim:
+            spans = [(max(dy, low - 100), min(dy + width, low + height + 100)) for band, low in bands if band == net]
         contact_column(drawing, center, dy, dy + width, spans)
 
     # GATES AND BARS
@@ -268,7 +270,7 @@ def mos_row(drawing, x, y, width, length, order, terminals, kind, buses, top=Non
         row.bus.setdefault(net, []).append(bus)
         for center, strip_net in strips:
             if strip_net == net:
-                drawing.cuts("via", center - 75, bottom_edge + 55, center + 75, bottom_edge + height - 55)
+                drawing.cuts("via", center - 75, bottom_edge + 85, center + 75, bottom_edge + height - 85)
     row.box = db.Box(x, y, right + (TAP + TAP_GAP if tap else 0), dy + width + BAR)
     row.diff = db.Box(left, dy, right, dy + width)
     return row
@@ -447,7 +449,8 @@ def build(path):
 
     def pad(x, y, width=600, height=600):
         x, y = x // 5 * 5, y // 5 * 5
-        return db.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+        half_width, half_height = width // 10 * 5, height // 10 * 5
+        return db.Box(x - half_width, y - half_height, x + half_width, y + half_height)
 
     def middle(box):
         return box.center().y // 5 * 5
@@ -504,6 +507,18 @@ def build(path):
                    ["drn", "vss", "drp"], top="inn", bottom="inp", tap="vss", lvt=True,
                    trim=("drn", "drp", "vss"))
 
+    # COLUMNS
+    # The follower sources rise outside the follower wells and the feedback resistors, and the
+    # load resistors stand beyond them.
+    feedback_size = box_size(resistor, RESISTORS["XRFP"])
+    half = MOS["XM2P"]["nf"] // 2
+    well = row_width(half, gate_length("XM2P")) + 400
+    span = 4 * well + 3 * 1000
+    source_x = max(span // 2 + 1550 + 3600, pair.box.right + 1500 + feedback_size[0] + 2400) // 10 * 10
+    riser_x = source_x + 1400
+    gate_column = source_x + 4700
+    column = source_x + 8100
+
     # DRAIN SHUNT
     shunt = place(d, resistor, RESISTORS["XRSH"], 0, shunt_y, db.Trans.R270)
     for head, net in (("a", "drn"), ("b", "drp")):
@@ -517,16 +532,16 @@ def build(path):
     extension = d.box("met2", -8400, extension.bottom, 8400, extension.top)
     for side in (-1, 1):
         riser(side * 8000, [extension] + ground + [pair.bus["vss"][0]])
-        for x in (side * 16000, side * 30000):
+        spread = [x for x in range(16000, sinks[0].box.right - 1500, 7000) if abs(x - source_x) > 2000]
+        for x in [side * x for x in spread]:
             riser(x, ground)
             d.wire("met3", [(x, middle(ties[0])), (x, middle(ties[2]))])
-        for x in (side * 8000, side * 16000, side * 30000):
+        for x in [side * x for x in [8000] + spread]:
             for tie in ties:
                 if tie.left < x < tie.right:
                     d.stack("met1", "met3", pad(x, middle(tie), 600, 370))
 
     # FEEDBACK RESISTORS
-    feedback_size = box_size(resistor, RESISTORS["XRFP"])
     rfp = place(d, resistor, RESISTORS["XRFP"], pair.box.left - 1500 - feedback_size[0] // 2,
                 pair.box.bottom - 200)
     rfn = place(d, resistor, RESISTORS["XRFN"], pair.box.right + 1500 + feedback_size[0] // 2,
@@ -538,7 +553,6 @@ def build(path):
 
     # MILLER CAPACITORS
     capacitor_size = box_size(capacitor, CAPACITORS["XCC1P"])
-    source_x = 24600
     ccp = place(d, capacitor, CAPACITORS["XCC1P"], -source_x + 600 - capacitor_size[0] // 2, pair.box.bottom - 500)
     ccn = place(d, capacitor, CAPACITORS["XCC1N"], source_x - 600 + capacitor_size[0] // 2, pair.box.bottom - 500,
                 db.Trans.M90)
@@ -549,9 +563,6 @@ def build(path):
         d.wire("met4", [(x, middle(bus)), (end, middle(bus))], 800)
 
     # FOLLOWERS
-    half = MOS["XM2P"]["nf"] // 2
-    well = row_width(half, gate_length("XM2P")) + 400
-    span = 4 * well + 3 * 1000
     ring_bottom = max(pair.box.top, rfn["box"].top) + 1200
     hole_bottom = ring_bottom + 1550
     holes = []
@@ -578,7 +589,6 @@ def build(path):
         d.box("nsdm", center - TAP // 2 - 125, outline.bottom - 125, center + TAP // 2 + 125, outline.top + 125)
         contact_column(d, center, outline.bottom, outline.top)
         d.cuts("via", center - 75, strap.bottom + 55, center + 75, strap.top - 55)
-    riser_x = 26000
     strap = d.box("met2", -riser_x - 300, strap.bottom, riser_x + 300, strap.top)
 
     # FOLLOWER SOURCES
@@ -615,13 +625,13 @@ def build(path):
             d.via("via", pad(x, level_gp, 600, 600))
 
     # LOAD RESISTORS
-    column = 32700
-    gate_column = 29300
+    # The heads that reach the top plates keep their met3 1.2 um off the bottom plates.
+    column_bottom = max(ring_bottom, ccp["box"].top + 700)
     loads = {}
     for side, (rt, rd, rc) in ((-1, ("XRTP", "XRDP", "XRC1P")), (1, ("XRTN", "XRDN", "XRC1N"))):
-        tap_resistor = place(d, resistor, RESISTORS[rt], side * column, ring_bottom)
+        tap_resistor = place(d, resistor, RESISTORS[rt], side * column, column_bottom)
         load = place(d, resistor, RESISTORS[rd], side * column, tap_resistor["box"].top + 900)
-        gate = place(d, resistor, RESISTORS[rc], side * gate_column, ring_bottom)
+        gate = place(d, resistor, RESISTORS[rc], side * gate_column, column_bottom)
         output = d.box("met1", load["a"].left, tap_resistor["b"].bottom, load["a"].right, load["a"].top)
         plate = ccp["top"] if side < 0 else ccn["top"]
         for head in (tap_resistor["a"], gate["a"]):
@@ -637,31 +647,32 @@ def build(path):
     gn = d.wire("met2", [(followers[1].bar["top"].center().x, level_gn), (gate_column, level_gn)], 300)
 
     # PMOS LOADS
-    pmos_bottom = deep.top + 4600 + 1400
+    lift = finger("XM6") - finger("XM7P")
+    pmos_bottom = deep.top + 4600 + 400 + max(lift, 0)
     order = abba("XM7P", "XM7N", MOS["XM7P"]["nf"])
     width = row_width(len(order), gate_length("XM7P"))
     pmos = mos_row(d, -width // 10 * 5, pmos_bottom - BAR, finger("XM7P"), gate_length("XM7P"), order, TERMINALS,
                    "p", ["gp", "vdd", "gn"], top="pb", tap="vdd", trim=("gp", "vdd", "gn"))
     width = row_width(1, gate_length("XM6"))
-    lift = finger("XM6") - finger("XM7P")
-    mirror = mos_row(d, -12000 - width, pmos_bottom - BAR - lift, finger("XM6"), gate_length("XM6"),
+    mirror = mos_row(d, pmos.box.left - 5130 - width, pmos_bottom - BAR - lift, finger("XM6"), gate_length("XM6"),
                      ["XM6"] * MOS["XM6"]["nf"], TERMINALS, "p", ["pb", "vdd"], top="pb", bottom="pb", tap="vdd")
     d.box("nwell", mirror.box.left - 400, mirror.diff.bottom - 400, pmos.box.right + 400, pmos.diff.top + 400)
     supply = pmos.bus["vdd"][0]
-    d.box("met2", -10500, supply.bottom, 10500, supply.top)
+    d.box("met2", pmos.box.left - 3630, supply.bottom, pmos.box.right + 3630, supply.top)
     upper = mirror.bus["vdd"][0]
-    d.box("met2", mirror.box.right - 100, max(upper.bottom, supply.bottom), -10400, min(upper.top, supply.top))
+    d.box("met2", mirror.box.right - 100, max(upper.bottom, supply.bottom), pmos.box.left - 3530,
+          min(upper.top, supply.top))
 
     # PMOS DRAINS TO FOLLOWER GATES
     riser(-3000, [pmos.bus["gp"][0], db.Box(-3300, level_gp - 300, -2700, level_gp + 300)])
     riser(3000, [pmos.bus["gn"][0], db.Box(2700, level_gn - 300, 3300, level_gn + 300)])
 
     # MIRROR DIODE AND BIAS LINE
+    line = min(sinks[0].box.left - 1700, -column - 1800, ccp["box"].left - 1600)
     stub = mirror.bus["pb"][0]
     bar = mirror.bar["bottom"]
     d.box("met2", bar.left, bar.bottom, bar.left + 400, stub.top)
     d.via("via", db.Box(bar.left, bar.bottom, bar.left + 400, bar.top))
-    line = -34500
     bias_pb = bias.bus["pb"][0]
     d.box("met2", line - 400, bias_pb.bottom, bias_pb.right, bias_pb.top)
     d.via("via2", pad(line, middle(bias_pb), 600, bias_pb.height()))
