@@ -47,9 +47,4 @@ XM3N fon ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=410 nf=82 ad=118.9 as=118
 XRFP fop inp vss sky130_fd_pr__res_high_po w=5.3 l=0.65 $ 118 ohm with head, trimmed below 50 ohm x (1 + A0) for Zin at ss
 XRFN fon inn vss sky130_fd_pr__res_high_po w=5.3 l=0.65 $ 118 ohm with head
 
-* WIRE LOADS
-cw_inp inp vss 10f $ pad to input pair
-cw_inn inn vss 10f
-cw_outp outp vss 10f $ tap to CTLE1
-cw_outn outn vss 10f
 .ends tia

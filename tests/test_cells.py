@@ -135,7 +135,7 @@ def write_cell(root, text):
 def test_extracted_fingers_found_by_their_nets(tmp_path):
     write_cell(tmp_path, PAIR)
     names = cells.probe_names("amp", EXTRACTED, root=tmp_path)
-    assert names == {"xm1": "x0", "xm2": "x3", "xm3": "x2"}
+    assert names == {"xm1": "x1", "xm2": "x3", "xm3": "x2"}
 
 
 def test_schematic_maps_to_itself(tmp_path):

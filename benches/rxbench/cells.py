@@ -63,7 +63,8 @@ def probe_names(name, netlist_text, root=ROOT):
     """Schematic device name -> name of one equal device in the simulated netlist.
 
     An extracted netlist renumbers the devices and splits them into fingers, so each schematic
-    device is found by its model, gate and the pair of nets on its channel."""
+    device is found by its model, gate and the pair of nets on its channel, with a finger whose
+    drain is the schematic's drain taken first."""
     ports, schematic = subckt(name, root)
     simulated = netlist_devices(netlist_text, name)
     if not simulated:
@@ -71,10 +72,11 @@ def probe_names(name, netlist_text, root=ROOT):
     names = {}
     for device in schematic:
         channel = {device["drain"], device["source"]}
-        found = [other["name"] for other in simulated
+        found = [other for other in simulated
                  if other["model"] == device["model"] and other["gate"] == device["gate"]
                  and {other["drain"], other["source"]} == channel]
         if not found:
             raise ValueError(f"{name}.{device['name']}: no device with its model and nets in the simulated netlist")
-        names[device["name"]] = found[0]
+        found.sort(key=lambda other: other["drain"] != device["drain"])
+        names[device["name"]] = found[0]["name"]
     return names

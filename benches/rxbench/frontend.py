@@ -230,8 +230,9 @@ wrdata headroom.dat {' '.join(probes + nodes)}
     window = data["time"] > settled
     rows = []
     for name, vector, role in devices:
-        vds = data[f"{vector}[vds]"][window]
-        margin = vds - data[f"{vector}[vdsat]"][window]
+        # Magic names either end of an extracted finger its drain, so the signs are dropped.
+        vds = np.abs(data[f"{vector}[vds]"][window])
+        margin = vds - np.abs(data[f"{vector}[vdsat]"][window])
         current = np.abs(data[f"{vector}[id]"][window])
         if role == "amplifier" and current.max() < 1e-6:
             role = "off"
