@@ -280,6 +280,29 @@ def peaking_db(freq, h, f=1e9):
     return float(np.interp(np.log(f), np.log(freq), gain) - gain[0])
 
 
+def bandwidth_hz(freq, h, drop_db=3.0):
+    """First frequency where |h| falls drop_db under its value at the lowest frequency.
+
+    The crossing is interpolated on log frequency between the points either side of it, and a
+    response that never falls that far raises.
+    """
+    freq, h = _spectrum(freq, h, "h")
+    drop_db = _scalar("drop_db", drop_db, positive=True)
+    if freq.size < 2 or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ValueError("freq: need two or more positive, increasing frequencies")
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0):
+        raise ValueError("h: zero magnitude, gain in dB undefined")
+    gain = 20 * np.log10(magnitude)
+    below = np.flatnonzero(gain < gain[0] - drop_db)
+    if below.size == 0:
+        raise ValueError(f"h: never falls {drop_db} dB below its first point up to {freq[-1]:.4g} Hz")
+    k = below[0]
+    level = gain[0] - drop_db
+    share = (gain[k - 1] - level) / (gain[k - 1] - gain[k])
+    return float(np.exp(np.log(freq[k - 1]) + share * (np.log(freq[k]) - np.log(freq[k - 1]))))
+
+
 # RING BANDS
 
 def band_overlap_mhz(fmin, fmax, lo=450e6, hi=550e6):
