@@ -13,8 +13,8 @@ XM1N drp inn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=150 nf=30 ad=43.5 as=4
 
 * LOADS
 * The PMOS sources feed the follower gates, and their current reaches the drains through Rc1.
-* Rc1 then holds the gates 0.12 to 0.18 V above the drains, which keeps the drain common mode
-* near 1.25 V although the follower gate must sit at VGS1 + VGS2.
+* Rc1 then holds the gates 0.06 to 0.13 V above the drains, which keeps the drain common mode
+* at 1.28 to 1.32 V although the follower gate must sit at VGS1 + VGS2.
 XM7P gp pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 0.26 mA at tt, short and narrow for less gate load
 XM7N gn pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 0.26 mA at tt
 * CTLE1 takes the drain signal from a tap on the loads, 0.1 to 0.18 V above the drains, so that its
@@ -30,10 +30,11 @@ XRSH drn drp vss sky130_fd_pr__res_high_po w=2 l=2.88 $ 660 ohm across the drain
 * Gain and Bandwidth for the Development of High-Speed, Low-Noise and Area-Efficient Transimpedance
 * Amplifier Designs" (M. B. Babar, McGill University, 2023), section 4.2. Cc1 feeds the follower
 * output back to the drain through the delay of Rc1 and the gate load, which makes the slowest
-* open-loop poles complex (eta 0.45 to 0.56). The fitted zero lands at 8.5 to 21 GHz, not near
-* 1/(Cin RF) = 4.8 GHz as in the thesis, so RF still shapes the closed loop.
-XRC1P drn gp vss sky130_fd_pr__res_high_po w=2 l=1.58 $ 450 ohm with head, gate delay and lift
-XRC1N drp gn vss sky130_fd_pr__res_high_po w=2 l=1.58 $ 450 ohm with head
+* open-loop poles complex (eta 0.22 to 0.48). The fitted zero lands at 9.7 to 23 GHz, not near
+* 1/(Cin RF) = 4.8 GHz as in the thesis, because this network bridges the follower and not the
+* pair, so RF still shapes the closed loop.
+XRC1P drn gp vss sky130_fd_pr__res_high_po w=2 l=0.8 $ 327 ohm with head, least that keeps the poles complex at ff
+XRC1N drp gn vss sky130_fd_pr__res_high_po w=2 l=0.8 $ 327 ohm with head
 XCC1P drn fop sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, keeps the poles complex at ff
 XCC1N drp fon sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF
 

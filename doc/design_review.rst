@@ -37,7 +37,7 @@ fitted model and the logic in Verilator).
        A0, Zin within 50 +- 15 ohm to 1 GHz.
      - TIA AC with the pad and a CTLE1 load in the ``blocks`` bench (V(out)/V(pad), S11, Zin, and a
        rational fit of the open-loop poles and zero), row ``return_loss``. The fitted natural frequency
-       at ss is 2.3 GHz, short of the 2.5 GHz of the fix, and A(1 GHz) stays within 1 dB of A0.
+       at ss is 2.6 GHz since Rc1 was shortened to 327 ohm, and A(1 GHz) stays within 1 dB of A0.
    * - R3
      - Ring bands of 350 to 720 MHz at typical reach only 504 MHz at ss and start at 455 MHz at ff.
      - breaks ring_high at ss, ring_low at ff

@@ -127,9 +127,11 @@ hand, and these figures moved:
 
 Known shortfalls against the plan's block targets, none of them a row:
 - The TIA's Rc1–Cc1 network gives the open-loop amplifier a complex pole pair, but its fitted zero lies
-  at 9 to 23 GHz rather than near 1/(Cin·RF), the slowest pole at ss is 2.3 GHz against the 2.5 GHz
-  target, and A0 at ss is 1.49 against 1.5 (notes "TIA gain spread and bandwidth" and "TIA drain level
-  in a long run").
+  at 9 to 23 GHz rather than near 1/(Cin·RF), because the network bridges the follower and not the
+  pair. A third attempt found no values that move it, and the thesis's bridge across the pair moves
+  it only at the cost of the complex pair (note "TIA zero, third attempt"). Rc1 was shortened to
+  327 Ω after the run above, which brings the slowest pole at ss to 2.6 GHz and A0 at ss to 1.50, so
+  the TIA figures in the tables above predate that change.
 - The ring cannot follow the full temperature range while locked (note "Ring fine range against
   temperature"), which stands in `signoff/pending` as `fine_range_drift`.
 - The eye is tallest about 0.2 UI after the crossing, where the aggressors' edges are farthest, while
