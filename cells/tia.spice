@@ -30,11 +30,11 @@ XRSH drn drp vss sky130_fd_pr__res_high_po w=2 l=2.88 $ 660 ohm across the drain
 * Gain and Bandwidth for the Development of High-Speed, Low-Noise and Area-Efficient Transimpedance
 * Amplifier Designs" (M. B. Babar, McGill University, 2023), section 4.2. Cc1 feeds the follower
 * output back to the drain through the delay of Rc1 and the gate load, which makes the slowest
-* open-loop poles complex (eta 0.22 to 0.48). The fitted zero lands at 9.7 to 23 GHz, not near
-* 1/(Cin RF) = 4.8 GHz as in the thesis, because this network bridges the follower and not the
-* pair, so RF still shapes the closed loop.
-XRC1P drn gp vss sky130_fd_pr__res_high_po w=2 l=0.8 $ 327 ohm with head, least that keeps the poles complex at ff
-XRC1N drp gn vss sky130_fd_pr__res_high_po w=2 l=0.8 $ 327 ohm with head
+* open-loop poles complex (eta 0.19 to 0.37 on the extracted layout). The fitted zero lands at 7.6
+* to 14 GHz, not near 1/(Cin RF) = 4.8 GHz as in the thesis, because this network bridges the
+* follower and not the pair, so RF still shapes the closed loop.
+XRC1P drn gp vss sky130_fd_pr__res_high_po w=2 l=1.2 $ 390 ohm with head, shortest that keeps the extracted poles complex at tt and ff
+XRC1N drp gn vss sky130_fd_pr__res_high_po w=2 l=1.2 $ 390 ohm with head
 XCC1P drn fop sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, keeps the poles complex at ff
 XCC1N drp fon sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF
 

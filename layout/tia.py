@@ -25,8 +25,8 @@ RESISTORS = {  # res_high_po body w, l
     "XRTP": (2, 0.61),
     "XRTN": (2, 0.61),
     "XRSH": (2, 2.88),
-    "XRC1P": (2, 0.8),
-    "XRC1N": (2, 0.8),
+    "XRC1P": (2, 1.2),
+    "XRC1N": (2, 1.2),
     "XRFP": (5.3, 0.65),
     "XRFN": (5.3, 0.65),
 }

@@ -124,3 +124,27 @@ The transimpedance moves by 17 % rather than 20 % for a 20 % step of RF, most li
 resistance adds to RF in the input impedance. The RF step scales the body length of each resistor that
 joins fop to inp and fon to inn, chosen from the kit's resistance at 49 lengths in one operating point,
 because the poly heads carry about half of RF.
+
+## On the extracted layout
+
+With the TIA drawn, the follower gates carry about 28 fF of wiring and strip capacitance each, which
+the schematic did not have. The blocks bench at tt on the extraction with Rc1 = 327 Ω then fitted two
+real poles (η = 0), so the complex pair was lost at tt and ff. Rc1 was swept again on the extraction,
+each length drawn, extracted with `signoff extract signoff/tia.toml tia` and measured by the blocks
+bench's TIA code at the three corner headers, through a driver in an uncommitted scratch folder:
+
+| Rc1 length (µm) | Return loss tt / ss / ff (dB) | Slowest pole (GHz), η at tt | at ss | at ff |
+|---|---|---|---|---|
+| 0.8 | 16.5 / 12.8 / 15.4 | 3.47, 0 | 3.21, 0.30 | 4.43, 0 |
+| 1.0 | 16.2 / 12.5 / 15.4 | 4.02, 0 | 2.93, 0.34 | 4.78, 0.12 |
+| 1.2 | 15.9 / 12.2 / 15.5 | 3.62, 0.25 | 2.76, 0.37 | 4.56, 0.19 |
+| 1.4 | 15.6 / 11.9 / 15.5 | 3.41, 0.28 | 2.63, 0.39 | 4.38, 0.23 |
+| 1.58 | 15.3 / 11.7 / 15.5 | 3.27, 0.30 | 2.53, 0.41 | 4.24, 0.25 |
+| 2.0 | 14.8 / 11.2 / 15.6 | 3.03, 0.33 | 2.35, 0.43 | 3.98, 0.28 |
+
+Rc1 is now 1.2 µm long (about 390 Ω with its heads), the shortest length that keeps the pair complex
+at every corner on the extraction. The slowest pole at ss stays above 2.5 GHz, and the return loss at
+ss keeps 2.2 dB of margin. The fitted zero on the extraction lies at 9.2, 7.6 and 13.9 GHz, and the
+RF ± 20 % steps move the closed-loop bandwidth by 6.4, 6.2 and 6.9 % and the transimpedance by 17.0,
+16.9 and 17.4 % at tt, ss and ff. The tables above, taken on the schematic, are kept as the record of
+the attempt.
