@@ -13,9 +13,10 @@ The logic (`rtl/`, SystemVerilog) packs the demux bits into words and trains the
 search and fine set against the reference, offset calibration with the front end muted, a bang-bang
 CDR on the fine code, and PRBS7 to finish. A real-number model of the lane (`model/`, SystemVerilog) is
 fitted at each corner from the block simulations of the same bench run, and the logic trains on it.
-The transistor lane then runs at the codes that the logic found. The OpenROAD flow, the TIA layout, the
-margin scan, the jitter-tolerance estimate and the datasheet are not built yet and stand in
-`signoff/pending`.
+The transistor lane then runs at the codes that the logic found. The TIA is drawn (`layout/`), and every
+bench simulates its extraction, while the other blocks are still schematics with estimated wire loads.
+The OpenROAD flow, the margin scan, the jitter-tolerance estimate and the datasheet are not built yet
+and stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -143,11 +144,35 @@ Known shortfalls against the plan's block targets, none of them a row:
   about 5 CPU seconds a bit in each of its three passes without device bypass, so `.ci/run` took
   93 minutes on 8 cores against the 30 aimed at (the run of 9ee681e).
 
+## TIA layout
+
+The TIA is drawn by `layout/tia.py`, a klayout.db script that `make layout` runs into
+`build/layout/tia.gds`, and `layout/plot.py` draws `doc/tia_layout.png` from that GDS (the committed
+picture is a copy of `build/layout/tia.png`). Every device is drawn from the kit's layers and rules,
+with the sizes of `cells/tia.spice` in one table at the top of the script, because the kit's KLayout
+PCells need gdsfactory.
+
+![TIA layout](doc/tia_layout.png)
+
+- The block is 68.8 × 49.9 µm (`tia.area_um2` = 3435.5 µm²) and carries 616 fF of extracted wiring
+  capacitance (`tia.wiring_fF`), of which about 150 fF sits on each follower output.
+- The input pair is interdigitated gate by gate (ABBA). The followers are split into four isolated
+  p-wells in one deep n-well (A B B A), each well tied to its own source, so that the body of each
+  follower sits on its output and not on the substrate.
+- The tails, the PMOS loads and the bias mirror are ABBA rows as well, with substrate ties along the
+  tail rows.
+- The feedback resistors sit beside the input pair's gate bars. Because the inp bar is at the bottom
+  of the pair and the inn bar at the top, the two resistors are placed point-symmetric rather than
+  mirrored, and the fon path carries about 6 µm more met3 than the fop path (1.1 fF).
+- Every port is labelled on metal in the top cell, and so are the inner nets that the benches probe
+  (fop, fon, gp, gn, drn, drp, pb), so they keep their names in the extraction.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, and `rx_lane.spice`, which only connects them |
+| `layout/` | The TIA's klayout.db drawing script and the script that plots it |
 | `rtl/` | The logic, one module a file, top `rx_logic` (ports and registers in `doc/logic.md`) |
 | `tb/` | The logic's self-checking bench around the model, its Icarus reset test and the training harness |
 | `model/` | The real-number lane model, its harnesses, the noise and jitter budget and the typical parameter set |
@@ -167,7 +192,7 @@ SIGNOFF OPEN. The benches also need ngspice 45, Verilator 5.046, Icarus 13 and Y
 which come with the machine image, and the Python packages of `requirements.txt`.
 
 ```
-make all         # channel netlist, Verilator binaries of the logic and the model, synthesis check
+make all         # channel netlist, Verilator binaries of the logic and the model, synthesis check, TIA layout
 make test        # the project's tests
 make lane-tt     # the whole transistor lane at the typical corner, through signoff sim
 make model-params-tt   # refit the committed typical model parameters from a blocks run at tt
