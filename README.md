@@ -189,7 +189,8 @@ PCells need gdsfactory.
 The sign-off tool `signoff` must be installed; the project cannot judge itself without it. Only its
 last line SIGNOFF PASS means signed off. While rows stand in `signoff/pending`, a clean run ends in
 SIGNOFF OPEN. The benches also need ngspice 45, Verilator 5.046, Icarus 13 and Yosys with `read_slang`,
-which come with the machine image, and the Python packages of `requirements.txt`.
+and the layout needs KLayout's Python module (`$PYTHON_EXE`), Magic and netgen. These come with the
+machine image. The Python packages are those of `requirements.txt`.
 
 ```
 make all         # channel netlist, Verilator binaries of the logic and the model, synthesis check, TIA layout
