@@ -70,8 +70,13 @@ def ac_deck(ctx):
                 "let hs = (v(si_p) - v(si_n)) / pad",
                 "let ht = (v(ta_p) - v(ta_n)) / pad",
                 f"wrdata fe_{first}{second}.dat real(hs) imag(hs) real(ht) imag(ht)",
+                "destroy all",
             ]
-    body = netlist(ctx) + DRIVE + nodeset(ctx) + "\n.options klu\n.control\n" + spice.WRITE + "\n" + "\n".join(steps) + "\n.endc\n"
+    # Only the pad, TIA and slicer-input nodes are kept, and each plot is dropped once written,
+    # because the 64 plots of every node of the extracted TIA took 4 GB.
+    save = "save v(padp) v(padn) v(ta_p) v(ta_n) v(si_p) v(si_n)"
+    body = (netlist(ctx) + DRIVE + nodeset(ctx) + "\n.options klu\n.control\n" + spice.WRITE + "\n" + save + "\n"
+            + "\n".join(steps) + "\n.endc\n")
     return spice.run(ctx, "frontend_ac", body)
 
 
