@@ -5,8 +5,8 @@ The plan was read against the requirements by reviewers who had no part in it. T
 cases through it by hand and with small numpy models, and reported only faults that they could show.
 Every fix below is in the plan, and no limit was eased. The last column names the test or run that
 covers each finding today, and says plainly where nothing covers it yet. Figures quoted there come
-from the ``.ci/run`` of commit 9ee681e on a clean clone (schematic netlists at transistor level, the
-fitted model and the logic in Verilator).
+from the ``.ci/run`` of commit c06bda1 on a clean clone (the TIA as its extracted layout, the other
+blocks as schematic netlists at transistor level, the fitted model and the logic in Verilator).
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,10 @@ fitted model and the logic in Verilator).
      - TIA targets set on A(s): natural frequency of at least 2.5 GHz at ss, A(1 GHz) within 1 dB of
        A0, Zin within 50 +- 15 ohm to 1 GHz.
      - TIA AC with the pad and a CTLE1 load in the ``blocks`` bench (V(out)/V(pad), S11, Zin, and a
-       rational fit of the open-loop poles and zero), row ``return_loss``. The fitted natural frequency
-       at ss is 2.6 GHz since Rc1 was shortened to 327 ohm, and A(1 GHz) stays within 1 dB of A0.
+       rational fit of the open-loop poles and zero), row ``return_loss``, on the extracted TIA. The
+       fitted natural frequency at ss is 2.8 GHz with Rc1 at 390 ohm, and A(1 GHz) stays within
+       1 dB of A0 (0.81 dB down at ss). Zin at 1 GHz is 71 ohm at ss, outside the 50 +- 15 ohm
+       target, while the return loss holds 12.2 dB there.
    * - R3
      - Ring bands of 350 to 720 MHz at typical reach only 504 MHz at ss and start at 455 MHz at ff.
      - breaks ring_high at ss, ring_low at ff

@@ -31,29 +31,30 @@ and stand in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 9ee681e (2026-12-19),
+Every figure below comes from one run, `.ci/run` on a clean clone of commit c06bda1 (2026-12-19),
 which ran `signoff run signoff/lane.toml` at the three corners of the specification: tt (1.8 V,
 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). It passed, with the
-verdict SIGNOFF OPEN and every open item on `signoff/pending`. Transistor figures are ngspice runs of
-the schematic netlists with estimated wire loads (no layout is extracted), and model figures come from
-the real-number model fitted in the same bench run. The transistor lane runs at the band, fine code and
-trims that the logic found on the model, and at the CTLE and delay codes that the model chose. Its runs
-are noiseless, so the PRBS rows show that 128 bits were decided correctly, not a bit error rate.
+verdict SIGNOFF OPEN and every open item on `signoff/pending`. Transistor figures are ngspice runs in
+which the TIA is its Magic extraction (capacitance only, `signoff/tia.toml` below) and every other
+block is its schematic with estimated wire loads, and model figures come from the real-number model
+fitted in the same bench run. The transistor lane runs at the band, fine code and trims that the logic
+found on the model, and at the CTLE and delay codes that the model chose. Its runs are noiseless, so
+the PRBS rows show that 128 bits were decided correctly, not a bit error rate.
 
-An earlier clean run of commit 6dca968 had failed signoff's rebuilt check on the channel (note "Channel
-fit on another host") and stopped the ff `lane` bench at the model eye (note "Model eye losing bit 0 at
-ff"). Both were fixed before 9ee681e, whose run gave the same figures at every corner.
+An earlier clean run of commit c72af24 lost its ff `lane` bench when the kernel killed the front-end
+AC deck for memory (note "Front-end AC deck killed for memory"), which c06bda1 mends. That run was
+stopped there.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, aggressors switching (bits compared) | schematic | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
-| Eye height at the slicer input, best phase (mVppd) | schematic | ≥ 50 | 195 | 246 | 216 |
-| Eye width at the slicer input (UI) | schematic | ≥ 0.40 | 0.91 | 0.90 | 0.91 |
-| Eye height where the data clocks sample (mVppd, reported) | schematic | | 191 | 239 | 135 |
-| Energy per bit, clock buffers included (pJ/bit) | schematic | ≤ 40 | 20.8 | | |
-| Return loss at the pad, 10 MHz to 1 GHz (dB) | schematic | ≥ 10 | 16.1 | 12.3 | 15.9 |
-| Front-end peaking at 1 GHz, least code (dB) | schematic | ≤ 4 | 1.3 | 1.8 | 0.8 |
-| Front-end peaking at 1 GHz, greatest code (dB) | schematic | ≥ 14 | 20.8 | 21.9 | 19.3 |
+| PRBS7 bit errors, aggressors switching (bits compared) | extracted TIA | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
+| Eye height at the slicer input, best phase (mVppd) | extracted TIA | ≥ 50 | 192 | 237 | 218 |
+| Eye width at the slicer input (UI) | extracted TIA | ≥ 0.40 | 0.91 | 0.90 | 0.91 |
+| Eye height where the data clocks sample (mVppd, reported) | extracted TIA |  | 188 | 231 | 134 |
+| Energy per bit, clock buffers included (pJ/bit) | extracted TIA | ≤ 40 | 20.8 |  |  |
+| Return loss at the pad, 10 MHz to 1 GHz (dB) | extracted TIA | ≥ 10 | 15.9 | 12.2 | 15.5 |
+| Front-end peaking at 1 GHz, least code (dB) | extracted TIA | ≤ 4 | 1.2 | 1.8 | 0.7 |
+| Front-end peaking at 1 GHz, greatest code (dB) | extracted TIA | ≥ 14 | 20.8 | 21.9 | 19.3 |
 | Ring, band 0 fine 0 (MHz) | schematic | ≤ 450 | 301 | 301 | 318 |
 | Ring, band 15 fine 255 (MHz) | schematic | ≥ 550 | 809 | 778 | 893 |
 | Least band overlap, 450 to 550 MHz (MHz) | schematic | ≥ 0 | 11.8 | 10.4 | 10.9 |
@@ -61,17 +62,19 @@ ff"). Both were fixed before 9ee681e, whose run gave the same figures at every c
 | Delay reach after code 64 (UI) | schematic | ≥ 0.3 | 0.77 | 1.12 | 0.50 |
 | Largest delay step (UI) | schematic | ≤ 0.03125 | 0.014 | 0.020 | 0.010 |
 | Slicer offset after trim, worst of 20 mismatch samples (mV) | schematic | ≤ 15 | 2.6 | 2.4 | 3.1 |
-| Slicer offset before trim, worst of 20 (mV, reported) | schematic | | 35.6 | 36.1 | 39.6 |
+| Slicer offset before trim, worst of 20 (mV, reported) | schematic |  | 35.6 | 36.1 | 39.6 |
 | Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 37.6 | 37.7 | 38.9 |
-| Model against transistors, eye height (%) | model | ≤ 20 | 15.2 | 8.5 | 11.6 |
-| Model against transistors, eye width (%) | model | ≤ 20 | 0.4 | 0.5 | 1.1 |
-| Logic bench, failed checks of 18 cases | model and RTL | 0 | 0 | | |
-| Reset test, unknown bits of 2363 checked | RTL (Icarus) | 0 | 0 | | |
+| Model against transistors, eye height (%) | model | ≤ 20 | 14.9 | 8.7 | 11.7 |
+| Model against transistors, eye width (%) | model | ≤ 20 | 0.5 | 0.5 | 1.1 |
+| Logic bench, failed checks of 18 cases | model and RTL | 0 | 0 |  |  |
+| Reset test, unknown bits of 2363 checked | RTL (Icarus) | 0 | 0 |  |  |
 
-The three planted faults of `signoff/lane.toml` were caught in the same run: `cdr_pd_swapped` fails
-`logic_bench` (14 of 18 cases), `tia_rf_doubled` fails `return_loss` (9.7 dB at tt, 6.9 dB at ss), and
+The four planted faults were caught in the same run. In `signoff/lane.toml`, `cdr_pd_swapped` fails
+`logic_bench` (14 of 18 cases), `tia_rf_doubled`, planted in the drawing and the schematic alike so
+that LVS still matches, fails `return_loss` on the extraction (9.6 dB at tt, 6.9 dB at ss), and
 `ring_fine_msb_halved` fails `lock_time` (no lock within 100 µs at tt and ss, error code 4, a count that
-moved against its step).
+moved against its step). In `signoff/tia.toml`, `tia_missing_via` leaves out the via2 between the fop
+strap and the head of RFP, and LVS fails because fop splits into two nets.
 
 Codes and training figures from the `blocks` bench of the same run:
 
@@ -81,9 +84,9 @@ Codes and training figures from the `blocks` bench of the same run:
 | Data-clock delay code chosen on the model | 65 | 63 | 59 |
 | Band and fine code at lock, worst run | 7, 218 | 8, 53 | 6, 169 |
 | Trims at lock, data 0 to 3 and edge 0 to 3 | −1 −1 0 −1, −1 0 0 −1 | 0 1 1 0, 0 1 0 1 | 0 −1 0 0, 0 −1 −1 −1 |
-| Model eye at the chosen code (mVppd, UI) | 160, 0.92 | 217, 0.91 | 180, 0.93 |
-| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 799 | 283 | 792 |
-| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.020 | −0.026 | +0.017 |
+| Model eye at the chosen code (mVppd, UI) | 158, 0.92 | 209, 0.91 | 181, 0.93 |
+| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 807 | 270 | 783 |
+| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.020 | −0.027 | +0.016 |
 | Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.23 | 1.12 to 1.17 | 1.25 to 1.29 |
 
 The training trace at tt (the worst of the eight runs, +300 ppm) is in `doc/training_tt.png`
@@ -93,19 +96,24 @@ The training trace at tt (the worst of the eight runs, +300 ppm) is in `doc/trai
 of an ngspice `.noise` run (1.2, 1.4 and 1.5 mV rms at the slicer input), 1 mV rms of slicer noise (its
 design limit, not simulated), 2 ps rms of transmitter jitter and a ring jitter of 1.0 to 1.3 ps rms
 estimated after Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators" (IEEE
-JSSC, 1999). Its peak-distortion eye of the fitted pulses is 106, 147 and 126 mVppd.
+JSSC, 1999). Its peak-distortion eye of the fitted pulses is 105, 141 and 126 mVppd.
 
-Block figures from the `blocks` bench of the same run (schematic netlists):
+Block figures from the `blocks` bench of the same run. The TIA figures and the front-end figures
+that include it come from the extracted TIA, and the rest from the schematics:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| TIA open-loop slowest pole, fitted (GHz) | 3.0 | 2.3 | 4.4 |
-| TIA pole spreading factor eta (complex pair) | 0.45 | 0.54 | 0.36 |
-| TIA open-loop A0 (dB) | 4.1 | 3.4 | 4.9 |
-| TIA share of the front-end peaking (dB) | −0.5 | −0.8 | −0.3 |
-| TIA current (mA) | 10.3 | 10.2 | 10.5 |
-| Least vds − vdsat of the TIA and CTLE1 devices that must stay saturated, 31-bit run (mV) | 172 | 14 | 183 |
-| Front-end common-mode rejection at 1 GHz (dB) | 12.4 | 12.3 | 13.0 |
+| TIA open-loop slowest pole, fitted (GHz) | 3.6 | 2.8 | 4.6 |
+| TIA pole spreading factor eta (complex pair) | 0.25 | 0.37 | 0.21 |
+| TIA open-loop zero, fitted (GHz) | 9.2 | 7.6 | 14.2 |
+| TIA open-loop A0 (dB) | 4.2 | 3.3 | 5.1 |
+| TIA closed-loop transimpedance (Ω, differential) and bandwidth (GHz) | 178, 5.0 | 202, 4.1 | 157, 6.5 |
+| TIA transimpedance shift for RF +20 % / −20 % (%) | +17.0 / −17.0 | +16.9 / −16.9 | +17.4 / −17.4 |
+| TIA bandwidth shift for RF +20 % / −20 % (%) | −5.4 / +6.4 | −5.2 / +6.2 | −5.7 / +6.9 |
+| TIA share of the front-end peaking (dB) | −0.6 | −0.8 | −0.3 |
+| TIA current (mA) | 10.3 | 10.1 | 10.6 |
+| Least vds − vdsat of the TIA and CTLE1 devices that must stay saturated, 31-bit run (mV) | 166 | 15 | 184 |
+| Front-end common-mode rejection at 1 GHz (dB) | 12.5 | 12.4 | 13.3 |
 | Slicer resolution of ±10 mV (ps) | 203 | 272 | 155 |
 | Slicer trim step (mV) and reach (mV) | 2.4, +229 / −231 | 2.8, +297 / −300 | 2.3, +224 / −226 |
 | Slicer hysteresis (mV) | 0.006 | 0.04 | 0.0 |
@@ -128,21 +136,22 @@ hand, and these figures moved:
 
 Known shortfalls against the plan's block targets, none of them a row:
 - The TIA's Rc1–Cc1 network gives the open-loop amplifier a complex pole pair, but its fitted zero lies
-  at 9 to 23 GHz rather than near 1/(Cin·RF), because the network bridges the follower and not the
-  pair. A third attempt found no values that move it, and the thesis's bridge across the pair moves
-  it only at the cost of the complex pair (note "TIA zero, third attempt"). Rc1 was shortened to
-  327 Ω after the run above, which brings the slowest pole at ss to 2.6 GHz and A0 at ss to 1.50, so
-  the TIA figures in the tables above predate that change.
+  at 7.6 to 14 GHz on the extracted layout rather than near 1/(Cin·RF), because the network bridges
+  the follower and not the pair. A third attempt found no values that move it, and the thesis's bridge
+  across the pair moves it only at the cost of the complex pair (note "TIA zero, third attempt"). So
+  RF still sets the bandwidth, which moves by 5 to 7 % for a 20 % step of RF. Rc1 was then chosen on
+  the extraction (1.2 µm, about 390 Ω), the shortest that keeps the pair complex at every corner, and
+  the slowest pole at ss is now 2.8 GHz against the 2.5 GHz target.
 - The ring cannot follow the full temperature range while locked (note "Ring fine range against
   temperature"), which stands in `signoff/pending` as `fine_range_drift`.
 - The eye is tallest about 0.2 UI after the crossing, where the aggressors' edges are farthest, while
   the delay code the model picks keeps the data clocks near mid-UI at ff, so the height where the data
-  clocks sample is 135 mVppd against 216 at best there.
+  clocks sample is 134 mVppd against 218 at best there.
 - The pulse responses are fitted by AC analysis and scaled to an isolated-bit transient, because the
   front end is not linear over a long run (note "Large-signal gain of the pulse responses").
 - The delay cells draw 0.55 to 0.65 mA each against the 0.25 mA budget, and the transistor lane takes
-  about 5 CPU seconds a bit in each of its three passes without device bypass, so `.ci/run` took
-  93 minutes on 8 cores against the 30 aimed at (the run of 9ee681e).
+  5.5 to 6.1 CPU seconds a bit in each of its three passes without device bypass, so `.ci/run` took
+  92 minutes on 8 cores against the 30 aimed at (the run of c06bda1).
 
 ## TIA layout
 
@@ -154,13 +163,20 @@ PCells need gdsfactory.
 
 ![TIA layout](doc/tia_layout.png)
 
+`signoff run signoff/tia.toml` in the run of c06bda1 found no DRC violation in the kit's KLayout
+deck or in Magic's full rules and an LVS match of 22 devices and 7 ports in netgen. The extracted TIA
+alone, with its 200 fF pad loads and a CTLE input as its load (`tia_ac`, row `tia_return_loss`, at
+least 10 dB), gave 15.4, 11.7 and 15.4 dB of return loss at tt, ss and ff. That configuration ended
+SIGNOFF PASS.
+
 - The block is 68.8 × 49.9 µm (`tia.area_um2` = 3435.5 µm²) and carries 616 fF of extracted wiring
-  capacitance (`tia.wiring_fF`), of which about 150 fF sits on each follower output.
+  capacitance (`tia.wiring_fF`). Summed from the extraction that the lane simulated in the run of
+  c06bda1, each follower output carries 153 fF, each follower gate 28 fF, each pair drain 33 fF and
+  each pad input 18 fF.
 - The input pair is interdigitated gate by gate (ABBA). The followers are split into four isolated
   p-wells in one deep n-well (A B B A), each well tied to its own source, so that the body of each
   follower sits on its output and not on the substrate.
-- The tails, the PMOS loads and the bias mirror are ABBA rows as well, with substrate ties along the
-  tail rows.
+- The tails and the PMOS loads are ABBA rows as well, with substrate ties along the tail rows.
 - The feedback resistors sit beside the input pair's gate bars. Because the inp bar is at the bottom
   of the pair and the inn bar at the top, the two resistors are placed point-symmetric rather than
   mirrored, and the fon path carries about 6 µm more met3 than the fop path (1.1 fF).

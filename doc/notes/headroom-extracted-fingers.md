@@ -19,13 +19,3 @@ The benches find each schematic device in the simulated netlist by model, gate a
 its channel, and take a finger whose drain is the schematic's drain where there is one
 (`rxbench.cells.probe_names`). The front-end deck now takes |vds| − |vdsat| as the TIA deck does,
 which also covers a single finger drawn the other way (XM4, XM6). The next run at tt gave 161 mV.
-
-## Memory of the front-end AC deck
-
-The first clean CI run with the extracted TIA lost its `lane` bench at ff: the kernel killed the
-front-end AC deck, which held 3.8 GB when six benches ran at once. That deck runs 64 AC analyses, one
-for each pair of CTLE codes, and kept every vector of each, and the extracted TIA's 331 fingers bring
-many more nodes than the schematic's 22 devices. The deck now saves only the pad, TIA-output and
-slicer-input nodes and drops each plot once it is written. The same deck at ff then peaked at 0.79 GB
-instead of 4.2 GB (`/usr/bin/time -v` on the deck of that run, with signoff's start-up file) and wrote
-the same 64 files byte for byte.
