@@ -90,7 +90,8 @@ blocks as schematic netlists at transistor level, the fitted model and the logic
      - The planted TIA fault of RF halved gives about 14 dB of return loss and passes.
      - the fault would not be caught
      - Plant RF doubled instead (the 100 ohm differential value used on each side).
-     - Fault ``tia_rf_doubled`` (RF doubled), whose run of ``return_loss`` fails at tt (9.7 dB) and ss
+     - Fault ``tia_rf_doubled`` (RF doubled in the layout script and the schematic alike, so LVS
+       still matches), whose run of ``return_loss`` on the extracted TIA fails at tt (9.6 dB) and ss
        (6.9 dB).
    * - R10
      - The eye estimate assumed 20 % residual ISI and 35 mVpp of crosstalk an aggressor, where a
