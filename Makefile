@@ -18,20 +18,25 @@ channel: $(STAMP)
 	$(PYTHON) channel/make_channel.py --out build/channel/channel.spice
 
 # LOGIC
-# Verilator binaries of the training harness and the self-checking bench, the Icarus reset
-# test, and a synthesis of rx_logic for sky130hd that must hold no latch.
+# Verilator binaries of the training and jitter-tolerance harnesses and the self-checking bench,
+# the Icarus reset test, and a synthesis of rx_logic for sky130hd that must hold no latch.
 LOGIC_RTL := $(wildcard rtl/*.sv)
 MODEL_SV ?= $(wildcard model/*.sv)
 LOGIC_OUT := build/logic
 SKY130_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 VERILATOR_FLAGS := --binary --timing --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style
 
-logic: $(LOGIC_OUT)/train/Vtrain $(LOGIC_OUT)/tb/Vlogic_tb $(LOGIC_OUT)/reset/reset_tb.vvp $(LOGIC_OUT)/synth/rx_logic.v
+logic: $(LOGIC_OUT)/train/Vtrain $(LOGIC_OUT)/jtol/Vjtol $(LOGIC_OUT)/tb/Vlogic_tb $(LOGIC_OUT)/reset/reset_tb.vvp $(LOGIC_OUT)/synth/rx_logic.v
 
 $(LOGIC_OUT)/train/Vtrain: tb/train.sv $(LOGIC_RTL) $(MODEL_SV)
 	@test -n "$(MODEL_SV)" || { echo "no lane model in model/"; exit 1; }
 	mkdir -p $(@D)
 	verilator $(VERILATOR_FLAGS) --top-module train -Mdir $(LOGIC_OUT)/train -o Vtrain tb/train.sv $(LOGIC_RTL) $(MODEL_SV)
+
+$(LOGIC_OUT)/jtol/Vjtol: tb/jtol.sv $(LOGIC_RTL) $(MODEL_SV)
+	@test -n "$(MODEL_SV)" || { echo "no lane model in model/"; exit 1; }
+	mkdir -p $(@D)
+	verilator $(VERILATOR_FLAGS) --top-module jtol -Mdir $(LOGIC_OUT)/jtol -o Vjtol tb/jtol.sv $(LOGIC_RTL) $(MODEL_SV)
 
 $(LOGIC_OUT)/tb/Vlogic_tb: tb/logic_tb.sv $(LOGIC_RTL) $(MODEL_SV)
 	@test -n "$(MODEL_SV)" || { echo "no lane model in model/"; exit 1; }

@@ -18,8 +18,9 @@ def block_figures(ctx):
 
 
 def model(ctx, figures):
-    """Fit the model at this corner, train the logic on it, and budget its noise and jitter."""
-    from rxbench import model_fit, pulse, training
+    """Fit the model at this corner, train the logic on it, budget its noise and jitter, and
+    estimate its jitter tolerance."""
+    from rxbench import jtol, model_fit, pulse, training
 
     pulses = pulse.responses(ctx)
     params, chosen, printed = model_fit.fit(ctx, figures, pulses=pulses)
@@ -28,6 +29,15 @@ def model(ctx, figures):
     lock, codes, _ = training.train(ctx, params, ctle, chosen["delay"])
     figures.update(lock)
     figures.update(model_fit.load_budget().run(ctx, pulses, ctle))
+
+    # The tolerance needs a lane that locks. When a training run has already failed, the lock rows
+    # fail on their figures and the tolerance is left out, so that its row fails as not measured
+    # instead of the whole bench stopping here.
+    if lock["lock_failed_runs"] == 0:
+        figures.update(jtol.run(ctx, params, ctle, chosen["delay"], 1e-3 * figures["budget_noise_mv"],
+                                1e-12 * figures["budget_jitter_ps"]))
+    else:
+        print(f"jtol: not estimated, {lock['lock_failed_runs']:g} training runs failed to lock", file=sys.stderr)
 
     # The lane runs at the codes that the logic found, the ring at the period the model's table gives them.
     frequency = model_fit.ring_frequency(model_fit.read(params), codes["band"], codes["fine"])

@@ -73,7 +73,8 @@ module lane_model (
   );
 
   // PHASE ERROR
-  // The crossing of a transmitter boundary reaches the slicers crossing_s later.
+  // The crossing of a transmitter boundary reaches the slicers crossing_s later. Sinusoidal
+  // jitter moves the crossings, so it is taken out here and the error is the loop's tracking error.
   initial phase_error_ui = 0.0;
 
   for (genvar k = 0; k < 4; k++) begin : phase
@@ -83,6 +84,8 @@ module lane_model (
       sent_s = $realtime * 1e-15 - crossing_s;
       origin = (sent_s >= step_at_s) ? stepped_origin_s : origin_s;
       error = (sent_s - origin) / tx_ui_s;
+      if (tx.sj_uipp != 0.0)
+        error -= tx.sinusoid_ui(sent_s);
       phase_error_ui = error - $floor(error + 0.5);
     end
   end

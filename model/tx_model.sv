@@ -34,6 +34,9 @@ module tx_model #(
   longint seed_a = AGGRESSOR_A_SEED;
   longint seed_b = AGGRESSOR_B_SEED;
   real    jitter_s = 0.0;
+  real    sj_uipp = 0.0;
+  real    sj_hz = 1e6;
+  real    sj_start_s = 0.0;             // a harness may move this once the receiver is locked
 
   // GENERATORS
   // Bit n of a PRBS is b[n - order] ^ b[n - tap], and bit k of the register holds b[n - 1 - k],
@@ -92,10 +95,19 @@ module tx_model #(
     return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
   endfunction
 
+  // SINUSOIDAL JITTER
+  // Phase modulation of every boundary, in UI, from zero phase at sj_start_s on the nominal grid.
+  function automatic real sinusoid_ui(real t);
+    if (sj_uipp == 0.0 || t < sj_start_s)
+      return 0.0;
+    return 0.5 * sj_uipp * $sin(6.283185307179586 * sj_hz * (t - sj_start_s));
+  endfunction
+
   // BOUNDARY OF BIT n
   function automatic real boundary(longint n);
     real t = origin_s + n * ui_s;
-    return (t >= step_at_s) ? t + step_ui * ui_s : t;
+    real moved = (t >= step_at_s) ? t + step_ui * ui_s : t;
+    return (sj_uipp == 0.0) ? moved : moved + sinusoid_ui(t) * ui_s;
   endfunction
 
   function automatic void emit(longint n, logic victim, logic a, logic b);
@@ -122,6 +134,13 @@ module tx_model #(
     void'($value$plusargs("step_at_us=%f", step_us));
     void'($value$plusargs("step_ui=%f", step_ui));
     void'($value$plusargs("pattern=%s", pattern));
+    void'($value$plusargs("sj_uipp=%f", sj_uipp));
+    if ($value$plusargs("sj_mhz=%f", sj_hz))
+      sj_hz *= 1e6;
+    if ($value$plusargs("sj_at_us=%f", sj_start_s))
+      sj_start_s *= 1e-6;
+    if (sj_uipp < 0.0 || sj_hz <= 0.0)
+      $fatal(1, "+sj_uipp must not be negative and +sj_mhz must be positive");
     if (pattern != "prbs7" && pattern != "prbs31" && pattern != "payload")
       $fatal(1, "+pattern must be prbs7, prbs31 or payload, got %s", pattern);
     seed = (pattern == "prbs7") ? 64'h7F : (pattern == "prbs31") ? 64'h7FFF_FFFF : 64'd1;
