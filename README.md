@@ -153,6 +153,58 @@ Known shortfalls against the plan's block targets, none of them a row:
   5.5 to 6.1 CPU seconds a bit in each of its three passes without device bypass, so `.ci/run` took
   92 minutes on 8 cores against the 30 aimed at (the run of c06bda1).
 
+## Jitter tolerance
+
+The `blocks` bench estimates the sinusoidal-jitter (SJ) tolerance at 1 MHz on the model at every
+corner, for the stretch row `jitter_tolerance`. Given `+sj_uipp` and `+sj_mhz`, the transmitter model
+phase-modulates every bit boundary, the victim's and both neighbours', as a jittered transmit clock
+would. Without them it is unchanged bit for bit. The harness `tb/jtol.sv` trains the logic from reset
+on the fitted model as `tb/train.sv` does and starts the SJ at zero phase once the lane is locked. We
+start it there because the row is about the tracking gear, and a lane that failed to acquire under SJ
+would be charged to the tracking loop. After one SJ period to settle, four periods are recorded:
+- the earliest and latest edge-clock phase against the modulated crossings, once a UI,
+- the bit errors of the PRBS7 checker in `rx_logic` over the words of those periods,
+- whether the lane stayed locked.
+
+We turn the tracking error into an error rate with a statistical bathtub of the fitted pulses. At
+every sampling phase across the UI (a 0.002 UI grid), the ISI of random data on the victim and both
+aggressors is taken as a distribution and combined with Gaussian noise σv. The result is then
+averaged over Gaussian sampling jitter σt. The data clocks sample 0.5 UI plus
+(delay(code) − delay(64)) after the crossing, moved by the tracking error. A run's rate is the bathtub
+at its earliest or at its latest sample, whichever is higher. An amplitude passes when both runs
+(+300 and −300 ppm, reference phase 0) hold lock, count no bit errors and stay at or below 1e-12. The
+search tries 0 and 2 UIpp and then bisects seven times, so it takes 18 harness runs and resolves
+0.016 UIpp. It reports the largest amplitude that passed below the smallest that failed.
+
+The noise and jitter are those of `model/budget.py`. σv is the front-end noise of the `.noise` run
+and 1 mV rms of slicer noise, and σt is the 2 ps rms transmitter jitter and the ring jitter over
+100 ns, each pair added in quadrature. The model's own transmitter and slicers carry their 2 ps and
+1 mV in the harness runs, but its ring has no jitter.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| SJ tolerated at 1 MHz (UIpp, limit ≥ 0.3) | 0.52 | 0.45 | 0.52 |
+| Estimated error rate there (log10) | −12.1 | −13.0 | −24.9 |
+| Tracking error there, earliest and latest (UI) | −0.448, +0.290 | −0.403, +0.278 | −0.383, +0.312 |
+| Data-clock phase from the crossing (UI) | 0.513 | 0.481 | 0.459 |
+| Bathtub opening at 1e-12 (UI from the crossing) | 0.066 to 0.842 | 0.076 to 0.838 | 0.054 to 0.874 |
+| σv and σt (mV rms, ps rms) | 1.53, 2.29 | 1.74, 2.37 | 1.82, 2.23 |
+| Bits checked at the tolerated amplitude, errors | 16032, 0 | 16032, 0 | 16032, 0 |
+
+The tt column comes from `signoff sim signoff/lane.toml blocks --corner tt --out build/sim_blocks_tt`
+on commit c6ecbde. To save CPU, the ss and ff columns come from the tolerance step alone, run by a
+short script outside the repository with the harness of c6ecbde. That script took the fitted
+parameters, the CTLE and delay codes and the budget's σv and σt from the `blocks` folders of the CI
+run of commit c06bda1. Run the same way at tt, it gave the figures of the full bench exactly. The
+search took 27 to 30 CPU seconds a corner, of which about 4 s is the bathtub.
+
+The early excursions are the larger at every corner, because without SJ the edge-clock phase already
+spans a range centred 0.02 to 0.05 UI early of the crossings. At 0.5 UIpp the SJ's steepest slope is π
+× 0.5 × 1 MHz, or about 790 ppm of the bit rate, against about 390 ppm for one fine code of the
+proportional path. This is consistent with the tracking error growing quickly above 0.5 UIpp. Note
+that the extremes over four periods are not strictly monotonic in amplitude (at ff, −0.416 UI at 0.531
+UIpp and −0.408 UI at 0.5625 UIpp), so the figure should be read to about two search steps.
+
 ## TIA layout
 
 The TIA is drawn by `layout/tia.py`, a klayout.db script that `make layout` runs into

@@ -17,7 +17,7 @@ The model runs in Verilator 5.046 with `--timing` and in Icarus 13 with `-g2012`
 
 ## Operation
 
-The transmitter sends bit n from t_n = (n + tx_phase_ui) UI with UI = (1 / (62.5 MHz × 32)) / (1 + tx_ppm × 1e-6). Each aggressor sends PRBS31 with its boundaries half a UI after the victim's, so that they fall at the victim's UI centres, and starts its sequence on the last such boundary before time 0, as `benches/rxbench/transmitter.py` does. Before its first bit the victim idles at 0 and each aggressor at its first bit. A step moves the boundaries of all three lanes, and jitter is added to the victim's boundaries only.
+The transmitter sends bit n from t_n = (n + tx_phase_ui) UI with UI = (1 / (62.5 MHz × 32)) / (1 + tx_ppm × 1e-6). Each aggressor sends PRBS31 with its boundaries half a UI after the victim's, so that they fall at the victim's UI centres, and starts its sequence on the last such boundary before time 0, as `benches/rxbench/transmitter.py` does. Before its first bit the victim idles at 0 and each aggressor at its first bit. A step and the sinusoidal jitter move the boundaries of all three lanes, and random jitter is added to the victim's boundaries only.
 
 The slicer input is
 
@@ -33,7 +33,7 @@ An input within the sensitivity of the threshold is decided by the sign of the n
 
 `clk250` is the divider on data clock 2. It is held low while `demux_rst` is asserted, and the first word after the release starts on the ring cycle of its first rising edge. A word holds the data decisions of two ring cycles, `dq[0]` earliest, and the edge decisions of the same cycles, so that `eq[k]` is the edge between `dq[k]` and `dq[k + 1]` and `eq[7]` the edge before the next word's `dq[0]`. Both change `demux_latency_ui` ring UIs after the sampling instant of the word's `dq[0]`. The logic should sample them on the falling edge of `clk250`, as the transistor bench does.
 
-`phase_error_ui` is updated at every edge clock. It is the time of the edge clock less the nearest transmitter boundary delayed by the crossing of a lone rising edge at the slicer input (the victim's step response), in transmitter UIs, wrapped to ±0.5 and positive when the clock is late. With ISI the loop settles a little early of this reference, because most crossings come sooner than that of a lone edge.
+`phase_error_ui` is updated at every edge clock. It is the time of the edge clock less the nearest transmitter boundary delayed by the crossing of a lone rising edge at the slicer input (the victim's step response), in transmitter UIs, wrapped to ±0.5 and positive when the clock is late. With ISI the loop settles a little early of this reference, because most crossings come sooner than that of a lone edge. With sinusoidal jitter on, the reference follows the modulated boundaries, so the figure is the loop's tracking error.
 
 ## Checks
 
@@ -57,6 +57,8 @@ The model stops with `$fatal` in these cases:
 | `+aggressor_seeds=A,B` | 19088743,95790501 | PRBS31 seeds of the two aggressors |
 | `+stop_at_us=R` | none | The victim holds its last bit from then, while the aggressors go on |
 | `+step_at_us=R`, `+step_ui=R` | none | Boundaries from then on move by the step, positive later |
+| `+sj_uipp=R`, `+sj_mhz=R` | 0, 1 | Sinusoidal jitter of R UI peak to peak at R MHz on every boundary |
+| `+sj_at_us=R` | 0 | The sinusoidal jitter starts from zero phase then, on the nominal boundaries |
 | `+offsets_mv=a,...` | file | Eight slicer offsets, data 0 to 3 then edge 0 to 3 |
 | `+noise_seed=N` | 1 | Seed of the slicer noise |
 
