@@ -30,6 +30,20 @@ module registers (
   output logic [7:0]  trim_override,
   output logic [63:0] trim_value,
 
+  // margin scan
+  output logic        scan_start,
+  output logic        scan_point_mode,
+  output logic [15:0] scan_words,
+  output logic [8:0]  scan_point_trim,
+  output logic [6:0]  scan_point_delay,
+  input  logic        scan_busy,
+  input  logic        scan_done,
+  input  logic [1:0]  scan_error_code,
+  input  logic [63:0] scan_edges,
+  input  logic [3:0]  scan_at_end,
+  input  logic [20:0] scan_errors_prev0,
+  input  logic [20:0] scan_errors_prev1,
+
   // status
   input  logic [15:0] status,
   input  logic [2:0]  state,
@@ -47,10 +61,13 @@ module registers (
   localparam logic [5:0] CONTROL = 6'd0, STATUS = 6'd1, STATE = 6'd2, ERROR_CODE = 6'd3,
                          ERROR_COUNT = 6'd4, LOCK_TIME = 6'd5, FREQ_COUNT = 6'd6,
                          BAND = 6'd7, FINE = 6'd8, MUTE = 6'd9, TRIM = 6'd10,
-                         CTLE1 = 6'd18, CTLE2 = 6'd19, DELAY = 6'd20;
+                         CTLE1 = 6'd18, CTLE2 = 6'd19, DELAY = 6'd20,
+                         SCAN_CONTROL = 6'd21, SCAN_STATUS = 6'd22, SCAN_WORDS = 6'd23, SCAN_POINT = 6'd24,
+                         SCAN_TRIM_HIGH = 6'd25, SCAN_TRIM_LOW = 6'd26, SCAN_DELAY_EARLY = 6'd27,
+                         SCAN_DELAY_LATE = 6'd28, SCAN_ERRORS_PREV0 = 6'd29, SCAN_ERRORS_PREV1 = 6'd30;
 
   // WRITES
-  // restart, clear_errors and inject are pulses of one word clock.
+  // restart, clear_errors, inject and scan_start are pulses of one word clock.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       restart       <= 1'b0;
@@ -70,10 +87,16 @@ module registers (
       mute_value    <= 1'b0;
       trim_override <= '0;
       trim_value    <= '0;
+      scan_start       <= 1'b0;
+      scan_point_mode  <= 1'b0;
+      scan_words       <= 16'd256;
+      scan_point_trim  <= '0;
+      scan_point_delay <= 7'd64;
     end else begin
       restart      <= 1'b0;
       clear_errors <= 1'b0;
       inject       <= 1'b0;
+      scan_start   <= 1'b0;
       if (bus_write)
         case (bus_addr)
           CONTROL: begin
@@ -90,6 +113,9 @@ module registers (
           CTLE1: ctle1 <= bus_wdata[2:0];
           CTLE2: ctle2 <= bus_wdata[2:0];
           DELAY: delay <= bus_wdata[6:0];
+          SCAN_CONTROL: {scan_point_mode, scan_start} <= bus_wdata[1:0];
+          SCAN_WORDS: scan_words <= bus_wdata[15:0];
+          SCAN_POINT: {scan_point_delay, scan_point_trim} <= {bus_wdata[22:16], bus_wdata[8:0]};
           default:
             for (int i = 0; i < 8; i++)
               if (bus_addr == TRIM + 6'(i)) begin
@@ -98,6 +124,16 @@ module registers (
               end
         endcase
     end
+
+  // SCAN EDGES
+  // Steps below the trained point read negative. The average is the sum of the two classes,
+  // in half steps.
+  function automatic logic [31:0] edge_field(input logic [15:0] steps, input logic below, input logic ended);
+    logic signed [9:0] prev0, prev1;
+    prev0 = below ? -$signed({2'b00, steps[7:0]}) : $signed({2'b00, steps[7:0]});
+    prev1 = below ? -$signed({2'b00, steps[15:8]}) : $signed({2'b00, steps[15:8]});
+    edge_field = {ended, 1'b0, prev1, prev0, prev0 + prev1};
+  endfunction
 
   // READS, one word clock after the address
   logic [31:0] read_data;
@@ -118,6 +154,17 @@ module registers (
       CTLE1:       read_data = {29'd0, ctle1};
       CTLE2:       read_data = {29'd0, ctle2};
       DELAY:       read_data = {25'd0, delay};
+      SCAN_CONTROL:      read_data = {30'd0, scan_point_mode, 1'b0};
+      SCAN_STATUS:       read_data = {20'd0, scan_at_end, 2'd0, scan_error_code, 1'b0, scan_error_code != 0,
+                                      scan_done, scan_busy};
+      SCAN_WORDS:        read_data = {16'd0, scan_words};
+      SCAN_POINT:        read_data = {9'd0, scan_point_delay, 7'd0, scan_point_trim};
+      SCAN_TRIM_HIGH:    read_data = edge_field(scan_edges[15:0], 1'b0, scan_at_end[0]);
+      SCAN_TRIM_LOW:     read_data = edge_field(scan_edges[31:16], 1'b1, scan_at_end[1]);
+      SCAN_DELAY_EARLY:  read_data = edge_field(scan_edges[47:32], 1'b1, scan_at_end[2]);
+      SCAN_DELAY_LATE:   read_data = edge_field(scan_edges[63:48], 1'b0, scan_at_end[3]);
+      SCAN_ERRORS_PREV0: read_data = {11'd0, scan_errors_prev0};
+      SCAN_ERRORS_PREV1: read_data = {11'd0, scan_errors_prev1};
       default:
         for (int i = 0; i < 8; i++)
           if (bus_addr == TRIM + 6'(i))

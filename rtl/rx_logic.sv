@@ -1,4 +1,4 @@
-// Receive lane logic: reset and clocks, training, CDR, PRBS and the host registers.
+// Receive lane logic: reset and clocks, training, CDR, PRBS, margin scan and the host registers.
 module rx_logic (
   input  logic        clk250,
   input  logic        ref_clk,
@@ -112,6 +112,14 @@ module rx_logic (
   logic [15:0] last_count;
   logic [2:0]  host_ctle1, host_ctle2;
   logic [6:0]  host_delay;
+  logic        scan_start, scan_point_mode, scan_busy, scan_done;
+  logic [15:0] scan_words;
+  logic [8:0]  scan_point_trim;
+  logic [6:0]  scan_point_delay;
+  logic [1:0]  scan_error_code;
+  logic [63:0] scan_edges;
+  logic [3:0]  scan_at_end;
+  logic [20:0] scan_errors_prev0, scan_errors_prev1;
 
   registers host (
     .clk(word_clk), .rst_n(word_rst_n),
@@ -123,6 +131,11 @@ module rx_logic (
     .fine_override(fine_override), .fine_value(fine_value),
     .mute_override(mute_override), .mute_value(mute_value),
     .trim_override(trim_override), .trim_value(trim_value),
+    .scan_start(scan_start), .scan_point_mode(scan_point_mode), .scan_words(scan_words),
+    .scan_point_trim(scan_point_trim), .scan_point_delay(scan_point_delay),
+    .scan_busy(scan_busy), .scan_done(scan_done), .scan_error_code(scan_error_code),
+    .scan_edges(scan_edges), .scan_at_end(scan_at_end),
+    .scan_errors_prev0(scan_errors_prev0), .scan_errors_prev1(scan_errors_prev1),
     .status(status), .state(state), .error_code(error_code), .error_count(error_count),
     .lock_ticks(lock_ticks), .last_count(last_count),
     .band(band), .fine(fine), .mute(mute), .trim(trim)
@@ -175,7 +188,7 @@ module rx_logic (
   logic [7:0] relocks;
 
   sequencer control (
-    .clk(word_clk), .rst_n(word_rst_n), .tick(tick), .restart(restart), .prbs_test(prbs_test),
+    .clk(word_clk), .rst_n(word_rst_n), .tick(tick), .restart(restart), .prbs_test(prbs_test), .hold(scan_busy),
     .freq_start(freq_start), .band_found(band_found), .freq_finished(freq_finished), .freq_fold(freq_fold),
     .cal_start(cal_start), .cal_finished(cal_finished), .cal_rail(cal_rail),
     .cdr_load(cdr_load), .cdr_run(cdr_run), .cdr_track(cdr_track),
@@ -186,6 +199,27 @@ module rx_logic (
   );
 
   assign status = {relocks, 1'b0, freq_rail, misaligned, lock_ok, synced, cdr_track, trained, locked};
+
+  // MARGIN SCAN
+  // The CDR keeps running through the scan, since a held fine code drifts off the eye within a
+  // few microseconds.
+  logic [31:0]       base_trim;
+  logic signed [8:0] scan_trim_offset;
+  logic [6:0]        scan_delay;
+
+  always_comb
+    for (int i = 0; i < 4; i++)
+      base_trim[8*i +: 8] = trim_override[i] ? trim_value[8*i +: 8] : cal_trim[8*i +: 8];
+
+  margin_scan scan (
+    .clk(word_clk), .rst_n(word_rst_n), .start(scan_start), .point_mode(scan_point_mode),
+    .words(scan_words), .point_trim(scan_point_trim), .point_delay(scan_point_delay),
+    .lane_locked(state == 3'd6), .pattern(pattern && (trained || prbs_test)), .data_word(data_word),
+    .base_trim(base_trim), .trained_delay(host_delay),
+    .busy(scan_busy), .done(scan_done), .error_code(scan_error_code),
+    .trim_offset(scan_trim_offset), .delay(scan_delay), .edges(scan_edges), .at_end(scan_at_end),
+    .errors_prev0(scan_errors_prev0), .errors_prev1(scan_errors_prev1)
+  );
 
   // CODES TO THE LANE
   // While the word domain is held in reset the codes are forced to their reset values, so that
@@ -199,8 +233,11 @@ module rx_logic (
     mute  = mute_override ? mute_value : cal_mute;
     ctle1 = host_ctle1;
     ctle2 = host_ctle2;
-    delay = host_delay;
-    for (int i = 0; i < 8; i++)
+    delay = scan_delay;
+    // the scan keeps every data trim within its range, so the sum never wraps
+    for (int i = 0; i < 4; i++)
+      trim[8*i +: 8] = base_trim[8*i +: 8] + scan_trim_offset[7:0];
+    for (int i = 4; i < 8; i++)
       trim[8*i +: 8] = trim_override[i] ? trim_value[8*i +: 8] : cal_trim[8*i +: 8];
     if (!word_rst_n) begin
       band  = 4'd8;

@@ -14,6 +14,7 @@ module sequencer #(
   input  logic        tick,
   input  logic        restart,
   input  logic        prbs_test,
+  input  logic        hold,           // margin scan running, lock windows ignored
 
   output logic        freq_start,
   input  logic        band_found,
@@ -176,9 +177,12 @@ module sequencer #(
             end else if (ticks == 6'(PRBS_TICKS))
               fail(PRBS_TIMEOUT);
 
-          // a lock window without transitions or with one-sided votes starts a relock
+          // A lock window without transitions or with one-sided votes starts a relock. The scan
+          // makes errors on purpose, so its windows are ignored, and so is the first one after it.
           LOCKED: begin
-            if (lock_ready && windows != 0 && !lock_ok) begin
+            if (hold)
+              windows <= '0;
+            else if (lock_ready && windows != 0 && !lock_ok) begin
               state     <= ACQUIRE;
               ticks     <= '0;
               windows   <= '0;

@@ -62,6 +62,28 @@ module train;
     end
   end
 
+  // MARGIN SCAN SETTINGS
+  int    scan = 0;
+  int    scan_words = 256;
+  string grid_file;
+  int    grid = 0;
+  int    grid_trim_step = 4, grid_delay_step = 4;
+
+  initial begin
+    void'($value$plusargs("scan=%d", scan));
+    if ($value$plusargs("scan_grid=%s", grid_file)) begin
+      scan = 1;
+      grid = 1;
+    end
+    void'($value$plusargs("scan_words=%d", scan_words));
+    void'($value$plusargs("grid_trim_step=%d", grid_trim_step));
+    void'($value$plusargs("grid_delay_step=%d", grid_delay_step));
+    if (scan_words < 1 || scan_words > 65535)
+      $fatal(1, "scan_words must be 1 to 65535");
+    if (grid_trim_step < 1 || grid_delay_step < 1)
+      $fatal(1, "grid_trim_step and grid_delay_step must be positive");
+  end
+
   task automatic write_register(input logic [5:0] address, input logic [31:0] data);
     @(negedge word_clk);
     bus_addr  = address;
@@ -70,6 +92,33 @@ module train;
     @(negedge word_clk);
     bus_write = 1'b0;
   endtask
+
+  task automatic read_register(input logic [5:0] address, output logic [31:0] data);
+    @(negedge word_clk);
+    bus_addr = address;
+    @(negedge word_clk);
+    data = bus_rdata;
+  endtask
+
+  // Starts the scan and polls SCAN_STATUS until it is no longer busy or the time limit passes.
+  task automatic run_scan(input logic [31:0] control, input real limit_us, output logic [31:0] status);
+    real started_us;
+    write_register(6'd21, control);
+    started_us = $realtime / 1e6;
+    repeat (2) @(negedge word_clk);
+    do
+      read_register(6'd22, status);
+    while (status[0] && $realtime / 1e6 < started_us + limit_us);
+  endtask
+
+  // signed edge fields: [9:0] average in half steps, [19:10] and [29:20] the two classes
+  function automatic real edge_average(input logic [31:0] field);
+    return real'($signed(field[9:0])) / 2.0;
+  endfunction
+
+  function automatic int edge_class(input logic [31:0] field, input int previous);
+    return previous == 0 ? int'($signed(field[19:10])) : int'($signed(field[29:20]));
+  endfunction
 
   // RESET AND HOST WRITES
   // Reset falls after time zero, so that every asynchronous reset sees an edge.
@@ -119,7 +168,75 @@ module train;
     $display("delay = %0d", delay);
     $display("ctle1 = %0d", ctle1);
     $display("ctle2 = %0d", ctle2);
+    if (scan != 0)
+      scan_and_report();
     $finish;
   end
+
+  // SCAN AND GRID
+  // The time limit allows 1024 points of the words asked for, more than the four directions
+  // can take.
+  task automatic scan_and_report();
+    logic [31:0] status, trim_high, trim_low, delay_early, delay_late, words_read, delay_read;
+    real         started_us, scan_us, limit_us;
+    limit_us = 1024.0 * (scan_words + 96) * 0.016;
+    write_register(6'd23, 32'(scan_words));
+    started_us = $realtime / 1e6;
+    run_scan(32'h1, limit_us, status);
+    scan_us = $realtime / 1e6 - started_us;
+    read_register(6'd25, trim_high);
+    read_register(6'd26, trim_low);
+    read_register(6'd27, delay_early);
+    read_register(6'd28, delay_late);
+    read_register(6'd23, words_read);
+    read_register(6'd20, delay_read);
+    $display("scan_done = %0d", status[1] && !status[0]);
+    $display("scan_error = %0d", status[5:4]);
+    $display("scan_words = %0d", words_read[15:0]);
+    $display("scan_delay_code = %0d", delay_read[6:0]);
+    $display("scan_trim_high = %.1f", edge_average(trim_high));
+    $display("scan_trim_low = %.1f", edge_average(trim_low));
+    $display("scan_trim_high_prev0 = %0d", edge_class(trim_high, 0));
+    $display("scan_trim_high_prev1 = %0d", edge_class(trim_high, 1));
+    $display("scan_trim_low_prev0 = %0d", edge_class(trim_low, 0));
+    $display("scan_trim_low_prev1 = %0d", edge_class(trim_low, 1));
+    $display("scan_delay_early = %.1f", edge_average(delay_early));
+    $display("scan_delay_late = %.1f", edge_average(delay_late));
+    $display("scan_us = %.3f", scan_us);
+    if (grid != 0)
+      sweep_grid(delay_read[6:0], limit_us);
+  endtask
+
+  // Point mode over every trim offset and delay code that the codes reach, in steps from the
+  // trained point so that it is on the grid.
+  task automatic sweep_grid(input logic [6:0] trained_delay, input real limit_us);
+    int          file, highest, lowest, top, bottom, first_trim, first_delay;
+    logic [31:0] status, errors_prev0, errors_prev1;
+    highest = -128;
+    lowest  = 127;
+    for (int k = 0; k < 4; k++) begin
+      highest = $signed(trim[8*k +: 8]) > highest ? $signed(trim[8*k +: 8]) : highest;
+      lowest  = $signed(trim[8*k +: 8]) < lowest ? $signed(trim[8*k +: 8]) : lowest;
+    end
+    top         = 127 - highest;
+    bottom      = -128 - lowest;
+    first_trim  = -((-bottom) / grid_trim_step) * grid_trim_step;
+    first_delay = int'(trained_delay) % grid_delay_step;
+    file = $fopen(grid_file, "w");
+    if (file == 0)
+      $fatal(1, "cannot write %s", grid_file);
+    $fwrite(file, "trim_offset,delay_code,words,errors_prev0,errors_prev1\n");
+    for (int offset = first_trim; offset <= top; offset += grid_trim_step)
+      for (int code = first_delay; code <= 127; code += grid_delay_step) begin
+        write_register(6'd24, {9'd0, 7'(code), 7'd0, 9'(offset)});
+        run_scan(32'h3, limit_us, status);
+        if (status[0] || !status[1] || status[5:4] != 0)
+          $fatal(1, "grid point trim %0d delay %0d: scan status %h", offset, code, status);
+        read_register(6'd29, errors_prev0);
+        read_register(6'd30, errors_prev1);
+        $fwrite(file, "%0d,%0d,%0d,%0d,%0d\n", offset, code, scan_words, errors_prev0, errors_prev1);
+      end
+    $fclose(file);
+  endtask
 
 endmodule
