@@ -126,6 +126,11 @@ def case_plan(places):
         ("edge_late", 0.0, 0.0, []),
         ("fine_fold", fold, 0.0, []),
         ("payload_lock", 0.0, 0.0, []),
+        # the CDR tracks the transmitter's offset through the scan
+        ("scan_eye", 0.0, 300.0, []),
+        ("scan_reset", 0.0, 0.0, []),
+        ("scan_point", 0.0, -300.0, []),
+        ("scan_prbs31", 0.0, 0.0, ["+pattern=prbs31"]),
     ]
 
 

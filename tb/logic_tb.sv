@@ -170,6 +170,118 @@ module logic_tb;
     $display("case %s: %s %s", case_name, pass ? "pass" : "fail", details);
   endtask
 
+  // MARGIN SCAN
+  localparam logic [5:0] SCAN_CONTROL = 6'd21, SCAN_STATUS = 6'd22, SCAN_WORDS = 6'd23, SCAN_POINT = 6'd24,
+                         SCAN_TRIM_HIGH = 6'd25, SCAN_TRIM_LOW = 6'd26, SCAN_DELAY_EARLY = 6'd27,
+                         SCAN_DELAY_LATE = 6'd28, SCAN_ERRORS_PREV0 = 6'd29, SCAN_ERRORS_PREV1 = 6'd30;
+
+  localparam int SCAN_TOLERANCE = 2;
+
+  // starts a scan and polls its status until it is no longer busy
+  task automatic run_scan(input logic [31:0] control, input real limit_us, output logic [31:0] status);
+    real started_us;
+    write_register(SCAN_CONTROL, control);
+    started_us = now_us();
+    repeat (2) @(negedge word_clk);
+    do
+      read_register(SCAN_STATUS, status);
+    while (status[0] && now_us() < started_us + limit_us);
+  endtask
+
+  // edge fields: [9:0] average in half steps, [19:10] after a 0, [29:20] after a 1
+  function automatic real edge_average(input logic [31:0] field);
+    return real'($signed(field[9:0])) / 2.0;
+  endfunction
+
+  function automatic int edge_class(input logic [31:0] field, input int previous);
+    return previous == 0 ? int'($signed(field[19:10])) : int'($signed(field[29:20]));
+  endfunction
+
+  // MODEL EYE AT THE TRAINED POINT
+  // The data-slicer inputs are read from the model, without its noise. A sample is a one when it
+  // lies above its slicer's threshold at the trim in use, and its class is the slicer's previous
+  // decision. The time margin of a sample is found by evaluating the slicer input at the
+  // sampling instants that other delay codes give. A sample that passes at the present reach is
+  // taken to pass at every code inside it, so only one evaluation is made for most samples.
+  logic eye_on = 1'b0;
+  int   eye_delay;
+  real  step_v, hysteresis_v, offset_v [4], delay_table_s [128];
+  real  one_margin_v [2], zero_margin_v [2];
+  int   early_reach [2], late_reach [2];
+  logic previous_bit [4];
+  int   eye_samples;
+
+  task automatic eye_clear(input int trained_delay);
+    step_v       = model_params::value("slicer_trim_step_v");
+    hysteresis_v = model_params::value("slicer_hysteresis_v");
+    for (int k = 0; k < 4; k++)
+      offset_v[k] = model_params::slicer_offset(k);
+    for (int code = 0; code < 128; code++)
+      delay_table_s[code] = model_params::value("delay_s", code);
+    eye_delay = trained_delay;
+    for (int c = 0; c < 2; c++) begin
+      one_margin_v[c]  = 1.0;
+      zero_margin_v[c] = 1.0;
+      early_reach[c]   = -1;
+      late_reach[c]    = -1;
+    end
+    for (int k = 0; k < 4; k++)
+      previous_bit[k] = 1'b0;
+    eye_samples = 0;
+  endtask
+
+  function automatic logic eye_passes(input real at_s, input real threshold, input logic value, input int code);
+    real v;
+    v = lane.frontend.voltage(at_s + delay_table_s[code] - delay_table_s[eye_delay]);
+    return (v > threshold) == value;
+  endfunction
+
+  // codes error-free in one direction: a fresh walk outward while reach is -1, else inward from it
+  function automatic int eye_reach(input real at_s, input real threshold, input logic value, input int reach,
+                                   input int direction);
+    int j, limit;
+    limit = direction < 0 ? eye_delay : 127 - eye_delay;
+    j = reach;
+    if (j < 0) begin
+      j = 0;
+      while (j < limit && eye_passes(at_s, threshold, value, eye_delay + direction * (j + 1)))
+        j++;
+    end else
+      while (j > 0 && !eye_passes(at_s, threshold, value, eye_delay + direction * j))
+        j--;
+    return j;
+  endfunction
+
+  task automatic eye_sample(input int k);
+    real  v, threshold, at_s;
+    int   c;
+    logic value;
+    v         = lane.held_v[k];
+    c         = previous_bit[k];
+    threshold = offset_v[k] + real'($signed(trim[8*k +: 8])) * step_v + (c != 0 ? -hysteresis_v : hysteresis_v);
+    value     = v > threshold;
+    at_s      = $realtime * 1e-12;
+    if (value && v - threshold < one_margin_v[c])
+      one_margin_v[c] = v - threshold;
+    if (!value && threshold - v < zero_margin_v[c])
+      zero_margin_v[c] = threshold - v;
+    early_reach[c] = eye_reach(at_s, threshold, value, early_reach[c], -1);
+    late_reach[c]  = eye_reach(at_s, threshold, value, late_reach[c], 1);
+    previous_bit[k] = value;
+    eye_samples++;
+  endtask
+
+  for (genvar k = 0; k < 4; k++) begin : eye
+    always @(posedge lane.held_clock[k])
+      if (eye_on)
+        eye_sample(k);
+  end
+
+  // last trim step above (or below) the threshold that every sample of the class clears
+  function automatic int steps_inside(input real margin_v);
+    return int'($ceil(margin_v / step_v)) - 1;
+  endfunction
+
   // inject single bit errors on the data bits, one every 20 clk250 cycles
   task automatic inject_lane_errors(input int count);
     for (int i = 0; i < count; i++) begin
@@ -421,6 +533,177 @@ module logic_tb;
         pass = pass && !locked;
         $sformat(details, "lock_time_us=%.3f drops_in_data_mode=%0d checker_synced=%0d locked_in_test_mode=%0d",
                  lock_us, value, dut.synced, locked);
+        report(pass, details);
+      end
+
+      // A scan on the model, against the model's own eye over 1024 words at the trained point.
+      // Each edge must lie within SCAN_TOLERANCE codes of the eye, because the slicer noise of
+      // 1 mV rms (0.45 trim steps) moves the first error by about a step either way, and the
+      // scan's 256-word windows see other aggressor patterns than the measurement does.
+      "scan_eye": begin
+        logic [31:0] status, high, low, early, late;
+        int          expected [4][2], found [4][2], worst;
+        real         scan_us;
+        wait_lock(60.0);
+        pass = locked;
+        wait_us(2.0);
+        eye_clear(delay);
+        eye_on = 1'b1;
+        repeat (1024) @(posedge word_clk);
+        eye_on = 1'b0;
+        for (int c = 0; c < 2; c++) begin
+          expected[0][c] = steps_inside(one_margin_v[c]);
+          expected[1][c] = -steps_inside(zero_margin_v[c]);
+          expected[2][c] = -early_reach[c];
+          expected[3][c] = late_reach[c];
+        end
+
+        scan_us = now_us();
+        run_scan(32'h1, 6000.0, status);
+        scan_us = now_us() - scan_us;
+        read_register(SCAN_TRIM_HIGH, high);
+        read_register(SCAN_TRIM_LOW, low);
+        read_register(SCAN_DELAY_EARLY, early);
+        read_register(SCAN_DELAY_LATE, late);
+        pass = pass && !status[0] && status[1] && status[5:4] == 0 && status[11:8] == 0;
+        worst = 0;
+        for (int c = 0; c < 2; c++) begin
+          found[0][c] = edge_class(high, c);
+          found[1][c] = edge_class(low, c);
+          found[2][c] = edge_class(early, c);
+          found[3][c] = edge_class(late, c);
+          for (int d = 0; d < 4; d++)
+            if (found[d][c] - expected[d][c] > worst || expected[d][c] - found[d][c] > worst)
+              worst = found[d][c] > expected[d][c] ? found[d][c] - expected[d][c] : expected[d][c] - found[d][c];
+        end
+        pass = pass && worst <= SCAN_TOLERANCE && locked && dut.state == 3'd6 && dut.relocks == 0
+               && trim[31:0] == dut.base_trim && delay == eye_delay;
+        $sformat(details, "lock_time_us=%.3f scan_us=%.1f status=%h eye_samples=%0d worst_difference=%0d relocks=%0d",
+                 lock_us, scan_us, status, eye_samples, worst, dut.relocks);
+        $sformat(details, "%s high=%.1f(%0d,%0d) eye %0d,%0d low=%.1f(%0d,%0d) eye %0d,%0d", details,
+                 edge_average(high), found[0][0], found[0][1], expected[0][0], expected[0][1],
+                 edge_average(low), found[1][0], found[1][1], expected[1][0], expected[1][1]);
+        $sformat(details, "%s early=%.1f(%0d,%0d) eye %0d,%0d late=%.1f(%0d,%0d) eye %0d,%0d", details,
+                 edge_average(early), found[2][0], found[2][1], expected[2][0], expected[2][1],
+                 edge_average(late), found[3][0], found[3][1], expected[3][0], expected[3][1]);
+        report(pass, details);
+      end
+
+      // Reset in the middle of the delay scan: the codes fall back at once, nothing of the scan
+      // is left after it, and the lane trains again.
+      "scan_reset": begin
+        logic [31:0] status;
+        logic        moved, fell_back, cleared;
+        real         reset_us;
+        wait_lock(60.0);
+        pass = locked;
+        wait_us(1.0);
+        write_register(SCAN_CONTROL, 32'h1);
+        while (!(dut.scan.direction == 3'd3 && dut.scan.state == 3'd5) && now_us() < 2000.0)
+          wait_us(0.1);
+        moved = delay != 7'd64 && trim[31:0] == dut.base_trim;
+        #1000 rst_n = 1'b0;
+        #100000;
+        fell_back = delay == 7'd64 && trim == '0 && !locked;
+        rst_n = 1'b1;
+        reset_us = now_us();
+        repeat (4) @(posedge word_clk);
+        write_register(6'd18, 32'(ctle1_code));
+        write_register(6'd19, 32'(ctle2_code));
+        read_register(SCAN_STATUS, status);
+        cleared = status == 0 && !dut.scan_busy && delay == 7'd64 && trim == '0;
+        read_register(SCAN_TRIM_HIGH, value);
+        cleared = cleared && value == 0;
+        while (!locked && now_us() < reset_us + 60.0)
+          wait_us(0.1);
+        pass = pass && moved && fell_back && cleared && locked && dut.error_code == 0;
+        $sformat(details, "lock_time_us=%.3f moved=%0d fell_back=%0d cleared=%0d relock_after_reset_us=%.3f error_code=%0d",
+                 lock_us, moved, fell_back, cleared, now_us() - reset_us, dut.error_code);
+        report(pass, details);
+      end
+
+      // Point mode: no errors at the trained point, every one counted once at a trim above the
+      // eye, the codes of the point on the ports, and a point out of reach refused.
+      "scan_point": begin
+        logic [31:0] status, errors_prev0, errors_prev1;
+        logic [31:0] base;
+        int          top, inside0, inside1, above0, above1, refused;
+        logic        codes_ok;
+        wait_lock(60.0);
+        pass = locked;
+        wait_us(1.0);
+        base = dut.base_trim;
+        top = 127;
+        for (int k = 0; k < 4; k++)
+          if (127 - $signed(base[8*k +: 8]) < top)
+            top = 127 - $signed(base[8*k +: 8]);
+
+        write_register(SCAN_POINT, {9'd0, delay, 7'd0, 9'd0});
+        run_scan(32'h3, 100.0, status);
+        read_register(SCAN_ERRORS_PREV0, errors_prev0);
+        read_register(SCAN_ERRORS_PREV1, errors_prev1);
+        inside0 = errors_prev0;
+        inside1 = errors_prev1;
+        pass = pass && status[2:0] == 3'b010 && inside0 == 0 && inside1 == 0;
+
+        // the threshold sits above every one, so each one is an error and no zero is
+        write_register(SCAN_POINT, {9'd0, delay + 7'd8, 7'd0, 9'(top)});
+        write_register(SCAN_CONTROL, 32'h3);
+        while (dut.scan.state != 3'd5)
+          @(posedge word_clk);
+        codes_ok = delay == dut.host_delay + 7'd8;
+        for (int k = 0; k < 4; k++)
+          codes_ok = codes_ok && trim[8*k +: 8] == base[8*k +: 8] + 8'(top) && trim[32 + 8*k +: 8] == dut.cal_trim[32 + 8*k +: 8];
+        repeat (2) @(negedge word_clk);
+        do
+          read_register(SCAN_STATUS, status);
+        while (status[0]);
+        read_register(SCAN_ERRORS_PREV0, errors_prev0);
+        read_register(SCAN_ERRORS_PREV1, errors_prev1);
+        above0 = errors_prev0;
+        above1 = errors_prev1;
+        // 8192 bits of PRBS7 hold 2061 to 2067 ones after a zero four bits earlier, 2058 to 2070 after a one
+        pass = pass && status[2:0] == 3'b010 && codes_ok && above0 >= 2061 && above0 <= 2067
+               && above1 >= 2058 && above1 <= 2070;
+
+        write_register(SCAN_POINT, {9'd0, delay, 7'd0, 9'(top + 1)});
+        run_scan(32'h3, 100.0, status);
+        refused = status[5:4];
+        pass = pass && status[2:0] == 3'b110 && refused == 2;
+        repeat (2) @(posedge word_clk);
+        pass = pass && locked && dut.state == 3'd6 && trim[31:0] == base && delay == dut.host_delay;
+        $sformat(details, "lock_time_us=%.3f inside=%0d,%0d above_trim=%0d errors=%0d,%0d codes_ok=%0d refused_code=%0d",
+                 lock_us, inside0, inside1, top, above0, above1, codes_ok, refused);
+        report(pass, details);
+      end
+
+      // The scan's reference on PRBS31, in the PRBS test mode: no error at the trained point, and
+      // about half of the 8192 bits counted above the eye.
+      "scan_prbs31": begin
+        logic [31:0] status, errors_prev0, errors_prev1;
+        int          top, clean_errors, above;
+        write_register(6'd0, 32'h6);
+        wait_lock(60.0);
+        pass = locked;
+        wait_us(1.0);
+        top = 127;
+        for (int k = 0; k < 4; k++)
+          if (127 - $signed(dut.base_trim[8*k +: 8]) < top)
+            top = 127 - $signed(dut.base_trim[8*k +: 8]);
+        write_register(SCAN_POINT, {9'd0, delay, 7'd0, 9'd0});
+        run_scan(32'h3, 100.0, status);
+        read_register(SCAN_ERRORS_PREV0, errors_prev0);
+        read_register(SCAN_ERRORS_PREV1, errors_prev1);
+        clean_errors = errors_prev0 + errors_prev1;
+        pass = pass && status[2:0] == 3'b010 && clean_errors == 0;
+        write_register(SCAN_POINT, {9'd0, delay, 7'd0, 9'(top)});
+        run_scan(32'h3, 100.0, status);
+        read_register(SCAN_ERRORS_PREV0, errors_prev0);
+        read_register(SCAN_ERRORS_PREV1, errors_prev1);
+        above = errors_prev0 + errors_prev1;
+        pass = pass && status[2:0] == 3'b010 && above >= 3900 && above <= 4300 && dut.state == 3'd6;
+        $sformat(details, "lock_time_us=%.3f inside=%0d above=%0d (%0d,%0d) status=%h",
+                 lock_us, clean_errors, above, errors_prev0, errors_prev1, status);
         report(pass, details);
       end
 

@@ -3,7 +3,8 @@
 The logic takes the eight data and eight edge bits that the demuxes deliver on `clk250` (ring / 2),
 packs them into 32-bit words, and trains the lane from reset: it picks the ring's band and fine code
 against `ref_clk`, trims the eight slicers, pulls the ring onto the incoming edges with a bang-bang
-loop and confirms the result on PRBS7. The top is `rx_logic` in `rtl/`, one module a file.
+loop and confirms the result on PRBS7. Once the lane is locked, a margin scan can measure the
+error-free region around the trained point. The top is `rx_logic` in `rtl/`, one module a file.
 
 | Module | Clock | Job |
 |---|---|---|
@@ -14,6 +15,7 @@ loop and confirms the result on PRBS7. The top is `rx_logic` in `rtl/`, one modu
 | `cdr` | word_clk | Alexander phase detector and second-order loop on the fine code, lock and alignment detectors |
 | `prbs` | word_clk | PRBS7 and PRBS31 generator and self-synchronising checker, 32-bit error counter |
 | `sequencer` | word_clk | training steps with their time-outs and error codes, `locked` |
+| `margin_scan` | word_clk | steps the data trims and the data-clock delay out from the trained point and counts errors against its own PRBS reference |
 | `registers` | word_clk | host registers and overrides |
 
 ## Ports
@@ -67,7 +69,7 @@ Every crossing between the three clocks is in `freq_acq` or in the tick:
 | ACQUIRE | 3 | a 64-word balance window has a vote in half its words or more and a net vote within ±16 | 16 ticks | 6 acquisition time-out, 7 edge word misaligned |
 | TRACK | 4 | a 128-word lock window is good | 8 ticks | 8 tracking time-out, 7 edge word misaligned |
 | PRBS_SYNC | 5 | checker synchronised and 64 error-free words | 8 ticks | 9 PRBS time-out |
-| LOCKED | 6 | a lock window fails, which starts a relock in ACQUIRE | none | none (the relock counter in STATUS counts) |
+| LOCKED | 6 | a lock window fails outside a margin scan, which starts a relock in ACQUIRE | none | none (the relock counter in STATUS counts) |
 | FAILED | 7 | the host writes restart | none | holds the code |
 
 The first window that ends in a state began before it and is skipped.
@@ -152,15 +154,102 @@ override value in [7:0], the code on the port in [23:16] and the enable in bit 3
 | 18 | CTLE1 | rw | 2:0 code | 0 |
 | 19 | CTLE2 | rw | 2:0 code | 0 |
 | 20 | DELAY | rw | 6:0 code | 64 |
+| 21 | SCAN_CONTROL | rw | 0 start (pulse), 1 point mode | 0 |
+| 22 | SCAN_STATUS | r | 0 busy, 1 done, 2 error, 5:4 error code, 11:8 end of reach (trim high, trim low, delay early, delay late) | 0 |
+| 23 | SCAN_WORDS | rw | 15:0 words counted at each point | 256 |
+| 24 | SCAN_POINT | rw | 8:0 signed trim offset in steps, 22:16 delay code, for the point mode | 0, 64 |
+| 25 | SCAN_TRIM_HIGH | r | edge, see below | 0 |
+| 26 | SCAN_TRIM_LOW | r | edge | 0 |
+| 27 | SCAN_DELAY_EARLY | r | edge | 0 |
+| 28 | SCAN_DELAY_LATE | r | edge | 0 |
+| 29 | SCAN_ERRORS_PREV0 | r | 20:0 errors of the last point measured whose bit four UI earlier was 0 | 0 |
+| 30 | SCAN_ERRORS_PREV1 | r | 20:0 the same after a 1 | 0 |
 
 The CTLE and delay codes have no logic-driven value, so their registers are the codes themselves.
 The logic keeps running under an override, and a released code returns to the logic's own value.
+
+## Margin scan
+
+The scan finds the inner edges of the error-free region around the trained point. Voltage is
+stepped by adding the same offset of s trim steps to each of the four data trims, with the delay at
+its trained code. The edge slicers keep their trims. Time is stepped by moving the data-clock delay
+code, with the trims at their calibrated values. The host starts the scan by writing 1 to
+SCAN_CONTROL while the sequencer is in LOCKED, and polls SCAN_STATUS until busy falls.
+
+**Reference.** Errors are counted against a PRBS generator of the scan's own, on the pattern that
+CONTROL bit 2 selects for the checker. At the trained point the generator is loaded from the
+received bits, predicting each word from the one before, until 8 words in a row are predicted
+exactly and are not all zero. From then on it runs free at 32 bits a word, so every wrong bit is
+one error.
+
+**Classes.** A bit is counted by the expected bit four UI earlier, which is the last decision of the
+same quarter-rate slicer. A slicer that remembers its last decision has its threshold moved toward
+that decision, so each class has its own edge and their average is the edge of the slicer without
+memory. On the tt model the two classes differ by up to 5 steps in trim even though its hysteresis
+is negligible, because the bit four UI earlier also shifts the eye through the residual ISI.
+
+**Walk.** At each point the codes are set, 8 words pass, and SCAN_WORDS words are counted. The
+directions are walked in the order trim high, trim low, delay early and delay late, one step at a
+time from the trained point. The edge of a class is the last step at which it had no error. A
+direction ends when both classes have seen errors, or at the last code in reach. The reach is:
+
+- trim high, 127 less the highest data trim, and trim low, -128 less the lowest, so that every trim
+  stays in range,
+- delay early, down to code 0, and delay late, up to code 127.
+
+A direction that ends at its reach with a class still error-free sets its end bit. After the last
+direction the trained codes come back, and the scan reports done once the reference has been loaded
+again there.
+
+**Point mode.** Writing 3 to SCAN_CONTROL measures the one point in SCAN_POINT, a trim offset and an
+absolute delay code, and leaves its counts in SCAN_ERRORS_PREV0 and SCAN_ERRORS_PREV1. The edge
+registers keep the result of the last full scan. The training harness sweeps a grid this way.
+
+**Edge registers.** Every edge is signed from the trained point, negative for trim low and delay
+early.
+
+| Bits | Field |
+|---|---|
+| 9:0 | average of the two classes, signed, in half steps |
+| 19:10 | edge after a 0, signed steps |
+| 29:20 | edge after a 1, signed steps |
+| 31 | the direction ended at its reach with a class error-free |
+
+**Errors and timing.** Each point takes SCAN_WORDS + 8 words. The walk on the tt model took about
+580 µs at 256 words a point.
+
+| Error code | Cause | Codes after it |
+|---|---|---|
+| 1 | started outside LOCKED, or the sequencer left LOCKED during the scan (restart) | trained |
+| 2 | SCAN_WORDS is 0, or the point lies outside the trim reach | unchanged |
+| 3 | lock lost: no load of the reference at the trained point within 4095 words | trained |
+
+Reset stops a running scan, clears every result, and puts the codes back to their reset values
+with the rest of the logic.
+
+### Hazards
+
+The CDR keeps running through the scan, because the ring's fine LSB is 250 to 500 ppm and a held
+fine code would take the phase off the eye within microseconds. The scan must then live with the
+loop's reaction to the errors it causes:
+
+- Errors disturb the phase votes, and a point with no transitions at all (a trim far above the eye
+  gives only zeros) gives no votes, so the phase drifts at up to one fine LSB of frequency. A slip
+  of one UI would leave the free-running reference a bit off. After every point with errors the
+  scan therefore returns to the trained point, waits 64 words for the loop to pull in, and loads the
+  reference again. A point without errors cannot have slipped, so the walk goes straight on.
+- The lock windows see the scan's errors. The sequencer ignores them while the scan is busy and
+  skips the first window after it, so the scan never starts a relock and `locked` stays high.
+- The checker sees the same errors and counts them in ERROR_COUNT. In the PRBS test mode `locked`
+  therefore drops during the scan.
+- The host must hold DELAY, the trims, SCAN_WORDS and SCAN_POINT steady while the scan is busy,
+  since the scan reads them as it goes.
 
 ## Benches
 
 | Bench | Simulator | Checks |
 |---|---|---|
-| `tb/train.sv` | Verilator | training harness for `benches/rxbench/training.py`, prints the lock figures and writes the trace |
+| `tb/train.sv` | Verilator | training harness for `benches/rxbench/training.py`, prints the lock figures and writes the trace, and with `+scan=1` runs the margin scan after them |
 | `tb/logic_tb.sv` | Verilator | one case a run, each with its own pass or fail line |
 | `tb/reset_tb.sv` | Icarus | every output bit in and after reset and every register bit read over the bus, X or Z counted, with all inputs unknown in reset and random after it. A `demux_rst` still high 1 µs after reset with no clk250 counts as one more unknown bit |
 
@@ -188,6 +277,44 @@ or crash.
 | edge_late | edge word four bits late | FAILED with code 7, never locked |
 | fine_fold | fine MSB at half weight between logic and model | FAILED with code 4 |
 | payload_lock | checker switched to PRBS31 on PRBS7 data after training | `locked` holds for 20 µs, then drops in the PRBS test mode |
+| scan_eye | transmitter +300 ppm, scan after lock | every class edge within 2 codes of the model's own eye, no end of reach, no relock, codes restored |
+| scan_reset | reset during the delay-late direction | codes at their reset values in reset and after it, scan results cleared, locked again with error code 0 |
+| scan_point | transmitter -300 ppm, point mode | no error at the trained point, the ones counted exactly at the top of the trim reach, the point's codes on the ports, a point out of reach refused with code 2 |
+| scan_prbs31 | PRBS test mode on PRBS31, point mode | no error at the trained point, 3900 to 4300 of 8192 bits counted at the top of the trim reach |
+
+**Model eye for scan_eye.** Before the scan, the bench reads the four data-slicer inputs from the
+model for 1024 words at the trained point, without the slicer noise. Each sample is classed by its
+slicer's previous decision like the scan's bits. The voltage edge of a class is the last trim step
+that every sample clears, from the smallest distance between a sample and its slicer's threshold.
+The time edge is found by evaluating the model's slicer input at the sampling instants that the
+other delay codes would give (the delay table of the parameter file), with the trims calibrated.
+The tolerance of 2 codes is one step for the slicer noise of 1 mV rms (0.45 trim steps), which moves
+the first error by about a step, and one for the scan's 256-word windows, which see other aggressor
+patterns than the 1024 words of the measurement. A swapped class, a wrong sign or a step of the
+wrong size shows as 4 codes or more.
+
+### Training harness scan
+
+With `+scan=1` the harness writes SCAN_WORDS, starts the scan over the bus once locked, and polls
+until it ends, with a limit of 1024 points. After the lock figures it prints:
+
+| Figure | Meaning |
+|---|---|
+| scan_done | 1 when the scan ended |
+| scan_error | error code, 0 when the scan succeeded |
+| scan_words | words counted at each point |
+| scan_delay_code | trained delay code |
+| scan_trim_high, scan_trim_low | average of the two classes, signed steps from the calibrated trims, may be a half |
+| scan_trim_high_prev0, scan_trim_high_prev1, scan_trim_low_prev0, scan_trim_low_prev1 | the class edges |
+| scan_delay_early, scan_delay_late | average of the two classes, signed codes from the trained delay |
+| scan_us | simulated time of the scan |
+
+`+scan_words=N` sets the words a point (256 by default). `+scan_grid=FILE` implies `+scan` and then
+measures every point of a grid in point mode, in steps of `+grid_trim_step=N` and
+`+grid_delay_step=N` (4 and 4 by default) from the trained point over the whole reach of the codes.
+It writes FILE as CSV with the header `trim_offset,delay_code,words,errors_prev0,errors_prev1`, and
+stops with a fatal error on a point that the scan does not measure. Without `+scan` the output is
+the lock figures alone.
 
 ## Results on the model
 
