@@ -22,6 +22,7 @@ module margin_scan #(
   output logic [1:0]        error_code,
   output logic signed [8:0] trim_offset,
   output logic [6:0]        delay,
+  output logic              wrong_word,     // the last word counted had an error
   output logic [63:0]       edges,          // steps of direction d, class c in [16*d + 8*c +: 8]
   output logic [3:0]        at_end,         // direction stopped at the end of its codes
   output logic [20:0]       errors_prev0,   // last point measured, by the bit four UI before
@@ -92,6 +93,9 @@ module margin_scan #(
   logic [3:0]  clean_run;
   logic [11:0] waited;
   logic [7:0]  edge_steps [4][2];
+  logic        at_point;
+
+  assign at_point = state == MOVE || state == COUNT || state == NEXT;
 
   // REFERENCE
   // In SYNC the reference predicts each word from the one before, as the checker does out of
@@ -114,16 +118,18 @@ module margin_scan #(
     if (!rst_n) begin
       reference     <= '0;
       last_expected <= '0;
+      wrong_word    <= 1'b0;
     end else begin
       reference     <= state == SYNC ? data_word[31:1] : expected[31:1];
       last_expected <= expected[31:28];
+      wrong_word    <= at_point && wrong != 32'd0;
     end
 
   // CODES
   always_comb begin
     trim_offset = '0;
     delay       = trained_delay;
-    if (state == MOVE || state == COUNT || state == NEXT) begin
+    if (at_point) begin
       if (point) begin
         trim_offset = point_trim;
         delay       = point_delay;

@@ -163,13 +163,13 @@ module rx_logic (
   );
 
   // CDR
-  logic              cdr_load, cdr_run, cdr_track;
+  logic              cdr_load, cdr_run, cdr_track, scan_wrong_word;
   logic [7:0]        cdr_fine;
   logic              balanced, balance_ready, lock_ok, lock_ready, misaligned;
 
   cdr loop (
     .clk(word_clk), .rst_n(word_rst_n), .data_word(data_word), .edge_word(edge_word),
-    .load(cdr_load), .initial_fine(search_fine), .run(cdr_run), .track(cdr_track),
+    .load(cdr_load), .initial_fine(search_fine), .run(cdr_run), .track(cdr_track), .hold(scan_wrong_word),
     .fine(cdr_fine), .balanced(balanced), .balance_ready(balance_ready),
     .lock_ok(lock_ok), .lock_ready(lock_ready), .misaligned(misaligned)
   );
@@ -202,7 +202,8 @@ module rx_logic (
 
   // MARGIN SCAN
   // The CDR keeps running through the scan, since a held fine code drifts off the eye within a
-  // few microseconds.
+  // few microseconds. Its integrator skips the vote of every word that the scan finds wrong,
+  // because votes on wrong bits are biased and walk the ring off frequency for good.
   logic [31:0]       base_trim;
   logic signed [8:0] scan_trim_offset;
   logic [6:0]        scan_delay;
@@ -217,7 +218,8 @@ module rx_logic (
     .lane_locked(state == 3'd6), .pattern(pattern && (trained || prbs_test)), .data_word(data_word),
     .base_trim(base_trim), .trained_delay(host_delay),
     .busy(scan_busy), .done(scan_done), .error_code(scan_error_code),
-    .trim_offset(scan_trim_offset), .delay(scan_delay), .edges(scan_edges), .at_end(scan_at_end),
+    .trim_offset(scan_trim_offset), .delay(scan_delay), .wrong_word(scan_wrong_word),
+    .edges(scan_edges), .at_end(scan_at_end),
     .errors_prev0(scan_errors_prev0), .errors_prev1(scan_errors_prev1)
   );
 

@@ -108,7 +108,8 @@ loads, which is less than three word clocks after the earliest bit of the word w
 | Acquisition | 4 codes | 1/16 code a vote | about 0.04 UI at 300 ppm a code |
 | Tracking | 1 code | 1/64 code a vote | one fine LSB, about 0.01 UI |
 
-The sign was checked on the model. With this polarity the loop holds `phase_error_ui` near zero,
+While the margin scan is at a point, the integrator skips the vote of every word that the scan
+found wrong (see the margin scan). The sign was checked on the model. With this polarity the loop holds `phase_error_ui` near zero,
 and with early and late swapped (the planted fault) it slips cycles after the gear change and never
 passes the PRBS step.
 
@@ -233,11 +234,16 @@ The CDR keeps running through the scan, because the ring's fine LSB is 250 to 50
 fine code would take the phase off the eye within microseconds. The scan must then live with the
 loop's reaction to the errors it causes:
 
-- Errors disturb the phase votes, and a point with no transitions at all (a trim far above the eye
-  gives only zeros) gives no votes, so the phase drifts at up to one fine LSB of frequency. A slip
-  of one UI would leave the free-running reference a bit off. After every point with errors the
-  scan therefore returns to the trained point, waits 64 words for the loop to pull in, and loads the
-  reference again. A point without errors cannot have slipped, so the walk goes straight on.
+- Votes on wrong bits are biased. In a grid on the tt model they walked the integrator up by about
+  2.5 codes (750 ppm) at each point outside the eye, and after five such points the loop could no
+  longer pull the ring back, so the scan ended with code 3. The CDR's integrator therefore skips
+  the vote of every word in which the scan found an error, while the proportional path keeps all
+  of them.
+- At a point with no transitions (a trim far above the eye gives only zeros) there are no votes, so
+  the phase drifts at up to one fine LSB of frequency. A slip of one UI would leave the free-running
+  reference a bit off. After every point with errors the scan therefore returns to the trained
+  point, waits 64 words for the loop to pull in, and loads the reference again. A point without
+  errors cannot have slipped, so the walk goes straight on.
 - The lock windows see the scan's errors. The sequencer ignores them while the scan is busy and
   skips the first window after it, so the scan never starts a relock and `locked` stays high.
 - The checker sees the same errors and counts them in ERROR_COUNT. In the PRBS test mode `locked`
@@ -375,10 +381,14 @@ generic cell is left after it, and runs `check -assert`.
 
 | Figure | Value |
 |---|---|
-| Cells | 6602 |
-| Flip-flops | 1115 (1063 dfrtp, 52 dfstp) |
-| Area | 62 810 µm² |
+| Cells | 8992 |
+| Flip-flops | 1350 (1295 dfrtp, 55 dfstp) |
+| Area | 82 163 µm² |
 | Latches | 0 |
+
+The margin scan added 2390 cells and 19 350 µm² to the 6602 cells and 62 810 µm² of the logic
+without it. Most of it is in the 235 new flip-flops, the two 32-bit error counts with their 21-bit
+sums, the scan's own PRBS reference and the signed edge fields of the read mux.
 
 Two warnings remain, both from ABC:
 
