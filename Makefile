@@ -1,7 +1,7 @@
 PYTHON ?= python3
 STAMP := build/.setup
 
-.PHONY: all setup channel logic model layout model-params-tt test lane-tt blocks-tt signoff pending clean
+.PHONY: all setup channel logic model layout model-params-tt scan-tt test lane-tt blocks-tt signoff pending clean
 
 all: channel logic model layout
 
@@ -92,6 +92,17 @@ build/layout/tia.png: build/layout/tia.gds layout/plot.py
 model-params-tt: $(STAMP) channel logic model
 	signoff sim signoff/lane.toml blocks --corner tt
 	$(PYTHON) benches/rxbench/model_fit.py --typical model/params_tt.txt --run build/signoff/lane.sim.blocks/spec/blocks/tt
+
+# MARGIN SCAN
+# The scan and a grid of points on the typical model, at the CTLE codes of its pulses. The grid
+# takes about 8 minutes.
+CTLE_TT = $(shell awk '$$1 == "ctle" {print "+ctle1=" $$2, "+ctle2=" $$3}' model/params_tt.txt)
+
+scan-tt: logic
+	mkdir -p build/scan
+	build/logic/train/Vtrain +verilator+quiet +params=$(CURDIR)/model/params_tt.txt $(CTLE_TT) \
+	  +scan_grid=build/scan/grid_tt.csv > build/scan/scan_tt.txt
+	cat build/scan/scan_tt.txt
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

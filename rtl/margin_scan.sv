@@ -22,7 +22,7 @@ module margin_scan #(
   output logic [1:0]        error_code,
   output logic signed [8:0] trim_offset,
   output logic [6:0]        delay,
-  output logic              wrong_word,     // the last word counted had an error
+  output logic              wrong_word,     // the previous word at a point had an error
   output logic [63:0]       edges,          // steps of direction d, class c in [16*d + 8*c +: 8]
   output logic [3:0]        at_end,         // direction stopped at the end of its codes
   output logic [20:0]       errors_prev0,   // last point measured, by the bit four UI before

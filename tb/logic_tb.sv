@@ -599,7 +599,8 @@ module logic_tb;
         pass = locked;
         wait_us(1.0);
         write_register(SCAN_CONTROL, 32'h1);
-        while (!(dut.scan.direction == 3'd3 && dut.scan.state == 3'd5) && now_us() < 2000.0)
+        repeat (4) @(posedge word_clk);
+        while (!(dut.scan.direction == 3'd3 && dut.scan.state == 3'd5) && dut.scan_busy)
           wait_us(0.1);
         moved = delay != 7'd64 && trim[31:0] == dut.base_trim;
         #1000 rst_n = 1'b0;
@@ -629,6 +630,7 @@ module logic_tb;
         logic [31:0] base;
         int          top, inside0, inside1, above0, above1, refused;
         logic        codes_ok;
+        real         point_us;
         wait_lock(60.0);
         pass = locked;
         wait_us(1.0);
@@ -649,15 +651,16 @@ module logic_tb;
         // the threshold sits above every one, so each one is an error and no zero is
         write_register(SCAN_POINT, {9'd0, delay + 7'd8, 7'd0, 9'(top)});
         write_register(SCAN_CONTROL, 32'h3);
-        while (dut.scan.state != 3'd5)
+        repeat (4) @(posedge word_clk);
+        while (dut.scan.state != 3'd5 && dut.scan_busy)
           @(posedge word_clk);
         codes_ok = delay == dut.host_delay + 7'd8;
         for (int k = 0; k < 4; k++)
           codes_ok = codes_ok && trim[8*k +: 8] == base[8*k +: 8] + 8'(top) && trim[32 + 8*k +: 8] == dut.cal_trim[32 + 8*k +: 8];
-        repeat (2) @(negedge word_clk);
+        point_us = now_us();
         do
           read_register(SCAN_STATUS, status);
-        while (status[0]);
+        while (status[0] && now_us() < point_us + 100.0);
         read_register(SCAN_ERRORS_PREV0, errors_prev0);
         read_register(SCAN_ERRORS_PREV1, errors_prev1);
         above0 = errors_prev0;

@@ -15,8 +15,9 @@ CDR on the fine code, and PRBS7 to finish. A real-number model of the lane (`mod
 fitted at each corner from the block simulations of the same bench run, and the logic trains on it.
 The transistor lane then runs at the codes that the logic found. The TIA is drawn (`layout/`), and every
 bench simulates its extraction, while the other blocks are still schematics with estimated wire loads.
-The OpenROAD flow, the margin scan, the jitter-tolerance estimate and the datasheet are not built yet
-and stand in `signoff/pending`.
+The logic holds the margin scan, which is checked on the model by the logic bench, but its comparison
+with the transistor eye (rows `scan_height` and `scan_width`), the OpenROAD flow, the jitter-tolerance
+estimate and the datasheet are not built yet and stand in `signoff/pending`.
 
 ## Block diagram
 

@@ -373,6 +373,41 @@ With the planted fault `tests/faults/cdr_pd_swapped.patch` applied to a copy of 
 `make logic` run there, the same bench failed 14 of its 18 cases (every case that needs lock). The
 loop slipped 1 to 36 cycles after the gear change, and training ended in the PRBS time-out (code 9).
 
+### Margin scan on the model
+
+These runs use the fitted typical set `model/params_tt.txt` (CTLE 6 and 0) with the seeds at their
+defaults. `make scan-tt` runs the training harness with `+scan_grid`. Its walk took 579 µs of
+simulated time at 256 words a point and about 20 s of CPU (the harness locks in about 1.2 s). The
+grid of 2016 points, in steps of 4 over trim offsets -124 to 124 and delay codes 0 to 124, took
+430 s of CPU.
+
+| Direction | After a 0 | After a 1 | Average |
+|---|---|---|---|
+| Trim high (steps) | 29 | 34 | 31.5 |
+| Trim low (steps) | -30 | -28 | -29.0 |
+| Delay early (codes) | | | -32.0 |
+| Delay late (codes) | | | 32.0 |
+
+With 2.2 mV a trim step and the delay table of the parameter set, the error-free region reaches
+about 69 mV up and 64 mV down, 0.41 UI early and 0.40 UI late of the trained point. The harness
+prints the class edges of the trims only. The grid agrees with the walk: at the trained delay
+its error-free trim offsets run from -28 to 28, and at the calibrated trims its error-free delay
+codes run from 32 to 96.
+
+`signoff sim signoff/lane.toml logic` passed all 22 cases in 76 s. The scan cases read:
+
+| Case | Result |
+|---|---|
+| scan_eye | scan 575 µs, class edges against the eye: high 29, 34 (eye 29, 34), low -31, -28 (-31, -28), early -32, -32 (-31, -31), late 31, 30 (30, 30), largest difference 1 |
+| scan_reset | codes at reset values, results cleared, locked again 35.5 µs after the reset |
+| scan_point | 0 and 0 errors at the trained point, 2063 and 2069 at trim offset 127 |
+| scan_prbs31 | 0 errors at the trained point, 4115 of 8192 bits at trim offset 127 |
+
+Four more runs of scan_eye by hand (noise seeds 2 to 4, the transmitter at ±300 ppm and half a UI,
+the reference 5 ns later) gave largest differences of 1, 2, 1 and 1. Before the integrator skipped
+the scan's error words, the grid lost lock at trim offset -60 and delay code 16, the fifth point of
+that row outside the eye, with the integrator 11 codes above its trained value.
+
 ## Synthesis
 
 `make logic` synthesises `rx_logic` with Yosys (read_slang) for sky130_fd_sc_hd at tt, 1.8 V, 25 °C,
