@@ -184,8 +184,8 @@ exactly and are not all zero. From then on it runs free at 32 bits a word, so ev
 one error.
 
 **Classes.** A bit is counted by the expected bit four UI earlier, which is the last decision of the
-same quarter-rate slicer. A slicer that remembers its last decision has its threshold moved toward
-that decision, so each class has its own edge and their average is the edge of the slicer without
+same quarter-rate slicer. A slicer that remembers its last decision has its threshold moved so as to
+repeat it, so each class has its own edge and their average is the edge of the slicer without
 memory. On the tt model the two classes differ by up to 5 steps in trim even though its hysteresis
 is negligible, because the bit four UI earlier also shifts the eye through the residual ISI.
 
@@ -216,14 +216,15 @@ early.
 | 29:20 | edge after a 1, signed steps |
 | 31 | the direction ended at its reach with a class error-free |
 
-**Errors and timing.** Each point takes SCAN_WORDS + 8 words. The walk on the tt model took about
-580 µs at 256 words a point.
+**Errors.** Each point takes SCAN_WORDS + 8 words, and a point with errors another 64 words and a
+reload of the reference at the trained point (see the hazards below). An error leaves the trained
+codes on the ports.
 
-| Error code | Cause | Codes after it |
-|---|---|---|
-| 1 | started outside LOCKED, or the sequencer left LOCKED during the scan (restart) | trained |
-| 2 | SCAN_WORDS is 0, or the point lies outside the trim reach | unchanged |
-| 3 | lock lost: no load of the reference at the trained point within 4095 words | trained |
+| Error code | Cause |
+|---|---|
+| 1 | started outside LOCKED, or the sequencer left LOCKED during the scan (restart) |
+| 2 | SCAN_WORDS is 0, or the point lies outside the trim reach |
+| 3 | lock lost: no load of the reference at the trained point within 4095 words |
 
 Reset stops a running scan, clears every result, and puts the codes back to their reset values
 with the rest of the logic.
@@ -235,8 +236,8 @@ fine code would take the phase off the eye within microseconds. The scan must th
 loop's reaction to the errors it causes:
 
 - Votes on wrong bits are biased. In a grid on the tt model they walked the integrator up by about
-  2.5 codes (750 ppm) at each point outside the eye, and after five such points the loop could no
-  longer pull the ring back, so the scan ended with code 3. The CDR's integrator therefore skips
+  2.3 codes (about 700 ppm) at each point outside the eye, 11 codes over five points, and the loop
+  could then no longer pull the ring back, so the scan ended with code 3. The CDR's integrator therefore skips
   the vote of every word in which the scan found an error, while the proportional path keeps all
   of them.
 - At a point with no transitions (a trim far above the eye gives only zeros) there are no votes, so
@@ -372,12 +373,14 @@ the nearer band).
 With the planted fault `tests/faults/cdr_pd_swapped.patch` applied to a copy of the tree and
 `make logic` run there, the same bench failed 14 of its 18 cases (every case that needs lock). The
 loop slipped 1 to 36 cycles after the gear change, and training ended in the PRBS time-out (code 9).
+With the four scan cases added, the bench on the faulty copy failed 18 of 22 cases, the scan cases
+among them with the scan refused (code 1) since the lane never locked.
 
 ### Margin scan on the model
 
 These runs use the fitted typical set `model/params_tt.txt` (CTLE 6 and 0) with the seeds at their
 defaults. `make scan-tt` runs the training harness with `+scan_grid`. Its walk took 579 µs of
-simulated time at 256 words a point and about 20 s of CPU (the harness locks in about 1.2 s). The
+simulated time at 256 words a point and 14.6 s of CPU (15.9 s for the run, of which 1.3 s to lock). The
 grid of 2016 points, in steps of 4 over trim offsets -124 to 124 and delay codes 0 to 124, took
 430 s of CPU.
 
@@ -394,7 +397,7 @@ prints the class edges of the trims only. The grid agrees with the walk: at the 
 its error-free trim offsets run from -28 to 28, and at the calibrated trims its error-free delay
 codes run from 32 to 96.
 
-`signoff sim signoff/lane.toml logic` passed all 22 cases in 76 s. The scan cases read:
+`signoff sim signoff/lane.toml logic` passed all 22 cases in about 80 s. The scan cases read:
 
 | Case | Result |
 |---|---|
@@ -406,7 +409,7 @@ codes run from 32 to 96.
 Four more runs of scan_eye by hand (noise seeds 2 to 4, the transmitter at ±300 ppm and half a UI,
 the reference 5 ns later) gave largest differences of 1, 2, 1 and 1. Before the integrator skipped
 the scan's error words, the grid lost lock at trim offset -60 and delay code 16, the fifth point of
-that row outside the eye, with the integrator 11 codes above its trained value.
+that row outside the eye.
 
 ## Synthesis
 
@@ -422,8 +425,9 @@ generic cell is left after it, and runs `check -assert`.
 | Latches | 0 |
 
 The margin scan added 2390 cells and 19 350 µm² to the 6602 cells and 62 810 µm² of the logic
-without it. Most of it is in the 235 new flip-flops, the two 32-bit error counts with their 21-bit
-sums, the scan's own PRBS reference and the signed edge fields of the read mux.
+without it. Most of it is in the 235 new flip-flops, the two population counts of the 32-bit error
+word with their 21-bit sums, the scan's own PRBS reference and the signed edge fields of the read
+mux.
 
 Two warnings remain, both from ABC:
 
