@@ -19,6 +19,11 @@ VERILATOR_FINISH = re.compile(r"^- \S+: Verilog \$finish$")
 ICARUS_FINISH = re.compile(r"^\S+: \$finish called at \d+ \(\w+\)$")
 
 TARGET_MHZ = 500.0          # ring for 2 GBd at four bits a ring period
+# cases that run on a copy of the parameter file with these lines replaced
+PARAM_CHANGES = {
+    # a slicer that still remembers its last decision, at the largest hysteresis of the design review
+    "scan_hysteresis": {"slicer_hysteresis_v": "0.008"},
+}
 EVENT_US = 70.0             # phase step or data stop, after lock in every case
 MEASURED_CODES = (64, 128)
 
@@ -131,7 +136,28 @@ def case_plan(places):
         ("scan_reset", 0.0, 0.0, []),
         ("scan_point", 0.0, -300.0, []),
         ("scan_prbs31", 0.0, 0.0, ["+pattern=prbs31"]),
+        ("scan_hysteresis", 0.0, 0.0, []),
     ]
+
+
+def derived_params(params, folder, changes):
+    """A copy of a parameter file in folder with the lines of the named parameters replaced."""
+    left = set(changes)
+    lines = []
+    for line in Path(params).read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields and fields[0] in changes:
+            if fields[0] not in left:
+                raise BenchError(f"{params} gives {fields[0]} twice")
+            lines.append(f"{fields[0]} {changes[fields[0]]}")
+            left.discard(fields[0])
+        else:
+            lines.append(line)
+    if left:
+        raise BenchError(f"{params} has no {', '.join(sorted(left))} to replace")
+    path = Path(folder) / f"params_{'_'.join(sorted(changes))}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path.resolve()
 
 
 # RUNS
@@ -187,7 +213,8 @@ def main(argv=None):
         failures = 0
         cases = 0
         for name, ref_ppm, tx_ppm, extra in case_plan(places):
-            passed, details = run_case(name, ref_ppm, tx_ppm, extra, params, workdir)
+            case_params = derived_params(params, workdir, PARAM_CHANGES[name]) if name in PARAM_CHANGES else params
+            passed, details = run_case(name, ref_ppm, tx_ppm, extra, case_params, workdir)
             cases += 1
             if not passed:
                 failures += 1

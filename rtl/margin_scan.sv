@@ -25,7 +25,7 @@ module margin_scan #(
   output logic              wrong_word,     // the previous word at a point had an error
   output logic [63:0]       edges,          // steps of direction d, class c in [16*d + 8*c +: 8]
   output logic [3:0]        at_end,         // direction stopped at the end of its codes
-  output logic [20:0]       errors_prev0,   // last point measured, by the bit four UI before
+  output logic [20:0]       errors_prev0,   // last point, by the bit decided four UI before
   output logic [20:0]       errors_prev1
 );
 
@@ -99,16 +99,18 @@ module margin_scan #(
 
   // REFERENCE
   // In SYNC the reference predicts each word from the one before, as the checker does out of
-  // sync. Elsewhere it runs free, so that every wrong bit counts once.
+  // sync. Elsewhere it runs free, so that every wrong bit counts once. An error is classed by the
+  // bit that its slicer decided four UI before, as received, because that decision sets the
+  // slicer's threshold even when it was itself wrong.
   logic [30:0] reference;
-  logic [3:0]  last_expected;         // bits 31:28 of the previous expected word
+  logic [3:0]  last_received;         // bits 31:28 of the previous word
   logic [31:0] expected, wrong, earlier;
   logic [5:0]  wrong_prev0, wrong_prev1;
   logic        clean;
 
   assign expected    = extend(reference, pattern);
   assign wrong       = expected ^ data_word;
-  assign earlier     = {expected[27:0], last_expected};
+  assign earlier     = {data_word[27:0], last_received};
   assign wrong_prev0 = ones(wrong & ~earlier);
   assign wrong_prev1 = ones(wrong & earlier);
   // an all-zero word satisfies both recurrences
@@ -117,11 +119,11 @@ module margin_scan #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       reference     <= '0;
-      last_expected <= '0;
+      last_received <= '0;
       wrong_word    <= 1'b0;
     end else begin
       reference     <= state == SYNC ? data_word[31:1] : expected[31:1];
-      last_expected <= expected[31:28];
+      last_received <= data_word[31:28];
       wrong_word    <= at_point && wrong != 32'd0;
     end
 

@@ -539,8 +539,9 @@ module logic_tb;
       // A scan on the model, against the model's own eye over 1024 words at the trained point.
       // Each edge must lie within SCAN_TOLERANCE codes of the eye, because the slicer noise of
       // 1 mV rms (0.45 trim steps) moves the first error by about a step either way, and the
-      // scan's 256-word windows see other aggressor patterns than the measurement does.
-      "scan_eye": begin
+      // scan's 256-word windows see other aggressor patterns than the measurement does. The bench
+      // runs scan_hysteresis on a parameter file whose slicers keep 8 mV of hysteresis.
+      "scan_eye", "scan_hysteresis": begin
         logic [31:0] status, high, low, early, late;
         int          expected [4][2], found [4][2], worst;
         real         scan_us;
@@ -665,9 +666,9 @@ module logic_tb;
         read_register(SCAN_ERRORS_PREV1, errors_prev1);
         above0 = errors_prev0;
         above1 = errors_prev1;
-        // 8192 bits of PRBS7 hold 2061 to 2067 ones after a zero four bits earlier, 2058 to 2070 after a one
-        pass = pass && status[2:0] == 3'b010 && codes_ok && above0 >= 2061 && above0 <= 2067
-               && above1 >= 2058 && above1 <= 2070;
+        // Every slicer decides zeros alone, so every error follows a zero. 8192 bits of PRBS7 hold
+        // 4123 to 4133 ones.
+        pass = pass && status[2:0] == 3'b010 && codes_ok && above0 >= 4123 && above0 <= 4133 && above1 == 0;
 
         write_register(SCAN_POINT, {9'd0, delay, 7'd0, 9'(top + 1)});
         run_scan(32'h3, 100.0, status);

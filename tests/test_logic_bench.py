@@ -97,3 +97,40 @@ def test_ctle_line_with_one_code_fails(tmp_path):
     params.write_text("ctle 5\n")
     with pytest.raises(logic.BenchError, match="two codes"):
         logic.ctle_codes(params)
+
+
+# PARAMETER COPIES
+
+def test_derived_params_replace_only_the_named_line(tmp_path):
+    path = logic.derived_params(CASES / "params_small.txt", tmp_path, {"slicer_hysteresis_v": "0.008"})
+    lines = path.read_text().splitlines()
+    original = text("params_small.txt").splitlines()
+    assert len(lines) == len(original)
+    assert lines[3] == "slicer_hysteresis_v 0.008"
+    assert [line for k, line in enumerate(lines) if k != 3] == [line for k, line in enumerate(original) if k != 3]
+
+
+def test_derived_params_skip_a_name_in_a_comment(tmp_path):
+    path = logic.derived_params(CASES / "params_small.txt", tmp_path, {"slicer_noise_v": "0.002"})
+    lines = path.read_text().splitlines()
+    assert lines[4] == "# slicer_noise_v 0.5"
+    assert lines[5] == "slicer_noise_v 0.002"
+
+
+def test_derived_params_fail_on_a_missing_name(tmp_path):
+    with pytest.raises(logic.BenchError, match="no slicer_offset_v"):
+        logic.derived_params(CASES / "params_small.txt", tmp_path, {"slicer_offset_v": "0"})
+
+
+def test_derived_params_fail_on_a_name_given_twice(tmp_path):
+    doubled = tmp_path / "doubled.txt"
+    doubled.write_text(text("params_small.txt") + "slicer_hysteresis_v 1e-3\n")
+    with pytest.raises(logic.BenchError, match="twice"):
+        logic.derived_params(doubled, tmp_path, {"slicer_hysteresis_v": "0.008"})
+
+
+def test_every_changed_parameter_set_belongs_to_a_case():
+    places = logic.ring_places(logic.parse_measure(text("measure.log")))
+    names = [case[0] for case in logic.case_plan(places)]
+    assert logic.PARAM_CHANGES
+    assert all(name in names for name in logic.PARAM_CHANGES)

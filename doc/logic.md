@@ -163,8 +163,8 @@ override value in [7:0], the code on the port in [23:16] and the enable in bit 3
 | 26 | SCAN_TRIM_LOW | r | edge | 0 |
 | 27 | SCAN_DELAY_EARLY | r | edge | 0 |
 | 28 | SCAN_DELAY_LATE | r | edge | 0 |
-| 29 | SCAN_ERRORS_PREV0 | r | 20:0 errors of the last point measured whose bit four UI earlier was 0 | 0 |
-| 30 | SCAN_ERRORS_PREV1 | r | 20:0 the same after a 1 | 0 |
+| 29 | SCAN_ERRORS_PREV0 | r | 20:0 errors of the last point measured whose slicer had decided 0 four UI earlier | 0 |
+| 30 | SCAN_ERRORS_PREV1 | r | 20:0 the same after a decided 1 | 0 |
 
 The CTLE and delay codes have no logic-driven value, so their registers are the codes themselves.
 The logic keeps running under an override, and a released code returns to the logic's own value.
@@ -183,11 +183,17 @@ received bits, predicting each word from the one before, until 8 words in a row 
 exactly and are not all zero. From then on it runs free at 32 bits a word, so every wrong bit is
 one error.
 
-**Classes.** A bit is counted by the expected bit four UI earlier, which is the last decision of the
-same quarter-rate slicer. A slicer that remembers its last decision has its threshold moved so as to
-repeat it, so each class has its own edge and their average is the edge of the slicer without
+**Classes.** An error is counted by the bit received four UI earlier, which is the last decision of
+the same quarter-rate slicer. A slicer that remembers its last decision has its threshold moved so
+as to repeat it, so each class has its own edge and their average is the edge of the slicer without
 memory. On the tt model the two classes differ by up to 5 steps in trim even though its hysteresis
 is negligible, because the bit four UI earlier also shifts the eye through the residual ISI.
+
+The class is taken from the received bit and not from the expected one. Once one class has errors,
+a wrong decision moves the threshold for the slicer's next bit, and an expected-bit class would
+count the errors that follow in the other class. With 8 mV of hysteresis this made the trim-low
+edge after a 0 read 4 steps inside the model's eye. At the edge of a class the two agree, since the
+bits before its first errors are right.
 
 **Walk.** At each point the codes are set, 8 words pass, and SCAN_WORDS words are counted. The
 directions are walked in the order trim high, trim low, delay early and delay late, one step at a
@@ -286,8 +292,9 @@ or crash.
 | payload_lock | checker switched to PRBS31 on PRBS7 data after training | `locked` holds for 20 µs, then drops in the PRBS test mode |
 | scan_eye | transmitter +300 ppm, scan after lock | every class edge within 2 codes of the model's own eye, no end of reach, no relock, codes restored |
 | scan_reset | reset during the delay-late direction | codes at their reset values in reset and after it, scan results cleared, locked again with error code 0 |
-| scan_point | transmitter -300 ppm, point mode | no error at the trained point, the ones counted exactly at the top of the trim reach, the point's codes on the ports, a point out of reach refused with code 2 |
+| scan_point | transmitter -300 ppm, point mode | no error at the trained point, every one counted after a decided 0 at the top of the trim reach (4123 to 4133 in 8192 bits of PRBS7), the point's codes on the ports, a point out of reach refused with code 2 |
 | scan_prbs31 | PRBS test mode on PRBS31, point mode | no error at the trained point, 3900 to 4300 of 8192 bits counted at the top of the trim reach |
+| scan_hysteresis | as scan_eye, on a copy of the parameter file with `slicer_hysteresis_v` at 8 mV | as scan_eye |
 
 **Model eye for scan_eye.** Before the scan, the bench reads the four data-slicer inputs from the
 model for 1024 words at the trained point, without the slicer noise. Each sample is classed by its
