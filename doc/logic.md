@@ -109,7 +109,9 @@ loads, which is less than three word clocks after the earliest bit of the word w
 | Tracking | 1 code | 1/64 code a vote | one fine LSB, about 0.01 UI |
 
 While the margin scan is at a point, the integrator skips the vote of every word that the scan
-found wrong (see the margin scan). The sign was checked on the model. With this polarity the loop holds `phase_error_ui` near zero,
+found wrong (see the margin scan).
+
+The sign was checked on the model. With this polarity the loop holds `phase_error_ui` near zero,
 and with early and late swapped (the planted fault) it slips cycles after the gear change and never
 passes the PRBS step.
 
@@ -243,9 +245,9 @@ loop's reaction to the errors it causes:
 
 - Votes on wrong bits are biased. In a grid on the tt model they walked the integrator up by about
   2.3 codes (about 700 ppm) at each point outside the eye, 11 codes over five points, and the loop
-  could then no longer pull the ring back, so the scan ended with code 3. The CDR's integrator therefore skips
-  the vote of every word in which the scan found an error, while the proportional path keeps all
-  of them.
+  could then no longer pull the ring back, so the scan ended with code 3. The CDR's integrator
+  therefore skips the vote of every word in which the scan found an error, while the proportional
+  path keeps all of them.
 - At a point with no transitions (a trim far above the eye gives only zeros) there are no votes, so
   the phase drifts at up to one fine LSB of frequency. A slip of one UI would leave the free-running
   reference a bit off. After every point with errors the scan therefore returns to the trained
@@ -304,8 +306,8 @@ The time edge is found by evaluating the model's slicer input at the sampling in
 other delay codes would give (the delay table of the parameter file), with the trims calibrated.
 The tolerance of 2 codes is one step for the slicer noise of 1 mV rms (0.45 trim steps), which moves
 the first error by about a step, and one for the scan's 256-word windows, which see other aggressor
-patterns than the 1024 words of the measurement. A swapped class, a wrong sign or a step of the
-wrong size shows as 4 codes or more.
+patterns than the 1024 words of the measurement. A swapped class in trim, a wrong sign or a step of
+the wrong size shows as 3 codes or more.
 
 ### Training harness scan
 
@@ -380,15 +382,15 @@ the nearer band).
 With the planted fault `tests/faults/cdr_pd_swapped.patch` applied to a copy of the tree and
 `make logic` run there, the same bench failed 14 of its 18 cases (every case that needs lock). The
 loop slipped 1 to 36 cycles after the gear change, and training ended in the PRBS time-out (code 9).
-With the four scan cases added, the bench on the faulty copy failed 18 of 22 cases, the scan cases
+With the five scan cases added, the bench on the faulty copy failed 19 of 23 cases, the scan cases
 among them with the scan refused (code 1) since the lane never locked.
 
 ### Margin scan on the model
 
 These runs use the fitted typical set `model/params_tt.txt` (CTLE 6 and 0) with the seeds at their
 defaults. `make scan-tt` runs the training harness with `+scan_grid`. Its walk took 579 µs of
-simulated time at 256 words a point and 14.6 s of CPU (15.9 s for the run, of which 1.3 s to lock). The
-grid of 2016 points, in steps of 4 over trim offsets -124 to 124 and delay codes 0 to 124, took
+simulated time at 256 words a point and 14.6 s of CPU (15.9 s for the run, of which 1.3 s to lock).
+The grid of 2016 points, in steps of 4 over trim offsets -124 to 124 and delay codes 0 to 124, took
 430 s of CPU.
 
 | Direction | After a 0 | After a 1 | Average |
@@ -404,14 +406,18 @@ prints the class edges of the trims only. The grid agrees with the walk: at the 
 its error-free trim offsets run from -28 to 28, and at the calibrated trims its error-free delay
 codes run from 32 to 96.
 
-`signoff sim signoff/lane.toml logic` passed all 22 cases in about 80 s. The scan cases read:
+`signoff sim signoff/lane.toml logic` passed all 23 cases in about 90 s. The scan cases read:
 
 | Case | Result |
 |---|---|
 | scan_eye | scan 575 µs, class edges against the eye: high 29, 34 (eye 29, 34), low -31, -28 (-31, -28), early -32, -32 (-31, -31), late 31, 30 (30, 30), largest difference 1 |
 | scan_reset | codes at reset values, results cleared, locked again 35.5 µs after the reset |
-| scan_point | 0 and 0 errors at the trained point, 2063 and 2069 at trim offset 127 |
+| scan_point | 0 and 0 errors at the trained point, 4132 and 0 at trim offset 127 |
 | scan_prbs31 | 0 errors at the trained point, 4115 of 8192 bits at trim offset 127 |
+| scan_hysteresis | scan 622 µs, high 25, 39 (eye 26, 38), low -34, -24 (-35, -24), early -31, -30 (-29, -30), late 31, 31 (31, 30), largest difference 2 |
+
+With 8 mV of hysteresis the trim classes spread by 14 and 10 steps, while their averages (32.0 and
+-29.0) stay within half a step of those of the tt set (31.5 and -29.5).
 
 Four more runs of scan_eye by hand (noise seeds 2 to 4, the transmitter at ±300 ppm and half a UI,
 the reference 5 ns later) gave largest differences of 1, 2, 1 and 1. Before the integrator skipped
@@ -426,13 +432,13 @@ generic cell is left after it, and runs `check -assert`.
 
 | Figure | Value |
 |---|---|
-| Cells | 8992 |
-| Flip-flops | 1350 (1295 dfrtp, 55 dfstp) |
-| Area | 82 163 µm² |
+| Cells | 8935 |
+| Flip-flops | 1346 (1291 dfrtp, 55 dfstp) |
+| Area | 82 372 µm² |
 | Latches | 0 |
 
-The margin scan added 2390 cells and 19 350 µm² to the 6602 cells and 62 810 µm² of the logic
-without it. Most of it is in the 235 new flip-flops, the two population counts of the 32-bit error
+The margin scan added 2333 cells and 19 561 µm² to the 6602 cells and 62 810 µm² of the logic
+without it. Most of it is in the 231 new flip-flops, the two population counts of the 32-bit error
 word with their 21-bit sums, the scan's own PRBS reference and the signed edge fields of the read
 mux.
 
