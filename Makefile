@@ -95,7 +95,7 @@ model-params-tt: $(STAMP) channel logic model
 
 # MARGIN SCAN
 # The scan and a grid of points on the typical model, at the CTLE codes of its pulses. The grid
-# takes about 8 minutes.
+# takes about 6 minutes of CPU.
 CTLE_TT = $(shell awk '$$1 == "ctle" {print "+ctle1=" $$2, "+ctle2=" $$3}' model/params_tt.txt)
 
 scan-tt: logic

@@ -391,7 +391,7 @@ These runs use the fitted typical set `model/params_tt.txt` (CTLE 6 and 0) with 
 defaults. `make scan-tt` runs the training harness with `+scan_grid`. Its walk took 579 µs of
 simulated time at 256 words a point and 14.6 s of CPU (15.9 s for the run, of which 1.3 s to lock).
 The grid of 2016 points, in steps of 4 over trim offsets -124 to 124 and delay codes 0 to 124, took
-430 s of CPU.
+339 s of CPU, and 184 of its points were error-free.
 
 | Direction | After a 0 | After a 1 | Average |
 |---|---|---|---|
