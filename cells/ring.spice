@@ -20,7 +20,11 @@ XRdn outb out bot vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58
 .subckt ring p0 p1 p2 p3 p4 p5 p6 p7 b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 ibias vdd vss
 
 * REFERENCE
-XM0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA sets ibias near 0.7 V
+* XR0 lifts the gate line by about 49 mV, which the band copies take as extra overdrive, and the lift
+* adds less as their own overdrive grows with temperature. The first copy falls by 5 % from 27 to 125 C,
+* which cancels the rise of the later mirrors and of the stages at a fixed code.
+XM0 ibias ibias sref vss sky130_fd_pr__nfet_01v8 L=1 W=10 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.5 times XB0a, gain back to 1 at 27 C with XR0
+XR0 sref vss vss sky130_fd_pr__res_high_po w=1 l=6.5 ; about 2.5 kohm with heads, sets the temperature coefficient
 
 * BIT INVERTERS
 XIb1p b1n b1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static code, minimum

@@ -189,9 +189,13 @@ simulation that could show it.
        temperature while locked. At tt, band 8, a fixed code moves 15.5 % from -40 to 125 C and 2.7 %
        for 5 % of supply, against 1.8 % and 7.6 % of fine range left either side of the lock point.
      - breaks reception over temperature
-     - Not fixed. It needs a fine DAC with more bits at the same LSB, or a band change while locked.
-     - Ring sweep at tt at -40, 27 and 125 C and at 1.71, 1.8 and 1.89 V (recorded in the note "Ring
-       fine range against temperature"). Listed as ``fine_range_drift`` in ``signoff/pending``.
+     - A res_high_po under the ring's reference diode gives the band current a falling temperature
+       coefficient. At tt and 1.8 V a fixed code now moves by at most 1.7 % (band 8) to 3.3 % (band 7,
+       fine 231) from -40 to 125 C, and every lock keeps its band with at least 0.66 % to spare. The
+       supply coefficient remains (+3.1 % and -3.4 % for +-5 %).
+     - Ring table rebuilt at tt at -40, 27, 65 and 125 C, and the ring rows at tt, ss and ff (recorded in
+       the note "Ring fine range against temperature"). Listed as ``fine_range_drift`` in
+       ``signoff/pending``.
    * - C3
      - With locked tied to the PRBS checker, a host that sends payload after training drops locked,
        and a reset under payload times out in PRBS sync.

@@ -142,8 +142,11 @@ Known shortfalls against the plan's block targets, none of them a row:
   RF still sets the bandwidth, which moves by 5 to 7 % for a 20 % step of RF. Rc1 was then chosen on
   the extraction (1.2 µm, about 390 Ω), the shortest that keeps the pair complex at every corner, and
   the slowest pole at ss is now 2.8 GHz against the 2.5 GHz target.
-- The ring cannot follow the full temperature range while locked (note "Ring fine range against
-  temperature"), which stands in `signoff/pending` as `fine_range_drift`.
+- The ring's reference now falls with temperature, so that at tt and 1.8 V a lane locked anywhere from
+  −40 to 125 °C keeps its band over the whole range with at least 0.66 % of fine range to spare (note
+  "Ring fine range against temperature"). The supply coefficient (+3.1 % and −3.4 % for ±5 %) and the
+  lock rows at ss and ff are not covered yet, and the case stands in `signoff/pending` as
+  `fine_range_drift`.
 - The eye is tallest about 0.2 UI after the crossing, where the aggressors' edges are farthest, while
   the delay code the model picks keeps the data clocks near mid-UI at ff, so the height where the data
   clocks sample is 134 mVppd against 218 at best there.
