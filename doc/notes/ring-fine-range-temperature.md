@@ -54,8 +54,8 @@ temperature as the mobility falls, so the same lift adds less current when hot. 
 copy is 0.99 at 27 °C, 1.07 at −40 °C and 0.92 at 125 °C. The bias cell, the band and fine DACs and
 the stages are unchanged.
 
-We swept 40 pairs of width and length with DC sweeps of temperature (about 1 CPU s each) and ran the
-eight closest on transients at −40, 27 and 125 °C (about 85 CPU s each). A res_xhigh_po, whose own
+We swept 40 pairs of width and length with DC sweeps of temperature (about 1 CPU s each) and ran
+eight of them on transients at −40, 27 and 125 °C (about 85 CPU s each). A res_xhigh_po, whose own
 coefficient is −2470 ppm/°C, needed a smaller lift and left only 1.0 % from −40 to 125 °C, but the
 design uses res_high_po only. With res_high_po (+514 ppm/°C) the lift must be larger, and the
 correction then bends the wrong way (it is steeper at the cold end), so about 1.7 % is left. The
@@ -100,9 +100,9 @@ which moves the table by about 150 ppm (1092 CPU s in all).
 | `ring_low`, `ring_high` (MHz) | 278.8, 918.8 | 300.6, 986.2 | 332.5, 1061.7 |
 
 Every code step is positive, so the DAC is monotonic, and the step stays inside 250 to 500 ppm. The
-vp diode carries 44 % more at the top code than at fine 0, against 11 % with eight bits. The steps shrink towards the top because
-the ring follows its current with an exponent below one, so the middle code lies well above the
-geometric middle of the range, and the band search still picks bands by their middle code.
+vp diode carries 44 % more at the top code than at fine 0, against 11 % with eight bits. The steps
+shrink towards the top because the ring follows its current with an exponent below one, and the band
+search still picks bands by their middle code.
 
 | Locked at | Code | Margin at −40, 27, 125 °C |
 |---|---|---|
@@ -111,12 +111,13 @@ geometric middle of the range, and the band search still picks bands by their mi
 | 125 °C | band 4, fine 447 | −4.5, +6.1, +16.2 % |
 
 Ten bits at the same LSB cover the drift from a lock at 27 °C, but a lock at either end runs out at the
-other by 0.4 % and 4.5 %. Band 5 would hold at every temperature, so ten bits would close the gap
-only together with a band choice that leaves the room below the locked code, or with an eleventh bit.
-Using the wider DAC would take a ten-bit fine code through `cdr`, `freq_acq`, `registers`,
-`rx_logic` and the rail checks on the fine code, ten `ring_weight_hz` weights a band in the model and its
-fit, the two extra nets in `cells/rx_lane.spice`, and a check of vp headroom
-at ss with the larger current. None of that was changed.
+other by 0.4 % and 4.5 %. Band 5 would hold at every temperature, so ten bits would close the gap only
+together with a band choice that leaves room on the side that the drift will need (below the lock when
+trained cold, above it when trained hot), or with an eleventh bit. Using the wider DAC would take a
+ten-bit fine code through `cdr`, `freq_acq`, `registers`, `rx_logic` and the rail checks on the fine
+code, ten `ring_weight_hz` weights a band in the model and its fit, the two extra nets in
+`cells/rx_lane.spice`, and a check of vp headroom at ss with the larger current. None of that was
+changed.
 
 ### 3. Band change while locked
 
@@ -131,10 +132,11 @@ to it (490.70 MHz). Every band and fine bit switched together with 50 ps edges a
 | Largest period error in the first 20 ns | 12.8 % short | |
 | Phase step, ring ahead of its old phase (UI) | 1.54 | 2.71 |
 
-The table places the new code within 77 ppm, well inside what the tracking gear absorbs. The hop
-itself is the problem. When all four band bits change at once, vp dips by 28 mV and recovers within
-about 5 ns, and the mirror chain then settles with a time constant of about 15 ns, so the ring runs ahead by 1.5 to
-2.7 UI over the next 40 ns, about three word clocks. The tracking gear moves the phase by about
+The new code settles 77 ppm from the old frequency, where the table expected 122 ppm, which is well
+inside what the tracking gear absorbs. The hop itself is the problem. When all four band bits change
+at once, vp dips by 28 mV and recovers within about 5 ns, and the mirror chain then settles with a
+time constant of about 15 ns. The ring runs ahead by 1.5 to 2.7 UI over the next 40 ns, about three
+word clocks. The tracking gear moves the phase by about
 0.0125 UI a word (one LSB of about 390 ppm held for 32 UI), so the CDR would lose the bit and the
 word alignment. A hitless band change would need the band current to move slowly, for example a
 band DAC that steps by one unit with a filtered control node, and the logic to walk the fine code
