@@ -42,11 +42,18 @@ def blocks(ctx):
 
 
 def lane(ctx):
-    from rxbench import lanerun
+    from rxbench import lanerun, scan
 
     figures = block_figures(ctx)
     params, codes = model(ctx, figures)
     figures.update(lanerun.run(ctx, codes, params))
+
+    # A scan that fails leaves its two stretch rows without figures, so that they fail, while the
+    # lane's own rows are still judged.
+    try:
+        figures.update(scan.run(ctx, params, codes, figures))
+    except (spice.SimulationError, ValueError, OSError):
+        traceback.print_exc()
     return figures
 
 

@@ -18,8 +18,8 @@ LINE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 FINISH = re.compile(r"^- \S+:\d+: Verilog \$finish$")
 
 
-def parse(text, source="Vtrain"):
-    """Figures of one harness run. Every line must be a figure or Verilator's $finish notice."""
+def read_lines(text, source="Vtrain"):
+    """Every figure of a harness run. Every line must be a figure or Verilator's $finish notice."""
     figures = {}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -32,6 +32,15 @@ def parse(text, source="Vtrain"):
         if name in figures:
             raise SimulationError(f"{source}: {name} printed twice")
         figures[name] = float(value)
+    return figures
+
+
+def parse(text, source="Vtrain"):
+    """Training figures of one harness run, and nothing else."""
+    return check(read_lines(text, source), source)
+
+
+def check(figures, source="Vtrain"):
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise SimulationError(f"{source}: no {', '.join(missing)} in the output")
@@ -60,15 +69,20 @@ def cases():
     return [(ppm, REFERENCE_PERIOD_PS * k / PHASES) for ppm in PPM for k in range(PHASES)]
 
 
+def command(harness, params_path, ctle, delay, ppm, phase_ps):
+    """Harness command line of one training case."""
+    # +verilator+quiet drops Verilator's closing report, so that every other line is a figure
+    return [str(harness), "+verilator+quiet", f"+params={Path(params_path).resolve()}", f"+tx_ppm={ppm:g}",
+            f"+ref_phase_ps={phase_ps:g}", f"+tx_seed={TX_SEED}", f"+ctle1={ctle[0]}", f"+ctle2={ctle[1]}",
+            f"+delay={delay}", f"+limit_us={LIMIT_US:g}"]
+
+
 def run_once(folder, params_path, ctle, delay, ppm, phase_ps, harness=HARNESS):
     name = f"train_{ppm:+.0f}ppm_{phase_ps:.0f}ps"
     trace = Path(folder) / f"{name}.csv"
-    # +verilator+quiet drops Verilator's closing report, so that every other line is a figure
-    command = [str(harness), "+verilator+quiet", f"+params={Path(params_path).resolve()}", f"+tx_ppm={ppm:g}",
-               f"+ref_phase_ps={phase_ps:g}", f"+tx_seed={TX_SEED}", f"+ctle1={ctle[0]}", f"+ctle2={ctle[1]}",
-               f"+delay={delay}", f"+limit_us={LIMIT_US:g}", f"+trace={trace}"]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (Path(folder) / f"{name}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    command_line = command(harness, params_path, ctle, delay, ppm, phase_ps) + [f"+trace={trace}"]
+    result = subprocess.run(command_line, cwd=folder, capture_output=True, text=True)
+    (Path(folder) / f"{name}.log").write_text(" ".join(command_line) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"{name}: exit {result.returncode}{first_fatal(result.stdout + result.stderr)}")
     if result.stderr.strip():

@@ -1,0 +1,251 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import model_fit, training
+from .slicer import CODE_MAX, CODE_MIN
+from .spice import SimulationError
+
+HARNESS = training.HARNESS
+SCAN = ["scan_done", "scan_error", "scan_words", "scan_delay_code", "scan_trim_high", "scan_trim_low",
+        "scan_trim_high_prev0", "scan_trim_high_prev1", "scan_trim_low_prev0", "scan_trim_low_prev1",
+        "scan_delay_early", "scan_delay_late", "scan_us"]
+WHOLE = ["scan_done", "scan_error", "scan_words", "scan_delay_code", "scan_trim_high_prev0", "scan_trim_high_prev1",
+         "scan_trim_low_prev0", "scan_trim_low_prev1", "scan_delay_early", "scan_delay_late"]
+CLASSES = ("prev0", "prev1")
+DATA_TRIMS = [f"trim_d{k}" for k in range(4)]
+DELAY_CODES = model_fit.DELAY_CODES
+WORD_BITS = 32
+GRID_HEADER = "trim_offset,delay_code,words,errors_prev0,errors_prev1"
+# figures of the lane run that the scan repeats and compares with
+INPUTS = ["model_ctle1", "model_ctle2", "model_delay_code", "lock_worst_ppm", "lock_worst_ref_phase_ps"]
+TRANSISTOR = ["eye_height_at_sample_mv", "eye_width_ui"]
+
+
+# HARNESS OUTPUT
+
+def parse(text, source="Vtrain +scan"):
+    """(training figures, scan figures) of one harness run with +scan=1."""
+    figures = training.read_lines(text, source)
+    scan = {name: value for name, value in figures.items() if name.startswith("scan_")}
+    trained = training.check({name: value for name, value in figures.items() if name not in scan}, source)
+    missing = [name for name in SCAN if name not in scan]
+    if missing:
+        raise SimulationError(f"{source}: no {', '.join(missing)} in the output")
+    unknown = [name for name in scan if name not in SCAN]
+    if unknown:
+        raise SimulationError(f"{source}: unexpected figures {', '.join(unknown)}")
+    return trained, check(scan, trained, source)
+
+
+def check(scan, trained, source="Vtrain +scan"):
+    for name in WHOLE:
+        if scan[name] != int(scan[name]):
+            raise SimulationError(f"{source}: {name} = {scan[name]:g} is not a whole number")
+    for name in ("scan_trim_high", "scan_trim_low"):
+        if 2 * scan[name] != int(2 * scan[name]):
+            raise SimulationError(f"{source}: {name} = {scan[name]:g} is not a whole or half step")
+    if scan["scan_done"] != 1:
+        raise SimulationError(f"{source}: scan_done = {scan['scan_done']:g}, the scan did not finish")
+    if scan["scan_error"] != 0:
+        raise SimulationError(f"{source}: scan_error = {scan['scan_error']:g}")
+    if scan["scan_words"] <= 0 or scan["scan_us"] < 0:
+        raise SimulationError(f"{source}: scan_words = {scan['scan_words']:g} and scan_us = {scan['scan_us']:g}")
+    if trained["locked"] != 1:
+        raise SimulationError(f"{source}: the scan ran on a lane that did not lock")
+    if scan["scan_delay_code"] != trained["delay"]:
+        raise SimulationError(f"{source}: scan_delay_code = {scan['scan_delay_code']:g} against the trained "
+                              f"delay {trained['delay']:g}")
+    for edge in ("high", "low"):
+        mean = (scan[f"scan_trim_{edge}_prev0"] + scan[f"scan_trim_{edge}_prev1"]) / 2
+        if scan[f"scan_trim_{edge}"] != mean:
+            raise SimulationError(f"{source}: scan_trim_{edge} = {scan[f'scan_trim_{edge}']:g} is not the mean "
+                                  f"{mean:g} of its two classes")
+
+    # The calibrated point at the trained code is where the lane locked, so every edge must enclose it.
+    for kind in CLASSES:
+        if not scan[f"scan_trim_low_{kind}"] <= 0 <= scan[f"scan_trim_high_{kind}"]:
+            raise SimulationError(f"{source}: the calibrated trims lie outside the error-free trims of {kind}")
+    if not scan["scan_delay_early"] <= 0 <= scan["scan_delay_late"]:
+        raise SimulationError(f"{source}: the trained delay code lies outside the error-free codes")
+
+    # A first failing point beyond the code range means that the scan ran out of codes, not of eye.
+    trims = [int(trained[name]) for name in DATA_TRIMS]
+    high = max(scan[f"scan_trim_high_{kind}"] for kind in CLASSES)
+    low = min(scan[f"scan_trim_low_{kind}"] for kind in CLASSES)
+    if max(trims) + high + 1 > CODE_MAX or min(trims) + low - 1 < CODE_MIN:
+        raise SimulationError(f"{source}: a first failing trim lies outside {CODE_MIN} to {CODE_MAX}")
+    code = int(trained["delay"])
+    if code + scan["scan_delay_early"] - 1 < 0 or code + scan["scan_delay_late"] + 1 > DELAY_CODES - 1:
+        raise SimulationError(f"{source}: a first failing delay code lies outside 0 to {DELAY_CODES - 1}")
+    return scan
+
+
+# FIGURES
+
+def figures(scan, trained, table, transistor):
+    """The scan's eye and the transistor eye in the scan's own steps.
+
+    The scan's eye reaches half a step beyond each last error-free point, so that its height is
+    high - low + 1 trim steps and its width late - early + 1 delay steps. The delay step is the mean
+    over the codes from the early to the late first failing code."""
+    step_v = _one(table, "slicer_trim_step_v")
+    ui = _one(table, "ui_s")
+    delays = np.asarray(table.get("delay_s", []), float)
+    if delays.size != DELAY_CODES:
+        raise SimulationError(f"model parameters: {delays.size} delay_s values, not {DELAY_CODES}")
+    if step_v <= 0 or ui <= 0:
+        raise SimulationError("model parameters: slicer_trim_step_v and ui_s must be positive")
+    missing = [name for name in TRANSISTOR if name not in transistor]
+    if missing:
+        raise SimulationError(f"no transistor {', '.join(missing)} to compare the scan with")
+
+    code = int(trained["delay"])
+    early, late = int(scan["scan_delay_early"]), int(scan["scan_delay_late"])
+    span = delays[code + late + 1] - delays[code + early - 1]
+    if span <= 0:
+        raise SimulationError(f"delay_s does not rise from code {code + early - 1} to {code + late + 1}")
+    step_ui = span / (late - early + 2) / ui
+
+    height = scan["scan_trim_high"] - scan["scan_trim_low"] + 1
+    width = late - early + 1
+    height_transistor = 1e-3 * transistor["eye_height_at_sample_mv"] / step_v
+    width_transistor = transistor["eye_width_ui"] / step_ui
+    result = {name: scan[name] for name in SCAN if name not in ("scan_done", "scan_error")}
+    result.update(
+        scan_height_steps=height,
+        scan_width_steps=width,
+        scan_height_mv=1e3 * height * step_v,
+        scan_width_ui=width * step_ui,
+        scan_trim_step_mv=1e3 * step_v,
+        scan_delay_step_ui=step_ui,
+        scan_transistor_height_steps=height_transistor,
+        scan_transistor_width_steps=width_transistor,
+        scan_height_error_steps=abs(height - height_transistor),
+        scan_width_error_steps=abs(width - width_transistor),
+    )
+    return result
+
+
+def _one(table, name):
+    values = table.get(name)
+    if not values or len(values) != 1:
+        raise SimulationError(f"model parameters: {name} must hold one value")
+    return float(values[0])
+
+
+def edge_points(scan, trained):
+    """Data trims and delay code of the transistor points at the scan's edges, by name.
+
+    The transistor lane decides both previous-decision classes at once, so its trim points are
+    taken at the nearer class edge, where neither class failed, and one step beyond it."""
+    trims = [int(trained[name]) for name in DATA_TRIMS]
+    code = int(trained["delay"])
+    high = int(min(scan[f"scan_trim_high_{kind}"] for kind in CLASSES))
+    low = int(max(scan[f"scan_trim_low_{kind}"] for kind in CLASSES))
+    early, late = int(scan["scan_delay_early"]), int(scan["scan_delay_late"])
+    points = {
+        "trim_high_fail": (high + 1, code),
+        "trim_high_pass": (high, code),
+        "trim_low_pass": (low, code),
+        "trim_low_fail": (low - 1, code),
+        "delay_early_fail": (0, code + early - 1),
+        "delay_late_fail": (0, code + late + 1),
+    }
+    return {name: dict(offset=offset, trims=[trim + offset for trim in trims], delay=delay,
+                       model_errors=name.endswith("fail"))
+            for name, (offset, delay) in points.items()}
+
+
+# SCAN GRID
+
+def read_grid(path):
+    """Errors of the scan grid as (trim offsets, delay codes, words, errors[trim, delay]), both classes summed."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no scan grid {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != GRID_HEADER:
+        raise SimulationError(f"{path}: header is not '{GRID_HEADER}'")
+    rows = {}
+    for number, line in enumerate(lines[1:], 2):
+        values = line.split(",")
+        if len(values) != 5:
+            raise SimulationError(f"{path}:{number}: expected 5 values, got {len(values)}")
+        try:
+            offset, code, words, prev0, prev1 = (int(value) for value in values)
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a whole number in {line!r}") from None
+        if not 0 <= code < DELAY_CODES:
+            raise SimulationError(f"{path}:{number}: delay code {code} outside 0 to {DELAY_CODES - 1}")
+        if words <= 0 or prev0 < 0 or prev1 < 0 or prev0 + prev1 > WORD_BITS * words:
+            raise SimulationError(f"{path}:{number}: {prev0} and {prev1} errors in {words} words")
+        if (offset, code) in rows:
+            raise SimulationError(f"{path}:{number}: trim offset {offset}, delay code {code} given twice")
+        rows[offset, code] = (words, prev0 + prev1)
+    offsets = np.array(sorted({offset for offset, _ in rows}))
+    codes = np.array(sorted({code for _, code in rows}))
+    if offsets.size < 2 or codes.size < 2:
+        raise SimulationError(f"{path}: fewer than two trim offsets or delay codes")
+    absent = [(offset, code) for offset in offsets for code in codes if (offset, code) not in rows]
+    if absent:
+        raise SimulationError(f"{path}: no point at trim offset {absent[0][0]}, delay code {absent[0][1]}")
+    words = np.array([[rows[offset, code][0] for code in codes] for offset in offsets])
+    errors = np.array([[rows[offset, code][1] for code in codes] for offset in offsets])
+    return offsets, codes, words, errors
+
+
+# RUNS
+
+def run_harness(folder, params_path, inputs, harness=HARNESS, words=None, grid=None, grid_steps=(1, 1)):
+    """One harness run that trains as the worst training case did and then scans."""
+    harness = Path(harness)
+    if not harness.is_file():
+        raise SimulationError(f"no training harness {harness} (make logic)")
+    if not Path(params_path).is_file():
+        raise SimulationError(f"no model parameters {params_path}")
+    missing = [name for name in INPUTS if name not in inputs]
+    if missing:
+        raise SimulationError(f"no {', '.join(missing)} among the lane figures")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ctle = (int(inputs["model_ctle1"]), int(inputs["model_ctle2"]))
+    command = training.command(harness, params_path, ctle, int(inputs["model_delay_code"]),
+                               inputs["lock_worst_ppm"], inputs["lock_worst_ref_phase_ps"]) + ["+scan=1"]
+    if words is not None:
+        command.append(f"+scan_words={int(words)}")
+    if grid is not None:
+        grid = Path(grid).resolve()
+        grid.unlink(missing_ok=True)
+        command += [f"+scan_grid={grid}", f"+grid_trim_step={int(grid_steps[0])}",
+                    f"+grid_delay_step={int(grid_steps[1])}"]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "scan.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"scan: exit {result.returncode}{training.first_fatal(result.stdout + result.stderr)}")
+    if result.stderr.strip():
+        raise SimulationError(f"scan: unexpected output on stderr: {result.stderr.strip().splitlines()[0]!r}")
+    trained, scan = parse(result.stdout)
+    if grid is not None and not grid.is_file():
+        raise SimulationError(f"scan: no grid written to {grid}")
+    return trained, scan
+
+
+def same_codes(trained, codes):
+    """Raise unless the scan's run trained to the codes that the transistor lane ran at."""
+    found = {"band": trained["band"], "fine": trained["fine"], "delay": trained["delay"],
+             "ctle1": trained["ctle1"], "ctle2": trained["ctle2"],
+             "td": [trained[f"trim_d{k}"] for k in range(4)], "te": [trained[f"trim_e{k}"] for k in range(4)]}
+    wanted = {name: codes[name] for name in ("band", "fine", "delay", "ctle1", "ctle2")}
+    wanted.update(td=list(codes["trims"]["td"]), te=list(codes["trims"]["te"]))
+    differ = [name for name in wanted if list(np.atleast_1d(found[name])) != list(np.atleast_1d(wanted[name]))]
+    if differ:
+        raise SimulationError(f"scan: the harness trained to other {', '.join(differ)} than the lane ran at")
+
+
+def run(ctx, params_path, codes, lane_figures, harness=HARNESS, words=None):
+    """Scan figures of the lane run, from the worst training case repeated with +scan=1."""
+    trained, scan = run_harness(ctx.workdir / "scan", params_path, lane_figures, harness, words)
+    same_codes(trained, codes)
+    return figures(scan, trained, model_fit.read(params_path), lane_figures)
