@@ -249,3 +249,57 @@ def run(ctx, params_path, codes, lane_figures, harness=HARNESS, words=None):
     trained, scan = run_harness(ctx.workdir / "scan", params_path, lane_figures, harness, words)
     same_codes(trained, codes)
     return figures(scan, trained, model_fit.read(params_path), lane_figures)
+
+
+# RUN FOLDERS
+
+LOCK = ["lock_band", "lock_fine", "lock_ctle1", "lock_ctle2", "lock_delay"] + [f"lock_{name}" for name in training.TRIMS]
+
+
+def read_run(folder, names):
+    """Named figures that a lane or blocks run printed into its command.log.
+
+    The log also holds the bench's notes on stderr, so lines that are not figures are passed over,
+    while every name asked for must be there exactly once."""
+    path = Path(folder) / "command.log"
+    if not path.is_file():
+        raise SimulationError(f"no {path} (the folder of a signoff sim run of lane or blocks)")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = training.LINE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        if match.group(1) in found:
+            raise SimulationError(f"{path}: {match.group(1)} printed twice")
+        found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def run_codes(figures, table):
+    """Codes of the lane run from its lock figures, with the ring period that the model's table gives."""
+    codes = {name: int(figures[f"lock_{name}"]) for name in ("band", "fine", "ctle1", "ctle2", "delay")}
+    codes["trims"] = {f"t{kind}": [int(figures[f"lock_trim_{kind}{k}"]) for k in range(4)] for kind in "de"}
+    frequency = model_fit.ring_frequency(table, codes["band"], codes["fine"])
+    codes.update(mute=0, model_period=1 / frequency, ui=1 / (4 * frequency))
+    return codes
+
+
+def run_context(folder, workdir):
+    """Context of a run folder: its corner, supply and temperature from the header that signoff wrote."""
+    from .spice import Context
+
+    folder = Path(folder)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"no {path}")
+    lines = header.read_text().splitlines()
+    corner = lines[0][1:].strip() if lines and lines[0].startswith("*") else ""
+    temps = [line.split()[1] for line in lines if line.startswith(".temp ")]
+    supplies = [line.split("=", 1)[1] for line in lines if line.startswith(".param vdd=")]
+    if not corner or len(temps) != 1 or len(supplies) != 1:
+        raise SimulationError(f"{header}: expected a '* corner' title, one .temp and one .param vdd=")
+    return Context(corner, float(supplies[0]), float(temps[0]), header, netlist, Path(workdir))
