@@ -1,7 +1,7 @@
 PYTHON ?= python3
 STAMP := build/.setup
 
-.PHONY: all setup channel logic model layout model-params-tt test lane-tt blocks-tt signoff pending clean
+.PHONY: all setup channel logic model layout model-params-tt test lane-tt blocks-tt scan-plots scan-edges signoff pending clean
 
 all: channel logic model layout
 
@@ -101,6 +101,20 @@ lane-tt: $(STAMP) channel
 
 blocks-tt: $(STAMP) channel
 	signoff sim signoff/lane.toml blocks --corner tt
+
+# MARGIN SCAN
+# Both targets start from the folder of an earlier lane run at tt and are not part of CI. The plots
+# come from its model, and the edge points run the transistor lane six times, about 40 minutes each.
+RUN ?= build/signoff/lane.sim.lane/spec/lane/tt
+JOBS ?= 1
+GRID_TRIM_STEP ?= 4
+GRID_DELAY_STEP ?= 2
+
+scan-plots: $(STAMP) logic model
+	$(PYTHON) doc/plots/scan.py $(RUN) --grid-steps $(GRID_TRIM_STEP) $(GRID_DELAY_STEP)
+
+scan-edges: $(STAMP) channel logic
+	$(PYTHON) benches/scan_edges.py $(RUN) build/scan_edges --jobs $(JOBS)
 
 signoff: $(STAMP) channel logic model
 	signoff run signoff/lane.toml

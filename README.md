@@ -153,6 +153,100 @@ Known shortfalls against the plan's block targets, none of them a row:
   5.5 to 6.1 CPU seconds a bit in each of its three passes without device bypass, so `.ci/run` took
   92 minutes on 8 cores against the 30 aimed at (the run of c06bda1).
 
+## Margin scan
+
+The margin scan runs in the logic after lock (`rtl/margin_scan.sv`). It moves the four data-slicer
+trims together away from their calibrated values for voltage, and the data-clock delay code away from
+the trained code for time. At each point it counts the errors over a fixed number of words against a
+PRBS reference synchronised beforehand. The errors are sorted by the slicer's previous decision, and
+each trim edge is the mean of the two classes, so that the slicer's hysteresis drops out. The scan
+reports the last error-free point on each side of the calibrated point.
+
+We take the scan's eye to reach half a step beyond each last error-free point:
+- height = `scan_trim_high` − `scan_trim_low` + 1 trim steps,
+- width = `scan_delay_late` − `scan_delay_early` + 1 delay steps.
+
+The `lane` bench (`benches/rxbench/scan.py`) runs the training harness once more with `+scan=1`, on
+the corner's fitted model and at the CTLE and delay codes chosen on the model. It repeats the worst
+of the eight training cases, because the transistor lane runs at that case's band, fine code and
+trims, and it fails unless the harness trains to those same codes again. The two stretch rows then
+compare the scan's eye with the transistor eye of the same lane run, in the scan's own steps:
+
+| Figure | Definition |
+|---|---|
+| `scan_height_error_steps` | \|height − `eye_height_at_sample_mv` / trim step\| |
+| `scan_width_error_steps` | \|width − `eye_width_ui` / mean delay step\| |
+
+The trim step is `slicer_trim_step_v` of the model parameters. The mean delay step is taken from
+their `delay_s` table over the codes from the early to the late first failing code, in UIs of `ui_s`.
+The transistor height is read where the data clocks sample, because the scan holds the trained delay
+code while it moves the trims. The bench also prints the scan's own figures (`scan_height_steps`,
+`scan_width_steps`, `scan_height_mv`, `scan_width_ui`, the four edges and both classes of each trim
+edge) and the transistor eye in the same steps (`scan_transistor_height_steps`,
+`scan_transistor_width_steps`), so that both sides can be read. A scan that fails leaves the two rows
+without figures, so they fail, while the other rows of the lane are still judged.
+
+Note that the scan counts errors over thousands of words with the model's slicer noise, while the
+transistor eye is the inner eye of 128 noiseless bits. The scan's eye is therefore expected to be the
+smaller of the two.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) |  |  |  |
+| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) |  |  |  |
+| Scan height (trim steps, mVppd) |  |  |  |
+| Scan width (delay steps, UI) |  |  |  |
+| Trim edges, high and low, previous decision 0 and 1 (steps) |  |  |  |
+| Delay edges, early and late (codes) |  |  |  |
+
+These figures have not been run yet. The harness with the scan is built separately, and the table
+will be filled from the first clean run that holds both.
+
+### Plots
+
+`make scan-plots RUN=FOLDER` draws two plots from the model of an earlier lane or blocks run at tt
+(`doc/plots/scan.py`). The scan grid (`doc/scan_grid_tt.png`) is the error count over trim offset and
+delay code that the harness writes with `+scan_grid`, every `GRID_TRIM_STEP` trim steps and every
+`GRID_DELAY_STEP` codes. It has not been drawn yet, for the same reason as above.
+
+The bathtub (`doc/bathtub_tt.png`) is the estimated bit error rate against the sampling phase. At each
+phase, the error rate is the mean over the bits of the chance that noise and jitter put the sample on
+the wrong side of a zero threshold. It assumes:
+- the model's slicer input for the 127 bits of the choice pattern (PRBS7, both aggressors on PRBS31)
+  at the chosen CTLE codes, so that the intersymbol interference is only what that pattern holds and
+  not the worst case of the peak-distortion eye of `model/budget.py`,
+- Gaussian noise at the slicer input (`budget_noise_mv`, the front end's `.noise` run and 1 mV of
+  slicer noise) and Gaussian sampling jitter (`budget_jitter_ps`, the transmitter and the ring), both
+  taken from the budget of the same run, independent of each other and of the data,
+- jitter integrated over ±8 sigma on a grid of a tenth of a sigma, not linearised about the sample,
+  so that a sample moved across a bit boundary is read in the neighbouring bit.
+
+![Bathtub of the model at tt](doc/bathtub_tt.png)
+
+BATHTUB_RUN
+
+### Transistor lane at the scan's edges
+
+`make scan-edges RUN=FOLDER [JOBS=2]` reuses the model parameters and lock codes of an earlier lane
+run at tt (`benches/scan_edges.py`). It repeats the scan on that model, then runs the transistor lane
+(`lanerun.run`) at six points and writes the bit errors of each into `build/scan_edges/results.csv`.
+Because the transistor lane decides both previous-decision classes at once, the trim points are taken
+at the nearer class edge on each side, which neither class failed, and one step beyond it. Only the
+data-slicer trims move, and the edge slicers keep their calibrated trims. Each point takes about
+40 minutes on one core, and a point that fails to run is recorded with its error.
+
+| Point | Data trims (from calibrated) | Delay code | Model | Bit errors (bits compared) |
+|---|---|---|---|---|
+| `trim_high_pass` | + nearer high edge | trained | error-free | not run |
+| `trim_high_fail` | + nearer high edge + 1 | trained | errors | not run |
+| `trim_low_pass` | + nearer low edge | trained | error-free | not run |
+| `trim_low_fail` | + nearer low edge − 1 | trained | errors | not run |
+| `delay_early_fail` | calibrated | trained + `scan_delay_early` − 1 | errors | not run |
+| `delay_late_fail` | calibrated | trained + `scan_delay_late` + 1 | errors | not run |
+
+The target has not been run, because it needs the harness with the scan. Note that the transistor
+lane compares 128 noiseless bits, so it can pass at a point where the model found a rare error.
+
 ## TIA layout
 
 The TIA is drawn by `layout/tia.py`, a klayout.db script that `make layout` runs into
@@ -195,6 +289,7 @@ SIGNOFF PASS.
 | `channel/` | Bench channel (coupled RLGC ladder) and its generator |
 | `benches/lane.py` | The command bench behind `blocks` and `lane` |
 | `benches/logic.py` | The command bench behind `logic` |
+| `benches/scan_edges.py` | The transistor lane at the margin scan's edge codes (`make scan-edges`) |
 | `benches/rxbench/` | Deck builders, the transmitter model, the model fit, training and the measurement code |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/` | Measurement, model, logic-bench, channel, transmitter and netlist-rule tests, and the planted faults |
@@ -213,6 +308,8 @@ make all         # channel netlist, Verilator binaries of the logic and the mode
 make test        # the project's tests
 make lane-tt     # the whole transistor lane at the typical corner, through signoff sim
 make model-params-tt   # refit the committed typical model parameters from a blocks run at tt
+make scan-plots RUN=build/signoff/lane.sim.lane/spec/lane/tt   # bathtub and scan grid from that run's model
+make scan-edges RUN=build/signoff/lane.sim.lane/spec/lane/tt   # transistor lane at the scan's edges
 ```
 
 `make signoff` runs both configurations, and `.ci/run` is what CI runs: it checks its tools, installs
