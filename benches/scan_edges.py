@@ -13,7 +13,7 @@ from rxbench import lanerun, model_fit, scan, spice  # noqa: E402
 
 COLUMNS = ["point", "trim_offset", "delay_code", "data_trims", "model_errors", "bit_errors", "bits_checked",
            "eye_height_at_sample_mv", "sample_phase_ui", "status"]
-# the run's own ngspice start-up file is not in its folder, so each point writes one
+# signoff keeps its ngspice start-up file outside the run folder, so the points get one of their own
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
@@ -32,8 +32,10 @@ def row(name, point, figures=None, status="ok"):
     return values + [status]
 
 
-def write_results(path, rows, run):
-    lines = [f"# transistor lane at the scan's edges, codes and model parameters of {run}", ",".join(COLUMNS)]
+def write_results(path, rows, run, found):
+    edges = " ".join(f"{name}={found[name]:g}" for name in scan.SCAN[4:12])
+    lines = [f"# transistor lane at the scan's edges, codes and model parameters of {run}", f"# {edges}",
+             ",".join(COLUMNS)]
     lines += [",".join(str(value) for value in values) for values in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -83,7 +85,7 @@ def main(argv):
     else:
         rows = [simulate(args.run, args.out, name, point, codes) for name, point in points.items()]
 
-    write_results(args.out / "results.csv", rows, args.run)
+    write_results(args.out / "results.csv", rows, args.run, found)
     for values in rows:
         print(",".join(str(value) for value in values))
     return 0 if all(values[-1] == "ok" for values in rows) else 1

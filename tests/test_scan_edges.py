@@ -120,8 +120,10 @@ def test_every_edge_point_is_run_and_recorded(tmp_path, monkeypatch):
     out = tmp_path / "out"
     assert scan_edges.main([str(run), str(out), "--harness", str(STANDIN)]) == 1
     lines = (out / "results.csv").read_text().splitlines()
-    assert lines[0].startswith("# transistor lane at the scan's edges") and lines[1] == ",".join(scan_edges.COLUMNS)
-    rows = {line.split(",")[0]: line.split(",") for line in lines[2:]}
+    assert lines[0].startswith("# transistor lane at the scan's edges") and lines[2] == ",".join(scan_edges.COLUMNS)
+    assert lines[1].startswith("# scan_trim_high=38.5 scan_trim_low=-41 scan_trim_high_prev0=38")
+    assert lines[1].endswith("scan_delay_early=-31 scan_delay_late=27")
+    rows = {line.split(",")[0]: line.split(",") for line in lines[3:]}
     assert len(rows) == 6
     assert rows["trim_high_fail"][:8] == ["trim_high_fail", "39", "65", "38 42 39 37", "1", "1", "128", "190"]
     assert rows["trim_high_pass"][1:6] == ["38", "65", "37 41 38 36", "0", "0"]

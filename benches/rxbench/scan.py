@@ -40,16 +40,16 @@ def parse(text, source="Vtrain +scan"):
 
 
 def check(scan, trained, source="Vtrain +scan"):
+    if scan["scan_done"] != 1:
+        raise SimulationError(f"{source}: scan_done = {scan['scan_done']:g}, the scan did not finish")
+    if scan["scan_error"] != 0:
+        raise SimulationError(f"{source}: scan_error = {scan['scan_error']:g}")
     for name in WHOLE:
         if scan[name] != int(scan[name]):
             raise SimulationError(f"{source}: {name} = {scan[name]:g} is not a whole number")
     for name in ("scan_trim_high", "scan_trim_low"):
         if 2 * scan[name] != int(2 * scan[name]):
             raise SimulationError(f"{source}: {name} = {scan[name]:g} is not a whole or half step")
-    if scan["scan_done"] != 1:
-        raise SimulationError(f"{source}: scan_done = {scan['scan_done']:g}, the scan did not finish")
-    if scan["scan_error"] != 0:
-        raise SimulationError(f"{source}: scan_error = {scan['scan_error']:g}")
     if scan["scan_words"] <= 0 or scan["scan_us"] < 0:
         raise SimulationError(f"{source}: scan_words = {scan['scan_words']:g} and scan_us = {scan['scan_us']:g}")
     if trained["locked"] != 1:
