@@ -60,7 +60,7 @@ def plot_bathtub(rate, sampled, sigma_v, sigma_t, level, corner, out):
     axis.set_ylim(FLOOR, 1)
     axis.set_xlim(0, 1)
     axis.set_xlabel("sampling phase (UI from the crossing of a lone edge)")
-    axis.set_ylabel("bit error rate")
+    axis.set_ylabel(f"bit error rate (floor {FLOOR:g})")
     axis.grid(alpha=0.3)
     axis.set_title(f"Bathtub of the model at {corner}, {1e3 * sigma_v:.2f} mV and {1e12 * sigma_t:.2f} ps rms",
                    fontsize=9)

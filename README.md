@@ -223,7 +223,12 @@ the wrong side of a zero threshold. It assumes:
 
 ![Bathtub of the model at tt](doc/bathtub_tt.png)
 
-BATHTUB_RUN
+The committed bathtub comes from a `signoff sim signoff/lane.toml blocks --corner tt` run on this
+branch, whose model chose the codes of the results table (CTLE 6 and 0, delay code 65). Its budget
+gave 1.53 mV and 2.29 ps rms. The rate stays below 1e-12 over 0.83 UI, and at the phase where the
+data clocks sample (0.47 UI) it lies far below the plot's floor of 1e-24. The same run's worst
+training case (+300 ppm, reference phase 12000 ps) was repeated without a trace and locked at the
+same band, fine code and trims, as the scan bench requires.
 
 ### Transistor lane at the scan's edges
 
