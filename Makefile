@@ -108,7 +108,7 @@ blocks-tt: $(STAMP) channel
 RUN ?= build/signoff/lane.sim.lane/spec/lane/tt
 JOBS ?= 1
 GRID_TRIM_STEP ?= 4
-GRID_DELAY_STEP ?= 2
+GRID_DELAY_STEP ?= 4
 
 scan-plots: $(STAMP) logic model
 	$(PYTHON) doc/plots/scan.py $(RUN) --grid-steps $(GRID_TRIM_STEP) $(GRID_DELAY_STEP)

@@ -71,7 +71,7 @@ def test_parse_fails_on_an_unknown_scan_figure():
     ("scan_trim_high = 38.5", "scan_trim_high = 38.25", "not a whole or half step"),
     ("scan_trim_high = 38.5", "scan_trim_high = 38", "not the mean 38.5"),
     ("scan_trim_low_prev0 = -42", "scan_trim_low_prev0 = -41.5", "not a whole number"),
-    ("scan_delay_early = -31", "scan_delay_early = -30.5", "not a whole number"),
+    ("scan_delay_early = -31", "scan_delay_early = -30.25", "not a whole or half step"),
     ("scan_delay_code = 65", "scan_delay_code = 64", "against the trained delay 65"),
     ("locked = 1", "locked = 0", "did not lock"),
 ])
@@ -164,6 +164,17 @@ def test_figures_fail_without_the_transistor_eye():
     trained, found = scan.parse(GOOD)
     with pytest.raises(SimulationError, match="no transistor eye_width_ui"):
         scan.figures(found, trained, TABLE, {"eye_height_at_sample_mv": 188.0})
+
+
+def test_half_step_delay_edges():
+    trained, found = scan.parse(with_scan(delay_early=-30.5, delay_late=26.5))
+    result = scan.figures(found, trained, TABLE, TRANSISTOR)
+    assert result["scan_width_steps"] == 58
+    # codes 33.5 to 92.5, 59 steps: 6 ps and the bow 0.01 ps * (28.5^2 - 30.5^2)
+    assert result["scan_delay_step_ui"] == pytest.approx((354e-12 - 1.18e-12) / 59 / UI)
+    points = scan.edge_points(found, trained)
+    # rounded toward the trained code, -30 and +26
+    assert points["delay_early_fail"]["delay"] == 65 - 31 and points["delay_late_fail"]["delay"] == 65 + 27
 
 
 def test_edge_points():

@@ -12,7 +12,8 @@ SCAN = ["scan_done", "scan_error", "scan_words", "scan_delay_code", "scan_trim_h
         "scan_trim_high_prev0", "scan_trim_high_prev1", "scan_trim_low_prev0", "scan_trim_low_prev1",
         "scan_delay_early", "scan_delay_late", "scan_us"]
 WHOLE = ["scan_done", "scan_error", "scan_words", "scan_delay_code", "scan_trim_high_prev0", "scan_trim_high_prev1",
-         "scan_trim_low_prev0", "scan_trim_low_prev1", "scan_delay_early", "scan_delay_late"]
+         "scan_trim_low_prev0", "scan_trim_low_prev1"]
+HALF = ["scan_trim_high", "scan_trim_low", "scan_delay_early", "scan_delay_late"]   # means of the two classes
 CLASSES = ("prev0", "prev1")
 DATA_TRIMS = [f"trim_d{k}" for k in range(4)]
 DELAY_CODES = model_fit.DELAY_CODES
@@ -47,7 +48,7 @@ def check(scan, trained, source="Vtrain +scan"):
     for name in WHOLE:
         if scan[name] != int(scan[name]):
             raise SimulationError(f"{source}: {name} = {scan[name]:g} is not a whole number")
-    for name in ("scan_trim_high", "scan_trim_low"):
+    for name in HALF:
         if 2 * scan[name] != int(2 * scan[name]):
             raise SimulationError(f"{source}: {name} = {scan[name]:g} is not a whole or half step")
     if scan["scan_words"] <= 0 or scan["scan_us"] < 0:
@@ -102,11 +103,12 @@ def figures(scan, trained, table, transistor):
         raise SimulationError(f"no transistor {', '.join(missing)} to compare the scan with")
 
     code = int(trained["delay"])
-    early, late = int(scan["scan_delay_early"]), int(scan["scan_delay_late"])
-    span = delays[code + late + 1] - delays[code + early - 1]
-    if span <= 0:
-        raise SimulationError(f"delay_s does not rise from code {code + early - 1} to {code + late + 1}")
-    step_ui = span / (late - early + 2) / ui
+    early, late = scan["scan_delay_early"], scan["scan_delay_late"]
+    # a mean edge may fall half-way between two codes, where the table is interpolated
+    ends = np.interp([code + early - 1, code + late + 1], np.arange(DELAY_CODES), delays)
+    if ends[1] <= ends[0]:
+        raise SimulationError(f"delay_s does not rise from code {code + early - 1:g} to {code + late + 1:g}")
+    step_ui = (ends[1] - ends[0]) / (late - early + 2) / ui
 
     height = scan["scan_trim_high"] - scan["scan_trim_low"] + 1
     width = late - early + 1
@@ -139,12 +141,13 @@ def edge_points(scan, trained):
     """Data trims and delay code of the transistor points at the scan's edges, by name.
 
     The transistor lane decides both previous-decision classes at once, so its trim points are
-    taken at the nearer class edge, where neither class failed, and one step beyond it."""
+    taken at the nearer class edge, where neither class failed, and one step beyond it. The delay
+    edges come only as the mean of their classes, so a half step is rounded toward the trained code."""
     trims = [int(trained[name]) for name in DATA_TRIMS]
     code = int(trained["delay"])
     high = int(min(scan[f"scan_trim_high_{kind}"] for kind in CLASSES))
     low = int(max(scan[f"scan_trim_low_{kind}"] for kind in CLASSES))
-    early, late = int(scan["scan_delay_early"]), int(scan["scan_delay_late"])
+    early, late = int(np.ceil(scan["scan_delay_early"])), int(np.floor(scan["scan_delay_late"]))
     points = {
         "trim_high_fail": (high + 1, code),
         "trim_high_pass": (high, code),
@@ -200,7 +203,7 @@ def read_grid(path):
 
 def run_harness(folder, params_path, inputs, harness=HARNESS, words=None, grid=None, grid_steps=(1, 1)):
     """One harness run that trains as the worst training case did and then scans."""
-    harness = Path(harness)
+    harness = Path(harness).resolve()
     if not harness.is_file():
         raise SimulationError(f"no training harness {harness} (make logic)")
     if not Path(params_path).is_file():

@@ -85,6 +85,12 @@ def plot_grid(offsets, codes, words, errors, found, trained, corner, out):
     low, high = found["scan_trim_low"] - 0.5, found["scan_trim_high"] + 0.5
     axis.add_patch(Rectangle((left, low), right - left, high - low, fill=False, linestyle="--", color="tab:red"))
     axis.plot([code], [0], "+", color="tab:red")
+
+    # far from the eye every point fails, so the view keeps twice the scan's reach
+    reach_delay = 2 * max(-found["scan_delay_early"], found["scan_delay_late"]) + 2
+    reach_trim = 2 * max(-found["scan_trim_low"], found["scan_trim_high"]) + 2
+    axis.set_xlim(max(codes[0], code - reach_delay), min(codes[-1], code + reach_delay))
+    axis.set_ylim(max(offsets[0], -reach_trim), min(offsets[-1], reach_trim))
     axis.set_xlabel("data-clock delay code")
     axis.set_ylabel("trim offset from calibration (steps)")
     axis.set_title(f"Margin scan on the model at {corner}, blank where error-free", fontsize=9)
@@ -97,7 +103,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="bathtub and margin-scan grid of the model of one run")
     parser.add_argument("run", type=Path, help="folder of a signoff sim run of lane or blocks")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
-    parser.add_argument("--grid-steps", type=int, nargs=2, default=(4, 2), metavar=("TRIM", "DELAY"))
+    parser.add_argument("--grid-steps", type=int, nargs=2, default=(4, 4), metavar=("TRIM", "DELAY"))
     parser.add_argument("--harness", type=Path, default=scan.HARNESS)
     args = parser.parse_args(argv)
     params = args.run / "model_params.txt"

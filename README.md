@@ -159,8 +159,8 @@ The margin scan runs in the logic after lock (`rtl/margin_scan.sv`). It moves th
 trims together away from their calibrated values for voltage, and the data-clock delay code away from
 the trained code for time. At each point it counts the errors over a fixed number of words against a
 PRBS reference synchronised beforehand. The errors are sorted by the slicer's previous decision, and
-each trim edge is the mean of the two classes, so that the slicer's hysteresis drops out. The scan
-reports the last error-free point on each side of the calibrated point.
+each edge is the mean of the two classes, so that the slicer's hysteresis drops out. The scan reports
+the last error-free point on each side of the trained point, and a mean edge can be a half step.
 
 We take the scan's eye to reach half a step beyond each last error-free point:
 - height = `scan_trim_high` − `scan_trim_low` + 1 trim steps,
@@ -207,7 +207,24 @@ will be filled from the first clean run that holds both.
 `make scan-plots RUN=FOLDER` draws two plots from the model of an earlier lane or blocks run at tt
 (`doc/plots/scan.py`). The scan grid (`doc/scan_grid_tt.png`) is the error count over trim offset and
 delay code that the harness writes with `+scan_grid`, every `GRID_TRIM_STEP` trim steps and every
-`GRID_DELAY_STEP` codes. It has not been drawn yet, for the same reason as above.
+`GRID_DELAY_STEP` codes (4 and 4 by default, 2016 points of 256 words, 5.4 minutes on one core).
+
+![Margin-scan grid of the model at tt](doc/scan_grid_tt.png)
+
+The committed grid was drawn on the model of the blocks run described below, with a training harness
+built from the scan logic of commit 0782b55 before it was merged into this branch. It should be drawn
+again from the merged logic. The dashed box is the scan's eye (half a step beyond each mean edge),
+and the cross is the trained point. In the same harness the scan walk gave these edges at 256 words
+a point, in 571 µs:
+- trim high +31.5 (+29 after a 0, +34 after a 1), trim low −29.5 (−31 and −28),
+- delay early −31 and late +30.5 codes from the trained code 65.
+
+So the scan's eye is 62 trim steps (137 mVppd) by 62.5 delay steps (0.79 UI). Against the transistor
+eye of the results table at tt (188 mVppd where the data clocks sample, 0.91 UI), which comes from a
+lane run at the same codes, that is 23.2 trim steps and 9.2 delay steps off, far from the 1 step of
+rows `scan_height` and `scan_width`. Most of the height difference is the model's own, whose eye
+over the 127 bits of its choice pattern is 150 mVppd at this code, and the rest comes from the slicer
+noise and the longer record of the scan (8192 bits a point, both aggressors on PRBS31).
 
 The bathtub (`doc/bathtub_tt.png`) is the estimated bit error rate against the sampling phase. At each
 phase, the error rate is the mean over the bits of the chance that noise and jitter put the sample on
@@ -236,8 +253,9 @@ same band, fine code and trims, as the scan bench requires.
 run at tt (`benches/scan_edges.py`). It repeats the scan on that model, then runs the transistor lane
 (`lanerun.run`) at six points and writes the bit errors of each into `build/scan_edges/results.csv`.
 Because the transistor lane decides both previous-decision classes at once, the trim points are taken
-at the nearer class edge on each side, which neither class failed, and one step beyond it. Only the
-data-slicer trims move, and the edge slicers keep their calibrated trims. Each point takes about
+at the nearer class edge on each side, which neither class failed, and one step beyond it. The
+harness prints the delay edges only as the mean of their classes, so a half step is rounded toward
+the trained code. Only the data-slicer trims move, and the edge slicers keep their calibrated trims. Each point takes about
 40 minutes on one core, and a point that fails to run is recorded with its error.
 
 | Point | Data trims (from calibrated) | Delay code | Model | Bit errors (bits compared) |
@@ -246,8 +264,8 @@ data-slicer trims move, and the edge slicers keep their calibrated trims. Each p
 | `trim_high_fail` | + nearer high edge + 1 | trained | errors | not run |
 | `trim_low_pass` | + nearer low edge | trained | error-free | not run |
 | `trim_low_fail` | + nearer low edge − 1 | trained | errors | not run |
-| `delay_early_fail` | calibrated | trained + `scan_delay_early` − 1 | errors | not run |
-| `delay_late_fail` | calibrated | trained + `scan_delay_late` + 1 | errors | not run |
+| `delay_early_fail` | calibrated | trained + early edge − 1 | errors | not run |
+| `delay_late_fail` | calibrated | trained + late edge + 1 | errors | not run |
 
 The target has not been run, because it needs the harness with the scan. Note that the transistor
 lane compares 128 noiseless bits, so it can pass at a point where the model found a rare error.
