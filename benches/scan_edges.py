@@ -58,6 +58,7 @@ def main(argv):
     parser.add_argument("out", type=Path)
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--harness", type=Path, default=scan.HARNESS)
+    parser.add_argument("--points", nargs="+", metavar="NAME", help="only these points, by name")
     args = parser.parse_args(argv)
 
     try:
@@ -75,6 +76,12 @@ def main(argv):
         return 1
 
     points = scan.edge_points(found, trained)
+    if args.points:
+        unknown = [name for name in args.points if name not in points]
+        if unknown:
+            print(f"scan_edges: no point {', '.join(unknown)} (points: {', '.join(points)})", file=sys.stderr)
+            return 1
+        points = {name: point for name, point in points.items() if name in args.points}
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / ".spiceinit").write_text(SPICEINIT)
     os.environ["SPICE_USERINIT_DIR"] = str(args.out.resolve())

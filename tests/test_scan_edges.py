@@ -86,11 +86,14 @@ def test_run_codes_and_ring_period(tmp_path):
     assert codes["model_period"] == pytest.approx(1 / frequency) and codes["ui"] == pytest.approx(0.25 / frequency)
 
 
-def test_run_context_reads_the_header(tmp_path):
+def test_run_context_reads_the_header(tmp_path, monkeypatch):
     folder = run_folder(tmp_path / "run")
-    ctx = scan.run_context(folder, tmp_path / "out")
+    monkeypatch.chdir(tmp_path)
+    ctx = scan.run_context(Path("run"), "out")
     assert (ctx.corner, ctx.vdd, ctx.temp) == ("tt", 1.8, 27.0)
-    assert ctx.header == folder / "header.spice" and ctx.netlist == folder / "cells.spice"
+    # absolute, because ngspice runs in each deck's own folder
+    assert ctx.header == folder.resolve() / "header.spice" and ctx.netlist == folder.resolve() / "cells.spice"
+    assert ctx.workdir == tmp_path.resolve() / "out"
 
 
 def test_run_context_fails_on_a_bad_header(tmp_path):
@@ -155,3 +158,13 @@ def test_a_bad_run_folder_fails_before_any_lane(tmp_path, monkeypatch, capsys, c
     assert scan_edges.main([str(folder), str(tmp_path / "out"), "--harness", str(STANDIN)]) == 1
     err = capsys.readouterr().err
     assert any(part in err for part in message.split("|")), err
+
+
+def test_a_chosen_point_runs_alone(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(lanerun, "run", fake_lane)
+    run, out = run_folder(tmp_path / "run"), tmp_path / "out"
+    assert scan_edges.main([str(run), str(out), "--harness", str(STANDIN), "--points", "trim_low_fail"]) == 0
+    lines = (out / "results.csv").read_text().splitlines()
+    assert len(lines) == 4 and lines[3].startswith("trim_low_fail,-41,65,")
+    assert scan_edges.main([str(run), str(out), "--harness", str(STANDIN), "--points", "trim_middle"]) == 1
+    assert "no point trim_middle" in capsys.readouterr().err

@@ -294,7 +294,8 @@ def run_context(folder, workdir):
     """Context of a run folder: its corner, supply and temperature from the header that signoff wrote."""
     from .spice import Context
 
-    folder = Path(folder)
+    # ngspice reads the includes from the deck's own folder, so the paths must be absolute
+    folder = Path(folder).resolve()
     header, netlist = folder / "header.spice", folder / "cells.spice"
     for path in (header, netlist):
         if not path.is_file():
@@ -305,4 +306,4 @@ def run_context(folder, workdir):
     supplies = [line.split("=", 1)[1] for line in lines if line.startswith(".param vdd=")]
     if not corner or len(temps) != 1 or len(supplies) != 1:
         raise SimulationError(f"{header}: expected a '* corner' title, one .temp and one .param vdd=")
-    return Context(corner, float(supplies[0]), float(temps[0]), header, netlist, Path(workdir))
+    return Context(corner, float(supplies[0]), float(temps[0]), header, netlist, Path(workdir).resolve())
