@@ -250,25 +250,31 @@ same band, fine code and trims, as the scan bench requires.
 ### Transistor lane at the scan's edges
 
 `make scan-edges RUN=FOLDER [JOBS=2]` reuses the model parameters and lock codes of an earlier lane
-run at tt (`benches/scan_edges.py`). It repeats the scan on that model, then runs the transistor lane
-(`lanerun.run`) at six points and writes the bit errors of each into `build/scan_edges/results.csv`.
-Because the transistor lane decides both previous-decision classes at once, the trim points are taken
-at the nearer class edge on each side, which neither class failed, and one step beyond it. The
-harness prints the delay edges only as the mean of their classes, so a half step is rounded toward
-the trained code. Only the data-slicer trims move, and the edge slicers keep their calibrated trims. Each point takes about
-40 minutes on one core, and a point that fails to run is recorded with its error.
+run at tt (`benches/scan_edges.py`, where `--points` runs some of the points alone). It repeats the
+scan on that model, then runs the transistor lane (`lanerun.run`) at six points and writes the bit
+errors of each into `build/scan_edges/results.csv`. Only the data-slicer trims move, and the edge
+slicers keep their calibrated trims. Because the transistor lane decides both previous-decision
+classes at once, the trim points are taken at the nearer class edge on each side, which neither class
+failed, and one step beyond it. The harness prints the delay edges only as the mean of their classes,
+so a half step is rounded toward the trained code. Each point takes about 50 minutes on one core, and
+a point that fails to run is recorded with its error.
 
-| Point | Data trims (from calibrated) | Delay code | Model | Bit errors (bits compared) |
+The points at tt below follow from the scan figures of the plots above (trained delay code 65).
+
+| Point | Data trims from calibrated | Delay code | Model | Bit errors (bits compared) |
 |---|---|---|---|---|
-| `trim_high_pass` | + nearer high edge | trained | error-free | not run |
-| `trim_high_fail` | + nearer high edge + 1 | trained | errors | not run |
-| `trim_low_pass` | + nearer low edge | trained | error-free | not run |
-| `trim_low_fail` | + nearer low edge − 1 | trained | errors | not run |
-| `delay_early_fail` | calibrated | trained + early edge − 1 | errors | not run |
-| `delay_late_fail` | calibrated | trained + late edge + 1 | errors | not run |
+| `trim_high_pass` | +29 | 65 | error-free | not run |
+| `trim_high_fail` | +30 | 65 | errors | 0 (128) |
+| `trim_low_pass` | −28 | 65 | error-free | not run |
+| `trim_low_fail` | −29 | 65 | errors | not run |
+| `delay_early_fail` | 0 | 33 | errors | not run |
+| `delay_late_fail` | 0 | 96 | errors | not run |
 
-The target has not been run, because it needs the harness with the scan. Note that the transistor
-lane compares 128 noiseless bits, so it can pass at a point where the model found a rare error.
+Only `trim_high_fail` has been run, alone (`--points trim_high_fail`), from the blocks run at tt
+above and with the harness of commit 0782b55, in 42 CPU minutes. Its eye where the data clocks sample
+was 188.4 mVppd (85 trim steps), so a threshold 30 steps (66 mV) above the calibrated one still left
+every bit right, while the model found errors there. Note that the transistor lane compares 128
+noiseless bits, so it can pass at a point where the model found a rare error.
 
 ## TIA layout
 
