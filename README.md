@@ -192,15 +192,27 @@ smaller of the two.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) |  |  |  |
-| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) |  |  |  |
-| Scan height (trim steps, mVppd) |  |  |  |
-| Scan width (delay steps, UI) |  |  |  |
-| Trim edges, high and low, previous decision 0 and 1 (steps) |  |  |  |
-| Delay edges, early and late (codes) |  |  |  |
+| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) | 23.4 |  |  |
+| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) | 9.0 |  |  |
+| Scan height (trim steps, mVppd) | 62, 137 |  |  |
+| Scan width (delay steps, UI) | 62.5, 0.79 |  |  |
+| Transistor eye in the same steps (trim steps, delay steps) | 85.4, 71.5 |  |  |
+| Trim edges, high and low (steps) | +31.5, −29.5 |  |  |
+| Trim edges after a 0 and after a 1 (steps) | +29 / +34, −31 / −28 |  |  |
+| Delay edges, early and late (codes from the trained 65) | −31, +30.5 |  |  |
+| Trim step (mV) and mean delay step (UI) | 2.21, 0.0127 |  |  |
 
-These figures have not been run yet. The harness with the scan is built separately, and the table
-will be filled from the first clean run that holds both.
+The tt column comes from one `signoff sim signoff/lane.toml lane --corner tt` run on this branch at
+commit 5c50a7d, with the training harness built from the scan logic of commit 0782b55, which is not
+merged here yet. The scan ran at 256 words a point and took 571 µs of simulated time. The lane's own
+figures matched the results table (0 errors in 128 bits, 192 mVppd and 0.91 UI, 188 mVppd where the
+data clocks sample), and the run took 58 minutes on one core. The ss and ff columns have not been
+run. The table should be filled again from the first clean run that holds the merged logic.
+
+Both rows miss by far. Most of the height difference is the model's own, whose eye over the 127 bits
+of its choice pattern is 150 mVppd at this delay code against 188 on transistors. The rest comes from
+the slicer noise and the longer record of the scan (8192 bits a point, both aggressors on PRBS31),
+which close the scan's eye in both directions.
 
 ### Plots
 
@@ -211,20 +223,10 @@ delay code that the harness writes with `+scan_grid`, every `GRID_TRIM_STEP` tri
 
 ![Margin-scan grid of the model at tt](doc/scan_grid_tt.png)
 
-The committed grid was drawn on the model of the blocks run described below, with a training harness
-built from the scan logic of commit 0782b55 before it was merged into this branch. It should be drawn
-again from the merged logic. The dashed box is the scan's eye (half a step beyond each mean edge),
-and the cross is the trained point. In the same harness the scan walk gave these edges at 256 words
-a point, in 571 µs:
-- trim high +31.5 (+29 after a 0, +34 after a 1), trim low −29.5 (−31 and −28),
-- delay early −31 and late +30.5 codes from the trained code 65.
-
-So the scan's eye is 62 trim steps (137 mVppd) by 62.5 delay steps (0.79 UI). Against the transistor
-eye of the results table at tt (188 mVppd where the data clocks sample, 0.91 UI), which comes from a
-lane run at the same codes, that is 23.2 trim steps and 9.2 delay steps off, far from the 1 step of
-rows `scan_height` and `scan_width`. Most of the height difference is the model's own, whose eye
-over the 127 bits of its choice pattern is 150 mVppd at this code, and the rest comes from the slicer
-noise and the longer record of the scan (8192 bits a point, both aggressors on PRBS31).
+The committed grid was drawn on the model of the blocks run described below, with the same harness
+of commit 0782b55, and should be drawn again from the merged logic. Its scan walk gave the edges of
+the table above. The dashed box is the scan's eye (half a step beyond each mean edge), and the cross
+is the trained point.
 
 The bathtub (`doc/bathtub_tt.png`) is the estimated bit error rate against the sampling phase. At each
 phase, the error rate is the mean over the bits of the chance that noise and jitter put the sample on
