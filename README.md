@@ -209,6 +209,131 @@ proportional path. This is consistent with the tracking error growing quickly ab
 that the extremes over four periods are not strictly monotonic in amplitude (at ff, −0.416 UI at 0.531
 UIpp and −0.408 UI at 0.5625 UIpp), so the figure should be read to about two search steps.
 
+## Margin scan
+
+The margin scan runs in the logic after lock (`rtl/margin_scan.sv`). It moves the four data-slicer
+trims together away from their calibrated values for voltage, and the data-clock delay code away from
+the trained code for time. At each point it counts the errors over a fixed number of words against a
+PRBS reference synchronised beforehand. The errors are sorted by the slicer's previous decision, and
+each edge is the mean of the two classes, so that the slicer's hysteresis drops out. The scan reports
+the last error-free point on each side of the trained point, and a mean edge can be a half step.
+
+We take the scan's eye to reach half a step beyond each last error-free point:
+- height = `scan_trim_high` − `scan_trim_low` + 1 trim steps,
+- width = `scan_delay_late` − `scan_delay_early` + 1 delay steps.
+
+The `lane` bench (`benches/rxbench/scan.py`) runs the training harness once more with `+scan=1`, on
+the corner's fitted model and at the CTLE and delay codes chosen on the model. It repeats the worst
+of the eight training cases, because the transistor lane runs at that case's band, fine code and
+trims, and it fails unless the harness trains to those same codes again. The two stretch rows then
+compare the scan's eye with the transistor eye of the same lane run, in the scan's own steps:
+
+| Figure | Definition |
+|---|---|
+| `scan_height_error_steps` | \|height − `eye_height_at_sample_mv` / trim step\| |
+| `scan_width_error_steps` | \|width − `eye_width_ui` / mean delay step\| |
+
+The trim step is `slicer_trim_step_v` of the model parameters. The mean delay step is taken from
+their `delay_s` table over the codes from the early to the late first failing code, in UIs of `ui_s`.
+The transistor height is read where the data clocks sample, because the scan holds the trained delay
+code while it moves the trims. The bench also prints the scan's own figures (`scan_height_steps`,
+`scan_width_steps`, `scan_height_mv`, `scan_width_ui`, the four edges and both classes of each trim
+edge) and the transistor eye in the same steps (`scan_transistor_height_steps`,
+`scan_transistor_width_steps`), so that both sides can be read. A scan that fails leaves the two rows
+without figures, so they fail, while the other rows of the lane are still judged.
+
+Note that the scan counts errors over thousands of words with the model's slicer noise, while the
+transistor eye is the inner eye of 128 noiseless bits. The scan's eye is therefore expected to be the
+smaller of the two.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) | 23.4 |  |  |
+| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) | 9.0 |  |  |
+| Scan height (trim steps, mVppd) | 62, 137 |  |  |
+| Scan width (delay steps, UI) | 62.5, 0.79 |  |  |
+| Transistor eye in the same steps (trim steps, delay steps) | 85.4, 71.5 |  |  |
+| Trim edges, high and low (steps) | +31.5, −29.5 |  |  |
+| Trim edges after a 0 and after a 1 (steps) | +29 / +34, −31 / −28 |  |  |
+| Delay edges, early and late (codes from the trained 65) | −31, +30.5 |  |  |
+| Trim step (mV) and mean delay step (UI) | 2.21, 0.0127 |  |  |
+
+The tt column comes from one `signoff sim signoff/lane.toml lane --corner tt` run on this branch at
+commit 5c50a7d, with the training harness built from the scan logic of commit 0782b55, which is not
+merged here yet. The scan ran at 256 words a point and took 571 µs of simulated time. The lane's own
+figures matched the results table (0 errors in 128 bits, 192 mVppd and 0.91 UI, 188 mVppd where the
+data clocks sample), and the run took 58 minutes on one core. The ss and ff columns have not been
+run. The table should be filled again from the first clean run that holds the merged logic.
+
+Both rows miss by far. Most of the height difference is the model's own, whose eye over the 127 bits
+of its choice pattern is 150 mVppd at this delay code against 188 on transistors. The rest comes from
+the slicer noise and the longer record of the scan (8192 bits a point, both aggressors on PRBS31),
+which close the scan's eye in both directions.
+
+### Plots
+
+`make scan-plots RUN=FOLDER` draws two plots from the model of an earlier lane or blocks run at tt
+(`doc/plots/scan.py`). The scan grid (`doc/scan_grid_tt.png`) is the error count over trim offset and
+delay code that the harness writes with `+scan_grid`, every `GRID_TRIM_STEP` trim steps and every
+`GRID_DELAY_STEP` codes (4 and 4 by default, 2016 points of 256 words, 5.4 minutes on one core).
+
+![Margin-scan grid of the model at tt](doc/scan_grid_tt.png)
+
+The committed grid was drawn on the model of the blocks run described below, with the same harness
+of commit 0782b55, and should be drawn again from the merged logic. Its scan walk gave the edges of
+the table above. The dashed box is the scan's eye (half a step beyond each mean edge), and the cross
+is the trained point.
+
+The bathtub (`doc/bathtub_tt.png`) is the estimated bit error rate against the sampling phase. At each
+phase, the error rate is the mean over the bits of the chance that noise and jitter put the sample on
+the wrong side of a zero threshold. It assumes:
+- the model's slicer input for the 127 bits of the choice pattern (PRBS7, both aggressors on PRBS31)
+  at the chosen CTLE codes, so that the intersymbol interference is only what that pattern holds and
+  not the worst case of the peak-distortion eye of `model/budget.py`,
+- Gaussian noise at the slicer input (`budget_noise_mv`, the front end's `.noise` run and 1 mV of
+  slicer noise) and Gaussian sampling jitter (`budget_jitter_ps`, the transmitter and the ring), both
+  taken from the budget of the same run, independent of each other and of the data,
+- jitter integrated over ±8 sigma on a grid of a tenth of a sigma, not linearised about the sample,
+  so that a sample moved across a bit boundary is read in the neighbouring bit.
+
+![Bathtub of the model at tt](doc/bathtub_tt.png)
+
+The committed bathtub comes from a `signoff sim signoff/lane.toml blocks --corner tt` run on this
+branch, whose model chose the codes of the results table (CTLE 6 and 0, delay code 65). Its budget
+gave 1.53 mV and 2.29 ps rms. The rate stays below 1e-12 over 0.83 UI, and at the phase where the
+data clocks sample (0.47 UI) it lies far below the plot's floor of 1e-24. The same run's worst
+training case (+300 ppm, reference phase 12000 ps) was repeated without a trace and locked at the
+same band, fine code and trims, as the scan bench requires.
+
+### Transistor lane at the scan's edges
+
+`make scan-edges RUN=FOLDER [JOBS=2]` reuses the model parameters and lock codes of an earlier lane
+run at tt (`benches/scan_edges.py`, where `--points` runs some of the points alone). It repeats the
+scan on that model, then runs the transistor lane (`lanerun.run`) at six points and writes the bit
+errors of each into `build/scan_edges/results.csv`. Only the data-slicer trims move, and the edge
+slicers keep their calibrated trims. Because the transistor lane decides both previous-decision
+classes at once, the trim points are taken at the nearer class edge on each side, which neither class
+failed, and one step beyond it. The harness prints the delay edges only as the mean of their classes,
+so a half step is rounded toward the trained code. Each point takes about 50 minutes on one core, and
+a point that fails to run is recorded with its error.
+
+The points at tt below follow from the scan figures of the plots above (trained delay code 65).
+
+| Point | Data trims from calibrated | Delay code | Model | Bit errors (bits compared) |
+|---|---|---|---|---|
+| `trim_high_pass` | +29 | 65 | error-free | not run |
+| `trim_high_fail` | +30 | 65 | errors | 0 (128) |
+| `trim_low_pass` | −28 | 65 | error-free | not run |
+| `trim_low_fail` | −29 | 65 | errors | not run |
+| `delay_early_fail` | 0 | 33 | errors | not run |
+| `delay_late_fail` | 0 | 96 | errors | not run |
+
+Only `trim_high_fail` has been run, alone (`--points trim_high_fail`), from the blocks run at tt
+above and with the harness of commit 0782b55, in 42 CPU minutes. Its eye where the data clocks sample
+was 188.4 mVppd (85 trim steps), so a threshold 30 steps (66 mV) above the calibrated one still left
+every bit right, while the model found errors there. Note that the transistor lane compares 128
+noiseless bits, so it can pass at a point where the model found a rare error.
+
 ## TIA layout
 
 The TIA is drawn by `layout/tia.py`, a klayout.db script that `make layout` runs into
@@ -251,6 +376,7 @@ SIGNOFF PASS.
 | `channel/` | Bench channel (coupled RLGC ladder) and its generator |
 | `benches/lane.py` | The command bench behind `blocks` and `lane` |
 | `benches/logic.py` | The command bench behind `logic` |
+| `benches/scan_edges.py` | The transistor lane at the margin scan's edge codes (`make scan-edges`) |
 | `benches/rxbench/` | Deck builders, the transmitter model, the model fit, training and the measurement code |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/` | Measurement, model, logic-bench, channel, transmitter and netlist-rule tests, and the planted faults |
@@ -269,6 +395,8 @@ make all         # channel netlist, Verilator binaries of the logic and the mode
 make test        # the project's tests
 make lane-tt     # the whole transistor lane at the typical corner, through signoff sim
 make model-params-tt   # refit the committed typical model parameters from a blocks run at tt
+make scan-plots RUN=build/signoff/lane.sim.lane/spec/lane/tt   # bathtub and scan grid from that run's model
+make scan-edges RUN=build/signoff/lane.sim.lane/spec/lane/tt   # transistor lane at the scan's edges
 ```
 
 `make signoff` runs both configurations, and `.ci/run` is what CI runs: it checks its tools, installs
