@@ -635,8 +635,9 @@ module logic_tb;
         wait_lock(60.0);
         pass = locked;
         wait_us(1.0);
+        // The reach above is set by the highest trim, and it is 128 when every trim is negative.
         base = dut.base_trim;
-        top = 127;
+        top = 255;
         for (int k = 0; k < 4; k++)
           if (127 - $signed(base[8*k +: 8]) < top)
             top = 127 - $signed(base[8*k +: 8]);
