@@ -1,7 +1,7 @@
 PYTHON ?= python3
 STAMP := build/.setup
 
-.PHONY: all setup channel logic model layout model-params-tt test lane-tt blocks-tt signoff pending clean
+.PHONY: all setup channel logic flow model layout model-params-tt test lane-tt blocks-tt signoff pending clean
 
 all: channel logic model layout
 
@@ -50,6 +50,12 @@ $(LOGIC_OUT)/synth/rx_logic.v: $(LOGIC_RTL)
 	  select -assert-none t:\$$*; check -assert; tee -o $(LOGIC_OUT)/synth/stat.txt stat -liberty $(SKY130_LIB); \
 	  write_verilog -noattr $(LOGIC_OUT)/synth/rx_logic.v.tmp"
 	mv $(LOGIC_OUT)/synth/rx_logic.v.tmp $@
+
+# LOGIC FLOW
+# The kit's stock OpenROAD flow on rx_logic for sky130hd, then one sign-off timing session a
+# Liberty corner, all under build/flow. It is not part of all.
+flow:
+	flow/run.sh build/flow
 
 # MODEL
 # Verilator binaries of the model's harnesses: the slicer-input eye, the ring, the slicers and

@@ -32,6 +32,17 @@ module deserializer (
       end
     end
 
+  // The flow defines the word clock on the last delay gate, because a generated clock on the
+  // register's own output crashes the clock tree builder. The two gates delay the word clock by
+  // about 2.8 ns at the slow corner, which the crossing from clk250 needs for the PRBS counter
+  // and takes from its 8 ns hold window. Simulation takes the wire.
+`ifdef SYNTHESIS
+  logic word_clk_early;
+
+  sky130_fd_sc_hd__dlygate4sd3_1 word_clock_delay (.A(phase[1]), .X(word_clk_early));
+  sky130_fd_sc_hd__dlygate4sd3_1 word_clock_gate (.A(word_clk_early), .X(word_clk));
+`else
   assign word_clk = phase[1];
+`endif
 
 endmodule
