@@ -11,6 +11,7 @@ REPORTS = WORK / "reports" / "sky130hd" / "rx_logic" / "base"
 SIGNOFF = WORK / "signoff"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MIN_SPAN_NS = 0.1
 
 
 class ReportError(Exception):
@@ -85,11 +86,12 @@ def derate_pct(parts):
     for side in ("late", "early"):
         if side not in spans:
             raise ReportError(f"derate {side} is missing")
-        if spans[side][1] <= 0:
-            raise ReportError(f"derate {side} was measured on an empty path")
+        if spans[side][1] < MIN_SPAN_NS:
+            raise ReportError(f"derate {side} was measured on a path of {spans[side][1]} ns")
     late = 100.0 * (spans["late"][0] / spans["late"][1] - 1.0)
     early = 100.0 * (1.0 - spans["early"][0] / spans["early"][1])
-    return min(late, early)
+    # The spans are printed to 1 fs, which leaves the ratio good to about 0.001 %.
+    return round(min(late, early), 2)
 
 
 def design_area(parts):
@@ -169,7 +171,7 @@ def main():
     figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60.0
     figures["wall_minutes"] = wall / 60.0
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

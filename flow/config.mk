@@ -30,6 +30,12 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export PRE_FLOORPLAN_TCL = $(LOGIC_ROOT)/flow/pre_floorplan.tcl
 
+# ROUTING
+# The detailed router stops after a fixed count of iterations, so that a route that does not
+# converge ends with its violations counted.
+export FASTROUTE_TCL = $(LOGIC_ROOT)/flow/fastroute.tcl
+export DETAILED_ROUTE_END_ITERATION = 20
+
 # TIMING REPAIR
 # Repair after the tree is done in POST_CTS_TCL, once the SDC has been read again
 # and the port delays follow the built tree.

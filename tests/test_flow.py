@@ -59,6 +59,12 @@ def test_derate_is_computed_from_the_spans_not_the_printed_percent():
     assert flow.derate_pct(report) == pytest.approx(0.0)
 
 
+def test_derate_on_a_short_path_fails():
+    report = parts({"early 5.700000 6.000000": "early 0.047500 0.050000"})
+    with pytest.raises(flow.ReportError, match="early was measured"):
+        flow.derate_pct(report)
+
+
 def test_area_and_power_are_read():
     report = parts()
     assert flow.design_area(report) == (pytest.approx(81234.0), pytest.approx(42.0))

@@ -15,8 +15,8 @@ CDR on the fine code, and PRBS7 to finish. A real-number model of the lane (`mod
 fitted at each corner from the block simulations of the same bench run, and the logic trains on it.
 The transistor lane then runs at the codes that the logic found. The TIA is drawn (`layout/`), and every
 bench simulates its extraction, while the other blocks are still schematics with estimated wire loads.
-The OpenROAD flow, the margin scan, the jitter-tolerance estimate and the datasheet are not built yet
-and stand in `signoff/pending`.
+The logic goes through the kit's stock OpenROAD flow (`flow/`). The margin scan, the jitter-tolerance
+estimate and the datasheet are not built yet and stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -190,11 +190,13 @@ SIGNOFF PASS.
 | `cells/` | One hand-written SPICE subcircuit a block, and `rx_lane.spice`, which only connects them |
 | `layout/` | The TIA's klayout.db drawing script and the script that plots it |
 | `rtl/` | The logic, one module a file, top `rx_logic` (ports and registers in `doc/logic.md`) |
+| `flow/` | The logic's configuration, SDC and hooks for the stock OpenROAD flow, its run script and sign-off timing |
 | `tb/` | The logic's self-checking bench around the model, its Icarus reset test and the training harness |
 | `model/` | The real-number lane model, its harnesses, the noise and jitter budget and the typical parameter set |
 | `channel/` | Bench channel (coupled RLGC ladder) and its generator |
 | `benches/lane.py` | The command bench behind `blocks` and `lane` |
 | `benches/logic.py` | The command bench behind `logic` |
+| `benches/flow.py` | The command bench behind `flow` |
 | `benches/rxbench/` | Deck builders, the transmitter model, the model fit, training and the measurement code |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/` | Measurement, model, logic-bench, channel, transmitter and netlist-rule tests, and the planted faults |
@@ -205,13 +207,14 @@ SIGNOFF PASS.
 The sign-off tool `signoff` must be installed; the project cannot judge itself without it. Only its
 last line SIGNOFF PASS means signed off. While rows stand in `signoff/pending`, a clean run ends in
 SIGNOFF OPEN. The benches also need ngspice 45, Verilator 5.046, Icarus 13 and Yosys with `read_slang`,
-and the layout needs KLayout's Python module (`$PYTHON_EXE`), Magic and netgen. These come with the
-machine image. The Python packages are those of `requirements.txt`.
+and the layout needs KLayout's Python module (`$PYTHON_EXE`), Magic and netgen. The flow needs
+OpenROAD-flow-scripts at `$FLOW_HOME` and the PDK at `$PDK_ROOT`. These come with the machine image. The Python packages are those of `requirements.txt`.
 
 ```
 make all         # channel netlist, Verilator binaries of the logic and the model, synthesis check, TIA layout
 make test        # the project's tests
 make lane-tt     # the whole transistor lane at the typical corner, through signoff sim
+make flow        # the logic through the stock OpenROAD flow and its sign-off timing, into build/flow
 make model-params-tt   # refit the committed typical model parameters from a blocks run at tt
 ```
 
