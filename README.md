@@ -183,6 +183,36 @@ SIGNOFF PASS.
 - Every port is labelled on metal in the top cell, and so are the inner nets that the benches probe
   (fop, fon, gp, gn, drn, drp, pb), so they keep their names in the extraction.
 
+## Logic flow
+
+`flow/run.sh` (`make flow`) takes `rx_logic` through the kit's stock OpenROAD-flow-scripts for
+sky130hd at `$FLOW_HOME`, with its work and results in `build/flow/`, and then times the routed
+layout in one OpenROAD session a Liberty corner (`flow/sta.tcl`) on the final database and the flow's
+SPEF. `benches/flow.py` runs the script and reads every figure from those reports. Synthesis reads
+every `rtl/*.sv` with Yosys's `read_slang`.
+
+- The flow repairs at two corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`), which lie
+  outside the lane's own ss and ff supplies of 1.71 and 1.89 V. Area and power come from a third
+  session at `tt_025C_1v80`, with OpenSTA's default switching activity, not a simulated one.
+- After the tree is built, `flow/post_cts.tcl` reads the SDC again, so that the port budgets count
+  from the registers' mean clock arrival, and repairs timing there. The repair after global routing
+  is skipped (note "Word-clock crossing at the slow corner").
+- The sign-off sessions load one corner each, because with both corners in one session the word
+  clock takes the fast corner's latency up to its divider.
+
+| Clock | Defined on | Frequency |
+|---|---|---|
+| `clk250` | port `clk250`, from the data demux | 250 MHz |
+| `word_clk` | `demux_words.word_clock_gate/X`, clk250 divided by 4 | 62.5 MHz |
+| `ref_clk` | port `ref_clk`, asynchronous to both | 62.5 MHz |
+
+The SDC (`flow/rx_logic.sdc`) derates every delay by 5 % early and late and adds 100 ps of setup and
+50 ps of hold uncertainty. The demux bytes (`dq`, `eq`) arrive 0.3 to 1.5 ns after clk250, the host
+bus 0.5 to 4 ns after word_clk, and `word`, `bus_rdata`, `locked` and the lane's codes leave with
+4 ns of output delay on word_clk (`demux_rst` on ref_clk). Ports are driven by `buf_4` and loaded
+with 10 fF. The crossing from clk250 into the word domain is a multicycle path of two clk250 cycles,
+and `rst_n` has an 8 ns bound and no hold check.
+
 ## Layout of the repository
 
 | Path | Contents |
