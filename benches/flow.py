@@ -120,12 +120,13 @@ def route_drc_violations(drc_text, route_log):
     return entries
 
 
-def antenna_violations(text):
-    nets = re.findall(r"Found (\d+) net violations", text)
-    pins = re.findall(r"Found (\d+) pin violations", text)
-    if len(nets) != 1 or len(pins) != 1:
-        raise ReportError("the antenna report holds no single net and pin count")
-    return int(nets[0])
+def antenna_violations(route_log):
+    # The last check in the route log is the one after antenna repair.
+    nets = re.findall(r"Found (\d+) net violations", route_log)
+    pins = re.findall(r"Found (\d+) pin violations", route_log)
+    if not nets or not pins:
+        raise ReportError("the route log holds no antenna check")
+    return int(nets[-1])
 
 
 def cell_count(text):
@@ -157,9 +158,9 @@ def main():
             for figure, clock in (("word_clock_mhz", "word_clk"), ("demux_clock_mhz", "clk250")):
                 mhz = clock_mhz(parts, clock)
                 figures[figure] = min(mhz, figures.get(figure, mhz))
-        figures["route_drc_violations"] = route_drc_violations(
-            read_report(REPORTS / "5_route_drc.rpt"), read_report(WORK / "logs/sky130hd/rx_logic/base/5_2_route.log"))
-        figures["antenna_violations"] = antenna_violations(read_report(REPORTS / "drt_antennas.log"))
+        route_log = read_report(WORK / "logs/sky130hd/rx_logic/base/5_2_route.log")
+        figures["route_drc_violations"] = route_drc_violations(read_report(REPORTS / "5_route_drc.rpt"), route_log)
+        figures["antenna_violations"] = antenna_violations(route_log)
         typical = sections(read_report(SIGNOFF / "typical.log"))
         figures["area_um2"], figures["utilization_pct"] = design_area(typical)
         figures["power_typical_mw"] = total_power_mw(typical)

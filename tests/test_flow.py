@@ -132,13 +132,13 @@ def test_route_log_without_count_fails():
         flow.route_drc_violations("", "[INFO DRT-0198] Complete detail routing.\n")
 
 
-def test_antenna_net_violations_are_read():
-    assert flow.antenna_violations(text("antennas.log")) == 3
+def test_antenna_count_is_the_last_check():
+    assert flow.antenna_violations(text("antennas.log")) == 1
 
 
 def test_antenna_report_without_counts_fails():
     with pytest.raises(flow.ReportError):
-        flow.antenna_violations("[INFO ANT-0002] Found some net violations.\n")
+        flow.antenna_violations("[INFO ANT-0002] Found some net violations.\n[INFO ANT-0001] Found 0 pin violations.\n")
 
 
 def test_cell_count_leaves_out_fill_and_taps():

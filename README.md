@@ -213,6 +213,30 @@ bus 0.5 to 4 ns after word_clk, and `word`, `bus_rdata`, `locked` and the lane's
 with 10 fF. The crossing from clk250 into the word domain is a multicycle path of two clk250 cycles,
 and `rst_n` has an 8 ns bound and no hold check.
 
+The figures below come from the flow that `signoff sim signoff/lane.toml flow --out build/sim-flow`
+ran on commit 45ce1c0 (28.4 minutes of wall time and 53 CPU minutes on 2 cores). That bench then
+exited non-zero, because it looked for the antenna counts in the flow's antenna report, which was
+empty, and not in the route log. The fixed parser of the next commit read the figures below from the
+same reports. A clean `signoff sim` run of the bench with that parser has not been made yet.
+
+| Figure | Value | Row |
+|---|---|---|
+| Setup slack, slow (ns) | 0.036 | ≥ 0 |
+| Hold slack, slow (ns) | 0.291 | ≥ 0 |
+| Setup slack, fast (ns) | 1.841 | ≥ 0 |
+| Hold slack, fast (ns) | 0.102 | ≥ 0 |
+| Derate applied, early and late (%) | 5.0 | ≥ 5 |
+| Word clock (MHz) | 62.5 | ≥ 62.5 |
+| Demux clock (MHz) | 250 | ≥ 250 |
+| Detailed-route DRC violations | 0 | 0 |
+| Antenna violations | 0 | 0 |
+| Standard cells, fill and taps left out | 9279 | |
+| Design area (µm²), utilization | 89352, 49 % | |
+| Power at tt, default activity (mW) | 20.9 | |
+
+The setup slack at the slow corner is thin. Its worst path is the 14-bit ring counter of `freq_acq`
+on clk250 (`ring_count[1]` to `ring_count[13]`), and the crossing into the word domain has 2.23 ns.
+
 ## Layout of the repository
 
 | Path | Contents |

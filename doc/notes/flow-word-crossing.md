@@ -30,5 +30,7 @@ There were two causes.
   gate, and `flow/pre_floorplan.tcl` marks both dont_touch so that the resizer keeps them.
   Simulation still takes the wire.
 
-The flow still reports a miss of about 1 ns here, which is its own mixing of corners. The sign-off
-timing in `flow/sta.tcl` loads one Liberty corner at a time and judges the path.
+The flow still reports a miss of about 1 ns here, which is its own mixing of corners, so
+`SKIP_INCREMENTAL_REPAIR` is set and the repair after global routing, which spent about five
+minutes on it, is skipped. The sign-off timing in `flow/sta.tcl` loads one Liberty corner at a time
+and judges the path. In the run of 45ce1c0 the crossing had 2.23 ns of setup slack at the slow corner.
