@@ -15,9 +15,8 @@ CDR on the fine code, and PRBS7 to finish. A real-number model of the lane (`mod
 fitted at each corner from the block simulations of the same bench run, and the logic trains on it.
 The transistor lane then runs at the codes that the logic found. The TIA is drawn (`layout/`), and every
 bench simulates its extraction, while the other blocks are still schematics with estimated wire loads.
-The logic holds the margin scan, which is checked on the model by the logic bench, but its comparison
-with the transistor eye (rows `scan_height` and `scan_width`), the OpenROAD flow, the jitter-tolerance
-estimate and the datasheet are not built yet and stand in `signoff/pending`.
+The logic goes through the kit's stock OpenROAD flow (`flow/`), and it holds the margin scan, which
+the `lane` bench compares with the transistor eye. The jitter tolerance is estimated on the model.
 
 ## Block diagram
 
@@ -364,6 +363,60 @@ SIGNOFF PASS.
 - Every port is labelled on metal in the top cell, and so are the inner nets that the benches probe
   (fop, fon, gp, gn, drn, drp, pb), so they keep their names in the extraction.
 
+## Logic flow
+
+`flow/run.sh` (`make flow`) takes `rx_logic` through the kit's stock OpenROAD-flow-scripts for
+sky130hd at `$FLOW_HOME`, with its work and results in `build/flow/`, and then times the routed
+layout in one OpenROAD session a Liberty corner (`flow/sta.tcl`) on the final database and the flow's
+SPEF. `benches/flow.py` runs the script and reads every figure from those reports. Synthesis reads
+every `rtl/*.sv` with Yosys's `read_slang`.
+
+- The flow repairs at two corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`), which lie
+  outside the lane's own ss and ff supplies of 1.71 and 1.89 V. Area and power come from a third
+  session at `tt_025C_1v80`, with OpenSTA's default switching activity, not a simulated one.
+- After the tree is built, `flow/post_cts.tcl` reads the SDC again, so that the port budgets count
+  from the registers' mean clock arrival, and repairs timing there. The repair after global routing
+  is skipped (note "Word-clock crossing at the slow corner").
+- The sign-off sessions load one corner each, because with both corners in one session the word
+  clock takes the fast corner's latency up to its divider.
+
+| Clock | Defined on | Frequency |
+|---|---|---|
+| `clk250` | port `clk250`, from the data demux | 250 MHz |
+| `word_clk` | `demux_words.word_clock_gate/X`, clk250 divided by 4 | 62.5 MHz |
+| `ref_clk` | port `ref_clk`, asynchronous to both | 62.5 MHz |
+
+The SDC (`flow/rx_logic.sdc`) derates every delay by 5 % early and late and adds 100 ps of setup and
+50 ps of hold uncertainty. The demux bytes (`dq`, `eq`) arrive 0.3 to 1.5 ns after clk250, the host
+bus 0.5 to 4 ns after word_clk, and `word`, `bus_rdata`, `locked` and the lane's codes leave with
+4 ns of output delay on word_clk (`demux_rst` on ref_clk). Ports are driven by `buf_4` and loaded
+with 10 fF. The crossing from clk250 into the word domain is a multicycle path of two clk250 cycles,
+and `rst_n` has an 8 ns bound and no hold check.
+
+The figures below come from the flow that `signoff sim signoff/lane.toml flow --out build/sim-flow`
+ran on commit 45ce1c0 (28.4 minutes of wall time and 53 CPU minutes on 2 cores). That bench then
+exited non-zero, because it looked for the antenna counts in the flow's antenna report, which was
+empty, and not in the route log. The fixed parser of the next commit read the figures below from the
+same reports. A clean `signoff sim` run of the bench with that parser has not been made yet.
+
+| Figure | Value | Row |
+|---|---|---|
+| Setup slack, slow (ns) | 0.036 | ≥ 0 |
+| Hold slack, slow (ns) | 0.291 | ≥ 0 |
+| Setup slack, fast (ns) | 1.841 | ≥ 0 |
+| Hold slack, fast (ns) | 0.102 | ≥ 0 |
+| Derate applied, early and late (%) | 5.0 | ≥ 5 |
+| Word clock (MHz) | 62.5 | ≥ 62.5 |
+| Demux clock (MHz) | 250 | ≥ 250 |
+| Detailed-route DRC violations | 0 | 0 |
+| Antenna violations | 0 | 0 |
+| Standard cells, fill and taps left out | 9279 | |
+| Design area (µm²), utilization | 89352, 49 % | |
+| Power at tt, default activity (mW) | 20.9 | |
+
+The setup slack at the slow corner is thin. Its worst path is the 14-bit ring counter of `freq_acq`
+on clk250 (`ring_count[1]` to `ring_count[13]`), and the crossing into the word domain has 2.23 ns.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -371,11 +424,13 @@ SIGNOFF PASS.
 | `cells/` | One hand-written SPICE subcircuit a block, and `rx_lane.spice`, which only connects them |
 | `layout/` | The TIA's klayout.db drawing script and the script that plots it |
 | `rtl/` | The logic, one module a file, top `rx_logic` (ports and registers in `doc/logic.md`) |
+| `flow/` | The logic's configuration, SDC and hooks for the stock OpenROAD flow, its run script and sign-off timing |
 | `tb/` | The logic's self-checking bench around the model, its Icarus reset test and the training harness |
 | `model/` | The real-number lane model, its harnesses, the noise and jitter budget and the typical parameter set |
 | `channel/` | Bench channel (coupled RLGC ladder) and its generator |
 | `benches/lane.py` | The command bench behind `blocks` and `lane` |
 | `benches/logic.py` | The command bench behind `logic` |
+| `benches/flow.py` | The command bench behind `flow` |
 | `benches/scan_edges.py` | The transistor lane at the margin scan's edge codes (`make scan-edges`) |
 | `benches/rxbench/` | Deck builders, the transmitter model, the model fit, training and the measurement code |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
@@ -387,13 +442,14 @@ SIGNOFF PASS.
 The sign-off tool `signoff` must be installed; the project cannot judge itself without it. Only its
 last line SIGNOFF PASS means signed off. While rows stand in `signoff/pending`, a clean run ends in
 SIGNOFF OPEN. The benches also need ngspice 45, Verilator 5.046, Icarus 13 and Yosys with `read_slang`,
-and the layout needs KLayout's Python module (`$PYTHON_EXE`), Magic and netgen. These come with the
-machine image. The Python packages are those of `requirements.txt`.
+and the layout needs KLayout's Python module (`$PYTHON_EXE`), Magic and netgen. The flow needs
+OpenROAD-flow-scripts at `$FLOW_HOME` and the PDK at `$PDK_ROOT`. These come with the machine image. The Python packages are those of `requirements.txt`.
 
 ```
 make all         # channel netlist, Verilator binaries of the logic and the model, synthesis check, TIA layout
 make test        # the project's tests
 make lane-tt     # the whole transistor lane at the typical corner, through signoff sim
+make flow        # the logic through the stock OpenROAD flow and its sign-off timing, into build/flow
 make model-params-tt   # refit the committed typical model parameters from a blocks run at tt
 make scan-plots RUN=build/signoff/lane.sim.lane/spec/lane/tt   # bathtub and scan grid from that run's model
 make scan-edges RUN=build/signoff/lane.sim.lane/spec/lane/tt   # transistor lane at the scan's edges
