@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""Write the results table of doc/datasheet.md from the values.csv of one signoff run."""
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss", "ff")
+BEGIN = "<!-- results table: written by doc/datasheet_table.py, do not edit by hand -->"
+END = "<!-- end of results table -->"
+
+# SOURCES
+# Which netlist or model a row's figure comes from, by the row's name.
+SOURCES = [
+    (("prbs", "eye_", "energy", "return_loss", "peaking"), "transistors, extracted TIA"),
+    (("ring_", "delay_"), "transistors, schematic"),
+    (("offset_",), "transistors, schematic, 20 mismatch samples"),
+    (("model_eye",), "model against transistors"),
+    (("lock_time", "jitter_tolerance"), "model"),
+    (("scan_",), "model scan against transistors"),
+    (("logic_reset",), "RTL in Icarus"),
+    (("logic_",), "RTL around the model"),
+    (("flow_",), "routed logic, OpenROAD"),
+]
+
+
+def source(name):
+    for prefixes, text in SOURCES:
+        if name.startswith(prefixes):
+            return text
+    raise ValueError(f"no source known for row {name}")
+
+
+def limit(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    text = f"{' and '.join(parts)} {unit}".strip() if parts else "reported"
+    if row.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def read_values(path):
+    """Worst value of each row at each corner. Samples count under their corner, and the worst of
+    a row with a lone max is its largest value, with a lone min its least."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: not a values.csv with row, where and value columns")
+        for record in reader:
+            if not record["value"]:
+                continue
+            corner = record["where"].split()[0]
+            values.setdefault((record["row"], corner), []).append(float(record["value"]))
+    return values
+
+
+def worst(row, numbers):
+    if "max" in row and "min" not in row:
+        return max(numbers)
+    if "min" in row and "max" not in row:
+        return min(numbers)
+    return max(numbers, key=abs)
+
+
+def number(value):
+    if value == 0 or math.isclose(value, round(value)) and abs(value) >= 10:
+        return f"{value:.0f}"
+    return f"{value:.3g}"
+
+
+def table(rows, values):
+    lines = ["| Row | Source | Limit | tt | ss | ff |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        cells = []
+        for corner in CORNERS:
+            found = values.get((row["name"], corner))
+            corners = row.get("corners", list(CORNERS))
+            if corner not in corners:
+                cells.append("")
+            elif found:
+                cells.append(number(worst(row, found)))
+            else:
+                cells.append("not measured")
+        about = row.get("about", row["name"]).replace("|", "\\|")
+        lines.append(f"| {about} (`{row['name']}`) | {source(row['name'])} | {limit(row)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("values", help="values.csv of a signoff run of signoff/lane.toml")
+    parser.add_argument("--limits", default=str(ROOT / "signoff" / "lane.limits.toml"))
+    parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
+    args = parser.parse_args(argv)
+
+    rows = tomllib.loads(Path(args.limits).read_text())["spec"]
+    text = table(rows, read_values(args.values))
+    path = Path(args.datasheet)
+    document = path.read_text()
+    if document.count(BEGIN) != 1 or document.count(END) != 1:
+        raise SystemExit(f"{path}: needs exactly one pair of results-table markers")
+    head, rest = document.split(BEGIN)
+    _, tail = rest.split(END)
+    path.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

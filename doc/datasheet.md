@@ -1,0 +1,158 @@
+# RX lane datasheet
+
+The RX lane is the receive half of a 2 GBd NRZ host link on SKY130 at 1.8 V. It receives a
+current-mode driver through a lossy board channel, recovers its own clock from the data and delivers
+32-bit words at 62.5 MHz. A PRBS7 and PRBS31 checker and an eye-margin scan are built in, so that a
+board can be qualified without a scope.
+
+The pad is terminated by a shunt-feedback TIA whose feedback resistor, divided by the loop gain, sets
+about 50 Ω. Its open-loop amplifier (a resistive-loaded pair, a unity-feedback source follower and an
+Rc1–Cc1 network) has a complex pole pair, after "Techniques for Simultaneous Optimization of
+Transimpedance Gain and Bandwidth for the Development of High-Speed, Low-Noise and Area-Efficient
+Transimpedance Amplifier Designs" (M. B. Babar, McGill University, 2023), section 4.2. Two CTLE stages
+follow, then four quarter-rate data slicers and four edge slicers with 8-bit trims, and two 4:8 demuxes
+to 250 MHz. A four-stage ring at 500 MHz with band and fine DACs gives the eight slicer clocks, and a
+7-bit delay moves the data clocks for the margin scan. The logic trains the lane from reset on its
+own: band and fine set against the reference, offset calibration with the front end muted, a
+second-order bang-bang CDR on the fine code, and a PRBS7 check.
+
+## Ports
+
+| Port | Dir | Width | Use |
+|---|---|---|---|
+| padp, padn | in | 1, 1 | line input, 200 fF of pad and ESD each, terminated by the TIA |
+| iref | in | 1 | 20 µA reference current into the bias cell |
+| vdd, vss | supply | | 1.8 V ± 5 % |
+| ref_clk | in | 1 | 62.5 MHz reference, asynchronous, within ±300 ppm of the transmitter |
+| rst_n | in | 1 | asynchronous reset, active low |
+| bus_write, bus_addr, bus_wdata | in | 1, 6, 32 | register bus on `word_clk`, word addresses |
+| bus_rdata | out | 32 | read data, one word clock after the address |
+| word_clk | out | 1 | 62.5 MHz word clock, recovered |
+| word | out | 32 | received word, word[0] earliest |
+| locked | out | 1 | training done, then the CDR's lock window |
+
+The codes between the logic and the analog blocks (band, fine, trims, delay, CTLE, mute, demux
+reset) and the demux bits (dq, eq, clk250) are internal. They are listed in `doc/logic.md`.
+
+## Registers
+
+Every register is on `word_clk`, at a word address, and read data follows one word clock after the
+address. An override register reads back its override value in [7:0], the code on the port in
+[23:16] and the enable in bit 31. The scan's edge registers hold the average of the two
+previous-decision classes in [9:0] (signed half steps), the edge after a 0 in [19:10] and after a 1
+in [29:20] (signed steps), and in bit 31 whether the direction ended at its reach. Every edge is
+signed from the trained point. `doc/logic.md` describes the training, the scan and the error codes.
+
+| Addr | Name | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | 0 restart (pulse), 1 PRBS test mode, 2 pattern (0 PRBS7, 1 PRBS31), 3 loopback from the generator, 4 clear error counter (pulse), 5 inject one error in the generator (pulse) | 0 |
+| 1 | STATUS | r | 0 locked, 1 trained, 2 tracking gear, 3 checker in sync, 4 CDR lock window good, 5 edge word misaligned, 6 fine at a rail, 15:8 relocks | 0 |
+| 2 | STATE | r | 2:0 sequencer state | 0 |
+| 3 | ERROR_CODE | r | 3:0 error code | 0 |
+| 4 | ERROR_COUNT | r | 31:0 checker errors, saturating | 0 |
+| 5 | LOCK_TIME | r | 15:0 ticks of 1.024 µs from reset to the end of training | 0 |
+| 6 | FREQ_COUNT | r | 15:0 latest ring count at the 1024-cycle scale (target 4096) | 0 |
+| 7 | BAND | rw | 3:0 override value, 31 enable | 8, off |
+| 8 | FINE | rw | 7:0 override value, 31 enable | 128, off |
+| 9 | MUTE | rw | 0 override value, 31 enable | 0, off |
+| 10 to 17 | TRIM_D0 to TRIM_E3 | rw | 7:0 signed override value, 31 enable | 0, off |
+| 18 | CTLE1 | rw | 2:0 code | 0 |
+| 19 | CTLE2 | rw | 2:0 code | 0 |
+| 20 | DELAY | rw | 6:0 code | 64 |
+| 21 | SCAN_CONTROL | rw | 0 start (pulse), 1 point mode | 0 |
+| 22 | SCAN_STATUS | r | 0 busy, 1 done, 2 error, 5:4 error code, 11:8 end of reach (trim high, trim low, delay early, delay late) | 0 |
+| 23 | SCAN_WORDS | rw | 15:0 words counted at each point | 256 |
+| 24 | SCAN_POINT | rw | 8:0 signed trim offset in steps, 22:16 delay code, for the point mode | 0, 64 |
+| 25 | SCAN_TRIM_HIGH | r | edge, see below | 0 |
+| 26 | SCAN_TRIM_LOW | r | edge | 0 |
+| 27 | SCAN_DELAY_EARLY | r | edge | 0 |
+| 28 | SCAN_DELAY_LATE | r | edge | 0 |
+| 29 | SCAN_ERRORS_PREV0 | r | 20:0 errors of the last point measured whose slicer had decided 0 four UI earlier | 0 |
+| 30 | SCAN_ERRORS_PREV1 | r | 20:0 the same after a decided 1 | 0 |
+
+## Operating conditions
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 °C | typical |
+| ss | slow | 1.71 V | 125 °C | high |
+| ff | fast | 1.89 V | −40 °C | low |
+
+The transmitter is a bench current-mode model, 8 mA into 50 Ω with real edges and 2 ps rms of random
+jitter. The channel is the project's own coupled RLGC model with 14 dB of loss at 1 GHz and −32 dB
+of far-end crosstalk at 1 GHz from a neighbour on each side, both switching uncorrelated PRBS31. No
+compliance with a standard is claimed.
+
+## Results
+
+The table holds every row of the specification at the three corners, written by
+`doc/datasheet_table.py` from the `values.csv` that `signoff run signoff/lane.toml` leaves in
+`build/signoff/lane/spec/`. A row's figure is its worst at that corner, and offset rows are the worst
+of 20 fixed-seed mismatch samples. Transistor figures are ngspice runs in which the TIA is its Magic
+extraction (capacitance only) and every other block is its schematic with estimated wire loads.
+Model figures come from the real-number model fitted at the same corner in the same run. The
+transistor runs are noiseless and compare 128 bits, so they show correct decisions and not an error
+rate, which only the model estimates.
+
+The table was last written from the clean CI run of commit c06bda1, which came before the OpenROAD
+flow, the margin scan and the jitter-tolerance estimate, so their rows read "not measured" here.
+
+<!-- results table: written by doc/datasheet_table.py, do not edit by hand -->
+| Row | Source | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| PRBS7 bit errors through pads and channel at typical, aggressors switching (transistors) (`prbs_tt`) | transistors, extracted TIA | ≤ 0 bits | 0 |  |  |
+| PRBS7 bits compared with those sent at typical (transistors) (`prbs_bits_tt`) | transistors, extracted TIA | ≥ 127 bits | 128 |  |  |
+| PRBS7 bit errors through pads and channel, aggressors switching (transistors) (`prbs`) | transistors, extracted TIA | ≤ 0 bits | 0 | 0 | 0 |
+| PRBS7 bits compared with those sent (transistors) (`prbs_bits`) | transistors, extracted TIA | ≥ 127 bits | 128 | 128 | 128 |
+| inner eye height at the slicer input, aggressors on (transistors) (`eye_height`) | transistors, extracted TIA | ≥ 50 mVppd | 192 | 237 | 218 |
+| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA | ≥ 0.4 UI | 0.907 | 0.898 | 0.915 |
+| supply energy per bit of the whole lane, clock buffers included (transistors) (`energy`) | transistors, extracted TIA | ≤ 40 pJ/bit | 20.8 |  |  |
+| differential return loss at the pad, worst from 10 MHz to 1 GHz (transistors) (`return_loss`) | transistors, extracted TIA | ≥ 10 dB | 15.9 | 12.2 | 15.5 |
+| front-end peaking at 1 GHz over DC, pad to slicer input, at the least CTLE code (transistors) (`peaking_low`) | transistors, extracted TIA | ≤ 4 dB | 1.24 | 1.8 | 0.738 |
+| front-end peaking at 1 GHz over DC, pad to slicer input, at the greatest CTLE code (transistors) (`peaking_high`) | transistors, extracted TIA | ≥ 14 dB | 20.8 | 21.9 | 19.3 |
+| lowest ring frequency, least band and fine code (transistors) (`ring_low`) | transistors, schematic | ≤ 450 MHz | 301 | 301 | 318 |
+| highest ring frequency, greatest band and fine code (transistors) (`ring_high`) | transistors, schematic | ≥ 550 MHz | 809 | 778 | 893 |
+| least overlap of adjacent bands' fine ranges between 450 and 550 MHz, negative for a gap (transistors) (`ring_overlap`) | transistors, schematic | ≥ 0 MHz | 11.8 | 10.4 | 10.9 |
+| data-clock delay reach before the middle code (transistors) (`delay_early`) | transistors, schematic | ≥ 0.3 UI | 0.849 | 1.23 | 0.548 |
+| data-clock delay reach after the middle code (transistors) (`delay_late`) | transistors, schematic | ≥ 0.3 UI | 0.77 | 1.12 | 0.496 |
+| largest data-clock delay step over all codes (transistors) (`delay_step`) | transistors, schematic | ≤ 0.03125 UI | 0.014 | 0.0199 | 0.0104 |
+| slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, schematic, 20 mismatch samples | ≤ 15 mV | 2.62 | 2.38 | 3.12 |
+| slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, schematic, 20 mismatch samples | reported (stretch) | 35.6 | 36.1 | 39.6 |
+| lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 37.6 | 37.7 | 38.9 |
+| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 14.9 | 8.68 | 11.7 |
+| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.457 | 0.529 | 1.12 |
+| failed checks and assertions of the logic's self-checking bench around the model (`logic_bench`) | RTL around the model | ≤ 0 checks | 0 |  |  |
+| bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 18 |  |  |
+| output bits unknown after reset in the Icarus reset test (`logic_reset`) | RTL in Icarus | ≤ 0 bits | 0 |  |  |
+| output bits that the Icarus reset test checks (`logic_reset_bits`) | RTL in Icarus | ≥ 32 bits | 2363 |  |  |
+| worst setup slack of the routed logic at the slow corner, 5 % derate (`flow_setup_slow`) | routed logic, OpenROAD | ≥ 0 ns | not measured |  |  |
+| worst hold slack of the routed logic at the slow corner, 5 % derate (`flow_hold_slow`) | routed logic, OpenROAD | ≥ 0 ns | not measured |  |  |
+| worst setup slack of the routed logic at the fast corner, 5 % derate (`flow_setup_fast`) | routed logic, OpenROAD | ≥ 0 ns | not measured |  |  |
+| worst hold slack of the routed logic at the fast corner, 5 % derate (`flow_hold_fast`) | routed logic, OpenROAD | ≥ 0 ns | not measured |  |  |
+| timing derate, early and late, applied in the flow's sign-off timing (`flow_derate`) | routed logic, OpenROAD | ≥ 5 % | not measured |  |  |
+| word clock frequency that the flow's constraints time (`flow_word_clock`) | routed logic, OpenROAD | ≥ 62.5 MHz | not measured |  |  |
+| demux clock frequency that the flow's constraints time (`flow_demux_clock`) | routed logic, OpenROAD | ≥ 250 MHz | not measured |  |  |
+| detailed-route DRC violations of the routed logic (`flow_route_drc`) | routed logic, OpenROAD | ≤ 0 violations | not measured |  |  |
+| antenna violations of the routed logic (`flow_antenna`) | routed logic, OpenROAD | ≤ 0 violations | not measured |  |  |
+| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | not measured | not measured | not measured |
+| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | not measured | not measured | not measured |
+| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | not measured | not measured | not measured |
+<!-- end of results table -->
+
+## Plots
+
+| Plot | File | Made by |
+|---|---|---|
+| Channel loss and crosstalk | `doc/channel.png` | `channel/plot_channel.py` |
+| Slicer-input eye at tt, transistors | `doc/eye_tt.png` | `doc/plots/eye.py` |
+| Training trace at tt, model | `doc/training_tt.png` | `doc/plots/training.py` |
+| Margin-scan grid at tt, model | `doc/scan_grid_tt.png` | `doc/plots/scan.py` |
+| Bathtub at tt, model | `doc/bathtub_tt.png` | `doc/plots/scan.py` |
+| TIA layout | `doc/tia_layout.png` | `layout/plot.py` |
+
+![Channel](channel.png)
+![Eye at tt](eye_tt.png)
+![Training at tt](training_tt.png)
+![Margin-scan grid at tt](scan_grid_tt.png)
+![Bathtub at tt](bathtub_tt.png)
+![TIA layout](tia_layout.png)
