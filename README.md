@@ -17,6 +17,8 @@ The transistor lane then runs at the codes that the logic found. The TIA is draw
 bench simulates its extraction, while the other blocks are still schematics with estimated wire loads.
 The logic goes through the kit's stock OpenROAD flow (`flow/`), and it holds the margin scan, which
 the `lane` bench compares with the transistor eye. The jitter tolerance is estimated on the model.
+Ports, registers, operating conditions and the results of every row are in the datasheet,
+`doc/datasheet.md`.
 
 ## Block diagram
 
