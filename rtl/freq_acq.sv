@@ -62,18 +62,36 @@ module freq_acq #(
     end
 
   // RING COUNTER, clk250
+  // The upper seven bits take the carry of the lower seven one clk250 cycle late, so that no
+  // 14-bit carry chain has to settle in 4 ns at the slow corner. A carry still pending when the
+  // gate falls is added after it, long before the count is read.
   logic [2:0]  gate_sync;
+  logic [6:0]  ring_low, ring_high;
+  logic        ring_carry;
   logic [13:0] ring_count;
 
   always_ff @(posedge clk250 or negedge rst250_n)
     if (!rst250_n) begin
       gate_sync  <= '0;
-      ring_count <= '0;
+      ring_low   <= '0;
+      ring_high  <= '0;
+      ring_carry <= 1'b0;
     end else begin
       gate_sync <= {gate_sync[1:0], gate};
-      if (gate_sync[1])
-        ring_count <= gate_sync[2] ? ring_count + 14'd1 : 14'd1;
+      if (gate_sync[1] && !gate_sync[2]) begin
+        ring_low   <= 7'd1;
+        ring_high  <= '0;
+        ring_carry <= 1'b0;
+      end else begin
+        if (gate_sync[1])
+          ring_low <= ring_low + 7'd1;
+        ring_carry <= gate_sync[1] && ring_low == '1;
+        if (ring_carry)
+          ring_high <= ring_high + 7'd1;
+      end
     end
+
+  assign ring_count = {ring_high, ring_low};
 
   // ANSWER, word clock
   // ring_count has stopped three ref cycles before the answer toggles.

@@ -54,21 +54,35 @@ module margin_scan #(
 
   // REACH OF THE CODES
   // The four data trims move together, so the trim reach is set by the highest and lowest of them.
-  logic signed [8:0]  highest, lowest, trim_k;
+  // Both are registered, which takes the search over the four trims out of the paths into the
+  // scan's counters. The host holds the trims while a scan runs, so one word of delay is harmless.
+  logic signed [8:0]  highest_now, lowest_now, highest, lowest, trim_k;
   logic [7:0]         reach [4];
   logic signed [9:0]  point_wide, point_top, point_bottom;
   logic               point_in_reach;
 
   always_comb begin
-    highest = -9'sd128;
-    lowest  = 9'sd127;
+    highest_now = -9'sd128;
+    lowest_now  = 9'sd127;
     for (int k = 0; k < 4; k++) begin
       trim_k = {base_trim[8*k + 7], base_trim[8*k +: 8]};
-      if (trim_k > highest)
-        highest = trim_k;
-      if (trim_k < lowest)
-        lowest = trim_k;
+      if (trim_k > highest_now)
+        highest_now = trim_k;
+      if (trim_k < lowest_now)
+        lowest_now = trim_k;
     end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      highest <= '0;
+      lowest  <= '0;
+    end else begin
+      highest <= highest_now;
+      lowest  <= lowest_now;
+    end
+
+  always_comb begin
     reach[0] = 8'(9'sd127 - highest);
     reach[1] = 8'(9'sd128 + lowest);
     reach[2] = {1'b0, trained_delay};
