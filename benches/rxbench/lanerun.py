@@ -1,5 +1,7 @@
 import json
+import re
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,10 @@ START = 1e-9        # first bit sent
 SWITCH = 8e-9       # later passes leave the first pass's transmitter here
 PULL_STOP = 24e-9   # end of the pull pass
 SETTLE = 20e-9      # compared words begin after this
+# Ring kicks tried in turn when the operating point fails. At ff the lane's operating point has
+# failed with 0 V, 0.5 V and 0.75 V at band 6, fine 169, and with 0.4 V at band 6, fine 210.
+KICKS = (0.4, 0.3, 0.35, 0.45)
+OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated", re.IGNORECASE)
 WORDS = 16
 RESET_RELEASE = 5e-9  # demux reset from the logic, released before SWITCH so that every pass shares it
 PROBES = (["v(xlane.si_p)", "v(xlane.si_n)", "v(clk250)", "i(vsupply)"] + [f"v(dq{k})" for k in range(8)]
@@ -40,7 +46,7 @@ def lane_ports():
     return names
 
 
-def deck(ctx, folder, codes, victim, boundaries, stop, notes):
+def deck(ctx, folder, codes, victim, boundaries, stop, notes, kick=KICKS[0]):
     """Whole transistor lane behind the channel, victim bit k sent from boundaries[k], both
     aggressors switching halfway between."""
     sources = transmitter.lane_at(folder, victim, boundaries, stop, AGGRESSOR_SEEDS, VTT)
@@ -64,9 +70,9 @@ vrst rst 0 pwl(0 {ctx.vdd} {RESET_RELEASE:.4g} {ctx.vdd} {RESET_RELEASE + 100e-1
 
 * START
 * The bias and the front end start from their operating point with the transmitter idle.
-* The ring is kicked: phase 0 is held at 0.4 V in the operating point so that it leaves its
-* metastable point. Holding it at 0 V, 0.5 V or 0.75 V stops the operating point converging at ff.
-.ic v(xlane.ph0)=0.4
+* The ring is kicked: phase 0 is held at {kick:g} V in the operating point so that it leaves its
+* metastable point.
+.ic v(xlane.ph0)={kick:g}
 * No device bypass, because it moves the ring's period and phase.
 .options method=gear klu
 .control
@@ -78,15 +84,31 @@ wrdata lane.dat {' '.join(PROBES)}
 """
 
 
-def simulate(ctx, name, codes, victim, boundaries, stop, notes):
+def simulate(ctx, name, codes, victim, boundaries, stop, notes, kick=KICKS[0]):
     """Run one pass and return its data and the CPU seconds it took."""
     folder = ctx.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     count = min(victim.size, len(boundaries))
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(ctx, name, deck(ctx, folder, codes, victim[:count], boundaries[:count], stop, notes))
+    spice.run(ctx, name, deck(ctx, folder, codes, victim[:count], boundaries[:count], stop, notes, kick))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
     return spice.read(folder / "lane.dat"), cpu
+
+
+def simulate_kicked(ctx, name, codes, victim, boundaries, stop, notes, kicks=KICKS):
+    """Run the first pass with the first ring kick whose operating point converges. Any other
+    failure, or every kick failing, stops the bench."""
+    for kick in kicks:
+        try:
+            data, cpu = simulate(ctx, name, codes, victim, boundaries, stop, notes, kick)
+            return data, cpu, kick
+        except spice.SimulationError as error:
+            log = (ctx.workdir / name / "run.log")
+            if not (log.is_file() and OP_FAILED.search(log.read_text())):
+                raise
+            (ctx.workdir / f"{name}_kick_{kick:g}.log").write_text(log.read_text())
+            print(f"{name}: operating point failed with the ring kicked to {kick:g} V", file=sys.stderr)
+    raise spice.SimulationError(f"{name}: the operating point failed with every ring kick {kicks}")
 
 
 def edge_clocks(ctx, data):
@@ -111,7 +133,7 @@ def first_pass(ctx, codes):
     stop, victim = plan(ui)
     boundaries = START + ui * np.arange(victim.size)
     notes = [f"Pass 1 sends at a fixed UI of {1e12 * ui:.3f} ps from {1e9 * START:g} ns and records the edge clocks."]
-    data, cpu = simulate(ctx, "lane_pass1", codes, victim, boundaries, stop, notes)
+    data, cpu, kick = simulate_kicked(ctx, "lane_pass1", codes, victim, boundaries, stop, notes)
     t = data["time"]
     clocks = edge_clocks(ctx, data)
     settled = np.concatenate(clocks)
@@ -127,7 +149,7 @@ def first_pass(ctx, codes):
         raise spice.SimulationError("lane_pass1: fewer than eight data crossings at the slicer input")
     fraction = measure.circular_mean(crossings - START, ui)
     latency = measure.bit_latency(t, signal, victim, ui, START, fraction, (SWITCH, stop - 4 * ui))
-    return dict(clocks=[edges.tolist() for edges in clocks], latency=latency, ui=lane_ui,
+    return dict(clocks=[edges.tolist() for edges in clocks], latency=latency, ui=lane_ui, kick=kick,
                 edge_phase=measure.circular_mean(settled, lane_ui), nominal_ui=ui, stop=stop, cpu=cpu,
                 boundaries=boundaries.tolist())
 
@@ -168,7 +190,7 @@ def pull_pass(ctx, codes, timing):
         f"The pull pass sends the same bits at the same times as pass 1 up to {1e9 * SWITCH:g} ns, and from",
         f"then on places every bit boundary on an edge clock recorded by pass 1, {1e12 * latency:.1f} ps earlier.",
     ]
-    data, cpu = simulate(ctx, "lane_pull", codes, victim, locked_boundaries(timing), PULL_STOP, notes)
+    data, cpu = simulate(ctx, "lane_pull", codes, victim, locked_boundaries(timing), PULL_STOP, notes, timing.get("kick", KICKS[0]))
     locked = np.sort(np.concatenate(edge_clocks(ctx, data)))
     locked = locked[(locked > SWITCH + latency + 4 * ui) & (locked < PULL_STOP - ui)]
     recorded = np.sort(np.concatenate([np.asarray(edges) for edges in timing["clocks"]]))
@@ -214,7 +236,7 @@ def run(ctx, codes, params=None):
         "the transmitter followed it.",
         f"The words compared begin after {1e9 * SETTLE:g} ns, when the ring and the bias have settled.",
     ]
-    data, cpu = simulate(ctx, "lane_pass2", codes, victim, boundaries, stop, notes)
+    data, cpu = simulate(ctx, "lane_pass2", codes, victim, boundaries, stop, notes, timing.get("kick", KICKS[0]))
     figures.update(second_pass_figures(ctx, timing, data, victim, boundaries))
     figures.update(
         ring_pull_ppm=1e6 * pull["slope"],

@@ -22,3 +22,18 @@ failed at ff once more: gmin and source stepping failed and the transient operat
 0.4 V, and failed at 0.5 V and 0.75 V. The hold at 0.4 V also converged at tt and ss, so the lane deck
 now holds ring phase 0 at 0.4 V. A plain `op` without the hold converges at every corner, but leaves the
 ring at its metastable point.
+
+## At a new fine code
+
+The clean CI run of commit 86c96d5 trained the ff lane to band 6, fine 210 (169 before, on the ring
+with its temperature-compensated reference), and the first pass failed in its operating point with
+the hold at 0.4 V: gmin and source stepping failed and the transient operating point stopped with
+"timestep too small" after 5 minutes. We ran that pass's own deck with ngspice and signoff's
+`.spiceinit` for 2 ns at the same codes. The hold at 0.3 V converged by dynamic gmin stepping, and
+0.5 V failed as 0.4 V had. The ring as it was before the new reference, at the same codes and 0.4 V,
+also went to the transient operating point, so the reference change alone does not cause it.
+
+Fix: the first pass tries the holds 0.4, 0.3, 0.35 and 0.45 V in turn, moving on only when the
+operating point fails, and the pull pass and the second pass use the hold that the first pass found,
+so that all three start alike. A failure of any other kind, or of every hold, stops the bench. The tt
+and ss lanes keep 0.4 V, which converged there.
