@@ -3,6 +3,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -63,6 +64,25 @@ def read_values(path):
     return values
 
 
+FIGURE = re.compile(r"^([a-z0-9_]+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+
+
+def bench_figures(spec, row):
+    """A row's figure at each corner from its bench's own output, for a row that values.csv leaves
+    out because one of its corners gave no value."""
+    bench, name = row["figure"].split(".", 1)
+    found = {}
+    for corner in CORNERS:
+        log = Path(spec) / bench / corner / "command.log"
+        if not log.is_file():
+            continue
+        for line in log.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if match and match[1] == name:
+                found[(row["name"], corner)] = [float(match[2])]
+    return found
+
+
 def worst(row, numbers):
     if "max" in row and "min" not in row:
         return max(numbers)
@@ -103,7 +123,12 @@ def main(argv):
     args = parser.parse_args(argv)
 
     rows = tomllib.loads(Path(args.limits).read_text())["spec"]
-    text = table(rows, read_values(args.values))
+    values = read_values(args.values)
+    spec = Path(args.values).parent
+    for row in rows:
+        if not any(key[0] == row["name"] for key in values):
+            values.update(bench_figures(spec, row))
+    text = table(rows, values)
     path = Path(args.datasheet)
     document = path.read_text()
     if document.count(BEGIN) != 1 or document.count(END) != 1:

@@ -155,7 +155,10 @@ separate script. Every fix is in the plan.
        eye), and no hysteresis in the slicer.
      - The ``blocks`` bench prints the trim reach (+229 / -231 mV at tt, steps of 2.4 mV or less) and the
        delay reach (0.55 / 0.50 UI at ff), and the ``offset`` deck prints ``hysteresis_mv`` (0.125 mV, its
-       bisection step, at every corner). The scan rows wait for the scan.
+       bisection step, at every corner). The ``lane`` bench runs the scan on the model at every corner
+       and holds it to the transistor eye (rows ``scan_height`` and ``scan_width``, stretch): 23.5 and 8.7 steps at
+       tt and 23.4 and 6.9 at ss in the CI run of 86c96d5, both missed, and no figure at ff, where the
+       lane stopped in its operating point.
    * - R15
      - The lane bench placed the transmitter on a ring phase that its second pass no longer had (edge
        clocks 0.24 UI early at tt), and device bypass moved the ring by 1.5 to 2.5 %.
@@ -212,6 +215,10 @@ simulation that could show it.
    * - C5
      - The margin scan moves the data slicers whose bits the CDR uses, so the loop drifts during a scan.
      - the scan measures at a wrong phase
-     - Scan one data slicer at a time with its own delay code, leave its bits out of the phase votes and
-       check them against a PRBS generator synchronised beforehand.
-     - Not built yet. The rule stands in the pending row ``margin_scan``.
+     - One delay serves all four data clocks, so the four data trims move together and the CDR keeps
+       running (a held fine code drifts off the eye within microseconds). The CDR's integrator skips
+       every word in which the scan found an error, each point with errors is followed by a return to
+       the trained point and a reload of the scan's own PRBS reference, and the lock windows are
+       ignored while the scan is busy.
+     - Logic bench cases ``scan_eye``, ``scan_hysteresis``, ``scan_point``, ``scan_prbs31`` and
+       ``scan_reset`` (all passed in the CI run of 86c96d5), and the scan in every ``lane`` run.

@@ -39,3 +39,12 @@ def test_garbled_values_fail(tmp_path):
 def test_unknown_row_has_no_source():
     with pytest.raises(ValueError):
         datasheet_table.source("gain")
+
+
+def test_bench_output_fills_a_row_left_out(tmp_path):
+    (tmp_path / "lane" / "tt").mkdir(parents=True)
+    (tmp_path / "lane" / "tt" / "command.log").write_text("eye_height_mv = 193.5\nnoise\neye_width_ui = 0.9\n")
+    (tmp_path / "lane" / "ss").mkdir(parents=True)
+    (tmp_path / "lane" / "ss" / "command.log").write_text("eye_height_mv = 237\n")
+    found = datasheet_table.bench_figures(tmp_path, {"name": "eye_height", "figure": "lane.eye_height_mv"})
+    assert found == {("eye_height", "tt"): [193.5], ("eye_height", "ss"): [237.0]}

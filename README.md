@@ -33,43 +33,57 @@ Ports, registers, operating conditions and the results of every row are in the d
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit c06bda1 (2026-12-19),
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 86c96d5 (2026-12-20),
 which ran `signoff run signoff/lane.toml` at the three corners of the specification: tt (1.8 V,
-27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). It passed, with the
-verdict SIGNOFF OPEN and every open item on `signoff/pending`. Transistor figures are ngspice runs in
-which the TIA is its Magic extraction (capacitance only, `signoff/tia.toml` below) and every other
-block is its schematic with estimated wire loads, and model figures come from the real-number model
-fitted in the same bench run. The transistor lane runs at the band, fine code and trims that the logic
-found on the model, and at the CTLE and delay codes that the model chose. Its runs are noiseless, so
-the PRBS rows show that 128 bits were decided correctly, not a bit error rate.
+27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). It failed. The ff
+`lane` bench stopped in the operating point of its first pass, at band 6, fine 210, so the rows of the
+ff lane have no figure ("failed" below) and the verdict was SIGNOFF FAIL. Every other row was met
+(note "Lane operating point at ff"). Commit 8184fb4 lets the first pass try further ring kicks when
+its operating point fails. Its deck converged at 0.3 V when run alone, but the mended bench has not
+been through a clean CI run.
+Transistor figures are ngspice runs in which the TIA is its Magic extraction (capacitance only,
+`signoff/tia.toml` below) and every other block is its schematic with estimated wire loads, and model
+figures come from the real-number model fitted in the same bench run. The transistor lane runs at the
+band, fine code and trims that the logic found on the model, and at the CTLE and delay codes that the
+model chose. Its runs are noiseless, so the PRBS rows show that 128 bits were decided correctly, not a
+bit error rate. The datasheet (`doc/datasheet.md`) holds every row of the specification from the same
+run.
 
-An earlier clean run of commit c72af24 lost its ff `lane` bench when the kernel killed the front-end
-AC deck for memory (note "Front-end AC deck killed for memory"), which c06bda1 mends. That run was
-stopped there.
+The release bars were run once on each configuration, on a clone of 86c96d5.
+`signoff run signoff/tia.toml --release` ended SIGNOFF PASS. `signoff run signoff/lane.toml --release`
+was started beside the CI run and stopped after 20 minutes, because it took half of the machine from
+CI, so it has no verdict. With `fine_range_drift` on `signoff/pending`, a release of the lane cannot
+pass, since a release allows no open item.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, aggressors switching (bits compared) | extracted TIA | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
-| Eye height at the slicer input, best phase (mVppd) | extracted TIA | ≥ 50 | 192 | 237 | 218 |
-| Eye width at the slicer input (UI) | extracted TIA | ≥ 0.40 | 0.91 | 0.90 | 0.91 |
-| Eye height where the data clocks sample (mVppd, reported) | extracted TIA |  | 188 | 231 | 134 |
+| PRBS7 bit errors, aggressors switching (bits compared) | extracted TIA | 0 (≥ 127) | 0 (128) | 0 (128) | failed |
+| Eye height at the slicer input, best phase (mVppd) | extracted TIA | ≥ 50 | 193 | 237 | failed |
+| Eye width at the slicer input (UI) | extracted TIA | ≥ 0.40 | 0.90 | 0.90 | failed |
+| Eye height where the data clocks sample (mVppd, reported) | extracted TIA |  | 189 | 231 | failed |
 | Energy per bit, clock buffers included (pJ/bit) | extracted TIA | ≤ 40 | 20.8 |  |  |
 | Return loss at the pad, 10 MHz to 1 GHz (dB) | extracted TIA | ≥ 10 | 15.9 | 12.2 | 15.5 |
 | Front-end peaking at 1 GHz, least code (dB) | extracted TIA | ≤ 4 | 1.2 | 1.8 | 0.7 |
 | Front-end peaking at 1 GHz, greatest code (dB) | extracted TIA | ≥ 14 | 20.8 | 21.9 | 19.3 |
-| Ring, band 0 fine 0 (MHz) | schematic | ≤ 450 | 301 | 301 | 318 |
-| Ring, band 15 fine 255 (MHz) | schematic | ≥ 550 | 809 | 778 | 893 |
-| Least band overlap, 450 to 550 MHz (MHz) | schematic | ≥ 0 | 11.8 | 10.4 | 10.9 |
+| Ring, band 0 fine 0 (MHz) | schematic | ≤ 450 | 300 | 298 | 313 |
+| Ring, band 15 fine 255 (MHz) | schematic | ≥ 550 | 807 | 772 | 881 |
+| Least band overlap, 450 to 550 MHz (MHz) | schematic | ≥ 0 | 11.8 | 10.5 | 10.5 |
 | Delay reach before code 64 (UI) | schematic | ≥ 0.3 | 0.85 | 1.23 | 0.55 |
 | Delay reach after code 64 (UI) | schematic | ≥ 0.3 | 0.77 | 1.12 | 0.50 |
 | Largest delay step (UI) | schematic | ≤ 0.03125 | 0.014 | 0.020 | 0.010 |
 | Slicer offset after trim, worst of 20 mismatch samples (mV) | schematic | ≤ 15 | 2.6 | 2.4 | 3.1 |
 | Slicer offset before trim, worst of 20 (mV, reported) | schematic |  | 35.6 | 36.1 | 39.6 |
-| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 37.6 | 37.7 | 38.9 |
-| Model against transistors, eye height (%) | model | ≤ 20 | 14.9 | 8.7 | 11.7 |
-| Model against transistors, eye width (%) | model | ≤ 20 | 0.5 | 0.5 | 1.1 |
-| Logic bench, failed checks of 18 cases | model and RTL | 0 | 0 |  |  |
+| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 37.6 | 37.7 | 37.0 |
+| Model against transistors, eye height (%) | model | ≤ 20 | 15.0 | 8.7 | failed |
+| Model against transistors, eye width (%) | model | ≤ 20 | 0.6 | 0.5 | failed |
+| Logic bench, failed checks of 23 cases | model and RTL | 0 | 0 |  |  |
 | Reset test, unknown bits of 2363 checked | RTL (Icarus) | 0 | 0 |  |  |
+| Routed logic, worst setup slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.479, 1.792 |  |  |
+| Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.361, 0.137 |  |  |
+| Routed logic, route DRC and antenna violations | routed logic | 0 | 0, 0 |  |  |
+| SJ tolerated at 1 MHz, estimate at 1e-12 (UIpp, stretch) | model | ≥ 0.3 | 0.55 | 0.50 | 0.55 |
+| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 23.5 | 23.4 | failed |
+| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 8.7 | 6.9 | failed |
 
 The four planted faults were caught in the same run. In `signoff/lane.toml`, `cdr_pd_swapped` fails
 `logic_bench` (14 of 18 cases), `tia_rf_doubled`, planted in the drawing and the schematic alike so
@@ -84,12 +98,12 @@ Codes and training figures from the `blocks` bench of the same run:
 |---|---|---|---|
 | CTLE codes chosen on the model (stage 1, stage 2) | 6, 0 | 4, 0 | 7, 3 |
 | Data-clock delay code chosen on the model | 65 | 63 | 59 |
-| Band and fine code at lock, worst run | 7, 218 | 8, 53 | 6, 169 |
-| Trims at lock, data 0 to 3 and edge 0 to 3 | −1 −1 0 −1, −1 0 0 −1 | 0 1 1 0, 0 1 0 1 | 0 −1 0 0, 0 −1 −1 −1 |
+| Band and fine code at lock, worst run | 8, 55 | 8, 76 | 6, 210 |
+| Trims at lock, data 0 to 3 and edge 0 to 3 | −1 −1 0 −1, 0 0 0 −1 | −1 −2 1 −1, 1 −1 0 1 | 0 −1 −1 −1, −1 −1 −1 −1 |
 | Model eye at the chosen code (mVppd, UI) | 158, 0.92 | 209, 0.91 | 181, 0.93 |
-| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 807 | 270 | 783 |
-| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.020 | −0.027 | +0.016 |
-| Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.23 | 1.12 to 1.17 | 1.25 to 1.29 |
+| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 488 | 267 | failed |
+| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.003 | −0.026 | failed |
+| Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.23 | 1.12 to 1.17 | failed |
 
 The training trace at tt (the worst of the eight runs, +300 ppm) is in `doc/training_tt.png`
 (generated by `doc/plots/training.py`), the slicer-input eye at tt in `doc/eye_tt.png` (generated by
@@ -107,7 +121,7 @@ that include it come from the extracted TIA, and the rest from the schematics:
 |---|---|---|---|
 | TIA open-loop slowest pole, fitted (GHz) | 3.6 | 2.8 | 4.6 |
 | TIA pole spreading factor eta (complex pair) | 0.25 | 0.37 | 0.21 |
-| TIA open-loop zero, fitted (GHz) | 9.2 | 7.6 | 14.2 |
+| TIA open-loop zero, fitted (GHz) | 9.2 | 7.6 | 14.1 |
 | TIA open-loop A0 (dB) | 4.2 | 3.3 | 5.1 |
 | TIA closed-loop transimpedance (Ω, differential) and bandwidth (GHz) | 178, 5.0 | 202, 4.1 | 157, 6.5 |
 | TIA transimpedance shift for RF +20 % / −20 % (%) | +17.0 / −17.0 | +16.9 / −16.9 | +17.4 / −17.4 |
@@ -118,7 +132,7 @@ that include it come from the extracted TIA, and the rest from the schematics:
 | Front-end common-mode rejection at 1 GHz (dB) | 12.5 | 12.4 | 13.3 |
 | Slicer resolution of ±10 mV (ps) | 203 | 272 | 155 |
 | Slicer trim step (mV) and reach (mV) | 2.4, +229 / −231 | 2.8, +297 / −300 | 2.3, +224 / −226 |
-| Slicer hysteresis (mV) | 0.006 | 0.04 | 0.0 |
+| Slicer hysteresis (mV) | 0.0061 | 0.043 | 0 |
 | Slicer kickback (mV) | 1.4 | 1.9 | 0.7 |
 | Clock buffer duty, worst of eight (%) | 50.9 | 50.0 | 51.3 |
 | Slowest delay node at code 127 (ps) | 193 | 278 | 132 |
@@ -188,27 +202,23 @@ and 1 mV rms of slicer noise, and σt is the 2 ps rms transmitter jitter and the
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| SJ tolerated at 1 MHz (UIpp, limit ≥ 0.3) | 0.52 | 0.45 | 0.52 |
-| Estimated error rate there (log10) | −12.1 | −13.0 | −24.9 |
-| Tracking error there, earliest and latest (UI) | −0.448, +0.290 | −0.403, +0.278 | −0.383, +0.312 |
+| SJ tolerated at 1 MHz (UIpp, limit ≥ 0.3) | 0.55 | 0.50 | 0.55 |
+| Estimated error rate there (log10) | −12.6 | −13.4 | −12.7 |
+| Tracking error there, earliest and latest (UI) | −0.446, +0.298 | −0.402, +0.322 | −0.405, +0.337 |
 | Data-clock phase from the crossing (UI) | 0.513 | 0.481 | 0.459 |
 | Bathtub opening at 1e-12 (UI from the crossing) | 0.066 to 0.842 | 0.076 to 0.838 | 0.054 to 0.874 |
 | σv and σt (mV rms, ps rms) | 1.53, 2.29 | 1.74, 2.37 | 1.82, 2.23 |
 | Bits checked at the tolerated amplitude, errors | 16032, 0 | 16032, 0 | 16032, 0 |
 
-The tt column comes from `signoff sim signoff/lane.toml blocks --corner tt --out build/sim_blocks_tt`
-on commit c6ecbde. To save CPU, the ss and ff columns come from the tolerance step alone, run by a
-short script outside the repository with the harness of c6ecbde. That script took the fitted
-parameters, the CTLE and delay codes and the budget's σv and σt from the `blocks` folders of the CI
-run of commit c06bda1. Run the same way at tt, it gave the figures of the full bench exactly. The
-search took 27 to 30 CPU seconds a corner, of which about 4 s is the bathtub.
+The figures come from the `blocks` bench of the CI run of 86c96d5 at each corner. The search took
+27 to 30 CPU seconds a corner in earlier runs, of which about 4 s is the bathtub.
 
 The early excursions are the larger at every corner, because without SJ the edge-clock phase already
 spans a range centred 0.02 to 0.05 UI early of the crossings. At 0.5 UIpp the SJ's steepest slope is π
 × 0.5 × 1 MHz, or about 790 ppm of the bit rate, against about 390 ppm for one fine code of the
 proportional path. This is consistent with the tracking error growing quickly above 0.5 UIpp. Note
-that the extremes over four periods are not strictly monotonic in amplitude (at ff, −0.416 UI at 0.531
-UIpp and −0.408 UI at 0.5625 UIpp), so the figure should be read to about two search steps.
+that the extremes over four periods are not strictly monotonic in amplitude (at ff, in a run on the
+parameters of commit c06bda1, −0.416 UI at 0.531 UIpp and −0.408 UI at 0.5625 UIpp), so the figure should be read to about two search steps.
 
 ## Margin scan
 
@@ -249,25 +259,21 @@ smaller of the two.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) | 23.4 |  |  |
-| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) | 9.0 |  |  |
-| Scan height (trim steps, mVppd) | 62, 137 |  |  |
-| Scan width (delay steps, UI) | 62.5, 0.79 |  |  |
-| Transistor eye in the same steps (trim steps, delay steps) | 85.4, 71.5 |  |  |
-| Trim edges, high and low (steps) | +31.5, −29.5 |  |  |
-| Trim edges after a 0 and after a 1 (steps) | +29 / +34, −31 / −28 |  |  |
-| Delay edges, early and late (codes from the trained 65) | −31, +30.5 |  |  |
-| Trim step (mV) and mean delay step (UI) | 2.21, 0.0127 |  |  |
+| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) | 23.5 | 23.4 | failed |
+| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) | 8.7 | 6.9 | failed |
+| Scan height (trim steps, mVppd) | 62, 137 | 66.5, 171 | failed |
+| Scan width (delay steps, UI) | 62, 0.79 | 41.5, 0.77 | failed |
+| Transistor eye in the same steps (trim steps, delay steps) | 85.5, 70.7 | 89.9, 48.4 | failed |
+| Trim edges, high and low (steps) | +31.5, −29.5 | +34, −31.5 | failed |
+| Trim edges after a 0 and after a 1 (steps) | +29 / +34, −31 / −28 | +32 / +36, −33 / −30 | failed |
+| Delay edges, early and late (codes from the trained code, in brackets) | −31, +30 (65) | −20, +20.5 (63) | failed |
+| Trim step (mV) and mean delay step (UI) | 2.21, 0.0127 | 2.57, 0.0185 | failed |
 
-The tt column comes from one `signoff sim signoff/lane.toml lane --corner tt` run on this branch at
-commit 5c50a7d, with the training harness built from the scan logic of commit 0782b55, which is not
-merged here yet. The scan ran at 256 words a point and took 571 µs of simulated time. The lane's own
-figures matched the results table (0 errors in 128 bits, 192 mVppd and 0.91 UI, 188 mVppd where the
-data clocks sample), and the run took 58 minutes on one core. The ss and ff columns have not been
-run. The table should be filled again from the first clean run that holds the merged logic.
+The figures come from the `lane` bench of the CI run of 86c96d5 at each corner, at 256 words a point.
 
-Both rows miss by far. Most of the height difference is the model's own, whose eye over the 127 bits
-of its choice pattern is 150 mVppd at this delay code against 188 on transistors. The rest comes from
+Both rows miss by far at every corner, and they are stretch rows. At tt, most of the height difference
+is the model's own, whose eye over the 127 bits of its choice pattern is 150 mVppd at the trained
+delay code against 188 on transistors. The rest comes from
 the slicer noise and the longer record of the scan (8192 bits a point, both aggressors on PRBS31),
 which close the scan's eye in both directions.
 
@@ -280,9 +286,10 @@ delay code that the harness writes with `+scan_grid`, every `GRID_TRIM_STEP` tri
 
 ![Margin-scan grid of the model at tt](doc/scan_grid_tt.png)
 
-The committed grid was drawn on the model of the blocks run described below, with the same harness
-of commit 0782b55, and should be drawn again from the merged logic. Its scan walk gave the edges of
-the table above. The dashed box is the scan's eye (half a step beyond each mean edge), and the cross
+Both committed plots were drawn by `make scan-plots RUN=build/sim-lane-tt/spec/lane/tt` from the model
+of a `signoff sim signoff/lane.toml lane --corner tt` run of commit 60a11ed, with the logic of
+86c96d5. That run's scan walk gave +31.5 and −29.5 trim steps and −31 and +30 delay codes, 0 errors in
+128 transistor bits and a transistor eye of 193 mVppd and 0.90 UI. The dashed box is the scan's eye (half a step beyond each mean edge), and the cross
 is the trained point.
 
 The bathtub (`doc/bathtub_tt.png`) is the estimated bit error rate against the sampling phase. At each
@@ -299,12 +306,9 @@ the wrong side of a zero threshold. It assumes:
 
 ![Bathtub of the model at tt](doc/bathtub_tt.png)
 
-The committed bathtub comes from a `signoff sim signoff/lane.toml blocks --corner tt` run on this
-branch, whose model chose the codes of the results table (CTLE 6 and 0, delay code 65). Its budget
-gave 1.53 mV and 2.29 ps rms. The rate stays below 1e-12 over 0.83 UI, and at the phase where the
-data clocks sample (0.47 UI) it lies far below the plot's floor of 1e-24. The same run's worst
-training case (+300 ppm, reference phase 12000 ps) was repeated without a trace and locked at the
-same band, fine code and trims, as the scan bench requires.
+The model chose CTLE codes 6 and 0 and delay code 65 in that run, and its budget gave 1.53 mV and
+2.29 ps rms. The rate stays below 1e-12 over 0.83 UI, and at the phase where the data clocks sample
+(0.47 UI) it lies far below the plot's floor of 1e-24.
 
 ### Transistor lane at the scan's edges
 
@@ -318,7 +322,7 @@ failed, and one step beyond it. The harness prints the delay edges only as the m
 so a half step is rounded toward the trained code. Each point takes about 50 minutes on one core, and
 a point that fails to run is recorded with its error.
 
-The points at tt below follow from the scan figures of the plots above (trained delay code 65).
+The points at tt below follow from the scan figures of that earlier run (trained delay code 65).
 
 | Point | Data trims from calibrated | Delay code | Model | Bit errors (bits compared) |
 |---|---|---|---|---|
@@ -329,8 +333,9 @@ The points at tt below follow from the scan figures of the plots above (trained 
 | `delay_early_fail` | 0 | 33 | errors | not run |
 | `delay_late_fail` | 0 | 96 | errors | not run |
 
-Only `trim_high_fail` has been run, alone (`--points trim_high_fail`), from the blocks run at tt
-above and with the harness of commit 0782b55, in 42 CPU minutes. Its eye where the data clocks sample
+Only `trim_high_fail` has been run, alone (`--points trim_high_fail`), from an earlier blocks run
+at tt on the ring before its temperature-compensated reference, with the harness of commit 0782b55,
+in 42 CPU minutes. The other five points were not run, for lack of time. Its eye where the data clocks sample
 was 188.4 mVppd (85 trim steps), so a threshold 30 steps (66 mV) above the calibrated one still left
 every bit right, while the model found errors there. Note that the transistor lane compares 128
 noiseless bits, so it can pass at a point where the model found a rare error.
@@ -395,29 +400,27 @@ bus 0.5 to 4 ns after word_clk, and `word`, `bus_rdata`, `locked` and the lane's
 with 10 fF. The crossing from clk250 into the word domain is a multicycle path of two clk250 cycles,
 and `rst_n` has an 8 ns bound and no hold check.
 
-The figures below come from the flow that `signoff sim signoff/lane.toml flow --out build/sim-flow`
-ran on commit 45ce1c0 (28.4 minutes of wall time and 53 CPU minutes on 2 cores). That bench then
-exited non-zero, because it looked for the antenna counts in the flow's antenna report, which was
-empty, and not in the route log. The fixed parser of the next commit read the figures below from the
-same reports. A clean `signoff sim` run of the bench with that parser has not been made yet.
+The figures below come from the `flow` bench of the CI run of 86c96d5, which took 40.7 minutes of
+wall time and 76 CPU minutes on 2 cores beside the other benches.
 
 | Figure | Value | Row |
 |---|---|---|
-| Setup slack, slow (ns) | 0.036 | ≥ 0 |
-| Hold slack, slow (ns) | 0.291 | ≥ 0 |
-| Setup slack, fast (ns) | 1.841 | ≥ 0 |
-| Hold slack, fast (ns) | 0.102 | ≥ 0 |
+| Setup slack, slow (ns) | 0.479 | ≥ 0 |
+| Hold slack, slow (ns) | 0.361 | ≥ 0 |
+| Setup slack, fast (ns) | 1.792 | ≥ 0 |
+| Hold slack, fast (ns) | 0.137 | ≥ 0 |
 | Derate applied, early and late (%) | 5.0 | ≥ 5 |
 | Word clock (MHz) | 62.5 | ≥ 62.5 |
 | Demux clock (MHz) | 250 | ≥ 250 |
 | Detailed-route DRC violations | 0 | 0 |
 | Antenna violations | 0 | 0 |
-| Standard cells, fill and taps left out | 9279 | |
-| Design area (µm²), utilization | 89352, 49 % | |
-| Power at tt, default activity (mW) | 20.9 | |
+| Standard cells, fill and taps left out | 12305 | |
+| Design area (µm²), utilization | 113073, 48 % | |
+| Power at tt, default activity (mW) | 20 | |
 
-The setup slack at the slow corner is thin. Its worst path is the 14-bit ring counter of `freq_acq`
-on clk250 (`ring_count[1]` to `ring_count[13]`), and the crossing into the word domain has 2.23 ns.
+The worst setup path at the slow corner ends at the `trim` outputs on the word clock (0.479 ns), and
+the next is from the `dq` inputs into the demux word register on clk250 (0.489 ns). The 14-bit ring counter of `freq_acq`, which missed by 0.160 ns in an earlier run of the
+bench, now takes its upper half's carry a cycle late (note "Ring counter setup at the slow corner").
 
 ## Layout of the repository
 
