@@ -39,8 +39,9 @@ which ran `signoff run signoff/lane.toml` at the three corners of the specificat
 `lane` bench stopped in the operating point of its first pass, at band 6, fine 210, so the rows of the
 ff lane have no figure ("failed" below) and the verdict was SIGNOFF FAIL. Every other row was met
 (note "Lane operating point at ff"). Commit 8184fb4 lets the first pass try further ring kicks when
-its operating point fails. Its deck converged at 0.3 V when run alone, but the mended bench has not
-been through a clean CI run.
+its operating point fails. The failed pass's own deck, run alone with ngspice and signoff's
+`.spiceinit` at 0.3 V, ran to its end (87 ns) with the four edge clocks at a 2.0 ns period, but the
+mended bench has not been through a clean CI run.
 Transistor figures are ngspice runs in which the TIA is its Magic extraction (capacitance only,
 `signoff/tia.toml` below) and every other block is its schematic with estimated wire loads, and model
 figures come from the real-number model fitted in the same bench run. The transistor lane runs at the

@@ -30,7 +30,8 @@ with its temperature-compensated reference), and the first pass failed in its op
 the hold at 0.4 V: gmin and source stepping failed and the transient operating point stopped with
 "timestep too small" after 5 minutes. We ran that pass's own deck with ngspice and signoff's
 `.spiceinit` for 2 ns at the same codes. The hold at 0.3 V converged by dynamic gmin stepping, and
-0.5 V failed as 0.4 V had. The ring as it was before the new reference, at the same codes and 0.4 V,
+0.5 V failed as 0.4 V had. The whole first pass (87 ns) then ran to its end at 0.3 V, with the four
+edge clocks at a 2.0 ns period 0.5 ns apart. The ring as it was before the new reference, at the same codes and 0.4 V,
 also went to the transient operating point, so the reference change alone does not cause it.
 
 Fix: the first pass tries the holds 0.4, 0.3, 0.35 and 0.45 V in turn, moving on only when the
