@@ -87,11 +87,11 @@ pass, since a release allows no open item.
 | Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 8.7 | 6.9 | failed |
 
 The four planted faults were caught in the same run. In `signoff/lane.toml`, `cdr_pd_swapped` fails
-`logic_bench` (14 of 18 cases), `tia_rf_doubled`, planted in the drawing and the schematic alike so
+`logic_bench` (19 of 23 cases), `tia_rf_doubled`, planted in the drawing and the schematic alike so
 that LVS still matches, fails `return_loss` on the extraction (9.6 dB at tt, 6.9 dB at ss), and
-`ring_fine_msb_halved` fails `lock_time` (no lock within 100 µs at tt and ss, error code 4, a count that
-moved against its step). In `signoff/tia.toml`, `tia_missing_via` leaves out the via2 between the fop
-strap and the head of RFP, and LVS fails because fop splits into two nets.
+`ring_fine_msb_halved` fails `lock_time` (no lock within 100 µs at tt and ff, 36.1 µs at ss). In
+`signoff/tia.toml`, `tia_missing_via` leaves out the via2 between the fop strap and the head of RFP,
+and LVS fails because fop splits into two nets.
 
 Codes and training figures from the `blocks` bench of the same run:
 
@@ -171,7 +171,8 @@ Known shortfalls against the plan's block targets, none of them a row:
   front end is not linear over a long run (note "Large-signal gain of the pulse responses").
 - The delay cells draw 0.55 to 0.65 mA each against the 0.25 mA budget, and the transistor lane takes
   5.5 to 6.1 CPU seconds a bit in each of its three passes without device bypass, so `.ci/run` took
-  92 minutes on 8 cores against the 30 aimed at (the run of c06bda1).
+  107 minutes on 8 cores against the 30 aimed at (the run of 86c96d5, about 10 minutes of it lost to
+  a release run that shared the machine for its first 20 minutes).
 
 ## Jitter tolerance
 
