@@ -6,7 +6,7 @@ import numpy as np
 
 from . import model_fit, pulse
 from .spice import ROOT, SimulationError
-from .training import FINISH, LINE, first_fatal
+from .training import first_fatal, read_lines
 
 HARNESS = ROOT / "build" / "logic" / "jtol" / "Vjtol"
 SJ_MHZ = 1.0
@@ -33,18 +33,7 @@ COUNTS = ["bits", "bit_errors", "phase_samples", "band", "fine", "delay", "ctle1
 
 def parse(text, source="Vjtol"):
     """Figures of one harness run. Every line must be a figure or Verilator's $finish notice."""
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or FINISH.match(line):
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise SimulationError(f"{source}: unparsed line {number}: {line!r}")
-        name, value = match.groups()
-        if name in figures:
-            raise SimulationError(f"{source}: {name} printed twice")
-        figures[name] = float(value)
+    figures = read_lines(text, source)
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise SimulationError(f"{source}: no {', '.join(missing)} in the output")
