@@ -100,7 +100,7 @@ build/layout/tia.png: build/layout/tia.gds layout/plot.py
 
 # TYPICAL MODEL PARAMETERS
 # The logic bench runs on model/params_tt.txt, which a blocks run at tt fits and this target copies.
-model-params-tt: $(STAMP) channel logic model
+model-params-tt: $(STAMP) channel logic model layout
 	signoff sim signoff/lane.toml blocks --corner tt
 	$(PYTHON) benches/rxbench/model_fit.py --typical model/params_tt.txt --run build/signoff/lane.sim.blocks/spec/blocks/tt
 
@@ -118,10 +118,10 @@ scan-tt: logic
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-lane-tt: $(STAMP) channel
+lane-tt: $(STAMP) channel logic model layout
 	signoff sim signoff/lane.toml lane --corner tt
 
-blocks-tt: $(STAMP) channel
+blocks-tt: $(STAMP) channel logic model layout
 	signoff sim signoff/lane.toml blocks --corner tt
 
 # MARGIN SCAN
@@ -138,7 +138,7 @@ scan-plots: $(STAMP) logic model
 scan-edges: $(STAMP) channel logic
 	$(PYTHON) benches/scan_edges.py $(RUN) build/scan_edges --jobs $(JOBS)
 
-signoff: $(STAMP) channel logic model
+signoff: $(STAMP) channel logic model layout
 	signoff run signoff/lane.toml
 	signoff run signoff/tia.toml
 

@@ -16,6 +16,7 @@ END = "<!-- end of results table -->"
 # SOURCES
 # Which netlist or model a row's figure comes from, by the row's name.
 SOURCES = [
+    (("tia_",), "transistors, extracted TIA alone"),
     (("prbs", "eye_", "energy", "return_loss", "peaking"), "transistors, extracted TIA"),
     (("ring_", "delay_"), "transistors, schematic"),
     (("offset_",), "transistors, schematic, 20 mismatch samples"),
@@ -118,16 +119,23 @@ def table(rows, values):
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("values", help="values.csv of a signoff run of signoff/lane.toml")
+    parser.add_argument("tia_values", help="values.csv of a signoff run of signoff/tia.toml")
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "lane.limits.toml"))
+    parser.add_argument("--tia-limits", default=str(ROOT / "signoff" / "tia.limits.toml"))
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
     args = parser.parse_args(argv)
 
-    rows = tomllib.loads(Path(args.limits).read_text())["spec"]
-    values = read_values(args.values)
-    spec = Path(args.values).parent
-    for row in rows:
-        if not any(key[0] == row["name"] for key in values):
-            values.update(bench_figures(spec, row))
+    rows = []
+    values = {}
+    for values_path, limits_path in ((args.values, args.limits), (args.tia_values, args.tia_limits)):
+        part_rows = tomllib.loads(Path(limits_path).read_text())["spec"]
+        part_values = read_values(values_path)
+        spec = Path(values_path).parent
+        for row in part_rows:
+            if not any(key[0] == row["name"] for key in part_values):
+                part_values.update(bench_figures(spec, row))
+        rows += part_rows
+        values.update(part_values)
     text = table(rows, values)
     path = Path(args.datasheet)
     document = path.read_text()

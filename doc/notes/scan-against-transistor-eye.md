@@ -1,0 +1,46 @@
+# Margin scan against the transistor eye
+
+## What failed
+
+The stretch rows `scan_height` and `scan_width` allow the scan's eye to lie one trim step and one
+delay step from the transistor eye. In the CI run of 86c96d5 the scan's height missed by 23.5 and
+23.4 trim steps at tt and ss, and its width by 8.7 and 6.9 delay steps. The ff lane stopped before
+its scan in that run, so ff has no figure there.
+
+## Cause
+
+The scan runs on the fitted model, and the model's eye is smaller than the transistor eye. At tt the
+model's eye over the 127 bits of its choice pattern was 150 mVppd at the trained delay code against
+189 mVppd on transistors where the data clocks sample (CI run of 86c96d5). That is about 17 trim
+steps of 2.21 mV before the scan has counted anything.
+
+The model's slicer noise (1 mV rms) and transmitter jitter (2 ps rms) take a smaller share. We ran
+the training harness with `+scan=1` at CTLE codes 6 and 0 on `model/params_tt.txt` three times (256
+words a point, the default reference phase and offset, delay code 64): as it is, on a copy with
+`slicer_noise_v` and `tx_jitter_rms_s` set to 0, and on a copy whose victim pulse is scaled by
+189/150, the transistor eye where the data clocks sample over the model's eye at the trained delay
+at tt. The third copy is a diagnostic, since its scale comes from the transistor run, and is not a
+model that the bench could fit.
+
+| Parameters | Trim edges, high and low (steps) | Delay edges, early and late (codes) | Height, width (steps) |
+|---|---|---|---|
+| as committed | +31.5, −28.5 | −30, +32 | 61, 63 |
+| no slicer noise, no transmitter jitter | +32.5, −29.5 | −29.5, +32 | 63, 62.5 |
+| victim pulse scaled by 189/150 | +45, −42 | −30.5, +31 | 88, 62.5 |
+
+So the noise closes the scan's eye by about 2 trim steps, and its delay edges move by half a step,
+which is the scan's resolution. With the victim pulse scaled, the height comes within 2.5 steps of
+the transistor eye (85.5 steps in the CI run of 86c96d5), so the height miss is the model's pulse
+fit. The width does not move with the pulse's scale, and stays 8 steps short of the transistor eye
+(70.7 steps in the same run). Its cause was not isolated in these runs. One candidate is that the
+scan moves the data-clock delay that the phase detector also uses, so the CDR is pulled while the
+scan counts near the eye's edges.
+
+## Fix
+
+Not fixed. One scan design has been built and measured (errors classed by the bit received four UI
+earlier, the two class edges averaged), and the two copies above are the second and third recorded
+attempts, each a diagnostic on the model rather than a change to the design. The planned
+fixes are a monitor slicer with its own trim and delay beside a data slicer, so that the scan never
+moves the data clocks, and pulses fitted to a transistor transient of the front end, so that the
+model's eye comes within 5 % of the transistor eye. Both rows stay in `signoff/pending` until then.
