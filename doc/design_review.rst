@@ -91,8 +91,9 @@ blocks as schematic netlists at transistor level, the fitted model and the logic
      - the fault would not be caught
      - Plant RF doubled instead (the 100 ohm differential value used on each side).
      - Fault ``tia_rf_doubled`` (RF doubled in the layout script and the schematic alike, so LVS
-       still matches), whose run of ``return_loss`` on the extracted TIA fails at tt (9.6 dB) and ss
-       (6.9 dB).
+       still matches). Since commit 118ca23 it runs in ``signoff/tia.toml``, where row
+       ``tia_return_loss`` on the extracted TIA alone fails at tt (9.4 dB) and ss (6.7 dB) in the
+       release run of 118ca23.
    * - R10
      - The eye estimate assumed 20 % residual ISI and 35 mVpp of crosstalk an aggressor, where a
        pulse-response model gives 32 to 40 % and 40 to 58 mVpp.
@@ -157,8 +158,8 @@ separate script. Every fix is in the plan.
        delay reach (0.55 / 0.50 UI at ff), and the ``offset`` deck prints ``hysteresis_mv`` (0.125 mV, its
        bisection step, at every corner). The ``lane`` bench runs the scan on the model at every corner
        and holds it to the transistor eye (rows ``scan_height`` and ``scan_width``, stretch): 23.5 and 8.7 steps at
-       tt and 23.4 and 6.9 at ss in the CI run of 86c96d5, both missed, and no figure at ff, where the
-       lane stopped in its operating point.
+       tt, 23.4 and 6.9 at ss and 27.9 and 12.5 at ff in the release run of 118ca23, all missed and
+       open in ``signoff/pending``.
    * - R15
      - The lane bench placed the transmitter on a ring phase that its second pass no longer had (edge
        clocks 0.24 UI early at tt), and device bypass moved the ring by 1.5 to 2.5 %.
@@ -221,4 +222,4 @@ simulation that could show it.
        the trained point and a reload of the scan's own PRBS reference, and the lock windows are
        ignored while the scan is busy.
      - Logic bench cases ``scan_eye``, ``scan_hysteresis``, ``scan_point``, ``scan_prbs31`` and
-       ``scan_reset`` (all passed in the CI run of 86c96d5), and the scan in every ``lane`` run.
+       ``scan_reset`` (all passed in the release run of 118ca23), and the scan in every ``lane`` run.

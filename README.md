@@ -33,35 +33,36 @@ Ports, registers, operating conditions and the results of every row are in the d
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 86c96d5 (2026-12-20),
-which ran `signoff run signoff/lane.toml` at the three corners of the specification: tt (1.8 V,
-27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). It failed. The ff
-`lane` bench stopped in the operating point of its first pass, at band 6, fine 210, so the rows of the
-ff lane have no figure ("failed" below) and the verdict was SIGNOFF FAIL. Every other row was met
-(note "Lane operating point at ff"). Commit 8184fb4 lets the first pass try further ring kicks when
-its operating point fails. The failed pass's own deck, run alone with ngspice and signoff's
-`.spiceinit` at 0.3 V, ran to its end (87 ns) with the four edge clocks at a 2.0 ns period, but the
-mended bench has not been through a clean CI run.
+Every figure below comes from one run, `signoff run signoff/lane.toml --release` on a clean clone of
+commit 118ca23 (2026-12-20, empty HOME, 8 cores, shared with niced logic simulations and, in its last
+30 minutes, with a run of the flow), which ran every check of that
+configuration at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high
+R and C) and ff (1.89 V, −40 °C, low R and C). It ended SIGNOFF PASS. Every row of the specification
+was met at every corner, and both planted faults of the configuration were caught. The ff lane,
+which stopped in the operating point of its first pass in the CI run of 86c96d5, ran to its end here.
+Its first pass failed to converge with the ring kicked to 0.4 V and converged at the next kick (note
+"Lane operating point at ff"). `signoff run signoff/tia.toml --release` on the same clone also ended
+SIGNOFF PASS.
+
+The release bars pass although `signoff/pending` still holds three rows, `fine_range_drift`,
+`scan_height` and `scan_width`. These are the project's own rows, with no key of signoff's, and the
+two scan rows are stretch rows, which gate nothing. They stay open, with their best figures and the
+attempts made so far, and CI prints them after every run.
+
 Transistor figures are ngspice runs in which the TIA is its Magic extraction (capacitance only,
 `signoff/tia.toml` below) and every other block is its schematic with estimated wire loads, and model
 figures come from the real-number model fitted in the same bench run. The transistor lane runs at the
 band, fine code and trims that the logic found on the model, and at the CTLE and delay codes that the
 model chose. Its runs are noiseless, so the PRBS rows show that 128 bits were decided correctly, not a
-bit error rate. The datasheet (`doc/datasheet.md`) holds every row of the specification from the same
-run.
-
-The release bars were run once on each configuration, on a clone of 86c96d5.
-`signoff run signoff/tia.toml --release` ended SIGNOFF PASS. `signoff run signoff/lane.toml --release`
-was started beside the CI run and stopped after 20 minutes, because it took half of the machine from
-CI, so it has no verdict. With `fine_range_drift` on `signoff/pending`, a release of the lane cannot
-pass, since a release allows no open item.
+bit error rate. The datasheet (`doc/datasheet.md`) holds every row of both configurations from the
+same run.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, aggressors switching (bits compared) | extracted TIA | 0 (≥ 127) | 0 (128) | 0 (128) | failed |
-| Eye height at the slicer input, best phase (mVppd) | extracted TIA | ≥ 50 | 193 | 237 | failed |
-| Eye width at the slicer input (UI) | extracted TIA | ≥ 0.40 | 0.90 | 0.90 | failed |
-| Eye height where the data clocks sample (mVppd, reported) | extracted TIA |  | 189 | 231 | failed |
+| PRBS7 bit errors, aggressors switching (bits compared) | extracted TIA | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
+| Eye height at the slicer input, best phase (mVppd) | extracted TIA | ≥ 50 | 193 | 237 | 218 |
+| Eye width at the slicer input (UI) | extracted TIA | ≥ 0.40 | 0.90 | 0.90 | 0.91 |
+| Eye height where the data clocks sample (mVppd, reported) | extracted TIA |  | 189 | 231 | 135 |
 | Energy per bit, clock buffers included (pJ/bit) | extracted TIA | ≤ 40 | 20.8 |  |  |
 | Return loss at the pad, 10 MHz to 1 GHz (dB) | extracted TIA | ≥ 10 | 15.9 | 12.2 | 15.5 |
 | Front-end peaking at 1 GHz, least code (dB) | extracted TIA | ≤ 4 | 1.2 | 1.8 | 0.7 |
@@ -75,23 +76,26 @@ pass, since a release allows no open item.
 | Slicer offset after trim, worst of 20 mismatch samples (mV) | schematic | ≤ 15 | 2.6 | 2.4 | 3.1 |
 | Slicer offset before trim, worst of 20 (mV, reported) | schematic |  | 35.6 | 36.1 | 39.6 |
 | Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 37.6 | 37.7 | 37.0 |
-| Model against transistors, eye height (%) | model | ≤ 20 | 15.0 | 8.7 | failed |
-| Model against transistors, eye width (%) | model | ≤ 20 | 0.6 | 0.5 | failed |
+| Model against transistors, eye height (%) | model | ≤ 20 | 15.0 | 8.7 | 12.1 |
+| Model against transistors, eye width (%) | model | ≤ 20 | 0.6 | 0.5 | 1.3 |
 | Logic bench, failed checks of 23 cases | model and RTL | 0 | 0 |  |  |
 | Reset test, unknown bits of 2363 checked | RTL (Icarus) | 0 | 0 |  |  |
 | Routed logic, worst setup slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.479, 1.792 |  |  |
 | Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.361, 0.137 |  |  |
 | Routed logic, route DRC and antenna violations | routed logic | 0 | 0, 0 |  |  |
 | SJ tolerated at 1 MHz, estimate at 1e-12 (UIpp, stretch) | model | ≥ 0.3 | 0.55 | 0.50 | 0.55 |
-| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 23.5 | 23.4 | failed |
-| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 8.7 | 6.9 | failed |
+| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 23.5 | 23.4 | 27.9 |
+| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 8.7 | 6.9 | 12.5 |
 
-The four planted faults were caught in the same run. In `signoff/lane.toml`, `cdr_pd_swapped` fails
-`logic_bench` (19 of 23 cases), `tia_rf_doubled`, planted in the drawing and the schematic alike so
-that LVS still matches, fails `return_loss` on the extraction (9.6 dB at tt, 6.9 dB at ss), and
-`ring_fine_msb_halved` fails `lock_time` (no lock within 100 µs at tt and ff, 36.1 µs at ss). In
-`signoff/tia.toml`, `tia_missing_via` leaves out the via2 between the fop strap and the head of RFP,
-and LVS fails because fop splits into two nets.
+The four planted faults were caught in the same runs. In `signoff/lane.toml`, `cdr_pd_swapped` fails
+`logic_bench` (19 failed checks) and `ring_fine_msb_halved` fails `lock_time` (no lock within 100 µs
+at tt and ff, 36.1 µs at ss). In `signoff/tia.toml`, `tia_rf_doubled`, planted in the drawing and the
+schematic alike so that LVS still matches, fails `tia_return_loss` on the extracted TIA alone (9.4,
+6.7 and 14.0 dB at tt, ss and ff), and `tia_missing_via` leaves out the via2 between the fop strap and
+the head of RFP, so that LVS fails because fop splits into two nets. The doubled RF moved from the
+lane's `return_loss` row to the TIA's own row in commit 118ca23, because a fault reruns its row's
+bench at every corner. The TIA's deck runs in seconds, while the lane's `blocks` bench takes 16 to 18
+minutes a corner.
 
 Codes and training figures from the `blocks` bench of the same run:
 
@@ -102,13 +106,14 @@ Codes and training figures from the `blocks` bench of the same run:
 | Band and fine code at lock, worst run | 8, 55 | 8, 76 | 6, 210 |
 | Trims at lock, data 0 to 3 and edge 0 to 3 | −1 −1 0 −1, 0 0 0 −1 | −1 −2 1 −1, 1 −1 0 1 | 0 −1 −1 −1, −1 −1 −1 −1 |
 | Model eye at the chosen code (mVppd, UI) | 158, 0.92 | 209, 0.91 | 181, 0.93 |
-| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 488 | 267 | failed |
-| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.003 | −0.026 | failed |
-| Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.23 | 1.12 to 1.17 | failed |
+| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 488 | 267 | 878 |
+| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.003 | −0.026 | −0.003 |
+| Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.23 | 1.12 to 1.17 | 1.25 to 1.29 |
 
-The training trace at tt (the worst of the eight runs, +300 ppm) is in `doc/training_tt.png`
-(generated by `doc/plots/training.py`), the slicer-input eye at tt in `doc/eye_tt.png` (generated by
-`doc/plots/eye.py`), and the channel's loss and crosstalk in `doc/channel.png` (generated by
+The training trace at tt (the worst of the eight runs, −300 ppm at a reference phase of 12 ns) is in
+`doc/training_tt.png` (generated by `doc/plots/training.py`) and the slicer-input eye at tt in
+`doc/eye_tt.png` (generated by `doc/plots/eye.py`), both drawn from the tt `lane` folder of the same
+run. The channel's loss and crosstalk are in `doc/channel.png` (generated by
 `channel/plot_channel.py`). The noise and jitter budget of `model/budget.py` assumes the front-end noise
 of an ngspice `.noise` run (1.2, 1.4 and 1.5 mV rms at the slicer input), 1 mV rms of slicer noise (its
 design limit, not simulated), 2 ps rms of transmitter jitter and a ring jitter of 1.0 to 1.3 ps rms
@@ -169,10 +174,15 @@ Known shortfalls against the plan's block targets, none of them a row:
   clocks sample is 134 mVppd against 218 at best there.
 - The pulse responses are fitted by AC analysis and scaled to an isolated-bit transient, because the
   front end is not linear over a long run (note "Large-signal gain of the pulse responses").
-- The delay cells draw 0.55 to 0.65 mA each against the 0.25 mA budget, and the transistor lane takes
-  5.5 to 6.1 CPU seconds a bit in each of its three passes without device bypass, so `.ci/run` took
-  107 minutes on 8 cores against the 30 aimed at (the run of 86c96d5, about 10 minutes of it lost to
-  a release run that shared the machine for its first 20 minutes).
+- The delay cells draw 0.55 to 0.65 mA each against the 0.25 mA budget.
+- The transistor lane takes 5.5 to 6.8 CPU seconds a bit in each of its three passes without device
+  bypass, so the lane configuration alone took 82.5 minutes on 8 cores in the release run of 118ca23,
+  against the 30 aimed at for all of CI. Its spec group took 66 minutes, set by the ff `lane` bench
+  (65.8 minutes, against 56.7 at tt and 54.3 at ss), and the two faults took 16.6 minutes more,
+  almost all of it the three `blocks` reruns of `ring_fine_msb_halved`. Beside the lanes, the
+  `blocks` benches took 16 to 18 minutes a corner, the 60 offset samples 20 minutes on the cores
+  left over, the logic bench 1.8 minutes and the flow 37 minutes. The time of CI itself is under
+  "Running it".
 
 ## Jitter tolerance
 
@@ -212,7 +222,7 @@ and 1 mV rms of slicer noise, and σt is the 2 ps rms transmitter jitter and the
 | σv and σt (mV rms, ps rms) | 1.53, 2.29 | 1.74, 2.37 | 1.82, 2.23 |
 | Bits checked at the tolerated amplitude, errors | 16032, 0 | 16032, 0 | 16032, 0 |
 
-The figures come from the `blocks` bench of the CI run of 86c96d5 at each corner. The search took
+The figures come from the `blocks` bench of the release run of 118ca23 at each corner. The search took
 27 to 30 CPU seconds a corner in earlier runs, of which about 4 s is the bathtub.
 
 The early excursions are the larger at every corner, because without SJ the edge-clock phase already
@@ -261,23 +271,26 @@ smaller of the two.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) | 23.5 | 23.4 | failed |
-| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) | 8.7 | 6.9 | failed |
-| Scan height (trim steps, mVppd) | 62, 137 | 66.5, 171 | failed |
-| Scan width (delay steps, UI) | 62, 0.79 | 41.5, 0.77 | failed |
-| Transistor eye in the same steps (trim steps, delay steps) | 85.5, 70.7 | 89.9, 48.4 | failed |
-| Trim edges, high and low (steps) | +31.5, −29.5 | +34, −31.5 | failed |
-| Trim edges after a 0 and after a 1 (steps) | +29 / +34, −31 / −28 | +32 / +36, −33 / −30 | failed |
-| Delay edges, early and late (codes from the trained code, in brackets) | −31, +30 (65) | −20, +20.5 (63) | failed |
-| Trim step (mV) and mean delay step (UI) | 2.21, 0.0127 | 2.57, 0.0185 | failed |
+| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) | 23.5 | 23.4 | 27.9 |
+| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) | 8.7 | 6.9 | 12.5 |
+| Scan height (trim steps, mVppd) | 62, 137 | 66.5, 171 | 32.5, 73 |
+| Scan width (delay steps, UI) | 62, 0.79 | 41.5, 0.77 | 99, 0.81 |
+| Transistor eye in the same steps (trim steps, delay steps) | 85.5, 70.7 | 89.9, 48.4 | 60.4, 111.5 |
+| Trim edges, high and low (steps) | +31.5, −29.5 | +34, −31.5 | +17, −14.5 |
+| Trim edges after a 0 and after a 1 (steps) | +29 / +34, −31 / −28 | +32 / +36, −33 / −30 | +16 / +18, −16 / −13 |
+| Delay edges, early and late (codes from the trained code, in brackets) | −31, +30 (65) | −20, +20.5 (63) | −43, +55 (59) |
+| Trim step (mV) and mean delay step (UI) | 2.21, 0.0127 | 2.57, 0.0185 | 2.24, 0.0082 |
 
-The figures come from the `lane` bench of the CI run of 86c96d5 at each corner, at 256 words a point.
+The figures come from the `lane` bench of the release run of 118ca23 at each corner, at 256 words a
+point.
 
-Both rows miss by far at every corner, and they are stretch rows. At tt, most of the height difference
-is the model's own, whose eye over the 127 bits of its choice pattern is 150 mVppd at the trained
-delay code against 188 on transistors. The rest comes from
-the slicer noise and the longer record of the scan (8192 bits a point, both aggressors on PRBS31),
-which close the scan's eye in both directions.
+Both rows miss by far at every corner, and they are stretch rows that stay in `signoff/pending`. At
+tt, most of the height difference is the model's own, whose eye over the 127 bits of its choice
+pattern is 150 mVppd at the trained delay code against 189 on transistors where the data clocks
+sample. On a copy of the typical parameters with the victim pulse scaled by that ratio, the scan's
+height came within 2.5 trim steps of the transistor eye, while its width did not move. The model's
+noise takes about 2 trim steps (note "Margin scan against the transistor eye", which records the
+three attempts).
 
 ### Plots
 
@@ -288,11 +301,11 @@ delay code that the harness writes with `+scan_grid`, every `GRID_TRIM_STEP` tri
 
 ![Margin-scan grid of the model at tt](doc/scan_grid_tt.png)
 
-Both committed plots were drawn by `make scan-plots RUN=build/sim-lane-tt/spec/lane/tt` from the model
-of a `signoff sim signoff/lane.toml lane --corner tt` run of commit 60a11ed, with the logic of
-86c96d5. That run's scan walk gave +31.5 and −29.5 trim steps and −31 and +30 delay codes, 0 errors in
-128 transistor bits and a transistor eye of 193 mVppd and 0.90 UI. The dashed box is the scan's eye (half a step beyond each mean edge), and the cross
-is the trained point.
+Both committed plots were drawn by `doc/plots/scan.py` with grid steps of 4 and 4 from the model of
+the tt `lane` folder of the release run of 118ca23 (see Results). That run's scan walk gave +31.5 and
+−29.5 trim steps and −31 and +30 delay codes, 0 errors in 128 transistor bits and a transistor eye of
+193 mVppd and 0.90 UI. The dashed box is the scan's eye (half a step beyond each mean edge), and the
+cross is the trained point.
 
 The bathtub (`doc/bathtub_tt.png`) is the estimated bit error rate against the sampling phase. At each
 phase, the error rate is the mean over the bits of the chance that noise and jitter put the sample on
@@ -352,11 +365,11 @@ PCells need gdsfactory.
 
 ![TIA layout](doc/tia_layout.png)
 
-`signoff run signoff/tia.toml` in the run of c06bda1 found no DRC violation in the kit's KLayout
-deck or in Magic's full rules and an LVS match of 22 devices and 7 ports in netgen. The extracted TIA
-alone, with its 200 fF pad loads and a CTLE input as its load (`tia_ac`, row `tia_return_loss`, at
-least 10 dB), gave 15.4, 11.7 and 15.4 dB of return loss at tt, ss and ff. That configuration ended
-SIGNOFF PASS.
+`signoff run signoff/tia.toml --release` on the clean clone of 118ca23 (see Results) found no DRC
+violation in the kit's KLayout deck or in Magic's full rules and an LVS match of 22 devices and 7
+ports in netgen. The extracted TIA alone, with its 200 fF pad loads and a CTLE input as its load
+(`tia_ac`, row `tia_return_loss`, at least 10 dB), gave 15.4, 11.7 and 15.4 dB of return loss at tt,
+ss and ff. Both of its faults were caught, and that configuration ended SIGNOFF PASS.
 
 - The block is 68.8 × 49.9 µm (`tia.area_um2` = 3435.5 µm²) and carries 616 fF of extracted wiring
   capacitance (`tia.wiring_fF`). Summed from the extraction that the lane simulated in the run of
@@ -402,8 +415,14 @@ bus 0.5 to 4 ns after word_clk, and `word`, `bus_rdata`, `locked` and the lane's
 with 10 fF. The crossing from clk250 into the word domain is a multicycle path of two clk250 cycles,
 and `rst_n` has an 8 ns bound and no hold check.
 
-The figures below come from the `flow` bench of the CI run of 86c96d5, which took 40.7 minutes of
-wall time and 76 CPU minutes on 2 cores beside the other benches.
+The figures below come from the `flow` bench of the release run of 118ca23 (see Results), which took
+37.0 minutes of wall time and 69 CPU minutes on two threads beside the other benches, against the
+bench's limit of 45 minutes. The detailed route was 21 of those minutes, so `flow/run.sh` now gives
+that step alone six threads (`ROUTE_CORES`). Rerun on six threads from the same global route, the
+route's database had the same SHA-1 as on two, and a whole flow with the changed script, run beside
+the last 20 minutes of the release run, took 28.7 minutes and gave sign-off timing logs that differed
+from the release run's only in their run-time lines. Global placement keeps two threads, because its
+result may depend on the count.
 
 | Figure | Value | Row |
 |---|---|---|

@@ -86,37 +86,35 @@ compliance with a standard is claimed.
 ## Results
 
 The table holds every row of the specification at the three corners, written by
-`doc/datasheet_table.py` from the `values.csv` that `signoff run signoff/lane.toml` leaves in
-`build/signoff/lane/spec/`. A row's figure is its worst at that corner, and offset rows are the worst
-of 20 fixed-seed mismatch samples. Transistor figures are ngspice runs in which the TIA is its Magic
-extraction (capacitance only) and every other block is its schematic with estimated wire loads.
-Model figures come from the real-number model fitted at the same corner in the same run. The
-transistor runs are noiseless and compare 128 bits, so they show correct decisions and not an error
-rate, which only the model estimates.
+`doc/datasheet_table.py` from the two `values.csv` files that `signoff run signoff/lane.toml` and
+`signoff run signoff/tia.toml` leave in `build/signoff/lane/spec/` and `build/signoff/tia/spec/`. A
+row's figure is its worst at that corner, and offset rows are the worst of 20 fixed-seed mismatch
+samples. Transistor figures are ngspice runs in which the TIA is its Magic extraction (capacitance
+only) and every other block is its schematic with estimated wire loads. Model figures come from the
+real-number model fitted at the same corner in the same run. The transistor runs are noiseless and
+compare 128 bits, so they show correct decisions and not an error rate, which only the model
+estimates.
 
-The table was written from the clean CI run of commit 86c96d5 (2026-12-20). In that run the ff `lane`
-bench stopped in the operating point of its first pass, so the ff lane rows read "not measured", and
-the run's verdict was SIGNOFF FAIL. signoff's `values.csv` leaves out a row with a corner that gave
-no value, so the tt and ss figures of those rows were read from the `lane` bench's own output of the
-same run. Every other row of the specification was met there, and the two stretch rows of the margin
-scan were missed. The lane's first pass has since been mended (commit 8184fb4) and not run through CI
-again.
+The table was written from the release runs of both configurations on a clean clone of commit
+118ca23 (2026-12-20), `signoff run signoff/lane.toml --release` and `signoff run signoff/tia.toml
+--release`. Both ended SIGNOFF PASS. Every row of the specification was met at every corner, and the
+two stretch rows of the margin scan were missed. They stay open in `signoff/pending`.
 
 | Figure beside the rows | Value | Source and run |
 |---|---|---|
-| Routed logic | 12305 cells, 113073 µm² at 48 % utilization, 20 mW at tt with default activity | OpenROAD, `flow` bench of the run of 86c96d5 |
+| Routed logic | 12305 cells, 113073 µm² at 48 % utilization, 20 mW at tt with default activity | OpenROAD, `flow` bench of the release run of 118ca23 |
 | Energy per bit of the analog lane | 20.8 pJ/bit at tt | transistors, extracted TIA, same run |
-| TIA layout | 3435.5 µm² | `signoff/tia.toml` of the run of 86c96d5 |
+| TIA layout | 3435.5 µm² | `signoff/tia.toml` of the same clone |
 
 <!-- results table: written by doc/datasheet_table.py, do not edit by hand -->
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors through pads and channel at typical, aggressors switching (transistors) (`prbs_tt`) | transistors, extracted TIA | ≤ 0 bits | 0 |  |  |
 | PRBS7 bits compared with those sent at typical (transistors) (`prbs_bits_tt`) | transistors, extracted TIA | ≥ 127 bits | 128 |  |  |
-| PRBS7 bit errors through pads and channel, aggressors switching (transistors) (`prbs`) | transistors, extracted TIA | ≤ 0 bits | 0 | 0 | not measured |
-| PRBS7 bits compared with those sent (transistors) (`prbs_bits`) | transistors, extracted TIA | ≥ 127 bits | 128 | 128 | not measured |
-| inner eye height at the slicer input, aggressors on (transistors) (`eye_height`) | transistors, extracted TIA | ≥ 50 mVppd | 193 | 237 | not measured |
-| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA | ≥ 0.4 UI | 0.898 | 0.898 | not measured |
+| PRBS7 bit errors through pads and channel, aggressors switching (transistors) (`prbs`) | transistors, extracted TIA | ≤ 0 bits | 0 | 0 | 0 |
+| PRBS7 bits compared with those sent (transistors) (`prbs_bits`) | transistors, extracted TIA | ≥ 127 bits | 128 | 128 | 128 |
+| inner eye height at the slicer input, aggressors on (transistors) (`eye_height`) | transistors, extracted TIA | ≥ 50 mVppd | 193 | 237 | 218 |
+| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA | ≥ 0.4 UI | 0.898 | 0.898 | 0.911 |
 | supply energy per bit of the whole lane, clock buffers included (transistors) (`energy`) | transistors, extracted TIA | ≤ 40 pJ/bit | 20.8 |  |  |
 | differential return loss at the pad, worst from 10 MHz to 1 GHz (transistors) (`return_loss`) | transistors, extracted TIA | ≥ 10 dB | 15.9 | 12.2 | 15.5 |
 | front-end peaking at 1 GHz over DC, pad to slicer input, at the least CTLE code (transistors) (`peaking_low`) | transistors, extracted TIA | ≤ 4 dB | 1.24 | 1.8 | 0.738 |
@@ -130,8 +128,8 @@ again.
 | slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, schematic, 20 mismatch samples | ≤ 15 mV | 2.62 | 2.38 | 3.12 |
 | slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, schematic, 20 mismatch samples | reported (stretch) | 35.6 | 36.1 | 39.6 |
 | lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 37.6 | 37.7 | 37 |
-| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 15 | 8.73 | not measured |
-| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.554 | 0.548 | not measured |
+| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 15 | 8.73 | 12.1 |
+| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.554 | 0.548 | 1.29 |
 | failed checks and assertions of the logic's self-checking bench around the model (`logic_bench`) | RTL around the model | ≤ 0 checks | 0 |  |  |
 | bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 23 |  |  |
 | output bits unknown after reset in the Icarus reset test (`logic_reset`) | RTL in Icarus | ≤ 0 bits | 0 |  |  |
@@ -146,17 +144,22 @@ again.
 | detailed-route DRC violations of the routed logic (`flow_route_drc`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
 | antenna violations of the routed logic (`flow_antenna`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
 | sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.547 | 0.5 | 0.547 |
-| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 23.5 | 23.4 | not measured |
-| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 8.75 | 6.93 | not measured |
+| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 23.5 | 23.4 | 27.9 |
+| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 8.75 | 6.93 | 12.5 |
+| differential return loss at the pad of the drawn TIA, 200 fF of pad load, worst from 10 MHz to 1 GHz (extracted layout) (`tia_return_loss`) | transistors, extracted TIA alone | ≥ 10 dB | 15.4 | 11.7 | 15.4 |
 <!-- end of results table -->
 
 ## Plots
+
+The eye, training, scan-grid and bathtub plots were drawn from the tt `lane` folder of the release run
+of 118ca23. The channel plot comes from the committed channel netlist, and the layout plot from
+`build/layout/tia.gds`.
 
 | Plot | File | Made by |
 |---|---|---|
 | Channel loss and crosstalk | `doc/channel.png` | `channel/plot_channel.py` |
 | Slicer-input eye at tt, transistors | `doc/eye_tt.png` | `doc/plots/eye.py` |
-| Training trace at tt, model | `doc/training_tt.png` | `doc/plots/training.py` |
+| Training trace at tt, model, worst of eight runs (−300 ppm, reference phase 12 ns) | `doc/training_tt.png` | `doc/plots/training.py` |
 | Margin-scan grid at tt, model | `doc/scan_grid_tt.png` | `doc/plots/scan.py` |
 | Bathtub at tt, model | `doc/bathtub_tt.png` | `doc/plots/scan.py` |
 | TIA layout | `doc/tia_layout.png` | `layout/plot.py` |

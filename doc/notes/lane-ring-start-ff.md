@@ -37,4 +37,5 @@ also went to the transient operating point, so the reference change alone does n
 Fix: the first pass tries the holds 0.4, 0.3, 0.35 and 0.45 V in turn, moving on only when the
 operating point fails, and the pull pass and the second pass use the hold that the first pass found,
 so that all three start alike. A failure of any other kind, or of every hold, stops the bench. The tt
-and ss lanes keep 0.4 V, which converged there.
+and ss lanes keep 0.4 V, which converged there. In the release run of commit 118ca23 the ff lane's
+first pass failed at 0.4 V, converged at 0.3 V, and the lane ran to its end with every row met.

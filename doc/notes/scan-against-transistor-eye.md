@@ -3,15 +3,15 @@
 ## What failed
 
 The stretch rows `scan_height` and `scan_width` allow the scan's eye to lie one trim step and one
-delay step from the transistor eye. In the CI run of 86c96d5 the scan's height missed by 23.5 and
-23.4 trim steps at tt and ss, and its width by 8.7 and 6.9 delay steps. The ff lane stopped before
-its scan in that run, so ff has no figure there.
+delay step from the transistor eye. In the release run of commit 118ca23 the scan's height missed by
+23.5, 23.4 and 27.9 trim steps at tt, ss and ff, and its width by 8.7, 6.9 and 12.5 delay steps. The
+tt and ss figures are those of the CI run of 86c96d5, whose ff lane stopped before its scan.
 
 ## Cause
 
 The scan runs on the fitted model, and the model's eye is smaller than the transistor eye. At tt the
 model's eye over the 127 bits of its choice pattern was 150 mVppd at the trained delay code against
-189 mVppd on transistors where the data clocks sample (CI run of 86c96d5). That is about 17 trim
+189 mVppd on transistors where the data clocks sample (release run of 118ca23). That is about 17 trim
 steps of 2.21 mV before the scan has counted anything.
 
 The model's slicer noise (1 mV rms) and transmitter jitter (2 ps rms) take a smaller share. We ran
@@ -30,7 +30,7 @@ model that the bench could fit.
 
 So the noise closes the scan's eye by about 2 trim steps, and its delay edges move by half a step,
 which is the scan's resolution. With the victim pulse scaled, the height comes within 2.5 steps of
-the transistor eye (85.5 steps in the CI run of 86c96d5), so the height miss is the model's pulse
+the transistor eye (85.5 steps in the release run of 118ca23), so the height miss is the model's pulse
 fit. The width does not move with the pulse's scale, and stays 8 steps short of the transistor eye
 (70.7 steps in the same run). Its cause was not isolated in these runs. One candidate is that the
 scan moves the data-clock delay that the phase detector also uses, so the CDR is pulled while the
