@@ -42,7 +42,9 @@ was met at every corner, and both planted faults of the configuration were caugh
 which stopped in the operating point of its first pass in the CI run of 86c96d5, ran to its end here.
 Its first pass failed to converge with the ring kicked to 0.4 V and converged at the next kick (note
 "Lane operating point at ff"). `signoff run signoff/tia.toml --release` on the same clone also ended
-SIGNOFF PASS.
+SIGNOFF PASS. `.ci/run` on a clean clone of commit b7690df (empty HOME, CI=true) then exited 0 with
+both configurations at SIGNOFF PASS and 604 tests passed, and its `values.csv` files were the same
+as the release run's, line for line.
 
 The release bars pass although `signoff/pending` still holds three rows, `fine_range_drift`,
 `scan_height` and `scan_width`. These are the project's own rows, with no key of signoff's, and the
@@ -175,14 +177,10 @@ Known shortfalls against the plan's block targets, none of them a row:
 - The pulse responses are fitted by AC analysis and scaled to an isolated-bit transient, because the
   front end is not linear over a long run (note "Large-signal gain of the pulse responses").
 - The delay cells draw 0.55 to 0.65 mA each against the 0.25 mA budget.
-- The transistor lane takes 5.5 to 6.8 CPU seconds a bit in each of its three passes without device
-  bypass, so the lane configuration alone took 82.5 minutes on 8 cores in the release run of 118ca23,
-  against the 30 aimed at for all of CI. Its spec group took 66 minutes, set by the ff `lane` bench
-  (65.8 minutes, against 56.7 at tt and 54.3 at ss), and the two faults took 16.6 minutes more,
-  almost all of it the three `blocks` reruns of `ring_fine_msb_halved`. Beside the lanes, the
-  `blocks` benches took 16 to 18 minutes a corner, the 60 offset samples 20 minutes on the cores
-  left over, the logic bench 1.8 minutes and the flow 37 minutes. The time of CI itself is under
-  "Running it".
+- The transistor lane takes 5.5 to 7.2 CPU seconds a bit in each of its three passes without device
+  bypass, so `.ci/run` took 84.8 minutes on 8 cores against the 30 aimed at, and the lane
+  configuration alone 82.5 minutes in the release run of 118ca23. The ff `lane` bench sets both
+  (bench by bench under "Running it").
 
 ## Jitter tolerance
 
@@ -484,3 +482,21 @@ make scan-edges RUN=build/signoff/lane.sim.lane/spec/lane/tt   # transistor lane
 `make signoff` runs both configurations, and `.ci/run` is what CI runs: it checks its tools, installs
 the packages, builds, runs the tests and `signoff run` on every configuration in `signoff/`, and prints
 the pending list.
+
+`.ci/run` on a clean clone of b7690df took 84.8 minutes on 8 cores, with two and then four niced
+transistor lanes of `make scan-edges` on the machine from its 10th minute to its end. The time went
+as follows (wall minutes):
+
+| Step | Minutes | Notes |
+|---|---|---|
+| Packages, build and 604 tests | 2.6 | the tests take 34 s |
+| `signoff/lane.toml`, spec group | 69.2 | set by the ff `lane` bench |
+| `lane` bench at tt, ss, ff | 60.5, 59.0, 69.2 | 6.1 to 7.2 CPU seconds a bit in each transistor pass |
+| `blocks` bench at tt, ss, ff | 17.5, 17.4, 19.0 | beside the lanes, one core each |
+| `offset`, 60 samples | 21.4 | on the cores left over |
+| `logic` bench | 1.8 | |
+| `flow` bench | 29.3 | 76.8 CPU minutes, against 37.0 in the release run before the route had six threads |
+| `signoff/lane.toml`, faults | 12.6 | three `blocks` reruns for `ring_fine_msb_halved`, one logic bench |
+| `signoff/tia.toml`, whole | 0.3 | its two faults included |
+
+The ff lane is the critical path, and it is 69 minutes of a 90-minute bench limit.
