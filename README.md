@@ -335,23 +335,31 @@ failed, and one step beyond it. The harness prints the delay edges only as the m
 so a half step is rounded toward the trained code. Each point takes about 50 minutes on one core, and
 a point that fails to run is recorded with its error.
 
-The points at tt below follow from the scan figures of that earlier run (trained delay code 65).
+All six points at tt were run on the tt `lane` folder of the release run of 118ca23 (trained delay
+code 65, calibrated data trims −1 −1 0 −1), in two calls of `benches/scan_edges.py` with `--points`:
+the two passing trim points during the CI run of b7690df, two at a time and niced, and the other four
+right after it, four at a time. The scan on the model found the same edges in both calls as in the
+release run (+31.5 and −29.5 trim steps, −31 and +30 delay codes).
 
-| Point | Data trims from calibrated | Delay code | Model | Bit errors (bits compared) |
-|---|---|---|---|---|
-| `trim_high_pass` | +29 | 65 | error-free | not run |
-| `trim_high_fail` | +30 | 65 | errors | 0 (128) |
-| `trim_low_pass` | −28 | 65 | error-free | not run |
-| `trim_low_fail` | −29 | 65 | errors | not run |
-| `delay_early_fail` | 0 | 33 | errors | not run |
-| `delay_late_fail` | 0 | 96 | errors | not run |
+| Point | Data trims from calibrated | Delay code | Model | Bit errors (bits compared) | Transistor eye where the data clocks sample (mVppd) |
+|---|---|---|---|---|---|
+| `trim_high_pass` | +29 | 65 | error-free | 0 (128) | 189 |
+| `trim_high_fail` | +30 | 65 | errors | 0 (128) | 189 |
+| `trim_low_pass` | −28 | 65 | error-free | 0 (128) | 189 |
+| `trim_low_fail` | −29 | 65 | errors | 0 (128) | 189 |
+| `delay_early_fail` | 0 | 33 | errors | 0 (128) | 42 |
+| `delay_late_fail` | 0 | 96 | errors | 4 (128) | 58 |
 
-Only `trim_high_fail` has been run, alone (`--points trim_high_fail`), from an earlier blocks run
-at tt on the ring before its temperature-compensated reference, with the harness of commit 0782b55,
-in 42 CPU minutes. The other five points were not run, for lack of time. Its eye where the data clocks sample
-was 188.4 mVppd (85 trim steps), so a threshold 30 steps (66 mV) above the calibrated one still left
-every bit right, while the model found errors there. Note that the transistor lane compares 128
-noiseless bits, so it can pass at a point where the model found a rare error.
+Every point ran to its end. The four trim points sit 29 or 30 steps (64 to 66 mV) from the calibrated
+thresholds, well inside the transistor eye of 189 mVppd (85 trim steps), so none of them failed on
+transistors, while the model found errors one step beyond its edges. In time, the data clocks at
+code 33 sampled 0.09 UI after the crossing and still decided every bit, and at code 96 they sampled
+0.89 UI after it and made 4 errors. So the transistor lane fails first on the late side, where the
+scan's late edge lies (code 95), and the scan's early edge (code 34) lies inside the transistor eye.
+This agrees with the misses of `scan_height` and `scan_width`. The eye of the slicer input at the
+sampling phase was still 58 mVppd at code 96, and what decided those 4 bits wrongly was not examined
+here. Note that the transistor lane
+compares 128 noiseless bits, so it can pass at a point where the model found a rare error.
 
 ## TIA layout
 
