@@ -173,7 +173,7 @@ Known shortfalls against the plan's block targets, none of them a row:
   `fine_range_drift`.
 - The eye is tallest about 0.2 UI after the crossing, where the aggressors' edges are farthest, while
   the delay code the model picks keeps the data clocks near mid-UI at ff, so the height where the data
-  clocks sample is 134 mVppd against 218 at best there.
+  clocks sample is 135 mVppd against 218 at best there.
 - The pulse responses are fitted by AC analysis and scaled to an isolated-bit transient, because the
   front end is not linear over a long run (note "Large-signal gain of the pulse responses").
 - The delay cells draw 0.55 to 0.65 mA each against the 0.25 mA budget.
