@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the results table of doc/datasheet.md from the values.csv of one signoff run."""
+"""Write the results table of doc/datasheet.md from the values.csv files of one run of each signoff configuration."""
 import argparse
 import csv
 import math

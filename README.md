@@ -96,7 +96,7 @@ schematic alike so that LVS still matches, fails `tia_return_loss` on the extrac
 6.7 and 14.0 dB at tt, ss and ff), and `tia_missing_via` leaves out the via2 between the fop strap and
 the head of RFP, so that LVS fails because fop splits into two nets. The doubled RF moved from the
 lane's `return_loss` row to the TIA's own row in commit 118ca23, because a fault reruns its row's
-bench at every corner. The TIA's deck runs in seconds, while the lane's `blocks` bench takes 16 to 18
+bench at every corner. The TIA's deck runs in seconds, while the lane's `blocks` bench takes 16 to 19
 minutes a corner.
 
 Codes and training figures from the `blocks` bench of the same run:
