@@ -1,26 +1,56 @@
 #!/usr/bin/env python3
+import os
 import sys
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from rxbench import spice  # noqa: E402
 
+# Independent steps of a corner run side by side, each ngspice run in its own folder on one thread.
+# The modules below already run two decks at once, so three steps use about six cores at first.
+STEPS = max(1, min(3, (os.cpu_count() or 1) // 2))
+
+
+def side_by_side(steps, workers=None):
+    """Results of the steps in the order given. Every step runs to its end before the first
+    failure is raised, so that no ngspice run is left behind in the folder."""
+    with ThreadPoolExecutor(workers or STEPS) as pool:
+        futures = [pool.submit(step) for step in steps]
+    return [future.result() for future in futures]
+
 
 def block_figures(ctx):
-    from rxbench import ctle, delay, demux, frontend, ring, slicer, tia
+    from rxbench import ctle, delay, demux, frontend, powerup, pulse, ring, slicer, tia
 
+    # The pulse responses and the mute residual are run here too, for the model fit that follows.
+    # The longest steps go first.
     figures = {}
-    for module in (tia, ctle, frontend, slicer, ring, delay, demux):
-        figures.update(module.run(ctx))
+    steps = [ring.run, pulse.responses, demux.run, slicer.run, frontend.run, delay.run, frontend.mute_residual_v,
+             tia.run, ctle.run, powerup.run]
+    for step, result in zip(steps, side_by_side([lambda step=step: step(ctx) for step in steps])):
+        if step not in (pulse.responses, frontend.mute_residual_v):
+            figures.update(result)
     return figures
 
 
-def model(ctx, figures):
-    """Fit the model at this corner, train the logic on it, budget its noise and jitter, and
-    estimate its jitter tolerance."""
-    from rxbench import jtol, model_fit, pulse, training
+def fit_inputs(ctx):
+    """What the model fit takes from the transistor benches, and nothing that only the blocks bench
+    prints: the ring and delay tables, the slicer's model figures, the mute residual, the demux
+    latency and the front end's pulse responses."""
+    from rxbench import delay, demux, frontend, pulse, ring, slicer
+
+    steps = [lambda: demux.run(ctx), lambda: ring.table(ctx), lambda: delay.table(ctx),
+             lambda: slicer.model_figures(ctx), lambda: frontend.mute_residual_v(ctx), lambda: pulse.responses(ctx)]
+    return {"demux_latency_ui": side_by_side(steps)[0]["demux_latency_ui"]}
+
+
+def train(ctx, figures):
+    """Fit the model at this corner and train the logic on it. Returns the parameter file, the
+    codes the lane runs at and the fit's chosen codes."""
+    from rxbench import model_fit, pulse, training
 
     pulses = pulse.responses(ctx)
     params, chosen, printed = model_fit.fit(ctx, figures, pulses=pulses)
@@ -28,20 +58,29 @@ def model(ctx, figures):
     ctle = (chosen["ctle1"], chosen["ctle2"])
     lock, codes, _ = training.train(ctx, params, ctle, chosen["delay"])
     figures.update(lock)
+
+    # The lane runs at the codes that the logic found, the ring at the period the model's table gives them.
+    frequency = model_fit.ring_frequency(model_fit.read(params), codes["band"], codes["fine"])
+    codes.update(mute=0, model_period=1 / frequency, ui=1 / (4 * frequency))
+    return params, codes, pulses, ctle, chosen
+
+
+def model(ctx, figures):
+    """Train as the lane does, then budget the model's noise and jitter and estimate its jitter
+    tolerance, which only the blocks bench prints."""
+    from rxbench import jtol, model_fit
+
+    params, codes, pulses, ctle, chosen = train(ctx, figures)
     figures.update(model_fit.load_budget().run(ctx, pulses, ctle))
 
     # The tolerance needs a lane that locks. When a training run has already failed, the lock rows
     # fail on their figures and the tolerance is left out, so that its row fails as not measured
     # instead of the whole bench stopping here.
-    if lock["lock_failed_runs"] == 0:
+    if figures["lock_failed_runs"] == 0:
         figures.update(jtol.run(ctx, params, ctle, chosen["delay"], 1e-3 * figures["budget_noise_mv"],
                                 1e-12 * figures["budget_jitter_ps"]))
     else:
-        print(f"jtol: not estimated, {lock['lock_failed_runs']:g} training runs failed to lock", file=sys.stderr)
-
-    # The lane runs at the codes that the logic found, the ring at the period the model's table gives them.
-    frequency = model_fit.ring_frequency(model_fit.read(params), codes["band"], codes["fine"])
-    codes.update(mute=0, model_period=1 / frequency, ui=1 / (4 * frequency))
+        print(f"jtol: not estimated, {figures['lock_failed_runs']:g} training runs failed to lock", file=sys.stderr)
     return params, codes
 
 
@@ -54,8 +93,8 @@ def blocks(ctx):
 def lane(ctx):
     from rxbench import lanerun, scan
 
-    figures = block_figures(ctx)
-    params, codes = model(ctx, figures)
+    figures = fit_inputs(ctx)
+    params, codes, *_ = train(ctx, figures)
     figures.update(lanerun.run(ctx, codes, params))
 
     # A scan that fails leaves its two stretch rows without figures, so that they fail, while the

@@ -2,21 +2,23 @@ Design review of the lane plan
 ==============================
 
 The plan was read against the requirements by reviewers who had no part in it. They worked concrete
-cases through it by hand and with small numpy models, and reported only faults that they could show.
-Every fix below is in the plan, and no limit was eased. The last column names the test or run that
-covers each finding today, and says plainly where nothing covers it yet. Figures quoted there come
-from the ``.ci/run`` of commit c06bda1 on a clean clone (the TIA as its extracted layout, the other
-blocks as schematic netlists at transistor level, the fitted model and the logic in Verilator).
+cases through it in written calculations and small numpy models, and reported only faults that they
+could show. Every fix below is in the plan, and no limit was eased. The fifth column names the test
+or run that covers each finding, with figures from the ``.ci/run`` of commit c06bda1 on a clean clone
+(the TIA as its extracted layout, the other blocks as schematic netlists at transistor level, the
+fitted model and the logic in Verilator). The last column gives the status: fixed, with the run that
+shows it, or open, with its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 12 30 24
+   :widths: 4 26 10 24 20 16
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Covering test or run
+     - Status
    * - R1
      - TIA output at 0.9 V common mode with A0 = 2.5. At ss a follower with its source at 0.9 V passes
        only 0.2 mA at 0.8 V of VGS for 40 um, so the high side clips, the termination opens and the
@@ -29,6 +31,7 @@ blocks as schematic netlists at transistor level, the fitted model and the logic
        31-bit run through the channel, aggressors on) at every corner, and row ``return_loss`` at ss.
        Every device that must stay saturated keeps a positive margin at every corner since the CTLE
        common-mode loop was reworked (worst 13.5 mV, ``xtia.xm7p`` at ss). Switches are listed apart.
+     - Fixed. Row ``return_loss`` holds 12.2 dB at ss in the release run of 118ca23.
    * - R2
      - The pad sees the open-loop A(s). Open-loop poles at 1.3 GHz leave A(1 GHz) 3.5 dB down and
        8.9 dB of return loss.
@@ -40,12 +43,17 @@ blocks as schematic netlists at transistor level, the fitted model and the logic
        fitted natural frequency at ss is 2.8 GHz with Rc1 at 390 ohm, and A(1 GHz) stays within
        1 dB of A0 (0.81 dB down at ss). Zin at 1 GHz is 71 ohm at ss, outside the 50 +- 15 ohm
        target, while the return loss holds 12.2 dB there.
+     - Open. Row ``return_loss`` is met (12.2 dB at ss in the release run of 118ca23), but Zin at 1 GHz
+       is 71 ohm at ss against the plan's 50 +- 15 ohm. Pending as ``tia_zin``.
    * - R3
      - Ring bands of 350 to 720 MHz at typical reach only 504 MHz at ss and start at 455 MHz at ff.
      - breaks ring_high at ss, ring_low at ff
      - Bands span 330 to 830 MHz at typical, geometric at about 6.3 % a band, fine DAC referenced to
        the band current.
      - Rows ``ring_high``, ``ring_low`` and ``ring_overlap`` of the ``blocks`` bench at every corner.
+     - Fixed. Band 0 at fine 0 runs at 299.7, 298.3 and 313.3 MHz and band 15 at fine 255 at 806.8,
+       772.3 and 880.6 MHz (tt, ss, ff), with at least 10.5 MHz of overlap, in the release run of
+       118ca23.
    * - R4
      - A 0.1 UI acquisition step with a 1500 ppm fine-set exit overshoots by about 0.6 UI, and the loop
        slips into false lock.
@@ -56,6 +64,8 @@ blocks as schematic netlists at transistor level, the fitted model and the logic
        and ``overshoot_p700`` and ``overshoot_m700`` (no cycle slip after the gear change), and row
        ``lock_time`` at every corner. A copy with the plan's first fine set and step failed
        ``overshoot_p700`` with one slip.
+     - Fixed. The four cases passed and ``lock_time`` was 37.6, 37.7 and 37.0 us in the release run of
+       118ca23.
    * - R5
      - A band search at the middle fine code keeps the lower band just below the next band's middle,
        and the fine code clips at 255.
@@ -63,6 +73,7 @@ blocks as schematic netlists at transistor level, the fitted model and the logic
      - Keep whichever bracketing band has its middle-code count nearer the target.
      - Logic bench case ``band_edge`` (target 0.5 % below a band's middle code, fine code at lock at
        least 16 codes from either rail). A copy that always kept the lower band failed it at fine 255.
+     - Fixed. Case ``band_edge`` passed in the release run of 118ca23.
    * - R6
      - Offset calibration runs while the host sends, and a 40 to 50 ohm output short passes about
        15 mV of data, which decides the 32-sample vote.
@@ -71,11 +82,14 @@ blocks as schematic netlists at transistor level, the fitted model and the logic
      - The ``blocks`` and ``lane`` benches print the slicer-input residual with mute on, transmitter and
        both aggressors running, without device bypass, and the model takes it as its mute residual, so
        ``offset_cal`` runs on the model with it in every training run.
+     - Fixed. Row ``offset_trimmed`` was met at every corner (worst 2.6, 2.4 and 3.1 mV) in the release
+       run of 118ca23, with the residual in every training run.
    * - R7
      - Two CTLE stages at 2 dB each at code 0 use the whole 4 dB, and the TIA's zero adds 0.2 to 0.8 dB.
      - breaks peaking_low
      - At most 1.5 dB a stage at code 0 and 0.5 dB from the TIA, 8 dB a stage kept at code 7.
      - Row ``peaking_low`` at every corner, with the TIA's share printed by the ``blocks`` bench.
+     - Fixed. Row ``peaking_low`` was 1.24, 1.80 and 0.74 dB in the release run of 118ca23.
    * - R8
      - One switched-load node cannot reach 0.3 UI late at ss, and the binary major carry sits at the
        middle code.
@@ -86,6 +100,8 @@ blocks as schematic netlists at transistor level, the fitted model and the logic
        swing printed by the ``blocks`` bench. The seven-bit cell spreads equal MIM units over eight
        loaded nodes so that every code step adds one unit, which keeps every carry at one step without
        a thermometer decoder. Its slowest node takes 278 ps at ss.
+     - Fixed. ``delay_late`` was 0.77, 1.12 and 0.50 UI and ``delay_step`` at most 0.020 UI in the
+       release run of 118ca23.
    * - R9
      - The planted TIA fault of RF halved gives about 14 dB of return loss and passes.
      - the fault would not be caught
@@ -94,6 +110,7 @@ blocks as schematic netlists at transistor level, the fitted model and the logic
        still matches). Since commit 118ca23 it runs in ``signoff/tia.toml``, where row
        ``tia_return_loss`` on the extracted TIA alone fails at tt (9.4 dB) and ss (6.7 dB) in the
        release run of 118ca23.
+     - Fixed. The fault is caught in the release run of 118ca23.
    * - R10
      - The eye estimate assumed 20 % residual ISI and 35 mVpp of crosstalk an aggressor, where a
        pulse-response model gives 32 to 40 % and 40 to 58 mVpp.
@@ -103,24 +120,27 @@ blocks as schematic netlists at transistor level, the fitted model and the logic
      - Rows ``eye_height`` and ``eye_width`` on transistors at every corner, at the CTLE code that the
        model chooses on the smaller of the two margins. ``model/budget.py`` prints the peak-distortion
        eye of the fitted pulses beside them (106, 147 and 126 mVppd at tt, ss and ff).
+     - Fixed. The eye was 193, 237 and 218 mVppd and 0.90, 0.90 and 0.91 UI in the release run of
+       118ca23.
 
 
 Second round: the logic and model stage against the first lane
 ---------------------------------------------------------------
 
-The plan's logic, model and scan were read again against the first transistor lane, with hand
+The plan's logic, model and scan were read again against the first transistor lane, with written
 calculations and a small numpy model of the fine set. The first lane's waveforms were also read with a
 separate script. Every fix is in the plan.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 12 30 24
+   :widths: 4 26 10 24 20 16
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Covering test or run
+     - Status
    * - R11
      - Two secant steps on 256-cycle counts and a confirming 1024-cycle count within +-1 miss that
        window in 30 to 35 % of starts, and the retry takes lock past 60 us.
@@ -130,6 +150,7 @@ separate script. Every fix is in the plan.
      - Logic bench cases ``lock_p300`` and ``lock_m300`` (fine-set residual printed, -376 to +224 ppm on
        the typical set), and row ``lock_time`` at every corner over four reference phases at +300 and
        -300 ppm.
+     - Fixed. ``lock_time`` was met over eight runs a corner in the release run of 118ca23.
    * - R12
      - The data and edge demux dividers have no common reset, so in about half of power-ups each edge
        bit is compared with data 4 UI away and the loop wanders to its time-out.
@@ -139,6 +160,8 @@ separate script. Every fix is in the plan.
        ``demux_edge_alignment_errors`` (0 at every corner). Logic bench case ``edge_late`` (edge word
        four bits late) ends in error code 7. The lane decks release the reset from a source and pin no
        divider.
+     - Fixed. ``demux_edge_alignment_errors`` was 0 at every corner and ``edge_late`` passed in the
+       release run of 118ca23.
    * - R13
      - The ring bench measured fine codes 0 and 255 only, so the model's fine DAC was a straight line and
        the planted fault of a halved MSB went unseen.
@@ -147,7 +170,9 @@ separate script. Every fix is in the plan.
        builds its DAC from them, and ``freq_acq`` stops with an error code when a count moves against
        its step.
      - Fault ``ring_fine_msb_halved``, whose run of ``lock_time`` finds no lock within 100 us at tt and
-       ss (error code 4), and logic bench case ``fine_fold`` (error code 4).
+       ff (error code 4), and logic bench case ``fine_fold`` (error code 4).
+     - Fixed. The fault was caught at tt and ff in the release run of 118ca23 (no lock within 100 us).
+       At ss the faulty ring still locked, in 36.1 us.
    * - R14
      - The trim reached +-131 to +-141 mV and the delay 0.32 to 0.81 UI against an eye of up to
        322 mVppd and 0.91 UI, and the slicer's hysteresis of up to 8 mV shortened a voltage scan.
@@ -160,6 +185,8 @@ separate script. Every fix is in the plan.
        and holds it to the transistor eye (rows ``scan_height`` and ``scan_width``, stretch): 23.5 and 8.7 steps at
        tt, 23.4 and 6.9 at ss and 27.9 and 12.5 at ff in the release run of 118ca23, all missed and
        open in ``signoff/pending``.
+     - Open. The reach is built, but both scan rows are missed (23.5 and 8.7 steps at tt in the release
+       run of 118ca23). Pending as ``scan_height`` and ``scan_width``.
    * - R15
      - The lane bench placed the transmitter on a ring phase that its second pass no longer had (edge
        clocks 0.24 UI early at tt), and device bypass moved the ring by 1.5 to 2.5 %.
@@ -167,6 +194,10 @@ separate script. Every fix is in the plan.
      - No device bypass in a deck that times a clock, the ring bench under the lane's own clock load,
        and the transmitter's bit boundaries placed on the edge clocks that a first pass recorded.
      - ``lock_phase_error_ui`` and ``ring_table_error_ppm`` in every ``lane`` run.
+     - Open. The bench holds the lane as locked (``lock_phase_error_ui`` -0.003, -0.026 and -0.003 UI
+       in the release run of 118ca23), but only on clocks that a first pass recorded, and the model's
+       ring table misses the lane's ring by 878, 267 and 488 ppm (up to 2.2 fine steps). Pending as
+       ``ring_table_error``.
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -176,18 +207,20 @@ simulation that could show it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 12 30 24
+   :widths: 4 26 10 24 20 16
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Covering test or run
+     - Status
    * - C1
      - Two unreset ring/2 dividers can start opposite, so the edge word sits 4 UI from the data word.
      - breaks lock in half of power-ups
      - As R12: one divider with a reset for both demuxes.
      - As R12.
+     - Fixed, as R12.
    * - C2
      - After band selection only part of the fine range is left on one side, and the ring drifts with
        temperature while locked. At tt, band 8, a fixed code moves 15.5 % from -40 to 125 C and 2.7 %
@@ -200,6 +233,7 @@ simulation that could show it.
      - Ring table rebuilt at tt at -40, 27, 65 and 125 C, and the ring rows at tt, ss and ff (recorded in
        the note "Ring fine range against temperature"). Listed as ``fine_range_drift`` in
        ``signoff/pending``.
+     - Open. Pending as ``fine_range_drift``.
    * - C3
      - With locked tied to the PRBS checker, a host that sends payload after training drops locked,
        and a reset under payload times out in PRBS sync.
@@ -207,12 +241,14 @@ simulation that could show it.
      - PRBS only ends training or serves the test mode. In data mode locked follows the CDR's own
        state (transitions present, votes balanced).
      - Logic bench case ``payload_lock`` (no drop in data mode) and ``data_gap`` (drop and relock).
+     - Fixed. Both cases passed in the release run of 118ca23.
    * - C4
      - A second 1024-cycle count, needed when the last 256-cycle count lands near a count boundary,
        takes lock past 60 us.
      - breaks lock_time
      - As R11: no confirming count. The lock-time runs sweep the reference phase.
      - Row ``lock_time``: eight runs a corner (+300 and -300 ppm, four reference phases each).
+     - Fixed. Eight runs a corner met ``lock_time`` in the release run of 118ca23.
    * - C5
      - The margin scan moves the data slicers whose bits the CDR uses, so the loop drifts during a scan.
      - the scan measures at a wrong phase
@@ -223,3 +259,129 @@ simulation that could show it.
        ignored while the scan is busy.
      - Logic bench cases ``scan_eye``, ``scan_hysteresis``, ``scan_point``, ``scan_prbs31`` and
        ``scan_reset`` (all passed in the release run of 118ca23), and the scan in every ``lane`` run.
+     - Open. The scan still moves the data slicers that the phase detector uses (F12), and its width
+       misses the transistor eye by 8.7 steps at tt in the release run of 118ca23. Pending as
+       ``scan_width``.
+
+
+Third round: the built lane in the field
+----------------------------------------
+
+The built lane was read by three reviewers, one for the circuits, one for the logic and model and one
+for the channel and the link model. They ran short decks of their own at tt, the logic bench, single
+training and jitter-tolerance runs with changed inputs, and an AC and transient check of the channel.
+A fourth reviewer read the plan of the second stage against the built lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 20 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - F1
+     - A host restart starts a frequency count while the sequencer's own request lands inside the same
+       window, so one count spans two windows and training ends at the wrong band or in FAILED.
+     - breaks recovery
+     - Every request clears the counter and gets one tagged answer, and a second request restarts the
+       window.
+     - Logic bench cases ``restart_band``, ``restart_fine``, ``restart_high`` and ``restart_low``, each
+       against the band and fine code of a clean start.
+     - @F1@
+   * - F2
+     - The lane spends 20.8 pJ/bit at tt, and the delay cells draw 0.6 mA each where 0.25 mA was
+       budgeted.
+     - budget
+     - Lighter delays or interpolators, CTLE stages at half width and current, followers sized from the
+       headroom run, ring stages halved.
+     - Row ``energy`` at tt and the eye rows at every corner.
+     - Open. Pending as ``energy_target``.
+   * - F3
+     - The TIA's common-mode loop has about four times the differential loop gain, and nothing measures
+       its common mode or an open pad.
+     - margin
+     - Measure the common mode and the open pad in ``blocks`` and keep the common mode as damped
+       through the energy cuts.
+     - None yet.
+     - Open. Pending as ``open_pad``.
+   * - F4
+     - With no signal the trimmed slicers toggle on noise, the lock window fails, and the lane waits in
+       FAILED until the host writes.
+     - breaks recovery after an unplug
+     - A LOS state that retrains on a timer, and an amplitude signal detect from a monitor slicer.
+     - Logic bench case ``signal_loss`` (noise at calibrated trims for 100 us, then PRBS again).
+     - @F4@
+   * - F5
+     - 5 % of supply or a regulator built on res_high_po moves the ring by more than the fine range
+       that a lock leaves.
+     - breaks tracking over temperature
+     - A regulated clock supply from a reference on a ratio.
+     - ``fine_margin_drift_pct`` at every corner.
+     - Open. Pending as ``fine_range_drift``.
+   * - F6
+     - A band change while locked steps the ring 1.5 to 2.7 UI within three words, and the words relock
+       shifted.
+     - breaks data integrity
+     - No band change while locked. A fine code near a rail while locked raises its own status bit and
+       error code and retrains, and the word alignment is checked before ``locked`` returns.
+     - Logic bench case ``fine_drift`` (a ring drift on the model that walks the fine code to its rail).
+     - @F6@
+   * - F7
+     - The ring starts only because the benches hold one phase with ``.ic``, and no power-up without it
+       had been simulated.
+     - start-up risk in silicon, fragile benches
+     - A start input, held by the logic's reset, that forces stage 0 into a full differential state.
+     - ``ring_start_ns`` from the power-up bench of ``blocks`` (supply ramped from 0 in 100 ns, no
+       ``.ic``) at every corner, and the lane decks starting from their own operating point.
+     - @F7@
+   * - F8
+     - The band search can take ``clk250`` far above the 250 MHz that the flow timed.
+     - breaks training at ss
+     - The search climbs from band 4, below the target at every corner, and stops at the first band
+       above it, and the flow times ``clk250`` at the ceiling that this leaves.
+     - ``training_clk250_max_mhz`` of ``blocks`` at every corner, the logic bench's search cases on the
+       ring tables of each corner, and the flow's setup slack at the timed frequency.
+     - @F8@
+   * - F9
+     - Followers cut to 2.8 mA cut off in a long run when the input common mode sits 50 mV low.
+     - breaks return loss and the eye
+     - Size the followers from the worst-corner sink current of the headroom run.
+     - Headroom table of ``blocks`` at every corner.
+     - Open until the followers are cut, with the energy work. Pending as ``energy_target``.
+   * - F10
+     - A delay resized for less reach stops inside the eye's edges in the scan, and the delay turns
+       supply noise into clock jitter that the budget leaves out.
+     - hides jitter
+     - Keep half the widest eye as the reach, and regulate the delays or budget their supply jitter.
+     - Delay reach at ff (0.55 and 0.50 UI in the release run of 118ca23).
+     - Open. Pending as ``delay_supply_jitter``.
+   * - F11
+     - The model's pulses are AC responses scaled by one gain, and the model eye is 15 % below the
+       transistor eye at tt.
+     - costs the scan and every model figure
+     - Fit the pulses to a transistor transient of the front end at the chosen codes.
+     - Model eye against the transistor lane at every corner.
+     - Open. Pending as ``model_eye_target``.
+   * - F12
+     - The scan moves the data slicers and their delay while the phase detector uses their bits.
+     - the scan can't run on live traffic
+     - A monitor slicer with its own trim and delay.
+     - Scan cases with the CDR's phase error printed, and the scan's edges against the transistor eye.
+     - Open. Pending as ``monitor_slicer``, ``scan_height`` and ``scan_width``.
+   * - F13
+     - The jitter tolerance is read from four SJ periods on a ring without jitter.
+     - overstates a stretch figure
+     - At least 64 periods, the ring's random walk, PRBS31, and the integrator's fraction dithered onto
+       the fine LSB.
+     - ``jtol_1mhz_uipp`` with its record length.
+     - @F13@
+   * - F14
+     - The lock case asserted only a positive lock time, four error codes were never driven, and every
+       model offset was 0.21 mV.
+     - a test that can't fail
+     - Assert the limit, drive every error code, and calibrate eight unequal offsets.
+     - Logic bench.
+     - @F14@

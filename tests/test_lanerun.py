@@ -60,9 +60,31 @@ def test_deck_has_no_device_bypass_and_says_how_it_starts(ctx):
     text = lanerun.deck(ctx, ctx.workdir, CODES, victim, boundaries, 20e-9, ["Pass 9 is a test."])
     options = [line for line in text.lower().splitlines() if line.startswith(".option")]
     assert options and not any("bypass" in line for line in options)
-    assert ".ic v(xlane.ph0)=0.4" in text
+    assert ".ic" not in text.lower() and ".nodeset" not in text.lower()
     assert "* Pass 9 is a test." in text
-    assert "kicked" in text
+    # reset asserted in the operating point and released before the transmitter follows the ring
+    assert f"vrst rst 0 pwl(0 {ctx.vdd} {lanerun.RESET_RELEASE:.4g} {ctx.vdd}" in text
+    assert lanerun.START < lanerun.RESET_RELEASE < lanerun.SWITCH
+
+
+def test_clock_mismatch_of_the_short_pass():
+    full = timing()["clocks"]
+    assert lanerun.clock_mismatch(full, full) == 0.0
+
+    # the short copy stops early, and a clock moved by 2 ps is found whichever copy holds it
+    early = [[t for t in edges if t < lanerun.PULL_STOP] for edges in full]
+    moved = [list(edges) for edges in early]
+    moved[2][5] += 2e-12
+    assert abs(lanerun.clock_mismatch(moved, full) - 2e-12) < 1e-15
+    assert abs(lanerun.clock_mismatch(full, moved) - 2e-12) < 1e-15
+
+    # a clock missing from either is an error, not a small mismatch
+    short = [list(edges) for edges in early]
+    del short[1][3]
+    with pytest.raises(lanerun.spice.SimulationError, match="short copy"):
+        lanerun.clock_mismatch(short, full)
+    with pytest.raises(lanerun.spice.SimulationError, match="short copy"):
+        lanerun.clock_mismatch([[], [], [], []], [[], [], [], []])
 
 
 def test_locked_boundaries_follow_the_pull():

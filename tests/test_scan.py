@@ -300,11 +300,11 @@ def test_a_failed_scan_leaves_the_lane_figures(ctx, monkeypatch, capsys):
     import lane
     from rxbench import lanerun
 
-    monkeypatch.setattr(lane, "block_figures", lambda ctx: {"ring_low_mhz": 301.0})
-    monkeypatch.setattr(lane, "model", lambda ctx, figures: (ctx.workdir / "p.txt", CODES))
+    monkeypatch.setattr(lane, "fit_inputs", lambda ctx: {"demux_latency_ui": 3.0})
+    monkeypatch.setattr(lane, "train", lambda ctx, figures: (ctx.workdir / "p.txt", CODES, None, None, None))
     monkeypatch.setattr(lanerun, "run", lambda ctx, codes, params: {"bit_errors": 0})
     figures = lane.lane(ctx)
-    assert figures == {"ring_low_mhz": 301.0, "bit_errors": 0}
+    assert figures == {"demux_latency_ui": 3.0, "bit_errors": 0}
     assert "SimulationError" in capsys.readouterr().err
 
     monkeypatch.setattr(scan, "run", lambda *args: {"scan_height_error_steps": 0.5})

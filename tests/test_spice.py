@@ -34,6 +34,12 @@ print v(b)
 .endc
 """)
     assert "v(b) = 7.5" in (folder / "run.log").read_text()
+    assert 0 <= spice.cpu_seconds(folder) < 60
+
+
+def test_cpu_seconds_fail_without_a_run(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no CPU time"):
+        spice.cpu_seconds(tmp_path)
 
 
 def test_run_fails_when_ngspice_reports_an_error(ctx):

@@ -5,6 +5,7 @@ from .levels import AGGRESSOR_SEEDS, PAD_CAP, TAIL, UI, VTT
 from .prbs import prbs
 
 STAGE_CODES = range(8)
+_mute = {}  # residual of each run folder, corner and CTLE code
 
 # Gate lines that switch a device fully on or off. Any net that an inverter drives from one of
 # them is added by device_roles.
@@ -263,6 +264,13 @@ wrdata headroom.dat {' '.join(probes + nodes)}
 
 def mute_residual_v(ctx, ctle1=0, ctle2=0):
     """Peak-to-peak data left at the slicer input with both stages muted, transmitter and aggressors running."""
+    key = (str(ctx.workdir), ctx.corner, ctle1, ctle2)
+    if key not in _mute:
+        _mute[key] = _mute_residual_v(ctx, ctle1, ctle2)
+    return _mute[key]
+
+
+def _mute_residual_v(ctx, ctle1, ctle2):
     folder = ctx.workdir / f"mute_{ctle1}{ctle2}"
     folder.mkdir(parents=True, exist_ok=True)
     stop = 25e-9

@@ -1,7 +1,5 @@
 import json
-import re
-import resource
-import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,12 +14,8 @@ START = 1e-9        # first bit sent
 SWITCH = 8e-9       # later passes leave the first pass's transmitter here
 PULL_STOP = 24e-9   # end of the pull pass
 SETTLE = 20e-9      # compared words begin after this
-# Ring kicks tried in turn when the operating point fails. At ff the lane's operating point has
-# failed with 0 V, 0.5 V and 0.75 V at band 6, fine 169, and with 0.4 V at band 6, fine 210.
-KICKS = (0.4, 0.3, 0.35, 0.45)
-OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated", re.IGNORECASE)
 WORDS = 16
-RESET_RELEASE = 5e-9  # demux reset from the logic, released before SWITCH so that every pass shares it
+RESET_RELEASE = 2e-9  # ring start and demux reset from the logic, released before SWITCH so that every pass shares it
 PROBES = (["v(xlane.si_p)", "v(xlane.si_n)", "v(clk250)", "i(vsupply)"] + [f"v(dq{k})" for k in range(8)]
           + [f"v(xlane.dck{k})" for k in range(4)] + [f"v(xlane.eck{k})" for k in range(4)])
 
@@ -46,7 +40,7 @@ def lane_ports():
     return names
 
 
-def deck(ctx, folder, codes, victim, boundaries, stop, notes, kick=KICKS[0]):
+def deck(ctx, folder, codes, victim, boundaries, stop, notes):
     """Whole transistor lane behind the channel, victim bit k sent from boundaries[k], both
     aggressors switching halfway between."""
     sources = transmitter.lane_at(folder, victim, boundaries, stop, AGGRESSOR_SEEDS, VTT)
@@ -61,7 +55,7 @@ iref supply iref 20u
 xlane {' '.join(lane_ports())} rx_lane
 {loads}
 cl_clk250 clk250 0 50f
-* The logic holds the demux reset while the ring and bias settle after power-up, then releases it.
+* The logic's reset holds the ring at its start state and the demux dividers cleared, then releases both.
 vrst rst 0 pwl(0 {ctx.vdd} {RESET_RELEASE:.4g} {ctx.vdd} {RESET_RELEASE + 100e-12:.4g} 0)
 
 * TRANSMITTER
@@ -69,10 +63,7 @@ vrst rst 0 pwl(0 {ctx.vdd} {RESET_RELEASE:.4g} {ctx.vdd} {RESET_RELEASE + 100e-1
 {sources}
 
 * START
-* The bias and the front end start from their operating point with the transmitter idle.
-* The ring is kicked: phase 0 is held at {kick:g} V in the operating point so that it leaves its
-* metastable point.
-.ic v(xlane.ph0)={kick:g}
+* Every node starts from the operating point with reset asserted and the transmitter idle.
 * No device bypass, because it moves the ring's period and phase.
 .options method=gear klu
 .control
@@ -84,31 +75,13 @@ wrdata lane.dat {' '.join(PROBES)}
 """
 
 
-def simulate(ctx, name, codes, victim, boundaries, stop, notes, kick=KICKS[0]):
+def simulate(ctx, name, codes, victim, boundaries, stop, notes):
     """Run one pass and return its data and the CPU seconds it took."""
     folder = ctx.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     count = min(victim.size, len(boundaries))
-    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(ctx, name, deck(ctx, folder, codes, victim[:count], boundaries[:count], stop, notes, kick))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
-    return spice.read(folder / "lane.dat"), cpu
-
-
-def simulate_kicked(ctx, name, codes, victim, boundaries, stop, notes, kicks=KICKS):
-    """Run the first pass with the first ring kick whose operating point converges. Any other
-    failure, or every kick failing, stops the bench."""
-    for kick in kicks:
-        try:
-            data, cpu = simulate(ctx, name, codes, victim, boundaries, stop, notes, kick)
-            return data, cpu, kick
-        except spice.SimulationError as error:
-            log = (ctx.workdir / name / "run.log")
-            if not (log.is_file() and OP_FAILED.search(log.read_text())):
-                raise
-            (ctx.workdir / f"{name}_kick_{kick:g}.log").write_text(log.read_text())
-            print(f"{name}: operating point failed with the ring kicked to {kick:g} V", file=sys.stderr)
-    raise spice.SimulationError(f"{name}: the operating point failed with every ring kick {kicks}")
+    spice.run(ctx, name, deck(ctx, folder, codes, victim[:count], boundaries[:count], stop, notes))
+    return spice.read(folder / "lane.dat"), spice.cpu_seconds(folder)
 
 
 def edge_clocks(ctx, data):
@@ -127,29 +100,31 @@ def plan(ui):
     return stop, prbs(7, int(1.2 * (stop - START) / ui) + 16)
 
 
-def first_pass(ctx, codes):
-    """Edge clocks of the free-running ring and the front end's latency, at the nominal UI."""
+def first_pass(ctx, codes, name="lane_pass1", stop=None):
+    """Edge clocks of the free-running ring and the front end's latency, at the nominal UI. A
+    shorter stop gives the same pass cut short."""
     ui = codes["ui"]
-    stop, victim = plan(ui)
+    full, victim = plan(ui)
+    stop = stop or full
     boundaries = START + ui * np.arange(victim.size)
     notes = [f"Pass 1 sends at a fixed UI of {1e12 * ui:.3f} ps from {1e9 * START:g} ns and records the edge clocks."]
-    data, cpu, kick = simulate_kicked(ctx, "lane_pass1", codes, victim, boundaries, stop, notes)
+    data, cpu = simulate(ctx, name, codes, victim, boundaries, stop, notes)
     t = data["time"]
     clocks = edge_clocks(ctx, data)
     settled = np.concatenate(clocks)
     settled = np.sort(settled[settled > SWITCH])
     if settled.size < 16:
-        raise spice.SimulationError("lane_pass1: the ring gave fewer than 16 settled edge clocks")
+        raise spice.SimulationError(f"{name}: the ring gave fewer than 16 settled edge clocks")
     lane_ui = float(np.polyfit(np.arange(settled.size), settled, 1)[0])
 
     signal = slicer_input(data)
     crossings = measure.crossings(t, signal, 0.0)
     crossings = crossings[crossings > SWITCH]
     if crossings.size < 8:
-        raise spice.SimulationError("lane_pass1: fewer than eight data crossings at the slicer input")
+        raise spice.SimulationError(f"{name}: fewer than eight data crossings at the slicer input")
     fraction = measure.circular_mean(crossings - START, ui)
     latency = measure.bit_latency(t, signal, victim, ui, START, fraction, (SWITCH, stop - 4 * ui))
-    return dict(clocks=[edges.tolist() for edges in clocks], latency=latency, ui=lane_ui, kick=kick,
+    return dict(clocks=[edges.tolist() for edges in clocks], latency=latency, ui=lane_ui,
                 edge_phase=measure.circular_mean(settled, lane_ui), nominal_ui=ui, stop=stop, cpu=cpu,
                 boundaries=boundaries.tolist())
 
@@ -183,14 +158,15 @@ def locked_boundaries(timing, pull=(0.0, 0.0)):
 
 
 def pull_pass(ctx, codes, timing):
-    """How far the ring moves from pass 1 once the transmitter follows it, as a line in time."""
+    """How far the ring moves from pass 1 once the transmitter follows it, as a line in time. The
+    timing may come from pass 1 cut short at PULL_STOP, which is the same run up to there."""
     ui, latency = timing["ui"], timing["latency"]
     _, victim = plan(codes["ui"])
     notes = [
         f"The pull pass sends the same bits at the same times as pass 1 up to {1e9 * SWITCH:g} ns, and from",
         f"then on places every bit boundary on an edge clock recorded by pass 1, {1e12 * latency:.1f} ps earlier.",
     ]
-    data, cpu = simulate(ctx, "lane_pull", codes, victim, locked_boundaries(timing), PULL_STOP, notes, timing.get("kick", KICKS[0]))
+    data, cpu = simulate(ctx, "lane_pull", codes, victim, locked_boundaries(timing), PULL_STOP, notes)
     locked = np.sort(np.concatenate(edge_clocks(ctx, data)))
     locked = locked[(locked > SWITCH + latency + 4 * ui) & (locked < PULL_STOP - ui)]
     recorded = np.sort(np.concatenate([np.asarray(edges) for edges in timing["clocks"]]))
@@ -217,12 +193,43 @@ def mute_residual(ctx, codes):
     return {"mute_residual_mv": 1e3 * frontend.mute_residual_v(ctx, codes["ctle1"], codes["ctle2"])}
 
 
+def early_pull(ctx, codes):
+    """Pull pass on the timing of pass 1 cut short, so that it can run beside the whole pass 1."""
+    early = first_pass(ctx, codes, "lane_pass1_early", PULL_STOP)
+    pull = pull_pass(ctx, codes, early)
+    pull.update(early_cpu=early["cpu"], early_clocks=early["clocks"])
+    return pull
+
+
+def clock_mismatch(early, full, stop=PULL_STOP):
+    """Largest difference between the edge clocks of pass 1 cut short and of the whole pass 1,
+    up to one UI before the short one stopped, in seconds. Both must give the same clocks."""
+    late = stop - 500e-12
+    early = np.sort(np.concatenate([np.asarray(edges, float) for edges in early]))
+    full = np.sort(np.concatenate([np.asarray(edges, float) for edges in full]))
+    early, full = early[early < late], full[full < late]
+    if early.size < 16 or early.size != full.size:
+        raise spice.SimulationError(f"pass 1 gave {full.size} edge clocks before {1e9 * late:.2f} ns "
+                                    f"and its short copy {early.size}")
+    return float(np.abs(early - full).max())
+
+
 def run(ctx, codes, params=None):
     figures = {}
-    timing = first_pass(ctx, codes)
-    timing["pull"] = pull_pass(ctx, codes, timing)
+    with ThreadPoolExecutor(3) as pool:
+        first = pool.submit(first_pass, ctx, codes)
+        pull = pool.submit(early_pull, ctx, codes)
+        mute = pool.submit(mute_residual, ctx, codes)
+    timing = first.result()
+    timing["pull"] = pull.result()
     (ctx.workdir / "timing.json").write_text(json.dumps(timing, indent=1))
-    figures.update(mute_residual(ctx, codes))
+    figures.update(mute.result())
+
+    # The pull was fitted against the short copy's clocks, so they must be those of pass 1.
+    mismatch = clock_mismatch(timing["pull"].pop("early_clocks"), timing["clocks"])
+    if mismatch > 1e-12:
+        raise spice.SimulationError(f"pass 1 and its short copy differ by {1e12 * mismatch:.2f} ps in their edge clocks")
+    figures["early_pass_clock_mismatch_ps"] = 1e12 * mismatch
 
     ui, latency, pull = timing["ui"], timing["latency"], timing["pull"]
     stop, victim = plan(codes["ui"])
@@ -236,13 +243,13 @@ def run(ctx, codes, params=None):
         "the transmitter followed it.",
         f"The words compared begin after {1e9 * SETTLE:g} ns, when the ring and the bias have settled.",
     ]
-    data, cpu = simulate(ctx, "lane_pass2", codes, victim, boundaries, stop, notes, timing.get("kick", KICKS[0]))
+    data, cpu = simulate(ctx, "lane_pass2", codes, victim, boundaries, stop, notes)
     figures.update(second_pass_figures(ctx, timing, data, victim, boundaries))
     figures.update(
         ring_pull_ppm=1e6 * pull["slope"],
         cpu_seconds_per_bit=cpu / ((stop - START) / ui),
         cpu_first_pass_seconds_per_bit=timing["cpu"] / ((timing["stop"] - START) / timing["nominal_ui"]),
-        cpu_pull_pass_seconds_per_bit=pull["cpu"] / ((PULL_STOP - START) / ui),
+        cpu_pull_pass_seconds_per_bit=(pull["cpu"] + pull["early_cpu"]) / ((PULL_STOP - START) / ui),
     )
     if codes.get("model_period"):
         figures["ring_table_error_ppm"] = measure.period_error_ppm(1e-12 * figures["ring_period_ps"], codes["model_period"])

@@ -53,16 +53,30 @@ def run(ctx, name, body, includes=()):
     lines += [f".include {Path(path).resolve()}" for path in includes]
     lines += [body.strip(), ".end", ""]
     (folder / "deck.sp").write_text("\n".join(lines))
-    result = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True
-    )
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+
+    # The run is waited for with wait4, so that its own CPU time is known while other runs go on
+    # beside it in the same bench.
+    with (folder / "run.log").open("w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "cpu_seconds.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
+
+    log = (folder / "run.log").read_text(errors="replace")
     bad = [line for line in log.splitlines() if FAILURE.search(line) and not BENIGN.match(line)]
-    if result.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit {result.returncode}"
+    if process.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit {process.returncode}"
         raise SimulationError(f"{name}: {detail} (see {folder / 'run.log'})")
     return folder
+
+
+def cpu_seconds(folder):
+    """CPU time of the last ngspice run in a folder."""
+    path = Path(folder) / "cpu_seconds.txt"
+    if not path.is_file():
+        raise SimulationError(f"no CPU time in {folder}")
+    return float(path.read_text())
 
 
 def read(path):

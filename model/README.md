@@ -95,7 +95,7 @@ One `name value [value ...]` a line. A `#` starts a comment that runs to the end
 
 The three pulses share the grid `pulse_start_s + k pulse_step_s` and may differ in length. Each is interpolated linearly and is zero outside its samples. A band with a `ring_weight_hz` line has f(band, fine) = ring_low_hz + Σ fine[k] weight[k], so a fine DAC that folds back shows in the model. Any other band follows the straight line between its two ends. `delay_s` plus `slicer_aperture_s` must not be negative, because no clock may sample before its own ring edge.
 
-`model/params_tt.txt` is a placeholder typical set written by hand until `benches/rxbench/model_fit.py` generates the fitted one.
+`model/params_tt.txt` is the fitted typical set. `make model-params-tt` generates it with `benches/rxbench/model_fit.py --typical` from the `model_params.txt` that a `blocks` run at tt writes, and its first line says so.
 
 ## Harnesses
 
@@ -121,9 +121,9 @@ The eye harness runs the transmitter at the file's `ui_s` (with `+tx_ppm` on top
 
 The listed bits are the victim's first `bits` bits that start at or after `start_s`, and `first_bit_s` is the start of the first of them. Then come `time value` rows in seconds and volts. `measure.eye(t, v, ui_s, first_bit_s + crossing_s, bits)` gives the model eye with each UI taken from crossing to crossing.
 
-The lane harness releases `demux_rst` at 20 ns and checks each received bit against the two before it in PRBS7 from `settle_us` on, so it needs a transmitter that matches the ring (band 7, fine 75 of the placeholder set runs at +346 ppm).
+The lane harness releases `demux_rst` at 20 ns and checks each received bit against the two before it in PRBS7 from `settle_us` on, so it needs a transmitter that matches the ring (band 7, fine 75 of the first, hand-written parameter set, which the fitted set has since replaced, ran at +346 ppm).
 
-With the placeholder set at tt, the lane harness simulated 100 µs of lane in 1.6 s of CPU in Verilator (61 µs a CPU second, `build/model/lane/Vlane_tb +params=model/params_tt.txt +limit_us=100 +tx_ppm=345.967`) and 1 µs in 3.1 s in Icarus. Pulses of the fitted length (1057 samples from −0.5 ns to 16 ns) brought the Verilator figure down to about 50 µs a CPU second.
+With that first parameter set, the lane harness simulated 100 µs of lane in 1.6 s of CPU in Verilator (61 µs a CPU second, `build/model/lane/Vlane_tb +params=model/params_tt.txt +limit_us=100 +tx_ppm=345.967`) and 1 µs in 3.1 s in Icarus. Pulses of the fitted length (1057 samples from −0.5 ns to 16 ns) brought the Verilator figure down to about 50 µs a CPU second.
 
 ## Tests
 

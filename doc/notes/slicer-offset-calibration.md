@@ -38,7 +38,7 @@ The trim gates settle through about 10 kΩ into 200 fF (about 2 ns). The largest
 
 ## Vote and noise
 
-The input-referred noise of the seven-bit slicer was estimated at 0.6 to 0.8 mV rms by hand, from the thermal noise of the input pair integrated over the time that dp and dn take to fall by a threshold voltage (about 35 ps at tt), plus the trim pair at 0.4 of that gain. The trim pair now has about the gain of the input pair and takes a larger share of the tail current, which scales that estimate to roughly 0.9 to 1.4 mV rms. This is a hand estimate, not a simulation, and it may exceed the 1 mV target. A 32-sample majority still decides reliably except within a fraction of a step of the threshold, where either choice leaves the final code within one step.
+The input-referred noise of the seven-bit slicer was computed at 0.6 to 0.8 mV rms from the thermal noise of the input pair integrated over the time that dp and dn take to fall by a threshold voltage (about 35 ps at tt), plus the trim pair at 0.4 of that gain. The trim pair now has about the gain of the input pair and takes a larger share of the tail current, which scales that estimate to roughly 0.9 to 1.4 mV rms. This is a calculation, not a simulation, and it may exceed the 1 mV target. A 32-sample majority still decides reliably except within a fraction of a step of the threshold, where either choice leaves the final code within one step.
 
 ## Residual data
 
