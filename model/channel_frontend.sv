@@ -121,17 +121,40 @@ module channel_frontend (
     crossing_s = find_crossing(ui);
   end
 
+  // SILENCE
+  // +silent_at_us and +silent_us switch the far-end transmitter off: its three lanes send a
+  // differential zero for every bit that starts in the interval, and the slicers then see v_dc,
+  // the tails of the bits before it and their own noise.
+  real silent_from_s = 1e30, silent_to_s = 1e30;
+
+  initial begin
+    real at_us, length_us;
+    if ($value$plusargs("silent_at_us=%f", at_us)) begin
+      length_us = 0.0;
+      if (!$value$plusargs("silent_us=%f", length_us) || length_us <= 0.0)
+        $fatal(1, "+silent_at_us needs a positive +silent_us");
+      silent_from_s = at_us * 1e-6;
+      silent_to_s = (at_us + length_us) * 1e-6;
+    end
+  end
+
+  function automatic real sign_of(logic value, real at_s);
+    if (at_s >= silent_from_s && at_s < silent_to_s)
+      return 0.0;
+    return value ? 1.0 : -1.0;
+  endfunction
+
   // BITS
   int newest;
 
   always @(count) begin
     newest = int'((count - 1) % HISTORY);
     bit_time[VICTIM][newest]      = victim_time_s;
-    bit_sign[VICTIM][newest]      = victim_bit ? 1.0 : -1.0;
+    bit_sign[VICTIM][newest]      = sign_of(victim_bit, victim_time_s);
     bit_time[AGGRESSOR_A][newest] = aggressor_a_time_s;
-    bit_sign[AGGRESSOR_A][newest] = aggressor_a_bit ? 1.0 : -1.0;
+    bit_sign[AGGRESSOR_A][newest] = sign_of(aggressor_a_bit, aggressor_a_time_s);
     bit_time[AGGRESSOR_B][newest] = aggressor_b_time_s;
-    bit_sign[AGGRESSOR_B][newest] = aggressor_b_bit ? 1.0 : -1.0;
+    bit_sign[AGGRESSOR_B][newest] = sign_of(aggressor_b_bit, aggressor_b_time_s);
   end
 
   // SAMPLE AND HOLD

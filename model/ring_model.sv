@@ -52,12 +52,37 @@ module ring_model (
     updated_s = now_s();
   endfunction
 
+  // DRIFT
+  // +ring_drift_ppm_per_us moves the frequency of every code from +ring_drift_at_us on, as a
+  // temperature ramp would, only much faster. A harness may change the rate with set_drift.
+  real drift_ppm_per_us = 0.0;
+  real drift_from_s = 0.0;
+  real drift_ppm = 0.0;
+  real drifted_s = 0.0;
+
+  function automatic real drift_factor();
+    real since_s;
+    since_s = drifted_s > drift_from_s ? drifted_s : drift_from_s;
+    if (now_s() > since_s)
+      drift_ppm += drift_ppm_per_us * (now_s() - since_s) * 1e6;
+    drifted_s = now_s();
+    return 1.0 + drift_ppm * 1e-6;
+  endfunction
+
+  function automatic void retune();
+    advance();
+    frequency_hz = frequency_of(band, fine) * drift_factor();
+    ui_s = 0.25 / frequency_hz;
+  endfunction
+
+  function automatic void set_drift(real ppm_per_us);
+    retune();
+    drift_ppm_per_us = ppm_per_us;
+  endfunction
+
   always @(band or fine)
-    if (loaded) begin
-      advance();
-      frequency_hz = frequency_of(band, fine);
-      ui_s = 0.25 / frequency_hz;
-    end
+    if (loaded)
+      retune();
 
   initial begin
     int  band_index;
@@ -79,6 +104,9 @@ module ring_model (
         weight_hz[band_index][k] = model_params::line_value("ring_weight_hz", line, k + 1);
     end
     aperture_s = model_params::value("slicer_aperture_s");
+    void'($value$plusargs("ring_drift_ppm_per_us=%f", drift_ppm_per_us));
+    if ($value$plusargs("ring_drift_at_us=%f", drift_from_s))
+      drift_from_s *= 1e-6;
 
     frequency_hz = frequency_of(band, fine);
     ui_s = 0.25 / frequency_hz;
@@ -97,6 +125,8 @@ module ring_model (
         edge_delay_s[cycles % KEPT] = delay_s;
         phase -= 1.0;
         cycles++;
+        if (drift_ppm_per_us != 0.0)
+          retune();
       end
     end
   end

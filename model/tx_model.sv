@@ -53,7 +53,15 @@ module tx_model #(
   int         payload_bit;
   logic [7:0] payload_byte;
 
+  // The square pattern sends run_bits ones, then as many zeros, for a lane with few transitions.
+  longint run_bits = 32;
+  longint square_bit = 0;
+
   function automatic logic victim_next();
+    if (pattern == "square") begin
+      square_bit++;
+      return ((square_bit - 1) / run_bits) % 2 == 0;
+    end
     if (pattern == "prbs7") begin
       victim_state = prbs_advance(victim_state, 7, 6);
       return victim_state[0];
@@ -141,8 +149,11 @@ module tx_model #(
       sj_start_s *= 1e-6;
     if (sj_uipp < 0.0 || sj_hz <= 0.0)
       $fatal(1, "+sj_uipp must not be negative and +sj_mhz must be positive");
-    if (pattern != "prbs7" && pattern != "prbs31" && pattern != "payload")
-      $fatal(1, "+pattern must be prbs7, prbs31 or payload, got %s", pattern);
+    if (pattern != "prbs7" && pattern != "prbs31" && pattern != "payload" && pattern != "square")
+      $fatal(1, "+pattern must be prbs7, prbs31, payload or square, got %s", pattern);
+    void'($value$plusargs("run_bits=%d", run_bits));
+    if (run_bits < 1)
+      $fatal(1, "+run_bits must be positive");
     seed = (pattern == "prbs7") ? 64'h7F : (pattern == "prbs31") ? 64'h7FFF_FFFF : 64'd1;
     void'($value$plusargs("tx_seed=%d", seed));
     if (pattern == "prbs7" && (seed <= 0 || seed > 64'h7F))

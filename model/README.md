@@ -23,9 +23,9 @@ The slicer input is
 
 v(t) = v_dc + Σ s_n p_v(t − t_n) + the same sums over each aggressor's bits and its own pulse,
 
-with s_n = 2 b_n − 1. With `mute` asserted the slicer input is ±`mute_residual_v` / 2, with the sign of the victim's own sum.
+with s_n = 2 b_n − 1. With `mute` asserted the slicer input is ±`mute_residual_v` / 2, with the sign of the victim's own sum. Bits sent while the transmitter is silent have s_n = 0 on all three lanes, so the slicers see v_dc, the tails of the bits before and their own noise.
 
-The ring's phase advances at f(band, fine), and a code change takes effect at once. Data clock k rises at the ring edge + k UI + delay(code) + aperture and edge clock k at the ring edge + (k + 0.5) UI + delay(64) + aperture, with UI = 1 / (4 f). The edge clocks thus sit half a UI after the data clocks at the middle delay code, as in the lane, where the edge clocks pass through their own delay cell held at code 64. Each slicer decides on its clock:
+The ring's phase advances at f(band, fine), and a code change takes effect at once. A drift scales every code's frequency by 1 + d × 1e-6, where d grows at the drift rate. It is brought up to date at every ring edge, and a harness may change the rate while it runs with `ring.set_drift(R)`, as a temperature ramp would change it, only much faster. Data clock k rises at the ring edge + k UI + delay(code) + aperture and edge clock k at the ring edge + (k + 0.5) UI + delay(64) + aperture, with UI = 1 / (4 f). The edge clocks thus sit half a UI after the data clocks at the middle delay code, as in the lane, where the edge clocks pass through their own delay cell held at code 64. Each slicer decides on its clock:
 
 decision = (v + noise − threshold > 0), threshold = offset + trim × trim_step − h (after a 1) or + h (after a 0).
 
@@ -52,15 +52,18 @@ The model stops with `$fatal` in these cases:
 | `+params=FILE` | required | Parameter file |
 | `+tx_ppm=R` | 0 | Transmitter frequency against 62.5 MHz × 32, positive when faster |
 | `+tx_phase_ui=R` | 0 | Boundary of the first bit, in UI from time 0 |
-| `+pattern=prbs7\|prbs31\|payload` | prbs7 | Victim pattern |
+| `+pattern=prbs7\|prbs31\|payload\|square` | prbs7 | Victim pattern |
+| `+run_bits=N` | 32 | Ones, then as many zeros, of the square pattern |
 | `+tx_seed=N` | all ones | PRBS seed, or the payload generator's seed (1) |
 | `+aggressor_seeds=A,B` | 19088743,95790501 | PRBS31 seeds of the two aggressors |
 | `+stop_at_us=R` | none | The victim holds its last bit from then, while the aggressors go on |
+| `+silent_at_us=R`, `+silent_us=R` | none | The victim and both aggressors send a differential zero for every bit that starts in that interval |
 | `+step_at_us=R`, `+step_ui=R` | none | Boundaries from then on move by the step, positive later |
 | `+sj_uipp=R`, `+sj_mhz=R` | 0, 1 | Sinusoidal jitter of R UI peak to peak at R MHz on every boundary |
 | `+sj_at_us=R` | 0 | The sinusoidal jitter starts from zero phase then, on the nominal boundaries |
 | `+offsets_mv=a,...` | file | Eight slicer offsets, data 0 to 3 then edge 0 to 3 |
 | `+noise_seed=N` | 1 | Seed of the slicer noise |
+| `+ring_drift_ppm_per_us=R`, `+ring_drift_at_us=R` | 0, 0 | Every code of the ring drifts by R ppm a microsecond from then on |
 
 A PRBS follows b[n] = b[n − order] ⊕ b[n − tap] (taps 7, 6 and 31, 28), and bit k of the seed is b[−1 − k], as in `benches/rxbench/prbs.py`. The payload pattern is bytes from a 32-bit linear congruential generator (multiplier 1664525, increment 1013904223, top byte, LSB first), which no PRBS checker locks to.
 
