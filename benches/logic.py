@@ -24,8 +24,29 @@ PARAM_CHANGES = {
     # a slicer that still remembers its last decision, at the largest hysteresis of the design review
     "scan_hysteresis": {"slicer_hysteresis_v": "0.008"},
 }
+# Cases that run on a copy whose ring table is scaled band by band, geometrically, so that band 0
+# at fine 0 and band 15 at fine 255 sit at the lowest and highest ring of a corner (Hz).
+RING_CORNERS = {
+    "search_ss": (298e6, 772e6),
+    "search_ff": (313e6, 881e6),
+}
 EVENT_US = 70.0             # phase step or data stop, after lock in every case
 MEASURED_CODES = (64, 128)
+# the case that drives each error code of the sequencer
+ERROR_CASES = {
+    1: "no_reference",
+    2: "band_timeout",
+    3: "cannot_reach",
+    4: "fine_fold",
+    5: "offset_rail",
+    6: "data_stop",
+    7: "edge_late",
+    8: "track_timeout",
+    9: "prbs_timeout",
+    10: "fine_drift",
+}
+# eight unequal offsets up to 40 mV either way, data 0 to 3 then edge 0 to 3
+SPREAD_OFFSETS_MV = (40, -35, 22, -8, 3, -40, 31, -17)
 
 
 class BenchError(Exception):
@@ -101,16 +122,26 @@ def ring_places(table):
     # a percent below that makes the fine set step down across the fold
     folded = min(range(16), key=lambda b: abs(table[b, 64] - TARGET_MHZ))
     fold = table[folded, 64] * 0.99
+    # just above a band's middle code, so that the search counts the next band up at its
+    # middle code, a whole band step above the target
+    above = middle[low] * 1.002
     return {
         "worst": (worst / TARGET_MHZ - 1.0) * 1e6,
         "edge": (edge / TARGET_MHZ - 1.0) * 1e6,
         "fold": (fold / TARGET_MHZ - 1.0) * 1e6,
+        # half a percent either side of halfway: high in the lower band, low in the upper one
+        "high": (worst * 0.995 / TARGET_MHZ - 1.0) * 1e6,
+        "low": (worst * 1.005 / TARGET_MHZ - 1.0) * 1e6,
+        "above": (above / TARGET_MHZ - 1.0) * 1e6,
     }
 
 
-def case_plan(places):
-    """Every case as (name, reference ppm, transmitter ppm against the reference, model plusargs)."""
+def case_plan(places, corner_places=None):
+    """Every case as (name, reference ppm, transmitter ppm against the reference, model plusargs).
+    corner_places holds the places of each case in RING_CORNERS, on its own ring table."""
     worst, edge, fold = places["worst"], places["edge"], places["fold"]
+    corner_places = corner_places or {name: places for name in RING_CORNERS}
+    offsets = ",".join(str(mv) for mv in SPREAD_OFFSETS_MV)
     return [
         ("lock_0", worst, 0.0, []),
         ("lock_p300", worst, 300.0, []),
@@ -137,6 +168,20 @@ def case_plan(places):
         ("scan_point", 0.0, -300.0, []),
         ("scan_prbs31", 0.0, 0.0, ["+pattern=prbs31"]),
         ("scan_hysteresis", 0.0, 0.0, []),
+        # the second restart lands in a band-search count or in the fine set's 1024-cycle count
+        ("restart_band", 0.0, 0.0, []),
+        ("restart_fine", 0.0, 0.0, []),
+        ("restart_high", places["high"], 0.0, []),
+        ("restart_low", places["low"], 0.0, []),
+        ("signal_loss", 0.0, 0.0, ["+silent_at_us=50", "+silent_us=100"]),
+        # the lowest lock code of any place, so that the drift has the fewest codes to walk
+        ("fine_drift", worst, 0.0, ["+drift_ppm_per_us=30"]),
+        ("no_reference", 0.0, 0.0, ["+ref_stop_us=0.5"]),
+        ("band_timeout", 0.0, 0.0, []),
+        ("track_timeout", 0.0, 0.0, ["+pattern=square", "+run_bits=32"]),
+        ("prbs_timeout", 0.0, 0.0, ["+pattern=payload"]),
+        ("offset_spread", 0.0, 0.0, [f"+offsets_mv={offsets}"]),
+        *[(name, corner_places[name]["above"], 0.0, []) for name in RING_CORNERS],
     ]
 
 
@@ -157,6 +202,37 @@ def derived_params(params, folder, changes):
         raise BenchError(f"{params} has no {', '.join(sorted(left))} to replace")
     path = Path(folder) / f"params_{'_'.join(sorted(changes))}.txt"
     path.write_text("\n".join(lines) + "\n")
+    return path.resolve()
+
+
+def scaled_ring(params, folder, label, lowest_hz, highest_hz):
+    """A copy of a parameter file in folder whose ring table, fine weights included, is scaled by
+    s(b) = s0 (s15 / s0)^(b / 15), s0 putting band 0 at fine 0 on lowest_hz and s15 band 15 at
+    fine 255 on highest_hz."""
+    lines = Path(params).read_text().splitlines()
+    table = {}
+    for line in lines:
+        fields = line.split("#", 1)[0].split()
+        if fields and fields[0] in ("ring_low_hz", "ring_high_hz"):
+            table[fields[0]] = [float(value) for value in fields[1:]]
+    if set(table) != {"ring_low_hz", "ring_high_hz"} or any(len(v) != 16 for v in table.values()):
+        raise BenchError(f"{params} lacks a ring table of 16 bands")
+    first = lowest_hz / table["ring_low_hz"][0]
+    last = highest_hz / table["ring_high_hz"][15]
+    scale = [first * (last / first) ** (b / 15.0) for b in range(16)]
+    out = []
+    for line in lines:
+        fields = line.split("#", 1)[0].split()
+        if fields and fields[0] in table:
+            values = [float(v) * scale[b] for b, v in enumerate(fields[1:])]
+            out.append(" ".join([fields[0], *(f"{v:.7g}" for v in values)]))
+        elif fields and fields[0] == "ring_weight_hz":
+            band = int(float(fields[1]))
+            out.append(" ".join([fields[0], fields[1], *(f"{float(v) * scale[band]:.7g}" for v in fields[2:])]))
+        else:
+            out.append(line)
+    path = Path(folder) / f"params_{label}.txt"
+    path.write_text("\n".join(out) + "\n")
     return path.resolve()
 
 
@@ -189,6 +265,13 @@ def run_case(name, ref_ppm, tx_ppm, extra, params, workdir):
     return parse_case(run(command, workdir), name)
 
 
+def measure_places(params, workdir):
+    """Ring places of a parameter file, from the measure case run on it."""
+    measure = [str(TB_BINARY), f"+params={params}", "+case=measure", "+verilator+quiet"]
+    measure += [f"+{key}={code}" for key, code in ctle_codes(params).items()]
+    return ring_places(parse_measure(run(measure, workdir)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic bench around the lane model")
     parser.add_argument("--params", type=Path, default=PARAMS)
@@ -205,15 +288,18 @@ def main(argv=None):
         workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
         workdir.mkdir(parents=True, exist_ok=True)
 
-        measure = [str(TB_BINARY), f"+params={params}", "+case=measure", "+verilator+quiet"]
-        measure += [f"+{key}={code}" for key, code in ctle_codes(params).items()]
-        places = ring_places(parse_measure(run(measure, workdir)))
+        places = measure_places(params, workdir)
         print("ring places (ppm): " + " ".join(f"{k}={v:.0f}" for k, v in places.items()), file=sys.stderr)
+        corner_params = {name: scaled_ring(params, workdir, name, *ring) for name, ring in RING_CORNERS.items()}
+        corner_places = {name: measure_places(path, workdir) for name, path in corner_params.items()}
 
         failures = 0
         cases = 0
-        for name, ref_ppm, tx_ppm, extra in case_plan(places):
-            case_params = derived_params(params, workdir, PARAM_CHANGES[name]) if name in PARAM_CHANGES else params
+        for name, ref_ppm, tx_ppm, extra in case_plan(places, corner_places):
+            if name in PARAM_CHANGES:
+                case_params = derived_params(params, workdir, PARAM_CHANGES[name])
+            else:
+                case_params = corner_params.get(name, params)
             passed, details = run_case(name, ref_ppm, tx_ppm, extra, case_params, workdir)
             cases += 1
             if not passed:

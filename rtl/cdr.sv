@@ -17,6 +17,7 @@ module cdr #(
   input  logic        track,          // tracking gear
   input  logic        hold,           // integrator held, proportional path still running
   output logic [7:0]  fine,
+  output logic [7:0]  level,          // integer part of the integrator
   output logic        balanced,       // latest balance window had votes both ways
   output logic        balance_ready,  // pulse at the end of a balance window
   output logic        lock_ok,        // latest lock window: transitions, balanced votes, edges aligned
@@ -67,11 +68,16 @@ module cdr #(
     end
 
   // LOOP FILTER
-  // Late votes raise the fine code. The integrator holds 8 integer and 8 fraction bits.
+  // Late votes raise the fine code. The integrator holds 8 integer and 8 fraction bits, and a
+  // first-order sigma-delta adds its fraction to the code as a carry, so that the code's average
+  // follows the integrator. With the fraction dropped, the integrator stuck at a code boundary
+  // while the ring drifted and then ran through the code with up to 33 net votes in a window.
   logic signed [1:0]  vote;
   logic [15:0]        integrator;
   logic signed [17:0] integrator_next;
   logic signed [10:0] fine_next;
+  logic [7:0]         dither;
+  logic [8:0]         dither_next;
   logic [3:0]         kp;
   logic [4:0]         ki;
 
@@ -80,11 +86,14 @@ module cdr #(
   assign ki   = track ? 5'(TRACK_KI) : 5'(ACQUIRE_KI);
 
   assign integrator_next = $signed({2'b0, integrator}) + vote * $signed({13'b0, ki});
-  assign fine_next       = $signed({3'b0, integrator[15:8]}) + vote * $signed({7'b0, kp});
+  assign dither_next     = {1'b0, dither} + {1'b0, integrator[7:0]};
+  assign fine_next       = $signed({3'b0, integrator[15:8]}) + $signed({10'b0, dither_next[8]}) + vote * $signed({7'b0, kp});
+  assign level           = integrator[15:8];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       integrator <= {8'd128, 8'd0};
+      dither     <= '0;
       fine       <= 8'd128;
     end else if (load) begin
       integrator <= {initial_fine, 8'd128};
@@ -92,6 +101,7 @@ module cdr #(
     end else if (run) begin
       if (!hold)
         integrator <= integrator_next < 0 ? 16'd0 : integrator_next > 18'sh0ffff ? 16'hffff : integrator_next[15:0];
+      dither     <= dither_next[7:0];
       fine       <= fine_next < 0 ? 8'd0 : fine_next > 255 ? 8'd255 : fine_next[7:0];
     end
 
@@ -111,7 +121,7 @@ module cdr #(
   logic signed [15:0] vote_wide, balance_next, lock_next;
   logic [7:0]         votes_next;
   logic [15:0]        transitions_next, steady_next, odd_next;
-  logic               odd_next_high;
+  logic               odd_next_high, odd_next_noisy;
 
   assign vote_wide        = 16'(vote);
   assign balance_next     = balance_sum + vote_wide;
@@ -120,7 +130,11 @@ module cdr #(
   assign transitions_next = transitions + 16'(early_count) + 16'(late_count);
   assign steady_next      = steady_total + 16'(steady_count);
   assign odd_next         = odd_total + 16'(odd_count);
+  // A lock window also needs fewer than one steady pair in 16 with an odd edge. In lock on the
+  // model none has one, while slicers deciding on noise alone at their calibrated trims give 15 %
+  // or more, and their votes balance and their transitions fill the window.
   assign odd_next_high    = {odd_next, 2'b00} > {2'b00, steady_next};
+  assign odd_next_noisy    = {odd_next, 4'b0000} > {4'b0000, steady_next};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -162,7 +176,7 @@ module cdr #(
         odd_total    <= '0;
         misaligned   <= odd_next_high;
         lock_ok      <= transitions_next >= 16'(LOCK_WORDS * 2) && lock_next <= LOCK_LIMIT
-                        && lock_next >= -LOCK_LIMIT && !odd_next_high;
+                        && lock_next >= -LOCK_LIMIT && !odd_next_noisy;
         lock_ready   <= 1'b1;
       end else begin
         lock_words   <= lock_words + 8'd1;

@@ -3,7 +3,8 @@ module freq_acq #(
   parameter int SLOPE_MIN = 14,      // Q4 counts a code at the 1024-cycle scale, 215 ppm
   parameter int SLOPE_MAX = 40,      // 610 ppm
   parameter int BAND_NOISE = 24,     // counts, first secant at the 1024-cycle scale
-  parameter int FINE_NOISE = 12      // counts, second secant
+  parameter int FINE_NOISE = 12,     // counts, second secant
+  parameter int START_BAND = 4       // below the target at every corner
 ) (
   input  logic        clk,           // word clock
   input  logic        rst_n,
@@ -26,11 +27,16 @@ module freq_acq #(
   localparam logic signed [15:0] SLOPE_HIGH = 16'(SLOPE_MAX);
 
   // WINDOW COUNTER, ref_clk
-  // window_code is held by the word domain from before the request until the answer,
-  // so the ref domain may sample it directly.
+  // Every request carries a two-bit Gray tag, and a tag that differs from the present window's
+  // starts a new window, even inside one. The gate then stays low for two ref cycles, so that the
+  // ring counter sees it rise again and clears. window_code is held by the word domain from its
+  // request until the answer or the next request, so the ref domain may sample it directly.
   logic [1:0]  window_code;         // 0: 128, 1: 256, 2: 1024 ref cycles
-  logic        count_request;
-  logic [2:0]  request_sync;
+  logic [1:0]  request_out;         // tag of the latest request
+  logic [1:0]  request_meta, request_seen;
+  logic [1:0]  window_tag;
+  logic [1:0]  answer_tag;
+  logic [1:0]  gap;
   logic        gate;
   logic [9:0]  ref_left;
   logic [1:0]  tail;
@@ -38,20 +44,33 @@ module freq_acq #(
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      request_sync <= '0;
+      request_meta <= '0;
+      request_seen <= '0;
+      window_tag   <= '0;
+      answer_tag   <= '0;
+      gap          <= '0;
       gate         <= 1'b0;
       ref_left     <= '0;
       tail         <= '0;
       count_answer <= 1'b0;
     end else begin
-      request_sync <= {request_sync[1:0], count_request};
-      if (request_sync[2] != request_sync[1]) begin
-        gate     <= 1'b1;
-        ref_left <= window_code == 2'd0 ? 10'd127 : window_code == 2'd1 ? 10'd255 : 10'd1023;
+      request_meta <= request_out;
+      request_seen <= request_meta;
+      if (request_seen != window_tag) begin
+        window_tag <= request_seen;
+        gate       <= 1'b0;
+        gap        <= 2'd2;
+        tail       <= '0;
+        ref_left   <= window_code == 2'd0 ? 10'd127 : window_code == 2'd1 ? 10'd255 : 10'd1023;
+      end else if (gap != 0) begin
+        gap <= gap - 2'd1;
+        if (gap == 2'd1)
+          gate <= 1'b1;
       end else if (gate) begin
         if (ref_left == 0) begin
-          gate <= 1'b0;
-          tail <= 2'd3;
+          gate       <= 1'b0;
+          tail       <= 2'd3;
+          answer_tag <= window_tag;
         end else
           ref_left <= ref_left - 10'd1;
       end else if (tail != 0) begin
@@ -94,7 +113,9 @@ module freq_acq #(
   assign ring_count = {ring_high, ring_low};
 
   // ANSWER, word clock
-  // ring_count has stopped three ref cycles before the answer toggles.
+  // ring_count has stopped three ref cycles before the answer toggles, and answer_tag has held
+  // since the gate fell. An answer whose tag is not that of the latest request is dropped.
+  logic [1:0] request_tag;
   logic [2:0] answer_sync;
   logic       count_ready;
 
@@ -104,7 +125,7 @@ module freq_acq #(
     else
       answer_sync <= {answer_sync[1:0], count_answer};
 
-  assign count_ready = answer_sync[2] != answer_sync[1];
+  assign count_ready = answer_sync[2] != answer_sync[1] && answer_tag == request_tag;
 
   logic signed [15:0] scaled_count;
   always_comb
@@ -127,14 +148,42 @@ module freq_acq #(
     .done(divide_done), .quotient(quotient)
   );
 
+  // BAND SEARCH LIMITS
+  // A count at or below below_limit(j) leaves the band j steps up below the target, as long as
+  // no band step exceeds 8 % (the steepest is 6.9 % at tt and about 7.2 % at ff). The search
+  // therefore only ever counts one band above the target, and clk250 stays within one band step
+  // of 250 MHz. The limits are 4096 / 1.08^j, rounded down.
+  function automatic logic [15:0] below_limit(input logic [3:0] steps);
+    case (steps)
+      4'd1:    below_limit = 16'd3792;
+      4'd2:    below_limit = 16'd3511;
+      4'd3:    below_limit = 16'd3251;
+      4'd4:    below_limit = 16'd3010;
+      4'd5:    below_limit = 16'd2787;
+      4'd6:    below_limit = 16'd2581;
+      4'd7:    below_limit = 16'd2389;
+      4'd8:    below_limit = 16'd2212;
+      4'd9:    below_limit = 16'd2049;
+      4'd10:   below_limit = 16'd1897;
+      4'd11:   below_limit = 16'd1756;
+      4'd12:   below_limit = 16'd1626;
+      4'd13:   below_limit = 16'd1506;
+      4'd14:   below_limit = 16'd1394;
+      default: below_limit = 16'd1291;
+    endcase
+  endfunction
+
+  function automatic logic [1:0] next_tag(input logic [1:0] tag);
+    next_tag = {tag[0], ~tag[1]};
+  endfunction
+
   // SEARCH AND FINE SET
   typedef enum logic [3:0] {
-    IDLE, BAND_COUNT, BAND_PICK, STEP, STEP_WAIT, FINE_COUNT, SLOPE_WAIT, DONE, FOLDED
+    IDLE, BAND_COUNT, BAND_NEXT, BAND_PICK, STEP, STEP_WAIT, FINE_COUNT, SLOPE_WAIT, DONE, FOLDED
   } state_t;
 
   state_t             state;
-  logic [1:0]         bit_index;
-  logic [3:0]         search_code;
+  logic [3:0]         low_band, high_band;
   logic               have_low, have_high;
   logic signed [15:0] low_count, high_count;
   logic signed [15:0] previous_count, current_count;
@@ -142,6 +191,10 @@ module freq_acq #(
   logic signed [15:0] slope;         // Q4 counts a code, 1024-cycle scale
   logic [1:0]         pass;          // 0: after band search, 1: after 256, 2: after 1024, 3: rail
 
+  logic [3:0]         jump;
+  logic [4:0]         band_up;
+  logic [3:0]         band_next;
+  logic               bracketed, pick_high;
   logic signed [15:0] low_estimate, high_estimate, band_delta;
   logic signed [15:0] count_step;
   logic signed [9:0]  fine_step;
@@ -150,9 +203,26 @@ module freq_acq #(
   logic signed [15:0] slope_used;
   logic signed [15:0] noise;
 
+  // Up from the highest band below the target by the steps that its count allows, and down from
+  // the lowest band above it once one is known.
+  always_comb begin
+    jump = 4'd1;
+    for (int j = 2; j < 16; j++)
+      if (low_count <= $signed(below_limit(4'(j))))
+        jump = 4'(j);
+  end
+
+  assign band_up   = {1'b0, low_band} + {1'b0, jump};
+  assign band_next = !have_high ? (band_up > 5'd15 ? 4'd15 : band_up[3:0])
+                   : have_low && band_up < {1'b0, high_band} ? band_up[3:0] : high_band - 4'd1;
+  assign bracketed = (have_low && have_high && high_band == low_band + 4'd1)
+                   || (have_low && !have_high && low_band == 4'd15)
+                   || (have_high && !have_low && high_band == 4'd0);
+
   assign low_estimate  = have_low ? low_count : high_count - (high_count >>> 4);
   assign high_estimate = have_high ? high_count : low_count + (low_count >>> 4);
   assign band_delta    = high_estimate - low_estimate;
+  assign pick_high     = have_high && (!have_low || high_count - TARGET < TARGET - low_count);
   assign count_step    = current_count - previous_count;
   assign fine_step     = $signed({2'b0, fine}) - $signed({2'b0, previous_fine});
   assign next_fine     = $signed({12'b0, fine}) + quotient;
@@ -160,10 +230,18 @@ module freq_acq #(
   assign slope_used    = slope < SLOPE_LOW ? SLOPE_LOW : slope > SLOPE_HIGH ? SLOPE_HIGH : slope;
   assign noise         = pass == 2'd1 ? 16'(BAND_NOISE) : 16'(FINE_NOISE);
 
+  // The request leaves a word clock after the codes change, when they reach the lane through
+  // their output registers.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      request_out <= '0;
+    else
+      request_out <= request_tag;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state              <= IDLE;
-      band               <= 4'd8;
+      band               <= 4'(START_BAND);
       fine               <= 8'd128;
       band_found         <= 1'b0;
       finished           <= 1'b0;
@@ -171,9 +249,9 @@ module freq_acq #(
       fold_error         <= 1'b0;
       last_count         <= '0;
       window_code        <= 2'd0;
-      count_request      <= 1'b0;
-      bit_index          <= '0;
-      search_code        <= '0;
+      request_tag        <= '0;
+      low_band           <= '0;
+      high_band          <= '0;
       have_low           <= 1'b0;
       have_high          <= 1'b0;
       low_count          <= '0;
@@ -190,56 +268,53 @@ module freq_acq #(
       divide_start <= 1'b0;
 
       if (start) begin
-        state         <= BAND_COUNT;
-        band          <= 4'd8;
-        fine          <= 8'd128;
-        band_found    <= 1'b0;
-        finished      <= 1'b0;
-        at_rail       <= 1'b0;
-        fold_error    <= 1'b0;
-        bit_index     <= 2'd3;
-        search_code   <= 4'd0;
-        have_low      <= 1'b0;
-        have_high     <= 1'b0;
-        window_code   <= 2'd0;
-        count_request <= ~count_request;
+        state       <= BAND_COUNT;
+        band        <= 4'(START_BAND);
+        fine        <= 8'd128;
+        band_found  <= 1'b0;
+        finished    <= 1'b0;
+        at_rail     <= 1'b0;
+        fold_error  <= 1'b0;
+        have_low    <= 1'b0;
+        have_high   <= 1'b0;
+        window_code <= 2'd0;
+        request_tag <= next_tag(request_tag);
       end else
         case (state)
 
-          // binary search at the middle fine code
+          // bands at the middle fine code, from below the target
           BAND_COUNT:
             if (count_ready) begin
               last_count <= scaled_count;
               if (scaled_count <= TARGET) begin
-                search_code <= band;
-                low_count   <= scaled_count;
-                have_low    <= 1'b1;
+                low_band  <= band;
+                low_count <= scaled_count;
+                have_low  <= 1'b1;
               end else begin
-                high_count  <= scaled_count;
-                have_high   <= 1'b1;
+                high_band  <= band;
+                high_count <= scaled_count;
+                have_high  <= 1'b1;
               end
-              if (bit_index == 0)
-                state <= BAND_PICK;
-              else begin
-                band          <= (scaled_count <= TARGET ? band : search_code) | (4'd1 << (bit_index - 2'd1));
-                bit_index     <= bit_index - 2'd1;
-                count_request <= ~count_request;
-              end
+              state <= BAND_NEXT;
+            end
+
+          BAND_NEXT:
+            if (bracketed)
+              state <= BAND_PICK;
+            else begin
+              band        <= band_next;
+              request_tag <= next_tag(request_tag);
+              state       <= BAND_COUNT;
             end
 
           // keep the bracketing band whose middle code is nearer the target
           BAND_PICK: begin
-            if (search_code != 4'd15 && high_estimate - TARGET < TARGET - low_estimate) begin
-              band          <= search_code + 4'd1;
-              current_count <= high_estimate;
-            end else begin
-              band          <= search_code;
-              current_count <= low_estimate;
-            end
-            slope      <= (band_delta * 3) >>> 5;
-            band_found <= 1'b1;
-            pass       <= 2'd0;
-            state      <= STEP;
+            band          <= pick_high ? high_band : low_band;
+            current_count <= pick_high ? high_estimate : low_estimate;
+            slope         <= (band_delta * 3) >>> 5;
+            band_found    <= 1'b1;
+            pass          <= 2'd0;
+            state         <= STEP;
           end
 
           // next fine code from the latest count
@@ -260,9 +335,9 @@ module freq_acq #(
                 // last step from the 1024-cycle count, no confirming count
                 state <= DONE;
               else begin
-                window_code   <= pass == 2'd0 ? 2'd1 : 2'd2;
-                count_request <= ~count_request;
-                state         <= FINE_COUNT;
+                window_code <= pass == 2'd0 ? 2'd1 : 2'd2;
+                request_tag <= next_tag(request_tag);
+                state       <= FINE_COUNT;
                 if (pass != 2'd3)
                   pass <= pass + 2'd1;
               end

@@ -1,7 +1,7 @@
 // Successive approximation of the eight slicer trims against the muted front end.
 module offset_cal #(
   parameter int MUTE_WORDS   = 16,    // CTLE mute settling
-  parameter int SETTLE_WORDS = 4,     // trim to word latency
+  parameter int SETTLE_WORDS = 5,     // trim to word latency, with the trim's output register
   parameter int VOTE_WORDS   = 4      // 8 samples a slicer a word, 32 a step
 ) (
   input  logic        clk,            // word clock
@@ -20,7 +20,10 @@ module offset_cal #(
 
   state_t     state;
   logic [7:0] code [8];              // offset binary, 128 is trim 0
+  logic [7:0] result [8];            // last code of the search
   logic [5:0] ones [8];
+  logic [5:0] ones_at_result [8];
+  logic [1:0] phase;                 // 0: search, 1: at the result, 2: one code above it
   logic [2:0] bit_index;
   logic [4:0] words;
 
@@ -39,10 +42,13 @@ module offset_cal #(
 
   // a slicer that mostly reads one has its threshold below zero, so the trial bit stays
   logic [7:0] kept [8];
+  logic [6:0] ones_both [8];
 
   always_comb
-    for (int s = 0; s < 8; s++)
-      kept[s] = ones[s] + 6'(word_ones[s]) >= 6'(VOTE_WORDS * 4) ? code[s] : code[s] & ~(8'd1 << bit_index);
+    for (int s = 0; s < 8; s++) begin
+      kept[s]      = ones[s] + 6'(word_ones[s]) >= 6'(VOTE_WORDS * 4) ? code[s] : code[s] & ~(8'd1 << bit_index);
+      ones_both[s] = 7'(ones_at_result[s]) + 7'(ones[s]) + 7'(word_ones[s]);
+    end
 
   always_comb
     for (int s = 0; s < 8; s++)
@@ -56,11 +62,14 @@ module offset_cal #(
       mute      <= 1'b1;
       finished  <= 1'b0;
       at_rail   <= 1'b0;
+      phase     <= '0;
       bit_index <= '0;
       words     <= '0;
       for (int s = 0; s < 8; s++) begin
-        code[s] <= 8'd128;
-        ones[s] <= '0;
+        code[s]           <= 8'd128;
+        result[s]         <= 8'd128;
+        ones[s]           <= '0;
+        ones_at_result[s] <= '0;
       end
     end else if (arm) begin
       state    <= IDLE;
@@ -72,6 +81,7 @@ module offset_cal #(
       mute      <= 1'b1;
       finished  <= 1'b0;
       at_rail   <= 1'b0;
+      phase     <= 2'd0;
       bit_index <= 3'd7;
       words     <= 5'(MUTE_WORDS - 1);
       for (int s = 0; s < 8; s++) begin
@@ -89,19 +99,40 @@ module offset_cal #(
           end else
             words <= words - 5'd1;
 
+        // The search ends on the last code whose threshold lies below zero, up to a step short.
+        // Votes at that code and at the one above keep the code above when the two counts of
+        // ones sum to more than one vote's samples, which is exactly when its threshold lies
+        // nearer zero, whatever the slicer noise.
         VOTE: begin
           for (int s = 0; s < 8; s++)
             ones[s] <= ones[s] + 6'(word_ones[s]);
           if (words == 0) begin
-            for (int s = 0; s < 8; s++)
-              code[s] <= bit_index == 0 ? kept[s] : kept[s] | (8'd1 << (bit_index - 3'd1));
-            if (bit_index == 0)
-              state <= DONE;
-            else begin
-              bit_index <= bit_index - 3'd1;
-              words     <= 5'(SETTLE_WORDS - 1);
-              state     <= SETTLE;
-            end
+            words <= 5'(SETTLE_WORDS - 1);
+            state <= SETTLE;
+            case (phase)
+              2'd0: begin
+                for (int s = 0; s < 8; s++) begin
+                  code[s]   <= bit_index == 0 ? kept[s] : kept[s] | (8'd1 << (bit_index - 3'd1));
+                  result[s] <= kept[s];
+                end
+                if (bit_index == 0)
+                  phase <= 2'd1;
+                else
+                  bit_index <= bit_index - 3'd1;
+              end
+              2'd1: begin
+                for (int s = 0; s < 8; s++) begin
+                  ones_at_result[s] <= ones[s] + 6'(word_ones[s]);
+                  code[s]           <= result[s] == 8'd255 ? result[s] : result[s] + 8'd1;
+                end
+                phase <= 2'd2;
+              end
+              default: begin
+                for (int s = 0; s < 8; s++)
+                  code[s] <= ones_both[s] > 7'(VOTE_WORDS * 8) && result[s] != 8'd255 ? result[s] + 8'd1 : result[s];
+                state <= DONE;
+              end
+            endcase
           end else
             words <= words - 5'd1;
         end

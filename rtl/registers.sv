@@ -46,7 +46,8 @@ module registers (
 
   // status
   input  logic [15:0] status,
-  input  logic [2:0]  state,
+  input  logic [3:0]  state,
+  input  logic [15:0] events,
   input  logic [3:0]  error_code,
   input  logic [31:0] error_count,
   input  logic [15:0] lock_ticks,
@@ -64,7 +65,8 @@ module registers (
                          CTLE1 = 6'd18, CTLE2 = 6'd19, DELAY = 6'd20,
                          SCAN_CONTROL = 6'd21, SCAN_STATUS = 6'd22, SCAN_WORDS = 6'd23, SCAN_POINT = 6'd24,
                          SCAN_TRIM_HIGH = 6'd25, SCAN_TRIM_LOW = 6'd26, SCAN_DELAY_EARLY = 6'd27,
-                         SCAN_DELAY_LATE = 6'd28, SCAN_ERRORS_PREV0 = 6'd29, SCAN_ERRORS_PREV1 = 6'd30;
+                         SCAN_DELAY_LATE = 6'd28, SCAN_ERRORS_PREV0 = 6'd29, SCAN_ERRORS_PREV1 = 6'd30,
+                         EVENTS = 6'd31;
 
   // WRITES
   // restart, clear_errors, inject and scan_start are pulses of one word clock.
@@ -80,7 +82,7 @@ module registers (
       ctle2         <= 3'd0;
       delay         <= 7'd64;
       band_override <= 1'b0;
-      band_value    <= 4'd8;
+      band_value    <= 4'd4;
       fine_override <= 1'b0;
       fine_value    <= 8'd128;
       mute_override <= 1'b0;
@@ -143,7 +145,7 @@ module registers (
     case (bus_addr)
       CONTROL:     read_data = {28'd0, loopback, pattern, prbs_test, 1'b0};
       STATUS:      read_data = {16'd0, status};
-      STATE:       read_data = {29'd0, state};
+      STATE:       read_data = {28'd0, state};
       ERROR_CODE:  read_data = {28'd0, error_code};
       ERROR_COUNT: read_data = error_count;
       LOCK_TIME:   read_data = {16'd0, lock_ticks};
@@ -165,6 +167,7 @@ module registers (
       SCAN_DELAY_LATE:   read_data = edge_field(scan_edges[63:48], 1'b0, scan_at_end[3]);
       SCAN_ERRORS_PREV0: read_data = {11'd0, scan_errors_prev0};
       SCAN_ERRORS_PREV1: read_data = {11'd0, scan_errors_prev1};
+      EVENTS:            read_data = {16'd0, events};
       default:
         for (int i = 0; i < 8; i++)
           if (bus_addr == TRIM + 6'(i))

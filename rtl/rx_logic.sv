@@ -105,7 +105,8 @@ module rx_logic (
   logic [7:0]  trim_override;
   logic [63:0] trim_value;
   logic [15:0] status;
-  logic [2:0]  state;
+  logic [3:0]  state;
+  logic [15:0] events;
   logic [3:0]  error_code;
   logic [31:0] error_count;
   logic [15:0] lock_ticks;
@@ -136,17 +137,19 @@ module rx_logic (
     .scan_busy(scan_busy), .scan_done(scan_done), .scan_error_code(scan_error_code),
     .scan_edges(scan_edges), .scan_at_end(scan_at_end),
     .scan_errors_prev0(scan_errors_prev0), .scan_errors_prev1(scan_errors_prev1),
-    .status(status), .state(state), .error_code(error_code), .error_count(error_count),
+    .status(status), .state(state), .events(events), .error_code(error_code), .error_count(error_count),
     .lock_ticks(lock_ticks), .last_count(last_count),
     .band(band), .fine(fine), .mute(mute), .trim(trim)
   );
 
   // FREQUENCY ACQUISITION
+  localparam logic [3:0] START_BAND = 4'd4;  // below the target at every corner
+
   logic       freq_start, band_found, freq_finished, freq_rail, freq_fold;
   logic [3:0] search_band;
   logic [7:0] search_fine;
 
-  freq_acq frequency (
+  freq_acq #(.START_BAND(START_BAND)) frequency (
     .clk(word_clk), .rst_n(word_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
     .clk250(clk250), .rst250_n(rst250_n), .start(freq_start | restart),
     .band(search_band), .fine(search_fine), .band_found(band_found), .finished(freq_finished),
@@ -164,13 +167,13 @@ module rx_logic (
 
   // CDR
   logic              cdr_load, cdr_run, cdr_track, scan_wrong_word;
-  logic [7:0]        cdr_fine;
+  logic [7:0]        cdr_fine, cdr_level;
   logic              balanced, balance_ready, lock_ok, lock_ready, misaligned;
 
   cdr loop (
     .clk(word_clk), .rst_n(word_rst_n), .data_word(data_word), .edge_word(edge_word),
     .load(cdr_load), .initial_fine(search_fine), .run(cdr_run), .track(cdr_track), .hold(scan_wrong_word),
-    .fine(cdr_fine), .balanced(balanced), .balance_ready(balance_ready),
+    .fine(cdr_fine), .level(cdr_level), .balanced(balanced), .balance_ready(balance_ready),
     .lock_ok(lock_ok), .lock_ready(lock_ready), .misaligned(misaligned)
   );
 
@@ -185,20 +188,23 @@ module rx_logic (
   );
 
   // SEQUENCER
-  logic [7:0] relocks;
+  logic       rail_retrained;
+  logic [7:0] relocks, losses, rail_retrains;
 
   sequencer control (
     .clk(word_clk), .rst_n(word_rst_n), .tick(tick), .restart(restart), .prbs_test(prbs_test), .hold(scan_busy),
     .freq_start(freq_start), .band_found(band_found), .freq_finished(freq_finished), .freq_fold(freq_fold),
     .cal_start(cal_start), .cal_finished(cal_finished), .cal_rail(cal_rail),
-    .cdr_load(cdr_load), .cdr_run(cdr_run), .cdr_track(cdr_track),
+    .cdr_load(cdr_load), .cdr_run(cdr_run), .cdr_track(cdr_track), .cdr_level(cdr_level),
     .balance_ready(balance_ready), .balanced(balanced), .lock_ready(lock_ready), .lock_ok(lock_ok),
     .misaligned(misaligned), .prbs_synced(synced), .clean_words(clean_words),
     .state(state), .error_code(error_code), .locked(locked), .trained(trained),
-    .relocks(relocks), .lock_ticks(lock_ticks)
+    .rail_retrained(rail_retrained), .relocks(relocks), .losses(losses), .rail_retrains(rail_retrains),
+    .lock_ticks(lock_ticks)
   );
 
-  assign status = {relocks, 1'b0, freq_rail, misaligned, lock_ok, synced, cdr_track, trained, locked};
+  assign status = {relocks, rail_retrained, freq_rail, misaligned, lock_ok, synced, cdr_track, trained, locked};
+  assign events = {rail_retrains, losses};
 
   // MARGIN SCAN
   // The CDR keeps running through the scan, since a held fine code drifts off the eye within a
@@ -215,7 +221,7 @@ module rx_logic (
   margin_scan scan (
     .clk(word_clk), .rst_n(word_rst_n), .start(scan_start), .point_mode(scan_point_mode),
     .words(scan_words), .point_trim(scan_point_trim), .point_delay(scan_point_delay),
-    .lane_locked(state == 3'd6), .pattern(pattern && (trained || prbs_test)), .data_word(data_word),
+    .lane_locked(state == 4'd6), .pattern(pattern && (trained || prbs_test)), .data_word(data_word),
     .base_trim(base_trim), .trained_delay(host_delay),
     .busy(scan_busy), .done(scan_done), .error_code(scan_error_code),
     .trim_offset(scan_trim_offset), .delay(scan_delay), .wrong_word(scan_wrong_word),
@@ -224,32 +230,53 @@ module rx_logic (
   );
 
   // CODES TO THE LANE
-  // While the word domain is held in reset the codes are forced to their reset values, so that
-  // the lane never sees a code that waits for the word clock to have run.
-  logic in_loop;
-  assign in_loop = cdr_run || state == 3'd3 || state == 3'd4 || state == 3'd5 || state == 3'd6;
+  // Every code leaves through a register of its own, so that a DAC never sees the muxes or the
+  // trim adder settle. The registers are cleared by rst_n itself, which holds them while clk250
+  // and the word clock are stopped, and they keep their reset values until the word domain runs.
+  logic        in_loop;
+  logic [3:0]  band_next;
+  logic [7:0]  fine_next;
+  logic        mute_next;
+  logic [63:0] trim_next;
+
+  assign in_loop = cdr_run || state == 4'd3 || state == 4'd4 || state == 4'd5 || state == 4'd6 || state == 4'd8;
 
   always_comb begin
-    band  = band_override ? band_value : search_band;
-    fine  = fine_override ? fine_value : in_loop ? cdr_fine : search_fine;
-    mute  = mute_override ? mute_value : cal_mute;
-    ctle1 = host_ctle1;
-    ctle2 = host_ctle2;
-    delay = scan_delay;
+    band_next = band_override ? band_value : search_band;
+    fine_next = fine_override ? fine_value : in_loop ? cdr_fine : search_fine;
+    mute_next = mute_override ? mute_value : cal_mute;
     // the scan keeps every data trim within its range, so the sum never wraps
     for (int i = 0; i < 4; i++)
-      trim[8*i +: 8] = base_trim[8*i +: 8] + scan_trim_offset[7:0];
+      trim_next[8*i +: 8] = base_trim[8*i +: 8] + scan_trim_offset[7:0];
     for (int i = 4; i < 8; i++)
-      trim[8*i +: 8] = trim_override[i] ? trim_value[8*i +: 8] : cal_trim[8*i +: 8];
-    if (!word_rst_n) begin
-      band  = 4'd8;
-      fine  = 8'd128;
-      mute  = 1'b1;
-      ctle1 = 3'd0;
-      ctle2 = 3'd0;
-      delay = 7'd64;
-      trim  = '0;
-    end
+      trim_next[8*i +: 8] = trim_override[i] ? trim_value[8*i +: 8] : cal_trim[8*i +: 8];
   end
+
+  always_ff @(posedge word_clk or negedge rst_n)
+    if (!rst_n) begin
+      band  <= START_BAND;
+      fine  <= 8'd128;
+      mute  <= 1'b1;
+      ctle1 <= 3'd0;
+      ctle2 <= 3'd0;
+      delay <= 7'd64;
+      trim  <= '0;
+    end else if (!word_rst_n) begin
+      band  <= START_BAND;
+      fine  <= 8'd128;
+      mute  <= 1'b1;
+      ctle1 <= 3'd0;
+      ctle2 <= 3'd0;
+      delay <= 7'd64;
+      trim  <= '0;
+    end else begin
+      band  <= band_next;
+      fine  <= fine_next;
+      mute  <= mute_next;
+      ctle1 <= host_ctle1;
+      ctle2 <= host_ctle2;
+      delay <= scan_delay;
+      trim  <= trim_next;
+    end
 
 endmodule

@@ -40,6 +40,10 @@ module logic_tb;
   real   tx_ppm = 0.0;
   real   ref_phase_ps = 0.0;
   real   event_us = 70.0;           // phase step or data stop
+  real   ref_stop_us = -1.0;        // reference stops
+  real   silent_at_us = -1.0;       // the model's transmitter is off from then
+  real   silent_us = 0.0;
+  real   drift_ppm_per_us = 0.0;    // ring drift after lock
   int    ctle1_code = 0;
   int    ctle2_code = 0;
   logic  band_stuck, fine_folded, edge_late;
@@ -51,6 +55,10 @@ module logic_tb;
     void'($value$plusargs("tx_ppm=%f", tx_ppm));
     void'($value$plusargs("ref_phase_ps=%f", ref_phase_ps));
     void'($value$plusargs("event_us=%f", event_us));
+    void'($value$plusargs("ref_stop_us=%f", ref_stop_us));
+    void'($value$plusargs("silent_at_us=%f", silent_at_us));
+    void'($value$plusargs("silent_us=%f", silent_us));
+    void'($value$plusargs("drift_ppm_per_us=%f", drift_ppm_per_us));
     void'($value$plusargs("ctle1=%d", ctle1_code));
     void'($value$plusargs("ctle2=%d", ctle2_code));
   end
@@ -80,7 +88,11 @@ module logic_tb;
   // REFERENCE
   initial begin
     #(ref_phase_ps);
-    forever #(8000.0 / (1.0 + ref_ppm * 1e-6)) ref_clk = ~ref_clk;
+    forever begin
+      #(8000.0 / (1.0 + ref_ppm * 1e-6));
+      if (ref_stop_us < 0.0 || $realtime < ref_stop_us * 1e6)
+        ref_clk = ~ref_clk;
+    end
   end
 
   // BUS
@@ -132,6 +144,29 @@ module logic_tb;
     if (lock_us < 0.0)
       lock_us = $realtime / 1e6;
 
+  // Highest ring frequency before the first lock, and band changes while locked that no
+  // override asked for.
+  real highest_ring_hz = 0.0;
+  int  band_moves_locked = 0;
+
+  always @(posedge clk250)
+    if (lock_us < 0.0 && lane.ring.frequency_hz > highest_ring_hz)
+      highest_ring_hz = lane.ring.frequency_hz;
+
+  always @(band)
+    if (locked && !dut.band_override)
+      band_moves_locked++;
+
+  // fine code that the latest fine set handed to the CDR
+  logic [7:0] fine_set = '0;
+  int         fine_sets = 0;
+
+  always @(posedge word_clk)
+    if (dut.cdr_load) begin
+      fine_set = dut.search_fine;
+      fine_sets++;
+    end
+
   always @(negedge locked)
     if (rst_n)
       lock_drops++;
@@ -169,6 +204,27 @@ module logic_tb;
   task automatic report(input logic pass, input string details);
     $display("case %s: %s %s", case_name, pass ? "pass" : "fail", details);
   endtask
+
+  // LIMITS
+  // Lock within 60 us of reset. During training the ring may run one band step above the
+  // target, 8 % at most, so clk250 must stay at or below 270 MHz against the nominal reference.
+  localparam real LOCK_LIMIT_US = 60.0;
+  localparam real SEARCH_LIMIT_MHZ = 270.0;
+
+  function automatic real highest_clk250_mhz();
+    return highest_ring_hz / 2e6 / (1.0 + ref_ppm * 1e-6);
+  endfunction
+
+  function automatic real magnitude(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  function automatic logic locked_in_time();
+    return lock_us > 0.0 && lock_us <= LOCK_LIMIT_US;
+  endfunction
+
+  localparam logic [5:0] CONTROL = 6'd0, STATUS = 6'd1, EVENTS = 6'd31;
+  localparam logic [3:0] LOCKED_STATE = 4'd6, FAILED_STATE = 4'd7;
 
   // MARGIN SCAN
   localparam logic [5:0] SCAN_CONTROL = 6'd21, SCAN_STATUS = 6'd22, SCAN_WORDS = 6'd23, SCAN_POINT = 6'd24,
@@ -327,8 +383,9 @@ module logic_tb;
       end
 
       // reach lock, hold it for 10 us without a slip
-      "lock_0", "lock_p300", "lock_m300", "overshoot_p700", "overshoot_m700", "band_edge": begin
-        wait_lock(60.0);
+      "lock_0", "lock_p300", "lock_m300", "overshoot_p700", "overshoot_m700", "band_edge",
+      "search_ss", "search_ff": begin
+        wait_lock(LOCK_LIMIT_US);
         value = fine;
         wait_us(8.0);
         clear_period();
@@ -336,16 +393,18 @@ module logic_tb;
         ppm = ring_ppm();
         slips_seen = slips_after_gear;
         drops_seen = lock_drops;
-        pass = lock_us > 0.0 && dut.error_code == 0 && slips_seen == 0 && drops_seen == 0
-               && ppm < 150.0 && ppm > -150.0 && value >= 16 && value <= 239;
+        pass = locked_in_time() && dut.error_code == 0 && slips_seen == 0 && drops_seen == 0
+               && ppm < 150.0 && ppm > -150.0 && value >= 16 && value <= 239
+               && highest_clk250_mhz() <= SEARCH_LIMIT_MHZ;
 
         // ring error that the fine set handed to the CDR, read at its last code once the checks are done
         write_register(6'd8, 32'h8000_0000 | 32'(dut.search_fine));
         wait_us(0.3);
         clear_period();
         wait_us(2.0);
-        $sformat(details, "lock_time_us=%.3f band=%0d fine=%0d slips_after_gear=%0d drops=%0d ring_ppm=%.0f error_code=%0d gear_us=%.3f fine_set_ppm=%.0f",
-                 lock_us, band, value, slips_seen, drops_seen, ppm, dut.error_code, gear_us, ring_ppm());
+        $sformat(details, "lock_time_us=%.3f band=%0d fine=%0d slips_after_gear=%0d drops=%0d ring_ppm=%.0f error_code=%0d gear_us=%.3f fine_set_ppm=%.0f highest_clk250_mhz=%.1f",
+                 lock_us, band, value, slips_seen, drops_seen, ppm, dut.error_code, gear_us, ring_ppm(),
+                 highest_clk250_mhz());
         report(pass, details);
       end
 
@@ -395,17 +454,25 @@ module logic_tb;
         report(pass, details);
       end
 
-      // transmitter stops at event_us: lock must drop, and the sequencer must end in an error
+      // The transmitter holds its last bit from event_us. Lock must drop into LOS, the relock
+      // there must time out in ACQUIRE, and the lane must keep trying instead of stopping.
       "data_stop": begin
+        logic [31:0] events;
+        logic        left_failed;
         wait_lock(event_us);
         pass = locked;
         while (now_us() < event_us + 5.0)
           wait_us(0.1);
         pass = pass && !locked;
-        wait_failed(event_us + 40.0);
-        pass = pass && dut.state == 3'd7 && dut.error_code == 4'd6;
-        $sformat(details, "lock_time_us=%.3f drops=%0d error_code=%0d state=%0d at_us=%.3f",
-                 lock_us, lock_drops, dut.error_code, dut.state, now_us());
+        left_failed = 1'b0;
+        while (now_us() < event_us + 40.0) begin
+          wait_us(0.1);
+          left_failed = left_failed || dut.state == FAILED_STATE;
+        end
+        read_register(EVENTS, events);
+        pass = pass && !left_failed && dut.error_code == 4'd6 && !locked && events[7:0] == 1;
+        $sformat(details, "lock_time_us=%.3f drops=%0d error_code=%0d state=%0d losses=%0d relocks=%0d at_us=%.3f",
+                 lock_us, lock_drops, dut.error_code, dut.state, events[7:0], dut.relocks, now_us());
         report(pass, details);
       end
 
@@ -463,6 +530,7 @@ module logic_tb;
       // every code follows its override and returns to the logic's value
       "overrides": begin
         logic [63:0] trims;
+        logic [7:0]  cdr_fine_before;
         wait_lock(60.0);
         pass = locked;
         trained_band = band;
@@ -491,8 +559,11 @@ module logic_tb;
         write_register(6'd9, 32'd0);
         for (int i = 0; i < 8; i++)
           write_register(6'd10 + 6'(i), 32'd0);
+        // the codes reach the ports a word clock after the logic's values
         repeat (2) @(posedge word_clk);
-        pass = pass && band == dut.search_band && (fine == dut.cdr_fine || fine == dut.search_fine)
+        cdr_fine_before = dut.cdr_fine;
+        @(posedge word_clk);
+        pass = pass && band == dut.search_band && fine == cdr_fine_before
                && mute == dut.cal_mute && trim == dut.cal_trim && band == trained_band;
         $sformat(details, "lock_time_us=%.3f band=%0d fine=%0d mute=%0d ctle1=%0d ctle2=%0d delay=%0d",
                  lock_us, band, fine, mute, ctle1, ctle2, delay);
@@ -506,7 +577,7 @@ module logic_tb;
         pass = locked;
         wait_us(1.0);
         write_register(6'd0, 32'h1);
-        repeat (2) @(posedge word_clk);
+        repeat (3) @(posedge word_clk);
         pass = pass && !locked && dut.state == 3'd0 && !dut.trained && mute;
         restart_us = now_us();
         while (!locked && now_us() < restart_us + 60.0)
@@ -709,6 +780,166 @@ module logic_tb;
         pass = pass && status[2:0] == 3'b010 && above >= 3900 && above <= 4300 && dut.state == 3'd6;
         $sformat(details, "lock_time_us=%.3f inside=%0d above=%0d (%0d,%0d) status=%h",
                  lock_us, clean_errors, above, errors_prev0, errors_prev1, status);
+        report(pass, details);
+      end
+
+      // A restart must train to the band and fine code of a clean start from reset. The second
+      // restart of restart_band and restart_fine lands inside a count of the band search or of
+      // the fine set's 1024-cycle window.
+      "restart_band", "restart_fine", "restart_high", "restart_low": begin
+        logic [3:0] clean_band;
+        logic [7:0] clean_set, clean_fine;
+        real        restart_us, second_us;
+        int         set_difference, fine_difference;
+        wait_lock(LOCK_LIMIT_US);
+        pass = locked_in_time();
+        wait_us(3.0);
+        clean_band = band;
+        clean_set  = fine_set;
+        clean_fine = dut.cdr_level;
+
+        write_register(CONTROL, 32'h1);
+        repeat (2) @(posedge word_clk);
+        restart_us = now_us();
+        second_us = -1.0;
+        if (case_name == "restart_band" || case_name == "restart_fine") begin
+          // the second probe of the band search, or the fine set's 1024-cycle count
+          if (case_name == "restart_band")
+            while (!(dut.frequency.state == 4'd1 && (dut.frequency.have_low || dut.frequency.have_high)
+                     && dut.frequency.gate) && now_us() < restart_us + 30.0)
+              @(posedge word_clk);
+          else
+            while (!(dut.frequency.state == 4'd6 && dut.frequency.window_code == 2'd2 && dut.frequency.gate)
+                   && now_us() < restart_us + 50.0)
+              @(posedge word_clk);
+          wait_us(case_name == "restart_band" ? 1.0 : 6.0);
+          write_register(CONTROL, 32'h1);
+          repeat (2) @(posedge word_clk);
+          second_us = now_us();
+          restart_us = second_us;
+        end
+        while (!locked && now_us() < restart_us + LOCK_LIMIT_US)
+          wait_us(0.1);
+        wait_us(3.0);
+        set_difference  = int'(fine_set) - int'(clean_set);
+        fine_difference = int'(dut.cdr_level) - int'(clean_fine);
+        pass = pass && locked && dut.error_code == 0 && band == clean_band && fine_sets == 2
+               && set_difference <= 2 && set_difference >= -2 && fine_difference <= 2 && fine_difference >= -2;
+        $sformat(details, "lock_time_us=%.3f clean band=%0d fine_set=%0d fine=%0d, after restart band=%0d fine_set=%0d fine=%0d relock_after_restart_us=%.3f second_restart_us=%.3f error_code=%0d",
+                 lock_us, clean_band, clean_set, clean_fine, band, fine_set, dut.cdr_level,
+                 now_us() - 3.0 - restart_us, second_us, dut.error_code);
+        report(pass, details);
+      end
+
+      // The far-end transmitter is off from silent_at_us for silent_us, and the slicers decide on
+      // their own noise at the calibrated trims. The lane must drop into LOS, keep trying on its
+      // own, and lock again with the edge word aligned once the data is back.
+      "signal_loss": begin
+        logic [31:0] events, status;
+        real         back_us;
+        wait_lock(LOCK_LIMIT_US);
+        pass = locked_in_time();
+        while (now_us() < silent_at_us + 5.0)
+          wait_us(0.1);
+        pass = pass && !locked && dut.state != FAILED_STATE;
+        back_us = silent_at_us + silent_us;
+        while (now_us() < back_us)
+          wait_us(0.1);
+        while (!locked && now_us() < back_us + LOCK_LIMIT_US)
+          wait_us(0.1);
+        wait_us(5.0);
+        read_register(EVENTS, events);
+        read_register(STATUS, status);
+        pass = pass && locked && dut.state == LOCKED_STATE && !status[5] && dut.synced && dut.clean_words >= 64
+               && events[7:0] == 1 && dut.trained;
+        $sformat(details, "lock_time_us=%.3f relocked_after_us=%.3f losses=%0d relocks=%0d misaligned=%0d checker_synced=%0d clean_words=%0d error_code=%0d",
+                 lock_us, now_us() - 5.0 - back_us, events[7:0], dut.relocks, status[5], dut.synced,
+                 dut.clean_words, dut.error_code);
+        report(pass, details);
+      end
+
+      // The ring drifts faster after lock until the CDR's fine code comes near its low rail. The
+      // lane must retrain with code 10 and its status bit, lock again in another band with the
+      // edge word aligned, and never change band while locked. The drift stops once the lane
+      // leaves LOCKED, since a true temperature ramp is far slower than this one and would not
+      // move the ring during a training.
+      "fine_drift": begin
+        logic [31:0] events, status;
+        logic [3:0]  clean_band;
+        logic [7:0]  rail_level;
+        real         rail_us;
+        wait_lock(LOCK_LIMIT_US);
+        pass = locked_in_time();
+        wait_us(2.0);
+        clean_band = band;
+        lane.ring.set_drift(drift_ppm_per_us);
+        while (dut.state == LOCKED_STATE && now_us() < 1500.0)
+          @(posedge word_clk);
+        lane.ring.set_drift(0.0);
+        rail_us = now_us();
+        rail_level = dut.cdr_level;
+        pass = pass && dut.error_code == 4'd10 && dut.state == 4'd1 && lock_drops == 1;
+        while (!locked && now_us() < rail_us + LOCK_LIMIT_US)
+          wait_us(0.1);
+        wait_us(5.0);
+        read_register(EVENTS, events);
+        read_register(STATUS, status);
+        pass = pass && locked && !status[5] && status[7] && events[15:8] == 1 && events[7:0] == 0
+               && band != clean_band && fine >= 16 && fine <= 239 && band_moves_locked == 0
+               && dut.error_code == 4'd10;
+        $sformat(details, "lock_time_us=%.3f band=%0d rail_us=%.3f rail_level=%0d ring_drift_ppm=%.0f relocked_after_us=%.3f band=%0d fine=%0d rail_retrains=%0d losses=%0d status=%h band_moves_locked=%0d error_code=%0d",
+                 lock_us, clean_band, rail_us, rail_level, lane.ring.drift_ppm, now_us() - 5.0 - rail_us,
+                 band, fine, events[15:8], events[7:0], status[15:0], band_moves_locked, dut.error_code);
+        report(pass, details);
+      end
+
+      // The reference stops before the first tick.
+      "no_reference": begin
+        wait_failed(100.0);
+        pass = dut.state == FAILED_STATE && dut.error_code == 4'd1 && lock_us < 0.0;
+        $sformat(details, "error_code=%0d state=%0d at_us=%.3f", dut.error_code, dut.state, now_us());
+        report(pass, details);
+      end
+
+      // The frequency counter never answers, as if its crossing had failed.
+      "band_timeout": begin
+        force dut.frequency.count_answer = 1'b0;
+        wait_failed(60.0);
+        release dut.frequency.count_answer;
+        pass = dut.state == FAILED_STATE && dut.error_code == 4'd2 && lock_us < 0.0;
+        $sformat(details, "error_code=%0d state=%0d at_us=%.3f", dut.error_code, dut.state, now_us());
+        report(pass, details);
+      end
+
+      // One transition a word (track_timeout) passes the balance window but never fills a lock
+      // window, and payload (prbs_timeout) never lets the checker synchronise.
+      "track_timeout", "prbs_timeout": begin
+        wait_failed(80.0);
+        pass = dut.state == FAILED_STATE && dut.error_code == (case_name == "track_timeout" ? 4'd8 : 4'd9)
+               && lock_us < 0.0;
+        $sformat(details, "error_code=%0d state=%0d at_us=%.3f", dut.error_code, dut.state, now_us());
+        report(pass, details);
+      end
+
+      // Eight unequal slicer offsets: every trim within one step of the one that cancels its offset.
+      "offset_spread": begin
+        real step, offset, ideal, worst_step;
+        string trims;
+        wait_lock(LOCK_LIMIT_US);
+        pass = locked_in_time() && dut.error_code == 0;
+        step = model_params::value("slicer_trim_step_v");
+        worst_step = 0.0;
+        trims = "";
+        for (int k = 0; k < 8; k++) begin
+          offset = model_params::slicer_offset(k);
+          ideal = -offset / step;
+          if (magnitude(real'($signed(dut.cal_trim[8*k +: 8])) - ideal) > worst_step)
+            worst_step = magnitude(real'($signed(dut.cal_trim[8*k +: 8])) - ideal);
+          $sformat(trims, "%s%s%0d/%.1f", trims, k == 0 ? "" : ",", $signed(dut.cal_trim[8*k +: 8]), ideal);
+        end
+        pass = pass && worst_step <= 1.0;
+        $sformat(details, "lock_time_us=%.3f trims=%s worst_steps=%.2f error_code=%0d",
+                 lock_us, trims, worst_step, dut.error_code);
         report(pass, details);
       end
 

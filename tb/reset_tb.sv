@@ -4,7 +4,7 @@ module reset_tb;
 
   logic        clk250;
   logic        ref_clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n;
   logic [7:0]  dq, eq;
   logic        bus_write;
   logic [5:0]  bus_addr;
@@ -75,6 +75,11 @@ module reset_tb;
   endtask
 
   integer address;
+
+  // Reset falls after time zero, so that the code registers, which rst_n clears itself, see an
+  // edge, as in the other benches.
+  initial
+    #1 rst_n = 1'b0;
 
   initial begin
     dq        = 8'bx;

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -5,6 +6,7 @@ import pytest
 import logic
 
 CASES = Path(__file__).resolve().parent / "cases" / "logic"
+SEQUENCER = Path(__file__).resolve().parents[1] / "rtl" / "sequencer.sv"
 
 
 def text(name):
@@ -65,6 +67,16 @@ def test_ring_places_on_a_known_table():
     assert places["worst"] == pytest.approx(-17771.0, abs=1.0)
     assert places["edge"] == pytest.approx(7163.2, abs=1.0)
     assert places["fold"] == pytest.approx(-21948.3, abs=1.0)
+
+
+def test_places_either_side_of_halfway_and_above_a_middle():
+    table = logic.parse_measure(text("measure.log"))
+    places = logic.ring_places(table)
+    worst = 500.0 * (1 + places["worst"] * 1e-6)
+    assert 500.0 * (1 + places["high"] * 1e-6) == pytest.approx(worst * 0.995, rel=1e-9)
+    assert 500.0 * (1 + places["low"] * 1e-6) == pytest.approx(worst * 1.005, rel=1e-9)
+    # bands 6 and 7 bracket 500 MHz, so the target sits just above band 6's middle code
+    assert 500.0 * (1 + places["above"] * 1e-6) == pytest.approx(table[6, 128] * 1.002, rel=1e-9)
 
 
 def test_ring_places_do_not_depend_on_line_order():
@@ -134,3 +146,73 @@ def test_every_changed_parameter_set_belongs_to_a_case():
     names = [case[0] for case in logic.case_plan(places)]
     assert logic.PARAM_CHANGES
     assert all(name in names for name in logic.PARAM_CHANGES)
+
+
+# RING TABLES OF THE CORNERS
+
+def ring_file(tmp_path):
+    low = [300e6 * 1.06 ** b for b in range(16)]
+    high = [value * 1.1 for value in low]
+    path = tmp_path / "ring.txt"
+    path.write_text("corner tt\n"
+                    f"ring_low_hz {' '.join(f'{v:.7g}' for v in low)}\n"
+                    f"ring_high_hz {' '.join(f'{v:.7g}' for v in high)}  # fine 255\n"
+                    "ring_weight_hz 8 1 2 4 8 16 32 64 128\n"
+                    "slicer_noise_v 0.001\n")
+    return path, low, high
+
+
+def read_ring(path):
+    table = {}
+    for line in path.read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields and fields[0] != "corner":
+            table.setdefault(fields[0], []).append([float(v) for v in fields[1:]])
+    return table
+
+
+def test_scaled_ring_puts_its_ends_on_the_corner(tmp_path):
+    path, low, high = ring_file(tmp_path)
+    scaled = read_ring(logic.scaled_ring(path, tmp_path, "ff", 313e6, 881e6))
+    assert scaled["ring_low_hz"][0][0] == pytest.approx(313e6, rel=1e-6)
+    assert scaled["ring_high_hz"][0][15] == pytest.approx(881e6, rel=1e-6)
+    ratios = [scaled["ring_low_hz"][0][b] / low[b] for b in range(16)]
+    steps = [ratios[b + 1] / ratios[b] for b in range(15)]
+    assert steps == pytest.approx([steps[0]] * 15, rel=1e-6)
+    # the fine weights of band 8 take band 8's factor, and the other lines stay as they were
+    assert scaled["ring_weight_hz"][0][0] == 8
+    assert scaled["ring_weight_hz"][0][8] == pytest.approx(128 * ratios[8], rel=1e-6)
+    assert scaled["slicer_noise_v"] == [[0.001]]
+
+
+def test_scaled_ring_fails_without_a_ring_table(tmp_path):
+    with pytest.raises(logic.BenchError, match="ring table"):
+        logic.scaled_ring(CASES / "params_small.txt", tmp_path, "ss", 298e6, 772e6)
+
+
+def test_every_corner_table_belongs_to_a_case():
+    places = logic.ring_places(logic.parse_measure(text("measure.log")))
+    names = [case[0] for case in logic.case_plan(places)]
+    assert logic.RING_CORNERS
+    assert all(name in names for name in logic.RING_CORNERS)
+
+
+# ERROR CODES
+
+def sequencer_codes():
+    """Error codes of the sequencer, read from its localparams."""
+    source = SEQUENCER.read_text()
+    block = source[source.index("NO_ERROR"):]
+    block = block[:block.index(";")]
+    codes = {name: int(value) for name, value in re.findall(r"(\w+)\s*=\s*4'd(\d+)", block)}
+    assert codes["NO_ERROR"] == 0
+    return {value for name, value in codes.items() if name != "NO_ERROR"}
+
+
+def test_every_error_code_of_the_sequencer_is_driven_by_a_case():
+    places = logic.ring_places(logic.parse_measure(text("measure.log")))
+    names = [case[0] for case in logic.case_plan(places)]
+    codes = sequencer_codes()
+    assert len(codes) >= 10
+    assert set(logic.ERROR_CASES) == codes
+    assert all(logic.ERROR_CASES[code] in names for code in codes)
