@@ -873,11 +873,12 @@ module logic_tb;
         wait_us(2.0);
         clean_band = band;
         lane.ring.set_drift(drift_ppm_per_us);
-        while (dut.state == LOCKED_STATE && now_us() < 1500.0)
+        while (dut.state == LOCKED_STATE && now_us() < 1500.0) begin
+          rail_level = dut.cdr_level;
           @(posedge word_clk);
+        end
         lane.ring.set_drift(0.0);
         rail_us = now_us();
-        rail_level = dut.cdr_level;
         pass = pass && dut.error_code == 4'd10 && dut.state == 4'd1 && lock_drops == 1;
         while (!locked && now_us() < rail_us + LOCK_LIMIT_US)
           wait_us(0.1);
