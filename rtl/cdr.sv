@@ -130,11 +130,12 @@ module cdr #(
   assign transitions_next = transitions + 16'(early_count) + 16'(late_count);
   assign steady_next      = steady_total + 16'(steady_count);
   assign odd_next         = odd_total + 16'(odd_count);
+
   // A lock window also needs fewer than one steady pair in 16 with an odd edge. In lock on the
-  // model none has one, while slicers deciding on noise alone at their calibrated trims give 15 %
-  // or more, and their votes balance and their transitions fill the window.
+  // model at most 1 in 2000 has one, while slicers deciding on noise alone at their calibrated
+  // trims give 15 % or more, and their votes balance and their transitions fill the window.
   assign odd_next_high    = {odd_next, 2'b00} > {2'b00, steady_next};
-  assign odd_next_noisy    = {odd_next, 4'b0000} > {4'b0000, steady_next};
+  assign odd_next_noisy   = {odd_next, 4'b0000} > {4'b0000, steady_next};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -488,6 +488,7 @@ module logic_tb;
         gap = 1'b0;
         pass = pass && !locked && lock_drops > 0;
         wait_lock(event_us + 20.0);
+        pass = pass && locked;
         value = 32'(dut.relocks);
         wait_us(5.0);
         pass = pass && locked && value > 0 && dut.error_code == 0 && dut.trained;
@@ -791,6 +792,7 @@ module logic_tb;
         logic [7:0] clean_set, clean_fine;
         real        restart_us, second_us;
         int         set_difference, fine_difference;
+        logic       relocked;
         wait_lock(LOCK_LIMIT_US);
         pass = locked_in_time();
         wait_us(3.0);
@@ -820,10 +822,11 @@ module logic_tb;
         end
         while (!locked && now_us() < restart_us + LOCK_LIMIT_US)
           wait_us(0.1);
+        relocked = locked;
         wait_us(3.0);
         set_difference  = int'(fine_set) - int'(clean_set);
         fine_difference = int'(dut.cdr_level) - int'(clean_fine);
-        pass = pass && locked && dut.error_code == 0 && band == clean_band && fine_sets == 2
+        pass = pass && relocked && locked && dut.error_code == 0 && band == clean_band && fine_sets == 2
                && set_difference <= 2 && set_difference >= -2 && fine_difference <= 2 && fine_difference >= -2;
         $sformat(details, "lock_time_us=%.3f clean band=%0d fine_set=%0d fine=%0d, after restart band=%0d fine_set=%0d fine=%0d relock_after_restart_us=%.3f second_restart_us=%.3f error_code=%0d",
                  lock_us, clean_band, clean_set, clean_fine, band, fine_set, dut.cdr_level,
@@ -837,6 +840,7 @@ module logic_tb;
       "signal_loss": begin
         logic [31:0] events, status;
         real         back_us;
+        logic        relocked;
         wait_lock(LOCK_LIMIT_US);
         pass = locked_in_time();
         while (now_us() < silent_at_us + 5.0)
@@ -847,10 +851,11 @@ module logic_tb;
           wait_us(0.1);
         while (!locked && now_us() < back_us + LOCK_LIMIT_US)
           wait_us(0.1);
+        relocked = locked;
         wait_us(5.0);
         read_register(EVENTS, events);
         read_register(STATUS, status);
-        pass = pass && locked && dut.state == LOCKED_STATE && !status[5] && dut.synced && dut.clean_words >= 64
+        pass = pass && relocked && locked && dut.state == LOCKED_STATE && !status[5] && dut.synced && dut.clean_words >= 64
                && events[7:0] == 1 && dut.trained;
         $sformat(details, "lock_time_us=%.3f relocked_after_us=%.3f losses=%0d relocks=%0d misaligned=%0d checker_synced=%0d clean_words=%0d error_code=%0d",
                  lock_us, now_us() - 5.0 - back_us, events[7:0], dut.relocks, status[5], dut.synced,
@@ -868,6 +873,7 @@ module logic_tb;
         logic [3:0]  clean_band;
         logic [7:0]  rail_level;
         real         rail_us;
+        logic        relocked;
         wait_lock(LOCK_LIMIT_US);
         pass = locked_in_time();
         wait_us(2.0);
@@ -882,10 +888,11 @@ module logic_tb;
         pass = pass && dut.error_code == 4'd10 && dut.state == 4'd1 && lock_drops == 1;
         while (!locked && now_us() < rail_us + LOCK_LIMIT_US)
           wait_us(0.1);
+        relocked = locked;
         wait_us(5.0);
         read_register(EVENTS, events);
         read_register(STATUS, status);
-        pass = pass && locked && !status[5] && status[7] && events[15:8] == 1 && events[7:0] == 0
+        pass = pass && relocked && locked && !status[5] && status[7] && events[15:8] == 1 && events[7:0] == 0
                && band != clean_band && fine >= 16 && fine <= 239 && band_moves_locked == 0
                && dut.error_code == 4'd10;
         $sformat(details, "lock_time_us=%.3f band=%0d rail_us=%.3f rail_level=%0d ring_drift_ppm=%.0f relocked_after_us=%.3f band=%0d fine=%0d rail_retrains=%0d losses=%0d status=%h band_moves_locked=%0d error_code=%0d",
