@@ -46,13 +46,13 @@ signed from the trained point. `doc/logic.md` describes the training, the scan a
 | Addr | Name | Access | Fields | Reset |
 |---|---|---|---|---|
 | 0 | CONTROL | rw | 0 restart (pulse), 1 PRBS test mode, 2 pattern (0 PRBS7, 1 PRBS31), 3 loopback from the generator, 4 clear error counter (pulse), 5 inject one error in the generator (pulse) | 0 |
-| 1 | STATUS | r | 0 locked, 1 trained, 2 tracking gear, 3 checker in sync, 4 CDR lock window good, 5 edge word misaligned, 6 fine at a rail, 15:8 relocks | 0 |
-| 2 | STATE | r | 2:0 sequencer state | 0 |
+| 1 | STATUS | r | 0 locked, 1 trained, 2 tracking gear, 3 checker in sync, 4 CDR lock window good, 5 edge word misaligned, 6 fine at a rail after the fine set, 7 fine near a rail while locked (since reset or restart), 15:8 relocks after a loss | 0 |
+| 2 | STATE | r | 3:0 sequencer state | 0 |
 | 3 | ERROR_CODE | r | 3:0 error code | 0 |
 | 4 | ERROR_COUNT | r | 31:0 checker errors, saturating | 0 |
 | 5 | LOCK_TIME | r | 15:0 ticks of 1.024 µs from reset to the end of training | 0 |
 | 6 | FREQ_COUNT | r | 15:0 latest ring count at the 1024-cycle scale (target 4096) | 0 |
-| 7 | BAND | rw | 3:0 override value, 31 enable | 8, off |
+| 7 | BAND | rw | 3:0 override value, 31 enable | 4, off |
 | 8 | FINE | rw | 7:0 override value, 31 enable | 128, off |
 | 9 | MUTE | rw | 0 override value, 31 enable | 0, off |
 | 10 to 17 | TRIM_D0 to TRIM_E3 | rw | 7:0 signed override value, 31 enable | 0, off |
@@ -69,6 +69,7 @@ signed from the trained point. `doc/logic.md` describes the training, the scan a
 | 28 | SCAN_DELAY_LATE | r | edge | 0 |
 | 29 | SCAN_ERRORS_PREV0 | r | 20:0 errors of the last point measured whose slicer had decided 0 four UI earlier | 0 |
 | 30 | SCAN_ERRORS_PREV1 | r | 20:0 the same after a decided 1 | 0 |
+| 31 | EVENTS | r | 7:0 losses in LOCKED, 15:8 rail retrains, both saturating and cleared by restart | 0 |
 
 ## Operating conditions
 

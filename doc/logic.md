@@ -3,18 +3,19 @@
 The logic takes the eight data and eight edge bits that the demuxes deliver on `clk250` (ring / 2),
 packs them into 32-bit words, and trains the lane from reset: it picks the ring's band and fine code
 against `ref_clk`, trims the eight slicers, pulls the ring onto the incoming edges with a bang-bang
-loop and confirms the result on PRBS7. Once the lane is locked, a margin scan can measure the
-error-free region around the trained point. The top is `rx_logic` in `rtl/`, one module a file.
+loop and confirms the result on PRBS7. A lane that loses lock later, or whose fine code drifts near
+a rail, trains again on its own. Once the lane is locked, a margin scan can measure the error-free
+region around the trained point. The top is `rx_logic` in `rtl/`, one module a file.
 
 | Module | Clock | Job |
 |---|---|---|
 | `deserializer` | clk250 | 8:32 for data and edges, makes `word_clk` = clk250 / 4 |
-| `freq_acq` | word_clk, ref_clk, clk250 | counts clk250 over a window of ref_clk cycles, band search, secant fine set |
+| `freq_acq` | word_clk, ref_clk, clk250 | counts clk250 over a window of ref_clk cycles, band search from below the target, secant fine set |
 | `divider` | word_clk | sequential signed divider for the fine steps |
 | `offset_cal` | word_clk | successive approximation of the eight trims with the front end muted |
 | `cdr` | word_clk | Alexander phase detector and second-order loop on the fine code, lock and alignment detectors |
 | `prbs` | word_clk | PRBS7 and PRBS31 generator and self-synchronising checker, 32-bit error counter |
-| `sequencer` | word_clk | training steps with their time-outs and error codes, `locked` |
+| `sequencer` | word_clk | training steps with their time-outs and error codes, loss of lock and retraining, `locked` |
 | `margin_scan` | word_clk | steps the data trims and the data-clock delay out from the trained point and counts errors against its own PRBS reference |
 | `registers` | word_clk | host registers and overrides |
 
@@ -48,13 +49,27 @@ flops on `word_clk`, which the deserializer makes from clk250. The word register
 clk250 edge after the fourth byte and `word_clk` rises two clk250 cycles later, so the word domain
 samples it 8 ns from either change.
 
+Every code to the lane (band, fine, CTLE, mute, delay and trims) comes straight from a register of
+its own on `word_clk`. The override muxes, the scan's trim adder and the choice between the fine
+set and the CDR all lie in front of these registers, so a DAC never sees a code settle within a
+word. `rst_n` clears them directly. The word clock is stopped while `rst_n` is low and for several
+ref cycles after it rises, so the registers hold their reset values (band 4, fine 128, mute on,
+CTLE 0, delay 64, trims 0) until the word domain leaves reset. From then on every code reaches the
+lane one word clock after the logic changes it.
+
 Every crossing between the three clocks is in `freq_acq` or in the tick:
 
-- A count request toggles into the ref domain through two flops. The window length is held steady
-  from before the request until the answer, so the ref domain reads it directly.
+- A count request carries a two-bit Gray tag into the ref domain through two flops. It leaves a
+  word clock after the codes for the count change, when they reach the lane. A tag that differs
+  from that of the present window starts a new window, also in the middle of one, and the gate
+  stays low for two ref cycles first, so that the ring counter sees it rise and clears. The window
+  length is held steady from the request until its answer or the next request, so the ref domain
+  reads it directly.
 - The ref domain's window gate reaches the clk250 counter through two flops.
 - The answer toggles back through two flops three ref cycles after the gate falls, when the count
-  has long stopped. The count is read in the word domain, which is synchronous to clk250.
+  has long stopped, and the tag of its window has held since the gate fell. The word domain drops
+  an answer whose tag is not that of its latest request, so every request gets exactly one count
+  of its own. The count is read in the word domain, which is synchronous to clk250.
 - A toggle every 64 ref cycles gives the sequencer a tick of 1.024 µs through two flops, so every
   time-out is timed by the reference and not by the ring, whose frequency is unknown until the
   fine set ends.
@@ -63,22 +78,60 @@ Every crossing between the three clocks is in `freq_acq` or in the tick:
 
 | State | Code | Leaves when | Time-out | Error codes |
 |---|---|---|---|---|
-| RESET | 0 | two ticks (≥ 1.024 µs) for the ring and bias to settle | 4096 word clocks without a tick | 1 no reference |
-| BAND | 1 | the band search has picked a band | 16 ticks | 2 band time-out |
-| FINE | 2 | the fine set and the offset calibration have both finished | 40 ticks | 3 frequency-acquisition time-out, 4 count moved against its step, 5 trim at a rail |
-| ACQUIRE | 3 | a 64-word balance window has a vote in half its words or more and a net vote within ±16 | 16 ticks | 6 acquisition time-out, 7 edge word misaligned |
-| TRACK | 4 | a 128-word lock window is good | 8 ticks | 8 tracking time-out, 7 edge word misaligned |
-| PRBS_SYNC | 5 | checker synchronised and 64 error-free words | 8 ticks | 9 PRBS time-out |
-| LOCKED | 6 | a lock window fails outside a margin scan, which starts a relock in ACQUIRE | none | none (the relock counter in STATUS counts) |
+| RESET | 0 | two ticks (≥ 1.024 µs) for the ring and bias to settle | none | 1 |
+| BAND | 1 | the band search has picked a band | 16 ticks | 1, 2 |
+| FINE | 2 | the fine set and the offset calibration have both finished | 40 ticks | 1, 3, 4, 5 |
+| ACQUIRE | 3 | a 64-word balance window has a vote in half its words or more and a net vote within ±16 | 16 ticks | 1, 6, 7 |
+| TRACK | 4 | a 128-word lock window is good | 8 ticks | 1, 7, 8 |
+| PRBS_SYNC | 5 | checker synchronised and 64 error-free words | 8 ticks | 1, 9 |
+| LOCKED | 6 | a lock window fails outside a margin scan (to LOS), or the CDR's integrator comes within 8 codes of a rail (to BAND) | none | 10 |
 | FAILED | 7 | the host writes restart | none | holds the code |
+| LOS | 8 | 4 ticks after it was entered, for a relock in ACQUIRE or a new training in BAND, in turn | none | 1 |
 
-The first window that ends in a state began before it and is skipped.
+The first window that ends in a state began before it and is skipped. A failure sends a lane that
+has not been trained yet (STATUS bit 1) to FAILED, where it waits for the host. A trained lane goes
+to LOS instead and keeps trying on its own. ERROR_CODE keeps the code of the last failure until a
+restart, also once the lane has locked again.
 
-**Band search.** Four counts of 128 ref cycles at fine code 128 run a binary search over the 16 bands.
-The search ends with the two bands that bracket the target, both measured (the last kept and the last
-dropped trial), and the one whose count is nearer the target is taken. The target is 4096 counts at
-the 1024-cycle scale, four clk250 cycles a ref cycle. At the ends of the range the missing band is
-estimated 1/16 away.
+| Code | Cause |
+|---|---|
+| 1 | no reference: 4096 word clocks without a tick, in any state but LOCKED and FAILED |
+| 2 | band time-out |
+| 3 | frequency-acquisition time-out, where a ring that cannot reach the target ends with the fine code at a rail |
+| 4 | a count moved against its step (folded fine table) |
+| 5 | a trim at a rail |
+| 6 | acquisition time-out |
+| 7 | edge word misaligned |
+| 8 | tracking time-out |
+| 9 | PRBS time-out |
+| 10 | fine code within 8 codes of a rail while locked, which starts a new training |
+
+**Band search.** Bands are counted at fine code 128 over 128 ref cycles each, upwards from band 4,
+which lies below the target at every corner (395 and 424 MHz on the ss and ff tables of the logic
+bench). The target is 4096 counts at the 1024-cycle scale,
+four clk250 cycles a ref cycle. After a count below the target the search moves up by as many bands
+as that count shows must still lie below it, given that no band step exceeds 8 %. A count C allows
+j steps while C × 1.08^j ≤ 4096, and at least one step is taken. The steepest step is 6.9 % on the
+typical table and 7.2 % on the ff table of the logic bench. The first count above the target ends
+the climb, and if the band just below it has not been counted, the search steps down one band at a
+time. It ends with two adjacent bands that bracket the target, both measured, and the one whose
+count is nearer the target is taken. At the ends of the range the missing band is estimated 1/16
+away. On the typical table the search counts bands 4, 6, 7 and 8, as many counts as the binary
+search it replaces.
+
+**Clock range.** The flow times clk250 at 250 MHz, and that is the lock point itself, so no search
+can keep clk250 at or below the timed frequency. The band above the target must be counted to
+bracket it, and the transmitter may run 300 ppm fast. The search instead never counts more than one
+band above the target, and the fine set steps from there towards the target, so clk250 stays
+below 250 MHz × 1.08 = 270 MHz against the nominal reference. The binary search that this replaces
+started at band 8 and then counted band 4 or 12, four band steps away. Evaluated on the measured
+ring table of the bench's ss copy (not simulated with the old logic), it would have counted band 12
+at 313 MHz of clk250, and on the ff copy it would have started at 274 MHz.
+The logic bench shows the bound on the model (cases search_ss and search_ff), but only the flow
+can show that the logic works at 270 MHz. It would need to time clk250 at 3.70 ns, or hold at least
+0.30 ns of setup slack at 4 ns at the slow corner. The routed logic of the CI run of 86c96d5 had
+0.479 ns there, about 284 MHz, and the design of this change has not been through the flow. A host
+that overrides the band can still take the ring anywhere.
 
 **Fine set.** The first step uses a slope taken from the two bracketing counts (a fine range is about
 1.5 band steps). A 256-cycle count then gives the secant slope over codes 128 and the new code, and
@@ -91,17 +144,22 @@ step by more than the count noise (24 counts after the 256-cycle count, 12 after
 at the 1024-cycle scale) stops the fine set with code 4. This is how a folded fine table shows.
 
 **Offset calibration** runs during the fine set. It mutes the CTLE, waits 16 words, then decides each
-of the eight trim bits from MSB down on all slicers at once, 4 words of settling and 4 words of votes
-a bit (8 samples of a slicer a word, 32 a step). Data slicer k gives bits k and k+4 of every byte,
-edge slicer k the same bits of the edge word. A slicer that reads one in at least 16 of 32 samples
-has its threshold below zero, so the trial bit stays. A trim that ends at -128 or +127 fails the
-calibration with code 5.
+of the eight trim bits from MSB down on all slicers at once, 5 words of settling (one of them for
+the trim's output register) and 4 words of votes a bit (8 samples of a slicer a word, 32 a step).
+Data slicer k gives bits k and k+4 of every byte, edge slicer k the same bits of the edge word. A
+slicer that reads one in at least 16 of 32 samples has its threshold below zero, so the trial bit
+stays. The search thus ends on the last code whose threshold lies below zero, up to a step short of
+the ideal. Two more votes, at that code and at the one above, keep the code above when their counts
+of ones sum to more than 32, which happens exactly when its threshold lies nearer zero, whatever the
+slicer noise. A trim that ends at -128 or +127 fails the calibration with code 5.
 
 **CDR.** For each pair of data bits with a transition, the edge bit equal to the earlier data bit
 means the edge clock came early, and the fine code goes down. The majority of the 32 pairs of a word
 gives a vote of -1, 0 or +1, and the fine code is the integrator (8 integer and 8 fraction bits) plus
-the proportional step times the vote. The fine code moves two word clocks after the word register
-loads, which is less than three word clocks after the earliest bit of the word was sampled.
+the proportional step times the vote. A first-order sigma-delta adds the integrator's fraction as a
+carry, so that the code's average follows the integrator between codes. The fine code reaches the
+ring three word clocks after the word register loads (two in the loop and one in the code's output
+register), which is less than four word clocks after the earliest bit of the word was sampled.
 
 | Gear | Proportional | Integral | Phase step a word |
 |---|---|---|---|
@@ -124,17 +182,51 @@ from the same divider state. With the edge word four bits late, each edge bit is
 pairs (no transition) whose edge bit differs from the data around it. On the model none of them
 did in lock and about 5 % before lock with aligned words, against 50 % (1026 of 2032 in a window)
 with the edge word four bits late. If more than a quarter of the steady pairs in a lock window
-disagree, the sequencer stops with code 7 instead of letting the loop wander.
+disagree, training stops with code 7 instead of letting the loop wander.
+
+A good lock window also needs fewer than one steady pair in 16 with an odd edge bit. Slicers that
+decide on noise alone at their calibrated trims look much like data to the rest of the window. In
+the signal_loss case they gave 15 to 41 % odd pairs, balanced votes and 1700 or more transitions a
+window, and without this limit the lane stayed locked through 100 µs of silence.
 
 ## Lock in data mode
 
 During training, `locked` rises when the sequencer reaches LOCKED, which needs the tracking gear, the
 checker in sync on PRBS7 and the last 64 words error-free. After that the host may send payload, so
 in LOCKED `locked` follows the CDR's own lock window and not the checker. A lock window of 128 words
-is good when it holds at least 256 transitions, the sum of the votes stays within ±32 and the edge
-word is aligned. A bad window starts a relock through ACQUIRE and TRACK that skips the PRBS step. In
-the PRBS test mode (CONTROL bit 1), `locked` also needs the checker in sync and 64 error-free words,
-and the training ends on the pattern selected in CONTROL bit 2.
+is good when it holds at least 256 transitions, the sum of the votes stays within ±32 and fewer than
+one steady pair in 16 has an odd edge bit. A bad window is a loss (below). In the PRBS test mode
+(CONTROL bit 1), `locked` also needs the checker in sync and 64 error-free words, and the training
+ends on the pattern selected in CONTROL bit 2.
+
+## Loss of lock
+
+A failed lock window in LOCKED counts a loss in EVENTS and goes to LOS, and `locked` falls. The CDR
+stops, so the fine code holds. Attempts to lock again start 4 ticks after LOS is entered and 4 ticks
+after every attempt that failed. They alternate between a relock on the codes held (ACQUIRE and
+TRACK, counted as a relock in STATUS) and a new training from the band search, with a new offset
+calibration. Both skip the PRBS step, since the lane is trained, so the lane can lock again on
+payload. The attempts go on until one locks, without a host write. A failed attempt leaves its code
+in ERROR_CODE and returns to LOS. A short gap is usually over by the first relock, which locked
+4.1 µs after the data's return in the data_gap case. A longer loss ends in one of the trainings,
+which take about 36 µs each.
+
+The state cannot yet tell a lost signal from a lost lock. A stopped transmitter, a gap in the data
+and a cycle slip all show as a failed lock window. An amplitude signal detect on the planned monitor
+slicer is needed to tell them apart, and until then a host that sees LOS cannot know whether the
+line is dead.
+
+## Fine code near a rail
+
+While locked, the ring drifts with temperature and supply (note "Ring fine range against
+temperature") and the CDR follows with the fine code. The band never changes while locked,
+because a band change steps the ring 1.5 to 2.7 UI within three words and the words would lock
+again shifted. When the integer part of the CDR's integrator comes within 8 codes of either rail
+in LOCKED, the sequencer instead sets STATUS bit 7 and error code 10, counts a rail retrain in
+EVENTS and starts a new training from the band search, which picks the band for the drifted ring.
+The new lock must pass the alignment check of TRACK before `locked` returns. A fresh training leaves
+the fine code far from the 8 codes: every lock of the logic bench was 45 codes or more from either
+rail.
 
 ## Registers
 
@@ -144,13 +236,13 @@ override value in [7:0], the code on the port in [23:16] and the enable in bit 3
 | Addr | Name | Access | Fields | Reset |
 |---|---|---|---|---|
 | 0 | CONTROL | rw | 0 restart (pulse), 1 PRBS test mode, 2 pattern (0 PRBS7, 1 PRBS31), 3 loopback from the generator, 4 clear error counter (pulse), 5 inject one error in the generator (pulse) | 0 |
-| 1 | STATUS | r | 0 locked, 1 trained, 2 tracking gear, 3 checker in sync, 4 CDR lock window good, 5 edge word misaligned, 6 fine at a rail, 15:8 relocks | 0 |
-| 2 | STATE | r | 2:0 sequencer state | 0 |
+| 1 | STATUS | r | 0 locked, 1 trained, 2 tracking gear, 3 checker in sync, 4 CDR lock window good, 5 edge word misaligned, 6 fine at a rail after the fine set, 7 fine near a rail while locked (since reset or restart), 15:8 relocks after a loss | 0 |
+| 2 | STATE | r | 3:0 sequencer state | 0 |
 | 3 | ERROR_CODE | r | 3:0 error code | 0 |
 | 4 | ERROR_COUNT | r | 31:0 checker errors, saturating | 0 |
 | 5 | LOCK_TIME | r | 15:0 ticks of 1.024 µs from reset to the end of training | 0 |
 | 6 | FREQ_COUNT | r | 15:0 latest ring count at the 1024-cycle scale (target 4096) | 0 |
-| 7 | BAND | rw | 3:0 override value, 31 enable | 8, off |
+| 7 | BAND | rw | 3:0 override value, 31 enable | 4, off |
 | 8 | FINE | rw | 7:0 override value, 31 enable | 128, off |
 | 9 | MUTE | rw | 0 override value, 31 enable | 0, off |
 | 10 to 17 | TRIM_D0 to TRIM_E3 | rw | 7:0 signed override value, 31 enable | 0, off |
@@ -167,6 +259,7 @@ override value in [7:0], the code on the port in [23:16] and the enable in bit 3
 | 28 | SCAN_DELAY_LATE | r | edge | 0 |
 | 29 | SCAN_ERRORS_PREV0 | r | 20:0 errors of the last point measured whose slicer had decided 0 four UI earlier | 0 |
 | 30 | SCAN_ERRORS_PREV1 | r | 20:0 the same after a decided 1 | 0 |
+| 31 | EVENTS | r | 7:0 losses in LOCKED, 15:8 rail retrains, both saturating and cleared by restart | 0 |
 
 The CTLE and delay codes have no logic-driven value, so their registers are the codes themselves.
 The logic keeps running under an override, and a released code returns to the logic's own value.
@@ -230,7 +323,7 @@ codes on the ports.
 
 | Error code | Cause |
 |---|---|
-| 1 | started outside LOCKED, or the sequencer left LOCKED during the scan (restart) |
+| 1 | started outside LOCKED, or the sequencer left LOCKED during the scan (restart, fine code near a rail) |
 | 2 | SCAN_WORDS is 0, or the point lies outside the trim reach |
 | 3 | lock lost: no load of the reference at the trained point within 4095 words |
 
@@ -254,7 +347,7 @@ loop's reaction to the errors it causes:
   point, waits 64 words for the loop to pull in, and loads the reference again. A point without
   errors cannot have slipped, so the walk goes straight on.
 - The lock windows see the scan's errors. The sequencer ignores them while the scan is busy and
-  skips the first window after it, so the scan never starts a relock and `locked` stays high.
+  skips the first window after it, so the scan never counts as a loss and `locked` stays high.
 - The checker sees the same errors and counts them in ERROR_COUNT. In the PRBS test mode `locked`
   therefore drops during the scan.
 - The host must hold DELAY, the trims, SCAN_WORDS and SCAN_POINT steady while the scan is busy,
@@ -271,20 +364,25 @@ loop's reaction to the errors it causes:
 `benches/logic.py` (the signoff bench `logic`) first runs the `measure` case, which reads the
 model's ring at fine codes 64 and 128 in every band through the overrides. It then moves the bench
 reference, and the transmitter with it, so that the target sits where a case needs it relative to
-the model's bands: halfway between two band middles for the worst first fine step, 0.5 % below a
-band's middle code, or 1 % below the middle of a folded table. It prints `failures`, `cases`,
+the model's bands: halfway between two band middles for the worst first fine step, 0.5 % either
+side of that point, 0.5 % below a band's middle code, 0.2 % above one, or 1 % below the middle of a
+folded table. For search_ss and search_ff it runs the `measure` case again on copies of the
+parameter file whose ring tables, fine weights included, are scaled band by band in a geometric
+series. The scaling puts band 0 at fine 0 and band 15 at fine 255 on the lowest and highest ring of
+the corner, 298 and 772 MHz for ss and 313 and 881 MHz for ff. It prints `failures`, `cases`,
 `reset_unknowns` and `reset_checked_bits`, lists every miss on stderr, and fails on any unparsed line
-or crash.
+or crash. Every error code of the sequencer has a case that drives it, which a unit test of
+`tests/` holds against the codes in `rtl/sequencer.sv`.
 
 | Case | Set-up | Passes when |
 |---|---|---|
-| lock_0, lock_p300, lock_m300 | target halfway between two band middles, transmitter 0, +300, -300 ppm | locked within 60 µs, no slip after the gear change, no drop, ring within 150 ppm of the transmitter, fine code 16 to 239, error code 0 |
+| lock_0, lock_p300, lock_m300 | target halfway between two band middles, transmitter 0, +300, -300 ppm | locked within 60 µs of reset, no slip after the gear change, no drop, ring within 150 ppm of the transmitter, fine code 16 to 239, error code 0, clk250 at most 270 MHz before lock |
 | band_edge | target 0.5 % below a band's middle code | as above, the fine code 16 codes or more from either rail |
 | overshoot_p700, overshoot_m700 | reference at nominal, transmitter +700 and -700 ppm against it (the fine set's 400 ppm allowance plus the transmitter's 300) and half a UI off | as lock_0 |
 | offset_rail | slicer data 2 offset by 400 mV | FAILED with code 5, never locked |
 | cannot_reach | band bits 3 and 2 stuck at zero between logic and model | FAILED with code 3 |
 | relock_step | transmitter phase steps by 0.5 UI at 70 µs | locked before, locked 10 µs after and 5 µs later, error code 0 |
-| data_stop | transmitter stops at 70 µs | locked before, dropped within 5 µs, FAILED with code 6 |
+| data_stop | transmitter holds its last bit from 70 µs | locked before, dropped within 5 µs, never in FAILED over the next 40 µs, the relock's code 6 in ERROR_CODE, one loss in EVENTS |
 | data_gap | dq and eq held low for 5 µs from 70 µs | lock dropped, relocked in data mode within 20 µs and held 5 µs more, error code 0 |
 | prbs7_errors, prbs31_errors | PRBS test mode, 10 bit errors on dq, then 7 from the generator in loopback | exactly 10, then exactly 7 errors counted |
 | overrides | every code overridden after lock, then released | ports and read-back follow the overrides, released codes return to the logic's values |
@@ -297,6 +395,21 @@ or crash.
 | scan_point | transmitter -300 ppm, point mode | no error at the trained point, every one counted after a decided 0 at the top of the trim reach (4123 to 4133 in 8192 bits of PRBS7), the point's codes on the ports, a point out of reach refused with code 2 |
 | scan_prbs31 | PRBS test mode on PRBS31, point mode | no error at the trained point, 3900 to 4300 of 8192 bits counted at the top of the trim reach |
 | scan_hysteresis | as scan_eye, on a copy of the parameter file with `slicer_hysteresis_v` at 8 mV | as scan_eye |
+| restart_band, restart_fine | reference at nominal, restart after lock, then a second restart 1 µs into a band-search count (restart_band) or 6 µs into the fine set's 1024-cycle count (restart_fine) | locked within 60 µs of the last restart, error code 0, the band of the clean start from reset, and its fine-set code and locked fine code within 2 codes |
+| restart_high, restart_low | target 0.5 % below and above halfway between two band middles, so high in the lower band and low in the upper one, restart after lock | as restart_band |
+| signal_loss | the model's transmitter silent from 50 µs for 100 µs, the slicers deciding on their own noise at the calibrated trims | locked before, not locked 5 µs into the silence and never in FAILED, locked within 60 µs of the data's return with the edge word aligned, the checker in sync with 64 clean words, one loss in EVENTS |
+| fine_drift | target halfway between two band middles, the model's ring drifting 30 ppm/µs faster from 2 µs after lock until the lane leaves LOCKED | code 10 and a new training when the fine code nears its low rail, one drop, locked again within 60 µs in another band with the edge word aligned, STATUS bit 7, one rail retrain and no loss in EVENTS, no band change while locked |
+| no_reference | the reference stops 0.5 µs after time zero, before the first tick | FAILED with code 1, never locked |
+| band_timeout | the counter's answer forced low in `freq_acq`, as a failed crossing | FAILED with code 2 |
+| track_timeout | the transmitter sends 32 ones and 32 zeros, one transition a word | FAILED with code 8, never locked |
+| prbs_timeout | the transmitter sends payload from reset | FAILED with code 9, never locked |
+| offset_spread | slicer offsets 40, -35, 22, -8, 3, -40, 31 and -17 mV (data 0 to 3, edge 0 to 3) | every trim within one trim step of the one that cancels its offset, locked within 60 µs, error code 0 |
+| search_ss, search_ff | ring tables of the ss and ff corners, target 0.2 % above a band's middle code, so that the search counts a whole band step above it | as lock_0 |
+
+The restart cases run away from halfway between two band middles, because there the pick between
+the two bands depends on a count's last bit, and either band is right. fine_drift stops the drift
+when the lane leaves LOCKED, since a true temperature ramp is some four orders slower than this one
+and would not move the ring during a training.
 
 **Model eye for scan_eye.** Before the scan, the bench reads the four data-slicer inputs from the
 model for 1024 words at the trained point, without the slicer noise. Each sample is classed by its
@@ -334,95 +447,112 @@ the lock figures alone.
 
 ## Results on the model
 
-Both runs below use the lane model with the typical parameter set `model/params_tt.txt` as it stood
-when they were made (the hand-written placeholder, CTLE 4 and 4), with the reference and the
-transmitter seeds at their defaults.
+The figures below come from the logic bench and the training harness at commit 3f76097 on branch
+h-logic13, on the fitted typical set `model/params_tt.txt` (CTLE 6 and 0) with the seeds at their
+defaults.
 
-`build/logic/train/Vtrain +params=model/params_tt.txt +ctle1=4 +ctle2=4 +tx_ppm=P +limit_us=60`
-locked at 37.06 µs for P = 0, +300 and -300. Over 36 runs with the transmitter phase at 0, 0.3, 0.6
-and 0.9 UI and the reference phase at 0, 5 and 11 ns, every run locked, between 37.06 and 37.07 µs,
-against the 60 µs limit. In the trace of the run at 0 ppm (rows every 0.1 µs) the band search
-runs from 2.3 to 11.0 µs, the fine set to 33.7 µs, the acquisition to 35.0 µs, and tracking and the
-PRBS step take the last 2 µs.
+`build/logic/train/Vtrain +params=model/params_tt.txt +ctle1=6 +ctle2=0 +tx_seed=1 +limit_us=100`, at
++300 and -300 ppm and the reference phase at 0, 4, 8 and 12 ns (the cases of the training module),
+locked in every run, between 36.07 and 38.13 µs against the 60 µs limit. The two runs at 38.13 µs
+(-300 ppm, 0 and 4 ns) needed one window more after the fine set (note "CDR integrator stuck
+at a code boundary").
 
-`python3 benches/logic.py` (also `signoff sim signoff/lane.toml logic`) passed all 18 cases:
+`python3 benches/logic.py` passed all 36 cases:
 
 | Case | Result |
 |---|---|
-| lock_0 | locked at 37.27 µs, band 7, fine 52, no slip, ring +4 ppm from the transmitter, fine set -267 ppm |
-| lock_p300 | locked at 39.33 µs, fine 53, no slip, +18 ppm, fine set -567 ppm |
-| lock_m300 | locked at 37.27 µs, fine 51, no slip, -2 ppm, fine set +33 ppm |
-| band_edge | locked at 36.69 µs, fine 115, fine set +106 ppm |
-| overshoot_p700 | locked at 37.06 µs, fine 76, no slip, fine set -710 ppm |
-| overshoot_m700 | locked at 37.06 µs, fine 73, no slip, fine set +690 ppm |
-| offset_rail | code 5 at 12.2 µs |
-| cannot_reach | code 3 at 51.4 µs, fine at 255 |
-| relock_step | locked at 37.06 µs, held through the step with no relock |
-| data_stop | lock dropped after the stop, code 6 at 88.3 µs |
-| data_gap | lock dropped in the gap, relocked at 78.0 µs (3 µs after the gap), error code 0 |
+| lock_0 | locked at 36.17 µs, band 8, fine 46, no slip, ring -14 ppm from the transmitter, fine set -115 ppm, clk250 at most 257.5 MHz |
+| lock_p300 | locked at 36.17 µs, fine 49, no slip, +8 ppm, fine set -415 ppm, 257.5 MHz |
+| lock_m300 | locked at 38.23 µs, fine 46, no slip, -7 ppm, fine set +185 ppm, 257.5 MHz |
+| band_edge | locked at 33.31 µs, fine 115, fine set +135 ppm, 251.3 MHz |
+| overshoot_p700 | locked at 38.13 µs, fine 59, no slip, fine set -757 ppm, 256.5 MHz |
+| overshoot_m700 | locked at 40.18 µs, fine 54, no slip, fine set +643 ppm, 256.5 MHz |
+| offset_rail | code 5 at 13.0 µs |
+| cannot_reach | code 3 at 51.4 µs, band 15, fine 255 |
+| relock_step | locked at 36.08 µs, held through the step with no relock |
+| data_stop | lock dropped after the stop, the relock ended with code 6, and at 110.1 µs the lane was in the fine set of a new training, one loss and one relock counted |
+| data_gap | lock dropped in the gap, relocked at 79.1 µs (4.1 µs after the gap), error code 0 |
 | prbs7_errors, prbs31_errors | 10 of 10 and 7 of 7 |
 | overrides | pass |
-| restart | locked again 35.8 µs after the restart, LOCK_TIME read 35 ticks |
-| edge_late | code 7 at 37.1 µs |
-| fine_fold | code 4 at 15.8 µs |
+| restart | locked again 36.8 µs after the restart, LOCK_TIME read 36 ticks |
+| edge_late | code 7 at 36.1 µs |
+| fine_fold | code 4 at 13.9 µs |
 | payload_lock | no drop in data mode, dropped in the test mode |
+| restart_band | band 8, fine-set code 57 and fine code 57 both from reset and after the restarts, the second restart at 44.6 µs, locked 36.5 µs after it |
+| restart_fine | the same codes, the second restart at 61.7 µs, locked 35.9 µs after it |
+| restart_high | band 7, fine-set code 198 from reset and 199 after the restart, fine code 198 both times, locked 37.0 µs after the restart |
+| restart_low | band 8, fine-set code and fine code 60 both times, locked 36.9 µs after the restart |
+| signal_loss | locked 31.4 µs after the data returned, edge word aligned, checker in sync with 127 clean words, one loss and three relocks counted, code 7 left by the last failed attempt |
+| fine_drift | code 10 at 537.2 µs with the ring 14 968 ppm faster than at lock, locked again 34.0 µs later in band 7 at fine 171, no loss, no band change while locked |
+| no_reference | code 1 at 81.9 µs, 4096 word clocks at band 4 |
+| band_timeout | code 2 at 18.7 µs |
+| track_timeout | code 8 at 43.3 µs |
+| prbs_timeout | code 9 at 44.3 µs |
+| offset_spread | trims -18, 16, -10, 3, -1, 18, -14 and 8 against ideals of -18.1, 15.9, -10.0, 3.6, -1.4, 18.1, -14.0 and 7.7, at worst 0.63 steps |
+| search_ss | locked at 35.88 µs in band 8 at fine 135, clk250 at most 264.2 MHz |
+| search_ff | locked at 36.64 µs in band 6 at fine 134, clk250 at most 265.4 MHz |
 | reset test | 0 unknown of 2363 bits |
 
 The fine-set figure is the ring at the fine set's last code against the transmitter. Without the
-transmitter's offset, the fine set left the ring between 267 ppm below and 106 ppm above its target
+transmitter's offset, the fine set left the ring between 177 ppm below and 135 ppm above its target
 in these runs, inside the 400 ppm that the acquisition gear is sized for.
 
-Two scratch copies showed that the cases see the failures they were written for. With the plan
-from before the design review (an acquisition step of 10 codes, about 0.1 UI, and the fine set
-ending on its 256-cycle count), the bench failed overshoot_p700 alone: the fine set left 1066 ppm
-and the loop slipped one cycle after the gear change. With the band pick forced to the lower band,
-band_edge failed with the fine code at 255 and code 3 (and fine_fold, whose target placement assumes
-the nearer band).
+Two scratch copies of this design showed that the new cases see the failures they were written for.
+With the old window handling put back into `freq_acq` (a request inside a window only reloads its
+length, and answers carry no tag), restart, restart_band, restart_fine, restart_high and restart_low
+all failed. The merged first count put band 4 above the target, the search stepped down to band 3,
+and training ended with code 3. With the planted fault `tests/faults/cdr_pd_swapped.patch` applied,
+the bench failed 28 of its 36 cases, every case that needs lock.
 
-With the planted fault `tests/faults/cdr_pd_swapped.patch` applied to a copy of the tree and
-`make logic` run there, the same bench failed 14 of its 18 cases (every case that needs lock). The
-loop slipped 1 to 36 cycles after the gear change, and training ended in the PRBS time-out (code 9).
-With the five scan cases added, the bench on the faulty copy failed 19 of 23 cases, the scan cases
-among them with the scan refused (code 1) since the lane never locked.
+Earlier scratch copies of the design before the review of the built lane showed the same for the
+older cases. With the plan from before the first design review (an acquisition step of 10 codes,
+about 0.1 UI, and the fine set ending on its 256-cycle count), the bench failed overshoot_p700
+alone, since the fine set left 1066 ppm and the loop slipped one cycle after the gear change. With
+the band pick forced to the lower band, band_edge failed with the fine code at 255 and code 3 (and
+fine_fold, whose target placement assumes the nearer band).
 
 ### Margin scan on the model
 
 These runs use the fitted typical set `model/params_tt.txt` (CTLE 6 and 0) with the seeds at their
-defaults. `make scan-tt` runs the training harness with `+scan_grid`. Its walk took 579 µs of
-simulated time at 256 words a point and 14.6 s of CPU (15.9 s for the run, of which 1.3 s to lock).
-The grid of 2016 points, in steps of 4 over trim offsets -124 to 124 and delay codes 0 to 124, took
-339 s of CPU, and 184 of its points were error-free.
+defaults. `make scan-tt` runs the training harness with `+scan_grid`. The walk of the table below
+comes from the training harness with `+scan=1` at commit 3f76097. It took 579 µs of simulated time
+at 256 words a point.
 
 | Direction | After a 0 | After a 1 | Average |
 |---|---|---|---|
-| Trim high (steps) | 29 | 34 | 31.5 |
-| Trim low (steps) | -30 | -28 | -29.0 |
-| Delay early (codes) | | | -32.0 |
+| Trim high (steps) | 28 | 34 | 31.0 |
+| Trim low (steps) | -32 | -29 | -30.5 |
+| Delay early (codes) | | | -31.0 |
 | Delay late (codes) | | | 32.0 |
 
 With 2.2 mV a trim step and the delay table of the parameter set, the error-free region reaches
-about 69 mV up and 64 mV down, 0.41 UI early and 0.40 UI late of the trained point. The harness
-prints the class edges of the trims only. The grid agrees with the walk: at the trained delay
-its error-free trim offsets run from -28 to 28, and at the calibrated trims its error-free delay
-codes run from 32 to 96.
+about 68 mV up and 67 mV down, 0.40 UI early and 0.41 UI late of the trained point. The harness
+prints the class edges of the trims only.
 
-`signoff sim signoff/lane.toml logic` passed all 23 cases in about 90 s. The scan cases read:
+The grid was not run again after the code registers and the CDR's sigma-delta. On the design before
+them, the grid of 2016 points, in steps of 4 over trim offsets -124 to 124 and delay codes 0 to 124,
+took 339 s of CPU, and 184 of its points were error-free. It agreed with the walk of that design
+(trim edges 29 and 34 up, -30 and -28 down, delay edges -32 and 32): at the trained delay its
+error-free trim offsets ran from -28 to 28, and at the calibrated trims its error-free delay codes
+ran from 32 to 96.
+
+The scan cases of the logic bench at commit 3f76097 read:
 
 | Case | Result |
 |---|---|
-| scan_eye | scan 575 µs, class edges against the eye: high 29, 34 (eye 29, 34), low -31, -28 (-31, -28), early -32, -32 (-31, -31), late 31, 30 (30, 30), largest difference 1 |
-| scan_reset | codes at reset values, results cleared, locked again 35.5 µs after the reset |
-| scan_point | 0 and 0 errors at the trained point, 4132 and 0 at trim offset 127 |
-| scan_prbs31 | 0 errors at the trained point, 4115 of 8192 bits at trim offset 127 |
-| scan_hysteresis | scan 622 µs, high 25, 39 (eye 26, 38), low -34, -24 (-35, -24), early -31, -30 (-29, -30), late 31, 31 (31, 30), largest difference 2 |
+| scan_eye | scan 568 µs, class edges against the eye: high 29, 33 (eye 29, 34), low -32, -29 (-32, -29), early -31, -31 (-30, -30), late 31, 31 (30, 31), largest difference 1 |
+| scan_reset | codes at reset values, results cleared, locked again 36.1 µs after the reset |
+| scan_point | 0 and 0 errors at the trained point, 4128 and 0 at trim offset 127 |
+| scan_prbs31 | 0 errors at the trained point, 4083 of 8192 bits at trim offset 127 |
+| scan_hysteresis | scan 609 µs, high 25, 37 (eye 25, 37), low -36, -25 (-35, -25), early -29, -30 (-29, -29), late 29, 29 (30, 29), largest difference 1 |
 
-With 8 mV of hysteresis the trim classes spread by 14 and 10 steps, while their averages (32.0 and
--29.0) stay within half a step of those of the tt set (31.5 and -29.5).
+With 8 mV of hysteresis the trim classes spread by 12 and 11 steps, while their averages (31.0 and
+-30.5) equal those of scan_eye.
 
-Four more runs of scan_eye by hand (noise seeds 2 to 4, the transmitter at ±300 ppm and half a UI,
-the reference 5 ns later) gave largest differences of 1, 2, 1 and 1. Before the integrator skipped
-the scan's error words, the grid lost lock at trim offset -60 and delay code 16, the fifth point of
-that row outside the eye.
+Four more runs of scan_eye on the design before the code registers (noise seeds 2 to 4, the
+transmitter at ±300 ppm and half a UI, the reference 5 ns later) gave largest differences of 1, 2, 1
+and 1. Before the integrator skipped the scan's error words, the grid lost lock at trim offset -60
+and delay code 16, the fifth point of that row outside the eye.
 
 ## Synthesis
 
@@ -430,12 +560,19 @@ that row outside the eye.
 into `build/logic/synth/`. The script asserts that no latch is left before mapping and that no
 generic cell is left after it, and runs `check -assert`.
 
-| Figure | Value |
-|---|---|
-| Cells | 8935 |
-| Flip-flops | 1346 (1291 dfrtp, 55 dfstp) |
-| Area | 82 372 µm² |
-| Latches | 0 |
+| Figure | Before this change (eb8100f) | At 3f76097 |
+|---|---|---|
+| Cells | 8962 | 10 597 |
+| Flip-flops | 1363 (1308 dfrtp, 55 dfstp) | 1609 (1541 dfrtp, 68 dfstp) |
+| Area | 82 279 µm² | 96 539 µm² |
+| Latches | 0 | 0 |
+
+The change added 1635 cells and 14 260 µm². Of its 246 flip-flops, 90 are the registers of the
+codes to the lane, 114 hold the offset calibration's search results and their counts of ones for
+the rounding votes, and the rest are the tags of `freq_acq`, the sequencer's loss and rail counters
+and the CDR's sigma-delta. Most of the other cells are the rounding adders of the eight trims and
+the fifteen limits of the band search. The flow has not been run on this design, so the routed
+timing of the new registers is not known.
 
 The margin scan added 2333 cells and 19 561 µm² to the 6602 cells and 62 810 µm² of the logic
 without it. Most of it is in the 231 new flip-flops, the two population counts of the 32-bit error
