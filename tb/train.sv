@@ -38,6 +38,15 @@ module train;
     forever #8000 ref_clk = ~ref_clk;
   end
 
+  // CLOCK CEILING
+  // The codes change on the word clock, so the ring's frequency read at every clk250 edge
+  // covers every code that the logic drove while clk250 ran.
+  real clk250_max_hz = 0.0;
+
+  always @(posedge clk250)
+    if (lane.ring.frequency_hz / 2.0 > clk250_max_hz)
+      clk250_max_hz = lane.ring.frequency_hz / 2.0;
+
   // SETTINGS
   int    ctle1_code = 0, ctle2_code = 0, delay_code = 64;
   real   limit_us = 60.0;
@@ -168,6 +177,7 @@ module train;
     $display("delay = %0d", delay);
     $display("ctle1 = %0d", ctle1);
     $display("ctle2 = %0d", ctle2);
+    $display("clk250_max_mhz = %.3f", clk250_max_hz / 1e6);
     if (scan != 0)
       scan_and_report();
     $finish;

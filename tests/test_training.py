@@ -17,6 +17,7 @@ def test_parse_good_output():
     assert figures["lock_time_us"] == 41.25
     assert figures["trim_e2"] == -7
     assert figures["ctle1"] == 5 and figures["ctle2"] == 1
+    assert figures["clk250_max_mhz"] == 262.375
     assert set(figures) == set(training.FIGURES)
 
 
@@ -46,6 +47,11 @@ def test_parse_fails_on_a_repeated_figure():
 def test_parse_fails_on_a_fractional_code():
     with pytest.raises(SimulationError, match="not a whole number"):
         training.parse(GOOD.replace("fine = 131", "fine = 131.5"))
+
+
+def test_parse_fails_when_clk250_never_ran():
+    with pytest.raises(SimulationError, match="clk250 never ran"):
+        training.parse(GOOD.replace("clk250_max_mhz = 262.375", "clk250_max_mhz = 0.000"))
 
 
 def test_parse_fails_on_an_empty_output():
@@ -82,6 +88,8 @@ def test_train_returns_the_worst_run(ctx):
     assert summary["lock_time_us"] == pytest.approx(44.0)
     assert summary["lock_worst_ppm"] == -300 and summary["lock_worst_ref_phase_ps"] == 12000
     assert summary["lock_failed_runs"] == 0 and summary["lock_runs"] == 8
+    # the ceiling is the highest of every run, not the worst lock's
+    assert summary["training_clk250_max_mhz"] == pytest.approx(268.0)
     assert codes["band"] == 8 and codes["fine"] == 120 and codes["delay"] == 70
     assert codes["ctle1"] == 5 and codes["ctle2"] == 1
     assert codes["trims"]["td"] == [-2, -1, 0, 1] and codes["trims"]["te"] == [2, 1, 0, -1]

@@ -11,7 +11,8 @@ PHASES = 4
 LIMIT_US = 100.0               # above the 60 us row, so a run that never locks fails it
 TX_SEED = 1
 TRIMS = [f"trim_{kind}{k}" for kind in "de" for k in range(4)]
-FIGURES = ["lock_time_us", "locked", "error_code", "band", "fine", *TRIMS, "delay", "ctle1", "ctle2"]
+FIGURES = ["lock_time_us", "locked", "error_code", "band", "fine", *TRIMS, "delay", "ctle1", "ctle2", "clk250_max_mhz"]
+CODES = ["error_code", "band", "fine", *TRIMS, "delay", "ctle1", "ctle2"]
 
 LINE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 # Verilator reports the $finish that ends the harness on stdout
@@ -49,7 +50,9 @@ def check(figures, source="Vtrain"):
         raise SimulationError(f"{source}: unexpected figures {', '.join(unknown)}")
     if figures["locked"] not in (0.0, 1.0):
         raise SimulationError(f"{source}: locked = {figures['locked']:g}, not 0 or 1")
-    for name in FIGURES[2:]:
+    if figures["clk250_max_mhz"] <= 0:
+        raise SimulationError(f"{source}: clk250_max_mhz = {figures['clk250_max_mhz']:g}, clk250 never ran")
+    for name in CODES:
         if figures[name] != int(figures[name]):
             raise SimulationError(f"{source}: {name} = {figures[name]:g} is not a whole number")
     return figures
@@ -134,6 +137,7 @@ def train(ctx, params_path, ctle, delay, harness=HARNESS):
         "lock_delay": figures["delay"],
         "lock_ctle1": figures["ctle1"],
         "lock_ctle2": figures["ctle2"],
+        "training_clk250_max_mhz": max(result["clk250_max_mhz"] for _, result, _ in results),
     }
     summary.update({f"lock_{name}": figures[name] for name in TRIMS})
     return summary, codes, trace

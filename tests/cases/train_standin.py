@@ -28,6 +28,7 @@ for kind in "de":
 print(f"delay = {args['delay']}")
 print(f"ctle1 = {args['ctle1']}")
 print(f"ctle2 = {args['ctle2']}")
+print(f"clk250_max_mhz = {255 + phase / 1000 + (1 if ppm > 0 else 0):.3f}")
 if mode != "garbled":
     print("- tb/train.sv:120: Verilog $finish")
 else:
