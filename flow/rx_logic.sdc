@@ -1,7 +1,10 @@
 current_design rx_logic
 
 # CLOCKS
-create_clock -name clk250 -period 4.0 [get_ports clk250]
+# clk250 is timed at 270 MHz, not at its 250 MHz lock point, because the band search counts one
+# band above the target before it settles. The logic bench holds the search below 270 MHz, and
+# the training harness reached at most 258.2 MHz on the fitted ss, tt and ff models.
+create_clock -name clk250 -period 3.70 [get_ports clk250]
 
 # The word clock is made on the delay gate after the phase register, because the tree
 # builder crashes on a generated clock placed on the register's own output.
