@@ -19,7 +19,7 @@ channel: $(STAMP)
 
 # LOGIC
 # Verilator binaries of the training and jitter-tolerance harnesses and the self-checking bench,
-# the Icarus reset test, and a synthesis of rx_logic for sky130hd that must hold no latch.
+# the Icarus reset test with its list of every flop, and a synthesis of rx_logic for sky130hd that must hold no latch.
 LOGIC_RTL := $(wildcard rtl/*.sv)
 MODEL_SV ?= $(wildcard model/*.sv)
 LOGIC_OUT := build/logic
@@ -43,9 +43,13 @@ $(LOGIC_OUT)/tb/Vlogic_tb: tb/logic_tb.sv $(LOGIC_RTL) $(MODEL_SV)
 	mkdir -p $(@D)
 	verilator $(VERILATOR_FLAGS) --top-module logic_tb -Mdir $(LOGIC_OUT)/tb -o Vlogic_tb tb/logic_tb.sv $(LOGIC_RTL) $(MODEL_SV)
 
-$(LOGIC_OUT)/reset/reset_tb.vvp: tb/reset_tb.sv $(LOGIC_RTL)
+$(LOGIC_OUT)/reset/flops.svh: tb/reset_flops.py $(LOGIC_RTL)
+	mkdir -p $(@D)
+	$(PYTHON) tb/reset_flops.py $@ $(SKY130_LIB) $(LOGIC_RTL)
+
+$(LOGIC_OUT)/reset/reset_tb.vvp: tb/reset_tb.sv $(LOGIC_OUT)/reset/flops.svh $(LOGIC_RTL)
 	mkdir -p $(LOGIC_OUT)/reset
-	iverilog -g2012 -s reset_tb -o $@ tb/reset_tb.sv $(LOGIC_RTL)
+	iverilog -g2012 -s reset_tb -I $(LOGIC_OUT)/reset -o $@ tb/reset_tb.sv $(LOGIC_RTL)
 
 $(LOGIC_OUT)/synth/rx_logic.v: $(LOGIC_RTL)
 	mkdir -p $(LOGIC_OUT)/synth

@@ -74,10 +74,14 @@ module reset_tb;
     end
   endtask
 
+  // every flop of rx_logic, listed from the RTL by tb/reset_flops.py
+  `include "flops.svh"
+
   integer address;
 
-  // Reset falls after time zero, so that the code registers, which rst_n clears itself, see an
-  // edge, as in the other benches.
+  // rst_n starts unknown and falls at 1 ps, before any clock edge. An asynchronous reset acts on
+  // its falling edge in simulation, and a value set at time zero can come before the flops wait
+  // for it, so a reset held low from time zero would leave them unknown.
   initial
     #1 rst_n = 1'b0;
 
@@ -91,6 +95,7 @@ module reset_tb;
     // in reset, inputs unknown
     #200000;
     check_outputs;
+    check_flops;
 
     // out of reset, inputs random, bus idle
     bus_write = 1'b0;
@@ -100,6 +105,7 @@ module reset_tb;
     rst_n = 1'b1;
     #5000000;
     check_outputs;
+    check_flops;
 
     for (address = 0; address < 64; address = address + 1) begin
       @(negedge word_clk);
