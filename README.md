@@ -408,11 +408,16 @@ every `rtl/*.sv` with Yosys's `read_slang`.
 - The sign-off sessions load one corner each, because with both corners in one session the word
   clock takes the fast corner's latency up to its divider.
 
-| Clock | Defined on | Frequency |
-|---|---|---|
-| `clk250` | port `clk250`, from the data demux | 250 MHz |
-| `word_clk` | `demux_words.word_clock_gate/X`, clk250 divided by 4 | 62.5 MHz |
-| `ref_clk` | port `ref_clk`, asynchronous to both | 62.5 MHz |
+| Clock | Defined on | Timed at | In lock |
+|---|---|---|---|
+| `clk250` | port `clk250`, from the data demux | 270.3 MHz (3.70 ns) | 250 MHz |
+| `word_clk` | `demux_words.word_clock_gate/X`, clk250 divided by 4 | 67.6 MHz | 62.5 MHz |
+| `ref_clk` | port `ref_clk`, asynchronous to both | 62.5 MHz | 62.5 MHz |
+
+clk250 is timed above its lock point, because the band search counts the band above the target
+before it settles and may take clk250 up to 270 MHz (`doc/logic.md`, "Clock range"). The release
+run below timed it at 4.0 ns. The flow bench at 3.70 ns, run once at commit 1097e80, met every flow
+row with 0.120 ns of setup slack at the slow corner (`doc/logic.md`, "Flow").
 
 The SDC (`flow/rx_logic.sdc`) derates every delay by 5 % early and late and adds 100 ps of setup and
 50 ps of hold uncertainty. The demux bytes (`dq`, `eq`) arrive 0.3 to 1.5 ns after clk250, the host

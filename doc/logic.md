@@ -119,19 +119,29 @@ count is nearer the target is taken. At the ends of the range the missing band i
 away. On the typical table the search counts bands 4, 6, 7 and 8, as many counts as the binary
 search it replaces.
 
-**Clock range.** The flow times clk250 at 250 MHz, and that is the lock point itself, so no search
-can keep clk250 at or below the timed frequency. The band above the target must be counted to
-bracket it, and the transmitter may run 300 ppm fast. The search instead never counts more than one
-band above the target, and the fine set steps from there towards the target, so clk250 stays
-below 250 MHz × 1.08 = 270 MHz against the nominal reference. The binary search that this replaces
-started at band 8 and then counted band 4 or 12, four band steps away. Evaluated on the measured
-ring table of the bench's ss copy (not simulated with the old logic), it would have counted band 12
-at 313 MHz of clk250, and on the ff copy it would have started at 274 MHz.
-The logic bench shows the bound on the model (cases search_ss and search_ff), but only the flow
-can show that the logic works at 270 MHz. It would need to time clk250 at 3.70 ns, or hold at least
-0.30 ns of setup slack at 4 ns at the slow corner. The routed logic of the CI run of 86c96d5 had
-0.479 ns there, about 284 MHz, and the design of this change has not been through the flow. A host
-that overrides the band can still take the ring anywhere.
+**Clock range.** clk250 locks at 250 MHz, but no search can keep it at or below its lock point,
+because the band above the target must be counted to bracket it, and the transmitter may run 300 ppm
+fast. The search instead never counts more than one band above the target, and the fine set steps
+from there towards the target, so clk250 stays below 250 MHz × 1.08 = 270 MHz against the nominal
+reference. The binary search that this replaces started at band 8 and then counted band 4 or 12,
+four band steps away. Evaluated on the measured ring table of the bench's ss copy (not simulated
+with the old logic), it would have counted band 12 at 313 MHz of clk250, and on the ff copy it would
+have started at 274 MHz. A host that overrides the band can still take the ring anywhere.
+
+The flow therefore times clk250 at 3.70 ns (270.3 MHz) and word_clk at 14.8 ns, not at the lock
+point. We checked the bound on both sides:
+
+- The logic bench fails a lock case whose clk250 goes above 270 MHz before lock. search_ss and
+  search_ff, on ring tables scaled to the corners' extremes, reached 264.2 and 265.4 MHz.
+- The training harness prints the highest clk250 frequency (ring / 2 on the model) at any code that
+  the logic drove, and the blocks bench reports the highest of its eight runs as
+  `training_clk250_max_mhz`. With the fitted parameters of the CI run of b7690df it was 256.5 MHz
+  at tt, 254.6 MHz at ss and 258.2 MHz at ff (results below). The search overshoots 1.6 MHz more at
+  ff than at tt, and 2.0 MHz less at ss. The timed 270.3 MHz lies 4.7 % above the highest of them.
+  The project row `training_clk250_max` in `signoff/lane.toml` holds the figure to 270.27 MHz at
+  every corner.
+- The flow bench at commit 1097e80 met setup and hold at 3.70 ns at both Liberty corners, with
+  0.120 ns of setup slack at the slow corner (section Flow).
 
 **Fine set.** The first step uses a slope taken from the two bracketing counts (a fine range is about
 1.5 band steps). A 256-cycle count then gives the secant slope over codes 128 and the new code, and
@@ -211,10 +221,9 @@ in ERROR_CODE and returns to LOS. A short gap is usually over by the first reloc
 4.1 µs after the data's return in the data_gap case. A longer loss ends in one of the trainings,
 which take about 36 µs each.
 
-The state cannot yet tell a lost signal from a lost lock. A stopped transmitter, a gap in the data
-and a cycle slip all show as a failed lock window. An amplitude signal detect on the planned monitor
-slicer is needed to tell them apart, and until then a host that sees LOS cannot know whether the
-line is dead.
+LOS cannot yet tell a lost signal from a lost lock. A stopped transmitter, a gap in the data and a
+cycle slip all show as the same failed lock window. An amplitude signal detect will come later with
+the monitor slicer, and until then a host that sees LOS cannot know whether the line is dead.
 
 ## Fine code near a rail
 
@@ -357,9 +366,18 @@ loop's reaction to the errors it causes:
 
 | Bench | Simulator | Checks |
 |---|---|---|
-| `tb/train.sv` | Verilator | training harness for `benches/rxbench/training.py`, prints the lock figures and writes the trace, and with `+scan=1` runs the margin scan after them |
+| `tb/train.sv` | Verilator | training harness for `benches/rxbench/training.py`, prints the lock figures and the highest clk250 frequency of the run (`clk250_max_mhz`), writes the trace, and with `+scan=1` runs the margin scan after them |
 | `tb/logic_tb.sv` | Verilator | one case a run, each with its own pass or fail line |
-| `tb/reset_tb.sv` | Icarus | every output bit in and after reset and every register bit read over the bus, X or Z counted, with all inputs unknown in reset and random after it. A `demux_rst` still high 1 µs after reset with no clk250 counts as one more unknown bit |
+| `tb/reset_tb.sv` | Icarus | every output bit and every flop in and after reset, and every register bit read over the bus, X or Z counted, with all inputs unknown in reset and random after it. A `demux_rst` still high 1 µs after reset with no clk250 counts as one more unknown bit |
+
+**Reset test.** `tb/reset_flops.py` lists every flop of `rx_logic` from the RTL (Yosys `proc`, 1633
+flop bits) into `build/logic/reset/flops.svh`, and the test checks all of them in reset and again
+5 µs after it, beside the ports and the registers. An unpacked array is checked whole, because its
+bit order after flattening is not known to the script. rst_n starts unknown and falls at 1 ps, before
+any clock edge, because an asynchronous reset acts on its falling edge in simulation. With rst_n
+held low from time zero by its declaration instead, 180 bits stayed unknown. In a scratch copy with
+the reset value of `freq_acq`'s slope register made unknown, the test counted 32 unknown bits, and
+the test before the flop list counted none.
 
 `benches/logic.py` (the signoff bench `logic`) first runs the `measure` case, which reads the
 model's ring at fine codes 64 and 128 in every band through the overrides. It then moves the bench
@@ -449,13 +467,31 @@ the lock figures alone.
 
 The figures below come from the logic bench and the training harness at commit 3f76097 on branch
 h-logic13, on the fitted typical set `model/params_tt.txt` (CTLE 6 and 0) with the seeds at their
-defaults.
+defaults. After the rebase onto main the logic bench passed all 36 cases again at 3f6decf, with the
+same logic, model and benches, and at b12abf3 with the reset test that checks every flop. The clk250
+ceilings and the flow come from later commits, named where they are given.
 
 `build/logic/train/Vtrain +params=model/params_tt.txt +ctle1=6 +ctle2=0 +tx_seed=1 +limit_us=100`, at
 +300 and -300 ppm and the reference phase at 0, 4, 8 and 12 ns (the cases of the training module),
 locked in every run, between 36.07 and 38.13 µs against the 60 µs limit. The two runs at 38.13 µs
 (-300 ppm, 0 and 4 ns) needed one window more after the fine set (note "CDR integrator stuck
 at a code boundary").
+
+The same eight runs at every corner, through `training.train` of `benches/rxbench/training.py` at
+commit cba93a8 on the fitted parameters of the CI run of b7690df and its CTLE and delay codes, gave
+the figures below. The blocks bench itself was not run on this logic. The clk250 ceiling was the same
+in all eight runs of a corner, since it is reached while the search counts the band above the
+target, before the transmitter's offset or the reference phase play a part.
+
+| Corner | CTLE, delay | Lock, worst of 8 (µs) | Failed runs | Band | training_clk250_max_mhz |
+|---|---|---|---|---|---|
+| tt | 6 and 0, 65 | 38.13 | 0 | 8 | 256.5 |
+| ss | 4 and 0, 63 | 36.19 | 0 | 8 | 254.6 |
+| ff | 7 and 3, 59 | 35.66 | 0 | 6 | 258.2 |
+
+The jitter-tolerance estimate (`jtol.run` on the same parameters with the noise and jitter budgets
+that the CI run of b7690df printed) gave 0.609, 0.578 and 0.609 UIpp at 1 MHz at tt, ss and ff, with
+no bit error in the compared runs, against 0.547, 0.500 and 0.547 UIpp in that CI run.
 
 `python3 benches/logic.py` passed all 36 cases:
 
@@ -491,7 +527,7 @@ at a code boundary").
 | offset_spread | trims -18, 16, -10, 3, -1, 18, -14 and 8 against ideals of -18.1, 15.9, -10.0, 3.6, -1.4, 18.1, -14.0 and 7.7, at worst 0.63 steps |
 | search_ss | locked at 35.88 µs in band 8 at fine 135, clk250 at most 264.2 MHz |
 | search_ff | locked at 36.64 µs in band 6 at fine 134, clk250 at most 265.4 MHz |
-| reset test | 0 unknown of 2363 bits |
+| reset test | 0 unknown of 2363 bits, and at b12abf3, with every flop checked, 0 of 5741 |
 
 The fine-set figure is the ring at the fine set's last code against the transmitter. Without the
 transmitter's offset, the fine set left the ring between 177 ppm below and 135 ppm above its target
@@ -549,10 +585,11 @@ The scan cases of the logic bench at commit 3f76097 read:
 With 8 mV of hysteresis the trim classes spread by 12 and 11 steps, while their averages (31.0 and
 -30.5) equal those of scan_eye.
 
-Four more runs of scan_eye on the design before the code registers (noise seeds 2 to 4, the
-transmitter at ±300 ppm and half a UI, the reference 5 ns later) gave largest differences of 1, 2, 1
-and 1. Before the integrator skipped the scan's error words, the grid lost lock at trim offset -60
-and delay code 16, the fifth point of that row outside the eye.
+Four more runs of the scan_eye case of `build/logic/tb/Vlogic_tb`, built at commit 3f6decf,
+passed, each with a largest difference of 1 code. Three ran with `+noise_seed=2`, 3 and 4 at
++300 ppm, and one at -300 ppm with `+tx_phase_ui=0.5` and `+ref_phase_ps=5000`, the other plusargs
+as in the logic bench. Before the integrator skipped the scan's error words, the grid lost lock at
+trim offset -60 and delay code 16, the fifth point of that row outside the eye.
 
 ## Synthesis
 
@@ -571,8 +608,7 @@ The change added 1635 cells and 14 260 µm². Of its 246 flip-flops, 90 are the 
 codes to the lane, 114 hold the offset calibration's search results and their counts of ones for
 the rounding votes, and the rest are the tags of `freq_acq`, the sequencer's loss and rail counters
 and the CDR's sigma-delta. Most of the other cells are the rounding adders of the eight trims and
-the fifteen limits of the band search. The flow has not been run on this design, so the routed
-timing of the new registers is not known.
+the fifteen limits of the band search.
 
 The margin scan added 2333 cells and 19 561 µm² to the 6602 cells and 62 810 µm² of the logic
 without it. Most of it is in the 231 new flip-flops, the two population counts of the 32-bit error
@@ -585,3 +621,36 @@ Two warnings remain, both from ABC:
   and half adders out of its mapping library, so they are never used.
 - "The network is combinational". ABC gets only the combinational logic, since the flops are mapped
   by dfflibmap before it.
+
+## Flow
+
+The flow bench (`ROUTE_CORES=3 signoff sim signoff/lane.toml flow --corner tt`) ran once at commit
+1097e80, with clk250 timed at 3.70 ns and word_clk at 14.8 ns. It met every flow row.
+
+| Figure | Value | Row |
+|---|---|---|
+| Setup slack, slow (ns) | 0.120 | ≥ 0 |
+| Hold slack, slow (ns) | 0.358 | ≥ 0 |
+| Setup slack, fast (ns) | 1.530 | ≥ 0 |
+| Hold slack, fast (ns) | 0.134 | ≥ 0 |
+| Derate applied, early and late (%) | 5 | ≥ 5 |
+| Word clock (MHz) | 67.57 | ≥ 62.5 |
+| Demux clock (MHz) | 270.27 | ≥ 250 |
+| Detailed-route DRC violations | 0 | 0 |
+| Antenna violations | 0 | 0 |
+| Standard cells, fill and taps left out | 14 214 | |
+| Design area (µm²), utilization | 131 830, 49 % | |
+| Power at tt, default activity (mW) | 23.2 | |
+
+The worst setup path at the slow corner is the demux word register on clk250 (`data_word[0]` back
+to itself, 0.120 ns), and the worst in the word domain runs from `control.trained` into the scan's
+error sum `scan.errors_prev1` (0.323 ns). The flow's own synthesis gave 12 494 cells and
+108 707 µm² before placement. The bench took 41.9 minutes of wall time and 94.2 CPU minutes, beside
+other work on the machine, against its limit of 45 minutes. The detailed route had three threads
+here, while `flow/run.sh` gives it six by default.
+
+A timing session on the global route of this run (`5_1_grt.odb`, parasitics estimated from the
+global route, slow corner) found the word domain at -0.308 ns, from `host.trim_value` into the
+scan's lowest data trim `scan.lowest` through 13.5 ns of logic, and the ring counter's low half at
+-0.049 ns. The sign-off on the extracted parasitics met both, but with 0.12 ns of setup slack there
+is little room left above 270 MHz.
