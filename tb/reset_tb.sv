@@ -4,7 +4,7 @@ module reset_tb;
 
   logic        clk250;
   logic        ref_clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n;
   logic [7:0]  dq, eq;
   logic        bus_write;
   logic [5:0]  bus_addr;
@@ -74,7 +74,16 @@ module reset_tb;
     end
   endtask
 
+  // every flop of rx_logic, listed from the RTL by tb/reset_flops.py
+  `include "flops.svh"
+
   integer address;
+
+  // rst_n starts unknown and falls at 1 ps, before any clock edge. An asynchronous reset acts on
+  // its falling edge in simulation, and a value set at time zero can come before the flops wait
+  // for it, so a reset held low from time zero would leave them unknown.
+  initial
+    #1 rst_n = 1'b0;
 
   initial begin
     dq        = 8'bx;
@@ -86,6 +95,7 @@ module reset_tb;
     // in reset, inputs unknown
     #200000;
     check_outputs;
+    check_flops;
 
     // out of reset, inputs random, bus idle
     bus_write = 1'b0;
@@ -95,6 +105,7 @@ module reset_tb;
     rst_n = 1'b1;
     #5000000;
     check_outputs;
+    check_flops;
 
     for (address = 0; address < 64; address = address + 1) begin
       @(negedge word_clk);
