@@ -17,7 +17,7 @@ XRdp outb out top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.5
 XRdn outb out bot vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XRcn
 .ends ring_stage
 
-.subckt ring p0 p1 p2 p3 p4 p5 p6 p7 b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 ibias vdd vss
+.subckt ring p0 p1 p2 p3 p4 p5 p6 p7 b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 ibias start vdd vss
 
 * REFERENCE
 * XR0 lifts the gate line by about 49 mV, which the band copies take as extra overdrive, and the lift
@@ -96,6 +96,14 @@ xstage0 p0 p4 p5 p1 vp vn vdd vss ring_stage
 xstage1 p5 p1 p2 p6 vp vn vdd vss ring_stage
 xstage2 p2 p6 p7 p3 vp vn vdd vss ring_stage
 xstage3 p7 p3 p4 p0 vp vn vdd vss ring_stage
+
+* START
+* While start is high, p0 is pulled low and p4 high against stage 3, so stage 0 sees a full differential
+* input and the ring leaves both its metastable point and its common-mode state without help.
+XKi startb start vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static, minimum
+XKj startb start vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; static, minimum
+XKn p0 start vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; p0 below 0.17 vdd at every corner and code, W=1 loses at ss
+XKp p4 startb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; twice XKn for the hole mobility, p4 above 0.65 vdd
 
 * WIRE LOADS
 cw_p0 p0 vss 5f ; route to the clock buffer

@@ -127,3 +127,16 @@ def test_lane_load_holds_every_block_of_every_phase():
     assert data["wck"] == edge["wck"] == data["clk250"] == "clk250"
     assert (data["rst"], edge["rst"]) == ("rst", "vload")
     assert edge["clk250"] != "clk250"
+
+
+def test_ring_decks_start_from_the_start_input():
+    from rxbench import cells, spice
+
+    ctx = spice.Context("tt", 1.8, 27.0, spice.ROOT / "header.spice", spice.ROOT / "cells.spice", spice.ROOT)
+    decks = [ring._current_deck(ctx, [(0, 0)]), ring._transient_deck(ctx, [(0, 0, 10e-9)], ring.buffer_load())]
+    for text in decks:
+        assert ".ic" not in text.lower()
+        line = next(line.split() for line in text.splitlines() if line.startswith("xring "))
+        assert dict(zip(cells.subckt("ring")[0], line[1:]))["start"] == "start"
+        assert f"vstart start 0 pwl(0 {{vdd}} {ring.RELEASE:.4g} {{vdd}} " in text
+    assert f"tran {ring.STEP} {ring.RELEASE + ring.RELEASE_RAMP + 10e-9:.4g} " in decks[1]

@@ -15,10 +15,12 @@ REFERENCE = "20u"  # into the bias cell, which feeds the ring as in the lane
 CONTROL = "@m.xring.xs0.msky130_fd_pr__pfet_01v8[id]"  # the vp diode carries the whole control current
 FIT_POINTS = 7
 FIT_DEGREE = 4
-SETTLE = 16e-9  # after the start-up kick, at least this long
+SETTLE = 16e-9  # after the start is released, at least this long
 SETTLE_PERIODS = 10  # and at least this many periods, which take longer below 600 MHz
 KEPT = 3
 SHORT_SETTLE = 4  # periods
+RELEASE = 0.5e-9  # start begins to fall
+RELEASE_RAMP = 50e-12
 SLOWEST = 280e6  # below band 0 fine 0 at every corner, sets the length of each run
 STEP = "5p"
 MAX_STEP = "10p"  # 20p beats with the period and moves it by 250 ppm
@@ -47,29 +49,37 @@ def _code_nets(cell, prefix, value, high, low="0"):
     return {pin: high if value >> int(pin[len(prefix):]) & 1 else low for pin in pins}
 
 
-def lane_load():
-    """Every phase as the lane loads it: clock buffer, delay at its middle code, slicer clock and demux clock."""
+def lane_load(supply=None, buffer="vbuf", reset=None):
+    """Every phase as the lane loads it: clock buffer, delay at its middle code, slicer clock and demux clock.
+
+    Without a supply or reset net the load gets a source of its own for each.
+    """
     middle = 1 << (len(_code_nets("delay", "d", 0, "1")) - 1)
-    lines = [
-        "vload vload 0 {vdd}",
+    lines = []
+    if supply is None:
+        supply = "vload"
+        lines.append("vload vload 0 {vdd}")
+    lines += [
         f"vsip sip 0 {SLICER_INPUT[0] + SLICER_INPUT[1]:.4g}",
         f"vsin sin 0 {SLICER_INPUT[0] - SLICER_INPUT[1]:.4g}",
-        "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
     ]
-    lines += [f"xcb{k} ph{k} bk{k} vbuf 0 clkbuf" for k in range(PHASES)]
+    if reset is None:
+        reset = "rst"
+        lines.append("vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
+    lines += [f"xcb{k} ph{k} bk{k} {buffer} 0 clkbuf" for k in range(PHASES)]
     for j in range(4):
         for kind, phase in (("d", 2 * j), ("e", 2 * j + 1)):
             clock = f"{kind}ck{j}"
-            nets = {"in": f"bk{phase}", "out": clock, "vdd": "vload", "vss": "0"}
-            nets.update(_code_nets("delay", "d", middle, "vload"))
+            nets = {"in": f"bk{phase}", "out": clock, "vdd": supply, "vss": "0"}
+            nets.update(_code_nets("delay", "d", middle, supply))
             lines.append(_instance(f"x{kind}d{j}", "delay", nets))
             nets = dict(inp="sip", inn="sin", clk=clock, qp=f"{kind}p{j}", qn=f"{kind}n{j}",
-                        ibias=f"ib{kind}{j}", vdd="vload", vss="0")
-            nets.update(_code_nets("slicer", "t", 0, "vload"))
+                        ibias=f"ib{kind}{j}", vdd=supply, vss="0")
+            nets.update(_code_nets("slicer", "t", 0, supply))
             lines.append(_instance(f"xs{kind}{j}", "slicer", nets))
-            lines.append(f"ib{kind}{j} vload ib{kind}{j} 20u")
-    for kind, divided, reset in (("d", "clk250", "rst"), ("e", "clk250_edge", "vload")):
-        nets = dict(wck="clk250", clk250=divided, rst=reset, vdd="vload", vss="0")
+            lines.append(f"ib{kind}{j} {supply} ib{kind}{j} 20u")
+    for kind, divided, demux_reset in (("d", "clk250", reset), ("e", "clk250_edge", supply)):
+        nets = dict(wck="clk250", clk250=divided, rst=demux_reset, vdd=supply, vss="0")
         nets.update({f"d{j}": f"{kind}p{j}" for j in range(4)})
         nets.update({f"ck{j}": f"{kind}ck{j}" for j in range(4)})
         nets.update({f"q{k}": f"{kind}q{k}" for k in range(8)})
@@ -86,22 +96,37 @@ def buffer_load():
 
 # DECKS
 
-def _ring():
-    phases = " ".join(f"ph{k}" for k in range(PHASES))
-    bits = " ".join([f"b{k}" for k in range(4)] + [f"f{k}" for k in range(FINE_BITS)])
+def ring_nets(supply, start="start"):
+    """Pins of the ring on phases ph0 to ph7, code nets b and f, the bias cell's ring output and start."""
+    nets = {f"p{k}": f"ph{k}" for k in range(PHASES)}
+    nets.update({f"b{k}": f"b{k}" for k in range(4)})
+    nets.update({f"f{k}": f"f{k}" for k in range(FINE_BITS)})
+    nets.update(ibias="ibias", start=start, vdd=supply, vss="0")
+    return nets
 
+
+def bias_nets(supply, reference="iref"):
+    """Pins of the bias cell with only its ring output used."""
     # the other bias outputs sit at vdd, where their mirrors carry nothing
-    nets = {port: "vbias" for port in cells.subckt("bias")[0]}
-    nets.update(iref="iref", o_ring="ibias", vss="0")
+    nets = {port: supply for port in cells.subckt("bias")[0]}
+    nets.update(iref=reference, o_ring="ibias", vss="0")
+    return nets
+
+
+def _ring():
+    # Start is high in every operating point and falls early in the transient. It holds the ring
+    # off its metastable point, so no deck sets an initial condition on a ring node.
+    release = f"{RELEASE:.4g} {{vdd}} {RELEASE + RELEASE_RAMP:.4g} 0"
     return "\n".join([
         "vring vring 0 {vdd}",
         "vbuf vbuf 0 {vdd}",
         "vbias vbias 0 {vdd}",
+        f"vstart start 0 pwl(0 {{vdd}} {release})",
         f"iref vbias iref {REFERENCE}",
-        _instance("xbias", "bias", nets),
+        _instance("xbias", "bias", bias_nets("vbias")),
         spice.code_sources("b", 0, 4, 0),
         spice.code_sources("f", 0, FINE_BITS, 0),
-        f"xring {phases} {bits} ibias vring 0 ring",
+        _instance("xring", "ring", ring_nets("vring")),
     ])
 
 
@@ -112,7 +137,7 @@ def _alter(ctx, band, fine):
 
 def _current_deck(ctx, codes):
     """Operating point of every code, writing the control current to currents.txt."""
-    lines = [_ring(), ".ic v(ph0)=0", ".options reltol=1e-7", ".control", spice.WRITE, "echo > currents.txt"]
+    lines = [_ring(), ".options reltol=1e-7", ".control", spice.WRITE, "echo > currents.txt"]
     for band, fine in codes:
         lines += _alter(ctx, band, fine)
         lines += ["op", f"let control_{band}_{fine} = abs({CONTROL})", f"print control_{band}_{fine} >> currents.txt"]
@@ -120,15 +145,15 @@ def _current_deck(ctx, codes):
 
 
 def _transient_deck(ctx, runs, load):
-    """A transient for every (band, fine, stop) in runs, each from its own operating point."""
-    # The ring has a metastable DC point with every phase at mid rail. Holding
-    # ph0 low during the operating point gives the kick that starts it.
-    lines = [_ring(), load, ".ic v(ph0)=0", ".options klu"]
+    """A transient for every (band, fine, stop) in runs, each from its own operating point, stop counted
+    from the end of the start release."""
+    lines = [_ring(), load, ".options klu"]
     saved = " ".join([f"v(bk{k})" for k in range(PHASES)] + ["i(vring)", "i(vbuf)"])
     lines += [".control", spice.WRITE, f"save {saved}"]
     for index, (band, fine, stop) in enumerate(runs):
         lines += _alter(ctx, band, fine)
-        lines += [f"tran {STEP} {stop:.4g} 0 {MAX_STEP}", f"wrdata run{index}.txt {saved}", "destroy all"]
+        lines += [f"tran {STEP} {RELEASE + RELEASE_RAMP + stop:.4g} 0 {MAX_STEP}", f"wrdata run{index}.txt {saved}",
+                  "destroy all"]
     return "\n".join(lines + [".endc"])
 
 
