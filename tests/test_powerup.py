@@ -1,0 +1,105 @@
+import numpy as np
+import pytest
+
+from rxbench import powerup, spice
+
+VDD = 1.8
+PERIOD = 2e-9
+RELEASE = 120e-9
+
+
+def wave(t, start, swings, period=PERIOD, delay=0.0):
+    """Piecewise-linear clock that rises through vdd/2 at start + delay + k * period, then goes up to
+    swings[k][0] and down to swings[k][1]. The last swing repeats to the end of t."""
+    begin = start + delay
+    times, values = [t[0], begin], [0.5, VDD / 2]
+    for k in range(int(np.ceil((t[-1] - begin) / period)) + 1):
+        high, low = swings[min(k, len(swings) - 1)]
+        edge = begin + k * period
+        times += [edge + period / 4, edge + period / 2, edge + 3 * period / 4, edge + period]
+        values += [high, VDD / 2, low, VDD / 2]
+    return np.interp(t, times, values)
+
+
+GROWING = [(1.2, 0.6), (1.4, 0.4), (1.7, 0.1)]
+
+
+def test_first_full_period_ends_on_a_rising_crossing():
+    t = np.linspace(0, 20e-9, 40001)
+    end = powerup.first_full_swing(t, wave(t, 4e-9, GROWING), 0.1 * VDD, 0.9 * VDD, 4e-9)
+    assert end == pytest.approx(4e-9 + 3 * PERIOD, abs=2e-12)
+
+
+def test_swing_before_the_release_is_ignored():
+    t = np.linspace(0, 20e-9, 40001)
+    v = wave(t, 6e-9, [(1.2, 0.6), (1.7, 0.1)])
+    v[(t > 1e-9) & (t < 3e-9)] = VDD  # a full pulse while reset is held
+    v[(t >= 3e-9) & (t < 4e-9)] = 0.0
+    end = powerup.first_full_swing(t, v, 0.1 * VDD, 0.9 * VDD, 6e-9)
+    assert end == pytest.approx(6e-9 + 2 * PERIOD, abs=2e-12)
+
+
+def test_both_levels_must_be_reached_in_one_period():
+    t = np.linspace(0, 20e-9, 40001)
+    v = wave(t, 2e-9, [(1.7, 0.5), (1.3, 0.1), (1.7, 0.1)])  # high only, then low only
+    end = powerup.first_full_swing(t, v, 0.1 * VDD, 0.9 * VDD, 2e-9)
+    assert end == pytest.approx(2e-9 + 3 * PERIOD, abs=2e-12)
+
+
+def test_a_swing_short_of_full_raises():
+    t = np.linspace(0, 20e-9, 40001)
+    v = wave(t, 2e-9, [(1.2, 0.6), (1.6, 0.2)])  # 0.89 and 0.11 of vdd
+    with pytest.raises(ValueError):
+        powerup.first_full_swing(t, v, 0.1 * VDD, 0.9 * VDD, 2e-9)
+
+
+def test_a_flat_signal_raises():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(ValueError):
+        powerup.first_full_swing(t, np.full_like(t, VDD / 2), 0.1 * VDD, 0.9 * VDD, 0.0)
+
+
+def write_run(path, swings, stop=150e-9):
+    """A power-up data file: reset released at RELEASE, phase k delayed by k/8 of a period."""
+    t = np.linspace(0, stop, 300001)
+    columns = {"time": t}
+    for k in range(powerup.PHASES):
+        columns[f"v(ph{k})"] = wave(t, RELEASE, swings, delay=k * PERIOD / 8)
+    columns["v(bk0)"] = columns["v(ph0)"]
+    supply = np.clip(t / 100e-9, 0, 1) * VDD
+    columns["v(rst)"] = np.where(t < RELEASE, supply, np.clip(VDD * (1 - (t - RELEASE) / 100e-12), 0, VDD))
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.12e")
+    return path
+
+
+def test_figures_of_a_known_run(tmp_path):
+    found = powerup.figures(write_run(tmp_path / "powerup.txt", GROWING), VDD)
+    release = RELEASE + 50e-12  # reset at half of vdd
+    assert found["ring_start_ns"] == pytest.approx((RELEASE + 3 * PERIOD - release) * 1e9, abs=2e-3)
+    assert found["ring_start_all_ns"] == pytest.approx(found["ring_start_ns"] + 7 / 8 * PERIOD * 1e9, abs=2e-3)
+    assert found["ring_powerup_mhz"] == pytest.approx(1e-6 / PERIOD, rel=1e-4)
+
+
+def test_a_run_that_never_swings_fully_raises(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        powerup.figures(write_run(tmp_path / "powerup.txt", GROWING[:2]), VDD)
+
+
+def test_a_missing_file_raises(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        powerup.figures(tmp_path / "powerup.txt", VDD)
+
+
+def test_deck_starts_the_ring_from_reset_alone():
+    from rxbench import cells
+
+    ctx = spice.Context("tt", VDD, 27.0, spice.ROOT / "header.spice", spice.ROOT / "cells.spice", spice.ROOT)
+    text = powerup.deck(ctx)
+    assert ".ic" not in text.lower() and ".nodeset" not in text.lower()
+    line = next(line.split() for line in text.splitlines() if line.startswith("xring "))
+    pins = dict(zip(cells.subckt("ring")[0], line[1:]))
+    assert pins["start"] == "rst" and pins["vdd"] == "supply"
+    assert [pins[f"b{k}"] for k in range(4)] == ["0", "0", "supply", "0"]
+    assert [pins[f"f{k}"] for k in range(8)] == ["0"] * 7 + ["supply"]
