@@ -35,7 +35,9 @@ def deck(ctx):
         f"iref supply iref pwl(0 0 {RAMP:.4g} {REFERENCE:.4g})",
         ring._instance("xbias", "bias", ring.bias_nets("supply")),
         ring._instance("xring", "ring", nets),
-        ring.lane_load(supply="supply", buffer="supply", reset="rst"),
+        # The clock buffers alone load the ring. The lane's delays, slicers and demuxes behind them cost
+        # minutes a corner and moved ring_start_ns at tt by less than 0.01 ns.
+        ring.buffer_load("supply"),
         "* No device bypass, because it moves the ring's period.",
         ".options klu",
         ".control",

@@ -49,37 +49,29 @@ def _code_nets(cell, prefix, value, high, low="0"):
     return {pin: high if value >> int(pin[len(prefix):]) & 1 else low for pin in pins}
 
 
-def lane_load(supply=None, buffer="vbuf", reset=None):
-    """Every phase as the lane loads it: clock buffer, delay at its middle code, slicer clock and demux clock.
-
-    Without a supply or reset net the load gets a source of its own for each.
-    """
+def lane_load():
+    """Every phase as the lane loads it: clock buffer, delay at its middle code, slicer clock and demux clock."""
     middle = 1 << (len(_code_nets("delay", "d", 0, "1")) - 1)
-    lines = []
-    if supply is None:
-        supply = "vload"
-        lines.append("vload vload 0 {vdd}")
-    lines += [
+    lines = [
+        "vload vload 0 {vdd}",
         f"vsip sip 0 {SLICER_INPUT[0] + SLICER_INPUT[1]:.4g}",
         f"vsin sin 0 {SLICER_INPUT[0] - SLICER_INPUT[1]:.4g}",
+        "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
     ]
-    if reset is None:
-        reset = "rst"
-        lines.append("vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
-    lines += [f"xcb{k} ph{k} bk{k} {buffer} 0 clkbuf" for k in range(PHASES)]
+    lines += [f"xcb{k} ph{k} bk{k} vbuf 0 clkbuf" for k in range(PHASES)]
     for j in range(4):
         for kind, phase in (("d", 2 * j), ("e", 2 * j + 1)):
             clock = f"{kind}ck{j}"
-            nets = {"in": f"bk{phase}", "out": clock, "vdd": supply, "vss": "0"}
-            nets.update(_code_nets("delay", "d", middle, supply))
+            nets = {"in": f"bk{phase}", "out": clock, "vdd": "vload", "vss": "0"}
+            nets.update(_code_nets("delay", "d", middle, "vload"))
             lines.append(_instance(f"x{kind}d{j}", "delay", nets))
             nets = dict(inp="sip", inn="sin", clk=clock, qp=f"{kind}p{j}", qn=f"{kind}n{j}",
-                        ibias=f"ib{kind}{j}", vdd=supply, vss="0")
-            nets.update(_code_nets("slicer", "t", 0, supply))
+                        ibias=f"ib{kind}{j}", vdd="vload", vss="0")
+            nets.update(_code_nets("slicer", "t", 0, "vload"))
             lines.append(_instance(f"xs{kind}{j}", "slicer", nets))
-            lines.append(f"ib{kind}{j} {supply} ib{kind}{j} 20u")
-    for kind, divided, demux_reset in (("d", "clk250", reset), ("e", "clk250_edge", supply)):
-        nets = dict(wck="clk250", clk250=divided, rst=demux_reset, vdd=supply, vss="0")
+            lines.append(f"ib{kind}{j} vload ib{kind}{j} 20u")
+    for kind, divided, reset in (("d", "clk250", "rst"), ("e", "clk250_edge", "vload")):
+        nets = dict(wck="clk250", clk250=divided, rst=reset, vdd="vload", vss="0")
         nets.update({f"d{j}": f"{kind}p{j}" for j in range(4)})
         nets.update({f"ck{j}": f"{kind}ck{j}" for j in range(4)})
         nets.update({f"q{k}": f"{kind}q{k}" for k in range(8)})
@@ -89,9 +81,9 @@ def lane_load(supply=None, buffer="vbuf", reset=None):
     return "\n".join(lines)
 
 
-def buffer_load():
+def buffer_load(supply="vbuf"):
     """Clock buffers alone, each with 5 fF for the delay input."""
-    return "\n".join(f"xcb{k} ph{k} bk{k} vbuf 0 clkbuf\ncl_bk{k} bk{k} 0 5f" for k in range(PHASES))
+    return "\n".join(f"xcb{k} ph{k} bk{k} {supply} 0 clkbuf\ncl_bk{k} bk{k} 0 5f" for k in range(PHASES))
 
 
 # DECKS
