@@ -196,7 +196,7 @@ separate script. Every fix is in the plan.
      - ``lock_phase_error_ui`` and ``ring_table_error_ppm`` in every ``lane`` run.
      - Open. The bench holds the lane as locked (``lock_phase_error_ui`` -0.003, -0.026 and -0.003 UI
        in the release run of 118ca23), but only on clocks that a first pass recorded, and the model's
-       ring table misses the lane's ring by 878, 267 and 488 ppm (up to 2.2 fine steps). Pending as
+       ring table misses the lane's ring by 488, 267 and 878 ppm (up to 2.2 fine steps, at ff). Pending as
        ``ring_table_error``.
 
 Cases from a second reading of the plan

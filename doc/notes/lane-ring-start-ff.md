@@ -39,3 +39,10 @@ operating point fails, and the pull pass and the second pass use the hold that t
 so that all three start alike. A failure of any other kind, or of every hold, stops the bench. The tt
 and ss lanes keep 0.4 V, which converged there. In the release run of commit 118ca23 the ff lane's
 first pass failed at 0.4 V, converged at 0.3 V, and the lane ran to its end with every row met.
+
+## With the ring's start input
+
+The ring now has a start input on the lane's reset, which holds stage 0's input pair at a full
+differential state in the operating point (note "Ring start input"). The lane decks hold no ring node
+with `.ic` and try no holds in turn. Every pass starts from the operating point with reset asserted and
+releases it at 2 ns.

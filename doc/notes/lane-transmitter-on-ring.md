@@ -61,3 +61,8 @@ that `choose_codes` found there (band 7, fine 218, CTLE 7 and 1), the bench stan
 | Pull on the ring (ppm) | +402 | −127 |
 | Slicer-input common mode (V) | 1.09 to 1.33 | 0.94 to 1.29 |
 | Ring period (ps) | 2035.3 | 2025.5 |
+
+## Later
+
+Once the ring started from its reset, the pull stopped looking like a line, and the pull pass was
+dropped (note "Lane pull line after the ring start"). Pass 2 now follows pass 1's edges as recorded.
