@@ -5,14 +5,15 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)
 cores=${NUM_CORES:-2}
-route_cores=${ROUTE_CORES:-6}
+route_cores=${ROUTE_CORES:-8}
 : "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts/flow}"
 : "${PDK_ROOT:?PDK_ROOT must point at the PDK}"
 
 # STOCK FLOW
 # The flow runs from the work folder, because some steps write into the current folder.
-# The detailed route alone gets more threads, because it takes half of the flow's time on two.
-# Its database came out bit for bit the same on 2 and 6 threads, while global placement may not.
+# The detailed route alone gets more threads, because it takes half of the flow's time on two, and
+# in CI it shares the machine with the transistor lanes. Its database came out bit for bit the same
+# on 2 and 6 threads, while global placement may not.
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/signoff"
 cd "$work"
 flow=(-f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" WORK_HOME="$work" DESIGN_CONFIG="$root/flow/config.mk")

@@ -177,11 +177,14 @@ def _ac(name, pad=False):
     return [f"ac lin {int(round(TOP / STEP)) + 1} 0 {TOP:g}",
             "let h = v(si_p) - v(si_n)",
             "let g = v(padp) - v(padn)",
-            f"wrdata {name}.dat {vectors}"]
+            f"wrdata {name}.dat {vectors}",
+            "destroy all"]
 
 
 def deck(ctx, folder, nodesets=""):
-    steps = ["op", "wrdata dc.dat v(si_p)-v(si_n)"]
+    # Only the pad and slicer-input nodes are kept, and each plot is dropped once written, because the
+    # 68 AC plots of every node took 4.7 GB and six such decks at once ran the machine out of memory.
+    steps = ["save v(padp) v(padn) v(si_p) v(si_n)", "op", "wrdata dc.dat v(si_p)-v(si_n)", "destroy all"]
     for code in [(first, second) for first in STAGE_CODES for second in STAGE_CODES]:
         steps += _code_lines(ctx, code)
         label = f"{code[0]}{code[1]}"

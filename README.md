@@ -182,6 +182,42 @@ Known shortfalls against the plan's block targets, none of them a row:
   configuration alone 82.5 minutes in the release run of 118ca23. The ff `lane` bench sets both
   (bench by bench under "Running it").
 
+## Recovery and start-up
+
+The lane recovers by itself from what a board does to it. The logic's behaviour is described in
+`doc/logic.md` (sections "Training", "Loss of lock" and "Fine code near a rail"), and each case below
+is a case of the logic bench on the model, all passed in @LOGICRUN@.
+
+- A host restart during a frequency count can no longer merge two counts. Every request clears the
+  counter and is answered by one tagged count, and a second request restarts the window. Cases
+  `restart_band` and `restart_fine` restart during the band search and the fine set, and `restart_high`
+  and `restart_low` with the target high and low in its band. Each ends at the band and fine code of
+  a clean start.
+- A failed lock window in LOCKED goes to a LOS state that retrains on a timer until the lane locks,
+  with no host write, and counts the loss in EVENTS (register 31). Case `signal_loss` silences the
+  transmitter for 100 µs with the model's noise on at calibrated trims and ends locked with the words
+  aligned. LOS can't yet tell a lost signal from a lost lock. The amplitude detect that would comes
+  with the monitor slicer, which is not built (`monitor_slicer` in `signoff/pending`).
+- The band never changes while locked. A fine code within 8 codes of a rail while locked sets STATUS
+  bit 7 and error code 10 and retrains, and `locked` returns only with the edge word aligned (case
+  `fine_drift`, a ring drift of 30 ppm/µs on the model).
+- Band, fine, trims, delay, CTLE and mute each leave the logic from a register of its own with an
+  asynchronous reset, so no code glitches at a DAC.
+- The band search climbs from band 4, below the target at every corner, so `clk250` never goes far
+  above its lock point. The flow times `clk250` at 270.3 MHz (3.70 ns) instead of 250 MHz. The highest
+  `clk250` that training reached was @CLKMAX@ MHz at tt, ss and ff (`training_clk250_max_mhz`,
+  project row `training_clk250_max`, @BLOCKRUN@), and the flow bench at commit 1097e80 met every flow
+  row at 3.70 ns with 0.120 ns of setup slack at the slow corner.
+- The ring has a start input on the logic's reset, which holds stage 0's input pair at a full
+  differential state (note "Ring start input"). No deck holds a ring node with `.ic`. The power-up
+  bench of `blocks` ramps the supply from 0 in 100 ns with no `.ic` anywhere and releases reset 32 ns
+  later, and the ring swings fully @START@ ns after the release at tt, ss and ff (`ring_start_ns`,
+  @BLOCKRUN@). The lane decks start from their own operating point with reset asserted and release it
+  at 2 ns.
+- The logic bench asserts the 60 µs lock limit in its lock cases, drives every error code of the
+  sequencer (1 to 10) in some case, and calibrates eight unequal offsets of up to ±40 mV to within one
+  trim step (`offset_spread`).
+
 ## Jitter tolerance
 
 The `blocks` bench estimates the sinusoidal-jitter (SJ) tolerance at 1 MHz on the model at every
