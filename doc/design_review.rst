@@ -290,7 +290,7 @@ A fourth reviewer read the plan of the second stage against the built lane.
        window.
      - Logic bench cases ``restart_band``, ``restart_fine``, ``restart_high`` and ``restart_low``, each
        against the band and fine code of a clean start.
-     - @F1@
+     - Fixed. The four cases passed in @CI@.
    * - F2
      - The lane spends 20.8 pJ/bit at tt, and the delay cells draw 0.6 mA each where 0.25 mA was
        budgeted.
@@ -313,7 +313,8 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - breaks recovery after an unplug
      - A LOS state that retrains on a timer, and an amplitude signal detect from a monitor slicer.
      - Logic bench case ``signal_loss`` (noise at calibrated trims for 100 us, then PRBS again).
-     - @F4@
+     - Fixed for a lost lock, open for a lost signal. ``signal_loss`` passed in @CI@, but LOS can't yet
+       tell a lost signal from a lost lock. Pending as ``monitor_slicer``.
    * - F5
      - 5 % of supply or a regulator built on res_high_po moves the ring by more than the fine range
        that a lock leaves.
@@ -328,7 +329,7 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - No band change while locked. A fine code near a rail while locked raises its own status bit and
        error code and retrains, and the word alignment is checked before ``locked`` returns.
      - Logic bench case ``fine_drift`` (a ring drift on the model that walks the fine code to its rail).
-     - @F6@
+     - Fixed. ``fine_drift`` passed in @CI@.
    * - F7
      - The ring starts only because the benches hold one phase with ``.ic``, and no power-up without it
        had been simulated.
@@ -336,7 +337,8 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - A start input, held by the logic's reset, that forces stage 0 into a full differential state.
      - ``ring_start_ns`` from the power-up bench of ``blocks`` (supply ramped from 0 in 100 ns, no
        ``.ic``) at every corner, and the lane decks starting from their own operating point.
-     - @F7@
+     - Fixed. ``ring_start_ns`` was @START@ ns at tt, ss and ff in @CI@, and no deck holds a ring node
+       with ``.ic``.
    * - F8
      - The band search can take ``clk250`` far above the 250 MHz that the flow timed.
      - breaks training at ss
@@ -344,7 +346,9 @@ A fourth reviewer read the plan of the second stage against the built lane.
        above it, and the flow times ``clk250`` at the ceiling that this leaves.
      - ``training_clk250_max_mhz`` of ``blocks`` at every corner, the logic bench's search cases on the
        ring tables of each corner, and the flow's setup slack at the timed frequency.
-     - @F8@
+     - Fixed. ``training_clk250_max_mhz`` was @CLKMAX@ MHz at tt, ss and ff in @CI@, below the 270.3
+       MHz that the flow times, and the flow met setup there with @SETUP@ ns of slack at the slow
+       corner.
    * - F9
      - Followers cut to 2.8 mA cut off in a long run when the input common mode sits 50 mV low.
      - breaks return loss and the eye
@@ -377,11 +381,14 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - At least 64 periods, the ring's random walk, PRBS31, and the integrator's fraction dithered onto
        the fine LSB.
      - ``jtol_1mhz_uipp`` with its record length.
-     - @F13@
+     - Open. The integrator's fraction is dithered onto the fine LSB (``jtol_1mhz_uipp`` @JTOL@ UIpp at
+       tt, ss and ff in @CI@), but the estimate still reads four SJ periods on a ring without jitter.
+       Pending as ``jtol_record``.
    * - F14
      - The lock case asserted only a positive lock time, four error codes were never driven, and every
        model offset was 0.21 mV.
      - a test that can't fail
      - Assert the limit, drive every error code, and calibrate eight unequal offsets.
      - Logic bench.
-     - @F14@
+     - Fixed. In @CI@ the logic bench asserted the 60 us limit, drove error codes 1 to 10 and passed
+       ``offset_spread``.

@@ -65,3 +65,36 @@ def test_deck_has_no_device_bypass_and_says_how_it_starts(ctx):
     # reset asserted in the operating point and released before the transmitter follows the ring
     assert f"vrst rst 0 pwl(0 {ctx.vdd} {lanerun.RESET_RELEASE:.4g} {ctx.vdd}" in text
     assert lanerun.START < lanerun.RESET_RELEASE < lanerun.SWITCH
+
+
+def test_clock_mismatch_of_the_short_pass():
+    full = timing()["clocks"]
+    assert lanerun.clock_mismatch(full, full) == 0.0
+
+    # the short copy stops early, and a clock moved by 2 ps is found whichever copy holds it
+    early = [[t for t in edges if t < lanerun.PULL_STOP] for edges in full]
+    moved = [list(edges) for edges in early]
+    moved[2][5] += 2e-12
+    assert abs(lanerun.clock_mismatch(moved, full) - 2e-12) < 1e-15
+    assert abs(lanerun.clock_mismatch(full, moved) - 2e-12) < 1e-15
+
+    # a clock missing from either is an error, not a small mismatch
+    short = [list(edges) for edges in early]
+    del short[1][3]
+    with pytest.raises(lanerun.spice.SimulationError, match="short copy"):
+        lanerun.clock_mismatch(short, full)
+    with pytest.raises(lanerun.spice.SimulationError, match="short copy"):
+        lanerun.clock_mismatch([[], [], [], []], [[], [], [], []])
+
+
+def test_locked_boundaries_follow_the_pull():
+    first = timing()
+    slope, offset = 7e-4, -6e-12
+    boundaries = lanerun.locked_boundaries(first, (slope, offset))
+    clean = np.sort(np.concatenate(first["clocks"]))
+    moved = clean + offset + slope * clean - first["latency"]
+    locked = boundaries[(boundaries > lanerun.SWITCH + UI) & (boundaries < moved[-1])]
+    assert np.abs(locked[:, None] - moved[None, :]).min(axis=1).max() < 0.1e-12
+    # 700 ppm over some 70 ns is about 50 ps, so an unmoved grid would miss by far more
+    plain = lanerun.locked_boundaries(first)
+    assert 40e-12 < boundaries[150] - plain[150] < 60e-12

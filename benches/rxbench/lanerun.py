@@ -12,6 +12,7 @@ from .prbs import prbs
 ROOT = spice.ROOT
 START = 1e-9        # first bit sent
 SWITCH = 8e-9       # later passes leave the first pass's transmitter here
+PULL_STOP = 24e-9   # end of the pull pass
 SETTLE = 20e-9      # compared words begin after this
 WORDS = 16
 RESET_RELEASE = 2e-9  # ring start and demux reset from the logic, released before SWITCH so that every pass shares it
@@ -99,11 +100,12 @@ def plan(ui):
     return stop, prbs(7, int(1.2 * (stop - START) / ui) + 16)
 
 
-def first_pass(ctx, codes):
-    """Edge clocks of the free-running ring and the front end's latency, at the nominal UI."""
-    name = "lane_pass1"
+def first_pass(ctx, codes, name="lane_pass1", stop=None):
+    """Edge clocks of the free-running ring and the front end's latency, at the nominal UI. A
+    shorter stop gives the same pass cut short."""
     ui = codes["ui"]
-    stop, victim = plan(ui)
+    full, victim = plan(ui)
+    stop = stop or full
     boundaries = START + ui * np.arange(victim.size)
     notes = [f"Pass 1 sends at a fixed UI of {1e12 * ui:.3f} ps from {1e9 * START:g} ns and records the edge clocks."]
     data, cpu = simulate(ctx, name, codes, victim, boundaries, stop, notes)
@@ -127,9 +129,9 @@ def first_pass(ctx, codes):
                 boundaries=boundaries.tolist())
 
 
-def locked_boundaries(timing):
-    """Pass 1's boundaries up to SWITCH, then the recorded edge clocks less the latency and each
-    clock's own skew, then the settled UI to the end."""
+def locked_boundaries(timing, pull=(0.0, 0.0)):
+    """Pass 1's boundaries up to SWITCH, then the recorded edge clocks moved by the pull (slope,
+    offset), less the latency and each clock's own skew, then the settled UI to the end."""
     ui, latency, stop = timing["ui"], timing["latency"], timing["stop"]
     clocks = [np.asarray(edges) for edges in timing["clocks"]]
     times = np.concatenate(clocks)
@@ -141,6 +143,7 @@ def locked_boundaries(timing):
     # loop holds the four edge clocks' mean on the crossings and can't remove a skew between them.
     keep = times - latency > SWITCH
     times, owner = times[keep], owner[keep]
+    times = times + pull[1] + pull[0] * times
     index = np.arange(times.size)
     line = np.polyval(np.polyfit(index, times, 1), index)
     skew = np.array([np.mean((times - line)[owner == k]) for k in range(len(clocks))])
@@ -152,6 +155,29 @@ def locked_boundaries(timing):
     count = int(np.ceil((stop - locked[-1]) / ui)) + 1
     after = locked[-1] + ui * np.arange(1, count + 1)
     return np.concatenate([before, locked, after])
+
+
+def pull_pass(ctx, codes, timing):
+    """How far the ring moves from pass 1 once the transmitter follows it, as a line in time. The
+    timing may come from pass 1 cut short at PULL_STOP, which is the same run up to there."""
+    ui, latency = timing["ui"], timing["latency"]
+    _, victim = plan(codes["ui"])
+    notes = [
+        f"The pull pass sends the same bits at the same times as pass 1 up to {1e9 * SWITCH:g} ns, and from",
+        f"then on places every bit boundary on an edge clock recorded by pass 1, {1e12 * latency:.1f} ps earlier.",
+    ]
+    data, cpu = simulate(ctx, "lane_pull", codes, victim, locked_boundaries(timing), PULL_STOP, notes)
+    locked = np.sort(np.concatenate(edge_clocks(ctx, data)))
+    locked = locked[(locked > SWITCH + latency + 4 * ui) & (locked < PULL_STOP - ui)]
+    recorded = np.sort(np.concatenate([np.asarray(edges) for edges in timing["clocks"]]))
+    nearest = recorded[np.abs(locked[:, None] - recorded[None, :]).argmin(axis=1)]
+    if locked.size < 16:
+        raise spice.SimulationError("lane_pull: fewer than 16 edge clocks to fit the pull")
+    moved = locked - nearest
+    if np.abs(moved).max() > ui / 4:
+        raise spice.SimulationError(f"lane_pull: the ring moved {1e12 * np.abs(moved).max():.1f} ps from pass 1")
+    slope, offset = np.polyfit(nearest, moved, 1)
+    return dict(slope=float(slope), offset=float(offset), cpu=cpu)
 
 
 def read_timing(folder):
@@ -167,30 +193,63 @@ def mute_residual(ctx, codes):
     return {"mute_residual_mv": 1e3 * frontend.mute_residual_v(ctx, codes["ctle1"], codes["ctle2"])}
 
 
+def early_pull(ctx, codes):
+    """Pull pass on the timing of pass 1 cut short, so that it can run beside the whole pass 1."""
+    early = first_pass(ctx, codes, "lane_pass1_early", PULL_STOP)
+    pull = pull_pass(ctx, codes, early)
+    pull.update(early_cpu=early["cpu"], early_clocks=early["clocks"])
+    return pull
+
+
+def clock_mismatch(early, full, stop=PULL_STOP):
+    """Largest difference between the edge clocks of pass 1 cut short and of the whole pass 1,
+    up to one UI before the short one stopped, in seconds. Both must give the same clocks."""
+    late = stop - 500e-12
+    early = np.sort(np.concatenate([np.asarray(edges, float) for edges in early]))
+    full = np.sort(np.concatenate([np.asarray(edges, float) for edges in full]))
+    early, full = early[early < late], full[full < late]
+    if early.size < 16 or early.size != full.size:
+        raise spice.SimulationError(f"pass 1 gave {full.size} edge clocks before {1e9 * late:.2f} ns "
+                                    f"and its short copy {early.size}")
+    return float(np.abs(early - full).max())
+
+
 def run(ctx, codes, params=None):
     figures = {}
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
         first = pool.submit(first_pass, ctx, codes)
+        pull = pool.submit(early_pull, ctx, codes)
         mute = pool.submit(mute_residual, ctx, codes)
     timing = first.result()
-    (ctx.workdir / "timing.json").write_text(json.dumps(timing, indent=1))
+    timing["pull"] = pull.result()
     figures.update(mute.result())
 
-    ui, latency = timing["ui"], timing["latency"]
+    # The pull was fitted against the short copy's clocks, so they must be those of pass 1.
+    mismatch = clock_mismatch(timing["pull"].pop("early_clocks"), timing["clocks"])
+    if mismatch > 1e-12:
+        raise spice.SimulationError(f"pass 1 and its short copy differ by {1e12 * mismatch:.2f} ps in their edge clocks")
+    figures["early_pass_clock_mismatch_ps"] = 1e12 * mismatch
+    (ctx.workdir / "timing.json").write_text(json.dumps(timing, indent=1))
+
+    ui, latency, pull = timing["ui"], timing["latency"], timing["pull"]
     stop, victim = plan(codes["ui"])
-    boundaries = locked_boundaries(timing)
+    boundaries = locked_boundaries(timing, (pull["slope"], pull["offset"]))
     notes = [
         f"Pass 2 sends the same bits at the same times as pass 1 up to {1e9 * SWITCH:g} ns, so the ring",
         "starts exactly as it did there. From then on every bit boundary is placed on an edge clock",
         f"recorded by pass 1, {1e12 * latency:.1f} ps earlier (the front end's latency), so that the",
-        "slicer-input crossings fall on the edge clocks as a locked loop holds them.",
+        "slicer-input crossings fall on the edge clocks as a locked loop holds them. The recorded edges",
+        f"are moved by {1e6 * pull['slope']:.0f} ppm, the pull on the ring that the pull pass measured once",
+        "the transmitter followed it.",
         f"The words compared begin after {1e9 * SETTLE:g} ns, when the ring and the bias have settled.",
     ]
     data, cpu = simulate(ctx, "lane_pass2", codes, victim, boundaries, stop, notes)
     figures.update(second_pass_figures(ctx, timing, data, victim, boundaries))
     figures.update(
+        ring_pull_ppm=1e6 * pull["slope"],
         cpu_seconds_per_bit=cpu / ((stop - START) / ui),
         cpu_first_pass_seconds_per_bit=timing["cpu"] / ((timing["stop"] - START) / timing["nominal_ui"]),
+        cpu_pull_pass_seconds_per_bit=(pull["cpu"] + pull["early_cpu"]) / ((PULL_STOP - START) / ui),
     )
     if codes.get("model_period"):
         figures["ring_table_error_ppm"] = measure.period_error_ppm(1e-12 * figures["ring_period_ps"], codes["model_period"])
@@ -252,9 +311,10 @@ def second_pass_figures(ctx, timing, data, victim, boundaries):
     merged = np.sort(np.concatenate(clocks))
     merged = merged[(merged >= window[0]) & (merged <= window[1])]
     period = 4 * float(np.polyfit(np.arange(merged.size), merged, 1)[0])
-    # How far the ring moved from pass 1 once the transmitter followed it, worst and as a line
     recorded = np.concatenate([np.asarray(edges) for edges in timing["clocks"]])
-    moved = merged - recorded[np.abs(merged[:, None] - recorded[None, :]).argmin(axis=1)]
+    pull = timing.get("pull", {"slope": 0.0, "offset": 0.0})
+    recorded = recorded + pull["offset"] + pull["slope"] * recorded
+    prediction = np.abs(merged[:, None] - recorded[None, :]).min(axis=1)
 
     return dict(
         bit_errors=errors,
@@ -269,8 +329,7 @@ def second_pass_figures(ctx, timing, data, victim, boundaries):
         slicer_cm_max_v=high,
         energy_pj_per_bit=measure.energy_pj_per_bit(t, data["i(vsupply)"], ctx.vdd, 1 / ui, *window),
         ring_period_ps=1e12 * period,
-        edge_clock_prediction_ps=1e12 * float(np.abs(moved).max()),
-        ring_pull_ppm=1e6 * float(np.polyfit(merged, moved, 1)[0]),
+        edge_clock_prediction_ps=1e12 * float(prediction.max()),
         front_end_latency_ps=1e12 * latency,
         eye_bits=checked,
         eye_first_bit=shift,

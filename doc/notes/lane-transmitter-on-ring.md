@@ -64,5 +64,6 @@ that `choose_codes` found there (band 7, fine 218, CTLE 7 and 1), the bench stan
 
 ## Later
 
-Once the ring started from its reset, the pull stopped looking like a line, and the pull pass was
-dropped (note "Lane pull line after the ring start"). Pass 2 now follows pass 1's edges as recorded.
+Once the ring started from its reset, the pull stopped looking like a line, and the lane is held
+less well (note "Lane pull after the ring start"). The pull pass now runs on a short copy of pass 1
+beside the whole pass 1.
