@@ -31,7 +31,7 @@ shows it, or open, with its row in ``signoff/pending``.
        31-bit run through the channel, aggressors on) at every corner, and row ``return_loss`` at ss.
        Every device that must stay saturated keeps a positive margin at every corner since the CTLE
        common-mode loop was reworked (worst 13.5 mV, ``xtia.xm7p`` at ss). Switches are listed apart.
-     - Fixed. Row ``return_loss`` holds 12.2 dB at ss in the release run of 118ca23.
+     - Fixed. Row ``return_loss`` holds 12.2 dB at ss in the ``.ci/run`` of 21b3cce.
    * - R2
      - The pad sees the open-loop A(s). Open-loop poles at 1.3 GHz leave A(1 GHz) 3.5 dB down and
        8.9 dB of return loss.
@@ -43,7 +43,7 @@ shows it, or open, with its row in ``signoff/pending``.
        fitted natural frequency at ss is 2.8 GHz with Rc1 at 390 ohm, and A(1 GHz) stays within
        1 dB of A0 (0.81 dB down at ss). Zin at 1 GHz is 71 ohm at ss, outside the 50 +- 15 ohm
        target, while the return loss holds 12.2 dB there.
-     - Open. Row ``return_loss`` is met (12.2 dB at ss in the release run of 118ca23), but Zin at 1 GHz
+     - Open. Row ``return_loss`` is met (12.2 dB at ss in the ``.ci/run`` of 21b3cce), but Zin at 1 GHz
        is 71 ohm at ss against the plan's 50 +- 15 ohm. Pending as ``tia_zin``.
    * - R3
      - Ring bands of 350 to 720 MHz at typical reach only 504 MHz at ss and start at 455 MHz at ff.
@@ -51,9 +51,9 @@ shows it, or open, with its row in ``signoff/pending``.
      - Bands span 330 to 830 MHz at typical, geometric at about 6.3 % a band, fine DAC referenced to
        the band current.
      - Rows ``ring_high``, ``ring_low`` and ``ring_overlap`` of the ``blocks`` bench at every corner.
-     - Fixed. Band 0 at fine 0 runs at 299.7, 298.3 and 313.3 MHz and band 15 at fine 255 at 806.8,
-       772.3 and 880.6 MHz (tt, ss, ff), with at least 10.5 MHz of overlap, in the release run of
-       118ca23.
+     - Fixed. Band 0 at fine 0 runs at 296.7, 295.0 and 310.5 MHz and band 15 at fine 255 at 798.8,
+       764.0 and 872.7 MHz (tt, ss, ff), with at least 10.4 MHz of overlap, in the ``.ci/run`` of
+       21b3cce.
    * - R4
      - A 0.1 UI acquisition step with a 1500 ppm fine-set exit overshoots by about 0.6 UI, and the loop
        slips into false lock.
@@ -64,8 +64,8 @@ shows it, or open, with its row in ``signoff/pending``.
        and ``overshoot_p700`` and ``overshoot_m700`` (no cycle slip after the gear change), and row
        ``lock_time`` at every corner. A copy with the plan's first fine set and step failed
        ``overshoot_p700`` with one slip.
-     - Fixed. The four cases passed and ``lock_time`` was 37.6, 37.7 and 37.0 us in the release run of
-       118ca23.
+     - Fixed. The four cases passed and ``lock_time`` was 38.2, 36.1 and 35.8 us in the ``.ci/run`` of
+       21b3cce.
    * - R5
      - A band search at the middle fine code keeps the lower band just below the next band's middle,
        and the fine code clips at 255.
@@ -73,7 +73,7 @@ shows it, or open, with its row in ``signoff/pending``.
      - Keep whichever bracketing band has its middle-code count nearer the target.
      - Logic bench case ``band_edge`` (target 0.5 % below a band's middle code, fine code at lock at
        least 16 codes from either rail). A copy that always kept the lower band failed it at fine 255.
-     - Fixed. Case ``band_edge`` passed in the release run of 118ca23.
+     - Fixed. Case ``band_edge`` passed in the ``.ci/run`` of 21b3cce.
    * - R6
      - Offset calibration runs while the host sends, and a 40 to 50 ohm output short passes about
        15 mV of data, which decides the 32-sample vote.
@@ -82,14 +82,14 @@ shows it, or open, with its row in ``signoff/pending``.
      - The ``blocks`` and ``lane`` benches print the slicer-input residual with mute on, transmitter and
        both aggressors running, without device bypass, and the model takes it as its mute residual, so
        ``offset_cal`` runs on the model with it in every training run.
-     - Fixed. Row ``offset_trimmed`` was met at every corner (worst 2.6, 2.4 and 3.1 mV) in the release
-       run of 118ca23, with the residual in every training run.
+     - Fixed. Row ``offset_trimmed`` was met at every corner (worst 2.6, 2.4 and 3.1 mV) in the
+       ``.ci/run`` of 21b3cce, with the residual in every training run.
    * - R7
      - Two CTLE stages at 2 dB each at code 0 use the whole 4 dB, and the TIA's zero adds 0.2 to 0.8 dB.
      - breaks peaking_low
      - At most 1.5 dB a stage at code 0 and 0.5 dB from the TIA, 8 dB a stage kept at code 7.
      - Row ``peaking_low`` at every corner, with the TIA's share printed by the ``blocks`` bench.
-     - Fixed. Row ``peaking_low`` was 1.24, 1.80 and 0.74 dB in the release run of 118ca23.
+     - Fixed. Row ``peaking_low`` was 1.24, 1.80 and 0.74 dB in the ``.ci/run`` of 21b3cce.
    * - R8
      - One switched-load node cannot reach 0.3 UI late at ss, and the binary major carry sits at the
        middle code.
@@ -101,7 +101,7 @@ shows it, or open, with its row in ``signoff/pending``.
        loaded nodes so that every code step adds one unit, which keeps every carry at one step without
        a thermometer decoder. Its slowest node takes 278 ps at ss.
      - Fixed. ``delay_late`` was 0.77, 1.12 and 0.50 UI and ``delay_step`` at most 0.020 UI in the
-       release run of 118ca23.
+       ``.ci/run`` of 21b3cce.
    * - R9
      - The planted TIA fault of RF halved gives about 14 dB of return loss and passes.
      - the fault would not be caught
@@ -110,7 +110,7 @@ shows it, or open, with its row in ``signoff/pending``.
        still matches). Since commit 118ca23 it runs in ``signoff/tia.toml``, where row
        ``tia_return_loss`` on the extracted TIA alone fails at tt (9.4 dB) and ss (6.7 dB) in the
        release run of 118ca23.
-     - Fixed. The fault is caught in the release run of 118ca23.
+     - Fixed. The fault was caught in the ``.ci/run`` of 21b3cce.
    * - R10
      - The eye estimate assumed 20 % residual ISI and 35 mVpp of crosstalk an aggressor, where a
        pulse-response model gives 32 to 40 % and 40 to 58 mVpp.
@@ -120,8 +120,8 @@ shows it, or open, with its row in ``signoff/pending``.
      - Rows ``eye_height`` and ``eye_width`` on transistors at every corner, at the CTLE code that the
        model chooses on the smaller of the two margins. ``model/budget.py`` prints the peak-distortion
        eye of the fitted pulses beside them (106, 147 and 126 mVppd at tt, ss and ff).
-     - Fixed. The eye was 193, 237 and 218 mVppd and 0.90, 0.90 and 0.91 UI in the release run of
-       118ca23.
+     - Fixed. The eye was 193, 237 and 218 mVppd and 0.91, 0.90 and 0.92 UI in the ``.ci/run`` of
+       21b3cce.
 
 
 Second round: the logic and model stage against the first lane
@@ -150,7 +150,7 @@ separate script. Every fix is in the plan.
      - Logic bench cases ``lock_p300`` and ``lock_m300`` (fine-set residual printed, -376 to +224 ppm on
        the typical set), and row ``lock_time`` at every corner over four reference phases at +300 and
        -300 ppm.
-     - Fixed. ``lock_time`` was met over eight runs a corner in the release run of 118ca23.
+     - Fixed. ``lock_time`` was met over eight runs a corner in the ``.ci/run`` of 21b3cce.
    * - R12
      - The data and edge demux dividers have no common reset, so in about half of power-ups each edge
        bit is compared with data 4 UI away and the loop wanders to its time-out.
@@ -161,7 +161,7 @@ separate script. Every fix is in the plan.
        four bits late) ends in error code 7. The lane decks release the reset from a source and pin no
        divider.
      - Fixed. ``demux_edge_alignment_errors`` was 0 at every corner and ``edge_late`` passed in the
-       release run of 118ca23.
+       ``.ci/run`` of 21b3cce.
    * - R13
      - The ring bench measured fine codes 0 and 255 only, so the model's fine DAC was a straight line and
        the planted fault of a halved MSB went unseen.
@@ -171,8 +171,10 @@ separate script. Every fix is in the plan.
        its step.
      - Fault ``ring_fine_msb_halved``, whose run of ``lock_time`` finds no lock within 100 us at tt and
        ff (error code 4), and logic bench case ``fine_fold`` (error code 4).
-     - Fixed. The fault was caught at tt and ff in the release run of 118ca23 (no lock within 100 us).
-       At ss the faulty ring still locked, in 36.1 us.
+     - Open. In the ``.ci/run`` of 21b3cce the faulty ring locked at every corner, because the band
+       search now climbs from band 4 and the logic never sees the fold, so ``lock_time`` no longer
+       catches the fault. It is now aimed at ``ring_overlap``, which the halved MSB fails at ss and ff.
+       Pending as ``fine_fold_blind``.
    * - R14
      - The trim reached +-131 to +-141 mV and the delay 0.32 to 0.81 UI against an eye of up to
        322 mVppd and 0.91 UI, and the slicer's hysteresis of up to 8 mV shortened a voltage scan.
@@ -185,8 +187,8 @@ separate script. Every fix is in the plan.
        and holds it to the transistor eye (rows ``scan_height`` and ``scan_width``, stretch): 23.5 and 8.7 steps at
        tt, 23.4 and 6.9 at ss and 27.9 and 12.5 at ff in the release run of 118ca23, all missed and
        open in ``signoff/pending``.
-     - Open. The reach is built, but both scan rows are missed (23.5 and 8.7 steps at tt in the release
-       run of 118ca23). Pending as ``scan_height`` and ``scan_width``.
+     - Open. The reach is built, but both scan rows are missed (23.1 and 8.0 steps at tt in the
+       ``.ci/run`` of 21b3cce). Pending as ``scan_height`` and ``scan_width``.
    * - R15
      - The lane bench placed the transmitter on a ring phase that its second pass no longer had (edge
        clocks 0.24 UI early at tt), and device bypass moved the ring by 1.5 to 2.5 %.
@@ -194,10 +196,10 @@ separate script. Every fix is in the plan.
      - No device bypass in a deck that times a clock, the ring bench under the lane's own clock load,
        and the transmitter's bit boundaries placed on the edge clocks that a first pass recorded.
      - ``lock_phase_error_ui`` and ``ring_table_error_ppm`` in every ``lane`` run.
-     - Open. The bench holds the lane as locked (``lock_phase_error_ui`` -0.003, -0.026 and -0.003 UI
-       in the release run of 118ca23), but only on clocks that a first pass recorded, and the model's
-       ring table misses the lane's ring by 488, 267 and 878 ppm (up to 2.2 fine steps, at ff). Pending as
-       ``ring_table_error``.
+     - Open. The bench holds the lane within 0.05 UI of lock (``lock_phase_error_ui`` +0.043, -0.015
+       and +0.011 UI in the ``.ci/run`` of 21b3cce), but only on clocks that earlier passes recorded,
+       and the model's ring table misses the lane's ring by 703, 184 and 596 ppm (up to 1.8 fine
+       steps). Pending as ``ring_table_error``.
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -241,14 +243,14 @@ simulation that could show it.
      - PRBS only ends training or serves the test mode. In data mode locked follows the CDR's own
        state (transitions present, votes balanced).
      - Logic bench case ``payload_lock`` (no drop in data mode) and ``data_gap`` (drop and relock).
-     - Fixed. Both cases passed in the release run of 118ca23.
+     - Fixed. Both cases passed in the ``.ci/run`` of 21b3cce.
    * - C4
      - A second 1024-cycle count, needed when the last 256-cycle count lands near a count boundary,
        takes lock past 60 us.
      - breaks lock_time
      - As R11: no confirming count. The lock-time runs sweep the reference phase.
      - Row ``lock_time``: eight runs a corner (+300 and -300 ppm, four reference phases each).
-     - Fixed. Eight runs a corner met ``lock_time`` in the release run of 118ca23.
+     - Fixed. Eight runs a corner met ``lock_time`` in the ``.ci/run`` of 21b3cce.
    * - C5
      - The margin scan moves the data slicers whose bits the CDR uses, so the loop drifts during a scan.
      - the scan measures at a wrong phase
@@ -258,9 +260,9 @@ simulation that could show it.
        the trained point and a reload of the scan's own PRBS reference, and the lock windows are
        ignored while the scan is busy.
      - Logic bench cases ``scan_eye``, ``scan_hysteresis``, ``scan_point``, ``scan_prbs31`` and
-       ``scan_reset`` (all passed in the release run of 118ca23), and the scan in every ``lane`` run.
+       ``scan_reset`` (all passed in the ``.ci/run`` of 21b3cce), and the scan in every ``lane`` run.
      - Open. The scan still moves the data slicers that the phase detector uses (F12), and its width
-       misses the transistor eye by 8.7 steps at tt in the release run of 118ca23. Pending as
+       misses the transistor eye by 8.0 steps at tt in the ``.ci/run`` of 21b3cce. Pending as
        ``scan_width``.
 
 
@@ -290,7 +292,7 @@ A fourth reviewer read the plan of the second stage against the built lane.
        window.
      - Logic bench cases ``restart_band``, ``restart_fine``, ``restart_high`` and ``restart_low``, each
        against the band and fine code of a clean start.
-     - Fixed. The four cases passed in @CI@.
+     - Fixed. The four cases passed in the ``.ci/run`` of 21b3cce.
    * - F2
      - The lane spends 20.8 pJ/bit at tt, and the delay cells draw 0.6 mA each where 0.25 mA was
        budgeted.
@@ -313,7 +315,7 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - breaks recovery after an unplug
      - A LOS state that retrains on a timer, and an amplitude signal detect from a monitor slicer.
      - Logic bench case ``signal_loss`` (noise at calibrated trims for 100 us, then PRBS again).
-     - Fixed for a lost lock, open for a lost signal. ``signal_loss`` passed in @CI@, but LOS can't yet
+     - Fixed for a lost lock, open for a lost signal. ``signal_loss`` passed in the ``.ci/run`` of 21b3cce, but LOS can't yet
        tell a lost signal from a lost lock. Pending as ``monitor_slicer``.
    * - F5
      - 5 % of supply or a regulator built on res_high_po moves the ring by more than the fine range
@@ -329,7 +331,7 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - No band change while locked. A fine code near a rail while locked raises its own status bit and
        error code and retrains, and the word alignment is checked before ``locked`` returns.
      - Logic bench case ``fine_drift`` (a ring drift on the model that walks the fine code to its rail).
-     - Fixed. ``fine_drift`` passed in @CI@.
+     - Fixed. ``fine_drift`` passed in the ``.ci/run`` of 21b3cce.
    * - F7
      - The ring starts only because the benches hold one phase with ``.ic``, and no power-up without it
        had been simulated.
@@ -337,7 +339,7 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - A start input, held by the logic's reset, that forces stage 0 into a full differential state.
      - ``ring_start_ns`` from the power-up bench of ``blocks`` (supply ramped from 0 in 100 ns, no
        ``.ic``) at every corner, and the lane decks starting from their own operating point.
-     - Fixed. ``ring_start_ns`` was @START@ ns at tt, ss and ff in @CI@, and no deck holds a ring node
+     - Fixed. ``ring_start_ns`` was 2.56, 2.59 and 2.42 ns at tt, ss and ff in the ``.ci/run`` of 21b3cce, and no deck holds a ring node
        with ``.ic``.
    * - F8
      - The band search can take ``clk250`` far above the 250 MHz that the flow timed.
@@ -346,8 +348,8 @@ A fourth reviewer read the plan of the second stage against the built lane.
        above it, and the flow times ``clk250`` at the ceiling that this leaves.
      - ``training_clk250_max_mhz`` of ``blocks`` at every corner, the logic bench's search cases on the
        ring tables of each corner, and the flow's setup slack at the timed frequency.
-     - Fixed. ``training_clk250_max_mhz`` was @CLKMAX@ MHz at tt, ss and ff in @CI@, below the 270.3
-       MHz that the flow times, and the flow met setup there with @SETUP@ ns of slack at the slow
+     - Fixed. ``training_clk250_max_mhz`` was 253.9, 251.8 and 255.8 MHz at tt, ss and ff in the ``.ci/run`` of 21b3cce, below the 270.3
+       MHz that the flow times, and the flow met setup there with 0.120 ns of slack at the slow
        corner.
    * - F9
      - Followers cut to 2.8 mA cut off in a long run when the input common mode sits 50 mV low.
@@ -360,7 +362,7 @@ A fourth reviewer read the plan of the second stage against the built lane.
        supply noise into clock jitter that the budget leaves out.
      - hides jitter
      - Keep half the widest eye as the reach, and regulate the delays or budget their supply jitter.
-     - Delay reach at ff (0.55 and 0.50 UI in the release run of 118ca23).
+     - Delay reach at ff (0.55 and 0.50 UI in the ``.ci/run`` of 21b3cce).
      - Open. Pending as ``delay_supply_jitter``.
    * - F11
      - The model's pulses are AC responses scaled by one gain, and the model eye is 15 % below the
@@ -381,8 +383,8 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - At least 64 periods, the ring's random walk, PRBS31, and the integrator's fraction dithered onto
        the fine LSB.
      - ``jtol_1mhz_uipp`` with its record length.
-     - Open. The integrator's fraction is dithered onto the fine LSB (``jtol_1mhz_uipp`` @JTOL@ UIpp at
-       tt, ss and ff in @CI@), but the estimate still reads four SJ periods on a ring without jitter.
+     - Open. The integrator's fraction is dithered onto the fine LSB (``jtol_1mhz_uipp`` 0.61, 0.59 and 0.59 UIpp at
+       tt, ss and ff in the ``.ci/run`` of 21b3cce), but the estimate still reads four SJ periods on a ring without jitter.
        Pending as ``jtol_record``.
    * - F14
      - The lock case asserted only a positive lock time, four error codes were never driven, and every
@@ -390,5 +392,5 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - a test that can't fail
      - Assert the limit, drive every error code, and calibrate eight unequal offsets.
      - Logic bench.
-     - Fixed. In @CI@ the logic bench asserted the 60 us limit, drove error codes 1 to 10 and passed
+     - Fixed. In the ``.ci/run`` of 21b3cce the logic bench asserted the 60 us limit, drove error codes 1 to 10 and passed
        ``offset_spread``.

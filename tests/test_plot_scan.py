@@ -29,3 +29,17 @@ def test_a_run_folder_without_figures_fails(tmp_path, capsys):
     assert plot.main([str(tmp_path), "--out", str(tmp_path)]) == 1
     assert "no model_ctle1" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
+
+
+def test_the_noise_budget_comes_from_the_blocks_folder_of_the_run(tmp_path, capsys):
+    lane, blocks = tmp_path / "lane" / "tt", tmp_path / "blocks" / "tt"
+    lane.mkdir(parents=True)
+    names = scan.INPUTS + scan.LOCK
+    (lane / "command.log").write_text("".join(f"{name} = 1\n" for name in names))
+    # no blocks folder: the budget is missing, so the plot fails before it reads any parameters
+    assert plot.main([str(lane), "--out", str(tmp_path)]) == 1
+    assert "blocks" in capsys.readouterr().err
+    blocks.mkdir(parents=True)
+    (blocks / "command.log").write_text("budget_noise_mv = 1.5\n")
+    assert plot.main([str(lane), "--out", str(tmp_path)]) == 1
+    assert "no budget_jitter_ps" in capsys.readouterr().err

@@ -105,11 +105,15 @@ def main(argv):
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     parser.add_argument("--grid-steps", type=int, nargs=2, default=(4, 4), metavar=("TRIM", "DELAY"))
     parser.add_argument("--harness", type=Path, default=scan.HARNESS)
+    parser.add_argument("--budget-run", type=Path, metavar="FOLDER",
+                        help="folder that printed the noise budget, by default the blocks folder of the same run and corner")
     args = parser.parse_args(argv)
     params = args.run / "model_params.txt"
+    budget = args.budget_run or args.run.parent.parent / "blocks" / args.run.name
     failed = False
     try:
-        figures = scan.read_run(args.run, scan.INPUTS + scan.LOCK + NOISE)
+        figures = scan.read_run(args.run, scan.INPUTS + scan.LOCK)
+        figures.update(scan.read_run(budget, NOISE))
         table = model_fit.read(params)
         corner = table["corner"]
     except (spice.SimulationError, ValueError, OSError) as error:

@@ -33,23 +33,17 @@ Ports, registers, operating conditions and the results of every row are in the d
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/lane.toml --release` on a clean clone of
-commit 118ca23 (2026-12-20, empty HOME, 8 cores, shared with niced logic simulations and, in its last
-30 minutes, with a run of the flow), which ran every check of that
-configuration at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high
-R and C) and ff (1.89 V, −40 °C, low R and C). It ended SIGNOFF PASS. Every row of the specification
-was met at every corner, and both planted faults of the configuration were caught. The ff lane,
-which stopped in the operating point of its first pass in the CI run of 86c96d5, ran to its end here.
-Its first pass failed to converge with the ring kicked to 0.4 V and converged at the next kick (note
-"Lane operating point at ff"). `signoff run signoff/tia.toml --release` on the same clone also ended
-SIGNOFF PASS. `.ci/run` on a clean clone of commit b7690df (empty HOME, CI=true) then exited 0 with
-both configurations at SIGNOFF PASS and 604 tests passed, and its `values.csv` files were the same
-as the release run's, line for line.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 21b3cce (2026-12-20,
+empty HOME, CI=true, 8 cores, nothing else on the machine), which ran `signoff run` on both
+configurations at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high
+R and C) and ff (1.89 V, −40 °C, low R and C). The TIA configuration ended SIGNOFF PASS, and the lane
+configuration SIGNOFF FAIL, because one of its planted faults was not caught (below). Every row of
+the specification was met at every corner.
 
-The release bars pass although `signoff/pending` still holds three rows, `fine_range_drift`,
-`scan_height` and `scan_width`. These are the project's own rows, with no key of signoff's, and the
-two scan rows are stretch rows, which gate nothing. They stay open, with their best figures and the
-attempts made so far, and CI prints them after every run.
+`signoff/pending` still holds rows that gate nothing: the project's own rows and goals, the stretch
+scan rows, and the findings of the design review that are not built yet (`doc/design_review.rst`
+gives each its status). They stay open, with their best figures and the attempts made so far, and CI
+prints them after every run.
 
 Transistor figures are ngspice runs in which the TIA is its Magic extraction (capacitance only,
 `signoff/tia.toml` below) and every other block is its schematic with estimated wire loads, and model
@@ -63,41 +57,48 @@ same run.
 |---|---|---|---|---|---|
 | PRBS7 bit errors, aggressors switching (bits compared) | extracted TIA | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
 | Eye height at the slicer input, best phase (mVppd) | extracted TIA | ≥ 50 | 193 | 237 | 218 |
-| Eye width at the slicer input (UI) | extracted TIA | ≥ 0.40 | 0.90 | 0.90 | 0.91 |
-| Eye height where the data clocks sample (mVppd, reported) | extracted TIA |  | 189 | 231 | 135 |
+| Eye width at the slicer input (UI) | extracted TIA | ≥ 0.40 | 0.91 | 0.90 | 0.92 |
+| Eye height where the data clocks sample (mVppd, reported) | extracted TIA |  | 189 | 230 | 134 |
 | Energy per bit, clock buffers included (pJ/bit) | extracted TIA | ≤ 40 | 20.8 |  |  |
 | Return loss at the pad, 10 MHz to 1 GHz (dB) | extracted TIA | ≥ 10 | 15.9 | 12.2 | 15.5 |
 | Front-end peaking at 1 GHz, least code (dB) | extracted TIA | ≤ 4 | 1.2 | 1.8 | 0.7 |
 | Front-end peaking at 1 GHz, greatest code (dB) | extracted TIA | ≥ 14 | 20.8 | 21.9 | 19.3 |
-| Ring, band 0 fine 0 (MHz) | schematic | ≤ 450 | 300 | 298 | 313 |
-| Ring, band 15 fine 255 (MHz) | schematic | ≥ 550 | 807 | 772 | 881 |
-| Least band overlap, 450 to 550 MHz (MHz) | schematic | ≥ 0 | 11.8 | 10.5 | 10.5 |
+| Ring, band 0 fine 0 (MHz) | schematic | ≤ 450 | 297 | 295 | 310 |
+| Ring, band 15 fine 255 (MHz) | schematic | ≥ 550 | 799 | 764 | 873 |
+| Least band overlap, 450 to 550 MHz (MHz) | schematic | ≥ 0 | 11.7 | 10.4 | 10.5 |
 | Delay reach before code 64 (UI) | schematic | ≥ 0.3 | 0.85 | 1.23 | 0.55 |
 | Delay reach after code 64 (UI) | schematic | ≥ 0.3 | 0.77 | 1.12 | 0.50 |
 | Largest delay step (UI) | schematic | ≤ 0.03125 | 0.014 | 0.020 | 0.010 |
 | Slicer offset after trim, worst of 20 mismatch samples (mV) | schematic | ≤ 15 | 2.6 | 2.4 | 3.1 |
 | Slicer offset before trim, worst of 20 (mV, reported) | schematic |  | 35.6 | 36.1 | 39.6 |
-| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 37.6 | 37.7 | 37.0 |
-| Model against transistors, eye height (%) | model | ≤ 20 | 15.0 | 8.7 | 12.1 |
-| Model against transistors, eye width (%) | model | ≤ 20 | 0.6 | 0.5 | 1.3 |
-| Logic bench, failed checks of 23 cases | model and RTL | 0 | 0 |  |  |
-| Reset test, unknown bits of 2363 checked | RTL (Icarus) | 0 | 0 |  |  |
-| Routed logic, worst setup slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.479, 1.792 |  |  |
-| Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.361, 0.137 |  |  |
+| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.2 | 36.1 | 35.8 |
+| Model against transistors, eye height (%) | model | ≤ 20 | 15.0 | 8.7 | 12.0 |
+| Model against transistors, eye width (%) | model | ≤ 20 | 0.5 | 0.6 | 1.1 |
+| Logic bench, failed checks of 36 cases | model and RTL | 0 | 0 |  |  |
+| Reset test, unknown bits of 5741 checked, every flop | RTL (Icarus) | 0 | 0 |  |  |
+| Routed logic, worst setup slack at the slow and fast corners, clk250 at 270 MHz (ns) | routed logic | ≥ 0 | 0.120, 1.530 |  |  |
+| Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.358, 0.134 |  |  |
 | Routed logic, route DRC and antenna violations | routed logic | 0 | 0, 0 |  |  |
-| SJ tolerated at 1 MHz, estimate at 1e-12 (UIpp, stretch) | model | ≥ 0.3 | 0.55 | 0.50 | 0.55 |
-| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 23.5 | 23.4 | 27.9 |
-| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 8.7 | 6.9 | 12.5 |
+| SJ tolerated at 1 MHz, estimate at 1e-12 (UIpp, stretch) | model | ≥ 0.3 | 0.61 | 0.59 | 0.59 |
+| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 23.1 | 22.0 | 24.7 |
+| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 8.0 | 4.9 | 13.1 |
+| Highest clk250 in training (MHz, project row, flow times 270.3) | model | ≤ 270.27 | 253.9 | 251.8 | 255.8 |
+| Ring start after reset release, power-up bench (ns, reported) | schematic |  | 2.56 | 2.59 | 2.42 |
 
-The four planted faults were caught in the same runs. In `signoff/lane.toml`, `cdr_pd_swapped` fails
-`logic_bench` (19 failed checks) and `ring_fine_msb_halved` fails `lock_time` (no lock within 100 µs
-at tt and ff, 36.1 µs at ss). In `signoff/tia.toml`, `tia_rf_doubled`, planted in the drawing and the
-schematic alike so that LVS still matches, fails `tia_return_loss` on the extracted TIA alone (9.4,
-6.7 and 14.0 dB at tt, ss and ff), and `tia_missing_via` leaves out the via2 between the fop strap and
-the head of RFP, so that LVS fails because fop splits into two nets. The doubled RF moved from the
-lane's `return_loss` row to the TIA's own row in commit 118ca23, because a fault reruns its row's
-bench at every corner. The TIA's deck runs in seconds, while the lane's `blocks` bench takes 16 to 19
-minutes a corner.
+The planted faults in the same run: in `signoff/lane.toml`, `cdr_pd_swapped` fails `logic_bench` (28
+failed checks),
+and in `signoff/tia.toml`, `tia_rf_doubled`, planted in the drawing and the schematic alike so that
+LVS still matches, fails `tia_return_loss` on the extracted TIA alone, and `tia_missing_via` leaves out
+the via2 between the fop strap and the head of RFP, so that LVS fails because fop splits into two nets.
+`ring_fine_msb_halved` was not caught. It was aimed at `lock_time`, and the logic with its new band
+search locked on the folded DAC at every corner (38.0, 40.2 and 39.1 µs), so the lane configuration
+ended SIGNOFF FAIL in this run. The same run shows the bands no longer overlapping with the halved MSB
+at ss (−0.59 MHz) and ff (−0.07 MHz), so the fault is now aimed at `ring_overlap` (note "Halved fine
+MSB no longer fails the lock row"), and the logic's blindness to the fold stands in `signoff/pending`
+as `fine_fold_blind`. A run of the faults alone on the same clone with the new aim
+(`signoff run signoff/lane.toml --only faults`) gave the same faulty `blocks` figures at all three
+corners. It was stopped while its clean reruns of the lanes went on, so `signoff`'s own verdict on
+the new aim has not been seen yet.
 
 Codes and training figures from the `blocks` bench of the same run:
 
@@ -105,11 +106,11 @@ Codes and training figures from the `blocks` bench of the same run:
 |---|---|---|---|
 | CTLE codes chosen on the model (stage 1, stage 2) | 6, 0 | 4, 0 | 7, 3 |
 | Data-clock delay code chosen on the model | 65 | 63 | 59 |
-| Band and fine code at lock, worst run | 8, 55 | 8, 76 | 6, 210 |
-| Trims at lock, data 0 to 3 and edge 0 to 3 | −1 −1 0 −1, 0 0 0 −1 | −1 −2 1 −1, 1 −1 0 1 | 0 −1 −1 −1, −1 −1 −1 −1 |
+| Band and fine code at lock, worst run | 8, 85 | 8, 106 | 7, 67 |
+| Trims at lock, data 0 to 3 and edge 0 to 3 | 0 0 0 0, 0 0 0 0 | 0 −1 −1 1, 1 −1 1 −1 | 0 0 0 0, 0 0 0 0 |
 | Model eye at the chosen code (mVppd, UI) | 158, 0.92 | 209, 0.91 | 181, 0.93 |
-| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 488 | 267 | 878 |
-| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.003 | −0.026 | −0.003 |
+| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 703 | 184 | 596 |
+| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | +0.043 | −0.015 | +0.011 |
 | Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.23 | 1.12 to 1.17 | 1.25 to 1.29 |
 
 The training trace at tt (the worst of the eight runs, −300 ppm at a reference phase of 12 ns) is in
@@ -142,7 +143,7 @@ that include it come from the extracted TIA, and the rest from the schematics:
 | Slicer trim step (mV) and reach (mV) | 2.4, +229 / −231 | 2.8, +297 / −300 | 2.3, +224 / −226 |
 | Slicer hysteresis (mV) | 0.0061 | 0.043 | 0 |
 | Slicer kickback (mV) | 1.4 | 1.9 | 0.7 |
-| Clock buffer duty, worst of eight (%) | 50.9 | 50.0 | 51.3 |
+| Clock buffer duty, worst of eight (%) | 50.8 | 49.6 | 51.2 |
 | Slowest delay node at code 127 (ps) | 193 | 278 | 132 |
 | Fine DAC step, worst measured band (ppm) | 386 | 401 | 392 |
 | Demux edge bits outside their data word, both divider start states | 0 | 0 | 0 |
@@ -157,6 +158,14 @@ hand, and these figures moved:
   (the largest step went from 0.026 to 0.029 UI to 0.010 to 0.020 UI).
 - Demux: one divider now serves both demuxes, and its supply current rose from 174 to 216 µA at tt
   with the 50 fF load on its `clk250` pin.
+
+Against the release run of 118ca23, the ring's start switches (note "Ring start input") load p0 and
+p4 only, and these figures moved: band 0 fine 0 from 299.7, 298.3 and 313.3 MHz to 296.7, 295.0 and
+310.5 MHz, band 15 fine 255 from 806.8, 772.3 and 880.6 MHz to 798.8, 764.0 and 872.7 MHz, the least
+overlap from 11.8, 10.5 and 10.5 MHz to 11.7, 10.4 and 10.5 MHz, and the worst phase error between
+the eight clock-buffer outputs from 0.3, 0.6 and 0.2° to 1.9, 2.5 and 1.7°. The trained codes moved
+with the table (ff from band 6, fine 210 to band 7, fine 67), and the new logic calibrates the trims
+to a rounded vote, so most trims at lock are now 0.
 
 Known shortfalls against the plan's block targets, none of them a row:
 - The TIA's Rc1–Cc1 network gives the open-loop amplifier a complex pole pair, but its fitted zero lies
@@ -177,16 +186,15 @@ Known shortfalls against the plan's block targets, none of them a row:
 - The pulse responses are fitted by AC analysis and scaled to an isolated-bit transient, because the
   front end is not linear over a long run (note "Large-signal gain of the pulse responses").
 - The delay cells draw 0.55 to 0.65 mA each against the 0.25 mA budget.
-- The transistor lane takes 5.5 to 7.2 CPU seconds a bit in each of its three passes without device
-  bypass, so `.ci/run` took 84.8 minutes on 8 cores against the 30 aimed at, and the lane
-  configuration alone 82.5 minutes in the release run of 118ca23. The ff `lane` bench sets both
-  (bench by bench under "Running it").
+- The transistor lane takes 6.2 to 6.5 CPU seconds a bit in each of its three passes without device
+  bypass, so `.ci/run` took 71.6 minutes on 8 cores against the 30 aimed at (bench by bench under
+  "Running it").
 
 ## Recovery and start-up
 
 The lane recovers by itself from what a board does to it. The logic's behaviour is described in
 `doc/logic.md` (sections "Training", "Loss of lock" and "Fine code near a rail"), and each case below
-is a case of the logic bench on the model, all passed in @LOGICRUN@.
+is a case of the logic bench on the model, all passed in the `.ci/run` of 21b3cce.
 
 - A host restart during a frequency count can no longer merge two counts. Every request clears the
   counter and is answered by one tagged count, and a second request restarts the window. Cases
@@ -205,14 +213,14 @@ is a case of the logic bench on the model, all passed in @LOGICRUN@.
   asynchronous reset, so no code glitches at a DAC.
 - The band search climbs from band 4, below the target at every corner, so `clk250` never goes far
   above its lock point. The flow times `clk250` at 270.3 MHz (3.70 ns) instead of 250 MHz. The highest
-  `clk250` that training reached was @CLKMAX@ MHz at tt, ss and ff (`training_clk250_max_mhz`,
-  project row `training_clk250_max`, @BLOCKRUN@), and the flow bench at commit 1097e80 met every flow
+  `clk250` that training reached was 253.9, 251.8 and 255.8 MHz at tt, ss and ff (`training_clk250_max_mhz`,
+  project row `training_clk250_max`, same run), and the flow bench at commit 1097e80 met every flow
   row at 3.70 ns with 0.120 ns of setup slack at the slow corner.
 - The ring has a start input on the logic's reset, which holds stage 0's input pair at a full
   differential state (note "Ring start input"). No deck holds a ring node with `.ic`. The power-up
   bench of `blocks` ramps the supply from 0 in 100 ns with no `.ic` anywhere and releases reset 32 ns
-  later, and the ring swings fully @START@ ns after the release at tt, ss and ff (`ring_start_ns`,
-  @BLOCKRUN@). The lane decks start from their own operating point with reset asserted and release it
+  later, and the ring swings fully 2.56, 2.59 and 2.42 ns after the release at tt, ss and ff (`ring_start_ns`,
+  same run). The lane decks start from their own operating point with reset asserted and release it
   at 2 ns.
 - The logic bench asserts the 60 µs lock limit in its lock cases, drives every error code of the
   sequencer (1 to 10) in some case, and calibrates eight unequal offsets of up to ±40 mV to within one
@@ -248,15 +256,15 @@ and 1 mV rms of slicer noise, and σt is the 2 ps rms transmitter jitter and the
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| SJ tolerated at 1 MHz (UIpp, limit ≥ 0.3) | 0.55 | 0.50 | 0.55 |
-| Estimated error rate there (log10) | −12.6 | −13.4 | −12.7 |
-| Tracking error there, earliest and latest (UI) | −0.446, +0.298 | −0.402, +0.322 | −0.405, +0.337 |
+| SJ tolerated at 1 MHz (UIpp, limit ≥ 0.3) | 0.61 | 0.59 | 0.59 |
+| Estimated error rate there (log10) | −15.7 | −15.2 | −15.3 |
+| Tracking error there, earliest and latest (UI) | −0.428, +0.320 | −0.397, +0.311 | −0.399, +0.328 |
 | Data-clock phase from the crossing (UI) | 0.513 | 0.481 | 0.459 |
 | Bathtub opening at 1e-12 (UI from the crossing) | 0.066 to 0.842 | 0.076 to 0.838 | 0.054 to 0.874 |
 | σv and σt (mV rms, ps rms) | 1.53, 2.29 | 1.74, 2.37 | 1.82, 2.23 |
 | Bits checked at the tolerated amplitude, errors | 16032, 0 | 16032, 0 | 16032, 0 |
 
-The figures come from the `blocks` bench of the release run of 118ca23 at each corner. The search took
+The figures come from the `blocks` bench of the `.ci/run` of 21b3cce at each corner, with the integrator's fraction now dithered onto the fine LSB. The search took
 27 to 30 CPU seconds a corner in earlier runs, of which about 4 s is the bathtub.
 
 The early excursions are the larger at every corner, because without SJ the edge-clock phase already
@@ -305,17 +313,17 @@ smaller of the two.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) | 23.5 | 23.4 | 27.9 |
-| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) | 8.7 | 6.9 | 12.5 |
-| Scan height (trim steps, mVppd) | 62, 137 | 66.5, 171 | 32.5, 73 |
-| Scan width (delay steps, UI) | 62, 0.79 | 41.5, 0.77 | 99, 0.81 |
-| Transistor eye in the same steps (trim steps, delay steps) | 85.5, 70.7 | 89.9, 48.4 | 60.4, 111.5 |
-| Trim edges, high and low (steps) | +31.5, −29.5 | +34, −31.5 | +17, −14.5 |
-| Trim edges after a 0 and after a 1 (steps) | +29 / +34, −31 / −28 | +32 / +36, −33 / −30 | +16 / +18, −16 / −13 |
-| Delay edges, early and late (codes from the trained code, in brackets) | −31, +30 (65) | −20, +20.5 (63) | −43, +55 (59) |
+| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) | 23.1 | 22.0 | 24.7 |
+| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) | 8.0 | 4.9 | 13.1 |
+| Scan height (trim steps, mVppd) | 62.5, 138 | 67.5, 173 | 35, 78 |
+| Scan width (delay steps, UI) | 63.5, 0.81 | 43.5, 0.81 | 99, 0.81 |
+| Transistor eye in the same steps (trim steps, delay steps) | 85.6, 71.5 | 89.5, 48.4 | 59.7, 112.1 |
+| Trim edges, high and low (steps) | +31, −30.5 | +34, −32.5 | +17.5, −16.5 |
+| Trim edges after a 0 and after a 1 (steps) | +28 / +34, −32 / −29 | +33 / +35, −34 / −31 | +15 / +20, −19 / −14 |
+| Delay edges, early and late (codes from the trained code, in brackets) | −32, +30.5 (65) | −20.5, +22 (63) | −42.5, +55.5 (59) |
 | Trim step (mV) and mean delay step (UI) | 2.21, 0.0127 | 2.57, 0.0185 | 2.24, 0.0082 |
 
-The figures come from the `lane` bench of the release run of 118ca23 at each corner, at 256 words a
+The figures come from the `lane` bench of the `.ci/run` of 21b3cce at each corner, at 256 words a
 point.
 
 Both rows miss by far at every corner, and they are stretch rows that stay in `signoff/pending`. At
@@ -336,9 +344,9 @@ delay code that the harness writes with `+scan_grid`, every `GRID_TRIM_STEP` tri
 ![Margin-scan grid of the model at tt](doc/scan_grid_tt.png)
 
 Both committed plots were drawn by `doc/plots/scan.py` with grid steps of 4 and 4 from the model of
-the tt `lane` folder of the release run of 118ca23 (see Results). That run's scan walk gave +31.5 and
-−29.5 trim steps and −31 and +30 delay codes, 0 errors in 128 transistor bits and a transistor eye of
-193 mVppd and 0.90 UI. The dashed box is the scan's eye (half a step beyond each mean edge), and the
+the tt `lane` folder of the `.ci/run` of 21b3cce (see Results), with the noise budget of the tt
+`blocks` folder of the same run. That run's scan walk gave +31 and −30.5 trim steps and −32 and
++30.5 delay codes, 0 errors in 128 transistor bits and a transistor eye of 193 mVppd and 0.91 UI. The dashed box is the scan's eye (half a step beyond each mean edge), and the
 cross is the trained point.
 
 The bathtub (`doc/bathtub_tt.png`) is the estimated bit error rate against the sampling phase. At each
@@ -407,7 +415,7 @@ PCells need gdsfactory.
 
 ![TIA layout](doc/tia_layout.png)
 
-`signoff run signoff/tia.toml --release` on the clean clone of 118ca23 (see Results) found no DRC
+`signoff run signoff/tia.toml` in the `.ci/run` of 21b3cce (see Results) found no DRC
 violation in the kit's KLayout deck or in Magic's full rules and an LVS match of 22 devices and 7
 ports in netgen. The extracted TIA alone, with its 200 fF pad loads and a CTLE input as its load
 (`tia_ac`, row `tia_return_loss`, at least 10 dB), gave 15.4, 11.7 and 15.4 dB of return loss at tt,
@@ -451,9 +459,9 @@ every `rtl/*.sv` with Yosys's `read_slang`.
 | `ref_clk` | port `ref_clk`, asynchronous to both | 62.5 MHz | 62.5 MHz |
 
 clk250 is timed above its lock point, because the band search counts the band above the target
-before it settles and may take clk250 up to 270 MHz (`doc/logic.md`, "Clock range"). The release
-run below timed it at 4.0 ns. The flow bench at 3.70 ns, run once at commit 1097e80, met every flow
-row with 0.120 ns of setup slack at the slow corner (`doc/logic.md`, "Flow").
+before it settles and may take clk250 up to 270 MHz (`doc/logic.md`, "Clock range"). The flow bench
+at 3.70 ns met every flow row with 0.120 ns of setup slack at the slow corner, at commit 1097e80 and
+again in the `.ci/run` of 21b3cce (`doc/logic.md`, "Flow").
 
 The SDC (`flow/rx_logic.sdc`) derates every delay by 5 % early and late and adds 100 ps of setup and
 50 ps of hold uncertainty. The demux bytes (`dq`, `eq`) arrive 0.3 to 1.5 ns after clk250, the host
@@ -462,33 +470,35 @@ bus 0.5 to 4 ns after word_clk, and `word`, `bus_rdata`, `locked` and the lane's
 with 10 fF. The crossing from clk250 into the word domain is a multicycle path of two clk250 cycles,
 and `rst_n` has an 8 ns bound and no hold check.
 
-The figures below come from the `flow` bench of the release run of 118ca23 (see Results), which took
-37.0 minutes of wall time and 69 CPU minutes on two threads beside the other benches, against the
-bench's limit of 45 minutes. The detailed route was 21 of those minutes, so `flow/run.sh` now gives
-that step alone six threads (`ROUTE_CORES`). Rerun on six threads from the same global route, the
-route's database had the same SHA-1 as on two, and a whole flow with the changed script, run beside
-the last 20 minutes of the release run, took 28.7 minutes and gave sign-off timing logs that differed
-from the release run's only in their run-time lines. Global placement keeps two threads, because its
-result may depend on the count.
+The figures below come from the `flow` bench of the `.ci/run` of 21b3cce (see Results), with
+`clk250` timed at 3.70 ns. It took 35.1 minutes of wall time and 98.8 CPU minutes beside the lanes,
+against the bench's limit of 45 minutes, with the detailed route alone on eight threads
+(`ROUTE_CORES`). On two and on six threads from the same global route the route's database had the
+same SHA-1, and the eight-thread route of this run gave the same slacks as a three-thread flow of the
+same RTL at commit 1097e80. Global placement keeps two threads, because its result may depend on the
+count. The flow is the first bench to be held back when the machine is full, so it started 28 minutes
+into the spec group and still left 10 minutes of its limit.
 
 | Figure | Value | Row |
 |---|---|---|
-| Setup slack, slow (ns) | 0.479 | ≥ 0 |
-| Hold slack, slow (ns) | 0.361 | ≥ 0 |
-| Setup slack, fast (ns) | 1.792 | ≥ 0 |
-| Hold slack, fast (ns) | 0.137 | ≥ 0 |
+| Setup slack, slow (ns) | 0.120 | ≥ 0 |
+| Hold slack, slow (ns) | 0.358 | ≥ 0 |
+| Setup slack, fast (ns) | 1.530 | ≥ 0 |
+| Hold slack, fast (ns) | 0.134 | ≥ 0 |
 | Derate applied, early and late (%) | 5.0 | ≥ 5 |
-| Word clock (MHz) | 62.5 | ≥ 62.5 |
-| Demux clock (MHz) | 250 | ≥ 250 |
+| Word clock (MHz) | 67.6 | ≥ 62.5 |
+| Demux clock (MHz) | 270.3 | ≥ 250 |
 | Detailed-route DRC violations | 0 | 0 |
 | Antenna violations | 0 | 0 |
-| Standard cells, fill and taps left out | 12305 | |
-| Design area (µm²), utilization | 113073, 48 % | |
-| Power at tt, default activity (mW) | 20 | |
+| Standard cells, fill and taps left out | 14214 | |
+| Design area (µm²), utilization | 131830, 49 % | |
+| Power at tt, default activity (mW) | 23.2 | |
 
-The worst setup path at the slow corner ends at the `trim` outputs on the word clock (0.479 ns), and
-the next is from the `dq` inputs into the demux word register on clk250 (0.489 ns). The 14-bit ring counter of `freq_acq`, which missed by 0.160 ns in an earlier run of the
-bench, now takes its upper half's carry a cycle late (note "Ring counter setup at the slow corner").
+At 1097e80 the worst setup path at the slow corner was the clk250 demux word register, `data_word[0]`
+back to itself (0.120 ns), and the worst in the word domain was 0.323 ns, from `control.trained` into
+`scan.errors_prev1` (`doc/logic.md`, section Flow). The 14-bit ring counter of `freq_acq`, which
+missed by 0.160 ns in an earlier run of the bench, takes its upper half's carry a cycle late (note
+"Ring counter setup at the slow corner").
 
 ## Layout of the repository
 
@@ -532,20 +542,25 @@ make scan-edges RUN=build/signoff/lane.sim.lane/spec/lane/tt   # transistor lane
 the packages, builds, runs the tests and `signoff run` on every configuration in `signoff/`, and prints
 the pending list.
 
-`.ci/run` on a clean clone of b7690df took 84.8 minutes on 8 cores, with two and then four niced
-transistor lanes of `make scan-edges` on the machine from its 10th minute to its end. The time went
-as follows (wall minutes):
+`.ci/run` on a clean clone of 21b3cce took 71.6 minutes (4296 s) on 8 cores with nothing else on the
+machine, against 84.8 minutes for b7690df. It exited 1, because the lane configuration ended SIGNOFF
+FAIL on the fault `ring_fine_msb_halved` (see Results). The time went as follows:
 
-| Step | Minutes | Notes |
+| Step | Wall minutes | Notes |
 |---|---|---|
-| Packages, build and 604 tests | 2.6 | the tests take 34 s |
-| `signoff/lane.toml`, spec group | 69.2 | set by the ff `lane` bench |
-| `lane` bench at tt, ss, ff | 60.5, 59.0, 69.2 | 6.1 to 7.2 CPU seconds a bit in each transistor pass |
-| `blocks` bench at tt, ss, ff | 17.5, 17.4, 19.0 | beside the lanes, one core each |
-| `offset`, 60 samples | 21.4 | on the cores left over |
-| `logic` bench | 1.8 | |
-| `flow` bench | 29.3 | 76.8 CPU minutes, against 37.0 in the release run before the route had six threads |
-| `signoff/lane.toml`, faults | 12.6 | three `blocks` reruns for `ring_fine_msb_halved`, one logic bench |
-| `signoff/tia.toml`, whole | 0.3 | its two faults included |
+| Packages, build and 626 tests | 2.7 | the tests take 41 s |
+| `signoff/lane.toml`, spec group | 60.3 | set by the `lane` benches |
+| `lane` bench at tt, ss, ff | 55.7, 54.8, 57.3 | 60, 59 and 64 ngspice CPU minutes, 6.2 to 6.5 CPU seconds a bit in each transistor pass |
+| `blocks` bench at tt, ss, ff | 16.3, 16.4, 17.3 | about 20 ngspice CPU minutes each, its decks run side by side |
+| `offset`, 60 samples | 24.2 | on the cores left over |
+| `logic` bench | 2.4 | 36 cases and the reset test |
+| `flow` bench | 35.1 | 98.8 CPU minutes; started 28 minutes into the group, when cores came free |
+| `signoff/lane.toml`, faults | 8.2 | three `blocks` reruns for `ring_fine_msb_halved`, one logic bench |
+| `signoff/tia.toml`, whole | 0.4 | its two faults included |
 
-The ff lane is the critical path, and it is 69 minutes of a 90-minute bench limit.
+The `lane` bench no longer runs the characterisation that only `blocks` prints, and runs the decks
+that set its codes side by side (about 12 minutes a corner under this load). Its pull pass runs on a
+short copy of pass 1 beside the whole pass 1, so that its three transistor passes take the wall time
+of about two. The passes themselves, about 20 minutes each, now set the group. The issue's target of
+60 minutes is missed by 12, and a transmitter that follows the ring in the deck, which would save a
+pass, is the next step (note "Lane pull after the ring start").

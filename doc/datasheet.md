@@ -96,14 +96,15 @@ real-number model fitted at the same corner in the same run. The transistor runs
 compare 128 bits, so they show correct decisions and not an error rate, which only the model
 estimates.
 
-The table was written from the release runs of both configurations on a clean clone of commit
-118ca23 (2026-12-20), `signoff run signoff/lane.toml --release` and `signoff run signoff/tia.toml
---release`. Both ended SIGNOFF PASS. Every row of the specification was met at every corner, and the
-two stretch rows of the margin scan were missed. They stay open in `signoff/pending`.
+The table was written from the `.ci/run` of commit 21b3cce on a clean clone (2026-12-20), which ran
+`signoff run` on both configurations. Every row of the specification was met at every corner, and
+the two stretch rows of the margin scan were missed. The TIA configuration ended SIGNOFF PASS, and
+the lane configuration SIGNOFF FAIL, because its planted fault `ring_fine_msb_halved` no longer
+failed the lock row it was aimed at (see the README). The open items stay in `signoff/pending`.
 
 | Figure beside the rows | Value | Source and run |
 |---|---|---|
-| Routed logic | 12305 cells, 113073 µm² at 48 % utilization, 20 mW at tt with default activity | OpenROAD, `flow` bench of the release run of 118ca23 |
+| Routed logic | 14214 cells, 131830 µm² at 49 % utilization, 23.2 mW at tt with default activity, clk250 timed at 270.3 MHz | OpenROAD, `flow` bench of the same run |
 | Energy per bit of the analog lane | 20.8 pJ/bit at tt | transistors, extracted TIA, same run |
 | TIA layout | 3435.5 µm² | `signoff/tia.toml` of the same clone |
 
@@ -115,45 +116,45 @@ two stretch rows of the margin scan were missed. They stay open in `signoff/pend
 | PRBS7 bit errors through pads and channel, aggressors switching (transistors) (`prbs`) | transistors, extracted TIA | ≤ 0 bits | 0 | 0 | 0 |
 | PRBS7 bits compared with those sent (transistors) (`prbs_bits`) | transistors, extracted TIA | ≥ 127 bits | 128 | 128 | 128 |
 | inner eye height at the slicer input, aggressors on (transistors) (`eye_height`) | transistors, extracted TIA | ≥ 50 mVppd | 193 | 237 | 218 |
-| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA | ≥ 0.4 UI | 0.898 | 0.898 | 0.911 |
+| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA | ≥ 0.4 UI | 0.907 | 0.897 | 0.915 |
 | supply energy per bit of the whole lane, clock buffers included (transistors) (`energy`) | transistors, extracted TIA | ≤ 40 pJ/bit | 20.8 |  |  |
 | differential return loss at the pad, worst from 10 MHz to 1 GHz (transistors) (`return_loss`) | transistors, extracted TIA | ≥ 10 dB | 15.9 | 12.2 | 15.5 |
 | front-end peaking at 1 GHz over DC, pad to slicer input, at the least CTLE code (transistors) (`peaking_low`) | transistors, extracted TIA | ≤ 4 dB | 1.24 | 1.8 | 0.738 |
 | front-end peaking at 1 GHz over DC, pad to slicer input, at the greatest CTLE code (transistors) (`peaking_high`) | transistors, extracted TIA | ≥ 14 dB | 20.8 | 21.9 | 19.3 |
-| lowest ring frequency, least band and fine code (transistors) (`ring_low`) | transistors, schematic | ≤ 450 MHz | 300 | 298 | 313 |
-| highest ring frequency, greatest band and fine code (transistors) (`ring_high`) | transistors, schematic | ≥ 550 MHz | 807 | 772 | 881 |
-| least overlap of adjacent bands' fine ranges between 450 and 550 MHz, negative for a gap (transistors) (`ring_overlap`) | transistors, schematic | ≥ 0 MHz | 11.8 | 10.5 | 10.5 |
+| lowest ring frequency, least band and fine code (transistors) (`ring_low`) | transistors, schematic | ≤ 450 MHz | 297 | 295 | 310 |
+| highest ring frequency, greatest band and fine code (transistors) (`ring_high`) | transistors, schematic | ≥ 550 MHz | 799 | 764 | 873 |
+| least overlap of adjacent bands' fine ranges between 450 and 550 MHz, negative for a gap (transistors) (`ring_overlap`) | transistors, schematic | ≥ 0 MHz | 11.7 | 10.4 | 10.5 |
 | data-clock delay reach before the middle code (transistors) (`delay_early`) | transistors, schematic | ≥ 0.3 UI | 0.849 | 1.23 | 0.548 |
 | data-clock delay reach after the middle code (transistors) (`delay_late`) | transistors, schematic | ≥ 0.3 UI | 0.77 | 1.12 | 0.496 |
 | largest data-clock delay step over all codes (transistors) (`delay_step`) | transistors, schematic | ≤ 0.03125 UI | 0.014 | 0.0199 | 0.0104 |
 | slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, schematic, 20 mismatch samples | ≤ 15 mV | 2.62 | 2.38 | 3.12 |
 | slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, schematic, 20 mismatch samples | reported (stretch) | 35.6 | 36.1 | 39.6 |
-| lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 37.6 | 37.7 | 37 |
-| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 15 | 8.73 | 12.1 |
-| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.554 | 0.548 | 1.29 |
+| lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 38.2 | 36.1 | 35.8 |
+| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 15 | 8.71 | 12 |
+| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.493 | 0.577 | 1.08 |
 | failed checks and assertions of the logic's self-checking bench around the model (`logic_bench`) | RTL around the model | ≤ 0 checks | 0 |  |  |
-| bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 23 |  |  |
+| bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 36 |  |  |
 | output bits unknown after reset in the Icarus reset test (`logic_reset`) | RTL in Icarus | ≤ 0 bits | 0 |  |  |
-| output bits that the Icarus reset test checks (`logic_reset_bits`) | RTL in Icarus | ≥ 32 bits | 2363 |  |  |
-| worst setup slack of the routed logic at the slow corner, 5 % derate (`flow_setup_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.479 |  |  |
-| worst hold slack of the routed logic at the slow corner, 5 % derate (`flow_hold_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.361 |  |  |
-| worst setup slack of the routed logic at the fast corner, 5 % derate (`flow_setup_fast`) | routed logic, OpenROAD | ≥ 0 ns | 1.79 |  |  |
-| worst hold slack of the routed logic at the fast corner, 5 % derate (`flow_hold_fast`) | routed logic, OpenROAD | ≥ 0 ns | 0.137 |  |  |
+| output bits that the Icarus reset test checks (`logic_reset_bits`) | RTL in Icarus | ≥ 32 bits | 5741 |  |  |
+| worst setup slack of the routed logic at the slow corner, 5 % derate (`flow_setup_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.119 |  |  |
+| worst hold slack of the routed logic at the slow corner, 5 % derate (`flow_hold_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.358 |  |  |
+| worst setup slack of the routed logic at the fast corner, 5 % derate (`flow_setup_fast`) | routed logic, OpenROAD | ≥ 0 ns | 1.53 |  |  |
+| worst hold slack of the routed logic at the fast corner, 5 % derate (`flow_hold_fast`) | routed logic, OpenROAD | ≥ 0 ns | 0.134 |  |  |
 | timing derate, early and late, applied in the flow's sign-off timing (`flow_derate`) | routed logic, OpenROAD | ≥ 5 % | 5 |  |  |
-| word clock frequency that the flow's constraints time (`flow_word_clock`) | routed logic, OpenROAD | ≥ 62.5 MHz | 62.5 |  |  |
-| demux clock frequency that the flow's constraints time (`flow_demux_clock`) | routed logic, OpenROAD | ≥ 250 MHz | 250 |  |  |
+| word clock frequency that the flow's constraints time (`flow_word_clock`) | routed logic, OpenROAD | ≥ 62.5 MHz | 67.6 |  |  |
+| demux clock frequency that the flow's constraints time (`flow_demux_clock`) | routed logic, OpenROAD | ≥ 250 MHz | 270 |  |  |
 | detailed-route DRC violations of the routed logic (`flow_route_drc`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
 | antenna violations of the routed logic (`flow_antenna`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
-| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.547 | 0.5 | 0.547 |
-| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 23.5 | 23.4 | 27.9 |
-| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 8.75 | 6.93 | 12.5 |
+| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.609 | 0.594 | 0.594 |
+| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 23.1 | 22 | 24.7 |
+| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 7.96 | 4.94 | 13.1 |
 | differential return loss at the pad of the drawn TIA, 200 fF of pad load, worst from 10 MHz to 1 GHz (extracted layout) (`tia_return_loss`) | transistors, extracted TIA alone | ≥ 10 dB | 15.4 | 11.7 | 15.4 |
 <!-- end of results table -->
 
 ## Plots
 
-The eye, training, scan-grid and bathtub plots were drawn from the tt `lane` folder of the release run
-of 118ca23. The channel plot comes from the committed channel netlist, and the layout plot from
+The eye, training, scan-grid and bathtub plots were drawn from the tt `lane` folder of the same run
+(the bathtub's noise budget from its tt `blocks` folder). The channel plot comes from the committed channel netlist, and the layout plot from
 `build/layout/tia.gds`.
 
 | Plot | File | Made by |

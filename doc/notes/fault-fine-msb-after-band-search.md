@@ -1,0 +1,25 @@
+# Halved fine MSB no longer fails the lock row
+
+## What failed
+
+The planted fault `ring_fine_msb_halved` halves the ring's fine MSB, which folds the fine DAC back at
+code 128. It was aimed at row `lock_time`, which it failed at tt and ff with the old binary band
+search (no lock within 100 us, error code 4). In the `.ci/run` of commit 21b3cce the faulty lane
+locked at every corner, in 38.0, 40.2 and 39.1 us at tt, ss and ff, so `signoff` reported that no
+item of `lock_time` went from pass to fail, and the lane configuration ended SIGNOFF FAIL.
+
+## Cause
+
+The band search now climbs from band 4 and stops at the first band above the target, and the fine
+set starts from code 128 of that band. With the fold, the target is reached on the upper half of
+the DAC without any count moving against its step, so `freq_acq` sees no fold. The logic locked at
+fine 147, 171 and 129 in band 8, 8 and 7. The ff lock, one code above the fold, leaves the CDR one
+step from a frequency jump of half the MSB (about 2.3 %).
+
+## Fix
+
+The fault is aimed at row `ring_overlap` of the same `blocks` bench. The halved MSB shortens every
+band's reach by half its MSB weight, and in the same run the bands stopped overlapping at ss
+(−0.59 MHz) and ff (−0.07 MHz) against 10.4 and 10.5 MHz on the sound ring. The logic's blindness
+to a fold on the upper half of the DAC stays open. A check of the DAC's monotonic steps during the
+fine set, or a fold seen by the CDR as a rail, would catch it.
