@@ -204,17 +204,17 @@ is a case of the logic bench on the model, all passed in the `.ci/run` of 21b3cc
 - A failed lock window in LOCKED goes to a LOS state that retrains on a timer until the lane locks,
   with no host write, and counts the loss in EVENTS (register 31). Case `signal_loss` silences the
   transmitter for 100 µs with the model's noise on at calibrated trims and ends locked with the words
-  aligned. LOS can't yet tell a lost signal from a lost lock. The amplitude detect that would comes
-  with the monitor slicer, which is not built (`monitor_slicer` in `signoff/pending`).
+  aligned. LOS can't yet tell a lost signal from a lost lock. The amplitude detect that would tell
+  them apart comes with the monitor slicer, which is not built (`monitor_slicer` in `signoff/pending`).
 - The band never changes while locked. A fine code within 8 codes of a rail while locked sets STATUS
   bit 7 and error code 10 and retrains, and `locked` returns only with the edge word aligned (case
   `fine_drift`, a ring drift of 30 ppm/µs on the model).
 - Band, fine, trims, delay, CTLE and mute each leave the logic from a register of its own with an
-  asynchronous reset, so no code glitches at a DAC.
+  asynchronous reset, so no combinational path drives a DAC.
 - The band search climbs from band 4, below the target at every corner, so `clk250` never goes far
   above its lock point. The flow times `clk250` at 270.3 MHz (3.70 ns) instead of 250 MHz. The highest
   `clk250` that training reached was 253.9, 251.8 and 255.8 MHz at tt, ss and ff (`training_clk250_max_mhz`,
-  project row `training_clk250_max`, same run), and the flow bench at commit 1097e80 met every flow
+  project row `training_clk250_max`, same run), and the flow bench of the same run met every flow
   row at 3.70 ns with 0.120 ns of setup slack at the slow corner.
 - The ring has a start input on the logic's reset, which holds stage 0's input pair at a full
   differential state (note "Ring start input"). No deck holds a ring node with `.ic`. The power-up
