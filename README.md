@@ -559,7 +559,7 @@ FAIL on the fault `ring_fine_msb_halved` (see Results). The time went as follows
 | `signoff/tia.toml`, whole | 0.4 | its two faults included |
 
 The `lane` bench no longer runs the characterisation that only `blocks` prints, and runs the decks
-that set its codes side by side (about 12 minutes a corner under this load). Its pull pass runs on a
+that set its codes side by side (14 to 15 minutes a corner, fit and training included, under this load). Its pull pass runs on a
 short copy of pass 1 beside the whole pass 1, so that its three transistor passes take the wall time
 of about two. The passes themselves, about 20 minutes each, now set the group. The issue's target of
 60 minutes is missed by 12, and a transmitter that follows the ring in the deck, which would save a
