@@ -97,11 +97,11 @@ def ring_nets(supply, start="start"):
     return nets
 
 
-def bias_nets(supply, reference="iref"):
+def bias_nets(supply):
     """Pins of the bias cell with only its ring output used."""
     # the other bias outputs sit at vdd, where their mirrors carry nothing
     nets = {port: supply for port in cells.subckt("bias")[0]}
-    nets.update(iref=reference, o_ring="ibias", vss="0")
+    nets.update(iref="iref", o_ring="ibias", vss="0")
     return nets
 
 

@@ -222,6 +222,10 @@ is a case of the logic bench on the model, all passed in the `.ci/run` of 21b3cc
   later, and the ring swings fully 2.56, 2.59 and 2.42 ns after the release at tt, ss and ff (`ring_start_ns`,
   same run). The lane decks start from their own operating point with reset asserted and release it
   at 2 ns.
+- Two scratch copies of commit d56dab2, run through the logic bench once each, show that the cases
+  see their parts: with the LOS state never retrying, `signal_loss`, `data_stop` and `data_gap` failed,
+  and with the rail check removed, `fine_drift` failed (the lane left LOCKED on a lost lock, code 6,
+  with no rail retrain). Neither copy is kept as a planted fault.
 - The logic bench asserts the 60 µs lock limit in its lock cases, drives every error code of the
   sequencer (1 to 10) in some case, and calibrates eight unequal offsets of up to ±40 mV to within one
   trim step (`offset_spread`).

@@ -46,13 +46,14 @@ after the ramp. With the reset released 20 ns after the ramp, the tt ring crept 
 its first full swing ended 8.6 ns after the release. The power-up bench releases the reset 32 ns
 after the ramp, which is two periods of the 62.5 MHz reference, the least that the logic's
 synchroniser holds `demux_rst` after `rst_n`. The first full swing then ends within one period of
-the release at every corner:
+the release at every corner, here from the `blocks` bench of the `.ci/run` of 21b3cce, where the
+power-up deck carries the clock buffers alone (schematic):
 
 | Corner | ring_start_ns | ring_powerup_mhz (band 4, fine 128) | p4 − p0 held (V) |
 |---|---|---|---|
-| tt | 2.56 | 377.5 | 1.11 |
-| ss | 2.59 | 372.3 | 1.04 |
-| ff | 2.42 | 398.8 | 1.13 |
+| tt | 2.56 | 377.6 | 1.11 |
+| ss | 2.59 | 372.5 | 1.04 |
+| ff | 2.42 | 398.9 | 1.13 |
 
 A full swing is a period, between rising crossings of vdd/2, in which a ring phase passes both 10 %
 and 90 % of vdd.
