@@ -114,6 +114,28 @@ def test_resolve_time_is_the_slowest_cycle():
     assert late_first == pytest.approx(180e-12, abs=2e-12)
 
 
+def test_dip_that_comes_back_is_not_the_decision():
+    data = wave([100e-12, 180e-12, 140e-12])
+    t = data["time"]
+    edge = slicer.rising_edges(4)[3]
+    dip = (t >= edge + 40e-12) & (t < edge + 60e-12)
+    data["v(qn)"][dip] = 1.8 - data["v(qn)"][dip]
+    assert slicer.resolve_time(data, 1.8, 4) == pytest.approx(180e-12, abs=2e-12)
+    late = (t >= edge + 200e-12) & (t < edge + 220e-12)
+    data["v(qp)"][late] = 1.8 - data["v(qp)"][late]
+    assert slicer.resolve_time(data, 1.8, 4) == pytest.approx(220e-12, abs=2e-12)
+
+
+def test_output_that_flips_back_fails():
+    data = wave([100e-12, 180e-12, 140e-12])
+    t = data["time"]
+    edge = slicer.rising_edges(4)[2]
+    back = (t >= edge + 300e-12) & (t < edge + slicer.PERIOD / 2 + 10e-12)
+    data["v(qp)"][back] = 1.8 - data["v(qp)"][back]
+    with pytest.raises(spice.SimulationError):
+        slicer.resolve_time(data, 1.8, 4)
+
+
 def test_output_that_never_switches_fails():
     data = wave([100e-12, 180e-12, 140e-12])
     data["v(qp)"] = np.zeros_like(data["time"])
@@ -132,3 +154,27 @@ def test_search_deck_sets_every_trim_bit_of_a_negative_code():
     assert levels == {"vt0": "1.8", **{f"vt{k}": "0" for k in range(1, 7)}, "vt7": "1.8"}
     assert 'echo "point bottom = $&found"' in text
     assert "alter vprevious dc = 1" in text
+
+
+# RESOLUTION ROW
+def test_decide_deck_loses_title_cell_includes_and_end():
+    text = "Title line\nvdd vdd 0 {vdd}\n.include $ROOT/cells/demux.spice\n.INCLUDE $root/cells/x.spice\n.control\nprint a\n.endc\n\n.end\n"
+    body = slicer.decide_body(text)
+    assert body.splitlines() == ["vdd vdd 0 {vdd}", ".control", "print a", ".endc"]
+
+
+def test_committed_decide_deck_keeps_its_figure():
+    body = slicer.decide_body(slicer.DECIDE_DECK.read_text())
+    assert "print resolution_ps" in body and "$ROOT" not in body and "Slicer resolution" not in body
+
+
+def test_printed_value_is_read_by_name():
+    text = "clock2 = 2.500200e-09\nresolution_ps = 2.056040e+02\nresolution_positive_ps = 2.0e+02\n"
+    assert slicer.printed_value(text, "resolution_ps") == pytest.approx(205.604)
+
+
+@pytest.mark.parametrize("text", ["", "resolution_ps = 1\nresolution_ps = 2\n", "resolution_ps = nan-ish\n",
+                                  "resolution_positive_ps = 2\n"])
+def test_missing_or_garbled_resolution_fails(text):
+    with pytest.raises(spice.SimulationError):
+        slicer.printed_value(text, "resolution_ps")

@@ -34,6 +34,9 @@ TRIM_POINTS = (
 )
 HALVINGS = 13
 POINT = re.compile(r"^point (\S+) = (\S+)$", re.MULTILINE)
+PRINTED = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+DECIDE_DECK = spice.ROOT / "benches" / "slicer_decide.sp"
+CELL_INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/cells/\S+\s*$", re.IGNORECASE)
 
 _memo = {}
 
@@ -111,13 +114,15 @@ def rising_edges(cycles):
     return FIRST_EDGE + PERIOD * np.arange(cycles)
 
 
-def crossing(t, v, level, start, stop):
+def crossing(t, v, level, start, stop, settled=False):
+    """First crossing of level in the window, or with settled the last one, if the window ends on
+    the other side from where it began."""
     window = np.flatnonzero((t >= start) & (t <= stop))
     above = v[window] > level
     flips = np.flatnonzero(above[1:] != above[:-1])
-    if flips.size == 0:
+    if flips.size == 0 or settled and above[0] == above[-1]:
         return None
-    i = window[flips[0]]
+    i = window[flips[-1] if settled else flips[0]]
     return t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
 
 
@@ -255,7 +260,8 @@ def resolve_time(wave, vdd, cycles):
         clock_time = crossing(t, wave["v(clk)"], half, edge - 100e-12, edge + 100e-12)
         if clock_time is None:
             raise spice.SimulationError("resolve: the clock did not cross mid-rail")
-        outputs = [crossing(t, wave[name], half, clock_time, edge + PERIOD / 2) for name in ("v(qp)", "v(qn)")]
+        # An output that dips past mid-rail and comes back has not decided, so the settled crossing counts.
+        outputs = [crossing(t, wave[name], half, clock_time, edge + PERIOD / 2, settled=True) for name in ("v(qp)", "v(qn)")]
         if None in outputs:
             raise spice.SimulationError("resolve: an output did not switch within the evaluation phase")
         worst = max(worst, max(outputs) - clock_time)
@@ -268,6 +274,31 @@ def sensitivity_v(resolve_large, resolve_small, large=RESOLVE_LEVEL, small=SMALL
         raise spice.SimulationError("sensitivity: the smaller input did not resolve more slowly")
     tau = (resolve_small - resolve_large) / math.log(large / small)
     return large * math.exp(-(budget - resolve_large) / tau)
+
+
+# RESOLUTION ROW
+def decide_body(text):
+    """The body of the drawn slicer's own resolution deck, for a netlist that already holds every
+    cell. Its title, its includes of cell files and its .end are dropped."""
+    lines = text.splitlines()[1:]
+    return "\n".join(line for line in lines if not CELL_INCLUDE.match(line) and line.strip().lower() != ".end")
+
+
+def printed_value(text, name):
+    """The one value that a run printed as 'NAME = VALUE'."""
+    values = [value for key, value in PRINTED.findall(text) if key == name]
+    if len(values) != 1:
+        raise spice.SimulationError(f"{name}: printed {len(values)} times")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise spice.SimulationError(f"{name} = {values[0]} is no number") from None
+
+
+def resolution_ps(ctx):
+    """Row slicer_resolution's figure, from the deck that signoff/slicer.toml runs on the drawn slicer."""
+    folder = spice.run(ctx, "slicer_decide", decide_body(DECIDE_DECK.read_text()))
+    return printed_value((folder / "run.log").read_text(), "resolution_ps")
 
 
 # APERTURE
@@ -372,6 +403,7 @@ def run(ctx):
     figures = {}
     resolve, wave = resolve_s(ctx)
     figures["slicer_resolve_ps"] = resolve * 1e12
+    figures["slicer_resolution_ps"] = resolution_ps(ctx)
     figures["slicer_current_ua"], figures["slicer_clk_cap_ff"] = supply_figures(ctx, wave)
     figures["slicer_kickback_mv"] = kickback_mv(ctx)
     model = model_figures(ctx)
