@@ -1,9 +1,9 @@
 PYTHON ?= python3
 STAMP := build/.setup
 
-.PHONY: all setup channel logic flow model layout model-params-tt scan-tt test lane-tt blocks-tt scan-plots scan-edges signoff pending clean
+.PHONY: all setup channel logic flow model layout extract model-params-tt scan-tt test lane-tt blocks-tt scan-plots scan-edges signoff pending clean
 
-all: channel logic model layout
+all: channel logic model layout extract
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -90,21 +90,34 @@ $(MODEL_OUT)/lane/Vlane_tb: model/harness/lane_tb.sv $(MODEL_SOURCES)
 	$(MODEL_BUILD)
 
 # LAYOUT
-# The TIA drawn with klayout.db, and a picture of it.
+# The TIA and the slicer drawn with klayout.db on shared primitives, and a picture of each.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/tia.gds build/layout/tia.png
+layout: build/layout/tia.gds build/layout/tia.png build/layout/slicer.gds build/layout/slicer.png
 
-build/layout/tia.gds: layout/tia.py
+build/layout/%.gds: layout/%.py layout/sky130_draw.py
 	mkdir -p $(@D)
-	$(LAYOUT_PYTHON) layout/tia.py $@
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
-build/layout/tia.png: build/layout/tia.gds layout/plot.py
+build/layout/%.png: build/layout/%.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
+
+# SLICER EXTRACTION
+# Magic keeps each of the DAC's 1346 drawn units as a device of its own, so the simulated slicer is
+# its extraction with every set of parallel units merged into one m= device and every capacitor kept.
+extract: build/extracted/slicer_merged.spice
+
+# signoff extract copies the configuration's own extracted netlist when it names one, so Magic's
+# extraction is taken through a copy of the configuration without that key.
+build/extracted/slicer_merged.spice: build/layout/slicer.gds cells/slicer.spice layout/merge_units.py signoff/slicer.toml
+	mkdir -p build/extract
+	grep -v '^extracted = ' signoff/slicer.toml > build/extract/slicer.toml
+	signoff extract build/extract/slicer.toml slicer
+	$(PYTHON) layout/merge_units.py build/extracted/slicer.spice $@
 
 # TYPICAL MODEL PARAMETERS
 # The logic bench runs on model/params_tt.txt, which a blocks run at tt fits and this target copies.
-model-params-tt: $(STAMP) channel logic model layout
+model-params-tt: $(STAMP) channel logic model layout extract
 	signoff sim signoff/lane.toml blocks --corner tt
 	$(PYTHON) benches/rxbench/model_fit.py --typical model/params_tt.txt --run build/signoff/lane.sim.blocks/spec/blocks/tt
 
@@ -122,10 +135,10 @@ scan-tt: logic
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-lane-tt: $(STAMP) channel logic model layout
+lane-tt: $(STAMP) channel logic model layout extract
 	signoff sim signoff/lane.toml lane --corner tt
 
-blocks-tt: $(STAMP) channel logic model layout
+blocks-tt: $(STAMP) channel logic model layout extract
 	signoff sim signoff/lane.toml blocks --corner tt
 
 # MARGIN SCAN
@@ -142,9 +155,10 @@ scan-plots: $(STAMP) logic model
 scan-edges: $(STAMP) channel logic
 	$(PYTHON) benches/scan_edges.py $(RUN) build/scan_edges --jobs $(JOBS)
 
-signoff: $(STAMP) channel logic model layout
+signoff: $(STAMP) channel logic model layout extract
 	signoff run signoff/lane.toml
 	signoff run signoff/tia.toml
+	signoff run signoff/slicer.toml
 
 pending:
 	@cat signoff/pending

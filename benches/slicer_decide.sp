@@ -32,9 +32,10 @@ vt7 t7 0 0
 xslicer inp inn clk qp qn t0 t1 t2 t3 t4 t5 t6 t7 ib vdd 0 slicer
 
 * DEMUX FLIP-FLOP
-* As in the lane, qp drives a retiming flop and qn carries only its own wire. The flop's master is held
-* open, its heavier input load.
+* As in the lane, qp drives a retiming flop through the demux's route estimate and qn drives nothing.
+* The flop's master is held open, as it is while the slicer decides, which is its heavier input load.
 .include $ROOT/cells/demux.spice
+croute qp 0 5f
 xflop qp vdd 0 dq vdd 0 demux_flop
 
 .control

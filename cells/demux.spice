@@ -72,6 +72,11 @@ cw_cp2 cp2 vss 2f
 cw_cn3 cn3 vss 2f
 cw_cp3 cp3 vss 2f
 
+cw_d0 d0 vss 5f ; route from the slicer, drawn apart from both cells
+cw_d1 d1 vss 5f
+cw_d2 d2 vss 5f
+cw_d3 d3 vss 5f
+
 * MID-BIT CAPTURE
 * Each slicer output is taken 1 ns after its own clock, so that bits 2 and 3 can wait on ck0 and ck1.
 xf0 d0 cn2 cp2 r0 vdd vss demux_flop

@@ -1,14 +1,14 @@
 .subckt slicer inp inn clk qp qn t0 t1 t2 t3 t4 t5 t6 t7 ibias vdd vss
 * STRONGARM
-XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ evaluation current for 255 ps at ss, most of the clk load
-XMinp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm against kickback
-XMinn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMinp
-XMnp ln lp dp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ regeneration gm, wider adds memory on ln and lp
-XMnn lp ln dn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ matches XMnp
-XMpp ln lp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ restores the side left high, narrower stalls a 1 mV decision
-XMpn lp ln vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ matches XMpp
-XMr1 ln clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ clears ln within the precharge, narrower leaves memory
-XMr2 lp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ matches XMr1
+XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ evaluation current for the drawn node loads, most of the clk load
+XMinp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ gm against the drawn dp load and kickback, XMtp scaled with it for the reach
+XMinn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ matches XMinp
+XMnp ln lp dp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.1 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ regeneration gm, wider adds memory on ln and lp
+XMnn lp ln dn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.1 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ matches XMnp
+XMpp ln lp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ restores the side left high, narrower stalls a 1 mV decision
+XMpn lp ln vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches XMpp
+XMr1 ln clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ clears ln within the precharge, as wide as XMpp whose diffusion it shares
+XMr2 lp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches XMr1
 XMr3 dp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum for the clk load
 XMr4 dn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMr3
 
@@ -16,12 +16,12 @@ XMr4 dn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.12
 * The latch pfets take their gates from the second inverter. Gates on ln and lp loaded the two nodes
 * unequally with the held state, which gave up to 7 mV of hysteresis at ff.
 XMi1 lnb ln vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal load on ln and lp
-XMi2 lnb ln vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ high threshold, switches early as ln falls, wider also passes the dip on the losing side
+XMi2 lnb ln vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ high threshold, switches early as ln falls, wider also passes the dip on the losing side
 XMi3 lpb lp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal load on ln and lp
-XMi4 lpb lp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ matches XMi2
-XMi5 lnd lnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ fast fall of lnd turns on the latch pfet
+XMi4 lpb lp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ matches XMi2
+XMi5 lnd lnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall of lnd, which crosses the cell to the latch pfet
 XMi6 lnd lnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores lnd within the precharge, minimum for a fast fall
-XMi7 lpd lpb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ matches XMi5
+XMi7 lpd lpb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMi5
 XMi8 lpd lpb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMi6
 
 * SR LATCH
@@ -35,16 +35,10 @@ XMk1 qp qn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.121
 XMk2 qp qn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 XMk3 qn qp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 XMk4 qn qp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-cw_qp qp vss 5f
-cw_qn qn vss 5f
-cw_ln ln vss 3f $ XMnp, XMpp and XMr1 drains to the cross-coupled and buffer gates, about 15 um of li1 and met1
-cw_lp lp vss 3f $ mirror of cw_ln
-cw_dp dp vss 3f $ input and trim drains, XMnp source and the riser to XMr3, about 15 um of li1 and met1
-cw_dn dn vss 3f $ mirror of cw_dp
 
 * TRIM PAIR
-XMtp dp vtp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.1 nf=1 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ trim gain, narrower loses reach at ff, wider steps over 3 mV at ss
-XMtn dn vtn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.1 nf=1 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ matches XMtp
+XMtp dp vtp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ trim gain, narrower loses reach at ff, wider steps over 3 mV at ss
+XMtn dn vtn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ matches XMtp
 
 * TRIM VOLTAGES
 * The trim gates sit at the input common mode, sensed through XRs1 and XRs2, so that the trim gain holds

@@ -17,9 +17,10 @@ END = "<!-- end of results table -->"
 # Which netlist or model a row's figure comes from, by the row's name.
 SOURCES = [
     (("tia_",), "transistors, extracted TIA alone"),
-    (("prbs", "eye_", "energy", "return_loss", "peaking"), "transistors, extracted TIA"),
-    (("ring_", "delay_"), "transistors, schematic"),
-    (("offset_",), "transistors, schematic, 20 mismatch samples"),
+    (("slicer_",), "transistors, extracted slicer alone"),
+    (("prbs", "eye_", "energy", "return_loss", "peaking"), "transistors, extracted TIA and slicers"),
+    (("ring_", "delay_"), "transistors, schematic, extracted slicer loads"),
+    (("offset_",), "transistors, extracted slicer, 20 mismatch samples"),
     (("model_eye",), "model against transistors"),
     (("lock_time", "jitter_tolerance"), "model"),
     (("scan_",), "model scan against transistors"),
@@ -120,14 +121,17 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("values", help="values.csv of a signoff run of signoff/lane.toml")
     parser.add_argument("tia_values", help="values.csv of a signoff run of signoff/tia.toml")
+    parser.add_argument("slicer_values", help="values.csv of a signoff run of signoff/slicer.toml")
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "lane.limits.toml"))
     parser.add_argument("--tia-limits", default=str(ROOT / "signoff" / "tia.limits.toml"))
+    parser.add_argument("--slicer-limits", default=str(ROOT / "signoff" / "slicer.limits.toml"))
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
     args = parser.parse_args(argv)
 
     rows = []
     values = {}
-    for values_path, limits_path in ((args.values, args.limits), (args.tia_values, args.tia_limits)):
+    parts = ((args.values, args.limits), (args.tia_values, args.tia_limits), (args.slicer_values, args.slicer_limits))
+    for values_path, limits_path in parts:
         part_rows = tomllib.loads(Path(limits_path).read_text())["spec"]
         part_values = read_values(values_path)
         spec = Path(values_path).parent

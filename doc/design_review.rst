@@ -397,3 +397,112 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - Logic bench.
      - Fixed. In the ``.ci/run`` of 21b3cce the logic bench asserted the 60 us limit, drove error codes 1 to 10 and passed
        ``offset_spread``.
+
+
+Fourth round: the third stage's plan
+------------------------------------
+
+The plan of the third stage (the slicer drawn, a model that follows the CTLE codes, an adaptive CTLE,
+a 16 dB channel and a second lane) was read against the built lane by one reviewer who had no part in
+it, with hand calculations and no simulation. The adaptive CTLE and the sampling phase chosen from the
+monitor slicer were then read once more in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 20 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - G1
+     - A first draft of ``slicer_resolution`` ended at outputs 90 % apart and started at the clock's
+       edge, which adds 30 to 55 ps to the 272 ps of the schematic at ss, and the latch nodes carried no
+       wire estimate.
+     - the new row fails before the layout
+     - The row takes the definition of ``resolve_s`` at 1.12 V of common mode, and the latch is sized
+       for 15 % of margin at ss with wire estimates on ln, lp, dp and dn.
+     - ``slicer_resolution`` of ``benches/slicer_decide.sp`` in ``signoff/slicer.toml`` at every corner,
+       and the same deck in the ``blocks`` bench as ``slicer_resolution_ps`` (project row
+       ``slicer_resolution_margin``, at most 255 ps).
+     - Open. Sized on the schematic with 3 fF estimates, the slicer decided in 253.9 ps at ss, but the
+       drawn slicer's extraction put more on those nodes and on lnb and lpb, and it decides in 220.1,
+       285.8 and 167.5 ps at tt, ss and ff (``signoff run signoff/slicer.toml``, SIGNOFF PASS), 4.7 %
+       inside the limit at ss. Pending as ``slicer_resolution_margin``.
+   * - G2
+     - An extraction that keeps each of the DAC's 1346 units as its own device adds about 11,000
+       devices to the lane and takes CI past its limit.
+     - breaks CI's 120-minute limit
+     - Measure the lane's CPU per UI first, and if the units stay apart, simulate a netlist with each
+       set of parallel units merged into one ``m=`` device and Magic's capacitance kept, given to both
+       configurations as the slicer's extracted netlist.
+     - The lane's early pass at tt on three netlists (note "Slicer extraction with its DAC units
+       apart"), ``cpu_seconds_per_bit`` of every ``lane`` run, and signoff's match of the merged
+       netlist against the schematic in ``signoff/slicer.toml``.
+     - Fixed. Magic kept the units apart (1555 transistors), and eight such slicers reached 10.9 GB
+       before the first time step, so ``make extract`` merges them into 78 devices
+       (``layout/merge_units.py``). The early pass took 4.16 s a UI with schematic slicers and 5.13 s
+       with the merged extraction.
+   * - G3
+     - The model holds one pulse set and stops at any other CTLE code, its AC pulses carry one gain taken
+       at code 3,3, and the reset codes 0,0 leave the eye closed on 14 dB, so adaptation can't start.
+     - the adaptive row can't be measured, one start case breaks lock
+     - Pulse sets for every code pair from AC responses with the fitted compression, followed live and
+       checked by transient at three codes, and reset codes that lock at every corner.
+     - ``ctle_adapt_eye`` at every corner, with the three-code model error printed.
+     - Open, not built. Pending as ``model_ctle_codes`` and ``ctle_adapt_eye``.
+   * - G4
+     - The band search keeps the bracketing band nearer the target, which can leave about 1 % of fine
+       range toward a rail before any mismatch, too little for a second ring on the same band.
+     - breaks the second lane's lock and drift
+     - Count both rings and keep the band whose worse lane has the most room, and widen the fine range,
+       or give each ring its own band.
+     - Fine room of both lanes at the worst target, every corner, after drift and 3 sigma mismatch.
+     - Open, not built. Pending as ``second_lane``.
+   * - G5
+     - LOS alternates a relock and a full retrain, and a fine rail calls the band search, so one lane's
+       unplug or rail moves the shared band under the other lane.
+     - breaks the lane that is locked
+     - The shared band is frozen while either lane is locked, and a single lane retrains its fine set
+       alone.
+     - A logic bench case that unplugs each lane while the other stays locked.
+     - Open, not built. Pending as ``second_lane``.
+   * - H1
+     - A row of 100 mVppd where the data clocks sample is met by today's codes, and the figure is read at
+       the clock's crossing rather than one aperture later.
+     - the new mode is not judged
+     - Read the eye at the clock plus the aperture and require 90 % of the same run's best-phase eye, and
+       a model case with a known best code.
+     - The project row on the transistor lane at every corner, and the model case.
+     - Open, not built. Pending as ``sampling_phase``.
+   * - H2
+     - With stage 2 adapted first the loop can't reach the sweep's picks from a middle reset pair.
+     - the row passes a wrong pair
+     - Stage 1 first, stage 2 once stage 1 tops out, the reset pair on that path, 5 % against the sweep.
+     - ``ctle_adapt_eye`` at every corner.
+     - Open, not built. Pending as ``ctle_adapt_eye``.
+   * - H3
+     - The loop zeroes a crossing-time difference that the model builds from AC pulses, and it can't be
+       run on transistors.
+     - silicon may settle on codes no row judged
+     - Print the crossing-time difference from the compared pass at the adapted pair and from front-end
+       transients at its two neighbours, whose sign must change between them.
+     - Compared pass and front-end transients at every corner.
+     - Open, not built. Pending as ``ctle_adapt_eye``.
+   * - H4
+     - At ff the largest opening sits 0.2 UI after the crossing, where the early jitter excursion already
+       samples before it.
+     - loses the jitter tolerance and the early margin
+     - Choose the largest opening among codes at least about 0.3 UI from the scanned early edge, and rerun
+       the jitter search at the chosen code.
+     - Jitter tolerance at the chosen code at every corner.
+     - Open, not built. Pending as ``sampling_phase``.
+   * - H5
+     - A signal lost during a monitor scan is seen by neither detector, and the clocks move on noise.
+     - the clocks move on noise, then a retrain
+     - Lock windows stay live during monitor scans, signal-detect points are interleaved, and the clocks
+       move only when the best opening wins by a set margin.
+     - A logic bench case that loses the signal during a scan.
+     - Open, not built. Pending as ``sampling_phase``.

@@ -50,20 +50,22 @@ def test_bench_output_fills_a_row_left_out(tmp_path):
     assert found == {("eye_height", "tt"): [193.5], ("eye_height", "ss"): [237.0]}
 
 
-def test_both_configurations_fill_the_table(tmp_path):
+def test_every_configuration_fills_the_table(tmp_path):
     sheet = tmp_path / "datasheet.md"
     sheet.write_text(f"# Sheet\n\n{datasheet_table.BEGIN}\nold\n{datasheet_table.END}\n\nafter\n")
     datasheet_table.main([
-        str(CASES / "lane_values.csv"), str(CASES / "tia_values.csv"),
+        str(CASES / "lane_values.csv"), str(CASES / "tia_values.csv"), str(CASES / "slicer_values.csv"),
         "--limits", str(CASES / "lane.limits.toml"),
         "--tia-limits", str(ROOT / "signoff" / "tia.limits.toml"),
+        "--slicer-limits", str(ROOT / "signoff" / "slicer.limits.toml"),
         "--datasheet", str(sheet),
     ])
     text = sheet.read_text()
     assert "old" not in text and text.endswith("after\n")
     lines = [line for line in text.splitlines() if line.startswith("| ")]
-    assert "(`return_loss`) | transistors, extracted TIA | ≥ 10 dB | 15.9 | 12.2 | 15.5 |" in lines[1]
+    assert "(`return_loss`) | transistors, extracted TIA and slicers | ≥ 10 dB | 15.9 | 12.2 | 15.5 |" in lines[1]
     assert "(`tia_return_loss`) | transistors, extracted TIA alone | ≥ 10 dB | 15.4 | 11.7 | 15.3 |" in lines[2]
+    assert "(`slicer_resolution`) | transistors, extracted slicer alone | ≤ 300 ps | 250 | 291 | 190 |" in lines[3]
 
 
 def test_missing_tia_values_fail(tmp_path):
@@ -71,6 +73,6 @@ def test_missing_tia_values_fail(tmp_path):
     sheet.write_text(f"{datasheet_table.BEGIN}\n{datasheet_table.END}\n")
     with pytest.raises(FileNotFoundError):
         datasheet_table.main([
-            str(CASES / "lane_values.csv"), str(tmp_path / "none.csv"),
+            str(CASES / "lane_values.csv"), str(tmp_path / "none.csv"), str(CASES / "slicer_values.csv"),
             "--limits", str(CASES / "lane.limits.toml"), "--datasheet", str(sheet),
         ])

@@ -17,7 +17,7 @@ KEPT_CYCLES = 2
 LATEST = 1.5 * RING  # longest insertion delay the window leaves room for
 STEP = "1p"
 MAX_STEP = "10p"
-LOAD = "35f"  # slicer clk, demux ck and wire
+LOAD = "47f"  # drawn slicer clk (17 fF extracted), demux ck and wire
 WORKERS = 2
 
 _sweeps = {}

@@ -72,7 +72,8 @@ cinn inn 0 30f
 
 {slicer_line()}
 
-* DEMUX FLIP-FLOP INPUTS
+* DEMUX FLIP-FLOP INPUTS AND THE ROUTE TO THE DEMUX
+croute qp 0 5f
 xloadpn qpb qp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadpp qpb qp sup sup sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadnn qnb qn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
