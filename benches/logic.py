@@ -174,7 +174,7 @@ def case_plan(places, corner_places=None):
         ("restart_high", places["high"], 0.0, []),
         ("restart_low", places["low"], 0.0, []),
         ("signal_loss", 0.0, 0.0, ["+silent_at_us=50", "+silent_us=100"]),
-        # the lowest lock code of any place, so that the drift has the fewest codes to walk
+        # a lock code far from the middle, so that the drift has few codes to walk to the nearer rail
         ("fine_drift", worst, 0.0, ["+drift_ppm_per_us=30"]),
         ("no_reference", 0.0, 0.0, ["+ref_stop_us=0.5"]),
         ("band_timeout", 0.0, 0.0, []),

@@ -878,7 +878,10 @@ module logic_tb;
         pass = locked_in_time();
         wait_us(2.0);
         clean_band = band;
-        lane.ring.set_drift(drift_ppm_per_us);
+
+        // The worst place sits halfway between two bands' middle codes, so the search may lock high
+        // or low in a band. The drift runs toward the nearer rail, where a faster ring lowers the code.
+        lane.ring.set_drift(fine >= 8'd128 ? -drift_ppm_per_us : drift_ppm_per_us);
         while (dut.state == LOCKED_STATE && now_us() < 1500.0) begin
           rail_level = dut.cdr_level;
           @(posedge word_clk);

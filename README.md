@@ -13,8 +13,9 @@ The logic (`rtl/`, SystemVerilog) packs the demux bits into words and trains the
 search and fine set against the reference, offset calibration with the front end muted, a bang-bang
 CDR on the fine code, and PRBS7 to finish. A real-number model of the lane (`model/`, SystemVerilog) is
 fitted at each corner from the block simulations of the same bench run, and the logic trains on it.
-The transistor lane then runs at the codes that the logic found. The TIA is drawn (`layout/`), and every
-bench simulates its extraction, while the other blocks are still schematics with estimated wire loads.
+The transistor lane then runs at the codes that the logic found. The TIA and the slicer are drawn
+(`layout/`), and every bench simulates their extractions, while the other blocks are still schematics
+with estimated wire loads.
 The logic goes through the kit's stock OpenROAD flow (`flow/`), and it holds the margin scan, which
 the `lane` bench compares with the transistor eye. The jitter tolerance is estimated on the model.
 Ports, registers, operating conditions and the results of every row are in the datasheet,
@@ -46,7 +47,8 @@ gives each its status). They stay open, with their best figures and the attempts
 prints them after every run.
 
 Transistor figures are ngspice runs in which the TIA is its Magic extraction (capacitance only,
-`signoff/tia.toml` below) and every other block is its schematic with estimated wire loads, and model
+`signoff/tia.toml` below), the slicer is its Magic extraction with the DAC's parallel units merged
+(section "Slicer layout"), and every other block is its schematic with estimated wire loads, and model
 figures come from the real-number model fitted in the same bench run. The transistor lane runs at the
 band, fine code and trims that the logic found on the model, and at the CTLE and delay codes that the
 model chose. Its runs are noiseless, so the PRBS rows show that 128 bits were decided correctly, not a
@@ -121,8 +123,8 @@ design limit, not simulated), 2 ps rms of transmitter jitter and a ring jitter o
 estimated after Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators" (IEEE
 JSSC, 1999). Its peak-distortion eye of the fitted pulses is 105, 141 and 126 mVppd.
 
-Block figures from the `blocks` bench of the same run. The TIA figures and the front-end figures
-that include it come from the extracted TIA, and the rest from the schematics:
+Block figures from the `blocks` bench of the same run. The TIA and slicer figures and the front-end
+figures that include them come from the extracted TIA and slicer, and the rest from the schematics:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -437,6 +439,61 @@ ss and ff. Both of its faults were caught, and that configuration ended SIGNOFF 
 - Every port is labelled on metal in the top cell, and so are the inner nets that the benches probe
   (fop, fon, gp, gn, drn, drp, pb), so they keep their names in the extraction.
 
+## Slicer layout
+
+The slicer is drawn by `layout/slicer.py` into `build/layout/slicer.gds`, on the kit-level primitives
+of `layout/sky130_draw.py` that `layout/tia.py` now imports too, with the sizes of
+`cells/slicer.spice` in one table at its top. `doc/slicer_layout.png` is a copy of
+`build/layout/slicer.png`.
+
+![Slicer layout](doc/slicer_layout.png)
+
+- The core sits on the cell's axis at the top. The tail, the trim pair and the lvt input pair share one
+  grid of strips, and both pairs are common-centroid (AABBBBAA). The regeneration pair and the
+  precharge pfets are mirrored about the axis, and ln and lp, and dp and dn, cross as twisted pairs,
+  so that each node of a pair runs the same metal.
+- The buffers and the SR latch stand in mirrored columns above the supply rail. Each side drives the
+  output whose pull-down its own first inverter gates, and the tracks are ordered so that no two
+  neighbouring tracks move in opposite directions.
+- The sense resistors XRs1 and XRs2 (15 segments of 7 µm each, joined in series), the trim resistors
+  and the three MIMs sit beside the core.
+- The steering switches stand in three rows of fingers a bit, with the code inverters at the end of
+  the bottom row. Below them the DAC holds 13 blocks of L = 8 µm nfet units (the reference and the
+  eight bits, with the 128 sign units in the outer slots of every row) and 4 blocks of L = 4 µm pfet
+  returns, and every row ends in a shorted dummy on both sides.
+
+`signoff run signoff/slicer.toml` on commit 5b42e07 found no DRC violation in the kit's KLayout deck
+or in Magic's full rules, and an LVS match. The block is 13143 µm² (`slicer.area_um2`) and carries
+2420 fF of extracted wiring capacitance, most of it in the DAC and on vtp and vtn. Its one row,
+`slicer_resolution` (clock's mid-rail crossing to the later output's, ±10 mV at 1.12 V of common
+mode, trims at zero, the demux flop and its route as load, at most 300 ps), gave 220.1, 285.8 and
+167.5 ps at tt, ss and ff on the extraction, against 159.3, 210.8 and 118.1 ps on the schematic.
+Its fault, `slicer_missing_cross_via`, leaves out the via that lands ln on the gates of the right
+regeneration pair, and LVS fails on it. The configuration ended SIGNOFF PASS.
+
+Magic keeps each of the DAC's 1346 drawn units as a device of its own, 1555 transistors in all, and
+eight such slicers did not fit a lane deck in memory (note "Slicer extraction with its DAC units
+apart"). `make extract` therefore takes signoff's extraction of the GDS and merges every set of
+parallel transistors into one `m=` device with `layout/merge_units.py`, keeping every capacitor, and
+both `signoff/slicer.toml` and `signoff/lane.toml` simulate that netlist as the slicer's
+`extracted` one, which signoff matches against the schematic. In the lane's early pass at tt the
+merged slicers cost 5.13 CPU seconds a UI against 4.16 with schematic slicers.
+
+Before it was drawn, the latch was sized on the schematic with 3 fF wire estimates on ln, lp, dp and
+dn for 15 % of margin at ss (253.9 ps, note "Slicer latch sizing with wire estimates"). The drawing
+put more on those nodes and on lnb and lpb, mostly as coupling, and the first drawing decided in
+415.0 ps at ss on its extraction. The floorplan was reworked and the latch resized on the extraction
+(note "Slicer layout: decision time on the extraction", which records each attempt), which brought it
+to 285.8 ps at ss, 4.7 % inside the limit. The project row `slicer_resolution_margin` of
+`signoff/lane.toml` holds the drawn slicer to the 15 % (255 ps) and stands in `signoff/pending`. The
+wiring that ln, lp, lnb and lpb must cross in the band's one row of columns sets most of the rest:
+with every core-net capacitor removed from the extraction the slicer would decide in 205.9 ps at ss.
+Layout asymmetry also moves the threshold, by about 18 mV a femtofarad on ln or lp, so the two halves
+are drawn alike down to which strips cross which bars (note "Slicer layout: systematic offset").
+
+The drawn slicer's clock pin is 17 fF, against 5 fF on the schematic before this work, and the delay
+bench now loads each delay output with 47 fF instead of 35.
+
 ## Logic flow
 
 `flow/run.sh` (`make flow`) takes `rx_logic` through the kit's stock OpenROAD-flow-scripts for
@@ -518,7 +575,7 @@ the CTS step fell from 8.7 minutes to under one.
 | Path | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, and `rx_lane.spice`, which only connects them |
-| `layout/` | The TIA's klayout.db drawing script and the script that plots it |
+| `layout/` | The klayout.db drawing scripts of the TIA and the slicer, their shared primitives, the script that plots them and the merge of the slicer's extraction |
 | `rtl/` | The logic, one module a file, top `rx_logic` (ports and registers in `doc/logic.md`) |
 | `flow/` | The logic's configuration, SDC and hooks for the stock OpenROAD flow, its run script and sign-off timing |
 | `tb/` | The logic's self-checking bench around the model, its Icarus reset test and the training harness |

@@ -416,7 +416,7 @@ or crash. Every error code of the sequencer has a case that drives it, which a u
 | restart_band, restart_fine | reference at nominal, restart after lock, then a second restart 1 µs into a band-search count (restart_band) or 6 µs into the fine set's 1024-cycle count (restart_fine) | locked within 60 µs of the last restart, error code 0, the band of the clean start from reset, and its fine-set code and locked fine code within 2 codes |
 | restart_high, restart_low | target 0.5 % below and above halfway between two band middles, so high in the lower band and low in the upper one, restart after lock | as restart_band |
 | signal_loss | the model's transmitter silent from 50 µs for 100 µs, the slicers deciding on their own noise at the calibrated trims | locked before, not locked 5 µs into the silence and never in FAILED, locked within 60 µs of the data's return with the edge word aligned, the checker in sync with 64 clean words, one loss in EVENTS |
-| fine_drift | target halfway between two band middles, the model's ring drifting 30 ppm/µs faster from 2 µs after lock until the lane leaves LOCKED | code 10 and a new training when the fine code nears its low rail, one drop, locked again within 60 µs in another band with the edge word aligned, STATUS bit 7, one rail retrain and no loss in EVENTS, no band change while locked |
+| fine_drift | target halfway between two band middles, the model's ring drifting 30 ppm/µs from 2 µs after lock toward the nearer rail (slower from a lock code of 128 or more, faster below) until the lane leaves LOCKED | code 10 and a new training when the fine code nears that rail, one drop, locked again within 60 µs in another band with the edge word aligned, STATUS bit 7, one rail retrain and no loss in EVENTS, no band change while locked |
 | no_reference | the reference stops 0.5 µs after time zero, before the first tick | FAILED with code 1, never locked |
 | band_timeout | the counter's answer forced low in `freq_acq`, as a failed crossing | FAILED with code 2 |
 | track_timeout | the transmitter sends 32 ones and 32 zeros, one transition a word | FAILED with code 8, never locked |
