@@ -14,6 +14,7 @@ from .transmitter import BACK_TERMINATION, EDGE_POINTS, RAMP, SHAPE, VTT_NODE
 
 DIGITAL = 1e-12      # the shortest delay that XSPICE takes, on every gate
 SENSE = 1e-12        # time constant of the filter that makes the solver resolve the clock's crossing
+SENSE_FARADS = 1e-12  # filter capacitor
 PULSE = 50e-12       # counter clock pulse
 COUNT_BITS = 9
 GUARD = 30e-12       # the enable flop is clocked this long before the first pulse of a ring period
@@ -133,8 +134,11 @@ def lane(folder, victim, ui, start, switch, stop, latency, clock, vdd, seeds, vt
         "",
         "* RING EDGE",
         f"btx_sense tx_sense 0 v = {threshold:g}*(1+tanh((v({clock})-{threshold:g})/0.01))",
-        f"rtx_sense tx_sense tx_sensed {SENSE / 1e-15:g}",
-        "ctx_sense tx_sensed 0 1f",
+        # The filter holds 1 pF so that its charge counts in the solver's truncation-error control, whose
+        # charge tolerance is 10 fC. With 1 fF the solver stepped over the crossing by up to 5.5 ps at ss,
+        # and the adc_bridge passes the step on to the transmitter as jitter.
+        f"rtx_sense tx_sense tx_sensed {SENSE / SENSE_FARADS:g}",
+        f"ctx_sense tx_sensed 0 {SENSE_FARADS:g}",
         "atx_bridge [tx_sensed tx_high] [tx_clock tx_one] tx_adc",
         f"vtx_high tx_high 0 dc {vdd:g}",
         f".model tx_adc adc_bridge(in_low={threshold:g} in_high={threshold:g} rise_delay={DIGITAL:g} fall_delay={DIGITAL:g})",

@@ -593,13 +593,15 @@ the CTS step fell from 8.7 minutes to under one.
 ## Running it
 
 The sign-off tool `signoff` must be installed; the project cannot judge itself without it. Only its
-last line SIGNOFF PASS means signed off. While rows stand in `signoff/pending`, a clean run ends in
+last line SIGNOFF PASS means signed off. The build needs it too, because `make extract` takes the
+slicer's extraction from `signoff extract`. While rows stand in `signoff/pending`, a clean run ends in
 SIGNOFF OPEN. The benches also need ngspice 45, Verilator 5.046, Icarus 13 and Yosys with `read_slang`,
 and the layout needs KLayout's Python module (`$PYTHON_EXE`), Magic and netgen. The flow needs
 OpenROAD-flow-scripts at `$FLOW_HOME` and the PDK at `$PDK_ROOT`. These come with the machine image. The Python packages are those of `requirements.txt`.
 
 ```
-make all         # channel netlist, Verilator binaries of the logic and the model, synthesis check, TIA layout
+make all         # channel netlist, Verilator binaries of the logic and the model, synthesis check, TIA and slicer layouts, merged slicer extraction
+make extract     # the slicer's extraction through signoff extract, its DAC units merged by layout/merge_units.py
 make test        # the project's tests
 make lane-tt     # the whole transistor lane at the typical corner, through signoff sim
 make flow        # the logic through the stock OpenROAD flow and its sign-off timing, into build/flow
@@ -608,7 +610,7 @@ make scan-plots RUN=build/signoff/lane.sim.lane/spec/lane/tt   # bathtub and sca
 make scan-edges RUN=build/signoff/lane.sim.lane/spec/lane/tt   # transistor lane at the scan's edges
 ```
 
-`make signoff` runs both configurations, and `.ci/run` is what CI runs: it checks its tools, installs
+`make signoff` runs the three configurations, and `.ci/run` is what CI runs: it checks its tools, installs
 the packages, builds, runs the tests and `signoff run` on every configuration in `signoff/`, and prints
 the pending list.
 
