@@ -105,6 +105,24 @@ XKj startb start vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 
 XKn p0 start vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; p0 below 0.17 vdd at every corner and code, W=1 loses at ss
 XKp p4 startb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; twice XKn for the hole mobility, p4 above 0.65 vdd
 
+* START LOAD
+* Every phase carries one nfet as XKn and one pfet as XKp, so that the start switches load the eight
+* phases alike. The 14 copies beside XKn and XKp are held off.
+XKn1 p1 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; held off, matches XKn on p0
+XKn2 p2 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XKn1
+XKn3 p3 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XKn1
+XKn4 p4 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XKn1
+XKn5 p5 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XKn1
+XKn6 p6 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XKn1
+XKn7 p7 vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XKn1
+XKp0 p0 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; held off, matches XKp on p4
+XKp1 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as XKp0
+XKp2 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as XKp0
+XKp3 p3 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as XKp0
+XKp5 p5 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as XKp0
+XKp6 p6 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as XKp0
+XKp7 p7 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as XKp0
+
 * WIRE LOADS
 cw_p0 p0 vss 5f ; route to the clock buffer
 cw_p1 p1 vss 5f
