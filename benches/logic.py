@@ -44,6 +44,7 @@ ERROR_CASES = {
     8: "track_timeout",
     9: "prbs_timeout",
     10: "fine_drift",
+    11: "loss_ring_step",
 }
 # eight unequal offsets up to 40 mV either way, data 0 to 3 then edge 0 to 3
 SPREAD_OFFSETS_MV = (40, -35, 22, -8, 3, -40, 31, -17)
@@ -173,7 +174,12 @@ def case_plan(places, corner_places=None):
         ("restart_fine", 0.0, 0.0, []),
         ("restart_high", places["high"], 0.0, []),
         ("restart_low", places["low"], 0.0, []),
+        ("restart_window_end", 0.0, 0.0, []),
         ("signal_loss", 0.0, 0.0, ["+silent_at_us=50", "+silent_us=100"]),
+        # 6 % toward the nearer rail is past it from any lock code, and 20 % slower skips one bit in five
+        ("loss_ring_step", 0.0, 0.0, ["+silent_at_us=50", "+silent_us=3", "+ring_step_ppm=60000"]),
+        ("loss_ring_slow", 0.0, 0.0, ["+silent_at_us=50", "+silent_us=3", "+ring_step_ppm=200000"]),
+        ("locked_ring_step", 0.0, 0.0, ["+ring_step_ppm=60000"]),
         # a lock code far from the middle, so that the drift has few codes to walk to the nearer rail
         ("fine_drift", worst, 0.0, ["+drift_ppm_per_us=30"]),
         ("no_reference", 0.0, 0.0, ["+ref_stop_us=0.5"]),

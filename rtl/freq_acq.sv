@@ -13,12 +13,14 @@ module freq_acq #(
   input  logic        clk250,
   input  logic        rst250_n,
   input  logic        start,
+  input  logic        check,         // one 512-cycle count on the present codes
   output logic [3:0]  band,
   output logic [7:0]  fine,
   output logic        band_found,
   output logic        finished,
   output logic        at_rail,
   output logic        fold_error,
+  output logic        check_done,    // pulse, last_count holds the check's count
   output logic [15:0] last_count     // latest count at the 1024-cycle scale
 );
 
@@ -31,7 +33,7 @@ module freq_acq #(
   // starts a new window, even inside one. The gate then stays low for two ref cycles, so that the
   // ring counter sees it rise again and clears. window_code is held by the word domain from its
   // request until the answer or the next request, so the ref domain may sample it directly.
-  logic [1:0]  window_code;         // 0: 128, 1: 256, 2: 1024 ref cycles
+  logic [1:0]  window_code;         // 0: 128, 1: 256, 2: 1024, 3: 512 ref cycles
   logic [1:0]  request_out;         // tag of the latest request
   logic [1:0]  request_meta, request_seen;
   logic [1:0]  window_tag;
@@ -61,7 +63,12 @@ module freq_acq #(
         gate       <= 1'b0;
         gap        <= 2'd2;
         tail       <= '0;
-        ref_left   <= window_code == 2'd0 ? 10'd127 : window_code == 2'd1 ? 10'd255 : 10'd1023;
+        case (window_code)
+          2'd0:    ref_left <= 10'd127;
+          2'd1:    ref_left <= 10'd255;
+          2'd2:    ref_left <= 10'd1023;
+          default: ref_left <= 10'd511;
+        endcase
       end else if (gap != 0) begin
         gap <= gap - 2'd1;
         if (gap == 2'd1)
@@ -132,7 +139,8 @@ module freq_acq #(
     case (window_code)
       2'd0:    scaled_count = $signed({2'b0, ring_count}) <<< 3;
       2'd1:    scaled_count = $signed({2'b0, ring_count}) <<< 2;
-      default: scaled_count = $signed({2'b0, ring_count});
+      2'd2:    scaled_count = $signed({2'b0, ring_count});
+      default: scaled_count = $signed({2'b0, ring_count}) <<< 1;
     endcase
 
   // DIVIDER
@@ -179,7 +187,7 @@ module freq_acq #(
 
   // SEARCH AND FINE SET
   typedef enum logic [3:0] {
-    IDLE, BAND_COUNT, BAND_NEXT, BAND_PICK, STEP, STEP_WAIT, FINE_COUNT, SLOPE_WAIT, DONE, FOLDED
+    IDLE, BAND_COUNT, BAND_NEXT, BAND_PICK, STEP, STEP_WAIT, FINE_COUNT, SLOPE_WAIT, DONE, FOLDED, CHECK
   } state_t;
 
   state_t             state;
@@ -247,6 +255,7 @@ module freq_acq #(
       finished           <= 1'b0;
       at_rail            <= 1'b0;
       fold_error         <= 1'b0;
+      check_done         <= 1'b0;
       last_count         <= '0;
       window_code        <= 2'd0;
       request_tag        <= '0;
@@ -266,7 +275,9 @@ module freq_acq #(
       divide_denominator <= 20'sd1;
     end else begin
       divide_start <= 1'b0;
+      check_done   <= 1'b0;
 
+      // A start wins over a check in flight, and its new tag drops the check's answer.
       if (start) begin
         state       <= BAND_COUNT;
         band        <= 4'(START_BAND);
@@ -278,6 +289,11 @@ module freq_acq #(
         have_low    <= 1'b0;
         have_high   <= 1'b0;
         window_code <= 2'd0;
+        request_tag <= next_tag(request_tag);
+      end else if (check) begin
+        // Half the fine set's last window, so that a relock after a short gap waits 8 us for it and not 16.
+        state       <= CHECK;
+        window_code <= 2'd3;
         request_tag <= next_tag(request_tag);
       end else
         case (state)
@@ -373,6 +389,14 @@ module freq_acq #(
 
           DONE:
             finished <= 1'b1;
+
+          // A check also ends a search in progress, which only a new start takes up again.
+          CHECK:
+            if (count_ready) begin
+              last_count <= scaled_count;
+              check_done <= 1'b1;
+              state      <= IDLE;
+            end
 
           default: ;
         endcase

@@ -145,15 +145,15 @@ module rx_logic (
   // FREQUENCY ACQUISITION
   localparam logic [3:0] START_BAND = 4'd4;  // below the target at every corner
 
-  logic       freq_start, band_found, freq_finished, freq_rail, freq_fold;
+  logic       freq_start, freq_check, band_found, freq_finished, freq_rail, freq_fold, check_done;
   logic [3:0] search_band;
   logic [7:0] search_fine;
 
   freq_acq #(.START_BAND(START_BAND)) frequency (
     .clk(word_clk), .rst_n(word_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
-    .clk250(clk250), .rst250_n(rst250_n), .start(freq_start | restart),
+    .clk250(clk250), .rst250_n(rst250_n), .start(freq_start | restart), .check(freq_check),
     .band(search_band), .fine(search_fine), .band_found(band_found), .finished(freq_finished),
-    .at_rail(freq_rail), .fold_error(freq_fold), .last_count(last_count)
+    .at_rail(freq_rail), .fold_error(freq_fold), .check_done(check_done), .last_count(last_count)
   );
 
   // OFFSET CALIBRATION
@@ -188,17 +188,19 @@ module rx_logic (
   );
 
   // SEQUENCER
-  logic       rail_retrained;
+  logic       in_locked_state, in_loop, rail_retrained;
   logic [7:0] relocks, losses, rail_retrains;
 
   sequencer control (
     .clk(word_clk), .rst_n(word_rst_n), .tick(tick), .restart(restart), .prbs_test(prbs_test), .hold(scan_busy),
     .freq_start(freq_start), .band_found(band_found), .freq_finished(freq_finished), .freq_fold(freq_fold),
+    .freq_check(freq_check), .check_done(check_done), .freq_count(last_count),
     .cal_start(cal_start), .cal_finished(cal_finished), .cal_rail(cal_rail),
     .cdr_load(cdr_load), .cdr_run(cdr_run), .cdr_track(cdr_track), .cdr_level(cdr_level),
     .balance_ready(balance_ready), .balanced(balanced), .lock_ready(lock_ready), .lock_ok(lock_ok),
     .misaligned(misaligned), .prbs_synced(synced), .clean_words(clean_words),
-    .state(state), .error_code(error_code), .locked(locked), .trained(trained),
+    .state(state), .in_locked_state(in_locked_state), .in_loop(in_loop),
+    .error_code(error_code), .locked(locked), .trained(trained),
     .rail_retrained(rail_retrained), .relocks(relocks), .losses(losses), .rail_retrains(rail_retrains),
     .lock_ticks(lock_ticks)
   );
@@ -221,7 +223,7 @@ module rx_logic (
   margin_scan scan (
     .clk(word_clk), .rst_n(word_rst_n), .start(scan_start), .point_mode(scan_point_mode),
     .words(scan_words), .point_trim(scan_point_trim), .point_delay(scan_point_delay),
-    .lane_locked(state == 4'd6), .pattern(pattern && (trained || prbs_test)), .data_word(data_word),
+    .lane_locked(in_locked_state), .pattern(pattern && (trained || prbs_test)), .data_word(data_word),
     .base_trim(base_trim), .trained_delay(host_delay),
     .busy(scan_busy), .done(scan_done), .error_code(scan_error_code),
     .trim_offset(scan_trim_offset), .delay(scan_delay), .wrong_word(scan_wrong_word),
@@ -233,13 +235,10 @@ module rx_logic (
   // Every code leaves through a register of its own, so that a DAC never sees the muxes or the
   // trim adder settle. The registers are cleared by rst_n itself, which holds them while clk250
   // and the word clock are stopped, and they keep their reset values until the word domain runs.
-  logic        in_loop;
   logic [3:0]  band_next;
   logic [7:0]  fine_next;
   logic        mute_next;
   logic [63:0] trim_next;
-
-  assign in_loop = cdr_run || state == 4'd3 || state == 4'd4 || state == 4'd5 || state == 4'd6 || state == 4'd8;
 
   always_comb begin
     band_next = band_override ? band_value : search_band;

@@ -6,10 +6,15 @@ module sequencer #(
   parameter int ACQUIRE_TICKS = 16,
   parameter int TRACK_TICKS   = 8,
   parameter int PRBS_TICKS    = 8,
+  parameter int FREQ_TICKS    = 10,   // one 512-cycle count is 8 ticks
   parameter int LOS_TICKS     = 4,    // between attempts after a loss
   parameter int NO_REF_WORDS  = 4095,
   parameter int CLEAN_WORDS   = 64,
-  parameter int RAIL_DISTANCE = 8     // fine codes from either rail while locked
+  parameter int RAIL_DISTANCE = 8,    // fine codes from either rail while locked
+  // A CDR that tracks keeps its phase bounded, so its 512-cycle count lies within the transmitter's
+  // 300 ppm (1.2 counts) and one count of quantisation (2 at this scale) from 4096. A ring that
+  // slips by 0.2 % is 8 off.
+  parameter int FREQ_TOLERANCE = 4    // counts at the 1024-cycle scale
 ) (
   input  logic        clk,            // word clock
   input  logic        rst_n,
@@ -22,6 +27,9 @@ module sequencer #(
   input  logic        band_found,
   input  logic        freq_finished,
   input  logic        freq_fold,
+  output logic        freq_check,
+  input  logic        check_done,
+  input  logic [15:0] freq_count,
 
   output logic        cal_start,
   input  logic        cal_finished,
@@ -41,6 +49,8 @@ module sequencer #(
   input  logic [6:0]  clean_words,
 
   output logic [3:0]  state,
+  output logic        in_locked_state,
+  output logic        in_loop,        // the CDR owns the fine code
   output logic [3:0]  error_code,
   output logic        locked,
   output logic        trained,
@@ -52,23 +62,34 @@ module sequencer #(
 );
 
   localparam logic [3:0] RESET = 4'd0, BAND = 4'd1, FINE = 4'd2, ACQUIRE = 4'd3, TRACK = 4'd4,
-                         PRBS_SYNC = 4'd5, LOCKED = 4'd6, FAILED = 4'd7, LOS = 4'd8;
+                         PRBS_SYNC = 4'd5, LOCKED = 4'd6, FAILED = 4'd7, LOS = 4'd8, FREQ_CHECK = 4'd9;
 
   localparam logic [3:0] NO_ERROR = 4'd0, NO_REF = 4'd1, BAND_TIMEOUT = 4'd2, FINE_TIMEOUT = 4'd3,
                          FINE_FOLD = 4'd4, OFFSET_RAIL = 4'd5, ACQUIRE_TIMEOUT = 4'd6,
                          EDGE_ALIGN = 4'd7, TRACK_TIMEOUT = 4'd8, PRBS_TIMEOUT = 4'd9,
-                         LOCKED_RAIL = 4'd10;
+                         LOCKED_RAIL = 4'd10, FREQ_MISMATCH = 4'd11;
 
   logic [5:0]  ticks;                 // in the current state
   logic [11:0] words;                 // since the last tick
   logic [1:0]  windows;               // balance window ends in the current state
   logic [1:0]  lock_windows;          // lock window ends in the current state
   logic        relock_next;           // the next attempt after a loss keeps the codes
-  logic        clean, near_rail;
+  logic        checking;              // a check of LOCKED in flight
+  logic        check_held;            // the scan ran during it
+  logic        clean, near_rail, freq_ok, check_answer;
 
   assign clean     = prbs_synced && clean_words >= 7'(CLEAN_WORDS);
   assign locked    = state == LOCKED && (!prbs_test || clean);
   assign near_rail = cdr_level < 8'(RAIL_DISTANCE) || cdr_level > 8'(255 - RAIL_DISTANCE);
+  assign freq_ok   = freq_count >= 16'(4096 - FREQ_TOLERANCE) && freq_count <= 16'(4096 + FREQ_TOLERANCE);
+
+  // A check that ends while a request is on its way belongs to an earlier request.
+  assign check_answer = check_done && !freq_check;
+
+  // The fine code stays with the CDR through LOS, so that a relock starts from the code it held.
+  assign in_locked_state = state == LOCKED;
+  assign in_loop         = cdr_run || state == ACQUIRE || state == TRACK || state == PRBS_SYNC
+                           || state == FREQ_CHECK || state == LOCKED || state == LOS;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -79,7 +100,10 @@ module sequencer #(
       windows        <= '0;
       lock_windows   <= '0;
       relock_next    <= 1'b0;
+      checking       <= 1'b0;
+      check_held     <= 1'b0;
       freq_start     <= 1'b0;
+      freq_check     <= 1'b0;
       cal_start      <= 1'b0;
       cdr_load       <= 1'b0;
       cdr_run        <= 1'b0;
@@ -92,6 +116,7 @@ module sequencer #(
       lock_ticks     <= '0;
     end else begin
       freq_start <= 1'b0;
+      freq_check <= 1'b0;
       cal_start  <= 1'b0;
       cdr_load   <= 1'b0;
 
@@ -108,6 +133,7 @@ module sequencer #(
         words          <= '0;
         cdr_run        <= 1'b0;
         cdr_track      <= 1'b0;
+        checking       <= 1'b0;
         trained        <= 1'b0;
         rail_retrained <= 1'b0;
         relocks        <= '0;
@@ -173,9 +199,10 @@ module sequencer #(
               if (misaligned)
                 fail(EDGE_ALIGN);
               else if (lock_ok) begin
-                state   <= trained && !prbs_test ? LOCKED : PRBS_SYNC;
-                ticks   <= '0;
-                windows <= '0;
+                state      <= trained && !prbs_test ? FREQ_CHECK : PRBS_SYNC;
+                ticks      <= '0;
+                windows    <= '0;
+                freq_check <= trained && !prbs_test;
               end
             end else if (ticks == 6'(TRACK_TICKS))
               fail(TRACK_TIMEOUT);
@@ -191,28 +218,46 @@ module sequencer #(
             end else if (ticks == 6'(PRBS_TICKS))
               fail(PRBS_TIMEOUT);
 
+          // A lock that skips the PRBS step must also show the ring on the data's frequency. A CDR
+          // that slips keeps its votes balanced and its edges clean, and only the count shows it.
+          FREQ_CHECK:
+            if (check_answer && freq_ok) begin
+              state   <= LOCKED;
+              ticks   <= '0;
+              windows <= '0;
+            end else if (check_answer || ticks == 6'(FREQ_TICKS))
+              fail(FREQ_MISMATCH);
+
           // A band change steps the ring by more than a UI within a few words, so it is never made
           // while locked. A fine code near a rail retrains instead, and the new lock must pass the
           // alignment check again. A lock window without transitions, with one-sided votes or with
           // noisy edges is a loss. The scan makes errors on purpose, so its windows are ignored,
-          // and so is the first one after it.
-          LOCKED:
+          // and so is the first one after it. Counts run back to back, and one outside the
+          // tolerance is a loss as well, unless the scan ran during its window.
+          LOCKED: begin
+            if (!checking) begin
+              freq_check <= 1'b1;
+              checking   <= 1'b1;
+              check_held <= hold;
+            end else if (check_answer)
+              checking <= 1'b0;
+            else if (hold)
+              check_held <= 1'b1;
+
             if (near_rail) begin
               error_code     <= LOCKED_RAIL;
               rail_retrained <= 1'b1;
               rail_retrains  <= rail_retrains == '1 ? rail_retrains : rail_retrains + 8'd1;
               start_training();
-            end else if (hold)
+            end else if (checking && check_answer && !check_held && !freq_ok)
+              lose_lock();
+            else if (hold)
               windows <= '0;
-            else if (lock_ready && windows != 0 && !lock_ok) begin
-              state       <= LOS;
-              ticks       <= '0;
-              cdr_run     <= 1'b0;
-              cdr_track   <= 1'b0;
-              relock_next <= 1'b1;
-              losses      <= losses == '1 ? losses : losses + 8'd1;
-            end else if (lock_ready && windows != '1)
+            else if (lock_ready && windows != 0 && !lock_ok)
+              lose_lock();
+            else if (lock_ready && windows != '1)
               windows <= windows + 2'd1;
+          end
 
           // Attempts alternate between a relock on the codes held and a new training, one every
           // LOS_TICKS after the last attempt failed, until one locks.
@@ -240,6 +285,17 @@ module sequencer #(
     freq_start <= 1'b1;
     cdr_run    <= 1'b0;
     cdr_track  <= 1'b0;
+    checking   <= 1'b0;
+  endtask
+
+  task automatic lose_lock();
+    state       <= LOS;
+    ticks       <= '0;
+    cdr_run     <= 1'b0;
+    cdr_track   <= 1'b0;
+    relock_next <= 1'b1;
+    checking    <= 1'b0;
+    losses      <= losses == '1 ? losses : losses + 8'd1;
   endtask
 
   // A lane that has been trained keeps trying from LOS, and one that has not stops in FAILED.

@@ -44,6 +44,7 @@ module logic_tb;
   real   silent_at_us = -1.0;       // the model's transmitter is off from then
   real   silent_us = 0.0;
   real   drift_ppm_per_us = 0.0;    // ring drift after lock
+  real   ring_step_ppm = 0.0;       // ring step, in a silence or while locked
   int    ctle1_code = 0;
   int    ctle2_code = 0;
   logic  band_stuck, fine_folded, edge_late;
@@ -59,6 +60,7 @@ module logic_tb;
     void'($value$plusargs("silent_at_us=%f", silent_at_us));
     void'($value$plusargs("silent_us=%f", silent_us));
     void'($value$plusargs("drift_ppm_per_us=%f", drift_ppm_per_us));
+    void'($value$plusargs("ring_step_ppm=%f", ring_step_ppm));
     void'($value$plusargs("ctle1=%d", ctle1_code));
     void'($value$plusargs("ctle2=%d", ctle2_code));
   end
@@ -111,6 +113,10 @@ module logic_tb;
     @(negedge word_clk);
     data = bus_rdata;
   endtask
+
+  // STATES
+  localparam logic [3:0] RESET_STATE = 4'd0, BAND_STATE = 4'd1, LOCKED_STATE = 4'd6, FAILED_STATE = 4'd7;
+  localparam logic [3:0] SEARCH_BAND_COUNT = 4'd1, SEARCH_FINE_COUNT = 4'd6, SEARCH_CHECK = 4'd10;  // freq_acq
 
   // MONITORS
   // A cycle slip shows as a jump of the wrapped phase error by more than half a UI.
@@ -171,6 +177,39 @@ module logic_tb;
     if (rst_n)
       lock_drops++;
 
+  // Every count that the search takes must come from a window at the codes of its own request.
+  // An answer whose tag is not that of the latest request is stale. A frequency check counts
+  // while the CDR moves the fine code, so only its band and window length are compared.
+  logic [3:0] window_band, answer_band;
+  logic [7:0] window_fine, answer_fine;
+  int         stale_answers = 0;
+  int         foreign_counts = 0;
+  int         check_values [$];       // counts of the frequency checks, in turn
+
+  always @(posedge dut.frequency.gate) begin
+    window_band = band;
+    window_fine = fine;
+  end
+
+  always @(dut.frequency.count_answer) begin
+    answer_band = window_band;
+    answer_fine = window_fine;
+  end
+
+  always @(posedge word_clk)
+    if (dut.frequency.answer_sync[2] != dut.frequency.answer_sync[1]) begin
+      if (dut.frequency.answer_tag != dut.frequency.request_tag)
+        stale_answers++;
+      if (dut.frequency.count_ready && (dut.frequency.state == SEARCH_BAND_COUNT || dut.frequency.state == SEARCH_FINE_COUNT)
+          && (answer_band != dut.frequency.band || answer_fine != dut.frequency.fine))
+        foreign_counts++;
+      if (dut.frequency.count_ready && dut.frequency.state == SEARCH_CHECK) begin
+        check_values.push_back(int'(dut.frequency.scaled_count));
+        if (answer_band != dut.frequency.band || dut.frequency.window_code != 2'd3)
+          foreign_counts++;
+      end
+    end
+
   function automatic real now_us();
     return $realtime / 1e6;
   endfunction
@@ -197,7 +236,7 @@ module logic_tb;
   endtask
 
   task automatic wait_failed(input real limit_us);
-    while (dut.state != 3'd7 && now_us() < limit_us)
+    while (dut.state != FAILED_STATE && now_us() < limit_us)
       wait_us(0.1);
   endtask
 
@@ -209,6 +248,7 @@ module logic_tb;
   // Lock within 60 us of reset. During training the ring may run one band step above the
   // target, 8 % at most, so clk250 must stay at or below 270 MHz against the nominal reference.
   localparam real LOCK_LIMIT_US = 60.0;
+  localparam real LOSS_LOCK_LIMIT_US = 100.0;   // from the data's return, a failed relock and a training
   localparam real SEARCH_LIMIT_MHZ = 270.0;
 
   function automatic real highest_clk250_mhz();
@@ -224,7 +264,11 @@ module logic_tb;
   endfunction
 
   localparam logic [5:0] CONTROL = 6'd0, STATUS = 6'd1, EVENTS = 6'd31;
-  localparam logic [3:0] LOCKED_STATE = 4'd6, FAILED_STATE = 4'd7;
+
+  // restart_window_end starts each restart's bus write 0 to 16 reference cycles after its count
+  // has 8 cycles left
+  localparam int RACE_LEFT = 8;
+  localparam int RACE_OFFSETS = 17;
 
   // MARGIN SCAN
   localparam logic [5:0] SCAN_CONTROL = 6'd21, SCAN_STATUS = 6'd22, SCAN_WORDS = 6'd23, SCAN_POINT = 6'd24,
@@ -410,14 +454,14 @@ module logic_tb;
 
       "offset_rail": begin
         wait_failed(60.0);
-        pass = dut.state == 3'd7 && dut.error_code == 4'd5 && lock_us < 0.0;
+        pass = dut.state == FAILED_STATE && dut.error_code == 4'd5 && lock_us < 0.0;
         $sformat(details, "error_code=%0d state=%0d at_us=%.3f", dut.error_code, dut.state, now_us());
         report(pass, details);
       end
 
       "cannot_reach": begin
         wait_failed(80.0);
-        pass = dut.state == 3'd7 && dut.error_code == 4'd3 && lock_us < 0.0;
+        pass = dut.state == FAILED_STATE && dut.error_code == 4'd3 && lock_us < 0.0;
         $sformat(details, "error_code=%0d state=%0d at_us=%.3f band=%0d fine=%0d", dut.error_code, dut.state,
                  now_us(), band, fine);
         report(pass, details);
@@ -425,7 +469,7 @@ module logic_tb;
 
       "fine_fold": begin
         wait_failed(60.0);
-        pass = dut.state == 3'd7 && dut.error_code == 4'd4 && lock_us < 0.0;
+        pass = dut.state == FAILED_STATE && dut.error_code == 4'd4 && lock_us < 0.0;
         $sformat(details, "error_code=%0d state=%0d at_us=%.3f band=%0d fine=%0d", dut.error_code, dut.state,
                  now_us(), band, fine);
         report(pass, details);
@@ -433,7 +477,7 @@ module logic_tb;
 
       "edge_late": begin
         wait_failed(80.0);
-        pass = dut.state == 3'd7 && dut.error_code == 4'd7 && lock_us < 0.0;
+        pass = dut.state == FAILED_STATE && dut.error_code == 4'd7 && lock_us < 0.0;
         $sformat(details, "error_code=%0d state=%0d at_us=%.3f", dut.error_code, dut.state, now_us());
         report(pass, details);
       end
@@ -579,7 +623,7 @@ module logic_tb;
         wait_us(1.0);
         write_register(6'd0, 32'h1);
         repeat (3) @(posedge word_clk);
-        pass = pass && !locked && dut.state == 3'd0 && !dut.trained && mute;
+        pass = pass && !locked && dut.state == RESET_STATE && !dut.trained && mute;
         restart_us = now_us();
         while (!locked && now_us() < restart_us + 60.0)
           wait_us(0.1);
@@ -649,7 +693,7 @@ module logic_tb;
             if (found[d][c] - expected[d][c] > worst || expected[d][c] - found[d][c] > worst)
               worst = found[d][c] > expected[d][c] ? found[d][c] - expected[d][c] : expected[d][c] - found[d][c];
         end
-        pass = pass && worst <= SCAN_TOLERANCE && locked && dut.state == 3'd6 && dut.relocks == 0
+        pass = pass && worst <= SCAN_TOLERANCE && locked && dut.state == LOCKED_STATE && dut.relocks == 0
                && trim[31:0] == dut.base_trim && delay == eye_delay;
         $sformat(details, "lock_time_us=%.3f scan_us=%.1f status=%h eye_samples=%0d worst_difference=%0d relocks=%0d",
                  lock_us, scan_us, status, eye_samples, worst, dut.relocks);
@@ -748,7 +792,7 @@ module logic_tb;
         refused = status[5:4];
         pass = pass && status[2:0] == 3'b110 && refused == 2;
         repeat (2) @(posedge word_clk);
-        pass = pass && locked && dut.state == 3'd6 && trim[31:0] == base && delay == dut.host_delay;
+        pass = pass && locked && dut.state == LOCKED_STATE && trim[31:0] == base && delay == dut.host_delay;
         $sformat(details, "lock_time_us=%.3f inside=%0d,%0d above_trim=%0d errors=%0d,%0d codes_ok=%0d refused_code=%0d",
                  lock_us, inside0, inside1, top, above0, above1, codes_ok, refused);
         report(pass, details);
@@ -778,7 +822,7 @@ module logic_tb;
         read_register(SCAN_ERRORS_PREV0, errors_prev0);
         read_register(SCAN_ERRORS_PREV1, errors_prev1);
         above = errors_prev0 + errors_prev1;
-        pass = pass && status[2:0] == 3'b010 && above >= 3900 && above <= 4300 && dut.state == 3'd6;
+        pass = pass && status[2:0] == 3'b010 && above >= 3900 && above <= 4300 && dut.state == LOCKED_STATE;
         $sformat(details, "lock_time_us=%.3f inside=%0d above=%0d (%0d,%0d) status=%h",
                  lock_us, clean_errors, above, errors_prev0, errors_prev1, status);
         report(pass, details);
@@ -807,11 +851,11 @@ module logic_tb;
         if (case_name == "restart_band" || case_name == "restart_fine") begin
           // the second probe of the band search, or the fine set's 1024-cycle count
           if (case_name == "restart_band")
-            while (!(dut.frequency.state == 4'd1 && (dut.frequency.have_low || dut.frequency.have_high)
+            while (!(dut.frequency.state == SEARCH_BAND_COUNT && (dut.frequency.have_low || dut.frequency.have_high)
                      && dut.frequency.gate) && now_us() < restart_us + 30.0)
               @(posedge word_clk);
           else
-            while (!(dut.frequency.state == 4'd6 && dut.frequency.window_code == 2'd2 && dut.frequency.gate)
+            while (!(dut.frequency.state == SEARCH_FINE_COUNT && dut.frequency.window_code == 2'd2 && dut.frequency.gate)
                    && now_us() < restart_us + 50.0)
               @(posedge word_clk);
           wait_us(case_name == "restart_band" ? 1.0 : 6.0);
@@ -831,6 +875,57 @@ module logic_tb;
         $sformat(details, "lock_time_us=%.3f clean band=%0d fine_set=%0d fine=%0d, after restart band=%0d fine_set=%0d fine=%0d relock_after_restart_us=%.3f second_restart_us=%.3f error_code=%0d",
                  lock_us, clean_band, clean_set, clean_fine, band, fine_set, dut.cdr_level,
                  now_us() - 3.0 - restart_us, second_us, dut.error_code);
+        report(pass, details);
+      end
+
+      // Restarts timed at the close of a band-search count of the training, one a reference cycle
+      // apart. The closing window's answer then crosses the restart's request, and the search must
+      // drop it. After the last restart the lane must train to the codes of a clean start.
+      "restart_window_end": begin
+        logic [3:0] clean_band;
+        logic [7:0] clean_set, clean_fine;
+        real        restart_us;
+        int         set_difference, fine_difference, stale_before, timed;
+        string      crossed;
+        logic       relocked;
+        wait_lock(LOCK_LIMIT_US);
+        pass = locked_in_time();
+        wait_us(3.0);
+        clean_band = band;
+        clean_set  = fine_set;
+        clean_fine = dut.cdr_level;
+
+        write_register(CONTROL, 32'h1);
+        timed = 0;
+        crossed = "";
+        for (int offset = 0; offset < RACE_OFFSETS; offset++) begin
+          restart_us = now_us();
+          while (!(dut.state == BAND_STATE && dut.frequency.state == SEARCH_BAND_COUNT && dut.frequency.band != 4'd4
+                   && dut.frequency.gate && dut.frequency.ref_left == 10'(RACE_LEFT))
+                 && now_us() < restart_us + 30.0)
+            @(posedge ref_clk);
+          if (now_us() < restart_us + 30.0)
+            timed++;
+          repeat (offset) @(posedge ref_clk);
+          stale_before = stale_answers;
+          write_register(CONTROL, 32'h1);
+          wait_us(0.5);
+          if (stale_answers != stale_before)
+            crossed = crossed == "" ? $sformatf("%0d", offset) : $sformatf("%s,%0d", crossed, offset);
+        end
+        restart_us = now_us();
+        while (!locked && now_us() < restart_us + LOCK_LIMIT_US)
+          wait_us(0.1);
+        relocked = locked;
+        wait_us(3.0);
+        set_difference  = int'(fine_set) - int'(clean_set);
+        fine_difference = int'(dut.cdr_level) - int'(clean_fine);
+        pass = pass && timed == RACE_OFFSETS && crossed != "" && foreign_counts == 0
+               && relocked && locked && dut.error_code == 0 && band == clean_band && fine_sets == 2
+               && set_difference <= 2 && set_difference >= -2 && fine_difference <= 2 && fine_difference >= -2;
+        $sformat(details, "lock_time_us=%.3f restarts_timed=%0d crossed_at=%s stale_answers=%0d foreign_counts=%0d clean band=%0d fine_set=%0d fine=%0d, after restarts band=%0d fine_set=%0d fine=%0d relock_after_restart_us=%.3f error_code=%0d",
+                 lock_us, timed, crossed == "" ? "none" : crossed, stale_answers, foreign_counts, clean_band,
+                 clean_set, clean_fine, band, fine_set, dut.cdr_level, now_us() - 3.0 - restart_us, dut.error_code);
         report(pass, details);
       end
 
@@ -863,6 +958,105 @@ module logic_tb;
         report(pass, details);
       end
 
+      // The model's ring steps by ring_step_ppm while the transmitter is silent, beyond what the
+      // fine range leaves on that side of the held code: toward the rail nearer the lock code in
+      // loss_ring_step, slower in loss_ring_slow. The data returns before the first relock, so that
+      // the relock meets the moved ring, which no fine code of the held band can match. The lane
+      // must lock again through a new training from LOS, with the checker clean from then on. In
+      // loss_ring_step the frequency check must be what stops the relock.
+      "loss_ring_step", "loss_ring_slow": begin
+        logic [31:0] events, status, errors_at_lock;
+        real         back_us, step_ppm;
+        int          relocks_at_back, sets_at_lock, checks_at_back;
+        string       checks;
+        logic        relocked;
+        wait_lock(LOCK_LIMIT_US);
+        pass = locked_in_time();
+        while (now_us() < silent_at_us + 1.0)
+          wait_us(0.1);
+        if (case_name == "loss_ring_slow")
+          step_ppm = -ring_step_ppm;
+        else
+          step_ppm = fine >= 8'd128 ? -ring_step_ppm : ring_step_ppm;
+        // a step made as a 1 us ramp of the model's drift
+        lane.ring.set_drift(step_ppm);
+        wait_us(1.0);
+        lane.ring.set_drift(0.0);
+        back_us = silent_at_us + silent_us;
+        while (now_us() < back_us)
+          wait_us(0.1);
+        relocks_at_back = dut.relocks;
+        checks_at_back = check_values.size();
+        pass = pass && !locked && dut.state != FAILED_STATE;
+
+        while (!locked && now_us() < back_us + LOSS_LOCK_LIMIT_US)
+          wait_us(0.1);
+        relocked = locked;
+        sets_at_lock = fine_sets;
+        read_register(6'd4, errors_at_lock);
+        wait_us(5.0);
+        read_register(6'd4, value);
+        read_register(EVENTS, events);
+        read_register(STATUS, status);
+        pass = pass && relocked && locked && dut.state == LOCKED_STATE && !status[5] && dut.synced
+               && dut.clean_words >= 64 && value == errors_at_lock && relocks_at_back == 0 && dut.relocks >= 1
+               && sets_at_lock == 2 && events[7:0] == 1 && events[15:8] == 0
+               && foreign_counts == 0 && (case_name != "loss_ring_step" || dut.error_code == 4'd11);
+        checks = "";
+        for (int i = checks_at_back; i < check_values.size(); i++)
+          checks = checks == "" ? $sformatf("%0d", check_values[i]) : $sformatf("%s,%0d", checks, check_values[i]);
+        $sformat(details, "lock_time_us=%.3f ring_step_ppm=%.0f relocked_after_us=%.3f fine_sets=%0d relocks=%0d losses=%0d rail_retrains=%0d band=%0d fine=%0d errors_after_lock=%0d checker_synced=%0d clean_words=%0d check_counts=%s foreign_counts=%0d error_code=%0d",
+                 lock_us, lane.ring.drift_ppm, now_us() - 5.0 - back_us, sets_at_lock, dut.relocks, events[7:0],
+                 events[15:8], band, fine, value - errors_at_lock, dut.synced, dut.clean_words,
+                 checks == "" ? "none" : checks, foreign_counts, dut.error_code);
+        report(pass, details);
+      end
+
+      // The model's ring steps by ring_step_ppm at event_us while the data goes on, toward the rail
+      // nearer the lock code. The CDR then slips with its lock windows good, so only the counts
+      // of LOCKED can see the loss. The lane must then lock again through a new training.
+      "locked_ring_step": begin
+        logic [31:0] events, status, errors_at_lock;
+        real         loss_us;
+        int          sets_at_lock, checks_at_step;
+        string       checks;
+        logic        dropped, relocked;
+        wait_lock(LOCK_LIMIT_US);
+        pass = locked_in_time();
+        while (now_us() < event_us)
+          wait_us(0.1);
+        checks_at_step = check_values.size();
+        lane.ring.set_drift(fine >= 8'd128 ? -ring_step_ppm : ring_step_ppm);
+        wait_us(1.0);
+        lane.ring.set_drift(0.0);
+        pass = pass && lock_drops == 0;
+
+        while (locked && now_us() < event_us + LOSS_LOCK_LIMIT_US)
+          wait_us(0.1);
+        dropped = !locked;
+        loss_us = now_us();
+        while (!locked && now_us() < loss_us + LOSS_LOCK_LIMIT_US)
+          wait_us(0.1);
+        relocked = locked;
+        sets_at_lock = fine_sets;
+        read_register(6'd4, errors_at_lock);
+        wait_us(5.0);
+        read_register(6'd4, value);
+        read_register(EVENTS, events);
+        read_register(STATUS, status);
+        pass = pass && dropped && relocked && locked && dut.state == LOCKED_STATE && !status[5] && dut.synced
+               && dut.clean_words >= 64 && value == errors_at_lock && sets_at_lock == 2 && events[7:0] == 1
+               && events[15:8] == 0 && foreign_counts == 0;
+        checks = "";
+        for (int i = checks_at_step; i < check_values.size(); i++)
+          checks = checks == "" ? $sformatf("%0d", check_values[i]) : $sformatf("%s,%0d", checks, check_values[i]);
+        $sformat(details, "lock_time_us=%.3f ring_step_ppm=%.0f loss_after_us=%.3f relocked_after_us=%.3f fine_sets=%0d relocks=%0d losses=%0d rail_retrains=%0d band=%0d fine=%0d errors_after_lock=%0d checker_synced=%0d clean_words=%0d check_counts=%s foreign_counts=%0d error_code=%0d",
+                 lock_us, lane.ring.drift_ppm, loss_us - event_us, now_us() - 5.0 - loss_us, sets_at_lock,
+                 dut.relocks, events[7:0], events[15:8], band, fine, value - errors_at_lock, dut.synced,
+                 dut.clean_words, checks == "" ? "none" : checks, foreign_counts, dut.error_code);
+        report(pass, details);
+      end
+
       // The ring drifts faster after lock until the CDR's fine code comes near its low rail. The
       // lane must retrain with code 10 and its status bit, lock again in another band with the
       // edge word aligned, and never change band while locked. The drift stops once the lane
@@ -888,7 +1082,7 @@ module logic_tb;
         end
         lane.ring.set_drift(0.0);
         rail_us = now_us();
-        pass = pass && dut.error_code == 4'd10 && dut.state == 4'd1 && lock_drops == 1;
+        pass = pass && dut.error_code == 4'd10 && dut.state == BAND_STATE && lock_drops == 1;
         while (!locked && now_us() < rail_us + LOCK_LIMIT_US)
           wait_us(0.1);
         relocked = locked;

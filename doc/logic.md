@@ -10,7 +10,7 @@ region around the trained point. The top is `rx_logic` in `rtl/`, one module a f
 | Module | Clock | Job |
 |---|---|---|
 | `deserializer` | clk250 | 8:32 for data and edges, makes `word_clk` = clk250 / 4 |
-| `freq_acq` | word_clk, ref_clk, clk250 | counts clk250 over a window of ref_clk cycles, band search from below the target, secant fine set |
+| `freq_acq` | word_clk, ref_clk, clk250 | counts clk250 over a window of ref_clk cycles, band search from below the target, secant fine set, frequency checks on request |
 | `divider` | word_clk | sequential signed divider for the fine steps |
 | `offset_cal` | word_clk | successive approximation of the eight trims with the front end muted |
 | `cdr` | word_clk | Alexander phase detector and second-order loop on the fine code, lock and alignment detectors |
@@ -82,16 +82,24 @@ Every crossing between the three clocks is in `freq_acq` or in the tick:
 | BAND | 1 | the band search has picked a band | 16 ticks | 1, 2 |
 | FINE | 2 | the fine set and the offset calibration have both finished | 40 ticks | 1, 3, 4, 5 |
 | ACQUIRE | 3 | a 64-word balance window has a vote in half its words or more and a net vote within ±16 | 16 ticks | 1, 6, 7 |
-| TRACK | 4 | a 128-word lock window is good | 8 ticks | 1, 7, 8 |
+| TRACK | 4 | a 128-word lock window is good, to FREQ_CHECK once the lane is trained and outside the PRBS test mode, else to PRBS_SYNC | 8 ticks | 1, 7, 8 |
 | PRBS_SYNC | 5 | checker synchronised and 64 error-free words | 8 ticks | 1, 9 |
-| LOCKED | 6 | a lock window fails outside a margin scan (to LOS), or the CDR's integrator comes within 8 codes of a rail (to BAND) | none | 10 |
+| LOCKED | 6 | a lock window or a frequency check fails outside a margin scan (to LOS), or the CDR's integrator comes within 8 codes of a rail (to BAND) | none | 10 |
 | FAILED | 7 | the host writes restart | none | holds the code |
 | LOS | 8 | 4 ticks after it was entered, for a relock in ACQUIRE or a new training in BAND, in turn | none | 1 |
+| FREQ_CHECK | 9 | a 512-cycle count of clk250 lies within 4 of 4096 at the 1024-cycle scale | 10 ticks | 1, 11 |
 
 The first window that ends in a state began before it and is skipped. A failure sends a lane that
 has not been trained yet (STATUS bit 1) to FAILED, where it waits for the host. A trained lane goes
 to LOS instead and keeps trying on its own. ERROR_CODE keeps the code of the last failure until a
 restart, also once the lane has locked again.
+
+The codes in the table are those that STATE reads. The rest of the logic sees the state only
+through two decodes made in the sequencer itself, so a state can be renumbered there alone:
+
+- `in_loop` gives the fine code to the CDR while it runs and in ACQUIRE, TRACK, PRBS_SYNC,
+  FREQ_CHECK, LOCKED and LOS, and to the fine set otherwise. LOS keeps the CDR's held code, which a relock starts from.
+- `in_locked_state` tells the margin scan that the sequencer is in LOCKED.
 
 | Code | Cause |
 |---|---|
@@ -105,6 +113,7 @@ restart, also once the lane has locked again.
 | 8 | tracking time-out |
 | 9 | PRBS time-out |
 | 10 | fine code within 8 codes of a rail while locked, which starts a new training |
+| 11 | frequency check outside its tolerance, or without an answer within 10 ticks |
 
 **Band search.** Bands are counted at fine code 128 over 128 ref cycles each, upwards from band 4,
 which lies below the target at every corner (395 and 424 MHz on the ss and ff tables of the logic
@@ -211,19 +220,45 @@ ends on the pattern selected in CONTROL bit 2.
 
 ## Loss of lock
 
-A failed lock window in LOCKED counts a loss in EVENTS and goes to LOS, and `locked` falls. The CDR
-stops, so the fine code holds. Attempts to lock again start 4 ticks after LOS is entered and 4 ticks
-after every attempt that failed. They alternate between a relock on the codes held (ACQUIRE and
+A failed lock window or frequency check in LOCKED counts a loss in EVENTS and goes to LOS, and
+`locked` falls. The CDR stops, so the fine code holds. Attempts to lock again start 4 ticks after
+LOS is entered and 4 ticks after every attempt that failed. They alternate between a relock on the codes held (ACQUIRE and
 TRACK, counted as a relock in STATUS) and a new training from the band search, with a new offset
 calibration. Both skip the PRBS step, since the lane is trained, so the lane can lock again on
-payload. The attempts go on until one locks, without a host write. A failed attempt leaves its code
-in ERROR_CODE and returns to LOS. A short gap is usually over by the first relock, which locked
-4.1 µs after the data's return in the data_gap case. A longer loss ends in one of the trainings,
-which take about 36 µs each.
+payload, and both end in the frequency check instead. The attempts go on until one locks, without a
+host write. A failed attempt leaves its code in ERROR_CODE and returns to LOS. A short gap is
+usually over by the first relock, which locked 12.9 µs after the data's return in the data_gap case,
+8.4 µs of it in the check. A longer loss ends in one of the trainings, which take about 45 µs each.
 
 LOS cannot yet tell a lost signal from a lost lock. A stopped transmitter, a gap in the data and a
 cycle slip all show as the same failed lock window. An amplitude signal detect will come later with
 the monitor slicer, and until then a host that sees LOS cannot know whether the line is dead.
+
+**Frequency check.** If the ring or the transmitter has moved by more than the bang-bang loop can
+pull (0.1 to 0.2 % on the model) while the signal was gone, the CDR slips all the time, and the
+lock windows cannot see it. A fast ring samples some bits twice, which is never an odd pair, and
+the early and late votes cancel as the phase slides through the UI. A slow ring skips bits, and the
+odd-pair limit catches it only from 12 to 15 % slow (note "False lock on a relock after the ring
+has moved"). A CDR that tracks the data keeps its phase bounded instead, so the ring then runs at
+the data's rate on average.
+
+Every lock that skips the PRBS step therefore passes through FREQ_CHECK after TRACK. The sequencer
+asks `freq_acq` for one count of clk250 over 512 ref cycles on the present codes, while the CDR
+keeps the fine code. The count goes through the same tagged windows as the training's counts, and a
+new training's start drops a check in flight. The lane goes on to LOCKED if the count lies within
+4 of 4096 at the 1024-cycle scale, and fails with code 11 otherwise. After a failed relock, the
+next attempt from LOS is a new training. The tolerance covers the transmitter's 300 ppm (1.2 counts) and one count of
+quantisation (2 at this scale), and a ring 0.15 % or more from the target always fails. A CDR that
+slips by 0.2 % is therefore caught at any transmitter offset.
+
+The window is half of the fine set's last one, so that a relock after a short gap still locks
+within the 20 µs of the data_gap case (section Results on the model). The first training from reset
+keeps its PRBS step without a check, so its lock time is as before.
+
+In LOCKED the sequencer runs the same check back to back, and a count outside the tolerance is a
+loss like a failed lock window. A count whose window saw the margin scan is ignored. This catches a
+ring that moves beyond the loop's reach while the data goes on, which the lock windows miss for the
+reasons above (the locked_ring_step case).
 
 ## Fine code near a rail
 
@@ -233,7 +268,8 @@ because a band change steps the ring 1.5 to 2.7 UI within three words and the wo
 again shifted. When the integer part of the CDR's integrator comes within 8 codes of either rail
 in LOCKED, the sequencer instead sets STATUS bit 7 and error code 10, counts a rail retrain in
 EVENTS and starts a new training from the band search, which picks the band for the drifted ring.
-The new lock must pass the alignment check of TRACK before `locked` returns. A fresh training leaves
+The new lock must pass the alignment check of TRACK and the frequency check before `locked`
+returns. A fresh training leaves
 the fine code far from the 8 codes: every lock of the logic bench was 45 codes or more from either
 rail.
 
@@ -250,7 +286,7 @@ override value in [7:0], the code on the port in [23:16] and the enable in bit 3
 | 3 | ERROR_CODE | r | 3:0 error code | 0 |
 | 4 | ERROR_COUNT | r | 31:0 checker errors, saturating | 0 |
 | 5 | LOCK_TIME | r | 15:0 ticks of 1.024 µs from reset to the end of training | 0 |
-| 6 | FREQ_COUNT | r | 15:0 latest ring count at the 1024-cycle scale (target 4096) | 0 |
+| 6 | FREQ_COUNT | r | 15:0 latest ring count at the 1024-cycle scale (target 4096), the frequency checks' included | 0 |
 | 7 | BAND | rw | 3:0 override value, 31 enable | 4, off |
 | 8 | FINE | rw | 7:0 override value, 31 enable | 128, off |
 | 9 | MUTE | rw | 0 override value, 31 enable | 0, off |
@@ -415,7 +451,11 @@ or crash. Every error code of the sequencer has a case that drives it, which a u
 | scan_hysteresis | as scan_eye, on a copy of the parameter file with `slicer_hysteresis_v` at 8 mV | as scan_eye |
 | restart_band, restart_fine | reference at nominal, restart after lock, then a second restart 1 µs into a band-search count (restart_band) or 6 µs into the fine set's 1024-cycle count (restart_fine) | locked within 60 µs of the last restart, error code 0, the band of the clean start from reset, and its fine-set code and locked fine code within 2 codes |
 | restart_high, restart_low | target 0.5 % below and above halfway between two band middles, so high in the lower band and low in the upper one, restart after lock | as restart_band |
+| restart_window_end | reference at nominal, restart after lock, then 17 restarts during the training's band search above band 4, each written 0 to 16 ref cycles after its count has 8 cycles left | at least one closing count's answer arrives after the restart's request, no count taken that was measured at other codes than those of its request, then as restart_band |
 | signal_loss | the model's transmitter silent from 50 µs for 100 µs, the slicers deciding on their own noise at the calibrated trims | locked before, not locked 5 µs into the silence and never in FAILED, locked within 60 µs of the data's return with the edge word aligned, the checker in sync with 64 clean words, one loss in EVENTS |
+| loss_ring_step | the model's transmitter silent from 50 µs for 3 µs, the model's ring stepped by 6 % during it toward the rail nearer the lock code, so that no fine code of the held band reaches the transmitter | locked before, not locked and not in FAILED when the data returns, no relock before the return and at least one after it, then locked within 100 µs of the return only after a new training (a second fine set), with the edge word aligned, the checker in sync with 64 clean words and no error counted in the 5 µs after lock, one loss and no rail retrain in EVENTS, no check counted at another band than that of its request, code 11 in ERROR_CODE |
+| loss_ring_slow | as loss_ring_step, with the ring 20 % slower | as loss_ring_step, with any code |
+| locked_ring_step | the model's ring stepped by 6 % at 70 µs toward the rail nearer the lock code, the data going on | no drop before the step, then a drop, and locked within 100 µs of it as in loss_ring_step |
 | fine_drift | target halfway between two band middles, the model's ring drifting 30 ppm/µs from 2 µs after lock toward the nearer rail (slower from a lock code of 128 or more, faster below) until the lane leaves LOCKED | code 10 and a new training when the fine code nears that rail, one drop, locked again within 60 µs in another band with the edge word aligned, STATUS bit 7, one rail retrain and no loss in EVENTS, no band change while locked |
 | no_reference | the reference stops 0.5 µs after time zero, before the first tick | FAILED with code 1, never locked |
 | band_timeout | the counter's answer forced low in `freq_acq`, as a failed crossing | FAILED with code 2 |
@@ -428,6 +468,20 @@ The restart cases run away from halfway between two band middles, because there 
 the two bands depends on a count's last bit, and either band is right. fine_drift stops the drift
 when the lane leaves LOCKED, since a true temperature ramp is some four orders slower than this one
 and would not move the ring during a training.
+
+restart_window_end aims at the race that the count tags guard. A count's answer toggles three ref
+cycles after its gate falls, and a new request reaches the ref domain a word clock and two ref
+flops after it is made. An answer that toggles before the request arrives carries the old tag. On
+the typical parameters this happened at offsets 6 to 11 of the 17, and at 6 to 10 on the set
+refitted after the ring's start load was balanced. A stale count taken in this race
+is harmless to the training, because the sequencer's own start 1 to 2 µs after a host restart
+begins the band search again. The case therefore checks every count the search takes against the
+codes at which its window was counted, since the lane's codes alone would not show a missing tag
+check.
+
+The loss cases step the ring as a 1 µs ramp of the model's drift, 1 µs into the silence. The data
+returns at 53 µs, before the first relock at about 54.4 µs, so that the relock meets the moved
+ring. locked_ring_step makes the same ramp at 70 µs with the data on.
 
 **Model eye for scan_eye.** Before the scan, the bench reads the four data-slicer inputs from the
 model for 1024 words at the trained point, without the slicer noise. Each sample is classed by its
@@ -547,6 +601,54 @@ alone, since the fine set left 1066 ppm and the loop slipped one cycle after the
 the band pick forced to the lower band, band_edge failed with the fine code at 255 and code 3 (and
 fine_fold, whose target placement assumes the nearer band).
 
+The cases restart_window_end, loss_ring_step and loss_ring_slow came later.
+`signoff sim signoff/lane.toml logic` on the committed typical set then ran 39 cases and missed
+loss_ring_step alone, the other 36 with the same figures as before the new cases.
+
+| Case | Result |
+|---|---|
+| restart_window_end | 17 restarts timed, the answer after the request at offsets 6 to 11, each of those 6 dropped, no count from other codes, band 8, fine-set code 85 and fine code 84 as from reset, locked 35.1 µs after the last restart |
+| loss_ring_step | miss: the relock on the held codes of band 8 reached LOCKED 5.5 µs after the data returned with the ring 6 % fast, the checker out of sync and no new training (note "False lock on a relock after the ring has moved"), until the frequency check below |
+| loss_ring_slow | the relock ended with code 8, and a new training locked 53.6 µs after the data returned in band 11 at fine 201, checker in sync with 127 clean words, no error counted after lock |
+
+Two scratch copies checked that the new cases see their part missing, each with the whole bench run
+by `python3 benches/logic.py` in the copy:
+
+- With the tag check taken out of `freq_acq`, so that every answer is taken, restart_window_end
+  failed with 6 counts taken from the windows of earlier codes. The lane still trained to band 8 and
+  fine 84, as from reset.
+- With LOS reduced to relocks, loss_ring_slow failed after 8 relocks and no lock within 100 µs of the
+  data's return. signal_loss, data_stop and data_gap still passed, since they need no new training.
+
+loss_ring_step failed in both copies, as it did on the design then, and every other case passed.
+
+The frequency check and the locked_ring_step case came next, on the typical set as refitted since.
+`signoff sim signoff/lane.toml logic` ran all 40 cases and missed none. On a copy of the tree from
+just before the check, the same command on the same parameter set ran 39 cases and missed
+loss_ring_step alone. Every case that locks from reset locked at the same time in both runs, from
+35.90 µs (search_ss) to 38.54 µs (overshoot_m700) and 36.49 µs in most. Only these cases moved:
+
+| Case | Without the check | With it |
+|---|---|---|
+| data_gap | relocked at 79.5 µs | relocked at 87.9 µs, 12.9 µs after the gap |
+| signal_loss | locked 32.7 µs after the data returned | 41.1 µs |
+| loss_ring_step | miss, LOCKED 3.8 µs after the data returned, checker out of sync | the relock's count of 4342 ended in code 11, and a new training locked 57.1 µs after the data returned with a count of 4096, checker in sync with 127 clean words |
+| loss_ring_slow | the relock ended in code 8, locked 52.1 µs after the data returned | as before, 60.5 µs |
+| fine_drift | locked again 34.5 µs after the rail retrain | 43.1 µs |
+| locked_ring_step | not in the bench | the count in LOCKED across the step read 4332, a loss 8.6 µs after the step, the relock's count of 4340 ended in code 11, and a new training locked 57.6 µs after the loss |
+
+A first version counted over 1024 ref cycles. It passed loss_ring_step with counts of 4341 and 4096,
+but data_gap missed, because its relock was not locked 20 µs after the gap began, nor 5 µs later.
+
+Two scratch copies showed that the cases see the check missing, each with the whole bench run by
+`python3 benches/logic.py` in the copy:
+
+- With FREQ_CHECK passing straight to LOCKED, loss_ring_step missed as before the check, and so did
+  locked_ring_step, whose relock locked falsely 6.4 µs after the loss. The other 38 cases passed.
+- With the loss on a count in LOCKED also taken out, locked_ring_step stayed locked for 100 µs after
+  the step, every count reading 4332 to 4342, and loss_ring_step missed as in the first copy. The
+  other 38 cases passed.
+
 ### Margin scan on the model
 
 These runs use the fitted typical set `model/params_tt.txt` (CTLE 6 and 0) with the seeds at their
@@ -614,6 +716,15 @@ The margin scan added 2333 cells and 19 561 µm² to the 6602 cells and 62 810 �
 without it. Most of it is in the 231 new flip-flops, the two population counts of the 32-bit error
 word with their 21-bit sums, the scan's own PRBS reference and the signed edge fields of the read
 mux.
+
+The state decodes that the sequencer now gives the rest of the logic (`in_loop` and
+`in_locked_state`) left every flop as it was. The same synthesis on the sorted file list of the flow
+gave 10 594 cells and 96 429 µm² against 10 597 cells and 96 539 µm² with the decodes made from
+state numbers in `rx_logic`, and Yosys's `equiv_make`, `equiv_simple` and `equiv_induct` proved the
+two RTL versions equivalent.
+
+The frequency check added 100 cells, 937 µm² and 6 flip-flops. The synthesis of the sorted file
+list gave 10 694 cells and 97 366 µm², against 10 594 cells and 96 429 µm² just before it.
 
 Two warnings remain, both from ABC:
 
