@@ -5,7 +5,7 @@ XTp top vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 mult=4 m=4 ad=6.96 as=6.96
 XTn bot vn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 mult=4 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; sinks what XTp sources
 
 * MAIN INVERTERS
-XRap out in top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; node load sets 500 MHz near band 6
+XRap out in top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; with the node load, 500 MHz falls in band 8 or 9
 XRan out in bot vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half of the pfet for equal edges
 XRbp outb inb top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as XRap
 XRbn outb inb bot vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XRan
