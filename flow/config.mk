@@ -40,7 +40,9 @@ export DETAILED_ROUTE_END_ITERATION = 20
 # Repair after the tree is done in POST_CTS_TCL, once the SDC has been read again
 # and the port delays follow the built tree.
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.05
+# The setup margin covers what the routed wires take from the clk250 hold loops of the demux words
+# after the repair (note "Demux word setup after the frequency check").
+export SETUP_SLACK_MARGIN = 0.2
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LOGIC_ROOT)/flow/post_cts.tcl
 
