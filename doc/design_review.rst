@@ -295,7 +295,10 @@ A fourth reviewer read the plan of the second stage against the built lane.
        window.
      - Logic bench cases ``restart_band``, ``restart_fine``, ``restart_high`` and ``restart_low``, each
        against the band and fine code of a clean start.
-     - Fixed. The four cases passed in the ``.ci/run`` of 21b3cce.
+     - Fixed. The four cases passed in the ``.ci/run`` of 21b3cce. Case ``restart_window_end``, which
+       times 17 restarts into the last reference cycles of a count and checks every count the search
+       takes against its own codes, passed in the ``.ci/run`` of 996cd28, and failed on a scratch copy
+       with the tag check removed.
    * - F2
      - The lane spends 20.8 pJ/bit at tt, and the delay cells draw 0.6 mA each where 0.25 mA was
        budgeted.
@@ -319,7 +322,12 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - A LOS state that retrains on a timer, and an amplitude signal detect from a monitor slicer.
      - Logic bench case ``signal_loss`` (noise at calibrated trims for 100 us, then PRBS again).
      - Fixed for a lost lock, open for a lost signal. ``signal_loss`` passed in the ``.ci/run`` of 21b3cce, but LOS can't yet
-       tell a lost signal from a lost lock. Pending as ``monitor_slicer``.
+       tell a lost signal from a lost lock. Pending as ``monitor_slicer``. Every loss case then
+       recovered on the relock, so cases ``loss_ring_step`` and ``loss_ring_slow`` move the ring
+       beyond the CDR's pull during the silence. The first showed a relock that reached LOCKED with
+       every word wrong, and a frequency check before every lock that skips the PRBS step, run back
+       to back in LOCKED too, now catches it (note "False lock on a relock after the ring has
+       moved"). Both cases and ``locked_ring_step`` passed in the ``.ci/run`` of 996cd28.
    * - F5
      - 5 % of supply or a regulator built on res_high_po moves the ring by more than the fine range
        that a lock leaves.
@@ -343,7 +351,11 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - ``ring_start_ns`` from the power-up bench of ``blocks`` (supply ramped from 0 in 100 ns, no
        ``.ic``) at every corner, and the lane decks starting from their own operating point.
      - Fixed. ``ring_start_ns`` was 2.56, 2.59 and 2.42 ns at tt, ss and ff in the ``.ci/run`` of 21b3cce, and no deck holds a ring node
-       with ``.ic``.
+       with ``.ic``. The start switches loaded p0 and p4 alone and raised the worst phase error
+       between the clock-buffer outputs to 1.7 to 2.5°, so every phase now carries the same pair of
+       devices, held off on the other phases. In the ``.ci/run`` of 996cd28, ``ring_start_ns`` was
+       2.74, 2.79 and 2.57 ns and ``ring_phase_error_deg`` 0.81, 1.14 and 0.75° at tt, ss and ff, read four periods after
+       the release, where the start's own transient still shows.
    * - F8
      - The band search can take ``clk250`` far above the 250 MHz that the flow timed.
      - breaks training at ss
@@ -396,7 +408,8 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - Assert the limit, drive every error code, and calibrate eight unequal offsets.
      - Logic bench.
      - Fixed. In the ``.ci/run`` of 21b3cce the logic bench asserted the 60 us limit, drove error codes 1 to 10 and passed
-       ``offset_spread``.
+       ``offset_spread``. Code 11, the frequency check's, is driven by ``loss_ring_step`` (``.ci/run``
+       of 996cd28).
 
 
 Fourth round: the third stage's plan
@@ -429,8 +442,8 @@ monitor slicer were then read once more in the same way.
        ``slicer_resolution_margin``, at most 255 ps).
      - Open. Sized on the schematic with 3 fF estimates, the slicer decided in 253.9 ps at ss, but the
        drawn slicer's extraction put more on those nodes and on lnb and lpb, and it decides in 220.1,
-       285.8 and 167.5 ps at tt, ss and ff (``signoff run signoff/slicer.toml``, SIGNOFF PASS), 4.7 %
-       inside the limit at ss. Pending as ``slicer_resolution_margin``.
+       285.8 and 167.5 ps at tt, ss and ff (``signoff/slicer.toml`` in the ``.ci/run`` of 996cd28,
+       SIGNOFF PASS), 4.7 % inside the limit at ss. Pending as ``slicer_resolution_margin``.
    * - G2
      - An extraction that keeps each of the DAC's 1346 units as its own device adds about 11,000
        devices to the lane and takes CI past its limit.
@@ -441,10 +454,15 @@ monitor slicer were then read once more in the same way.
      - The lane's early pass at tt on three netlists (note "Slicer extraction with its DAC units
        apart"), ``cpu_seconds_per_bit`` of every ``lane`` run, and signoff's match of the merged
        netlist against the schematic in ``signoff/slicer.toml``.
-     - Fixed. Magic kept the units apart (1555 transistors), and eight such slicers reached 10.9 GB
-       before the first time step, so ``make extract`` merges them into 78 devices
-       (``layout/merge_units.py``). The early pass took 4.16 s a UI with schematic slicers and 5.13 s
-       with the merged extraction.
+     - Fixed. Magic kept the units apart (1555 transistors in the first drawing, 1553 in the last),
+       and eight such slicers reached 10.9 GB before the first time step, so ``make extract`` merges
+       them into 78 devices (``layout/merge_units.py``). The early pass took 4.16 s a UI with schematic slicers and 5.13 s
+       with the merged extraction. In the ``.ci/run`` of 996cd28, every bench of ``signoff/lane.toml``
+       ran on the merged extraction with every row of the specification met, the early pass took
+       4.91, 4.77 and 5.33 CPU seconds a UI and the compared pass 6.10, 4.48 and 6.92 at tt, ss and
+       ff, and CI took 35.8 minutes. The same decks with schematic slicers, run after it on a less
+       loaded machine, took 3.32, 3.18 and 3.51 and 5.25, 4.36 and 6.34 (README, section "Slicer
+       layout").
    * - G3
      - The model holds one pulse set and stops at any other CTLE code, its AC pulses carry one gain taken
        at code 3,3, and the reset codes 0,0 leave the eye closed on 14 dB, so adaptation can't start.

@@ -34,62 +34,67 @@ Ports, registers, operating conditions and the results of every row are in the d
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 77d94d9 (2026-12-20,
-empty HOME, CI=true, 8 cores), which ran `signoff run` on both configurations at the three corners of
-the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R
-and C). Both configurations ended SIGNOFF PASS, with every planted fault caught, and every row of the
-specification was met at every corner. For its first 12 minutes the machine also ran a flow of
-another work folder.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 996cd28 (2026-12-21,
+empty HOME, CI=true, 8 cores), which ran `signoff run` on the three configurations at the three
+corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V,
+−40 °C, low R and C). `signoff/tia.toml` and `signoff/slicer.toml` ended SIGNOFF PASS. Every row of
+the specification was met at every corner, and every planted fault was caught. `signoff/lane.toml`
+ended SIGNOFF OPEN, because its project row `slicer_resolution_margin` (section "Slicer layout")
+is missed and stands in `signoff/pending`.
 
-`signoff/pending` still holds rows that gate nothing: the project's own rows and goals, the stretch
+`signoff/pending` holds the rows that gate nothing: the project's own rows and goals, the stretch
 scan rows, and the findings of the design review that are not built yet (`doc/design_review.rst`
 gives each its status). They stay open, with their best figures and the attempts made so far, and CI
 prints them after every run.
 
 Transistor figures are ngspice runs in which the TIA is its Magic extraction (capacitance only,
 `signoff/tia.toml` below), the slicer is its Magic extraction with the DAC's parallel units merged
-(section "Slicer layout"), and every other block is its schematic with estimated wire loads, and model
-figures come from the real-number model fitted in the same bench run. The transistor lane runs at the
-band, fine code and trims that the logic found on the model, and at the CTLE and delay codes that the
-model chose. Its runs are noiseless, so the PRBS rows show that 128 bits were decided correctly, not a
-bit error rate. The datasheet (`doc/datasheet.md`) holds every row of both configurations from the
-same run.
+(section "Slicer layout"), and every other block is its schematic with estimated wire loads. Model
+figures come from the real-number model fitted in the same bench run. signoff labels the lane's rows
+"schematic", because most of its cells are. The transistor lane runs at the band, fine code and
+trims that the logic found on the model, and at the CTLE and delay codes that the model chose. Its
+runs are noiseless, so the PRBS rows show that 128 bits were decided correctly, not a bit error
+rate. The datasheet (`doc/datasheet.md`) holds every row of the three configurations from the same
+run.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, aggressors switching (bits compared) | extracted TIA | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
-| Eye height at the slicer input, best phase (mVppd) | extracted TIA | ≥ 50 | 186 | 229 | 214 |
-| Eye width at the slicer input (UI) | extracted TIA | ≥ 0.40 | 0.91 | 0.90 | 0.91 |
-| Eye height where the data clocks sample (mVppd, reported) | extracted TIA |  | 179 | 219 | 138 |
-| Energy per bit, clock buffers included (pJ/bit) | extracted TIA | ≤ 40 | 20.8 |  |  |
-| Return loss at the pad, 10 MHz to 1 GHz (dB) | extracted TIA | ≥ 10 | 15.9 | 12.2 | 15.5 |
-| Front-end peaking at 1 GHz, least code (dB) | extracted TIA | ≤ 4 | 1.2 | 1.8 | 0.7 |
-| Front-end peaking at 1 GHz, greatest code (dB) | extracted TIA | ≥ 14 | 20.8 | 21.9 | 19.3 |
-| Ring, band 0 fine 0 (MHz) | schematic | ≤ 450 | 297 | 295 | 310 |
-| Ring, band 15 fine 255 (MHz) | schematic | ≥ 550 | 799 | 764 | 873 |
-| Least band overlap in the `ring` bench alone (MHz, project row) | schematic | ≥ 0 | 11.7 | 10.4 | 10.5 |
-| Least band overlap, 450 to 550 MHz (MHz) | schematic | ≥ 0 | 11.7 | 10.4 | 10.5 |
+| PRBS7 bit errors, aggressors switching (bits compared) | extracted TIA and slicers | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
+| Eye height at the slicer input, best phase (mVppd) | extracted TIA and slicers | ≥ 50 | 187 | 230 | 216 |
+| Eye width at the slicer input (UI) | extracted TIA and slicers | ≥ 0.40 | 0.91 | 0.90 | 0.92 |
+| Eye height where the data clocks sample (mVppd, reported) | extracted TIA and slicers |  | 185 | 225 | 144 |
+| Energy per bit, clock buffers included (pJ/bit) | extracted TIA and slicers | ≤ 40 | 21.1 |  |  |
+| Return loss at the pad, 10 MHz to 1 GHz (dB) | extracted TIA and slicers | ≥ 10 | 15.9 | 12.2 | 15.5 |
+| Front-end peaking at 1 GHz, least code (dB) | extracted TIA and slicers | ≤ 4 | 0.7 | 1.1 | 0.3 |
+| Front-end peaking at 1 GHz, greatest code (dB) | extracted TIA and slicers | ≥ 14 | 20.3 | 21.3 | 18.8 |
+| Ring, band 0 fine 0 (MHz) | schematic | ≤ 450 | 277 | 274 | 292 |
+| Ring, band 15 fine 255 (MHz) | schematic | ≥ 550 | 746 | 710 | 821 |
+| Least band overlap in the `ring` bench alone (MHz, project row) | schematic | ≥ 0 | 13.2 | 9.6 | 9.8 |
+| Least band overlap, 450 to 550 MHz (MHz) | schematic | ≥ 0 | 13.2 | 9.6 | 9.8 |
 | Delay reach before code 64 (UI) | schematic | ≥ 0.3 | 0.85 | 1.23 | 0.55 |
 | Delay reach after code 64 (UI) | schematic | ≥ 0.3 | 0.77 | 1.12 | 0.50 |
 | Largest delay step (UI) | schematic | ≤ 0.03125 | 0.014 | 0.020 | 0.010 |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | schematic | ≤ 15 | 2.6 | 2.4 | 3.1 |
-| Slicer offset before trim, worst of 20 (mV, reported) | schematic |  | 35.6 | 36.1 | 39.6 |
-| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.2 | 36.1 | 35.8 |
-| Model against transistors, eye height (%) | model | ≤ 20 | 12.0 | 5.3 | 10.4 |
-| Model against transistors, eye width (%) | model | ≤ 20 | 0.4 | 0.2 | 1.6 |
-| Logic bench, failed checks of 36 cases | model and RTL | 0 | 0 |  |  |
-| Reset test, unknown bits of 5741 checked, every flop | RTL (Icarus) | 0 | 0 |  |  |
-| Routed logic, worst setup slack at the slow and fast corners, clk250 at 270 MHz (ns) | routed logic | ≥ 0 | 0.151, 1.536 |  |  |
-| Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.260, 0.090 |  |  |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | extracted slicer | ≤ 15 | 3.3 | 3.3 | 2.1 |
+| Slicer offset before trim, worst of 20 (mV, reported) | extracted slicer |  | 37.3 | 37.6 | 38.3 |
+| Slicer resolution of ±10 mV at 1.12 V, `signoff/slicer.toml` (ps) | extracted slicer alone | ≤ 300 | 220.1 | 285.8 | 167.5 |
+| The same against 15 % of margin (ps, project row `slicer_resolution_margin`) | extracted slicer | ≤ 255 | 220.1 | 285.8 (missed) | 167.5 |
+| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.5 | 38.3 | 36.0 |
+| Model against transistors, eye height (%) | model | ≤ 20 | 13.1 | 6.4 | 10.9 |
+| Model against transistors, eye width (%) | model | ≤ 20 | 0.1 | 0.1 | 0.5 |
+| Logic bench, failed checks of 40 cases | model and RTL | 0 | 0 |  |  |
+| Reset test, unknown bits of 5749 checked, every flop | RTL (Icarus) | 0 | 0 |  |  |
+| Routed logic, worst setup slack at the slow and fast corners, clk250 at 270 MHz (ns) | routed logic | ≥ 0 | 0.173, 1.483 |  |  |
+| Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.261, 0.083 |  |  |
 | Routed logic, route DRC and antenna violations | routed logic | 0 | 0, 0 |  |  |
-| SJ tolerated at 1 MHz, estimate at 1e-12 (UIpp, stretch) | model | ≥ 0.3 | 0.61 | 0.59 | 0.59 |
-| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 18.5 | 17.9 | 26.7 |
-| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 8.0 | 5.1 | 12.5 |
-| Highest clk250 in training (MHz, project row, flow times 270.3) | model | ≤ 270.27 | 253.9 | 251.8 | 255.8 |
-| Ring start after reset release, power-up bench (ns, reported) | schematic |  | 2.56 | 2.59 | 2.42 |
+| SJ tolerated at 1 MHz, estimate at 1e-12 (UIpp, stretch) | model | ≥ 0.3 | 0.63 | 0.61 | 0.66 |
+| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 17.1 | 16.3 | 29.3 |
+| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 9.0 | 6.3 | 13.1 |
+| Highest clk250 in training (MHz, project row, flow times 270.3) | model | ≤ 270.27 | 251.7 | 262.6 | 252.5 |
+| Ring start after reset release, power-up bench (ns, reported) | schematic |  | 2.74 | 2.79 | 2.57 |
 
-The planted faults in the same run: in `signoff/lane.toml`, `cdr_pd_swapped` fails `logic_bench`, and
-`ring_fine_msb_halved` fails the project row `ring_bench_overlap` at ss and ff. That row reads the
+The planted faults in the same run: in `signoff/lane.toml`, `cdr_pd_swapped` fails `logic_bench` (32
+failed checks), and `ring_fine_msb_halved` fails the project row `ring_bench_overlap` at ss and ff
+(−0.55 and −0.07 MHz). That row reads the
 bands' overlap from a `ring` bench that runs the ring's decks alone, so that the fault reruns about 3
 CPU minutes of ngspice a corner instead of the whole `blocks` bench. The fault was first aimed at
 `lock_time`, but the logic with its band search from band 4 locks on the folded DAC (note "Halved fine
@@ -97,34 +102,36 @@ MSB no longer fails the lock row"), and that blindness stands in `signoff/pendin
 `fine_fold_blind`. In `signoff/tia.toml`, `tia_rf_doubled`, planted in the drawing and the schematic
 alike so that LVS still matches, fails `tia_return_loss` on the extracted TIA alone, and
 `tia_missing_via` leaves out the via2 between the fop strap and the head of RFP, so that LVS fails
-because fop splits into two nets.
+because fop splits into two nets. In `signoff/slicer.toml`, `slicer_missing_cross_via` leaves out
+the via that lands ln on the gates of the right regeneration pair, and LVS fails on it.
 
 Codes and training figures from the `blocks` bench of the same run (the last three rows from its `lane` bench):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | CTLE codes chosen on the model (stage 1, stage 2) | 6, 0 | 4, 0 | 7, 3 |
-| Data-clock delay code chosen on the model | 65 | 63 | 59 |
-| Band and fine code at lock, worst run | 8, 85 | 8, 106 | 7, 67 |
-| Trims at lock, data 0 to 3 and edge 0 to 3 | 0 0 0 0, 0 0 0 0 | 0 −1 −1 1, 1 −1 1 −1 | 0 0 0 0, 0 0 0 0 |
-| Model eye at the chosen code (mVppd, UI) | 158, 0.92 | 209, 0.91 | 181, 0.93 |
-| Transistor ring against the model's table at the trained codes (ppm, `lane`) | −234 | −276 | +34 |
-| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.022 | −0.025 | −0.014 |
-| Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.22 | 1.12 to 1.17 | 1.25 to 1.28 |
+| Data-clock delay code chosen on the model | 64 | 64 | 61 |
+| Band and fine code at lock, worst run | 9, 107 | 9, 160 | 8, 100 |
+| Trims at lock, data 0 to 3 and edge 0 to 3 | 0 0 0 0, 0 0 0 0 | 0 −1 0 0, −1 1 1 −1 | 0 0 0 0, 0 0 0 0 |
+| Model eye at the chosen code (mVppd, UI) | 157, 0.92 | 208, 0.91 | 182, 0.92 |
+| Transistor ring against the model's table at the trained codes (ppm, `lane`) | +93 | −70 | +195 |
+| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.012 | −0.014 | −0.007 |
+| Transmitter boundaries against the ring's edge clock 0, worst (ps, `lane`) | 0.29 | 0.31 | 0.36 |
+| Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.22 | 1.12 to 1.17 | 1.24 to 1.28 |
 
 The training trace at tt (the worst of the eight runs, −300 ppm at a reference phase of 12 ns) is in
 `doc/training_tt.png` (generated by `doc/plots/training.py`) and the slicer-input eye at tt in
-`doc/eye_tt.png` (generated by `doc/plots/eye.py`), drawn from the tt `lane` folders of the
-`.ci/run` of 21b3cce (the trace, whose training and model are the same in this run) and of this run
-(the eye). The channel's loss and crosstalk are in `doc/channel.png` (generated by
-`channel/plot_channel.py`). The noise and jitter budget of `model/budget.py` assumes the front-end noise
-of an ngspice `.noise` run (1.2, 1.4 and 1.5 mV rms at the slicer input), 1 mV rms of slicer noise (its
-design limit, not simulated), 2 ps rms of transmitter jitter and a ring jitter of 1.0 to 1.3 ps rms
-estimated after Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators" (IEEE
-JSSC, 1999). Its peak-distortion eye of the fitted pulses is 105, 141 and 126 mVppd.
+`doc/eye_tt.png` (generated by `doc/plots/eye.py`), both drawn from the tt `lane` folder of this run.
+The channel's loss and crosstalk are in `doc/channel.png` (generated by `channel/plot_channel.py`).
+The noise and jitter budget of `model/budget.py` assumes the front-end noise of an ngspice `.noise`
+run (1.1, 1.3 and 1.4 mV rms at the slicer input), 1 mV rms of slicer noise (its design limit, not
+simulated), 2 ps rms of transmitter jitter and a ring jitter of 1.0 to 1.3 ps rms estimated after
+Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators" (IEEE JSSC, 1999). Its
+peak-distortion eye of the fitted pulses is 104, 140 and 127 mVppd.
 
 Block figures from the `blocks` bench of the same run. The TIA and slicer figures and the front-end
-figures that include them come from the extracted TIA and slicer, and the rest from the schematics:
+figures that include them come from the extracted TIA and slicer, and the rest from the schematics
+(section "Slicer layout" sets the slicer's extraction beside its schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -137,15 +144,17 @@ figures that include them come from the extracted TIA and slicer, and the rest f
 | TIA bandwidth shift for RF +20 % / −20 % (%) | −5.4 / +6.4 | −5.2 / +6.2 | −5.7 / +6.9 |
 | TIA share of the front-end peaking (dB) | −0.6 | −0.8 | −0.3 |
 | TIA current (mA) | 10.3 | 10.1 | 10.6 |
-| Least vds − vdsat of the TIA and CTLE1 devices that must stay saturated, 31-bit run (mV) | 166 | 15 | 184 |
-| Front-end common-mode rejection at 1 GHz (dB) | 12.5 | 12.4 | 13.3 |
-| Slicer resolution of ±10 mV (ps) | 203 | 272 | 155 |
-| Slicer trim step (mV) and reach (mV) | 2.4, +229 / −231 | 2.8, +297 / −300 | 2.3, +224 / −226 |
-| Slicer hysteresis (mV) | 0.0061 | 0.043 | 0 |
-| Slicer kickback (mV) | 1.4 | 1.9 | 0.7 |
-| Clock buffer duty, worst of eight (%) | 50.8 | 49.6 | 51.2 |
+| Least vds − vdsat of the TIA and CTLE1 devices that must stay saturated, 31-bit run (mV) | 166 | 16 | 184 |
+| Front-end common-mode rejection at 1 GHz (dB) | 13.2 | 13.0 | 13.9 |
+| Slicer resolution of ±10 mV at 1.2 V of common mode (ps) | 217 | 282 | 165 |
+| Slicer trim step (mV) and reach (mV) | 2.6, +249 / −251 | 2.9, +315 / −316 | 2.2, +222 / −223 |
+| Slicer hysteresis (mV) | 0.12 | 0.54 | 0.055 |
+| Slicer kickback (mV) | 2.4 | 2.4 | 2.1 |
+| Slicer clock pin (fF) | 17.0 | 16.9 | 17.1 |
+| Clock buffer duty, worst of eight (%) | 50.8 | 49.7 | 51.2 |
+| Worst phase error between the eight clock-buffer outputs, four periods after the start (°) | 0.81 | 1.14 | 0.75 |
 | Slowest delay node at code 127 (ps) | 193 | 278 | 132 |
-| Fine DAC step, worst measured band (ppm) | 386 | 401 | 392 |
+| Fine DAC step, worst measured band (ppm) | 383 | 396 | 391 |
 | Demux edge bits outside their data word, both divider start states | 0 | 0 | 0 |
 
 Against the first lane (`.ci/run` of commit 1e41619), the ring, delay and demux are now written by
@@ -167,6 +176,13 @@ the eight clock-buffer outputs from 0.3, 0.6 and 0.2° to 1.9, 2.5 and 1.7°. Th
 with the table (ff from band 6, fine 210 to band 7, fine 67), and the new logic calibrates the trims
 to a rounded vote, so most trims at lock are now 0.
 
+Against the `.ci/run` of 77d94d9, every ring phase now carries the same start-switch load (section
+"Recovery and start-up"), and these figures moved: band 0 fine 0 from 296.7, 295.0 and 310.5 MHz to
+277.2, 274.1 and 292.2 MHz, band 15 fine 255 from 798.8, 764.0 and 872.7 MHz to 746.0, 709.9 and
+820.7 MHz, the least overlap from 11.7, 10.4 and 10.5 MHz to 13.2, 9.6 and 9.8 MHz, and the ring's
+current from 0.95 to 1.0 mA, because 500 MHz now lies one band higher. The trained codes moved with
+the table (tt from band 8, fine 85 to band 9, fine 107).
+
 Known shortfalls against the plan's block targets, none of them a row:
 - The TIA's Rc1–Cc1 network gives the open-loop amplifier a complex pole pair, but its fitted zero lies
   at 7.6 to 14 GHz on the extracted layout rather than near 1/(Cin·RF), because the network bridges
@@ -182,52 +198,81 @@ Known shortfalls against the plan's block targets, none of them a row:
   `fine_range_drift`.
 - The eye is tallest about 0.2 UI after the crossing, where the aggressors' edges are farthest, while
   the delay code the model picks keeps the data clocks near mid-UI at ff, so the height where the data
-  clocks sample is 138 mVppd against 214 at best there.
+  clocks sample is 144 mVppd against 216 at best there.
 - The pulse responses are fitted by AC analysis and scaled to an isolated-bit transient, because the
   front end is not linear over a long run (note "Large-signal gain of the pulse responses").
-- The delay cells draw 0.55 to 0.65 mA each against the 0.25 mA budget.
-- The transistor lane's compared pass takes 6.4 to 11.3 CPU seconds a bit without device bypass,
-  the most at ff, so `.ci/run` took 61.4 minutes on 8 cores against the 60 of the issue and the 30
-  aimed at (bench by bench under "Running it").
+- The delay cells draw 0.56 to 0.66 mA each against the 0.25 mA budget.
+- The drawn slicer decides ±10 mV in 285.8 ps at ss, 4.7 % inside the 300 ps of its row, against
+  the 15 % it was sized for on the schematic (project row `slicer_resolution_margin`, section
+  "Slicer layout"), and its clock pin is 17 fF against 10 fF on the schematic.
+- The transistor lane's compared pass takes 4.5 to 6.9 CPU seconds a bit without device bypass,
+  the most at ff, so `.ci/run` took 35.8 minutes on 8 cores, inside the project's limit of 60
+  and above its aim of 30 (bench by bench under "Running it"). The `.ci/run` of 5072c9d, with the
+  same decks, took 46.6 minutes.
 
 ## Recovery and start-up
 
 The lane recovers by itself from what a board does to it. The logic's behaviour is described in
 `doc/logic.md` (sections "Training", "Loss of lock" and "Fine code near a rail"), and each case below
-is a case of the logic bench on the model, all passed in the `.ci/run` of 77d94d9.
+is a case of the logic bench on the model, all passed in the `.ci/run` of 996cd28.
 
 - A host restart during a frequency count can no longer merge two counts. Every request clears the
   counter and is answered by one tagged count, and a second request restarts the window. Cases
   `restart_band` and `restart_fine` restart during the band search and the fine set, and `restart_high`
   and `restart_low` with the target high and low in its band. Each ends at the band and fine code of
-  a clean start.
-- A failed lock window in LOCKED goes to a LOS state that retrains on a timer until the lane locks,
-  with no host write, and counts the loss in EVENTS (register 31). Case `signal_loss` silences the
-  transmitter for 100 µs with the model's noise on at calibrated trims and ends locked with the words
-  aligned. LOS can't yet tell a lost signal from a lost lock. The amplitude detect that would tell
-  them apart comes with the monitor slicer, which is not built (`monitor_slicer` in `signoff/pending`).
+  a clean start. Case `restart_window_end` writes 17 restarts 0 to 16 reference cycles after a
+  count has 8 cycles left, so that some answers cross the new request, and checks every count the
+  search takes against the codes at which it was counted.
+- A failed lock window in LOCKED goes to a LOS state that alternates a relock on the held codes with
+  a new training, on a timer, until the lane locks, with no host write, and counts the loss in
+  EVENTS (register 31). Case `signal_loss` silences the transmitter for 100 µs with the model's noise
+  on at calibrated trims and ends locked with the words aligned. LOS can't yet tell a lost signal
+  from a lost lock. The amplitude detect that would tell them apart comes with the monitor slicer,
+  which is not built (`monitor_slicer` in `signoff/pending`).
+- A relock after the ring has moved beyond the CDR's pull (0.1 to 0.2 % on the model) used to reach
+  LOCKED with every word wrong, because a slipping bang-bang loop keeps its votes balanced and its
+  edges clean (note "False lock on a relock after the ring has moved"). Every lock that skips the
+  PRBS step now passes a frequency check, one count of clk250 over 512 reference cycles that must lie
+  within 4 of 4096 at the 1024-cycle scale, and LOCKED runs the same count back to back as a loss
+  detector. Cases `loss_ring_step` (the ring 6 % faster during a 3 µs silence) and `loss_ring_slow`
+  (20 % slower) lock again only through a new training, and `locked_ring_step` steps the ring by 6 %
+  with the data on and must lose lock and train again.
 - The band never changes while locked. A fine code within 8 codes of a rail while locked sets STATUS
   bit 7 and error code 10 and retrains, and `locked` returns only with the edge word aligned (case
   `fine_drift`, a ring drift of 30 ppm/µs on the model).
 - Band, fine, trims, delay, CTLE and mute each leave the logic from a register of its own with an
-  asynchronous reset, so no combinational path drives a DAC.
+  asynchronous reset, so no combinational path drives a DAC. The sequencer decodes which of them
+  the CDR owns from its own state names, so a renumbered state can't move the fine code's source.
 - The band search climbs from band 4, below the target at every corner, so `clk250` never goes far
   above its lock point. The flow times `clk250` at 270.3 MHz (3.70 ns) instead of 250 MHz. The highest
-  `clk250` that training reached was 253.9, 251.8 and 255.8 MHz at tt, ss and ff (`training_clk250_max_mhz`,
+  `clk250` that training reached was 251.7, 262.6 and 252.5 MHz at tt, ss and ff (`training_clk250_max_mhz`,
   project row `training_clk250_max`, same run), and the flow bench of the same run met every flow
-  row at 3.70 ns with 0.120 ns of setup slack at the slow corner.
+  row at 3.70 ns.
 - The ring has a start input on the logic's reset, which holds stage 0's input pair at a full
   differential state (note "Ring start input"). No deck holds a ring node with `.ic`. The power-up
   bench of `blocks` ramps the supply from 0 in 100 ns with no `.ic` anywhere and releases reset 32 ns
-  later, and the ring swings fully 2.56, 2.59 and 2.42 ns after the release at tt, ss and ff (`ring_start_ns`,
+  later, and the ring swings fully 2.74, 2.79 and 2.57 ns after the release at tt, ss and ff (`ring_start_ns`,
   same run). The lane decks start from their own operating point with reset asserted and release it
   at 2 ns.
-- Two scratch copies of commit d56dab2, run through the logic bench once each, show that the cases
-  see their parts: with the LOS state never retrying, `signal_loss`, `data_stop` and `data_gap` failed,
-  and with the rail check removed, `fine_drift` failed (the lane left LOCKED on a lost lock, code 6,
-  with no rail retrain). Neither copy is kept as a planted fault.
+- Every ring phase now carries one nfet as the start switch on p0 and one pfet as the one on p4, the
+  fourteen copies held off, so that the start load is the same on all eight. The worst phase error
+  between the clock-buffer outputs, read four periods after the start's release as the `ring` bench
+  does, fell from 1.91, 2.50 and 1.69° to 0.81, 1.14 and 0.75° at tt, ss and ff (`ring_phase_error_deg`,
+  same run), and what is left is the start's own transient. Read 16 periods later in a scratch run
+  of the same lane-load deck at the same codes, it was 0.85, 1.06 and 0.76° before and 0.002, 0.004
+  and 0.001° after. The added drain capacitance slowed the ring by about 6.6 % at every code, so 500
+  MHz now lies one band higher.
+- Scratch copies, each run through the whole logic bench once, show that the cases see their parts.
+  On commit d56dab2, with the LOS state never retrying, `signal_loss`, `data_stop` and `data_gap`
+  failed, and with the rail check removed, `fine_drift` failed (the lane left LOCKED on a lost lock,
+  code 6, with no rail retrain). On the logic before the frequency check, with LOS reduced to
+  relocks, `loss_ring_slow` failed after 8 relocks, and with the tag check taken out of `freq_acq`,
+  `restart_window_end` failed on 6 counts taken from the windows of earlier codes. With the check
+  passing straight to LOCKED, `loss_ring_step` and `locked_ring_step` failed, and with the loss on
+  a bad count in LOCKED removed as well, `locked_ring_step` stayed locked for 100 µs on counts of
+  4332 to 4342. None of the copies is kept as a planted fault.
 - The logic bench asserts the 60 µs lock limit in its lock cases, drives every error code of the
-  sequencer (1 to 10) in some case, and calibrates eight unequal offsets of up to ±40 mV to within one
+  sequencer (1 to 11) in some case, and calibrates eight unequal offsets of up to ±40 mV to within one
   trim step (`offset_spread`).
 
 ## Jitter tolerance
@@ -260,16 +305,17 @@ and 1 mV rms of slicer noise, and σt is the 2 ps rms transmitter jitter and the
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| SJ tolerated at 1 MHz (UIpp, limit ≥ 0.3) | 0.61 | 0.59 | 0.59 |
-| Estimated error rate there (log10) | −15.7 | −15.2 | −15.3 |
-| Tracking error there, earliest and latest (UI) | −0.428, +0.320 | −0.397, +0.311 | −0.399, +0.328 |
-| Data-clock phase from the crossing (UI) | 0.513 | 0.481 | 0.459 |
-| Bathtub opening at 1e-12 (UI from the crossing) | 0.066 to 0.842 | 0.076 to 0.838 | 0.054 to 0.874 |
-| σv and σt (mV rms, ps rms) | 1.53, 2.29 | 1.74, 2.37 | 1.82, 2.23 |
+| SJ tolerated at 1 MHz (UIpp, limit ≥ 0.3) | 0.63 | 0.61 | 0.66 |
+| Estimated error rate there (log10) | −12.0 | −13.4 | −12.4 |
+| Tracking error there, earliest and latest (UI) | −0.423, +0.335 | −0.419, +0.320 | −0.422, +0.342 |
+| Data-clock phase from the crossing (UI) | 0.500 | 0.500 | 0.475 |
+| Bathtub opening at 1e-12 (UI from the crossing) | 0.068 to 0.834 | 0.076 to 0.830 | 0.054 to 0.866 |
+| σv and σt (mV rms, ps rms) | 1.46, 2.29 | 1.65, 2.37 | 1.70, 2.23 |
 | Bits checked at the tolerated amplitude, errors | 16032, 0 | 16032, 0 | 16032, 0 |
 
-The figures come from the `blocks` bench of the `.ci/run` of 21b3cce at each corner, with the integrator's fraction now dithered onto the fine LSB. The search took
-27 to 30 CPU seconds a corner in earlier runs, of which about 4 s is the bathtub.
+The figures come from the `blocks` bench of the `.ci/run` of 996cd28 at each corner, with the
+integrator's fraction dithered onto the fine LSB and the frequency check running in LOCKED. The
+search took 27 to 30 CPU seconds a corner in earlier runs, of which about 4 s is the bathtub.
 
 The early excursions are the larger at every corner, because without SJ the edge-clock phase already
 spans a range centred 0.02 to 0.05 UI early of the crossings. At 0.5 UIpp the SJ's steepest slope is π
@@ -317,23 +363,23 @@ smaller of the two.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) | 18.5 | 17.9 | 26.7 |
-| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) | 8.0 | 5.1 | 12.5 |
-| Scan height (trim steps, mVppd) | 62.5, 138 | 67.5, 173 | 35, 78 |
-| Scan width (delay steps, UI) | 63.5, 0.81 | 43.5, 0.81 | 99, 0.81 |
-| Transistor eye in the same steps (trim steps, delay steps) | 81.0, 71.5 | 85.4, 48.6 | 61.7, 111.5 |
-| Trim edges, high and low (steps) | +31, −30.5 | +34, −32.5 | +17.5, −16.5 |
-| Trim edges after a 0 and after a 1 (steps) | +28 / +34, −32 / −29 | +33 / +35, −34 / −31 | +15 / +20, −19 / −14 |
-| Delay edges, early and late (codes from the trained code, in brackets) | −32, +30.5 (65) | −20.5, +22 (63) | −42.5, +55.5 (59) |
-| Trim step (mV) and mean delay step (UI) | 2.21, 0.0127 | 2.57, 0.0185 | 2.24, 0.0082 |
+| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) | 17.1 | 16.3 | 29.3 |
+| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) | 9.0 | 6.3 | 13.1 |
+| Scan height (trim steps, mVppd) | 59.5, 143 | 65.5, 180 | 37, 80 |
+| Scan width (delay steps, UI) | 62.5, 0.79 | 42.5, 0.79 | 99, 0.81 |
+| Transistor eye in the same steps (trim steps, delay steps) | 76.6, 71.5 | 81.8, 48.8 | 66.3, 112.1 |
+| Trim edges, high and low (steps) | +30, −28.5 | +32.5, −32 | +19, −17 |
+| Trim edges after a 0 and after a 1 (steps) | +27 / +33, −30 / −27 | +30 / +35, −33 / −31 | +17 / +21, −19 / −15 |
+| Delay edges, early and late (codes from the trained code, in brackets) | −30.5, +31 (64) | −21, +20.5 (64) | −45, +53 (61) |
+| Trim step (mV) and mean delay step (UI) | 2.41, 0.0127 | 2.75, 0.0185 | 2.17, 0.0082 |
 
-The figures come from the `lane` bench of the `.ci/run` of 77d94d9 at each corner, at 256 words a
+The figures come from the `lane` bench of the `.ci/run` of 996cd28 at each corner, at 256 words a
 point.
 
 Both rows miss by far at every corner, and they are stretch rows that stay in `signoff/pending`. At
 tt, most of the height difference is the model's own, whose eye over the 127 bits of its choice
-pattern is 150 mVppd at the trained delay code against 179 on transistors where the data clocks
-sample (189 in the `.ci/run` of 21b3cce, before the transmitter followed the ring in the deck). On a copy of the typical parameters with the victim pulse scaled by that ratio, the scan's
+pattern is 155 mVppd at the trained delay code against 185 on transistors where the data clocks
+sample. On a copy of the typical parameters with the victim pulse scaled by that ratio, the scan's
 height came within 2.5 trim steps of the transistor eye, while its width did not move. The model's
 noise takes about 2 trim steps (note "Margin scan against the transistor eye", which records the
 three attempts).
@@ -348,10 +394,11 @@ delay code that the harness writes with `+scan_grid`, every `GRID_TRIM_STEP` tri
 ![Margin-scan grid of the model at tt](doc/scan_grid_tt.png)
 
 Both committed plots were drawn by `doc/plots/scan.py` with grid steps of 4 and 4 from the model of
-the tt `lane` folder of the `.ci/run` of 21b3cce (see Results), with the noise budget of the tt
-`blocks` folder of the same run. That run's scan walk gave +31 and −30.5 trim steps and −32 and
-+30.5 delay codes, 0 errors in 128 transistor bits and a transistor eye of 193 mVppd and 0.91 UI. The dashed box is the scan's eye (half a step beyond each mean edge), and the
-cross is the trained point.
+the tt `lane` folder of the `.ci/run` of 996cd28 (see Results), with the noise budget of the tt
+`blocks` folder of the same run (`make scan-plots`, 4.3 minutes). That run's scan walk gave +30 and
+−28.5 trim steps and −30.5 and +31 delay codes, 0 errors in 128 transistor bits and a transistor eye
+of 187 mVppd and 0.91 UI. The dashed box is the scan's eye (half a step beyond each mean edge), and
+the cross is the trained point.
 
 The bathtub (`doc/bathtub_tt.png`) is the estimated bit error rate against the sampling phase. At each
 phase, the error rate is the mean over the bits of the chance that noise and jitter put the sample on
@@ -367,9 +414,9 @@ the wrong side of a zero threshold. It assumes:
 
 ![Bathtub of the model at tt](doc/bathtub_tt.png)
 
-The model chose CTLE codes 6 and 0 and delay code 65 in that run, and its budget gave 1.53 mV and
+The model chose CTLE codes 6 and 0 and delay code 64 in that run, and its budget gave 1.46 mV and
 2.29 ps rms. The rate stays below 1e-12 over 0.83 UI, and at the phase where the data clocks sample
-(0.47 UI) it lies far below the plot's floor of 1e-24.
+(0.46 UI) it lies far below the plot's floor of 1e-24.
 
 ### Transistor lane at the scan's edges
 
@@ -462,22 +509,52 @@ of `layout/sky130_draw.py` that `layout/tia.py` now imports too, with the sizes 
   eight bits, with the 128 sign units in the outer slots of every row) and 4 blocks of L = 4 µm pfet
   returns, and every row ends in a shorted dummy on both sides.
 
-`signoff run signoff/slicer.toml` on commit 5b42e07 found no DRC violation in the kit's KLayout deck
-or in Magic's full rules, and an LVS match. The block is 13143 µm² (`slicer.area_um2`) and carries
-2420 fF of extracted wiring capacitance, most of it in the DAC and on vtp and vtn. Its one row,
-`slicer_resolution` (clock's mid-rail crossing to the later output's, ±10 mV at 1.12 V of common
-mode, trims at zero, the demux flop and its route as load, at most 300 ps), gave 220.1, 285.8 and
-167.5 ps at tt, ss and ff on the extraction, against 159.3, 210.8 and 118.1 ps on the schematic.
-Its fault, `slicer_missing_cross_via`, leaves out the via that lands ln on the gates of the right
-regeneration pair, and LVS fails on it. The configuration ended SIGNOFF PASS.
+In the `.ci/run` of 996cd28, `signoff run signoff/slicer.toml` found no DRC violation in the kit's
+KLayout deck or in Magic's full rules, and LVS matched 83 devices and 16 ports. The block is 13143
+µm² (`slicer.area_um2`) and carries 2420 fF of extracted wiring capacitance, most of it in the DAC
+and on vtp and vtn. Its one row, `slicer_resolution` (clock's mid-rail crossing to the later
+output's, ±10 mV at 1.12 V of common mode, trims at zero, the demux flop and its route as load, at
+most 300 ps), gave 220.1, 285.8 and 167.5 ps at tt, ss and ff on the extraction. Its fault,
+`slicer_missing_cross_via`, leaves out the via that lands ln on the gates of the right regeneration
+pair, and LVS fails on it. The configuration ended SIGNOFF PASS.
 
-Magic keeps each of the DAC's 1346 drawn units as a device of its own, 1555 transistors in all, and
+Magic keeps each of the DAC's 1346 drawn units as a device of its own, 1553 transistors in all, and
 eight such slicers did not fit a lane deck in memory (note "Slicer extraction with its DAC units
 apart"). `make extract` therefore takes signoff's extraction of the GDS and merges every set of
-parallel transistors into one `m=` device with `layout/merge_units.py`, keeping every capacitor, and
-both `signoff/slicer.toml` and `signoff/lane.toml` simulate that netlist as the slicer's
-`extracted` one, which signoff matches against the schematic. In the lane's early pass at tt the
-merged slicers cost 5.13 CPU seconds a UI against 4.16 with schematic slicers.
+parallel transistors into one `m=` device with `layout/merge_units.py` (78 transistors), keeping
+every capacitor, and both `signoff/slicer.toml` and `signoff/lane.toml` simulate that netlist as the
+slicer's `extracted` one, which signoff matches against the schematic. Every bench that holds a
+slicer (`lane`, `blocks`, `ring` and `offset`, whose mismatch samples run on it) simulates it.
+
+The table sets the extraction of that run beside the schematic at the same sizes with 3 fF wire
+estimates on ln, lp, dp and dn, as it was sized before drawing. The schematic figures come from
+`signoff sim signoff/lane.toml` of the `blocks`, `offset` and `lane` benches at each corner, on a
+scratch copy of 5072c9d, whose decks are those of 996cd28, in which the slicer cell has no `layout`
+or `extracted` and carries those four estimates. Those runs were made after the CI run, the three
+schematic lanes side by side with the offset samples on an otherwise idle machine, while CI's lanes
+shared it with `blocks`, `offset` and the flow, so their CPU figures compare only roughly. Both
+offset runs draw 20 samples at the same seed, but the extraction holds its devices in another order
+and number, so the seed gives each device another draw: the mean magnitude before trim was 13.3, 13.3
+and 16.4 mV on the schematic and 15.8, 16.0 and 16.2 mV on the extraction, and the trim took every
+sample of both to within 3.6 mV.
+
+| Figure | Schematic tt | ss | ff | Extraction tt | ss | ff |
+|---|---|---|---|---|---|---|
+| Resolution of ±10 mV at 1.12 V, row `slicer_resolution` (ps) | 177.3 | 233.8 | 130.6 | 220.1 | 285.8 | 167.5 |
+| Resolution of ±10 mV at 1.2 V, `blocks` (ps) | 174.7 | 230.3 | 129.3 | 216.6 | 282.0 | 165.3 |
+| Kickback (mV) | 1.70 | 1.94 | 1.54 | 2.42 | 2.37 | 2.07 |
+| Hysteresis (mV) | 0.055 | 0.37 | 0.031 | 0.12 | 0.54 | 0.055 |
+| Trim step (mV) | 2.41 | 2.91 | 2.50 | 2.56 | 2.90 | 2.21 |
+| Trim reach (mV) | +240 / −242 | +298 / −299 | +274 / −276 | +249 / −251 | +315 / −316 | +222 / −223 |
+| Offset before trim, worst of 20 samples (mV) | 27.3 | 27.4 | 31.9 | 37.3 | 37.6 | 38.3 |
+| Offset after trim, worst of 20 samples (mV) | 3.1 | 3.1 | 3.6 | 3.3 | 3.3 | 2.1 |
+| Current at a 500 MHz clock (µA) | 106 | 107 | 108 | 112 | 112 | 115 |
+| Clock pin (fF) | 9.7 | 9.7 | 9.8 | 17.0 | 16.9 | 17.1 |
+| Lane eye height, best phase (mVppd) | 187 | 228 | 219 | 187 | 230 | 216 |
+| Lane eye width (UI) | 0.91 | 0.90 | 0.92 | 0.91 | 0.90 | 0.92 |
+| Lane energy (pJ/bit) | 21.0 | 20.2 | 21.8 | 21.1 | 20.3 | 22.0 |
+| Lane early pass (CPU seconds a UI) | 3.32 | 3.18 | 3.51 | 4.91 | 4.77 | 5.33 |
+| Lane compared pass (CPU seconds a UI) | 5.25 | 4.36 | 6.34 | 6.10 | 4.48 | 6.92 |
 
 Before it was drawn, the latch was sized on the schematic with 3 fF wire estimates on ln, lp, dp and
 dn for 15 % of margin at ss (253.9 ps, note "Slicer latch sizing with wire estimates"). The drawing
@@ -491,8 +568,9 @@ with every core-net capacitor removed from the extraction the slicer would decid
 Layout asymmetry also moves the threshold, by about 18 mV a femtofarad on ln or lp, so the two halves
 are drawn alike down to which strips cross which bars (note "Slicer layout: systematic offset").
 
-The drawn slicer's clock pin is 17 fF, against 5 fF on the schematic before this work, and the delay
-bench now loads each delay output with 47 fF instead of 35.
+The drawn slicer's clock pin is 17 fF, against 9.7 fF on the schematic at the same sizes (5 fF
+before the latch was resized), and the delay bench now loads each delay output with 47 fF instead of
+35.
 
 ## Logic flow
 
@@ -524,8 +602,8 @@ every `rtl/*.sv` with Yosys's `read_slang`.
 
 clk250 is timed above its lock point, because the band search counts the band above the target
 before it settles and may take clk250 up to 270 MHz (`doc/logic.md`, "Clock range"). The flow bench
-at 3.70 ns met every flow row with 0.120 ns of setup slack at the slow corner, at commit 1097e80 and
-again in the `.ci/run` of 21b3cce (`doc/logic.md`, "Flow").
+at 3.70 ns met every flow row with 0.173 ns of setup slack at the slow corner in the `.ci/run` of
+996cd28 (`doc/logic.md`, "Flow").
 
 The SDC (`flow/rx_logic.sdc`) derates every delay by 5 % early and late and adds 100 ps of setup and
 50 ps of hold uncertainty. The demux bytes (`dq`, `eq`) arrive 0.3 to 1.5 ns after clk250, the host
@@ -534,33 +612,36 @@ bus 0.5 to 4 ns after word_clk, and `word`, `bus_rdata`, `locked` and the lane's
 with 10 fF. The crossing from clk250 into the word domain is a multicycle path of two clk250 cycles,
 and `rst_n` has an 8 ns bound and no hold check.
 
-The figures below come from the `flow` bench of the `.ci/run` of 77d94d9 (see Results), with
-`clk250` timed at 3.70 ns. It took 22.5 minutes of wall time and 57.4 CPU minutes beside the lanes,
-against the bench's limit of 45 minutes, with the detailed route on four threads (`ROUTE_CORES`).
-Global placement keeps two threads, because its result may depend on the count. The flow started 22
-minutes into the spec group, when the offset samples had ended, although it is now listed second in
-`signoff/lane.toml`.
+The figures below come from the `flow` bench of the `.ci/run` of 996cd28 (see Results), with
+`clk250` timed at 3.70 ns. It took 13.2 minutes of wall time and 33.8 CPU minutes beside the lanes,
+against the bench's limit of 45 minutes, with the detailed route on four threads (`ROUTE_CORES`),
+which took 7.3 of those minutes and 25.6 of the CPU minutes. Global placement keeps two threads,
+because its result may depend on the count. The flow started 18 minutes into the spec group, when
+the offset samples had ended.
 
 | Figure | Value | Row |
 |---|---|---|
-| Setup slack, slow (ns) | 0.151 | ≥ 0 |
-| Hold slack, slow (ns) | 0.260 | ≥ 0 |
-| Setup slack, fast (ns) | 1.536 | ≥ 0 |
-| Hold slack, fast (ns) | 0.090 | ≥ 0 |
+| Setup slack, slow (ns) | 0.173 | ≥ 0 |
+| Hold slack, slow (ns) | 0.261 | ≥ 0 |
+| Setup slack, fast (ns) | 1.483 | ≥ 0 |
+| Hold slack, fast (ns) | 0.083 | ≥ 0 |
 | Derate applied, early and late (%) | 5.0 | ≥ 5 |
 | Word clock (MHz) | 67.6 | ≥ 62.5 |
 | Demux clock (MHz) | 270.3 | ≥ 250 |
 | Detailed-route DRC violations | 0 | 0 |
 | Antenna violations | 0 | 0 |
-| Standard cells, fill and taps left out | 14171 | |
-| Design area (µm²), utilization | 129533, 48 % | |
-| Power at tt, default activity (mW) | 21.1 | |
+| Standard cells, fill and taps left out | 14363 | |
+| Design area (µm²), utilization | 130942, 48 % | |
+| Power at tt, default activity (mW) | 20 | |
 
-At 1097e80 the worst setup path at the slow corner was the clk250 demux word register, `data_word[0]`
-back to itself (0.120 ns), and the worst in the word domain was 0.323 ns, from `control.trained` into
-`scan.errors_prev1` (`doc/logic.md`, section Flow). The 14-bit ring counter of `freq_acq`, which
-missed by 0.160 ns in an earlier run of the bench, takes its upper half's carry a cycle late (note
-"Ring counter setup at the slow corner").
+The setup repair after CTS aims at 0.2 ns of slack on estimated wires. At 0.05 ns, the `.ci/run` of
+5072c9d missed setup at the slow corner by 0.0127 ns on a demux word register's hold loop,
+`demux_words.data_word[4]` back to itself through buffers on the word's long net, once the frequency
+check had moved the placement (note "Demux word setup after the frequency check"). At 1097e80 the
+worst setup path at the slow corner was the same kind of loop on `data_word[0]` (0.120 ns), and the
+worst in the word domain was 0.323 ns, from `control.trained` into `scan.errors_prev1` (`doc/logic.md`,
+section Flow). The 14-bit ring counter of `freq_acq`, which missed by 0.160 ns in an earlier run of
+the bench, takes its upper half's carry a cycle late (note "Ring counter setup at the slow corner").
 
 The setup repair after CTS leaves out the word-clock crossing, which a session with both corners
 mistimes, and the sign-off sessions still time it one corner at a time. The global router holds back
@@ -614,39 +695,34 @@ make scan-edges RUN=build/signoff/lane.sim.lane/spec/lane/tt   # transistor lane
 the packages, builds, runs the tests and `signoff run` on every configuration in `signoff/`, and prints
 the pending list.
 
-`.ci/run` on a clean clone of 77d94d9 took 61.4 minutes (3681 s) on 8 cores and exited 0, against
-71.6 minutes for 21b3cce. For its first 12 minutes the machine also ran a flow in another work folder
-on up to four threads. The time went as follows (CPU minutes are ngspice's own, summed over the
-decks, and the flow's from its step table):
+`.ci/run` on a clean clone of 996cd28 took 35.8 minutes (2147 s) on 8 cores and exited 0, against
+61.4 minutes for 77d94d9, and nothing else ran on the machine. The `.ci/run` of 5072c9d, whose decks
+are the same (996cd28 changes only the flow's setup margin), took 46.6 minutes,
+with the lanes' compared pass at 8.54, 6.16 and 9.80 CPU seconds a UI against 6.10, 4.48 and 6.92
+here, so the same work can take about a third longer from one run to the next. The time went as follows (CPU
+minutes are ngspice's own, summed over the decks, and the flow's from its step table):
 
-| Step | Wall minutes | CPU minutes and notes |
+| Part | Wall (min) | CPU (min) |
 |---|---|---|
-| Packages, build and 638 tests | 2.6 | the tests take 38 s |
-| `signoff/lane.toml`, spec group | 53.4 | set by the `lane` bench at ff |
-| `lane` bench at tt, ss, ff | 44.6, 38.3, 53.3 | 43.3, 37.0 and 52.7; the compared pass alone 24.3, 18.2 and 32.3 |
-| `blocks` bench at tt, ss, ff | 16.9, 16.9, 17.2 | 16.4, 16.4 and 17.0, its decks side by side |
-| `ring` bench at tt, ss, ff | 2.8, 2.9, 3.2 | 3.1, 3.1 and 3.6 |
-| `offset`, 60 samples | 22.3 | on the cores left over, run by `signoff` itself |
-| `logic` bench | 2.3 | 36 cases and the reset test |
-| `flow` bench | 22.5 | 57.4; started 22 minutes into the group, when the offset samples ended |
-| `signoff/lane.toml`, faults | 4.9 | three `ring` reruns for `ring_fine_msb_halved`, one logic bench |
-| `signoff/tia.toml`, whole | 0.5 | its two faults included |
+| Tool checks, packages, build and tests, until the first bench started | 2.0 | |
+| `signoff/lane.toml`, spec group (every bench below, side by side) | 31.4 | |
+| `lane` at tt, ss and ff | 26.9, 22.2, 29.8 | 32.8, 27.9, 35.6 |
+| `blocks` at tt, ss and ff | 19.6, 19.5, 19.4 | 15.2, 14.0, 14.6 |
+| `offset`, 20 samples at each corner | 18.2 | 36.0 (the samples' wall time summed) |
+| `flow`, after the offset samples | 13.2 | 33.8 |
+| `ring` at tt, ss and ff | 2.1, 1.9, 2.0 | 2.3, 2.1, 2.3 |
+| `logic` | 1.1 | |
+| `signoff/lane.toml`, faults (`ring` at three corners, `logic` once) | 2.1 | |
+| `signoff/slicer.toml` and `signoff/tia.toml`, whole | 0.5 | |
 
-The `lane` bench's transistor lane now runs in two passes: an early pass to 24 ns at a fixed UI for
-the front end's latency and the skew of edge clock 0, and the compared pass, whose transmitter
-follows edge clock 0 in the deck itself (note "Transmitter that follows the ring in the lane deck").
-The four transistor runs of before took 44 CPU minutes at tt in the `.ci/run` of 21b3cce, and the
-two now take 29 at tt and 38 at ff. The fault reruns the `ring` bench, about 3 CPU minutes a corner, in place of `blocks`.
-The decks that set the lane's codes start longest first, and the flow has fewer setup repairs and a
-less crowded met1 (section "Logic flow").
-
-The issue's target of 60 minutes is missed by 1.4 minutes in this run. The `lane` bench at ff sets
-the group: its fit and training took 14 minutes while `blocks`, `offset` and the other flow shared
-the machine (3 minutes at tt in `signoff sim signoff/lane.toml lane --corner tt` of the lane bench of ab7a0d7
-beside one flow), and its
-compared pass takes 11.3 CPU seconds a bit against 8.5 at tt and 6.4 at ss, 73 % more than the second
-pass of 21b3cce took at ff (6.5). Since that run, the decks
-of `blocks` and `ring` and the flow run at niceness 10, so that the lanes get the cores first while
-they share the machine (every bench runs in the one session of `signoff run`, where niceness counts).
-That change has not been measured in a whole run yet. A gentler sense of the clock edge in the
-compared pass at ff is the next step.
+The lanes set the spec group, and the three corners run side by side, so the group lasts as long as
+the slowest of them, ff at 29.8 minutes. With the slicer's merged extraction, the lane took 4.91,
+4.77 and 5.33 CPU seconds a UI in the early pass and 6.10, 4.48 and 6.92 in the compared pass at tt,
+ss and ff, against 3.32, 3.18 and 3.51 and 5.25, 4.36 and 6.34 with schematic slicers in the runs of
+section "Slicer layout", which shared the machine less. Since the `.ci/run` of 77d94d9, the decks of
+`blocks` and `ring` and the flow run at niceness 10, so that the lanes get the cores first while they
+share the machine (every bench runs in the one session of `signoff run`, where niceness counts), and
+the compared pass senses edge clock 0 through a 1 pF, 1 Ω filter (note "Follower's clock sense and the
+solver's step"). The project's aim of 30 minutes is missed by 5.8 minutes here: it would need the
+lane at ff under about 24 minutes, about a fifth less CPU a bit in both passes or fewer bits in the
+compared pass.

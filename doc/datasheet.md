@@ -87,74 +87,106 @@ compliance with a standard is claimed.
 ## Results
 
 The table holds every row of the specification at the three corners, written by
-`doc/datasheet_table.py` from the two `values.csv` files that `signoff run signoff/lane.toml` and
-`signoff run signoff/tia.toml` leave in `build/signoff/lane/spec/` and `build/signoff/tia/spec/`. A
-row's figure is its worst at that corner, and offset rows are the worst of 20 fixed-seed mismatch
-samples. Transistor figures are ngspice runs in which the TIA is its Magic extraction (capacitance
-only) and every other block is its schematic with estimated wire loads. Model figures come from the
-real-number model fitted at the same corner in the same run. The transistor runs are noiseless and
-compare 128 bits, so they show correct decisions and not an error rate, which only the model
-estimates.
+`doc/datasheet_table.py` from the three `values.csv` files that `signoff run` leaves in
+`build/signoff/lane/spec/`, `build/signoff/tia/spec/` and `build/signoff/slicer/spec/`. A row's
+figure is its worst at that corner, and offset rows are the worst of 20 fixed-seed mismatch samples.
+Transistor figures are ngspice runs in which the TIA is its Magic extraction (capacitance only), the
+slicer is its Magic extraction with the DAC's parallel units merged into `m=` devices, and every
+other block is its schematic with estimated wire loads. Model figures come from the real-number
+model fitted at the same corner in the same run. The transistor runs are noiseless and compare 128
+bits, so they show correct decisions and not an error rate, which only the model estimates.
 
-The table was written from the `.ci/run` of commit 77d94d9 on a clean clone (2026-12-20), which ran
-`signoff run` on both configurations. Every row of the specification was met at every corner, and
-the two stretch rows of the margin scan were missed. Both configurations ended SIGNOFF PASS, with
-every planted fault caught. The open items stay in `signoff/pending`.
+The table was written from the `.ci/run` of commit 996cd28 on a clean clone (2026-12-21), which ran
+`signoff run` on the three configurations. Every row of the specification was met at every corner,
+and the two stretch rows of the margin scan were missed. `signoff/tia.toml` and
+`signoff/slicer.toml` ended SIGNOFF PASS, and `signoff/lane.toml` SIGNOFF OPEN on its project row
+`slicer_resolution_margin` (285.8 ps at ss against 255). Every planted fault was caught. The open
+items stay in `signoff/pending`.
 
 | Figure beside the rows | Value | Source and run |
 |---|---|---|
-| Routed logic | 14171 cells, 129533 µm² at 48 % utilization, 21.1 mW at tt with default activity, clk250 timed at 270.3 MHz | OpenROAD, `flow` bench of the same run |
-| Energy per bit of the analog lane | 20.8 pJ/bit at tt | transistors, extracted TIA, same run |
-| TIA layout | 3435.5 µm² | `signoff/tia.toml` of the same clone |
+| Routed logic | 14 363 cells, 130 942 µm² at 48 % utilization, 20 mW at tt with default activity | OpenROAD, `flow` bench of the same run |
+| Energy per bit of the analog lane | 21.1 pJ/bit at tt | transistors, extracted TIA and slicers, same run |
+| TIA layout | 3435.5 µm² | `signoff/tia.toml` of the same run |
+| Slicer layout | 13143 µm², 2420 fF of wiring | `signoff/slicer.toml` of the same run |
 
 <!-- results table: written by doc/datasheet_table.py, do not edit by hand -->
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| PRBS7 bit errors through pads and channel at typical, aggressors switching (transistors) (`prbs_tt`) | transistors, extracted TIA | ≤ 0 bits | 0 |  |  |
-| PRBS7 bits compared with those sent at typical (transistors) (`prbs_bits_tt`) | transistors, extracted TIA | ≥ 127 bits | 128 |  |  |
-| PRBS7 bit errors through pads and channel, aggressors switching (transistors) (`prbs`) | transistors, extracted TIA | ≤ 0 bits | 0 | 0 | 0 |
-| PRBS7 bits compared with those sent (transistors) (`prbs_bits`) | transistors, extracted TIA | ≥ 127 bits | 128 | 128 | 128 |
-| inner eye height at the slicer input, aggressors on (transistors) (`eye_height`) | transistors, extracted TIA | ≥ 50 mVppd | 186 | 229 | 214 |
-| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA | ≥ 0.4 UI | 0.908 | 0.9 | 0.91 |
-| supply energy per bit of the whole lane, clock buffers included (transistors) (`energy`) | transistors, extracted TIA | ≤ 40 pJ/bit | 20.8 |  |  |
-| differential return loss at the pad, worst from 10 MHz to 1 GHz (transistors) (`return_loss`) | transistors, extracted TIA | ≥ 10 dB | 15.9 | 12.2 | 15.5 |
-| front-end peaking at 1 GHz over DC, pad to slicer input, at the least CTLE code (transistors) (`peaking_low`) | transistors, extracted TIA | ≤ 4 dB | 1.24 | 1.8 | 0.738 |
-| front-end peaking at 1 GHz over DC, pad to slicer input, at the greatest CTLE code (transistors) (`peaking_high`) | transistors, extracted TIA | ≥ 14 dB | 20.8 | 21.9 | 19.3 |
-| lowest ring frequency, least band and fine code (transistors) (`ring_low`) | transistors, schematic | ≤ 450 MHz | 297 | 295 | 310 |
-| highest ring frequency, greatest band and fine code (transistors) (`ring_high`) | transistors, schematic | ≥ 550 MHz | 799 | 764 | 873 |
-| least overlap of adjacent bands' fine ranges between 450 and 550 MHz, negative for a gap (transistors) (`ring_overlap`) | transistors, schematic | ≥ 0 MHz | 11.7 | 10.4 | 10.5 |
-| data-clock delay reach before the middle code (transistors) (`delay_early`) | transistors, schematic | ≥ 0.3 UI | 0.849 | 1.23 | 0.548 |
-| data-clock delay reach after the middle code (transistors) (`delay_late`) | transistors, schematic | ≥ 0.3 UI | 0.77 | 1.12 | 0.496 |
-| largest data-clock delay step over all codes (transistors) (`delay_step`) | transistors, schematic | ≤ 0.03125 UI | 0.014 | 0.0199 | 0.0104 |
-| slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, schematic, 20 mismatch samples | ≤ 15 mV | 2.62 | 2.38 | 3.12 |
-| slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, schematic, 20 mismatch samples | reported (stretch) | 35.6 | 36.1 | 39.6 |
-| lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 38.2 | 36.1 | 35.8 |
-| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 12 | 5.34 | 10.4 |
-| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.404 | 0.25 | 1.63 |
+| PRBS7 bit errors through pads and channel at typical, aggressors switching (transistors) (`prbs_tt`) | transistors, extracted TIA and slicers | ≤ 0 bits | 0 |  |  |
+| PRBS7 bits compared with those sent at typical (transistors) (`prbs_bits_tt`) | transistors, extracted TIA and slicers | ≥ 127 bits | 128 |  |  |
+| PRBS7 bit errors through pads and channel, aggressors switching (transistors) (`prbs`) | transistors, extracted TIA and slicers | ≤ 0 bits | 0 | 0 | 0 |
+| PRBS7 bits compared with those sent (transistors) (`prbs_bits`) | transistors, extracted TIA and slicers | ≥ 127 bits | 128 | 128 | 128 |
+| inner eye height at the slicer input, aggressors on (transistors) (`eye_height`) | transistors, extracted TIA and slicers | ≥ 50 mVppd | 187 | 230 | 216 |
+| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA and slicers | ≥ 0.4 UI | 0.907 | 0.904 | 0.917 |
+| supply energy per bit of the whole lane, clock buffers included (transistors) (`energy`) | transistors, extracted TIA and slicers | ≤ 40 pJ/bit | 21.1 |  |  |
+| differential return loss at the pad, worst from 10 MHz to 1 GHz (transistors) (`return_loss`) | transistors, extracted TIA and slicers | ≥ 10 dB | 15.9 | 12.2 | 15.5 |
+| front-end peaking at 1 GHz over DC, pad to slicer input, at the least CTLE code (transistors) (`peaking_low`) | transistors, extracted TIA and slicers | ≤ 4 dB | 0.688 | 1.13 | 0.293 |
+| front-end peaking at 1 GHz over DC, pad to slicer input, at the greatest CTLE code (transistors) (`peaking_high`) | transistors, extracted TIA and slicers | ≥ 14 dB | 20.3 | 21.3 | 18.8 |
+| lowest ring frequency, least band and fine code (transistors) (`ring_low`) | transistors, schematic, extracted slicer loads | ≤ 450 MHz | 277 | 274 | 292 |
+| highest ring frequency, greatest band and fine code (transistors) (`ring_high`) | transistors, schematic, extracted slicer loads | ≥ 550 MHz | 746 | 710 | 821 |
+| least overlap of adjacent bands' fine ranges between 450 and 550 MHz, negative for a gap (transistors) (`ring_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz | 13.2 | 9.61 | 9.83 |
+| data-clock delay reach before the middle code (transistors) (`delay_early`) | transistors, schematic, extracted slicer loads | ≥ 0.3 UI | 0.849 | 1.23 | 0.547 |
+| data-clock delay reach after the middle code (transistors) (`delay_late`) | transistors, schematic, extracted slicer loads | ≥ 0.3 UI | 0.771 | 1.12 | 0.496 |
+| largest data-clock delay step over all codes (transistors) (`delay_step`) | transistors, schematic, extracted slicer loads | ≤ 0.03125 UI | 0.014 | 0.0199 | 0.0103 |
+| slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, extracted slicer, 20 mismatch samples | ≤ 15 mV | 3.25 | 3.25 | 2.12 |
+| slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, extracted slicer, 20 mismatch samples | reported (stretch) | 37.2 | 37.6 | 38.2 |
+| lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 38.5 | 38.3 | 36 |
+| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 13.1 | 6.38 | 10.9 |
+| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.117 | 0.0662 | 0.53 |
 | failed checks and assertions of the logic's self-checking bench around the model (`logic_bench`) | RTL around the model | ≤ 0 checks | 0 |  |  |
-| bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 36 |  |  |
+| bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 40 |  |  |
 | output bits unknown after reset in the Icarus reset test (`logic_reset`) | RTL in Icarus | ≤ 0 bits | 0 |  |  |
-| output bits that the Icarus reset test checks (`logic_reset_bits`) | RTL in Icarus | ≥ 32 bits | 5741 |  |  |
-| worst setup slack of the routed logic at the slow corner, 5 % derate (`flow_setup_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.151 |  |  |
-| worst hold slack of the routed logic at the slow corner, 5 % derate (`flow_hold_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.26 |  |  |
-| worst setup slack of the routed logic at the fast corner, 5 % derate (`flow_setup_fast`) | routed logic, OpenROAD | ≥ 0 ns | 1.54 |  |  |
-| worst hold slack of the routed logic at the fast corner, 5 % derate (`flow_hold_fast`) | routed logic, OpenROAD | ≥ 0 ns | 0.0896 |  |  |
+| output bits that the Icarus reset test checks (`logic_reset_bits`) | RTL in Icarus | ≥ 32 bits | 5749 |  |  |
+| worst setup slack of the routed logic at the slow corner, 5 % derate (`flow_setup_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.173 |  |  |
+| worst hold slack of the routed logic at the slow corner, 5 % derate (`flow_hold_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.261 |  |  |
+| worst setup slack of the routed logic at the fast corner, 5 % derate (`flow_setup_fast`) | routed logic, OpenROAD | ≥ 0 ns | 1.48 |  |  |
+| worst hold slack of the routed logic at the fast corner, 5 % derate (`flow_hold_fast`) | routed logic, OpenROAD | ≥ 0 ns | 0.0832 |  |  |
 | timing derate, early and late, applied in the flow's sign-off timing (`flow_derate`) | routed logic, OpenROAD | ≥ 5 % | 5 |  |  |
 | word clock frequency that the flow's constraints time (`flow_word_clock`) | routed logic, OpenROAD | ≥ 62.5 MHz | 67.6 |  |  |
 | demux clock frequency that the flow's constraints time (`flow_demux_clock`) | routed logic, OpenROAD | ≥ 250 MHz | 270 |  |  |
 | detailed-route DRC violations of the routed logic (`flow_route_drc`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
 | antenna violations of the routed logic (`flow_antenna`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
-| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.609 | 0.594 | 0.594 |
-| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 18.5 | 17.9 | 26.7 |
-| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 8.01 | 5.1 | 12.5 |
+| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.625 | 0.609 | 0.656 |
+| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 17.1 | 16.3 | 29.3 |
+| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 8.95 | 6.29 | 13.1 |
 | differential return loss at the pad of the drawn TIA, 200 fF of pad load, worst from 10 MHz to 1 GHz (extracted layout) (`tia_return_loss`) | transistors, extracted TIA alone | ≥ 10 dB | 15.4 | 11.7 | 15.4 |
+| clock's mid-rail crossing to the later output's mid-rail crossing, worst of +10 and -10 mV differential input at 1.12 V common mode, trims at zero, a demux flop as load (extracted layout) (`slicer_resolution`) | transistors, extracted slicer alone | ≤ 300 ps | 220 | 286 | 168 |
 <!-- end of results table -->
+
+## Slicer, schematic beside extraction
+
+The extraction columns come from the `.ci/run` of 996cd28 (`blocks`, `offset` and `lane` benches,
+and row `slicer_resolution` of `signoff/slicer.toml`), with the DAC's parallel units merged into `m=`
+devices and every extracted capacitor kept. The schematic columns come from `signoff sim
+signoff/lane.toml` of the same benches on a scratch copy with the same decks, in which the slicer is
+its schematic at the same sizes with 3 fF wire estimates on ln, lp, dp and dn. The two offset runs
+use the same seed on netlists whose devices differ in order and number, so their samples are other
+draws. The README's section "Slicer layout" gives the conditions of each run.
+
+| Figure | Schematic tt | ss | ff | Extraction tt | ss | ff |
+|---|---|---|---|---|---|---|
+| Resolution of ±10 mV at 1.12 V, row `slicer_resolution` (ps) | 177.3 | 233.8 | 130.6 | 220.1 | 285.8 | 167.5 |
+| Resolution of ±10 mV at 1.2 V, `blocks` (ps) | 174.7 | 230.3 | 129.3 | 216.6 | 282.0 | 165.3 |
+| Kickback (mV) | 1.70 | 1.94 | 1.54 | 2.42 | 2.37 | 2.07 |
+| Hysteresis (mV) | 0.055 | 0.37 | 0.031 | 0.12 | 0.54 | 0.055 |
+| Trim step (mV) | 2.41 | 2.91 | 2.50 | 2.56 | 2.90 | 2.21 |
+| Trim reach (mV) | +240 / −242 | +298 / −299 | +274 / −276 | +249 / −251 | +315 / −316 | +222 / −223 |
+| Offset before trim, worst of 20 samples (mV) | 27.3 | 27.4 | 31.9 | 37.3 | 37.6 | 38.3 |
+| Offset after trim, worst of 20 samples (mV) | 3.1 | 3.1 | 3.6 | 3.3 | 3.3 | 2.1 |
+| Current at a 500 MHz clock (µA) | 106 | 107 | 108 | 112 | 112 | 115 |
+| Clock pin (fF) | 9.7 | 9.7 | 9.8 | 17.0 | 16.9 | 17.1 |
+| Lane eye height, best phase (mVppd) | 187 | 228 | 219 | 187 | 230 | 216 |
+| Lane eye width (UI) | 0.91 | 0.90 | 0.92 | 0.91 | 0.90 | 0.92 |
+| Lane energy (pJ/bit) | 21.0 | 20.2 | 21.8 | 21.1 | 20.3 | 22.0 |
+| Lane early pass (CPU seconds a UI) | 3.32 | 3.18 | 3.51 | 4.91 | 4.77 | 5.33 |
+| Lane compared pass (CPU seconds a UI) | 5.25 | 4.36 | 6.34 | 6.10 | 4.48 | 6.92 |
 
 ## Plots
 
 The eye, training, scan-grid and bathtub plots were drawn from the tt `lane` folder of the same run
-(the bathtub's noise budget from its tt `blocks` folder). The channel plot comes from the committed channel netlist, and the layout plot from
-`build/layout/tia.gds`.
+(the bathtub's noise budget from its tt `blocks` folder). The channel plot comes from the committed channel netlist, and the
+layout plots from `build/layout/tia.gds` and `build/layout/slicer.gds`.
 
 | Plot | File | Made by |
 |---|---|---|
@@ -164,6 +196,7 @@ The eye, training, scan-grid and bathtub plots were drawn from the tt `lane` fol
 | Margin-scan grid at tt, model | `doc/scan_grid_tt.png` | `doc/plots/scan.py` |
 | Bathtub at tt, model | `doc/bathtub_tt.png` | `doc/plots/scan.py` |
 | TIA layout | `doc/tia_layout.png` | `layout/plot.py` |
+| Slicer layout | `doc/slicer_layout.png` | `layout/plot.py` |
 
 ![Channel](channel.png)
 ![Eye at tt](eye_tt.png)
@@ -171,3 +204,4 @@ The eye, training, scan-grid and bathtub plots were drawn from the tt `lane` fol
 ![Margin-scan grid at tt](scan_grid_tt.png)
 ![Bathtub at tt](bathtub_tt.png)
 ![TIA layout](tia_layout.png)
+![Slicer layout](slicer_layout.png)

@@ -525,6 +525,11 @@ defaults. After the rebase onto main the logic bench passed all 36 cases again a
 same logic, model and benches, and at b12abf3 with the reset test that checks every flop. The clk250
 ceilings and the flow come from later commits, named where they are given.
 
+The latest whole run is the `.ci/run` of 996cd28, on the typical set refitted after the ring's start
+load was balanced. Its logic bench ran all 40 cases with no failed check, and its `blocks` bench
+trained the lane in at most 38.5, 38.3 and 36.0 µs at tt, ss and ff, in bands 9, 9 and 8, with
+clk250 at most 251.7, 262.6 and 252.5 MHz.
+
 `build/logic/train/Vtrain +params=model/params_tt.txt +ctle1=6 +ctle2=0 +tx_seed=1 +limit_us=100`, at
 +300 and -300 ppm and the reference phase at 0, 4, 8 and 12 ns (the cases of the training module),
 locked in every run, between 36.07 and 38.13 µs against the 60 µs limit. The two runs at 38.13 µs
@@ -765,3 +770,12 @@ global route, slow corner) found the word domain at -0.308 ns, from `host.trim_v
 scan's lowest data trim `scan.lowest` through 13.5 ns of logic, and the ring counter's low half at
 -0.049 ns. The sign-off on the extracted parasitics met both, but with 0.12 ns of setup slack there
 is little room left above 270 MHz.
+
+The frequency check and the sequencer's outputs `in_loop` and `in_locked_state` added about 100 cells
+and 6 flops, and with them the `flow` bench of the `.ci/run` of 5072c9d missed setup at the slow
+corner by 0.0127 ns, on `demux_words.data_word[4]` back to itself through three buffers on the
+word's long net. The setup repair after CTS now aims at 0.2 ns instead of 0.05 ns
+(`SETUP_SLACK_MARGIN` in `flow/config.mk`, note "Demux word setup after the frequency check"). In the
+`.ci/run` of 996cd28 the flow met every row: setup 0.173 and 1.483 ns and hold 0.261 and 0.083 ns at
+the slow and fast corners, 14 363 cells, no route DRC or antenna violation, in 13.2 minutes and 33.8
+CPU minutes.

@@ -29,3 +29,5 @@ beside one lane run, gave:
 | 0.3 | 0.167, 1.480 | 0.265, 0.085 | 14362 | 9.3, 22.1 |
 
 Route DRC and antenna violations were 0 in every run. The CI run shared the machine with the lanes.
+In the `.ci/run` of 996cd28, with the margin at 0.2 ns, the `flow` bench gave the same slacks and
+cell count as the scratch run at 0.2 and took 13.2 minutes and 33.8 CPU minutes beside the lanes.
