@@ -263,6 +263,33 @@ module logic_tb;
     return lock_us > 0.0 && lock_us <= LOCK_LIMIT_US;
   endfunction
 
+  // The codes of a lock, which a restart must train back to, within two codes of the fine set and
+  // of the CDR's fine code.
+  typedef struct packed {
+    logic [3:0] band;
+    logic [7:0] fine_set;
+    logic [7:0] fine;
+  } codes_t;
+
+  function automatic codes_t lock_codes();
+    return '{band: band, fine_set: fine_set, fine: dut.cdr_level};
+  endfunction
+
+  function automatic logic same_codes(input codes_t clean);
+    int set_difference  = int'(fine_set) - int'(clean.fine_set);
+    int fine_difference = int'(dut.cdr_level) - int'(clean.fine);
+    return band == clean.band && set_difference <= 2 && set_difference >= -2
+           && fine_difference <= 2 && fine_difference >= -2;
+  endfunction
+
+  // The frequency checks' counts from the first'th on, with commas between them.
+  function automatic string check_counts(input int first);
+    string counts = "";
+    for (int i = first; i < check_values.size(); i++)
+      counts = counts == "" ? $sformatf("%0d", check_values[i]) : $sformatf("%s,%0d", counts, check_values[i]);
+    return counts == "" ? "none" : counts;
+  endfunction
+
   localparam logic [5:0] CONTROL = 6'd0, STATUS = 6'd1, EVENTS = 6'd31;
 
   // restart_window_end starts each restart's bus write 0 to 16 reference cycles after its count
@@ -832,17 +859,13 @@ module logic_tb;
       // restart of restart_band and restart_fine lands inside a count of the band search or of
       // the fine set's 1024-cycle window.
       "restart_band", "restart_fine", "restart_high", "restart_low": begin
-        logic [3:0] clean_band;
-        logic [7:0] clean_set, clean_fine;
+        codes_t     clean;
         real        restart_us, second_us;
-        int         set_difference, fine_difference;
         logic       relocked;
         wait_lock(LOCK_LIMIT_US);
         pass = locked_in_time();
         wait_us(3.0);
-        clean_band = band;
-        clean_set  = fine_set;
-        clean_fine = dut.cdr_level;
+        clean = lock_codes();
 
         write_register(CONTROL, 32'h1);
         repeat (2) @(posedge word_clk);
@@ -868,12 +891,9 @@ module logic_tb;
           wait_us(0.1);
         relocked = locked;
         wait_us(3.0);
-        set_difference  = int'(fine_set) - int'(clean_set);
-        fine_difference = int'(dut.cdr_level) - int'(clean_fine);
-        pass = pass && relocked && locked && dut.error_code == 0 && band == clean_band && fine_sets == 2
-               && set_difference <= 2 && set_difference >= -2 && fine_difference <= 2 && fine_difference >= -2;
+        pass = pass && relocked && locked && dut.error_code == 0 && fine_sets == 2 && same_codes(clean);
         $sformat(details, "lock_time_us=%.3f clean band=%0d fine_set=%0d fine=%0d, after restart band=%0d fine_set=%0d fine=%0d relock_after_restart_us=%.3f second_restart_us=%.3f error_code=%0d",
-                 lock_us, clean_band, clean_set, clean_fine, band, fine_set, dut.cdr_level,
+                 lock_us, clean.band, clean.fine_set, clean.fine, band, fine_set, dut.cdr_level,
                  now_us() - 3.0 - restart_us, second_us, dut.error_code);
         report(pass, details);
       end
@@ -882,18 +902,15 @@ module logic_tb;
       // apart. The closing window's answer then crosses the restart's request, and the search must
       // drop it. After the last restart the lane must train to the codes of a clean start.
       "restart_window_end": begin
-        logic [3:0] clean_band;
-        logic [7:0] clean_set, clean_fine;
+        codes_t     clean;
         real        restart_us;
-        int         set_difference, fine_difference, stale_before, timed;
+        int         stale_before, timed;
         string      crossed;
         logic       relocked;
         wait_lock(LOCK_LIMIT_US);
         pass = locked_in_time();
         wait_us(3.0);
-        clean_band = band;
-        clean_set  = fine_set;
-        clean_fine = dut.cdr_level;
+        clean = lock_codes();
 
         write_register(CONTROL, 32'h1);
         timed = 0;
@@ -918,14 +935,11 @@ module logic_tb;
           wait_us(0.1);
         relocked = locked;
         wait_us(3.0);
-        set_difference  = int'(fine_set) - int'(clean_set);
-        fine_difference = int'(dut.cdr_level) - int'(clean_fine);
         pass = pass && timed == RACE_OFFSETS && crossed != "" && foreign_counts == 0
-               && relocked && locked && dut.error_code == 0 && band == clean_band && fine_sets == 2
-               && set_difference <= 2 && set_difference >= -2 && fine_difference <= 2 && fine_difference >= -2;
+               && relocked && locked && dut.error_code == 0 && fine_sets == 2 && same_codes(clean);
         $sformat(details, "lock_time_us=%.3f restarts_timed=%0d crossed_at=%s stale_answers=%0d foreign_counts=%0d clean band=%0d fine_set=%0d fine=%0d, after restarts band=%0d fine_set=%0d fine=%0d relock_after_restart_us=%.3f error_code=%0d",
-                 lock_us, timed, crossed == "" ? "none" : crossed, stale_answers, foreign_counts, clean_band,
-                 clean_set, clean_fine, band, fine_set, dut.cdr_level, now_us() - 3.0 - restart_us, dut.error_code);
+                 lock_us, timed, crossed == "" ? "none" : crossed, stale_answers, foreign_counts, clean.band,
+                 clean.fine_set, clean.fine, band, fine_set, dut.cdr_level, now_us() - 3.0 - restart_us, dut.error_code);
         report(pass, details);
       end
 
@@ -968,7 +982,6 @@ module logic_tb;
         logic [31:0] events, status, errors_at_lock;
         real         back_us, step_ppm;
         int          relocks_at_back, sets_at_lock, checks_at_back;
-        string       checks;
         logic        relocked;
         wait_lock(LOCK_LIMIT_US);
         pass = locked_in_time();
@@ -1002,13 +1015,10 @@ module logic_tb;
                && dut.clean_words >= 64 && value == errors_at_lock && relocks_at_back == 0 && dut.relocks >= 1
                && sets_at_lock == 2 && events[7:0] == 1 && events[15:8] == 0
                && foreign_counts == 0 && (case_name != "loss_ring_step" || dut.error_code == 4'd11);
-        checks = "";
-        for (int i = checks_at_back; i < check_values.size(); i++)
-          checks = checks == "" ? $sformatf("%0d", check_values[i]) : $sformatf("%s,%0d", checks, check_values[i]);
         $sformat(details, "lock_time_us=%.3f ring_step_ppm=%.0f relocked_after_us=%.3f fine_sets=%0d relocks=%0d losses=%0d rail_retrains=%0d band=%0d fine=%0d errors_after_lock=%0d checker_synced=%0d clean_words=%0d check_counts=%s foreign_counts=%0d error_code=%0d",
                  lock_us, lane.ring.drift_ppm, now_us() - 5.0 - back_us, sets_at_lock, dut.relocks, events[7:0],
                  events[15:8], band, fine, value - errors_at_lock, dut.synced, dut.clean_words,
-                 checks == "" ? "none" : checks, foreign_counts, dut.error_code);
+                 check_counts(checks_at_back), foreign_counts, dut.error_code);
         report(pass, details);
       end
 
@@ -1019,7 +1029,6 @@ module logic_tb;
         logic [31:0] events, status, errors_at_lock;
         real         loss_us;
         int          sets_at_lock, checks_at_step;
-        string       checks;
         logic        dropped, relocked;
         wait_lock(LOCK_LIMIT_US);
         pass = locked_in_time();
@@ -1047,13 +1056,10 @@ module logic_tb;
         pass = pass && dropped && relocked && locked && dut.state == LOCKED_STATE && !status[5] && dut.synced
                && dut.clean_words >= 64 && value == errors_at_lock && sets_at_lock == 2 && events[7:0] == 1
                && events[15:8] == 0 && foreign_counts == 0;
-        checks = "";
-        for (int i = checks_at_step; i < check_values.size(); i++)
-          checks = checks == "" ? $sformatf("%0d", check_values[i]) : $sformatf("%s,%0d", checks, check_values[i]);
         $sformat(details, "lock_time_us=%.3f ring_step_ppm=%.0f loss_after_us=%.3f relocked_after_us=%.3f fine_sets=%0d relocks=%0d losses=%0d rail_retrains=%0d band=%0d fine=%0d errors_after_lock=%0d checker_synced=%0d clean_words=%0d check_counts=%s foreign_counts=%0d error_code=%0d",
                  lock_us, lane.ring.drift_ppm, loss_us - event_us, now_us() - 5.0 - loss_us, sets_at_lock,
                  dut.relocks, events[7:0], events[15:8], band, fine, value - errors_at_lock, dut.synced,
-                 dut.clean_words, checks == "" ? "none" : checks, foreign_counts, dut.error_code);
+                 dut.clean_words, check_counts(checks_at_step), foreign_counts, dut.error_code);
         report(pass, details);
       end
 
