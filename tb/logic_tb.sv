@@ -282,6 +282,28 @@ module logic_tb;
            && fine_difference <= 2 && fine_difference >= -2;
   endfunction
 
+  // After a loss: waits from from_us up to LOSS_LOCK_LIMIT_US for a lock, then 5 us more. The lane
+  // must then be locked with the checker clean and no error since the lock, after two fine sets, one
+  // loss and no rail retrain, with every count of the search taken at its own codes.
+  task automatic settle_after_loss(input real from_us, output logic ok, output int sets_at_lock,
+                                   output logic [31:0] events, output int new_errors);
+    logic [31:0] status, errors_at_lock, errors_now;
+    logic        relocked;
+    while (!locked && now_us() < from_us + LOSS_LOCK_LIMIT_US)
+      wait_us(0.1);
+    relocked = locked;
+    sets_at_lock = fine_sets;
+    read_register(6'd4, errors_at_lock);
+    wait_us(5.0);
+    read_register(6'd4, errors_now);
+    read_register(EVENTS, events);
+    read_register(STATUS, status);
+    new_errors = int'(errors_now - errors_at_lock);
+    ok = relocked && locked && dut.state == LOCKED_STATE && !status[5] && dut.synced && dut.clean_words >= 64
+         && errors_now == errors_at_lock && sets_at_lock == 2 && events[7:0] == 1 && events[15:8] == 0
+         && foreign_counts == 0;
+  endtask
+
   // The frequency checks' counts from the first'th on, with commas between them.
   function automatic string check_counts(input int first);
     string counts = "";
@@ -979,10 +1001,10 @@ module logic_tb;
       // must lock again through a new training from LOS, with the checker clean from then on. In
       // loss_ring_step the frequency check must be what stops the relock.
       "loss_ring_step", "loss_ring_slow": begin
-        logic [31:0] events, status, errors_at_lock;
+        logic [31:0] events;
         real         back_us, step_ppm;
-        int          relocks_at_back, sets_at_lock, checks_at_back;
-        logic        relocked;
+        int          relocks_at_back, sets_at_lock, checks_at_back, new_errors;
+        logic        settled;
         wait_lock(LOCK_LIMIT_US);
         pass = locked_in_time();
         while (now_us() < silent_at_us + 1.0)
@@ -1002,22 +1024,12 @@ module logic_tb;
         checks_at_back = check_values.size();
         pass = pass && !locked && dut.state != FAILED_STATE;
 
-        while (!locked && now_us() < back_us + LOSS_LOCK_LIMIT_US)
-          wait_us(0.1);
-        relocked = locked;
-        sets_at_lock = fine_sets;
-        read_register(6'd4, errors_at_lock);
-        wait_us(5.0);
-        read_register(6'd4, value);
-        read_register(EVENTS, events);
-        read_register(STATUS, status);
-        pass = pass && relocked && locked && dut.state == LOCKED_STATE && !status[5] && dut.synced
-               && dut.clean_words >= 64 && value == errors_at_lock && relocks_at_back == 0 && dut.relocks >= 1
-               && sets_at_lock == 2 && events[7:0] == 1 && events[15:8] == 0
-               && foreign_counts == 0 && (case_name != "loss_ring_step" || dut.error_code == 4'd11);
+        settle_after_loss(back_us, settled, sets_at_lock, events, new_errors);
+        pass = pass && settled && relocks_at_back == 0 && dut.relocks >= 1
+               && (case_name != "loss_ring_step" || dut.error_code == 4'd11);
         $sformat(details, "lock_time_us=%.3f ring_step_ppm=%.0f relocked_after_us=%.3f fine_sets=%0d relocks=%0d losses=%0d rail_retrains=%0d band=%0d fine=%0d errors_after_lock=%0d checker_synced=%0d clean_words=%0d check_counts=%s foreign_counts=%0d error_code=%0d",
                  lock_us, lane.ring.drift_ppm, now_us() - 5.0 - back_us, sets_at_lock, dut.relocks, events[7:0],
-                 events[15:8], band, fine, value - errors_at_lock, dut.synced, dut.clean_words,
+                 events[15:8], band, fine, new_errors, dut.synced, dut.clean_words,
                  check_counts(checks_at_back), foreign_counts, dut.error_code);
         report(pass, details);
       end
@@ -1026,10 +1038,10 @@ module logic_tb;
       // nearer the lock code. The CDR then slips with its lock windows good, so only the counts
       // of LOCKED can see the loss. The lane must then lock again through a new training.
       "locked_ring_step": begin
-        logic [31:0] events, status, errors_at_lock;
+        logic [31:0] events;
         real         loss_us;
-        int          sets_at_lock, checks_at_step;
-        logic        dropped, relocked;
+        int          sets_at_lock, checks_at_step, new_errors;
+        logic        dropped, settled;
         wait_lock(LOCK_LIMIT_US);
         pass = locked_in_time();
         while (now_us() < event_us)
@@ -1044,21 +1056,11 @@ module logic_tb;
           wait_us(0.1);
         dropped = !locked;
         loss_us = now_us();
-        while (!locked && now_us() < loss_us + LOSS_LOCK_LIMIT_US)
-          wait_us(0.1);
-        relocked = locked;
-        sets_at_lock = fine_sets;
-        read_register(6'd4, errors_at_lock);
-        wait_us(5.0);
-        read_register(6'd4, value);
-        read_register(EVENTS, events);
-        read_register(STATUS, status);
-        pass = pass && dropped && relocked && locked && dut.state == LOCKED_STATE && !status[5] && dut.synced
-               && dut.clean_words >= 64 && value == errors_at_lock && sets_at_lock == 2 && events[7:0] == 1
-               && events[15:8] == 0 && foreign_counts == 0;
+        settle_after_loss(loss_us, settled, sets_at_lock, events, new_errors);
+        pass = pass && dropped && settled;
         $sformat(details, "lock_time_us=%.3f ring_step_ppm=%.0f loss_after_us=%.3f relocked_after_us=%.3f fine_sets=%0d relocks=%0d losses=%0d rail_retrains=%0d band=%0d fine=%0d errors_after_lock=%0d checker_synced=%0d clean_words=%0d check_counts=%s foreign_counts=%0d error_code=%0d",
                  lock_us, lane.ring.drift_ppm, loss_us - event_us, now_us() - 5.0 - loss_us, sets_at_lock,
-                 dut.relocks, events[7:0], events[15:8], band, fine, value - errors_at_lock, dut.synced,
+                 dut.relocks, events[7:0], events[15:8], band, fine, new_errors, dut.synced,
                  dut.clean_words, check_counts(checks_at_step), foreign_counts, dut.error_code);
         report(pass, details);
       end
