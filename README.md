@@ -40,7 +40,9 @@ corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R an
 −40 °C, low R and C). `signoff/tia.toml` and `signoff/slicer.toml` ended SIGNOFF PASS. Every row of
 the specification was met at every corner, and every planted fault was caught. `signoff/lane.toml`
 ended SIGNOFF OPEN, because its project row `slicer_resolution_margin` (section "Slicer layout")
-is missed and stands in `signoff/pending`.
+is missed and stands in `signoff/pending`. The `.ci/run` of 072afc4, which adds to 996cd28 only the
+documents and a tidier logic bench that prints the same lines, also exited 0, in 35.3 minutes, and
+every row's figure was the same, so its datasheet table is unchanged; only the times differ.
 
 `signoff/pending` holds the rows that gate nothing: the project's own rows and goals, the stretch
 scan rows, and the findings of the design review that are not built yet (`doc/design_review.rst`
@@ -699,8 +701,10 @@ the pending list.
 61.4 minutes for 77d94d9, and nothing else ran on the machine. The `.ci/run` of 5072c9d, whose decks
 are the same (996cd28 changes only the flow's setup margin), took 46.6 minutes,
 with the lanes' compared pass at 8.54, 6.16 and 9.80 CPU seconds a UI against 6.10, 4.48 and 6.92
-here, so the same work can take about a third longer from one run to the next. The time went as follows (CPU
-minutes are ngspice's own, summed over the decks, and the flow's from its step table):
+here, so the same work can take about a third longer from one run to the next. The `.ci/run` of
+072afc4 took 35.3 minutes (2118 s) and exited 0, with the spec group at 30.7 minutes and the lane at
+ff 30.6. The time of the run of 996cd28 went as follows (CPU minutes are ngspice's own, summed over
+the decks, and the flow's from its step table):
 
 | Part | Wall (min) | CPU (min) |
 |---|---|---|
