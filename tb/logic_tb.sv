@@ -118,6 +118,15 @@ module logic_tb;
   localparam logic [3:0] RESET_STATE = 4'd0, BAND_STATE = 4'd1, LOCKED_STATE = 4'd6, FAILED_STATE = 4'd7;
   localparam logic [3:0] SEARCH_BAND_COUNT = 4'd1, SEARCH_FINE_COUNT = 4'd6, SEARCH_CHECK = 4'd10;  // freq_acq
 
+  // The cases wait on these numbers, so a renumbered state in the RTL stops the bench at once.
+  // The enum items of freq_acq can't be read through the hierarchy here, so its three are checked by name
+  // whenever the count monitor below sees them.
+  initial begin
+    if (RESET_STATE != dut.control.RESET || BAND_STATE != dut.control.BAND || LOCKED_STATE != dut.control.LOCKED
+        || FAILED_STATE != dut.control.FAILED)
+      $fatal(1, "sequencer state numbers differ from the bench's");
+  end
+
   // MONITORS
   // A cycle slip shows as a jump of the wrapped phase error by more than half a UI.
   real    last_phase = 0.0;
@@ -195,6 +204,12 @@ module logic_tb;
     answer_band = window_band;
     answer_fine = window_fine;
   end
+
+  always @(posedge word_clk)
+    if ((dut.frequency.state == SEARCH_BAND_COUNT) != (dut.frequency.state.name() == "BAND_COUNT")
+        || (dut.frequency.state == SEARCH_FINE_COUNT) != (dut.frequency.state.name() == "FINE_COUNT")
+        || (dut.frequency.state == SEARCH_CHECK) != (dut.frequency.state.name() == "CHECK"))
+      $fatal(1, "freq_acq state numbers differ from the bench's");
 
   always @(posedge word_clk)
     if (dut.frequency.answer_sync[2] != dut.frequency.answer_sync[1]) begin
