@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxbench import cells, frontend
+from rxbench import cells, frontend, spice
 
 
 # COMMON-MODE REJECTION
@@ -23,6 +23,38 @@ def test_cmrr_uses_magnitudes_of_phasors():
 def test_cmrr_rejects_zero_or_garbled_phasor(values):
     with pytest.raises(ValueError):
         frontend.cmrr_db(*values)
+
+
+def sweeps(cm_gains):
+    """Two sweeps with a differential gain of 4 and the given common-mode gains."""
+    freq = np.array([1e8, 1e9, 3e9][:len(cm_gains)])
+    ones = np.ones(freq.size, dtype=complex)
+    dm = {"frequency": freq, "padd": ones, "padc": 0.01 * ones, "outd": 4 * ones, "outc": 0.02 * ones}
+    cm = {"frequency": freq, "padd": 0.01 * ones, "padc": ones, "outd": 0.03 * ones, "outc": np.array(cm_gains) * ones}
+    return dm, cm
+
+
+@pytest.mark.parametrize("cm_gains, worst, where", [((2, 1, 0.5), 6.0206, 1e8), ((0.5, 1, 2), 6.0206, 3e9)])
+def test_cmrr_lowest_in_both_orders(cm_gains, worst, where):
+    lowest, found = frontend.cmrr_lowest(*sweeps(cm_gains))
+    assert lowest == pytest.approx(worst, abs=1e-3)
+    assert found == where
+
+
+def test_cmrr_lowest_rejects_unequal_sweeps():
+    dm, cm = sweeps((1, 1, 1))
+    cm["frequency"] = cm["frequency"] * 1.01
+    with pytest.raises(ValueError, match="share"):
+        frontend.cmrr_lowest(dm, cm)
+
+
+def test_cmrr_phasors_need_every_column(tmp_path):
+    path = tmp_path / "dm_band.dat"
+    path.write_text(" frequency real(padd) imag(padd)\n 1e9 1 0\n")
+    with pytest.raises(spice.SimulationError, match="padc"):
+        frontend.phasors(path)
+    with pytest.raises(spice.SimulationError, match="no data file"):
+        frontend.phasors(tmp_path / "cm_band.dat")
 
 
 # COMMON-MODE RANGE

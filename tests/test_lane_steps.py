@@ -50,3 +50,13 @@ def test_ring_bench_prints_the_ring_figures_alone(monkeypatch, capsys, tmp_path)
 def test_unknown_bench_is_refused(capsys):
     assert lane.main(["lane.py", "rings"]) == 2
     assert "blocks|ring|lane" in capsys.readouterr().err
+
+
+def test_blocks_print_the_open_pad_figures(monkeypatch):
+    from rxbench import ctle, delay, demux, frontend, openpad, powerup, pulse, ring, slicer, tia
+
+    for module, name in ((ring, "run"), (pulse, "responses"), (demux, "run"), (slicer, "run"), (frontend, "run"),
+                         (delay, "run"), (frontend, "mute_residual_v"), (tia, "run"), (ctle, "run"), (powerup, "run")):
+        monkeypatch.setattr(module, name, lambda ctx: {})
+    monkeypatch.setattr(openpad, "run", lambda ctx: {"open_pad_ring_db": 86.5, "tia_zin_cm_peak_ohm": 262.0})
+    assert lane.block_figures(None) == {"open_pad_ring_db": 86.5, "tia_zin_cm_peak_ohm": 262.0}

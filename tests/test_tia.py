@@ -135,3 +135,15 @@ def test_shift_takes_the_worse_step_in_both_orders(up, down):
 def test_shift_rejects_garbled_values(nominal, stepped):
     with pytest.raises(ValueError):
         tia.shift_pct(nominal, stepped)
+
+
+# DRIVE THROUGH THE BACK TERMINATION
+
+def test_back_termination_is_taken_out_of_the_input_impedance():
+    # 60 ohm and a 200 fF pad against 100 ohm of back termination, with 1 A of transmitter current
+    freq = np.array([1e6, 1e9, 5e9])
+    zin = 1 / (1 / 60 + 2j * np.pi * freq * 100e-15)
+    pad = 1 / (1 / zin + 1 / (2 * tia.BACK_OHMS))
+    taken = 1 - pad / (2 * tia.BACK_OHMS)
+    data = {"real(pad)": pad.real, "imag(pad)": pad.imag, "real(taken)": taken.real, "imag(taken)": taken.imag}
+    assert tia.input_impedance(data) == pytest.approx(zin, rel=1e-12)

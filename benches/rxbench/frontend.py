@@ -134,28 +134,52 @@ def pattern(count=31):
     return bits[start:start + count]
 
 
+CMRR_BAND = (10e6, 4e9)
+CMRR_NAMES = ("padd", "padc", "outd", "outc")
+
+
 def cmrr(ctx, first=0, second=0):
-    """Differential over common-mode gain from pad to slicer input at 1 GHz, at the given codes."""
-    steps = []
+    """Differential over common-mode gain from pad to slicer input at 1 GHz, and its least value
+    over CMRR_BAND with the frequency there, at the given codes."""
+    steps = ["save v(padp) v(padn) v(si_p) v(si_n)"]
     for mode, phase in (("dm", 180), ("cm", 0)):
-        steps += [
-            f"alter @vvttn[acphase] = {phase}",
-            "ac lin 1 1e9 1e9",
-            "let padd = v(padp) - v(padn)",
-            "let padc = (v(padp) + v(padn)) / 2",
-            "let outd = v(si_p) - v(si_n)",
-            "let outc = (v(si_p) + v(si_n)) / 2",
-            f"wrdata {mode}.dat real(padd) imag(padd) real(padc) imag(padc) real(outd) imag(outd) real(outc) imag(outc)",
-        ]
+        steps.append(f"alter @vvttn[acphase] = {phase}")
+        for name, sweep in (("", "lin 1 1e9 1e9"), ("_band", f"dec 20 {CMRR_BAND[0]:g} {CMRR_BAND[1]:g}")):
+            steps += [
+                f"ac {sweep}",
+                "let padd = v(padp) - v(padn)",
+                "let padc = (v(padp) + v(padn)) / 2",
+                "let outd = v(si_p) - v(si_n)",
+                "let outc = (v(si_p) + v(si_n)) / 2",
+                f"wrdata {mode}{name}.dat {' '.join(f'real({n}) imag({n})' for n in CMRR_NAMES)}",
+            ]
     body = netlist(ctx, first, second) + DRIVE + nodeset(ctx) + "\n.control\n" + spice.WRITE + "\n" + "\n".join(steps) + "\n.endc\n"
     folder = spice.run(ctx, "frontend_cmrr", body)
-    waves = {}
-    for mode in ("dm", "cm"):
-        data = spice.read(folder / f"{mode}.dat")
-        waves[mode] = {name: data[f"real({name})"][0] + 1j * data[f"imag({name})"][0]
-                       for name in ("padd", "padc", "outd", "outc")}
-    dm, cm = waves["dm"], waves["cm"]
-    return {"frontend_cmrr_1g_db": cmrr_db(dm["outd"], dm["padd"], cm["outc"], cm["padc"])}
+    dm, cm = (phasors(folder / f"{mode}.dat") for mode in ("dm", "cm"))
+    figures = {"frontend_cmrr_1g_db": cmrr_db(dm["outd"][0], dm["padd"][0], cm["outc"][0], cm["padc"][0])}
+    lowest, where = cmrr_lowest(phasors(folder / "dm_band.dat"), phasors(folder / "cm_band.dat"))
+    figures.update(frontend_cmrr_min_db=lowest, frontend_cmrr_min_ghz=where / 1e9)
+    return figures
+
+
+def phasors(path):
+    data = spice.read(path)
+    missing = [name for name in CMRR_NAMES if f"real({name})" not in data or f"imag({name})" not in data]
+    if missing:
+        raise spice.SimulationError(f"{path}: no {', '.join(missing)}")
+    waves = {name: data[f"real({name})"] + 1j * data[f"imag({name})"] for name in CMRR_NAMES}
+    waves["frequency"] = data["frequency"]
+    return waves
+
+
+def cmrr_lowest(dm, cm):
+    """Least differential over common-mode gain in dB across the two sweeps, and its frequency."""
+    freq = np.asarray(dm["frequency"], dtype=float)
+    if freq.size == 0 or not np.array_equal(freq, np.asarray(cm["frequency"], dtype=float)):
+        raise ValueError("cmrr: the two sweeps do not share their frequencies")
+    values = [cmrr_db(dm["outd"][k], dm["padd"][k], cm["outc"][k], cm["padc"][k]) for k in range(freq.size)]
+    k = int(np.argmin(values))
+    return values[k], float(freq[k])
 
 
 def cmrr_db(out_dm, in_dm, out_cm, in_cm):

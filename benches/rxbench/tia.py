@@ -37,11 +37,16 @@ def small_signal_deck(ctx):
         "xtia padp padn outp outn ibtia supply 0 tia",
         load(ctx.vdd),
 
-        # PAD AND DIFFERENTIAL CURRENT DRIVE
+        # PAD AND TRANSMITTER
+        # The transmitter is a Norton source as in the lane: its back termination to VTT each side,
+        # its tail shared at rest, and 1 A of differential AC current.
         f"cpadp padp 0 {PAD_CAP}",
         f"cpadn padn 0 {PAD_CAP}",
-        "idrivep 0 padp dc 0 ac 1",
-        "idriven 0 padn dc 0 ac 1 180",
+        f"vtt vtt 0 {VTT}",
+        f"rbackp vtt padp {BACK_OHMS}",
+        f"rbackn vtt padn {BACK_OHMS}",
+        f"idrivep 0 padp dc {-TAIL / 2} ac 1",
+        f"idriven 0 padn dc {-TAIL / 2} ac 1 180",
 
         ".control",
         spice.WRITE,
@@ -52,9 +57,10 @@ def small_signal_deck(ctx):
         "wrdata operating.txt incm outcm current",
         "ac dec 40 1meg 20g",
         "let pad = v(padp) - v(padn)",
+        f"let taken = 1 - pad / {2 * BACK_OHMS}",
         "let gain = (v(outp) - v(outn)) / pad",
         "let open = (v(xtia.fon) - v(xtia.fop)) / pad",
-        "wrdata ac.txt real(pad) imag(pad) real(gain) imag(gain) real(open) imag(open)",
+        "wrdata ac.txt real(pad) imag(pad) real(taken) imag(taken) real(gain) imag(gain) real(open) imag(open)",
         ".endc",
     ]
     return "\n".join(lines)
@@ -91,12 +97,6 @@ def headroom_deck(ctx):
         ".endc",
     ]
     return "\n".join(lines)
-
-
-def input_cm(ctx):
-    """Self-set input common mode at this corner, the value VTT is referred to at tt."""
-    folder = spice.run(ctx, "tia_ac", small_signal_deck(ctx))
-    return float(spice.read(folder / "operating.txt")["incm"][0])
 
 
 def at(freq, values, f):
@@ -274,12 +274,22 @@ def stepped_netlist(ctx, factor, name):
 
 
 def closed_loop(data):
-    """Differential transimpedance, output over the loop current, and its -3 dB bandwidth."""
+    """Differential transimpedance and its -3 dB bandwidth.
+
+    The transimpedance is the output over the transmitter's differential current, so the share of
+    that current lost in the back termination counts, as it does in the lane."""
     freq = data["frequency"]
     pad = data["real(pad)"] + 1j * data["imag(pad)"]
     gain = data["real(gain)"] + 1j * data["imag(gain)"]
     transimpedance = gain * pad
     return float(abs(transimpedance[0])), measure.bandwidth_hz(freq, transimpedance)
+
+
+def input_impedance(data):
+    """Differential impedance of the pads and the TIA, the back termination taken out."""
+    pad = data["real(pad)"] + 1j * data["imag(pad)"]
+    taken = data["real(taken)"] + 1j * data["imag(taken)"]
+    return pad / taken
 
 
 def shift_pct(nominal, stepped):
@@ -318,7 +328,7 @@ def run(ctx):
     operating = spice.read(folder / "operating.txt")
     data = spice.read(folder / "ac.txt")
     freq = data["frequency"]
-    zdiff = data["real(pad)"] + 1j * data["imag(pad)"]
+    zdiff = input_impedance(data)
     gain = data["real(gain)"] + 1j * data["imag(gain)"]
     open_loop = data["real(open)"] + 1j * data["imag(open)"]
 
@@ -355,6 +365,8 @@ def run(ctx):
     # feedthrough of RF, and the poles are those with the pads held.
     figures.update(pole_zero(freq, open_loop))
 
+    # The operating point is the lane's, with the transmitter at rest. The open pad's own common
+    # mode is open_pad_input_cm_v.
     figures["tia_input_cm_v"] = float(operating["incm"][0])
     figures["tia_output_cm_v"] = float(operating["outcm"][0])
     figures["tia_current_ma"] = float(operating["current"][0] * 1e3)
@@ -370,5 +382,6 @@ def run(ctx):
         figures[f"tia_headroom_{device}_v"] = margin
 
     # FEEDBACK RESISTOR STEPPED BY +-20 %
+    # The shifts are of the transimpedance and bandwidth of closed_loop, through the back termination.
     figures.update(rf_step(ctx, transimpedance, bandwidth))
     return figures
