@@ -9,8 +9,8 @@ XI1P r0 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.243
 * The lower bits put one unit on each of distinct nodes (d0 on node 1, d1 on nodes 2 and 3, d2 on
 * nodes 4 to 7), and each upper bit puts the same number of units on every node. Every code step, the
 * carries included, then adds one unit to one node, so the middle code needs no thermometer decoder.
-* The middle of a unit (p to q) has no DC path but the switch junctions, which keep the bottom of its
-* swing near ground. The bench starts it at ground.
+* The middle of a unit (p to q) has no DC path but the switch junctions, so its level is set by their
+* leakage. The bench starts it at ground.
 
 * NODE 1
 XD1N n1 r0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ fall as slow as the rise at ss, keeps the output duty near 50 %
