@@ -43,7 +43,7 @@ Attempt 1 halves every size. Its reach after code 64 at ff is 0.436 UI, below th
 
 ## Results
 
-The figures before are from the .ci/run of 072afc4, which our driver reproduces to every printed digit. The figures after are from scratch runs of bac8cbd on the CI netlist of 072afc4, with `delay.run` on that run's header and cells and the delay replaced.
+The figures before are those the bench printed in the .ci/run of 072afc4. The rows it does not print (smallest step, step 63 to 64, supply and slicer) come from scratch runs of the old cell on the same netlist, which reproduce the printed figures to every digit. The figures after are from scratch runs of bac8cbd on the CI netlist of 072afc4, with `delay.run` on that run's header and cells and the delay replaced.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
