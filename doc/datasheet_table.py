@@ -16,6 +16,9 @@ END = "<!-- end of results table -->"
 # SOURCES
 # Which netlist or model a row's figure comes from, by the row's name.
 SOURCES = [
+    (("open_pad", "tia_zin_cm"), "transistors, extracted TIA with CTLE1 as load"),
+    (("slicer_resolution_margin",), "transistors, extracted slicer in the blocks bench"),
+    (("training_clk250",), "model"),
     (("tia_",), "transistors, extracted TIA alone"),
     (("slicer_",), "transistors, extracted slicer alone"),
     (("prbs", "eye_", "energy", "return_loss", "peaking"), "transistors, extracted TIA and slicers"),
@@ -47,6 +50,8 @@ def limit(row):
     text = f"{' and '.join(parts)} {unit}".strip() if parts else "reported"
     if row.get("stretch"):
         text += " (stretch)"
+    if row.get("project"):
+        text += " (project row)"
     return text
 
 
@@ -125,6 +130,8 @@ def main(argv):
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "lane.limits.toml"))
     parser.add_argument("--tia-limits", default=str(ROOT / "signoff" / "tia.limits.toml"))
     parser.add_argument("--slicer-limits", default=str(ROOT / "signoff" / "slicer.limits.toml"))
+    parser.add_argument("--project", default=str(ROOT / "signoff" / "lane.toml"),
+                        help="configuration whose own rows follow the specification's, from the first values.csv")
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
     args = parser.parse_args(argv)
 
@@ -140,7 +147,16 @@ def main(argv):
                 part_values.update(bench_figures(spec, row))
         rows += part_rows
         values.update(part_values)
-    text = table(rows, values)
+
+    # The project's own rows are judged in the lane configuration's run, so they read its values.
+    project_rows = [dict(row, project=True) for row in tomllib.loads(Path(args.project).read_text()).get("spec", [])]
+    lane_values = read_values(args.values)
+    spec = Path(args.values).parent
+    for row in project_rows:
+        if not any(key[0] == row["name"] for key in lane_values):
+            lane_values.update(bench_figures(spec, row))
+        values.update({key: found for key, found in lane_values.items() if key[0] == row["name"]})
+    text = table(rows + project_rows, values)
     path = Path(args.datasheet)
     document = path.read_text()
     if document.count(BEGIN) != 1 or document.count(END) != 1:

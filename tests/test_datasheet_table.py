@@ -76,3 +76,20 @@ def test_missing_tia_values_fail(tmp_path):
             str(CASES / "lane_values.csv"), str(tmp_path / "none.csv"), str(CASES / "slicer_values.csv"),
             "--limits", str(CASES / "lane.limits.toml"), "--datasheet", str(sheet),
         ])
+
+
+def test_project_rows_follow_with_their_mark(tmp_path):
+    project = tmp_path / "lane.toml"
+    project.write_text('[[spec]]\nname = "energy_target"\nfigure = "lane.energy_pj_per_bit"\nmax = 12\n'
+                       'corners = ["tt"]\nunit = "pJ/bit"\nabout = "energy goal"\n\n'
+                       '[[spec]]\nname = "open_pad_ring"\nfigure = "blocks.open_pad_ring_db"\nmin = 60\n'
+                       'unit = "dB"\nabout = "open pad"\n')
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text(f"{datasheet_table.BEGIN}\n{datasheet_table.END}\n")
+    datasheet_table.main([
+        str(CASES / "lane_values.csv"), str(CASES / "tia_values.csv"), str(CASES / "slicer_values.csv"),
+        "--limits", str(CASES / "lane.limits.toml"), "--project", str(project), "--datasheet", str(sheet),
+    ])
+    lines = [line for line in sheet.read_text().splitlines() if line.startswith("| ")]
+    assert lines[-2].endswith("(`energy_target`) | transistors, extracted TIA and slicers | ≤ 12 pJ/bit (project row) | 21.1 |  |  |")
+    assert lines[-1].endswith("(`open_pad_ring`) | transistors, extracted TIA with CTLE1 as load | ≥ 60 dB (project row) | 86.5 | 81.9 | not measured |")
