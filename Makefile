@@ -1,7 +1,7 @@
 PYTHON ?= python3
 STAMP := build/.setup
 
-.PHONY: all setup channel logic flow model layout extract model-params-tt scan-tt test lane-tt blocks-tt scan-plots scan-edges signoff pending clean
+.PHONY: all setup channel logic activity flow model layout extract model-params-tt scan-tt test lane-tt blocks-tt scan-plots scan-edges signoff pending clean
 
 all: channel logic model layout extract
 
@@ -60,10 +60,22 @@ $(LOGIC_OUT)/synth/rx_logic.v: $(LOGIC_RTL)
 	  write_verilog -noattr $(LOGIC_OUT)/synth/rx_logic.v.tmp"
 	mv $(LOGIC_OUT)/synth/rx_logic.v.tmp $@
 
+# ACTIVITY RECORD
+# The logic bench's case relock_step, recorded from reset to the end of a window of locked traffic
+# before its phase step. The flow replays it on the routed netlist for the power report at tt.
+ACTIVITY_CASE := relock_step
+ACTIVITY_RECORD := $(LOGIC_OUT)/activity/locked.txt
+
+activity: $(ACTIVITY_RECORD)
+
+$(ACTIVITY_RECORD): $(LOGIC_OUT)/tb/Vlogic_tb model/params_tt.txt flow/record_activity.py benches/logic.py
+	mkdir -p $(@D)
+	$(PYTHON) flow/record_activity.py --case $(ACTIVITY_CASE) $@
+
 # LOGIC FLOW
 # The kit's stock OpenROAD flow on rx_logic for sky130hd, then one sign-off timing session a
 # Liberty corner, all under build/flow. It is not part of all.
-flow:
+flow: $(ACTIVITY_RECORD)
 	flow/run.sh build/flow
 
 # MODEL

@@ -52,6 +52,56 @@ report_design_area
 section power
 report_power
 
+# SIMULATED ACTIVITY
+# The typical session reads the replayed window of locked traffic, reports the power again and
+# writes every instance with an output, its group as report_power counts it and the instances
+# that it drives, which benches/flow.py sums by block.
+proc write_instance_power {path} {
+  set scene [sta::cmd_scene]
+  set out [open $path w]
+  foreach inst [sta::network_leaf_instances] {
+    set outputs 0
+    set clock 1
+    set register 0
+    set loads {}
+    foreach pin [get_pins -of_objects $inst] {
+      if {[get_property $pin is_register_clock]} {
+        set register 1
+      }
+      if {[get_property $pin direction] ne "output"} {
+        continue
+      }
+      incr outputs
+      if {[get_property $pin clocks] eq ""} {
+        set clock 0
+      }
+      # an unconnected pin gives the name NULL
+      set net [get_nets -quiet -of_objects $pin]
+      if {$net eq "" || $net eq "NULL"} {
+        continue
+      }
+      foreach load [get_pins -quiet -of_objects $net -filter "direction==input"] {
+        lappend loads [get_full_name [get_cells -of_objects $load]]
+      }
+    }
+    if {$outputs == 0} {
+      continue
+    }
+    set group [expr {$clock ? "clock" : $register ? "sequential" : "combinational"}]
+    puts $out "[get_full_name $inst] [get_property $inst ref_name] $group $register\
+      [sta::instance_power $inst $scene] [llength $loads] [join $loads]"
+  }
+  close $out
+}
+
+if {[info exists ::env(FLOW_ACTIVITY)] && $::env(FLOW_ACTIVITY) ne ""} {
+  section power_activity
+  read_vcd -scope replay_tb/dut $::env(FLOW_ACTIVITY)
+  report_activity_annotation
+  report_power -digits 4
+  write_instance_power $::env(FLOW_INSTANCE_POWER)
+}
+
 # DERATE
 # The derate is measured on the worst register-to-register path, late and early, against the
 # same path with the derate taken away.

@@ -441,6 +441,53 @@ module logic_tb;
     end
   endtask
 
+  // ACTIVITY RECORD
+  // +activity=FILE writes the logic's inputs at every change and its registered outputs at every
+  // falling word clock, from reset to the end of a window of locked traffic, which the flow
+  // replays on the routed netlist for its power report (tb/replay_tb.sv). The window opens
+  // ACTIVITY_DELAY_US after the first lock.
+  localparam real ACTIVITY_DELAY_US = 2.0;
+  localparam real ACTIVITY_WINDOW_US = 4.0;
+
+  int   activity_file = 0;
+  logic activity_window = 1'b0;
+
+  task automatic record_inputs();
+    $fdisplay(activity_file, "i %.3f %b %b %b %h %h %b %h %h", $realtime, clk250, ref_clk, rst_n, logic_dq, logic_eq,
+              bus_write, bus_addr, bus_wdata);
+  endtask
+
+  initial begin
+    string path;
+    if ($value$plusargs("activity=%s", path)) begin
+      activity_file = $fopen(path, "w");
+      if (activity_file == 0)
+        $fatal(1, "cannot write %s", path);
+      // the starting values, before the reset falls at 1 ps
+      #0.5 record_inputs();
+    end
+  end
+
+  always @(clk250, ref_clk, rst_n, logic_dq, logic_eq, bus_write, bus_addr, bus_wdata)
+    if (activity_file != 0)
+      record_inputs();
+
+  always @(negedge word_clk)
+    if (activity_file != 0)
+      $fdisplay(activity_file, "o %.3f %h %b %b %h %h %h %h %h %h %b", $realtime, word, locked, demux_rst, band, fine,
+                ctle1, ctle2, delay, trim, mute);
+
+  always @(posedge locked)
+    if (activity_file != 0 && !activity_window) begin
+      activity_window = 1'b1;
+      wait_us(ACTIVITY_DELAY_US);
+      $fdisplay(activity_file, "w %.3f", $realtime);
+      wait_us(ACTIVITY_WINDOW_US);
+      $fdisplay(activity_file, "e %.3f", $realtime);
+      $fclose(activity_file);
+      activity_file = 0;
+    end
+
   // CASES
   logic [31:0] value;
   logic        pass;
