@@ -404,6 +404,7 @@ loop's reaction to the errors it causes:
 |---|---|---|
 | `tb/train.sv` | Verilator | training harness for `benches/rxbench/training.py`, prints the lock figures and the highest clk250 frequency of the run (`clk250_max_mhz`), writes the trace, and with `+scan=1` runs the margin scan after them |
 | `tb/logic_tb.sv` | Verilator | one case a run, each with its own pass or fail line |
+| `tb/replay_tb.sv` | Icarus | the routed netlist on the kit's functional cell models, driven by the logic bench's activity record, with the registered outputs compared at every falling word clock and the record's window dumped for the power report |
 | `tb/reset_tb.sv` | Icarus | every output bit and every flop in and after reset, and every register bit read over the bus, X or Z counted, with all inputs unknown in reset and random after it. A `demux_rst` still high 1 µs after reset with no clk250 counts as one more unknown bit |
 
 **Reset test.** `tb/reset_flops.py` lists every flop of `rx_logic` from the RTL (Yosys `proc`, 1633
@@ -779,3 +780,56 @@ word's long net. The setup repair after CTS now aims at 0.2 ns instead of 0.05 n
 `.ci/run` of 996cd28 the flow met every row: setup 0.173 and 1.483 ns and hold 0.261 and 0.083 ns at
 the slow and fast corners, 14 363 cells, no route DRC or antenna violation, in 13.2 minutes and 33.8
 CPU minutes.
+
+### Power at tt
+
+The typical session reports the power of the routed logic twice, first with OpenSTA's default
+activity and then with the activity of a simulated window of locked traffic. `make activity` runs
+the logic bench's case `relock_step` (reference at 0 ppm, transmitter 300 ppm fast, PRBS7) with
+`+activity=`, and `tb/logic_tb.sv` writes every change of the logic's inputs and the registered
+outputs at every falling word clock into `build/logic/activity/locked.txt`. The record runs from
+reset to the end of a window that opens 2 µs after the first lock and lasts 4 µs, 38.5 to 42.5 µs,
+well before the case's phase step at 70 µs. The bench's own output is unchanged, and
+`benches/flow.py` makes the record before it starts the flow.
+
+After the route, `flow/run.sh` replays the record on `6_final.v` in Icarus with the kit's functional
+cell models and no delays, and dumps every cell pin over the window. The clocks change at their
+recorded times and every other input 1 ps later, so that no flop sees its data change on its own
+edge. The bench fails when a registered output differs from the record at any of the 2554 falling
+word clocks, when the dump or the report section is missing, or when fewer than 95 % of the pins
+were annotated. `read_vcd -scope replay_tb/dut` finds the cell pins by name, because the dump keeps
+the netlist's instance names. It annotated 48 979 of 49 002 pins, and the 23 left are antenna diodes.
+
+The flow flattens the design, so only the registers and two delay gates keep their module in their
+names. `benches/flow.py` gives every other cell to the modules of the registers that its outputs
+reach, shared by their count, and a cell that reaches no register (output buffers, the bus read
+mux, clock-tree load cells) to the registers behind its drivers. It writes the table to
+`build/flow/reports/sky130hd/rx_logic/base/power_blocks.md`. The groups are those of
+`report_power`, in which a flop that drives a clock counts as clock.
+
+In the `signoff sim` run of ccf731c at tt (`ROUTE_CORES=3`), the simulated activity gave 15.84 mW
+against 20.0 mW with the default activity.
+
+| Block | Registers | Sequential (mW) | Combinational (mW) | Clock (mW) | Total (mW) | Share (%) |
+|---|---|---|---|---|---|---|
+| `demux_words` | 114 | 1.534 | 0.338 | 1.501 | 3.373 | 21.3 |
+| `frequency` | 322 | 0.993 | 0.173 | 1.236 | 2.402 | 15.2 |
+| `pattern_check` | 168 | 0.619 | 1.229 | 0.488 | 2.337 | 14.8 |
+| `scan` | 216 | 0.551 | 0.675 | 0.641 | 1.866 | 11.8 |
+| `loop` | 166 | 0.513 | 0.827 | 0.426 | 1.766 | 11.1 |
+| `offsets` | 240 | 0.607 | 0.440 | 0.703 | 1.751 | 11.1 |
+| `host` | 173 | 0.438 | 0.000 | 0.527 | 0.965 | 6.1 |
+| `rx_logic` (top registers) | 135 | 0.404 | 0.049 | 0.492 | 0.945 | 6.0 |
+| `control` | 81 | 0.210 | 0.004 | 0.222 | 0.437 | 2.8 |
+| Total | 1615 | 5.870 | 3.735 | 6.236 | 15.841 | 100.0 |
+
+Most of the power is clocking. The clock group (6.24 mW) and the flops (5.87 mW, nearly all of it
+internal power) take 12.1 of the 15.8 mW, and the combinational logic 3.7 mW, a third of that in
+the PRBS checker. The default figure is not an upper bound of this one. It gave no
+activity to the word clock's tree or to 1125 of the 1615 flops, and it put 16.3 mW into
+combinational logic, 7.0 mW of it in the CDR (note "Default switching activity of the flow").
+The replay added 11 s to the bench and the second report about 5 to 9 s to the sign-off timing.
+
+On the same routed netlist, a record of `lock_0` (reference 2.2 % low, so clk250 at 244 MHz) gave
+15.6 mW, one of `signal_loss` before its silence 15.9 mW, and a scratch record of `relock_step` with
+a 16 µs window gave the same groups as the 4 µs window to 0.01 mW.
