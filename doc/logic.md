@@ -825,8 +825,8 @@ against 20.0 mW with the default activity.
 
 Most of the power is clocking. The clock group (6.24 mW) and the flops (5.87 mW, nearly all of it
 internal power) take 12.1 of the 15.8 mW, and the combinational logic 3.7 mW, a third of that in
-the PRBS checker. The default figure is not an upper bound of this one. It gave no
-activity to the word clock's tree or to 1125 of the 1615 flops, and it put 16.3 mW into
+the PRBS checker. The default figure is not an upper bound of this one. It gave the
+word clock's tree no activity and 1125 of the 1615 flops no dynamic power, and it put 16.3 mW into
 combinational logic, 7.0 mW of it in the CDR (note "Default switching activity of the flow").
 The replay added 11 s to the bench and the second report about 5 to 9 s to the sign-off timing.
 

@@ -10,13 +10,15 @@ from 16.3 to 3.7 mW (`signoff sim` run of ccf731c at tt).
 
 ## Cause
 
-With the default activity every cell of the word clock's tree (186 cells below
-`demux_words.word_clock_gate`, on which the SDC defines the generated clock `word_clk`) and 1125 of
-the 1615 flops had no dynamic power, so the word domain was clocked for free. Its register outputs
-still switched at the default rate, which the CDR's and the PRBS checker's XOR trees spread through
-16.3 mW of combinational logic, 7.0 mW of it in `loop`. The clk250 and ref_clk trees, clocked from
-ports, did get their clocks' activity. Why OpenSTA leaves the generated clock's network without
-activity was not traced.
+With the default activity every cell of the word clock's tree (the 186 clock-tree cells below
+`demux_words.word_clock_gate`, on which the SDC defines the generated clock `word_clk`) had no
+activity, and 1125 of the 1615 flops had no dynamic power, so the word domain was clocked for free.
+The clk250 and ref_clk trees, clocked from ports, did get their clocks' activity. The combinational
+power came from the inputs instead: dq, eq and the bus got the default input activity of 27 million
+transitions a second each (0.1 a cycle of the 3.70 ns clock), and the propagation carried the
+deserializer's words at that rate into the CDR's and the PRBS checker's XOR trees, where an output
+is taken to switch whenever any input does. 7.0 mW of the 16.3 mW landed in `loop`. Why OpenSTA
+leaves the generated clock's network without activity was not traced.
 
 ## Fix
 
