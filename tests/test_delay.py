@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from rxbench import measure
-from rxbench.delay import paired_delays, slowest_swing
+from rxbench.delay import paired_delays, slowest_swing, start_skew
 
 PERIOD = 2e-9
 
@@ -62,6 +62,40 @@ def test_target_ahead_of_its_source_fails():
     early = clock(T, 0.3e-9)
     with pytest.raises(ValueError, match="before its source"):
         paired_delays(T, source, early, 0.9, +1, 2)
+
+
+# START SKEW
+
+def complement(t, first, delay):
+    """A clock that starts high, its rising edges half a period after those of clock()."""
+    return 1.8 - clock(t, first, rise_delay=delay, fall_delay=delay)
+
+
+@pytest.mark.parametrize("low, high", [(1.20e-9, 1.22e-9), (1.22e-9, 1.20e-9)])
+def test_start_skew_of_a_pair_in_both_orders(low, high):
+    source, inverse = clock(T, 0.1e-9), complement(T, 0.1e-9, 0.0)
+    target, late = clock(T, 0.1e-9, rise_delay=low, fall_delay=low), complement(T, 0.1e-9, high)
+    assert start_skew(T, source, target, inverse, late, 0.9, 3) == pytest.approx(20e-12, abs=0.1e-12)
+    assert start_skew(T, inverse, late, source, target, 0.9, 3) == pytest.approx(20e-12, abs=0.1e-12)
+
+
+def test_start_skew_of_matched_cells_is_zero():
+    source, inverse = clock(T, 0.1e-9), complement(T, 0.1e-9, 0.0)
+    target, late = clock(T, 0.1e-9, rise_delay=1.3e-9, fall_delay=1.3e-9), complement(T, 0.1e-9, 1.3e-9)
+    assert start_skew(T, source, target, inverse, late, 0.9, 3) == pytest.approx(0.0, abs=0.1e-12)
+
+
+def test_start_skew_fails_on_a_missing_or_garbled_input():
+    source, inverse = clock(T, 0.1e-9), complement(T, 0.1e-9, 0.0)
+    target, late = clock(T, 0.1e-9, rise_delay=1.2e-9, fall_delay=1.2e-9), complement(T, 0.1e-9, 1.2e-9)
+    with pytest.raises(ValueError, match="expected 3"):
+        start_skew(T, source, target, inverse, np.full(T.size, 1.8), 0.9, 3)
+    with pytest.raises(ValueError, match="1-D"):
+        start_skew(T, source, target, inverse, None, 0.9, 3)
+    with pytest.raises(ValueError, match="NaN"):
+        start_skew(T, source, np.where(T > 4e-9, np.nan, target), inverse, late, 0.9, 3)
+    with pytest.raises(ValueError, match="samples against"):
+        start_skew(T, source, target, inverse[:-5], late, 0.9, 3)
 
 
 # NODE SWING

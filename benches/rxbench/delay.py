@@ -70,6 +70,38 @@ save v(in) v(out) i(vvdd) {nodes}
     return spice.run(ctx, name, body)
 
 
+def _skew_deck(ctx):
+    """Two cells at the middle code, one fed the clock and the other its complement."""
+    netlist = ctx.netlist.read_text().lower()
+    high = RING / 2 - EDGE
+    stop = FIRST_EDGE + (SETTLE_CYCLES + KEPT_CYCLES - 1) * RING + RING / 2 + LATEST
+
+    # The second cell starts with its input high, as an edge clock on a complementary ring phase does.
+    lines = []
+    for name, start, end in (("a", 0, "{vdd}"), ("b", "{vdd}", 0)):
+        lines += [
+            f"vclk{name} clk{name} 0 pulse({start} {end} {FIRST_EDGE:.4e} {EDGE:.1e} {EDGE:.1e} {high:.4e} {RING:.1e})",
+            f"rclk{name} clk{name} src{name} {SOURCE_OHMS}",
+            f"xbuf{name} src{name} in{name} vbuf 0 clkbuf" if ".subckt clkbuf" in netlist else f"rsrc{name} src{name} in{name} 50",
+            f"xdelay{name} in{name} out{name} {' '.join(f'd{bit}' for bit in range(BITS))} vdd 0 delay",
+            f"cload{name} out{name} 0 {LOAD}",
+        ]
+    body = f"""
+vvdd vdd 0 {{vdd}}
+vbuf vbuf 0 {{vdd}}
+{chr(10).join(lines)}
+{spice.code_sources("d", MIDDLE_DELAY, BITS, ctx.vdd)}
+.options trtol=1
+.control
+{spice.WRITE}
+save v(ina) v(outa) v(inb) v(outb)
+tran {STEP} {stop:.4e} 0 {MAX_STEP}
+wrdata skew.txt v(ina) v(outa) v(inb) v(outb)
+.endc
+"""
+    return spice.run(ctx, "delayskew", body) / "skew.txt"
+
+
 def _sweep(ctx, codes):
     """Run the codes in two decks side by side and return each code's data file."""
     halves = (codes[: len(codes) // 2], codes[len(codes) // 2:])
@@ -99,6 +131,13 @@ def paired_delays(t, source, target, level, direction, count):
     if np.any(delays <= 0):
         raise ValueError("a target edge comes before its source edge")
     return delays
+
+
+def start_skew(t, first_in, first_out, second_in, second_out, level, count):
+    """Magnitude of the difference between two cells' rising delays at the count-th edge."""
+    first = paired_delays(t, first_in, first_out, level, +1, count)[-1]
+    second = paired_delays(t, second_in, second_out, level, +1, count)[-1]
+    return abs(first - second)
 
 
 def slowest_swing(t, v, vdd):
@@ -165,6 +204,16 @@ def run(ctx):
     if settle > 1e-12:
         raise spice.SimulationError(f"delay: rising delay moves {settle * 1e12:.2f} ps between cycles")
 
+    # A cell whose input starts high must match one whose input starts low, because the edge
+    # clocks come from complementary ring phases.
+    path = _skew_deck(ctx)
+    data = spice.read(path)
+    try:
+        skew = start_skew(data["time"], data["v(ina)"], data["v(outa)"], data["v(inb)"], data["v(outb)"], ctx.vdd / 2,
+                          SETTLE_CYCLES + KEPT_CYCLES)
+    except ValueError as error:
+        raise spice.SimulationError(f"delay: {path.name}: {error}") from None
+
     early, late, step = measure.delay_metrics(rise, middle=MIDDLE_DELAY, ui=UI, codes=CODES)
     duty = np.array([code["duty"] for code in codes])
     middle = codes[MIDDLE_DELAY]
@@ -177,4 +226,5 @@ def run(ctx):
         "delay_node_swing_ps": float(codes[-1]["swing"] * 1e12),
         "delay_duty_pct": float(duty[np.argmax(np.abs(duty - 0.5))] * 100),
         "delay_current_ua": float(middle["current"] * 1e6),
+        "delay_start_skew_ps": float(skew * 1e12),
     }
