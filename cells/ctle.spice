@@ -65,9 +65,11 @@ XRB2 b2 vss vss sky130_fd_pr__res_high_po w=0.35 l=53
 
 * OUTPUT COMMON MODE LOOP
 * The loads alone would let the output common mode move by about 0.2 V over corners (poly sheet
-* and supply), so bleeders from vdd hold it at 2/3 vdd.
-XRR1 vdd ref vss sky130_fd_pr__res_high_po w=0.5 l=45 $ 30 kohm unit, ratio set by units
-XRR2 ref mid vss sky130_fd_pr__res_high_po w=0.5 l=45
+* and supply), so bleeders from vdd hold it near 2/3 vdd. The top resistor is 1 um short of a unit,
+* which lifts ref by about 0.5 % of vdd and keeps the slicer-input common mode above 1.12 V through
+* a long run at ss.
+XRR1 vdd ref vss sky130_fd_pr__res_high_po w=0.5 l=44 $ 30 kohm, 2 % under a unit
+XRR2 ref mid vss sky130_fd_pr__res_high_po w=0.5 l=45 $ 30 kohm unit
 XRR3 mid vss vss sky130_fd_pr__res_high_po w=0.5 l=45
 XCR ref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ quiet dummy gates
 XRC1 outp cm vss sky130_fd_pr__res_high_po w=0.5 l=61 $ 41 kohm sense, 3 % of the load
