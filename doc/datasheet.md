@@ -86,7 +86,8 @@ compliance with a standard is claimed.
 
 ## Results
 
-The table holds every row of the specification at the three corners, written by
+The table holds every row of the specification at the three corners, followed by the lane
+configuration's own project rows, written by
 `doc/datasheet_table.py` from the three `values.csv` files that `signoff run` leaves in
 `build/signoff/lane/spec/`, `build/signoff/tia/spec/` and `build/signoff/slicer/spec/`. A row's
 figure is its worst at that corner, and offset rows are the worst of 20 fixed-seed mismatch samples.
@@ -96,17 +97,20 @@ other block is its schematic with estimated wire loads. Model figures come from 
 model fitted at the same corner in the same run. The transistor runs are noiseless and compare 128
 bits, so they show correct decisions and not an error rate, which only the model estimates.
 
-The table was written from the `.ci/run` of commit 996cd28 on a clean clone (2026-12-21), which ran
+The table was written from the `.ci/run` of commit ad34f2a on a clean clone (2026-12-21), which ran
 `signoff run` on the three configurations. Every row of the specification was met at every corner,
 and the two stretch rows of the margin scan were missed. `signoff/tia.toml` and
-`signoff/slicer.toml` ended SIGNOFF PASS, and `signoff/lane.toml` SIGNOFF OPEN on its project row
-`slicer_resolution_margin` (285.8 ps at ss against 255). Every planted fault was caught. The open
-items stay in `signoff/pending`.
+`signoff/slicer.toml` ended SIGNOFF PASS, and `signoff/lane.toml` SIGNOFF OPEN on its project rows
+`slicer_resolution_margin` (285.8 ps at ss against 255) and `energy_target` (16.3 pJ/bit at tt
+against 12). Every planted fault was caught. The open items stay in `signoff/pending`. The
+`delay_start_skew` figures are numerical zeros, because the two delay lines that it compares keep no
+state from their start.
 
 | Figure beside the rows | Value | Source and run |
 |---|---|---|
-| Routed logic | 14 363 cells, 130 942 µm² at 48 % utilization, 20 mW at tt with default activity | OpenROAD, `flow` bench of the same run |
-| Energy per bit of the analog lane | 21.1 pJ/bit at tt | transistors, extracted TIA and slicers, same run |
+| Routed logic | 14 363 cells, 130 942 µm² at 48 % utilization | OpenROAD, `flow` bench of the same run |
+| Routed logic power at tt | 15.8 mW from the activity of a locked lane (99.95 % of pins annotated), 20 mW with OpenSTA's default activity | OpenROAD, `flow` bench of the same run |
+| Energy per bit of the analog lane | 16.3 pJ/bit at tt (21.1 before the CTLE and delay cuts, `.ci/run` of 072afc4) | transistors, extracted TIA and slicers, same run |
 | TIA layout | 3435.5 µm² | `signoff/tia.toml` of the same run |
 | Slicer layout | 13143 µm², 2420 fF of wiring | `signoff/slicer.toml` of the same run |
 
@@ -117,23 +121,23 @@ items stay in `signoff/pending`.
 | PRBS7 bits compared with those sent at typical (transistors) (`prbs_bits_tt`) | transistors, extracted TIA and slicers | ≥ 127 bits | 128 |  |  |
 | PRBS7 bit errors through pads and channel, aggressors switching (transistors) (`prbs`) | transistors, extracted TIA and slicers | ≤ 0 bits | 0 | 0 | 0 |
 | PRBS7 bits compared with those sent (transistors) (`prbs_bits`) | transistors, extracted TIA and slicers | ≥ 127 bits | 128 | 128 | 128 |
-| inner eye height at the slicer input, aggressors on (transistors) (`eye_height`) | transistors, extracted TIA and slicers | ≥ 50 mVppd | 187 | 230 | 216 |
-| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA and slicers | ≥ 0.4 UI | 0.907 | 0.904 | 0.917 |
-| supply energy per bit of the whole lane, clock buffers included (transistors) (`energy`) | transistors, extracted TIA and slicers | ≤ 40 pJ/bit | 21.1 |  |  |
-| differential return loss at the pad, worst from 10 MHz to 1 GHz (transistors) (`return_loss`) | transistors, extracted TIA and slicers | ≥ 10 dB | 15.9 | 12.2 | 15.5 |
-| front-end peaking at 1 GHz over DC, pad to slicer input, at the least CTLE code (transistors) (`peaking_low`) | transistors, extracted TIA and slicers | ≤ 4 dB | 0.688 | 1.13 | 0.293 |
-| front-end peaking at 1 GHz over DC, pad to slicer input, at the greatest CTLE code (transistors) (`peaking_high`) | transistors, extracted TIA and slicers | ≥ 14 dB | 20.3 | 21.3 | 18.8 |
+| inner eye height at the slicer input, aggressors on (transistors) (`eye_height`) | transistors, extracted TIA and slicers | ≥ 50 mVppd | 189 | 224 | 190 |
+| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA and slicers | ≥ 0.4 UI | 0.905 | 0.907 | 0.913 |
+| supply energy per bit of the whole lane, clock buffers included (transistors) (`energy`) | transistors, extracted TIA and slicers | ≤ 40 pJ/bit | 16.3 |  |  |
+| differential return loss at the pad, worst from 10 MHz to 1 GHz (transistors) (`return_loss`) | transistors, extracted TIA and slicers | ≥ 10 dB | 16.3 | 12.6 | 15.3 |
+| front-end peaking at 1 GHz over DC, pad to slicer input, at the least CTLE code (transistors) (`peaking_low`) | transistors, extracted TIA and slicers | ≤ 4 dB | 0.168 | 0.338 | 0.0213 |
+| front-end peaking at 1 GHz over DC, pad to slicer input, at the greatest CTLE code (transistors) (`peaking_high`) | transistors, extracted TIA and slicers | ≥ 14 dB | 20.7 | 21.2 | 19.7 |
 | lowest ring frequency, least band and fine code (transistors) (`ring_low`) | transistors, schematic, extracted slicer loads | ≤ 450 MHz | 277 | 274 | 292 |
 | highest ring frequency, greatest band and fine code (transistors) (`ring_high`) | transistors, schematic, extracted slicer loads | ≥ 550 MHz | 746 | 710 | 821 |
 | least overlap of adjacent bands' fine ranges between 450 and 550 MHz, negative for a gap (transistors) (`ring_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz | 13.2 | 9.61 | 9.83 |
-| data-clock delay reach before the middle code (transistors) (`delay_early`) | transistors, schematic, extracted slicer loads | ≥ 0.3 UI | 0.849 | 1.23 | 0.547 |
-| data-clock delay reach after the middle code (transistors) (`delay_late`) | transistors, schematic, extracted slicer loads | ≥ 0.3 UI | 0.771 | 1.12 | 0.496 |
-| largest data-clock delay step over all codes (transistors) (`delay_step`) | transistors, schematic, extracted slicer loads | ≤ 0.03125 UI | 0.014 | 0.0199 | 0.0103 |
+| data-clock delay reach before the middle code (transistors) (`delay_early`) | transistors, schematic, extracted slicer loads | ≥ 0.3 UI | 0.734 | 0.955 | 0.546 |
+| data-clock delay reach after the middle code (transistors) (`delay_late`) | transistors, schematic, extracted slicer loads | ≥ 0.3 UI | 0.747 | 0.979 | 0.552 |
+| largest data-clock delay step over all codes (transistors) (`delay_step`) | transistors, schematic, extracted slicer loads | ≤ 0.03125 UI | 0.0122 | 0.0158 | 0.0094 |
 | slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, extracted slicer, 20 mismatch samples | ≤ 15 mV | 3.25 | 3.25 | 2.12 |
 | slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, extracted slicer, 20 mismatch samples | reported (stretch) | 37.2 | 37.6 | 38.2 |
 | lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 38.5 | 38.3 | 36 |
-| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 13.1 | 6.38 | 10.9 |
-| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.117 | 0.0662 | 0.53 |
+| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 15.2 | 4.94 | 4.1 |
+| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.0891 | 0.0173 | 1.25 |
 | failed checks and assertions of the logic's self-checking bench around the model (`logic_bench`) | RTL around the model | ≤ 0 checks | 0 |  |  |
 | bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 40 |  |  |
 | output bits unknown after reset in the Icarus reset test (`logic_reset`) | RTL in Icarus | ≤ 0 bits | 0 |  |  |
@@ -147,11 +151,20 @@ items stay in `signoff/pending`.
 | demux clock frequency that the flow's constraints time (`flow_demux_clock`) | routed logic, OpenROAD | ≥ 250 MHz | 270 |  |  |
 | detailed-route DRC violations of the routed logic (`flow_route_drc`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
 | antenna violations of the routed logic (`flow_antenna`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
-| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.625 | 0.609 | 0.656 |
-| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 17.1 | 16.3 | 29.3 |
-| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 8.95 | 6.29 | 13.1 |
-| differential return loss at the pad of the drawn TIA, 200 fF of pad load, worst from 10 MHz to 1 GHz (extracted layout) (`tia_return_loss`) | transistors, extracted TIA alone | ≥ 10 dB | 15.4 | 11.7 | 15.4 |
+| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.578 | 0.562 | 0.594 |
+| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 19.4 | 18.8 | 24.9 |
+| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 8.37 | 8.35 | 12.4 |
+| differential return loss at the pad of the drawn TIA, 200 fF of pad load, worst from 10 MHz to 1 GHz (extracted layout) (`tia_return_loss`) | transistors, extracted TIA alone | ≥ 10 dB | 15.8 | 12.1 | 15.5 |
 | clock's mid-rail crossing to the later output's mid-rail crossing, worst of +10 and -10 mV differential input at 1.12 V common mode, trims at zero, a demux flop as load (extracted layout) (`slicer_resolution`) | transistors, extracted slicer alone | ≤ 300 ps | 220 | 286 | 168 |
+| highest clk250 frequency (ring / 2 on the model) at any code that the logic drove in training, against the flow's 3.70 ns (`training_clk250_max`) | model | ≤ 270.27 MHz (project row) | 252 | 263 | 252 |
+| clock to the later output's mid-rail crossing for +-10 mV at 1.12 V common mode, with 15 % of margin on the 300 ps of row slicer_resolution (extracted slicer) (`slicer_resolution_margin`) | transistors, extracted slicer in the blocks bench | ≤ 255 ps (project row) | 220 | 286 | 168 |
+| difference of the rising insertion delays of two delay lines at code 64 whose clocks start high and low (transistors) (`delay_start_skew`) | transistors, schematic, extracted slicer loads | ≤ 10 ps (project row) | 5.52e-10 | 8.6e-11 | 2.1e-08 |
+| supply energy per bit of the whole lane, clock buffers included, against the lane's own goal (transistors) (`energy_target`) | transistors, extracted TIA and slicers | ≤ 12 pJ/bit (project row) | 16.3 |  |  |
+| least overlap of adjacent bands' fine ranges between 450 and 550 MHz in the ring bench alone, negative for a gap (transistors) (`ring_bench_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz (project row) | 13.2 | 9.61 | 9.83 |
+| peak pad deviation over the largest 20 to 21 ns after a 2 mA, 100 ps kick into open 200 fF pads, worse of the differential and common-mode kicks (transistors, extracted TIA, CTLE1 as load) (`open_pad_ring`) | transistors, extracted TIA with CTLE1 as load | ≥ 60 dB (project row) | 86.6 | 81.9 | 92 |
+| time from a 2 mA, 100 ps differential kick into open 200 fF pads until the pad ring last falls through -20 dB of its peak (transistors, extracted TIA, CTLE1 as load) (`open_pad_ringdown_dm`) | transistors, extracted TIA with CTLE1 as load | ≤ 0.9 ns (project row) | 0.473 | 0.555 | 0.473 |
+| time from a 2 mA, 100 ps common-mode kick into open 200 fF pads until the pad ring last falls through -20 dB of its peak (transistors, extracted TIA, CTLE1 as load) (`open_pad_ringdown_cm`) | transistors, extracted TIA with CTLE1 as load | ≤ 1.2 ns (project row) | 0.721 | 0.864 | 0.557 |
+| peak of the common-mode input impedance a side, pads of 200 fF included, open pads (transistors, extracted TIA, CTLE1 as load) (`tia_zin_cm_peak`) | transistors, extracted TIA with CTLE1 as load | ≤ 350 ohm (project row) | 300 | 334 | 241 |
 <!-- end of results table -->
 
 ## Slicer, schematic beside extraction
@@ -192,7 +205,7 @@ layout plots from `build/layout/tia.gds` and `build/layout/slicer.gds`.
 |---|---|---|
 | Channel loss and crosstalk | `doc/channel.png` | `channel/plot_channel.py` |
 | Slicer-input eye at tt, transistors | `doc/eye_tt.png` | `doc/plots/eye.py` |
-| Training trace at tt, model, worst of eight runs (−300 ppm, reference phase 12 ns) | `doc/training_tt.png` | `doc/plots/training.py` |
+| Training trace at tt, model, worst of eight runs (−300 ppm, reference phase 8 ns) | `doc/training_tt.png` | `doc/plots/training.py` |
 | Margin-scan grid at tt, model | `doc/scan_grid_tt.png` | `doc/plots/scan.py` |
 | Bathtub at tt, model | `doc/bathtub_tt.png` | `doc/plots/scan.py` |
 | TIA layout | `doc/tia_layout.png` | `layout/plot.py` |
