@@ -305,16 +305,24 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - budget
      - Lighter delays or interpolators, CTLE stages at half width and current, followers sized from the
        headroom run, ring stages halved.
-     - Row ``energy`` at tt and the eye rows at every corner.
-     - Open. Pending as ``energy_target``.
+     - Row ``energy`` at tt, project row ``energy_target``, and the eye rows at every corner.
+     - Open. The CTLE stages at half current and the delay lines at 0.35 mA took the lane from 21.1 to
+       16.3 pJ/bit at tt in the ``.ci/run`` of ad34f2a, with every eye at least 158 mVppd where the
+       data clocks sample and 0.905 UI wide. The followers could not be cut (F9). Pending as
+       ``energy_target``.
    * - F3
      - The TIA's common-mode loop has about four times the differential loop gain, and nothing measures
        its common mode or an open pad.
      - margin
      - Measure the common mode and the open pad in ``blocks`` and keep the common mode as damped
        through the energy cuts.
-     - None yet.
-     - Open. Pending as ``open_pad``.
+     - ``blocks`` prints ``open_pad_ring_db``, the ring-down times in each mode, the common-mode input
+       impedance and the least common-mode rejection at every corner, and project rows hold the open
+       pad and the impedance's peak.
+     - Fixed. In the ``.ci/run`` of ad34f2a the open pad rang down to -20 dB in 0.47 to 0.56 ns
+       (differential) and 0.56 to 0.86 ns (common mode), as before the CTLE cut, and the common-mode
+       peak is 300 / 334 / 241 ohm against 350. The common-mode rejection falls to 0.2 to 0.9 dB near
+       120 MHz, which stands in pending as ``frontend_cm_band``.
    * - F4
      - With no signal the trimmed slicers toggle on noise, the lock window fails, and the lane waits in
        FAILED until the host writes.
@@ -370,15 +378,20 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - Followers cut to 2.8 mA cut off in a long run when the input common mode sits 50 mV low.
      - breaks return loss and the eye
      - Size the followers from the worst-corner sink current of the headroom run.
-     - Headroom table of ``blocks`` at every corner.
-     - Open until the followers are cut, with the energy work. Pending as ``energy_target``.
+     - Headroom table of ``blocks`` at every corner, and the 31-bit run with the pad's common mode
+       moved (note "TIA follower sinks in a long run").
+     - Open. The drawn followers already keep only 0.17 to 0.65 mA in the 31-bit run with the pad
+       50 mV off VTT, in scratch runs on the cells of 072afc4, so they were not cut. Pending as
+       ``follower_long_run``.
    * - F10
      - A delay resized for less reach stops inside the eye's edges in the scan, and the delay turns
        supply noise into clock jitter that the budget leaves out.
      - hides jitter
      - Keep half the widest eye as the reach, and regulate the delays or budget their supply jitter.
-     - Delay reach at ff (0.55 and 0.50 UI in the ``.ci/run`` of 21b3cce).
-     - Open. Pending as ``delay_supply_jitter``.
+     - Delay reach at ff (0.55 and 0.55 UI in the ``.ci/run`` of ad34f2a) and project row
+       ``delay_start_skew``.
+     - Open for the supply jitter, pending as ``delay_supply_jitter``. The reach is kept with the
+       lighter delay lines.
    * - F11
      - The model's pulses are AC responses scaled by one gain, and the model eye is 15 % below the
        transistor eye at tt.

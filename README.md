@@ -34,15 +34,17 @@ Ports, registers, operating conditions and the results of every row are in the d
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 996cd28 (2026-12-21,
-empty HOME, CI=true, 8 cores), which ran `signoff run` on the three configurations at the three
-corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V,
-−40 °C, low R and C). `signoff/tia.toml` and `signoff/slicer.toml` ended SIGNOFF PASS. Every row of
-the specification was met at every corner, and every planted fault was caught. `signoff/lane.toml`
-ended SIGNOFF OPEN, because its project row `slicer_resolution_margin` (section "Slicer layout")
-is missed and stands in `signoff/pending`. The `.ci/run` of 072afc4, which adds to 996cd28 only the
-documents and a tidier logic bench that prints the same lines, also exited 0, in 35.3 minutes, and
-every row's figure was the same, so its datasheet table is unchanged; only the times differ.
+The tables of this section come from one run, `.ci/run` on a clean clone of commit ad34f2a
+(2026-12-21, empty HOME, CI=true, 8 cores), which ran `signoff run` on the three configurations at
+the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
+(1.89 V, −40 °C, low R and C). Later sections name their own runs. `signoff/tia.toml` and
+`signoff/slicer.toml` ended SIGNOFF PASS. Every row of the specification was met at every corner,
+and every planted fault was caught. `signoff/lane.toml` ended SIGNOFF OPEN, because its project rows
+`slicer_resolution_margin` (section "Slicer layout") and `energy_target` (section "Power") are
+missed and stand in `signoff/pending`. The run took 59.7 minutes and exited 0 (section "Running it").
+Against the `.ci/run` of 072afc4, the CTLE stages and the delay lines draw about half their
+current, the TIA's decks drive the pad through the transmitter's 50 Ω, and `blocks` measures the
+open pad and the TIA's common mode.
 
 `signoff/pending` holds the rows that gate nothing: the project's own rows and goals, the stretch
 scan rows, and the findings of the design review that are not built yet (`doc/design_review.rst`
@@ -62,37 +64,42 @@ run.
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, aggressors switching (bits compared) | extracted TIA and slicers | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
-| Eye height at the slicer input, best phase (mVppd) | extracted TIA and slicers | ≥ 50 | 187 | 230 | 216 |
-| Eye width at the slicer input (UI) | extracted TIA and slicers | ≥ 0.40 | 0.91 | 0.90 | 0.92 |
-| Eye height where the data clocks sample (mVppd, reported) | extracted TIA and slicers |  | 185 | 225 | 144 |
-| Energy per bit, clock buffers included (pJ/bit) | extracted TIA and slicers | ≤ 40 | 21.1 |  |  |
-| Return loss at the pad, 10 MHz to 1 GHz (dB) | extracted TIA and slicers | ≥ 10 | 15.9 | 12.2 | 15.5 |
-| Front-end peaking at 1 GHz, least code (dB) | extracted TIA and slicers | ≤ 4 | 0.7 | 1.1 | 0.3 |
-| Front-end peaking at 1 GHz, greatest code (dB) | extracted TIA and slicers | ≥ 14 | 20.3 | 21.3 | 18.8 |
+| Eye height at the slicer input, best phase (mVppd) | extracted TIA and slicers | ≥ 50 | 189 | 224 | 190 |
+| Eye width at the slicer input (UI) | extracted TIA and slicers | ≥ 0.40 | 0.91 | 0.91 | 0.91 |
+| Eye height where the data clocks sample (mVppd, reported) | extracted TIA and slicers |  | 187 | 220 | 158 |
+| Energy per bit, clock buffers included (pJ/bit) | extracted TIA and slicers | ≤ 40 | 16.3 |  |  |
+| Return loss at the pad, 10 MHz to 1 GHz (dB) | extracted TIA and slicers | ≥ 10 | 16.3 | 12.6 | 15.3 |
+| Front-end peaking at 1 GHz, least code (dB) | extracted TIA and slicers | ≤ 4 | 0.2 | 0.3 | 0.0 |
+| Front-end peaking at 1 GHz, greatest code (dB) | extracted TIA and slicers | ≥ 14 | 20.7 | 21.2 | 19.7 |
 | Ring, band 0 fine 0 (MHz) | schematic | ≤ 450 | 277 | 274 | 292 |
 | Ring, band 15 fine 255 (MHz) | schematic | ≥ 550 | 746 | 710 | 821 |
 | Least band overlap in the `ring` bench alone (MHz, project row) | schematic | ≥ 0 | 13.2 | 9.6 | 9.8 |
 | Least band overlap, 450 to 550 MHz (MHz) | schematic | ≥ 0 | 13.2 | 9.6 | 9.8 |
-| Delay reach before code 64 (UI) | schematic | ≥ 0.3 | 0.85 | 1.23 | 0.55 |
-| Delay reach after code 64 (UI) | schematic | ≥ 0.3 | 0.77 | 1.12 | 0.50 |
-| Largest delay step (UI) | schematic | ≤ 0.03125 | 0.014 | 0.020 | 0.010 |
+| Delay reach before code 64 (UI) | schematic | ≥ 0.3 | 0.73 | 0.95 | 0.55 |
+| Delay reach after code 64 (UI) | schematic | ≥ 0.3 | 0.75 | 0.98 | 0.55 |
+| Largest delay step (UI) | schematic | ≤ 0.03125 | 0.012 | 0.016 | 0.009 |
 | Slicer offset after trim, worst of 20 mismatch samples (mV) | extracted slicer | ≤ 15 | 3.3 | 3.3 | 2.1 |
 | Slicer offset before trim, worst of 20 (mV, reported) | extracted slicer |  | 37.3 | 37.6 | 38.3 |
 | Slicer resolution of ±10 mV at 1.12 V, `signoff/slicer.toml` (ps) | extracted slicer alone | ≤ 300 | 220.1 | 285.8 | 167.5 |
 | The same against 15 % of margin (ps, project row `slicer_resolution_margin`) | extracted slicer | ≤ 255 | 220.1 | 285.8 (missed) | 167.5 |
 | Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.5 | 38.3 | 36.0 |
-| Model against transistors, eye height (%) | model | ≤ 20 | 13.1 | 6.4 | 10.9 |
-| Model against transistors, eye width (%) | model | ≤ 20 | 0.1 | 0.1 | 0.5 |
+| Model against transistors, eye height (%) | model | ≤ 20 | 15.2 | 4.9 | 4.1 |
+| Model against transistors, eye width (%) | model | ≤ 20 | 0.1 | 0.0 | 1.2 |
 | Logic bench, failed checks of 40 cases | model and RTL | 0 | 0 |  |  |
 | Reset test, unknown bits of 5749 checked, every flop | RTL (Icarus) | 0 | 0 |  |  |
 | Routed logic, worst setup slack at the slow and fast corners, clk250 at 270 MHz (ns) | routed logic | ≥ 0 | 0.173, 1.483 |  |  |
 | Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.261, 0.083 |  |  |
 | Routed logic, route DRC and antenna violations | routed logic | 0 | 0, 0 |  |  |
-| SJ tolerated at 1 MHz, estimate at 1e-12 (UIpp, stretch) | model | ≥ 0.3 | 0.63 | 0.61 | 0.66 |
-| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 17.1 | 16.3 | 29.3 |
-| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 9.0 | 6.3 | 13.1 |
+| SJ tolerated at 1 MHz, estimate at 1e-12 (UIpp, stretch) | model | ≥ 0.3 | 0.58 | 0.56 | 0.59 |
+| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 19.4 | 18.8 | 24.9 |
+| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 8.4 | 8.4 | 12.4 |
 | Highest clk250 in training (MHz, project row, flow times 270.3) | model | ≤ 270.27 | 251.7 | 262.6 | 252.5 |
 | Ring start after reset release, power-up bench (ns, reported) | schematic |  | 2.74 | 2.79 | 2.57 |
+| Energy per bit against the lane's goal (pJ/bit, project row `energy_target`) | extracted TIA and slicers | ≤ 12 | 16.3 (missed) |  |  |
+| Delay start skew (ps, project row `delay_start_skew`) | schematic | ≤ 10 | 0.0 | 0.0 | 0.0 |
+| Open pad, residual after 20 ns (dB, project row `open_pad_ring`) | extracted TIA, CTLE1 load | ≥ 60 | 86.6 | 81.9 | 92.0 |
+| Open pad, ring-down, differential and common mode (ns, project rows `open_pad_ringdown_dm`, `_cm`) | extracted TIA, CTLE1 load | ≤ 0.9, ≤ 1.2 | 0.47, 0.72 | 0.56, 0.86 | 0.47, 0.56 |
+| TIA common-mode input impedance, peak a side (Ω, project row `tia_zin_cm_peak`) | extracted TIA, CTLE1 load | ≤ 350 | 300 | 334 | 241 |
 
 The planted faults in the same run: in `signoff/lane.toml`, `cdr_pd_swapped` fails `logic_bench` (32
 failed checks), and `ring_fine_msb_halved` fails the project row `ring_bench_overlap` at ss and ff
@@ -111,25 +118,25 @@ Codes and training figures from the `blocks` bench of the same run (the last thr
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| CTLE codes chosen on the model (stage 1, stage 2) | 6, 0 | 4, 0 | 7, 3 |
-| Data-clock delay code chosen on the model | 64 | 64 | 61 |
-| Band and fine code at lock, worst run | 9, 107 | 9, 160 | 8, 100 |
+| CTLE codes chosen on the model (stage 1, stage 2) | 5, 0 | 0, 4 | 6, 2 |
+| Data-clock delay code chosen on the model | 64 | 63 | 65 |
+| Band and fine code at lock, worst run | 9, 107 | 9, 163 | 8, 101 |
 | Trims at lock, data 0 to 3 and edge 0 to 3 | 0 0 0 0, 0 0 0 0 | 0 −1 0 0, −1 1 1 −1 | 0 0 0 0, 0 0 0 0 |
-| Model eye at the chosen code (mVppd, UI) | 157, 0.92 | 208, 0.91 | 182, 0.92 |
-| Transistor ring against the model's table at the trained codes (ppm, `lane`) | +93 | −70 | +195 |
-| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.012 | −0.014 | −0.007 |
-| Transmitter boundaries against the ring's edge clock 0, worst (ps, `lane`) | 0.29 | 0.31 | 0.36 |
-| Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.22 | 1.12 to 1.17 | 1.24 to 1.28 |
+| Model eye at the chosen code (mVppd, UI) | 161, 0.92 | 214, 0.92 | 173, 0.93 |
+| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 410 | 408 | 339 |
+| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.001 | −0.009 | +0.003 |
+| Transmitter boundaries against the ring's edge clock 0, worst (ps, `lane`) | 0.30 | 0.31 | 0.36 |
+| Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.24 | 1.13 to 1.18 | 1.25 to 1.30 |
 
-The training trace at tt (the worst of the eight runs, −300 ppm at a reference phase of 12 ns) is in
+The training trace at tt (the worst of the eight runs, −300 ppm at a reference phase of 8 ns) is in
 `doc/training_tt.png` (generated by `doc/plots/training.py`) and the slicer-input eye at tt in
 `doc/eye_tt.png` (generated by `doc/plots/eye.py`), both drawn from the tt `lane` folder of this run.
 The channel's loss and crosstalk are in `doc/channel.png` (generated by `channel/plot_channel.py`).
 The noise and jitter budget of `model/budget.py` assumes the front-end noise of an ngspice `.noise`
-run (1.1, 1.3 and 1.4 mV rms at the slicer input), 1 mV rms of slicer noise (its design limit, not
+run (1.2, 2.3 and 1.4 mV rms at the slicer input), 1 mV rms of slicer noise (its design limit, not
 simulated), 2 ps rms of transmitter jitter and a ring jitter of 1.0 to 1.3 ps rms estimated after
 Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators" (IEEE JSSC, 1999). Its
-peak-distortion eye of the fitted pulses is 104, 140 and 127 mVppd.
+peak-distortion eye of the fitted pulses is 111, 148 and 125 mVppd.
 
 Block figures from the `blocks` bench of the same run. The TIA and slicer figures and the front-end
 figures that include them come from the extracted TIA and slicer, and the rest from the schematics
@@ -137,25 +144,32 @@ figures that include them come from the extracted TIA and slicer, and the rest f
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| TIA open-loop slowest pole, fitted (GHz) | 3.6 | 2.8 | 4.6 |
-| TIA pole spreading factor eta (complex pair) | 0.25 | 0.37 | 0.21 |
-| TIA open-loop zero, fitted (GHz) | 9.2 | 7.6 | 14.1 |
-| TIA open-loop A0 (dB) | 4.2 | 3.3 | 5.1 |
-| TIA closed-loop transimpedance (Ω, differential) and bandwidth (GHz) | 178, 5.0 | 202, 4.1 | 157, 6.5 |
-| TIA transimpedance shift for RF +20 % / −20 % (%) | +17.0 / −17.0 | +16.9 / −16.9 | +17.4 / −17.4 |
-| TIA bandwidth shift for RF +20 % / −20 % (%) | −5.4 / +6.4 | −5.2 / +6.2 | −5.7 / +6.9 |
-| TIA share of the front-end peaking (dB) | −0.6 | −0.8 | −0.3 |
-| TIA current (mA) | 10.3 | 10.1 | 10.6 |
-| Least vds − vdsat of the TIA and CTLE1 devices that must stay saturated, 31-bit run (mV) | 166 | 16 | 184 |
-| Front-end common-mode rejection at 1 GHz (dB) | 13.2 | 13.0 | 13.9 |
+| TIA open-loop slowest pole, fitted (GHz) | 3.8 | 2.9 | 5.0 |
+| TIA pole spreading factor eta (complex pair) | 0.41 | 0.47 | 0.36 |
+| TIA open-loop zero, fitted (GHz) | 9.2 | 7.6 | 13.6 |
+| TIA open-loop A0 (dB) | 4.3 | 3.6 | 5.3 |
+| TIA closed-loop transimpedance (Ω, differential, over the transmitter's current into its 50 Ω) and bandwidth (GHz) | 95, 5.1 | 97, 4.0 | 93, 7.0 |
+| TIA transimpedance shift for RF +20 % / −20 % (%) | +8.4 / −9.9 | +7.6 / −9.0 | +9.7 / −11.1 |
+| TIA bandwidth shift for RF +20 % / −20 % (%) | −4.5 / +5.7 | −4.2 / +5.4 | −4.8 / +6.0 |
+| TIA share of the front-end peaking (dB) | −0.4 | −0.6 | −0.2 |
+| TIA current (mA) | 10.0 | 9.9 | 10.3 |
+| Least vds − vdsat of the TIA and CTLE1 devices that must stay saturated, 31-bit run (mV) | 166 | 15 | 180 |
+| Front-end common-mode rejection at 1 GHz (dB) | 13.6 | 13.5 | 13.9 |
+| Front-end common-mode rejection, least from 10 MHz to 4 GHz (dB, at MHz) | 0.6 at 126 | 0.2 at 112 | 0.9 at 142 |
+| TIA common-mode input impedance a side at 1 MHz and at its peak, open pads (Ω, peak at GHz) | 20.5, 300 at 3.0 | 24.6, 334 at 2.4 | 17.6, 241 at 4.0 |
+| Open pad, ring-down to −20 dB after a 2 mA kick of 100 ps, differential and common mode (ns) | 0.47, 0.72 | 0.56, 0.86 | 0.47, 0.56 |
+| Open pad, residual after 20 ns below the kick's peak, worse mode (dB) | 86.6 | 81.9 | 92.0 |
+| CTLE current, one stage (mA) | 1.67 | 1.71 | 1.65 |
+| Delay line current at a 500 MHz clock, code 64 (µA) | 347 | 359 | 335 |
+| Delay start skew, two lines whose clocks start high and low (ps) | 0.0 | 0.0 | 0.0 |
 | Slicer resolution of ±10 mV at 1.2 V of common mode (ps) | 217 | 282 | 165 |
 | Slicer trim step (mV) and reach (mV) | 2.6, +249 / −251 | 2.9, +315 / −316 | 2.2, +222 / −223 |
 | Slicer hysteresis (mV) | 0.12 | 0.54 | 0.055 |
 | Slicer kickback (mV) | 2.4 | 2.4 | 2.1 |
 | Slicer clock pin (fF) | 17.0 | 16.9 | 17.1 |
-| Clock buffer duty, worst of eight (%) | 50.8 | 49.7 | 51.2 |
-| Worst phase error between the eight clock-buffer outputs, four periods after the start (°) | 0.81 | 1.14 | 0.75 |
-| Slowest delay node at code 127 (ps) | 193 | 278 | 132 |
+| Clock buffer duty, worst of eight (%) | 50.8 | 49.8 | 51.3 |
+| Worst phase error between the eight clock-buffer outputs, four periods after the start (°) | 0.83 | 1.13 | 0.71 |
+| Slowest delay node at code 127 (ps) | 147 | 221 | 113 |
 | Fine DAC step, worst measured band (ppm) | 383 | 396 | 391 |
 | Demux edge bits outside their data word, both divider start states | 0 | 0 | 0 |
 
@@ -200,17 +214,60 @@ Known shortfalls against the plan's block targets, none of them a row:
   `fine_range_drift`.
 - The eye is tallest about 0.2 UI after the crossing, where the aggressors' edges are farthest, while
   the delay code the model picks keeps the data clocks near mid-UI at ff, so the height where the data
-  clocks sample is 144 mVppd against 216 at best there.
+  clocks sample is 158 mVppd against 190 at best there.
 - The pulse responses are fitted by AC analysis and scaled to an isolated-bit transient, because the
   front end is not linear over a long run (note "Large-signal gain of the pulse responses").
-- The delay cells draw 0.56 to 0.66 mA each against the 0.25 mA budget.
+- The delay cells draw 0.34 to 0.36 mA each against the 0.25 mA budget (section "Power").
+- The lane spends 16.3 pJ/bit at tt against the goal of 12 (project row `energy_target`, section "Power").
 - The drawn slicer decides ±10 mV in 285.8 ps at ss, 4.7 % inside the 300 ps of its row, against
   the 15 % it was sized for on the schematic (project row `slicer_resolution_margin`, section
   "Slicer layout"), and its clock pin is 17 fF against 10 fF on the schematic.
-- The transistor lane's compared pass takes 4.5 to 6.9 CPU seconds a bit without device bypass,
-  the most at ff, so `.ci/run` took 35.8 minutes on 8 cores, inside the project's limit of 60
-  and above its aim of 30 (bench by bench under "Running it"). The `.ci/run` of 5072c9d, with the
-  same decks, took 46.6 minutes.
+- The transistor lane's compared pass took 7.0 to 10.7 CPU seconds a bit without device bypass on a
+  busy machine, the most at ff, so `.ci/run` took 59.7 minutes on 8 cores, just inside the
+  project's limit of 60 and twice its aim of 30 (bench by bench under "Running it").
+
+## Power
+
+The lane spends 16.3 pJ/bit at tt in the `.ci/run` of ad34f2a (18.2 mA from 1.8 V), against 21.1
+pJ/bit in the `.ci/run` of 072afc4. The table gives each block's current from its own deck in the
+`blocks` bench of the same run. The blocks' sum is 0.7 mA above the lane's measured total, because
+each deck runs its block with its own loads and clock.
+
+| Block | Count | Current each at tt (mA) | Total (mA) |
+|---|---|---|---|
+| TIA | 1 | 10.05 | 10.05 |
+| CTLE stage | 2 | 1.67 | 3.33 |
+| Delay line, 500 MHz clock, code 64 | 8 | 0.347 | 2.78 |
+| Ring | 1 | 1.01 | 1.01 |
+| Slicer, 500 MHz clock | 8 | 0.112 | 0.90 |
+| Demux, data and edge | 2 | 0.216, 0.135 | 0.35 |
+| Bias, 14 mirror branches of 20 µA (computed, no deck) | 1 | 0.28 | 0.28 |
+| Clock buffer | 8 | 0.020 | 0.16 |
+| Sum of the blocks | | | 18.9 |
+| Lane, measured (`energy_pj_per_bit`) | | | 18.2 |
+
+The cuts and what each cost are recorded in notes:
+
+- Both CTLE stages run at half width and current with twice the load (note "CTLE at half width and
+  current"), 3.2 mA less. The front end's bandwidth to the slicers fell by about 0.7 GHz at the least
+  codes, the TIA's slowest poles are less damped with the lighter load (η 0.41 / 0.47 / 0.36 against
+  0.25 / 0.37 / 0.21), the front end's noise at ss rose from 1.3 to 2.3 mV rms, and the common-mode
+  input impedance's peak rose from 294 to 334 Ω at ss, inside its row of 350 Ω. The open pad rings
+  down as fast as before (0.86 ns at ss against 0.87).
+- The delay lines draw 0.35 mA instead of 0.61 mA (note "Delay: edge clocks skewed by the start
+  state of the series units"), 2.1 mA less. Their reach after code 64 at ff is 0.55 UI, still above
+  half the widest eye, and the duty at the end codes spreads to 39 to 64 % at ss. A first cut to
+  0.31 mA with two MIM squares in series left the middle of each unit floating, and the four edge
+  clocks came out ±0.044 UI apart in a lane run, so that cell was replaced.
+- The TIA's follower sinks were not cut (note "TIA follower sinks in a long run"). In the 31-bit run
+  with the pad's common mode 50 mV off VTT the followers keep only 0.17 to 0.65 mA, so F9 is open
+  on the drawn TIA (pending `follower_long_run`).
+- The ring's stages were not halved, because the ring moves to a regulated supply next. The TIA's
+  10 mA is now 55 % of the lane, so the goal of 12 pJ/bit needs the TIA cut, which needs the pad
+  common mode servoed first.
+
+The routed logic spends 15.8 mW at tt from the activity of a locked lane, which is 7.9 pJ/bit at 2
+Gb/s beside the analog lane (section "Logic flow").
 
 ## Recovery and start-up
 
@@ -584,7 +641,11 @@ every `rtl/*.sv` with Yosys's `read_slang`.
 
 - The flow repairs at two corners, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`), which lie
   outside the lane's own ss and ff supplies of 1.71 and 1.89 V. Area and power come from a third
-  session at `tt_025C_1v80`, with OpenSTA's default switching activity, not a simulated one.
+  session at `tt_025C_1v80`. Power is reported twice there: with OpenSTA's default switching activity,
+  and from the activity of a locked lane, the logic bench's case `relock_step` (nominal reference,
+  transmitter 300 ppm fast, PRBS7) from 38.5 to 42.5 µs, recorded by `make activity`, replayed on the
+  routed netlist in Icarus (`tb/replay_tb.sv`, every registered output checked against the record)
+  and read with `read_vcd` (note "Default switching activity of the flow").
 - After the tree is built, `flow/post_cts.tcl` reads the SDC again, so that the port budgets count
   from the registers' mean clock arrival, and repairs setup and then hold there. The setup repair
   leaves out the crossing from clk250 into the word domain, which a session with both corners
@@ -614,8 +675,10 @@ bus 0.5 to 4 ns after word_clk, and `word`, `bus_rdata`, `locked` and the lane's
 with 10 fF. The crossing from clk250 into the word domain is a multicycle path of two clk250 cycles,
 and `rst_n` has an 8 ns bound and no hold check.
 
-The figures below come from the `flow` bench of the `.ci/run` of 996cd28 (see Results), with
-`clk250` timed at 3.70 ns. It took 13.2 minutes of wall time and 33.8 CPU minutes beside the lanes,
+The figures below come from the `flow` bench of the `.ci/run` of ad34f2a (see Results), with
+`clk250` timed at 3.70 ns, and every timing figure is the same as in the `.ci/run` of 996cd28. In
+ad34f2a it took 27.2 minutes of wall time and 56.0 CPU minutes on a busy machine. In 996cd28 it took
+13.2 minutes of wall time and 33.8 CPU minutes beside the lanes,
 against the bench's limit of 45 minutes, with the detailed route on four threads (`ROUTE_CORES`),
 which took 7.3 of those minutes and 25.6 of the CPU minutes. Global placement keeps two threads,
 because its result may depend on the count. The flow started 18 minutes into the spec group, when
@@ -635,6 +698,27 @@ the offset samples had ended.
 | Standard cells, fill and taps left out | 14363 | |
 | Design area (µm²), utilization | 130942, 48 % | |
 | Power at tt, default activity (mW) | 20 | |
+| Power at tt, activity of a locked lane (mW), pins annotated | 15.8, 99.95 % | |
+
+The power of a locked lane by block, from the same run (`power_blocks.md` in the flow's report
+folder). The flow flattens the design, so the cells that keep no module in their names are shared
+among the modules of the registers that they reach, by register count:
+
+| Block | Registers | Sequential (mW) | Combinational (mW) | Clock (mW) | Total (mW) |
+|---|---|---|---|---|---|
+| `demux_words` | 114 | 1.53 | 0.34 | 1.50 | 3.37 |
+| `frequency` | 322 | 0.99 | 0.17 | 1.24 | 2.40 |
+| `pattern_check` | 168 | 0.62 | 1.23 | 0.49 | 2.34 |
+| `scan` | 216 | 0.55 | 0.68 | 0.64 | 1.87 |
+| `loop` | 166 | 0.51 | 0.83 | 0.43 | 1.77 |
+| `offsets` | 240 | 0.61 | 0.44 | 0.70 | 1.75 |
+| `host` | 173 | 0.44 | 0.00 | 0.53 | 0.97 |
+| `rx_logic`, top registers | 135 | 0.40 | 0.05 | 0.49 | 0.95 |
+| `control` | 81 | 0.21 | 0.00 | 0.22 | 0.44 |
+| Total | 1615 | 5.87 | 3.74 | 6.24 | 15.84 |
+
+With the default activity OpenSTA gives the word clock's tree no activity and puts 16.3 of its 20 mW
+in combinational logic, so that figure is not a locked lane's.
 
 The setup repair after CTS aims at 0.2 ns of slack on estimated wires. At 0.05 ns, the `.ci/run` of
 5072c9d missed setup at the slow corner by 0.0127 ns on a demux word register's hold loop,
@@ -688,6 +772,7 @@ make extract     # the slicer's extraction through signoff extract, its DAC unit
 make test        # the project's tests
 make lane-tt     # the whole transistor lane at the typical corner, through signoff sim
 make flow        # the logic through the stock OpenROAD flow and its sign-off timing, into build/flow
+make activity    # the logic bench's record of a locked lane, which the flow replays for its power (make flow builds it)
 make model-params-tt   # refit the committed typical model parameters from a blocks run at tt
 make scan-plots RUN=build/signoff/lane.sim.lane/spec/lane/tt   # bathtub and scan grid from that run's model
 make scan-edges RUN=build/signoff/lane.sim.lane/spec/lane/tt   # transistor lane at the scan's edges
@@ -697,36 +782,41 @@ make scan-edges RUN=build/signoff/lane.sim.lane/spec/lane/tt   # transistor lane
 the packages, builds, runs the tests and `signoff run` on every configuration in `signoff/`, and prints
 the pending list.
 
-`.ci/run` on a clean clone of 996cd28 took 35.8 minutes (2147 s) on 8 cores and exited 0, against
-61.4 minutes for 77d94d9, and nothing else ran on the machine. The `.ci/run` of 5072c9d, whose decks
-are the same (996cd28 changes only the flow's setup margin), took 46.6 minutes,
-with the lanes' compared pass at 8.54, 6.16 and 9.80 CPU seconds a UI against 6.10, 4.48 and 6.92
-here, so the same work can take about a third longer from one run to the next. The `.ci/run` of
-072afc4 took 35.3 minutes (2118 s) and exited 0, with the spec group at 30.7 minutes and the lane at
-ff 30.6. The time of the run of 996cd28 went as follows (CPU minutes are ngspice's own, summed over
-the decks, and the flow's from its step table):
+`.ci/run` on a clean clone of ad34f2a took 59.7 minutes (3580 s) on 8 cores and exited 0, inside
+the limit of 60 and twice the aim of 30. One or two ngspice runs of a scratch lane ran beside it for
+the whole run, so it shared the machine more than the `.ci/run` of 072afc4, which took 35.3
+minutes (2118 s) with nothing else running. The time went as follows (CPU minutes are ngspice's own,
+summed over the decks, and the flow's from its step table):
 
 | Part | Wall (min) | CPU (min) |
 |---|---|---|
-| Tool checks, packages, build and tests, until the first bench started | 2.0 | |
-| `signoff/lane.toml`, spec group (every bench below, side by side) | 31.4 | |
-| `lane` at tt, ss and ff | 26.9, 22.2, 29.8 | 32.8, 27.9, 35.6 |
-| `blocks` at tt, ss and ff | 19.6, 19.5, 19.4 | 15.2, 14.0, 14.6 |
-| `offset`, 20 samples at each corner | 18.2 | 36.0 (the samples' wall time summed) |
-| `flow`, after the offset samples | 13.2 | 33.8 |
-| `ring` at tt, ss and ff | 2.1, 1.9, 2.0 | 2.3, 2.1, 2.3 |
-| `logic` | 1.1 | |
-| `signoff/lane.toml`, faults (`ring` at three corners, `logic` once) | 2.1 | |
-| `signoff/slicer.toml` and `signoff/tia.toml`, whole | 0.5 | |
+| Tool checks, packages, build and tests, until the first bench started | 1.9 | |
+| `signoff/lane.toml`, spec group (every bench below, side by side) | 54.0 | |
+| `lane` at tt, ss and ff | 40.6, 35.1, 46.3 | 47.3, 41.6, 53.8 |
+| `blocks` at tt, ss and ff | 36.7, 34.5, 35.5 | 27.1, 23.6, 25.2 |
+| `offset`, 20 samples at each corner | 26.8 | |
+| `flow`, after the offset samples | 27.2 | 56.0 |
+| `ring` at tt, ss and ff, after `blocks` | 7.5, 3.2, 3.0 | 3.5, 3.1, 3.2 |
+| `logic` | 1.9 | |
+| `signoff/lane.toml`, faults (`ring` at three corners, `logic` once) | 3.2 | |
+| `signoff/slicer.toml` and `signoff/tia.toml`, whole | 0.3 | |
 
-The lanes set the spec group, and the three corners run side by side, so the group lasts as long as
-the slowest of them, ff at 29.8 minutes. With the slicer's merged extraction, the lane took 4.91,
+The flow set the end of the spec group this time. It starts only when the offset samples have freed
+cores, 26.8 minutes in, and it then took 27.2 minutes beside the lanes, against 13.2 in the `.ci/run`
+of 996cd28. The lanes' compared pass took 9.00, 7.03 and 10.72 CPU seconds a UI at tt, ss and ff,
+against 6.49 at tt in the `.ci/run` of 072afc4. Part of that is the busier machine (the `pulse` deck
+of `blocks`, whose netlist did not change in size, took 351 CPU seconds at tt here against 111 in a
+scratch run on a quiet machine), and part is the new delay lines, which add 135 devices each, about
+1100 to the lane.
+
+In the `.ci/run` of 996cd28 the lanes set the spec group, and the three corners run side by side, so
+the group lasted as long as the slowest of them, ff at 29.8 minutes. With the slicer's merged extraction, the lane took 4.91,
 4.77 and 5.33 CPU seconds a UI in the early pass and 6.10, 4.48 and 6.92 in the compared pass at tt,
 ss and ff, against 3.32, 3.18 and 3.51 and 5.25, 4.36 and 6.34 with schematic slicers in the runs of
 section "Slicer layout", which shared the machine less. Since the `.ci/run` of 77d94d9, the decks of
 `blocks` and `ring` and the flow run at niceness 10, so that the lanes get the cores first while they
 share the machine (every bench runs in the one session of `signoff run`, where niceness counts), and
 the compared pass senses edge clock 0 through a 1 pF, 1 Ω filter (note "Follower's clock sense and the
-solver's step"). The project's aim of 30 minutes is missed by 5.8 minutes here: it would need the
+solver's step"). The project's aim of 30 minutes was missed by 5.8 minutes there: it would need the
 lane at ff under about 24 minutes, about a fifth less CPU a bit in both passes or fewer bits in the
 compared pass.
