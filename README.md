@@ -174,12 +174,12 @@ figures that include them come from the extracted TIA and slicer, and the rest f
 | Demux edge bits outside their data word, both divider start states | 0 | 0 | 0 |
 
 The TIA's small-signal decks now drive each pad through the transmitter's 50 Ω to VTT (a Norton
-source), as the lane does, instead of a bare current source. Against the `.ci/run` of 072afc4 the
-transimpedance, now the output over the transmitter's current, fell from 178, 202 and 157 Ω to 95,
+source), as the lane does, instead of a bare current source. In scratch runs of bd0ba26 on the cells
+of 072afc4, against that run's `blocks` bench, the transimpedance, now the output over the transmitter's current, fell from 178, 202 and 157 Ω to 95,
 97 and 93 Ω, the TIA's bandwidth went from 5.0, 4.1 and 6.5 GHz to 4.6, 3.6 and 6.2 GHz on the old
 CTLE load (5.1, 4.0 and 7.0 GHz with the lighter CTLE of this run), and the transimpedance's shift
 for RF ±20 % fell from about ±17 % to +8 / −10 %, because the 50 Ω takes part of the current. The
-return loss moved by less than 0.3 dB in scratch runs of bd0ba26 on the cells of 072afc4.
+return loss moved by less than 0.3 dB.
 
 Against the first lane (`.ci/run` of commit 1e41619), the ring, delay and demux are now written by
 hand, and these figures moved:
