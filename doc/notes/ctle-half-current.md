@@ -25,7 +25,7 @@ In the 31-bit headroom run C left the slicer-input common mode at 1.116 to 1.180
 
 ## Results
 
-Before is the `.ci/run` of 072afc4. After is scratch runs of 342ab58 on the CI netlist of 072afc4 (its cells.spice with the `ctle` subcircuit replaced) and its corner headers. They called `rxbench.ctle.run`, `frontend.run`, `tia.run`, `pulse.responses` and `frontend.mute_residual_v`, chose the model's codes as `model_fit.fit` does with the CI run's ring, delay and slicer lines, then trained on the model and ran `lanerun.run`. The same driver reproduced every figure of the CI run on the cell as it was. The model and the flattest-code search choose codes per corner, so the pulse and eye rows compare different codes.
+Before is the `.ci/run` of 072afc4. After is scratch runs of 342ab58 on the CI netlist of 072afc4 (its cells.spice with the `ctle` subcircuit replaced) and its corner headers. They called `rxbench.ctle.run`, `frontend.run`, `tia.run`, `pulse.responses` and `frontend.mute_residual_v`, chose the model's codes as `model_fit.fit` does with the CI run's ring, delay and slicer lines, then trained on the model and ran `lanerun.run`. On the cell as it was, the same driver reproduced every block figure of the CI run at the three corners and the training codes at tt. The lane on transistors was not rerun on that cell. The model and the flattest-code search choose codes per corner, so the pulse and eye rows compare different codes.
 
 | Figure | tt before | tt | ss before | ss | ff before | ff |
 |---|---|---|---|---|---|---|
@@ -55,18 +55,22 @@ Before is the `.ci/run` of 072afc4. After is scratch runs of 342ab58 on the CI n
 | TIA peaking (dB) | −0.55 | −0.43 | −0.79 | −0.62 | −0.32 | −0.24 |
 | TIA slowest pole (GHz), η | 3.62, 0.25 | 3.79, 0.40 | 2.76, 0.37 | 2.84, 0.47 | 4.55, 0.21 | 5.03, 0.34 |
 
-The lane on transistors ran at the codes that training found on the model fitted to these pulses. Before is the `.ci/run` of 072afc4, and after is the `.ci/run` of ad34f2a, in which the delay lines had also been cut to 0.35 mA (note "Delay: edge clocks skewed by the start state of the series units"), so the energy after counts both cuts.
+The lane on transistors ran at the codes that training found on the model fitted to these pulses.
 
 | Lane figure | tt before | tt | ss before | ss | ff before | ff |
 |---|---|---|---|---|---|---|
 | Bit errors in 128 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Eye height (mVppd) | 186.6 | 189.5 | 229.6 | 224.2 | 216.2 | 189.6 |
-| Eye height where the data clocks sample (mVppd) | 184.7 | 186.7 | 225.2 | 219.7 | 143.6 | 157.9 |
-| Eye width (UI) | 0.907 | 0.905 | 0.904 | 0.907 | 0.917 | 0.913 |
-| Delay code | 64 | 64 | 64 | 63 | 61 | 65 |
-| Slicer-input common mode (V) | 1.188 to 1.223 | 1.194 to 1.238 | 1.122 to 1.166 | 1.127 to 1.177 | 1.244 to 1.284 | 1.254 to 1.300 |
-| Energy (pJ/bit) | 21.06 | 16.34 | 20.31 | 15.47 | 21.97 | 17.35 |
-| Model against transistors, eye height (%) | 13.1 | 15.2 | 6.4 | 4.9 | 10.9 | 4.1 |
+| Eye height (mVppd) | 186.6 | 188.4 | 229.6 | 224.5 | 216.2 | 198.2 |
+| Eye height where the data clocks sample (mVppd) | 184.7 | 186.0 | 225.2 | 221.4 | 143.6 | 157.4 |
+| Eye width (UI) | 0.907 | 0.907 | 0.904 | 0.910 | 0.917 | 0.920 |
+| Delay code | 64 | 64 | 64 | 64 | 61 | 65 |
+| Slicer-input common mode (V) | 1.188 to 1.223 | 1.197 to 1.235 | 1.122 to 1.166 | 1.130 to 1.177 | 1.244 to 1.284 | 1.249 to 1.297 |
+| Energy (pJ/bit) | 21.06 | 18.22 | 20.31 | 17.57 | 21.97 | 19.04 |
+| Model against transistors, eye height (%) | 13.1 | 14.7 | 6.4 | 5.0 | 10.9 | 8.2 |
+
+Where the data clocks sample, the eye is at least 157 mVppd (at ff), and every eye is at least 0.907 UI wide, so each keeps more than twice its limit. At ff the eye's best height fell by 18 mVppd, while the data clocks moved to delay code 65 and sample 14 mVppd more of it.
+
+In the `.ci/run` of ad34f2a, with this cell and the delay lines cut to 0.35 mA (note "Delay: edge clocks skewed by the start state of the series units"), the lane spent 16.34 pJ/bit at tt, and its eyes were 189.5 / 224.2 / 189.6 mVppd (186.7 / 219.7 / 157.9 where the data clocks sample) and 0.905 / 0.907 / 0.913 UI at tt / ss / ff.
 
 ## Special cases
 
