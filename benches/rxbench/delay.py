@@ -29,16 +29,27 @@ def _code_lines(code, vdd):
     return "\n".join(f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(BITS))
 
 
+def _clock(netlist, name="", start=0, end="{vdd}"):
+    """Clock source and its driver into net in<name>, through the ring's own phase buffer when the
+    cell is there. The buffer's supply vbuf is left to the deck."""
+    high = RING / 2 - EDGE
+    if ".subckt clkbuf" in netlist:
+        driver = f"xbuf{name} src{name} in{name} vbuf 0 clkbuf"
+    else:
+        driver = f"rsrc{name} src{name} in{name} 50"
+    return [
+        f"vclk{name} clk{name} 0 pulse({start} {end} {FIRST_EDGE:.4e} {EDGE:.1e} {EDGE:.1e} {high:.4e} {RING:.1e})",
+        f"rclk{name} clk{name} src{name} {SOURCE_OHMS}",
+        driver,
+    ]
+
+
 def _deck(ctx, name, codes):
     netlist = ctx.netlist.read_text().lower()
-    high = RING / 2 - EDGE
     stop = FIRST_EDGE + (SETTLE_CYCLES + KEPT_CYCLES - 1) * RING + LATEST
-
-    # Drive through the ring's own phase buffer when the cell is there.
+    source, series, driver = _clock(netlist)
     if ".subckt clkbuf" in netlist:
-        driver = "vbuf vbuf 0 {vdd}\nxbuf src in vbuf 0 clkbuf"
-    else:
-        driver = "rsrc src in 50"
+        driver = "vbuf vbuf 0 {vdd}\n" + driver
 
     # The window starts at zero because edges are paired by count, and the
     # insertion delay at ss is longer than one period.
@@ -53,8 +64,8 @@ def _deck(ctx, name, codes):
         ]
     body = f"""
 vvdd vdd 0 {{vdd}}
-vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.1e} {EDGE:.1e} {high:.4e} {RING:.1e})
-rclk clk src {SOURCE_OHMS}
+{source}
+{series}
 {driver}
 {spice.code_sources("d", 0, BITS, ctx.vdd)}
 xdelay in out {' '.join(f"d{bit}" for bit in range(BITS))} vdd 0 delay
@@ -73,16 +84,12 @@ save v(in) v(out) i(vvdd) {nodes}
 def _skew_deck(ctx):
     """Two cells at the middle code, one fed the clock and the other its complement."""
     netlist = ctx.netlist.read_text().lower()
-    high = RING / 2 - EDGE
     stop = FIRST_EDGE + (SETTLE_CYCLES + KEPT_CYCLES - 1) * RING + RING / 2 + LATEST
 
     # The second cell starts with its input high, as an edge clock on a complementary ring phase does.
     lines = []
     for name, start, end in (("a", 0, "{vdd}"), ("b", "{vdd}", 0)):
-        lines += [
-            f"vclk{name} clk{name} 0 pulse({start} {end} {FIRST_EDGE:.4e} {EDGE:.1e} {EDGE:.1e} {high:.4e} {RING:.1e})",
-            f"rclk{name} clk{name} src{name} {SOURCE_OHMS}",
-            f"xbuf{name} src{name} in{name} vbuf 0 clkbuf" if ".subckt clkbuf" in netlist else f"rsrc{name} src{name} in{name} 50",
+        lines += _clock(netlist, name, start, end) + [
             f"xdelay{name} in{name} out{name} {' '.join(f'd{bit}' for bit in range(BITS))} vdd 0 delay",
             f"cload{name} out{name} 0 {LOAD}",
         ]

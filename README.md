@@ -372,15 +372,15 @@ and 1 mV rms of slicer noise, and σt is the 2 ps rms transmitter jitter and the
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| SJ tolerated at 1 MHz (UIpp, limit ≥ 0.3) | 0.63 | 0.61 | 0.66 |
-| Estimated error rate there (log10) | −12.0 | −13.4 | −12.4 |
-| Tracking error there, earliest and latest (UI) | −0.423, +0.335 | −0.419, +0.320 | −0.422, +0.342 |
-| Data-clock phase from the crossing (UI) | 0.500 | 0.500 | 0.475 |
-| Bathtub opening at 1e-12 (UI from the crossing) | 0.068 to 0.834 | 0.076 to 0.830 | 0.054 to 0.866 |
-| σv and σt (mV rms, ps rms) | 1.46, 2.29 | 1.65, 2.37 | 1.70, 2.23 |
+| SJ tolerated at 1 MHz (UIpp, limit ≥ 0.3) | 0.58 | 0.56 | 0.59 |
+| Estimated error rate there (log10) | −20.4 | −13.7 | −27.5 |
+| Tracking error there, earliest and latest (UI) | −0.396, +0.298 | −0.382, +0.302 | −0.409, +0.319 |
+| Data-clock phase from the crossing (UI) | 0.500 | 0.485 | 0.509 |
+| Bathtub opening at 1e-12 (UI from the crossing) | 0.074 to 0.836 | 0.096 to 0.828 | 0.048 to 0.862 |
+| σv and σt (mV rms, ps rms) | 1.59, 2.29 | 2.48, 2.37 | 1.69, 2.23 |
 | Bits checked at the tolerated amplitude, errors | 16032, 0 | 16032, 0 | 16032, 0 |
 
-The figures come from the `blocks` bench of the `.ci/run` of 996cd28 at each corner, with the
+The figures come from the `blocks` bench of the `.ci/run` of ad34f2a at each corner, with the
 integrator's fraction dithered onto the fine LSB and the frequency check running in LOCKED. The
 search took 27 to 30 CPU seconds a corner in earlier runs, of which about 4 s is the bathtub.
 
@@ -430,22 +430,22 @@ smaller of the two.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) | 17.1 | 16.3 | 29.3 |
-| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) | 9.0 | 6.3 | 13.1 |
-| Scan height (trim steps, mVppd) | 59.5, 143 | 65.5, 180 | 37, 80 |
-| Scan width (delay steps, UI) | 62.5, 0.79 | 42.5, 0.79 | 99, 0.81 |
-| Transistor eye in the same steps (trim steps, delay steps) | 76.6, 71.5 | 81.8, 48.8 | 66.3, 112.1 |
-| Trim edges, high and low (steps) | +30, −28.5 | +32.5, −32 | +19, −17 |
-| Trim edges after a 0 and after a 1 (steps) | +27 / +33, −30 / −27 | +30 / +35, −33 / −31 | +17 / +21, −19 / −15 |
-| Delay edges, early and late (codes from the trained code, in brackets) | −30.5, +31 (64) | −21, +20.5 (64) | −45, +53 (61) |
-| Trim step (mV) and mean delay step (UI) | 2.41, 0.0127 | 2.75, 0.0185 | 2.17, 0.0082 |
+| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1) | 19.4 | 18.8 | 24.9 |
+| Scan width against the transistor eye (delay steps, row `scan_width`, ≤ 1) | 8.4 | 8.4 | 12.4 |
+| Scan height (trim steps, mVppd) | 58, 140 | 61, 168 | 48, 104 |
+| Scan width (delay steps, UI) | 69, 0.81 | 51, 0.78 | 93, 0.81 |
+| Transistor eye in the same steps (trim steps, delay steps) | 77.4, 77.4 | 79.8, 59.4 | 72.9, 105.4 |
+| Trim edges, high and low (steps) | +28, −29 | +30.5, −29.5 | +23.5, −23.5 |
+| Trim edges after a 0 and after a 1 (steps) | +26 / +30, −30 / −28 | +29 / +32, −31 / −28 | +21 / +26, −25 / −22 |
+| Delay edges, early and late (codes from the trained code, in brackets) | −35, +33 (64) | −25, +25 (63) | −48, +44 (65) |
+| Trim step (mV) and mean delay step (UI) | 2.41, 0.0117 | 2.75, 0.0153 | 2.17, 0.0087 |
 
-The figures come from the `lane` bench of the `.ci/run` of 996cd28 at each corner, at 256 words a
+The figures come from the `lane` bench of the `.ci/run` of ad34f2a at each corner, at 256 words a
 point.
 
 Both rows miss by far at every corner, and they are stretch rows that stay in `signoff/pending`. At
 tt, most of the height difference is the model's own, whose eye over the 127 bits of its choice
-pattern is 155 mVppd at the trained delay code against 185 on transistors where the data clocks
+pattern is 158 mVppd at the trained delay code against 187 on transistors where the data clocks
 sample. On a copy of the typical parameters with the victim pulse scaled by that ratio, the scan's
 height came within 2.5 trim steps of the transistor eye, while its width did not move. The model's
 noise takes about 2 trim steps (note "Margin scan against the transistor eye", which records the
@@ -461,10 +461,10 @@ delay code that the harness writes with `+scan_grid`, every `GRID_TRIM_STEP` tri
 ![Margin-scan grid of the model at tt](doc/scan_grid_tt.png)
 
 Both committed plots were drawn by `doc/plots/scan.py` with grid steps of 4 and 4 from the model of
-the tt `lane` folder of the `.ci/run` of 996cd28 (see Results), with the noise budget of the tt
-`blocks` folder of the same run (`make scan-plots`, 4.3 minutes). That run's scan walk gave +30 and
-−28.5 trim steps and −30.5 and +31 delay codes, 0 errors in 128 transistor bits and a transistor eye
-of 187 mVppd and 0.91 UI. The dashed box is the scan's eye (half a step beyond each mean edge), and
+the tt `lane` folder of the `.ci/run` of ad34f2a (see Results), with the noise budget of the tt
+`blocks` folder of the same run (`make scan-plots`). That run's scan walk gave +28 and −29 trim
+steps and −35 and +33 delay codes, 0 errors in 128 transistor bits and a transistor eye of 189 mVppd
+and 0.91 UI. The dashed box is the scan's eye (half a step beyond each mean edge), and
 the cross is the trained point.
 
 The bathtub (`doc/bathtub_tt.png`) is the estimated bit error rate against the sampling phase. At each
