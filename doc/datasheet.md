@@ -32,7 +32,8 @@ second-order bang-bang CDR on the fine code, and a PRBS7 check.
 | locked | out | 1 | training done, then the CDR's lock window |
 
 The codes between the logic and the analog blocks (band, fine, trims, delay, CTLE, mute, demux
-reset) and the demux bits (dq, eq, clk250) are internal. They are listed in `doc/logic.md`.
+reset) and the demux bits (dq, eq, clk250) are internal. They are listed in "Receive logic", section
+"Ports".
 
 ## Registers
 
@@ -41,7 +42,7 @@ address. An override register reads back its override value in [7:0], the code o
 [23:16] and the enable in bit 31. The scan's edge registers hold the average of the two
 previous-decision classes in [9:0] (signed half steps), the edge after a 0 in [19:10] and after a 1
 in [29:20] (signed steps), and in bit 31 whether the direction ended at its reach. Every edge is
-signed from the trained point. `doc/logic.md` describes the training, the scan and the error codes.
+signed from the trained point. "Receive logic" describes the training, the scan and the error codes.
 
 | Addr | Name | Access | Fields | Reset |
 |---|---|---|---|---|
@@ -93,16 +94,16 @@ configuration's own project rows, written by
 figure is its worst at that corner, and offset rows are the worst of 20 fixed-seed mismatch samples.
 Transistor figures are ngspice runs in which the TIA is its Magic extraction (capacitance only), the
 slicer is its Magic extraction with the DAC's parallel units merged into `m=` devices, and every
-other block is its schematic with estimated wire loads. Model figures come from the real-number
-model fitted at the same corner in the same run. The transistor runs are noiseless and compare 128
-bits, so they show correct decisions and not an error rate, which only the model estimates.
+other block is its schematic with estimated wire loads. signoff labels the lane's rows "schematic",
+because most of its cells are. Model figures come from the real-number model fitted at the same
+corner in the same run. The transistor lane runs at the band, fine code and trims that the logic
+found on the model, and at the CTLE and delay codes that the model chose. The transistor runs are
+noiseless and compare 128 bits, so they show correct decisions and not an error rate, which only the
+model estimates.
 
 The table was written from the `.ci/run` of commit ad34f2a on a clean clone (2026-12-21), which ran
-`signoff run` on the three configurations. Every row of the specification was met at every corner,
-and the two stretch rows of the margin scan were missed. `signoff/tia.toml` and
-`signoff/slicer.toml` ended SIGNOFF PASS, and `signoff/lane.toml` SIGNOFF OPEN on its project rows
-`slicer_resolution_margin` (285.8 ps at ss against 255) and `energy_target` (16.3 pJ/bit at tt
-against 12). Every planted fault was caught. The open items stay in `signoff/pending`. The
+`signoff run` on the three configurations. The conditions of that run and the verdict of each
+configuration are given in "RX lane, 2 GBd NRZ on SKY130" (the README), section "Results". The
 `delay_start_skew` figures are numerical zeros, because the two delay lines that it compares keep no
 state from their start.
 
@@ -110,7 +111,6 @@ state from their start.
 |---|---|---|
 | Routed logic | 14 363 cells, 130 942 µm² at 48 % utilization | OpenROAD, `flow` bench of the same run |
 | Routed logic power at tt | 15.8 mW from the activity of a locked lane (99.95 % of pins annotated), 20 mW with OpenSTA's default activity | OpenROAD, `flow` bench of the same run |
-| Energy per bit of the analog lane | 16.3 pJ/bit at tt (21.1 before the CTLE and delay cuts, `.ci/run` of 072afc4) | transistors, extracted TIA and slicers, same run |
 | TIA layout | 3435.5 µm² | `signoff/tia.toml` of the same run |
 | Slicer layout | 13143 µm², 2420 fF of wiring | `signoff/slicer.toml` of the same run |
 
@@ -167,39 +167,322 @@ state from their start.
 | peak of the common-mode input impedance a side, pads of 200 fF included, open pads (transistors, extracted TIA, CTLE1 as load) (`tia_zin_cm_peak`) | transistors, extracted TIA with CTLE1 as load | ≤ 350 ohm (project row) | 300 | 334 | 241 |
 <!-- end of results table -->
 
-## Slicer, schematic beside extraction
+### Planted faults
 
-The extraction columns come from the `.ci/run` of 996cd28 (`blocks`, `offset` and `lane` benches,
-and row `slicer_resolution` of `signoff/slicer.toml`), with the DAC's parallel units merged into `m=`
-devices and every extracted capacitor kept. The schematic columns come from `signoff sim
-signoff/lane.toml` of the same benches on a scratch copy with the same decks, in which the slicer is
-its schematic at the same sizes with 3 fF wire estimates on ln, lp, dp and dn. The two offset runs
-use the same seed on netlists whose devices differ in order and number, so their samples are other
-draws. The README's section "Slicer layout" gives the conditions of each run.
+The planted faults in the same run were caught as follows. In `signoff/lane.toml`, `cdr_pd_swapped`
+fails `logic_bench` (32 failed checks), and `ring_fine_msb_halved` fails the project row
+`ring_bench_overlap` at ss and ff (−0.55 and −0.07 MHz). That row reads the bands' overlap from a
+`ring` bench that runs the ring's decks alone, so that the fault reruns about 3 CPU minutes of
+ngspice a corner instead of the whole `blocks` bench. The fault was first aimed at `lock_time`, but
+the logic with its band search from band 4 locks on the folded DAC (note "Halved fine MSB no longer
+fails the lock row"), and that blindness stands in `signoff/pending` as `fine_fold_blind`. In
+`signoff/tia.toml`, `tia_rf_doubled`, planted in the drawing and the schematic alike so that LVS
+still matches, fails `tia_return_loss` on the extracted TIA alone, and `tia_missing_via` leaves out
+the via2 between the fop strap and the head of RFP, so that LVS fails because fop splits into two
+nets. In `signoff/slicer.toml`, `slicer_missing_cross_via` leaves out the via that lands ln on the
+gates of the right regeneration pair, and LVS fails on it.
 
-| Figure | Schematic tt | ss | ff | Extraction tt | ss | ff |
-|---|---|---|---|---|---|---|
-| Resolution of ±10 mV at 1.12 V, row `slicer_resolution` (ps) | 177.3 | 233.8 | 130.6 | 220.1 | 285.8 | 167.5 |
-| Resolution of ±10 mV at 1.2 V, `blocks` (ps) | 174.7 | 230.3 | 129.3 | 216.6 | 282.0 | 165.3 |
-| Kickback (mV) | 1.70 | 1.94 | 1.54 | 2.42 | 2.37 | 2.07 |
-| Hysteresis (mV) | 0.055 | 0.37 | 0.031 | 0.12 | 0.54 | 0.055 |
-| Trim step (mV) | 2.41 | 2.91 | 2.50 | 2.56 | 2.90 | 2.21 |
-| Trim reach (mV) | +240 / −242 | +298 / −299 | +274 / −276 | +249 / −251 | +315 / −316 | +222 / −223 |
-| Offset before trim, worst of 20 samples (mV) | 27.3 | 27.4 | 31.9 | 37.3 | 37.6 | 38.3 |
-| Offset after trim, worst of 20 samples (mV) | 3.1 | 3.1 | 3.6 | 3.3 | 3.3 | 2.1 |
-| Current at a 500 MHz clock (µA) | 106 | 107 | 108 | 112 | 112 | 115 |
-| Clock pin (fF) | 9.7 | 9.7 | 9.8 | 17.0 | 16.9 | 17.1 |
-| Lane eye height, best phase (mVppd) | 187 | 228 | 219 | 187 | 230 | 216 |
-| Lane eye width (UI) | 0.91 | 0.90 | 0.92 | 0.91 | 0.90 | 0.92 |
-| Lane energy (pJ/bit) | 21.0 | 20.2 | 21.8 | 21.1 | 20.3 | 22.0 |
-| Lane early pass (CPU seconds a UI) | 3.32 | 3.18 | 3.51 | 4.91 | 4.77 | 5.33 |
-| Lane compared pass (CPU seconds a UI) | 5.25 | 4.36 | 6.34 | 6.10 | 4.48 | 6.92 |
+## Trained codes
+
+The codes and training figures come from the `blocks` bench of the `.ci/run` of ad34f2a, and the
+rows marked `lane` from its `lane` bench.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| CTLE codes chosen on the model (stage 1, stage 2) | 5, 0 | 0, 4 | 6, 2 |
+| Data-clock delay code chosen on the model | 64 | 63 | 65 |
+| Band and fine code at lock, worst run | 9, 107 | 9, 163 | 8, 101 |
+| Trims at lock, data 0 to 3 and edge 0 to 3 | 0 0 0 0, 0 0 0 0 | 0 −1 0 0, −1 1 1 −1 | 0 0 0 0, 0 0 0 0 |
+| Model eye at the chosen code (mVppd, UI) | 161, 0.92 | 214, 0.92 | 173, 0.93 |
+| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 410 | 408 | 339 |
+| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.001 | −0.009 | +0.003 |
+| Transmitter boundaries against the ring's edge clock 0, worst (ps, `lane`) | 0.30 | 0.31 | 0.36 |
+| Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.24 | 1.13 to 1.18 | 1.25 to 1.30 |
+
+## Block figures
+
+The block figures come from the `blocks` bench of the `.ci/run` of ad34f2a. The TIA and slicer
+figures and the front-end figures that include them come from the extracted TIA and slicer, and the
+rest from the schematics ("TIA and slicer layout", section "Extraction beside the schematic", sets
+the slicer's extraction beside its schematic).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| TIA open-loop slowest pole, fitted (GHz) | 3.8 | 2.9 | 5.0 |
+| TIA pole spreading factor eta (complex pair) | 0.41 | 0.47 | 0.36 |
+| TIA open-loop zero, fitted (GHz) | 9.2 | 7.6 | 13.6 |
+| TIA open-loop A0 (dB) | 4.3 | 3.6 | 5.3 |
+| TIA closed-loop transimpedance (Ω, differential, over the transmitter's current into its 50 Ω) and bandwidth (GHz) | 95, 5.1 | 97, 4.0 | 93, 7.0 |
+| TIA transimpedance shift for RF +20 % / −20 % (%) | +8.4 / −9.9 | +7.6 / −9.0 | +9.7 / −11.1 |
+| TIA bandwidth shift for RF +20 % / −20 % (%) | −4.5 / +5.7 | −4.2 / +5.4 | −4.8 / +6.0 |
+| TIA share of the front-end peaking (dB) | −0.4 | −0.6 | −0.2 |
+| TIA current (mA) | 10.0 | 9.9 | 10.3 |
+| Least vds − vdsat of the TIA and CTLE1 devices that must stay saturated, 31-bit run (mV) | 166 | 15 | 180 |
+| Front-end common-mode rejection at 1 GHz (dB) | 13.6 | 13.5 | 13.9 |
+| Front-end common-mode rejection, least from 10 MHz to 4 GHz (dB, at MHz) | 0.6 at 126 | 0.2 at 112 | 0.9 at 142 |
+| TIA common-mode input impedance a side at 1 MHz and at its peak, open pads (Ω, peak at GHz) | 20.5, 300 at 3.0 | 24.6, 334 at 2.4 | 17.6, 241 at 4.0 |
+| Open pad, ring-down to −20 dB after a 2 mA kick of 100 ps, differential and common mode (ns) | 0.47, 0.72 | 0.56, 0.86 | 0.47, 0.56 |
+| Open pad, residual after 20 ns below the kick's peak, worse mode (dB) | 86.6 | 81.9 | 92.0 |
+| CTLE current, one stage (mA) | 1.67 | 1.71 | 1.65 |
+| Delay line current at a 500 MHz clock, code 64 (µA) | 347 | 359 | 335 |
+| Delay start skew, two lines whose clocks start high and low (ps) | 0.0 | 0.0 | 0.0 |
+| Slicer resolution of ±10 mV at 1.2 V of common mode (ps) | 217 | 282 | 165 |
+| Slicer trim step (mV) and reach (mV) | 2.6, +249 / −251 | 2.9, +315 / −316 | 2.2, +222 / −223 |
+| Slicer hysteresis (mV) | 0.12 | 0.54 | 0.055 |
+| Slicer kickback (mV) | 2.4 | 2.4 | 2.1 |
+| Slicer clock pin (fF) | 17.0 | 16.9 | 17.1 |
+| Clock buffer duty, worst of eight (%) | 50.8 | 49.8 | 51.3 |
+| Worst phase error between the eight clock-buffer outputs, four periods after the start (°) | 0.83 | 1.13 | 0.71 |
+| Slowest delay node at code 127 (ps) | 147 | 221 | 113 |
+| Fine DAC step, worst measured band (ppm) | 383 | 396 | 391 |
+| Demux edge bits outside their data word, both divider start states | 0 | 0 | 0 |
+
+### Figures that moved between runs
+
+Against the `.ci/run` of 072afc4, the CTLE stages and the delay lines of ad34f2a draw about half
+their current, the TIA's decks drive the pad through the transmitter's 50 Ω, and `blocks` measures
+the open pad and the TIA's common mode.
+
+The TIA's small-signal decks now drive each pad through the transmitter's 50 Ω to VTT (a Norton
+source), as the lane does, instead of a bare current source. In scratch runs of bd0ba26 on the cells
+of 072afc4, against that run's `blocks` bench, the transimpedance, now the output over the
+transmitter's current, fell from 178, 202 and 157 Ω to 95, 97 and 93 Ω, the TIA's bandwidth went
+from 5.0, 4.1 and 6.5 GHz to 4.6, 3.6 and 6.2 GHz on the old CTLE load (5.1, 4.0 and 7.0 GHz with
+the lighter CTLE of the `.ci/run` of ad34f2a), and the transimpedance's shift for RF ±20 % fell from
+about ±17 % to +8 / −10 %, because the 50 Ω takes part of the current. The return loss moved by less
+than 0.3 dB.
+
+Against the first lane (`.ci/run` of commit 1e41619), the ring, delay and demux are now written by
+hand, and these figures moved:
+- Ring: band 0 fine 0 went from 306, 305 and 323 MHz to 301, 301 and 318 MHz, band 15 fine 255 from
+  821, 787 and 907 MHz to 809, 778 and 893 MHz, and the least overlap from 12.1, 10.3 and 11.2 MHz to
+  11.8, 10.4 and 10.9 MHz. The netlist's devices are the same. The ring bench now carries the lane's
+  clock load and takes its reference through the bias cell, which accounts for the move.
+- Delay: the cell was redesigned for its seventh bit, so its reach and steps changed as the table shows
+  (the largest step went from 0.026 to 0.029 UI to 0.010 to 0.020 UI).
+- Demux: one divider now serves both demuxes, and its supply current rose from 174 to 216 µA at tt
+  with the 50 fF load on its `clk250` pin.
+
+Against the release run of 118ca23, the ring's start switches (note "Ring start input") load p0 and
+p4 only, and these figures moved: band 0 fine 0 from 299.7, 298.3 and 313.3 MHz to 296.7, 295.0 and
+310.5 MHz, band 15 fine 255 from 806.8, 772.3 and 880.6 MHz to 798.8, 764.0 and 872.7 MHz, the least
+overlap from 11.8, 10.5 and 10.5 MHz to 11.7, 10.4 and 10.5 MHz, and the worst phase error between
+the eight clock-buffer outputs from 0.3, 0.6 and 0.2° to 1.9, 2.5 and 1.7°. The trained codes moved
+with the table (ff from band 6, fine 210 to band 7, fine 67), and the new logic calibrates the trims
+to a rounded vote, so most trims at lock are now 0.
+
+Against the `.ci/run` of 77d94d9, every ring phase now carries the same start-switch load (section
+"Recovery and start-up"), and these figures moved: band 0 fine 0 from 296.7, 295.0 and 310.5 MHz to
+277.2, 274.1 and 292.2 MHz, band 15 fine 255 from 798.8, 764.0 and 872.7 MHz to 746.0, 709.9 and
+820.7 MHz, the least overlap from 11.7, 10.4 and 10.5 MHz to 13.2, 9.6 and 9.8 MHz, and the ring's
+current from 0.95 to 1.0 mA, because 500 MHz now lies one band higher. The trained codes moved with
+the table (tt from band 8, fine 85 to band 9, fine 107).
+
+## Power
+
+The lane spends 16.3 pJ/bit at tt in the `.ci/run` of ad34f2a (18.2 mA from 1.8 V), against 21.1
+pJ/bit in the `.ci/run` of 072afc4. The table gives each block's current from its own deck in the
+`blocks` bench of the same run. The blocks' sum is 0.7 mA above the lane's measured total, because
+each deck runs its block with its own loads and clock.
+
+| Block | Count | Current each at tt (mA) | Total (mA) |
+|---|---|---|---|
+| TIA | 1 | 10.05 | 10.05 |
+| CTLE stage | 2 | 1.67 | 3.33 |
+| Delay line, 500 MHz clock, code 64 | 8 | 0.347 | 2.78 |
+| Ring | 1 | 1.01 | 1.01 |
+| Slicer, 500 MHz clock | 8 | 0.112 | 0.90 |
+| Demux, data and edge | 2 | 0.216, 0.135 | 0.35 |
+| Bias, 14 mirror branches of 20 µA (computed, no deck) | 1 | 0.28 | 0.28 |
+| Clock buffer | 8 | 0.020 | 0.16 |
+| Sum of the blocks | | | 18.9 |
+| Lane, measured (`energy_pj_per_bit`) | | | 18.2 |
+
+The cuts and what each cost are recorded in notes:
+
+- Both CTLE stages run at half width and current with twice the load (note "CTLE at half width and
+  current"), 3.2 mA less. The front end's bandwidth to the slicers fell by about 0.7 GHz at the least
+  codes, the TIA's slowest poles are less damped with the lighter load (η 0.41 / 0.47 / 0.36 against
+  0.25 / 0.37 / 0.21), the front end's noise at ss rose from 1.3 to 2.3 mV rms, and the common-mode
+  input impedance's peak rose from 294 to 334 Ω at ss, inside its row of 350 Ω. The open pad rings
+  down as fast as before (0.86 ns at ss against 0.87).
+- The delay lines draw 0.35 mA instead of 0.61 mA (note "Delay: edge clocks skewed by the start
+  state of the series units"), 2.1 mA less. Their reach after code 64 at ff is 0.55 UI, still above
+  half the widest eye, and the duty at the end codes spreads to 39 to 64 % at ss. A first cut to
+  0.31 mA with two MIM squares in series left the middle of each unit floating, and the four edge
+  clocks came out ±0.044 UI apart in a lane run, so that cell was replaced.
+- The TIA's follower sinks were not cut (note "TIA follower sinks in a long run"). In the 31-bit run
+  with the pad's common mode 50 mV off VTT the followers keep only 0.17 to 0.65 mA, so F9 is open
+  on the drawn TIA (pending `follower_long_run`).
+- The ring's stages were not halved, because the ring moves to a regulated supply next. The TIA's
+  10 mA is now 55 % of the lane, so the goal of 12 pJ/bit needs the TIA cut, which needs the pad
+  common mode servoed first.
+
+The routed logic spends 15.8 mW at tt from the activity of a locked lane (`flow` bench of the same
+run, section "Results"), which is 7.9 pJ/bit at 2 Gb/s, so the whole receiver spends 24.2 pJ/bit at
+tt. "Logic flow", section "Results", splits the logic's power by block.
+
+## Recovery and start-up
+
+The lane recovers by itself from what a board does to it. The logic's behaviour is described in
+"Receive logic", sections "Training", "Loss of lock" and "Fine code near a rail", and each case below
+is a case of the logic bench on the model, all passed in the `.ci/run` of 996cd28.
+
+- A host restart during a frequency count can no longer merge two counts. Every request clears the
+  counter and is answered by one tagged count, and a second request restarts the window. Cases
+  `restart_band` and `restart_fine` restart during the band search and the fine set, and `restart_high`
+  and `restart_low` with the target high and low in its band. Each ends at the band and fine code of
+  a clean start. Case `restart_window_end` writes 17 restarts 0 to 16 reference cycles after a
+  count has 8 cycles left, so that some answers cross the new request, and checks every count the
+  search takes against the codes at which it was counted.
+- A failed lock window in LOCKED goes to a LOS state that alternates a relock on the held codes with
+  a new training, on a timer, until the lane locks, with no host write, and counts the loss in
+  EVENTS (register 31). Case `signal_loss` silences the transmitter for 100 µs with the model's noise
+  on at calibrated trims and ends locked with the words aligned. LOS can't yet tell a lost signal
+  from a lost lock. The amplitude detect that would tell them apart comes with the monitor slicer,
+  which is not built (`monitor_slicer` in `signoff/pending`).
+- A relock after the ring has moved beyond the CDR's pull (0.1 to 0.2 % on the model) used to reach
+  LOCKED with every word wrong, because a slipping bang-bang loop keeps its votes balanced and its
+  edges clean (note "False lock on a relock after the ring has moved"). Every lock that skips the
+  PRBS step now passes a frequency check, one count of clk250 over 512 reference cycles that must lie
+  within 4 of 4096 at the 1024-cycle scale, and LOCKED runs the same count back to back as a loss
+  detector. Cases `loss_ring_step` (the ring 6 % faster during a 3 µs silence) and `loss_ring_slow`
+  (20 % slower) lock again only through a new training, and `locked_ring_step` steps the ring by 6 %
+  with the data on and must lose lock and train again.
+- The band never changes while locked. A fine code within 8 codes of a rail while locked sets STATUS
+  bit 7 and error code 10 and retrains, and `locked` returns only with the edge word aligned (case
+  `fine_drift`, a ring drift of 30 ppm/µs on the model).
+- Band, fine, trims, delay, CTLE and mute each leave the logic from a register of its own with an
+  asynchronous reset, so no combinational path drives a DAC. The sequencer decodes which of them
+  the CDR owns from its own state names, so a renumbered state can't move the fine code's source.
+- The band search climbs from band 4, below the target at every corner, so `clk250` never goes far
+  above its lock point. The flow times `clk250` at 270.3 MHz (3.70 ns) instead of 250 MHz. The highest
+  `clk250` that training reached was 251.7, 262.6 and 252.5 MHz at tt, ss and ff (`training_clk250_max_mhz`,
+  project row `training_clk250_max`, `.ci/run` of 996cd28), and the flow bench of that run met every
+  flow row at 3.70 ns.
+- The ring has a start input on the logic's reset, which holds stage 0's input pair at a full
+  differential state (note "Ring start input"). No deck holds a ring node with `.ic`. The power-up
+  bench of `blocks` ramps the supply from 0 in 100 ns with no `.ic` anywhere and releases reset 32 ns
+  later, and the ring swings fully 2.74, 2.79 and 2.57 ns after the release at tt, ss and ff (`ring_start_ns`,
+  `.ci/run` of 996cd28). The lane decks start from their own operating point with reset asserted and release it
+  at 2 ns.
+- Every ring phase now carries one nfet as the start switch on p0 and one pfet as the one on p4, the
+  fourteen copies held off, so that the start load is the same on all eight. The worst phase error
+  between the clock-buffer outputs, read four periods after the start's release as the `ring` bench
+  does, fell from 1.91, 2.50 and 1.69° to 0.81, 1.14 and 0.75° at tt, ss and ff (`ring_phase_error_deg`,
+  `.ci/run` of 996cd28), and what is left is the start's own transient. Read 16 periods later in a scratch run
+  of the same lane-load deck at the same codes, it was 0.85, 1.06 and 0.76° before and 0.002, 0.004
+  and 0.001° after. The added drain capacitance slowed the ring by about 6.6 % at every code, so 500
+  MHz now lies one band higher.
+- Scratch copies, each run through the whole logic bench once, show that the cases see their parts.
+  On commit d56dab2, with the LOS state never retrying, `signal_loss`, `data_stop` and `data_gap`
+  failed, and with the rail check removed, `fine_drift` failed (the lane left LOCKED on a lost lock,
+  code 6, with no rail retrain). On the logic before the frequency check, with LOS reduced to
+  relocks, `loss_ring_slow` failed after 8 relocks, and with the tag check taken out of `freq_acq`,
+  `restart_window_end` failed on 6 counts taken from the windows of earlier codes. With the check
+  passing straight to LOCKED, `loss_ring_step` and `locked_ring_step` failed, and with the loss on
+  a bad count in LOCKED removed as well, `locked_ring_step` stayed locked for 100 µs on counts of
+  4332 to 4342. None of the copies is kept as a planted fault.
+- The logic bench asserts the 60 µs lock limit in its lock cases, drives every error code of the
+  sequencer (1 to 11) in some case, and calibrates eight unequal offsets of up to ±40 mV to within one
+  trim step (`offset_spread`).
+
+## Noise and jitter budget
+
+The noise and jitter budget of `model/budget.py` assumes the front-end noise of an ngspice `.noise`
+run, 1 mV rms of slicer noise (its design limit, not simulated), 2 ps rms of transmitter jitter and a
+ring jitter of 1.0 to 1.3 ps rms estimated after Hajimiri, Limotyrakis and Lee, "Jitter and Phase
+Noise in Ring Oscillators" (IEEE JSSC, 1999). In the `.ci/run` of ad34f2a the front end gave 1.2,
+2.3 and 1.4 mV rms at the slicer input at tt, ss and ff, and the budget's peak-distortion eye of the
+fitted pulses was 111, 148 and 125 mVppd.
+
+## Jitter tolerance
+
+The `blocks` bench estimates the sinusoidal-jitter (SJ) tolerance at 1 MHz on the model at every
+corner, for the stretch row `jitter_tolerance`. Given `+sj_uipp` and `+sj_mhz`, the transmitter model
+phase-modulates every bit boundary, the victim's and both neighbours', as a jittered transmit clock
+would. Without them it is unchanged bit for bit. The harness `tb/jtol.sv` trains the logic from reset
+on the fitted model as `tb/train.sv` does and starts the SJ at zero phase once the lane is locked. We
+start it there because the row is about the tracking gear, and a lane that failed to acquire under SJ
+would be charged to the tracking loop. After one SJ period to settle, four periods are recorded:
+- the earliest and latest edge-clock phase against the modulated crossings, once a UI,
+- the bit errors of the PRBS7 checker in `rx_logic` over the words of those periods,
+- whether the lane stayed locked.
+
+We turn the tracking error into an error rate with a statistical bathtub of the fitted pulses. At
+every sampling phase across the UI (a 0.002 UI grid), the ISI of random data on the victim and both
+aggressors is taken as a distribution and combined with Gaussian noise σv. The result is then
+averaged over Gaussian sampling jitter σt. The data clocks sample 0.5 UI plus
+(delay(code) − delay(64)) after the crossing, moved by the tracking error. A run's rate is the bathtub
+at its earliest or at its latest sample, whichever is higher. An amplitude passes when both runs
+(+300 and −300 ppm, reference phase 0) hold lock, count no bit errors and stay at or below 1e-12. The
+search tries 0 and 2 UIpp and then bisects seven times, so it takes 18 harness runs and resolves
+0.016 UIpp. It reports the largest amplitude that passed below the smallest that failed.
+
+The noise and jitter are those of `model/budget.py`. σv is the front-end noise of the `.noise` run
+and 1 mV rms of slicer noise, and σt is the 2 ps rms transmitter jitter and the ring jitter over
+100 ns, each pair added in quadrature. The model's own transmitter and slicers carry their 2 ps and
+1 mV in the harness runs, but its ring has no jitter.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| SJ tolerated at 1 MHz (UIpp, limit ≥ 0.3) | 0.58 | 0.56 | 0.59 |
+| Estimated error rate there (log10) | −20.4 | −13.7 | −27.5 |
+| Tracking error there, earliest and latest (UI) | −0.396, +0.298 | −0.382, +0.302 | −0.409, +0.319 |
+| Data-clock phase from the crossing (UI) | 0.500 | 0.485 | 0.509 |
+| Bathtub opening at 1e-12 (UI from the crossing) | 0.074 to 0.836 | 0.096 to 0.828 | 0.048 to 0.862 |
+| σv and σt (mV rms, ps rms) | 1.59, 2.29 | 2.48, 2.37 | 1.69, 2.23 |
+| Bits checked at the tolerated amplitude, errors | 16032, 0 | 16032, 0 | 16032, 0 |
+
+The figures come from the `blocks` bench of the `.ci/run` of ad34f2a at each corner, with the
+integrator's fraction dithered onto the fine LSB and the frequency check running in LOCKED. The
+search took 27 to 30 CPU seconds a corner in earlier runs, of which about 4 s is the bathtub.
+
+The early excursions are the larger at every corner, because without SJ the edge-clock phase already
+spans a range centred 0.02 to 0.05 UI early of the crossings. At 0.5 UIpp the SJ's steepest slope is
+π × 0.5 × 1 MHz, or about 790 ppm of the bit rate, against about 390 ppm for one fine code of the
+proportional path. This is consistent with the tracking error growing quickly above 0.5 UIpp. Note
+that the extremes over four periods are not strictly monotonic in amplitude (at ff, in a run on the
+parameters of commit c06bda1, −0.416 UI at 0.531 UIpp and −0.408 UI at 0.5625 UIpp), so the figure
+should be read to about two search steps.
+
+## Known shortfalls
+
+These are shortfalls against the plan's block targets, none of them a row:
+- The TIA's Rc1–Cc1 network gives the open-loop amplifier a complex pole pair, but its fitted zero lies
+  at 7.6 to 14 GHz on the extracted layout rather than near 1/(Cin·RF), because the network bridges
+  the follower and not the pair. A third attempt found no values that move it, and the thesis's bridge
+  across the pair moves it only at the cost of the complex pair (note "TIA zero, third attempt"). So
+  RF still sets the bandwidth, which moves by 5 to 7 % for a 20 % step of RF. Rc1 was then chosen on
+  the extraction (1.2 µm, about 390 Ω), the shortest that keeps the pair complex at every corner, and
+  the slowest pole at ss is now 2.8 GHz against the 2.5 GHz target.
+- The ring's reference now falls with temperature, so that at tt and 1.8 V a lane locked anywhere from
+  −40 to 125 °C keeps its band over the whole range with at least 0.66 % of fine range to spare (note
+  "Ring fine range against temperature"). The supply coefficient (+3.1 % and −3.4 % for ±5 %) and the
+  lock rows at ss and ff are not covered yet, and the case stands in `signoff/pending` as
+  `fine_range_drift`.
+- The eye is tallest about 0.2 UI after the crossing, where the aggressors' edges are farthest, while
+  the delay code the model picks keeps the data clocks near mid-UI at ff, so the height where the data
+  clocks sample is 158 mVppd against 190 at best there.
+- The pulse responses are fitted by AC analysis and scaled to an isolated-bit transient, because the
+  front end is not linear over a long run (note "Large-signal gain of the pulse responses").
+- The delay cells draw 0.34 to 0.36 mA each against the 0.25 mA budget (section "Power").
+- The lane spends 16.3 pJ/bit at tt against the goal of 12 (project row `energy_target`, section "Power").
+- The drawn slicer decides ±10 mV in 285.8 ps at ss, 4.7 % inside the 300 ps of its row, against
+  the 15 % it was sized for on the schematic (project row `slicer_resolution_margin`, "TIA and
+  slicer layout", section "Decision time"), and its clock pin is 17 fF against 10 fF on the schematic.
+- The transistor lane's compared pass took 7.0 to 10.7 CPU seconds a bit without device bypass on a
+  busy machine, the most at ff, so `.ci/run` took 59.7 minutes on 8 cores, just inside the
+  project's limit of 60 and twice its aim of 30 (bench by bench in "RX lane, 2 GBd NRZ on SKY130",
+  the README, section "Running it").
 
 ## Plots
 
-The eye, training, scan-grid and bathtub plots were drawn from the tt `lane` folder of the same run
-(the bathtub's noise budget from its tt `blocks` folder). The channel plot comes from the committed channel netlist, and the
-layout plots from `build/layout/tia.gds` and `build/layout/slicer.gds`.
+The eye, training, scan-grid and bathtub plots were drawn from the tt `lane` folder of the `.ci/run`
+of ad34f2a (the bathtub's noise budget from its tt `blocks` folder). The channel plot comes from the
+committed channel netlist, and the layout plots from `build/layout/tia.gds` and
+`build/layout/slicer.gds`. The scan grid and the bathtub are shown and explained in "Margin scan on
+the lane", section "Plots", and the two layouts in "TIA and slicer layout".
 
 | Plot | File | Made by |
 |---|---|---|
@@ -214,7 +497,3 @@ layout plots from `build/layout/tia.gds` and `build/layout/slicer.gds`.
 ![Channel](channel.png)
 ![Eye at tt](eye_tt.png)
 ![Training at tt](training_tt.png)
-![Margin-scan grid at tt](scan_grid_tt.png)
-![Bathtub at tt](bathtub_tt.png)
-![TIA layout](tia_layout.png)
-![Slicer layout](slicer_layout.png)
