@@ -474,8 +474,8 @@ monitor slicer were then read once more in the same way.
        ran on the merged extraction with every row of the specification met, the early pass took
        4.91, 4.77 and 5.33 CPU seconds a UI and the compared pass 6.10, 4.48 and 6.92 at tt, ss and
        ff, and CI took 35.8 minutes. The same decks with schematic slicers, run after it on a less
-       loaded machine, took 3.32, 3.18 and 3.51 and 5.25, 4.36 and 6.34 (README, section "Slicer
-       layout").
+       loaded machine, took 3.32, 3.18 and 3.51 and 5.25, 4.36 and 6.34 ("TIA and slicer layout",
+       section "Extraction beside the schematic").
    * - G3
      - The model holds one pulse set and stops at any other CTLE code, its AC pulses carry one gain taken
        at code 3,3, and the reset codes 0,0 leave the eye closed on 14 dB, so adaptation can't start.

@@ -107,14 +107,14 @@ benches first.
 
 The lane at ss (same command) decided all 128 compared bits correctly, with an eye of 229 mVppd and
 0.90 UI at the slicer input, 226 mVppd where the data clocks sample, and 9.5 % and 0.3 % between model
-and transistors on eye height and width. The run of 9ee681e that the README records gave 246 mVppd,
+and transistors on eye height and width. The run of 9ee681e that the README recorded then gave 246 mVppd,
 0.90 UI and 239 mVppd there. The lane was not run at tt or ff after the change. The typical model
 parameters were refitted from the tt blocks run (the CTLE codes on the model moved from 6, 0 to 5, 1),
 and `signoff sim signoff/lane.toml logic` then passed 18 of 18 cases with no failed check.
 
 Before the change the TIA bench gave 16.13, 12.29 and 15.89 dB of return loss and a slowest pole of
 3.04, 2.33 and 4.43 GHz at tt, ss and ff. The least margin at ss was 14 mV on XM7P in the run of
-9ee681e that the README records, and it is now 25 mV.
+9ee681e that the README recorded then, and it is now 25 mV.
 
 The planted fault `tia_rf_doubled` now gives 10.15, 7.32 and 14.99 dB of return loss at tt, ss and ff
 on the TIA bench (9.69 and 6.95 dB at tt and ss before), so `return_loss` still fails under it, at ss
