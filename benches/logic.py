@@ -16,6 +16,9 @@ CASE_LINE = re.compile(r"^case (\w+): (pass|fail)(?: (.*))?$")
 MEASURE_LINE = re.compile(r"^measure band=(\d+) fine=(\d+) mhz=(\d+\.\d+)$")
 RESET_LINE = re.compile(r"^(reset_unknowns|reset_checked_bits) = (\d+)$")
 VERILATOR_FINISH = re.compile(r"^- \S+: Verilog \$finish$")
+# what Verilator prints when a $fatal stops the run
+VERILATOR_FATAL = re.compile(r"^\[\d+\] %Fatal: (\S+:\d+): Assertion failed in \S+: (.+)$")
+VERILATOR_STOP = re.compile(r"^%Error: \S+: Verilog \$stop$|^Aborting\.\.\.$")
 ICARUS_FINISH = re.compile(r"^\S+: \$finish called at \d+ \(\w+\)$")
 
 TARGET_MHZ = 500.0          # ring for 2 GBd at four bits a ring period
@@ -71,6 +74,21 @@ def parse_case(text, name):
     if match.group(1) != name:
         raise BenchError(f"case {name} reported itself as {match.group(1)}")
     return match.group(2) == "pass", match.group(3) or ""
+
+
+def parse_stop(text, name):
+    """Where and why a $fatal stopped case name, from the output of its run."""
+    found = []
+    for line in text.splitlines():
+        if not line.strip() or VERILATOR_STOP.match(line) or CASE_LINE.match(line):
+            continue
+        match = VERILATOR_FATAL.match(line)
+        if not match:
+            raise BenchError(f"unparsed line in case {name}: {line!r}")
+        found.append(match)
+    if len(found) != 1:
+        raise BenchError(f"case {name} stopped with {len(found)} $fatal messages, expected 1")
+    return f"stopped by $fatal in {found[0].group(1)}: {found[0].group(2)}"
 
 
 def parse_measure(text):
@@ -243,10 +261,16 @@ def scaled_ring(params, folder, label, lowest_hz, highest_hz):
 
 
 # RUNS
+def exit_error(command, result):
+    # Verilator prints a $fatal and its own messages on stdout
+    output = result.stderr.strip() or result.stdout.strip()
+    return f"{Path(command[0]).name} exited {result.returncode}: {output[-400:]}"
+
+
 def run(command, cwd):
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     if result.returncode != 0:
-        raise BenchError(f"{Path(command[0]).name} exited {result.returncode}: {result.stderr.strip()[-400:]}")
+        raise BenchError(exit_error(command, result))
     return result.stdout
 
 
@@ -268,7 +292,29 @@ def run_case(name, ref_ppm, tx_ppm, extra, params, workdir):
         str(TB_BINARY), f"+params={params}", f"+case={name}", f"+ref_ppm={ref_ppm:.3f}",
         f"+tx_ppm={tx_total:.3f}", f"+event_us={EVENT_US}", "+verilator+quiet", *extra,
     ] + [f"+{key}={code}" for key, code in ctle_codes(params).items()]
-    return parse_case(run(command, workdir), name)
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    if result.returncode == 0:
+        return parse_case(result.stdout, name)
+    # A $fatal of the model or of the testbench fails this case alone. Any other stop fails the bench.
+    if not any(VERILATOR_FATAL.match(line) for line in result.stdout.splitlines()):
+        raise BenchError(f"case {name}: {exit_error(command, result)}")
+    return False, parse_stop(result.stdout, name)
+
+
+def run_cases(plan, params, corner_params, workdir):
+    """Runs every case of the plan and lists it on stderr, as (cases, failed cases)."""
+    cases = failures = 0
+    for name, ref_ppm, tx_ppm, extra in plan:
+        if name in PARAM_CHANGES:
+            case_params = derived_params(params, workdir, PARAM_CHANGES[name])
+        else:
+            case_params = corner_params.get(name, params)
+        passed, details = run_case(name, ref_ppm, tx_ppm, extra, case_params, workdir)
+        cases += 1
+        if not passed:
+            failures += 1
+        print(f"{'pass' if passed else 'MISS'} {name}: {details}", file=sys.stderr)
+    return cases, failures
 
 
 def measure_places(params, workdir):
@@ -299,19 +345,7 @@ def main(argv=None):
         corner_params = {name: scaled_ring(params, workdir, name, *ring) for name, ring in RING_CORNERS.items()}
         corner_places = {name: measure_places(path, workdir) for name, path in corner_params.items()}
 
-        failures = 0
-        cases = 0
-        for name, ref_ppm, tx_ppm, extra in case_plan(places, corner_places):
-            if name in PARAM_CHANGES:
-                case_params = derived_params(params, workdir, PARAM_CHANGES[name])
-            else:
-                case_params = corner_params.get(name, params)
-            passed, details = run_case(name, ref_ppm, tx_ppm, extra, case_params, workdir)
-            cases += 1
-            if not passed:
-                failures += 1
-            print(f"{'pass' if passed else 'MISS'} {name}: {details}", file=sys.stderr)
-
+        cases, failures = run_cases(case_plan(places, corner_places), params, corner_params, workdir)
         unknowns, checked = parse_reset(run(["vvp", "-n", str(RESET_IMAGE)], workdir))
     except (BenchError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)

@@ -42,6 +42,63 @@ def test_truncated_case_log_fails():
         logic.parse_case(text("case_truncated.log"), "lock_p300")
 
 
+# STOPPED CASES
+
+FATAL_MESSAGE = ("stopped by $fatal in demux_model.sv:126: "
+                 "demux_model: word 18035 is not complete after demux_latency_ui")
+
+
+def test_stopped_case_gives_the_model_message():
+    assert logic.parse_stop(text("case_fatal.log"), "restart_window_end") == FATAL_MESSAGE
+
+
+def test_stop_with_a_foreign_line_fails():
+    garbled = text("case_fatal.log").replace("Aborting...", "Abort trap")
+    with pytest.raises(logic.BenchError, match="unparsed"):
+        logic.parse_stop(garbled, "restart_window_end")
+
+
+def test_stop_without_its_fatal_message_fails():
+    lines = [line for line in text("case_fatal.log").splitlines() if "%Fatal" not in line]
+    with pytest.raises(logic.BenchError, match="0 \\$fatal messages"):
+        logic.parse_stop("\n".join(lines) + "\n", "restart_window_end")
+
+
+def stand_in(tmp_path, monkeypatch, logs, code=None):
+    """A testbench binary that prints the recorded log of each case, exiting 1 after a $fatal or
+    with code when it is given."""
+    for case, log in logs.items():
+        (tmp_path / f"{case}.log").write_text(text(log))
+    exit_code = "1 if '%Fatal' in log else 0" if code is None else str(code)
+    binary = tmp_path / "Vlogic_tb"
+    binary.write_text("#!/usr/bin/env python3\n"
+                      "import sys\n"
+                      "from pathlib import Path\n"
+                      "case = next(arg[6:] for arg in sys.argv if arg.startswith('+case='))\n"
+                      "log = (Path(sys.argv[0]).parent / (case + '.log')).read_text()\n"
+                      "sys.stdout.write(log)\n"
+                      f"sys.exit({exit_code})\n")
+    binary.chmod(0o755)
+    monkeypatch.setattr(logic, "TB_BINARY", binary)
+    return [(case, 0.0, 0.0, []) for case in logs]
+
+
+def test_case_stopped_by_the_model_fails_alone(tmp_path, monkeypatch, capsys):
+    plan = stand_in(tmp_path, monkeypatch, {"restart_window_end": "case_fatal.log", "edge_late": "case_fail.log",
+                                            "lock_p300": "case_pass.log"})
+    assert logic.run_cases(plan, CASES / "params_small.txt", {}, tmp_path) == (3, 2)
+    log = capsys.readouterr().err.splitlines()
+    assert log[0] == f"MISS restart_window_end: {FATAL_MESSAGE}"
+    assert log[1] == "MISS edge_late: error_code=6 state=7 at_us=52.100"
+    assert log[2].startswith("pass lock_p300: lock_time_us=37.640")
+
+
+def test_case_that_stops_without_a_fatal_message_fails_the_bench(tmp_path, monkeypatch):
+    plan = stand_in(tmp_path, monkeypatch, {"lock_p300": "case_truncated.log"}, code=3)
+    with pytest.raises(logic.BenchError, match="case lock_p300: Vlogic_tb exited 3"):
+        logic.run_cases(plan, CASES / "params_small.txt", {}, tmp_path)
+
+
 # RESET TEST
 
 def test_reset_figures_are_read():

@@ -425,9 +425,11 @@ folded table. For search_ss and search_ff it runs the `measure` case again on co
 parameter file whose ring tables, fine weights included, are scaled band by band in a geometric
 series. The scaling puts band 0 at fine 0 and band 15 at fine 255 on the lowest and highest ring of
 the corner, 298 and 772 MHz for ss and 313 and 881 MHz for ff. It prints `failures`, `cases`,
-`reset_unknowns` and `reset_checked_bits`, lists every miss on stderr, and fails on any unparsed line
-or crash. Every error code of the sequencer has a case that drives it, which a unit test of
-`tests/` holds against the codes in `rtl/sequencer.sv`.
+`reset_unknowns` and `reset_checked_bits` and lists every miss on stderr. A case that a `$fatal` of
+the model or of the testbench stops is a miss, listed with the file and line of the `$fatal` and its
+message, and the cases after it still run. Any other crash and any unparsed line fail the bench.
+Every error code of the sequencer has a case that drives it, which a unit test of `tests/` holds
+against the codes in `rtl/sequencer.sv`.
 
 | Case | Set-up | Passes when |
 |---|---|---|
