@@ -240,9 +240,12 @@ module rx_logic (
   logic        mute_next;
   logic [63:0] trim_next;
 
+  // The CDR loads the fine set's code, and the fine set starts again at 128, a word after the state
+  // that hands them the fine code, so the fine code holds for that word instead of showing the code
+  // that its new owner has not yet replaced.
   always_comb begin
     band_next = band_override ? band_value : search_band;
-    fine_next = fine_override ? fine_value : in_loop ? cdr_fine : search_fine;
+    fine_next = fine_override ? fine_value : cdr_load || freq_start ? fine : in_loop ? cdr_fine : search_fine;
     mute_next = mute_override ? mute_value : cal_mute;
     // the scan keeps every data trim within its range, so the sum never wraps
     for (int i = 0; i < 4; i++)
