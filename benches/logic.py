@@ -14,6 +14,7 @@ PARAMS = ROOT / "model" / "params_tt.txt"
 
 CASE_LINE = re.compile(r"^case (\w+): (pass|fail)(?: (.*))?$")
 MEASURE_LINE = re.compile(r"^measure band=(\d+) fine=(\d+) mhz=(\d+\.\d+)$")
+OWNERSHIP = re.compile(r" ownership_checks=(\d+) ownership_failures=(\d+)( \(first: [^()]+\))?$")
 RESET_LINE = re.compile(r"^(reset_unknowns|reset_checked_bits) = (\d+)$")
 VERILATOR_FINISH = re.compile(r"^- \S+: Verilog \$finish$")
 # what Verilator prints when a $fatal stops the run
@@ -74,6 +75,17 @@ def parse_case(text, name):
     if match.group(1) != name:
         raise BenchError(f"case {name} reported itself as {match.group(1)}")
     return match.group(2) == "pass", match.group(3) or ""
+
+
+def parse_ownership(details, name):
+    """(checks, failures) of the ownership checks at the end of a case line's details."""
+    match = OWNERSHIP.search(details)
+    if not match:
+        raise BenchError(f"case {name} printed no ownership figures")
+    checks, failures = int(match.group(1)), int(match.group(2))
+    if (failures > 0) != (match.group(3) is not None):
+        raise BenchError(f"case {name} gives {failures} ownership failures and {'a' if match.group(3) else 'no'} first one")
+    return checks, failures
 
 
 def parse_stop(text, name):
@@ -294,26 +306,33 @@ def run_case(name, ref_ppm, tx_ppm, extra, params, workdir):
     ] + [f"+{key}={code}" for key, code in ctle_codes(params).items()]
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     if result.returncode == 0:
-        return parse_case(result.stdout, name)
+        return (*parse_case(result.stdout, name), False)
     # A $fatal of the model or of the testbench fails this case alone. Any other stop fails the bench.
     if not any(VERILATOR_FATAL.match(line) for line in result.stdout.splitlines()):
         raise BenchError(f"case {name}: {exit_error(command, result)}")
-    return False, parse_stop(result.stdout, name)
+    return False, parse_stop(result.stdout, name), True
 
 
 def run_cases(plan, params, corner_params, workdir):
-    """Runs every case of the plan and lists it on stderr, as (cases, failed cases)."""
-    cases = failures = 0
+    """Runs every case of the plan and lists it on stderr, as (cases, failed cases). A case that a
+    $fatal stopped is failed and has no ownership figures."""
+    cases = failures = checks = ownership_failures = 0
     for name, ref_ppm, tx_ppm, extra in plan:
         if name in PARAM_CHANGES:
             case_params = derived_params(params, workdir, PARAM_CHANGES[name])
         else:
             case_params = corner_params.get(name, params)
-        passed, details = run_case(name, ref_ppm, tx_ppm, extra, case_params, workdir)
+        passed, details, stopped = run_case(name, ref_ppm, tx_ppm, extra, case_params, workdir)
+        if not stopped:
+            case_checks, case_failures = parse_ownership(details, name)
+            checks += case_checks
+            ownership_failures += case_failures
+            passed = passed and case_failures == 0
         cases += 1
         if not passed:
             failures += 1
         print(f"{'pass' if passed else 'MISS'} {name}: {details}", file=sys.stderr)
+    print(f"ownership: checks={checks} failures={ownership_failures}", file=sys.stderr)
     return cases, failures
 
 

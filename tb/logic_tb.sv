@@ -115,15 +115,20 @@ module logic_tb;
   endtask
 
   // STATES
-  localparam logic [3:0] RESET_STATE = 4'd0, BAND_STATE = 4'd1, LOCKED_STATE = 4'd6, FAILED_STATE = 4'd7;
+  localparam logic [3:0] RESET_STATE = 4'd0, BAND_STATE = 4'd1, FINE_STATE = 4'd2, ACQUIRE_STATE = 4'd3,
+                         TRACK_STATE = 4'd4, PRBS_SYNC_STATE = 4'd5, LOCKED_STATE = 4'd6, FAILED_STATE = 4'd7,
+                         LOS_STATE = 4'd8, FREQ_CHECK_STATE = 4'd9;
   localparam logic [3:0] SEARCH_BAND_COUNT = 4'd1, SEARCH_FINE_COUNT = 4'd6, SEARCH_CHECK = 4'd10;  // freq_acq
 
   // The cases wait on these numbers, so a renumbered state in the RTL stops the bench at once.
   // The enum items of freq_acq can't be read through the hierarchy here, so its three are checked by name
   // whenever the count monitor below sees them.
   initial begin
-    if (RESET_STATE != dut.control.RESET || BAND_STATE != dut.control.BAND || LOCKED_STATE != dut.control.LOCKED
-        || FAILED_STATE != dut.control.FAILED)
+    if (RESET_STATE != dut.control.RESET || BAND_STATE != dut.control.BAND || FINE_STATE != dut.control.FINE
+        || ACQUIRE_STATE != dut.control.ACQUIRE || TRACK_STATE != dut.control.TRACK
+        || PRBS_SYNC_STATE != dut.control.PRBS_SYNC || LOCKED_STATE != dut.control.LOCKED
+        || FAILED_STATE != dut.control.FAILED || LOS_STATE != dut.control.LOS
+        || FREQ_CHECK_STATE != dut.control.FREQ_CHECK)
       $fatal(1, "sequencer state numbers differ from the bench's");
   end
 
@@ -225,6 +230,256 @@ module logic_tb;
       end
     end
 
+  // OWNERSHIP
+  // Every code to the lane has one owner at a time, set by the sequencer's state, unless the host
+  // overrides it or the margin scan holds a point. At every falling word clock each code is compared
+  // with the word before. A change must carry the code of the owner that the table gives for the
+  // state of the word that loaded it, and that owner must have been free to move the code in the
+  // state of the word before, in which its own output moved. When the owner changes with the state,
+  // the code may change only to one that its new owner keeps on the next word, so changes are
+  // judged a word late.
+  typedef enum logic [2:0] {NOBODY, HOST, SCAN, SEARCH, FINE_SET, CDR, CALIBRATION} owner_t;
+
+  typedef struct packed {
+    owner_t band;
+    owner_t fine;
+    owner_t trims;              // and mute
+    logic   band_moves;
+    logic   fine_moves;
+    logic   trims_moves;
+    logic   scan_moves;         // data trims and delay at a scan point
+  } row_t;
+
+  // OWNER BY STATE
+  // The host owns the delay and CTLE codes in every state, and may override any other code.
+  function automatic row_t owner_row(input logic [3:0] state);
+    case (state)
+      //                              band    fine      trims        band  fine  trims scan
+      RESET_STATE:      owner_row = '{SEARCH, FINE_SET, CALIBRATION, 1'b0, 1'b0, 1'b0, 1'b0};
+      BAND_STATE:       owner_row = '{SEARCH, FINE_SET, CALIBRATION, 1'b1, 1'b1, 1'b0, 1'b0};
+      FINE_STATE:       owner_row = '{SEARCH, FINE_SET, CALIBRATION, 1'b0, 1'b1, 1'b1, 1'b0};
+      ACQUIRE_STATE:    owner_row = '{SEARCH, CDR,      CALIBRATION, 1'b0, 1'b1, 1'b0, 1'b0};
+      TRACK_STATE:      owner_row = '{SEARCH, CDR,      CALIBRATION, 1'b0, 1'b1, 1'b0, 1'b0};
+      PRBS_SYNC_STATE:  owner_row = '{SEARCH, CDR,      CALIBRATION, 1'b0, 1'b1, 1'b0, 1'b0};
+      LOCKED_STATE:     owner_row = '{SEARCH, CDR,      CALIBRATION, 1'b0, 1'b1, 1'b0, 1'b1};
+      FAILED_STATE:     owner_row = '{SEARCH, FINE_SET, CALIBRATION, 1'b0, 1'b0, 1'b0, 1'b0};
+      LOS_STATE:        owner_row = '{SEARCH, CDR,      CALIBRATION, 1'b0, 1'b0, 1'b0, 1'b0};
+      FREQ_CHECK_STATE: owner_row = '{SEARCH, CDR,      CALIBRATION, 1'b0, 1'b1, 1'b0, 1'b0};
+      default:          owner_row = '{NOBODY, NOBODY,   NOBODY,      1'b0, 1'b0, 1'b0, 1'b0};
+    endcase
+  endfunction
+
+  localparam int CODES = 14;
+  localparam int BAND_CODE = 0, FINE_CODE = 1, DATA_TRIM = 2, EDGE_TRIM = 6, MUTE_CODE = 10, DELAY_CODE = 11,
+                 CTLE1_CODE = 12, CTLE2_CODE = 13;
+  localparam int OWNERS = 7;
+
+  function automatic string code_name(input int code);
+    if (code >= DATA_TRIM && code < EDGE_TRIM)
+      return $sformatf("trim_d%0d", code - DATA_TRIM);
+    if (code >= EDGE_TRIM && code < MUTE_CODE)
+      return $sformatf("trim_e%0d", code - EDGE_TRIM);
+    case (code)
+      BAND_CODE:  return "band";
+      FINE_CODE:  return "fine";
+      MUTE_CODE:  return "mute";
+      DELAY_CODE: return "delay";
+      CTLE1_CODE: return "ctle1";
+      default:    return "ctle2";
+    endcase
+  endfunction
+
+  // trims signed
+  function automatic string code_text(input int code, input int value);
+    if (code >= DATA_TRIM && code < MUTE_CODE)
+      return $sformatf("%0d", $signed(8'(value)));
+    return $sformatf("%0d", value);
+  endfunction
+
+  function automatic string owner_name(input owner_t owner);
+    case (owner)
+      HOST:        return "host";
+      SCAN:        return "scan";
+      SEARCH:      return "search";
+      FINE_SET:    return "fine set";
+      CDR:         return "CDR";
+      CALIBRATION: return "calibration";
+      default:     return "nobody";
+    endcase
+  endfunction
+
+  function automatic string state_name(input logic [3:0] state);
+    case (state)
+      RESET_STATE:      return "RESET";
+      BAND_STATE:       return "BAND";
+      FINE_STATE:       return "FINE";
+      ACQUIRE_STATE:    return "ACQUIRE";
+      TRACK_STATE:      return "TRACK";
+      PRBS_SYNC_STATE:  return "PRBS_SYNC";
+      LOCKED_STATE:     return "LOCKED";
+      FAILED_STATE:     return "FAILED";
+      LOS_STATE:        return "LOS";
+      FREQ_CHECK_STATE: return "FREQ_CHECK";
+      default:          return $sformatf("state %0d", state);
+    endcase
+  endfunction
+
+  // reset values, which a restart also gives the band, the fine code and mute
+  function automatic int reset_code(input int code);
+    case (code)
+      BAND_CODE:  return 4;
+      FINE_CODE:  return 128;
+      MUTE_CODE:  return 1;
+      DELAY_CODE: return 64;
+      default:    return 0;
+    endcase
+  endfunction
+
+  function automatic logic may_move(input owner_t owner, input row_t row);
+    case (owner)
+      HOST:        return 1'b1;
+      SCAN:        return row.scan_moves;
+      SEARCH:      return row.band_moves;
+      FINE_SET:    return row.fine_moves && row.fine == FINE_SET;
+      CDR:         return row.fine_moves && row.fine == CDR;
+      CALIBRATION: return row.trims_moves;
+      default:     return 1'b0;
+    endcase
+  endfunction
+
+  // the last four words, in turn
+  logic [3:0] seen_state [4];
+  logic       seen_reset [4];
+  logic       seen_restart [4];
+  real        seen_us [4];
+  int         seen_code [4][CODES];
+  owner_t     seen_owner [4][CODES];
+  int         seen_value [4][CODES][OWNERS];    // each owner's code
+  int         words_seen = 0;
+  logic       reset_since = 1'b0;
+  int         ownership_checks = 0;
+  int         ownership_failures = 0;
+  string      first_ownership_failure = "";
+
+  always @(negedge rst_n)
+    reset_since = 1'b1;
+
+  task automatic see_word(input int slot);
+    row_t       row;
+    logic [7:0] base;
+    int         code;
+    row = owner_row(dut.state);
+    seen_state[slot]   = dut.state;
+    seen_reset[slot]   = reset_since || !rst_n || !dut.word_rst_n;
+    seen_restart[slot] = dut.restart;
+    seen_us[slot]      = $realtime / 1e6;
+    reset_since = 1'b0;
+    for (code = 0; code < CODES; code++)
+      for (int owner = 0; owner < OWNERS; owner++)
+        seen_value[slot][code][owner] = -1;
+
+    seen_code[slot][BAND_CODE] = band;
+    seen_value[slot][BAND_CODE][HOST]   = dut.band_value;
+    seen_value[slot][BAND_CODE][SEARCH] = dut.search_band;
+    seen_owner[slot][BAND_CODE] = dut.band_override ? HOST : row.band;
+
+    seen_code[slot][FINE_CODE] = fine;
+    seen_value[slot][FINE_CODE][HOST]     = dut.fine_value;
+    seen_value[slot][FINE_CODE][FINE_SET] = dut.search_fine;
+    seen_value[slot][FINE_CODE][CDR]      = dut.cdr_fine;
+    seen_owner[slot][FINE_CODE] = dut.fine_override ? HOST : row.fine;
+
+    // the scan adds its offset to the data trims in use, overridden or not
+    for (int k = 0; k < 8; k++) begin
+      code = DATA_TRIM + k;
+      base = dut.trim_override[k] ? dut.trim_value[8*k +: 8] : dut.cal_trim[8*k +: 8];
+      seen_code[slot][code] = trim[8*k +: 8];
+      seen_value[slot][code][HOST]        = dut.trim_value[8*k +: 8];
+      seen_value[slot][code][CALIBRATION] = dut.cal_trim[8*k +: 8];
+      seen_owner[slot][code] = dut.trim_override[k] ? HOST : row.trims;
+      if (k < 4) begin
+        seen_value[slot][code][SCAN] = 8'(base + dut.scan_trim_offset[7:0]);
+        if (dut.scan.at_point)
+          seen_owner[slot][code] = SCAN;
+      end
+    end
+
+    seen_code[slot][MUTE_CODE] = mute;
+    seen_value[slot][MUTE_CODE][HOST]        = dut.mute_value;
+    seen_value[slot][MUTE_CODE][CALIBRATION] = dut.cal_mute;
+    seen_owner[slot][MUTE_CODE] = dut.mute_override ? HOST : row.trims;
+
+    seen_code[slot][DELAY_CODE] = delay;
+    seen_value[slot][DELAY_CODE][HOST] = dut.host_delay;
+    seen_value[slot][DELAY_CODE][SCAN] = dut.scan_delay;
+    seen_owner[slot][DELAY_CODE] = dut.scan.at_point ? SCAN : HOST;
+
+    seen_code[slot][CTLE1_CODE] = ctle1;
+    seen_value[slot][CTLE1_CODE][HOST] = dut.host_ctle1;
+    seen_owner[slot][CTLE1_CODE] = HOST;
+    seen_code[slot][CTLE2_CODE] = ctle2;
+    seen_value[slot][CTLE2_CODE][HOST] = dut.host_ctle2;
+    seen_owner[slot][CTLE2_CODE] = HOST;
+  endtask
+
+  // The change of a code from word prior to word last, or why it left its owner. The owner's code
+  // moved between words oldest and prior, and word now shows whether a new owner kept it.
+  function automatic string judge(input int code, input int now, input int last, input int prior, input int oldest);
+    int     value;
+    owner_t owner, earlier;
+    row_t   moving;
+    value   = seen_code[last][code];
+    owner   = seen_owner[prior][code];
+    earlier = seen_owner[oldest][code];
+    moving  = owner_row(seen_state[oldest]);
+    if (value == seen_code[prior][code])
+      return "";
+    if (seen_reset[last] || seen_reset[prior])
+      return value == reset_code(code) ? "" : "not its reset value";
+    if (owner == NOBODY)
+      return "no owner in this state";
+    if (value != seen_value[prior][code][owner])
+      return $sformatf("not the code of its owner, the %s", owner_name(owner));
+    if (owner == earlier) begin
+      if (may_move(owner, moving) || (seen_restart[oldest] && code inside {BAND_CODE, FINE_CODE, MUTE_CODE}
+                                      && value == reset_code(code)))
+        return "";
+      return $sformatf("moved by the %s in %s", owner_name(owner), state_name(seen_state[oldest]));
+    end
+    // the host takes and returns codes in any state, and the scan returns them in any state
+    if (owner == HOST || earlier == HOST || earlier == SCAN)
+      return "";
+    if (owner == SCAN)
+      return moving.scan_moves ? "" : $sformatf("taken by the scan in %s", state_name(seen_state[oldest]));
+    if (seen_value[now][code][owner] != value)
+      return $sformatf("handed to the %s a word before it set its code", owner_name(owner));
+    return "";
+  endfunction
+
+  always @(negedge word_clk) begin
+    int    now, last, prior, oldest;
+    string why;
+    now      = words_seen % 4;
+    last     = (words_seen + 3) % 4;
+    prior    = (words_seen + 2) % 4;
+    oldest   = (words_seen + 1) % 4;
+    see_word(now);
+    words_seen++;
+    if (words_seen >= 4)
+      for (int code = 0; code < CODES; code++) begin
+        why = judge(code, now, last, prior, oldest);
+        ownership_checks++;
+        if (why != "") begin
+          ownership_failures++;
+          if (first_ownership_failure == "")
+            first_ownership_failure = $sformatf("%s %s to %s at %.3f us in %s, %s", code_name(code),
+                                                code_text(code, seen_code[prior][code]),
+                                                code_text(code, seen_code[last][code]), seen_us[last],
+                                                state_name(seen_state[prior]), why);
+        end
+      end
+  end
+
   function automatic real now_us();
     return $realtime / 1e6;
   endfunction
@@ -255,8 +510,13 @@ module logic_tb;
       wait_us(0.1);
   endtask
 
+  // Every case fails on a code that left its owner.
   task automatic report(input logic pass, input string details);
-    $display("case %s: %s %s", case_name, pass ? "pass" : "fail", details);
+    string ownership;
+    ownership = $sformatf("ownership_checks=%0d ownership_failures=%0d", ownership_checks, ownership_failures);
+    if (ownership_failures != 0)
+      ownership = $sformatf("%s (first: %s)", ownership, first_ownership_failure);
+    $display("case %s: %s %s %s", case_name, pass && ownership_failures == 0 ? "pass" : "fail", details, ownership);
   endtask
 
   // LIMITS

@@ -42,6 +42,29 @@ def test_truncated_case_log_fails():
         logic.parse_case(text("case_truncated.log"), "lock_p300")
 
 
+# OWNERSHIP FIGURES
+
+def test_ownership_figures_are_read_with_the_first_failure():
+    passed, details = logic.parse_case(text("case_ownership.log"), "lock_0")
+    assert not passed
+    assert logic.parse_ownership(details, "lock_0") == (41076, 1)
+    passed, details = logic.parse_case(text("case_owned.log"), "lock_p300")
+    assert passed
+    assert logic.parse_ownership(details, "lock_p300") == (41076, 0)
+
+
+def test_case_line_without_ownership_figures_fails():
+    passed, details = logic.parse_case(text("case_pass.log"), "lock_p300")
+    with pytest.raises(logic.BenchError, match="no ownership figures"):
+        logic.parse_ownership(details, "lock_p300")
+
+
+def test_ownership_failures_without_their_first_one_fail():
+    details = "lock_time_us=37.100 ownership_checks=41076 ownership_failures=2"
+    with pytest.raises(logic.BenchError, match="2 ownership failures and no first one"):
+        logic.parse_ownership(details, "lock_0")
+
+
 # STOPPED CASES
 
 FATAL_MESSAGE = ("stopped by $fatal in demux_model.sv:126: "
@@ -84,13 +107,14 @@ def stand_in(tmp_path, monkeypatch, logs, code=None):
 
 
 def test_case_stopped_by_the_model_fails_alone(tmp_path, monkeypatch, capsys):
-    plan = stand_in(tmp_path, monkeypatch, {"restart_window_end": "case_fatal.log", "edge_late": "case_fail.log",
-                                            "lock_p300": "case_pass.log"})
+    plan = stand_in(tmp_path, monkeypatch, {"restart_window_end": "case_fatal.log", "lock_0": "case_ownership.log",
+                                            "lock_p300": "case_owned.log"})
     assert logic.run_cases(plan, CASES / "params_small.txt", {}, tmp_path) == (3, 2)
     log = capsys.readouterr().err.splitlines()
     assert log[0] == f"MISS restart_window_end: {FATAL_MESSAGE}"
-    assert log[1] == "MISS edge_late: error_code=6 state=7 at_us=52.100"
-    assert log[2].startswith("pass lock_p300: lock_time_us=37.640")
+    assert log[1].startswith("MISS lock_0: ") and "ownership_failures=1" in log[1]
+    assert log[2].startswith("pass lock_p300: ")
+    assert log[3] == "ownership: checks=82152 failures=1"
 
 
 def test_case_that_stops_without_a_fatal_message_fails_the_bench(tmp_path, monkeypatch):

@@ -403,7 +403,7 @@ loop's reaction to the errors it causes:
 | Bench | Simulator | Checks |
 |---|---|---|
 | `tb/train.sv` | Verilator | training harness for `benches/rxbench/training.py`, prints the lock figures and the highest clk250 frequency of the run (`clk250_max_mhz`), writes the trace, and with `+scan=1` runs the margin scan after them |
-| `tb/logic_tb.sv` | Verilator | one case a run, each with its own pass or fail line |
+| `tb/logic_tb.sv` | Verilator | one case a run, each with its own pass or fail line, and the owner of every code to the lane checked on every word |
 | `tb/replay_tb.sv` | Icarus | the routed netlist on the kit's functional cell models, driven by the logic bench's activity record, with the registered outputs compared at every falling word clock and the record's window dumped for the power report |
 | `tb/reset_tb.sv` | Icarus | every output bit and every flop in and after reset, and every register bit read over the bus, X or Z counted, with all inputs unknown in reset and random after it. A `demux_rst` still high 1 µs after reset with no clk250 counts as one more unknown bit |
 
@@ -485,6 +485,45 @@ check.
 The loss cases step the ring as a 1 µs ramp of the model's drift, 1 µs into the silence. The data
 returns at 53 µs, before the first relock at about 54.4 µs, so that the relock meets the moved
 ring. locked_ring_step makes the same ramp at 70 µs with the data on.
+
+**Code ownership.** Each of the 14 codes to the lane (band, fine, the eight trims, mute, delay and
+the two CTLE codes) has one owner at a time. The host owns the delay and CTLE codes in every state
+and can take any other code through its override, and the margin scan holds the four data trims and
+the delay while it is at a point. Otherwise the sequencer's state gives the owner as below, and an
+owner may move its code only in the states marked "moves". The table follows the sections Training,
+Loss of lock and Margin scan above.
+
+| State | Band | Fine | Trims and mute | Data trims and delay at a scan point |
+|---|---|---|---|---|
+| RESET | search | fine set | calibration | |
+| BAND | search, moves | fine set, moves | calibration | |
+| FINE | search | fine set, moves | calibration, moves | |
+| ACQUIRE, TRACK, PRBS_SYNC, FREQ_CHECK | search | CDR, moves | calibration | |
+| LOCKED | search | CDR, moves | calibration | scan, moves |
+| FAILED | search | fine set | calibration | |
+| LOS | search | CDR | calibration | |
+
+A code has no owner in any other state. In any state a host restart returns the band to 4 and the
+fine code to 128 and turns mute on, through the search and the calibration, and reset sets every
+code to its reset value. In every case `tb/logic_tb.sv` compares each code with the word before at
+every falling word clock and judges a change a word late, against these rules:
+
+- The new code must be that of the owner in the state of the word that loaded it.
+- If the owner is the one of the word before, it must be free to move the code in the state of that
+  word, in which its own output moved. The CDR's last step before LOS is therefore one of LOCKED.
+- If the owner changed with the state, the new code must be one that the new owner keeps on the next
+  word. A code that the new owner replaces a word later was never its own.
+- The host takes and returns codes in any state, and the scan returns them in any state.
+
+A case with a failed check fails, whatever its own checks gave, and its line ends with
+`ownership_checks` (one a code a word), `ownership_failures` and the first failure. The bench sums
+both on stderr after the cases.
+
+The table was compared with `rtl/sequencer.sv` and `rtl/rx_logic.sv`. They differed at the two
+hand-overs of the fine code between the fine set and the CDR, where the lane got a stale code for one
+word, and the RTL was changed to match the table (note "Fine code at its hand-overs"). Nothing in
+the RTL stops `freq_acq` or `offset_cal` in FAILED, but no case showed either of them moving a code
+there.
 
 **Model eye for scan_eye.** Before the scan, the bench reads the four data-slicer inputs from the
 model for 1024 words at the trained point, without the slicer noise. Each sample is classed by its
