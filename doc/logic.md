@@ -525,6 +525,22 @@ word, and the RTL was changed to match the table (note "Fine code at its hand-ov
 the RTL stops `freq_acq` or `offset_cal` in FAILED, but no case showed either of them moving a code
 there.
 
+`python3 benches/logic.py` at 571f6dc made 3 997 868 checks in its 40 cases with no failure. Run side
+by side with the bench of dcac88a, which has no ownership check, it took 59.1 s of CPU against
+59.3 s. Two scratch copies of this design with an owner broken, each run by the same command in the
+copy, showed that the cases see it:
+
+- With `in_loop` also set in FINE and the CDR running from the start of FINE, so that the CDR moved
+  the fine code during the calibration, 38 cases missed, each first on the fine code in FINE, which
+  was not the fine set's. offset_rail missed on that alone. no_reference and band_timeout, which
+  never reach FINE, passed.
+- With a restart starting the calibration at once instead of only muting the front end, the six
+  restart cases missed on the trims that the calibration moved in RESET, and passed every other
+  check. The other 34 cases passed.
+
+With the planted fault `tests/faults/cdr_pd_swapped.patch` applied, the bench missed 32 of its 40
+cases, every case that needs lock, with no ownership failure.
+
 **Model eye for scan_eye.** Before the scan, the bench reads the four data-slicer inputs from the
 model for 1024 words at the trained point, without the slicer noise. Each sample is classed by its
 slicer's previous decision like the scan's bits. The voltage edge of a class is the last trim step
