@@ -297,7 +297,8 @@ def ctle_codes(params):
     return {"ctle1": 0, "ctle2": 0}
 
 
-def run_case(name, ref_ppm, tx_ppm, extra, params, workdir):
+def case_outcome(name, ref_ppm, tx_ppm, extra, params, workdir):
+    """(passed, details, stopped by a $fatal) of one case."""
     # the transmitter rides on the moved reference
     tx_total = ((1.0 + ref_ppm * 1e-6) * (1.0 + tx_ppm * 1e-6) - 1.0) * 1e6
     command = [
@@ -313,6 +314,14 @@ def run_case(name, ref_ppm, tx_ppm, extra, params, workdir):
     return False, parse_stop(result.stdout, name), True
 
 
+def run_case(name, ref_ppm, tx_ppm, extra, params, workdir):
+    """(passed, details) of one case, on its own checks and its ownership checks."""
+    passed, details, stopped = case_outcome(name, ref_ppm, tx_ppm, extra, params, workdir)
+    if not stopped and parse_ownership(details, name)[1] > 0:
+        passed = False
+    return passed, details
+
+
 def run_cases(plan, params, corner_params, workdir):
     """Runs every case of the plan and lists it on stderr, as (cases, failed cases). A case that a
     $fatal stopped is failed and has no ownership figures."""
@@ -322,7 +331,7 @@ def run_cases(plan, params, corner_params, workdir):
             case_params = derived_params(params, workdir, PARAM_CHANGES[name])
         else:
             case_params = corner_params.get(name, params)
-        passed, details, stopped = run_case(name, ref_ppm, tx_ppm, extra, case_params, workdir)
+        passed, details, stopped = case_outcome(name, ref_ppm, tx_ppm, extra, case_params, workdir)
         if not stopped:
             case_checks, case_failures = parse_ownership(details, name)
             checks += case_checks

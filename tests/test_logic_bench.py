@@ -117,6 +117,14 @@ def test_case_stopped_by_the_model_fails_alone(tmp_path, monkeypatch, capsys):
     assert log[3] == "ownership: checks=82152 failures=1"
 
 
+def test_single_case_gives_its_result_and_details(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, {"restart_window_end": "case_fatal.log", "lock_p300": "case_owned.log"})
+    params = CASES / "params_small.txt"
+    assert logic.run_case("restart_window_end", 0.0, 0.0, [], params, tmp_path) == (False, FATAL_MESSAGE)
+    passed, details = logic.run_case("lock_p300", 0.0, 0.0, [], params, tmp_path)
+    assert passed and details.endswith("ownership_checks=41076 ownership_failures=0")
+
+
 def test_case_that_stops_without_a_fatal_message_fails_the_bench(tmp_path, monkeypatch):
     plan = stand_in(tmp_path, monkeypatch, {"lock_p300": "case_truncated.log"}, code=3)
     with pytest.raises(logic.BenchError, match="case lock_p300: Vlogic_tb exited 3"):
