@@ -44,3 +44,7 @@ before the fix. These moved (lock times from reset unless named):
 | locked_ring_step, relock after the loss | 59.704 | 57.607 |
 
 We did not look into why these locks took a window more or less.
+
+The synthesis of `make logic` gave 10 715 cells and 97 350 µm² with the fix, against 10 694 cells
+and 97 366 µm² at dcac88a, with no flop added. The flow and the benches of the transistor lane were
+not run on it.
