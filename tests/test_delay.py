@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxbench import measure
+from rxbench import delay, measure
 from rxbench.delay import paired_delays, slowest_swing, start_skew
 
 PERIOD = 2e-9
@@ -123,3 +123,113 @@ def test_delay_metrics_128_codes_reject_a_short_table():
         measure.delay_metrics(np.zeros(127), middle=64, codes=128)
     with pytest.raises(ValueError, match="middle"):
         measure.delay_metrics(np.zeros(128), middle=128, codes=128)
+
+
+# STOP AFTER THE LAST EDGE READ
+
+WINDOW_T = np.arange(0.0, delay.WINDOW + 0.5e-12, 1e-12)
+
+
+def cell(insertion, stop):
+    """Input and output of a cell with one insertion delay, sampled up to stop."""
+    t = WINDOW_T[WINDOW_T <= stop + 0.5e-12]
+    source = clock(t, 0.2e-9)
+    return t, source, clock(t, 0.2e-9, rise_delay=insertion, fall_delay=insertion)
+
+
+def third_rise(insertion):
+    return 0.2e-9 + 2 * PERIOD + insertion + 30e-12
+
+
+@pytest.mark.parametrize("full", [False, True])
+def test_a_run_of_the_whole_window_holds_the_figures(full):
+    t, _, target = cell(0.7e-9, delay.WINDOW)
+    assert delay.holds_figures(t, target, 0.9, full=full)
+
+
+def test_a_run_that_ends_a_guard_after_the_third_rise_holds_the_delay():
+    edge = third_rise(1.3e-9)
+    t, _, target = cell(1.3e-9, edge + delay.GUARD + 1e-12)
+    assert delay.holds_figures(t, target, 0.9)
+    t, _, target = cell(1.3e-9, edge + delay.GUARD - 5e-12)
+    assert not delay.holds_figures(t, target, 0.9)
+
+
+def test_a_short_run_lacks_the_fourth_rise_that_the_duty_reads():
+    # At 0.7 ns the fourth rising edge falls inside the window, so the duty reads two periods.
+    edge = third_rise(0.7e-9)
+    assert edge + PERIOD < delay.WINDOW
+    t, _, target = cell(0.7e-9, edge + delay.GUARD + 1e-12)
+    assert delay.holds_figures(t, target, 0.9)
+    assert not delay.holds_figures(t, target, 0.9, full=True)
+    t, _, target = cell(0.7e-9, edge + PERIOD + delay.GUARD + 1e-12)
+    assert delay.holds_figures(t, target, 0.9, full=True)
+
+
+def test_a_short_run_holds_the_full_figures_when_no_fourth_rise_fits():
+    edge = third_rise(1.3e-9)
+    t, _, target = cell(1.3e-9, edge + delay.GUARD + 1e-12)
+    assert delay.holds_figures(t, target, 0.9, full=True)
+
+
+def test_a_run_without_three_rises_never_holds_the_figures():
+    t, _, target = cell(1.3e-9, third_rise(1.3e-9) - 50e-12)
+    assert not delay.holds_figures(t, target, 0.9)
+    assert not delay.holds_figures(t, target, 0.9, full=True)
+
+
+def write_code(folder, code, t, source, target):
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = np.column_stack([t, source, target])
+    np.savetxt(folder / f"code{code:03d}.txt", rows, header="time v(in) v(out)", comments="")
+
+
+def test_codes_that_stop_short_are_run_again_over_the_whole_window(ctx, monkeypatch):
+    calls = []
+
+    def deck(ctx, name, codes, full, predicted=True):
+        calls.append((name, list(codes), predicted))
+        for code in codes:
+            insertion = 0.9e-9 + code * 4e-12
+            stop = third_rise(insertion) + (5e-12 if code in (3, 6) and predicted else delay.GUARD + 20e-12)
+            write_code(ctx.workdir / name, code, *cell(insertion, delay.WINDOW if not predicted else stop))
+        return ctx.workdir / name
+
+    monkeypatch.setattr(delay, "_deck", deck)
+    files = delay._sweep(ctx, list(range(8)), full=False)
+    assert calls[-1] == ("delayrerun", [3, 6], False)
+    assert sorted(name for name, _, _ in calls[:2]) == ["delay0", "delay1"]
+    assert files[3].parent.name == "delayrerun" and files[6].parent.name == "delayrerun"
+    assert {files[code].parent.name for code in (0, 1, 2, 4, 5, 7)} <= {"delay0", "delay1"}
+
+
+NODE_PROBES = " ".join(f"v(xdelay.n{k})" for k in range(1, 9))
+
+
+def deck_text(ctx, monkeypatch, full):
+    decks = {}
+
+    def run(ctx, name, body):
+        decks[name] = body
+        return ctx.workdir
+
+    monkeypatch.setattr(delay.spice, "run", run)
+    delay._deck(ctx, "delay1", list(range(64, 128)), full)
+    return decks["delay1"].splitlines()
+
+
+@pytest.mark.parametrize("full", [False, True])
+def test_every_code_but_the_first_runs_to_the_stop_of_the_code_before(ctx, monkeypatch, full):
+    lines = deck_text(ctx, monkeypatch, full)
+    runs = [line for line in lines if line.startswith("tran ")]
+    assert len(runs) == 64 and set(runs) == {"tran 1p $&stop 0 10p"}
+    assert sum(line == "meas tran first when v(out)=0.9 rise=1" for line in lines) == 63
+    saved = "save v(in) v(out) i(vvdd) " + NODE_PROBES if full else "save v(in) v(out)"
+    assert lines[lines.index(saved) + 1] == f"let stop = {delay.WINDOW:.4e}"
+
+
+def test_the_full_deck_runs_the_last_code_over_the_whole_window(ctx, monkeypatch):
+    lines = deck_text(ctx, monkeypatch, True)
+    last = lines.index("wrdata code127.txt v(in) v(out) i(vvdd) " + NODE_PROBES)
+    assert lines[last - 9] == f"let stop = {delay.WINDOW:.4e}"
+    assert "wrdata code127.txt v(in) v(out)" in deck_text(ctx, monkeypatch, False)

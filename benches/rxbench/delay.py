@@ -15,8 +15,13 @@ FIRST_EDGE = 0.1e-9
 SETTLE_CYCLES = 1
 KEPT_CYCLES = 2
 LATEST = 1.5 * RING  # longest insertion delay the window leaves room for
+WINDOW = FIRST_EDGE + (SETTLE_CYCLES + KEPT_CYCLES - 1) * RING + LATEST
 STEP = "1p"
 MAX_STEP = "10p"
+GUARD = 30e-12  # kept after the last edge read, beyond the last two steps, which ngspice evens out before a stop
+GROWTH = 30e-12  # allowance for one code step on the edge of the code before
+SKEW_WINDOW = WINDOW + RING / 2
+SKEW_ALLOWANCE = 100e-12  # start skew that the skew deck's stop leaves room for
 LOAD = "47f"  # drawn slicer clk (17 fF extracted), demux ck and wire
 WORKERS = 2
 
@@ -44,24 +49,45 @@ def _clock(netlist, name="", start=0, end="{vdd}"):
     ]
 
 
-def _deck(ctx, name, codes):
+def _stop_lines(vdd, full):
+    """Stop of the next code's run, from the first output edge of this one.
+
+    The step control only looks back and MAX_STEP is explicit, so a run that stops GUARD after the
+    last edge read holds the same samples as the whole window up to there. The next code's third
+    rising edge is taken as this code's first plus two periods and one code step. The duty of a
+    deck with full figures also reads a fourth rising edge where one falls inside the window.
+    """
+    third = (SETTLE_CYCLES + KEPT_CYCLES - 1) * RING
+    lines = [f"meas tran first when v(out)={vdd / 2:g} rise=1",
+             f"let stop = first + {third + GROWTH + GUARD:.4e}"]
+    if full:
+        lines += [f"if first + {third + RING:.4e} lt {WINDOW + GUARD:.4e}",
+                  f"  let stop = first + {third + RING + GROWTH + GUARD:.4e}", "end"]
+    return lines + [f"if stop gt {WINDOW:.4e}", f"  let stop = {WINDOW:.4e}", "end"]
+
+
+def _deck(ctx, name, codes, full, predicted=True):
     netlist = ctx.netlist.read_text().lower()
-    stop = FIRST_EDGE + (SETTLE_CYCLES + KEPT_CYCLES - 1) * RING + LATEST
     source, series, driver = _clock(netlist)
     if ".subckt clkbuf" in netlist:
         driver = "vbuf vbuf 0 {vdd}\n" + driver
 
     # The window starts at zero because edges are paired by count, and the
     # insertion delay at ss is longer than one period.
-    nodes = " ".join(f"v(xdelay.{node})" for node in NODES)
-    runs = []
-    for code in codes:
-        probes = "v(in) v(out) i(vvdd)" + (f" {nodes}" if code == CODES - 1 else "")
+    nodes = " ".join(f"v(xdelay.{node})" for node in NODES) if full else ""
+    runs = [f"let stop = {WINDOW:.4e}"]
+    for index, code in enumerate(codes):
+        probes = "v(in) v(out)" + (" i(vvdd)" if full else "") + (f" {nodes}" if full and code == CODES - 1 else "")
+        if full and code == CODES - 1:
+            runs.append(f"let stop = {WINDOW:.4e}")
         runs += [
             _code_lines(code, ctx.vdd),
-            f"tran {STEP} {stop:.4e} 0 {MAX_STEP}",
+            f"tran {STEP} $&stop 0 {MAX_STEP}",
             f"wrdata code{code:03d}.txt {probes}",
         ]
+        if predicted and index < len(codes) - 1:
+            runs += _stop_lines(ctx.vdd, full)
+    saved = "v(in) v(out)" + (f" i(vvdd) {nodes}" if full else "")
     body = f"""
 vvdd vdd 0 {{vdd}}
 {source}
@@ -74,24 +100,45 @@ cload out 0 {LOAD}
 .options trtol=1
 .control
 {spice.WRITE}
-save v(in) v(out) i(vvdd) {nodes}
+save {saved}
 {chr(10).join(runs)}
 .endc
 """
     return spice.run(ctx, name, body)
 
 
-def _skew_deck(ctx):
+def holds_figures(t, target, level, window=WINDOW, full=False):
+    """Whether a run that ended at t[-1] holds every edge that the figures read, GUARD before its end.
+
+    A run of the whole window always does. Otherwise the third rising edge must be there, and with
+    full also the second falling edge and every rising edge of the window, the next one being a
+    period after the last.
+    """
+    if t[-1] >= window * (1 - 1e-9):
+        return True
+    count = SETTLE_CYCLES + KEPT_CYCLES
+    rises = measure.crossings(t, target, level, +1)
+    if rises.size < count:
+        return False
+    last = rises[count - 1]
+    if full:
+        falls = measure.crossings(t, target, level, -1)
+        if falls.size < count - 1 or rises[-1] + RING < window + GUARD:
+            return False
+        last = max(rises[-1], falls[count - 2])
+    return last + GUARD <= t[-1]
+
+
+def _skew_deck(ctx, name, stop):
     """Two cells at the middle code, one fed the clock and the other its complement."""
     netlist = ctx.netlist.read_text().lower()
-    stop = FIRST_EDGE + (SETTLE_CYCLES + KEPT_CYCLES - 1) * RING + RING / 2 + LATEST
 
     # The second cell starts with its input high, as an edge clock on a complementary ring phase does.
     lines = []
-    for name, start, end in (("a", 0, "{vdd}"), ("b", "{vdd}", 0)):
-        lines += _clock(netlist, name, start, end) + [
-            f"xdelay{name} in{name} out{name} {' '.join(f'd{bit}' for bit in range(BITS))} vdd 0 delay",
-            f"cload{name} out{name} 0 {LOAD}",
+    for cell, start, end in (("a", 0, "{vdd}"), ("b", "{vdd}", 0)):
+        lines += _clock(netlist, cell, start, end) + [
+            f"xdelay{cell} in{cell} out{cell} {' '.join(f'd{bit}' for bit in range(BITS))} vdd 0 delay",
+            f"cload{cell} out{cell} 0 {LOAD}",
         ]
     body = f"""
 vvdd vdd 0 {{vdd}}
@@ -106,15 +153,44 @@ tran {STEP} {stop:.4e} 0 {MAX_STEP}
 wrdata skew.txt v(ina) v(outa) v(inb) v(outb)
 .endc
 """
-    return spice.run(ctx, "delayskew", body) / "skew.txt"
+    return spice.run(ctx, name, body) / "skew.txt"
 
 
-def _sweep(ctx, codes):
-    """Run the codes in two decks side by side and return each code's data file."""
+def _skew(ctx, middle):
+    """Start skew at the middle code. The run stops SKEW_ALLOWANCE after the second cell's third
+    rising edge as the sweep places it, and is run again over the whole window when it falls short."""
+    stop = min(SKEW_WINDOW, middle["start"] + RING / 2 + middle["rise"] + SKEW_ALLOWANCE + GUARD)
+    path = _skew_deck(ctx, "delayskew", stop)
+    data = spice.read(path)
+    level = ctx.vdd / 2
+    if not all(holds_figures(data["time"], data[f"v(out{cell})"], level, SKEW_WINDOW) for cell in "ab"):
+        path = _skew_deck(ctx, "delayskewrerun", SKEW_WINDOW)
+        data = spice.read(path)
+    try:
+        return start_skew(data["time"], data["v(ina)"], data["v(outa)"], data["v(inb)"], data["v(outb)"], level,
+                          SETTLE_CYCLES + KEPT_CYCLES)
+    except ValueError as error:
+        raise spice.SimulationError(f"delay: {path.name}: {error}") from None
+
+
+def _sweep(ctx, codes, full):
+    """Run the codes in two decks side by side and return each code's data file. A code whose run
+    stopped before an edge that the figures read is run again over the whole window."""
     halves = (codes[: len(codes) // 2], codes[len(codes) // 2:])
     with ThreadPoolExecutor(WORKERS) as pool:
-        folders = list(pool.map(lambda item: _deck(ctx, *item), [(f"delay{k}", half) for k, half in enumerate(halves)]))
-    return {code: folder / f"code{code:03d}.txt" for folder, half in zip(folders, halves) for code in half}
+        folders = list(pool.map(lambda item: _deck(ctx, *item, full),
+                                [(f"delay{k}", half) for k, half in enumerate(halves)]))
+    files = {code: folder / f"code{code:03d}.txt" for folder, half in zip(folders, halves) for code in half}
+
+    short = []
+    for code, path in files.items():
+        data = spice.read(path)
+        if not holds_figures(data["time"], data["v(out)"], ctx.vdd / 2, full=full):
+            short.append(code)
+    if short:
+        folder = _deck(ctx, "delayrerun", short, full, predicted=False)
+        files.update({code: folder / f"code{code:03d}.txt" for code in short})
+    return files
 
 
 # EDGES
@@ -165,19 +241,27 @@ def slowest_swing(t, v, vdd):
 
 # FIGURES
 
+def _rise(data, vdd, path):
+    count = SETTLE_CYCLES + KEPT_CYCLES
+    try:
+        return paired_delays(data["time"], data["v(in)"], data["v(out)"], vdd / 2, +1, count)
+    except ValueError as error:
+        raise spice.SimulationError(f"delay: {path.name}: {error}") from None
+
+
 def _code_figures(path, vdd, last):
     data = spice.read(path)
     t = data["time"]
     count = SETTLE_CYCLES + KEPT_CYCLES
+    rise = _rise(data, vdd, path)
     try:
-        rise = paired_delays(t, data["v(in)"], data["v(out)"], vdd / 2, +1, count)
         fall = paired_delays(t, data["v(in)"], data["v(out)"], vdd / 2, -1, count - 1)
     except ValueError as error:
         raise spice.SimulationError(f"delay: {path.name}: {error}") from None
-    figures = dict(rise=rise[-1], fall=fall[-1], settle=abs(rise[-1] - rise[-2]))
+    starts = measure.crossings(t, data["v(in)"], vdd / 2, +1)
+    figures = dict(rise=rise[-1], fall=fall[-1], settle=abs(rise[-1] - rise[-2]), start=starts[count - 1])
 
     # OUTPUT DUTY AND CURRENT OVER THE KEPT CYCLES
-    starts = measure.crossings(t, data["v(in)"], vdd / 2, +1)
     kept = t >= starts[SETTLE_CYCLES] + rise[SETTLE_CYCLES] - EDGE
     figures["duty"] = measure.duty(t[kept], data["v(out)"][kept], vdd / 2)
     cycle = (t >= starts[SETTLE_CYCLES]) & (t <= starts[SETTLE_CYCLES] + RING)
@@ -189,21 +273,29 @@ def _code_figures(path, vdd, last):
     return figures
 
 
-def _measured(ctx):
+def _measured(ctx, full):
+    """Figures of every code, or with full False only the rising delays. The model fit takes the
+    rising delays alone, so its sweep stops at the third rising edge of every code."""
     key = (str(ctx.workdir), ctx.corner, str(ctx.netlist))
-    if key not in _sweeps:
-        files = _sweep(ctx, list(range(CODES)))
-        _sweeps[key] = [_code_figures(files[code], ctx.vdd, code == CODES - 1) for code in range(CODES)]
-    return _sweeps[key]
+    if (key, True) in _sweeps:
+        return _sweeps[(key, True)]
+    if (key, full) not in _sweeps:
+        files = _sweep(ctx, list(range(CODES)), full)
+        if full:
+            _sweeps[(key, full)] = [_code_figures(files[code], ctx.vdd, code == CODES - 1) for code in range(CODES)]
+        else:
+            _sweeps[(key, full)] = [dict(rise=_rise(spice.read(files[code]), ctx.vdd, files[code])[-1])
+                                    for code in range(CODES)]
+    return _sweeps[(key, full)]
 
 
 def table(ctx):
     """Rising delay of every code into the lane's slicer-clock load, in seconds."""
-    return np.array([code["rise"] for code in _measured(ctx)])
+    return np.array([code["rise"] for code in _measured(ctx, full=False)])
 
 
 def run(ctx):
-    codes = _measured(ctx)
+    codes = _measured(ctx, full=True)
     rise = np.array([code["rise"] for code in codes])
     settle = max(code["settle"] for code in codes)
 
@@ -213,17 +305,11 @@ def run(ctx):
 
     # A cell whose input starts high must match one whose input starts low, because the edge
     # clocks come from complementary ring phases.
-    path = _skew_deck(ctx)
-    data = spice.read(path)
-    try:
-        skew = start_skew(data["time"], data["v(ina)"], data["v(outa)"], data["v(inb)"], data["v(outb)"], ctx.vdd / 2,
-                          SETTLE_CYCLES + KEPT_CYCLES)
-    except ValueError as error:
-        raise spice.SimulationError(f"delay: {path.name}: {error}") from None
+    middle = codes[MIDDLE_DELAY]
+    skew = _skew(ctx, middle)
 
     early, late, step = measure.delay_metrics(rise, middle=MIDDLE_DELAY, ui=UI, codes=CODES)
     duty = np.array([code["duty"] for code in codes])
-    middle = codes[MIDDLE_DELAY]
     return {
         "delay_early_ui": early,
         "delay_late_ui": late,

@@ -20,6 +20,7 @@ RESOLVE_LEVEL = 0.01
 SMALL_LEVEL = 0.001
 RESOLVE_BUDGET = 300e-12
 APERTURE_LEVEL = 0.02
+GUARD = 10e-12  # run kept after the last sample read, five of the 2 ps steps
 
 # Threshold searches: (name, code, previous decision, low, high), volts
 TRIM_POINTS = (
@@ -86,8 +87,8 @@ def clock(ctx):
     return f"vclk clks 0 pulse(0 {ctx.vdd} {FIRST_EDGE - EDGE / 2} {EDGE} {EDGE} {high} {PERIOD})\nrclk clks clk 50"
 
 
-def deck(ctx, differential, code, cycles, common=COMMON_MODE):
-    stop = FIRST_EDGE + cycles * PERIOD
+def deck(ctx, differential, code, cycles, common=COMMON_MODE, stop=None):
+    stop = stop or FIRST_EDGE + cycles * PERIOD
     return f"""
 {fixture(ctx, common)}
 vdiff diff 0 {differential}
@@ -98,16 +99,17 @@ vdiff diff 0 {differential}
 * TRIM CODE
 {spice.code_sources("t", code_bits(code), BITS, ctx.vdd)}
 
+.options klu
 .control
 {spice.WRITE}
-tran 2p {stop}
+tran 2p {stop:.4e} 0 2p
 wrdata wave.txt v(clk) v(qp) v(qn) v(inp) v(inn) v(inps) v(inns) i(vdd) i(vclk)
 .endc
 """
 
 
-def simulate(ctx, name, differential, code=0, cycles=3, common=COMMON_MODE):
-    folder = spice.run(ctx, name, deck(ctx, differential, code, cycles, common))
+def simulate(ctx, name, differential, code=0, cycles=3, common=COMMON_MODE, stop=None):
+    folder = spice.run(ctx, name, deck(ctx, differential, code, cycles, common, stop))
     return spice.read(folder / "wave.txt")
 
 
@@ -183,6 +185,7 @@ bsum sum 0 v = v(diff) + 0.05 * v(previous) * v(shape)
 {spice.code_sources("t", 0, BITS, ctx.vdd)}
 
 .option noinit
+.options klu
 .control
 save v(qp)
 {chr(10).join(steps)}
@@ -247,7 +250,8 @@ def resolve_s(ctx, common=COMMON_MODE, level=RESOLVE_LEVEL):
         sign = -1 if n % 2 else 1
         points += [f"{flip - 10e-12}", f"{-sign * level}", f"{flip + 10e-12}", f"{sign * level}"]
     name = f"slicer_resolve_{common:.2f}_{1e3 * level:g}mv"
-    wave = simulate(ctx, name, f"pwl({' '.join(points)})", cycles=cycles, common=common)
+    stop = rising_edges(cycles)[-1] + PERIOD / 2 + GUARD
+    wave = simulate(ctx, name, f"pwl({' '.join(points)})", cycles=cycles, common=common, stop=stop)
     worst = resolve_time(wave, ctx.vdd, cycles)
     _memo[key] = (worst, wave)
     return worst, wave
@@ -320,9 +324,10 @@ bdiff diff 0 v = {APERTURE_LEVEL} * tanh((v(at) - time) / 5e-12)
 {spice.code_sources("t", 0, BITS, ctx.vdd)}
 
 .option noinit
+.options klu
 .control
 save v(qp) v(clk)
-tran 1p {stop:.4g} 0 2p
+tran 1p {edge + EDGE + GUARD:.4g} 0 2p
 meas tran clock_time when v(clk)={ctx.vdd / 2} rise=2
 echo "point clock = $&clock_time"
 destroy all
