@@ -97,7 +97,7 @@ vvdd vdd 0 {{vdd}}
 xdelay in out {' '.join(f"d{bit}" for bit in range(BITS))} vdd 0 delay
 cload out 0 {LOAD}
 * With a tight truncation limit, 10 ps steps give every code step within 1 ps of a 2 ps run at ff, at a quarter of the CPU.
-.options trtol=1
+.options trtol=1 klu
 .control
 {spice.WRITE}
 save {saved}
@@ -145,7 +145,7 @@ vvdd vdd 0 {{vdd}}
 vbuf vbuf 0 {{vdd}}
 {chr(10).join(lines)}
 {spice.code_sources("d", MIDDLE_DELAY, BITS, ctx.vdd)}
-.options trtol=1
+.options trtol=1 klu
 .control
 {spice.WRITE}
 save v(ina) v(outa) v(inb) v(outb)
