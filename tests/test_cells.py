@@ -159,3 +159,9 @@ def test_netlist_without_the_cell_fails(tmp_path):
     write_cell(tmp_path, PAIR)
     with pytest.raises(ValueError, match="no transistor"):
         cells.probe_names("amp", EXTRACTED.replace("amp", "other"), root=tmp_path)
+
+
+def test_ports_of_a_netlist_subcircuit():
+    text = "* top\n.subckt other a b\n.ends\n.subckt amp inp inn\n+ outp outn vss w=1\n" + EXTRACTED.split("\n", 1)[1]
+    assert cells.netlist_ports(text, "amp") == ["inp", "inn", "outp", "outn", "vss"]
+    assert cells.netlist_ports(text, "missing") is None

@@ -124,3 +124,75 @@ def test_tia_has_no_switch():
 def test_roles_reject_a_device_without_gate():
     with pytest.raises(KeyError):
         frontend.device_roles([dict(name="x1", drain="a", source="vss", model="nfet")], ("en",))
+
+
+# OPERATING POINT
+
+AMPLIFIER = """.subckt amp in out en vdd vss
+X1 out in tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 vdd out vss sky130_fd_pr__res_high_po w=0.35 l=10
+X3 tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+X4 bias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+X5 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X6 vdd en enb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X7 bias enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X8 mid en tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+R9 bias mid 1k
+.ends amp
+"""
+
+SUPPLIES = "vdd vdd 0 1.8\nvvss vss 0 0\nven en 0 0\n"
+
+
+def amplifiers(count):
+    """Instances of the amplifier on the slicer-input nets, with a channel and a load beside them."""
+    lines = [f"x{k} {'si_p' if k % 2 else 'si_n'} out en vdd vss amp" for k in range(count)]
+    return SUPPLIES + "\n".join(lines) + "\nxchannel a b 0 channel\nrload out 0 1k\n"
+
+
+def test_nodes_are_plain_names_and_voltages():
+    log = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+si_p = 1.205569e+00
+x0.tail = 3.500000e-01
+m.x0.x1.msky130_fd_pr__nfet_01v8#body = 0.000000e+00
+vdd#branch = -3.210000e-02
+"""
+    assert frontend.NODE.findall(log) == [("si_p", "1.205569e+00"), ("x0.tail", "3.500000e-01")]
+
+
+def test_transistor_nets_leave_out_sources_and_logic_lines(ctx):
+    ctx.netlist.write_text(AMPLIFIER)
+    nets = frontend.transistor_nets(ctx, amplifiers(2))
+    inside = {f"x{k}.{net}" for k in range(2) for net in ("tail", "bias", "mid")}
+    assert nets == {"si_p", "si_n", "out"} | inside
+
+
+def test_nodesets_hold_the_transistor_nets_only(ctx, monkeypatch):
+    ctx.netlist.write_text(AMPLIFIER)
+    names = ["si_p", "si_n", "out", "en", "vdd", "a", "xchannel.a1"]
+    names += [f"x{k}.{net}" for k in range(5) for net in ("tail", "bias", "mid", "enb", "x2.rb")]
+    log = "".join(f"{name} = 1.000000e+00\n" for name in names) + "vdd#branch = -3.210000e-02\n"
+
+    def run(ctx, name, body):
+        folder = ctx.workdir / name
+        folder.mkdir()
+        (folder / "run.log").write_text(log)
+        return folder
+    monkeypatch.setattr(frontend.spice, "run", run)
+    lines = frontend.nodesets(ctx, "op", amplifiers(5)).splitlines()
+    assert lines[:4] == [".nodeset v(si_p)=1.000000e+00", ".nodeset v(si_n)=1.000000e+00",
+                         ".nodeset v(out)=1.000000e+00", ".nodeset v(x0.tail)=1.000000e+00"]
+    assert len(lines) == 3 + 5 * 3
+
+
+def test_nodesets_fail_without_the_slicer_input(ctx, monkeypatch):
+    ctx.netlist.write_text(AMPLIFIER)
+
+    def run(ctx, name, body):
+        folder = ctx.workdir / name
+        folder.mkdir()
+        (folder / "run.log").write_text("".join(f"x{k}.tail = 1.000000e+00\n" for k in range(20)))
+        return folder
+    monkeypatch.setattr(frontend.spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="node voltages"):
+        frontend.nodesets(ctx, "op", amplifiers(20))

@@ -246,19 +246,6 @@ def test_figures_from_known_cursors():
     assert figures["crosstalk_b_mvpp"] == pytest.approx(56)
 
 
-# OPERATING POINT
-
-def test_nodesets_take_plain_nodes_only():
-    log = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-si_p = 1.205569e+00
-xtia.gp = -3.500000e-02
-m.xbias.xmc1.msky130_fd_pr__pfet_01v8#body = 1.800000e+00
-vdd#branch = -3.210000e-02
-xchannel.tbulk_vp#int1 = 5.900000e-01
-"""
-    assert pulse.NODE.findall(log) == [("si_p", "1.205569e+00"), ("xtia.gp", "-3.500000e-02")]
-
-
 # DECK TEXT
 
 def test_chain_keeps_one_pad_load(ctx):

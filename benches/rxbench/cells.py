@@ -59,6 +59,15 @@ def netlist_devices(text, name):
     return devices
 
 
+def netlist_ports(text, name):
+    """Ports of subcircuit `name` in a netlist's text, or None when it has no such subcircuit."""
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    return None
+
+
 def probe_names(name, netlist_text, root=ROOT):
     """Schematic device name -> name of one equal device in the simulated netlist.
 

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 from . import cells, channel, measure, spice, transmitter
@@ -5,7 +7,9 @@ from .levels import AGGRESSOR_SEEDS, PAD_CAP, TAIL, UI, VTT
 from .prbs import prbs
 
 STAGE_CODES = range(8)
+NODE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+]?\d\.\d+e[-+]\d+)$", re.MULTILINE)
 _mute = {}  # residual of each run folder, corner and CTLE code
+_held = {}  # nodesets of each run folder and corner
 
 # Gate lines that switch a device fully on or off. Any net that an inverter drives from one of
 # them is added by device_roles.
@@ -51,10 +55,85 @@ def nodeset(ctx):
     """Starting guesses for the operating point of the front end.
 
     An on switch with both ends at 0 V, and the two stages' common-mode loops in cascade, each
-    defeat the first Newton solve, so without these every operating point needs gmin stepping."""
+    defeat the first Newton solve, so without these every operating point needs gmin stepping. At
+    tt it still needs it with them, so the code loops start from operating_point instead."""
     switches = [f"v(xctle{stage}.{side}{bit})=1m" for stage in (1, 2) for bit in range(3) for side in "ab"]
     outputs = [f"v({net})={2 * ctx.vdd / 3:.4g}" for net in ("ca_p", "ca_n", "si_p", "si_n")]
     return "\n.nodeset " + " ".join(switches + outputs) + "\n"
+
+
+def transistor_nets(ctx, text):
+    """Names, as print all gives them, of the nets of text and of its cell instances that a transistor
+    touches, less the logic lines (nets that a voltage source holds and those that inverters drive
+    from them)."""
+    netlist = ctx.netlist.read_text()
+    statements = [line.split() for line in cells.logical_lines(text)]
+    held = {"0"} | {words[1].lower() for words in statements
+                    if words[0][0].lower() == "v" and len(words) > 3 and words[2] == "0"}
+    found, nets = {}, set()
+    for words in statements:
+        if words[0][0].lower() != "x":
+            continue
+        cell = words[-1].lower()
+        if cell not in found:
+            found[cell] = cells.netlist_ports(netlist, cell), cells.netlist_devices(netlist, cell)
+        ports, devices = found[cell]
+        if not ports:
+            continue
+        instance = words[0].lower()
+        outside = dict(zip(ports, (word.lower() for word in words[1:-1] if "=" not in word)))
+        touched = {net for device in devices for net in (device["drain"], device["gate"], device["source"])}
+
+        # LOGIC LINES
+        logic = {port for port, net in outside.items() if net in held}
+        grown = True
+        while grown:
+            ends = {}
+            for device in devices:
+                channel = {device["drain"], device["source"]}
+                rail = channel & logic
+                if device["gate"] in logic and len(channel) == 2 and rail and not channel <= logic:
+                    kind = "p" if "pfet" in device["model"] else "n"
+                    ends.setdefault((device["gate"], (channel - rail).pop()), set()).add(kind)
+            driven = {output for (_, output), kinds in ends.items() if kinds == {"n", "p"}}
+            grown = bool(driven - logic)
+            logic |= driven
+
+        nets |= {outside[net] for net in touched & set(outside) if outside[net] not in held}
+        nets |= {f"{instance}.{net}" for net in touched - set(outside) - logic}
+    return nets
+
+
+def nodesets(ctx, name, circuit, options="klu"):
+    """.nodeset lines from one operating point of the circuit, for the code loops that follow it.
+
+    Every AC analysis finds its operating point afresh, which from nothing takes gmin stepping and
+    from these a few Newton steps. The codes only switch devices that carry no DC current, so the
+    point is the same at every code."""
+    body = circuit + f"\n.options {options}\n.control\nop\nprint all\n.endc\n"
+    log = (spice.run(ctx, name, body) / "run.log").read_text()
+
+    # In each Newton step that holds the nodesets, ngspice passes over every node of the circuit for
+    # each of them, and a nodeset on every net took about three quarters of the pulse deck's CPU. So
+    # only the nets that transistors touch are held, and the logic lines, the channel and the
+    # resistors' inner nodes follow within the same steps. Device-internal nodes carry a '#' and are
+    # left to the models.
+    kept = transistor_nets(ctx, circuit)
+    nodes = [(node, value) for node, value in NODE.findall(log) if node in kept]
+    if len(nodes) < 16 or not any(node == "si_p" for node, _ in nodes):
+        raise spice.SimulationError(f"{name}: only {len(nodes)} node voltages in the log")
+    return "\n".join(f".nodeset v({node})={value}" for node, value in nodes) + "\n"
+
+
+def operating_point(ctx):
+    """Nodesets of the front end on its transmitter at rest, found once for each bench run."""
+    # The slicers' output latches hold either state at rest with their clock low. So this point is
+    # found from the same guesses and by the same steps as each point of the AC deck was before,
+    # Newton first and gmin stepping only where that fails, and the latches come up as they did.
+    key = (str(ctx.workdir), str(ctx.netlist), ctx.corner)
+    if key not in _held:
+        _held[key] = nodesets(ctx, "frontend_op", netlist(ctx) + DRIVE + nodeset(ctx))
+    return _held[key]
 
 
 def ac_deck(ctx):
@@ -76,7 +155,7 @@ def ac_deck(ctx):
     # Only the pad, TIA and slicer-input nodes are kept, and each plot is dropped once written,
     # because the 64 plots of every node of the extracted TIA took 4 GB.
     save = "save v(padp) v(padn) v(ta_p) v(ta_n) v(si_p) v(si_n)"
-    body = (netlist(ctx) + DRIVE + nodeset(ctx) + "\n.options klu\n.control\n" + spice.WRITE + "\n" + save + "\n"
+    body = (netlist(ctx) + DRIVE + operating_point(ctx) + "\n.options klu\n.control\n" + spice.WRITE + "\n" + save + "\n"
             + "\n".join(steps) + "\n.endc\n")
     return spice.run(ctx, "frontend_ac", body)
 
@@ -153,7 +232,8 @@ def cmrr(ctx, first=0, second=0):
                 "let outc = (v(si_p) + v(si_n)) / 2",
                 f"wrdata {mode}{name}.dat {' '.join(f'real({n}) imag({n})' for n in CMRR_NAMES)}",
             ]
-    body = netlist(ctx, first, second) + DRIVE + nodeset(ctx) + "\n.control\n" + spice.WRITE + "\n" + "\n".join(steps) + "\n.endc\n"
+    body = (netlist(ctx, first, second) + DRIVE + operating_point(ctx) + "\n.options klu\n.control\n" + spice.WRITE + "\n"
+            + "\n".join(steps) + "\n.endc\n")
     folder = spice.run(ctx, "frontend_cmrr", body)
     dm, cm = (phasors(folder / f"{mode}.dat") for mode in ("dm", "cm"))
     figures = {"frontend_cmrr_1g_db": cmrr_db(dm["outd"][0], dm["padd"][0], cm["outc"][0], cm["padc"][0])}

@@ -23,8 +23,6 @@ ALIAS_LIMIT = 0.02             # share of the main cursor
 TOP_LIMIT = 0.02               # top fifth of the spectrum against the pulse peak
 RATIO_LIMIT = 0.02             # share of the largest victim response
 
-NODE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+]?\d\.\d+e[-+]\d+)$", re.MULTILINE)
-
 _cache = {}
 
 
@@ -204,18 +202,9 @@ def deck(ctx, folder, nodesets=""):
 
 
 def operating_point(ctx, folder):
-    """Node voltages of the chain at its balanced point, as .nodeset lines for the code loop.
-
-    Every analysis finds its operating point afresh. From nothing that takes about a second at
-    each code, from these a few Newton steps."""
+    """Nodesets of the chain at its balanced point for the code loop."""
     # noopiter goes straight to gmin stepping, which this first operating point needs
-    body = chain(ctx, folder) + "\n.options klu noopiter\n.control\nop\nprint all\n.endc\n"
-    log = (spice.run(ctx, "pulse_op", body) / "run.log").read_text()
-    # device-internal nodes carry a '#' and are left to the models
-    nodes = NODE.findall(log)
-    if len(nodes) < 16 or not any(name == "si_p" for name, _ in nodes):
-        raise spice.SimulationError(f"pulse_op: only {len(nodes)} node voltages in the log")
-    return "\n".join(f".nodeset v({name})={value}" for name, value in nodes)
+    return frontend.nodesets(ctx, "pulse_op", chain(ctx, folder), "klu noopiter")
 
 
 # RESULTS
