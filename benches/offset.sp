@@ -45,6 +45,7 @@ xloadnn qnb qn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 xloadnp qnb qn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .option noinit
+.options klu
 
 .control
 save v(qp)
@@ -53,6 +54,7 @@ save v(qp)
 * Every tran starts from a fresh operating point, so the trim gates are settled at the first clock edge.
 * The bisection limits the step to 10 ps, which keeps the threshold within 0.2 mV of a 2 ps run. The votes
 * take the default step (0.6 mV off) at a quarter of the cost, since the bisection measures whatever code they pick.
+* A 100 ps step for the votes moved the trim code of two samples in 20 at ss, so their step stays the default.
 let supply = @vsup[dc]
 let common = 1.2
 let span = 0.128 $ bisection range, volts either side of zero
