@@ -53,3 +53,10 @@ export SKIP_INCREMENTAL_REPAIR = 1
 # REPORTS
 # The stage metrics are not read by the bench, which times the design itself.
 export SKIP_REPORT_METRICS = 1
+
+# Nor are the IR drop of the rails and the final images, which took three quarters of the final
+# report's CPU time. Empty supply lists skip the analysis, and the hook ends the step before the
+# images.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+export POST_FINAL_REPORT_TCL = $(LOGIC_ROOT)/flow/post_final_report.tcl

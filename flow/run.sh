@@ -40,17 +40,24 @@ step_times() {
   done
 }
 
+# THREADS
+# Idle OpenMP threads sleep at once instead of spinning. The second thread of global placement
+# spun between its loops for about a quarter of the step's CPU time.
+export OMP_WAIT_POLICY=PASSIVE
+
 # STOCK FLOW
 # The flow runs from the work folder, because some steps write into the current folder.
 # The detailed route alone gets four threads, because it is the longest step and took about the
 # same CPU time on two threads and on four. Its database came out bit for bit the same on 2 and 6
 # threads, while global placement may not.
+# The flow stops at the final report, which writes the database, netlist and parasitics that the
+# sign-off reads. The stock finish goes on to merge a GDS that nothing reads.
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/signoff" "$work/activity"
 cd "$work"
 flow=(-f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" WORK_HOME="$work" DESIGN_CONFIG="$root/flow/config.mk")
 timed "up to global route" make "${flow[@]}" NUM_CORES="$cores" grt
 timed "detailed route" make "${flow[@]}" NUM_CORES="$route_cores" "$work/results/sky130hd/rx_logic/base/5_2_route.odb"
-timed "finish" make "${flow[@]}" NUM_CORES="$cores" finish
+timed "final report" make "${flow[@]}" NUM_CORES="$cores" "$logs/6_report.log"
 
 # ACTIVITY REPLAY
 # Icarus replays the record on the routed netlist with the kit's functional cell models and no

@@ -1,0 +1,2 @@
+# The stock script saves its images after this hook, and nothing reads them.
+exit

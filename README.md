@@ -661,6 +661,10 @@ every `rtl/*.sv` with Yosys's `read_slang`.
   crossing at the slow corner").
 - The sign-off sessions load one corner each, because with both corners in one session the word
   clock takes the fast corner's latency up to its divider.
+- The flow stops at the stock final report, which writes the database, netlist and SPEF that the
+  replay and the sign-off read. The GDS merge, the IR drop of the rails and the final images are
+  left out, because nothing reads them, and idle OpenMP threads sleep instead of spinning (note
+  "CPU time of the logic flow").
 - `flow/run.sh` ends with the wall time of its stages and the wall and CPU time of every flow step,
   which it also writes to `step_times.txt` in the work folder. `benches/flow.py` takes the work
   folder as an optional argument, `build/flow` by default.
