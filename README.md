@@ -24,21 +24,21 @@ estimated on the model.
 ## Two commands
 
 ```
-bash .ci/run     # the whole check as CI runs it, about an hour on 8 cores
+bash .ci/run     # the whole check as CI runs it, about 40 minutes on 8 cores
 make lane-tt     # the transistor lane at tt through signoff sim, after its set-up
 ```
 
 `.ci/run` checks the tools, installs the packages, builds, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints the pending list. It calls `apt-get` for make and patch, so it
 needs the rights to install packages. A configuration whose failures all stand in `signoff/pending`
-ends in SIGNOFF OPEN and exits 0, as every configuration did in the `.ci/run` of ad34f2a (section
+ends in SIGNOFF OPEN and exits 0, as `signoff/lane.toml` did in the `.ci/run` of 0e49d7c (section
 "Running it").
 
 `make lane-tt` is the main working command. It installs the Python packages and builds the channel,
 the logic, the model, the layouts and the slicer's extraction, and then runs
 `signoff sim signoff/lane.toml lane --corner tt`, which prints every figure of the lane bench at tt.
-That takes about 40 minutes on 8 cores (the `lane` bench at tt took 40.6 minutes of wall time in the
-`.ci/run` of ad34f2a, beside the other benches). It then ends in make's `Error 1`, because
+That takes about 30 minutes on 8 cores (the `lane` bench at tt took 31.2 minutes of wall time in the
+`.ci/run` of 0e49d7c, beside the other benches). It then ends in make's `Error 1`, because
 `signoff sim` exits 1 whenever a row that it runs misses, pending or not, and today `scan_height`,
 `scan_width` and `energy_target` do. That end is expected and does not mean a broken install. The
 figures printed above it are the result.
@@ -56,8 +56,8 @@ figures printed above it are the result.
 
 ## Results
 
-Every figure of this section comes from one run, `.ci/run` on a clean clone of commit ad34f2a
-(2026-12-21, empty HOME, CI=true, 8 cores), which ran `signoff run` on the three configurations at
+Every figure of this section comes from one run, `.ci/run` on a clean clone of commit 0e49d7c
+(2026-12-22, empty HOME, CI=true, 8 cores, nothing else running), which ran `signoff run` on the three configurations at
 the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, −40 °C, low R and C). The lane's energy comes from its `lane` bench and the routed logic's
 power from its `flow` bench. `signoff/tia.toml` and `signoff/slicer.toml` ended SIGNOFF PASS. Every
@@ -65,7 +65,10 @@ row of the specification was met at every corner, and every planted fault was ca
 `signoff/lane.toml` ended SIGNOFF OPEN, because its project rows `slicer_resolution_margin` ("TIA
 and slicer layout", section "Decision time") and `energy_target` ("RX lane datasheet", section
 "Power") are missed and stand in `signoff/pending`. The stretch rows of the margin scan were missed
-too ("Margin scan on the lane"). The run took 59.7 minutes and exited 0.
+too ("Margin scan on the lane"). The run took 40.5 minutes and 239 CPU minutes and exited 0. Note
+"CI time against its aim of 30 minutes" sets every figure beside that of the `.ci/run` of ad34f2a:
+all are the same at the table's precision except those that the logic's fine-code fix moved (lock,
+jitter tolerance, scan height and the routed logic) and one peaking figure at ff.
 
 `signoff/pending` holds the rows that gate nothing: the project's own rows and goals, the stretch
 scan rows, and the findings of the design review that are not built yet ("Design review of the lane
@@ -83,7 +86,7 @@ rate, and holds every row of the three configurations from the same run.
 | Eye width at the slicer input (UI) | extracted TIA and slicers | ≥ 0.40 | 0.91 | 0.91 | 0.91 |
 | Eye height where the data clocks sample (mVppd, reported) | extracted TIA and slicers |  | 187 | 220 | 158 |
 | Energy per bit of the lane, clock buffers included (pJ/bit) | extracted TIA and slicers | ≤ 40 | 16.3 |  |  |
-| Routed logic at 2 Gb/s, 15.8 mW at tt from the activity of a locked lane (pJ/bit, `flow` bench) | routed logic |  | 7.9 |  |  |
+| Routed logic at 2 Gb/s, 15.6 mW at tt from the activity of a locked lane (pJ/bit, `flow` bench) | routed logic |  | 7.8 |  |  |
 | Whole receiver, lane and routed logic (pJ/bit) | sum of the two rows above |  | 24.2 |  |  |
 | Return loss at the pad, 10 MHz to 1 GHz (dB) | extracted TIA and slicers | ≥ 10 | 16.3 | 12.6 | 15.3 |
 | Front-end peaking at 1 GHz, least code (dB) | extracted TIA and slicers | ≤ 4 | 0.2 | 0.3 | 0.0 |
@@ -99,16 +102,16 @@ rate, and holds every row of the three configurations from the same run.
 | Slicer offset before trim, worst of 20 (mV, reported) | extracted slicer |  | 37.3 | 37.6 | 38.3 |
 | Slicer resolution of ±10 mV at 1.12 V, `signoff/slicer.toml` (ps) | extracted slicer alone | ≤ 300 | 220.1 | 285.8 | 167.5 |
 | The same against 15 % of margin (ps, project row `slicer_resolution_margin`) | extracted slicer | ≤ 255 | 220.1 | 285.8 (missed) | 167.5 |
-| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.5 | 38.3 | 36.0 |
-| Model against transistors, eye height (%) | model | ≤ 20 | 15.2 | 4.9 | 4.1 |
+| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.5 | 38.3 | 34.0 |
+| Model against transistors, eye height (%) | model | ≤ 20 | 15.2 | 5.0 | 4.1 |
 | Model against transistors, eye width (%) | model | ≤ 20 | 0.1 | 0.0 | 1.2 |
-| Logic bench, failed checks of 40 cases | model and RTL | 0 | 0 |  |  |
+| Logic bench, failed checks of 40 cases (4.0 million ownership checks among them) | model and RTL | 0 | 0 |  |  |
 | Reset test, unknown bits of 5749 checked, every flop | RTL (Icarus) | 0 | 0 |  |  |
-| Routed logic, worst setup slack at the slow and fast corners, clk250 at 270 MHz (ns) | routed logic | ≥ 0 | 0.173, 1.483 |  |  |
-| Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.261, 0.083 |  |  |
+| Routed logic, worst setup slack at the slow and fast corners, clk250 at 270 MHz (ns) | routed logic | ≥ 0 | 0.227, 1.504 |  |  |
+| Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.513, 0.146 |  |  |
 | Routed logic, route DRC and antenna violations | routed logic | 0 | 0, 0 |  |  |
-| SJ tolerated at 1 MHz, estimate at 1e-12 (UIpp, stretch) | model | ≥ 0.3 | 0.58 | 0.56 | 0.59 |
-| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 19.4 | 18.8 | 24.9 |
+| SJ tolerated at 1 MHz, estimate at 1e-12 (UIpp, stretch) | model | ≥ 0.3 | 0.61 | 0.58 | 0.66 |
+| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 20.4 | 19.4 | 24.9 |
 | Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 8.4 | 8.4 | 12.4 |
 | Highest clk250 in training (MHz, project row, flow times 270.3) | model | ≤ 270.27 | 251.7 | 262.6 | 252.5 |
 | Ring start after reset release, power-up bench (ns, reported) | schematic |  | 2.74 | 2.79 | 2.57 |
@@ -117,6 +120,28 @@ rate, and holds every row of the three configurations from the same run.
 | Open pad, residual after 20 ns (dB, project row `open_pad_ring`) | extracted TIA, CTLE1 load | ≥ 60 | 86.6 | 81.9 | 92.0 |
 | Open pad, ring-down, differential and common mode (ns, project rows `open_pad_ringdown_dm`, `_cm`) | extracted TIA, CTLE1 load | ≤ 0.9, ≤ 1.2 | 0.47, 0.72 | 0.56, 0.86 | 0.47, 0.56 |
 | TIA common-mode input impedance, peak a side (Ω, project row `tia_zin_cm_peak`) | extracted TIA, CTLE1 load | ≤ 350 | 300 | 334 | 241 |
+
+## Energy by block
+
+Each block's current at tt comes from its own deck in the `blocks` bench of the `.ci/run` of
+0e49d7c, and the lane's total from its `lane` bench. The blocks' sum is 0.7 mA above the lane's
+measured total, because each deck runs its block with its own loads and clock. The goal of 12
+pJ/bit (project row `energy_target`) is 13.3 mA at tt, so 4.9 mA must still go, and the TIA's
+10 mA is 55 % of the lane. The routed logic adds 15.6 mW (7.8 pJ/bit) from the activity of a locked
+lane. "RX lane datasheet", section "Power", records the cuts made and tried.
+
+| Block | Count | Current each at tt (mA) | Total (mA) |
+|---|---|---|---|
+| TIA | 1 | 10.05 | 10.05 |
+| CTLE stage | 2 | 1.67 | 3.33 |
+| Delay line, 500 MHz clock, code 64 | 8 | 0.347 | 2.78 |
+| Ring | 1 | 1.01 | 1.01 |
+| Slicer, 500 MHz clock | 8 | 0.112 | 0.90 |
+| Demux, data and edge | 2 | 0.216, 0.135 | 0.35 |
+| Bias, 14 mirror branches of 20 µA (computed, no deck) | 1 | 0.28 | 0.28 |
+| Clock buffer | 8 | 0.020 | 0.16 |
+| Sum of the blocks | | | 18.9 |
+| Lane, measured (`energy_pj_per_bit`) | | | 18.2 |
 
 ## Layout of the repository
 
@@ -172,25 +197,27 @@ at `$PDK_ROOT`. These come with the machine image. The Python packages are those
 | `make scan-edges RUN=FOLDER [JOBS=N]` | The transistor lane at the scan's edges of that run |
 | `make pending` | Print `signoff/pending` |
 
-CI's time in the `.ci/run` of ad34f2a on 8 cores, bench by bench. The benches of the spec group run
-side by side in one `signoff run`. CPU minutes are ngspice's own, summed over the decks, and the
-flow's from its step table. One or two ngspice runs of a scratch lane shared the machine for the
-whole run.
+CI's time in the `.ci/run` of 0e49d7c on 8 cores, with nothing else running, bench by bench. The
+benches of the spec group run side by side in one `signoff run`. The whole run took 40.5 minutes of
+wall time and 239.3 CPU minutes (`user` 234.6 and `sys` 4.7 of `time bash .ci/run`). CPU minutes of a
+bench are ngspice's own, summed over its decks, and the flow's from its own count.
 
-| Bench | CPU at tt / ss / ff (min) | Wall (min) | Largest decks |
+| Bench | CPU at tt / ss / ff (min) | Wall (min) | Largest decks (CPU s at tt) |
 |---|---|---|---|
-| Tool checks, packages, build and tests | | 1.9 | |
-| `lane` | 47.3 / 41.6 / 53.8 | 40.6 / 35.1 / 46.3 | compared pass, 9.00 / 7.03 / 10.72 CPU s a UI |
-| `blocks` | 27.1 / 23.6 / 25.2 | 36.7 / 34.5 / 35.5 | `pulse`, 351 CPU s at tt |
-| `offset`, 20 samples a corner | | 26.8 | |
-| `flow`, after the offset samples | 56.0 (one run) | 27.2 | |
-| `ring`, after `blocks` | 3.5 / 3.1 / 3.2 | 7.5 / 3.2 / 3.0 | |
-| `logic` | | 1.9 | |
-| Spec group of `signoff/lane.toml`, the benches above side by side | | 54.0 | |
-| Faults of `signoff/lane.toml` (`ring` at three corners, `logic` once) | | 3.2 | |
+| Tool checks, packages, build and tests | | 1.8 | |
+| `lane` | 36.0 / 31.1 / 40.8 | 31.2 / 26.3 / 35.7 | `lane_compared` 1311, `lane_early` 256, `ring_lane_load0` 107, `mute_50` 89, `pulse` 69 |
+| `blocks` | 14.1 / 14.0 / 15.0 | 18.7 / 18.5 / 18.9 | `ring_lane_load0` 121, `pulse` 97, `mute_00` 83, `frontend_headroom` 65 |
+| `offset`, 20 samples a corner, two at a time | | 16.5, from the group's start | |
+| `flow`, after the offset samples | 30.9 | 13.3, from 16.5 to 29.8 | detailed route 1364 |
+| `ring`, after `blocks` | 2.6 / 2.5 / 2.8 | 2.5 / 2.3 / 2.6 | `ring_lane_load0` 117 |
+| `logic` | | 1.2 | |
+| Spec group of `signoff/lane.toml` | | 35.8, set by `lane` at ff | |
+| Faults of `signoff/lane.toml` (`ring` at three corners, `logic` once) | | 2.6 | |
 | `signoff/slicer.toml` and `signoff/tia.toml`, whole | | 0.3 | |
-| Whole `.ci/run` | | 59.7 (3580 s) | |
+| Whole `.ci/run` | 239.3 | 40.5 (2432 s) | |
 
-The run exited 0 inside the limit of 60 minutes and at twice the aim of 30. Note "CI time against
-its aim of 30 minutes" gives the causes, sets this run beside earlier ones and records what was
-changed and what is still needed.
+The lanes' compared pass took 7.63 / 5.93 / 9.04 CPU seconds a UI. The flow still starts only when
+the offset samples are done, because signoff gives each run of a bench one of its 8 cores, the six
+`lane` and `blocks` runs hold six of them from the start, and the samples took the other two first.
+The lane at ff (35.7 minutes) now sets the group's end, and the whole run lies 10.5 minutes past the aim of 30. Note "CI time against its aim of 30
+minutes" sets this run beside the `.ci/run` of ad34f2a, figure by figure, and gives the cuts.

@@ -101,16 +101,18 @@ found on the model, and at the CTLE and delay codes that the model chose. The tr
 noiseless and compare 128 bits, so they show correct decisions and not an error rate, which only the
 model estimates.
 
-The table was written from the `.ci/run` of commit ad34f2a on a clean clone (2026-12-21), which ran
+The table was written from the `.ci/run` of commit 0e49d7c on a clean clone (2026-12-22), which ran
 `signoff run` on the three configurations. The conditions of that run and the verdict of each
-configuration are given in "RX lane, 2 GBd NRZ on SKY130" (the README), section "Results". The
+configuration are given in "RX lane, 2 GBd NRZ on SKY130" (the README), section "Results", and the
+note "CI time against its aim of 30 minutes" sets every figure beside that of the `.ci/run` of
+ad34f2a. The
 `delay_start_skew` figures are numerical zeros, because the two delay lines that it compares keep no
 state from their start.
 
 | Figure beside the rows | Value | Source and run |
 |---|---|---|
-| Routed logic | 14 363 cells, 130 942 µm² at 48 % utilization | OpenROAD, `flow` bench of the same run |
-| Routed logic power at tt | 15.8 mW from the activity of a locked lane (99.95 % of pins annotated), 20 mW with OpenSTA's default activity | OpenROAD, `flow` bench of the same run |
+| Routed logic | 14 279 cells, 129 480 µm² at 48 % utilization | OpenROAD, `flow` bench of the same run |
+| Routed logic power at tt | 15.6 mW from the activity of a locked lane (99.94 % of pins annotated), 18.9 mW with OpenSTA's default activity | OpenROAD, `flow` bench of the same run |
 | TIA layout | 3435.5 µm² | `signoff/tia.toml` of the same run |
 | Slicer layout | 13143 µm², 2420 fF of wiring | `signoff/slicer.toml` of the same run |
 
@@ -125,7 +127,7 @@ state from their start.
 | inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA and slicers | ≥ 0.4 UI | 0.905 | 0.907 | 0.913 |
 | supply energy per bit of the whole lane, clock buffers included (transistors) (`energy`) | transistors, extracted TIA and slicers | ≤ 40 pJ/bit | 16.3 |  |  |
 | differential return loss at the pad, worst from 10 MHz to 1 GHz (transistors) (`return_loss`) | transistors, extracted TIA and slicers | ≥ 10 dB | 16.3 | 12.6 | 15.3 |
-| front-end peaking at 1 GHz over DC, pad to slicer input, at the least CTLE code (transistors) (`peaking_low`) | transistors, extracted TIA and slicers | ≤ 4 dB | 0.168 | 0.338 | 0.0213 |
+| front-end peaking at 1 GHz over DC, pad to slicer input, at the least CTLE code (transistors) (`peaking_low`) | transistors, extracted TIA and slicers | ≤ 4 dB | 0.168 | 0.338 | 0.0209 |
 | front-end peaking at 1 GHz over DC, pad to slicer input, at the greatest CTLE code (transistors) (`peaking_high`) | transistors, extracted TIA and slicers | ≥ 14 dB | 20.7 | 21.2 | 19.7 |
 | lowest ring frequency, least band and fine code (transistors) (`ring_low`) | transistors, schematic, extracted slicer loads | ≤ 450 MHz | 277 | 274 | 292 |
 | highest ring frequency, greatest band and fine code (transistors) (`ring_high`) | transistors, schematic, extracted slicer loads | ≥ 550 MHz | 746 | 710 | 821 |
@@ -135,24 +137,24 @@ state from their start.
 | largest data-clock delay step over all codes (transistors) (`delay_step`) | transistors, schematic, extracted slicer loads | ≤ 0.03125 UI | 0.0122 | 0.0158 | 0.0094 |
 | slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, extracted slicer, 20 mismatch samples | ≤ 15 mV | 3.25 | 3.25 | 2.12 |
 | slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, extracted slicer, 20 mismatch samples | reported (stretch) | 37.2 | 37.6 | 38.2 |
-| lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 38.5 | 38.3 | 36 |
-| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 15.2 | 4.94 | 4.1 |
-| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.0891 | 0.0173 | 1.25 |
+| lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 38.5 | 38.3 | 34 |
+| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 15.2 | 4.98 | 4.1 |
+| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.0891 | 0.0168 | 1.25 |
 | failed checks and assertions of the logic's self-checking bench around the model (`logic_bench`) | RTL around the model | ≤ 0 checks | 0 |  |  |
 | bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 40 |  |  |
 | output bits unknown after reset in the Icarus reset test (`logic_reset`) | RTL in Icarus | ≤ 0 bits | 0 |  |  |
 | output bits that the Icarus reset test checks (`logic_reset_bits`) | RTL in Icarus | ≥ 32 bits | 5749 |  |  |
-| worst setup slack of the routed logic at the slow corner, 5 % derate (`flow_setup_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.173 |  |  |
-| worst hold slack of the routed logic at the slow corner, 5 % derate (`flow_hold_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.261 |  |  |
-| worst setup slack of the routed logic at the fast corner, 5 % derate (`flow_setup_fast`) | routed logic, OpenROAD | ≥ 0 ns | 1.48 |  |  |
-| worst hold slack of the routed logic at the fast corner, 5 % derate (`flow_hold_fast`) | routed logic, OpenROAD | ≥ 0 ns | 0.0832 |  |  |
+| worst setup slack of the routed logic at the slow corner, 5 % derate (`flow_setup_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.227 |  |  |
+| worst hold slack of the routed logic at the slow corner, 5 % derate (`flow_hold_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.513 |  |  |
+| worst setup slack of the routed logic at the fast corner, 5 % derate (`flow_setup_fast`) | routed logic, OpenROAD | ≥ 0 ns | 1.5 |  |  |
+| worst hold slack of the routed logic at the fast corner, 5 % derate (`flow_hold_fast`) | routed logic, OpenROAD | ≥ 0 ns | 0.146 |  |  |
 | timing derate, early and late, applied in the flow's sign-off timing (`flow_derate`) | routed logic, OpenROAD | ≥ 5 % | 5 |  |  |
 | word clock frequency that the flow's constraints time (`flow_word_clock`) | routed logic, OpenROAD | ≥ 62.5 MHz | 67.6 |  |  |
 | demux clock frequency that the flow's constraints time (`flow_demux_clock`) | routed logic, OpenROAD | ≥ 250 MHz | 270 |  |  |
 | detailed-route DRC violations of the routed logic (`flow_route_drc`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
 | antenna violations of the routed logic (`flow_antenna`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
-| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.578 | 0.562 | 0.594 |
-| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 19.4 | 18.8 | 24.9 |
+| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.609 | 0.578 | 0.656 |
+| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 20.4 | 19.4 | 24.9 |
 | margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 8.37 | 8.35 | 12.4 |
 | differential return loss at the pad of the drawn TIA, 200 fF of pad load, worst from 10 MHz to 1 GHz (extracted layout) (`tia_return_loss`) | transistors, extracted TIA alone | ≥ 10 dB | 15.8 | 12.1 | 15.5 |
 | clock's mid-rail crossing to the later output's mid-rail crossing, worst of +10 and -10 mV differential input at 1.12 V common mode, trims at zero, a demux flop as load (extracted layout) (`slicer_resolution`) | transistors, extracted slicer alone | ≤ 300 ps | 220 | 286 | 168 |
@@ -280,23 +282,9 @@ the table (tt from band 8, fine 85 to band 9, fine 107).
 
 ## Power
 
-The lane spends 16.3 pJ/bit at tt in the `.ci/run` of ad34f2a (18.2 mA from 1.8 V), against 21.1
-pJ/bit in the `.ci/run` of 072afc4. The table gives each block's current from its own deck in the
-`blocks` bench of the same run. The blocks' sum is 0.7 mA above the lane's measured total, because
-each deck runs its block with its own loads and clock.
-
-| Block | Count | Current each at tt (mA) | Total (mA) |
-|---|---|---|---|
-| TIA | 1 | 10.05 | 10.05 |
-| CTLE stage | 2 | 1.67 | 3.33 |
-| Delay line, 500 MHz clock, code 64 | 8 | 0.347 | 2.78 |
-| Ring | 1 | 1.01 | 1.01 |
-| Slicer, 500 MHz clock | 8 | 0.112 | 0.90 |
-| Demux, data and edge | 2 | 0.216, 0.135 | 0.35 |
-| Bias, 14 mirror branches of 20 µA (computed, no deck) | 1 | 0.28 | 0.28 |
-| Clock buffer | 8 | 0.020 | 0.16 |
-| Sum of the blocks | | | 18.9 |
-| Lane, measured (`energy_pj_per_bit`) | | | 18.2 |
+The lane spends 16.3 pJ/bit at tt (18.2 mA from 1.8 V) in the `.ci/run` of 0e49d7c, as in the
+`.ci/run` of ad34f2a, against 21.1 pJ/bit in the `.ci/run` of 072afc4. Each block's current at tt
+is tabled in "RX lane, 2 GBd NRZ on SKY130" (the README), section "Energy by block".
 
 The cuts and what each cost are recorded in notes:
 
@@ -318,8 +306,8 @@ The cuts and what each cost are recorded in notes:
   10 mA is now 55 % of the lane, so the goal of 12 pJ/bit needs the TIA cut, which needs the pad
   common mode servoed first.
 
-The routed logic spends 15.8 mW at tt from the activity of a locked lane (`flow` bench of the same
-run, section "Results"), which is 7.9 pJ/bit at 2 Gb/s, so the whole receiver spends 24.2 pJ/bit at
+The routed logic spends 15.6 mW at tt from the activity of a locked lane (`flow` bench of the
+`.ci/run` of 0e49d7c, section "Results"), which is 7.8 pJ/bit at 2 Gb/s, so the whole receiver spends 24.2 pJ/bit at
 tt. "Logic flow", section "Results", splits the logic's power by block.
 
 ## Recovery and start-up
