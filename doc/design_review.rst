@@ -202,7 +202,10 @@ separate script. Every fix is in the plan.
      - Open. The bench holds the lane within 0.05 UI of lock on the ring's own edges
        (``lock_phase_error_ui`` -0.022, -0.025 and -0.014 UI, every boundary within 3.2 ps of its
        place on the ring, in the ``.ci/run`` of 77d94d9), but the model's ring table misses the lane's
-       ring by -234, -276 and +34 ppm. Pending as ``ring_table_error``.
+       ring by -234, -276 and +34 ppm. In the ``.ci/run`` of 0e49d7c it misses by 410, 398 and 339 ppm,
+       and scratch runs of the compared pass at tt gave 37 ppm with a 3 ps maximum step against 410 ppm
+       with the deck's 10 ps, so most of the miss is the lane deck's integration error at the ring's
+       edges. Pending as ``ring_table_error``.
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -475,7 +478,9 @@ monitor slicer were then read once more in the same way.
        4.91, 4.77 and 5.33 CPU seconds a UI and the compared pass 6.10, 4.48 and 6.92 at tt, ss and
        ff, and CI took 35.8 minutes. The same decks with schematic slicers, run after it on a less
        loaded machine, took 3.32, 3.18 and 3.51 and 5.25, 4.36 and 6.34 ("TIA and slicer layout",
-       section "Extraction beside the schematic").
+       section "Extraction beside the schematic"). In the ``.ci/run`` of 0e49d7c, with nothing else
+       running, the compared pass took 7.63, 5.93 and 9.04 CPU seconds a UI and the whole run 40.5
+       minutes and 239 CPU minutes (note "CI time against its aim of 30 minutes").
    * - G3
      - The model holds one pulse set and stops at any other CTLE code, its AC pulses carry one gain taken
        at code 3,3, and the reset codes 0,0 leave the eye closed on 14 dB, so adaptation can't start.
