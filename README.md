@@ -75,7 +75,8 @@ scan rows, and the findings of the design review that are not built yet ("Design
 plan" gives each its status). They stay open, with their best figures and the attempts made so far,
 and CI prints them after every run.
 
-The Source column names the netlist or model behind each figure. "RX lane datasheet", section
+In every `lane` run the transistor lane is held locked, its edge clocks within −0.001 / −0.009 /
++0.003 UI of the slicer-input crossings at tt / ss / ff in this run. The Source column names the netlist or model behind each figure. "RX lane datasheet", section
 "Results", describes each source, says why the 128 noiseless bits of the PRBS rows are no bit error
 rate, and holds every row of the three configurations from the same run.
 
