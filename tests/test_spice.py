@@ -58,3 +58,21 @@ def test_code_sources_put_the_lsb_first():
     assert text.splitlines() == ["vb0 b0 0 1.8", "vb1 b1 0 0", "vb2 b2 0 1.8", "vb3 b3 0 0"]
     with pytest.raises(ValueError, match="does not fit"):
         spice.code_sources("b", 16, 4, 1.8)
+
+
+def test_at_condition_replaces_the_temperature_and_supply(ctx, tmp_path):
+    base = tmp_path / "corner.spice"
+    base.write_text("* tt\n.include models.spice\n.temp 27\n.param vdd=1.8\n")
+    corner = spice.Context("tt", 1.8, 27.0, base, ctx.netlist, tmp_path)
+    hot = spice.at_condition(corner, "hot_low", 1.71, 125)
+    assert (hot.vdd, hot.temp, hot.workdir) == (1.71, 125, tmp_path / "hot_low")
+    assert hot.header.read_text() == "* tt\n.include models.spice\n.temp 125\n.param vdd=1.71\n"
+    assert base.read_text().endswith(".temp 27\n.param vdd=1.8\n")
+
+
+def test_at_condition_fails_on_a_header_without_a_temperature(ctx, tmp_path):
+    base = tmp_path / "corner.spice"
+    base.write_text("* tt\n.param vdd=1.8\n")
+    corner = spice.Context("tt", 1.8, 27.0, base, ctx.netlist, tmp_path)
+    with pytest.raises(spice.SimulationError, match="0 .temp lines"):
+        spice.at_condition(corner, "cold", 1.8, -40)

@@ -1,7 +1,7 @@
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -48,6 +48,23 @@ class Context:
 # The lane bench's transistor passes set CI's time, so the benches beside it may run their decks at a
 # lower priority (NICENESS is raised by benches/lane.py for them).
 NICENESS = 0
+
+
+def at_condition(ctx, name, vdd, temp):
+    """A context at the corner's process with another supply and temperature, its header a copy of the
+    corner's with the .temp line and the vdd parameter replaced, and its decks in a folder of their own."""
+    lines = ctx.header.read_text().splitlines()
+    temps = [index for index, line in enumerate(lines) if re.match(r"\.temp\s", line)]
+    supplies = [index for index, line in enumerate(lines) if re.match(r"\.param\s+vdd\s*=", line)]
+    if len(temps) != 1 or len(supplies) != 1:
+        raise SimulationError(f"{ctx.header}: {len(temps)} .temp lines and {len(supplies)} vdd parameters, need one each")
+    lines[temps[0]] = f".temp {temp:g}"
+    lines[supplies[0]] = f".param vdd={vdd:.6g}"
+    workdir = ctx.workdir / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return replace(ctx, vdd=vdd, temp=temp, header=header, workdir=workdir)
 
 
 def run(ctx, name, body, includes=()):
