@@ -28,8 +28,8 @@ def block_figures(ctx):
     # The pulse responses and the mute residual are run here too, for the model fit that follows.
     # The longest steps go first.
     figures = {}
-    steps = [ring.run, pulse.responses, demux.run, slicer.run, frontend.run, delay.run, frontend.mute_residual_v,
-             openpad.run, tia.run, ctle.run, powerup.run]
+    steps = [ring.run, pulse.responses, demux.run, slicer.run, frontend.run, ring.drift, delay.run,
+             frontend.mute_residual_v, openpad.run, tia.run, ctle.run, powerup.run]
     for step, result in zip(steps, side_by_side([lambda step=step: step(ctx) for step in steps])):
         if step not in (pulse.responses, frontend.mute_residual_v):
             figures.update(result)

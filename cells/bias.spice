@@ -11,7 +11,6 @@ XMP0 pg pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.5
 XMT o_tia pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMC1 o_ctle1 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMC2 o_ctle2 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMR o_ring pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMS0 o_s0 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMS1 o_s1 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMS2 o_s2 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -20,6 +19,11 @@ XMS4 o_s4 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24
 XMS5 o_s5 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMS6 o_s6 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMS7 o_s7 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* RING OUTPUT, 20 UA SINK
+* The ring sits on its own regulated rail, so its reference is pulled from that rail by a copy of the
+* input diode, and no vdd-referenced node sets it.
+XMR o_ring iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 of XMN0
 
 * WIRE LOADS
 cw_pg pg vss 60f $ gate line along the twelve outputs

@@ -23,8 +23,10 @@ XRdn outb out bot vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58
 * XR0 lifts the gate line by about 49 mV, which the band copies take as extra overdrive, and the lift
 * adds less as their own overdrive grows with temperature. The first copy falls by 5 % from 27 to 125 C,
 * which cancels the rise of the later mirrors and of the stages at a fixed code.
-XM0 ibias ibias sref vss sky130_fd_pr__nfet_01v8 L=1 W=10 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.5 times XB0a, gain back to 1 at 27 C with XR0
-XR0 sref vss vss sky130_fd_pr__res_high_po w=1 l=6.5 ; about 2.5 kohm with heads, sets the temperature coefficient
+XP0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; takes the bias cell's sink on the ring's rail
+XP1 bref ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1:1 into XM0
+XM0 bref bref sref vss sky130_fd_pr__nfet_01v8 L=1 W=12 mult=4 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2.5 times XB0a, gain back to 1 at 27 C with XR0
+XR0 sref vss vss sky130_fd_pr__res_high_po w=1 l=10.5 ; about 2.5 kohm with heads, sets the temperature coefficient
 
 * BIT INVERTERS
 XIb1p b1n b1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static code, minimum
@@ -35,9 +37,9 @@ XIb3n b3n b3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1
 * BAND CHAIN
 * Four mirror stages in series, alternating nfet and pfet. Each passes its input current at unity and
 * adds a trimmed share when its bit is set, so the gains multiply into a geometric band DAC.
-XB0a sb0 ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unity copy of the reference
+XB0a sb0 bref vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unity copy of the reference
 XB0s pc1 vdd sb0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; always on, same drop as XB0t
-XB0x sx0 ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.73 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 ; gain 1.091, one band, trimmed in simulation
+XB0x sx0 bref vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.73 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 ; gain 1.091, one band, trimmed in simulation
 XB0t pc1 b0 sx0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; band switch
 XD0 pc1 pc1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; input diode of the next stage
 
@@ -60,11 +62,11 @@ XB3t nb b3n sx3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 p
 XD3 nb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; band current diode
 
 * CONTROL CURRENT
-XC0 vp nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; twice the band current into vp
-XC1 pf nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/8 of the band current
+XC0 vp nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=19.2 ad=5.568 as=5.568 pd=39.38 ps=39.38 ; twice the band current into vp
+XC1 pf nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 1/8 of the band current
 XC2 pf pf vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fine reference diode
 XC3 nf pf vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 copy to the fine mirror
-XC4 nf nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 mult=118 m=118 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; full scale 27 % of the band current, 13.5 % on vp
+XC4 nf nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 mult=84 m=84 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; full scale 27 % of the band current, 13.5 % on vp
 
 * FINE DAC
 * Every weight is made of the same unit device, so the binary ratios hold at every corner.

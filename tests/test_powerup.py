@@ -6,6 +6,7 @@ from rxbench import powerup, spice
 VDD = 1.8
 PERIOD = 2e-9
 RELEASE = 120e-9
+RAIL = 1.6
 
 
 def wave(t, start, swings, period=PERIOD, delay=0.0):
@@ -59,15 +60,17 @@ def test_a_flat_signal_raises():
         powerup.first_full_swing(t, np.full_like(t, VDD / 2), 0.1 * VDD, 0.9 * VDD, 0.0)
 
 
-def write_run(path, swings, stop=150e-9):
-    """A power-up data file: reset released at RELEASE, phase k delayed by k/8 of a period."""
+def write_run(path, swings, stop=150e-9, rail=VDD):
+    """A power-up data file: reset released at RELEASE, phase k delayed by k/8 of a period, the
+    phases scaled to a ring rail that ramps with the supply."""
     t = np.linspace(0, stop, 300001)
     columns = {"time": t}
     for k in range(powerup.PHASES):
-        columns[f"v(ph{k})"] = wave(t, RELEASE, swings, delay=k * PERIOD / 8)
+        columns[f"v(ph{k})"] = wave(t, RELEASE, swings, delay=k * PERIOD / 8) * rail / VDD
     columns["v(bk0)"] = columns["v(ph0)"]
     supply = np.clip(t / 100e-9, 0, 1) * VDD
     columns["v(rst)"] = np.where(t < RELEASE, supply, np.clip(VDD * (1 - (t - RELEASE) / 100e-12), 0, VDD))
+    columns["v(rail)"] = np.clip(t / 100e-9, 0, 1) * rail
     with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
         np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.12e")
@@ -103,3 +106,31 @@ def test_deck_starts_the_ring_from_reset_alone():
     assert pins["start"] == "rst" and pins["vdd"] == "supply"
     assert [pins[f"b{k}"] for k in range(4)] == ["0", "0", "supply", "0"]
     assert [pins[f"f{k}"] for k in range(8)] == ["0"] * 7 + ["supply"]
+
+
+def test_rail_settles_where_it_last_leaves_its_band():
+    t = np.linspace(0, 200e-9, 20001)
+    v = np.clip(t / 100e-9, 0, 1) * RAIL
+    level, up = powerup.settle_time(t, v)
+    assert level == pytest.approx(RAIL)
+    assert up == pytest.approx(99e-9, abs=2e-11)
+    # an overshoot of 2 % that ends at 150 ns moves the time to its end
+    v[(t > 120e-9) & (t < 150e-9)] = 1.02 * RAIL
+    assert powerup.settle_time(t, v)[1] == pytest.approx(150e-9, abs=2e-11)
+
+
+def test_rail_that_still_moves_at_the_end_fails():
+    t = np.linspace(0, 200e-9, 20001)
+    with pytest.raises(ValueError, match="leaves its 1% band"):
+        powerup.settle_time(t, np.clip(t / 198e-9, 0, 1) * RAIL)
+    with pytest.raises(ValueError, match="no final level"):
+        powerup.settle_time(t[:10], t[:10])
+
+
+def test_figures_report_the_rail(tmp_path):
+    # the phases swing on a 1.6 V rail, which never reaches 90 % of vdd
+    found = powerup.figures(write_run(tmp_path / "powerup.txt", GROWING, rail=RAIL), VDD)
+    assert found["ring_start_ns"] == pytest.approx((3 * PERIOD - 50e-12) * 1e9, abs=2e-3)
+    assert found["vreg_powerup_v"] == pytest.approx(RAIL)
+    assert found["vreg_powerup_ns"] == pytest.approx(99.0, abs=0.1)
+    assert found["vreg_up_before_release_ns"] == pytest.approx(120.05 - 99.0, abs=0.1)

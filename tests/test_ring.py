@@ -161,5 +161,112 @@ def test_ring_bench_rows_read_figures_that_blocks_prints_too():
     config = tomllib.loads((ROOT / "signoff" / "lane.toml").read_text())
     limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
     ours = {row["figure"].split(".", 1)[1] for row in config["spec"] if row["figure"].startswith("ring.")}
-    locked = {row["figure"].split(".", 1)[1] for row in limits["spec"] if row["figure"].startswith("blocks.ring_")}
+    locked = {row["figure"].split(".", 1)[1] for row in limits["spec"] + config["spec"]
+              if row["figure"].startswith("blocks.ring_")}
     assert ours and ours <= locked
+
+
+def dac_currents(msb_units=128, unit=0.03e-6, base=60e-6):
+    """Single-bit control currents of one band, the MSB made of msb_units units."""
+    currents = {(0, 0): base}
+    for bit in range(8):
+        currents[(0, 1 << bit)] = base + unit * (msb_units if bit == 7 else 2**bit)
+    return currents
+
+
+def power_law(current):
+    return 500e6 * (np.asarray(current, dtype=float) / 60e-6) ** 0.85
+
+
+def test_code_currents_add_the_bits():
+    found = ring.code_currents(dac_currents(), 0)
+    assert found[0] == pytest.approx(60e-6)
+    assert found[255] == pytest.approx(60e-6 + 255 * 0.03e-6)
+    assert np.diff(found) == pytest.approx(np.full(255, 0.03e-6))
+
+
+def test_fine_min_step_finds_the_fold_of_a_short_msb():
+    right = ring.fine_min_step_ppm(power_law, dac_currents(), [0])[0]
+    # one unit of 60 uA on an exponent of 0.85, at the top code where the step is smallest
+    assert right == pytest.approx(1e6 * (power_law(60e-6 + 255 * 0.03e-6) - power_law(60e-6 + 254 * 0.03e-6)) / 500e6)
+    assert right > 0
+    short = ring.fine_min_step_ppm(power_law, dac_currents(msb_units=64), [0])[0]
+    fold = 1e6 * (power_law(60e-6 + 64 * 0.03e-6) - power_law(60e-6 + 127 * 0.03e-6)) / 500e6
+    assert short == pytest.approx(fold)
+    assert short < -1e4
+
+
+def test_fitted_weights_keep_the_msb_above_the_low_bits():
+    currents = dac_currents()
+    weights, miss = ring.fit_weights(power_law, currents, 0)
+    ring_hz = power_law(ring.code_currents(currents, 0))
+    one_at_a_time = power_law([currents[(0, 1 << bit)] for bit in range(8)]) - 500e6
+    alone = np.abs(500e6 + ring._bits() @ one_at_a_time - ring_hz) / ring_hz
+    # a fine range of 12.7 % on an exponent of 0.85
+    assert alone.max() == pytest.approx(5.85e-4, rel=0.01)
+    assert miss == pytest.approx(2.57e-4, rel=0.01)
+    assert weights[7] > weights[:7].sum()
+
+
+def scaled_table(found, factor):
+    return dict(low=found["low"] * factor, high=found["high"] * factor,
+                weights={band: weight * factor for band, weight in found["weights"].items()})
+
+
+def test_drift_margin_follows_the_locked_band_to_the_other_condition():
+    # bands span 470-495.5 and 485-510.5 MHz; at 490 MHz the lock takes band 0 (middle 482.75)
+    cool = found_table()
+    warm = scaled_table(cool, 1.01)
+    left, locked, drifted, band = ring.drift_margin({"cool": cool}, 490e6, (0.0,))
+    assert (band, locked, drifted) == (0, "cool", "cool")
+    assert left == pytest.approx(495.5 / 490 - 1)
+    # a 1 % faster ring takes band 0 to 474.7-500.5 MHz, nearer on the low side no more
+    left, locked, drifted, band = ring.drift_margin({"cool": cool, "warm": warm}, 490e6, (0.0,))
+    assert left == pytest.approx(min(495.5 / 490 - 1, 500.455 / 490 - 1, 1 - 474.7 / 490), rel=1e-4)
+    assert (drifted, band) == ("cool", 0)
+    # either order of the conditions finds the same worst
+    again = ring.drift_margin({"warm": warm, "cool": cool}, 490e6, (0.0,))
+    assert again[0] == pytest.approx(left) and again[2:] == (drifted, band)
+
+
+def test_drift_margin_goes_negative_when_the_band_runs_out():
+    cool = found_table()
+    hot = scaled_table(cool, 0.97)  # band 0 tops out at 480.6 MHz, below 490
+    left, locked, drifted, band = ring.drift_margin({"cool": cool, "hot": hot}, 490e6, (0.0,))
+    assert (locked, drifted, band) == ("cool", "hot", 0)
+    assert left == pytest.approx(495.5 * 0.97 / 490 - 1)
+    assert left < 0
+
+
+def test_drift_margin_takes_the_transmitter_offsets():
+    cool = found_table()
+    plain = ring.drift_margin({"cool": cool}, 490e6, (0.0,))[0]
+    offset = ring.drift_margin({"cool": cool}, 490e6, (-300.0, 300.0))[0]
+    assert offset == pytest.approx(495.5 / (490 * 1.0003) - 1)
+    assert offset < plain
+
+
+def test_drift_margin_needs_every_band_at_every_condition():
+    cool = found_table()
+    other = dict(cool, weights={1: cool["weights"][1]})
+    with pytest.raises(ValueError, match="band 0 locked at cool is not measured at other"):
+        ring.drift_margin({"cool": cool, "other": other}, 490e6, (0.0,))
+    with pytest.raises(ValueError, match="no drift tables"):
+        ring.drift_margin({}, 490e6)
+
+
+def test_fixed_code_drift_is_against_the_nominal_table():
+    cool = found_table()
+    moved = ring.fixed_code_drift({"cool": cool, "fast": scaled_table(cool, 1.02), "slow": scaled_table(cool, 0.99)},
+                                  "cool", 490e6)
+    assert moved["cool"] == 0
+    assert moved["fast"] == pytest.approx(0.02)
+    assert moved["slow"] == pytest.approx(-0.01)
+
+
+def test_drift_grid_spans_supply_and_temperature():
+    conditions = ring.drift_conditions()
+    assert len(conditions) == 9
+    assert {supply for _, supply, _ in conditions} == {1.71, 1.8, 1.89}
+    assert {temp for _, _, temp in conditions} == {-40.0, 27.0, 125.0}
+    assert len({name for name, _, _ in conditions}) == 9

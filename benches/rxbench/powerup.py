@@ -11,11 +11,13 @@ RUN_AFTER = 30e-9  # after the release, so that the last periods have settled as
 BAND = 4  # the logic's reset codes
 FINE = 128
 REFERENCE = 20e-6
-LOW, HIGH = 0.1, 0.9  # a ring phase swings fully when it passes both, as fractions of vdd
+LOW, HIGH = 0.1, 0.9  # a ring phase swings fully when it passes both, as fractions of its rail
+RAIL_BAND = 0.01  # the rail is up once it stays within 1 % of its final level
+RAIL_FINAL = 5e-9  # the final level is the mean over the last 5 ns
 STEP = "10p"
 MAX_STEP = "20p"
 PHASES = ring.PHASES
-PROBES = [f"v(ph{k})" for k in range(PHASES)] + ["v(bk0)", "v(rst)"]
+PROBES = [f"v(ph{k})" for k in range(PHASES)] + ["v(bk0)", "v(rst)", "v(rail)"]
 
 
 # DECK
@@ -23,7 +25,7 @@ PROBES = [f"v(ph{k})" for k in range(PHASES)] + ["v(bk0)", "v(rst)"]
 def deck(ctx):
     release = RAMP + HOLD
     stop = release + RELEASE_EDGE + RUN_AFTER
-    nets = ring.ring_nets("supply", start="rst")
+    nets = ring.ring_nets("rail", start="rst")
     nets.update(ring._code_nets("ring", "b", BAND, "supply"))
     nets.update(ring._code_nets("ring", "f", FINE, "supply"))
 
@@ -33,6 +35,7 @@ def deck(ctx):
         f"vsupply supply 0 pwl(0 0 {RAMP:.4g} {{vdd}})",
         f"vrst rst 0 pwl(0 0 {RAMP:.4g} {{vdd}} {release:.4g} {{vdd}} {release + RELEASE_EDGE:.4g} 0)",
         f"iref supply iref pwl(0 0 {RAMP:.4g} {REFERENCE:.4g})",
+        ring._instance("xvreg", "vreg", ring.vreg_nets("rail", "supply")),
         ring._instance("xbias", "bias", ring.bias_nets("supply")),
         ring._instance("xring", "ring", nets),
         # The clock buffers alone load the ring. The lane's delays, slicers and demuxes behind them cost
@@ -69,6 +72,21 @@ def first_full_swing(t, v, low, high, after):
     raise ValueError(f"no period after {after:.4g} s swings from {low:.4g} to {high:.4g}")
 
 
+def settle_time(t, v, band=RAIL_BAND, final=RAIL_FINAL):
+    """Final level of v, the mean over its last `final` seconds, and the time after which v stays
+    within band of it."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    tail = t >= t[-1] - final
+    if t[-1] - t[0] <= final or tail.sum() < 2:
+        raise ValueError(f"a run of {t[-1] - t[0]:.4g} s leaves no final level over {final:.4g} s")
+    level = float(v[tail].mean())
+    outside = np.flatnonzero(np.abs(v - level) > band * abs(level))
+    if outside.size and t[outside[-1]] >= t[-1] - final:
+        raise ValueError(f"the level leaves its {band:.0%} band within the last {final:.4g} s")
+    return level, float(t[outside[-1] + 1]) if outside.size else float(t[0])
+
+
 def release_time(t, reset, vdd):
     """Time at which reset falls through half of vdd after the supply has come up."""
     falling = measure.crossings(t, reset, vdd / 2, -1)
@@ -86,7 +104,8 @@ def figures(path, vdd):
     t = data["time"]
     try:
         release = release_time(t, data["v(rst)"], vdd)
-        ends = [first_full_swing(t, data[f"v(ph{k})"], LOW * vdd, HIGH * vdd, release) for k in range(PHASES)]
+        rail, rail_up = settle_time(t, data["v(rail)"])
+        ends = [first_full_swing(t, data[f"v(ph{k})"], LOW * rail, HIGH * rail, release) for k in range(PHASES)]
         period = ring.settled_period(t, data["v(bk0)"], vdd / 2, ring.KEPT)[0]
     except ValueError as error:
         raise spice.SimulationError(f"powerup: {error}") from None
@@ -103,6 +122,9 @@ def figures(path, vdd):
         "ring_start_periods": (min(ends) - release) / period,
         "ring_start_hold_v": float(hold.min()),
         "ring_powerup_mhz": 1e-6 / period,
+        "vreg_powerup_ns": rail_up * 1e9,
+        "vreg_powerup_v": rail,
+        "vreg_up_before_release_ns": (release - rail_up) * 1e9,
     }
 
 

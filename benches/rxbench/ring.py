@@ -1,4 +1,5 @@
 import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -25,9 +26,19 @@ SLOWEST = 280e6  # below band 0 fine 0 at every corner, sets the length of each 
 STEP = "5p"
 MAX_STEP = "10p"  # 20p beats with the period and moves it by 250 ppm
 DECKS = 2
+# DRIFT
+# The lane may lock anywhere over supply and temperature and then drift to any other point of the grid.
+DRIFT_SUPPLIES = (0.95, 1.0, 1.05)  # of 1.8 V
+DRIFT_TEMPS = (-40.0, 27.0, 125.0)
+DRIFT_NOMINAL = 1.8
+DRIFT_FIT_POINTS = 5
+DRIFT_FIT_DEGREE = 3
+DRIFT_GUARD_BANDS = 1  # bands beyond the lock bands of the corner's own table
+TX_OFFSETS_PPM = (-300.0, 300.0)  # transmitter against the reference, as the lock rows
 SLICER_INPUT = (1.25, 0.05)  # CTLE output common mode, half the differential input
 
 _tables = {}
+_tables_lock = threading.Lock()  # the blocks bench asks for the table from several steps at once
 
 
 # LANE CLOCK LOAD
@@ -105,12 +116,20 @@ def bias_nets(supply):
     return nets
 
 
+def vreg_nets(out, supply):
+    """Pins of the regulator on its output and supply nets."""
+    return {"out": out, "vdd": supply, "vss": "0"}
+
+
 def _ring():
     # Start is high in every operating point and falls early in the transient. It holds the ring
     # off its metastable point, so no deck sets an initial condition on a ring node.
     release = f"{RELEASE:.4g} {{vdd}} {RELEASE + RELEASE_RAMP:.4g} 0"
+    # The ring runs on the regulator's rail, and vring measures its current alone.
     return "\n".join([
-        "vring vring 0 {vdd}",
+        "vsupply vsupply 0 {vdd}",
+        _instance("xvreg", "vreg", vreg_nets("vreg", "vsupply")),
+        "vring vring vreg 0",
         "vbuf vbuf 0 {vdd}",
         "vbias vbias 0 {vdd}",
         f"vstart start 0 pwl(0 {{vdd}} {release})",
@@ -300,6 +319,42 @@ def fine_lsb_ppm(low, weights):
     return {band: float(weight[0] / low[band] * 1e6) for band, weight in weights.items()}
 
 
+def code_currents(currents, band):
+    """Control current of every fine code of a band from its fine-0 and single-bit currents, since the
+    DAC's units add in current."""
+    base = currents[(band, 0)]
+    steps = np.array([currents[(band, 1 << bit)] - base for bit in range(FINE_BITS)])
+    return base + _bits() @ steps
+
+
+def _bits():
+    return (np.arange(FINE)[:, None] >> np.arange(FINE_BITS)) & 1
+
+
+def fit_weights(frequency, currents, band):
+    """Bit weights whose sum on the fine-0 frequency lies nearest the fitted frequency of every code
+    (least squares), and the worst miss as a fraction. The ring follows its current with an exponent
+    below one, so weights taken one bit at a time from fine 0 add up too high at the upper codes, by
+    about 0.06 % at code 255 for a fine range of 13 % on an exponent of 0.85, against about 0.026 %
+    at worst for these."""
+    ring = frequency(code_currents(currents, band))
+    bits = _bits()
+    weights = np.linalg.lstsq(bits[1:].astype(float), ring[1:] - ring[0], rcond=None)[0]
+    miss = np.abs(ring[0] + bits @ weights - ring) / ring
+    return weights, float(miss.max())
+
+
+def fine_min_step_ppm(frequency, currents, bands):
+    """Least frequency step between adjacent fine codes, in ppm of the band's fine-0 frequency, for
+    each band, on the fitted frequency of the summed DAC currents. A DAC whose MSB is short folds back
+    where the code passes from 127 to 128."""
+    steps = {}
+    for band in bands:
+        ring = frequency(code_currents(currents, band))
+        steps[band] = float(np.diff(ring).min() / ring[0] * 1e6)
+    return steps
+
+
 def predict(found, band, fine):
     """Frequency of a code from the band's fine-0 point and its bit weights."""
     weights = found["weights"][band]
@@ -332,8 +387,8 @@ def _measure(ctx):
     frequency, residual = fit_frequency([currents[code] for code in points], [run["frequency"] for run in fitted])
     low = frequency([currents[(band, 0)] for band in range(BANDS)])
     high = frequency([currents[(band, FINE - 1)] for band in range(BANDS)])
-    weights = {band: frequency([currents[(band, 1 << bit)] for bit in range(FINE_BITS)]) - low[band]
-               for band in lock_bands(low, high)}
+    fitted_weights = {band: fit_weights(frequency, currents, band) for band in lock_bands(low, high)}
+    weights = {band: fitted[0] for band, fitted in fitted_weights.items()}
     if not weights:
         raise spice.SimulationError("ring: no band reaches into 450 to 550 MHz")
     found = dict(low=low, high=high, weights=weights)
@@ -350,15 +405,17 @@ def _measure(ctx):
     shift = loaded["frequency"] / light["frequency"]
     found = dict(low=low * shift, high=high * shift, weights={key: value * shift for key, value in weights.items()})
     details = dict(band=band, fine=fine, loaded=loaded, shift=shift, residual=residual, frequency=frequency,
-                   drift=max(run["drift"] for run in fitted), currents=currents)
+                   drift=max(run["drift"] for run in fitted), currents=currents,
+                   linear=max(fitted[1] for fitted in fitted_weights.values()))
     return found, details
 
 
 def _cached(ctx):
     key = (str(ctx.workdir), str(ctx.netlist), ctx.corner)
-    if key not in _tables:
-        _tables[key] = _measure(ctx)
-    return _tables[key]
+    with _tables_lock:
+        if key not in _tables:
+            _tables[key] = _measure(ctx)
+        return _tables[key]
 
 
 def table(ctx):
@@ -374,6 +431,97 @@ def sweep(ctx):
     return found["low"], found["high"]
 
 
+# DRIFT OVER SUPPLY AND TEMPERATURE
+
+def drift_conditions():
+    """Supply and temperature of every point of the drift grid, with its folder name."""
+    return [(f"ring_drift_{supply:.3g}v_{temp:g}c".replace("-", "m"), supply, temp)
+            for supply in (round(DRIFT_NOMINAL * scale, 6) for scale in DRIFT_SUPPLIES) for temp in DRIFT_TEMPS]
+
+
+def drift_margin(tables, target=TARGET, offsets_ppm=TX_OFFSETS_PPM):
+    """Least fine range left, as a fraction of the target, when the lane locks at any condition of
+    tables and the ring then drifts to any other, with the transmitter at each offset.
+
+    tables maps a condition to a table as table() gives (low, high and the weights of the bands
+    that pick may choose). The band is the one pick takes at the lock condition, and the fine range
+    left at a condition is the distance from the target to the nearer end of that band's range there.
+    Returns the margin, the lock and drift conditions that set it and the band.
+    """
+    if not tables:
+        raise ValueError("no drift tables")
+    worst = None
+    for locked, found in tables.items():
+        for offset in offsets_ppm:
+            wanted = target * (1.0 + 1e-6 * offset)
+            band = pick(found, wanted)[0]
+            for drifted, there in tables.items():
+                if band not in there["weights"]:
+                    raise ValueError(f"band {band} locked at {locked} is not measured at {drifted}")
+                left = min(there["high"][band] / wanted - 1.0, 1.0 - there["low"][band] / wanted)
+                if worst is None or left < worst[0]:
+                    worst = (float(left), locked, drifted, band)
+    return worst
+
+
+def fixed_code_drift(tables, nominal, target=TARGET):
+    """Change of the code nearest the target in the nominal table at every condition, as fractions."""
+    band, fine = pick(tables[nominal], target)
+    base = predict(tables[nominal], band, fine)
+    return {condition: predict(found, band, fine) / base - 1.0 for condition, found in tables.items()}
+
+
+def _drift_table(ctx, bands):
+    """Band table of the given bands on the ring with its clock buffers, from a fit of frequency
+    against control current over their range alone."""
+    codes = [(band, fine) for band in bands for fine in [0, FINE - 1] + [1 << bit for bit in range(FINE_BITS)]]
+    currents = control_currents(ctx, codes)
+    lowest = min(currents.values())
+    points = fit_codes(currents, DRIFT_FIT_POINTS)
+    runs = [(band, fine, _stop(currents[(band, fine)], lowest, KEPT + 2, SETTLE, SETTLE_PERIODS)) for band, fine in points]
+    fitted = _frequencies(ctx, "ring_fit", runs, buffer_load())
+    frequency, residual = fit_frequency([currents[code] for code in points], [run["frequency"] for run in fitted],
+                                        DRIFT_FIT_DEGREE)
+    low = {band: float(frequency(currents[(band, 0)])) for band in bands}
+    high = {band: float(frequency(currents[(band, FINE - 1)])) for band in bands}
+    weights = {band: fit_weights(frequency, currents, band)[0] for band in bands}
+    return dict(low=low, high=high, weights=weights), residual
+
+
+def drift(ctx):
+    """Fine range left after the worst drift over the grid, from a lock anywhere on it, at the
+    corner's process."""
+    found = table(ctx)
+    lock = sorted(found["weights"])
+    bands = list(range(max(0, lock[0] - DRIFT_GUARD_BANDS), min(BANDS, lock[-1] + DRIFT_GUARD_BANDS + 1)))
+    conditions = drift_conditions()
+
+    def one(index):
+        name, supply, temp = conditions[index]
+        return _drift_table(spice.at_condition(ctx, name, supply, temp), bands)
+
+    # Each condition already runs two decks at once.
+    results = [one(index) for index in range(len(conditions))]
+    tables = {(supply, temp): result[0] for (_, supply, temp), result in zip(conditions, results)}
+    nominal = min(tables, key=lambda key: (abs(key[0] - ctx.vdd), abs(key[1] - ctx.temp)))
+    left, locked, drifted, band = drift_margin(tables)
+    moved = fixed_code_drift(tables, nominal)
+    supply_moved = [value for (supply, temp), value in moved.items() if temp == nominal[1]]
+    temp_moved = [value for (supply, temp), value in moved.items() if supply == nominal[0]]
+    figures = {
+        "fine_margin_drift_pct": 100.0 * left,
+        "fine_margin_drift_band": float(band),
+        "fine_margin_lock_vdd": locked[0], "fine_margin_lock_temp": locked[1],
+        "fine_margin_drift_vdd": drifted[0], "fine_margin_drift_temp": drifted[1],
+        "ring_drift_min_ppm": 1e6 * min(moved.values()),
+        "ring_drift_max_ppm": 1e6 * max(moved.values()),
+        "ring_drift_supply_pct": 100.0 * max(abs(value) for value in supply_moved),
+        "ring_drift_temp_pct": 100.0 * max(abs(value) for value in temp_moved),
+        "ring_drift_fit_residual_ppm": 1e6 * max(result[1] for result in results),
+    }
+    return figures
+
+
 # FIGURES
 
 def run(ctx):
@@ -386,6 +534,9 @@ def run(ctx):
         "ring_high_mhz": high[-1] / 1e6,
         "ring_overlap_mhz": measure.band_overlap_mhz(low, high),
         "ring_fine_lsb_ppm": max(steps.values()),
+        "ring_fine_min_step_ppm": min(fine_min_step_ppm(details["frequency"], details["currents"],
+                                                        found["weights"]).values()),
+        "ring_table_linear_ppm": details["linear"] * 1e6,
         "ring_current_ma": loaded["ring_current"] * 1e3,
         "clkbuf_duty_pct": max(loaded["duty"], key=lambda duty: abs(duty - 0.5)) * 100.0,
         "clkbuf_current_ma": loaded["buffer_current"] * 1e3,
