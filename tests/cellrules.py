@@ -16,6 +16,8 @@ TRANSISTORS = {
 RESISTOR = "sky130_fd_pr__res_high_po"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 LVT_CELLS = {"tia": {"inp", "inn"}, "slicer": {"inp", "inn"}}
+PNP = {"sky130_fd_pr__pnp_05v5_w3p40l3p40", "sky130_fd_pr__pnp_05v5_w0p68l0p68"}
+PNP_CELLS = {"vreg"}  # the bandgap reference
 JUNCTION = ("ad", "as", "pd", "ps")
 
 
@@ -73,6 +75,9 @@ def _device_problems(label, cell, body, known_cells):
                     problems.append(f"{label}: {words[0]} is lvt off the input pair")
         elif model in (RESISTOR, CAPACITOR):
             pass
+        elif model in PNP:
+            if cell not in PNP_CELLS:
+                problems.append(f"{label}: {words[0]} is a PNP outside the regulator")
         elif model.startswith("sky130_fd_pr__"):
             problems.append(f"{label}: {words[0]} uses {model}, not allowed here")
         elif model not in known_cells:

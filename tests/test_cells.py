@@ -9,7 +9,7 @@ from rxbench.cells import subckt
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cells"
-LEAVES = {"bias", "tia", "ctle", "slicer", "demux", "ring", "clkbuf", "delay"}
+LEAVES = {"bias", "tia", "ctle", "slicer", "demux", "ring", "clkbuf", "delay", "vreg"}
 
 
 def test_every_planned_leaf_is_there():
@@ -81,6 +81,7 @@ def test_port_list_is_that_of_the_cell_itself():
         ("no_junction", "lacks as, ps"),
         ("other_resistor", "res_xhigh_po, not allowed"),
         ("multiplier_mismatch", "has m=8 but mult=1"),
+        ("pnp_outside", "PNP outside the regulator"),
     ],
 )
 def test_bad_case_is_caught(case, words):
