@@ -23,6 +23,7 @@ SOURCES = [
     (("slicer_",), "transistors, extracted slicer alone"),
     (("prbs", "eye_", "energy", "return_loss", "peaking"), "transistors, extracted TIA and slicers"),
     (("ring_", "delay_"), "transistors, schematic, extracted slicer loads"),
+    (("vreg_",), "transistors, schematic regulator alone"),
     (("offset_",), "transistors, extracted slicer, 20 mismatch samples"),
     (("model_eye",), "model against transistors"),
     (("lock_time", "jitter_tolerance"), "model"),

@@ -53,10 +53,22 @@ def test_unknown_bench_is_refused(capsys):
 
 
 def test_blocks_print_the_open_pad_figures(monkeypatch):
-    from rxbench import ctle, delay, demux, frontend, openpad, powerup, pulse, ring, slicer, tia
+    from rxbench import ctle, delay, demux, frontend, openpad, powerup, pulse, ring, slicer, tia, vreg
 
     for module, name in ((ring, "run"), (pulse, "responses"), (demux, "run"), (slicer, "run"), (frontend, "run"),
-                         (delay, "run"), (frontend, "mute_residual_v"), (tia, "run"), (ctle, "run"), (powerup, "run")):
+                         (delay, "run"), (frontend, "mute_residual_v"), (tia, "run"), (ctle, "run"), (powerup, "run"),
+                         (vreg, "run")):
         monkeypatch.setattr(module, name, lambda ctx: {})
     monkeypatch.setattr(openpad, "run", lambda ctx: {"open_pad_ring_db": 86.5, "tia_zin_cm_peak_ohm": 262.0})
     assert lane.block_figures(None) == {"open_pad_ring_db": 86.5, "tia_zin_cm_peak_ohm": 262.0}
+
+
+def test_blocks_print_the_regulator_figures(monkeypatch):
+    from rxbench import ctle, delay, demux, frontend, openpad, powerup, pulse, ring, slicer, tia, vreg
+
+    for module, name in ((ring, "run"), (pulse, "responses"), (demux, "run"), (slicer, "run"), (frontend, "run"),
+                         (delay, "run"), (frontend, "mute_residual_v"), (tia, "run"), (ctle, "run"), (powerup, "run"),
+                         (openpad, "run")):
+        monkeypatch.setattr(module, name, lambda ctx: {})
+    monkeypatch.setattr(vreg, "run", lambda ctx: {"vreg_level_drift_pct": 0.22, "vreg_psrr_min_db": 19.0})
+    assert lane.block_figures(None) == {"vreg_level_drift_pct": 0.22, "vreg_psrr_min_db": 19.0}
