@@ -24,6 +24,7 @@ SOURCES = [
     (("prbs", "eye_", "energy", "return_loss", "peaking"), "transistors, extracted TIA and slicers"),
     (("ring_", "delay_"), "transistors, schematic, extracted slicer loads"),
     (("vreg_",), "transistors, schematic regulator alone"),
+    (("fine_range_drift",), "transistors, schematic ring on its regulator, nine supply and temperature points"),
     (("offset_",), "transistors, extracted slicer, 20 mismatch samples"),
     (("model_eye",), "model against transistors"),
     (("lock_time", "jitter_tolerance"), "model"),

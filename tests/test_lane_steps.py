@@ -55,7 +55,7 @@ def test_unknown_bench_is_refused(capsys):
 def test_blocks_print_the_open_pad_figures(monkeypatch):
     from rxbench import ctle, delay, demux, frontend, openpad, powerup, pulse, ring, slicer, tia, vreg
 
-    for module, name in ((ring, "run"), (pulse, "responses"), (demux, "run"), (slicer, "run"), (frontend, "run"),
+    for module, name in ((ring, "run"), (ring, "drift"), (pulse, "responses"), (demux, "run"), (slicer, "run"), (frontend, "run"),
                          (delay, "run"), (frontend, "mute_residual_v"), (tia, "run"), (ctle, "run"), (powerup, "run"),
                          (vreg, "run")):
         monkeypatch.setattr(module, name, lambda ctx: {})
@@ -66,7 +66,7 @@ def test_blocks_print_the_open_pad_figures(monkeypatch):
 def test_blocks_print_the_regulator_figures(monkeypatch):
     from rxbench import ctle, delay, demux, frontend, openpad, powerup, pulse, ring, slicer, tia, vreg
 
-    for module, name in ((ring, "run"), (pulse, "responses"), (demux, "run"), (slicer, "run"), (frontend, "run"),
+    for module, name in ((ring, "run"), (ring, "drift"), (pulse, "responses"), (demux, "run"), (slicer, "run"), (frontend, "run"),
                          (delay, "run"), (frontend, "mute_residual_v"), (tia, "run"), (ctle, "run"), (powerup, "run"),
                          (openpad, "run")):
         monkeypatch.setattr(module, name, lambda ctx: {})

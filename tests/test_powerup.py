@@ -103,7 +103,9 @@ def test_deck_starts_the_ring_from_reset_alone():
     assert ".ic" not in text.lower() and ".nodeset" not in text.lower()
     line = next(line.split() for line in text.splitlines() if line.startswith("xring "))
     pins = dict(zip(cells.subckt("ring")[0], line[1:]))
-    assert pins["start"] == "rst" and pins["vdd"] == "supply"
+    assert pins["start"] == "rst" and pins["vdd"] == "rail"
+    line = next(line.split() for line in text.splitlines() if line.startswith("xvreg "))
+    assert dict(zip(cells.subckt("vreg")[0], line[1:])) == {"out": "rail", "vdd": "supply", "vss": "0"}
     assert [pins[f"b{k}"] for k in range(4)] == ["0", "0", "supply", "0"]
     assert [pins[f"f{k}"] for k in range(8)] == ["0"] * 7 + ["supply"]
 
