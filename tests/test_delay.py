@@ -233,3 +233,116 @@ def test_the_full_deck_runs_the_last_code_over_the_whole_window(ctx, monkeypatch
     last = lines.index("wrdata code127.txt v(in) v(out) i(vvdd) " + NODE_PROBES)
     assert lines[last - 9] == f"let stop = {delay.WINDOW:.4e}"
     assert "wrdata code127.txt v(in) v(out)" in deck_text(ctx, monkeypatch, False)
+
+
+# SUPPLY SLOPE
+
+def test_supply_slope_is_the_mean_of_both_sides():
+    supplies = [1.782, 1.8, 1.818]
+    assert delay.supply_slope([1.3e-9, 1.282e-9, 1.264e-9], supplies) == pytest.approx(-1e-9, rel=1e-9)
+    # 20 ps below and 16 ps above, so 18 ps for 18 mV on average
+    assert delay.supply_slope([1.302e-9, 1.282e-9, 1.266e-9], supplies) == pytest.approx(-1e-9, rel=1e-9)
+    assert delay.supply_slope([1.264e-9, 1.282e-9, 1.3e-9], supplies) == pytest.approx(1e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("delays, supplies, message", [
+    ([1.3e-9, 1.28e-9], [1.782, 1.8, 1.818], "expected 3"),
+    ([1.3e-9, np.nan, 1.26e-9], [1.782, 1.8, 1.818], "not finite"),
+    ([1.3e-9, 1.28e-9, 1.26e-9], [1.818, 1.8, 1.782], "do not rise"),
+])
+def test_supply_slope_fails_on_bad_input(delays, supplies, message):
+    with pytest.raises(ValueError, match=message):
+        delay.supply_slope(delays, supplies)
+
+
+def supply_waves(t, buffer, path, supply, vdd=1.8):
+    """Ring-phase input at vdd's swing, buffer and delay outputs at the stepped supply."""
+    source = clock(t, 0.1e-9, high=vdd)
+    return (source, clock(t, 0.1e-9, buffer, buffer, high=supply),
+            clock(t, 0.1e-9, path, path, high=supply))
+
+
+def write_supply_runs(folder, slopes, buffer_slope, vdd=1.8, broken=None):
+    """Data files of every code and supply with delays that move by the given s/V about vdd."""
+    folder.mkdir(parents=True, exist_ok=True)
+    files = {}
+    for code in delay.SUPPLY_CODES:
+        for label, supply in zip(delay.SUPPLY_LABELS, delay.stepped_supplies(vdd)):
+            buffer = 60e-12 + buffer_slope * (supply - vdd)
+            path = 0.9e-9 + 3e-12 * code + slopes[code] * (supply - vdd)
+            source, middle, target = supply_waves(T, buffer, path, supply, vdd)
+            if (code, label) == broken:
+                target = np.where(T > 4e-9, 0.0, target)
+            name = folder / f"supply{code:03d}_{label}.txt"
+            np.savetxt(name, np.column_stack([T, source, middle, target]), header="time v(src) v(in) v(out)",
+                       comments="")
+            files[(code, label)] = name
+    return files
+
+
+def test_supply_figures_of_known_slopes(ctx, monkeypatch):
+    slopes = {0: -0.7e-9, 64: -1.0e-9, 127: -1.2e-9}
+    files = write_supply_runs(ctx.workdir / "supply", slopes, -0.01e-9)
+    monkeypatch.setattr(delay, "_supply_sweep", lambda ctx: files)
+    figures = delay.supply_figures(ctx)
+    assert figures["delay_supply_ps_per_mv"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["delay_supply_max_ps_per_mv"] == pytest.approx(1.2, rel=2e-3)
+    assert figures["clkbuf_supply_ps_per_mv"] == pytest.approx(0.01, abs=2e-4)
+
+
+def test_supply_figures_take_the_largest_magnitude(ctx, monkeypatch):
+    files = write_supply_runs(ctx.workdir / "supply", {0: 1.5e-9, 64: -0.5e-9, 127: -1.0e-9}, 0.0)
+    monkeypatch.setattr(delay, "_supply_sweep", lambda ctx: files)
+    figures = delay.supply_figures(ctx)
+    assert figures["delay_supply_ps_per_mv"] == pytest.approx(0.5, rel=2e-3)
+    assert figures["delay_supply_max_ps_per_mv"] == pytest.approx(1.5, rel=2e-3)
+
+
+def test_supply_figures_fail_on_a_missing_run_or_edge(ctx, monkeypatch):
+    files = write_supply_runs(ctx.workdir / "supply", {0: -0.7e-9, 64: -1e-9, 127: -1.2e-9}, 0.0,
+                              broken=(64, "high"))
+    monkeypatch.setattr(delay, "_supply_sweep", lambda ctx: files)
+    with pytest.raises(delay.spice.SimulationError, match="supply064_high.txt: 4 source and 2 target edges"):
+        delay.supply_figures(ctx)
+    files[(64, "high")].unlink()
+    with pytest.raises(delay.spice.SimulationError, match="no data file"):
+        delay.supply_figures(ctx)
+
+
+def test_a_short_supply_run_is_run_again_over_the_whole_window(ctx, monkeypatch):
+    calls = []
+
+    def deck(ctx, name, codes, predicted=True):
+        calls.append((name, list(codes), predicted))
+        folder = ctx.workdir / name
+        written = write_supply_runs(folder, {code: -1e-9 for code in delay.SUPPLY_CODES}, 0.0)
+        if predicted and 0 in codes:
+            path = written[(0, "high")]
+            rows = np.loadtxt(path, skiprows=1)
+            np.savetxt(path, rows[rows[:, 0] < 4e-9], header="time v(src) v(in) v(out)", comments="")
+        return folder
+
+    monkeypatch.setattr(delay, "_supply_deck", deck)
+    files = delay._supply_sweep(ctx)
+    assert calls[-1] == ("delaysupplyrerun", [0], False)
+    assert {files[(0, label)].parent.name for label in delay.SUPPLY_LABELS} == {"delaysupplyrerun"}
+    assert files[(64, "high")].parent.name == "delaysupply1"
+    assert files[(127, "low")].parent.name == "delaysupply0"
+
+
+def test_the_supply_deck_steps_the_cells_and_not_the_source(ctx, monkeypatch):
+    (ctx.netlist).write_text(".subckt clkbuf in out vdd vss\n.ends\n")
+    decks = {}
+    monkeypatch.setattr(delay.spice, "run", lambda ctx, name, body: decks.setdefault(name, body) and ctx.workdir)
+    delay._supply_deck(ctx, "delaysupply1", [64])
+    lines = decks["delaysupply1"].splitlines()
+    assert lines[lines.index("alter vvdd dc = 1.782") + 1] == "alter vbuf dc = 1.782"
+    assert "alter vd6 dc = 1.818" in lines and "alter vd5 dc = 0" in lines
+    assert [line for line in lines if line.startswith("vclk")][0].split("pulse(")[1].startswith("0 {vdd} ")
+    assert sum(line.startswith("tran ") for line in lines) == 3
+    assert sum(line.startswith("meas tran first") for line in lines) == 2
+
+
+def test_the_supply_deck_needs_the_clock_buffer(ctx):
+    with pytest.raises(delay.spice.SimulationError, match="clock buffer"):
+        delay._supply_deck(ctx, "delaysupply0", [127])

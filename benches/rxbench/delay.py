@@ -24,6 +24,9 @@ SKEW_WINDOW = WINDOW + RING / 2
 SKEW_ALLOWANCE = 100e-12  # start skew that the skew deck's stop leaves room for
 LOAD = "47f"  # drawn slicer clk (17 fF extracted), demux ck and wire
 WORKERS = 2
+SUPPLY_STEP = 0.01  # of vdd each side, small so that the slope is local
+SUPPLY_CODES = (0, MIDDLE_DELAY, CODES - 1)
+SUPPLY_LABELS = ("low", "nominal", "high")
 
 _sweeps = {}
 
@@ -173,6 +176,76 @@ def _skew(ctx, middle):
         raise spice.SimulationError(f"delay: {path.name}: {error}") from None
 
 
+def stepped_supplies(vdd):
+    return tuple(vdd * (1 + sign * SUPPLY_STEP) for sign in (-1, 0, 1))
+
+
+def _supply_deck(ctx, name, codes, predicted=True):
+    """Clock buffer and delay line on one supply, stepped below and above vdd at each code, while the
+    clock source keeps its swing at vdd as a ring on its own regulated rail drives it. The code bits
+    follow the stepped supply, as the edge clocks' tied bit does in the lane."""
+    netlist = ctx.netlist.read_text().lower()
+    if ".subckt clkbuf" not in netlist:
+        raise spice.SimulationError("delay: the supply decks need the clock buffer in the netlist")
+    source, series, driver = _clock(netlist)
+
+    # Each code starts over the whole window, and its higher supplies, whose delays are shorter,
+    # stop as the code sweep does.
+    runs = []
+    for code in codes:
+        runs.append(f"let stop = {WINDOW:.4e}")
+        for index, (label, supply) in enumerate(zip(SUPPLY_LABELS, stepped_supplies(ctx.vdd))):
+            runs += [
+                f"alter vvdd dc = {supply:.6g}",
+                f"alter vbuf dc = {supply:.6g}",
+                _code_lines(code, f"{supply:.6g}"),
+                f"tran {STEP} $&stop 0 {MAX_STEP}",
+                f"wrdata supply{code:03d}_{label}.txt v(src) v(in) v(out)",
+            ]
+            if predicted and index < len(SUPPLY_LABELS) - 1:
+                runs += _stop_lines(supply, False)
+    body = f"""
+vvdd vdd 0 {{vdd}}
+vbuf vbuf 0 {{vdd}}
+{source}
+{series}
+{driver}
+{spice.code_sources("d", 0, BITS, ctx.vdd)}
+xdelay in out {' '.join(f"d{bit}" for bit in range(BITS))} vdd 0 delay
+cload out 0 {LOAD}
+.options trtol=1 klu
+.control
+{spice.WRITE}
+save v(src) v(in) v(out)
+{chr(10).join(runs)}
+.endc
+"""
+    return spice.run(ctx, name, body)
+
+
+def _supply_sweep(ctx):
+    """Data file of every code and supply, the longest code in a deck of its own beside the other two.
+    A run that stopped before its third output edge is run again over the whole window."""
+    halves = (SUPPLY_CODES[-1:], SUPPLY_CODES[:-1])
+    with ThreadPoolExecutor(WORKERS) as pool:
+        folders = list(pool.map(lambda item: _supply_deck(ctx, *item),
+                                [(f"delaysupply{k}", half) for k, half in enumerate(halves)]))
+    files = {(code, label): folder / f"supply{code:03d}_{label}.txt"
+             for folder, half in zip(folders, halves) for code in half for label in SUPPLY_LABELS}
+
+    short = set()
+    for (code, label), path in files.items():
+        data = spice.read(path)
+        supply = stepped_supplies(ctx.vdd)[SUPPLY_LABELS.index(label)]
+        if not holds_figures(data["time"], data["v(out)"], supply / 2):
+            short.add(code)
+    if short:
+        folder = _supply_deck(ctx, "delaysupplyrerun", sorted(short), predicted=False)
+        files.update({(code, label): folder / f"supply{code:03d}_{label}.txt"
+                      for code in short for label in SUPPLY_LABELS})
+    return files
+
+
 def _sweep(ctx, codes, full):
     """Run the codes in two decks side by side and return each code's data file. A code whose run
     stopped before an edge that the figures read is run again over the whole window."""
@@ -195,17 +268,18 @@ def _sweep(ctx, codes, full):
 
 # EDGES
 
-def paired_delays(t, source, target, level, direction, count):
+def paired_delays(t, source, target, level, direction, count, target_level=None):
     """Delay from each of the first count source edges to the target edge of the same rank.
 
     Both waveforms start settled at zero time, so the k-th target edge answers
-    the k-th source edge whatever the insertion delay.
+    the k-th source edge whatever the insertion delay. The target crosses at level
+    unless target_level is given.
     """
     count = int(count)
     if count < 1:
         raise ValueError(f"count must be at least 1, got {count}")
     starts = measure.crossings(t, source, level, direction)
-    ends = measure.crossings(t, target, level, direction)
+    ends = measure.crossings(t, target, level if target_level is None else target_level, direction)
     if starts.size < count or ends.size < count:
         raise ValueError(f"{starts.size} source and {ends.size} target edges, expected {count} of each")
     if ends.size > starts.size:
@@ -221,6 +295,18 @@ def start_skew(t, first_in, first_out, second_in, second_out, level, count):
     first = paired_delays(t, first_in, first_out, level, +1, count)[-1]
     second = paired_delays(t, second_in, second_out, level, +1, count)[-1]
     return abs(first - second)
+
+
+def supply_slope(delays, supplies):
+    """Mean of the slopes below and above the middle of three supplies, in seconds per volt."""
+    delays, supplies = np.asarray(delays, float), np.asarray(supplies, float)
+    if delays.shape != (3,) or supplies.shape != (3,):
+        raise ValueError(f"{delays.size} delays and {supplies.size} supplies, expected 3 of each")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(supplies))):
+        raise ValueError("a delay or a supply is not finite")
+    if not np.all(np.diff(supplies) > 0):
+        raise ValueError("the supplies do not rise")
+    return float(np.mean(np.diff(delays) / np.diff(supplies)))
 
 
 def slowest_swing(t, v, vdd):
@@ -273,6 +359,41 @@ def _code_figures(path, vdd, last):
     return figures
 
 
+def _path_delays(path, vdd, supply):
+    """Rising delays at the third edge from the ring-phase input to the buffer's output and to the
+    delay's output. The source crosses at half its own swing and the outputs at half their supply."""
+    data = spice.read(path)
+    count = SETTLE_CYCLES + KEPT_CYCLES
+    try:
+        return [paired_delays(data["time"], data["v(src)"], data[node], vdd / 2, +1, count, supply / 2)[-1]
+                for node in ("v(in)", "v(out)")]
+    except ValueError as error:
+        raise spice.SimulationError(f"delay: {path.name}: {error}") from None
+
+
+def supply_figures(ctx):
+    """Insertion delay against supply at each of SUPPLY_CODES, as ps per mV."""
+    files = _supply_sweep(ctx)
+    steps = stepped_supplies(ctx.vdd)
+    slopes, buffer = {}, None
+    for code in SUPPLY_CODES:
+        delays = np.array([_path_delays(files[(code, label)], ctx.vdd, supply)
+                           for label, supply in zip(SUPPLY_LABELS, steps)])
+        try:
+            slopes[code] = supply_slope(delays[:, 1], steps)
+            if code == MIDDLE_DELAY:
+                buffer = supply_slope(delays[:, 0], steps)
+        except ValueError as error:
+            raise spice.SimulationError(f"delay: supply slope at code {code}: {error}") from None
+
+    # Magnitudes, so that a row with a lone max can never pass on a negative slope.
+    return {
+        "delay_supply_ps_per_mv": abs(slopes[MIDDLE_DELAY]) * 1e9,
+        "delay_supply_max_ps_per_mv": max(abs(slope) for slope in slopes.values()) * 1e9,
+        "clkbuf_supply_ps_per_mv": abs(buffer) * 1e9,
+    }
+
+
 def _measured(ctx, full):
     """Figures of every code, or with full False only the rising delays. The model fit takes the
     rising delays alone, so its sweep stops at the third rising edge of every code."""
@@ -310,7 +431,7 @@ def run(ctx):
 
     early, late, step = measure.delay_metrics(rise, middle=MIDDLE_DELAY, ui=UI, codes=CODES)
     duty = np.array([code["duty"] for code in codes])
-    return {
+    figures = {
         "delay_early_ui": early,
         "delay_late_ui": late,
         "delay_step_ui": step,
@@ -321,3 +442,5 @@ def run(ctx):
         "delay_current_ua": float(middle["current"] * 1e6),
         "delay_start_skew_ps": float(skew * 1e12),
     }
+    figures.update(supply_figures(ctx))
+    return figures
