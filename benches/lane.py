@@ -68,11 +68,12 @@ def train(ctx, figures):
 
 def model(ctx, figures):
     """Train as the lane does, then budget the model's noise and jitter and estimate its jitter
-    tolerance, which only the blocks bench prints."""
+    tolerance, which only the blocks bench prints. The budget takes the clock path's supply slope
+    from the delay figures, and the tolerance takes the budget's total jitter."""
     from rxbench import jtol, model_fit
 
     params, codes, pulses, ctle, chosen = train(ctx, figures)
-    figures.update(model_fit.load_budget().run(ctx, pulses, ctle))
+    figures.update(model_fit.load_budget().run(ctx, pulses, ctle, figures["delay_supply_ps_per_mv"]))
 
     # The tolerance needs a lane that locks. When a training run has already failed, the lock rows
     # fail on their figures and the tolerance is left out, so that its row fails as not measured

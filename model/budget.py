@@ -18,6 +18,7 @@ RING_ETA = 0.75                # transition shape factor
 RING_VCHAR = 0.3               # V, overdrive over the noise factor of a ring stage
 RING_POWER = 4e-3 * 1.8        # W, ring and DACs at tt
 CDR_TRACKING = 100e-9          # s, time over which the loop lets ring jitter build up
+SUPPLY_NOISE_RMS = 18e-3 / math.sqrt(2)  # V, a sine of 1 % of vdd on the clock path, above what the CDR tracks
 TARGET_BER = 1e-12
 
 NOISE_SWEEP = "dec 20 1e6 20e9"
@@ -39,6 +40,22 @@ def ring_jitter(temp_c, power=RING_POWER, eta=RING_ETA, vchar=RING_VCHAR, span=C
     kt = BOLTZMANN * (temp_c + 273.15)
     kappa = math.sqrt(8 * kt * 1.8 / (3 * eta * power * vchar))
     return kappa * math.sqrt(span), kappa
+
+
+def delay_supply_jitter(slope_ps_per_mv, noise=SUPPLY_NOISE_RMS):
+    """Clock-path jitter in seconds rms from the measured supply slope of the buffer and delay line."""
+    try:
+        slope = float(slope_ps_per_mv)
+    except (TypeError, ValueError):
+        raise ValueError(f"no delay supply slope, got {slope_ps_per_mv!r}") from None
+    if not math.isfinite(slope) or slope < 0:
+        raise ValueError(f"delay supply slope must be a finite magnitude, got {slope!r}")
+    return slope * 1e-9 * noise
+
+
+def sampling_jitter(ring_rms, delay_supply_rms, tx_rms=TX_JITTER_RMS):
+    """Transmitter, ring and clock-path supply jitter, independent, added in quadrature."""
+    return math.sqrt(tx_rms**2 + ring_rms**2 + delay_supply_rms**2)
 
 
 def noise_deck(ctx, code):
@@ -141,12 +158,15 @@ def error_rate(pulses, code, sigma_v, sigma_t, ui=UI, spread=4, points=17):
 
 # FIGURES
 
-def run(ctx, pulses, code):
+def run(ctx, pulses, code, delay_supply_slope):
+    """Noise and jitter budget at the chosen CTLE code. delay_supply_slope is the clock path's supply
+    slope in ps per mV (delay_supply_ps_per_mv), and it is checked before the noise deck runs."""
+    supply_rms = delay_supply_jitter(delay_supply_slope)
     folder = spice.run(ctx, "budget_noise", noise_deck(ctx, code))
     noise = frontend_noise(folder)
     sigma_v = math.hypot(noise["output_v"], SLICER_NOISE_RMS)
     ring_rms, kappa = ring_jitter(ctx.temp)
-    sigma_t = math.hypot(TX_JITTER_RMS, ring_rms)
+    sigma_t = sampling_jitter(ring_rms, supply_rms)
     worst = peak_distortion(pulses, code)
     rate = error_rate(pulses, code, sigma_v, sigma_t)
     return {
@@ -157,6 +177,7 @@ def run(ctx, pulses, code):
         "budget_tx_jitter_ps": 1e12 * TX_JITTER_RMS,
         "budget_ring_jitter_ps": 1e12 * ring_rms,
         "budget_ring_kappa": kappa,
+        "budget_delay_supply_jitter_ps": 1e12 * supply_rms,
         "budget_jitter_ps": 1e12 * sigma_t,
         "budget_pd_eye_height_mv": 1e3 * worst["height"],
         "budget_pd_eye_width_ui": worst["width_ui"],

@@ -41,6 +41,68 @@ def test_ring_jitter_scales_as_its_formula():
     assert budget.ring_jitter(125.0)[1] > kappa
 
 
+def test_delay_supply_jitter_of_a_known_slope():
+    # 1 ps per mV on 18 mV peak, a sine, is 18 / sqrt(2) ps rms
+    assert budget.SUPPLY_NOISE_RMS == pytest.approx(18e-3 / math.sqrt(2))
+    assert budget.delay_supply_jitter(1.0) == pytest.approx(18e-12 / math.sqrt(2), rel=1e-12)
+    assert budget.delay_supply_jitter(0.5, noise=10e-3) == pytest.approx(5e-12, rel=1e-12)
+    assert budget.delay_supply_jitter(0.0) == 0.0
+
+
+@pytest.mark.parametrize("slope", [None, float("nan"), float("inf"), -0.5, "fast"])
+def test_delay_supply_jitter_fails_without_a_slope(slope):
+    with pytest.raises(ValueError, match="slope"):
+        budget.delay_supply_jitter(slope)
+
+
+def test_sampling_jitter_adds_its_parts_in_quadrature():
+    assert budget.sampling_jitter(1.5e-12, 6e-12, tx_rms=2e-12) == pytest.approx(6.5e-12, rel=1e-12)
+    assert budget.sampling_jitter(0.0, 12e-12) == pytest.approx(math.hypot(budget.TX_JITTER_RMS, 12e-12))
+    assert budget.sampling_jitter(1.1e-12, 0.0) == pytest.approx(math.hypot(2e-12, 1.1e-12))
+
+
+@pytest.mark.parametrize("slope", [None, float("nan")])
+def test_run_fails_without_a_slope_before_any_deck(ctx, monkeypatch, slope):
+    def deck(*args):
+        raise AssertionError("the noise deck ran")
+
+    monkeypatch.setattr(budget.spice, "run", deck)
+    with pytest.raises(ValueError, match="slope"):
+        budget.run(ctx, None, (3, 2), slope)
+
+
+def test_run_prints_the_delay_share_and_sums_it(ctx, monkeypatch):
+    freq = np.linspace(1e6, 10e9, 101)
+    monkeypatch.setattr(budget.spice, "run", lambda ctx, name, text: write_noise(
+        ctx.workdir / "noise.dat", freq, np.full(101, 10e-9), np.full(101, 4e-9)) or ctx.workdir)
+    figures = budget.run(ctx, cursor_pulses([(0, 0.2), (1, 0.02)]), (1, 1), 0.8)
+    ring, supply = budget.ring_jitter(ctx.temp)[0], 0.8e-9 * 18e-3 / math.sqrt(2)
+    assert figures["budget_delay_supply_jitter_ps"] == pytest.approx(1e12 * supply, rel=1e-9)
+    assert figures["budget_jitter_ps"] == pytest.approx(1e12 * math.sqrt(2e-12**2 + ring**2 + supply**2), rel=1e-9)
+
+
+def test_lane_budgets_the_delay_slope_and_tolerates_the_same_total(monkeypatch):
+    import lane
+    from rxbench import jtol, model_fit
+
+    seen = {}
+
+    class Budget:
+        @staticmethod
+        def run(ctx, pulses, code, slope):
+            seen["slope"] = slope
+            return {"budget_noise_mv": 1.5, "budget_jitter_ps": 12.5}
+
+    monkeypatch.setattr(lane, "train", lambda ctx, figures: ("params", {}, "pulses", (5, 0), {"delay": 64}))
+    monkeypatch.setattr(model_fit, "load_budget", lambda: Budget)
+    monkeypatch.setattr(jtol, "run",
+                        lambda ctx, params, ctle, delay, sigma_v, sigma_t: seen.update(sigma_t=sigma_t) or {})
+    lane.model(None, {"delay_supply_ps_per_mv": 0.99, "lock_failed_runs": 0})
+    assert seen == {"slope": 0.99, "sigma_t": pytest.approx(12.5e-12)}
+    with pytest.raises(KeyError, match="delay_supply_ps_per_mv"):
+        lane.model(None, {"lock_failed_runs": 0})
+
+
 def test_noise_deck_keeps_klu_off(ctx):
     text = budget.noise_deck(ctx, (3, 2)).lower()
     assert ".options sparse" in text and "klu" not in text.replace("klu breaks", "")
