@@ -393,8 +393,11 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - Keep half the widest eye as the reach, and regulate the delays or budget their supply jitter.
      - Delay reach at ff (0.55 and 0.55 UI in the ``.ci/run`` of ad34f2a) and project row
        ``delay_start_skew``.
-     - Open for the supply jitter, pending as ``delay_supply_jitter``. The reach is kept with the
-       lighter delay lines.
+     - Budgeted. The reach is kept with the lighter delay lines. ``blocks`` prints the clock path's
+       supply slope (``delay_supply_ps_per_mv``, 0.99 / 1.36 / 0.67 ps/mV at tt / ss / ff in scratch
+       runs of the delay bench of fc14a45), and the budget names the delay's share as
+       ``budget_delay_supply_jitter_ps`` for 18 mV peak of supply noise (note "Supply jitter of the
+       delay lines"). No ``.ci/run`` has printed these figures yet.
    * - F11
      - The model's pulses are AC responses scaled by one gain, and the model eye is 15 % below the
        transistor eye at tt.

@@ -384,6 +384,20 @@ Noise in Ring Oscillators" (IEEE JSSC, 1999). In the `.ci/run` of ad34f2a the fr
 2.3 and 1.4 mV rms at the slicer input at tt, ss and ff, and the budget's peak-distortion eye of the
 fitted pulses was 111, 148 and 125 mVppd.
 
+The budget also carries the clock path's supply jitter. The clock buffers and delay lines run on vdd,
+and we assume 18 mV peak of supply noise on them above the CDR's tracking bandwidth, a sine, so
+12.7 mV rms at every corner. The `blocks` bench measures the insertion delay from a buffer's input to
+the delay's output with both cells stepped 1 % below and above vdd and the ring phase's swing held,
+and prints the slope at code 64 as `delay_supply_ps_per_mv`. The budget multiplies it by that rms,
+prints the product as `budget_delay_supply_jitter_ps`, and adds it in quadrature to the transmitter
+and ring jitter in `budget_jitter_ps`. Scratch runs of the delay bench of fc14a45 gave 0.993, 1.363
+and 0.666 ps/mV at tt, ss and ff (0.81 to 1.61 ps/mV at code 127, and about 0.01 ps/mV of it
+in the buffer), so 12.6, 17.3 and 8.5 ps rms. With the transmitter and ring jitter of the `.ci/run` of
+0e49d7c the sampling jitter becomes 12.8, 17.5 and 8.8 ps rms against 2.29, 2.37 and 2.23 ps. These
+totals are computed from that run's figures, and the budget itself was not rerun. The sine is added
+as Gaussian jitter of the same rms, which overstates its tails at 1e-12 (note "Supply jitter of the
+delay lines").
+
 ## Jitter tolerance
 
 The `blocks` bench estimates the sinusoidal-jitter (SJ) tolerance at 1 MHz on the model at every
@@ -408,9 +422,13 @@ search tries 0 and 2 UIpp and then bisects seven times, so it takes 18 harness r
 0.016 UIpp. It reports the largest amplitude that passed below the smallest that failed.
 
 The noise and jitter are those of `model/budget.py`. σv is the front-end noise of the `.noise` run
-and 1 mV rms of slicer noise, and σt is the 2 ps rms transmitter jitter and the ring jitter over
-100 ns, each pair added in quadrature. The model's own transmitter and slicers carry their 2 ps and
-1 mV in the harness runs, but its ring has no jitter.
+and 1 mV rms of slicer noise, added in quadrature. σt is the 2 ps rms transmitter jitter, the ring
+jitter over 100 ns and the clock path's supply jitter, added in quadrature. The model's own
+transmitter and slicers carry their 2 ps and 1 mV in the harness runs, but its ring has no jitter.
+The table below comes from runs made before the budget held the supply term. Scratch reruns of the
+search on the parameters and σv of the `.ci/run` of 0e49d7c, with its harness, gave 0.609, 0.578
+and 0.656 UIpp with that run's σt and 0.438, 0.344 and 0.547 UIpp with the supply term, and the
+bathtub's opening at 1e-12 narrowed to 0.176 to 0.732, 0.246 to 0.674 and 0.118 to 0.800 UI.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -83,8 +83,9 @@ the wrong side of a zero threshold. It assumes:
   at the chosen CTLE codes, so that the intersymbol interference is only what that pattern holds and
   not the worst case of the peak-distortion eye of `model/budget.py`,
 - Gaussian noise at the slicer input (`budget_noise_mv`, the front end's `.noise` run and 1 mV of
-  slicer noise) and Gaussian sampling jitter (`budget_jitter_ps`, the transmitter and the ring), both
-  taken from the budget of the same run, independent of each other and of the data,
+  slicer noise) and Gaussian sampling jitter (`budget_jitter_ps`, the transmitter, the ring and the
+  clock path's supply), both taken from the budget of the same run, independent of each other and of
+  the data,
 - jitter integrated over ±8 sigma on a grid of a tenth of a sigma, not linearised about the sample,
   so that a sample moved across a bit boundary is read in the neighbouring bit.
 
@@ -95,7 +96,9 @@ delay code 64, and its budget gave 1.46 mV and 2.29 ps rms. The rate stayed belo
 and at the phase where the data clocks sampled (0.46 UI) it lay far below the plot's floor of 1e-24.
 The committed bathtub was redrawn from the `.ci/run` of ad34f2a, whose model chose CTLE codes 5 and 0
 at tt ("RX lane datasheet", section "Trained codes"), and the opening, the rate at the sampling
-phase and the budget of that drawing are not recorded.
+phase and the budget of that drawing are not recorded. Both drawings predate the clock path's supply
+jitter in the budget, which takes σt at tt from about 2.3 to about 12.8 ps rms (note "Supply jitter
+of the delay lines"), and the plot has not been redrawn since.
 
 ## Transistor lane at the scan's edges
 

@@ -81,5 +81,5 @@ The supply figure comes from a deck of our own that moves only the cell's supply
 
 - The cell now holds 256 MIM squares of 1.25 µm (400 µm² of capm) against 128 of 1.5 µm (288 µm²). With a bottom plate of its own for every node-side square, the array grows by more than the capm area.
 - The middle of a unit floats. Its level is set by junction leakage only, and no bench checks it after a code change or a stopped clock. In a lane run it skewed the edge clocks by ±0.044 UI, and the units were replaced (delay-start-skew.md).
-- The longer insertion delay turns more supply noise into clock jitter (review F10, pending as `delay_supply_jitter`).
+- The longer insertion delay turns more supply noise into clock jitter (review F10, since measured and budgeted in the note "Supply jitter of the delay lines").
 - The blocks and lane benches were not run with this cell, so the trained codes, the scan and the lane's energy row are not yet measured with it.
