@@ -5,7 +5,7 @@ package model_params;
   // A count of 0 takes two or more values, -1 takes one word, and -2 marks an unknown name.
   function automatic int expected(string name);
     if (name == "corner") return -1;
-    if (name == "ctle") return 2;
+    if (name == "ctle" || name == "ring_drift_ppm") return 2;
     if (name == "ring_low_hz" || name == "ring_high_hz") return 16;
     if (name == "ring_weight_hz") return 9;
     if (name == "delay_s") return 128;
@@ -19,7 +19,8 @@ package model_params;
     return -2;
   endfunction
 
-  // ring_weight_hz alone may stand on several lines, and alone may be left out
+  // ring_weight_hz alone may stand on several lines. It may be left out, and so may ring_drift_ppm,
+  // which the ring model reads only when a harness asks for the ends of its drift.
   localparam string REPEATED = "ring_weight_hz";
 
   // TABLE

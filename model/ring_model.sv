@@ -80,6 +80,25 @@ module ring_model (
     drift_ppm_per_us = ppm_per_us;
   endfunction
 
+  // the drift moved to ppm at once, its rate to zero
+  function automatic void hold_drift(real ppm);
+    retune();
+    drift_ppm = ppm;
+    drift_ppm_per_us = 0.0;
+    retune();
+  endfunction
+
+  // SUPPLY AND TEMPERATURE ENDS
+  // ring_drift_ppm holds the least and greatest drift of a fixed code over supply and temperature,
+  // in ppm of the table. A file may leave it out, so it is read only here.
+  function automatic real drift_end(bit greatest);
+    if (model_params::count("ring_drift_ppm") != 2)
+      $fatal(1, "%s: ring_drift_ppm is missing", model_params::file_name);
+    if (model_params::value("ring_drift_ppm", 0) > model_params::value("ring_drift_ppm", 1))
+      $fatal(1, "%s: ring_drift_ppm gives its least drift above its greatest", model_params::file_name);
+    return model_params::value("ring_drift_ppm", greatest ? 1 : 0);
+  endfunction
+
   always @(band or fine)
     if (loaded)
       retune();

@@ -227,6 +227,21 @@ def test_halved_fine_msb_folds_the_ring_back(harness):
     assert above < below
 
 
+@pytest.mark.parametrize("end, drift_ppm", [("least", -15000), ("greatest", 12000)])
+def test_ring_holds_at_an_end_of_its_drift(harness, end, drift_ppm):
+    figures = run(harness["ring"], f"+params={CASE}", "+band=7", "+fine=181", f"+drift={end}")
+    assert figures["frequency_hz"] == pytest.approx(table_frequency(7, 181) * (1 + drift_ppm * 1e-6), rel=1e-9)
+
+
+def test_ring_drift_ends_are_read_only_when_asked_for(harness, tmp_path):
+    params = variant(tmp_path, "no_drift", drop="ring_drift_ppm")
+    figures = run(harness["ring"], f"+params={params}", "+band=7", "+fine=181")
+    assert figures["period_s"] * table_frequency(7, 181) == pytest.approx(1.0, abs=1e-6)
+    assert "ring_drift_ppm is missing" in run(harness["ring"], f"+params={params}", "+drift=least", fail=True)
+    swapped = variant(tmp_path, "swapped", {"ring_drift_ppm": "12000 -15000"})
+    assert "least drift above its greatest" in run(harness["ring"], f"+params={swapped}", "+drift=greatest", fail=True)
+
+
 def test_delay_code_moves_only_the_data_clocks(harness):
     middle = run(harness["ring"], f"+params={CASE}", "+band=8", "+fine=0", "+delay=64")
     early = run(harness["ring"], f"+params={CASE}", "+band=8", "+fine=0", "+delay=24")
@@ -286,6 +301,7 @@ def test_missing_parameter_file_fails(harness, tmp_path):
     ({"add": "ring_weight_hz 16 1 1 1 1 1 1 1 1"}, "not a new band"),
     ({"drop": "slicer_noise_v"}, "slicer_noise_v is missing"),
     ({"drop": "pulse_victim"}, "pulse_victim is missing"),
+    ({"replace": {"ring_drift_ppm": "-15000"}}, "ring_drift_ppm takes 2 values, got 1"),
 ])
 def test_bad_parameter_file_fails(harness, tmp_path, change, message):
     params = variant(tmp_path, "bad", **change)

@@ -31,6 +31,16 @@ module ring_tb;
       $fatal(1, "+cycles must be 1 or more");
   end
 
+  // +drift=least or +drift=greatest holds the ring at that end of ring_drift_ppm
+  string drift_end = "";
+
+  initial
+    if ($value$plusargs("drift=%s", drift_end)) begin
+      if (drift_end != "least" && drift_end != "greatest")
+        $fatal(1, "+drift takes least or greatest, not %s", drift_end);
+      #1 ring.hold_drift(ring.drift_end(drift_end == "greatest"));
+    end
+
   // PERIOD AND CLOCK PLACEMENT
   // Each clock is timed against the last rising edge of data clock 0, in ring UIs within +-2.
   int  seen = 0;

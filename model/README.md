@@ -25,7 +25,7 @@ v(t) = v_dc + Σ s_n p_v(t − t_n) + the same sums over each aggressor's bits a
 
 with s_n = 2 b_n − 1. With `mute` asserted the slicer input is ±`mute_residual_v` / 2, with the sign of the victim's own sum. Bits sent while the transmitter is silent have s_n = 0 on all three lanes, so the slicers see v_dc, the tails of the bits before and their own noise.
 
-The ring's phase advances at f(band, fine), and a code change takes effect at once. A drift scales every code's frequency by 1 + d × 1e-6, where d grows at the drift rate. It is brought up to date at every ring edge, and a harness may change the rate while it runs with `ring.set_drift(R)`, as a temperature ramp would change it, only much faster. Data clock k rises at the ring edge + k UI + delay(code) + aperture and edge clock k at the ring edge + (k + 0.5) UI + delay(64) + aperture, with UI = 1 / (4 f). The edge clocks thus sit half a UI after the data clocks at the middle delay code, as in the lane, where the edge clocks pass through their own delay cell held at code 64. Each slicer decides on its clock:
+The ring's phase advances at f(band, fine), and a code change takes effect at once. A drift scales every code's frequency by 1 + d × 1e-6, where d grows at the drift rate. It is brought up to date at every ring edge, and a harness may change the rate while it runs with `ring.set_drift(R)`, as a temperature ramp would change it, only much faster. `ring.hold_drift(D)` sets d to D at once and the rate to zero, and `ring.drift_end(0)` and `ring.drift_end(1)` give the least and greatest drift of the file's `ring_drift_ppm`, so that a harness can hold the ring at either end of its supply and temperature range. Data clock k rises at the ring edge + k UI + delay(code) + aperture and edge clock k at the ring edge + (k + 0.5) UI + delay(64) + aperture, with UI = 1 / (4 f). The edge clocks thus sit half a UI after the data clocks at the middle delay code, as in the lane, where the edge clocks pass through their own delay cell held at code 64. Each slicer decides on its clock:
 
 decision = (v + noise − threshold > 0), threshold = offset + trim × trim_step − h (after a 1) or + h (after a 0).
 
@@ -43,6 +43,7 @@ The model stops with `$fatal` in these cases:
 - a required parameter is absent,
 - a data sample is taken with `mute` and `demux_rst` both low while `ctle1` and `ctle2` differ from the `ctle` codes of the pulses,
 - a word is not complete when `demux_latency_ui` has passed,
+- a harness asks for an end of the ring's drift while the file has no `ring_drift_ppm` or gives its least drift above its greatest,
 - the pulses start more than 1.5 UI before their bit or reach past 700 UI, or the victim pulse gives no crossing.
 
 ## Plusargs
@@ -69,7 +70,7 @@ A PRBS follows b[n] = b[n − order] ⊕ b[n − tap] (taps 7, 6 and 31, 28), an
 
 ## Parameter file
 
-One `name value [value ...]` a line. A `#` starts a comment that runs to the end of the line, and blank lines are allowed. Every name is required except `ring_weight_hz`.
+One `name value [value ...]` a line. A `#` starts a comment that runs to the end of the line, and blank lines are allowed. Every name is required except `ring_weight_hz` and `ring_drift_ppm`, which only the harnesses that hold the ring at an end of its drift need.
 
 | Name | Values | Unit | Meaning |
 |---|---|---|---|
@@ -86,6 +87,7 @@ One `name value [value ...]` a line. A `#` starts a comment that runs to the end
 | `ring_low_hz` | 16 | Hz | Ring frequency at fine 0, band 0 first |
 | `ring_high_hz` | 16 | Hz | Ring frequency at fine 255 |
 | `ring_weight_hz` | 9 | band, Hz | One line a measured band: the band, then the weights of fine bits 0 to 7 |
+| `ring_drift_ppm` | 2 | ppm | Least and greatest change of a fixed code's frequency over supply 1.71 to 1.89 V and −40 to 125 °C at the corner's process, against this table |
 | `delay_s` | 128 | s | Delay of the delay cell from input to output, code 0 first |
 | `slicer_offset_v` | 8 | V | Input offsets, data 0 to 3 then edge 0 to 3 |
 | `slicer_trim_step_v` | 1 | V | Threshold step of one trim code |
@@ -98,7 +100,7 @@ One `name value [value ...]` a line. A `#` starts a comment that runs to the end
 
 The three pulses share the grid `pulse_start_s + k pulse_step_s` and may differ in length. Each is interpolated linearly and is zero outside its samples. A band with a `ring_weight_hz` line has f(band, fine) = ring_low_hz + Σ fine[k] weight[k], so a fine DAC that folds back shows in the model. Any other band follows the straight line between its two ends. `delay_s` plus `slicer_aperture_s` must not be negative, because no clock may sample before its own ring edge.
 
-`model/params_tt.txt` is the fitted typical set. `make model-params-tt` generates it with `benches/rxbench/model_fit.py --typical` from the `model_params.txt` that a `blocks` run at tt writes, and its first line says so.
+`model/params_tt.txt` is the fitted typical set. `make model-params-tt` generates it with `benches/rxbench/model_fit.py --typical` from the `model_params.txt` that a `blocks` run at tt writes, and its first line says so. The fit writes `ring_drift_ppm` from the `blocks` figures `ring_drift_min_ppm` and `ring_drift_max_ppm` and fails when either is missing, so a set fitted before the ring bench printed them has no such line.
 
 ## Harnesses
 
@@ -107,7 +109,7 @@ The three pulses share the grid `pulse_start_s + k pulse_step_s` and may differ 
 | Harness | Command | Prints |
 |---|---|---|
 | Eye | `build/model/eye/Veye_tb +params=F +out=FILE [+bits=127] [+start_s=20e-9] [+mute]` and the transmitter plusargs | `points` |
-| Ring | `build/model/ring/Vring_tb +params=F +band=B +fine=N [+delay=64] [+cycles=2000]` | `period_s`, `frequency_hz`, clock placement against data clock 0 in UI |
+| Ring | `build/model/ring/Vring_tb +params=F +band=B +fine=N [+delay=64] [+cycles=2000] [+drift=least\|greatest]` | `period_s`, `frequency_hz`, clock placement against data clock 0 in UI |
 | Slicer | `build/model/slicer/Vslicer_tb +params=F +slicer=K +trim=N [+level_v=R +trials=N]` | thresholds after a 0 and after a 1, `offset_v`, `hysteresis_v`, or `ones_fraction` |
 | Lane | `build/model/lane/Vlane_tb +params=F [+band=7 +fine=75 +delay=64 +limit_us=4 +settle_us=1]` and the model's plusargs | PRBS7 errors of `dq`, edge-bit pairing, mean phase error |
 
@@ -130,4 +132,4 @@ With that first parameter set, the lane harness simulated 100 µs of lane in 1.6
 
 ## Tests
 
-`tests/test_model.py` builds the harnesses with `make model` and runs them on `tests/cases/model/single_cursor.txt` and on copies of it with one line changed. The case has a victim pulse of a single 100 mV cursor one UI wide, silent aggressors, and a ring table whose band 8 runs at exactly 500 MHz at fine 0 and has its fine MSB halved. Two of the tests build the eye and transmitter harnesses in Icarus, and the Icarus eye must match the Verilator eye to 10 µV.
+`tests/test_model.py` builds the harnesses with `make model` and runs them on `tests/cases/model/single_cursor.txt` and on copies of it with one line changed. The case has a victim pulse of a single 100 mV cursor one UI wide, silent aggressors, a ring table whose band 8 runs at exactly 500 MHz at fine 0 and has its fine MSB halved, and drift ends of −15000 and +12000 ppm. Two of the tests build the eye and transmitter harnesses in Icarus, and the Icarus eye must match the Verilator eye to 10 µV.
