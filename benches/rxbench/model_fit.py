@@ -45,8 +45,12 @@ def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual,
         raise spice.SimulationError(f"delay.table: expected {DELAY_CODES} codes, got {delays.size}")
     if not ring_table["weights"]:
         raise spice.SimulationError("ring.table: no fine-bit weights for any band")
-    if "demux_latency_ui" not in figures:
-        raise spice.SimulationError("no demux_latency_ui among the block figures")
+    for name in ("demux_latency_ui", "ring_drift_min_ppm", "ring_drift_max_ppm"):
+        if name not in figures:
+            raise spice.SimulationError(f"no {name} among the block figures")
+    drift = [float(figures["ring_drift_min_ppm"]), float(figures["ring_drift_max_ppm"])]
+    if drift[0] > drift[1]:
+        raise spice.SimulationError(f"ring_drift_min_ppm {drift[0]:g} lies above ring_drift_max_ppm {drift[1]:g}")
     lines = [
         _line("ring_low_hz", low),
         _line("ring_high_hz", high),
@@ -56,6 +60,8 @@ def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual,
         if weights.shape != (8,):
             raise spice.SimulationError(f"ring.table: band {band} has {weights.size} fine weights, not 8")
         lines.append(_line("ring_weight_hz", np.concatenate([[band], weights])))
+    # least and greatest change of a fixed code over supply and temperature, ppm of this table
+    lines.append(_line("ring_drift_ppm", drift))
     # the block benches hold no mismatch, so all eight slicers carry the systematic offset
     lines += [
         _line("delay_s", delays),
