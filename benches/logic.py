@@ -34,6 +34,13 @@ RING_CORNERS = {
     "search_ss": (298e6, 772e6),
     "search_ff": (313e6, 881e6),
 }
+# Cases whose ring starts at one end of the parameter file's ring_drift_ppm and drifts to the other
+# once locked, as (starting end, place of the target). A ring that speeds up walks the fine code
+# down, so its case locks low in a band, and one that slows down locks high in one.
+DRIFT_CASES = {
+    "supply_temp_drift": ("least", "low"),
+    "supply_temp_drift_down": ("greatest", "high"),
+}
 EVENT_US = 70.0             # phase step or data stop, after lock in every case
 MEASURED_CODES = (64, 128)
 # the case that drives each error code of the sequencer
@@ -167,11 +174,18 @@ def ring_places(table):
     }
 
 
-def case_plan(places, corner_places=None):
+def drifted_places(places, drift_ppm):
+    """Places on a ring whose every code runs drift_ppm from its table."""
+    return {name: ((1.0 + ppm * 1e-6) * (1.0 + drift_ppm * 1e-6) - 1.0) * 1e6 for name, ppm in places.items()}
+
+
+def case_plan(places, corner_places=None, drift_places=None):
     """Every case as (name, reference ppm, transmitter ppm against the reference, model plusargs).
-    corner_places holds the places of each case in RING_CORNERS, on its own ring table."""
+    corner_places holds the places of each case in RING_CORNERS, on its own ring table, and
+    drift_places those of each case in DRIFT_CASES, on the ring at its starting end."""
     worst, edge, fold = places["worst"], places["edge"], places["fold"]
     corner_places = corner_places or {name: places for name in RING_CORNERS}
+    drift_places = drift_places or {name: places for name in DRIFT_CASES}
     offsets = ",".join(str(mv) for mv in SPREAD_OFFSETS_MV)
     return [
         ("lock_0", worst, 0.0, []),
@@ -212,6 +226,7 @@ def case_plan(places, corner_places=None):
         ("locked_ring_step", 0.0, 0.0, ["+ring_step_ppm=60000"]),
         # a lock code far from the middle, so that the drift has few codes to walk to the nearer rail
         ("fine_drift", worst, 0.0, ["+drift_ppm_per_us=30"]),
+        *[(name, drift_places[name][place], 0.0, []) for name, (_, place) in DRIFT_CASES.items()],
         ("no_reference", 0.0, 0.0, ["+ref_stop_us=0.5"]),
         ("band_timeout", 0.0, 0.0, []),
         ("track_timeout", 0.0, 0.0, ["+pattern=square", "+run_bits=32"]),
@@ -284,6 +299,29 @@ def run(command, cwd):
     if result.returncode != 0:
         raise BenchError(exit_error(command, result))
     return result.stdout
+
+
+def ring_drift(params):
+    """(least, greatest) drift of the ring at a fixed code over supply and temperature, in ppm of its
+    table, from the parameter file's line "ring_drift_ppm LEAST GREATEST"."""
+    found = []
+    for line in Path(params).read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields and fields[0] == "ring_drift_ppm":
+            found.append(fields[1:])
+    if not found:
+        raise BenchError(f"{params} has no ring_drift_ppm line (regenerate it with make model-params-tt)")
+    if len(found) > 1:
+        raise BenchError(f"{params} gives ring_drift_ppm twice")
+    if len(found[0]) != 2:
+        raise BenchError(f"ring_drift_ppm of {params} needs its least and greatest drift: {' '.join(found[0])!r}")
+    try:
+        least, greatest = (float(value) for value in found[0])
+    except ValueError:
+        raise BenchError(f"ring_drift_ppm of {params} is not two numbers: {' '.join(found[0])!r}") from None
+    if least > greatest:
+        raise BenchError(f"ring_drift_ppm of {params} gives its least drift above its greatest")
+    return least, greatest
 
 
 def ctle_codes(params):
@@ -365,6 +403,7 @@ def main(argv=None):
             if not Path(needed).is_file():
                 raise BenchError(f"missing {needed}")
         params = Path(args.params).resolve()
+        ends = dict(zip(("least", "greatest"), ring_drift(params)))
         workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
         workdir.mkdir(parents=True, exist_ok=True)
 
@@ -372,8 +411,10 @@ def main(argv=None):
         print("ring places (ppm): " + " ".join(f"{k}={v:.0f}" for k, v in places.items()), file=sys.stderr)
         corner_params = {name: scaled_ring(params, workdir, name, *ring) for name, ring in RING_CORNERS.items()}
         corner_places = {name: measure_places(path, workdir) for name, path in corner_params.items()}
+        drift_places = {name: drifted_places(places, ends[end]) for name, (end, _) in DRIFT_CASES.items()}
 
-        cases, failures = run_cases(case_plan(places, corner_places), params, corner_params, workdir)
+        plan = case_plan(places, corner_places, drift_places)
+        cases, failures = run_cases(plan, params, corner_params, workdir)
         unknowns, checked = parse_reset(run(["vvp", "-n", str(RESET_IMAGE)], workdir))
     except (BenchError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)

@@ -763,6 +763,36 @@ module logic_tb;
       activity_file = 0;
     end
 
+  // SUPPLY AND TEMPERATURE DRIFT
+  // The whole span of ring_drift_ppm in 100 us is at least as fast as a ramp of 5 % of supply in
+  // 100 us, because the span holds the move over the 10 % between the supply's ends at each temperature.
+  localparam real DRIFT_START_US = 2.0;         // after lock
+  localparam real DRIFT_RAMP_US = 100.0;
+  localparam real DRIFT_HOLD_US = 20.0;
+
+  logic drift_case;
+  real  drift_from_ppm = 0.0;
+  real  drift_to_ppm = 0.0;
+  logic drift_watch = 1'b0;                     // from lock to the end of the case
+  int   fine_lowest = 255;
+  int   fine_highest = 0;
+  int   words_not_locked = 0;
+  int   words_not_synced = 0;
+
+  assign drift_case = case_name == "supply_temp_drift" || case_name == "supply_temp_drift_down";
+
+  always @(posedge word_clk)
+    if (drift_watch) begin
+      if (int'(fine) < fine_lowest)
+        fine_lowest = int'(fine);
+      if (int'(fine) > fine_highest)
+        fine_highest = int'(fine);
+      if (dut.state != LOCKED_STATE || !locked)
+        words_not_locked++;
+      if (!dut.synced)
+        words_not_synced++;
+    end
+
   // CASES
   logic [31:0] value;
   logic        pass;
@@ -775,6 +805,12 @@ module logic_tb;
   // Reset falls after time zero, so that every asynchronous reset sees an edge.
   initial begin
     #1 rst_n = 1'b0;
+    // the ring runs at its starting end from reset on
+    if (drift_case) begin
+      drift_from_ppm = lane.ring.drift_end(case_name == "supply_temp_drift_down");
+      drift_to_ppm = lane.ring.drift_end(case_name == "supply_temp_drift");
+      lane.ring.hold_drift(drift_from_ppm);
+    end
     #100000;
     rst_n = 1'b1;
     repeat (4) @(posedge word_clk);
@@ -1425,6 +1461,45 @@ module logic_tb;
         $sformat(details, "lock_time_us=%.3f band=%0d rail_us=%.3f rail_level=%0d ring_drift_ppm=%.0f relocked_after_us=%.3f band=%0d fine=%0d rail_retrains=%0d losses=%0d status=%h band_moves_locked=%0d error_code=%0d",
                  lock_us, clean_band, rail_us, rail_level, lane.ring.drift_ppm, now_us() - 5.0 - rail_us,
                  band, fine, events[15:8], events[7:0], status[15:0], band_moves_locked, dut.error_code);
+        report(pass, details);
+      end
+
+      // The ring starts at one end of ring_drift_ppm, the least in supply_temp_drift and the greatest
+      // in supply_temp_drift_down, and once locked drifts to the other end at a constant rate, then
+      // holds there. The lane must stay in LOCKED throughout with the checker in sync and no error
+      // counted, with no relock, loss or rail retrain, and the fine code must never reach a rail.
+      "supply_temp_drift", "supply_temp_drift_down": begin
+        logic [31:0] events, status, errors_at_lock, errors_now;
+        logic [7:0]  fine_at_lock;
+        real         rate;
+        int          rail_distance;
+        wait_lock(LOCK_LIMIT_US);
+        pass = locked_in_time() && dut.error_code == 0 && dut.synced;
+        fine_at_lock = fine;
+        drift_watch = locked;
+        read_register(6'd4, errors_at_lock);
+        wait_us(DRIFT_START_US);
+
+        rate = (drift_to_ppm - drift_from_ppm) / DRIFT_RAMP_US;
+        lane.ring.set_drift(rate);
+        wait_us(DRIFT_RAMP_US);
+        lane.ring.hold_drift(drift_to_ppm);
+        wait_us(DRIFT_HOLD_US);
+
+        read_register(6'd4, errors_now);
+        read_register(EVENTS, events);
+        read_register(STATUS, status);
+        drift_watch = 1'b0;
+        rail_distance = fine_lowest < 255 - fine_highest ? fine_lowest : 255 - fine_highest;
+        pass = pass && locked && dut.state == LOCKED_STATE && words_not_locked == 0 && lock_drops == 0
+               && dut.relocks == 0 && events[15:0] == 0 && !status[7] && !status[5] && words_not_synced == 0
+               && errors_now == errors_at_lock && rail_distance > 0 && band_moves_locked == 0
+               && dut.error_code == 0;
+        $sformat(details, "lock_time_us=%.3f band=%0d drift_from_ppm=%.0f drift_to_ppm=%.0f drift_span_ppm=%.0f drift_ppm_per_us=%.2f fine_at_lock=%0d fine_at_end=%0d fine_lowest=%0d fine_highest=%0d rail_distance=%0d errors_after_lock=%0d words_not_locked=%0d words_not_synced=%0d drops=%0d relocks=%0d losses=%0d rail_retrains=%0d status=%h error_code=%0d at_us=%.3f",
+                 lock_us, band, drift_from_ppm, drift_to_ppm, magnitude(drift_to_ppm - drift_from_ppm), rate,
+                 fine_at_lock, fine, fine_lowest, fine_highest, rail_distance, int'(errors_now - errors_at_lock),
+                 words_not_locked, words_not_synced, lock_drops, dut.relocks, events[7:0], events[15:8],
+                 status[15:0], dut.error_code, now_us());
         report(pass, details);
       end
 

@@ -286,6 +286,61 @@ def test_every_corner_table_belongs_to_a_case():
     assert all(name in names for name in logic.RING_CORNERS)
 
 
+# SUPPLY AND TEMPERATURE DRIFT
+
+def test_ring_drift_is_read_from_the_parameter_file(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("corner tt\nring_drift_ppm -4200 3.9e3  # fixed code over the grid\n")
+    assert logic.ring_drift(params) == (-4200.0, 3900.0)
+
+
+def test_parameter_file_without_ring_drift_fails():
+    with pytest.raises(logic.BenchError, match="has no ring_drift_ppm line"):
+        logic.ring_drift(CASES / "params_small.txt")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("ring_drift_ppm 100", "least and greatest"),
+    ("ring_drift_ppm -100 x", "not two numbers"),
+    ("ring_drift_ppm 100 -100", "least drift above its greatest"),
+    ("ring_drift_ppm -100 100\nring_drift_ppm -100 100", "twice"),
+    ("# ring_drift_ppm -100 100", "has no ring_drift_ppm line"),
+])
+def test_bad_ring_drift_line_fails(tmp_path, line, message):
+    params = tmp_path / "params.txt"
+    params.write_text(f"corner tt\n{line}\n")
+    with pytest.raises(logic.BenchError, match=message):
+        logic.ring_drift(params)
+
+
+def test_bench_fails_on_a_parameter_file_without_ring_drift(tmp_path, monkeypatch, capsys):
+    # stand-ins for the binaries, so that only the parameter file can stop the bench
+    for name in ("TB_BINARY", "RESET_IMAGE"):
+        monkeypatch.setattr(logic, name, CASES / "params_small.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["--no-build", "--params", str(CASES / "params_small.txt")]) == 1
+    assert "has no ring_drift_ppm line" in capsys.readouterr().err
+
+
+def test_drifted_places_move_with_the_ring():
+    moved = logic.drifted_places({"low": 1000.0, "high": -2000.0}, -15000.0)
+    assert moved["low"] == pytest.approx((1.001 * 0.985 - 1.0) * 1e6, abs=1e-6)
+    assert moved["high"] == pytest.approx((0.998 * 0.985 - 1.0) * 1e6, abs=1e-6)
+    assert logic.drifted_places({"low": 1000.0}, 0.0) == {"low": pytest.approx(1000.0)}
+
+
+def test_drift_cases_lock_near_the_rail_that_the_drift_runs_to():
+    places = logic.ring_places(logic.parse_measure(text("measure.log")))
+    ends = {"least": -4000.0, "greatest": 4000.0}
+    drift_places = {name: logic.drifted_places(places, ends[end]) for name, (end, _) in logic.DRIFT_CASES.items()}
+    plan = {case[0]: case for case in logic.case_plan(places, None, drift_places)}
+    # a ring that speeds up walks the code down, so it starts low in a band, and the other way round
+    assert logic.DRIFT_CASES == {"supply_temp_drift": ("least", "low"), "supply_temp_drift_down": ("greatest", "high")}
+    assert plan["supply_temp_drift"][1:] == (pytest.approx(drift_places["supply_temp_drift"]["low"]), 0.0, [])
+    assert plan["supply_temp_drift_down"][1:] == (pytest.approx(drift_places["supply_temp_drift_down"]["high"]), 0.0, [])
+    assert plan["supply_temp_drift"][1] == pytest.approx(((1 + places["low"] * 1e-6) * 0.996 - 1) * 1e6)
+
+
 # ERROR CODES
 
 def sequencer_codes():
