@@ -424,7 +424,9 @@ side of that point, 0.5 % below a band's middle code, 0.2 % above one, or 1 % be
 folded table. For search_ss and search_ff it runs the `measure` case again on copies of the
 parameter file whose ring tables, fine weights included, are scaled band by band in a geometric
 series. The scaling puts band 0 at fine 0 and band 15 at fine 255 on the lowest and highest ring of
-the corner, 298 and 772 MHz for ss and 313 and 881 MHz for ff. It prints `failures`, `cases`,
+the corner, 298 and 772 MHz for ss and 313 and 881 MHz for ff. Before any case it reads the
+parameter file's `ring_drift_ppm`, the least and greatest drift of a fixed code over supply and
+temperature, and fails when the file has none. It prints `failures`, `cases`,
 `reset_unknowns` and `reset_checked_bits` and lists every miss on stderr. A case that a `$fatal` of
 the model or of the testbench stops is a miss, listed with the file and line of the `$fatal` and its
 message, and the cases after it still run. Any other crash and any unparsed line fail the bench.
@@ -460,6 +462,7 @@ against the codes in `rtl/sequencer.sv`.
 | loss_ring_slow | as loss_ring_step, with the ring 20 % slower | as loss_ring_step, with any code |
 | locked_ring_step | the model's ring stepped by 6 % at 70 µs toward the rail nearer the lock code, the data going on | no drop before the step, then a drop, and locked within 100 µs of it as in loss_ring_step |
 | fine_drift | target halfway between two band middles, the model's ring drifting 30 ppm/µs from 2 µs after lock toward the nearer rail (slower from a lock code of 128 or more, faster below) until the lane leaves LOCKED | code 10 and a new training when the fine code nears that rail, one drop, locked again within 60 µs in another band with the edge word aligned, STATUS bit 7, one rail retrain and no loss in EVENTS, no band change while locked |
+| supply_temp_drift, supply_temp_drift_down | the model's ring held from reset at the least (greatest) end of `ring_drift_ppm`, the target 0.5 % above (below) halfway between two band middles on that ring, so that the lane locks low (high) in a band, then from 2 µs after lock the ring drifting at a constant rate to the other end in 100 µs and held there for 20 µs | locked within 60 µs with error code 0, then on every word to the end in LOCKED with `locked` high and the checker in sync, no error counted, no drop, relock, loss or rail retrain, STATUS bits 5 and 7 clear, no band change, and the fine code never at 0 or 255 |
 | no_reference | the reference stops 0.5 µs after time zero, before the first tick | FAILED with code 1, never locked |
 | band_timeout | the counter's answer forced low in `freq_acq`, as a failed crossing | FAILED with code 2 |
 | track_timeout | the transmitter sends 32 ones and 32 zeros, one transition a word | FAILED with code 8, never locked |
@@ -471,6 +474,16 @@ The restart cases run away from halfway between two band middles, because there 
 the two bands depends on a count's last bit, and either band is right. fine_drift stops the drift
 when the lane leaves LOCKED, since a true temperature ramp is some four orders slower than this one
 and would not move the ring during a training.
+
+The supply_temp_drift cases use the places of restart_low and restart_high for the same reason, on
+the ring at its starting end. A ring that speeds up walks the fine code down, so that case locks low
+in a band, and the one that slows down locks high in a band. The lock code thus starts about as
+close to the rail that the drift runs toward as the search leaves it. The ring crosses its whole
+span in 100 µs, which is at least as fast as a ramp of 5 % of supply in 100 µs would move it,
+because the span holds the move over the 10 % between the supply's ends at each temperature. Each
+case line prints the span (`drift_span_ppm`), the rate (`drift_ppm_per_us`), the fine code at lock
+and at the end, its least distance to either rail (`rail_distance`) and the errors counted after
+lock (`errors_after_lock`). Each case runs about 159 µs of lane from reset.
 
 restart_window_end aims at the race that the count tags guard. A count's answer toggles three ref
 cycles after its gate falls, and a new request reaches the ref domain a word clock and two ref
@@ -711,6 +724,19 @@ Two scratch copies showed that the cases see the check missing, each with the wh
 - With the loss on a count in LOCKED also taken out, locked_ring_step stayed locked for 100 µs after
   the step, every count reading 4332 to 4342, and loss_ring_step missed as in the first copy. The
   other 38 cases passed.
+
+The supply_temp_drift cases came next. The committed typical set has no `ring_drift_ppm` yet, so
+`python3 benches/logic.py --no-build --params COPY` at 085f7f6 ran on two copies of
+`model/params_tt.txt` with one line added, `ring_drift_ppm -15000 15000` and `ring_drift_ppm -4000
+4000`. Both runs ran 42 cases and missed the two drift cases alone. The other 40 case lines were the
+same, figure for figure, as those of the bench of 1849e6d on the committed set, run side
+by side with it (71.2 s of CPU for 40 cases against 79.3 s for 42 on the 4000 ppm copy). Both drift
+cases lost lock during the ramp (note "Supply and temperature drift faster than the tracking loop").
+
+| Case | ±15000 ppm, 300 ppm/µs | ±4000 ppm, 80 ppm/µs |
+|---|---|---|
+| supply_temp_drift | locked at 37.53 µs at fine 61, one loss, two relocks, 11301 errors, code 8 | locked at 37.09 µs at fine 62, four losses and relocks, 690 errors, fine 38 at the end, 36 codes from a rail at the closest |
+| supply_temp_drift_down | locked at 36.69 µs at fine 197, one loss, two relocks, 10866 errors, code 8 | locked at 37.09 µs at fine 198, five losses and relocks, 683 errors, fine 221 at the end, 29 codes from a rail at the closest |
 
 ### Margin scan on the model
 
