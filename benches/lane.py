@@ -48,13 +48,13 @@ def fit_inputs(ctx):
     return {"demux_latency_ui": side_by_side(steps)[3]["demux_latency_ui"]}
 
 
-def train(ctx, figures):
+def train(ctx, figures, with_drift=True):
     """Fit the model at this corner and train the logic on it. Returns the parameter file, the
     codes the lane runs at and the fit's chosen codes."""
     from rxbench import model_fit, pulse, training
 
     pulses = pulse.responses(ctx)
-    params, chosen, printed = model_fit.fit(ctx, figures, pulses=pulses)
+    params, chosen, printed = model_fit.fit(ctx, figures, pulses=pulses, with_drift=with_drift)
     figures.update(printed)
     ctle = (chosen["ctle1"], chosen["ctle2"])
     lock, codes, _ = training.train(ctx, params, ctle, chosen["delay"])
@@ -102,7 +102,9 @@ def lane(ctx):
     from rxbench import lanerun, scan
 
     figures = fit_inputs(ctx)
-    params, codes, *_ = train(ctx, figures)
+    # The lane bench runs no drift grid, so its parameter file has no drift line, which only the logic
+    # bench's drift cases read.
+    params, codes, *_ = train(ctx, figures, with_drift=False)
     figures.update(lanerun.run(ctx, codes, params))
 
     # A scan that fails leaves its two stretch rows without figures, so that they fail, while the

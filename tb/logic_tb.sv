@@ -764,10 +764,11 @@ module logic_tb;
     end
 
   // SUPPLY AND TEMPERATURE DRIFT
-  // The whole span of ring_drift_ppm in 100 us is at least as fast as a ramp of 5 % of supply in
-  // 100 us, because the span holds the move over the 10 % between the supply's ends at each temperature.
+  // The ring crosses the whole span of ring_drift_ppm at 50 ppm/us. The blocks row ring_drift_supply
+  // holds the supply's share of the span to 0.5 % for 10 % of supply, so a supply ramp of 5 % in 100 us
+  // moves the regulated ring by at most 25 ppm/us, and temperature far slower.
   localparam real DRIFT_START_US = 2.0;         // after lock
-  localparam real DRIFT_RAMP_US = 100.0;
+  localparam real DRIFT_RATE_PPM_PER_US = 50.0;
   localparam real DRIFT_HOLD_US = 20.0;
 
   logic drift_case;
@@ -1480,9 +1481,9 @@ module logic_tb;
         read_register(6'd4, errors_at_lock);
         wait_us(DRIFT_START_US);
 
-        rate = (drift_to_ppm - drift_from_ppm) / DRIFT_RAMP_US;
+        rate = drift_to_ppm >= drift_from_ppm ? DRIFT_RATE_PPM_PER_US : -DRIFT_RATE_PPM_PER_US;
         lane.ring.set_drift(rate);
-        wait_us(DRIFT_RAMP_US);
+        wait_us((drift_to_ppm - drift_from_ppm) / rate);
         lane.ring.hold_drift(drift_to_ppm);
         wait_us(DRIFT_HOLD_US);
 

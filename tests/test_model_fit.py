@@ -258,3 +258,14 @@ def test_delay_choice_stays_within_half_a_ui_of_the_middle():
     assert phase == pytest.approx(0.2, abs=0.02)
     code, _ = model_fit.delay_choice(delays, 0.02, -np.abs(phases - 0.8), phases)
     assert code in (77, 78, 79)
+
+
+def test_block_parameters_leave_the_drift_line_out_on_request(ctx):
+    figures = {name: value for name, value in FIGURES.items() if not name.startswith("ring_drift")}
+    lines = model_fit.block_parameters(figures, standin_blocks.ring_table(ctx), standin_blocks.delay_table(ctx),
+                                       standin_blocks.slicer_figures(ctx), 1e-4, {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12},
+                                       with_drift=False)
+    assert not any(line.startswith("ring_drift_ppm") for line in lines)
+    with pytest.raises(spice.SimulationError, match="no ring_drift_min_ppm"):
+        model_fit.block_parameters(figures, standin_blocks.ring_table(ctx), standin_blocks.delay_table(ctx),
+                                   standin_blocks.slicer_figures(ctx), 1e-4, {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12})

@@ -35,8 +35,9 @@ def _line(name, values):
     return name + " " + " ".join(f"{float(value):.7g}" for value in values)
 
 
-def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual, noise):
-    """Every parameter but the CTLE code and its pulses, in the model's names."""
+def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual, noise, with_drift=True):
+    """Every parameter but the CTLE code and its pulses, in the model's names. Without with_drift the
+    ring's drift line is left out, for a bench that does not run the drift grid."""
     low, high = np.asarray(ring_table["low"], float), np.asarray(ring_table["high"], float)
     delays = np.asarray(delays, float)
     if low.shape != (16,) or high.shape != (16,):
@@ -45,10 +46,11 @@ def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual,
         raise spice.SimulationError(f"delay.table: expected {DELAY_CODES} codes, got {delays.size}")
     if not ring_table["weights"]:
         raise spice.SimulationError("ring.table: no fine-bit weights for any band")
-    for name in ("demux_latency_ui", "ring_drift_min_ppm", "ring_drift_max_ppm"):
+    needed = ("demux_latency_ui", "ring_drift_min_ppm", "ring_drift_max_ppm") if with_drift else ("demux_latency_ui",)
+    for name in needed:
         if name not in figures:
             raise spice.SimulationError(f"no {name} among the block figures")
-    drift = [float(figures["ring_drift_min_ppm"]), float(figures["ring_drift_max_ppm"])]
+    drift = [float(figures["ring_drift_min_ppm"]), float(figures["ring_drift_max_ppm"])] if with_drift else [0.0, 0.0]
     if drift[0] > drift[1]:
         raise spice.SimulationError(f"ring_drift_min_ppm {drift[0]:g} lies above ring_drift_max_ppm {drift[1]:g}")
     lines = [
@@ -61,7 +63,8 @@ def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual,
             raise spice.SimulationError(f"ring.table: band {band} has {weights.size} fine weights, not 8")
         lines.append(_line("ring_weight_hz", np.concatenate([[band], weights])))
     # least and greatest change of a fixed code over supply and temperature, ppm of this table
-    lines.append(_line("ring_drift_ppm", drift))
+    if with_drift:
+        lines.append(_line("ring_drift_ppm", drift))
     # the block benches hold no mismatch, so all eight slicers carry the systematic offset
     lines += [
         _line("delay_s", delays),
@@ -340,11 +343,11 @@ def choose(ctx, pulses, block_lines, harness=EYE_HARNESS):
     return eyes, waves
 
 
-def fit(ctx, figures, harness=EYE_HARNESS, pulses=None):
+def fit(ctx, figures, harness=EYE_HARNESS, pulses=None, with_drift=True):
     if pulses is None:
         pulses = pulse.responses(ctx)
     blocks = collect(ctx)
-    block_lines = block_parameters(figures, **blocks)
+    block_lines = block_parameters(figures, **blocks, with_drift=with_drift)
     eyes, waves = choose(ctx, pulses, block_lines, harness)
     code = best_code(eyes)
     eye = eyes[code]

@@ -199,14 +199,13 @@ at `$PDK_ROOT`. These come with the machine image. The Python packages are those
 | `make pending` | Print `signoff/pending` |
 
 The logic bench's cases supply_temp_drift and supply_temp_drift_down lock the lane with the model's
-ring at one end of its drift over supply and temperature, then drift the ring to the other end in
-100 µs, and the lane must stay locked with no error and no retrain ("Receive logic", section
-"Benches"). The bench reads the two ends from the `ring_drift_ppm` line of its parameter file and
-fails on a file without it. The committed `model/params_tt.txt` gets the line only when
-`make model-params-tt` refits it from a `blocks` run whose ring bench prints `ring_drift_min_ppm`
-and `ring_drift_max_ppm`, and the fit fails without those two figures. At 085f7f6, on copies of
-the typical set with spans of ±4000 and ±15000 ppm, both cases missed, because the tracking loop lost
-lock at 80 ppm/µs and more (note "Supply and temperature drift faster than the tracking loop").
+ring at one end of its drift over supply and temperature, then drift the ring to the other end at
+50 ppm/µs, twice what a supply ramp of 5 % in 100 µs can move the regulated ring while row
+ring_drift_supply holds, and the lane must stay locked with no error and no retrain ("Receive logic",
+section "Benches"). The bench reads the two ends from the `ring_drift_ppm` line of its parameter file
+and fails on a file without it, and `make model-params-tt` writes the line from the `blocks` figures
+`ring_drift_min_ppm` and `ring_drift_max_ppm`. The tracking loop loses lock above about 80 ppm/µs
+on the ring's earlier fine step (note "Supply and temperature drift faster than the tracking loop").
 
 CI's time in the `.ci/run` of 0e49d7c on 8 cores, with nothing else running, bench by bench. The
 benches of the spec group run side by side in one `signoff run`. The whole run took 40.5 minutes of

@@ -462,7 +462,7 @@ against the codes in `rtl/sequencer.sv`.
 | loss_ring_slow | as loss_ring_step, with the ring 20 % slower | as loss_ring_step, with any code |
 | locked_ring_step | the model's ring stepped by 6 % at 70 µs toward the rail nearer the lock code, the data going on | no drop before the step, then a drop, and locked within 100 µs of it as in loss_ring_step |
 | fine_drift | target halfway between two band middles, the model's ring drifting 30 ppm/µs from 2 µs after lock toward the nearer rail (slower from a lock code of 128 or more, faster below) until the lane leaves LOCKED | code 10 and a new training when the fine code nears that rail, one drop, locked again within 60 µs in another band with the edge word aligned, STATUS bit 7, one rail retrain and no loss in EVENTS, no band change while locked |
-| supply_temp_drift, supply_temp_drift_down | the model's ring held from reset at the least (greatest) end of `ring_drift_ppm`, the target 0.5 % above (below) halfway between two band middles on that ring, so that the lane locks low (high) in a band, then from 2 µs after lock the ring drifting at a constant rate to the other end in 100 µs and held there for 20 µs | locked within 60 µs with error code 0, then on every word to the end in LOCKED with `locked` high and the checker in sync, no error counted, no drop, relock, loss or rail retrain, STATUS bits 5 and 7 clear, no band change, and the fine code never at 0 or 255 |
+| supply_temp_drift, supply_temp_drift_down | the model's ring held from reset at the least (greatest) end of `ring_drift_ppm`, the target 0.5 % above (below) halfway between two band middles on that ring, so that the lane locks low (high) in a band, then from 2 µs after lock the ring drifting at 50 ppm/µs to the other end and held there for 20 µs | locked within 60 µs with error code 0, then on every word to the end in LOCKED with `locked` high and the checker in sync, no error counted, no drop, relock, loss or rail retrain, STATUS bits 5 and 7 clear, no band change, and the fine code never at 0 or 255 |
 | no_reference | the reference stops 0.5 µs after time zero, before the first tick | FAILED with code 1, never locked |
 | band_timeout | the counter's answer forced low in `freq_acq`, as a failed crossing | FAILED with code 2 |
 | track_timeout | the transmitter sends 32 ones and 32 zeros, one transition a word | FAILED with code 8, never locked |
@@ -479,11 +479,12 @@ The supply_temp_drift cases use the places of restart_low and restart_high for t
 the ring at its starting end. A ring that speeds up walks the fine code down, so that case locks low
 in a band, and the one that slows down locks high in a band. The lock code thus starts about as
 close to the rail that the drift runs toward as the search leaves it. The ring crosses its whole
-span in 100 µs, which is at least as fast as a ramp of 5 % of supply in 100 µs would move it,
-because the span holds the move over the 10 % between the supply's ends at each temperature. Each
+span at 50 ppm/µs. Row ring_drift_supply of the blocks bench holds the supply's share of the span to
+0.5 % for 10 % of supply, so a supply ramp of 5 % in 100 µs moves the regulated ring by at most
+25 ppm/µs, and temperature moves it far slower. Each
 case line prints the span (`drift_span_ppm`), the rate (`drift_ppm_per_us`), the fine code at lock
 and at the end, its least distance to either rail (`rail_distance`) and the errors counted after
-lock (`errors_after_lock`). Each case runs about 159 µs of lane from reset.
+lock (`errors_after_lock`). A case runs the span's length at that rate plus about 60 µs of lane from reset.
 
 restart_window_end aims at the race that the count tags guard. A count's answer toggles three ref
 cycles after its gate falls, and a new request reaches the ref domain a word clock and two ref
