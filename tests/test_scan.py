@@ -301,7 +301,7 @@ def test_a_failed_scan_leaves_the_lane_figures(ctx, monkeypatch, capsys):
     from rxbench import lanerun
 
     monkeypatch.setattr(lane, "fit_inputs", lambda ctx: {"demux_latency_ui": 3.0})
-    monkeypatch.setattr(lane, "train", lambda ctx, figures: (ctx.workdir / "p.txt", CODES, None, None, None))
+    monkeypatch.setattr(lane, "train", lambda ctx, figures, with_drift=True: (ctx.workdir / "p.txt", CODES, None, None, None))
     monkeypatch.setattr(lanerun, "run", lambda ctx, codes, params: {"bit_errors": 0})
     figures = lane.lane(ctx)
     assert figures == {"demux_latency_ui": 3.0, "bit_errors": 0}
