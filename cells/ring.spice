@@ -20,13 +20,15 @@ XRdn outb out bot vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58
 .subckt ring p0 p1 p2 p3 p4 p5 p6 p7 b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 ibias start vdd vss
 
 * REFERENCE
-* XR0 lifts the gate line by about 49 mV, which the band copies take as extra overdrive, and the lift
-* adds less as their own overdrive grows with temperature. The first copy falls by 5 % from 27 to 125 C,
-* which cancels the rise of the later mirrors and of the stages at a fixed code.
+* The bias cell sinks 20 uA from XP0 on the ring's own rail, so no vdd-referenced node sets the
+* reference. XR0 lifts the gate line by about 72 mV, which the band copies take as extra overdrive, and
+* the lift adds less as their own overdrive grows with temperature. The control current at a fixed code
+* falls by about 2.5 % from 27 to 125 C and rises by 2.7 % at -40 C at tt, which cancels most of the
+* stages' own rise with temperature on the 1.6 V rail, where they run faster hot than on 1.8 V.
 XP0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; takes the bias cell's sink on the ring's rail
 XP1 bref ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1:1 into XM0
-XM0 bref bref sref vss sky130_fd_pr__nfet_01v8 L=1 W=12 mult=4 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2.5 times XB0a, gain back to 1 at 27 C with XR0
-XR0 sref vss vss sky130_fd_pr__res_high_po w=1 l=10.5 ; about 2.5 kohm with heads, sets the temperature coefficient
+XM0 bref bref sref vss sky130_fd_pr__nfet_01v8 L=1 W=12 mult=4 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 6 times XB0a, sets the lift's share against XR0
+XR0 sref vss vss sky130_fd_pr__res_high_po w=1 l=10.5 ; about 3.6 kohm with heads, sets the temperature coefficient
 
 * BIT INVERTERS
 XIb1p b1n b1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static code, minimum
@@ -62,11 +64,11 @@ XB3t nb b3n sx3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 p
 XD3 nb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; band current diode
 
 * CONTROL CURRENT
-XC0 vp nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=19.2 ad=5.568 as=5.568 pd=39.38 ps=39.38 ; twice the band current into vp
-XC1 pf nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 1/8 of the band current
+XC0 vp nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=19.2 ad=5.568 as=5.568 pd=39.38 ps=39.38 ; 2.4 times the band current into vp, puts 500 MHz in band 10 at tt
+XC1 pf nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 0.15 of the band current
 XC2 pf pf vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fine reference diode
 XC3 nf pf vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 copy to the fine mirror
-XC4 nf nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 mult=84 m=84 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; full scale 27 % of the band current, 13.5 % on vp
+XC4 nf nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 mult=84 m=84 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; full scale 37 % of the band current, 16 % on vp, a fine range that holds the drift
 
 * FINE DAC
 * Every weight is made of the same unit device, so the binary ratios hold at every corner.

@@ -4,7 +4,7 @@
 * The level is vbg * (1 + R(XRT) / (R(XRBOT) + R(XRBOT2))), with vbg near 1.225 V at every process.
 * A w=0.5 res_high_po here is about 527 ohm of head plus 650 ohm per um of length (l + 0.247 um).
 * The bottom string stays as drawn (122.4 kohm), so a level from 1.40 to 1.65 V is set by XRT alone
-* at 122.4 kohm * (level / 1.225 V - 1): l=25.81 for 1.40 V, l=41.48 for 1.50 V, l=64.23 for 1.65 V.
+* at 122.4 kohm * (level / 1.225 V - 1): l=25.81 for 1.40 V, l=41.48 for 1.50 V, l=56.59 for 1.60 V.
 
 * BIAS
 XRB vdd bias vss sky130_fd_pr__res_high_po w=0.5 l=183 $ 120 kohm, about 8 uA, starts by itself
@@ -90,7 +90,7 @@ XMP out gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=20 nf=1 ad=5.8 as=5.8 pd=4
 XCO out vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110 $ 24.2 pF
 
 * DIVIDER
-XRT out fb vss sky130_fd_pr__res_high_po w=0.5 l=41.48 $ sets the level, 27.6 kohm for 1.50 V
+XRT out fb vss sky130_fd_pr__res_high_po w=0.5 l=56.59 $ sets the level, 37.5 kohm for 1.60 V, the ring's headroom at ss
 XRBOT fb track vss sky130_fd_pr__res_high_po w=0.5 l=104.1 $ 68.4 kohm
 XRBOT2 track vss vss sky130_fd_pr__res_high_po w=0.5 l=82.02 $ 54.0 kohm, track sits near 0.54 V
 .ends vreg
