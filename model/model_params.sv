@@ -7,7 +7,7 @@ package model_params;
     if (name == "corner") return -1;
     if (name == "ctle" || name == "ring_drift_ppm") return 2;
     if (name == "ring_low_hz" || name == "ring_high_hz") return 16;
-    if (name == "ring_weight_hz") return 9;
+    if (name == "ring_weight_hz") return 10;
     if (name == "delay_s") return 128;
     if (name == "slicer_offset_v") return 8;
     if (name == "pulse_victim" || name == "pulse_aggressor_a" || name == "pulse_aggressor_b") return 0;

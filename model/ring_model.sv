@@ -18,6 +18,7 @@ module ring_model (
   // TABLE
   real low_hz [16], high_hz [16];
   real weight_hz [16][8];
+  real curve_hz [16];                   // Hz per fine code squared
   bit  measured [16];
   real aperture_s;
 
@@ -30,7 +31,7 @@ module ring_model (
     sum = low_hz[b];
     for (int k = 0; k < 8; k++)
       if (f[k]) sum += weight_hz[b][k];
-    return sum;
+    return sum + curve_hz[b] * real'(f) * real'(f);
   endfunction
 
   // PHASE ACCUMULATOR
@@ -121,6 +122,7 @@ module ring_model (
       measured[band_index] = 1;
       for (int k = 0; k < 8; k++)
         weight_hz[band_index][k] = model_params::line_value("ring_weight_hz", line, k + 1);
+      curve_hz[band_index] = model_params::line_value("ring_weight_hz", line, 9);
     end
     aperture_s = model_params::value("slicer_aperture_s");
     void'($value$plusargs("ring_drift_ppm_per_us=%f", drift_ppm_per_us));

@@ -246,7 +246,7 @@ def ring_file(tmp_path):
     path.write_text("corner tt\n"
                     f"ring_low_hz {' '.join(f'{v:.7g}' for v in low)}\n"
                     f"ring_high_hz {' '.join(f'{v:.7g}' for v in high)}  # fine 255\n"
-                    "ring_weight_hz 8 1 2 4 8 16 32 64 128\n"
+                    "ring_weight_hz 8 1 2 4 8 16 32 64 128 -0.5\n"
                     "slicer_noise_v 0.001\n")
     return path, low, high
 

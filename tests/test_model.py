@@ -204,7 +204,9 @@ def table_frequency(band, fine):
     weights = {7: values_line(7), 8: values_line(8)}
     if band not in weights:
         return low + (high - low) * fine / 255
-    return low + sum(weight for bit, weight in enumerate(weights[band]) if fine >> bit & 1)
+    values_of_band = weights[band]
+    return (low + sum(weight for bit, weight in enumerate(values_of_band[:8]) if fine >> bit & 1)
+            + values_of_band[8] * fine**2)
 
 
 def values_line(band):
@@ -298,7 +300,7 @@ def test_missing_parameter_file_fails(harness, tmp_path):
     ({"replace": {"delay_s": " ".join(["5e-10"] * 127)}}, "takes 128 values"),
     ({"add": "ring_low_hz_extra 1"}, "unknown parameter"),
     ({"add": "v_dc 0"}, "given twice"),
-    ({"add": "ring_weight_hz 16 1 1 1 1 1 1 1 1"}, "not a new band"),
+    ({"add": "ring_weight_hz 16 1 1 1 1 1 1 1 1 0"}, "not a new band"),
     ({"drop": "slicer_noise_v"}, "slicer_noise_v is missing"),
     ({"drop": "pulse_victim"}, "pulse_victim is missing"),
     ({"replace": {"ring_drift_ppm": "-15000"}}, "ring_drift_ppm takes 2 values, got 1"),

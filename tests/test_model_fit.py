@@ -238,9 +238,9 @@ def test_typical_set_refuses_another_corner(tmp_path):
 def test_ring_frequency_uses_the_measured_weights_of_a_band():
     table = {"ring_low_hz": [400e6 + 10e6 * band for band in range(16)],
              "ring_high_hz": [500e6 + 10e6 * band for band in range(16)],
-             "ring_weight_hz": [[3] + [1e5 * 2 ** bit for bit in range(7)] + [6.4e6]]}
+             "ring_weight_hz": [[3] + [1e5 * 2 ** bit for bit in range(7)] + [6.4e6, -2.0]]}
     assert model_fit.ring_frequency(table, 3, 0) == pytest.approx(430e6)
-    assert model_fit.ring_frequency(table, 3, 129) == pytest.approx(430e6 + 1e5 + 6.4e6)
+    assert model_fit.ring_frequency(table, 3, 129) == pytest.approx(430e6 + 1e5 + 6.4e6 - 2.0 * 129**2)
     assert model_fit.ring_frequency(table, 3, 128) < model_fit.ring_frequency(table, 3, 127)
     assert model_fit.ring_frequency(table, 4, 255) == pytest.approx(540e6)
     assert model_fit.ring_frequency(table, 4, 51) == pytest.approx(440e6 + 20e6)

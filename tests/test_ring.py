@@ -84,7 +84,7 @@ def found_table(msb=1.0):
     weights = 100e3 * 2.0 ** np.arange(8)
     weights[7] *= msb
     low = np.array([470e6, 485e6])
-    return dict(low=low, high=low + weights.sum(), weights={0: weights, 1: weights.copy()})
+    return dict(low=low, high=low + weights.sum(), weights={0: weights, 1: weights.copy()}, curve={0: 0.0, 1: 0.0})
 
 
 def test_predict_adds_the_bits_that_are_set():
@@ -198,19 +198,29 @@ def test_fine_min_step_finds_the_fold_of_a_short_msb():
 
 def test_fitted_weights_keep_the_msb_above_the_low_bits():
     currents = dac_currents()
-    weights, miss = ring.fit_weights(power_law, currents, 0)
+    weights, curve, miss = ring.fit_weights(power_law, currents, 0)
     ring_hz = power_law(ring.code_currents(currents, 0))
     one_at_a_time = power_law([currents[(0, 1 << bit)] for bit in range(8)]) - 500e6
     alone = np.abs(500e6 + ring._bits() @ one_at_a_time - ring_hz) / ring_hz
-    # a fine range of 12.7 % on an exponent of 0.85
+    # a fine range of 12.7 % on an exponent of 0.85, whose bow the curve term takes out
     assert alone.max() == pytest.approx(5.85e-4, rel=0.01)
-    assert miss == pytest.approx(2.57e-4, rel=0.01)
+    assert miss < 2e-5
+    assert curve < 0
     assert weights[7] > weights[:7].sum()
+    assert weights == pytest.approx(weights[0] * 2.0 ** np.arange(8), rel=0.02)
+
+
+def test_predict_adds_the_curve_term():
+    found = found_table()
+    found["curve"][0] = -10.0
+    assert ring.predict(found, 0, 100) == pytest.approx(ring.predict(found_table(), 0, 100) - 10.0 * 100**2)
+    assert ring.table_min_step_ppm(found_table(), 0) == pytest.approx(100e3 / 470e6 * 1e6)
 
 
 def scaled_table(found, factor):
     return dict(low=found["low"] * factor, high=found["high"] * factor,
-                weights={band: weight * factor for band, weight in found["weights"].items()})
+                weights={band: weight * factor for band, weight in found["weights"].items()},
+                curve={band: value * factor for band, value in found["curve"].items()})
 
 
 def test_drift_margin_follows_the_locked_band_to_the_other_condition():

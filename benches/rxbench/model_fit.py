@@ -61,7 +61,7 @@ def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual,
         weights = np.asarray(ring_table["weights"][band], float)
         if weights.shape != (8,):
             raise spice.SimulationError(f"ring.table: band {band} has {weights.size} fine weights, not 8")
-        lines.append(_line("ring_weight_hz", np.concatenate([[band], weights])))
+        lines.append(_line("ring_weight_hz", np.concatenate([[band], weights, [ring_table["curve"][band]]])))
     # least and greatest change of a fixed code over supply and temperature, ppm of this table
     if with_drift:
         lines.append(_line("ring_drift_ppm", drift))
@@ -129,13 +129,16 @@ def read(path):
 
 def ring_frequency(table, band, fine):
     """Ring frequency that the model's table gives at one band and fine code, as ring_model.sv has it:
-    the measured bit weights where the file has them, else the straight line between fine 0 and 255."""
+    the measured bit weights and curve term where the file has them, else the straight line between
+    fine 0 and 255."""
     if not 0 <= band < 16 or not 0 <= fine < 256:
         raise ValueError(f"band {band} or fine {fine} out of range")
     low, high = table["ring_low_hz"], table["ring_high_hz"]
-    weights = {int(line[0]): line[1:9] for line in table.get("ring_weight_hz", [])}
+    lines = table.get("ring_weight_hz", [])
+    weights = {int(line[0]): line[1:9] for line in lines}
+    curve = {int(line[0]): line[9] for line in lines}
     if band in weights:
-        return ring.predict({"low": low, "weights": weights}, band, fine)
+        return ring.predict({"low": low, "weights": weights, "curve": curve}, band, fine)
     return low[band] + (high[band] - low[band]) * fine / 255
 
 

@@ -332,16 +332,17 @@ def _bits():
 
 
 def fit_weights(frequency, currents, band):
-    """Bit weights whose sum on the fine-0 frequency lies nearest the fitted frequency of every code
-    (least squares), and the worst miss as a fraction. The ring follows its current with an exponent
-    below one, so weights taken one bit at a time from fine 0 add up too high at the upper codes, by
-    about 0.06 % at code 255 for a fine range of 13 % on an exponent of 0.85, against about 0.026 %
-    at worst for these."""
+    """Bit weights and a curve term whose sum on the fine-0 frequency lies nearest the fitted
+    frequency of every code (least squares), and the worst miss as a fraction. The ring follows its
+    current with an exponent that falls from about 0.86 to 0.76 over the lock bands, so on a fine
+    range of 13 % bit weights alone miss by 0.1 to 0.3 % and fold back by a few hundred ppm where the
+    code passes from 127 to 128. The curve term (Hz per code squared) takes that bow out."""
     ring = frequency(code_currents(currents, band))
-    bits = _bits()
-    weights = np.linalg.lstsq(bits[1:].astype(float), ring[1:] - ring[0], rcond=None)[0]
-    miss = np.abs(ring[0] + bits @ weights - ring) / ring
-    return weights, float(miss.max())
+    codes = np.arange(FINE, dtype=float)
+    terms = np.column_stack([_bits(), codes**2]).astype(float)
+    solved = np.linalg.lstsq(terms[1:], ring[1:] - ring[0], rcond=None)[0]
+    miss = np.abs(ring[0] + terms @ solved - ring) / ring
+    return solved[:FINE_BITS], float(solved[FINE_BITS]), float(miss.max())
 
 
 def fine_min_step_ppm(frequency, currents, bands):
@@ -355,10 +356,18 @@ def fine_min_step_ppm(frequency, currents, bands):
     return steps
 
 
+def table_min_step_ppm(found, band):
+    """Least step between adjacent fine codes that the table itself gives a band, in ppm of fine 0."""
+    steps = np.diff([predict(found, band, fine) for fine in range(FINE)])
+    return float(steps.min() / found["low"][band] * 1e6)
+
+
 def predict(found, band, fine):
-    """Frequency of a code from the band's fine-0 point and its bit weights."""
+    """Frequency of a code from the band's fine-0 point, its bit weights and its curve term."""
     weights = found["weights"][band]
-    return float(found["low"][band] + sum(weights[bit] for bit in range(FINE_BITS) if fine >> bit & 1))
+    curve = found["curve"][band]
+    return float(found["low"][band] + sum(weights[bit] for bit in range(FINE_BITS) if fine >> bit & 1)
+                 + curve * fine**2)
 
 
 def pick(found, target_hz):
@@ -389,9 +398,10 @@ def _measure(ctx):
     high = frequency([currents[(band, FINE - 1)] for band in range(BANDS)])
     fitted_weights = {band: fit_weights(frequency, currents, band) for band in lock_bands(low, high)}
     weights = {band: fitted[0] for band, fitted in fitted_weights.items()}
+    curve = {band: fitted[1] for band, fitted in fitted_weights.items()}
     if not weights:
         raise spice.SimulationError("ring: no band reaches into 450 to 550 MHz")
-    found = dict(low=low, high=high, weights=weights)
+    found = dict(low=low, high=high, weights=weights, curve=curve)
 
     # The whole lane load is run once, at the code nearest 500 MHz, beside the same short run with the
     # clock buffers alone. Their start-up tails are alike, so the ratio of the same periods in both is
@@ -403,10 +413,11 @@ def _measure(ctx):
         light = pool.submit(_frequencies, ctx, "ring_buffer_load", run, buffer_load(), SHORT_SETTLE)
         loaded, light = loaded.result()[0], light.result()[0]
     shift = loaded["frequency"] / light["frequency"]
-    found = dict(low=low * shift, high=high * shift, weights={key: value * shift for key, value in weights.items()})
+    found = dict(low=low * shift, high=high * shift, weights={key: value * shift for key, value in weights.items()},
+                 curve={key: value * shift for key, value in curve.items()})
     details = dict(band=band, fine=fine, loaded=loaded, shift=shift, residual=residual, frequency=frequency,
                    drift=max(run["drift"] for run in fitted), currents=currents,
-                   linear=max(fitted[1] for fitted in fitted_weights.values()))
+                   linear=max(fitted[2] for fitted in fitted_weights.values()))
     return found, details
 
 
@@ -419,11 +430,12 @@ def _cached(ctx):
 
 
 def table(ctx):
-    """Frequency at fine 0 and 255 of every band, and the weight of every fine bit in the bands that
-    reach into 450 to 550 MHz, all in Hz and with the lane's clock load."""
+    """Frequency at fine 0 and 255 of every band, and the weight of every fine bit and the curve term
+    in the bands that reach into 450 to 550 MHz, all in Hz and with the lane's clock load."""
     found = _cached(ctx)[0]
     return dict(low=found["low"].copy(), high=found["high"].copy(),
-                weights={band: weight.copy() for band, weight in found["weights"].items()})
+                weights={band: weight.copy() for band, weight in found["weights"].items()},
+                curve=dict(found["curve"]))
 
 
 def sweep(ctx):
@@ -484,8 +496,10 @@ def _drift_table(ctx, bands):
                                         DRIFT_FIT_DEGREE)
     low = {band: float(frequency(currents[(band, 0)])) for band in bands}
     high = {band: float(frequency(currents[(band, FINE - 1)])) for band in bands}
-    weights = {band: fit_weights(frequency, currents, band)[0] for band in bands}
-    return dict(low=low, high=high, weights=weights), residual
+    fitted = {band: fit_weights(frequency, currents, band) for band in bands}
+    weights = {band: value[0] for band, value in fitted.items()}
+    curve = {band: value[1] for band, value in fitted.items()}
+    return dict(low=low, high=high, weights=weights, curve=curve), residual
 
 
 def drift(ctx):
@@ -536,7 +550,8 @@ def run(ctx):
         "ring_fine_lsb_ppm": max(steps.values()),
         "ring_fine_min_step_ppm": min(fine_min_step_ppm(details["frequency"], details["currents"],
                                                         found["weights"]).values()),
-        "ring_table_linear_ppm": details["linear"] * 1e6,
+        "ring_table_miss_ppm": details["linear"] * 1e6,
+        "ring_table_min_step_ppm": min(table_min_step_ppm(found, band) for band in found["weights"]),
         "ring_current_ma": loaded["ring_current"] * 1e3,
         "clkbuf_duty_pct": max(loaded["duty"], key=lambda duty: abs(duty - 0.5)) * 100.0,
         "clkbuf_current_ma": loaded["buffer_current"] * 1e3,

@@ -7,7 +7,7 @@ def ring_table(ctx):
     low = 330e6 * 1.063 ** np.arange(BANDS)
     high = low * 1.1
     weights = {band: (high[band] - low[band]) / 255 * 2.0 ** np.arange(8) for band in range(5, 10)}
-    return {"low": low, "high": high, "weights": weights}
+    return {"low": low, "high": high, "weights": weights, "curve": {band: 0.0 for band in weights}}
 
 
 def delay_table(ctx):

@@ -86,7 +86,7 @@ One `name value [value ...]` a line. A `#` starts a comment that runs to the end
 | `mute_residual_v` | 1 | V | Peak-to-peak data at the slicer input with mute asserted |
 | `ring_low_hz` | 16 | Hz | Ring frequency at fine 0, band 0 first |
 | `ring_high_hz` | 16 | Hz | Ring frequency at fine 255 |
-| `ring_weight_hz` | 9 | band, Hz | One line a measured band: the band, then the weights of fine bits 0 to 7 |
+| `ring_weight_hz` | 10 | band, Hz, Hz | One line a measured band: the band, the weights of fine bits 0 to 7, then the curve term in Hz per fine code squared |
 | `ring_drift_ppm` | 2 | ppm | Least and greatest change of a fixed code's frequency over supply 1.71 to 1.89 V and −40 to 125 °C at the corner's process, against this table |
 | `delay_s` | 128 | s | Delay of the delay cell from input to output, code 0 first |
 | `slicer_offset_v` | 8 | V | Input offsets, data 0 to 3 then edge 0 to 3 |
@@ -98,7 +98,7 @@ One `name value [value ...]` a line. A `#` starts a comment that runs to the end
 | `demux_latency_ui` | 1 | UI | Sampling instant of `dq[0]` to the change of `dq`, at most 24 |
 | `tx_jitter_rms_s` | 1 | s | Random jitter of the victim's boundaries, rms |
 
-The three pulses share the grid `pulse_start_s + k pulse_step_s` and may differ in length. Each is interpolated linearly and is zero outside its samples. A band with a `ring_weight_hz` line has f(band, fine) = ring_low_hz + Σ fine[k] weight[k], so a fine DAC that folds back shows in the model. Any other band follows the straight line between its two ends. `delay_s` plus `slicer_aperture_s` must not be negative, because no clock may sample before its own ring edge.
+The three pulses share the grid `pulse_start_s + k pulse_step_s` and may differ in length. Each is interpolated linearly and is zero outside its samples. A band with a `ring_weight_hz` line has f(band, fine) = ring_low_hz + Σ fine[k] weight[k] + curve fine², so a fine DAC that folds back shows in the model, and the curve term holds the ring's bow against its control current over the fine range. Any other band follows the straight line between its two ends. `delay_s` plus `slicer_aperture_s` must not be negative, because no clock may sample before its own ring edge.
 
 `model/params_tt.txt` is the fitted typical set. `make model-params-tt` generates it with `benches/rxbench/model_fit.py --typical` from the `model_params.txt` that a `blocks` run at tt writes, and its first line says so. The fit writes `ring_drift_ppm` from the `blocks` figures `ring_drift_min_ppm` and `ring_drift_max_ppm` and fails when either is missing, so a set fitted before the ring bench printed them has no such line.
 
