@@ -20,7 +20,9 @@ xctle1 ta_p ta_n ca_p ca_n ca0 ca1 ca2 mute ib_ctle1 vdd vss ctle
 xctle2 ca_p ca_n si_p si_n cb0 cb1 cb2 mute ib_ctle2 vdd vss ctle
 
 * CLOCKS
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 ib_ring rst vdd vss ring
+* The ring runs on its own regulated rail, and the clock buffers bring its phases back to full vdd levels.
+xvreg vring vdd vss vreg
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 ib_ring rst vring vss ring
 xcb0 ph0 bk0 vdd vss clkbuf
 xcb1 ph1 bk1 vdd vss clkbuf
 xcb2 ph2 bk2 vdd vss clkbuf
