@@ -11,7 +11,8 @@ gives the amplifier its complex pole pair, but its zero does not yet lie where i
 of the bandwidth ("RX lane datasheet", section "Known shortfalls"). Behind the TIA sit two CTLE
 stages, eight quarter-rate StrongARM slicers (four data, four edge) with 8-bit trim DACs and two 4:8
 demuxes that share one divider, clocked by a four-stage ring through clock buffers and 7-bit
-switched-load delays.
+switched-load delays. The ring runs on its own 1.6 V rail from a regulator with a bandgap reference
+(`vreg`), so that a locked lane holds its band over supply and temperature without a retrain.
 
 The logic (`rtl/`, SystemVerilog) packs the demux bits into words, trains the lane from reset and
 holds the margin scan. A real-number model of the lane (`model/`, SystemVerilog) is fitted at each
@@ -51,7 +52,8 @@ figures printed above it are the result.
                                                         └─ slicer x4 (edge) ─ demux 4:8 ─┘ eq[7:0]    │   ▲
  ring (band, fine) ─ clkbuf x8 ─┬─ delay x4 (code) ────── data-slicer clocks       clk250 ────────────┘   │ ref_clk
                                 └─ delay x4 (code 64) ─── edge-slicer clocks        band, fine, trims, delay, ctle, mute, rst
- bias: 20 uA reference mirrored to the TIA, both CTLE stages, the ring and the eight slicer DACs
+ vreg: the ring's 1.6 V rail from vdd, on a bandgap reference
+ bias: 20 uA reference mirrored to the TIA, both CTLE stages and the eight slicer DACs, and sunk from the ring's rail
 ```
 
 ## Results
