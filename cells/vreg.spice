@@ -1,20 +1,21 @@
 .subckt vreg out vdd vss
 
 * LEVEL
-* The level is vbg * (1 + R(XRT) / (R(XRBOT) + R(XRBOT2))), with vbg near 1.225 V at every process.
+* The level is vbg * (1 + R(XRT) / R(XRBOT)), with vbg near 1.225 V at every process.
 * A w=0.5 res_high_po here is about 527 ohm of head plus 650 ohm per um of length (l + 0.247 um).
-* The bottom string stays as drawn (122.4 kohm), so a level from 1.40 to 1.65 V is set by XRT alone
+* XRBOT stays as drawn (122.4 kohm), so a level from 1.40 to 1.65 V is set by XRT alone
 * at 122.4 kohm * (level / 1.225 V - 1): l=25.81 for 1.40 V, l=41.48 for 1.50 V, l=56.59 for 1.60 V.
 
 * BIAS
 XRB vdd bias vss sky130_fd_pr__res_high_po w=0.5 l=183 $ 120 kohm, about 8 uA, starts by itself
-XMB0 bias bias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L, root of the amplifier tails
+XMB0 bias bias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L, cascode bias of the error amplifier
 
 * BANDGAP AMPLIFIER
 * The tail copies the core current through XMBC, so the input pair and XMBP run at one current
 * density at every temperature. A tail from the bias resistor left 0.5 mV of systematic offset at
 * 125 C, which the core multiplies by about ten.
-XMBC bgcopy bggate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half of XMBP, one branch current
+XMBC vk bggate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half of XMBP, one branch current, through XRV
+XRV vk bgcopy vss sky130_fd_pr__res_high_po w=0.5 l=110 $ 72 kohm, puts vk about 0.4 V above bgcopy for XMK
 XMBN bgcopy bgcopy vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail reference
 XMBT bgtail bgcopy vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1, 5 uA tail
 XMB1 bgload tapb bgtail vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ taps sit near 0.9 V, so an nfet pair fits
@@ -47,50 +48,45 @@ XRF vbg vref vss sky130_fd_pr__res_high_po w=0.5 l=383.6 $ 250 kohm
 XCF vref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, pole near 640 kHz
 
 * ERROR AMPLIFIER
-* The input pair is degenerated so that 1 pF of XCC sets 3 to 9 MHz of loop bandwidth. The output
-* branch is cascoded for DC gain, and both mirror branches are cascoded alike so that the amplifier
-* has no offset that moves with vdd.
-XMET1 tail1 bias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the bias, about 16 uA a side
-XMET2 tail2 bias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMET1
-XRDEG tail1 tail2 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ 20 kohm between the sources
-XME1 loada fb tail1 vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feedback side
-XME2 loadb vref tail2 vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side
-XMEP1 loada loada vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, keeps vdd headroom at ss -40 C
-XMEP2 loadb loadb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMEP1
+* The amplifier integrates on XCA and sets the level through the gate of XMF. Both mirror branches
+* are cascoded alike, so the amplifier has no offset that moves with vdd. Its tail copies the core
+* current, so the pair's gm and the slow loop's speed hold from -40 to 125 C.
+XMET tail bgcopy vss vss sky130_fd_pr__nfet_01v8 L=2 W=5.9 nf=1 ad=1.711 as=1.711 pd=12.38 ps=12.38 $ 17 uA at tt
+XME1 loada fb tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feedback side
+XME2 loadb vref tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side
+XMEP1 loada loada vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short L for a fast mirror pole
+XMEP2 loadb loadb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XMEP1
 XMQ1 casp casp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode bias about 1.3 V below vdd
 XMQ2 casp bias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA into XMQ1
-XMEP3 upper3 loada vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the feedback side
-XMEP4 upper4 loadb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference side
+XMEP3 upper3 loada vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice XMEP1, doubles the output gm
+XMEP4 upper4 loadb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice XMEP2
 XMEK3 mirror casp upper3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, matches XMEK4
 XMEK4 amp casp upper4 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
 XMEJ3 mirror bias lower3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode on the bias line, matches XMEJ4
 XMEJ4 amp bias lower4 vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode
-XMEN3 lower3 mirror vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for a low mirror impedance, XCC lands here
-XMEN4 lower4 mirror vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMEN3
+XMEN3 lower3 mirror vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror of the feedback side
+XMEN4 lower4 mirror vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMEN3
+XCA amp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, integrator of the slow loop, also holds amp against XMF's gate
 
-* COMPENSATION
-* The stage from amp to out does not invert, so a Miller cap from out to amp is positive feedback.
-* XCC feeds out into the amplifier's own nfet mirror, which inverts it into amp. XCA keeps that
-* inner loop below the mirror pole at 2.5 mA.
-XCC out mirror sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
-XCA amp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
-
-* PASS MIRROR
-* XMC sinks a current from the pass gate, and the pass device copies what XMD carries 20 times.
-* The gate node follows vdd, so the supply does not reach the pass current through its gate. XMX
-* holds the drain of XMD near out, so XMD and XMP see the same drain voltage and the same supply
-* step, which takes the pass device's own output conductance out of the ratio.
-XMC gate amp vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 15 to 125 uA over the load range
-XMD copy gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=2 m=2 $ one twentieth of XMP
-XMX gate track copy vdd sky130_fd_pr__pfet_01v8 L=0.25 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, so its drop moves little with current
-XMP out gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=40 m=40 $ 800 um, 2.5 mA at 1.71 V, ss, -40 C
+* FAST STAGE
+* XMF is a flipped voltage follower. It holds out one source-gate drop above amp and feeds its own
+* current into the pass gate, so a dip of out takes current off that gate while XMC keeps pulling.
+* XCK adds the rail's slope through XMK, a common-gate stage, so the pass gate gets the slope as a
+* current and does not carry XCK. A Miller capacitor straight onto the gate would have to swing with
+* the gate, which moves about ten times as far as out.
+XMF gate amp out out sky130_fd_pr__pfet_01v8 L=0.3 W=120 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ own well on out, L=0.3 for gain at the gate, 0.11 to 0.14 mA at the three corners
+XMK gate vk kick vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low input impedance at kick
+XMC kick bgcopy vss vss sky130_fd_pr__nfet_01v8 L=1 W=28 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ core current copied up, more when hot where the pass is slowest
+XCK out kick sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, slope of out into the gate
+XMV vss vk vss vss sky130_fd_pr__nfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, holds vk against XMK's drain swing
+XMP out gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=16 m=16 $ 320 um, 2 mA at 1.71 V, ss, -40 C with the gate near 0.54 V
 
 * DECOUPLING
-* Every MIM of the cell adds up to 29.2 pF.
-XCO out vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110 $ 24.2 pF
+* Every MIM of the cell adds up to 29.95 pF.
+XCO out vss sky130_fd_pr__cap_mim_m3_1 w=111.1 l=111.1 $ 24.8 pF
 
 * DIVIDER
 XRT out fb vss sky130_fd_pr__res_high_po w=0.5 l=56.59 $ sets the level, 37.5 kohm for 1.60 V, the ring's headroom at ss
-XRBOT fb track vss sky130_fd_pr__res_high_po w=0.5 l=104.1 $ 68.4 kohm
-XRBOT2 track vss vss sky130_fd_pr__res_high_po w=0.5 l=82.02 $ 54.0 kohm, track sits near 0.54 V
+XRBOT fb vss vss sky130_fd_pr__res_high_po w=0.5 l=187.17 $ 122.4 kohm
+XCFB out fb sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, keeps the divider flat against the amplifier's input
 .ends vreg

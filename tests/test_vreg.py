@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from rxbench import spice, vreg
-from rxbench.vreg import drift_pct, least_rejection_db, rejection_at_db, start_time, step_response
+from rxbench.vreg import (drift_pct, least_rejection_db, rejection_at_db, start_time, step_response, step_sequence,
+                          step_wave)
 
 CASES = Path(__file__).resolve().parent / "cases" / "vreg"
 FREQ = np.logspace(3, 7, 81)
@@ -95,7 +96,7 @@ def test_overshoots_are_counted_against_the_first_excursion(decay, overshoots):
 
 def test_settling_time_of_a_known_decay():
     t, v = ringing(0.2)
-    # lobes of 0.5, 0.1, 0.02 and 0.004 V end at 20, 40, 60 and 80 ns, so the 2 mV band is left last in the fourth
+    # lobes of 0.5, 0.1, 0.02 and 0.004 V end at 20, 40, 60 and 80 ns, so the 3.2 mV band is left last in the fourth
     settle = step_response(t, v, 1e-6, 3e-6)["settle"]
     assert 60e-9 < settle < 80e-9
 
@@ -106,6 +107,41 @@ def test_a_step_with_no_response_or_too_few_samples_fails():
         step_response(t, np.full(t.size, 1.5), 1e-6, 3e-6)
     with pytest.raises(ValueError, match="samples between"):
         step_response(t[:10], np.full(10, 1.5), 1e-6, 3e-6)
+
+
+def test_step_sequence_puts_a_small_step_on_both_loads_around_the_large_one():
+    levels, kinds = step_sequence(0.1e-3, 1.0e-3, 60e-6)
+    assert levels == pytest.approx([0.1e-3, 0.16e-3, 0.1e-3, 1.0e-3, 1.06e-3, 1.0e-3, 0.1e-3])
+    assert kinds == ["small", "small", "large", "small", "small", "large"]
+    steps = np.diff(levels)
+    assert np.abs(steps[[kind == "small" for kind in kinds]]) == pytest.approx([60e-6] * 4)
+
+
+def test_step_wave_holds_each_level_and_ramps_over_the_edge():
+    wave = step_wave([1e-4, 1e-3, 1e-4], hold=1e-6, edge=1e-9)
+    numbers = [float(word) for word in wave[len("pwl("):-1].split()]
+    times, loads = numbers[0::2], numbers[1::2]
+    assert times == pytest.approx([0, 1e-6, 1.001e-6, 2e-6, 2.001e-6])
+    assert loads == pytest.approx([1e-4, 1e-4, 1e-3, 1e-3, 1e-4])
+    assert np.all(np.diff(times) > 0)
+
+
+def test_each_edge_of_the_sequence_is_measured_in_its_own_window():
+    levels, kinds = step_sequence(0.1e-3, 1.0e-3, 60e-6)
+    hold, tau = 1e-6, 5e-9
+    t = np.arange(0.0, len(levels) * hold + 1e-12, 0.2e-9)
+    # each load change dips the rail by 20 ohm times the change at tau after its edge, then recovers
+    v = np.full(t.size, 1.6)
+    for index in range(1, len(levels)):
+        x = np.clip(t - index * hold, 0.0, None) / tau
+        v -= 20.0 * (levels[index] - levels[index - 1]) * x * np.exp(1.0 - x)
+    found = [step_response(t, v, index * hold, (index + 1) * hold) for index in range(1, len(levels))]
+    assert [edge["peak"] for edge in found] == pytest.approx([-1.2e-3, 1.2e-3, -18e-3, -1.2e-3, 1.2e-3, 18e-3], rel=1e-3)
+    # the large edge leaves the 3.2 mV band where x * exp(1 - x) falls to 3.2 / 18 past its peak
+    x = np.linspace(1.0, 20.0, 200001)
+    leaves = x[np.flatnonzero(x * np.exp(1.0 - x) > 3.2 / 18)[-1]] * tau
+    assert found[2]["settle"] == pytest.approx(leaves, abs=0.3e-9)
+    assert [edge["settle"] for edge in found[:2]] == [0.0, 0.0]
 
 
 # START-UP

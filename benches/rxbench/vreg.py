@@ -7,16 +7,17 @@ from . import cells, measure, spice
 
 SUPPLIES = (1.71, 1.80, 1.89)
 TEMPERATURES = (-40, 27, 125)
-LOADS = (0.3e-3, 1.0e-3, 2.5e-3)
+LOADS = (0.1e-3, 1.0e-3, 2.0e-3)
 LEVEL_LOAD = 1.0e-3
-REJECTION_LOADS = (0.3e-3, 2.5e-3)
+REJECTION_LOADS = (0.1e-3, 2.0e-3)
 REJECTION_BAND = (1e3, 10e6)
-STEP_LOADS = (0.5e-3, 2.0e-3)
+STEP_LOADS = (0.1e-3, 1.0e-3)
+SMALL_STEP = 60e-6  # a band change of the ring
 STEP_EDGE = 1e-9
-STEP_AT = (1e-6, 3e-6)  # up, then back down
-STEP_STOP = 5e-6
+STEP_HOLD = 1e-6  # every level of the step sequence is held this long
+STEP_MAX = 0.2e-9  # largest time step of the step deck
 STEP_FRACTION = 0.1  # a lobe counts as an overshoot above this share of the first excursion
-SETTLED = 2e-3  # V, band around the final level for the settling time
+SETTLED = 3.2e-3  # V, 0.2 % of 1.60 V around the final level for the settling time
 RAMP = 100e-9  # supply from 0 to its value
 START_STOP = 10e-6
 START_BAND = 0.01
@@ -175,19 +176,37 @@ def _rejection(ctx, level):
     return found
 
 
+def step_sequence(low, high, small=SMALL_STEP):
+    """Loads of the step deck in order, each held for STEP_HOLD, and the kind of every edge between them.
+
+    A small step goes up and back down on both loads, with the large step up and down between them.
+    """
+    levels = [low, low + small, low, high, high + small, high, low]
+    kinds = ["small", "small", "large", "small", "small", "large"]
+    return levels, kinds
+
+
+def step_wave(levels, hold=STEP_HOLD, edge=STEP_EDGE):
+    """PWL current through levels, the first edge at hold and each level held for hold."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        points += [(index * hold, levels[index - 1]), (index * hold + edge, levels[index])]
+    return "pwl(" + " ".join(f"{time:.6g} {load:.6g}" for time, load in points) + ")"
+
+
 def _step(ctx):
-    low, high = STEP_LOADS
-    up, down = STEP_AT
-    wave = f"pwl(0 {low:g} {up:.4g} {low:g} {up + STEP_EDGE:.4g} {high:g} {down:.4g} {high:g} {down + STEP_EDGE:.4g} {low:g})"
-    body = "\n".join(["vvdd vdd 0 {vdd}", f"iload out 0 {wave}", _instance(ctx), ".control", spice.WRITE,
-                      "save v(out)", f"tran 0.2n {STEP_STOP:.4g} 0 1n", "wrdata step.txt v(out)", ".endc"])
+    levels, kinds = step_sequence(*STEP_LOADS)
+    stop = len(levels) * STEP_HOLD
+    body = "\n".join(["vvdd vdd 0 {vdd}", f"iload out 0 {step_wave(levels)}", _instance(ctx), ".control", spice.WRITE,
+                      "save v(out)", f"tran {STEP_MAX:.4g} {stop:.4g} 0 {STEP_MAX:.4g}", "wrdata step.txt v(out)",
+                      ".endc"])
     data = spice.read(spice.run(ctx, "vreg_step", body) / "step.txt")
-    edges = []
-    for start, stop in ((up, down), (down, STEP_STOP)):
+    edges = {"large": [], "small": []}
+    for index, kind in enumerate(kinds, start=1):
         try:
-            edges.append(step_response(data["time"], data["v(out)"], start, stop))
+            edges[kind].append(step_response(data["time"], data["v(out)"], index * STEP_HOLD, (index + 1) * STEP_HOLD))
         except ValueError as error:
-            raise spice.SimulationError(f"vreg_step: {error}") from None
+            raise spice.SimulationError(f"vreg_step: edge {index}: {error}") from None
     return edges
 
 
@@ -241,9 +260,10 @@ def run(ctx):
         "vreg_psrr_1mhz_db": min(run["at_1mhz"] for run in rejection),
         "vreg_psrr_10mhz_db": min(run["at_10mhz"] for run in rejection),
         "vreg_psrr_min_db": min(run["least"] for run in rejection),
-        "vreg_step_overshoots": float(max(edge["overshoots"] for edge in step)),
-        "vreg_step_peak_mv": max(abs(edge["peak"]) for edge in step) * 1e3,
-        "vreg_step_settle_ns": max(edge["settle"] for edge in step) * 1e9,
+        "vreg_step_overshoots": float(max(edge["overshoots"] for edge in step["large"])),
+        "vreg_step_peak_mv": max(abs(edge["peak"]) for edge in step["large"]) * 1e3,
+        "vreg_step_settle_ns": max(edge["settle"] for edge in step["large"]) * 1e9,
+        "vreg_small_step_mv": max(abs(edge["peak"]) for edge in step["small"]) * 1e3,
         "vreg_start_us": starts[ctx.temp][0] * 1e6,
         "vreg_start_worst_us": max(time for time, _ in starts.values()) * 1e6,
     }
