@@ -136,3 +136,28 @@ def test_figures_report_the_rail(tmp_path):
     assert found["vreg_powerup_v"] == pytest.approx(RAIL)
     assert found["vreg_powerup_ns"] == pytest.approx(99.0, abs=0.1)
     assert found["vreg_up_before_release_ns"] == pytest.approx(120.05 - 99.0, abs=0.1)
+
+
+def test_rail_must_be_up_before_the_release(tmp_path):
+    # a rail that reaches its level only at 125 ns leaves its band within the last 5 ns before the
+    # release at 120 ns
+    path = write_run(tmp_path / "powerup.txt", GROWING, rail=RAIL)
+    data = spice.read(path)
+    data["v(rail)"] = np.clip(data["time"] / 125e-9, 0, 1) * RAIL
+    with open(path, "w") as handle:
+        handle.write(" ".join(data) + "\n")
+        np.savetxt(handle, np.column_stack(list(data.values())), fmt="%.12e")
+    with pytest.raises(spice.SimulationError, match="leaves its 1% band"):
+        powerup.figures(path, VDD)
+
+
+def test_a_dip_after_the_release_leaves_the_rail_figures(tmp_path):
+    path = write_run(tmp_path / "powerup.txt", GROWING, rail=RAIL)
+    data = spice.read(path)
+    data["v(rail)"][data["time"] > RELEASE + 1e-9] *= 0.97  # the ring's start loads the rail
+    with open(path, "w") as handle:
+        handle.write(" ".join(data) + "\n")
+        np.savetxt(handle, np.column_stack(list(data.values())), fmt="%.12e")
+    found = powerup.figures(path, VDD)
+    assert found["vreg_powerup_v"] == pytest.approx(RAIL)
+    assert found["vreg_powerup_ns"] == pytest.approx(99.0, abs=0.1)

@@ -6,6 +6,10 @@ RAMP = 100e-9  # supply from 0 to vdd
 # The logic releases demux_rst through two flops on the 62.5 MHz reference, so reset stays high for
 # two reference periods after the supply is up. The stage bias lines are still settling 20 ns after it.
 HOLD = 32e-9
+# The ring's rail is up 0.9 to 1.5 us after the supply at the three corners, so the lane's reset must
+# be held for 2 us after vdd reaches its level (datasheet, section "Recovery and start-up"), and the
+# deck releases it there.
+RAIL_START = 2e-6
 RELEASE_EDGE = 100e-12
 RUN_AFTER = 30e-9  # after the release, so that the last periods have settled as in the ring bench
 BAND = 4  # the logic's reset codes
@@ -23,7 +27,7 @@ PROBES = [f"v(ph{k})" for k in range(PHASES)] + ["v(bk0)", "v(rst)", "v(rail)"]
 # DECK
 
 def deck(ctx):
-    release = RAMP + HOLD
+    release = RAMP + RAIL_START + HOLD
     stop = release + RELEASE_EDGE + RUN_AFTER
     nets = ring.ring_nets("rail", start="rst")
     nets.update(ring._code_nets("ring", "b", BAND, "supply"))
@@ -74,7 +78,7 @@ def first_full_swing(t, v, low, high, after):
 
 def settle_time(t, v, band=RAIL_BAND, final=RAIL_FINAL):
     """Final level of v, the mean over its last `final` seconds, and the time after which v stays
-    within band of it."""
+    within band of it. A level still outside the band in those last seconds fails."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     tail = t >= t[-1] - final
@@ -104,7 +108,9 @@ def figures(path, vdd):
     t = data["time"]
     try:
         release = release_time(t, data["v(rst)"], vdd)
-        rail, rail_up = settle_time(t, data["v(rail)"])
+        # The ring's start loads the rail, so the rail's level is read before the release.
+        held = t < release
+        rail, rail_up = settle_time(t[held], data["v(rail)"][held])
         ends = [first_full_swing(t, data[f"v(ph{k})"], LOW * rail, HIGH * rail, release) for k in range(PHASES)]
         period = ring.settled_period(t, data["v(bk0)"], vdd / 2, ring.KEPT)[0]
     except ValueError as error:
