@@ -123,25 +123,25 @@ state from their start.
 | PRBS7 bits compared with those sent at typical (transistors) (`prbs_bits_tt`) | transistors, extracted TIA and slicers | ≥ 127 bits | 128 |  |  |
 | PRBS7 bit errors through pads and channel, aggressors switching (transistors) (`prbs`) | transistors, extracted TIA and slicers | ≤ 0 bits | 0 | 0 | 0 |
 | PRBS7 bits compared with those sent (transistors) (`prbs_bits`) | transistors, extracted TIA and slicers | ≥ 127 bits | 128 | 128 | 128 |
-| inner eye height at the slicer input, aggressors on (transistors) (`eye_height`) | transistors, extracted TIA and slicers | ≥ 50 mVppd | 189 | 224 | 190 |
-| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA and slicers | ≥ 0.4 UI | 0.905 | 0.907 | 0.913 |
-| supply energy per bit of the whole lane, clock buffers included (transistors) (`energy`) | transistors, extracted TIA and slicers | ≤ 40 pJ/bit | 16.3 |  |  |
+| inner eye height at the slicer input, aggressors on (transistors) (`eye_height`) | transistors, extracted TIA and slicers | ≥ 50 mVppd | 189 | 224 | 199 |
+| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA and slicers | ≥ 0.4 UI | 0.907 | 0.908 | 0.921 |
+| supply energy per bit of the whole lane, clock buffers included (transistors) (`energy`) | transistors, extracted TIA and slicers | ≤ 40 pJ/bit | 16.4 |  |  |
 | differential return loss at the pad, worst from 10 MHz to 1 GHz (transistors) (`return_loss`) | transistors, extracted TIA and slicers | ≥ 10 dB | 16.3 | 12.6 | 15.3 |
 | front-end peaking at 1 GHz over DC, pad to slicer input, at the least CTLE code (transistors) (`peaking_low`) | transistors, extracted TIA and slicers | ≤ 4 dB | 0.168 | 0.338 | 0.0209 |
 | front-end peaking at 1 GHz over DC, pad to slicer input, at the greatest CTLE code (transistors) (`peaking_high`) | transistors, extracted TIA and slicers | ≥ 14 dB | 20.7 | 21.2 | 19.7 |
-| lowest ring frequency, least band and fine code (transistors) (`ring_low`) | transistors, schematic, extracted slicer loads | ≤ 450 MHz | 277 | 274 | 292 |
-| highest ring frequency, greatest band and fine code (transistors) (`ring_high`) | transistors, schematic, extracted slicer loads | ≥ 550 MHz | 746 | 710 | 821 |
-| least overlap of adjacent bands' fine ranges between 450 and 550 MHz, negative for a gap (transistors) (`ring_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz | 13.2 | 9.61 | 9.83 |
+| lowest ring frequency, least band and fine code (transistors) (`ring_low`) | transistors, schematic, extracted slicer loads | ≤ 450 MHz | 245 | 255 | 231 |
+| highest ring frequency, greatest band and fine code (transistors) (`ring_high`) | transistors, schematic, extracted slicer loads | ≥ 550 MHz | 678 | 678 | 682 |
+| least overlap of adjacent bands' fine ranges between 450 and 550 MHz, negative for a gap (transistors) (`ring_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz | 23.9 | 25 | 18.8 |
 | data-clock delay reach before the middle code (transistors) (`delay_early`) | transistors, schematic, extracted slicer loads | ≥ 0.3 UI | 0.734 | 0.955 | 0.546 |
 | data-clock delay reach after the middle code (transistors) (`delay_late`) | transistors, schematic, extracted slicer loads | ≥ 0.3 UI | 0.747 | 0.979 | 0.552 |
 | largest data-clock delay step over all codes (transistors) (`delay_step`) | transistors, schematic, extracted slicer loads | ≤ 0.03125 UI | 0.0122 | 0.0158 | 0.0094 |
-| slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, extracted slicer, 20 mismatch samples | ≤ 15 mV | 3.25 | 3.25 | 2.12 |
-| slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, extracted slicer, 20 mismatch samples | reported (stretch) | 37.2 | 37.6 | 38.2 |
-| lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 38.5 | 38.3 | 34 |
-| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 15.2 | 4.98 | 4.1 |
-| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.0891 | 0.0168 | 1.25 |
+| slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, extracted slicer, 20 mismatch samples | ≤ 15 mV | 3.5 | 3.12 | 3.38 |
+| slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, extracted slicer, 20 mismatch samples | reported (stretch) | 37.2 | 37.6 | 38.1 |
+| lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 38.7 | 40.7 | 39 |
+| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 14.9 | 4.93 | 8.9 |
+| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.0613 | 0.0537 | 0.387 |
 | failed checks and assertions of the logic's self-checking bench around the model (`logic_bench`) | RTL around the model | ≤ 0 checks | 0 |  |  |
-| bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 40 |  |  |
+| bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 42 |  |  |
 | output bits unknown after reset in the Icarus reset test (`logic_reset`) | RTL in Icarus | ≤ 0 bits | 0 |  |  |
 | output bits that the Icarus reset test checks (`logic_reset_bits`) | RTL in Icarus | ≥ 32 bits | 5749 |  |  |
 | worst setup slack of the routed logic at the slow corner, 5 % derate (`flow_setup_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.227 |  |  |
@@ -153,16 +153,23 @@ state from their start.
 | demux clock frequency that the flow's constraints time (`flow_demux_clock`) | routed logic, OpenROAD | ≥ 250 MHz | 270 |  |  |
 | detailed-route DRC violations of the routed logic (`flow_route_drc`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
 | antenna violations of the routed logic (`flow_antenna`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
-| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.609 | 0.578 | 0.656 |
-| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 20.4 | 19.4 | 24.9 |
-| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 8.37 | 8.35 | 12.4 |
+| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.438 | 0.344 | 0.516 |
+| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 21.2 | 18.8 | 25.7 |
+| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 11 | 10.4 | 14.8 |
 | differential return loss at the pad of the drawn TIA, 200 fF of pad load, worst from 10 MHz to 1 GHz (extracted layout) (`tia_return_loss`) | transistors, extracted TIA alone | ≥ 10 dB | 15.8 | 12.1 | 15.5 |
 | clock's mid-rail crossing to the later output's mid-rail crossing, worst of +10 and -10 mV differential input at 1.12 V common mode, trims at zero, a demux flop as load (extracted layout) (`slicer_resolution`) | transistors, extracted slicer alone | ≤ 300 ps | 220 | 286 | 168 |
-| highest clk250 frequency (ring / 2 on the model) at any code that the logic drove in training, against the flow's 3.70 ns (`training_clk250_max`) | model | ≤ 270.27 MHz (project row) | 252 | 263 | 252 |
+| highest clk250 frequency (ring / 2 on the model) at any code that the logic drove in training, against the flow's 3.70 ns (`training_clk250_max`) | model | ≤ 270.27 MHz (project row) | 259 | 264 | 255 |
+| fine range left around 500 MHz +-300 ppm after the worst drift over vdd 1.71 to 1.89 V and -40 to 125 C from a lock anywhere on that grid, at the corner's process (transistors, ring on its regulator) (`fine_range_drift`) | transistors, schematic ring on its regulator with its clock buffers, nine supply and temperature points | ≥ 0.5 % (project row) | 3.32 | 4.08 | 4.04 |
+| largest move of the code nearest 500 MHz for vdd 1.71 to 1.89 V at the corner's temperature, against the corner's own supply (transistors, ring on its regulator) (`ring_drift_supply`) | transistors, schematic ring on its regulator with its clock buffers, nine supply and temperature points | ≤ 0.5 % (project row) | 0.208 | 0.371 | 0.295 |
 | clock to the later output's mid-rail crossing for +-10 mV at 1.12 V common mode, with 15 % of margin on the 300 ps of row slicer_resolution (extracted slicer) (`slicer_resolution_margin`) | transistors, extracted slicer in the blocks bench | ≤ 255 ps (project row) | 220 | 286 | 168 |
 | difference of the rising insertion delays of two delay lines at code 64 whose clocks start high and low (transistors) (`delay_start_skew`) | transistors, schematic, extracted slicer loads | ≤ 10 ps (project row) | 5.52e-10 | 8.6e-11 | 2.1e-08 |
-| supply energy per bit of the whole lane, clock buffers included, against the lane's own goal (transistors) (`energy_target`) | transistors, extracted TIA and slicers | ≤ 12 pJ/bit (project row) | 16.3 |  |  |
-| least overlap of adjacent bands' fine ranges between 450 and 550 MHz in the ring bench alone, negative for a gap (transistors) (`ring_bench_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz (project row) | 13.2 | 9.61 | 9.83 |
+| (max - min) / (max + min) of the regulated level over supply, temperature and load at the corner's process (transistors) (`vreg_level_drift`) | transistors, schematic regulator alone | ≤ 0.3 % (project row) | 0.204 | 0.202 | 0.207 |
+| least rejection from vdd to the regulated rail from 1 kHz to 10 MHz, loads 0.1 and 2.0 mA as DC sinks and as resistors (transistors) (`vreg_psrr`) | transistors, schematic regulator alone | ≥ 30 dB (project row) | 36 | 31 | 35.7 |
+| regulator's own supply current, supply current less load current, worst of 0.1, 1.0 and 2.0 mA at the corner's condition (transistors) (`vreg_current`) | transistors, schematic regulator alone | ≤ 0.3 mA (project row) | 0.211 | 0.233 | 0.197 |
+| supply energy per bit of the whole lane, clock buffers included, against the lane's own goal (transistors) (`energy_target`) | transistors, extracted TIA and slicers | ≤ 12 pJ/bit (project row) | 16.4 |  |  |
+| least overlap of adjacent bands' fine ranges between 450 and 550 MHz in the ring bench alone, negative for a gap (transistors) (`ring_bench_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz (project row) | 23.9 | 25 | 18.8 |
+| least frequency step between adjacent fine codes in the bands that reach into 450 to 550 MHz, in ppm of the band's fine-0 frequency, negative where the DAC steps back (transistors) (`ring_fine_step`) | transistors, schematic, extracted slicer loads | ≥ 0 ppm (project row) | 329 | 255 | 374 |
+| least frequency step between adjacent fine codes in the bands that reach into 450 to 550 MHz, in ppm of the band's fine-0 frequency, negative where the DAC steps back (ring bench, transistors) (`ring_bench_fine_step`) | transistors, schematic, extracted slicer loads | ≥ 0 ppm (project row) | 329 | 255 | 374 |
 | peak pad deviation over the largest 20 to 21 ns after a 2 mA, 100 ps kick into open 200 fF pads, worse of the differential and common-mode kicks (transistors, extracted TIA, CTLE1 as load) (`open_pad_ring`) | transistors, extracted TIA with CTLE1 as load | ≥ 60 dB (project row) | 86.6 | 81.9 | 92 |
 | time from a 2 mA, 100 ps differential kick into open 200 fF pads until the pad ring last falls through -20 dB of its peak (transistors, extracted TIA, CTLE1 as load) (`open_pad_ringdown_dm`) | transistors, extracted TIA with CTLE1 as load | ≤ 0.9 ns (project row) | 0.473 | 0.555 | 0.473 |
 | time from a 2 mA, 100 ps common-mode kick into open 200 fF pads until the pad ring last falls through -20 dB of its peak (transistors, extracted TIA, CTLE1 as load) (`open_pad_ringdown_cm`) | transistors, extracted TIA with CTLE1 as load | ≤ 1.2 ns (project row) | 0.721 | 0.864 | 0.557 |
