@@ -25,21 +25,21 @@ estimated on the model.
 ## Two commands
 
 ```
-bash .ci/run     # the whole check as CI runs it, about 40 minutes on 8 cores
+bash .ci/run     # the whole check as CI runs it, about 35 minutes on 8 cores
 make lane-tt     # the transistor lane at tt through signoff sim, after its set-up
 ```
 
 `.ci/run` checks the tools, installs the packages, builds, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints the pending list. It calls `apt-get` for make and patch, so it
 needs the rights to install packages. A configuration whose failures all stand in `signoff/pending`
-ends in SIGNOFF OPEN and exits 0, as `signoff/lane.toml` did in the `.ci/run` of 0e49d7c (section
+ends in SIGNOFF OPEN and exits 0, as `signoff/lane.toml` did in the `.ci/run` of e27743e (section
 "Running it").
 
 `make lane-tt` is the main working command. It installs the Python packages and builds the channel,
 the logic, the model, the layouts and the slicer's extraction, and then runs
 `signoff sim signoff/lane.toml lane --corner tt`, which prints every figure of the lane bench at tt.
-That takes about 30 minutes on 8 cores (the `lane` bench at tt took 31.2 minutes of wall time in the
-`.ci/run` of 0e49d7c, beside the other benches). It then ends in make's `Error 1`, because
+That takes about 30 minutes on 8 cores (the `lane` bench at tt took 27.0 minutes of wall time in the
+`.ci/run` of e27743e, beside the other benches). It then ends in make's `Error 1`, because
 `signoff sim` exits 1 whenever a row that it runs misses, pending or not, and today `scan_height`,
 `scan_width` and `energy_target` do. That end is expected and does not mean a broken install. The
 figures printed above it are the result.
@@ -58,7 +58,7 @@ figures printed above it are the result.
 
 ## Results
 
-Every figure of this section comes from one run, `.ci/run` on a clean clone of commit 0e49d7c
+Every figure of this section comes from one run, `.ci/run` on a clean clone of commit e27743e
 (2026-12-22, empty HOME, CI=true, 8 cores, nothing else running), which ran `signoff run` on the three configurations at
 the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, −40 °C, low R and C). The lane's energy comes from its `lane` bench and the routed logic's
@@ -67,58 +67,65 @@ row of the specification was met at every corner, and every planted fault was ca
 `signoff/lane.toml` ended SIGNOFF OPEN, because its project rows `slicer_resolution_margin` ("TIA
 and slicer layout", section "Decision time") and `energy_target` ("RX lane datasheet", section
 "Power") are missed and stand in `signoff/pending`. The stretch rows of the margin scan were missed
-too ("Margin scan on the lane"). The run took 40.5 minutes and 239 CPU minutes and exited 0. Note
-"CI time against its aim of 30 minutes" sets every figure beside that of the `.ci/run` of ad34f2a:
-all are the same at the table's precision except those that the logic's fine-code fix moved (lock,
-jitter tolerance, scan height and the routed logic) and one peaking figure at ff.
+too ("Margin scan on the lane"). The run took 35.3 minutes and 242 CPU minutes and exited 0. In this
+run the ring runs on its own regulated rail for the first time ("RX lane datasheet", section
+"Recovery and start-up"), so the ring, lock and clk250 figures moved, the jitter tolerance fell with
+the delay lines' supply jitter now in the budget, and the offset samples moved because the
+mismatch draws follow the netlist's device order, which the new cells changed.
 
 `signoff/pending` holds the rows that gate nothing: the project's own rows and goals, the stretch
 scan rows, and the findings of the design review that are not built yet ("Design review of the lane
 plan" gives each its status). They stay open, with their best figures and the attempts made so far,
 and CI prints them after every run.
 
-In every `lane` run the transistor lane is held locked, its edge clocks within −0.001 / −0.009 /
-+0.003 UI of the slicer-input crossings at tt / ss / ff in this run. The Source column names the netlist or model behind each figure. "RX lane datasheet", section
+In every `lane` run the transistor lane is held locked, its edge clocks within −0.003 / −0.005 /
+−0.001 UI of the slicer-input crossings at tt / ss / ff in this run. The Source column names the netlist or model behind each figure. "RX lane datasheet", section
 "Results", describes each source, says why the 128 noiseless bits of the PRBS rows are no bit error
 rate, and holds every row of the three configurations from the same run.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, aggressors switching (bits compared) | extracted TIA and slicers | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
-| Eye height at the slicer input, best phase (mVppd) | extracted TIA and slicers | ≥ 50 | 189 | 224 | 190 |
-| Eye width at the slicer input (UI) | extracted TIA and slicers | ≥ 0.40 | 0.91 | 0.91 | 0.91 |
-| Eye height where the data clocks sample (mVppd, reported) | extracted TIA and slicers |  | 187 | 220 | 158 |
-| Energy per bit of the lane, clock buffers included (pJ/bit) | extracted TIA and slicers | ≤ 40 | 16.3 |  |  |
+| Eye height at the slicer input, best phase (mVppd) | extracted TIA and slicers | ≥ 50 | 189 | 224 | 199 |
+| Eye width at the slicer input (UI) | extracted TIA and slicers | ≥ 0.40 | 0.91 | 0.91 | 0.92 |
+| Eye height where the data clocks sample (mVppd, reported) | extracted TIA and slicers |  | 186 | 220 | 157 |
+| Energy per bit of the lane, clock buffers and the ring's regulator included (pJ/bit) | extracted TIA and slicers | ≤ 40 | 16.4 |  |  |
 | Routed logic at 2 Gb/s, 15.6 mW at tt from the activity of a locked lane (pJ/bit, `flow` bench) | routed logic |  | 7.8 |  |  |
 | Whole receiver, lane and routed logic (pJ/bit) | sum of the two rows above |  | 24.2 |  |  |
 | Return loss at the pad, 10 MHz to 1 GHz (dB) | extracted TIA and slicers | ≥ 10 | 16.3 | 12.6 | 15.3 |
 | Front-end peaking at 1 GHz, least code (dB) | extracted TIA and slicers | ≤ 4 | 0.2 | 0.3 | 0.0 |
 | Front-end peaking at 1 GHz, greatest code (dB) | extracted TIA and slicers | ≥ 14 | 20.7 | 21.2 | 19.7 |
-| Ring, band 0 fine 0 (MHz) | schematic | ≤ 450 | 277 | 274 | 292 |
-| Ring, band 15 fine 255 (MHz) | schematic | ≥ 550 | 746 | 710 | 821 |
-| Least band overlap in the `ring` bench alone (MHz, project row) | schematic | ≥ 0 | 13.2 | 9.6 | 9.8 |
-| Least band overlap, 450 to 550 MHz (MHz) | schematic | ≥ 0 | 13.2 | 9.6 | 9.8 |
+| Ring, band 0 fine 0 (MHz) | schematic, on its regulator | ≤ 450 | 245 | 255 | 231 |
+| Ring, band 15 fine 255 (MHz) | schematic, on its regulator | ≥ 550 | 678 | 678 | 682 |
+| Least band overlap in the `ring` bench alone (MHz, project row) | schematic | ≥ 0 | 23.9 | 25.0 | 18.8 |
+| Least band overlap, 450 to 550 MHz (MHz) | schematic | ≥ 0 | 23.9 | 25.0 | 18.8 |
 | Delay reach before code 64 (UI) | schematic | ≥ 0.3 | 0.73 | 0.95 | 0.55 |
 | Delay reach after code 64 (UI) | schematic | ≥ 0.3 | 0.75 | 0.98 | 0.55 |
 | Largest delay step (UI) | schematic | ≤ 0.03125 | 0.012 | 0.016 | 0.009 |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | extracted slicer | ≤ 15 | 3.3 | 3.3 | 2.1 |
-| Slicer offset before trim, worst of 20 (mV, reported) | extracted slicer |  | 37.3 | 37.6 | 38.3 |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | extracted slicer | ≤ 15 | 3.5 | 3.1 | 3.4 |
+| Slicer offset before trim, worst of 20 (mV, reported) | extracted slicer |  | 37.3 | 37.6 | 38.1 |
 | Slicer resolution of ±10 mV at 1.12 V, `signoff/slicer.toml` (ps) | extracted slicer alone | ≤ 300 | 220.1 | 285.8 | 167.5 |
 | The same against 15 % of margin (ps, project row `slicer_resolution_margin`) | extracted slicer | ≤ 255 | 220.1 | 285.8 (missed) | 167.5 |
-| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.5 | 38.3 | 34.0 |
-| Model against transistors, eye height (%) | model | ≤ 20 | 15.2 | 5.0 | 4.1 |
-| Model against transistors, eye width (%) | model | ≤ 20 | 0.1 | 0.0 | 1.2 |
-| Logic bench, failed checks of 40 cases (4.0 million ownership checks among them) | model and RTL | 0 | 0 |  |  |
+| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.7 | 40.7 | 39.0 |
+| Model against transistors, eye height (%) | model | ≤ 20 | 14.9 | 4.9 | 8.9 |
+| Model against transistors, eye width (%) | model | ≤ 20 | 0.1 | 0.1 | 0.4 |
+| Logic bench, failed checks of 42 cases (4.8 million ownership checks among them) | model and RTL | 0 | 0 |  |  |
 | Reset test, unknown bits of 5749 checked, every flop | RTL (Icarus) | 0 | 0 |  |  |
 | Routed logic, worst setup slack at the slow and fast corners, clk250 at 270 MHz (ns) | routed logic | ≥ 0 | 0.227, 1.504 |  |  |
 | Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.513, 0.146 |  |  |
 | Routed logic, route DRC and antenna violations | routed logic | 0 | 0, 0 |  |  |
-| SJ tolerated at 1 MHz, estimate at 1e-12 (UIpp, stretch) | model | ≥ 0.3 | 0.61 | 0.58 | 0.66 |
-| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 20.4 | 19.4 | 24.9 |
-| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 8.4 | 8.4 | 12.4 |
-| Highest clk250 in training (MHz, project row, flow times 270.3) | model | ≤ 270.27 | 251.7 | 262.6 | 252.5 |
-| Ring start after reset release, power-up bench (ns, reported) | schematic |  | 2.74 | 2.79 | 2.57 |
-| Energy per bit against the lane's goal (pJ/bit, project row `energy_target`) | extracted TIA and slicers | ≤ 12 | 16.3 (missed) |  |  |
+| SJ tolerated at 1 MHz, estimate at 1e-12, the delay lines' supply jitter included (UIpp, stretch) | model | ≥ 0.3 | 0.44 | 0.34 | 0.52 |
+| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 21.2 | 18.8 | 25.7 |
+| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 11.0 | 10.4 | 14.8 |
+| Highest clk250 in training (MHz, project row, flow times 270.3) | model | ≤ 270.27 | 258.7 | 263.9 | 255.1 |
+| Ring start after reset release, power-up bench (ns, reported) | schematic, on its regulator |  | 2.95 | 2.81 | 3.14 |
+| Fine range left after the worst drift over vdd ±5 % and −40 to 125 °C (%, project row `fine_range_drift`) | schematic, ring on its regulator | ≥ 0.5 | 3.32 | 4.08 | 4.04 |
+| Code nearest 500 MHz against vdd 1.71 to 1.89 V (%, project row `ring_drift_supply`) | schematic, ring on its regulator | ≤ 0.5 | 0.21 | 0.37 | 0.30 |
+| Least fine step, blocks and `ring` bench (ppm, project rows `ring_fine_step`, `ring_bench_fine_step`) | schematic | ≥ 0 | 329 | 255 | 374 |
+| Regulator level over vdd, temperature and load, (max − min) / (max + min) (%, project row `vreg_level_drift`) | schematic regulator | ≤ 0.3 | 0.20 | 0.20 | 0.21 |
+| Regulator's rejection of vdd, least from 1 kHz to 10 MHz (dB, project row `vreg_psrr`) | schematic regulator | ≥ 30 | 36.0 | 31.0 | 35.7 |
+| Regulator's own current (mA, project row `vreg_current`) | schematic regulator | ≤ 0.3 | 0.21 | 0.23 | 0.20 |
+| Energy per bit against the lane's goal (pJ/bit, project row `energy_target`) | extracted TIA and slicers | ≤ 12 | 16.4 (missed) |  |  |
 | Delay start skew (ps, project row `delay_start_skew`) | schematic | ≤ 10 | 0.0 | 0.0 | 0.0 |
 | Open pad, residual after 20 ns (dB, project row `open_pad_ring`) | extracted TIA, CTLE1 load | ≥ 60 | 86.6 | 81.9 | 92.0 |
 | Open pad, ring-down, differential and common mode (ns, project rows `open_pad_ringdown_dm`, `_cm`) | extracted TIA, CTLE1 load | ≤ 0.9, ≤ 1.2 | 0.47, 0.72 | 0.56, 0.86 | 0.47, 0.56 |
@@ -127,7 +134,7 @@ rate, and holds every row of the three configurations from the same run.
 ## Energy by block
 
 Each block's current at tt comes from its own deck in the `blocks` bench of the `.ci/run` of
-0e49d7c, and the lane's total from its `lane` bench. The blocks' sum is 0.7 mA above the lane's
+e27743e, and the lane's total from its `lane` bench. The blocks' sum is 0.9 mA above the lane's
 measured total, because each deck runs its block with its own loads and clock. The goal of 12
 pJ/bit (project row `energy_target`) is 13.3 mA at tt, so 4.9 mA must still go, and the TIA's
 10 mA is 55 % of the lane. The routed logic adds 15.6 mW (7.8 pJ/bit) from the activity of a locked
@@ -138,12 +145,13 @@ lane. "RX lane datasheet", section "Power", records the cuts made and tried.
 | TIA | 1 | 10.05 | 10.05 |
 | CTLE stage | 2 | 1.67 | 3.33 |
 | Delay line, 500 MHz clock, code 64 | 8 | 0.347 | 2.78 |
-| Ring | 1 | 1.01 | 1.01 |
+| Ring, on its 1.6 V rail | 1 | 0.91 | 0.91 |
+| Ring's regulator, its own current | 1 | 0.21 | 0.21 |
 | Slicer, 500 MHz clock | 8 | 0.112 | 0.90 |
 | Demux, data and edge | 2 | 0.216, 0.135 | 0.35 |
 | Bias, 14 mirror branches of 20 µA (computed, no deck) | 1 | 0.28 | 0.28 |
 | Clock buffer | 8 | 0.020 | 0.16 |
-| Sum of the blocks | | | 18.9 |
+| Sum of the blocks | | | 19.1 |
 | Lane, measured (`energy_pj_per_bit`) | | | 18.2 |
 
 ## Layout of the repository
@@ -209,27 +217,30 @@ and fails on a file without it, and `make model-params-tt` writes the line from 
 `ring_drift_min_ppm` and `ring_drift_max_ppm`. The tracking loop loses lock above about 80 ppm/µs
 on the ring's earlier fine step (note "Supply and temperature drift faster than the tracking loop").
 
-CI's time in the `.ci/run` of 0e49d7c on 8 cores, with nothing else running, bench by bench. The
-benches of the spec group run side by side in one `signoff run`. The whole run took 40.5 minutes of
-wall time and 239.3 CPU minutes (`user` 234.6 and `sys` 4.7 of `time bash .ci/run`). CPU minutes of a
-bench are ngspice's own, summed over its decks, and the flow's from its own count.
+CI's time in the `.ci/run` of e27743e on 8 cores, with nothing else running, bench by bench. The
+benches of the spec group run side by side in one `signoff run`. The whole run took 35.3 minutes of
+wall time and 241.8 CPU minutes (`user` 238.1 and `sys` 3.7 of `time bash .ci/run`). CPU minutes of a
+bench are ngspice's own, summed over its decks, and the flow's from its own count. Wall times are
+read from the first and last files that each run left in its folder.
 
 | Bench | CPU at tt / ss / ff (min) | Wall (min) | Largest decks (CPU s at tt) |
 |---|---|---|---|
-| Tool checks, packages, build and tests | | 1.8 | |
-| `lane` | 36.0 / 31.1 / 40.8 | 31.2 / 26.3 / 35.7 | `lane_compared` 1311, `lane_early` 256, `ring_lane_load0` 107, `mute_50` 89, `pulse` 69 |
-| `blocks` | 14.1 / 14.0 / 15.0 | 18.7 / 18.5 / 18.9 | `ring_lane_load0` 121, `pulse` 97, `mute_00` 83, `frontend_headroom` 65 |
-| `offset`, 20 samples a corner, two at a time | | 16.5, from the group's start | |
-| `flow`, after the offset samples | 30.9 | 13.3, from 16.5 to 29.8 | detailed route 1364 |
-| `ring`, after `blocks` | 2.6 / 2.5 / 2.8 | 2.5 / 2.3 / 2.6 | `ring_lane_load0` 117 |
-| `logic` | | 1.2 | |
-| Spec group of `signoff/lane.toml` | | 35.8, set by `lane` at ff | |
-| Faults of `signoff/lane.toml` (`ring` at three corners, `logic` once) | | 2.6 | |
-| `signoff/slicer.toml` and `signoff/tia.toml`, whole | | 0.3 | |
-| Whole `.ci/run` | 239.3 | 40.5 (2432 s) | |
+| Tool checks, packages, build and tests | | 1.7 | |
+| `lane` | 31.6 / 28.6 / 35.1 | 27.0 / 24.0 / 30.7 | `lane_compared` 1081, `lane_early` 232, `ring_lane_load0` 110, `pulse` 85 |
+| `blocks` | 23.5 / 23.1 / 24.1 | 25.5 / 25.1 / 26.1 | the nine drift tables 498 together, `ring_lane_load0` 115, `powerup` 100, `pulse` 85 |
+| `offset`, 20 samples a corner, two at a time | | 15.1, from the group's start | |
+| `flow`, after the offset samples | 21.1 | 15.5, from 15.1 to 30.6 | |
+| `ring`, after `logic` and `blocks` | 3.4 / 2.9 / 3.3 | 6.6 / 3.5 / 3.6 | `ring_lane_load0` |
+| `logic` | | 1.4 | |
+| Spec group of `signoff/lane.toml` | | 30.2, set by `lane` at ff | |
+| Faults of `signoff/lane.toml` (`ring` at three corners, `logic` once) | | 2.5 | |
+| `signoff/slicer.toml` and `signoff/tia.toml`, whole | | 0.4 | |
+| Whole `.ci/run` | 241.8 | 35.3 (2118 s) | |
 
-The lanes' compared pass took 7.63 / 5.93 / 9.04 CPU seconds a UI. The flow still starts only when
-the offset samples are done, because signoff gives each run of a bench one of its 8 cores, the six
-`lane` and `blocks` runs hold six of them from the start, and the samples took the other two first.
-The lane at ff (35.7 minutes) now sets the group's end, and the whole run lies 10.5 minutes past the aim of 30. Note "CI time against its aim of 30
-minutes" sets this run beside the `.ci/run` of ad34f2a, figure by figure, and gives the cuts.
+The lanes' compared pass took 6.20 / 5.27 / 6.87 CPU seconds a UI, against 7.63 / 5.93 / 9.04 in the
+`.ci/run` of 0e49d7c on the same deck, which shows how far the machine's speed moves from run to run.
+The `blocks` bench grew by about 9.5 CPU minutes a corner: the drift tables of the ring on its
+regulator at nine supply and temperature points (8.3 minutes) and the power-up deck, which now holds
+reset for 2 µs while the regulator starts (1.5 minutes). It still ends before `lane` at every corner.
+The lane at ff (30.7 minutes) sets the group's end, and the whole run lies 5.3 minutes past the aim
+of 30. Note "CI time against its aim of 30 minutes" gives the cuts made before this run.
