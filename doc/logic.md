@@ -739,6 +739,16 @@ cases lost lock during the ramp (note "Supply and temperature drift faster than 
 | supply_temp_drift | locked at 37.53 µs at fine 61, one loss, two relocks, 11301 errors, code 8 | locked at 37.09 µs at fine 62, four losses and relocks, 690 errors, fine 38 at the end, 36 codes from a rail at the closest |
 | supply_temp_drift_down | locked at 36.69 µs at fine 197, one loss, two relocks, 10866 errors, code 8 | locked at 37.09 µs at fine 198, five losses and relocks, 683 errors, fine 221 at the end, 29 codes from a rail at the closest |
 
+Those runs drifted the whole span in 100 µs, on the ring's earlier fine step of about 360 ppm. The
+cases now drift at a stated 50 ppm/µs, and the typical set refitted on the ring's regulated rail
+(ring_drift_ppm −1986 7661, a fine step of about 520 ppm) passed both in the logic bench of the
+`.ci/run` of e27743e, with the lane in LOCKED on every word, no error and no retrain:
+
+| Case | Lock (µs) | Fine code at lock, at the end | Closest to a rail (codes) | Errors after lock | End of the case (µs) |
+|---|---|---|---|---|---|
+| supply_temp_drift | 36.43, band 11 | 78, 61 | 58 | 0 | 251.6 |
+| supply_temp_drift_down | 36.28, band 10 | 180, 202 | 53 | 0 | 251.3 |
+
 ### Margin scan on the model
 
 These runs use the fitted typical set `model/params_tt.txt` (CTLE 6 and 0) with the seeds at their

@@ -2,6 +2,8 @@
 
 The regulator `vreg` (`cells/vreg.spice`) makes the ring's 1.60 V rail from vdd. A bandgap on the kit's PNP and an error amplifier set the level, and a flipped voltage follower drives the pass device's gate, so the rail answers a load step of 0.1 to 1.0 mA in 1 ns within 27.5 mV and settles within 3.2 mV in 14.3 ns at the three corners. The cell draws at most 0.23 mA of its own at the corners' conditions, holds its level within 0.21 % and rejects vdd by at least 31.0 dB from 1 kHz to 10 MHz (scratch runs of the regulator bench of 7d5a910 on its own cell, section "Attempt on the load step at 1.60 V").
 
+The `blocks` bench of the `.ci/run` of e27743e gave the same: level 1.600 / 1.596 / 1.594 V, drift 0.204 / 0.202 / 0.207 %, rejection at least 36.0 / 31.0 / 35.7 dB, own current 0.211 / 0.233 / 0.197 mA, step 24.8 / 27.5 / 22.2 mV and start-up 1.18 / 1.50 / 0.91 µs at tt / ss / ff.
+
 The sections from "Design of the first output stage" to "Supply rejection of the first output stage" describe the first cell at 1.50 V, whose pass device was driven as a mirror. The bandgap described there is the present one with a resistor added in its tail copy, and the divider keeps its ratio.
 
 ## Design of the first output stage
