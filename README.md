@@ -70,8 +70,10 @@ and slicer layout", section "Decision time") and `energy_target` ("RX lane datas
 too ("Margin scan on the lane"). The run took 35.3 minutes and 242 CPU minutes and exited 0. In this
 run the ring runs on its own regulated rail for the first time ("RX lane datasheet", section
 "Recovery and start-up"), so the ring, lock and clk250 figures moved, the jitter tolerance fell with
-the delay lines' supply jitter now in the budget, and the offset samples moved because the
-mismatch draws follow the netlist's device order, which the new cells changed.
+the delay lines' supply jitter now in the budget, and the worst trimmed offset moved by up to
+1.3 mV. The offset deck's bias cell changed (its ring output is now an nfet sink, listed after the
+slicer outputs), which we take to have moved the fixed-seed mismatch draws, and we did not trace it
+further.
 
 `signoff/pending` holds the rows that gate nothing: the project's own rows and goals, the stretch
 scan rows, and the findings of the design review that are not built yet ("Design review of the lane
