@@ -78,11 +78,12 @@ XMF gate amp out out sky130_fd_pr__pfet_01v8 L=0.3 W=120 nf=1 ad=34.8 as=34.8 pd
 XMK gate vk kick vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low input impedance at kick
 XMC kick bgcopy vss vss sky130_fd_pr__nfet_01v8 L=1 W=28 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ core current copied up, more when hot where the pass is slowest
 XCK out kick sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, slope of out into the gate
-XMV vss vk vss vss sky130_fd_pr__nfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, holds vk against XMK's drain swing
+XCV vk vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 $ 0.76 pF, holds vk against XMK's drain swing
 XMP out gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=16 m=16 $ 320 um, 2 mA at 1.71 V, ss, -40 C with the gate near 0.54 V
 
 * DECOUPLING
-* Every MIM of the cell adds up to 29.95 pF.
+* The caps on out (XCO, XCK, XCFB) decouple the rail with 26.9 pF, and every MIM of the cell adds up to
+* 30.7 pF.
 XCO out vss sky130_fd_pr__cap_mim_m3_1 w=111.1 l=111.1 $ 24.8 pF
 
 * DIVIDER

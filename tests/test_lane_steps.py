@@ -52,23 +52,29 @@ def test_unknown_bench_is_refused(capsys):
     assert "blocks|ring|lane" in capsys.readouterr().err
 
 
-def test_blocks_print_the_open_pad_figures(monkeypatch):
+def stub_blocks(monkeypatch, name, figures):
+    """Every step of the blocks bench printing nothing, but the one named module.function."""
     from rxbench import ctle, delay, demux, frontend, openpad, powerup, pulse, ring, slicer, tia, vreg
 
-    for module, name in ((ring, "run"), (ring, "drift"), (pulse, "responses"), (demux, "run"), (slicer, "run"), (frontend, "run"),
-                         (delay, "run"), (frontend, "mute_residual_v"), (tia, "run"), (ctle, "run"), (powerup, "run"),
-                         (vreg, "run")):
-        monkeypatch.setattr(module, name, lambda ctx: {})
-    monkeypatch.setattr(openpad, "run", lambda ctx: {"open_pad_ring_db": 86.5, "tia_zin_cm_peak_ohm": 262.0})
+    steps = {"ring.run": (ring, "run"), "ring.drift": (ring, "drift"), "pulse.responses": (pulse, "responses"),
+             "demux.run": (demux, "run"), "slicer.run": (slicer, "run"), "frontend.run": (frontend, "run"),
+             "delay.run": (delay, "run"), "frontend.mute_residual_v": (frontend, "mute_residual_v"),
+             "tia.run": (tia, "run"), "ctle.run": (ctle, "run"), "powerup.run": (powerup, "run"),
+             "openpad.run": (openpad, "run"), "vreg.run": (vreg, "run")}
+    for step, (module, function) in steps.items():
+        monkeypatch.setattr(module, function, (lambda ctx: dict(figures)) if step == name else (lambda ctx: {}))
+
+
+def test_blocks_print_the_open_pad_figures(monkeypatch):
+    stub_blocks(monkeypatch, "openpad.run", {"open_pad_ring_db": 86.5, "tia_zin_cm_peak_ohm": 262.0})
     assert lane.block_figures(None) == {"open_pad_ring_db": 86.5, "tia_zin_cm_peak_ohm": 262.0}
 
 
 def test_blocks_print_the_regulator_figures(monkeypatch):
-    from rxbench import ctle, delay, demux, frontend, openpad, powerup, pulse, ring, slicer, tia, vreg
-
-    for module, name in ((ring, "run"), (ring, "drift"), (pulse, "responses"), (demux, "run"), (slicer, "run"), (frontend, "run"),
-                         (delay, "run"), (frontend, "mute_residual_v"), (tia, "run"), (ctle, "run"), (powerup, "run"),
-                         (openpad, "run")):
-        monkeypatch.setattr(module, name, lambda ctx: {})
-    monkeypatch.setattr(vreg, "run", lambda ctx: {"vreg_level_drift_pct": 0.22, "vreg_psrr_min_db": 19.0})
+    stub_blocks(monkeypatch, "vreg.run", {"vreg_level_drift_pct": 0.22, "vreg_psrr_min_db": 19.0})
     assert lane.block_figures(None) == {"vreg_level_drift_pct": 0.22, "vreg_psrr_min_db": 19.0}
+
+
+def test_blocks_print_the_drift_figures(monkeypatch):
+    stub_blocks(monkeypatch, "ring.drift", {"fine_margin_drift_pct": 3.3})
+    assert lane.block_figures(None) == {"fine_margin_drift_pct": 3.3}

@@ -91,11 +91,14 @@ def _deck(ctx, name, codes, full, predicted=True):
         if predicted and index < len(codes) - 1:
             runs += _stop_lines(ctx.vdd, full)
     saved = "v(in) v(out)" + (f" i(vvdd) {nodes}" if full else "")
-    body = f"""
+    return spice.run(ctx, name, _body(ctx, f"{source}\n{series}\n{driver}", saved, runs))
+
+
+def _body(ctx, clock, saved, runs):
+    """A delay line at a code on vdd behind the clock lines, saving saved over the control runs."""
+    return f"""
 vvdd vdd 0 {{vdd}}
-{source}
-{series}
-{driver}
+{clock}
 {spice.code_sources("d", 0, BITS, ctx.vdd)}
 xdelay in out {' '.join(f"d{bit}" for bit in range(BITS))} vdd 0 delay
 cload out 0 {LOAD}
@@ -107,7 +110,6 @@ save {saved}
 {chr(10).join(runs)}
 .endc
 """
-    return spice.run(ctx, name, body)
 
 
 def holds_figures(t, target, level, window=WINDOW, full=False):
@@ -204,23 +206,8 @@ def _supply_deck(ctx, name, codes, predicted=True):
             ]
             if predicted and index < len(SUPPLY_LABELS) - 1:
                 runs += _stop_lines(supply, False)
-    body = f"""
-vvdd vdd 0 {{vdd}}
-vbuf vbuf 0 {{vdd}}
-{source}
-{series}
-{driver}
-{spice.code_sources("d", 0, BITS, ctx.vdd)}
-xdelay in out {' '.join(f"d{bit}" for bit in range(BITS))} vdd 0 delay
-cload out 0 {LOAD}
-.options trtol=1 klu
-.control
-{spice.WRITE}
-save v(src) v(in) v(out)
-{chr(10).join(runs)}
-.endc
-"""
-    return spice.run(ctx, name, body)
+    return spice.run(ctx, name, _body(ctx, f"vbuf vbuf 0 {{vdd}}\n{source}\n{series}\n{driver}", "v(src) v(in) v(out)",
+                                      runs))
 
 
 def _supply_sweep(ctx):

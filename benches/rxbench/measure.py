@@ -505,3 +505,15 @@ def period_error_ppm(period, reference):
     period = _scalar("period", period, positive=True)
     reference = _scalar("reference", reference, positive=True)
     return float(1e6 * (period - reference) / reference)
+
+
+def time_within(t, v, final, band):
+    """Time at which v enters and stays within band (a fraction) of final."""
+    t, v = _series(t, v)
+    final = _scalar("final", final, positive=True)
+    outside = np.flatnonzero(np.abs(v - final) > band * final)
+    if outside.size == 0:
+        return float(t[0])
+    if outside[-1] == t.size - 1:
+        raise ValueError(f"v: still outside {band * 100:g} % of {final:.4g} V at the end of the run")
+    return float(t[outside[-1] + 1])

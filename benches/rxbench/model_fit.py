@@ -50,9 +50,10 @@ def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual,
     for name in needed:
         if name not in figures:
             raise spice.SimulationError(f"no {name} among the block figures")
-    drift = [float(figures["ring_drift_min_ppm"]), float(figures["ring_drift_max_ppm"])] if with_drift else [0.0, 0.0]
-    if drift[0] > drift[1]:
-        raise spice.SimulationError(f"ring_drift_min_ppm {drift[0]:g} lies above ring_drift_max_ppm {drift[1]:g}")
+    if with_drift:
+        drift = [float(figures["ring_drift_min_ppm"]), float(figures["ring_drift_max_ppm"])]
+        if drift[0] > drift[1]:
+            raise spice.SimulationError(f"ring_drift_min_ppm {drift[0]:g} lies above ring_drift_max_ppm {drift[1]:g}")
     lines = [
         _line("ring_low_hz", low),
         _line("ring_high_hz", high),

@@ -85,10 +85,9 @@ def settle_time(t, v, band=RAIL_BAND, final=RAIL_FINAL):
     if t[-1] - t[0] <= final or tail.sum() < 2:
         raise ValueError(f"a run of {t[-1] - t[0]:.4g} s leaves no final level over {final:.4g} s")
     level = float(v[tail].mean())
-    outside = np.flatnonzero(np.abs(v - level) > band * abs(level))
-    if outside.size and t[outside[-1]] >= t[-1] - final:
+    if np.any(np.abs(v[tail] - level) > band * abs(level)):
         raise ValueError(f"the level leaves its {band:.0%} band within the last {final:.4g} s")
-    return level, float(t[outside[-1] + 1]) if outside.size else float(t[0])
+    return level, measure.time_within(t, v, level, band)
 
 
 def release_time(t, reset, vdd):

@@ -384,21 +384,32 @@ def pick(found, target_hz):
 
 # TABLE
 
-def _measure(ctx):
-    codes = [(band, fine) for band in range(BANDS) for fine in [0, FINE - 1] + [1 << bit for bit in range(FINE_BITS)]]
+def _fitted(ctx, bands, count, degree):
+    """Control currents of the codes that a table reads in the given bands, and frequency against
+    control current fitted on the ring with its clock buffers at count of them. Returns the currents,
+    the fitted function, its worst residual and the transients' figures."""
+    codes = [(band, fine) for band in bands for fine in [0, FINE - 1] + [1 << bit for bit in range(FINE_BITS)]]
     currents = control_currents(ctx, codes)
-    lowest = currents[(0, 0)]
-
-    # frequency against current on the ring with its clock buffers
-    points = fit_codes(currents, FIT_POINTS)
+    lowest = min(currents.values())
+    points = fit_codes(currents, count)
     runs = [(band, fine, _stop(currents[(band, fine)], lowest, KEPT + 2, SETTLE, SETTLE_PERIODS)) for band, fine in points]
     fitted = _frequencies(ctx, "ring_fit", runs, buffer_load())
-    frequency, residual = fit_frequency([currents[code] for code in points], [run["frequency"] for run in fitted])
+    frequency, residual = fit_frequency([currents[code] for code in points], [run["frequency"] for run in fitted], degree)
+    return currents, frequency, residual, fitted
+
+
+def _band_fits(frequency, currents, bands):
+    """Bit weights, curve term and worst miss of each band, as fit_weights gives them."""
+    fits = {band: fit_weights(frequency, currents, band) for band in bands}
+    return ({band: fit[0] for band, fit in fits.items()}, {band: fit[1] for band, fit in fits.items()},
+            max((fit[2] for fit in fits.values()), default=0.0))
+
+
+def _measure(ctx):
+    currents, frequency, residual, fitted = _fitted(ctx, range(BANDS), FIT_POINTS, FIT_DEGREE)
     low = frequency([currents[(band, 0)] for band in range(BANDS)])
     high = frequency([currents[(band, FINE - 1)] for band in range(BANDS)])
-    fitted_weights = {band: fit_weights(frequency, currents, band) for band in lock_bands(low, high)}
-    weights = {band: fitted[0] for band, fitted in fitted_weights.items()}
-    curve = {band: fitted[1] for band, fitted in fitted_weights.items()}
+    weights, curve, miss = _band_fits(frequency, currents, lock_bands(low, high))
     if not weights:
         raise spice.SimulationError("ring: no band reaches into 450 to 550 MHz")
     found = dict(low=low, high=high, weights=weights, curve=curve)
@@ -416,8 +427,7 @@ def _measure(ctx):
     found = dict(low=low * shift, high=high * shift, weights={key: value * shift for key, value in weights.items()},
                  curve={key: value * shift for key, value in curve.items()})
     details = dict(band=band, fine=fine, loaded=loaded, shift=shift, residual=residual, frequency=frequency,
-                   drift=max(run["drift"] for run in fitted), currents=currents,
-                   linear=max(fitted[2] for fitted in fitted_weights.values()))
+                   drift=max(run["drift"] for run in fitted), currents=currents, miss=miss)
     return found, details
 
 
@@ -486,19 +496,10 @@ def fixed_code_drift(tables, nominal, target=TARGET):
 def _drift_table(ctx, bands):
     """Band table of the given bands on the ring with its clock buffers, from a fit of frequency
     against control current over their range alone."""
-    codes = [(band, fine) for band in bands for fine in [0, FINE - 1] + [1 << bit for bit in range(FINE_BITS)]]
-    currents = control_currents(ctx, codes)
-    lowest = min(currents.values())
-    points = fit_codes(currents, DRIFT_FIT_POINTS)
-    runs = [(band, fine, _stop(currents[(band, fine)], lowest, KEPT + 2, SETTLE, SETTLE_PERIODS)) for band, fine in points]
-    fitted = _frequencies(ctx, "ring_fit", runs, buffer_load())
-    frequency, residual = fit_frequency([currents[code] for code in points], [run["frequency"] for run in fitted],
-                                        DRIFT_FIT_DEGREE)
+    currents, frequency, residual, _ = _fitted(ctx, bands, DRIFT_FIT_POINTS, DRIFT_FIT_DEGREE)
     low = {band: float(frequency(currents[(band, 0)])) for band in bands}
     high = {band: float(frequency(currents[(band, FINE - 1)])) for band in bands}
-    fitted = {band: fit_weights(frequency, currents, band) for band in bands}
-    weights = {band: value[0] for band, value in fitted.items()}
-    curve = {band: value[1] for band, value in fitted.items()}
+    weights, curve, _ = _band_fits(frequency, currents, bands)
     return dict(low=low, high=high, weights=weights, curve=curve), residual
 
 
@@ -550,7 +551,7 @@ def run(ctx):
         "ring_fine_lsb_ppm": max(steps.values()),
         "ring_fine_min_step_ppm": min(fine_min_step_ppm(details["frequency"], details["currents"],
                                                         found["weights"]).values()),
-        "ring_table_miss_ppm": details["linear"] * 1e6,
+        "ring_table_miss_ppm": details["miss"] * 1e6,
         "ring_table_min_step_ppm": min(table_min_step_ppm(found, band) for band in found["weights"]),
         "ring_current_ma": loaded["ring_current"] * 1e3,
         "clkbuf_duty_pct": max(loaded["duty"], key=lambda duty: abs(duty - 0.5)) * 100.0,

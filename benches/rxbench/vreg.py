@@ -85,14 +85,7 @@ def step_response(t, v, start, stop, fraction=STEP_FRACTION, band=SETTLED):
 
 def start_time(t, v, final, band=START_BAND):
     """Time at which v enters and stays within band of final."""
-    t, v = measure._series(t, v)
-    final = measure._scalar("final", final, positive=True)
-    outside = np.flatnonzero(np.abs(v - final) > band * final)
-    if outside.size == 0:
-        return float(t[0])
-    if outside[-1] == t.size - 1:
-        raise ValueError(f"v: still outside {band * 100:g} % of {final:.4g} V at the end of the run")
-    return float(t[outside[-1] + 1])
+    return measure.time_within(t, v, final, band)
 
 
 # DECKS

@@ -253,6 +253,14 @@ the slicer's extraction beside its schematic).
 
 ### Figures that moved between runs
 
+The two tables above are from the `.ci/run` of ad34f2a. In the `.ci/run` of e27743e the ring runs
+on its own 1.6 V rail with a wider fine range (section "Recovery and start-up"), and its figures
+moved: the band and fine code at lock to 10, 175 / 10, 126 / 11, 87 at tt / ss / ff (CTLE and delay
+codes as above), the fine DAC step to 526 / 543 / 526 ppm, the clock-buffer duty to 47.5 / 47.8 /
+46.5 % on the ring's lower swing, the worst phase error between the buffer outputs to 0.69 / 1.06 /
+0.49°, and the transistor ring against the model's table at the trained codes to 502 / −19 / 150 ppm,
+with the edge clocks −0.003 / −0.005 / −0.001 UI from the slicer-input crossings (`lane`).
+
 Against the `.ci/run` of 072afc4, the CTLE stages and the delay lines of ad34f2a draw about half
 their current, the TIA's decks drive the pad through the transmitter's 50 Ω, and `blocks` measures
 the open pad and the TIA's common mode.
@@ -369,7 +377,7 @@ is a case of the logic bench on the model, all passed in the `.ci/run` of 996cd2
   e27743e), with its rail up 0.95, 0.71 and 1.22 µs before the release. The lane decks start from
   their own operating point with reset asserted and release it at 2 ns.
 - The ring runs on its own 1.6 V rail (`vreg`: a bandgap on the kit's PNP, an error amplifier as the
-  slow loop and a flipped-voltage-follower drive of a PMOS pass device, 29.95 pF of MIM), and its
+  slow loop and a flipped-voltage-follower drive of a PMOS pass device, 26.9 pF of MIM on the rail), and its
   reference current is sunk from that rail, so that vdd reaches the ring only through the regulator
   (note "Ring supply regulator"). A lane locked anywhere on the grid of vdd 1.71 / 1.80 / 1.89 V and
   −40 / 27 / 125 °C keeps at least 3.32, 4.08 and 4.04 % of fine range at the worst other point of

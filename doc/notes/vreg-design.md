@@ -87,7 +87,7 @@ The first stage cannot answer faster, because its loop crossed at 3 to 9 MHz in 
 
 The pass device is now 320 um at L = 0.15 um. At 1.71 V, ss, -40 C and 2.0 mA its gate still sits near 0.54 V, and at ss with 2.0 mA it stays out of deep triode, which the supply rejection needs. Its gate is driven by a flipped voltage follower. XMF, a pfet with its well on out, has its source on out, its gate on amp and its drain on the pass gate, and XMC pulls a fixed current from that gate through XMK. XMF holds out one source-gate drop above amp. When out dips, XMF passes less current, XMC pulls the gate down, and the pass device opens. No mirror diode sits on the gate.
 
-At ss the gate must swing about 280 mV for the 0.9 mA step, and XMF alone charges it only in proportion to the dip. XCK (2 pF from out into kick) adds the rail's slope. Kick is the source of XMK, a common-gate nfet, so the slope reaches the gate as a current and the gate does not carry XCK. A Miller capacitor straight onto the gate would have to swing with it, about ten times as far as out. XMK's gate vk sits 0.37 to 0.5 V above the bandgap's tail reference, from XRV in the tail copy's branch, and a MOS capacitor (XMV, 10 by 10 um) holds it against XMK's drain swing. XMV does not touch the rail and is not counted among the MIM.
+At ss the gate must swing about 280 mV for the 0.9 mA step, and XMF alone charges it only in proportion to the dip. XCK (2 pF from out into kick) adds the rail's slope. Kick is the source of XMK, a common-gate nfet, so the slope reaches the gate as a current and the gate does not carry XCK. A Miller capacitor straight onto the gate would have to swing with it, about ten times as far as out. XMK's gate vk sits 0.37 to 0.5 V above the bandgap's tail reference, from XRV in the tail copy's branch, and a 0.76 pF MIM (XCV) holds it against XMK's drain swing. XCV does not touch the rail. It replaced a MOS capacitor of the same 0.76 pF at tt (XMV, an nfet of 10 by 10 um), because every capacitor of the cells is a cap_mim_m3_1.
 
 The error amplifier is the slow loop. It integrates on XCA (1 pF) at amp, which is also what holds XMF's gate steady within a step. Its output mirrors are twice its input diodes, and its tail and XMC copy the bandgap core current, so they carry more when hot, where the pass device and XMF are slowest. XCFB (0.13 pF across XRT) keeps the divider flat against the amplifier's input, which took the settling at ss from 16.0 to 13.0 ns in the scratch step deck on the cell before it.
 
@@ -99,7 +99,8 @@ The error amplifier is the slow loop. It integrates on XCA (1 pF) at amp, which 
 | Slope path | XCK 2 pF into XMK, 40 um at L = 0.15 um |
 | Slow loop | symmetrical OTA, 1:2 output mirrors, XCA 1 pF |
 | Decoupling | 24.8 pF out to vss |
-| MIM in all | 29.95 pF over XCO, XCK, XCA, XCB, XCF and XCFB, from the kit's nominal model |
+| Decoupling on out | 26.9 pF over XCO, XCK and XCFB, from the kit's nominal model |
+| MIM in all | 30.7 pF, with XCA, XCB, XCF and XCV on bias nodes |
 | Level | vbg * (1 + R(XRT) / R(XRBOT)), XRBOT one resistor of 122.4 kohm |
 
 ### Figures at 1.60 V
@@ -151,7 +152,7 @@ These come from scratch cells between eb17188 and 7d5a910 at tt or ss, run with 
 - **Follower at L = 0.15 um.** The gate swings about 140 mV at tt for the step, and XMF's own output conductance needed the rail to stay 25 mV low to hold that swing until the slow loop moved amp. At L = 0.3 um the settling fell from 22 to 14 ns and the dip from -32 to -30 mV.
 - **Follower alone at ss.** Without the slope path the step at ss peaked at -32 mV with 0.26 mA of own current, because the gate swings 280 mV there. XCK through XMK took it to -24 mV at the same current.
 - **XMK on the bias line.** With XMK's gate on the bias line (0.79 V at ss), kick sat at 0.12 V and XMC left saturation, so its current fell by about a quarter. XMK's gate now has a node of its own about 0.4 V higher.
-- **vk with no capacitor.** XMK's drain-gate capacitance coupled the gate swing into vk, and the step at ss peaked at -32 mV with one overshoot, against -24 mV with XMV.
+- **vk with no capacitor.** XMK's drain-gate capacitance coupled the gate swing into vk, and the step at ss peaked at -32 mV with one overshoot, against -24 mV with XMV (now XCV).
 - **Pass device of 160 um.** The rejection at ss with 2.0 mA was 6.6 dB at 10 MHz, because the pass device worked deep in triode and its gate had to move 4.5 times the ripple. At 320 um it was 20 dB, and the faster slow loop below took it to 31 dB. The larger device raised the step at ss by under 1 mV.
 - **Slow loop too fast.** With XCA at 0.4 to 0.65 pF the rejection at ss rose by 2 to 5 dB, but the slow loop overshot by up to 5 mV about 12 ns after the step up, and the settling reached 15 to 25 ns, with two overshoots on some edges. XCA is 1 pF and the output mirrors are 1:2 instead.
 - **Own current when hot.** With XMC at 33 um and vk from a branch of its own, the own current reached 0.338 mA at ff, 125 C, 1.89 V and 0.1 mA, while the corner's condition showed 0.226 mA. vk now comes from XRV in the existing tail copy, XMC is 28 um and the amplifier's tail 5.9 um, which brings that point to 0.291 mA, the step at ss from 25.3 to 27.5 mV and the rejection at ss from 30.5 to 31.0 dB.
