@@ -749,6 +749,10 @@ cases now drift at a stated 50 ppm/µs, and the typical set refitted on the ring
 | supply_temp_drift | 36.43, band 11 | 78, 61 | 58 | 0 | 251.6 |
 | supply_temp_drift_down | 36.28, band 10 | 180, 202 | 53 | 0 | 251.3 |
 
+On a scratch copy of the tree with the tracking integrator cut (`TRACK_KI` 0 in `rtl/cdr.sv`), run
+once through the whole bench on the committed typical set, both drift cases missed (6317 and 5399
+errors after lock, 3 and 6 losses), beside 11 other cases that the cut broke.
+
 ### Margin scan on the model
 
 These runs use the fitted typical set `model/params_tt.txt` (CTLE 6 and 0) with the seeds at their
