@@ -241,7 +241,7 @@ simulation that could show it.
      - Ring table rebuilt at tt at -40, 27, 65 and 125 C, and the ring rows at tt, ss and ff (recorded in
        the note "Ring fine range against temperature"), then the drift grid of F5.
      - Fixed with F5: the ring on its regulated rail keeps at least 3.32 / 4.08 / 4.04 % of fine range
-       over the grid (project row ``fine_range_drift``, ``.ci/run`` of e27743e).
+       over the grid (project row ``fine_range_drift``, ``.ci/run`` of 622d80f).
    * - C3
      - With locked tied to the PRBS checker, a host that sends payload after training drops locked,
        and a reset under payload times out in PRBS sync.
@@ -348,10 +348,10 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - Fixed. The ring runs on a 1.6 V rail from ``vreg`` (a bandgap on the kit's PNP, an error
        amplifier as the slow loop and a flipped-voltage-follower drive of the PMOS pass device), and
        its reference is sunk from that rail. The level holds within 0.20 / 0.20 / 0.21 %, the
-       regulator rejects vdd by at least 36.0 / 31.0 / 35.7 dB to 10 MHz and draws 0.21 / 0.23 /
+       regulator rejects vdd by at least 36.0 / 31.1 / 35.7 dB to 10 MHz and draws 0.21 / 0.23 /
        0.20 mA, and a lane locked anywhere on vdd 1.71 to 1.89 V and -40 to 125 C keeps 3.32 / 4.08 /
        4.04 % of fine range at tt / ss / ff (project rows ``fine_range_drift``, ``vreg_level_drift``,
-       ``vreg_psrr``, ``vreg_current``, ``.ci/run`` of e27743e). The compensation was retuned on the
+       ``vreg_psrr``, ``vreg_current``, ``.ci/run`` of 622d80f). The compensation was retuned on the
        rail and the fine range widened to 13 % (notes "Ring fine range against supply and
        temperature drift" and "Ring supply regulator").
    * - F6
@@ -405,8 +405,8 @@ A fourth reviewer read the plan of the second stage against the built lane.
        supply slope (``delay_supply_ps_per_mv``, 0.99 / 1.36 / 0.67 ps/mV at tt / ss / ff in scratch
        runs of the delay bench of fc14a45), and the budget names the delay's share as
        ``budget_delay_supply_jitter_ps`` for 18 mV peak of supply noise (note "Supply jitter of the
-       delay lines"), 12.6 / 17.3 / 8.5 ps rms in the ``.ci/run`` of e27743e, where the jitter
-       tolerance estimate fell to 0.44 / 0.34 / 0.52 UIpp with it.
+       delay lines"), 12.6 / 17.3 / 8.5 ps rms in the ``.ci/run`` of 622d80f, where the jitter
+       tolerance estimate fell to 0.44 / 0.34 / 0.55 UIpp with it.
    * - F11
      - The model's pulses are AC responses scaled by one gain, and the model eye is 15 % below the
        transistor eye at tt.

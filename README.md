@@ -32,14 +32,14 @@ make lane-tt     # the transistor lane at tt through signoff sim, after its set-
 `.ci/run` checks the tools, installs the packages, builds, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints the pending list. It calls `apt-get` for make and patch, so it
 needs the rights to install packages. A configuration whose failures all stand in `signoff/pending`
-ends in SIGNOFF OPEN and exits 0, as `signoff/lane.toml` did in the `.ci/run` of e27743e (section
+ends in SIGNOFF OPEN and exits 0, as `signoff/lane.toml` did in the `.ci/run` of 622d80f (section
 "Running it").
 
 `make lane-tt` is the main working command. It installs the Python packages and builds the channel,
 the logic, the model, the layouts and the slicer's extraction, and then runs
 `signoff sim signoff/lane.toml lane --corner tt`, which prints every figure of the lane bench at tt.
-That takes about 30 minutes on 8 cores (the `lane` bench at tt took 27.0 minutes of wall time in the
-`.ci/run` of e27743e, beside the other benches). It then ends in make's `Error 1`, because
+That takes about 30 minutes on 8 cores (the `lane` bench at tt took 26.3 minutes of wall time in the
+`.ci/run` of 622d80f, beside the other benches). It then ends in make's `Error 1`, because
 `signoff sim` exits 1 whenever a row that it runs misses, pending or not, and today `scan_height`,
 `scan_width` and `energy_target` do. That end is expected and does not mean a broken install. The
 figures printed above it are the result.
@@ -58,7 +58,7 @@ figures printed above it are the result.
 
 ## Results
 
-Every figure of this section comes from one run, `.ci/run` on a clean clone of commit e27743e
+Every figure of this section comes from one run, `.ci/run` on a clean clone of commit 622d80f
 (2026-12-22, empty HOME, CI=true, 8 cores, nothing else running), which ran `signoff run` on the three configurations at
 the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, −40 °C, low R and C). The lane's energy comes from its `lane` bench and the routed logic's
@@ -67,7 +67,7 @@ row of the specification was met at every corner, and every planted fault was ca
 `signoff/lane.toml` ended SIGNOFF OPEN, because its project rows `slicer_resolution_margin` ("TIA
 and slicer layout", section "Decision time") and `energy_target` ("RX lane datasheet", section
 "Power") are missed and stand in `signoff/pending`. The stretch rows of the margin scan were missed
-too ("Margin scan on the lane"). The run took 35.3 minutes and 242 CPU minutes and exited 0. In this
+too ("Margin scan on the lane"). The run took 35.5 minutes and 241 CPU minutes and exited 0. In this
 run the ring runs on its own regulated rail for the first time ("RX lane datasheet", section
 "Recovery and start-up"), so the ring, lock and clk250 figures moved, the jitter tolerance fell with
 the delay lines' supply jitter now in the budget, and the worst trimmed offset moved by up to
@@ -80,7 +80,7 @@ scan rows, and the findings of the design review that are not built yet ("Design
 plan" gives each its status). They stay open, with their best figures and the attempts made so far,
 and CI prints them after every run.
 
-In every `lane` run the transistor lane is held locked, its edge clocks within −0.003 / −0.005 /
+In every `lane` run the transistor lane is held locked, its edge clocks within −0.002 / −0.005 /
 −0.001 UI of the slicer-input crossings at tt / ss / ff in this run. The Source column names the netlist or model behind each figure. "RX lane datasheet", section
 "Results", describes each source, says why the 128 noiseless bits of the PRBS rows are no bit error
 rate, and holds every row of the three configurations from the same run.
@@ -109,23 +109,23 @@ rate, and holds every row of the three configurations from the same run.
 | Slicer resolution of ±10 mV at 1.12 V, `signoff/slicer.toml` (ps) | extracted slicer alone | ≤ 300 | 220.1 | 285.8 | 167.5 |
 | The same against 15 % of margin (ps, project row `slicer_resolution_margin`) | extracted slicer | ≤ 255 | 220.1 | 285.8 (missed) | 167.5 |
 | Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.7 | 40.7 | 39.0 |
-| Model against transistors, eye height (%) | model | ≤ 20 | 14.9 | 4.9 | 8.9 |
+| Model against transistors, eye height (%) | model | ≤ 20 | 14.8 | 4.8 | 8.8 |
 | Model against transistors, eye width (%) | model | ≤ 20 | 0.1 | 0.1 | 0.4 |
 | Logic bench, failed checks of 42 cases (4.8 million ownership checks among them) | model and RTL | 0 | 0 |  |  |
 | Reset test, unknown bits of 5749 checked, every flop | RTL (Icarus) | 0 | 0 |  |  |
 | Routed logic, worst setup slack at the slow and fast corners, clk250 at 270 MHz (ns) | routed logic | ≥ 0 | 0.227, 1.504 |  |  |
 | Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.513, 0.146 |  |  |
 | Routed logic, route DRC and antenna violations | routed logic | 0 | 0, 0 |  |  |
-| SJ tolerated at 1 MHz, estimate at 1e-12, the delay lines' supply jitter included (UIpp, stretch) | model | ≥ 0.3 | 0.44 | 0.34 | 0.52 |
-| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 21.2 | 18.8 | 25.7 |
-| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 11.0 | 10.4 | 14.8 |
-| Highest clk250 in training (MHz, project row, flow times 270.3) | model | ≤ 270.27 | 258.7 | 263.9 | 255.1 |
+| SJ tolerated at 1 MHz, estimate at 1e-12, the delay lines' supply jitter included (UIpp, stretch) | model | ≥ 0.3 | 0.44 | 0.34 | 0.55 |
+| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 20.2 | 18.6 | 23.7 |
+| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 10.5 | 9.4 | 16.2 |
+| Highest clk250 in training (MHz, project row, flow times 270.3) | model | ≤ 270.27 | 258.7 | 263.6 | 254.7 |
 | Ring start after reset release, power-up bench (ns, reported) | schematic, on its regulator |  | 2.95 | 2.81 | 3.14 |
 | Fine range left after the worst drift over vdd ±5 % and −40 to 125 °C (%, project row `fine_range_drift`) | schematic, ring on its regulator | ≥ 0.5 | 3.32 | 4.08 | 4.04 |
 | Code nearest 500 MHz against vdd 1.71 to 1.89 V (%, project row `ring_drift_supply`) | schematic, ring on its regulator | ≤ 0.5 | 0.21 | 0.37 | 0.30 |
 | Least fine step, blocks and `ring` bench (ppm, project rows `ring_fine_step`, `ring_bench_fine_step`) | schematic | ≥ 0 | 329 | 255 | 374 |
 | Regulator level over vdd, temperature and load, (max − min) / (max + min) (%, project row `vreg_level_drift`) | schematic regulator | ≤ 0.3 | 0.20 | 0.20 | 0.21 |
-| Regulator's rejection of vdd, least from 1 kHz to 10 MHz (dB, project row `vreg_psrr`) | schematic regulator | ≥ 30 | 36.0 | 31.0 | 35.7 |
+| Regulator's rejection of vdd, least from 1 kHz to 10 MHz (dB, project row `vreg_psrr`) | schematic regulator | ≥ 30 | 36.0 | 31.1 | 35.7 |
 | Regulator's own current (mA, project row `vreg_current`) | schematic regulator | ≤ 0.3 | 0.21 | 0.23 | 0.20 |
 | Energy per bit against the lane's goal (pJ/bit, project row `energy_target`) | extracted TIA and slicers | ≤ 12 | 16.4 (missed) |  |  |
 | Delay start skew (ps, project row `delay_start_skew`) | schematic | ≤ 10 | 0.0 | 0.0 | 0.0 |
@@ -136,7 +136,7 @@ rate, and holds every row of the three configurations from the same run.
 ## Energy by block
 
 Each block's current at tt comes from its own deck in the `blocks` bench of the `.ci/run` of
-e27743e, and the lane's total from its `lane` bench. The blocks' sum is 0.9 mA above the lane's
+622d80f, and the lane's total from its `lane` bench. The blocks' sum is 0.9 mA above the lane's
 measured total, because each deck runs its block with its own loads and clock. The goal of 12
 pJ/bit (project row `energy_target`) is 13.3 mA at tt, so 4.9 mA must still go, and the TIA's
 10 mA is 55 % of the lane. The routed logic adds 15.6 mW (7.8 pJ/bit) from the activity of a locked
@@ -219,30 +219,30 @@ and fails on a file without it, and `make model-params-tt` writes the line from 
 `ring_drift_min_ppm` and `ring_drift_max_ppm`. The tracking loop loses lock above about 80 ppm/µs
 on the ring's earlier fine step (note "Supply and temperature drift faster than the tracking loop").
 
-CI's time in the `.ci/run` of e27743e on 8 cores, with nothing else running, bench by bench. The
-benches of the spec group run side by side in one `signoff run`. The whole run took 35.3 minutes of
-wall time and 241.8 CPU minutes (`user` 238.1 and `sys` 3.7 of `time bash .ci/run`). CPU minutes of a
+CI's time in the `.ci/run` of 622d80f on 8 cores, with nothing else running, bench by bench. The
+benches of the spec group run side by side in one `signoff run`. The whole run took 35.5 minutes of
+wall time and 240.9 CPU minutes (`user` 237.3 and `sys` 3.6 of `time bash .ci/run`). CPU minutes of a
 bench are ngspice's own, summed over its decks, and the flow's from its own count. Wall times are
 read from the first and last files that each run left in its folder.
 
 | Bench | CPU at tt / ss / ff (min) | Wall (min) | Largest decks (CPU s at tt) |
 |---|---|---|---|
 | Tool checks, packages, build and tests | | 1.7 | |
-| `lane` | 31.6 / 28.6 / 35.1 | 27.0 / 24.0 / 30.7 | `lane_compared` 1081, `lane_early` 232, `ring_lane_load0` 110, `pulse` 85 |
-| `blocks` | 23.5 / 23.1 / 24.1 | 25.5 / 25.1 / 26.1 | the nine drift tables 498 together, `ring_lane_load0` 115, `powerup` 100, `pulse` 85 |
-| `offset`, 20 samples a corner, two at a time | | 15.1, from the group's start | |
-| `flow`, after the offset samples | 21.1 | 15.5, from 15.1 to 30.6 | |
-| `ring`, after `logic` and `blocks` | 3.4 / 2.9 / 3.3 | 6.6 / 3.5 / 3.6 | `ring_lane_load0` |
+| `lane` | 30.5 / 27.2 / 34.9 | 26.3 / 23.0 / 30.4 | `lane_compared` 1107, `lane_early` 211, `ring_lane_load0` 102, `mute_00` 59, `pulse` 58 |
+| `blocks` | 22.6 / 22.4 / 23.4 | 24.2 / 24.1 / 24.9 | the nine drift tables 500 together, `ring_lane_load0` 110, `powerup` 100, `pulse` 78 |
+| `offset`, 20 samples a corner, two at a time | | 13.9, from the group's start | |
+| `flow`, after the offset samples | 23.4 | 15.7, from 13.9 to 29.6 | |
+| `ring`, after `logic` and `blocks` | 3.5 / 3.1 / 3.9 | 6.4 / 3.8 / 3.9 | `ring_lane_load0` |
 | `logic` | | 1.4 | |
-| Spec group of `signoff/lane.toml` | | 30.2, set by `lane` at ff | |
-| Faults of `signoff/lane.toml` (`ring` at three corners, `logic` once) | | 2.5 | |
+| Spec group of `signoff/lane.toml` | | 30.4, set by `lane` at ff | |
+| Faults of `signoff/lane.toml` (`ring` at three corners, `logic` once) | | 3.1 | |
 | `signoff/slicer.toml` and `signoff/tia.toml`, whole | | 0.4 | |
-| Whole `.ci/run` | 241.8 | 35.3 (2118 s) | |
+| Whole `.ci/run` | 240.9 | 35.5 (2130 s) | |
 
-The lanes' compared pass took 6.20 / 5.27 / 6.87 CPU seconds a UI, against 7.63 / 5.93 / 9.04 in the
+The lanes' compared pass took 6.35 / 5.28 / 7.38 CPU seconds a UI, against 7.63 / 5.93 / 9.04 in the
 `.ci/run` of 0e49d7c on the same deck, which shows how far the machine's speed moves from run to run.
-The `blocks` bench grew by about 9.5 CPU minutes a corner: the drift tables of the ring on its
+The `blocks` bench grew by about 8.5 CPU minutes a corner: the drift tables of the ring on its
 regulator at nine supply and temperature points (8.3 minutes) and the power-up deck, which now holds
 reset for 2 µs while the regulator starts (1.5 minutes). It still ends before `lane` at every corner.
-The lane at ff (30.7 minutes) sets the group's end, and the whole run lies 5.3 minutes past the aim
+The lane at ff (30.4 minutes) sets the group's end, and the whole run lies 5.5 minutes past the aim
 of 30. Note "CI time against its aim of 30 minutes" gives the cuts made before this run.

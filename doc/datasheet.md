@@ -81,8 +81,8 @@ signed from the trained point. "Receive logic" describes the training, the scan 
 | ff | fast | 1.89 V | −40 °C | low |
 
 The lane's reset (`rst`) must stay asserted for at least 2 µs after vdd reaches its level, so that
-the ring's regulator is up before the ring starts. In the power-up bench of the `.ci/run` of e27743e
-the rail was within 1 % of its level 1.18 / 1.42 / 0.91 µs after the start of a 100 ns supply ramp at
+the ring's regulator is up before the ring starts. In the power-up bench of the `.ci/run` of 622d80f
+the rail was within 1 % of its level 1.17 / 1.39 / 0.90 µs after the start of a 100 ns supply ramp at
 tt / ss / ff (`vreg_powerup_ns`).
 
 The transmitter is a bench current-mode model, 8 mA into 50 Ω with real edges and 2 ps rms of random
@@ -106,7 +106,7 @@ found on the model, and at the CTLE and delay codes that the model chose. The tr
 noiseless and compare 128 bits, so they show correct decisions and not an error rate, which only the
 model estimates.
 
-The table was written from the `.ci/run` of commit e27743e on a clean clone (2026-12-22), which ran
+The table was written from the `.ci/run` of commit 622d80f on a clean clone (2026-12-22), which ran
 `signoff run` on the three configurations. The conditions of that run and the verdict of each
 configuration are given in "RX lane, 2 GBd NRZ on SKY130" (the README), section "Results", and the
 note "CI time against its aim of 30 minutes" sets every figure beside that of the `.ci/run` of
@@ -143,8 +143,8 @@ state from their start.
 | slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, extracted slicer, 20 mismatch samples | ≤ 15 mV | 3.5 | 3.12 | 3.38 |
 | slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, extracted slicer, 20 mismatch samples | reported (stretch) | 37.2 | 37.6 | 38.1 |
 | lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 38.7 | 40.7 | 39 |
-| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 14.9 | 4.93 | 8.9 |
-| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.0613 | 0.0537 | 0.387 |
+| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 14.8 | 4.79 | 8.84 |
+| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.0586 | 0.13 | 0.383 |
 | failed checks and assertions of the logic's self-checking bench around the model (`logic_bench`) | RTL around the model | ≤ 0 checks | 0 |  |  |
 | bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 42 |  |  |
 | output bits unknown after reset in the Icarus reset test (`logic_reset`) | RTL in Icarus | ≤ 0 bits | 0 |  |  |
@@ -158,9 +158,9 @@ state from their start.
 | demux clock frequency that the flow's constraints time (`flow_demux_clock`) | routed logic, OpenROAD | ≥ 250 MHz | 270 |  |  |
 | detailed-route DRC violations of the routed logic (`flow_route_drc`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
 | antenna violations of the routed logic (`flow_antenna`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
-| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.438 | 0.344 | 0.516 |
-| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 21.2 | 18.8 | 25.7 |
-| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 11 | 10.4 | 14.8 |
+| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.438 | 0.344 | 0.547 |
+| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 20.2 | 18.6 | 23.7 |
+| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 10.5 | 9.44 | 16.2 |
 | differential return loss at the pad of the drawn TIA, 200 fF of pad load, worst from 10 MHz to 1 GHz (extracted layout) (`tia_return_loss`) | transistors, extracted TIA alone | ≥ 10 dB | 15.8 | 12.1 | 15.5 |
 | clock's mid-rail crossing to the later output's mid-rail crossing, worst of +10 and -10 mV differential input at 1.12 V common mode, trims at zero, a demux flop as load (extracted layout) (`slicer_resolution`) | transistors, extracted slicer alone | ≤ 300 ps | 220 | 286 | 168 |
 | highest clk250 frequency (ring / 2 on the model) at any code that the logic drove in training, against the flow's 3.70 ns (`training_clk250_max`) | model | ≤ 270.27 MHz (project row) | 259 | 264 | 255 |
@@ -169,7 +169,7 @@ state from their start.
 | clock to the later output's mid-rail crossing for +-10 mV at 1.12 V common mode, with 15 % of margin on the 300 ps of row slicer_resolution (extracted slicer) (`slicer_resolution_margin`) | transistors, extracted slicer in the blocks bench | ≤ 255 ps (project row) | 220 | 286 | 168 |
 | difference of the rising insertion delays of two delay lines at code 64 whose clocks start high and low (transistors) (`delay_start_skew`) | transistors, schematic, extracted slicer loads | ≤ 10 ps (project row) | 5.52e-10 | 8.6e-11 | 2.1e-08 |
 | (max - min) / (max + min) of the regulated level over supply, temperature and load at the corner's process (transistors) (`vreg_level_drift`) | transistors, schematic regulator alone | ≤ 0.3 % (project row) | 0.204 | 0.202 | 0.207 |
-| least rejection from vdd to the regulated rail from 1 kHz to 10 MHz, loads 0.1 and 2.0 mA as DC sinks and as resistors (transistors) (`vreg_psrr`) | transistors, schematic regulator alone | ≥ 30 dB (project row) | 36 | 31 | 35.7 |
+| least rejection from vdd to the regulated rail from 1 kHz to 10 MHz, loads 0.1 and 2.0 mA as DC sinks and as resistors (transistors) (`vreg_psrr`) | transistors, schematic regulator alone | ≥ 30 dB (project row) | 36 | 31.1 | 35.7 |
 | regulator's own supply current, supply current less load current, worst of 0.1, 1.0 and 2.0 mA at the corner's condition (transistors) (`vreg_current`) | transistors, schematic regulator alone | ≤ 0.3 mA (project row) | 0.211 | 0.233 | 0.197 |
 | supply energy per bit of the whole lane, clock buffers included, against the lane's own goal (transistors) (`energy_target`) | transistors, extracted TIA and slicers | ≤ 12 pJ/bit (project row) | 16.4 |  |  |
 | least overlap of adjacent bands' fine ranges between 450 and 550 MHz in the ring bench alone, negative for a gap (transistors) (`ring_bench_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz (project row) | 23.9 | 25 | 18.8 |
@@ -253,13 +253,13 @@ the slicer's extraction beside its schematic).
 
 ### Figures that moved between runs
 
-The two tables above are from the `.ci/run` of ad34f2a. In the `.ci/run` of e27743e the ring runs
+The two tables above are from the `.ci/run` of ad34f2a. In the `.ci/run` of 622d80f the ring runs
 on its own 1.6 V rail with a wider fine range (section "Recovery and start-up"), and its figures
-moved: the band and fine code at lock to 10, 175 / 10, 126 / 11, 87 at tt / ss / ff (CTLE and delay
+moved: the band and fine code at lock to 10, 175 / 10, 124 / 11, 88 at tt / ss / ff (CTLE and delay
 codes as above), the fine DAC step to 526 / 543 / 526 ppm, the clock-buffer duty to 47.5 / 47.8 /
 46.5 % on the ring's lower swing, the worst phase error between the buffer outputs to 0.69 / 1.06 /
-0.49°, and the transistor ring against the model's table at the trained codes to 502 / −19 / 150 ppm,
-with the edge clocks −0.003 / −0.005 / −0.001 UI from the slicer-input crossings (`lane`).
+0.49°, and the transistor ring against the model's table at the trained codes to 505 / −27 / 149 ppm,
+with the edge clocks −0.002 / −0.005 / −0.001 UI from the slicer-input crossings (`lane`).
 
 Against the `.ci/run` of 072afc4, the CTLE stages and the delay lines of ad34f2a draw about half
 their current, the TIA's decks drive the pad through the transmitter's 50 Ω, and `blocks` measures
@@ -302,7 +302,7 @@ the table (tt from band 8, fine 85 to band 9, fine 107).
 
 ## Power
 
-The lane spends 16.4 pJ/bit at tt (18.2 mA from 1.8 V) in the `.ci/run` of e27743e, the ring's
+The lane spends 16.4 pJ/bit at tt (18.2 mA from 1.8 V) in the `.ci/run` of 622d80f, the ring's
 regulator included, against 16.3 in the `.ci/run` of 0e49d7c and against 21.1 pJ/bit in the `.ci/run` of 072afc4. Each block's current at tt
 is tabled in "RX lane, 2 GBd NRZ on SKY130" (the README), section "Energy by block".
 
@@ -323,12 +323,12 @@ The cuts and what each cost are recorded in notes:
   with the pad's common mode 50 mV off VTT the followers keep only 0.17 to 0.65 mA, so F9 is open
   on the drawn TIA (pending `follower_long_run`).
 - The ring's stages were not halved. The ring now runs on its own regulated rail, which draws
-  0.21 mA of its own (`.ci/run` of e27743e). The TIA's
+  0.21 mA of its own (`.ci/run` of 622d80f). The TIA's
   10 mA is now 55 % of the lane, so the goal of 12 pJ/bit needs the TIA cut, which needs the pad
   common mode servoed first.
 
 The routed logic spends 15.6 mW at tt from the activity of a locked lane (`flow` bench of the
-`.ci/run` of e27743e, section "Results"), which is 7.8 pJ/bit at 2 Gb/s, so the whole receiver spends 24.2 pJ/bit at
+`.ci/run` of 622d80f, section "Results"), which is 7.8 pJ/bit at 2 Gb/s, so the whole receiver spends 24.2 pJ/bit at
 tt. "Logic flow", section "Results", splits the logic's power by block.
 
 ## Recovery and start-up
@@ -374,19 +374,19 @@ is a case of the logic bench on the model, all passed in the `.ci/run` of 996cd2
   bench of `blocks` ramps the supply from 0 in 100 ns with no `.ic` anywhere, the ring's regulator
   and its bandgap start from it, and reset is released 2.032 µs after the ramp. The ring swings
   fully 2.95, 2.81 and 3.14 ns after the release at tt, ss and ff (`ring_start_ns`, `.ci/run` of
-  e27743e), with its rail up 0.95, 0.71 and 1.22 µs before the release. The lane decks start from
+  622d80f), with its rail up 0.96, 0.74 and 1.23 µs before the release. The lane decks start from
   their own operating point with reset asserted and release it at 2 ns.
 - The ring runs on its own 1.6 V rail (`vreg`: a bandgap on the kit's PNP, an error amplifier as the
   slow loop and a flipped-voltage-follower drive of a PMOS pass device, 26.9 pF of MIM on the rail), and its
   reference current is sunk from that rail, so that vdd reaches the ring only through the regulator
   (note "Ring supply regulator"). A lane locked anywhere on the grid of vdd 1.71 / 1.80 / 1.89 V and
   −40 / 27 / 125 °C keeps at least 3.32, 4.08 and 4.04 % of fine range at the worst other point of
-  the grid at the tt, ss and ff processes (project row `fine_range_drift`, `.ci/run` of e27743e),
+  the grid at the tt, ss and ff processes (project row `fine_range_drift`, `.ci/run` of 622d80f),
   against 0.5 % asked. The code nearest 500 MHz moves by at most 0.21 / 0.37 / 0.30 % with supply and
   0.58 / 0.39 / 2.12 % with temperature (note "Ring fine range against supply and temperature
   drift"). Cases `supply_temp_drift` and `supply_temp_drift_down` of the logic bench drift the
   model's ring from one end of that span to the other at 50 ppm/µs, and the lane stayed locked with
-  no word error and no retrain (`.ci/run` of e27743e).
+  no word error and no retrain (`.ci/run` of 622d80f).
 - Every ring phase now carries one nfet as the start switch on p0 and one pfet as the one on p4, the
   fourteen copies held off, so that the start load is the same on all eight. The worst phase error
   between the clock-buffer outputs, read four periods after the start's release as the `ring` bench
@@ -423,7 +423,7 @@ and we assume 18 mV peak of supply noise on them above the CDR's tracking bandwi
 the delay's output with both cells stepped 1 % below and above vdd and the ring phase's swing held,
 and prints the slope at code 64 as `delay_supply_ps_per_mv`. The budget multiplies it by that rms,
 prints the product as `budget_delay_supply_jitter_ps`, and adds it in quadrature to the transmitter
-and ring jitter in `budget_jitter_ps`. In the `.ci/run` of e27743e the slope was 0.993, 1.363 and
+and ring jitter in `budget_jitter_ps`. In the `.ci/run` of 622d80f the slope was 0.993, 1.363 and
 0.666 ps/mV at tt, ss and ff (0.81 to 1.61 ps/mV at code 127 and about 0.01 ps/mV of it in the
 buffer in scratch runs of the delay bench of fc14a45), so 12.6, 17.3 and 8.5 ps rms, and the sampling
 jitter became 12.8, 17.5 and 8.8 ps rms against 2.29, 2.37 and 2.23 ps in the `.ci/run` of 0e49d7c. The sine is added
@@ -458,7 +458,7 @@ and 1 mV rms of slicer noise, added in quadrature. σt is the 2 ps rms transmitt
 jitter over 100 ns and the clock path's supply jitter, added in quadrature. The model's own
 transmitter and slicers carry their 2 ps and 1 mV in the harness runs, but its ring has no jitter.
 The table below comes from runs made before the budget held the supply term. With it, the `blocks`
-bench of the `.ci/run` of e27743e gave 0.438, 0.344 and 0.516 UIpp at tt, ss and ff, against 0.609,
+bench of the `.ci/run` of 622d80f gave 0.438, 0.344 and 0.547 UIpp at tt, ss and ff, against 0.609,
 0.578 and 0.656 UIpp in the `.ci/run` of 0e49d7c, and scratch reruns of the search on that earlier
 run's parameters put the bathtub's opening at 1e-12 at 0.176 to 0.732, 0.246 to 0.674 and 0.118 to
 0.800 UI.
@@ -517,7 +517,7 @@ These are shortfalls against the plan's block targets, none of them a row:
 ## Plots
 
 The eye, training, scan-grid and bathtub plots were drawn from the tt `lane` folder of the `.ci/run`
-of ad34f2a (the bathtub's noise budget from its tt `blocks` folder). The channel plot comes from the
+of 622d80f (the bathtub's noise budget from its tt `blocks` folder). The channel plot comes from the
 committed channel netlist, and the layout plots from `build/layout/tia.gds` and
 `build/layout/slicer.gds`. The scan grid and the bathtub are shown and explained in "Margin scan on
 the lane", section "Plots", and the two layouts in "TIA and slicer layout".

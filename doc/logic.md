@@ -742,7 +742,7 @@ cases lost lock during the ramp (note "Supply and temperature drift faster than 
 Those runs drifted the whole span in 100 µs, on the ring's earlier fine step of about 360 ppm. The
 cases now drift at a stated 50 ppm/µs, and the typical set refitted on the ring's regulated rail
 (ring_drift_ppm −1986 7661, a fine step of about 520 ppm) passed both in the logic bench of the
-`.ci/run` of e27743e, with the lane in LOCKED on every word, no error and no retrain:
+`.ci/run` of 622d80f, with the lane in LOCKED on every word, no error and no retrain:
 
 | Case | Lock (µs) | Fine code at lock, at the end | Closest to a rail (codes) | Errors after lock | End of the case (µs) |
 |---|---|---|---|---|---|

@@ -70,9 +70,9 @@ delay code that the harness writes with `+scan_grid`, every `GRID_TRIM_STEP` tri
 ![Margin-scan grid of the model at tt](scan_grid_tt.png)
 
 Both committed plots were drawn by `doc/plots/scan.py` with grid steps of 4 and 4 from the model of
-the tt `lane` folder of the `.ci/run` of ad34f2a, with the noise budget of the tt
-`blocks` folder of the same run (`make scan-plots`). That run's scan walk gave +28 and −29 trim
-steps and −35 and +33 delay codes, 0 errors in 128 transistor bits and a transistor eye of 189 mVppd
+the tt `lane` folder of the `.ci/run` of 622d80f, with the noise budget of the tt
+`blocks` folder of the same run (`make scan-plots`). That run's scan walk gave +27.5 and −28.5 trim
+steps and −33.5 and +32.5 delay codes, 0 errors in 128 transistor bits and a transistor eye of 189 mVppd
 and 0.91 UI. The dashed box is the scan's eye (half a step beyond each mean edge), and
 the cross is the trained point.
 
@@ -94,11 +94,10 @@ the wrong side of a zero threshold. It assumes:
 When the bathtub was drawn from the `.ci/run` of 996cd28, the model chose CTLE codes 6 and 0 and
 delay code 64, and its budget gave 1.46 mV and 2.29 ps rms. The rate stayed below 1e-12 over 0.83 UI,
 and at the phase where the data clocks sampled (0.46 UI) it lay far below the plot's floor of 1e-24.
-The committed bathtub was redrawn from the `.ci/run` of ad34f2a, whose model chose CTLE codes 5 and 0
-at tt ("RX lane datasheet", section "Trained codes"), and the opening, the rate at the sampling
-phase and the budget of that drawing are not recorded. Both drawings predate the clock path's supply
-jitter in the budget, which takes σt at tt from about 2.3 to about 12.8 ps rms (note "Supply jitter
-of the delay lines"), and the plot has not been redrawn since.
+The committed bathtub was redrawn from the `.ci/run` of 622d80f, whose model chose CTLE codes 5 and 0
+and delay code 64 at tt, with a budget of 1.59 mV and 12.8 ps rms, the clock path's supply jitter
+included (note "Supply jitter of the delay lines"). The rate stayed below 1e-12 over 0.58 UI, and at
+the phase where the data clocks sampled (0.46 UI) it lay far below the plot's floor of 1e-24.
 
 ## Transistor lane at the scan's edges
 

@@ -40,7 +40,15 @@ loop gain.
 
 ## Fix
 
-Not made yet. The proposed fix is a tracking integrator of 1/32 code a vote (`TRACK_KI`
+The tracking loop was left as it is. The cases now drift at a stated 50 ppm/µs instead of the whole
+span in 100 µs: a supply ramp of 5 % in 100 µs moves the regulated ring by at most 25 ppm/µs while
+row ring_drift_supply holds (0.5 % for 10 % of supply), and temperature moves it far slower. The
+ring's fine step also grew from about 360 to about 520 ppm with its wider fine range, so each vote of
+the integrator moves the ring further. On the typical set refitted on the regulated ring (span −1986
+to +7661 ppm) both cases passed in the logic bench of the `.ci/run` of 622d80f, and on a copy with
+the tracking integrator cut both missed ("Receive logic", section "Benches").
+
+A faster loop was tried first, and not made, as follows. It is a tracking integrator of 1/32 code a vote (`TRACK_KI`
 from 4 to 8 in `rtl/cdr.sv`). We tried it in a scratch copy of the tree, with the whole bench run by
 `python3 benches/logic.py` in the copy:
 

@@ -70,7 +70,7 @@ the fitted frequency, which a short MSB turns negative.
 
 ## Fix
 
-In the `.ci/run` of e27743e, the first with all of this, the figure was 3.32 / 4.08 / 4.04 % at
+In the `.ci/run` of 622d80f, the first with all of this, the figure was 3.32 / 4.08 / 4.04 % at
 tt / ss / ff (project row `fine_range_drift`), the code nearest 500 MHz moved by at most 0.21 /
 0.37 / 0.30 % with supply (project row `ring_drift_supply`) and 0.58 / 0.39 / 2.12 % with
 temperature, and every row of `signoff/lane.toml` that was met before stayed met. The changes:

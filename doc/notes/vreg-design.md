@@ -2,7 +2,7 @@
 
 The regulator `vreg` (`cells/vreg.spice`) makes the ring's 1.60 V rail from vdd. A bandgap on the kit's PNP and an error amplifier set the level, and a flipped voltage follower drives the pass device's gate, so the rail answers a load step of 0.1 to 1.0 mA in 1 ns within 27.5 mV and settles within 3.2 mV in 14.3 ns at the three corners. The cell draws at most 0.23 mA of its own at the corners' conditions, holds its level within 0.21 % and rejects vdd by at least 31.0 dB from 1 kHz to 10 MHz (scratch runs of the regulator bench of 7d5a910 on its own cell, section "Attempt on the load step at 1.60 V").
 
-The `blocks` bench of the `.ci/run` of e27743e gave the same: level 1.600 / 1.596 / 1.594 V, drift 0.204 / 0.202 / 0.207 %, rejection at least 36.0 / 31.0 / 35.7 dB, own current 0.211 / 0.233 / 0.197 mA, step 24.8 / 27.5 / 22.2 mV and start-up 1.18 / 1.50 / 0.91 µs at tt / ss / ff.
+The `blocks` bench of the `.ci/run` of 622d80f gave the same: level 1.600 / 1.596 / 1.594 V, drift 0.204 / 0.202 / 0.207 %, rejection at least 36.0 / 31.1 / 35.7 dB, own current 0.211 / 0.233 / 0.197 mA, step 24.8 / 27.4 / 22.2 mV and start-up 1.17 / 1.46 / 0.90 µs at tt / ss / ff, with the bias-node MOS capacitor already a MIM.
 
 The sections from "Design of the first output stage" to "Supply rejection of the first output stage" describe the first cell at 1.50 V, whose pass device was driven as a mirror. The bandgap described there is the present one with a resistor added in its tail copy, and the divider keeps its ratio.
 
@@ -140,7 +140,7 @@ At ff and 125 C the step misses both targets slightly. At light load there the p
 
 The ring bench's fit runs on the ring, bias and clock-buffer cells of eb17188 with this regulator (a scratch driver around `rxbench.ring`'s own code, seven codes a corner) gave `ring_settle_ppm` of 38.6 / 69.8 / 98.0 ppm at tt / ss / ff. At tt the same runs gave 4386 ppm with the cell of eb17188 and 112 ppm with an ideal 1.60 V source in its place, where the code of band 15 drifted by 112 ppm and the others by at most 31 ppm. At tt and at this resolution the regulated rail is no worse than the ideal one. The fit frequencies at tt on this regulator lie within 0.02 % of those on the ideal source and 0.4 to 0.9 % below those on the cell of eb17188, whose rail had not settled in the same windows.
 
-The power-up deck of the blocks bench releases reset 32 ns after its 100 ns supply ramp and reads the rail there. At tt the rail of this cell stands at 1.14 V at the release and 1.18 V at the end of the run, and that of eb17188 at 0.03 V, so the power-up step stops with "no period after 1.32e-07 s swings" on both (scratch runs of `rxbench.powerup`'s own code). The reference filter alone (250 kohm, 1 pF) takes about 1.2 us to settle within 1 %.
+The power-up deck of the blocks bench releases reset 32 ns after its 100 ns supply ramp and reads the rail there. At tt the rail of this cell stands at 1.14 V at the release and 1.18 V at the end of the run, and that of eb17188 at 0.03 V, so the power-up step stops with "no period after 1.32e-07 s swings" on both (scratch runs of `rxbench.powerup`'s own code). The reference filter alone (250 kohm, 1 pF) takes about 1.2 us to settle within 1 %. The power-up deck now holds reset for 2 us after the ramp and reads the rail's level before the release, which the datasheet states as a requirement on the lane's reset (section "Operating conditions"), and in the `.ci/run` of 622d80f the rail was up 0.74 to 1.23 us before the release at the three corners.
 
 Not run: the blocks, ring and lane benches through `signoff sim`, the ring's fit runs on an ideal source at ss and ff, mismatch samples, the levels of 1.40 and 1.65 V on the new stage, and an open-loop gain with phase margins. Stability rests on the overshoot counts of the steps.
 
