@@ -11,30 +11,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from rxbench import lanerun, model_fit, scan, spice  # noqa: E402
 
-COLUMNS = ["point", "trim_offset", "delay_code", "data_trims", "model_errors", "bit_errors", "bits_checked",
-           "eye_height_at_sample_mv", "sample_phase_ui", "status"]
+COLUMNS = ["point", "trim_offset", "monitor_delay", "monitor_trim", "model_errors", "monitor_bit_errors",
+           "monitor_bits_checked", "bit_errors", "monitor_sample_phase_ui", "status"]
 # signoff keeps its ngspice start-up file outside the run folder, so the points get one of their own
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def point_codes(codes, point):
     moved = copy.deepcopy(codes)
-    moved["trims"]["td"] = list(point["trims"])
-    moved["delay"] = point["delay"]
+    moved["trims"]["tm"] = [point["trim"]]
+    moved["monitor_delay"] = point["delay"]
     return moved
 
 
 def row(name, point, figures=None, status="ok"):
     figures = figures or {}
-    values = [name, point["offset"], point["delay"], " ".join(str(trim) for trim in point["trims"]),
-              int(point["model_errors"])]
+    values = [name, point["offset"], point["delay"], point["trim"], int(point["model_errors"])]
     values += [f"{figures[key]:.6g}" if key in figures else "" for key in COLUMNS[5:9]]
     return values + [status]
 
 
 def write_results(path, rows, run, found):
     edges = " ".join(f"{name}={found[name]:g}" for name in scan.SCAN[4:12])
-    lines = [f"# transistor lane at the scan's edges, codes and model parameters of {run}", f"# {edges}",
+    lines = [f"# transistor lane with the monitor at the scan's edges, codes and model parameters of {run}",
+             f"# noiseless scan on the model: {edges}",
              ",".join(COLUMNS)]
     lines += [",".join(str(value) for value in values) for values in rows]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -69,7 +69,9 @@ def main(argv):
         if table.get("corner") != header.corner:
             raise spice.SimulationError(f"{params} is for {table.get('corner')}, the run for {header.corner}")
         codes = scan.run_codes(figures, table)
-        trained, found = scan.run_harness(args.out / "scan", params, figures, args.harness)
+        # the edges of the scan without the model's noise, as the rows take them
+        quiet = scan.quiet_params(params, args.out / "scan")
+        trained, found = scan.run_harness(args.out / "scan", quiet, figures, args.harness)
         scan.same_codes(trained, codes)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"scan_edges: {error}", file=sys.stderr)

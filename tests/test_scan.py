@@ -15,8 +15,10 @@ STEP_V = 2.4e-3
 # 6 ps a code, bowed so that the mean step depends on where the scan sits
 DELAYS = 1.0e-9 + 6e-12 * np.arange(128) + 0.01e-12 * (np.arange(128) - 64.0) ** 2
 TABLE = {"ui_s": [UI], "slicer_trim_step_v": [STEP_V], "delay_s": list(DELAYS)}
-TRANSISTOR = {"eye_height_at_sample_mv": 188.0, "eye_width_ui": 0.70}
-CODES = dict(band=7, fine=218, ctle1=6, ctle2=0, delay=65, trims={"td": [-1, 3, 0, -2], "te": [-1, 0, 0, -1]})
+TRANSISTOR = {"monitor_eye_height_mv": 188.0, "monitor_eye_early_ui": 0.36, "monitor_eye_late_ui": 0.34,
+              "ring_period_ps": 2000.0}
+CODES = dict(band=7, fine=218, ctle1=6, ctle2=0, delay=65, monitor_delay=65,
+             trims={"td": [-1, 3, 0, -2], "te": [-1, 0, 0, -1], "tm": [2]})
 INPUTS = dict(model_ctle1=6, model_ctle2=0, model_delay_code=65, lock_worst_ppm=300.0, lock_worst_ref_phase_ps=4000.0)
 
 
@@ -74,6 +76,9 @@ def test_parse_fails_on_an_unknown_scan_figure():
     ("scan_delay_early = -31", "scan_delay_early = -30.25", "not a whole or half step"),
     ("scan_delay_code = 65", "scan_delay_code = 64", "against the trained delay 65"),
     ("locked = 1", "locked = 0", "did not lock"),
+    ("scan_codes_moved = 0", "scan_codes_moved = 1", "moved during the scan"),
+    ("scan_codes_moved = 0", "scan_codes_moved = 0.5", "not a whole number"),
+    ("scan_phase_error_max_ui = 0.031", "scan_phase_error_max_ui = -0.031", "scan_phase_error_max_ui = -0.031"),
 ])
 def test_parse_fails_on_bad_scan_values(old, new, message):
     with pytest.raises(SimulationError, match=message):
@@ -106,8 +111,8 @@ def test_swapped_delay_edges_fail():
 @pytest.mark.parametrize("old, new", [
     ("scan_delay_early = -31", "scan_delay_early = -65"),
     ("scan_delay_late = 27", "scan_delay_late = 62"),
-    ("trim_d1 = 3", "trim_d1 = 88"),
-    ("trim_d3 = -2", "trim_d3 = -86"),
+    ("trim_m = 2", "trim_m = 88"),
+    ("trim_m = 2", "trim_m = -86"),
 ])
 def test_an_edge_at_the_end_of_the_code_range_fails(old, new):
     with pytest.raises(SimulationError, match="first failing .* outside"):
@@ -115,7 +120,9 @@ def test_an_edge_at_the_end_of_the_code_range_fails(old, new):
 
 
 def test_a_code_one_inside_the_range_is_accepted():
-    scan.parse(replace("scan_delay_early = -31", "scan_delay_early = -64").replace("trim_d1 = 3", "trim_d1 = 87"))
+    scan.parse(replace("scan_delay_early = -31", "scan_delay_early = -64").replace("trim_m = 2", "trim_m = 87"))
+    # the data trims no longer bound the scan, which moves the monitor alone
+    scan.parse(replace("trim_d1 = 3", "trim_d1 = 100"))
 
 
 # FIGURES
@@ -127,32 +134,46 @@ def test_figures_known_answer():
     assert result["scan_height_steps"] == 80.5
     assert result["scan_height_mv"] == pytest.approx(193.2)
     assert result["scan_width_steps"] == 59
-    # codes 33 to 93: 60 steps of 6 ps, bowed by 0.01 ps * (29^2 - 31^2)
-    assert result["scan_delay_step_ui"] == pytest.approx(358.8e-12 / 60 / UI)
-    assert result["scan_width_ui"] == pytest.approx(59 * 5.98e-12 / UI)
+    # codes 33.5 to 92.5 of the bowed table, 59 steps
+    assert result["scan_width_ui"] == pytest.approx(0.70564)
+    assert result["scan_delay_step_ui"] == pytest.approx(0.01196)
     assert result["scan_transistor_height_steps"] == pytest.approx(188.0 / 2.4)
     assert result["scan_height_error_steps"] == pytest.approx(80.5 - 188.0 / 2.4)
-    assert result["scan_transistor_width_steps"] == pytest.approx(0.70 / 0.01196)
-    assert result["scan_width_error_steps"] == pytest.approx(59 - 0.70 / 0.01196)
+    # 180 ps early and 170 ps late of code 65 on the bowed table
+    assert result["scan_transistor_delay_early"] == pytest.approx(-31.55473, abs=1e-4)
+    assert result["scan_transistor_delay_late"] == pytest.approx(27.02588, abs=1e-4)
+    assert result["scan_transistor_width_steps"] == pytest.approx(58.58061, abs=1e-4)
+    assert result["scan_width_error_steps"] == pytest.approx(59 - 58.58061, abs=1e-4)
     assert result["scan_trim_high_prev0"] == 38 and result["scan_delay_early"] == -31
-    assert "scan_done" not in result
+    assert result["scan_phase_error_max_ui"] == 0.031
+    assert "scan_done" not in result and "scan_codes_moved" not in result
+
+
+def test_swapped_transistor_edges_give_other_codes():
+    trained, found = scan.parse(GOOD)
+    swapped = {**TRANSISTOR, "monitor_eye_early_ui": 0.34, "monitor_eye_late_ui": 0.36}
+    result = scan.figures(found, trained, TABLE, swapped)
+    assert result["scan_transistor_delay_early"] == pytest.approx(-29.70534, abs=1e-4)
+    assert result["scan_transistor_delay_late"] == pytest.approx(28.54628, abs=1e-4)
 
 
 def test_error_is_the_distance_from_either_side():
     trained, found = scan.parse(GOOD)
-    low = scan.figures(found, trained, TABLE, {"eye_height_at_sample_mv": 180.0, "eye_width_ui": 0.69})
-    high = scan.figures(found, trained, TABLE, {"eye_height_at_sample_mv": 200.0, "eye_width_ui": 0.72})
+    low = scan.figures(found, trained, TABLE, {**TRANSISTOR, "monitor_eye_height_mv": 180.0})
+    high = scan.figures(found, trained, TABLE, {**TRANSISTOR, "monitor_eye_height_mv": 200.0,
+                                                "monitor_eye_late_ui": 0.36})
     assert low["scan_height_error_steps"] == pytest.approx(80.5 - 75.0)
     assert high["scan_height_error_steps"] == pytest.approx(200.0 / 2.4 - 80.5)
-    assert low["scan_width_error_steps"] == pytest.approx(59 - 0.69 / 0.01196)
-    assert high["scan_width_error_steps"] == pytest.approx(0.72 / 0.01196 - 59)
+    assert low["scan_width_error_steps"] == pytest.approx(59 - 58.58061, abs=1e-4)
+    assert high["scan_width_error_steps"] == pytest.approx(28.54628 + 31.55473 - 59, abs=1e-4)
 
 
 @pytest.mark.parametrize("table, message", [
     ({**TABLE, "delay_s": list(DELAYS[:64])}, "64 delay_s values"),
     ({**TABLE, "delay_s": list(DELAYS[::-1])}, "does not rise"),
+    ({**TABLE, "delay_s": list(DELAYS[:100]) + list(DELAYS[99:127])}, "does not rise"),
     ({**TABLE, "slicer_trim_step_v": [2.4e-3, 2.5e-3]}, "slicer_trim_step_v must hold one value"),
-    ({key: value for key, value in TABLE.items() if key != "ui_s"}, "ui_s must hold one value"),
+    ({**TABLE, "slicer_trim_step_v": [-2.4e-3]}, "must be positive"),
 ])
 def test_figures_fail_on_bad_parameters(table, message):
     trained, found = scan.parse(GOOD)
@@ -160,33 +181,42 @@ def test_figures_fail_on_bad_parameters(table, message):
         scan.figures(found, trained, table, TRANSISTOR)
 
 
-def test_figures_fail_without_the_transistor_eye():
+@pytest.mark.parametrize("transistor, message", [
+    ({key: value for key, value in TRANSISTOR.items() if key != "monitor_eye_late_ui"}, "no transistor monitor_eye_late_ui"),
+    ({**TRANSISTOR, "ring_period_ps": 0.0}, "must be positive"),
+    ({**TRANSISTOR, "monitor_eye_early_ui": -0.1}, "at least 0"),
+    ({**TRANSISTOR, "monitor_eye_early_ui": 0.9}, "beyond the delay codes"),
+])
+def test_figures_fail_without_a_good_transistor_eye(transistor, message):
     trained, found = scan.parse(GOOD)
-    with pytest.raises(SimulationError, match="no transistor eye_width_ui"):
-        scan.figures(found, trained, TABLE, {"eye_height_at_sample_mv": 188.0})
+    with pytest.raises(SimulationError, match=message):
+        scan.figures(found, trained, TABLE, transistor)
 
 
 def test_half_step_delay_edges():
     trained, found = scan.parse(with_scan(delay_early=-30.5, delay_late=26.5))
     result = scan.figures(found, trained, TABLE, TRANSISTOR)
     assert result["scan_width_steps"] == 58
-    # codes 33.5 to 92.5, 59 steps: 6 ps and the bow 0.01 ps * (28.5^2 - 30.5^2)
-    assert result["scan_delay_step_ui"] == pytest.approx((354e-12 - 1.18e-12) / 59 / UI)
+    # codes 34 to 92 of the bowed table
+    assert result["scan_width_ui"] == pytest.approx(0.69368)
     points = scan.edge_points(found, trained)
     # rounded toward the trained code, -30 and +26
     assert points["delay_early_fail"]["delay"] == 65 - 31 and points["delay_late_fail"]["delay"] == 65 + 27
+    assert points["delay_early_pass"]["delay"] == 65 - 30 and points["delay_late_pass"]["delay"] == 65 + 26
 
 
 def test_edge_points():
     trained, found = scan.parse(GOOD)
     points = scan.edge_points(found, trained)
-    # nearer class edges are +38 and -40
-    assert points["trim_high_fail"] == dict(offset=39, trims=[38, 42, 39, 37], delay=65, model_errors=True)
-    assert points["trim_high_pass"] == dict(offset=38, trims=[37, 41, 38, 36], delay=65, model_errors=False)
-    assert points["trim_low_pass"] == dict(offset=-40, trims=[-41, -37, -40, -42], delay=65, model_errors=False)
-    assert points["trim_low_fail"] == dict(offset=-41, trims=[-42, -38, -41, -43], delay=65, model_errors=True)
-    assert points["delay_early_fail"] == dict(offset=0, trims=[-1, 3, 0, -2], delay=33, model_errors=True)
-    assert points["delay_late_fail"] == dict(offset=0, trims=[-1, 3, 0, -2], delay=93, model_errors=True)
+    # nearer class edges are +38 and -40, from the monitor's trim 2; the data slicers never move
+    assert points["trim_high_fail"] == dict(offset=39, trim=41, delay=65, model_errors=True)
+    assert points["trim_high_pass"] == dict(offset=38, trim=40, delay=65, model_errors=False)
+    assert points["trim_low_pass"] == dict(offset=-40, trim=-38, delay=65, model_errors=False)
+    assert points["trim_low_fail"] == dict(offset=-41, trim=-39, delay=65, model_errors=True)
+    assert points["delay_early_fail"] == dict(offset=0, trim=2, delay=33, model_errors=True)
+    assert points["delay_early_pass"] == dict(offset=0, trim=2, delay=34, model_errors=False)
+    assert points["delay_late_pass"] == dict(offset=0, trim=2, delay=92, model_errors=False)
+    assert points["delay_late_fail"] == dict(offset=0, trim=2, delay=93, model_errors=True)
 
 
 # GRID
@@ -229,7 +259,8 @@ def test_a_missing_grid_fails(tmp_path):
 
 def params(folder, case):
     path = folder / "model_params.txt"
-    lines = [f"# case {case}", f"ui_s {UI}", f"slicer_trim_step_v {STEP_V}", "delay_s " + " ".join(f"{d:.9g}" for d in DELAYS)]
+    lines = [f"# case {case}", f"ui_s {UI}", f"slicer_trim_step_v {STEP_V}", "slicer_noise_v 0.0017",
+             "delay_s " + " ".join(f"{d:.9g}" for d in DELAYS)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -238,11 +269,27 @@ def test_run_repeats_the_worst_case_and_compares(ctx):
     result = scan.run(ctx, params(ctx.workdir, "good"), CODES, {**INPUTS, **TRANSISTOR}, harness=STANDIN, words=512)
     assert result["scan_height_steps"] == 80.5 and result["scan_width_steps"] == 59
     assert result["scan_height_error_steps"] == pytest.approx(80.5 - 188.0 / 2.4)
-    args = (ctx.workdir / "scan" / "args.txt").read_text().split()
-    for arg in ["+scan=1", "+scan_words=512", "+tx_ppm=300", "+ref_phase_ps=4000", "+delay=65", "+ctle1=6",
-                "+ctle2=0", "+verilator+quiet"]:
-        assert arg in args
-    assert (ctx.workdir / "scan" / "scan.log").read_text().startswith(str(STANDIN))
+    # the stand-in gives the noisy scan two steps less height
+    assert result["scan_height_steps_noise"] == 78.5
+    assert result["scan_height_error_steps_noise"] == pytest.approx(80.5 - 188.0 / 2.4 - 2)
+    for folder in ("scan", "scan_quiet"):
+        args = (ctx.workdir / folder / "args.txt").read_text().split()
+        for arg in ["+scan=1", "+scan_words=512", "+tx_ppm=300", "+ref_phase_ps=4000", "+delay=65", "+ctle1=6",
+                    "+ctle2=0", "+verilator+quiet"]:
+            assert arg in args
+        assert (ctx.workdir / folder / "scan.log").read_text().startswith(str(STANDIN))
+    quiet = (ctx.workdir / "scan_quiet" / "model_params_quiet.txt").read_text().splitlines()
+    assert "slicer_noise_v 0" in quiet and "# case good" in quiet
+    assert f"+params={ctx.workdir / 'scan_quiet' / 'model_params_quiet.txt'}" in (ctx.workdir / "scan_quiet" / "args.txt").read_text()
+
+
+@pytest.mark.parametrize("lines, message", [(0, "0 slicer_noise_v lines"), (2, "2 slicer_noise_v lines")])
+def test_run_fails_without_one_noise_line(ctx, lines, message):
+    path = params(ctx.workdir, "good")
+    text = [line for line in path.read_text().splitlines() if not line.startswith("slicer_noise_v")]
+    path.write_text("\n".join(text + ["slicer_noise_v 0.0017"] * lines) + "\n")
+    with pytest.raises(SimulationError, match=message):
+        scan.run(ctx, path, CODES, {**INPUTS, **TRANSISTOR}, harness=STANDIN)
 
 
 def test_run_writes_the_grid(ctx):
@@ -263,10 +310,14 @@ def test_run_fails_when_the_scan_trained_elsewhere(ctx):
         scan.run(ctx, params(ctx.workdir, "otherband"), CODES, {**INPUTS, **TRANSISTOR}, harness=STANDIN)
 
 
-def test_run_fails_on_other_trims(ctx):
-    codes = {**CODES, "trims": {"td": [-1, 3, 0, -1], "te": [-1, 0, 0, -1]}}
-    with pytest.raises(SimulationError, match="other td than"):
-        scan.run(ctx, params(ctx.workdir, "good"), codes, {**INPUTS, **TRANSISTOR}, harness=STANDIN)
+@pytest.mark.parametrize("change, message", [
+    (dict(trims={"td": [-1, 3, 0, -1], "te": [-1, 0, 0, -1], "tm": [2]}), "other td than"),
+    (dict(trims={"td": [-1, 3, 0, -2], "te": [-1, 0, 0, -1], "tm": [3]}), "other tm than"),
+    (dict(monitor_delay=64), "other monitor_delay than"),
+])
+def test_run_fails_on_other_trims(ctx, change, message):
+    with pytest.raises(SimulationError, match=message):
+        scan.run(ctx, params(ctx.workdir, "good"), {**CODES, **change}, {**INPUTS, **TRANSISTOR}, harness=STANDIN)
 
 
 def test_a_harness_without_the_scan_fails(ctx):

@@ -36,6 +36,8 @@ lock_trim_e0 = -1
 lock_trim_e1 = 0
 lock_trim_e2 = 0
 lock_trim_e3 = -1
+lock_trim_m = 2
+lock_monitor_delay = 65
 """
 
 
@@ -45,7 +47,7 @@ def run_folder(folder, log=LOG, case="good", corner="tt"):
     (folder / "header.spice").write_text(f"* {corner}\n.include models.spice\n.option seed=1 \n.temp 27\n.param vdd=1.8\n")
     (folder / "cells.spice").write_text("* cells\n")
     delays = 1.0e-9 + 6e-12 * np.arange(128)
-    lines = [f"# case {case}", f"corner {corner}", "ui_s 5e-10", "slicer_trim_step_v 0.0024",
+    lines = [f"# case {case}", f"corner {corner}", "ui_s 5e-10", "slicer_trim_step_v 0.0024", "slicer_noise_v 0.0017",
              "delay_s " + " ".join(f"{d:.9g}" for d in delays),
              "ring_low_hz " + " ".join(f"{f:.9g}" for f in LOW), "ring_high_hz " + " ".join(f"{f:.9g}" for f in HIGH)]
     (folder / "model_params.txt").write_text("\n".join(lines) + "\n")
@@ -81,7 +83,8 @@ def test_run_codes_and_ring_period(tmp_path):
     folder = run_folder(tmp_path / "run")
     codes = scan.run_codes(scan.read_run(folder, scan.LOCK), model_fit.read(folder / "model_params.txt"))
     assert codes["band"] == 7 and codes["fine"] == 218 and codes["delay"] == 65
-    assert codes["trims"] == {"td": [-1, 3, 0, -2], "te": [-1, 0, 0, -1]}
+    assert codes["trims"] == {"td": [-1, 3, 0, -2], "te": [-1, 0, 0, -1], "tm": [2]}
+    assert codes["monitor_delay"] == 65
     frequency = LOW[7] + 250e6 * 218 / 255
     assert codes["model_period"] == pytest.approx(1 / frequency) and codes["ui"] == pytest.approx(0.25 / frequency)
 
@@ -109,12 +112,13 @@ def test_run_context_fails_on_a_bad_header(tmp_path):
 # POINTS THROUGH A STAND-IN LANE
 
 def fake_lane(ctx, codes):
-    """Errors grow with the distance from the calibrated trims, and code 93 crashes."""
-    if codes["delay"] == 93:
+    """Monitor errors grow with its distance from its calibrated trim, and monitor code 93 crashes."""
+    if codes["monitor_delay"] == 93:
         raise SimulationError("lane_pass2: only 12 settled words, see run.log")
-    assert ctx.corner == "tt" and codes["trims"]["te"] == [-1, 0, 0, -1] and codes["band"] == 7
-    errors = max(0, abs(codes["trims"]["td"][0] + 1) - 38)
-    return dict(bit_errors=errors, bits_checked=128, eye_height_at_sample_mv=190.0, sample_phase_ui=0.48)
+    assert ctx.corner == "tt" and codes["band"] == 7 and codes["delay"] == 65
+    assert codes["trims"]["td"] == [-1, 3, 0, -2] and codes["trims"]["te"] == [-1, 0, 0, -1]
+    errors = max(0, abs(codes["trims"]["tm"][0] - 2) - 38)
+    return dict(monitor_bit_errors=errors, monitor_bits_checked=32, bit_errors=0, monitor_sample_phase_ui=0.48)
 
 
 def test_every_edge_point_is_run_and_recorded(tmp_path, monkeypatch):
@@ -123,14 +127,15 @@ def test_every_edge_point_is_run_and_recorded(tmp_path, monkeypatch):
     out = tmp_path / "out"
     assert scan_edges.main([str(run), str(out), "--harness", str(STANDIN)]) == 1
     lines = (out / "results.csv").read_text().splitlines()
-    assert lines[0].startswith("# transistor lane at the scan's edges") and lines[2] == ",".join(scan_edges.COLUMNS)
-    assert lines[1].startswith("# scan_trim_high=38.5 scan_trim_low=-41 scan_trim_high_prev0=38")
+    assert lines[0].startswith("# transistor lane with the monitor at the scan's edges") and lines[2] == ",".join(scan_edges.COLUMNS)
+    assert lines[1].startswith("# noiseless scan on the model: scan_trim_high=38.5 scan_trim_low=-41 scan_trim_high_prev0=38")
     assert lines[1].endswith("scan_delay_early=-31 scan_delay_late=27")
     rows = {line.split(",")[0]: line.split(",") for line in lines[3:]}
-    assert len(rows) == 6
-    assert rows["trim_high_fail"][:8] == ["trim_high_fail", "39", "65", "38 42 39 37", "1", "1", "128", "190"]
-    assert rows["trim_high_pass"][1:6] == ["38", "65", "37 41 38 36", "0", "0"]
-    assert rows["trim_low_fail"][1:6] == ["-41", "65", "-42 -38 -41 -43", "1", "3"]
+    assert len(rows) == 8
+    assert rows["trim_high_fail"][:9] == ["trim_high_fail", "39", "65", "41", "1", "1", "32", "0", "0.48"]
+    assert rows["trim_high_pass"][1:6] == ["38", "65", "40", "0", "0"]
+    assert rows["trim_low_fail"][1:6] == ["-41", "65", "-39", "1", "3"]
+    assert rows["delay_early_pass"][1:5] == ["0", "34", "2", "0"]
     assert rows["delay_early_fail"][1:3] == ["0", "33"] and rows["delay_early_fail"][-1] == "ok"
     assert rows["delay_late_fail"][2] == "93" and rows["delay_late_fail"][5] == ""
     assert rows["delay_late_fail"][-1] == "failed: lane_pass2: only 12 settled words; see run.log"
@@ -139,8 +144,8 @@ def test_every_edge_point_is_run_and_recorded(tmp_path, monkeypatch):
 
 
 def test_all_points_passing_exit_zero(tmp_path, monkeypatch):
-    monkeypatch.setattr(lanerun, "run", lambda ctx, codes: dict(bit_errors=0, bits_checked=128,
-                                                                eye_height_at_sample_mv=1.0, sample_phase_ui=0.5))
+    monkeypatch.setattr(lanerun, "run", lambda ctx, codes: dict(monitor_bit_errors=0, monitor_bits_checked=32,
+                                                                bit_errors=0, monitor_sample_phase_ui=0.5))
     assert scan_edges.main([str(run_folder(tmp_path / "run")), str(tmp_path / "out"), "--harness", str(STANDIN)]) == 0
 
 

@@ -21,7 +21,7 @@ def test_parse_good_output():
     assert set(figures) == set(training.FIGURES)
 
 
-@pytest.mark.parametrize("name", ["lock_time_us", "trim_d3", "ctle2"])
+@pytest.mark.parametrize("name", ["lock_time_us", "trim_d3", "ctle2", "trim_m", "monitor_delay"])
 def test_parse_fails_on_a_missing_figure(name):
     text = "\n".join(line for line in GOOD.splitlines() if not line.startswith(name + " "))
     with pytest.raises(SimulationError, match=f"no {name}"):
@@ -93,6 +93,8 @@ def test_train_returns_the_worst_run(ctx):
     assert codes["band"] == 8 and codes["fine"] == 120 and codes["delay"] == 70
     assert codes["ctle1"] == 5 and codes["ctle2"] == 1
     assert codes["trims"]["td"] == [-2, -1, 0, 1] and codes["trims"]["te"] == [2, 1, 0, -1]
+    assert codes["trims"]["tm"] == [-4] and codes["monitor_delay"] == 70
+    assert summary["lock_trim_m"] == -4 and summary["lock_monitor_delay"] == 70
     assert trace.is_file() and trace.read_text().startswith("time_us,state,band,fine,phase_error_ui")
 
 

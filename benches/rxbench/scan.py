@@ -1,4 +1,5 @@
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,9 +11,9 @@ from .spice import SimulationError
 HARNESS = training.HARNESS
 SCAN = ["scan_done", "scan_error", "scan_words", "scan_delay_code", "scan_trim_high", "scan_trim_low",
         "scan_trim_high_prev0", "scan_trim_high_prev1", "scan_trim_low_prev0", "scan_trim_low_prev1",
-        "scan_delay_early", "scan_delay_late", "scan_us"]
+        "scan_delay_early", "scan_delay_late", "scan_us", "scan_phase_error_max_ui", "scan_codes_moved"]
 WHOLE = ["scan_done", "scan_error", "scan_words", "scan_delay_code", "scan_trim_high_prev0", "scan_trim_high_prev1",
-         "scan_trim_low_prev0", "scan_trim_low_prev1"]
+         "scan_trim_low_prev0", "scan_trim_low_prev1", "scan_codes_moved"]
 HALF = ["scan_trim_high", "scan_trim_low", "scan_delay_early", "scan_delay_late"]   # means of the two classes
 CLASSES = ("prev0", "prev1")
 DATA_TRIMS = [f"trim_d{k}" for k in range(4)]
@@ -21,7 +22,8 @@ WORD_BITS = 32
 GRID_HEADER = "trim_offset,delay_code,words,errors_prev0,errors_prev1"
 # figures of the lane run that the scan repeats and compares with
 INPUTS = ["model_ctle1", "model_ctle2", "model_delay_code", "lock_worst_ppm", "lock_worst_ref_phase_ps"]
-TRANSISTOR = ["eye_height_at_sample_mv", "eye_width_ui"]
+TRANSISTOR = ["monitor_eye_height_mv", "monitor_eye_early_ui", "monitor_eye_late_ui", "ring_period_ps"]
+NOISE = "_noise"   # suffix of the figures of the scan with the model's noise
 
 
 # HARNESS OUTPUT
@@ -55,6 +57,10 @@ def check(scan, trained, source="Vtrain +scan"):
         raise SimulationError(f"{source}: scan_words = {scan['scan_words']:g} and scan_us = {scan['scan_us']:g}")
     if trained["locked"] != 1:
         raise SimulationError(f"{source}: the scan ran on a lane that did not lock")
+    if scan["scan_codes_moved"] != 0:
+        raise SimulationError(f"{source}: the data codes or the CDR moved during the scan")
+    if scan["scan_phase_error_max_ui"] < 0:
+        raise SimulationError(f"{source}: scan_phase_error_max_ui = {scan['scan_phase_error_max_ui']:g}")
     if scan["scan_delay_code"] != trained["delay"]:
         raise SimulationError(f"{source}: scan_delay_code = {scan['scan_delay_code']:g} against the trained "
                               f"delay {trained['delay']:g}")
@@ -72,10 +78,10 @@ def check(scan, trained, source="Vtrain +scan"):
         raise SimulationError(f"{source}: the trained delay code lies outside the error-free codes")
 
     # A first failing point beyond the code range means that the scan ran out of codes, not of eye.
-    trims = [int(trained[name]) for name in DATA_TRIMS]
+    trim = int(trained["trim_m"])
     high = max(scan[f"scan_trim_high_{kind}"] for kind in CLASSES)
     low = min(scan[f"scan_trim_low_{kind}"] for kind in CLASSES)
-    if max(trims) + high + 1 > CODE_MAX or min(trims) + low - 1 < CODE_MIN:
+    if trim + high + 1 > CODE_MAX or trim + low - 1 < CODE_MIN:
         raise SimulationError(f"{source}: a first failing trim lies outside {CODE_MIN} to {CODE_MAX}")
     code = int(trained["delay"])
     if code + scan["scan_delay_early"] - 1 < 0 or code + scan["scan_delay_late"] + 1 > DELAY_CODES - 1:
@@ -86,44 +92,52 @@ def check(scan, trained, source="Vtrain +scan"):
 # FIGURES
 
 def figures(scan, trained, table, transistor):
-    """The scan's eye and the transistor eye in the scan's own steps.
+    """The scan's eye and the transistor eye at the monitor's sampling point, in the scan's own steps.
 
     The scan's eye reaches half a step beyond each last error-free point, so that its height is
-    high - low + 1 trim steps and its width late - early + 1 delay steps. The delay step is the mean
-    over the codes from the early to the late first failing code."""
+    high - low + 1 trim steps and its width late - early + 1 delay codes. The transistor eye's
+    edges, in UI from the monitor's sampling phase, are turned into fractional monitor codes through
+    the model's delay table, so that both widths count the same codes."""
     step_v = _one(table, "slicer_trim_step_v")
-    ui = _one(table, "ui_s")
     delays = np.asarray(table.get("delay_s", []), float)
     if delays.size != DELAY_CODES:
         raise SimulationError(f"model parameters: {delays.size} delay_s values, not {DELAY_CODES}")
-    if step_v <= 0 or ui <= 0:
-        raise SimulationError("model parameters: slicer_trim_step_v and ui_s must be positive")
+    if step_v <= 0:
+        raise SimulationError("model parameters: slicer_trim_step_v must be positive")
+    if np.any(np.diff(delays) <= 0):
+        raise SimulationError("model parameters: delay_s does not rise with the code")
     missing = [name for name in TRANSISTOR if name not in transistor]
     if missing:
         raise SimulationError(f"no transistor {', '.join(missing)} to compare the scan with")
+    ui = 0.25e-12 * transistor["ring_period_ps"]
+    if ui <= 0 or transistor["monitor_eye_early_ui"] < 0 or transistor["monitor_eye_late_ui"] < 0:
+        raise SimulationError("transistor eye: ring_period_ps must be positive and both monitor edges at least 0")
 
     code = int(trained["delay"])
-    early, late = scan["scan_delay_early"], scan["scan_delay_late"]
-    # a mean edge may fall half-way between two codes, where the table is interpolated
-    ends = np.interp([code + early - 1, code + late + 1], np.arange(DELAY_CODES), delays)
-    if ends[1] <= ends[0]:
-        raise SimulationError(f"delay_s does not rise from code {code + early - 1:g} to {code + late + 1:g}")
-    step_ui = (ends[1] - ends[0]) / (late - early + 2) / ui
+    codes = np.arange(DELAY_CODES, dtype=float)
+    ends = delays[code] + ui * np.array([-transistor["monitor_eye_early_ui"], transistor["monitor_eye_late_ui"]])
+    if ends[0] < delays[0] or ends[1] > delays[-1]:
+        raise SimulationError(f"the transistor eye at the monitor reaches beyond the delay codes from code {code}")
+    early_code, late_code = np.interp(ends, delays, codes) - code
 
+    early, late = scan["scan_delay_early"], scan["scan_delay_late"]
     height = scan["scan_trim_high"] - scan["scan_trim_low"] + 1
     width = late - early + 1
-    height_transistor = 1e-3 * transistor["eye_height_at_sample_mv"] / step_v
-    width_transistor = transistor["eye_width_ui"] / step_ui
-    result = {name: scan[name] for name in SCAN if name not in ("scan_done", "scan_error")}
+    height_transistor = 1e-3 * transistor["monitor_eye_height_mv"] / step_v
+    width_transistor = late_code - early_code
+    span = np.interp([code + early - 0.5, code + late + 0.5], codes, delays)
+    result = {name: scan[name] for name in SCAN if name not in ("scan_done", "scan_error", "scan_codes_moved")}
     result.update(
         scan_height_steps=height,
         scan_width_steps=width,
         scan_height_mv=1e3 * height * step_v,
-        scan_width_ui=width * step_ui,
+        scan_width_ui=(span[1] - span[0]) / ui,
         scan_trim_step_mv=1e3 * step_v,
-        scan_delay_step_ui=step_ui,
+        scan_delay_step_ui=(span[1] - span[0]) / width / ui,
         scan_transistor_height_steps=height_transistor,
         scan_transistor_width_steps=width_transistor,
+        scan_transistor_delay_early=early_code,
+        scan_transistor_delay_late=late_code,
         scan_height_error_steps=abs(height - height_transistor),
         scan_width_error_steps=abs(width - width_transistor),
     )
@@ -138,12 +152,13 @@ def _one(table, name):
 
 
 def edge_points(scan, trained):
-    """Data trims and delay code of the transistor points at the scan's edges, by name.
+    """Monitor trim and delay code of the transistor points at the scan's edges, by name.
 
-    The transistor lane decides both previous-decision classes at once, so its trim points are
-    taken at the nearer class edge, where neither class failed, and one step beyond it. The delay
-    edges come only as the mean of their classes, so a half step is rounded toward the trained code."""
-    trims = [int(trained[name]) for name in DATA_TRIMS]
+    The data slicers stay at their trained codes at every point. The transistor lane decides both
+    previous-decision classes at once, so its trim points are taken at the nearer class edge, where
+    neither class failed, and one step beyond it. The delay edges come only as the mean of their
+    classes, so a half step is rounded toward the trained code."""
+    trim = int(trained["trim_m"])
     code = int(trained["delay"])
     high = int(min(scan[f"scan_trim_high_{kind}"] for kind in CLASSES))
     low = int(max(scan[f"scan_trim_low_{kind}"] for kind in CLASSES))
@@ -154,10 +169,11 @@ def edge_points(scan, trained):
         "trim_low_pass": (low, code),
         "trim_low_fail": (low - 1, code),
         "delay_early_fail": (0, code + early - 1),
+        "delay_early_pass": (0, code + early),
+        "delay_late_pass": (0, code + late),
         "delay_late_fail": (0, code + late + 1),
     }
-    return {name: dict(offset=offset, trims=[trim + offset for trim in trims], delay=delay,
-                       model_errors=name.endswith("fail"))
+    return {name: dict(offset=offset, trim=trim + offset, delay=delay, model_errors=name.endswith("fail"))
             for name, (offset, delay) in points.items()}
 
 
@@ -238,25 +254,53 @@ def run_harness(folder, params_path, inputs, harness=HARNESS, words=None, grid=N
 def same_codes(trained, codes):
     """Raise unless the scan's run trained to the codes that the transistor lane ran at."""
     found = {"band": trained["band"], "fine": trained["fine"], "delay": trained["delay"],
-             "ctle1": trained["ctle1"], "ctle2": trained["ctle2"],
-             "td": [trained[f"trim_d{k}"] for k in range(4)], "te": [trained[f"trim_e{k}"] for k in range(4)]}
-    wanted = {name: codes[name] for name in ("band", "fine", "delay", "ctle1", "ctle2")}
-    wanted.update(td=list(codes["trims"]["td"]), te=list(codes["trims"]["te"]))
+             "monitor_delay": trained["monitor_delay"], "ctle1": trained["ctle1"], "ctle2": trained["ctle2"],
+             "td": [trained[f"trim_d{k}"] for k in range(4)], "te": [trained[f"trim_e{k}"] for k in range(4)],
+             "tm": [trained["trim_m"]]}
+    wanted = {name: codes[name] for name in ("band", "fine", "delay", "monitor_delay", "ctle1", "ctle2")}
+    wanted.update({kind: list(codes["trims"][kind]) for kind in ("td", "te", "tm")})
     differ = [name for name in wanted if list(np.atleast_1d(found[name])) != list(np.atleast_1d(wanted[name]))]
     if differ:
         raise SimulationError(f"scan: the harness trained to other {', '.join(differ)} than the lane ran at")
 
 
+def quiet_params(params_path, folder):
+    """A copy of the model parameters with the slicers' noise taken out."""
+    if not Path(params_path).is_file():
+        raise SimulationError(f"no model parameters {params_path}")
+    lines = Path(params_path).read_text().splitlines()
+    found = [k for k, line in enumerate(lines) if line.split()[:1] == ["slicer_noise_v"]]
+    if len(found) != 1:
+        raise SimulationError(f"{params_path}: {len(found)} slicer_noise_v lines, not one")
+    lines[found[0]] = "slicer_noise_v 0"
+    path = Path(folder) / "model_params_quiet.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def run(ctx, params_path, codes, lane_figures, harness=HARNESS, words=None):
-    """Scan figures of the lane run, from the worst training case repeated with +scan=1."""
-    trained, scan = run_harness(ctx.workdir / "scan", params_path, lane_figures, harness, words)
-    same_codes(trained, codes)
-    return figures(scan, trained, model_fit.read(params_path), lane_figures)
+    """Scan figures of the lane run, from the worst training case repeated with +scan=1.
+
+    The rows take the scan on the model without its noise, so that both sides see the same
+    noiseless bits, and the scan with the noise is printed beside it."""
+    quiet = quiet_params(params_path, ctx.workdir / "scan_quiet")
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(run_harness, ctx.workdir / name, path, lane_figures, harness, words)
+                for name, path in (("scan_quiet", quiet), ("scan", params_path))]
+    (trained, found), (trained_noise, found_noise) = (job.result() for job in jobs)
+    table = model_fit.read(params_path)
+    result = {}
+    for run_trained, run_found, suffix in ((trained, found, ""), (trained_noise, found_noise, NOISE)):
+        same_codes(run_trained, codes)
+        result.update({name + suffix: value for name, value in figures(run_found, run_trained, table, lane_figures).items()})
+    return result
 
 
 # RUN FOLDERS
 
-LOCK = ["lock_band", "lock_fine", "lock_ctle1", "lock_ctle2", "lock_delay"] + [f"lock_{name}" for name in training.TRIMS]
+LOCK = (["lock_band", "lock_fine", "lock_ctle1", "lock_ctle2", "lock_delay", "lock_monitor_delay"]
+        + [f"lock_{name}" for name in training.TRIMS])
 
 
 def read_run(folder, names):
@@ -283,8 +327,9 @@ def read_run(folder, names):
 
 def run_codes(figures, table):
     """Codes of the lane run from its lock figures, with the ring period that the model's table gives."""
-    codes = {name: int(figures[f"lock_{name}"]) for name in ("band", "fine", "ctle1", "ctle2", "delay")}
+    codes = {name: int(figures[f"lock_{name}"]) for name in ("band", "fine", "ctle1", "ctle2", "delay", "monitor_delay")}
     codes["trims"] = {f"t{kind}": [int(figures[f"lock_trim_{kind}{k}"]) for k in range(4)] for kind in "de"}
+    codes["trims"]["tm"] = [int(figures["lock_trim_m"])]
     frequency = model_fit.ring_frequency(table, codes["band"], codes["fine"])
     codes.update(mute=0, model_period=1 / frequency, ui=1 / (4 * frequency))
     return codes

@@ -10,9 +10,10 @@ REFERENCE_PERIOD_PS = 16000.0
 PHASES = 4
 LIMIT_US = 100.0               # above the 60 us row, so a run that never locks fails it
 TX_SEED = 1
-TRIMS = [f"trim_{kind}{k}" for kind in "de" for k in range(4)]
-FIGURES = ["lock_time_us", "locked", "error_code", "band", "fine", *TRIMS, "delay", "ctle1", "ctle2", "clk250_max_mhz"]
-CODES = ["error_code", "band", "fine", *TRIMS, "delay", "ctle1", "ctle2"]
+TRIMS = [f"trim_{kind}{k}" for kind in "de" for k in range(4)] + ["trim_m"]
+FIGURES = ["lock_time_us", "locked", "error_code", "band", "fine", *TRIMS, "delay", "monitor_delay", "ctle1", "ctle2",
+           "clk250_max_mhz"]
+CODES = ["error_code", "band", "fine", *TRIMS, "delay", "monitor_delay", "ctle1", "ctle2"]
 
 LINE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 # Verilator reports the $finish that ends the harness on stdout
@@ -124,7 +125,9 @@ def train(ctx, params_path, ctle, delay, harness=HARNESS):
         "ctle2": int(figures["ctle2"]),
         "delay": int(figures["delay"]),
         "trims": {kind: [int(figures[f"trim_{kind[1]}{k}"]) for k in range(4)] for kind in ("td", "te")},
+        "monitor_delay": int(figures["monitor_delay"]),
     }
+    codes["trims"]["tm"] = [int(figures["trim_m"])]
     summary = {
         "lock_time_us": figures["lock_time_us"],
         "lock_runs": len(results),
@@ -135,6 +138,7 @@ def train(ctx, params_path, ctle, delay, harness=HARNESS):
         "lock_band": figures["band"],
         "lock_fine": figures["fine"],
         "lock_delay": figures["delay"],
+        "lock_monitor_delay": figures["monitor_delay"],
         "lock_ctle1": figures["ctle1"],
         "lock_ctle2": figures["ctle2"],
         "training_clk250_max_mhz": max(result["clk250_max_mhz"] for _, result, _ in results),

@@ -25,7 +25,9 @@ print(f"fine = {int(phase / 100)}")
 for kind in "de":
     for k in range(4):
         print(f"trim_{kind}{k} = {k - 2 if kind == 'd' else 2 - k}")
+print("trim_m = -4")
 print(f"delay = {args['delay']}")
+print(f"monitor_delay = {args['delay']}")
 print(f"ctle1 = {args['ctle1']}")
 print(f"ctle2 = {args['ctle2']}")
 print(f"clk250_max_mhz = {255 + phase / 1000 + (1 if ppm > 0 else 0):.3f}")
