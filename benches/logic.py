@@ -57,8 +57,8 @@ ERROR_CASES = {
     10: "fine_drift",
     11: "loss_ring_step",
 }
-# eight unequal offsets up to 40 mV either way, data 0 to 3 then edge 0 to 3
-SPREAD_OFFSETS_MV = (40, -35, 22, -8, 3, -40, 31, -17)
+# nine unequal offsets up to 40 mV either way, data 0 to 3, edge 0 to 3, then the monitor
+SPREAD_OFFSETS_MV = (40, -35, 22, -8, 3, -40, 31, -17, -26)
 
 
 class BenchError(Exception):
@@ -195,7 +195,7 @@ def case_plan(places, corner_places=None, drift_places=None):
         # the fine set's 400 ppm allowance plus the transmitter's 300 at the CDR's entry
         ("overshoot_p700", 0.0, 700.0, ["+tx_phase_ui=0.5"]),
         ("overshoot_m700", 0.0, -700.0, ["+tx_phase_ui=0.5"]),
-        ("offset_rail", 0.0, 0.0, ["+offsets_mv=0,0,400,0,0,0,0,0"]),
+        ("offset_rail", 0.0, 0.0, ["+offsets_mv=0,0,400,0,0,0,0,0,0"]),
         ("cannot_reach", 0.0, 0.0, []),
         ("relock_step", 0.0, 300.0, [f"+step_at_us={EVENT_US}", "+step_ui=0.5"]),
         ("data_stop", 0.0, -300.0, [f"+stop_at_us={EVENT_US}"]),

@@ -8,9 +8,9 @@ module channel_frontend (
   input  real        aggressor_b_time_s,
   input  logic       aggressor_b_bit,
   input  logic       mute,
-  input  logic [7:0] sample_clock,
-  output real        held_v [8],      // slicer input at the last rising edge of each clock
-  output logic [7:0] held_clock,      // sample_clock, passed on once held_v is set
+  input  logic [8:0] sample_clock,
+  output real        held_v [9],      // slicer input at the last rising edge of each clock
+  output logic [8:0] held_clock,      // sample_clock, passed on once held_v is set
   output real        crossing_s       // transmitter boundary to its crossing at the slicer input
 );
   timeunit 1fs;
@@ -158,7 +158,7 @@ module channel_frontend (
   end
 
   // SAMPLE AND HOLD
-  for (genvar k = 0; k < 8; k++) begin : sampler
+  for (genvar k = 0; k < 9; k++) begin : sampler
     always @(sample_clock[k]) begin
       if (sample_clock[k] === 1'b1)
         held_v[k] = voltage($realtime * 1e-15);

@@ -1,22 +1,27 @@
-// Data and edge demuxes: two ring cycles of quarter-rate decisions to one word on clk250.
+// Data, edge and monitor demuxes: two ring cycles of quarter-rate decisions to one word on clk250.
 module demux_model (
   input  logic [3:0] data_clock,
   input  logic [3:0] edge_clock,
+  input  logic       monitor_clock,
   input  longint     data_cycle,
   input  longint     edge_cycle,
+  input  longint     monitor_cycle,
   input  logic [3:0] data,
   input  logic [3:0] edges,
+  input  logic       monitor,
   input  real        ui_s,
   input  logic       demux_rst,
   output logic       clk250,
   output logic [7:0] dq,
-  output logic [7:0] eq
+  output logic [7:0] eq,
+  output logic [1:0] mq
 );
   timeunit 1fs;
   timeprecision 1fs;
 
   localparam int WORDS = 4;           // words in flight
   localparam int QUEUE = 8;
+  localparam int MONITOR_KEPT = 16;   // ring cycles of monitor decisions
 
   real    latency_ui;
   bit     running = 0;
@@ -31,8 +36,13 @@ module demux_model (
   logic [1:0] edge_halves [WORDS];
   longint     word_number [WORDS];
 
+  // MONITOR DECISIONS
+  logic   monitor_bit [MONITOR_KEPT];
+  longint monitor_tag [MONITOR_KEPT];   // ring cycle of each, -1 while empty
+
   // OUTPUT QUEUE
   longint queue_word [QUEUE];
+  longint queue_cycle [QUEUE];        // ring cycle of the word's dq[0]
   real    queue_at_s [QUEUE];
   int     queue_generation [QUEUE];
   longint queued = 0, emitted = 0;
@@ -48,6 +58,9 @@ module demux_model (
     clk250 = 1'b0;
     dq = '0;
     eq = '0;
+    mq = '0;
+    foreach (monitor_tag[k])
+      monitor_tag[k] = -1;
   end
 
   // DIVIDER
@@ -88,6 +101,7 @@ module demux_model (
         data_word[data_slot][3:0] = data;
         tail = int'(queued % QUEUE);
         queue_word[tail] = data_index / 2;
+        queue_cycle[tail] = data_cycle - 1;
         queue_at_s[tail] = start_s[(data_cycle - 1) % 8] + latency_ui * ui_s;
         queue_generation[tail] = generation;
         queued++;
@@ -113,9 +127,20 @@ module demux_model (
     end
   end
 
+  // MONITOR CAPTURE
+  // The monitor clock may sit anywhere in the delay table against the data clocks, so each
+  // decision is kept by its ring cycle and goes out with the dq bit of data slicer 0 of that
+  // cycle. It is taken on the falling clock edge, 2 UI after the slicer decided.
+  always @(negedge monitor_clock)
+    if (monitor_cycle >= 0) begin
+      monitor_bit[monitor_cycle % MONITOR_KEPT] = monitor;
+      monitor_tag[monitor_cycle % MONITOR_KEPT] = monitor_cycle;
+    end
+
   // WORD OUTPUT
   initial forever begin
-    int slot, w;
+    int     slot, w;
+    longint first, second;
     wait (queued > emitted);
     slot = int'(emitted % QUEUE);
     if (queue_at_s[slot] > now_s())
@@ -124,8 +149,14 @@ module demux_model (
       w = int'(queue_word[slot] % WORDS);
       if (word_number[w] != queue_word[slot] || data_halves[w] != 2'b11 || edge_halves[w] != 2'b11)
         $fatal(1, "demux_model: word %0d is not complete after demux_latency_ui", queue_word[slot]);
+      first = queue_cycle[slot];
+      second = first + 1;
+      if (monitor_tag[first % MONITOR_KEPT] != first || monitor_tag[second % MONITOR_KEPT] != second)
+        $fatal(1, "demux_model: the monitor's decisions of word %0d are not in after demux_latency_ui",
+               queue_word[slot]);
       dq <= data_word[w];
       eq <= edge_word[w];
+      mq <= {monitor_bit[second % MONITOR_KEPT], monitor_bit[first % MONITOR_KEPT]};
     end
     emitted++;
   end

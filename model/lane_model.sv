@@ -6,10 +6,13 @@ module lane_model (
   input  logic        mute,
   input  logic [6:0]  delay,
   input  logic [63:0] trim,
+  input  logic [6:0]  monitor_delay,
+  input  logic [7:0]  monitor_trim,
   input  logic        demux_rst,
   output logic        clk250,
   output logic [7:0]  dq,
   output logic [7:0]  eq,
+  output logic [1:0]  mq,             // monitor decisions of the cycles of dq[0] and dq[4]
   output real         phase_error_ui    // edge clocks against the transmitter crossings, + late
 );
   timeunit 1fs;
@@ -30,21 +33,25 @@ module lane_model (
   );
 
   // CLOCKS
-  real        delay_s, middle_delay_s, ring_ui_s;
+  real        delay_s, middle_delay_s, monitor_delay_s, ring_ui_s;
   logic [3:0] data_clock, edge_clock;
-  longint     data_cycle, edge_cycle;
+  logic       monitor_clock;
+  longint     data_cycle, edge_cycle, monitor_cycle;
 
   delay_model delay_cell (.code(delay), .delay_s(delay_s), .middle_delay_s(middle_delay_s));
+  delay_model monitor_delay_cell (.code(monitor_delay), .delay_s(monitor_delay_s), .middle_delay_s());
 
   ring_model ring (
     .band(band), .fine(fine), .delay_s(delay_s), .middle_delay_s(middle_delay_s),
-    .data_clock(data_clock), .edge_clock(edge_clock), .data_cycle(data_cycle), .edge_cycle(edge_cycle),
+    .monitor_delay_s(monitor_delay_s),
+    .data_clock(data_clock), .edge_clock(edge_clock), .monitor_clock(monitor_clock),
+    .data_cycle(data_cycle), .edge_cycle(edge_cycle), .monitor_cycle(monitor_cycle),
     .ui_s(ring_ui_s)
   );
 
   // FRONT END
-  real        held_v [8];
-  logic [7:0] held_clock;
+  real        held_v [9];
+  logic [8:0] held_clock;
   real        crossing_s;
 
   channel_frontend frontend (
@@ -52,12 +59,12 @@ module lane_model (
     .victim_time_s(victim_time_s), .victim_bit(victim_bit),
     .aggressor_a_time_s(aggressor_a_time_s), .aggressor_a_bit(aggressor_a_bit),
     .aggressor_b_time_s(aggressor_b_time_s), .aggressor_b_bit(aggressor_b_bit),
-    .mute(mute), .sample_clock({edge_clock, data_clock}),
+    .mute(mute), .sample_clock({monitor_clock, edge_clock, data_clock}),
     .held_v(held_v), .held_clock(held_clock), .crossing_s(crossing_s)
   );
 
   // SLICERS
-  logic [7:0] decision;
+  logic [8:0] decision;
 
   for (genvar k = 0; k < 8; k++) begin : slicer
     slicer_model #(.INDEX(k)) decide (
@@ -65,11 +72,16 @@ module lane_model (
     );
   end
 
+  slicer_model #(.INDEX(8)) monitor_slicer (
+    .clock(held_clock[8]), .v(held_v[8]), .trim(monitor_trim), .decision(decision[8])
+  );
+
   // DEMUX
   demux_model demux (
-    .data_clock(data_clock), .edge_clock(edge_clock), .data_cycle(data_cycle), .edge_cycle(edge_cycle),
-    .data(decision[3:0]), .edges(decision[7:4]), .ui_s(ring_ui_s), .demux_rst(demux_rst),
-    .clk250(clk250), .dq(dq), .eq(eq)
+    .data_clock(data_clock), .edge_clock(edge_clock), .monitor_clock(monitor_clock),
+    .data_cycle(data_cycle), .edge_cycle(edge_cycle), .monitor_cycle(monitor_cycle),
+    .data(decision[3:0]), .edges(decision[7:4]), .monitor(decision[8]), .ui_s(ring_ui_s),
+    .demux_rst(demux_rst), .clk250(clk250), .dq(dq), .eq(eq), .mq(mq)
   );
 
   // PHASE ERROR

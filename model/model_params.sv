@@ -9,7 +9,7 @@ package model_params;
     if (name == "ring_low_hz" || name == "ring_high_hz") return 16;
     if (name == "ring_weight_hz") return 10;
     if (name == "delay_s") return 128;
-    if (name == "slicer_offset_v") return 8;
+    if (name == "slicer_offset_v") return 9;
     if (name == "pulse_victim" || name == "pulse_aggressor_a" || name == "pulse_aggressor_b") return 0;
     if (name == "ui_s" || name == "pulse_step_s" || name == "pulse_start_s" || name == "v_dc"
         || name == "mute_residual_v" || name == "slicer_trim_step_v" || name == "slicer_hysteresis_v"
@@ -203,7 +203,7 @@ package model_params;
   endfunction
 
   // SLICER OFFSETS
-  // +offsets_mv=a,b,... replaces the fitted offsets, data 0 to 3 then edge 0 to 3.
+  // +offsets_mv=a,b,... replaces the fitted offsets, data 0 to 3, edge 0 to 3, then the monitor.
   function automatic real slicer_offset(int slicer);
     string text;
     string item;
@@ -222,8 +222,8 @@ package model_params;
         items++;
         start = i + 1;
       end
-    if (items != 8)
-      $fatal(1, "+offsets_mv takes eight values, got %0d", items);
+    if (items != 9)
+      $fatal(1, "+offsets_mv takes nine values, got %0d", items);
     return chosen;
   endfunction
 

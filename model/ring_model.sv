@@ -4,10 +4,13 @@ module ring_model (
   input  logic [7:0] fine,
   input  real        delay_s,           // data-clock delay at the present code
   input  real        middle_delay_s,    // edge-clock delay, code 64
+  input  real        monitor_delay_s,   // monitor-clock delay at its own code
   output logic [3:0] data_clock,
   output logic [3:0] edge_clock,
+  output logic       monitor_clock,
   output longint     data_cycle,        // ring cycle of the last rising edge of data_clock[0]
   output longint     edge_cycle,        // and of edge_clock[0]
+  output longint     monitor_cycle,     // and of monitor_clock, -1 before its first
   output real        ui_s               // a quarter of the ring period at the present code
 );
   timeunit 1fs;
@@ -42,6 +45,7 @@ module ring_model (
   real    edge_time_s [KEPT];
   real    edge_ui_s [KEPT];
   real    edge_delay_s [KEPT];
+  real    edge_monitor_delay_s [KEPT];
   bit     loaded = 0;
 
   function automatic real now_s();
@@ -144,6 +148,7 @@ module ring_model (
         edge_time_s[cycles % KEPT] = now_s() - (phase - 1.0) / frequency_hz;
         edge_ui_s[cycles % KEPT] = 0.25 / frequency_hz;
         edge_delay_s[cycles % KEPT] = delay_s;
+        edge_monitor_delay_s[cycles % KEPT] = monitor_delay_s;
         phase -= 1.0;
         cycles++;
         if (drift_ppm_per_us != 0.0)
@@ -194,6 +199,29 @@ module ring_model (
         edge_clock[k] = 1'b0;
         m++;
       end
+    end
+  end
+
+  // MONITOR CLOCK
+  // The monitor clock rises at data clock 0's ring edge + delay(monitor code) + aperture.
+  initial begin : monitor
+    longint m;
+    int     slot;
+    real    at_s;
+    m = 0;
+    monitor_cycle = -1;
+    monitor_clock = 1'b0;
+    forever begin
+      wait (cycles > m);
+      slot = int'(m % KEPT);
+      at_s = edge_time_s[slot] + edge_monitor_delay_s[slot] + aperture_s;
+      if (at_s > now_s())
+        #((at_s - now_s()) * 1e15);
+      monitor_cycle = m;
+      monitor_clock = 1'b1;
+      #(2.0 * edge_ui_s[slot] * 1e15);
+      monitor_clock = 1'b0;
+      m++;
     end
   end
 

@@ -1,6 +1,6 @@
 // StrongARM slicer as offset, trim, hysteresis, noise and sensitivity.
 module slicer_model #(
-  parameter int INDEX = 0           // data 0 to 3, then edge 0 to 3
+  parameter int INDEX = 0           // data 0 to 3, edge 0 to 3, then the monitor
 ) (
   input  logic             clock,
   input  real              v,

@@ -176,7 +176,7 @@ def test_trim_moves_the_threshold_by_its_sign(harness, slicer, offset):
 
 def test_offset_override_replaces_the_file(harness):
     figures = run(harness["slicer"], f"+params={CASE}", "+slicer=5", "+trim=0",
-                  "+offsets_mv=0,0,0,0,0,12.5,0,0")
+                  "+offsets_mv=0,0,0,0,0,12.5,0,0,0")
     assert figures["offset_v"] == pytest.approx(12.5e-3, abs=1e-6)
 
 

@@ -105,7 +105,7 @@ def test_parameter_file_round_trip(tmp_path, ctx):
     kept = (pulses.t >= -UI - 1e-15) & (pulses.t <= model_fit.PULSE_TO)
     assert np.allclose(table["pulse_victim"], 0.9 * pulses.victim[3, 4][kept], rtol=1e-6, atol=1e-9)
     assert len(table["pulse_aggressor_a"]) == kept.sum()
-    assert table["slicer_offset_v"] == [1.5e-3] * 8
+    assert table["slicer_offset_v"] == [1.5e-3] * 9
     assert table["demux_latency_ui"] == [6.5]
     assert table["ring_drift_ppm"] == [-4200.0, 3900.0]
 

@@ -21,6 +21,7 @@ HEIGHT_LIMIT = 0.050           # V, the specification's eye height
 WIDTH_LIMIT = 0.40             # UI, the specification's eye width
 MIDDLE = 64
 DELAY_CODES = 128
+SLICERS = 9                    # data 0 to 3, edge 0 to 3, monitor
 PULSE_FROM = -UI               # first pulse sample kept, against the bit boundary
 PULSE_TO = 16e-9               # last pulse sample kept
 CHOICE_START = 1.25e-9         # bit 0 of the choice pattern
@@ -66,10 +67,11 @@ def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual,
     # least and greatest change of a fixed code over supply and temperature, ppm of this table
     if with_drift:
         lines.append(_line("ring_drift_ppm", drift))
-    # the block benches hold no mismatch, so all eight slicers carry the systematic offset
+    # the block benches hold no mismatch, so all nine slicers (the monitor is the same cell)
+    # carry the systematic offset
     lines += [
         _line("delay_s", delays),
-        _line("slicer_offset_v", np.full(8, slicer_figures["offset_v"])),
+        _line("slicer_offset_v", np.full(SLICERS, slicer_figures["offset_v"])),
         _line("slicer_trim_step_v", slicer_figures["trim_step_v"]),
         _line("slicer_hysteresis_v", slicer_figures["hysteresis_v"]),
         _line("slicer_noise_v", noise["slicer_noise_v"]),

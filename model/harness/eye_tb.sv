@@ -9,10 +9,10 @@ module eye_tb;
   real        origin_s, stepped_origin_s, step_at_s;
   longint     count;
   logic       victim_bit, aggressor_a_bit, aggressor_b_bit;
-  logic [7:0] sample_clock = '0;
+  logic [8:0] sample_clock = '0;
   logic       mute = 1'b0;
-  real        held_v [8];
-  logic [7:0] held_clock;
+  real        held_v [9];
+  logic [8:0] held_clock;
   real        crossing_s;
 
   tx_model #(.JITTER(0), .FITTED_UI(1)) tx (

@@ -8,9 +8,12 @@ module lane_tb;
   logic        mute = 1'b0;
   logic [6:0]  delay = 7'd64;
   logic [63:0] trim = '0;
+  logic [6:0]  monitor_delay = 7'd64;
+  logic [7:0]  monitor_trim = '0;
   logic        demux_rst = 1'b1;
   logic        clk250;
   logic [7:0]  dq, eq;
+  logic [1:0]  mq;
   real         phase_error_ui;
 
   lane_model lane (.*);

@@ -5,15 +5,20 @@ module ring_tb;
   logic [3:0] band = '0;
   logic [7:0] fine = '0;
   logic [6:0] delay = 7'd64;
-  real        delay_s, middle_delay_s, ui_s;
+  logic [6:0] monitor_delay = 7'd64;
+  real        delay_s, middle_delay_s, monitor_delay_s, ui_s;
   logic [3:0] data_clock, edge_clock;
-  longint     data_cycle, edge_cycle;
+  logic       monitor_clock;
+  longint     data_cycle, edge_cycle, monitor_cycle;
 
   delay_model delay_cell (.code(delay), .delay_s(delay_s), .middle_delay_s(middle_delay_s));
+  delay_model monitor_delay_cell (.code(monitor_delay), .delay_s(monitor_delay_s), .middle_delay_s());
 
   ring_model ring (
     .band(band), .fine(fine), .delay_s(delay_s), .middle_delay_s(middle_delay_s),
-    .data_clock(data_clock), .edge_clock(edge_clock), .data_cycle(data_cycle), .edge_cycle(edge_cycle),
+    .monitor_delay_s(monitor_delay_s),
+    .data_clock(data_clock), .edge_clock(edge_clock), .monitor_clock(monitor_clock),
+    .data_cycle(data_cycle), .edge_cycle(edge_cycle), .monitor_cycle(monitor_cycle),
     .ui_s(ui_s)
   );
 
@@ -26,6 +31,7 @@ module ring_tb;
     if ($value$plusargs("band=%d", value)) band = 4'(value);
     if ($value$plusargs("fine=%d", value)) fine = 8'(value);
     if ($value$plusargs("delay=%d", value)) delay = 7'(value);
+    if ($value$plusargs("monitor_delay=%d", value)) monitor_delay = 7'(value);
     void'($value$plusargs("cycles=%d", cycles));
     if (cycles < 1)
       $fatal(1, "+cycles must be 1 or more");
@@ -45,7 +51,7 @@ module ring_tb;
   // Each clock is timed against the last rising edge of data clock 0, in ring UIs within +-2.
   int  seen = 0;
   real first_s, latest_s;
-  real offset_ui [8];
+  real offset_ui [9];
 
   function automatic real wrapped(real at_ui);
     return at_ui - 4.0 * $floor((at_ui + 2.0) / 4.0);
@@ -61,6 +67,7 @@ module ring_tb;
         $display("data_clock_%0d_ui = %.6f", k, offset_ui[k]);
       for (int k = 0; k < 4; k++)
         $display("edge_clock_%0d_ui = %.6f", k, offset_ui[4 + k]);
+      $display("monitor_clock_ui = %.6f", offset_ui[8]);
       $finish;
     end
     seen++;
@@ -72,5 +79,8 @@ module ring_tb;
     always @(posedge edge_clock[k])
       if (seen > 0) offset_ui[4 + k] = wrapped(($realtime * 1e-15 - latest_s) / ui_s);
   end
+
+  always @(posedge monitor_clock)
+    if (seen > 0) offset_ui[8] = wrapped(($realtime * 1e-15 - latest_s) / ui_s);
 
 endmodule

@@ -2,7 +2,7 @@ module slicer_tb;
   timeunit 1fs;
   timeprecision 1fs;
 
-  localparam int SLICERS = 8;
+  localparam int SLICERS = 9;
 
   logic              clock = 1'b0;
   real               v = 0.0;
@@ -36,7 +36,7 @@ module slicer_tb;
     void'($value$plusargs("slicer=%d", index));
     void'($value$plusargs("trim=%d", code));
     if (index < 0 || index >= SLICERS || code < -128 || code > 127)
-      $fatal(1, "+slicer must be 0 to 7 and +trim -128 to 127");
+      $fatal(1, "+slicer must be 0 to 8 and +trim -128 to 127");
     trim = 8'(code);
 
     // share of ones at one input, after alternating previous decisions
