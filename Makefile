@@ -79,15 +79,17 @@ flow: $(ACTIVITY_RECORD)
 	flow/run.sh build/flow
 
 # MODEL
-# Verilator binaries of the model's harnesses: the slicer-input eye, the ring, the slicers and
-# the lane with fixed codes. The package comes first, as Icarus needs it.
+# Verilator binaries of the model's harnesses: the slicer-input eye, the ring, the slicers,
+# the lane with fixed codes and the monitor slicer against data slicer 0. The package comes
+# first, as Icarus needs it.
 MODEL_SOURCES := model/model_params.sv model/tx_model.sv model/channel_frontend.sv model/slicer_model.sv \
   model/delay_model.sv model/ring_model.sv model/demux_model.sv model/lane_model.sv
 MODEL_OUT := build/model
 MODEL_BUILD = mkdir -p $(@D) && verilator --binary --timing --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
   --top-module $(basename $(notdir $<)) -Mdir $(@D) -o $(@F) $(MODEL_SOURCES) $<
 
-model: $(MODEL_OUT)/eye/Veye_tb $(MODEL_OUT)/ring/Vring_tb $(MODEL_OUT)/slicer/Vslicer_tb $(MODEL_OUT)/lane/Vlane_tb
+model: $(MODEL_OUT)/eye/Veye_tb $(MODEL_OUT)/ring/Vring_tb $(MODEL_OUT)/slicer/Vslicer_tb $(MODEL_OUT)/lane/Vlane_tb \
+  $(MODEL_OUT)/monitor/Vmonitor_tb
 
 $(MODEL_OUT)/eye/Veye_tb: model/harness/eye_tb.sv $(MODEL_SOURCES)
 	$(MODEL_BUILD)
@@ -99,6 +101,9 @@ $(MODEL_OUT)/slicer/Vslicer_tb: model/harness/slicer_tb.sv $(MODEL_SOURCES)
 	$(MODEL_BUILD)
 
 $(MODEL_OUT)/lane/Vlane_tb: model/harness/lane_tb.sv $(MODEL_SOURCES)
+	$(MODEL_BUILD)
+
+$(MODEL_OUT)/monitor/Vmonitor_tb: model/harness/monitor_tb.sv $(MODEL_SOURCES)
 	$(MODEL_BUILD)
 
 # LAYOUT

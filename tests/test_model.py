@@ -22,7 +22,7 @@ MAIN = 0.1                     # V, the single cursor of the case
 def harness():
     result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    return {name: BUILD / name / f"V{name}_tb" for name in ("eye", "ring", "slicer", "lane")}
+    return {name: BUILD / name / f"V{name}_tb" for name in ("eye", "ring", "slicer", "lane", "monitor")}
 
 
 def run(binary, *args, fail=False):
@@ -165,7 +165,7 @@ def threshold(harness, slicer, trim, params=CASE):
     return figures["threshold_after_zero_v"], figures["threshold_after_one_v"]
 
 
-@pytest.mark.parametrize("slicer, offset", [(3, 4e-3), (6, -7e-3)])
+@pytest.mark.parametrize("slicer, offset", [(3, 4e-3), (6, -7e-3), (8, 2.5e-3)])
 def test_trim_moves_the_threshold_by_its_sign(harness, slicer, offset):
     step, hysteresis = 2e-3, 1e-3
     for trim in (20, -20):
@@ -178,6 +178,10 @@ def test_offset_override_replaces_the_file(harness):
     figures = run(harness["slicer"], f"+params={CASE}", "+slicer=5", "+trim=0",
                   "+offsets_mv=0,0,0,0,0,12.5,0,0,0")
     assert figures["offset_v"] == pytest.approx(12.5e-3, abs=1e-6)
+    monitor = run(harness["slicer"], f"+params={CASE}", "+slicer=8", "+trim=0", "+offsets_mv=0,0,0,0,0,0,0,0,-3")
+    assert monitor["offset_v"] == pytest.approx(-3e-3, abs=1e-6)
+    assert "takes nine values, got 8" in run(harness["slicer"], f"+params={CASE}", "+slicer=0", "+trim=0",
+                                             "+offsets_mv=0,0,0,0,0,0,0,0", fail=True)
 
 
 def ones_fraction(harness, params, level):
@@ -253,6 +257,15 @@ def test_delay_code_moves_only_the_data_clocks(harness):
     assert early["data_clock_1_ui"] == pytest.approx(1.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("delay, monitor_delay, at_ui", [(64, 64, 0.0), (64, 24, -0.4), (24, 64, 0.4), (100, 100, 0.0)])
+def test_monitor_clock_follows_its_own_delay_code(harness, delay, monitor_delay, at_ui):
+    # 5 ps a code at 500 MHz, against data clock 0
+    figures = run(harness["ring"], f"+params={CASE}", "+band=8", "+fine=0", f"+delay={delay}",
+                  f"+monitor_delay={monitor_delay}")
+    assert figures["monitor_clock_ui"] == pytest.approx(at_ui, abs=1e-6)
+    assert figures["data_clock_1_ui"] == pytest.approx(1.0, abs=1e-6)
+
+
 # LANE
 
 def lane(harness, *args):
@@ -283,6 +296,56 @@ def test_phase_step_makes_the_edge_clocks_early(harness):
     assert (stepped - plain + 0.5) % 1.0 - 0.5 == pytest.approx(-0.25, abs=1e-6)
 
 
+# MONITOR SLICER
+# A post-cursor of half the cursor over the next UI gives ones of 150 and 50 mV and zeros of -50
+# and -150 mV where data slicer 0 samples, which is 10 ps into the cursor at the middle code.
+
+def postcursor(tmp_path):
+    pulse = " ".join(["0"] * 10 + ["0.1"] * 10 + ["0.05"] * 10 + ["0", "0"])
+    return variant(tmp_path, "postcursor", {"pulse_victim": pulse})
+
+
+def monitor(harness, params, *args):
+    figures = run(harness["monitor"], f"+params={params}", "+band=8", "+fine=0", "+limit_us=2", "+settle_us=0.5",
+                  *args)
+    assert figures["bit_errors"] == 0 and figures["monitor_compared"] > 700
+    assert figures["monitor_ones"] > 300 and figures["monitor_zeros"] > 300
+    return figures
+
+
+@pytest.mark.parametrize("delay", [64, 100])
+def test_monitor_at_the_data_codes_agrees_with_data_slicer_0(harness, tmp_path, delay):
+    figures = monitor(harness, postcursor(tmp_path), f"+delay={delay}")
+    assert figures["monitor_delay"] == delay and figures["monitor_trim"] == 0
+    assert figures["monitor_ones_differ"] == 0 and figures["monitor_zeros_differ"] == 0
+
+
+@pytest.mark.parametrize("steps, ones, zeros", [(30, True, False), (-30, False, True)])
+def test_monitor_trim_off_the_data_trim_misses_one_side(harness, tmp_path, steps, ones, zeros):
+    # 30 steps of 2 mV put the threshold past the 50 mV bits of one side only
+    figures = monitor(harness, postcursor(tmp_path), f"+trim_steps={steps}")
+    assert (figures["monitor_ones_differ"] > 0) == ones
+    assert (figures["monitor_zeros_differ"] > 0) == zeros
+    assert figures["monitor_ones_differ"] + figures["monitor_zeros_differ"] < figures["monitor_compared"] / 2
+
+
+def test_early_monitor_decides_the_bit_before(harness, tmp_path):
+    # 40 codes (200 ps) early samples the previous bit's cursor, so the monitor disagrees with data
+    # slicer 0 wherever two bits differ, and mq still pairs with dq[0] and dq[4] of its own ring cycle.
+    figures = monitor(harness, postcursor(tmp_path), "+delay_steps=-40")
+    assert figures["monitor_delay"] == 24
+    assert figures["monitor_ones_differ"] > 0 and figures["monitor_zeros_differ"] > 0
+    assert figures["monitor_equals_bit_before"] == figures["monitor_compared"]
+
+
+def test_monitor_later_than_the_word_stops_the_model(harness, tmp_path):
+    delays = [180e-12 + 5e-12 * code for code in range(127)] + [5e-9]
+    params = variant(tmp_path, "late_code", {"delay_s": " ".join(map(str, delays))})
+    output = run(harness["monitor"], f"+params={params}", "+band=8", "+fine=0", "+limit_us=0.5", "+delay_steps=63",
+                 fail=True)
+    assert "monitor's decisions of word" in output
+
+
 def test_lane_stops_on_a_ctle_code_other_than_the_pulses(harness):
     assert "fitted at 2 5" in run(harness["lane"], f"+params={CASE}", "+ctle1=3", "+limit_us=0.1", fail=True)
 
@@ -304,6 +367,7 @@ def test_missing_parameter_file_fails(harness, tmp_path):
     ({"drop": "slicer_noise_v"}, "slicer_noise_v is missing"),
     ({"drop": "pulse_victim"}, "pulse_victim is missing"),
     ({"replace": {"ring_drift_ppm": "-15000"}}, "ring_drift_ppm takes 2 values, got 1"),
+    ({"replace": {"slicer_offset_v": " ".join(["0"] * 8)}}, "slicer_offset_v takes 9 values, got 8"),
 ])
 def test_bad_parameter_file_fails(harness, tmp_path, change, message):
     params = variant(tmp_path, "bad", **change)
