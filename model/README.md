@@ -129,7 +129,7 @@ The eye harness runs the transmitter at the file's `ui_s` (with `+tx_ppm` on top
 
 The listed bits are the victim's first `bits` bits that start at or after `start_s`, and `first_bit_s` is the start of the first of them. Then come `time value` rows in seconds and volts. `measure.eye(t, v, ui_s, first_bit_s + crossing_s, bits)` gives the model eye with each UI taken from crossing to crossing.
 
-The monitor harness sets the monitor's trim and delay code `trim_steps` and `delay_steps` from data slicer 0's (`+trim` sets all eight data and edge trims) and compares `mq[k]` with `dq[4k]` of the same word from `settle_us` on. It also counts the words in which `mq[k]` equals the bit before `dq[4k]`, so that a monitor one UI early shows as such.
+The monitor harness sets the monitor's trim and delay code `trim_steps` and `delay_steps` from data slicer 0's (`+trim` sets all eight data and edge trims) and compares `mq[k]` with `dq[4k]` of the same word from `settle_us` on. It also counts the compared bits on which `mq[k]` equals the bit before `dq[4k]`, so that a monitor one UI early shows as such.
 
 The lane harness releases `demux_rst` at 20 ns and checks each received bit against the two before it in PRBS7 from `settle_us` on, so it needs a transmitter that matches the ring (band 7, fine 75 of the first, hand-written parameter set, which the fitted set has since replaced, ran at +346 ppm).
 
