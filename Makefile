@@ -160,7 +160,8 @@ blocks-tt: $(STAMP) channel logic model layout extract
 
 # MARGIN SCAN
 # Both targets start from the folder of an earlier lane run at tt and are not part of CI. The plots
-# come from its model, and the edge points run the transistor lane six times, about 40 minutes each.
+# come from its model, and the edge points run the transistor lane eight times, with the monitor at
+# the scan's edges.
 RUN ?= build/signoff/lane.sim.lane/spec/lane/tt
 JOBS ?= 1
 GRID_TRIM_STEP ?= 4
