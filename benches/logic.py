@@ -56,6 +56,7 @@ ERROR_CASES = {
     9: "prbs_timeout",
     10: "fine_drift",
     11: "loss_ring_step",
+    12: "signal_loss",
 }
 # eight unequal offsets up to 40 mV either way, data 0 to 3 then edge 0 to 3
 SPREAD_OFFSETS_MV = (40, -35, 22, -8, 3, -40, 31, -17)
@@ -213,6 +214,9 @@ def case_plan(places, corner_places=None, drift_places=None):
         ("scan_point", 0.0, -300.0, []),
         ("scan_prbs31", 0.0, 0.0, ["+pattern=prbs31"]),
         ("scan_hysteresis", 0.0, 0.0, []),
+        ("scan_payload", 0.0, 0.0, []),
+        # silent from the middle of the trim-high direction
+        ("scan_signal_loss", 0.0, 0.0, ["+silent_at_us=150", "+silent_us=100"]),
         # the second restart lands in a band-search count or in the fine set's 1024-cycle count
         ("restart_band", 0.0, 0.0, []),
         ("restart_fine", 0.0, 0.0, []),
@@ -220,6 +224,8 @@ def case_plan(places, corner_places=None, drift_places=None):
         ("restart_low", places["low"], 0.0, []),
         ("restart_window_end", 0.0, 0.0, []),
         ("signal_loss", 0.0, 0.0, ["+silent_at_us=50", "+silent_us=100"]),
+        # the first training fails on noise alone, and the signal appears long after
+        ("powerup_no_signal", 0.0, 0.0, ["+silent_at_us=0", "+silent_us=100"]),
         # 6 % toward the nearer rail is past it from any lock code, and 20 % slower skips one bit in five
         ("loss_ring_step", 0.0, 0.0, ["+silent_at_us=50", "+silent_us=3", "+ring_step_ppm=60000"]),
         ("loss_ring_slow", 0.0, 0.0, ["+silent_at_us=50", "+silent_us=3", "+ring_step_ppm=200000"]),

@@ -15,7 +15,6 @@ module cdr #(
   input  logic [7:0]  initial_fine,
   input  logic        run,
   input  logic        track,          // tracking gear
-  input  logic        hold,           // integrator held, proportional path still running
   output logic [7:0]  fine,
   output logic [7:0]  level,          // integer part of the integrator
   output logic        balanced,       // latest balance window had votes both ways
@@ -99,8 +98,7 @@ module cdr #(
       integrator <= {initial_fine, 8'd128};
       fine       <= initial_fine;
     end else if (run) begin
-      if (!hold)
-        integrator <= integrator_next < 0 ? 16'd0 : integrator_next > 18'sh0ffff ? 16'hffff : integrator_next[15:0];
+      integrator <= integrator_next < 0 ? 16'd0 : integrator_next > 18'sh0ffff ? 16'hffff : integrator_next[15:0];
       dither     <= dither_next[7:0];
       fine       <= fine_next < 0 ? 8'd0 : fine_next > 255 ? 8'd255 : fine_next[7:0];
     end

@@ -27,8 +27,9 @@ module registers (
   output logic [7:0]  fine_value,
   output logic        mute_override,
   output logic        mute_value,
-  output logic [7:0]  trim_override,
-  output logic [63:0] trim_value,
+  output logic [8:0]  trim_override,  // data 0 to 3, edge 0 to 3, monitor
+  output logic [71:0] trim_value,
+  output logic [6:0]  detect_threshold,
 
   // margin scan
   output logic        scan_start,
@@ -45,9 +46,9 @@ module registers (
   input  logic [20:0] scan_errors_prev1,
 
   // status
-  input  logic [15:0] status,
+  input  logic [17:0] status,
   input  logic [3:0]  state,
-  input  logic [15:0] events,
+  input  logic [31:0] events,
   input  logic [3:0]  error_code,
   input  logic [31:0] error_count,
   input  logic [15:0] lock_ticks,
@@ -55,7 +56,7 @@ module registers (
   input  logic [3:0]  band,
   input  logic [7:0]  fine,
   input  logic        mute,
-  input  logic [63:0] trim
+  input  logic [71:0] trim
 );
 
   // ADDRESS MAP
@@ -66,7 +67,7 @@ module registers (
                          SCAN_CONTROL = 6'd21, SCAN_STATUS = 6'd22, SCAN_WORDS = 6'd23, SCAN_POINT = 6'd24,
                          SCAN_TRIM_HIGH = 6'd25, SCAN_TRIM_LOW = 6'd26, SCAN_DELAY_EARLY = 6'd27,
                          SCAN_DELAY_LATE = 6'd28, SCAN_ERRORS_PREV0 = 6'd29, SCAN_ERRORS_PREV1 = 6'd30,
-                         EVENTS = 6'd31;
+                         EVENTS = 6'd31, TRIM_M = 6'd32, DETECT_THRESHOLD = 6'd33;
 
   // WRITES
   // restart, clear_errors, inject and scan_start are pulses of one word clock.
@@ -89,6 +90,7 @@ module registers (
       mute_value    <= 1'b0;
       trim_override <= '0;
       trim_value    <= '0;
+      detect_threshold <= 7'd16;
       scan_start       <= 1'b0;
       scan_point_mode  <= 1'b0;
       scan_words       <= 16'd256;
@@ -118,6 +120,8 @@ module registers (
           SCAN_CONTROL: {scan_point_mode, scan_start} <= bus_wdata[1:0];
           SCAN_WORDS: scan_words <= bus_wdata[15:0];
           SCAN_POINT: {scan_point_delay, scan_point_trim} <= {bus_wdata[22:16], bus_wdata[8:0]};
+          TRIM_M: {trim_override[8], trim_value[71:64]} <= {bus_wdata[31], bus_wdata[7:0]};
+          DETECT_THRESHOLD: detect_threshold <= bus_wdata[6:0];
           default:
             for (int i = 0; i < 8; i++)
               if (bus_addr == TRIM + 6'(i)) begin
@@ -144,7 +148,7 @@ module registers (
     read_data = '0;
     case (bus_addr)
       CONTROL:     read_data = {28'd0, loopback, pattern, prbs_test, 1'b0};
-      STATUS:      read_data = {16'd0, status};
+      STATUS:      read_data = {14'd0, status};
       STATE:       read_data = {28'd0, state};
       ERROR_CODE:  read_data = {28'd0, error_code};
       ERROR_COUNT: read_data = error_count;
@@ -167,7 +171,9 @@ module registers (
       SCAN_DELAY_LATE:   read_data = edge_field(scan_edges[63:48], 1'b0, scan_at_end[3]);
       SCAN_ERRORS_PREV0: read_data = {11'd0, scan_errors_prev0};
       SCAN_ERRORS_PREV1: read_data = {11'd0, scan_errors_prev1};
-      EVENTS:            read_data = {16'd0, events};
+      EVENTS:            read_data = events;
+      TRIM_M:            read_data = {trim_override[8], 7'd0, trim[71:64], 8'd0, trim_value[71:64]};
+      DETECT_THRESHOLD:  read_data = {25'd0, detect_threshold};
       default:
         for (int i = 0; i < 8; i++)
           if (bus_addr == TRIM + 6'(i))

@@ -21,7 +21,6 @@ module sequencer #(
   input  logic        tick,
   input  logic        restart,
   input  logic        prbs_test,
-  input  logic        hold,           // margin scan running, lock windows ignored
 
   output logic        freq_start,
   input  logic        band_found,
@@ -48,6 +47,10 @@ module sequencer #(
   input  logic        prbs_synced,
   input  logic [6:0]  clean_words,
 
+  input  logic        detect_ready,
+  input  logic        detect_present,
+  input  logic        detect_valid,
+
   output logic [3:0]  state,
   output logic        in_locked_state,
   output logic        in_loop,        // the CDR owns the fine code
@@ -58,6 +61,9 @@ module sequencer #(
   output logic [7:0]  relocks,
   output logic [7:0]  losses,
   output logic [7:0]  rail_retrains,
+  output logic [7:0]  signal_losses,
+  output logic [7:0]  retries,        // trainings from FAILED on a new signal
+  output logic        waiting,        // in LOS without a signal
   output logic [15:0] lock_ticks
 );
 
@@ -67,7 +73,7 @@ module sequencer #(
   localparam logic [3:0] NO_ERROR = 4'd0, NO_REF = 4'd1, BAND_TIMEOUT = 4'd2, FINE_TIMEOUT = 4'd3,
                          FINE_FOLD = 4'd4, OFFSET_RAIL = 4'd5, ACQUIRE_TIMEOUT = 4'd6,
                          EDGE_ALIGN = 4'd7, TRACK_TIMEOUT = 4'd8, PRBS_TIMEOUT = 4'd9,
-                         LOCKED_RAIL = 4'd10, FREQ_MISMATCH = 4'd11;
+                         LOCKED_RAIL = 4'd10, FREQ_MISMATCH = 4'd11, SIGNAL_LOST = 4'd12;
 
   logic [5:0]  ticks;                 // in the current state
   logic [11:0] words;                 // since the last tick
@@ -75,7 +81,7 @@ module sequencer #(
   logic [1:0]  lock_windows;          // lock window ends in the current state
   logic        relock_next;           // the next attempt after a loss keeps the codes
   logic        checking;              // a check of LOCKED in flight
-  logic        check_held;            // the scan ran during it
+  logic        absent_seen;           // FAILED has seen no signal since it was entered
   logic        clean, near_rail, freq_ok, check_answer;
 
   assign clean     = prbs_synced && clean_words >= 7'(CLEAN_WORDS);
@@ -101,7 +107,8 @@ module sequencer #(
       lock_windows   <= '0;
       relock_next    <= 1'b0;
       checking       <= 1'b0;
-      check_held     <= 1'b0;
+      absent_seen    <= 1'b0;
+      waiting        <= 1'b0;
       freq_start     <= 1'b0;
       freq_check     <= 1'b0;
       cal_start      <= 1'b0;
@@ -113,6 +120,8 @@ module sequencer #(
       relocks        <= '0;
       losses         <= '0;
       rail_retrains  <= '0;
+      signal_losses  <= '0;
+      retries        <= '0;
       lock_ticks     <= '0;
     end else begin
       freq_start <= 1'b0;
@@ -134,11 +143,14 @@ module sequencer #(
         cdr_run        <= 1'b0;
         cdr_track      <= 1'b0;
         checking       <= 1'b0;
+        waiting        <= 1'b0;
         trained        <= 1'b0;
         rail_retrained <= 1'b0;
         relocks        <= '0;
         losses         <= '0;
         rail_retrains  <= '0;
+        signal_losses  <= '0;
+        retries        <= '0;
         lock_ticks     <= '0;
       end else if (words == 12'(NO_REF_WORDS) && state != LOCKED && state != FAILED)
         fail(NO_REF);
@@ -231,28 +243,26 @@ module sequencer #(
           // A band change steps the ring by more than a UI within a few words, so it is never made
           // while locked. A fine code near a rail retrains instead, and the new lock must pass the
           // alignment check again. A lock window without transitions, with one-sided votes or with
-          // noisy edges is a loss. The scan makes errors on purpose, so its windows are ignored,
-          // and so is the first one after it. Counts run back to back, and one outside the
-          // tolerance is a loss as well, unless the scan ran during its window.
+          // noisy edges is a loss, and so is a signal-detect pair without a signal. The scan moves
+          // only the monitor, so its windows count as any other. Counts run back to back, and one
+          // outside the tolerance is a loss as well.
           LOCKED: begin
             if (!checking) begin
               freq_check <= 1'b1;
               checking   <= 1'b1;
-              check_held <= hold;
             end else if (check_answer)
               checking <= 1'b0;
-            else if (hold)
-              check_held <= 1'b1;
 
             if (near_rail) begin
               error_code     <= LOCKED_RAIL;
               rail_retrained <= 1'b1;
               rail_retrains  <= rail_retrains == '1 ? rail_retrains : rail_retrains + 8'd1;
               start_training();
-            end else if (checking && check_answer && !check_held && !freq_ok)
+            end else if (detect_ready && !detect_present) begin
               lose_lock();
-            else if (hold)
-              windows <= '0;
+              lose_signal();
+            end else if (checking && check_answer && !freq_ok)
+              lose_lock();
             else if (lock_ready && windows != 0 && !lock_ok)
               lose_lock();
             else if (lock_ready && windows != '1)
@@ -260,9 +270,17 @@ module sequencer #(
           end
 
           // Attempts alternate between a relock on the codes held and a new training, one every
-          // LOS_TICKS after the last attempt failed, until one locks.
+          // LOS_TICKS after the last attempt failed, until one locks. Without a signal the timer
+          // waits, and it starts again once a detect pair finds one.
           LOS:
-            if (ticks == 6'(LOS_TICKS)) begin
+            if (detect_ready && !detect_present) begin
+              ticks <= '0;
+              if (!waiting)
+                lose_signal();
+            end else if (!detect_valid || !detect_present)
+              ticks <= '0;
+            else if (ticks == 6'(LOS_TICKS)) begin
+              waiting     <= 1'b0;
               relock_next <= !relock_next;
               if (relock_next) begin
                 state        <= ACQUIRE;
@@ -273,6 +291,17 @@ module sequencer #(
                 relocks      <= relocks == '1 ? relocks : relocks + 8'd1;
               end else
                 start_training();
+            end else
+              waiting <= 1'b0;
+
+          // A lane that failed with a signal present waits for the host. One that sees the signal
+          // go and come back trains again, so it never loops without a gap between its attempts.
+          FAILED:
+            if (detect_ready && !detect_present)
+              absent_seen <= 1'b1;
+            else if (detect_ready && absent_seen) begin
+              retries <= retries == '1 ? retries : retries + 8'd1;
+              start_training();
             end
 
           default: ;
@@ -288,6 +317,12 @@ module sequencer #(
     checking   <= 1'b0;
   endtask
 
+  task automatic lose_signal();
+    waiting       <= 1'b1;
+    error_code    <= SIGNAL_LOST;
+    signal_losses <= signal_losses == '1 ? signal_losses : signal_losses + 8'd1;
+  endtask
+
   task automatic lose_lock();
     state       <= LOS;
     ticks       <= '0;
@@ -300,11 +335,12 @@ module sequencer #(
 
   // A lane that has been trained keeps trying from LOS, and one that has not stops in FAILED.
   task automatic fail(input logic [3:0] code);
-    state      <= trained ? LOS : FAILED;
-    ticks      <= '0;
-    error_code <= code;
-    cdr_run    <= 1'b0;
-    cdr_track  <= 1'b0;
+    state       <= trained ? LOS : FAILED;
+    ticks       <= '0;
+    absent_seen <= 1'b0;
+    error_code  <= code;
+    cdr_run     <= 1'b0;
+    cdr_track   <= 1'b0;
   endtask
 
 endmodule

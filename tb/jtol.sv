@@ -15,18 +15,23 @@ module jtol;
   logic [2:0]  ctle1, ctle2;
   logic [6:0]  delay;
   logic [63:0] trim;
+  logic [7:0]  monitor_trim;
+  logic [6:0]  monitor_delay;
+  logic [1:0]  mq;
   real         phase_error_ui;
 
   rx_logic dut (
-    .clk250(clk250), .ref_clk(ref_clk), .rst_n(rst_n), .dq(dq), .eq(eq),
+    .clk250(clk250), .ref_clk(ref_clk), .rst_n(rst_n), .dq(dq), .eq(eq), .mq(mq),
     .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
     .word_clk(word_clk), .word(word), .locked(locked), .demux_rst(demux_rst),
-    .band(band), .fine(fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay), .trim(trim)
+    .band(band), .fine(fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay), .trim(trim),
+    .monitor_trim(monitor_trim), .monitor_delay(monitor_delay)
   );
 
   lane_model lane (
     .band(band), .fine(fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay), .trim(trim),
-    .demux_rst(demux_rst), .clk250(clk250), .dq(dq), .eq(eq), .phase_error_ui(phase_error_ui)
+    .monitor_delay(monitor_delay), .monitor_trim(monitor_trim), .demux_rst(demux_rst), .clk250(clk250),
+    .dq(dq), .eq(eq), .mq(mq), .phase_error_ui(phase_error_ui)
   );
 
   // REFERENCE, 62.5 MHz

@@ -16,13 +16,17 @@ module logic_tb;
   logic [2:0]  ctle1, ctle2;
   logic [6:0]  delay;
   logic [63:0] trim;
+  logic [7:0]  monitor_trim;
+  logic [6:0]  monitor_delay;
+  logic [1:0]  mq, logic_mq;
   real         phase_error_ui;
 
   rx_logic dut (
-    .clk250(clk250), .ref_clk(ref_clk), .rst_n(rst_n), .dq(logic_dq), .eq(logic_eq),
+    .clk250(clk250), .ref_clk(ref_clk), .rst_n(rst_n), .dq(logic_dq), .eq(logic_eq), .mq(logic_mq),
     .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
     .word_clk(word_clk), .word(word), .locked(locked), .demux_rst(demux_rst),
-    .band(band), .fine(fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay), .trim(trim)
+    .band(band), .fine(fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay), .trim(trim),
+    .monitor_trim(monitor_trim), .monitor_delay(monitor_delay)
   );
 
   // The model holds the pulse responses of one CTLE code pair, so it gets those codes and the
@@ -31,7 +35,8 @@ module logic_tb;
 
   lane_model lane (
     .band(lane_band), .fine(lane_fine), .ctle1(lane_ctle1), .ctle2(lane_ctle2), .mute(mute), .delay(delay),
-    .trim(trim), .demux_rst(demux_rst), .clk250(clk250), .dq(dq), .eq(eq), .phase_error_ui(phase_error_ui)
+    .trim(trim), .monitor_delay(monitor_delay), .monitor_trim(monitor_trim), .demux_rst(demux_rst),
+    .clk250(clk250), .dq(dq), .eq(eq), .mq(mq), .phase_error_ui(phase_error_ui)
   );
 
   // CASE AND FAULTS
@@ -86,6 +91,7 @@ module logic_tb;
 
   assign logic_eq = gap ? 8'd0 : edge_late ? {eq[3:0], last_eq[7:4]} : eq;
   assign logic_dq = gap ? 8'd0 : dq ^ flip;
+  assign logic_mq = gap ? 2'd0 : mq;
 
   // REFERENCE
   initial begin
@@ -232,13 +238,15 @@ module logic_tb;
 
   // OWNERSHIP
   // Every code to the lane has one owner at a time, set by the sequencer's state, unless the host
-  // overrides it or the margin scan holds a point. At every falling word clock each code is compared
+  // overrides it. The monitor's codes belong to the margin scan while it is busy between its
+  // signal-detect points, to the calibration while it mutes the front end, and to the detect
+  // otherwise. At every falling word clock each code is compared
   // with the word before. A change must carry the code of the owner that the table gives for the
   // state of the word that loaded it, and that owner must have been free to move the code in the
   // state of the word before, in which its own output moved. When the owner changes with the state,
   // the code may change only to one that its new owner keeps on the next word, so changes are
   // judged a word late.
-  typedef enum logic [2:0] {NOBODY, HOST, SCAN, SEARCH, FINE_SET, CDR, CALIBRATION} owner_t;
+  typedef enum logic [2:0] {NOBODY, HOST, SCAN, SEARCH, FINE_SET, CDR, CALIBRATION, DETECT} owner_t;
 
   typedef struct packed {
     owner_t band;
@@ -247,7 +255,7 @@ module logic_tb;
     logic   band_moves;
     logic   fine_moves;
     logic   trims_moves;
-    logic   scan_moves;         // data trims and delay at a scan point
+    logic   scan_moves;         // the monitor's codes
   } row_t;
 
   // OWNER BY STATE
@@ -269,10 +277,10 @@ module logic_tb;
     endcase
   endfunction
 
-  localparam int CODES = 14;
+  localparam int CODES = 16;
   localparam int BAND_CODE = 0, FINE_CODE = 1, DATA_TRIM = 2, EDGE_TRIM = 6, MUTE_CODE = 10, DELAY_CODE = 11,
-                 CTLE1_CODE = 12, CTLE2_CODE = 13;
-  localparam int OWNERS = 7;
+                 CTLE1_CODE = 12, CTLE2_CODE = 13, MONITOR_TRIM_CODE = 14, MONITOR_DELAY_CODE = 15;
+  localparam int OWNERS = 8;
 
   function automatic string code_name(input int code);
     if (code >= DATA_TRIM && code < EDGE_TRIM)
@@ -285,13 +293,15 @@ module logic_tb;
       MUTE_CODE:  return "mute";
       DELAY_CODE: return "delay";
       CTLE1_CODE: return "ctle1";
-      default:    return "ctle2";
+      CTLE2_CODE: return "ctle2";
+      MONITOR_TRIM_CODE: return "trim_m";
+      default:    return "monitor_delay";
     endcase
   endfunction
 
   // trims signed
   function automatic string code_text(input int code, input int value);
-    if (code >= DATA_TRIM && code < MUTE_CODE)
+    if ((code >= DATA_TRIM && code < MUTE_CODE) || code == MONITOR_TRIM_CODE)
       return $sformatf("%0d", $signed(8'(value)));
     return $sformatf("%0d", value);
   endfunction
@@ -304,6 +314,7 @@ module logic_tb;
       FINE_SET:    return "fine set";
       CDR:         return "CDR";
       CALIBRATION: return "calibration";
+      DETECT:      return "signal detect";
       default:     return "nobody";
     endcase
   endfunction
@@ -331,6 +342,7 @@ module logic_tb;
       FINE_CODE:  return 128;
       MUTE_CODE:  return 1;
       DELAY_CODE: return 64;
+      MONITOR_DELAY_CODE: return 64;
       default:    return 0;
     endcase
   endfunction
@@ -343,6 +355,7 @@ module logic_tb;
       FINE_SET:    return row.fine_moves && row.fine == FINE_SET;
       CDR:         return row.fine_moves && row.fine == CDR;
       CALIBRATION: return row.trims_moves;
+      DETECT:      return 1'b1;
       default:     return 1'b0;
     endcase
   endfunction
@@ -367,7 +380,8 @@ module logic_tb;
   task automatic see_word(input int slot);
     row_t       row;
     logic [7:0] base;
-    int         code;
+    int         code, threshold;
+    logic       scan_holds;
     row = owner_row(dut.state);
     seen_state[slot]   = dut.state;
     seen_reset[slot]   = reset_since || !rst_n || !dut.word_rst_n;
@@ -389,20 +403,32 @@ module logic_tb;
     seen_value[slot][FINE_CODE][CDR]      = dut.cdr_fine;
     seen_owner[slot][FINE_CODE] = dut.fine_override ? HOST : row.fine;
 
-    // the scan adds its offset to the data trims in use, overridden or not
     for (int k = 0; k < 8; k++) begin
       code = DATA_TRIM + k;
-      base = dut.trim_override[k] ? dut.trim_value[8*k +: 8] : dut.cal_trim[8*k +: 8];
       seen_code[slot][code] = trim[8*k +: 8];
       seen_value[slot][code][HOST]        = dut.trim_value[8*k +: 8];
       seen_value[slot][code][CALIBRATION] = dut.cal_trim[8*k +: 8];
       seen_owner[slot][code] = dut.trim_override[k] ? HOST : row.trims;
-      if (k < 4) begin
-        seen_value[slot][code][SCAN] = 8'(base + dut.scan_trim_offset[7:0]);
-        if (dut.scan.at_point)
-          seen_owner[slot][code] = SCAN;
-      end
     end
+
+    // The scan and the detect step from the monitor's trim in use, overridden or not, and the
+    // detect's threshold stops at the ends of the trim.
+    scan_holds = dut.scan.busy && !dut.scan.checking;
+    base = dut.trim_override[8] ? dut.trim_value[71:64] : dut.cal_trim[71:64];
+    threshold = $signed(base) + (dut.detect.low_side ? -int'(dut.detect_threshold) : int'(dut.detect_threshold));
+    threshold = threshold > 127 ? 127 : threshold < -128 ? -128 : threshold;
+    seen_code[slot][MONITOR_TRIM_CODE] = monitor_trim;
+    seen_value[slot][MONITOR_TRIM_CODE][HOST]        = dut.trim_value[71:64];
+    seen_value[slot][MONITOR_TRIM_CODE][CALIBRATION] = dut.cal_trim[71:64];
+    seen_value[slot][MONITOR_TRIM_CODE][SCAN]        = dut.scan.at_point ? 8'(base + dut.scan_trim_offset[7:0]) : base;
+    seen_value[slot][MONITOR_TRIM_CODE][DETECT]      = 8'(threshold);
+    seen_owner[slot][MONITOR_TRIM_CODE] = scan_holds ? SCAN : dut.cal_mute ? (dut.trim_override[8] ? HOST : CALIBRATION)
+                                          : DETECT;
+
+    seen_code[slot][MONITOR_DELAY_CODE] = monitor_delay;
+    seen_value[slot][MONITOR_DELAY_CODE][SCAN] = dut.scan.at_point ? dut.scan_delay : dut.host_delay;
+    seen_value[slot][MONITOR_DELAY_CODE][HOST] = dut.host_delay;
+    seen_owner[slot][MONITOR_DELAY_CODE] = scan_holds ? SCAN : HOST;
 
     seen_code[slot][MUTE_CODE] = mute;
     seen_value[slot][MUTE_CODE][HOST]        = dut.mute_value;
@@ -411,8 +437,7 @@ module logic_tb;
 
     seen_code[slot][DELAY_CODE] = delay;
     seen_value[slot][DELAY_CODE][HOST] = dut.host_delay;
-    seen_value[slot][DELAY_CODE][SCAN] = dut.scan_delay;
-    seen_owner[slot][DELAY_CODE] = dut.scan.at_point ? SCAN : HOST;
+    seen_owner[slot][DELAY_CODE] = HOST;
 
     seen_code[slot][CTLE1_CODE] = ctle1;
     seen_value[slot][CTLE1_CODE][HOST] = dut.host_ctle1;
@@ -600,6 +625,26 @@ module logic_tb;
                          SCAN_DELAY_LATE = 6'd28, SCAN_ERRORS_PREV0 = 6'd29, SCAN_ERRORS_PREV1 = 6'd30;
 
   localparam int SCAN_TOLERANCE = 2;
+  localparam real TRACKING_BAND_UI = 0.1;
+
+  // The monitor is back at its detect setting: the data delay, and the threshold on either side.
+  function automatic logic monitor_at_detect();
+    int base, high, low;
+    base = $signed(dut.monitor_base);
+    high = base + int'(dut.detect_threshold) > 127 ? 127 : base + int'(dut.detect_threshold);
+    low  = base - int'(dut.detect_threshold) < -128 ? -128 : base - int'(dut.detect_threshold);
+    return !dut.scan_busy && monitor_delay == delay
+           && ($signed(monitor_trim) == high || $signed(monitor_trim) == low);
+  endfunction
+
+  function automatic logic scan_steady();
+    return !scan_codes_moved && scan_phase_max_ui <= TRACKING_BAND_UI;
+  endfunction
+
+  function automatic string scan_figures();
+    return $sformatf("scan_points=%0d phase_error_max_ui=%.4f locked_phase_error_max_ui=%.4f tracking_band_ui=%.2f data_codes_moved=%0d",
+                     scan_points, scan_phase_max_ui, locked_phase_max_ui, TRACKING_BAND_UI, scan_codes_moved);
+  endfunction
 
   // starts a scan and polls its status until it is no longer busy
   task automatic run_scan(input logic [31:0] control, input real limit_us, output logic [31:0] status);
@@ -621,25 +666,25 @@ module logic_tb;
     return previous == 0 ? int'($signed(field[19:10])) : int'($signed(field[29:20]));
   endfunction
 
-  // MODEL EYE AT THE TRAINED POINT
-  // The data-slicer inputs are read from the model, without its noise. A sample is a one when it
-  // lies above its slicer's threshold at the trim in use, and its class is the slicer's previous
-  // decision. The time margin of a sample is found by evaluating the slicer input at the
-  // sampling instants that other delay codes give. A sample that passes at the present reach is
-  // taken to pass at every code inside it, so only one evaluation is made for most samples.
+  // MODEL EYE AT THE MONITOR
+  // At the data delay code the monitor samples where data slicer 0 does, so its input is data
+  // slicer 0's, read from the model without its noise. A sample is a one when it lies above the
+  // monitor's threshold at its trim in use, and its class is the monitor's previous decision. The
+  // time margin of a sample is found by evaluating the slicer input at the sampling instants that
+  // other monitor delay codes give. A sample that passes at the present reach is taken to pass at
+  // every code inside it, so only one evaluation is made for most samples.
   logic eye_on = 1'b0;
   int   eye_delay;
-  real  step_v, hysteresis_v, offset_v [4], delay_table_s [128];
+  real  step_v, hysteresis_v, monitor_offset_v, delay_table_s [128];
   real  one_margin_v [2], zero_margin_v [2];
   int   early_reach [2], late_reach [2];
-  logic previous_bit [4];
+  logic previous_bit;
   int   eye_samples;
 
   task automatic eye_clear(input int trained_delay);
-    step_v       = model_params::value("slicer_trim_step_v");
-    hysteresis_v = model_params::value("slicer_hysteresis_v");
-    for (int k = 0; k < 4; k++)
-      offset_v[k] = model_params::slicer_offset(k);
+    step_v           = model_params::value("slicer_trim_step_v");
+    hysteresis_v     = model_params::value("slicer_hysteresis_v");
+    monitor_offset_v = model_params::slicer_offset(8);
     for (int code = 0; code < 128; code++)
       delay_table_s[code] = model_params::value("delay_s", code);
     eye_delay = trained_delay;
@@ -649,8 +694,7 @@ module logic_tb;
       early_reach[c]   = -1;
       late_reach[c]    = -1;
     end
-    for (int k = 0; k < 4; k++)
-      previous_bit[k] = 1'b0;
+    previous_bit = 1'b0;
     eye_samples = 0;
   endtask
 
@@ -676,13 +720,13 @@ module logic_tb;
     return j;
   endfunction
 
-  task automatic eye_sample(input int k);
+  task automatic eye_sample();
     real  v, threshold, at_s;
     int   c;
     logic value;
-    v         = lane.held_v[k];
-    c         = previous_bit[k];
-    threshold = offset_v[k] + real'($signed(trim[8*k +: 8])) * step_v + (c != 0 ? -hysteresis_v : hysteresis_v);
+    v         = lane.held_v[0];
+    c         = previous_bit;
+    threshold = monitor_offset_v + real'($signed(dut.monitor_base)) * step_v + (c != 0 ? -hysteresis_v : hysteresis_v);
     value     = v > threshold;
     at_s      = $realtime * 1e-12;
     if (value && v - threshold < one_margin_v[c])
@@ -691,15 +735,49 @@ module logic_tb;
       zero_margin_v[c] = threshold - v;
     early_reach[c] = eye_reach(at_s, threshold, value, early_reach[c], -1);
     late_reach[c]  = eye_reach(at_s, threshold, value, late_reach[c], 1);
-    previous_bit[k] = value;
+    previous_bit = value;
     eye_samples++;
   endtask
 
-  for (genvar k = 0; k < 4; k++) begin : eye
-    always @(posedge lane.held_clock[k])
-      if (eye_on)
-        eye_sample(k);
+  always @(posedge lane.held_clock[0])
+    if (eye_on)
+      eye_sample();
+
+  // DATA CODES AND PHASE DURING A SCAN
+  // The scan moves the monitor alone. While it is busy, the data and edge trims, the data delay,
+  // the band and the CDR's gear must hold, and the CDR's phase error must stay in its tracking band
+  // at every scan point.
+  real         scan_phase_max_ui = 0.0;
+  real         locked_phase_max_ui = 0.0;   // over a window of the same lock before the scan
+  logic        phase_watch = 1'b0;
+  int          scan_points = 0;
+  logic        scan_codes_moved = 1'b0;
+  logic        scan_seen = 1'b0;
+  logic [63:0] scan_trims;
+  logic [6:0]  scan_data_delay;
+  logic [3:0]  scan_band;
+  logic        scan_track;
+
+  always @(posedge clk250) begin
+    if (phase_watch && magnitude(phase_error_ui) > locked_phase_max_ui)
+      locked_phase_max_ui = magnitude(phase_error_ui);
+    if (dut.scan_busy) begin
+      if (!scan_seen) begin
+        scan_seen       = 1'b1;
+        scan_trims      = trim;
+        scan_data_delay = delay;
+        scan_band       = band;
+        scan_track      = dut.cdr_track;
+      end
+      if (trim != scan_trims || delay != scan_data_delay || band != scan_band || dut.cdr_track != scan_track)
+        scan_codes_moved = 1'b1;
+      if (dut.scan_at_point && magnitude(phase_error_ui) > scan_phase_max_ui)
+        scan_phase_max_ui = magnitude(phase_error_ui);
+    end
   end
+
+  always @(posedge dut.scan_at_point)
+    scan_points++;
 
   // last trim step above (or below) the threshold that every sample of the class clears
   function automatic int steps_inside(input real margin_v);
@@ -728,8 +806,8 @@ module logic_tb;
   logic activity_window = 1'b0;
 
   task automatic record_inputs();
-    $fdisplay(activity_file, "i %.3f %b %b %b %h %h %b %h %h", $realtime, clk250, ref_clk, rst_n, logic_dq, logic_eq,
-              bus_write, bus_addr, bus_wdata);
+    $fdisplay(activity_file, "i %.3f %b %b %b %h %h %h %b %h %h", $realtime, clk250, ref_clk, rst_n, logic_dq, logic_eq,
+              logic_mq, bus_write, bus_addr, bus_wdata);
   endtask
 
   initial begin
@@ -743,14 +821,14 @@ module logic_tb;
     end
   end
 
-  always @(clk250, ref_clk, rst_n, logic_dq, logic_eq, bus_write, bus_addr, bus_wdata)
+  always @(clk250, ref_clk, rst_n, logic_dq, logic_eq, logic_mq, bus_write, bus_addr, bus_wdata)
     if (activity_file != 0)
       record_inputs();
 
   always @(negedge word_clk)
     if (activity_file != 0)
-      $fdisplay(activity_file, "o %.3f %h %b %b %h %h %h %h %h %h %b", $realtime, word, locked, demux_rst, band, fine,
-                ctle1, ctle2, delay, trim, mute);
+      $fdisplay(activity_file, "o %.3f %h %b %b %h %h %h %h %h %h %b %h %h", $realtime, word, locked, demux_rst, band,
+                fine, ctle1, ctle2, delay, trim, mute, monitor_trim, monitor_delay);
 
   always @(posedge locked)
     if (activity_file != 0 && !activity_window) begin
@@ -1060,22 +1138,30 @@ module logic_tb;
         report(pass, details);
       end
 
-      // A scan on the model, against the model's own eye over 1024 words at the trained point.
-      // Each edge must lie within SCAN_TOLERANCE codes of the eye, because the slicer noise of
-      // 1 mV rms (0.45 trim steps) moves the first error by about a step either way, and the
-      // scan's 256-word windows see other aggressor patterns than the measurement does. The bench
-      // runs scan_hysteresis on a parameter file whose slicers keep 8 mV of hysteresis.
-      "scan_eye", "scan_hysteresis": begin
-        logic [31:0] status, high, low, early, late;
+      // A scan on the model, against the model's own eye at the monitor over 1024 words. Each edge
+      // must lie within SCAN_TOLERANCE codes of the eye, because the slicer noise of 1 mV rms
+      // (0.45 trim steps) moves the first error by about a step either way, and the scan's
+      // 256-word windows see other aggressor patterns than the measurement does. The bench runs
+      // scan_hysteresis on a parameter file whose slicers keep 8 mV of hysteresis, and
+      // scan_payload on payload after a training on PRBS7, which the scan needs no reference for.
+      "scan_eye", "scan_hysteresis", "scan_payload": begin
+        logic [31:0] status, high, low, early, late, errors_before, errors_after;
         int          expected [4][2], found [4][2], worst;
         real         scan_us;
         wait_lock(60.0);
         pass = locked;
+        if (case_name == "scan_payload") begin
+          lane.tx.pattern = "payload";
+          wait_us(2.0);
+          pass = pass && !dut.synced;
+        end
         wait_us(2.0);
         eye_clear(delay);
         eye_on = 1'b1;
+        phase_watch = 1'b1;
         repeat (1024) @(posedge word_clk);
         eye_on = 1'b0;
+        phase_watch = 1'b0;
         for (int c = 0; c < 2; c++) begin
           expected[0][c] = steps_inside(one_margin_v[c]);
           expected[1][c] = -steps_inside(zero_margin_v[c]);
@@ -1083,9 +1169,11 @@ module logic_tb;
           expected[3][c] = late_reach[c];
         end
 
+        read_register(6'd4, errors_before);
         scan_us = now_us();
         run_scan(32'h1, 6000.0, status);
         scan_us = now_us() - scan_us;
+        read_register(6'd4, errors_after);
         read_register(SCAN_TRIM_HIGH, high);
         read_register(SCAN_TRIM_LOW, low);
         read_register(SCAN_DELAY_EARLY, early);
@@ -1102,15 +1190,16 @@ module logic_tb;
               worst = found[d][c] > expected[d][c] ? found[d][c] - expected[d][c] : expected[d][c] - found[d][c];
         end
         pass = pass && worst <= SCAN_TOLERANCE && locked && dut.state == LOCKED_STATE && dut.relocks == 0
-               && trim[31:0] == dut.base_trim && delay == eye_delay;
-        $sformat(details, "lock_time_us=%.3f scan_us=%.1f status=%h eye_samples=%0d worst_difference=%0d relocks=%0d",
-                 lock_us, scan_us, status, eye_samples, worst, dut.relocks);
+               && lock_drops == 0 && scan_steady() && monitor_at_detect()
+               && (case_name == "scan_payload" || errors_after == errors_before);
+        $sformat(details, "lock_time_us=%.3f scan_us=%.1f status=%h eye_samples=%0d worst_difference=%0d relocks=%0d drops=%0d checker_errors_in_scan=%0d",
+                 lock_us, scan_us, status, eye_samples, worst, dut.relocks, lock_drops, int'(errors_after - errors_before));
         $sformat(details, "%s high=%.1f(%0d,%0d) eye %0d,%0d low=%.1f(%0d,%0d) eye %0d,%0d", details,
                  edge_average(high), found[0][0], found[0][1], expected[0][0], expected[0][1],
                  edge_average(low), found[1][0], found[1][1], expected[1][0], expected[1][1]);
-        $sformat(details, "%s early=%.1f(%0d,%0d) eye %0d,%0d late=%.1f(%0d,%0d) eye %0d,%0d", details,
+        $sformat(details, "%s early=%.1f(%0d,%0d) eye %0d,%0d late=%.1f(%0d,%0d) eye %0d,%0d %s", details,
                  edge_average(early), found[2][0], found[2][1], expected[2][0], expected[2][1],
-                 edge_average(late), found[3][0], found[3][1], expected[3][0], expected[3][1]);
+                 edge_average(late), found[3][0], found[3][1], expected[3][0], expected[3][1], scan_figures());
         report(pass, details);
       end
 
@@ -1125,46 +1214,41 @@ module logic_tb;
         wait_us(1.0);
         write_register(SCAN_CONTROL, 32'h1);
         repeat (4) @(posedge word_clk);
-        while (!(dut.scan.direction == 3'd3 && dut.scan.state == 3'd5) && dut.scan_busy)
+        while (!(dut.scan.direction == 3'd3 && dut.scan.state == 3'd4) && dut.scan_busy)
           wait_us(0.1);
-        moved = delay != 7'd64 && trim[31:0] == dut.base_trim;
+        moved = monitor_delay != delay && delay == scan_data_delay && trim == scan_trims;
+        pass = pass && scan_steady();
         #1000 rst_n = 1'b0;
         #100000;
-        fell_back = delay == 7'd64 && trim == '0 && !locked;
+        fell_back = delay == 7'd64 && trim == '0 && monitor_delay == 7'd64 && monitor_trim == '0 && !locked;
         rst_n = 1'b1;
         reset_us = now_us();
         repeat (4) @(posedge word_clk);
         write_register(6'd18, 32'(ctle1_code));
         write_register(6'd19, 32'(ctle2_code));
         read_register(SCAN_STATUS, status);
-        cleared = status == 0 && !dut.scan_busy && delay == 7'd64 && trim == '0;
+        cleared = status == 0 && !dut.scan_busy && delay == 7'd64 && trim == '0 && monitor_delay == 7'd64;
         read_register(SCAN_TRIM_HIGH, value);
         cleared = cleared && value == 0;
         while (!locked && now_us() < reset_us + 60.0)
           wait_us(0.1);
         pass = pass && moved && fell_back && cleared && locked && dut.error_code == 0;
-        $sformat(details, "lock_time_us=%.3f moved=%0d fell_back=%0d cleared=%0d relock_after_reset_us=%.3f error_code=%0d",
-                 lock_us, moved, fell_back, cleared, now_us() - reset_us, dut.error_code);
+        $sformat(details, "lock_time_us=%.3f moved=%0d fell_back=%0d cleared=%0d relock_after_reset_us=%.3f error_code=%0d %s",
+                 lock_us, moved, fell_back, cleared, now_us() - reset_us, dut.error_code, scan_figures());
         report(pass, details);
       end
 
-      // Point mode: no errors at the trained point, every one counted once at a trim above the
-      // eye, the codes of the point on the ports, and a point out of reach refused.
+      // Point mode: no errors at the data slicers' point, every one counted once at a trim above
+      // the eye, the codes of the point on the monitor alone, and a point out of reach refused.
       "scan_point": begin
         logic [31:0] status, errors_prev0, errors_prev1;
-        logic [31:0] base;
         int          top, inside0, inside1, above0, above1, refused;
         logic        codes_ok;
         real         point_us;
         wait_lock(60.0);
         pass = locked;
         wait_us(1.0);
-        // The reach above is set by the highest trim, and it is 128 when every trim is negative.
-        base = dut.base_trim;
-        top = 255;
-        for (int k = 0; k < 4; k++)
-          if (127 - $signed(base[8*k +: 8]) < top)
-            top = 127 - $signed(base[8*k +: 8]);
+        top = 127 - $signed(dut.monitor_base);
 
         write_register(SCAN_POINT, {9'd0, delay, 7'd0, 9'd0});
         run_scan(32'h3, 100.0, status);
@@ -1178,11 +1262,10 @@ module logic_tb;
         write_register(SCAN_POINT, {9'd0, delay + 7'd8, 7'd0, 9'(top)});
         write_register(SCAN_CONTROL, 32'h3);
         repeat (4) @(posedge word_clk);
-        while (dut.scan.state != 3'd5 && dut.scan_busy)
+        while (dut.scan.state != 3'd4 && dut.scan_busy)
           @(posedge word_clk);
-        codes_ok = delay == dut.host_delay + 7'd8;
-        for (int k = 0; k < 4; k++)
-          codes_ok = codes_ok && trim[8*k +: 8] == base[8*k +: 8] + 8'(top) && trim[32 + 8*k +: 8] == dut.cal_trim[32 + 8*k +: 8];
+        codes_ok = monitor_delay == dut.host_delay + 7'd8 && monitor_trim == 8'(127) && delay == dut.host_delay
+                   && trim == dut.cal_trim[63:0];
         point_us = now_us();
         do
           read_register(SCAN_STATUS, status);
@@ -1191,34 +1274,35 @@ module logic_tb;
         read_register(SCAN_ERRORS_PREV1, errors_prev1);
         above0 = errors_prev0;
         above1 = errors_prev1;
-        // Every slicer decides zeros alone, so every error follows a zero. 8192 bits of PRBS7 hold
-        // 4123 to 4133 ones.
-        pass = pass && status[2:0] == 3'b010 && codes_ok && above0 >= 4123 && above0 <= 4133 && above1 == 0;
+        // The monitor decides zeros alone, so every error follows a zero. Data slicer 0 takes every
+        // fourth bit of PRBS7, which is again a PRBS7, and 2048 of its bits (16 periods and 16 bits)
+        // hold 1024 to 1040 ones.
+        pass = pass && status[2:0] == 3'b010 && codes_ok && above0 >= 1024 && above0 <= 1040 && above1 == 0;
 
         write_register(SCAN_POINT, {9'd0, delay, 7'd0, 9'(top + 1)});
         run_scan(32'h3, 100.0, status);
         refused = status[5:4];
         pass = pass && status[2:0] == 3'b110 && refused == 2;
         repeat (2) @(posedge word_clk);
-        pass = pass && locked && dut.state == LOCKED_STATE && trim[31:0] == base && delay == dut.host_delay;
-        $sformat(details, "lock_time_us=%.3f inside=%0d,%0d above_trim=%0d errors=%0d,%0d codes_ok=%0d refused_code=%0d",
-                 lock_us, inside0, inside1, top, above0, above1, codes_ok, refused);
+        pass = pass && locked && dut.state == LOCKED_STATE && scan_steady() && monitor_at_detect();
+        $sformat(details, "lock_time_us=%.3f inside=%0d,%0d above_trim=%0d errors=%0d,%0d codes_ok=%0d refused_code=%0d %s",
+                 lock_us, inside0, inside1, top, above0, above1, codes_ok, refused, scan_figures());
         report(pass, details);
       end
 
-      // The scan's reference on PRBS31, in the PRBS test mode: no error at the trained point, and
-      // about half of the 8192 bits counted above the eye.
+      // Point mode in the PRBS test mode on PRBS31: no error at the data slicers' point, about half
+      // of the 2048 bits counted above the eye, and the checker clean and in sync throughout,
+      // since the data slicers never move.
       "scan_prbs31": begin
-        logic [31:0] status, errors_prev0, errors_prev1;
-        int          top, clean_errors, above;
+        logic [31:0] status, errors_prev0, errors_prev1, errors_before, errors_after;
+        int          top, clean_errors, above, drops_before;
         write_register(6'd0, 32'h6);
         wait_lock(60.0);
         pass = locked;
         wait_us(1.0);
-        top = 127;
-        for (int k = 0; k < 4; k++)
-          if (127 - $signed(dut.base_trim[8*k +: 8]) < top)
-            top = 127 - $signed(dut.base_trim[8*k +: 8]);
+        top = 127 - $signed(dut.monitor_base);
+        read_register(6'd4, errors_before);
+        drops_before = lock_drops;
         write_register(SCAN_POINT, {9'd0, delay, 7'd0, 9'd0});
         run_scan(32'h3, 100.0, status);
         read_register(SCAN_ERRORS_PREV0, errors_prev0);
@@ -1229,10 +1313,45 @@ module logic_tb;
         run_scan(32'h3, 100.0, status);
         read_register(SCAN_ERRORS_PREV0, errors_prev0);
         read_register(SCAN_ERRORS_PREV1, errors_prev1);
+        read_register(6'd4, errors_after);
         above = errors_prev0 + errors_prev1;
-        pass = pass && status[2:0] == 3'b010 && above >= 3900 && above <= 4300 && dut.state == LOCKED_STATE;
-        $sformat(details, "lock_time_us=%.3f inside=%0d above=%0d (%0d,%0d) status=%h",
-                 lock_us, clean_errors, above, errors_prev0, errors_prev1, status);
+        // 2048 bits of PRBS31 hold 1024 ones on average, 22.6 bits rms
+        pass = pass && status[2:0] == 3'b010 && above >= 924 && above <= 1124 && errors_prev1 == 0
+               && dut.state == LOCKED_STATE && locked && lock_drops == drops_before && errors_after == errors_before
+               && scan_steady();
+        $sformat(details, "lock_time_us=%.3f inside=%0d above=%0d (%0d,%0d) status=%h checker_errors_in_scan=%0d drops=%0d %s",
+                 lock_us, clean_errors, above, errors_prev0, errors_prev1, status, int'(errors_after - errors_before),
+                 lock_drops - drops_before, scan_figures());
+        report(pass, details);
+      end
+
+      // The transmitter falls silent from silent_at_us in the middle of a full scan. The scan must
+      // end at once with the monitor back at its detect setting, the data slicers' codes where they
+      // were, and the lane in LOS waiting for a signal.
+      "scan_signal_loss": begin
+        logic [31:0] status, events, lane_status;
+        logic        busy_at_silence;
+        real         end_us;
+        wait_lock(60.0);
+        pass = locked;
+        wait_us(2.0);
+        write_register(SCAN_CONTROL, 32'h1);
+        while (now_us() < silent_at_us)
+          wait_us(0.1);
+        busy_at_silence = dut.scan_busy;
+        while (dut.scan_busy && now_us() < silent_at_us + 20.0)
+          @(posedge word_clk);
+        end_us = now_us() - silent_at_us;
+        read_register(SCAN_STATUS, status);
+        wait_us(5.0);
+        read_register(EVENTS, events);
+        read_register(STATUS, lane_status);
+        pass = pass && busy_at_silence && !status[0] && status[1] && (status[5:4] == 3 || status[5:4] == 1)
+               && dut.state == LOS_STATE && !locked && lane_status[17] && !lane_status[16]
+               && dut.error_code == 4'd12 && events[23:16] == 1 && scan_steady() && monitor_at_detect();
+        $sformat(details, "lock_time_us=%.3f busy_at_silence=%0d scan_error=%0d scan_end_after_us=%.3f state=%0d waiting=%0d signal=%0d losses=%0d signal_losses=%0d error_code=%0d %s",
+                 lock_us, busy_at_silence, status[5:4], end_us, dut.state, lane_status[17], lane_status[16],
+                 events[7:0], events[23:16], dut.error_code, scan_figures());
         report(pass, details);
       end
 
@@ -1325,20 +1444,27 @@ module logic_tb;
       end
 
       // The far-end transmitter is off from silent_at_us for silent_us, and the slicers decide on
-      // their own noise at the calibrated trims. The lane must drop into LOS, keep trying on its
-      // own, and lock again with the edge word aligned once the data is back.
+      // their own noise at the calibrated trims. The lane must drop into LOS, report the lost
+      // signal, make no attempt until the signal is back, and then lock again with the edge word
+      // aligned.
       "signal_loss": begin
-        logic [31:0] events, status;
+        logic [31:0] events, status, silent_status;
         real         back_us;
+        int          relocks_silent, sets_silent, silent_code;
         logic        relocked;
         wait_lock(LOCK_LIMIT_US);
         pass = locked_in_time();
         while (now_us() < silent_at_us + 5.0)
           wait_us(0.1);
-        pass = pass && !locked && dut.state != FAILED_STATE;
+        read_register(STATUS, silent_status);
+        silent_code = dut.error_code;
+        relocks_silent = dut.relocks;
+        sets_silent = fine_sets;
+        pass = pass && !locked && dut.state == LOS_STATE && silent_status[17] && !silent_status[16] && silent_code == 12;
         back_us = silent_at_us + silent_us;
         while (now_us() < back_us)
           wait_us(0.1);
+        pass = pass && dut.state == LOS_STATE && dut.relocks == relocks_silent && fine_sets == sets_silent;
         while (!locked && now_us() < back_us + LOCK_LIMIT_US)
           wait_us(0.1);
         relocked = locked;
@@ -1346,10 +1472,37 @@ module logic_tb;
         read_register(EVENTS, events);
         read_register(STATUS, status);
         pass = pass && relocked && locked && dut.state == LOCKED_STATE && !status[5] && dut.synced && dut.clean_words >= 64
-               && events[7:0] == 1 && dut.trained;
-        $sformat(details, "lock_time_us=%.3f relocked_after_us=%.3f losses=%0d relocks=%0d misaligned=%0d checker_synced=%0d clean_words=%0d error_code=%0d",
-                 lock_us, now_us() - 5.0 - back_us, events[7:0], dut.relocks, status[5], dut.synced,
+               && events[7:0] == 1 && events[23:16] == 1 && status[16] && !status[17] && dut.trained;
+        $sformat(details, "lock_time_us=%.3f code_in_silence=%0d waiting_in_silence=%0d attempts_in_silence=%0d relocked_after_us=%.3f losses=%0d signal_losses=%0d relocks=%0d misaligned=%0d checker_synced=%0d clean_words=%0d error_code=%0d",
+                 lock_us, silent_code, silent_status[17], dut.relocks - relocks_silent + fine_sets - sets_silent,
+                 now_us() - 5.0 - back_us, events[7:0], events[23:16], dut.relocks, status[5], dut.synced,
                  dut.clean_words, dut.error_code);
+        report(pass, details);
+      end
+
+      // The transmitter is silent from reset, so the first training fails on noise and the lane
+      // waits in FAILED. Once the signal appears the lane must train again and lock, with no host
+      // write after the CTLE codes.
+      "powerup_no_signal": begin
+        logic [31:0] events, status;
+        real         back_us;
+        int          failed_code;
+        logic        failed_in_silence;
+        back_us = silent_at_us + silent_us;
+        while (now_us() < back_us)
+          wait_us(0.1);
+        failed_in_silence = dut.state == FAILED_STATE && lock_us < 0.0;
+        failed_code = dut.error_code;
+        while (!locked && now_us() < back_us + LOCK_LIMIT_US)
+          wait_us(0.1);
+        value = 32'(locked);
+        wait_us(5.0);
+        read_register(EVENTS, events);
+        read_register(STATUS, status);
+        pass = failed_in_silence && value[0] && locked && dut.state == LOCKED_STATE && dut.synced && !status[5]
+               && events[31:24] == 1 && fine_sets == 2;
+        $sformat(details, "failed_in_silence=%0d failed_code=%0d lock_after_signal_us=%.3f retries=%0d fine_sets=%0d checker_synced=%0d error_code=%0d",
+                 failed_in_silence, failed_code, lock_us - back_us, events[31:24], fine_sets, dut.synced, dut.error_code);
         report(pass, details);
       end
 

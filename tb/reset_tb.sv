@@ -6,6 +6,7 @@ module reset_tb;
   logic        ref_clk = 1'b0;
   logic        rst_n;
   logic [7:0]  dq, eq;
+  logic [1:0]  mq;
   logic        bus_write;
   logic [5:0]  bus_addr;
   logic [31:0] bus_wdata;
@@ -17,12 +18,15 @@ module reset_tb;
   logic [2:0]  ctle1, ctle2;
   logic [6:0]  delay;
   logic [63:0] trim;
+  logic [7:0]  monitor_trim;
+  logic [6:0]  monitor_delay;
 
   rx_logic dut (
-    .clk250(clk250), .ref_clk(ref_clk), .rst_n(rst_n), .dq(dq), .eq(eq),
+    .clk250(clk250), .ref_clk(ref_clk), .rst_n(rst_n), .dq(dq), .eq(eq), .mq(mq),
     .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
     .word_clk(word_clk), .word(word), .locked(locked), .demux_rst(demux_rst),
-    .band(band), .fine(fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay), .trim(trim)
+    .band(band), .fine(fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay), .trim(trim),
+    .monitor_trim(monitor_trim), .monitor_delay(monitor_delay)
   );
 
   always #8000 ref_clk = ~ref_clk;
@@ -54,6 +58,7 @@ module reset_tb;
     if (running) begin
       dq = $random(seed);
       eq = $random(seed);
+      mq = $random(seed);
     end
 
   task check_bits(input [255:0] bits, input integer width);
@@ -70,7 +75,7 @@ module reset_tb;
       check_bits(bus_rdata, 32);
       check_bits(word, 32);
       check_bits(trim, 64);
-      check_bits({word_clk, locked, demux_rst, mute, band, fine, ctle1, ctle2, delay}, 29);
+      check_bits({word_clk, locked, demux_rst, mute, band, fine, ctle1, ctle2, delay, monitor_trim, monitor_delay}, 44);
     end
   endtask
 
@@ -88,6 +93,7 @@ module reset_tb;
   initial begin
     dq        = 8'bx;
     eq        = 8'bx;
+    mq        = 2'bx;
     bus_write = 1'bx;
     bus_addr  = 6'bx;
     bus_wdata = 32'bx;

@@ -15,18 +15,23 @@ module train;
   logic [2:0]  ctle1, ctle2;
   logic [6:0]  delay;
   logic [63:0] trim;
+  logic [7:0]  monitor_trim;
+  logic [6:0]  monitor_delay;
+  logic [1:0]  mq;
   real         phase_error_ui;
 
   rx_logic dut (
-    .clk250(clk250), .ref_clk(ref_clk), .rst_n(rst_n), .dq(dq), .eq(eq),
+    .clk250(clk250), .ref_clk(ref_clk), .rst_n(rst_n), .dq(dq), .eq(eq), .mq(mq),
     .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
     .word_clk(word_clk), .word(word), .locked(locked), .demux_rst(demux_rst),
-    .band(band), .fine(fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay), .trim(trim)
+    .band(band), .fine(fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay), .trim(trim),
+    .monitor_trim(monitor_trim), .monitor_delay(monitor_delay)
   );
 
   lane_model lane (
     .band(band), .fine(fine), .ctle1(ctle1), .ctle2(ctle2), .mute(mute), .delay(delay), .trim(trim),
-    .demux_rst(demux_rst), .clk250(clk250), .dq(dq), .eq(eq), .phase_error_ui(phase_error_ui)
+    .monitor_delay(monitor_delay), .monitor_trim(monitor_trim), .demux_rst(demux_rst), .clk250(clk250),
+    .dq(dq), .eq(eq), .mq(mq), .phase_error_ui(phase_error_ui)
   );
 
   // REFERENCE, 62.5 MHz
@@ -46,6 +51,34 @@ module train;
   always @(posedge clk250)
     if (lane.ring.frequency_hz / 2.0 > clk250_max_hz)
       clk250_max_hz = lane.ring.frequency_hz / 2.0;
+
+  // DATA CODES AND PHASE DURING THE SCAN
+  // The scan moves only the monitor, so the data and edge trims, the data delay, the band and the
+  // CDR's gear must hold while it is busy, and the CDR's phase error is followed throughout.
+  real         scan_phase_max_ui = 0.0;
+  logic        scan_codes_moved = 1'b0;
+  logic        scan_seen = 1'b0;
+  logic [63:0] scan_trims;
+  logic [6:0]  scan_delay;
+  logic [3:0]  scan_band;
+  logic        scan_track;
+
+  always @(posedge clk250)
+    if (dut.scan_busy) begin
+      if (!scan_seen) begin
+        scan_seen  = 1'b1;
+        scan_trims = trim;
+        scan_delay = delay;
+        scan_band  = band;
+        scan_track = dut.cdr_track;
+      end
+      if (trim != scan_trims || delay != scan_delay || band != scan_band || dut.cdr_track != scan_track)
+        scan_codes_moved = 1'b1;
+      if (phase_error_ui > scan_phase_max_ui)
+        scan_phase_max_ui = phase_error_ui;
+      if (-phase_error_ui > scan_phase_max_ui)
+        scan_phase_max_ui = -phase_error_ui;
+    end
 
   // SETTINGS
   int    ctle1_code = 0, ctle2_code = 0, delay_code = 64;
@@ -174,6 +207,8 @@ module train;
     $display("trim_e1 = %0d", $signed(trim[47:40]));
     $display("trim_e2 = %0d", $signed(trim[55:48]));
     $display("trim_e3 = %0d", $signed(trim[63:56]));
+    $display("trim_m = %0d", $signed(dut.monitor_base));
+    $display("monitor_delay = %0d", monitor_delay);
     $display("delay = %0d", delay);
     $display("ctle1 = %0d", ctle1);
     $display("ctle2 = %0d", ctle2);
@@ -213,23 +248,19 @@ module train;
     $display("scan_delay_early = %.1f", edge_average(delay_early));
     $display("scan_delay_late = %.1f", edge_average(delay_late));
     $display("scan_us = %.3f", scan_us);
+    $display("scan_phase_error_max_ui = %.4f", scan_phase_max_ui);
+    $display("scan_codes_moved = %0d", scan_codes_moved);
     if (grid != 0)
       sweep_grid(delay_read[6:0], limit_us);
   endtask
 
-  // Point mode over every trim offset and delay code that the codes reach, in steps from the
-  // trained point so that it is on the grid.
+  // Point mode over every monitor trim offset and delay code that the codes reach, in steps from
+  // the data slicers' point so that it is on the grid.
   task automatic sweep_grid(input logic [6:0] trained_delay, input real limit_us);
-    int          file, highest, lowest, top, bottom, first_trim, first_delay;
+    int          file, top, bottom, first_trim, first_delay;
     logic [31:0] status, errors_prev0, errors_prev1;
-    highest = -128;
-    lowest  = 127;
-    for (int k = 0; k < 4; k++) begin
-      highest = $signed(trim[8*k +: 8]) > highest ? $signed(trim[8*k +: 8]) : highest;
-      lowest  = $signed(trim[8*k +: 8]) < lowest ? $signed(trim[8*k +: 8]) : lowest;
-    end
-    top         = 127 - highest;
-    bottom      = -128 - lowest;
+    top         = 127 - $signed(dut.monitor_base);
+    bottom      = -128 - $signed(dut.monitor_base);
     first_trim  = -((-bottom) / grid_trim_step) * grid_trim_step;
     first_delay = int'(trained_delay) % grid_delay_step;
     file = $fopen(grid_file, "w");
