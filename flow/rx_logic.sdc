@@ -32,10 +32,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-set data_inputs [get_ports {dq[*] eq[*]}]
+set data_inputs [get_ports {dq[*] eq[*] mq[*]}]
 set bus_inputs [get_ports {bus_write bus_addr[*] bus_wdata[*]}]
 set word_outputs [get_ports {word[*] bus_rdata[*] locked}]
-set code_outputs [get_ports {band[*] fine[*] ctle1[*] ctle2[*] mute delay[*] trim[*]}]
+set code_outputs [get_ports {band[*] fine[*] ctle1[*] ctle2[*] mute delay[*] trim[*] monitor_trim[*] monitor_delay[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]

@@ -17,18 +17,19 @@ module signal_detect #(
   localparam int BITS = 8 * WINDOW_WORDS;
 
   // LIMITS
-  // The model's data eyes are 140 to 190 mVppd at the data clocks, so with a signal every
-  // decision clears a threshold of about 40 mV and the monitor agrees with data slicer 0 on
-  // nearly every bit. Without one, the slicers see 1.5 to 1.8 mV rms of noise, about 20 sigma
-  // inside the threshold, so the monitor decides the same way on every bit while data slicer 0,
-  // trimmed within a step of its 50 % point, reads ones in 5 to 95 % of its decisions. One side
-  // alone can then agree on up to 95 % of the bits, but the two sides' agreements sum to one, so
-  // one of them is at most a half. A signal therefore needs three quarters agreement on each side
-  // and decisions beyond the threshold (ones above it, zeros below it) in half of one window's
-  // bits over the pair, which a signal fills whatever its pattern. With 256 bits a side the
-  // agreement on noise lies 8 standard deviations below its limit.
-  localparam int AGREE_BITS  = BITS * 3 / 4;
-  localparam int BEYOND_BITS = BITS / 2;
+  // The model's data eyes are 140 to 190 mVppd at the data clocks, so in lock every decision clears
+  // a threshold of about 40 mV and the monitor agrees with data slicer 0 on nearly every bit.
+  // Without a signal, the slicers see 1.5 to 1.8 mV rms of noise, about 20 sigma inside the
+  // threshold, so the monitor decides the same way on every bit while data slicer 0, trimmed within
+  // a step of its 50 % point, reads ones in 5 to 95 % of its decisions. One side alone can then
+  // agree on up to 95 % of the bits, but the two sides' agreements sum to one window's bits, so
+  // their sum is judged. Outside lock the held ring can sample on the crossings, where half the
+  // bits of random data lie near zero, and the sum falls to about three quarters of both windows.
+  // The limit of five eighths lies between, 5.7 standard deviations above noise. Decisions beyond
+  // the threshold (ones above it, zeros below it) number none on noise and about a quarter of the
+  // pair's bits on the crossings, so one sixteenth of them is the amplitude test.
+  localparam int AGREE_BITS  = BITS * 5 / 4;
+  localparam int BEYOND_BITS = BITS / 8;
 
   typedef enum logic [1:0] {SETTLE_HIGH, COUNT_HIGH, SETTLE_LOW, COUNT_LOW} phase_t;
 
@@ -106,8 +107,7 @@ module signal_detect #(
             words   <= '0;
             ready   <= 1'b1;
             valid   <= 1'b1;
-            present <= agree_high >= 10'(AGREE_BITS) && agree_low_next >= 10'(AGREE_BITS)
-                       && beyond_next >= 10'(BEYOND_BITS);
+            present <= 11'(agree_high) + 11'(agree_low_next) >= 11'(AGREE_BITS) && beyond_next >= 10'(BEYOND_BITS);
           end
         end
       endcase

@@ -421,7 +421,7 @@ module logic_tb;
     seen_value[slot][MONITOR_TRIM_CODE][HOST]        = dut.trim_value[71:64];
     seen_value[slot][MONITOR_TRIM_CODE][CALIBRATION] = dut.cal_trim[71:64];
     seen_value[slot][MONITOR_TRIM_CODE][SCAN]        = dut.scan.at_point ? 8'(base + dut.scan_trim_offset[7:0]) : base;
-    seen_value[slot][MONITOR_TRIM_CODE][DETECT]      = 8'(threshold);
+    seen_value[slot][MONITOR_TRIM_CODE][DETECT]      = threshold & 255;
     seen_owner[slot][MONITOR_TRIM_CODE] = scan_holds ? SCAN : dut.cal_mute ? (dut.trim_override[8] ? HOST : CALIBRATION)
                                           : DETECT;
 
@@ -625,7 +625,10 @@ module logic_tb;
                          SCAN_DELAY_LATE = 6'd28, SCAN_ERRORS_PREV0 = 6'd29, SCAN_ERRORS_PREV1 = 6'd30;
 
   localparam int SCAN_TOLERANCE = 2;
-  localparam real TRACKING_BAND_UI = 0.1;
+  // In scan_eye the CDR's phase error reached 0.12 UI over 1024 words of lock before the scan, so
+  // the band leaves it 0.08 UI and stays far inside the 0.5 UI by which a scan that moved the data
+  // clocks dragged it.
+  localparam real TRACKING_BAND_UI = 0.2;
 
   // The monitor is back at its detect setting: the data delay, and the threshold on either side.
   function automatic logic monitor_at_detect();
@@ -642,8 +645,8 @@ module logic_tb;
   endfunction
 
   function automatic string scan_figures();
-    return $sformatf("scan_points=%0d phase_error_max_ui=%.4f locked_phase_error_max_ui=%.4f tracking_band_ui=%.2f data_codes_moved=%0d",
-                     scan_points, scan_phase_max_ui, locked_phase_max_ui, TRACKING_BAND_UI, scan_codes_moved);
+    return $sformatf("scan_points=%0d phase_error_max_ui=%.4f tracking_band_ui=%.2f data_codes_moved=%0d",
+                     scan_points, scan_phase_max_ui, TRACKING_BAND_UI, scan_codes_moved);
   endfunction
 
   // starts a scan and polls its status until it is no longer busy
@@ -667,8 +670,8 @@ module logic_tb;
   endfunction
 
   // MODEL EYE AT THE MONITOR
-  // At the data delay code the monitor samples where data slicer 0 does, so its input is data
-  // slicer 0's, read from the model without its noise. A sample is a one when it lies above the
+  // At the data delay code the monitor samples where data slicer 0 does. Its input is read from
+  // the model without its noise. A sample is a one when it lies above the
   // monitor's threshold at its trim in use, and its class is the monitor's previous decision. The
   // time margin of a sample is found by evaluating the slicer input at the sampling instants that
   // other monitor delay codes give. A sample that passes at the present reach is taken to pass at
@@ -724,7 +727,7 @@ module logic_tb;
     real  v, threshold, at_s;
     int   c;
     logic value;
-    v         = lane.held_v[0];
+    v         = lane.held_v[8];
     c         = previous_bit;
     threshold = monitor_offset_v + real'($signed(dut.monitor_base)) * step_v + (c != 0 ? -hysteresis_v : hysteresis_v);
     value     = v > threshold;
@@ -739,14 +742,14 @@ module logic_tb;
     eye_samples++;
   endtask
 
-  always @(posedge lane.held_clock[0])
+  always @(posedge lane.held_clock[8])
     if (eye_on)
       eye_sample();
 
   // DATA CODES AND PHASE DURING A SCAN
-  // The scan moves the monitor alone. While it is busy, the data and edge trims, the data delay,
-  // the band and the CDR's gear must hold, and the CDR's phase error must stay in its tracking band
-  // at every scan point.
+  // The scan moves the monitor alone. While it is busy in LOCKED, the data and edge trims, the data
+  // delay, the band and the CDR's gear must hold, and the CDR's phase error must stay in its
+  // tracking band at every scan point. A loss ends the scan a word after the sequencer left LOCKED.
   real         scan_phase_max_ui = 0.0;
   real         locked_phase_max_ui = 0.0;   // over a window of the same lock before the scan
   logic        phase_watch = 1'b0;
@@ -761,7 +764,7 @@ module logic_tb;
   always @(posedge clk250) begin
     if (phase_watch && magnitude(phase_error_ui) > locked_phase_max_ui)
       locked_phase_max_ui = magnitude(phase_error_ui);
-    if (dut.scan_busy) begin
+    if (dut.scan_busy && dut.in_locked_state) begin
       if (!scan_seen) begin
         scan_seen       = 1'b1;
         scan_trims      = trim;
@@ -1192,8 +1195,9 @@ module logic_tb;
         pass = pass && worst <= SCAN_TOLERANCE && locked && dut.state == LOCKED_STATE && dut.relocks == 0
                && lock_drops == 0 && scan_steady() && monitor_at_detect()
                && (case_name == "scan_payload" || errors_after == errors_before);
-        $sformat(details, "lock_time_us=%.3f scan_us=%.1f status=%h eye_samples=%0d worst_difference=%0d relocks=%0d drops=%0d checker_errors_in_scan=%0d",
-                 lock_us, scan_us, status, eye_samples, worst, dut.relocks, lock_drops, int'(errors_after - errors_before));
+        $sformat(details, "lock_time_us=%.3f scan_us=%.1f status=%h eye_samples=%0d worst_difference=%0d relocks=%0d drops=%0d checker_errors_in_scan=%0d locked_phase_error_max_ui=%.4f",
+                 lock_us, scan_us, status, eye_samples, worst, dut.relocks, lock_drops, int'(errors_after - errors_before),
+                 locked_phase_max_ui);
         $sformat(details, "%s high=%.1f(%0d,%0d) eye %0d,%0d low=%.1f(%0d,%0d) eye %0d,%0d", details,
                  edge_average(high), found[0][0], found[0][1], expected[0][0], expected[0][1],
                  edge_average(low), found[1][0], found[1][1], expected[1][0], expected[1][1]);
@@ -1450,7 +1454,7 @@ module logic_tb;
       "signal_loss": begin
         logic [31:0] events, status, silent_status;
         real         back_us;
-        int          relocks_silent, sets_silent, silent_code;
+        int          relocks_silent, sets_silent, silent_code, attempts_silent;
         logic        relocked;
         wait_lock(LOCK_LIMIT_US);
         pass = locked_in_time();
@@ -1464,7 +1468,8 @@ module logic_tb;
         back_us = silent_at_us + silent_us;
         while (now_us() < back_us)
           wait_us(0.1);
-        pass = pass && dut.state == LOS_STATE && dut.relocks == relocks_silent && fine_sets == sets_silent;
+        attempts_silent = dut.relocks - relocks_silent + fine_sets - sets_silent;
+        pass = pass && dut.state == LOS_STATE && attempts_silent == 0;
         while (!locked && now_us() < back_us + LOCK_LIMIT_US)
           wait_us(0.1);
         relocked = locked;
@@ -1474,7 +1479,7 @@ module logic_tb;
         pass = pass && relocked && locked && dut.state == LOCKED_STATE && !status[5] && dut.synced && dut.clean_words >= 64
                && events[7:0] == 1 && events[23:16] == 1 && status[16] && !status[17] && dut.trained;
         $sformat(details, "lock_time_us=%.3f code_in_silence=%0d waiting_in_silence=%0d attempts_in_silence=%0d relocked_after_us=%.3f losses=%0d signal_losses=%0d relocks=%0d misaligned=%0d checker_synced=%0d clean_words=%0d error_code=%0d",
-                 lock_us, silent_code, silent_status[17], dut.relocks - relocks_silent + fine_sets - sets_silent,
+                 lock_us, silent_code, silent_status[17], attempts_silent,
                  now_us() - 5.0 - back_us, events[7:0], events[23:16], dut.relocks, status[5], dut.synced,
                  dut.clean_words, dut.error_code);
         report(pass, details);
@@ -1685,7 +1690,7 @@ module logic_tb;
         report(pass, details);
       end
 
-      // Eight unequal slicer offsets: every trim within one step of the one that cancels its offset.
+      // Nine unequal slicer offsets: every trim within one step of the one that cancels its offset.
       "offset_spread": begin
         real step, offset, ideal, worst_step;
         string trims;
@@ -1694,7 +1699,7 @@ module logic_tb;
         step = model_params::value("slicer_trim_step_v");
         worst_step = 0.0;
         trims = "";
-        for (int k = 0; k < 8; k++) begin
+        for (int k = 0; k < 9; k++) begin
           offset = model_params::slicer_offset(k);
           ideal = -offset / step;
           if (magnitude(real'($signed(dut.cal_trim[8*k +: 8])) - ideal) > worst_step)

@@ -39,9 +39,10 @@ before it settles and may take clk250 up to 270 MHz ("Receive logic", section "T
 "Clock range").
 
 The SDC (`flow/rx_logic.sdc`) derates every delay by 5 % early and late and adds 100 ps of setup and
-50 ps of hold uncertainty. The demux bytes (`dq`, `eq`) arrive 0.3 to 1.5 ns after clk250, the host
-bus 0.5 to 4 ns after word_clk, and `word`, `bus_rdata`, `locked` and the lane's codes leave with
-4 ns of output delay on word_clk (`demux_rst` on ref_clk). Ports are driven by `buf_4` and loaded
+50 ps of hold uncertainty. The demux bytes (`dq`, `eq`) and the monitor's two bits (`mq`) arrive
+0.3 to 1.5 ns after clk250, the host bus 0.5 to 4 ns after word_clk, and `word`, `bus_rdata`,
+`locked` and the lane's codes, the monitor's among them, leave with 4 ns of output delay on word_clk
+(`demux_rst` on ref_clk). Ports are driven by `buf_4` and loaded
 with 10 fF. The crossing from clk250 into the word domain is a multicycle path of two clk250 cycles,
 and `rst_n` has an 8 ns bound and no hold check.
 

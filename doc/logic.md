@@ -3,20 +3,23 @@
 The logic takes the eight data and eight edge bits that the demuxes deliver on `clk250` (ring / 2),
 packs them into 32-bit words, and trains the lane from reset: it picks the ring's band and fine code
 against `ref_clk`, trims the eight slicers, pulls the ring onto the incoming edges with a bang-bang
-loop and confirms the result on PRBS7. A lane that loses lock later, or whose fine code drifts near
-a rail, trains again on its own. Once the lane is locked, a margin scan can measure the error-free
-region around the trained point. The top is `rx_logic` in `rtl/`, one module a file.
+loop and confirms the result on PRBS7. A ninth slicer, the monitor, samples beside data slicer 0
+with a trim and a delay code of its own. It detects the signal by amplitude, and once the lane is
+locked it scans the error-free region around the data slicers' point without moving them. A lane
+that loses lock or its signal later, or whose fine code drifts near a rail, trains again on its
+own. The top is `rx_logic` in `rtl/`, one module a file.
 
 | Module | Clock | Job |
 |---|---|---|
-| `deserializer` | clk250 | 8:32 for data and edges, makes `word_clk` = clk250 / 4 |
+| `deserializer` | clk250 | 8:32 for data and edges, 2:8 for the monitor, makes `word_clk` = clk250 / 4 |
 | `freq_acq` | word_clk, ref_clk, clk250 | counts clk250 over a window of ref_clk cycles, band search from below the target, secant fine set, frequency checks on request |
 | `divider` | word_clk | sequential signed divider for the fine steps |
-| `offset_cal` | word_clk | successive approximation of the eight trims with the front end muted |
+| `offset_cal` | word_clk | successive approximation of the nine trims with the front end muted |
 | `cdr` | word_clk | Alexander phase detector and second-order loop on the fine code, lock and alignment detectors |
 | `prbs` | word_clk | PRBS7 and PRBS31 generator and self-synchronising checker, 32-bit error counter |
 | `sequencer` | word_clk | training steps with their time-outs and error codes, loss of lock and retraining, `locked` |
-| `margin_scan` | word_clk | steps the data trims and the data-clock delay out from the trained point and counts errors against its own PRBS reference |
+| `signal_detect` | word_clk | sets the monitor's threshold above and below zero in turn and judges each pair of windows against data slicer 0 |
+| `margin_scan` | word_clk | steps the monitor's trim and delay out from the data slicers' point and counts the bits on which it differs from data slicer 0, with a signal-detect point between its points |
 | `registers` | word_clk | host registers and overrides |
 
 ## Ports
@@ -28,6 +31,7 @@ region around the trained point. The top is `rx_logic` in `rtl/`, one module a f
 | rst_n | in | 1 | asynchronous reset, active low |
 | dq | in | 8 | data bits, dq[0] earliest |
 | eq | in | 8 | edge bits, eq[k] between dq[k] and dq[k+1] |
+| mq | in | 2 | monitor decisions of the ring cycles whose data slicer 0 bits are dq[0] and dq[4], on the same clk250 edge |
 | bus_write, bus_addr, bus_wdata | in | 1, 6, 32 | register bus on word_clk, word addresses |
 | bus_rdata | out | 32 | read data, one word clock after the address |
 | word_clk | out | 1 | clk250 / 4, 62.5 MHz when locked |
@@ -39,6 +43,8 @@ region around the trained point. The top is `rx_logic` in `rtl/`, one module a f
 | mute | out | 1 | CTLE mute |
 | delay | out | 7 | data-clock delay code from the host |
 | trim | out | 64 | signed trims: [7:0] data 0 to [31:24] data 3, [39:32] edge 0 to [63:56] edge 3 |
+| monitor_trim | out | 8 | signed trim of the monitor, coded as each byte of `trim` |
+| monitor_delay | out | 7 | delay code of the monitor's clock, from data slicer 0's ring phase |
 
 ## Clocks and reset
 
@@ -49,12 +55,13 @@ flops on `word_clk`, which the deserializer makes from clk250. The word register
 clk250 edge after the fourth byte and `word_clk` rises two clk250 cycles later, so the word domain
 samples it 8 ns from either change.
 
-Every code to the lane (band, fine, CTLE, mute, delay and trims) comes straight from a register of
-its own on `word_clk`. The override muxes, the scan's trim adder and the choice between the fine
-set and the CDR all lie in front of these registers, so a DAC never sees a code settle within a
-word. `rst_n` clears them directly. The word clock is stopped while `rst_n` is low and for several
-ref cycles after it rises, so the registers hold their reset values (band 4, fine 128, mute on,
-CTLE 0, delay 64, trims 0) until the word domain leaves reset. From then on every code reaches the
+Every code to the lane (band, fine, CTLE, mute, delay, trims and the monitor's trim and delay)
+comes straight from a register of its own on `word_clk`. The override muxes, the monitor's trim
+adder and the choice between the fine set and the CDR all lie in front of these registers, so a DAC
+never sees a code settle within a word. `rst_n` clears them directly. The word clock is stopped
+while `rst_n` is low and for several ref cycles after it rises, so the registers hold their reset
+values (band 4, fine 128, mute on, CTLE 0, delay 64, trims 0, monitor trim 0, monitor delay 64)
+until the word domain leaves reset. From then on every code reaches the
 lane one word clock after the logic changes it.
 
 Every crossing between the three clocks is in `freq_acq` or in the tick:
@@ -84,14 +91,14 @@ Every crossing between the three clocks is in `freq_acq` or in the tick:
 | ACQUIRE | 3 | a 64-word balance window has a vote in half its words or more and a net vote within ±16 | 16 ticks | 1, 6, 7 |
 | TRACK | 4 | a 128-word lock window is good, to FREQ_CHECK once the lane is trained and outside the PRBS test mode, else to PRBS_SYNC | 8 ticks | 1, 7, 8 |
 | PRBS_SYNC | 5 | checker synchronised and 64 error-free words | 8 ticks | 1, 9 |
-| LOCKED | 6 | a lock window or a frequency check fails outside a margin scan (to LOS), or the CDR's integrator comes within 8 codes of a rail (to BAND) | none | 10 |
-| FAILED | 7 | the host writes restart | none | holds the code |
-| LOS | 8 | 4 ticks after it was entered, for a relock in ACQUIRE or a new training in BAND, in turn | none | 1 |
+| LOCKED | 6 | a lock window or a frequency check fails, or a signal-detect pair finds no signal (to LOS), or the CDR's integrator comes within 8 codes of a rail (to BAND) | none | 10, 12 |
+| FAILED | 7 | the host writes restart, or a signal-detect pair finds a signal after one found none in FAILED (to BAND) | none | holds the code |
+| LOS | 8 | 4 ticks with a signal after it was entered, for a relock in ACQUIRE or a new training in BAND, in turn | none | 1, 12 |
 | FREQ_CHECK | 9 | a 512-cycle count of clk250 lies within 4 of 4096 at the 1024-cycle scale | 10 ticks | 1, 11 |
 
 The first window that ends in a state began before it and is skipped. A failure sends a lane that
-has not been trained yet (STATUS bit 1) to FAILED, where it waits for the host. A trained lane goes
-to LOS instead and keeps trying on its own. ERROR_CODE keeps the code of the last failure until a
+has not been trained yet (STATUS bit 1) to FAILED, where it waits for the host or for a new signal
+(section Signal detect). A trained lane goes to LOS instead and keeps trying on its own. ERROR_CODE keeps the code of the last failure until a
 restart, also once the lane has locked again.
 
 The codes in the table are those that STATE reads. The rest of the logic sees the state only
@@ -100,6 +107,9 @@ through two decodes made in the sequencer itself, so a state can be renumbered t
 - `in_loop` gives the fine code to the CDR while it runs and in ACQUIRE, TRACK, PRBS_SYNC,
   FREQ_CHECK, LOCKED and LOS, and to the fine set otherwise. LOS keeps the CDR's held code, which a relock starts from.
 - `in_locked_state` tells the margin scan that the sequencer is in LOCKED.
+
+The signal detect reaches the sequencer as a pulse at the end of every pair of windows with its
+verdict, and a flag that a pair has ended since the detect last took the monitor back.
 
 | Code | Cause |
 |---|---|
@@ -114,6 +124,7 @@ through two decodes made in the sequencer itself, so a state can be renumbered t
 | 9 | PRBS time-out |
 | 10 | fine code within 8 codes of a rail while locked, which starts a new training |
 | 11 | frequency check outside its tolerance, or without an answer within 10 ticks |
+| 12 | signal lost: a signal-detect pair found no signal in LOCKED or in LOS, and LOS waits for one |
 
 **Band search.** Bands are counted at fine code 128 over 128 ref cycles each, upwards from band 4,
 which lies below the target at every corner (395 and 424 MHz on the ss and ff tables of the logic
@@ -163,10 +174,11 @@ step by more than the count noise (24 counts after the 256-cycle count, 12 after
 at the 1024-cycle scale) stops the fine set with code 4. This is how a folded fine table shows.
 
 **Offset calibration** runs during the fine set. It mutes the CTLE, waits 16 words, then decides each
-of the eight trim bits from MSB down on all slicers at once, 5 words of settling (one of them for
+of the eight trim bits from MSB down on all nine slicers at once, 5 words of settling (one of them for
 the trim's output register) and 4 words of votes a bit (8 samples of a slicer a word, 32 a step).
-Data slicer k gives bits k and k+4 of every byte, edge slicer k the same bits of the edge word. A
-slicer that reads one in at least 16 of 32 samples has its threshold below zero, so the trial bit
+Data slicer k gives bits k and k+4 of every byte, edge slicer k the same bits of the edge word, and
+the monitor the eight bits of its own word, so every slicer gives 8 samples a word. A slicer that
+reads one in at least 16 of 32 samples has its threshold below zero, so the trial bit
 stays. The search thus ends on the last code whose threshold lies below zero, up to a step short of
 the ideal. Two more votes, at that code and at the one above, keep the code above when their counts
 of ones sum to more than 32, which happens exactly when its threshold lies nearer zero, whatever the
@@ -184,9 +196,6 @@ register), which is less than four word clocks after the earliest bit of the wor
 |---|---|---|---|
 | Acquisition | 4 codes | 1/16 code a vote | about 0.04 UI at 300 ppm a code |
 | Tracking | 1 code | 1/64 code a vote | one fine LSB, about 0.01 UI |
-
-While the margin scan is at a point, the integrator skips the vote of every word that the scan
-found wrong (see the margin scan).
 
 The sign was checked on the model. With this polarity the loop holds `phase_error_ui` near zero,
 and with early and late swapped (the planted fault) it slips cycles after the gear change and never
@@ -220,19 +229,34 @@ ends on the pattern selected in CONTROL bit 2.
 
 ## Loss of lock
 
-A failed lock window or frequency check in LOCKED counts a loss in EVENTS and goes to LOS, and
-`locked` falls. The CDR stops, so the fine code holds. Attempts to lock again start 4 ticks after
+A failed lock window or frequency check in LOCKED, or a signal-detect pair without a signal, counts
+a loss in EVENTS and goes to LOS, and `locked` falls. The CDR stops, so the fine code holds. Attempts to lock again start 4 ticks after
 LOS is entered and 4 ticks after every attempt that failed. They alternate between a relock on the codes held (ACQUIRE and
 TRACK, counted as a relock in STATUS) and a new training from the band search, with a new offset
-calibration. Both skip the PRBS step, since the lane is trained, so the lane can lock again on
+calibration. Without a signal the timer stands (see below). Both skip the PRBS step, since the lane is trained, so the lane can lock again on
 payload, and both end in the frequency check instead. The attempts go on until one locks, without a
 host write. A failed attempt leaves its code in ERROR_CODE and returns to LOS. A short gap is
 usually over by the first relock, which locked 12.9 µs after the data's return in the data_gap case,
 8.4 µs of it in the check. A longer loss ends in one of the trainings, which take about 45 µs each.
 
-LOS cannot yet tell a lost signal from a lost lock. A stopped transmitter, a gap in the data and a
-cycle slip all show as the same failed lock window. An amplitude signal detect will come later with
-the monitor slicer, and until then a host that sees LOS cannot know whether the line is dead.
+**Lost signal.** A lost signal is told from a lost lock by the signal detect. When a detect pair
+finds no signal in LOCKED, or in LOS after a lock window or a count failed, the sequencer sets error
+code 12, counts a signal loss in EVENTS and raises STATUS bit 17, and LOS then holds its timer at
+zero until a pair finds the signal again. No attempt is made on noise, and the first one comes 4
+ticks after the signal is back. A loss with the signal present leaves STATUS bit 17 low and the
+error code as it was, as before. A silent line drops lock either way, through the detect pair or
+through the next lock window, whichever ends first, and is then reported as a lost signal within
+one more pair. A held line (data_stop) keeps its level beyond both thresholds and counts as a
+signal, so it is a lost lock.
+
+**Retry from FAILED.** A lane that fails its first training with a signal present stays in FAILED
+until the host writes restart, as before, so that a lane that cannot train on its signal does not
+loop. One that sees the signal go and come back in FAILED trains again from the band search, once
+for every return, and counts a retry in EVENTS. A pair without a signal must come after the failure,
+so a failure on a present signal never retries by itself, and the attempts are at least two pairs
+and a training apart. A lane powered up without a signal fails its first training on noise (code 7
+in the powerup_no_signal case) and locks once the signal appears. A failure while the front end is
+still muted (codes 1 to 4) leaves the detect stopped, so that lane waits for the host.
 
 **Frequency check.** If the ring or the transmitter has moved by more than the bang-bang loop can
 pull (0.1 to 0.2 % on the model) while the signal was gone, the CDR slips all the time, and the
@@ -256,9 +280,40 @@ within the 20 µs of the data_gap case (section Results on the model). The first
 keeps its PRBS step without a check, so its lock time is as before.
 
 In LOCKED the sequencer runs the same check back to back, and a count outside the tolerance is a
-loss like a failed lock window. A count whose window saw the margin scan is ignored. This catches a
+loss like a failed lock window. This catches a
 ring that moves beyond the loop's reach while the data goes on, which the lock windows miss for the
 reasons above (the locked_ring_step case).
+
+## Signal detect
+
+The trimmed slicers toggle on their own noise (1.5 to 1.8 mV rms against trims within one step of
+the 50 % point), so a transition count cannot tell noise from data. The monitor slicer detects the
+signal by amplitude instead. At the data delay code it samples where data slicer 0 does, and the
+detect puts its threshold DETECT_THRESHOLD trim steps above its calibrated trim for one window and
+as far below for the next (16 steps by default, 39 mV at 2.41 mV a step). Each window is 6 words of
+settling and 32 words counted, 256 monitor decisions, so a pair takes 76 words (1.2 µs).
+
+| Condition on a pair | Limit | In lock | On the crossings | Noise alone |
+|---|---|---|---|---|
+| Decisions on which the monitor agrees with data slicer 0, both windows | at least 320 of 512 | about 512 | about 384 | about 256 |
+| Decisions beyond the threshold (ones above it, zeros below it), both windows | at least 32 of 512 | about 512 | about 128 | none |
+
+The model's data eyes are 140 to 190 mVppd at the data clocks, so in lock every sample clears both
+thresholds. Noise alone is about 20 standard deviations inside them, so the monitor decides the same
+way on every bit of a window, while data slicer 0 can read ones in 5 to 95 % of its bits on noise.
+One side alone can therefore agree on up to 95 % of the bits, but the two sides' agreements sum to
+one window's bits, so their sum is judged, and with 512 bits the sum on noise lies 5.7 standard
+deviations below its limit. Outside lock (LOS, FAILED) the held ring can sample anywhere in the UI,
+and on the crossings about half the bits of random data lie near zero, which takes the sum down to
+about three quarters of both windows and the count beyond the thresholds to about a quarter. The
+count beyond the thresholds is the amplitude test itself. It holds for any pattern with runs of two
+bits or more, since a bit inside a run lies beyond one of the two thresholds at any phase.
+
+The detect runs whenever the calibration does not mute the front end and no scan holds the monitor,
+in every state. It starts a new pair whenever it gets the monitor back, and STATUS bit 16 shows the
+latest pair's verdict once a pair has ended. The sequencer acts on it in LOCKED, LOS and FAILED only
+(section Loss of lock). The host's override of the monitor's trim replaces its calibrated trim,
+from which the detect and the scan step.
 
 ## Fine code near a rail
 
@@ -281,7 +336,7 @@ override value in [7:0], the code on the port in [23:16] and the enable in bit 3
 | Addr | Name | Access | Fields | Reset |
 |---|---|---|---|---|
 | 0 | CONTROL | rw | 0 restart (pulse), 1 PRBS test mode, 2 pattern (0 PRBS7, 1 PRBS31), 3 loopback from the generator, 4 clear error counter (pulse), 5 inject one error in the generator (pulse) | 0 |
-| 1 | STATUS | r | 0 locked, 1 trained, 2 tracking gear, 3 checker in sync, 4 CDR lock window good, 5 edge word misaligned, 6 fine at a rail after the fine set, 7 fine near a rail while locked (since reset or restart), 15:8 relocks after a loss | 0 |
+| 1 | STATUS | r | 0 locked, 1 trained, 2 tracking gear, 3 checker in sync, 4 CDR lock window good, 5 edge word misaligned, 6 fine at a rail after the fine set, 7 fine near a rail while locked (since reset or restart), 15:8 relocks after a loss, 16 signal detected by the latest pair, 17 LOS waiting for a signal | 0 |
 | 2 | STATE | r | 3:0 sequencer state | 0 |
 | 3 | ERROR_CODE | r | 3:0 error code | 0 |
 | 4 | ERROR_COUNT | r | 31:0 checker errors, saturating | 0 |
@@ -297,63 +352,74 @@ override value in [7:0], the code on the port in [23:16] and the enable in bit 3
 | 21 | SCAN_CONTROL | rw | 0 start (pulse), 1 point mode | 0 |
 | 22 | SCAN_STATUS | r | 0 busy, 1 done, 2 error, 5:4 error code, 11:8 end of reach (trim high, trim low, delay early, delay late) | 0 |
 | 23 | SCAN_WORDS | rw | 15:0 words counted at each point | 256 |
-| 24 | SCAN_POINT | rw | 8:0 signed trim offset in steps, 22:16 delay code, for the point mode | 0, 64 |
+| 24 | SCAN_POINT | rw | 8:0 signed offset from the monitor's trim in steps, 22:16 monitor delay code, for the point mode | 0, 64 |
 | 25 | SCAN_TRIM_HIGH | r | edge, see below | 0 |
 | 26 | SCAN_TRIM_LOW | r | edge | 0 |
 | 27 | SCAN_DELAY_EARLY | r | edge | 0 |
 | 28 | SCAN_DELAY_LATE | r | edge | 0 |
-| 29 | SCAN_ERRORS_PREV0 | r | 20:0 errors of the last point measured whose slicer had decided 0 four UI earlier | 0 |
+| 29 | SCAN_ERRORS_PREV0 | r | 20:0 bits of the last point measured on which the monitor differed from data slicer 0, after a monitor decision of 0 four UI earlier | 0 |
 | 30 | SCAN_ERRORS_PREV1 | r | 20:0 the same after a decided 1 | 0 |
-| 31 | EVENTS | r | 7:0 losses in LOCKED, 15:8 rail retrains, both saturating and cleared by restart | 0 |
+| 31 | EVENTS | r | 7:0 losses in LOCKED, 15:8 rail retrains, 23:16 signal losses, 31:24 trainings from FAILED on a new signal, all saturating and cleared by restart | 0 |
+| 32 | TRIM_M | rw | 7:0 signed override of the monitor's calibrated trim, 31 enable | 0, off |
+| 33 | DETECT_THRESHOLD | rw | 6:0 signal-detect threshold in trim steps, either side of the monitor's trim | 16 |
 
 The CTLE and delay codes have no logic-driven value, so their registers are the codes themselves.
 The logic keeps running under an override, and a released code returns to the logic's own value.
+TRIM_M reads the monitor's trim on the port in [23:16], which the detect and the scan step from the
+override value or the calibrated one. Against the map before the monitor, STATUS gained bits 16 and
+17, EVENTS bits 16 to 31, and addresses 32 and 33 are new. SCAN_POINT, the edge registers and the
+error counts now refer to the monitor, and scan error code 3 now means a failed signal-detect point
+instead of a reference that could not be loaded.
 
 ## Margin scan
 
-The scan finds the inner edges of the error-free region around the trained point. Voltage is
-stepped by adding the same offset of s trim steps to each of the four data trims, with the delay at
-its trained code. The edge slicers keep their trims. Time is stepped by moving the data-clock delay
-code, with the trims at their calibrated values. The host starts the scan by writing 1 to
+The scan finds the inner edges of the error-free region around the data slicers' point with the
+monitor slicer, which samples beside data slicer 0. Voltage is stepped by adding an offset of s
+trim steps to the monitor's calibrated trim, with the monitor's delay at the data delay code. Time
+is stepped by moving the monitor's delay code away from the data delay code, with its trim at the
+calibrated value. The data and edge slicers, the data delay code and the CDR are never moved, so the
+scan runs on live traffic of any pattern (PRBS7, PRBS31 or payload), the checker and the lock
+windows see no error of its making, and `locked` holds. The host starts the scan by writing 1 to
 SCAN_CONTROL while the sequencer is in LOCKED, and polls SCAN_STATUS until busy falls.
 
-**Reference.** Errors are counted against a PRBS generator of the scan's own, on the pattern that
-CONTROL bit 2 selects for the checker. At the trained point the generator is loaded from the
-received bits, predicting each word from the one before, until 8 words in a row are predicted
-exactly and are not all zero. From then on it runs free at 32 bits a word, so every wrong bit is
-one error.
+**Comparison.** At each point the monitor's decision of each bit is compared with data slicer 0's
+decision of the same bit (monitor word bit j against data word bit 4j), 8 bits a word, so the scan
+needs no reference pattern. At the data slicers' point data slicer 0 sits at the middle of the eye,
+and a bit on which the two differ is the monitor's error.
 
-**Classes.** An error is counted by the bit received four UI earlier, which is the last decision of
-the same quarter-rate slicer. A slicer that remembers its last decision has its threshold moved so
-as to repeat it, so each class has its own edge and their average is the edge of the slicer without
-memory. On the tt model the two classes differ by up to 5 steps in trim even though its hysteresis
-is negligible, because the bit four UI earlier also shifts the eye through the residual ISI.
-
-The class is taken from the received bit and not from the expected one. Once one class has errors,
-a wrong decision moves the threshold for the slicer's next bit, and an expected-bit class would
-count the errors that follow in the other class. With 8 mV of hysteresis this made the trim-low
-edge after a 0 read 4 steps inside the model's eye. At the edge of a class the two agree, since the
-bits before its first errors are right.
+**Classes.** An error is counted by the monitor's own decision four UI earlier, its previous
+decision. A slicer that remembers its last decision has its threshold moved so as to repeat it, so
+each class has its own edge and their average is the edge of the slicer without memory. On the tt
+model the two classes differ by a few steps in trim even though its hysteresis is negligible,
+because the bit four UI earlier also shifts the eye through the residual ISI. The class is taken
+from the monitor's decision and not from data slicer 0's, because the monitor's own decision sets
+its threshold even when it was wrong. At the edge of a class the two agree.
 
 **Walk.** At each point the codes are set, 8 words pass, and SCAN_WORDS words are counted. The
 directions are walked in the order trim high, trim low, delay early and delay late, one step at a
-time from the trained point. The edge of a class is the last step at which it had no error. A
+time from the data slicers' point. The edge of a class is the last step at which it had no error. A
 direction ends when both classes have seen errors, or at the last code in reach. The reach is:
 
-- trim high, 127 less the highest data trim, and trim low, -128 less the lowest, so that every trim
-  stays in range,
+- trim high, 127 less the monitor's trim, and trim low, -128 less it, so that the trim stays in
+  range,
 - delay early, down to code 0, and delay late, up to code 127.
 
-A direction that ends at its reach with a class still error-free sets its end bit. After the last
-direction the trained codes come back, and the scan reports done once the reference has been loaded
-again there.
+A direction that ends at its reach with a class still error-free sets its end bit.
 
-**Point mode.** Writing 3 to SCAN_CONTROL measures the one point in SCAN_POINT, a trim offset and an
-absolute delay code, and leaves its counts in SCAN_ERRORS_PREV0 and SCAN_ERRORS_PREV1. The edge
-registers keep the result of the last full scan. The training harness sweeps a grid this way.
+**Signal-detect points.** The scan owns the monitor, so the detect cannot run beside it. Before
+every point and after the last one the scan returns the monitor to the detect setting and waits for
+one detect pair (76 words). A pair without a signal ends the scan with code 3 and leaves the monitor
+with the detect. The sequencer sees the same pair and goes to LOS (section Loss of lock), and the
+lock windows stay live throughout, so a signal lost during a scan is seen by both. The lock window
+often ends first (the scan_signal_loss case), and the scan then ends with code 1.
 
-**Edge registers.** Every edge is signed from the trained point, negative for trim low and delay
-early.
+**Point mode.** Writing 3 to SCAN_CONTROL measures the one point in SCAN_POINT, a trim offset from
+the monitor's trim and an absolute monitor delay code, between two detect points, and leaves its
+counts in SCAN_ERRORS_PREV0 and SCAN_ERRORS_PREV1. The edge registers keep the result of the last
+full scan. The training harness sweeps a grid this way.
+
+**Edge registers.** Every edge is signed from the data slicers' point, negative for trim low and
+delay early.
 
 | Bits | Field |
 |---|---|
@@ -362,41 +428,25 @@ early.
 | 29:20 | edge after a 1, signed steps |
 | 31 | the direction ended at its reach with a class error-free |
 
-**Errors.** Each point takes SCAN_WORDS + 8 words, and a point with errors another 64 words and a
-reload of the reference at the trained point (see the hazards below). An error leaves the trained
-codes on the ports.
+**Errors.** Each point takes SCAN_WORDS + 8 words and a detect pair of 76 words. An error leaves the
+monitor with the detect.
 
 | Error code | Cause |
 |---|---|
-| 1 | started outside LOCKED, or the sequencer left LOCKED during the scan (restart, fine code near a rail) |
+| 1 | started outside LOCKED, or the sequencer left LOCKED during the scan (restart, loss, fine code near a rail) |
 | 2 | SCAN_WORDS is 0, or the point lies outside the trim reach |
-| 3 | lock lost: no load of the reference at the trained point within 4095 words |
+| 3 | signal lost: a signal-detect point of the scan found no signal |
 
 Reset stops a running scan, clears every result, and puts the codes back to their reset values
-with the rest of the logic.
+with the rest of the logic. The host must hold DELAY, TRIM_M, SCAN_WORDS and SCAN_POINT steady while
+the scan is busy, since the scan reads them as it goes.
 
-### Hazards
-
-The CDR keeps running through the scan, because the ring's fine LSB is 250 to 500 ppm and a held
-fine code would take the phase off the eye within microseconds. The scan must then live with the
-loop's reaction to the errors it causes:
-
-- Votes on wrong bits are biased. In a grid on the tt model they walked the integrator up by about
-  2.3 codes (about 700 ppm) at each point outside the eye, 11 codes over five points, and the loop
-  could then no longer pull the ring back, so the scan ended with code 3. The CDR's integrator
-  therefore skips the vote of every word in which the scan found an error, while the proportional
-  path keeps all of them.
-- At a point with no transitions (a trim far above the eye gives only zeros) there are no votes, so
-  the phase drifts at up to one fine LSB of frequency. A slip of one UI would leave the free-running
-  reference a bit off. After every point with errors the scan therefore returns to the trained
-  point, waits 64 words for the loop to pull in, and loads the reference again. A point without
-  errors cannot have slipped, so the walk goes straight on.
-- The lock windows see the scan's errors. The sequencer ignores them while the scan is busy and
-  skips the first window after it, so the scan never counts as a loss and `locked` stays high.
-- The checker sees the same errors and counts them in ERROR_COUNT. In the PRBS test mode `locked`
-  therefore drops during the scan.
-- The host must hold DELAY, the trims, SCAN_WORDS and SCAN_POINT steady while the scan is busy,
-  since the scan reads them as it goes.
+**The scan before the monitor.** Up to the monitor the scan stepped all four data trims and the
+data delay code, and counted errors against a PRBS reference of its own. The phase detector still
+took the data slicers' bits, so the CDR's integrator had to skip every word that the scan found
+wrong, the sequencer had to ignore lock windows during the scan, and at the far delay codes the edge
+clocks still swept by up to 0.5 UI during a count. The integrator's skip and the sequencer's hold
+are gone with the monitor.
 
 ## Benches
 
@@ -449,15 +499,18 @@ against the codes in `rtl/sequencer.sv`.
 | edge_late | edge word four bits late | FAILED with code 7, never locked |
 | fine_fold | fine MSB at half weight between logic and model | FAILED with code 4 |
 | payload_lock | checker switched to PRBS31 on PRBS7 data after training | `locked` holds for 20 µs, then drops in the PRBS test mode |
-| scan_eye | transmitter +300 ppm, scan after lock | every class edge within 2 codes of the model's own eye, no end of reach, no relock, codes restored |
-| scan_reset | reset during the delay-late direction | codes at their reset values in reset and after it, scan results cleared, locked again with error code 0 |
-| scan_point | transmitter -300 ppm, point mode | no error at the trained point, every one counted after a decided 0 at the top of the trim reach (4123 to 4133 in 8192 bits of PRBS7), the point's codes on the ports, a point out of reach refused with code 2 |
-| scan_prbs31 | PRBS test mode on PRBS31, point mode | no error at the trained point, 3900 to 4300 of 8192 bits counted at the top of the trim reach |
+| scan_eye | transmitter +300 ppm, scan after lock | every class edge within 2 codes of the model's own eye at the monitor, no end of reach, no drop or relock, no checker error during the scan, the monitor back at its detect setting, and the scan checks below |
+| scan_reset | reset during the delay-late direction | the monitor's delay moved and the data codes not, all codes at their reset values in reset and after it, scan results cleared, locked again with error code 0 |
+| scan_point | transmitter -300 ppm, point mode | no error at the data slicers' point, every one counted after a decided 0 at the top of the monitor's trim reach (1024 to 1040 in 2048 bits of PRBS7), the point's codes on the monitor alone, a point out of reach refused with code 2 |
+| scan_prbs31 | PRBS test mode on PRBS31, point mode | no error at the data slicers' point, 924 to 1124 of 2048 bits counted at the top of the trim reach, all after a decided 0, `locked` high and no checker error throughout |
 | scan_hysteresis | as scan_eye, on a copy of the parameter file with `slicer_hysteresis_v` at 8 mV | as scan_eye |
+| scan_payload | trained on PRBS7, then the transmitter switched to payload (bytes of a linear congruential generator) | as scan_eye, with the checker out of sync and its errors not counted |
+| scan_signal_loss | the model's transmitter silent from 150 µs for 100 µs, in the trim-high direction of a full scan | the scan busy at the silence and ended by it with code 3 or 1, 5 µs later LOS with STATUS bit 17 set and bit 16 clear, error code 12, one signal loss in EVENTS, the monitor at its detect setting, and the scan checks below |
 | restart_band, restart_fine | reference at nominal, restart after lock, then a second restart 1 µs into a band-search count (restart_band) or 6 µs into the fine set's 1024-cycle count (restart_fine) | locked within 60 µs of the last restart, error code 0, the band of the clean start from reset, and its fine-set code and locked fine code within 2 codes |
 | restart_high, restart_low | target 0.5 % below and above halfway between two band middles, so high in the lower band and low in the upper one, restart after lock | as restart_band |
 | restart_window_end | reference at nominal, restart after lock, then 17 restarts during the training's band search above band 4, each written 0 to 16 ref cycles after its count has 8 cycles left | at least one closing count's answer arrives after the restart's request, no count taken that was measured at other codes than those of its request, then as restart_band |
-| signal_loss | the model's transmitter silent from 50 µs for 100 µs, the slicers deciding on their own noise at the calibrated trims | locked before, not locked 5 µs into the silence and never in FAILED, locked within 60 µs of the data's return with the edge word aligned, the checker in sync with 64 clean words, one loss in EVENTS |
+| signal_loss | the model's transmitter silent from 50 µs for 100 µs, the slicers deciding on their own noise at the calibrated trims | locked before, 5 µs into the silence in LOS with error code 12 and STATUS bit 17 set, no relock or training until the data returns, then locked within 60 µs of the return with the edge word aligned, the checker in sync with 64 clean words, STATUS bit 16 set and bit 17 clear, one loss and one signal loss in EVENTS |
+| powerup_no_signal | the model's transmitter silent from time zero for 100 µs | in FAILED and never locked when the data appears, then locked within 60 µs of it after a second fine set with no host write but the CTLE codes, the checker in sync, one retry in EVENTS |
 | loss_ring_step | the model's transmitter silent from 50 µs for 3 µs, the model's ring stepped by 6 % during it toward the rail nearer the lock code, so that no fine code of the held band reaches the transmitter | locked before, not locked and not in FAILED when the data returns, no relock before the return and at least one after it, then locked within 100 µs of the return only after a new training (a second fine set), with the edge word aligned, the checker in sync with 64 clean words and no error counted in the 5 µs after lock, one loss and no rail retrain in EVENTS, no check counted at another band than that of its request, code 11 in ERROR_CODE |
 | loss_ring_slow | as loss_ring_step, with the ring 20 % slower | as loss_ring_step, with any code |
 | locked_ring_step | the model's ring stepped by 6 % at 70 µs toward the rail nearer the lock code, the data going on | no drop before the step, then a drop, and locked within 100 µs of it as in loss_ring_step |
@@ -500,14 +553,24 @@ The loss cases step the ring as a 1 µs ramp of the model's drift, 1 µs into th
 returns at 53 µs, before the first relock at about 54.4 µs, so that the relock meets the moved
 ring. locked_ring_step makes the same ramp at 70 µs with the data on.
 
-**Code ownership.** Each of the 14 codes to the lane (band, fine, the eight trims, mute, delay and
-the two CTLE codes) has one owner at a time. The host owns the delay and CTLE codes in every state
-and can take any other code through its override, and the margin scan holds the four data trims and
-the delay while it is at a point. Otherwise the sequencer's state gives the owner as below, and an
-owner may move its code only in the states marked "moves". The table follows the sections Training,
-Loss of lock and Margin scan above.
+**Scan checks.** Every scan case follows the CDR's phase error (`phase_error_ui` of the model) at
+every clk250 edge of every scan point and prints its largest magnitude, which must stay within the
+tracking band of 0.2 UI. In scan_eye the phase error reached 0.12 UI over 1024 words of lock before
+the scan, so the band leaves 0.08 UI to that and lies far inside the 0.5 UI by which the scan before
+the monitor dragged the clocks. The case also fails if a data or edge trim, the data delay code, the
+band or the CDR's gear changed while the scan was busy in LOCKED.
 
-| State | Band | Fine | Trims and mute | Data trims and delay at a scan point |
+**Code ownership.** Each of the 16 codes to the lane (band, fine, the eight trims, mute, delay, the
+two CTLE codes and the monitor's trim and delay) has one owner at a time. The host owns the delay
+and CTLE codes in every state and can take the band, fine, mute and the eight data and edge trims
+through their overrides. The monitor's delay follows the host's data delay and its trim the detect,
+except while the calibration mutes the front end (the calibration's, or the host's override value)
+and while the margin scan is busy outside its signal-detect points, when both are the scan's. The
+detect may move the monitor's trim in any state. Otherwise the sequencer's state gives the owner as
+below, and an owner may move its code only in the states marked "moves". The table follows the
+sections Training, Loss of lock, Signal detect and Margin scan above.
+
+| State | Band | Fine | Trims and mute | Monitor's codes while the scan is busy |
 |---|---|---|---|---|
 | RESET | search | fine set | calibration | |
 | BAND | search, moves | fine set, moves | calibration | |
@@ -555,12 +618,13 @@ copy, showed that the cases see it:
 With the planted fault `tests/faults/cdr_pd_swapped.patch` applied, the bench missed 32 of its 40
 cases, every case that needs lock, with no ownership failure.
 
-**Model eye for scan_eye.** Before the scan, the bench reads the four data-slicer inputs from the
-model for 1024 words at the trained point, without the slicer noise. Each sample is classed by its
-slicer's previous decision like the scan's bits. The voltage edge of a class is the last trim step
-that every sample clears, from the smallest distance between a sample and its slicer's threshold.
-The time edge is found by evaluating the model's slicer input at the sampling instants that the
-other delay codes would give (the delay table of the parameter file), with the trims calibrated.
+**Model eye for scan_eye.** Before the scan, the bench reads the monitor's input from the model for
+1024 words at the data delay code, without the slicer noise. Each sample is classed by the monitor's
+previous decision like the scan's bits. The voltage edge of a class is the last trim step that every
+sample clears, from the smallest distance between a sample and the monitor's threshold. The time
+edge is found by evaluating the model's slicer input at the sampling instants that the other
+monitor delay codes would give (the delay table of the parameter file), with the monitor's trim
+calibrated.
 The tolerance of 2 codes is one step for the slicer noise of 1 mV rms (0.45 trim steps), which moves
 the first error by about a step, and one for the scan's 256-word windows, which see other aggressor
 patterns than the 1024 words of the measurement. A swapped class in trim, a wrong sign or a step of
@@ -576,15 +640,21 @@ until it ends, with a limit of 1024 points. After the lock figures it prints:
 | scan_done | 1 when the scan ended |
 | scan_error | error code, 0 when the scan succeeded |
 | scan_words | words counted at each point |
-| scan_delay_code | trained delay code |
-| scan_trim_high, scan_trim_low | average of the two classes, signed steps from the calibrated trims, may be a half |
+| scan_delay_code | data delay code, which the scan never changes |
+| scan_trim_high, scan_trim_low | average of the two classes, signed monitor trim steps from the monitor's calibrated trim, may be a half |
 | scan_trim_high_prev0, scan_trim_high_prev1, scan_trim_low_prev0, scan_trim_low_prev1 | the class edges |
-| scan_delay_early, scan_delay_late | average of the two classes, signed codes from the trained delay |
+| scan_delay_early, scan_delay_late | average of the two classes, signed monitor delay codes from the data delay code |
 | scan_us | simulated time of the scan |
+| scan_phase_error_max_ui | largest magnitude of the model's CDR phase error while the scan was busy |
+| scan_codes_moved | 1 if a data or edge trim, the data delay code, the band or the CDR's gear changed while the scan was busy, else 0 |
+
+The lock figures include `trim_m`, the monitor's calibrated trim (or its override), and
+`monitor_delay`, the monitor's delay code at the end of training.
 
 `+scan_words=N` sets the words a point (256 by default). `+scan_grid=FILE` implies `+scan` and then
 measures every point of a grid in point mode, in steps of `+grid_trim_step=N` and
-`+grid_delay_step=N` (4 and 4 by default) from the trained point over the whole reach of the codes.
+`+grid_delay_step=N` (4 and 4 by default) from the data slicers' point over the whole reach of the
+monitor's codes.
 It writes FILE as CSV with the header `trim_offset,delay_code,words,errors_prev0,errors_prev1`, and
 stops with a fatal error on a point that the scan does not measure. Without `+scan` the output is
 the lock figures alone.
