@@ -15,12 +15,12 @@ switched-load delays. The ring runs on its own 1.6 V rail from a regulator with 
 (`vreg`), so that a locked lane holds its band over supply and temperature without a retrain.
 
 The logic (`rtl/`, SystemVerilog) packs the demux bits into words, trains the lane from reset and
-holds the margin scan. A real-number model of the lane (`model/`, SystemVerilog) is fitted at each
-corner from the block simulations of the same bench run, the logic trains on it, and the transistor
-lane then runs at the codes that the logic found. The TIA and the slicer are drawn (`layout/`), and
-every bench simulates their extractions, while the other blocks are still schematics with estimated
-wire loads. The logic goes through the kit's stock OpenROAD flow (`flow/`). The jitter tolerance is
-estimated on the model.
+holds the signal detect and the margin scan on a ninth, monitor slicer. A real-number model of the
+lane (`model/`, SystemVerilog) is fitted at each corner from the block simulations of the same bench
+run, the logic trains on it, and the transistor lane then runs at the codes that the logic found.
+The TIA and the slicer are drawn (`layout/`), and every bench simulates their extractions, while
+the other blocks are still schematics with estimated wire loads. The logic goes through the kit's
+stock OpenROAD flow (`flow/`). The jitter tolerance is estimated on the model.
 
 ## Two commands
 

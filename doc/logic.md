@@ -230,14 +230,16 @@ ends on the pattern selected in CONTROL bit 2.
 ## Loss of lock
 
 A failed lock window or frequency check in LOCKED, or a signal-detect pair without a signal, counts
-a loss in EVENTS and goes to LOS, and `locked` falls. The CDR stops, so the fine code holds. Attempts to lock again start 4 ticks after
-LOS is entered and 4 ticks after every attempt that failed. They alternate between a relock on the codes held (ACQUIRE and
-TRACK, counted as a relock in STATUS) and a new training from the band search, with a new offset
-calibration. Without a signal the timer stands (see below). Both skip the PRBS step, since the lane is trained, so the lane can lock again on
-payload, and both end in the frequency check instead. The attempts go on until one locks, without a
-host write. A failed attempt leaves its code in ERROR_CODE and returns to LOS. A short gap is
-usually over by the first relock, which locked 12.9 µs after the data's return in the data_gap case,
-8.4 µs of it in the check. A longer loss ends in one of the trainings, which take about 45 µs each.
+a loss in EVENTS and goes to LOS, and `locked` falls. The CDR stops, so the fine code holds.
+Attempts to lock again start 4 ticks after LOS is entered and 4 ticks after every attempt that
+failed. They alternate between a relock on the codes held (ACQUIRE and TRACK, counted as a relock in
+STATUS) and a new training from the band search, with a new offset calibration. Without a signal the
+timer stands (see below). Both skip the PRBS step, since the lane is trained, so the lane can lock
+again on payload, and both end in the frequency check instead. The attempts go on until one locks,
+without a host write. A failed attempt leaves its code in ERROR_CODE and returns to LOS. A short gap
+is usually over by the first relock, which locked 12.9 µs after the data's return in the data_gap
+case, 8.4 µs of it in the check. A longer loss ends in one of the trainings, which take about 45 µs
+each.
 
 **Lost signal.** A lost signal is told from a lost lock by the signal detect. When a detect pair
 finds no signal in LOCKED, or in LOS after a lock window or a count failed, the sequencer sets error
@@ -255,8 +257,9 @@ loop. One that sees the signal go and come back in FAILED trains again from the 
 for every return, and counts a retry in EVENTS. A pair without a signal must come after the failure,
 so a failure on a present signal never retries by itself, and the attempts are at least two pairs
 and a training apart. A lane powered up without a signal fails its first training on noise (code 7
-in the powerup_no_signal case) and locks once the signal appears. A failure while the front end is
-still muted (codes 1 to 4) leaves the detect stopped, so that lane waits for the host.
+in the powerup_no_signal case) and locks once the signal appears. A failure before the calibration
+has ended (a band time-out, or no reference by then) leaves the front end muted and the detect
+stopped, so that lane waits for the host.
 
 **Frequency check.** If the ring or the transmitter has moved by more than the bang-bang loop can
 pull (0.1 to 0.2 % on the model) while the signal was gone, the CDR slips all the time, and the
@@ -825,7 +828,8 @@ errors after lock, 3 and 6 losses), beside 11 other cases that the cut broke.
 
 ### Margin scan on the model
 
-These runs use the fitted typical set `model/params_tt.txt` (CTLE 6 and 0) with the seeds at their
+The runs of this section scanned the data slicers themselves, the design before the monitor
+(section Margin scan). They use the fitted typical set `model/params_tt.txt` (CTLE 6 and 0) with the seeds at their
 defaults. `make scan-tt` runs the training harness with `+scan_grid`. The walk of the table below
 comes from the training harness with `+scan=1` at commit 3f76097. It took 579 µs of simulated time
 at 256 words a point.
@@ -867,6 +871,37 @@ passed, each with a largest difference of 1 code. Three ran with `+noise_seed=2`
 as in the logic bench. Before the integrator skipped the scan's error words, the grid lost lock at
 trim offset -60 and delay code 16, the fifth point of that row outside the eye.
 
+### Monitor slicer on the model
+
+The figures below come from `python3 benches/logic.py --params /work/scratch-model/params_tt_9.txt`
+on the merge of the monitor logic with the model's monitor slicer. The parameter file is a copy of
+the typical set with a ninth slicer offset for the monitor (the same as the other eight), CTLE 5
+and 0, until `model/params_tt.txt` is fitted again with nine offsets. The bench ran 45 cases and
+missed one, scan_payload, with 6 968 160 ownership checks and no ownership failure, and the reset
+test found 0 unknown bits of 5913. It took 3 minutes 47 seconds of CPU, the build of the binaries
+included. Every case that the monitor does not concern passed as before.
+
+| Case | Result |
+|---|---|
+| scan_eye | scan 720 µs over 131 points, class edges against the eye at the monitor: high 26, 31 (eye 27, 30), low -29, -28 (-28, -28), early -32, -34 (-34, -34), late 31, 33 (32, 32), largest difference 2, phase error at most 0.123 UI during the points against 0.116 UI in lock before the scan, no checker error |
+| scan_hysteresis | scan 732 µs, high 24, 32 (eye 23, 32), low -34, -25 (-32, -25), early -32, -32 (-31, -30), late 31, 30 (30, 28), largest difference 2, phase error at most 0.134 UI |
+| scan_payload | miss: scan 705 µs with no error, phase error at most 0.128 UI and no data code moved, but the late edge after a 1 read 34 against an eye of 30, a difference of 4 (note "Scan on payload against an eye of other words") |
+| scan_reset | the monitor's delay moved and the data codes held, codes at reset values, results cleared, locked again 38.6 µs after the reset |
+| scan_point | 0 and 0 errors at the data slicers' point, 1033 and 0 at trim offset 127 |
+| scan_prbs31 | 0 errors at the data slicers' point, 1004 of 2048 bits at trim offset 127, all after a decided 0, no checker error and no drop |
+| scan_signal_loss | the lock window ended the scan with code 1, 1.3 µs into the silence, after 21 points, then LOS waiting for a signal with code 12 and one signal loss |
+| signal_loss | code 12 and LOS waiting 5 µs into the silence, no attempt in the silence, locked 15.9 µs after the data returned, one loss and one signal loss |
+| powerup_no_signal | the first training failed on noise with code 7, and the lane locked 35.8 µs after the data appeared, with one retry and no host write |
+| data_gap | relocked 13.0 µs after the gap with error code 0 (note "Signal detect on the crossings after a loss") |
+| offset_spread | nine trims at worst 0.48 steps from the ones that cancel the offsets, the monitor's 11 against 10.8 |
+
+Each scan point now takes a signal-detect pair of 76 words beside its 264, so a whole scan took
+720 µs against 568 µs for the scan of the data slicers at commit 3f76097. The training harness with
+`+scan=1` on the same parameter file (`build/logic/train/Vtrain +params=... +ctle1=5 +ctle2=0
++tx_seed=1 +limit_us=100 +scan=1`) locked at 36.60 µs with `trim_m` 0 and `monitor_delay` 64, and
+its scan gave trim edges 28.5 and -28.0, delay edges -34.5 and 32.5, 715 µs of scan, a phase error
+of at most 0.123 UI and `scan_codes_moved` 0, in 8.7 s of CPU.
+
 ## Synthesis
 
 `make logic` synthesises `rx_logic` with Yosys (read_slang) for sky130_fd_sc_hd at tt, 1.8 V, 25 °C,
@@ -899,6 +934,13 @@ two RTL versions equivalent.
 
 The frequency check added 100 cells, 937 µm² and 6 flip-flops. The synthesis of the sorted file
 list gave 10 694 cells and 97 366 µm², against 10 594 cells and 96 429 µm² just before it.
+
+The monitor slicer left the cell count about as it was. `make logic` gave 10 657 cells, 1683
+flip-flops (1611 dfrtp, 72 dfstp) and 97 819 µm², against 10 715 cells, 1615 flip-flops and
+97 350 µm² for the RTL of main with the same script. The scan lost its PRBS reference and its search
+over the four data trims (148 flip-flops against 216) and its population counts shrank to 8 bits,
+while the detect (43), the ninth calibration search (28), the monitor's deserializer (14), its two
+code registers (15), the new host registers and the sequencer's counters took the rest.
 
 Two warnings remain, both from ABC:
 
@@ -948,6 +990,28 @@ word's long net. The setup repair after CTS now aims at 0.2 ns instead of 0.05 n
 `.ci/run` of 996cd28 the flow met every row: setup 0.173 and 1.483 ns and hold 0.261 and 0.083 ns at
 the slow and fast corners, 14 363 cells, no route DRC or antenna violation, in 13.2 minutes and 33.8
 CPU minutes.
+
+The flow bench ran again on the monitor logic (`signoff sim signoff/lane.toml flow --corner tt` in
+the branch's work tree, four route threads), with its activity record made beforehand by
+`flow/record_activity.py --case relock_step --params` on the copy of the typical set with nine
+slicer offsets, because `model/params_tt.txt` still holds eight. It met every flow row in 8.8
+minutes of wall time and 22.1 CPU minutes.
+
+| Figure | Value | Row |
+|---|---|---|
+| Setup slack, slow (ns) | 0.218 | ≥ 0 |
+| Hold slack, slow (ns) | 0.202 | ≥ 0 |
+| Setup slack, fast (ns) | 1.501 | ≥ 0 |
+| Hold slack, fast (ns) | 0.090 | ≥ 0 |
+| Derate applied, early and late (%) | 5 | ≥ 5 |
+| Word clock (MHz) | 67.57 | ≥ 62.5 |
+| Demux clock (MHz) | 270.27 | ≥ 250 |
+| Detailed-route DRC violations | 0 | 0 |
+| Antenna violations | 0 | 0 |
+| Standard cells, fill and taps left out | 14 263 | |
+| Design area (µm²), utilization | 129 970, 47 % | |
+| Power at tt, default activity (mW) | 16.8 | |
+| Power at tt, simulated activity (mW) | 15.74 | |
 
 ### Power at tt
 
@@ -1001,3 +1065,24 @@ The replay added 11 s to the bench and the second report about 5 to 9 s to the s
 On the same routed netlist, a record of `lock_0` (reference 2.2 % low, so clk250 at 244 MHz) gave
 15.6 mW, one of `signal_loss` before its silence 15.9 mW, and a scratch record of `relock_step` with
 a 16 µs window gave the same groups as the 4 µs window to 0.01 mW.
+
+In the flow run on the monitor logic (section Flow), the replay of `relock_step` matched the record
+at all 2554 falling word clocks and annotated 49 229 pins (99.95 %). The simulated activity gave
+15.74 mW.
+
+| Block | Registers | Sequential (mW) | Combinational (mW) | Clock (mW) | Total (mW) | Share (%) |
+|---|---|---|---|---|---|---|
+| `demux_words` | 128 | 1.709 | 0.373 | 1.558 | 3.640 | 23.1 |
+| `frequency` | 322 | 0.989 | 0.150 | 1.218 | 2.356 | 15.0 |
+| `pattern_check` | 168 | 0.628 | 1.187 | 0.465 | 2.280 | 14.5 |
+| `offsets` | 268 | 0.678 | 0.475 | 0.775 | 1.928 | 12.2 |
+| `loop` | 166 | 0.519 | 0.808 | 0.495 | 1.822 | 11.6 |
+| `host` | 189 | 0.478 | 0.000 | 0.501 | 0.979 | 6.2 |
+| `rx_logic` (top registers) | 153 | 0.450 | 0.059 | 0.452 | 0.961 | 6.1 |
+| `scan` | 148 | 0.376 | 0.042 | 0.476 | 0.894 | 5.7 |
+| `control` | 98 | 0.253 | 0.004 | 0.283 | 0.541 | 3.4 |
+| `detect` | 43 | 0.130 | 0.102 | 0.111 | 0.343 | 2.2 |
+| Total | 1683 | 6.211 | 3.200 | 6.333 | 15.744 | 100.0 |
+
+The scan took 0.89 mW against 1.87 mW in the run of ccf731c above, since it no longer holds a PRBS
+reference or counts 32-bit error words, and the detect, which runs on every word, took 0.34 mW.
