@@ -217,6 +217,7 @@ def case_plan(places, corner_places=None, drift_places=None):
         ("scan_payload", 0.0, 0.0, []),
         # silent from the middle of the trim-high direction
         ("scan_signal_loss", 0.0, 0.0, ["+silent_at_us=150", "+silent_us=100"]),
+        ("scan_detect_fail", 0.0, 0.0, []),
         # the second restart lands in a band-search count or in the fine set's 1024-cycle count
         ("restart_band", 0.0, 0.0, []),
         ("restart_fine", 0.0, 0.0, []),

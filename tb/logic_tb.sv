@@ -622,7 +622,8 @@ module logic_tb;
   // MARGIN SCAN
   localparam logic [5:0] SCAN_CONTROL = 6'd21, SCAN_STATUS = 6'd22, SCAN_WORDS = 6'd23, SCAN_POINT = 6'd24,
                          SCAN_TRIM_HIGH = 6'd25, SCAN_TRIM_LOW = 6'd26, SCAN_DELAY_EARLY = 6'd27,
-                         SCAN_DELAY_LATE = 6'd28, SCAN_ERRORS_PREV0 = 6'd29, SCAN_ERRORS_PREV1 = 6'd30;
+                         SCAN_DELAY_LATE = 6'd28, SCAN_ERRORS_PREV0 = 6'd29, SCAN_ERRORS_PREV1 = 6'd30,
+                         DETECT_THRESHOLD = 6'd33;
 
   localparam int SCAN_TOLERANCE = 2;
   // In scan_eye the CDR's phase error reached 0.12 UI over 1024 words of lock before the scan, so
@@ -1326,6 +1327,43 @@ module logic_tb;
         $sformat(details, "lock_time_us=%.3f inside=%0d above=%0d (%0d,%0d) status=%h checker_errors_in_scan=%0d drops=%0d %s",
                  lock_us, clean_errors, above, errors_prev0, errors_prev1, status, int'(errors_after - errors_before),
                  lock_drops - drops_before, scan_figures());
+        report(pass, details);
+      end
+
+      // The host raises the detect's threshold beyond the eye while a full scan is at its fifth
+      // point, so that the detect points fail while the data and the lock windows are good. The
+      // scan must end on its own code 3 at the next detect point, the sequencer must take the
+      // signal for lost, and the lane must lock again once the threshold is back.
+      "scan_detect_fail": begin
+        logic [31:0] status, events;
+        int          code_after, state_after;
+        real         raised_us, relock_us;
+        wait_lock(60.0);
+        pass = locked;
+        wait_us(2.0);
+        write_register(SCAN_CONTROL, 32'h1);
+        repeat (4) @(posedge word_clk);
+        while (scan_points < 5 && dut.scan_busy)
+          @(posedge word_clk);
+        write_register(DETECT_THRESHOLD, 32'd127);
+        raised_us = now_us();
+        while (dut.scan_busy && now_us() < raised_us + 20.0)
+          @(posedge word_clk);
+        read_register(SCAN_STATUS, status);
+        repeat (2) @(posedge word_clk);
+        code_after = dut.error_code;
+        state_after = dut.state;
+        pass = pass && scan_points == 5 && !status[0] && status[1] && status[5:4] == 3 && state_after == LOS_STATE
+               && code_after == 12 && scan_steady() && monitor_at_detect();
+        write_register(DETECT_THRESHOLD, 32'd16);
+        relock_us = now_us();
+        wait_lock(relock_us + LOCK_LIMIT_US);
+        relock_us = now_us() - relock_us;
+        wait_us(2.0);
+        read_register(EVENTS, events);
+        pass = pass && locked && dut.state == LOCKED_STATE && events[7:0] == 1 && events[23:16] == 1;
+        $sformat(details, "lock_time_us=%.3f scan_error=%0d state_after=%0d code_after=%0d relock_after_us=%.3f losses=%0d signal_losses=%0d %s",
+                 lock_us, status[5:4], state_after, code_after, relock_us, events[7:0], events[23:16], scan_figures());
         report(pass, details);
       end
 

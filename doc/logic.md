@@ -508,6 +508,7 @@ against the codes in `rtl/sequencer.sv`.
 | scan_prbs31 | PRBS test mode on PRBS31, point mode | no error at the data slicers' point, 924 to 1124 of 2048 bits counted at the top of the trim reach, all after a decided 0, `locked` high and no checker error throughout |
 | scan_hysteresis | as scan_eye, on a copy of the parameter file with `slicer_hysteresis_v` at 8 mV | as scan_eye |
 | scan_payload | trained on PRBS7, then the transmitter switched to payload (bytes of a linear congruential generator) | as scan_eye, with the checker out of sync and its errors not counted |
+| scan_detect_fail | DETECT_THRESHOLD written to 127 steps at the fifth point of a full scan, beyond the eye while the data and the lock windows stay good, then back to 16 | the scan ended by its next detect point with code 3, the lane in LOS with error code 12, the monitor at its detect setting, the scan checks below, then locked within 60 µs of the threshold's return with one loss and one signal loss |
 | scan_signal_loss | the model's transmitter silent from 150 µs for 100 µs, in the trim-high direction of a full scan | the scan busy at the silence and ended by it with code 3 or 1, 5 µs later LOS with STATUS bit 17 set and bit 16 clear, error code 12, one signal loss in EVENTS, the monitor at its detect setting, and the scan checks below |
 | restart_band, restart_fine | reference at nominal, restart after lock, then a second restart 1 µs into a band-search count (restart_band) or 6 µs into the fine set's 1024-cycle count (restart_fine) | locked within 60 µs of the last restart, error code 0, the band of the clean start from reset, and its fine-set code and locked fine code within 2 codes |
 | restart_high, restart_low | target 0.5 % below and above halfway between two band middles, so high in the lower band and low in the upper one, restart after lock | as restart_band |
@@ -556,7 +557,7 @@ The loss cases step the ring as a 1 µs ramp of the model's drift, 1 µs into th
 returns at 53 µs, before the first relock at about 54.4 µs, so that the relock meets the moved
 ring. locked_ring_step makes the same ramp at 70 µs with the data on.
 
-**Scan checks.** Every scan case follows the CDR's phase error (`phase_error_ui` of the model) at
+**Scan checks.** Every scan case but scan_detect_fail's relock follows the CDR's phase error (`phase_error_ui` of the model) at
 every clk250 edge of every scan point and prints its largest magnitude, which must stay within the
 tracking band of 0.2 UI. In scan_eye the phase error reached 0.12 UI over 1024 words of lock before
 the scan, so the band leaves 0.08 UI to that and lies far inside the 0.5 UI by which the scan before
@@ -876,10 +877,10 @@ trim offset -60 and delay code 16, the fifth point of that row outside the eye.
 The figures below come from `python3 benches/logic.py --params /work/scratch-model/params_tt_9.txt`
 on the merge of the monitor logic with the model's monitor slicer. The parameter file is a copy of
 the typical set with a ninth slicer offset for the monitor (the same as the other eight), CTLE 5
-and 0, until `model/params_tt.txt` is fitted again with nine offsets. The bench ran 45 cases and
-missed one, scan_payload, with 6 968 160 ownership checks and no ownership failure, and the reset
-test found 0 unknown bits of 5913. It took 3 minutes 47 seconds of CPU, the build of the binaries
-included. Every case that the monitor does not concern passed as before.
+and 0, until `model/params_tt.txt` is fitted again with nine offsets. The bench ran 46 cases and
+missed one, scan_payload, with 7 052 288 ownership checks and no ownership failure, and the reset
+test found 0 unknown bits of 5913. It took 102 s of CPU with the binaries already built. Every case
+that the monitor does not concern passed.
 
 | Case | Result |
 |---|---|
@@ -889,11 +890,21 @@ included. Every case that the monitor does not concern passed as before.
 | scan_reset | the monitor's delay moved and the data codes held, codes at reset values, results cleared, locked again 38.6 µs after the reset |
 | scan_point | 0 and 0 errors at the data slicers' point, 1033 and 0 at trim offset 127 |
 | scan_prbs31 | 0 errors at the data slicers' point, 1004 of 2048 bits at trim offset 127, all after a decided 0, no checker error and no drop |
+| scan_detect_fail | the scan ended with code 3 after 5 points, LOS with code 12, locked again 16.7 µs after the threshold returned |
 | scan_signal_loss | the lock window ended the scan with code 1, 1.3 µs into the silence, after 21 points, then LOS waiting for a signal with code 12 and one signal loss |
 | signal_loss | code 12 and LOS waiting 5 µs into the silence, no attempt in the silence, locked 15.9 µs after the data returned, one loss and one signal loss |
 | powerup_no_signal | the first training failed on noise with code 7, and the lane locked 35.8 µs after the data appeared, with one retry and no host write |
 | data_gap | relocked 13.0 µs after the gap with error code 0 (note "Signal detect on the crossings after a loss") |
 | offset_spread | nine trims at worst 0.48 steps from the ones that cancel the offsets, the monitor's 11 against 10.8 |
+
+Three scratch copies of the design, each run through the whole bench by the same command in the
+copy, showed that the new cases see their parts missing. Each missed scan_payload as above.
+
+- With LOS deaf to the detect, as before the monitor, signal_loss missed with 4 attempts in the
+  silence and no code 12, and scan_signal_loss missed in ACQUIRE with no signal loss counted.
+- With FAILED never retrying, powerup_no_signal missed, never locked after the data appeared.
+- With the scan deaf to a failed detect point, scan_detect_fail missed, the scan ended by the
+  sequencer's loss with code 1 instead of its own 3.
 
 Each scan point now takes a signal-detect pair of 76 words beside its 264, so a whole scan took
 720 µs against 568 µs for the scan of the data slicers at commit 3f76097. The training harness with
