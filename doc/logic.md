@@ -98,8 +98,8 @@ Every crossing between the three clocks is in `freq_acq` or in the tick:
 
 The first window that ends in a state began before it and is skipped. A failure sends a lane that
 has not been trained yet (STATUS bit 1) to FAILED, where it waits for the host or for a new signal
-(section Signal detect). A trained lane goes to LOS instead and keeps trying on its own. ERROR_CODE keeps the code of the last failure until a
-restart, also once the lane has locked again.
+(section Signal detect). A trained lane goes to LOS instead and keeps trying on its own. ERROR_CODE
+keeps the code of the last failure until a restart, also once the lane has locked again.
 
 The codes in the table are those that STATE reads. The rest of the logic sees the state only
 through two decodes made in the sequencer itself, so a state can be renumbered there alone:
@@ -173,12 +173,12 @@ cannot reach the target therefore ends in the FINE time-out (code 3). A count th
 step by more than the count noise (24 counts after the 256-cycle count, 12 after the 1024-cycle count,
 at the 1024-cycle scale) stops the fine set with code 4. This is how a folded fine table shows.
 
-**Offset calibration** runs during the fine set. It mutes the CTLE, waits 16 words, then decides each
-of the eight trim bits from MSB down on all nine slicers at once, 5 words of settling (one of them for
-the trim's output register) and 4 words of votes a bit (8 samples of a slicer a word, 32 a step).
-Data slicer k gives bits k and k+4 of every byte, edge slicer k the same bits of the edge word, and
-the monitor the eight bits of its own word, so every slicer gives 8 samples a word. A slicer that
-reads one in at least 16 of 32 samples has its threshold below zero, so the trial bit
+**Offset calibration** runs during the fine set. It mutes the CTLE, waits 16 words, then decides
+each of the eight trim bits from MSB down on all nine slicers at once, 5 words of settling (one of
+them for the trim's output register) and 4 words of votes a bit (8 samples of a slicer a word, 32 a
+step). Data slicer k gives bits k and k+4 of every byte, edge slicer k the same bits of the edge
+word, and the monitor the eight bits of its own word, so every slicer gives 8 samples a word. A
+slicer that reads one in at least 16 of 32 samples has its threshold below zero, so the trial bit
 stays. The search thus ends on the last code whose threshold lies below zero, up to a step short of
 the ideal. Two more votes, at that code and at the one above, keep the code above when their counts
 of ones sum to more than 32, which happens exactly when its threshold lies nearer zero, whatever the
@@ -557,7 +557,7 @@ The loss cases step the ring as a 1 µs ramp of the model's drift, 1 µs into th
 returns at 53 µs, before the first relock at about 54.4 µs, so that the relock meets the moved
 ring. locked_ring_step makes the same ramp at 70 µs with the data on.
 
-**Scan checks.** Every scan case but scan_detect_fail's relock follows the CDR's phase error (`phase_error_ui` of the model) at
+**Scan checks.** Every scan case follows the CDR's phase error (`phase_error_ui` of the model) at
 every clk250 edge of every scan point and prints its largest magnitude, which must stay within the
 tracking band of 0.2 UI. In scan_eye the phase error reached 0.12 UI over 1024 words of lock before
 the scan, so the band leaves 0.08 UI to that and lies far inside the 0.5 UI by which the scan before
@@ -875,12 +875,12 @@ trim offset -60 and delay code 16, the fifth point of that row outside the eye.
 ### Monitor slicer on the model
 
 The figures below come from `python3 benches/logic.py --params /work/scratch-model/params_tt_9.txt`
-on the merge of the monitor logic with the model's monitor slicer. The parameter file is a copy of
-the typical set with a ninth slicer offset for the monitor (the same as the other eight), CTLE 5
-and 0, until `model/params_tt.txt` is fitted again with nine offsets. The bench ran 46 cases and
-missed one, scan_payload, with 7 052 288 ownership checks and no ownership failure, and the reset
-test found 0 unknown bits of 5913. It took 102 s of CPU with the binaries already built. Every case
-that the monitor does not concern passed.
+at commit 0dfdae3, the monitor logic merged with the model's monitor slicer. The parameter file is a
+copy of the typical set with a ninth slicer offset for the monitor (the same as the other eight),
+CTLE 5 and 0, until `model/params_tt.txt` is fitted again with nine offsets. The bench ran 46 cases
+and missed one, scan_payload, with 7 052 288 ownership checks and no ownership failure, and the
+reset test found 0 unknown bits of 5913. It took 102 s of CPU with the binaries already built. Every
+case that the monitor does not concern passed.
 
 | Case | Result |
 |---|---|
@@ -897,7 +897,7 @@ that the monitor does not concern passed.
 | data_gap | relocked 13.0 µs after the gap with error code 0 (note "Signal detect on the crossings after a loss") |
 | offset_spread | nine trims at worst 0.48 steps from the ones that cancel the offsets, the monitor's 11 against 10.8 |
 
-Three scratch copies of the design, each run through the whole bench by the same command in the
+Three scratch copies of 0dfdae3, each run through the whole bench by the same command in the
 copy, showed that the new cases see their parts missing. Each missed scan_payload as above.
 
 - With LOS deaf to the detect, as before the monitor, signal_loss missed with 4 attempts in the
@@ -906,12 +906,12 @@ copy, showed that the new cases see their parts missing. Each missed scan_payloa
 - With the scan deaf to a failed detect point, scan_detect_fail missed, the scan ended by the
   sequencer's loss with code 1 instead of its own 3.
 
-Each scan point now takes a signal-detect pair of 76 words beside its 264, so a whole scan took
-720 µs against 568 µs for the scan of the data slicers at commit 3f76097. The training harness with
-`+scan=1` on the same parameter file (`build/logic/train/Vtrain +params=... +ctle1=5 +ctle2=0
-+tx_seed=1 +limit_us=100 +scan=1`) locked at 36.60 µs with `trim_m` 0 and `monitor_delay` 64, and
-its scan gave trim edges 28.5 and -28.0, delay edges -34.5 and 32.5, 715 µs of scan, a phase error
-of at most 0.123 UI and `scan_codes_moved` 0, in 8.7 s of CPU.
+Each scan point now takes a signal-detect pair of 76 words beside its 264, so a whole scan took 720
+µs against 568 µs for the scan of the data slicers at commit 3f76097. The training harness at commit
+82fa8a7 with `+scan=1` on the same parameter file (`build/logic/train/Vtrain +params=... +ctle1=5
++ctle2=0 +tx_seed=1 +limit_us=100 +scan=1`) locked at 36.60 µs with `trim_m` 0 and `monitor_delay`
+64, and its scan gave trim edges 28.5 and -28.0, delay edges -34.5 and 32.5, 715 µs of scan, a phase
+error of at most 0.123 UI and `scan_codes_moved` 0, in 8.7 s of CPU.
 
 ## Synthesis
 
@@ -946,12 +946,13 @@ two RTL versions equivalent.
 The frequency check added 100 cells, 937 µm² and 6 flip-flops. The synthesis of the sorted file
 list gave 10 694 cells and 97 366 µm², against 10 594 cells and 96 429 µm² just before it.
 
-The monitor slicer left the cell count about as it was. `make logic` gave 10 657 cells, 1683
-flip-flops (1611 dfrtp, 72 dfstp) and 97 819 µm², against 10 715 cells, 1615 flip-flops and
-97 350 µm² for the RTL of main with the same script. The scan lost its PRBS reference and its search
-over the four data trims (148 flip-flops against 216) and its population counts shrank to 8 bits,
-while the detect (43), the ninth calibration search (28), the monitor's deserializer (14), its two
-code registers (15), the new host registers and the sequencer's counters took the rest.
+The monitor slicer left the cell count about as it was. `make logic` at commit 82fa8a7 gave 10 657
+cells, 1683 flip-flops (1611 dfrtp, 72 dfstp) and 97 819 µm², against 10 715 cells, 1615
+flip-flops and 97 350 µm² for the RTL of main with the same script. The scan lost its PRBS
+reference and its search over the four data trims (148 flip-flops against 216) and its population
+counts shrank to 8 bits, while the detect (43), the ninth calibration search (28), the monitor's
+deserializer (14), its two code registers (15), the new host registers and the sequencer's
+counters took the rest.
 
 Two warnings remain, both from ABC:
 
@@ -1002,8 +1003,8 @@ word's long net. The setup repair after CTS now aims at 0.2 ns instead of 0.05 n
 the slow and fast corners, 14 363 cells, no route DRC or antenna violation, in 13.2 minutes and 33.8
 CPU minutes.
 
-The flow bench ran again on the monitor logic (`signoff sim signoff/lane.toml flow --corner tt` in
-the branch's work tree, four route threads), with its activity record made beforehand by
+The flow bench ran again on the monitor logic at commit 82fa8a7 (`signoff sim signoff/lane.toml flow
+--corner tt`, four route threads), with its activity record made beforehand by
 `flow/record_activity.py --case relock_step --params` on the copy of the typical set with nine
 slicer offsets, because `model/params_tt.txt` still holds eight. It met every flow row in 8.8
 minutes of wall time and 22.1 CPU minutes.

@@ -2,9 +2,10 @@
 
 ## What failed
 
-In the first run of the logic bench with the monitor slicer, on a copy of the typical parameters
-with a ninth slicer offset, the data_gap case missed with error code 12, a lost signal, although
-the data had only been held low between logic and model. Every other case that loses lock passed.
+In the first run of the logic bench with the monitor slicer (commit af54a7d), on a copy of the
+typical parameters with a ninth slicer offset, the data_gap case missed with error code 12, a lost
+signal, although the data had only been held low between logic and model. Every other case that
+loses lock passed.
 
 ## Cause
 
@@ -17,7 +18,7 @@ took the line for dead.
 
 ## Fix
 
-The two sides' agreements are summed and held to five eighths of both windows (320 of 512), and
-the decisions beyond the threshold to one sixteenth (32 of 512). Noise gives about 256 agreements,
-5.7 standard deviations under the limit, and no decision beyond it. The same pair then passes with
-396 and 115, and data_gap relocked with error code 0, 13.0 µs after the gap.
+The two sides' agreements are summed and held to five eighths of both windows (320 of 512), and the
+decisions beyond the threshold to one sixteenth (32 of 512). Noise gives about 256 agreements, 5.7
+standard deviations under the limit, and no decision beyond it. The same pair then passes with 396
+and 115, and at commit 82fa8a7 data_gap relocked with error code 0, 13.0 µs after the gap.
