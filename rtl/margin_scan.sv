@@ -128,9 +128,6 @@ module margin_scan #(
 
   // SEQUENCE
   logic [1:0] done_next;
-  logic       point_errors;
-
-  assign point_errors = errors_prev0 != 0 || errors_prev1 != 0;
 
   always_comb begin
     done_next = class_done;

@@ -952,7 +952,8 @@ flip-flops and 97 350 µm² for the RTL of main with the same script. The scan l
 reference and its search over the four data trims (148 flip-flops against 216) and its population
 counts shrank to 8 bits, while the detect (43), the ninth calibration search (28), the monitor's
 deserializer (14), its two code registers (15), the new host registers and the sequencer's
-counters took the rest.
+counters took the rest. With an unused signal of the scan taken out afterwards, the same script
+gave 10 624 cells and 97 646 µm², and the flow was not run on that version.
 
 Two warnings remain, both from ABC:
 
