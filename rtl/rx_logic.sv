@@ -217,8 +217,9 @@ module rx_logic (
   assign events = {retries, signal_losses, rail_retrains, losses};
 
   // MONITOR SLICER
-  // The monitor belongs to the calibration while the front end is muted for it, to the scan at
-  // its points and to the signal detect otherwise. The data slicers and the CDR never see it.
+  // The monitor belongs to the calibration while the front end is muted for it, to the scan while
+  // it is busy between its signal-detect points, and to the detect otherwise. The data slicers and
+  // the CDR never see it.
   logic [7:0]        monitor_base;
   logic signed [8:0] scan_trim_offset;
   logic [6:0]        scan_delay;
@@ -259,8 +260,9 @@ module rx_logic (
 
   // CODES TO THE LANE
   // Every code leaves through a register of its own, so that a DAC never sees the muxes or the
-  // monitor's trim adder settle. The registers are cleared by rst_n itself, which holds them while clk250
-  // and the word clock are stopped, and they keep their reset values until the word domain runs.
+  // monitor's trim adder settle. The registers are cleared by rst_n itself, which holds them while
+  // clk250 and the word clock are stopped, and they keep their reset values until the word domain
+  // runs.
   logic [3:0]  band_next;
   logic [7:0]  fine_next;
   logic        mute_next;

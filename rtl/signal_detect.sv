@@ -107,7 +107,8 @@ module signal_detect #(
             words   <= '0;
             ready   <= 1'b1;
             valid   <= 1'b1;
-            present <= 11'(agree_high) + 11'(agree_low_next) >= 11'(AGREE_BITS) && beyond_next >= 10'(BEYOND_BITS);
+            present <= 11'(agree_high) + 11'(agree_low_next) >= 11'(AGREE_BITS)
+                       && beyond_next >= 10'(BEYOND_BITS);
           end
         end
       endcase
