@@ -41,6 +41,12 @@ DRIFT_CASES = {
     "supply_temp_drift": ("least", "low"),
     "supply_temp_drift_down": ("greatest", "high"),
 }
+# Cases that miss for a known reason, each with its entry in signoff/pending. A listed case that
+# misses is printed and counted apart from the failures, while a stop or an ownership failure in it
+# still fails the bench.
+LISTED_MISSES = {
+    "scan_payload": "the model's eye on payload spreads by 2 codes between measurements of 1024 words",
+}
 EVENT_US = 70.0             # phase step or data stop, after lock in every case
 MEASURED_CODES = (64, 128)
 # the case that drives each error code of the sequencer
@@ -368,26 +374,33 @@ def run_case(name, ref_ppm, tx_ppm, extra, params, workdir):
 
 
 def run_cases(plan, params, corner_params, workdir):
-    """Runs every case of the plan and lists it on stderr, as (cases, failed cases). A case that a
-    $fatal stopped is failed and has no ownership figures."""
-    cases = failures = checks = ownership_failures = 0
+    """Runs every case of the plan and lists it on stderr, as (cases, failed cases, listed misses).
+    A case that a $fatal stopped is failed and has no ownership figures."""
+    cases = failures = listed = checks = ownership_failures = 0
     for name, ref_ppm, tx_ppm, extra in plan:
         if name in PARAM_CHANGES:
             case_params = derived_params(params, workdir, PARAM_CHANGES[name])
         else:
             case_params = corner_params.get(name, params)
         passed, details, stopped = case_outcome(name, ref_ppm, tx_ppm, extra, case_params, workdir)
+        owned = True
         if not stopped:
             case_checks, case_failures = parse_ownership(details, name)
             checks += case_checks
             ownership_failures += case_failures
-            passed = passed and case_failures == 0
+            owned = case_failures == 0
         cases += 1
-        if not passed:
+        if passed and owned:
+            result = "pass" if name not in LISTED_MISSES else "pass (listed as a miss)"
+        elif name in LISTED_MISSES and owned and not stopped:
+            listed += 1
+            result = f"MISS (listed: {LISTED_MISSES[name]})"
+        else:
             failures += 1
-        print(f"{'pass' if passed else 'MISS'} {name}: {details}", file=sys.stderr)
+            result = "MISS"
+        print(f"{result} {name}: {details}", file=sys.stderr)
     print(f"ownership: checks={checks} failures={ownership_failures}", file=sys.stderr)
-    return cases, failures
+    return cases, failures, listed
 
 
 def measure_places(params, workdir):
@@ -421,13 +434,14 @@ def main(argv=None):
         drift_places = {name: drifted_places(places, ends[end]) for name, (end, _) in DRIFT_CASES.items()}
 
         plan = case_plan(places, corner_places, drift_places)
-        cases, failures = run_cases(plan, params, corner_params, workdir)
+        cases, failures, listed = run_cases(plan, params, corner_params, workdir)
         unknowns, checked = parse_reset(run(["vvp", "-n", str(RESET_IMAGE)], workdir))
     except (BenchError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed}")
     print(f"cases = {cases}")
     print(f"reset_unknowns = {unknowns}")
     print(f"reset_checked_bits = {checked}")

@@ -109,12 +109,33 @@ def stand_in(tmp_path, monkeypatch, logs, code=None):
 def test_case_stopped_by_the_model_fails_alone(tmp_path, monkeypatch, capsys):
     plan = stand_in(tmp_path, monkeypatch, {"restart_window_end": "case_fatal.log", "lock_0": "case_ownership.log",
                                             "lock_p300": "case_owned.log"})
-    assert logic.run_cases(plan, CASES / "params_small.txt", {}, tmp_path) == (3, 2)
+    assert logic.run_cases(plan, CASES / "params_small.txt", {}, tmp_path) == (3, 2, 0)
     log = capsys.readouterr().err.splitlines()
     assert log[0] == f"MISS restart_window_end: {FATAL_MESSAGE}"
     assert log[1].startswith("MISS lock_0: ") and "ownership_failures=1" in log[1]
     assert log[2].startswith("pass lock_p300: ")
     assert log[3] == "ownership: checks=82152 failures=1"
+
+
+def test_a_listed_miss_is_counted_apart_unless_it_stops(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(logic, "LISTED_MISSES", {"lock_0": "known", "restart_window_end": "known",
+                                                 "lock_p300": "known", "lock_m300": "known"})
+    plan = stand_in(tmp_path, monkeypatch, {"restart_window_end": "case_fatal.log", "lock_0": "case_ownership.log",
+                                            "lock_p300": "case_owned.log", "lock_m300": "case_owned.log"})
+    owned = (tmp_path / "lock_m300.log").read_text()
+    (tmp_path / "lock_m300.log").write_text(owned.replace("case lock_p300: pass", "case lock_m300: fail"))
+    # a stop and an ownership failure still fail; a plain miss of a listed case is counted apart
+    assert logic.run_cases(plan, CASES / "params_small.txt", {}, tmp_path) == (4, 2, 1)
+    log = capsys.readouterr().err.splitlines()
+    assert log[0].startswith("MISS restart_window_end: ") and log[1].startswith("MISS lock_0: ")
+    assert log[2].startswith("pass (listed as a miss) lock_p300: ")
+    assert log[3].startswith("MISS (listed: known) lock_m300: ")
+
+
+def test_the_listed_misses_name_cases_of_the_plan():
+    places = logic.ring_places(logic.parse_measure(text("measure.log")))
+    names = {case[0] for case in logic.case_plan(places)}
+    assert set(logic.LISTED_MISSES) <= names
 
 
 def test_single_case_gives_its_result_and_details(tmp_path, monkeypatch):
