@@ -3,7 +3,7 @@ Slicer input offset before and after trim
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 iref vdd iref 20u
-xbias iref 0 0 0 0 ib 0 0 0 0 0 0 0 vdd 0 bias
+xbias iref 0 0 0 0 ib 0 0 0 0 0 0 0 0 vdd 0 bias
 
 * INPUT THROUGH THE CTLE OUTPUT RESISTANCE
 vinp inps 0 1.2

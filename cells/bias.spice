@@ -1,4 +1,4 @@
-.subckt bias iref o_tia o_ctle1 o_ctle2 o_ring o_s0 o_s1 o_s2 o_s3 o_s4 o_s5 o_s6 o_s7 vdd vss
+.subckt bias iref o_tia o_ctle1 o_ctle2 o_ring o_s0 o_s1 o_s2 o_s3 o_s4 o_s5 o_s6 o_s7 o_s8 vdd vss
 
 * REFERENCE INPUT
 XMN0 iref iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L for matching, 0.25 V overdrive at 20 uA
@@ -19,6 +19,7 @@ XMS4 o_s4 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24
 XMS5 o_s5 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMS6 o_s6 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMS7 o_s7 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS8 o_s8 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ monitor slicer, the same mirror so its tail matches the data slicers
 
 * RING OUTPUT, 20 UA SINK
 * The ring sits on its own regulated rail, so its reference is pulled from that rail by a copy of the
@@ -26,5 +27,5 @@ XMS7 o_s7 pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4 ad=3.48 as=3.48 pd=24
 XMR o_ring iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 of XMN0
 
 * WIRE LOADS
-cw_pg pg vss 60f $ gate line along the twelve outputs
+cw_pg pg vss 65f $ gate line along the thirteen outputs
 .ends bias

@@ -9,10 +9,11 @@
 + te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_6 te1_7
 + te2_0 te2_1 te2_2 te2_3 te2_4 te2_5 te2_6 te2_7
 + te3_0 te3_1 te3_2 te3_3 te3_4 te3_5 te3_6 te3_7
-+ rst dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 vdd vss
++ tm_0 tm_1 tm_2 tm_3 tm_4 tm_5 tm_6 tm_7 mdly0 mdly1 mdly2 mdly3 mdly4 mdly5 mdly6
++ rst dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 mq0 mq1 clk250 vdd vss
 
 * BIAS
-xbias iref ib_tia ib_ctle1 ib_ctle2 ib_ring ib_s0 ib_s1 ib_s2 ib_s3 ib_s4 ib_s5 ib_s6 ib_s7 vdd vss bias
+xbias iref ib_tia ib_ctle1 ib_ctle2 ib_ring ib_s0 ib_s1 ib_s2 ib_s3 ib_s4 ib_s5 ib_s6 ib_s7 ib_s8 vdd vss bias
 
 * DATA PATH
 xtia padp padn ta_p ta_n ib_tia vdd vss tia
@@ -56,4 +57,11 @@ xse3 si_p si_n eck3 ep3 en3 te3_0 te3_1 te3_2 te3_3 te3_4 te3_5 te3_6 te3_7 ib_s
 * The data demux's divider clocks the words of both, and the edge demux holds its own in reset.
 xdmd dp0 dp1 dp2 dp3 dck0 dck1 dck2 dck3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 clk250 clk250 rst vdd vss demux
 xdme ep0 ep1 ep2 ep3 eck0 eck1 eck2 eck3 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk250 clk250_edge vdd vdd vss demux
+
+* MONITOR
+* The monitor samples beside data slicer 0 from the same ring phase at its own code, and its decisions
+* are retimed on data clock 2 to leave with dq0 and dq4. Its qn output is left open like the data slicers'.
+xdm bk0 mck mdly0 mdly1 mdly2 mdly3 mdly4 mdly5 mdly6 vdd vss delay
+xsm si_p si_n mck mp mn tm_0 tm_1 tm_2 tm_3 tm_4 tm_5 tm_6 tm_7 ib_s8 vdd vss slicer
+xrm mp dck2 clk250 mq0 mq1 vdd vss retime
 .ends rx_lane

@@ -149,7 +149,7 @@ def code_nets(path, leaf_ports):
     lines = logical_lines(Path(path).read_text())
     header = next(line for line in lines if line.lower().startswith(".subckt")).split()
     ports = [word.lower() for word in header[2:]]
-    codes = {port for port in ports if re.match(r"^(b|f|ca|cb|dly|td\d_|te\d_)\d$|^mute$", port)}
+    codes = {port for port in ports if re.match(r"^(b|f|ca|cb|dly|mdly|td\d_|te\d_|tm_)\d$|^mute$", port)}
     problems = []
     for line in lines:
         words = line.split()

@@ -9,7 +9,7 @@ from rxbench.cells import subckt
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cells"
-LEAVES = {"bias", "tia", "ctle", "slicer", "demux", "ring", "clkbuf", "delay", "vreg"}
+LEAVES = {"bias", "tia", "ctle", "slicer", "demux", "ring", "clkbuf", "delay", "vreg", "retime"}
 
 
 def test_every_planned_leaf_is_there():

@@ -117,13 +117,14 @@ def test_lane_load_holds_every_block_of_every_phase():
     by_cell = {}
     for words in lines:
         by_cell.setdefault(words[-1], []).append(words)
-    assert {cell: len(found) for cell, found in by_cell.items()} == {"clkbuf": 8, "delay": 8, "slicer": 8, "demux": 2}
+    assert {cell: len(found) for cell, found in by_cell.items()} == {"clkbuf": 8, "delay": 9, "slicer": 9, "demux": 2,
+                                                                     "retime": 1}
     for cell, found in by_cell.items():
         ports = cells.subckt(cell)[0]
         for words in found:
             assert len(words) == len(ports) + 2
     inputs = sorted(dict(zip(cells.subckt("delay")[0], words[1:]))["in"] for words in by_cell["delay"])
-    assert inputs == sorted(f"bk{k}" for k in range(8))
+    assert inputs == sorted([f"bk{k}" for k in range(8)] + ["bk0"])
     codes = [port for port in cells.subckt("delay")[0] if port[0] == "d" and port[1:].isdigit()]
     for words in by_cell["delay"]:
         pins = dict(zip(cells.subckt("delay")[0], words[1:]))
@@ -132,6 +133,8 @@ def test_lane_load_holds_every_block_of_every_phase():
     assert data["wck"] == edge["wck"] == data["clk250"] == "clk250"
     assert (data["rst"], edge["rst"]) == ("rst", "vload")
     assert edge["clk250"] != "clk250"
+    monitor = dict(zip(cells.subckt("retime")[0], by_cell["retime"][0][1:]))
+    assert (monitor["ck"], monitor["wck"]) == ("dck2", "clk250")
 
 
 def test_ring_decks_start_from_the_start_input():

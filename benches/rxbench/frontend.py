@@ -7,6 +7,7 @@ from .levels import AGGRESSOR_SEEDS, PAD_CAP, TAIL, UI, VTT
 from .prbs import prbs
 
 STAGE_CODES = range(8)
+SLICERS = 9  # four data, four edge and the monitor
 NODE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+]?\d\.\d+e[-+]\d+)$", re.MULTILINE)
 _mute = {}  # residual of each run folder, corner and CTLE code
 _held = {}  # nodesets of each run folder and corner
@@ -27,18 +28,18 @@ vvttn vttn 0 dc {VTT} ac 0.5 180
 
 
 def netlist(ctx, ctle1=0, ctle2=0, mute=0, pads=True):
-    """TIA, two CTLE stages and eight idle slicers as the lane has them, fed by the real bias cell.
+    """TIA, two CTLE stages and nine idle slicers as the lane has them, fed by the real bias cell.
 
     Behind the channel, which ends in its own 200 fF pads, pads=False keeps one pad load."""
     vdd = ctx.vdd
     slicers = "\n".join(
-        f"xs{k} si_p si_n sclk sq{k}p sq{k}n {' '.join(['vss'] * 8)} ib_s{k} vdd vss slicer" for k in range(8)
+        f"xs{k} si_p si_n sclk sq{k}p sq{k}n {' '.join(['vss'] * 8)} ib_s{k} vdd vss slicer" for k in range(SLICERS)
     )
     return f"""
 vdd vdd 0 {vdd}
 vvss vss 0 0
 iref vdd iref 20u
-xbias iref ib_tia ib_ctle1 ib_ctle2 ib_ring {' '.join(f'ib_s{k}' for k in range(8))} vdd vss bias
+xbias iref ib_tia ib_ctle1 ib_ctle2 ib_ring {' '.join(f'ib_s{k}' for k in range(SLICERS))} vdd vss bias
 rring ib_ring vss 40k
 xtia padp padn ta_p ta_n ib_tia vdd vss tia
 xctle1 ta_p ta_n ca_p ca_n ca0 ca1 ca2 mute ib_ctle1 vdd vss ctle

@@ -61,7 +61,8 @@ def _code_nets(cell, prefix, value, high, low="0"):
 
 
 def lane_load():
-    """Every phase as the lane loads it: clock buffer, delay at its middle code, slicer clock and demux clock."""
+    """Every phase as the lane loads it: clock buffer, delay at its middle code, slicer clock and demux clock,
+    with the monitor's delay, slicer and retiming on phase 0 and data clock 2."""
     middle = 1 << (len(_code_nets("delay", "d", 0, "1")) - 1)
     lines = [
         "vload vload 0 {vdd}",
@@ -88,6 +89,14 @@ def lane_load():
         nets.update({f"q{k}": f"{kind}q{k}" for k in range(8)})
         lines.append(_instance(f"xdm{kind}", "demux", nets))
         lines += [f"cl_{kind}q{k} {kind}q{k} 0 10f" for k in range(8)]
+    nets = {"in": "bk0", "out": "mck", "vdd": "vload", "vss": "0"}
+    nets.update(_code_nets("delay", "d", middle, "vload"))
+    lines.append(_instance("xdm", "delay", nets))
+    nets = dict(inp="sip", inn="sin", clk="mck", qp="mp", qn="mn", ibias="ibm", vdd="vload", vss="0")
+    nets.update(_code_nets("slicer", "t", 0, "vload"))
+    lines += [_instance("xsm", "slicer", nets), "ibm vload ibm 20u"]
+    lines.append(_instance("xrm", "retime", dict(d="mp", ck="dck2", wck="clk250", q0="mq0", q1="mq1", vdd="vload", vss="0")))
+    lines += ["cl_mq0 mq0 0 10f", "cl_mq1 mq1 0 10f"]
     lines.append("cl_clk250 clk250 0 50f")
     return "\n".join(lines)
 
