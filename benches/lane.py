@@ -23,13 +23,13 @@ def side_by_side(steps, workers=None):
 
 
 def block_figures(ctx):
-    from rxbench import ctle, delay, demux, frontend, openpad, powerup, pulse, ring, slicer, tia, vreg
+    from rxbench import ctle, delay, demux, frontend, openpad, powerup, pulse, retime, ring, slicer, tia, vreg
 
     # The pulse responses and the mute residual are run here too, for the model fit that follows.
     # The longest steps go first.
     figures = {}
     steps = [ring.run, pulse.responses, demux.run, slicer.run, frontend.run, ring.drift, delay.run,
-             frontend.mute_residual_v, openpad.run, tia.run, ctle.run, powerup.run, vreg.run]
+             frontend.mute_residual_v, openpad.run, tia.run, ctle.run, powerup.run, vreg.run, retime.run]
     for step, result in zip(steps, side_by_side([lambda step=step: step(ctx) for step in steps])):
         if step not in (pulse.responses, frontend.mute_residual_v):
             figures.update(result)

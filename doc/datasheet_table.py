@@ -25,6 +25,7 @@ SOURCES = [
     (("fine_range_drift", "ring_drift_supply"), "transistors, schematic ring on its regulator with its clock buffers, nine supply and temperature points"),
     (("ring_", "delay_"), "transistors, schematic, extracted slicer loads"),
     (("vreg_",), "transistors, schematic regulator alone"),
+    (("monitor_retime",), "transistors, schematic delays and demux, extracted slicers"),
     (("offset_",), "transistors, extracted slicer, 20 mismatch samples"),
     (("model_eye",), "model against transistors"),
     (("lock_time", "jitter_tolerance"), "model"),

@@ -54,13 +54,13 @@ def test_unknown_bench_is_refused(capsys):
 
 def stub_blocks(monkeypatch, name, figures):
     """Every step of the blocks bench printing nothing, but the one named module.function."""
-    from rxbench import ctle, delay, demux, frontend, openpad, powerup, pulse, ring, slicer, tia, vreg
+    from rxbench import ctle, delay, demux, frontend, openpad, powerup, pulse, retime, ring, slicer, tia, vreg
 
     steps = {"ring.run": (ring, "run"), "ring.drift": (ring, "drift"), "pulse.responses": (pulse, "responses"),
              "demux.run": (demux, "run"), "slicer.run": (slicer, "run"), "frontend.run": (frontend, "run"),
              "delay.run": (delay, "run"), "frontend.mute_residual_v": (frontend, "mute_residual_v"),
              "tia.run": (tia, "run"), "ctle.run": (ctle, "run"), "powerup.run": (powerup, "run"),
-             "openpad.run": (openpad, "run"), "vreg.run": (vreg, "run")}
+             "openpad.run": (openpad, "run"), "vreg.run": (vreg, "run"), "retime.run": (retime, "run")}
     for step, (module, function) in steps.items():
         monkeypatch.setattr(module, function, (lambda ctx: dict(figures)) if step == name else (lambda ctx: {}))
 
@@ -75,6 +75,12 @@ def test_blocks_print_the_regulator_figures(monkeypatch):
     assert lane.block_figures(None) == {"vreg_level_drift_pct": 0.22, "vreg_psrr_min_db": 19.0}
 
 
+def test_blocks_print_the_retiming_figures(monkeypatch):
+    stub_blocks(monkeypatch, "retime.run", {"retime_word_errors": 0.0, "retime_capture_setup_ps": 240.0})
+    assert lane.block_figures(None) == {"retime_word_errors": 0.0, "retime_capture_setup_ps": 240.0}
+
+
 def test_blocks_print_the_drift_figures(monkeypatch):
     stub_blocks(monkeypatch, "ring.drift", {"fine_margin_drift_pct": 3.3})
     assert lane.block_figures(None) == {"fine_margin_drift_pct": 3.3}
+
