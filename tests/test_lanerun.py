@@ -1,12 +1,17 @@
+import copy
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from rxbench import follower, lanerun
+from rxbench import cells, follower, lanerun
 from rxbench.prbs import prbs
 
+ROOT = Path(__file__).resolve().parents[1]
 UI = 500e-12
 LANE_UI = 508e-12
-CODES = dict(band=7, fine=169, ctle1=3, ctle2=5, delay=32, mute=0, trims={"td": [0] * 4, "te": [0] * 4}, ui=UI)
+CODES = dict(band=7, fine=169, ctle1=3, ctle2=5, delay=32, mute=0, trims={"td": [0] * 4, "te": [0] * 4, "tm": [-3]},
+             monitor_delay=70, ui=UI)
 
 
 def clocks(skew=(0.0, 0.0, 0.0, 0.0)):
@@ -73,3 +78,34 @@ def test_compared_pass_fits_the_counter():
     stop, victim = lanerun.plan(UI)
     assert int(np.ceil((stop - lanerun.START) / UI * 1.1)) + 16 < 2 ** follower.COUNT_BITS
     assert victim.size >= int(np.ceil((stop - lanerun.START) / UI * 1.1)) + 16
+
+
+def test_lane_ports_follow_the_lane_cell():
+    ports = [port.lower() for port in cells.subckt("rx_lane", ROOT)[0]]
+    names = lanerun.lane_ports()
+    assert len(names) == len(ports)
+    assert names[:-2] == ports[:-2] and names[-2:] == ["supply", "0"]
+    assert ports[-2:] == ["vdd", "vss"]
+
+
+def test_monitor_codes_reach_their_own_pins(ctx):
+    text = lanerun.codes_text(ctx, CODES)
+    # trim -3 is 11111101 in two's complement, delay 70 is 1000110
+    trim = [0 if bit == 1 else ctx.vdd for bit in range(8)]
+    assert all(f"vtm_{bit} tm_{bit} 0 {level}" in text for bit, level in enumerate(trim))
+    delay = [ctx.vdd if 70 >> bit & 1 else 0 for bit in range(7)]
+    assert all(f"vmdly{bit} mdly{bit} 0 {level}" in text for bit, level in enumerate(delay))
+    assert "vdly5 dly5 0 " + str(ctx.vdd) in text and "vmdly5 mdly5 0 0" in text
+
+
+@pytest.mark.parametrize("change", ["no trim", "no delay", "two trims"])
+def test_code_set_without_the_monitor_fails(ctx, change):
+    codes = copy.deepcopy(CODES)
+    if change == "no trim":
+        del codes["trims"]["tm"]
+    elif change == "no delay":
+        del codes["monitor_delay"]
+    else:
+        codes["trims"]["tm"] = [0, 0]
+    with pytest.raises(lanerun.spice.SimulationError, match="monitor"):
+        lanerun.codes_text(ctx, codes)

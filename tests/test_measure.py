@@ -794,3 +794,135 @@ def test_period_error_ppm_sign_and_size():
         measure.period_error_ppm(2e-9, 0.0)
     with pytest.raises(ValueError, match="period"):
         measure.period_error_ppm("fast", 2e-9)
+
+
+# MONITOR SLICER
+
+def test_bit_mismatches_counts_each_differing_bit():
+    expected = np.array([[1, 0], [0, 0], [1, 1]])
+    found = np.array([[1, 1], [0, 0], [0, 1]])
+    assert measure.bit_mismatches(expected, found) == 2
+    assert measure.bit_mismatches(found, expected) == 2
+    assert measure.bit_mismatches(expected, expected) == 0
+
+
+def test_bit_mismatches_rejects_bad_records():
+    with pytest.raises(ValueError, match="against"):
+        measure.bit_mismatches([1, 0, 1], [1, 0])
+    with pytest.raises(ValueError, match="other than 0 and 1"):
+        measure.bit_mismatches([1, 0], [1, 2])
+    with pytest.raises(ValueError, match="empty"):
+        measure.bit_mismatches([], [])
+
+
+def reference_edges(count=12, phase=0.4):
+    """Bits of one UI from zero, and a reference clock in every fourth bit at phase."""
+    boundaries = UI * np.arange(4 * count + 1)
+    return boundaries, boundaries[:-1:4] + phase * UI
+
+
+@pytest.mark.parametrize("shift, expected", [(-0.25, 0.15), (0.3, 0.7), (-0.55, -0.15), (0.8, 1.2)])
+def test_companion_phases_place_each_edge_in_the_reference_bit(shift, expected):
+    boundaries, reference = reference_edges()
+    companion = reference + shift * UI
+    phases = measure.companion_phases(reference, companion, boundaries)
+    assert phases.size == reference.size
+    assert np.allclose(phases, expected, atol=1e-9)
+
+
+def test_companion_phases_follow_uneven_bits():
+    boundaries = np.array([0.0, 1.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0])
+    reference = np.array([2.0, 6.5])
+    companion = np.array([2.5, 6.0])
+    # bit 1 is two units long, so 0.5 past its start is a quarter of it, then 0.0 in bit 5
+    assert np.allclose(measure.companion_phases(reference, companion, boundaries), [0.75, 0.0])
+
+
+def test_companion_phases_reject_a_missing_or_garbled_edge():
+    boundaries, reference = reference_edges()
+    companion = reference - 0.2 * UI
+    with pytest.raises(ValueError, match="within half a period"):
+        measure.companion_phases(reference, np.delete(companion, 5), boundaries)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.companion_phases(reference, np.where(np.arange(companion.size) == 3, np.nan, companion), boundaries)
+    with pytest.raises(ValueError, match="increasing"):
+        measure.companion_phases(reference, companion, boundaries[::-1])
+    with pytest.raises(ValueError, match="no edge inside"):
+        measure.companion_phases(reference, companion, boundaries[-3:])
+
+
+def test_instants_at_phase_in_each_bit():
+    boundaries = np.array([0.0, 1.0, 3.0, 4.0])
+    assert np.allclose(measure.instants_at_phase(boundaries, 0.25), [0.25, 1.5, 3.25])
+    assert np.allclose(measure.instants_at_phase(boundaries, -0.5), [-0.5, 0.0, 2.5])
+    with pytest.raises(ValueError, match="not finite"):
+        measure.instants_at_phase(boundaries, np.nan)
+    with pytest.raises(ValueError, match="increasing"):
+        measure.instants_at_phase([1.0], 0.5)
+
+
+def split_eye(bits, one_open=(0.1, 1.0), zero_open=(0.0, 0.8), points=128, pad=2):
+    """Eye whose one bits lie above zero only inside one_open and zero bits below it only inside zero_open.
+
+    Each bit is a half sine over its open span and a small wrong-side level outside it, on a grid of
+    points a bit, with pad bits of each kind before and after."""
+    bits = np.asarray(bits)
+    record = np.concatenate([np.tile([1, 0], pad), bits, np.tile([1, 0], pad)])
+    position = np.arange(-2 * pad * points, (record.size - 2 * pad) * points + 1) / points
+    v = np.empty_like(position)
+    for index, x in enumerate(position):
+        k = min(int(np.floor(x)) + 2 * pad, record.size - 1)
+        phase = x - np.floor(x)
+        low, high = one_open if record[k] else zero_open
+        level = math.sin(math.pi * (phase - low) / (high - low)) if low < phase < high else -0.1
+        v[index] = level if record[k] else -level
+    return position, v
+
+
+def test_open_reach_finds_the_first_bit_on_each_side():
+    bits = prbs(7, 40)
+    position, v = split_eye(bits)
+    # the one bits close 0.1 UI into the bit and the zero bits 0.8 UI in, so from 0.3 the eye at
+    # 0 V reaches 0.2 UI early and 0.5 UI late
+    early, late = measure.open_reach(position, v, bits, 0.3)
+    assert early == pytest.approx(0.2, abs=0.01)
+    assert late == pytest.approx(0.5, abs=0.01)
+    # the same eye mirrored swaps the two reaches
+    position, v = split_eye(bits, one_open=(0.2, 0.9), zero_open=(0.0, 1.0))
+    early, late = measure.open_reach(position, v, bits, 0.6)
+    assert early == pytest.approx(0.4, abs=0.01)
+    assert late == pytest.approx(0.3, abs=0.01)
+
+
+def test_open_reach_of_a_closed_phase_is_zero():
+    bits = prbs(7, 40)
+    position, v = split_eye(bits)
+    assert measure.open_reach(position, v, bits, 0.05) == (0.0, 0.0)
+    assert measure.open_reach(position, v, bits, 0.9) == (0.0, 0.0)
+
+
+def test_open_reach_at_a_threshold():
+    bits = prbs(7, 40)
+    position, v = split_eye(bits, one_open=(0.0, 1.0), zero_open=(0.0, 1.0))
+    # at 0.5 V a one bit stays above between 1/6 and 5/6, the zero bits never reach it
+    early, late = measure.open_reach(position, v, bits, 0.5, threshold=0.5)
+    assert early == pytest.approx(0.5 - 1 / 6, abs=0.01)
+    assert late == pytest.approx(5 / 6 - 0.5, abs=0.01)
+
+
+def test_open_reach_rejects_bad_input():
+    bits = prbs(7, 40)
+    position, v = split_eye(bits)
+    with pytest.raises(ValueError, match="both ones and zeros"):
+        measure.open_reach(position, v, np.ones(40), 0.3)
+    with pytest.raises(ValueError, match="samples against"):
+        measure.open_reach(position, v[:-1], bits, 0.3)
+    with pytest.raises(ValueError, match="do not fit"):
+        measure.open_reach(position, v, bits, 0.3, limit=5.0)
+    with pytest.raises(ValueError, match="do not fit"):
+        measure.open_reach(position[600:], v[600:], bits, 0.3)
+    # flat bits close only at the next bit boundary, 0.3 UI before the phase
+    flat = np.where(np.isin(np.floor(position), np.flatnonzero(bits)), 1.0, -1.0)
+    assert measure.open_reach(position, flat, bits, 0.3)[0] == pytest.approx(0.3, abs=0.01)
+    with pytest.raises(ValueError, match="still open 0.25 UI before"):
+        measure.open_reach(position, flat, bits, 0.3, limit=0.25)

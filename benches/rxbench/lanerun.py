@@ -19,10 +19,22 @@ RESET_RELEASE = 2e-9  # ring start and demux reset from the logic, released befo
 FOLLOW_LIMIT = 5e-12  # largest distance of a followed boundary from its place on the ring (0.01 UI)
 COUNT = f"v({follower.COUNT_NODE})"
 PROBES = (["v(xlane.si_p)", "v(xlane.si_n)", "v(clk250)", "i(vsupply)"] + [f"v(dq{k})" for k in range(8)]
-          + [f"v(xlane.dck{k})" for k in range(4)] + [f"v(xlane.eck{k})" for k in range(4)])
+          + [f"v(xlane.dck{k})" for k in range(4)] + [f"v(xlane.eck{k})" for k in range(4)]
+          + ["v(mq0)", "v(mq1)", "v(xlane.mck)"])
+
+
+def monitor_codes(codes):
+    """Trim and delay code of the monitor slicer, which a code set must carry."""
+    trims = codes.get("trims", {}).get("tm")
+    if trims is None or "monitor_delay" not in codes:
+        raise spice.SimulationError("the code set has no monitor trim (trims tm) or monitor_delay")
+    if len(trims) != 1:
+        raise spice.SimulationError(f"the code set has {len(trims)} monitor trims, expected one")
+    return int(trims[0]), int(codes["monitor_delay"])
 
 
 def codes_text(ctx, codes):
+    monitor_trim, monitor_delay = monitor_codes(codes)
     lines = [spice.code_sources("b", codes["band"], 4, ctx.vdd), spice.code_sources("f", codes["fine"], 8, ctx.vdd)]
     lines += [spice.code_sources("ca", codes["ctle1"], 3, ctx.vdd), spice.code_sources("cb", codes["ctle2"], 3, ctx.vdd)]
     lines += [spice.code_sources("dly", codes["delay"], 7, ctx.vdd), f"vmute mute 0 {ctx.vdd if codes['mute'] else 0}"]
@@ -31,6 +43,8 @@ def codes_text(ctx, codes):
             trim = slicer_bench.code_bits(codes["trims"][kind][slicer])
             prefix = f"{kind}{slicer}_"
             lines.append(spice.code_sources(prefix, trim, slicer_bench.BITS, ctx.vdd, node=prefix))
+    lines.append(spice.code_sources("tm_", slicer_bench.code_bits(monitor_trim), slicer_bench.BITS, ctx.vdd, node="tm_"))
+    lines.append(spice.code_sources("mdly", monitor_delay, 7, ctx.vdd))
     return "\n".join(lines)
 
 
@@ -38,13 +52,15 @@ def lane_ports():
     names = ["padp", "padn", "iref"] + [f"b{k}" for k in range(4)] + [f"f{k}" for k in range(8)]
     names += [f"ca{k}" for k in range(3)] + [f"cb{k}" for k in range(3)] + ["mute"] + [f"dly{k}" for k in range(7)]
     names += [f"{kind}{slicer}_{bit}" for kind in ("td", "te") for slicer in range(4) for bit in range(8)]
-    names += ["rst"] + [f"dq{k}" for k in range(8)] + [f"eq{k}" for k in range(8)] + ["clk250", "supply", "0"]
+    names += [f"tm_{bit}" for bit in range(8)] + [f"mdly{k}" for k in range(7)]
+    names += ["rst"] + [f"dq{k}" for k in range(8)] + [f"eq{k}" for k in range(8)] + ["mq0", "mq1", "clk250", "supply", "0"]
     return names
 
 
 def deck(ctx, codes, sources, stop, notes, probes=PROBES):
     """Whole transistor lane behind the channel, driven by the transmitter text given."""
     loads = "\n".join(f"cl_dq{k} dq{k} 0 10f\ncl_eq{k} eq{k} 0 10f" for k in range(8))
+    loads += "\ncl_mq0 mq0 0 10f\ncl_mq1 mq1 0 10f"
     comments = "\n".join(f"* {line}" for line in notes)
     return f"""
 .include {ROOT / 'cells' / 'rx_lane.spice'}
@@ -237,10 +253,14 @@ def second_pass_figures(ctx, timing, data, victim, boundaries, following):
 
     # BITS THROUGH THE DEMUX
     words = measure.sample_bus(t, [data[f"v(dq{k})"] for k in range(8)], data["v(clk250)"], ctx.vdd / 2)
+    monitor = measure.sample_bus(t, [data["v(mq0)"], data["v(mq1)"]], data["v(clk250)"], ctx.vdd / 2)
     edges = measure.crossings(t, data["v(clk250)"], ctx.vdd / 2, -1)
-    words = words[edges > SETTLE][:WORDS]
+    words, monitor = words[edges > SETTLE][:WORDS], monitor[edges > SETTLE][:WORDS]
     if len(words) < WORDS:
         raise spice.SimulationError(f"lane_compared: only {len(words)} settled words")
+
+    # The monitor's mq0 and mq1 carry its decisions of the bits that data slicer 0 puts on dq0 and dq4.
+    monitor_errors = measure.bit_mismatches(words[:, [0, 4]], monitor)
     received = words.reshape(-1)
     shift, errors, checked = measure.align(victim, received, victim.size - received.size, min_checked=received.size)
     if boundaries[shift] < following + 4 * ui:
@@ -254,9 +274,15 @@ def second_pass_figures(ctx, timing, data, victim, boundaries, following):
     signal = slicer_input(data)
 
     # The eye is read against the bits' own arrival times, resampled on a grid of 128 points a bit,
-    # because the boundaries follow the ring and are not exactly one UI apart.
-    position = np.linspace(0.0, checked, 128 * checked + 1)
-    resampled = np.interp(np.interp(position, np.arange(arrivals.size), arrivals), t, signal)
+    # because the boundaries follow the ring and are not exactly one UI apart. The grid runs one bit
+    # past the compared bits on each side, so that the monitor's phase can move beyond their ends.
+    if shift < 1 or shift + checked + 2 > boundaries.size:
+        raise spice.SimulationError("lane_compared: no bit before or after the compared bits to resample")
+    around = boundaries[shift - 1:shift + checked + 2] + latency
+    if around[-1] > t[-1]:
+        raise spice.SimulationError("lane_compared: the bit after the compared bits arrives after the stop")
+    position = np.linspace(-1.0, checked + 1.0, 128 * (checked + 2) + 1)
+    resampled = np.interp(np.interp(position, np.arange(-1, checked + 2), around), t, signal)
     eye = measure.eye(position, resampled, 1.0, 0.0, compared)
 
     clocks = edge_clocks(ctx, data)
@@ -266,6 +292,15 @@ def second_pass_figures(ctx, timing, data, victim, boundaries, following):
     samples = measure.sampling_instants(data_clocks, arrivals)
     sample_phase = float(np.mean((samples - arrivals[:-1]) / np.diff(arrivals)))
     low, high = measure.common_mode_range(t, data["v(xlane.si_p)"], data["v(xlane.si_n)"], window)
+
+    # MONITOR
+    # The monitor samples only data slicer 0's bits, but its phase is read over every compared bit,
+    # as the margin scan's long record takes it over every position of the pattern.
+    monitor_clock = measure.crossings(t, data["v(xlane.mck)"], ctx.vdd / 2, +1)
+    first_clock = measure.crossings(t, data["v(xlane.dck0)"], ctx.vdd / 2, +1)
+    monitor_phase = float(np.mean(measure.companion_phases(first_clock, monitor_clock, arrivals)))
+    monitor_height = measure.eye_height_at(t, signal, measure.instants_at_phase(arrivals, monitor_phase), compared)
+    monitor_early, monitor_late = measure.open_reach(position, resampled, compared, monitor_phase)
 
     # RING
     merged = np.sort(np.concatenate(clocks))
@@ -288,4 +323,10 @@ def second_pass_figures(ctx, timing, data, victim, boundaries, following):
         front_end_latency_ps=1e12 * latency,
         eye_bits=checked,
         eye_first_bit=shift,
+        monitor_bit_errors=monitor_errors,
+        monitor_bits_checked=monitor.size,
+        monitor_sample_phase_ui=monitor_phase,
+        monitor_eye_height_mv=1e3 * monitor_height,
+        monitor_eye_early_ui=monitor_early,
+        monitor_eye_late_ui=monitor_late,
     )

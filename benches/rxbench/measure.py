@@ -488,6 +488,94 @@ def eye_height_at(t, v, times, bits):
     return float(samples[bits == 1].min() - samples[bits == 0].max())
 
 
+def bit_mismatches(expected, found):
+    """Count of positions in which two equal-length bit records differ."""
+    expected = _bits("expected", np.ravel(expected))
+    found = _bits("found", np.ravel(found))
+    if expected.size != found.size:
+        raise ValueError(f"found: {found.size} bits against {expected.size} expected")
+    return int(np.count_nonzero(expected != found))
+
+
+def companion_phases(reference, companion, boundaries):
+    """Place of each companion clock edge in the bit that its reference edge samples, in UI.
+
+    Every reference edge inside the boundaries is paired with the companion edge nearest it, which
+    must lie within half the reference period and answer no other reference edge. The place is
+    counted from the start of the reference edge's bit in that bit's own length, so a companion
+    edge in the bit before comes out negative and one in the bit after above 1."""
+    reference = np.sort(_vector("reference", reference))
+    companion = np.sort(_vector("companion", companion))
+    boundaries = _vector("boundaries", boundaries)
+    if boundaries.size < 2 or np.any(np.diff(boundaries) <= 0):
+        raise ValueError("boundaries: need two or more increasing times")
+    if reference.size < 2:
+        raise ValueError("reference: need two edges for its period")
+    reach = 0.5 * float(np.median(np.diff(reference)))
+    inside = reference[(reference >= boundaries[0]) & (reference < boundaries[-1])]
+    if inside.size == 0:
+        raise ValueError("reference: no edge inside the boundaries")
+    nearest = np.abs(companion[None, :] - inside[:, None]).argmin(axis=1)
+    distance = companion[nearest] - inside
+    if np.any(np.abs(distance) >= reach):
+        k = int(np.flatnonzero(np.abs(distance) >= reach)[0])
+        raise ValueError(f"companion: no edge within half a period of reference edge {k}")
+    if np.unique(nearest).size != nearest.size:
+        raise ValueError("companion: one edge is nearest to two reference edges")
+    bit = np.searchsorted(boundaries, inside, side="right") - 1
+    return (companion[nearest] - boundaries[bit]) / (boundaries[bit + 1] - boundaries[bit])
+
+
+def instants_at_phase(boundaries, phase):
+    """One instant in each bit [boundaries[k], boundaries[k + 1]), phase of its own length from its start."""
+    boundaries = _vector("boundaries", boundaries)
+    phase = _scalar("phase", phase)
+    if boundaries.size < 2 or np.any(np.diff(boundaries) <= 0):
+        raise ValueError("boundaries: need two or more increasing times")
+    return boundaries[:-1] + phase * np.diff(boundaries)
+
+
+def open_reach(position, v, bits, phase, threshold=0.0, limit=1.0):
+    """How far the sampling phase can move earlier and later with the eye still open at threshold.
+
+    v is read on a grid of position, in bits, with bit k spanning [k, k + 1). The eye is open at a
+    phase while every one bit lies above the threshold and every zero bit below it, and each reach
+    ends at the first phase, interpolated on the grid, where some one bit or some zero bit reaches
+    it. An eye closed at the phase itself reaches 0 both ways. A reach longer than limit, in UI,
+    raises, as does a phase whose moves leave the record."""
+    position, v = _series(position, v, ("position", "v"))
+    bits = _bits("bits", bits)
+    phase = _scalar("phase", phase)
+    threshold = _scalar("threshold", threshold)
+    limit = _scalar("limit", limit, positive=True)
+    if not bits.any() or bits.all():
+        raise ValueError("bits: need both ones and zeros")
+    step = float(np.median(np.diff(position)))
+    steps = int(np.ceil(limit / step))
+    if position[0] > phase - steps * step + 1e-9 or position[-1] < bits.size - 1 + phase + steps * step - 1e-9:
+        raise ValueError(f"position: {bits.size} bits moved {limit} UI either side of {phase} do not fit the record")
+    index = np.arange(bits.size)
+
+    def margin(offset):
+        samples = np.interp(index + phase + offset, position, v)
+        return min(samples[bits == 1].min() - threshold, threshold - samples[bits == 0].max())
+
+    if margin(0.0) <= 0:
+        return 0.0, 0.0
+    reaches = []
+    for direction in (-1, 1):
+        last = margin(0.0)
+        for count in range(1, steps + 1):
+            now = margin(direction * count * step)
+            if now <= 0:
+                reaches.append((count - 1 + last / (last - now)) * step)
+                break
+            last = now
+        else:
+            raise ValueError(f"the eye is still open {limit} UI {'before' if direction < 0 else 'after'} the phase")
+    return reaches[0], reaches[1]
+
+
 def common_mode_range(t, p, n, window):
     """Least and greatest (p + n) / 2 inside window."""
     t, p = _series(t, p, ("t", "p"))
