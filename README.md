@@ -9,10 +9,11 @@ Transimpedance Gain and Bandwidth for the Development of High-Speed, Low-Noise a
 Transimpedance Amplifier Designs" (M. B. Babar, McGill University, 2023), section 4.2. The network
 gives the amplifier its complex pole pair, but its zero does not yet lie where it would take RF out
 of the bandwidth ("RX lane datasheet", section "Known shortfalls"). Behind the TIA sit two CTLE
-stages, eight quarter-rate StrongARM slicers (four data, four edge) with 8-bit trim DACs and two 4:8
-demuxes that share one divider, clocked by a four-stage ring through clock buffers and 7-bit
-switched-load delays. The ring runs on its own 1.6 V rail from a regulator with a bandgap reference
-(`vreg`), so that a locked lane holds its band over supply and temperature without a retrain.
+stages, eight quarter-rate StrongARM slicers (four data, four edge) and a monitor slicer beside data
+slicer 0, each with an 8-bit trim DAC, and two 4:8 demuxes that share one divider, clocked by a
+four-stage ring through clock buffers and 7-bit switched-load delays. The ring runs on its own 1.6 V
+rail from a regulator with a bandgap reference (`vreg`), so that a locked lane holds its band over
+supply and temperature without a retrain.
 
 The logic (`rtl/`, SystemVerilog) packs the demux bits into words, trains the lane from reset and
 holds the margin scan. A real-number model of the lane (`model/`, SystemVerilog) is fitted at each
@@ -53,8 +54,65 @@ figures printed above it are the result.
  ring (band, fine) ─ clkbuf x8 ─┬─ delay x4 (code) ────── data-slicer clocks       clk250 ────────────┘   │ ref_clk
                                 └─ delay x4 (code 64) ─── edge-slicer clocks        band, fine, trims, delay, ctle, mute, rst
  vreg: the ring's 1.6 V rail from vdd, on a bandgap reference
- bias: 20 uA reference mirrored to the TIA, both CTLE stages and the eight slicer DACs, and sunk from the ring's rail
+ monitor: delay (own code) on phase 0 ─ slicer (own trim) ─ retime on data clock 2 and clk250 ─ mq[1:0]
+ bias: 20 uA reference mirrored to the TIA, both CTLE stages and the nine slicer DACs, and sunk from the ring's rail
 ```
+
+### Monitor slicer
+
+The monitor is a ninth `slicer` on the slicer input with its own trim and its own bias mirror
+(`o_s8`), clocked by a ninth `delay` on ring phase 0 at its own code, so that at the data delay code
+it samples where data slicer 0 samples. The leaf `retime` takes its decision on the rising edge of
+data clock 2, the edge on which the data demux takes slicer 0's bit, holds it to that clock's falling
+edge and puts it out on `clk250` as the demux puts out bits 0 and 4. The monitor clock can then lie
+about 1 UI either side of data clock 0. Beside the slicer input, the monitor loads ring phase 0 with
+one more delay input, and data clock 2 and `clk250` with one minimum inverter each.
+
+| Port of `rx_lane` | Dir | Width | Use |
+|---|---|---|---|
+| tm_0 to tm_7 | in | 8 | monitor trim, two's complement as each data trim |
+| mdly0 to mdly6 | in | 7 | monitor delay code, middle code 64 |
+| mq0, mq1 | out | 1, 1 | the monitor's decisions of the bits that leave on dq0 and dq4, on the same `clk250` edge |
+
+The lane bench takes the monitor's codes from the training figures `lock_trim_m` and
+`lock_monitor_delay` and stops without them. The `blocks` bench runs data slicer 0, the data demux
+and the monitor on one input with the monitor at codes 0 and 127 against data code 64
+(`retime.py`, 166 to 194 CPU seconds a corner in scratch runs), and row `monitor_retime` holds the
+bits in which mq0 and mq1 differ from dq0 and dq4 at 0. In scratch runs of this deck on the cells
+that added the monitor, no bit differed at tt, ss or ff, mq0 and mq1 changed 259 to 501 ps after a
+rising edge of `clk250` and dq0 and dq4 275 to 506 ps after the same edge, the monitor
+clock lay 0.73 / 0.95 / 0.54 UI before and 0.75 / 0.98 / 0.55 UI after data clock 0 at tt / ss / ff,
+and the capture flop kept at least 259 ps of setup and 770 ps of hold (ss). The same deck at tt, with
+the monitor also at code 64, gave the monitor's own currents on separate supplies.
+
+| Part of the monitor at tt | Current (mA) |
+|---|---|
+| Slicer, with its 20 µA bias mirror | 0.10 + 0.02 |
+| Delay at code 64 (0.19 at code 0, 0.44 at code 127) | 0.32 |
+| Retiming | 0.04 |
+| Sum | 0.48 |
+
+In a scratch compared pass at tt with the monitor at the data code and trim, the lane drew
+18.76 mA against 18.28 mA without the monitor, the same 0.48 mA, and the eye where the
+data clocks sample fell from 186.1 to 180.8 mVppd. The loss is spread over the bits of all four
+data slicers (2.1 to 5.5 mV each), not only over slicer 0's bits, beside which the monitor makes its
+decisions. The energy table below is from a run without the monitor.
+
+The compared pass prints the monitor's figures beside the lane's. In four scratch compared passes
+at tt (band 10, fine 175, data delay 64, every trim 0, 32 monitor bits each) they were:
+
+| Monitor codes | `monitor_bit_errors` | `monitor_sample_phase_ui` | `monitor_eye_height_mv` | `monitor_eye_early_ui` | `monitor_eye_late_ui` |
+|---|---|---|---|---|---|
+| data code 64, trim 0 | 0 | 0.503 | 181.3 | 0.425 | 0.443 |
+| code 40, trim 0 | 0 | 0.226 | 99.7 | 0.150 | 0.720 |
+| code 88, trim 0 | 0 | 0.785 | 118.0 | 0.706 | 0.161 |
+| code 64, trim +20 | 0 | 0.503 | 181.3 | 0.425 | 0.443 |
+
+Trim +20 is about 52 mV at 2.6 mV a step, inside the least one level of 103 mV that slicer 0's bits
+reach at their sampling instants, so no bit changes. The compared pass took 6.38 CPU seconds a bit
+with the monitor against 5.77 without it, run side by side. ngspice's own counts were nearly equal
+(71,333 against 71,375 transient iterations, 15,061 against 15,051 accepted time points), and the
+10 % comes from the larger matrix (18,610 equations against 16,893).
 
 ## Results
 
