@@ -98,14 +98,6 @@ def ring_alone(ctx):
     return ring.run(ctx)
 
 
-def monitor_codes(figures):
-    """The monitor's trim and delay code as training left them, which the lane needs to run."""
-    missing = [name for name in ("lock_trim_m", "lock_monitor_delay") if name not in figures]
-    if missing:
-        raise spice.SimulationError(f"training printed no {' or '.join(missing)}, so the lane has no monitor codes")
-    return int(figures["lock_trim_m"]), int(figures["lock_monitor_delay"])
-
-
 def lane(ctx):
     from rxbench import lanerun, scan
 
@@ -113,8 +105,6 @@ def lane(ctx):
     # The lane bench runs no drift grid, so its parameter file has no drift line, which only the logic
     # bench's drift cases read.
     params, codes, *_ = train(ctx, figures, with_drift=False)
-    trim, delay = monitor_codes(figures)
-    codes = dict(codes, trims=dict(codes["trims"], tm=[trim]), monitor_delay=delay)
     figures.update(lanerun.run(ctx, codes, params))
 
     # A scan that fails leaves its two stretch rows without figures, so that they fail, while the

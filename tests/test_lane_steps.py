@@ -83,11 +83,3 @@ def test_blocks_print_the_retiming_figures(monkeypatch):
 def test_blocks_print_the_drift_figures(monkeypatch):
     stub_blocks(monkeypatch, "ring.drift", {"fine_margin_drift_pct": 3.3})
     assert lane.block_figures(None) == {"fine_margin_drift_pct": 3.3}
-
-
-def test_monitor_codes_come_from_the_training_figures():
-    assert lane.monitor_codes({"lock_trim_m": -4.0, "lock_monitor_delay": 61.0}) == (-4, 61)
-    with pytest.raises(lane.spice.SimulationError, match="lock_monitor_delay"):
-        lane.monitor_codes({"lock_trim_m": 0.0})
-    with pytest.raises(lane.spice.SimulationError, match="lock_trim_m or lock_monitor_delay"):
-        lane.monitor_codes({})

@@ -352,12 +352,10 @@ def test_a_failed_scan_leaves_the_lane_figures(ctx, monkeypatch, capsys):
     from rxbench import lanerun
 
     monkeypatch.setattr(lane, "fit_inputs", lambda ctx: {"demux_latency_ui": 3.0})
-    monitor = {"lock_trim_m": 0, "lock_monitor_delay": 64}
-    monkeypatch.setattr(lane, "train", lambda ctx, figures, with_drift=True:
-                        (figures.update(monitor), (ctx.workdir / "p.txt", CODES, None, None, None))[1])
+    monkeypatch.setattr(lane, "train", lambda ctx, figures, with_drift=True: (ctx.workdir / "p.txt", CODES, None, None, None))
     monkeypatch.setattr(lanerun, "run", lambda ctx, codes, params: {"bit_errors": 0})
     figures = lane.lane(ctx)
-    assert figures == {"demux_latency_ui": 3.0, **monitor, "bit_errors": 0}
+    assert figures == {"demux_latency_ui": 3.0, "bit_errors": 0}
     assert "SimulationError" in capsys.readouterr().err
 
     monkeypatch.setattr(scan, "run", lambda *args: {"scan_height_error_steps": 0.5})
