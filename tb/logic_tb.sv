@@ -642,12 +642,12 @@ module logic_tb;
   endfunction
 
   function automatic logic scan_steady();
-    return !scan_codes_moved && scan_phase_max_ui <= TRACKING_BAND_UI;
+    return !scan_codes_moved && live_phase_max_ui <= TRACKING_BAND_UI;
   endfunction
 
   function automatic string scan_figures();
-    return $sformatf("scan_points=%0d phase_error_max_ui=%.4f tracking_band_ui=%.2f data_codes_moved=%0d",
-                     scan_points, scan_phase_max_ui, TRACKING_BAND_UI, scan_codes_moved);
+    return $sformatf("scan_points=%0d live_phase_error_max_ui=%.4f phase_error_max_ui=%.4f tracking_band_ui=%.2f data_codes_moved=%0d",
+                     scan_points, live_phase_max_ui, scan_phase_max_ui, TRACKING_BAND_UI, scan_codes_moved);
   endfunction
 
   // starts a scan and polls its status until it is no longer busy
@@ -751,7 +751,11 @@ module logic_tb;
   // The scan moves the monitor alone. While it is busy in LOCKED, the data and edge trims, the data
   // delay, the band and the CDR's gear must hold, and the CDR's phase error must stay in its
   // tracking band at every scan point. A loss ends the scan a word after the sequencer left LOCKED.
+  // The band is judged on the points before silent_at_us alone, because a silent transmitter gives
+  // the phase detector no transitions to track, so the phase walks off until the loss ends the
+  // scan. The largest error over all points is still printed.
   real         scan_phase_max_ui = 0.0;
+  real         live_phase_max_ui = 0.0;
   real         locked_phase_max_ui = 0.0;   // over a window of the same lock before the scan
   logic        phase_watch = 1'b0;
   int          scan_points = 0;
@@ -777,6 +781,9 @@ module logic_tb;
         scan_codes_moved = 1'b1;
       if (dut.scan_at_point && magnitude(phase_error_ui) > scan_phase_max_ui)
         scan_phase_max_ui = magnitude(phase_error_ui);
+      if (dut.scan_at_point && (silent_at_us < 0.0 || now_us() < silent_at_us)
+          && magnitude(phase_error_ui) > live_phase_max_ui)
+        live_phase_max_ui = magnitude(phase_error_ui);
     end
   end
 
