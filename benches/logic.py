@@ -46,6 +46,7 @@ DRIFT_CASES = {
 # still fails the bench.
 LISTED_MISSES = {
     "scan_payload": "the model's eye on payload spreads by 2 codes between measurements of 1024 words",
+    "scan_hysteresis": "the model's eye over 1024 words meets a CDR phase peak on a worst pattern that the 256 words of a point miss",
 }
 EVENT_US = 70.0             # phase step or data stop, after lock in every case
 MEASURED_CODES = (64, 128)
