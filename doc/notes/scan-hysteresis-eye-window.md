@@ -27,7 +27,7 @@ monitor's decision. The two agree up to the first error of a direction, which is
 The bits differ. The eye is the worst over 1024 words of lock before the scan, 8185 samples, and each
 scan point counts 256 words, 2048 samples, later on.
 
-Two scratch copies of the testbench at 3e9fa2b showed where the 3 codes come from.
+Two scratch copies of the testbench, at 3e9fa2b and c489f8d, showed where the 3 codes come from.
 
 - A noiseless copy of the monitor, evaluated at the scan's own sampling instants in the early
   direction with the class of the monitor's actual previous decision, made no error up to step 32,
