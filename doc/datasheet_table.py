@@ -21,7 +21,7 @@ SOURCES = [
     (("training_clk250",), "model"),
     (("tia_",), "transistors, extracted TIA alone"),
     (("slicer_",), "transistors, extracted slicer alone"),
-    (("prbs", "eye_", "energy", "return_loss", "peaking"), "transistors, extracted TIA and slicers"),
+    (("prbs", "eye_", "energy", "return_loss", "peaking", "monitor_agreement"), "transistors, extracted TIA and slicers"),
     (("fine_range_drift", "ring_drift_supply"), "transistors, schematic ring on its regulator with its clock buffers, nine supply and temperature points"),
     (("ring_", "delay_"), "transistors, schematic, extracted slicer loads"),
     (("vreg_",), "transistors, schematic regulator alone"),
