@@ -646,8 +646,13 @@ module logic_tb;
   endfunction
 
   function automatic string scan_figures();
-    return $sformatf("scan_points=%0d live_phase_error_max_ui=%.4f phase_error_max_ui=%.4f tracking_band_ui=%.2f data_codes_moved=%0d",
-                     scan_points, live_phase_max_ui, scan_phase_max_ui, TRACKING_BAND_UI, scan_codes_moved);
+    string points;
+    points = "";
+    foreach (point_phase_ui[k])
+      points = {points, k == 0 ? "" : ",", $sformatf("%.3f", point_phase_ui[k])};
+    return $sformatf("scan_points=%0d live_phase_error_max_ui=%.4f phase_error_max_ui=%.4f tracking_band_ui=%.2f data_codes_moved=%0d point_phase_error_ui=%s",
+                     scan_points, live_phase_max_ui, scan_phase_max_ui, TRACKING_BAND_UI, scan_codes_moved,
+                     points == "" ? "none" : points);
   endfunction
 
   // starts a scan and polls its status until it is no longer busy
@@ -759,6 +764,7 @@ module logic_tb;
   real         locked_phase_max_ui = 0.0;   // over a window of the same lock before the scan
   logic        phase_watch = 1'b0;
   int          scan_points = 0;
+  real         point_phase_ui [$];          // largest phase error of each scan point
   logic        scan_codes_moved = 1'b0;
   logic        scan_seen = 1'b0;
   logic [63:0] scan_trims;
@@ -781,14 +787,19 @@ module logic_tb;
         scan_codes_moved = 1'b1;
       if (dut.scan_at_point && magnitude(phase_error_ui) > scan_phase_max_ui)
         scan_phase_max_ui = magnitude(phase_error_ui);
+      if (dut.scan_at_point && point_phase_ui.size() > 0
+          && magnitude(phase_error_ui) > point_phase_ui[point_phase_ui.size() - 1])
+        point_phase_ui[point_phase_ui.size() - 1] = magnitude(phase_error_ui);
       if (dut.scan_at_point && (silent_at_us < 0.0 || now_us() < silent_at_us)
           && magnitude(phase_error_ui) > live_phase_max_ui)
         live_phase_max_ui = magnitude(phase_error_ui);
     end
   end
 
-  always @(posedge dut.scan_at_point)
+  always @(posedge dut.scan_at_point) begin
     scan_points++;
+    point_phase_ui.push_back(0.0);
+  end
 
   // last trim step above (or below) the threshold that every sample of the class clears
   function automatic int steps_inside(input real margin_v);

@@ -566,9 +566,10 @@ tracking band of 0.2 UI. In scan_eye the phase error reached 0.12 UI over 1024 w
 the scan, so the band leaves 0.08 UI to that and lies far inside the 0.5 UI by which the scan before
 the monitor dragged the clocks. The band is judged on the points before the transmitter falls silent,
 since a silent line gives the phase detector nothing to track (scan_signal_loss, note "Tracking band
-of a scan that the silence ends"). The cases print that figure as `live_phase_error_max_ui` and the
-largest error over every point as `phase_error_max_ui`. The case also fails if a data or edge trim, the data delay code, the
-band or the CDR's gear changed while the scan was busy in LOCKED.
+of a scan that the silence ends"). The cases print that figure as `live_phase_error_max_ui`, the
+largest error over every point as `phase_error_max_ui`, and the largest error of each point in the
+order walked as `point_phase_error_ui`. The case also fails if a data or edge trim, the data delay
+code, the band or the CDR's gear changed while the scan was busy in LOCKED.
 
 **Code ownership.** Each of the 16 codes to the lane (band, fine, the eight trims, mute, delay, the
 two CTLE codes and the monitor's trim and delay) has one owner at a time. The host owns the delay
