@@ -77,7 +77,7 @@ def plot_grid(offsets, codes, words, errors, found, trained, corner, out):
     mesh = axis.pcolormesh(codes, offsets, shown, shading="nearest", cmap="viridis",
                            norm=LogNorm(vmin=1, vmax=max(2, errors.max())))
     bar = figure.colorbar(mesh, ax=axis)
-    bar.set_label(f"bit errors in {int(words.max())} words", fontsize=8)
+    bar.set_label(f"bits against data slicer 0 in {int(words.max())} words", fontsize=8)
 
     # the scan's eye, half a step beyond its last error-free points
     code = trained["delay"]
@@ -91,9 +91,9 @@ def plot_grid(offsets, codes, words, errors, found, trained, corner, out):
     reach_trim = 2 * max(-found["scan_trim_low"], found["scan_trim_high"]) + 2
     axis.set_xlim(max(codes[0], code - reach_delay), min(codes[-1], code + reach_delay))
     axis.set_ylim(max(offsets[0], -reach_trim), min(offsets[-1], reach_trim))
-    axis.set_xlabel("data-clock delay code")
-    axis.set_ylabel("trim offset from calibration (steps)")
-    axis.set_title(f"Margin scan on the model at {corner}, blank where error-free", fontsize=9)
+    axis.set_xlabel("monitor delay code")
+    axis.set_ylabel("monitor trim from its calibration (steps)")
+    axis.set_title(f"Monitor margin scan on the model at {corner}, blank where error-free", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
