@@ -69,9 +69,8 @@ def main(argv):
         if table.get("corner") != header.corner:
             raise spice.SimulationError(f"{params} is for {table.get('corner')}, the run for {header.corner}")
         codes = scan.run_codes(figures, table)
-        # the edges of the scan without the model's noise, as the rows take them
-        quiet = scan.quiet_params(params, args.out / "scan")
-        trained, found = scan.run_harness(args.out / "scan", quiet, figures, args.harness)
+        # the edges of the scan without the slicers' noise, as the rows take them
+        trained, found = scan.run_harness(args.out / "scan", params, figures, args.harness, quiet=True)
         scan.same_codes(trained, codes)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"scan_edges: {error}", file=sys.stderr)

@@ -106,6 +106,7 @@ module train;
 
   // MARGIN SCAN SETTINGS
   int    scan = 0;
+  int    quiet_scan = 0;
   int    scan_words = 256;
   string grid_file;
   int    grid = 0;
@@ -118,6 +119,7 @@ module train;
       grid = 1;
     end
     void'($value$plusargs("scan_words=%d", scan_words));
+    void'($value$plusargs("quiet_scan=%d", quiet_scan));
     void'($value$plusargs("grid_trim_step=%d", grid_trim_step));
     void'($value$plusargs("grid_delay_step=%d", grid_delay_step));
     if (scan_words < 1 || scan_words > 65535)
@@ -218,6 +220,21 @@ module train;
     $finish;
   end
 
+  // QUIET SCAN
+  // The slicers' noise goes only once the lane has locked, so that the training, and with it every
+  // code the scan starts from, is the one that the noisy run and the transistor lane share.
+  task automatic quiet_slicers();
+    lane.slicer[0].decide.noise = 0.0;
+    lane.slicer[1].decide.noise = 0.0;
+    lane.slicer[2].decide.noise = 0.0;
+    lane.slicer[3].decide.noise = 0.0;
+    lane.slicer[4].decide.noise = 0.0;
+    lane.slicer[5].decide.noise = 0.0;
+    lane.slicer[6].decide.noise = 0.0;
+    lane.slicer[7].decide.noise = 0.0;
+    lane.monitor_slicer.noise = 0.0;
+  endtask
+
   // SCAN AND GRID
   // The time limit allows 1024 points of the words asked for, more than the four directions
   // can take.
@@ -225,6 +242,8 @@ module train;
     logic [31:0] status, trim_high, trim_low, delay_early, delay_late, words_read, delay_read;
     real         started_us, scan_us, limit_us;
     limit_us = 1024.0 * (scan_words + 96) * 0.016;
+    if (quiet_scan != 0)
+      quiet_slicers();
     write_register(6'd23, 32'(scan_words));
     started_us = $realtime / 1e6;
     run_scan(32'h1, limit_us, status);

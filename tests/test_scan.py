@@ -278,18 +278,11 @@ def test_run_repeats_the_worst_case_and_compares(ctx):
                     "+ctle2=0", "+verilator+quiet"]:
             assert arg in args
         assert (ctx.workdir / folder / "scan.log").read_text().startswith(str(STANDIN))
-    quiet = (ctx.workdir / "scan_quiet" / "model_params_quiet.txt").read_text().splitlines()
-    assert "slicer_noise_v 0" in quiet and "# case good" in quiet
-    assert f"+params={ctx.workdir / 'scan_quiet' / 'model_params_quiet.txt'}" in (ctx.workdir / "scan_quiet" / "args.txt").read_text()
-
-
-@pytest.mark.parametrize("lines, message", [(0, "0 slicer_noise_v lines"), (2, "2 slicer_noise_v lines")])
-def test_run_fails_without_one_noise_line(ctx, lines, message):
-    path = params(ctx.workdir, "good")
-    text = [line for line in path.read_text().splitlines() if not line.startswith("slicer_noise_v")]
-    path.write_text("\n".join(text + ["slicer_noise_v 0.0017"] * lines) + "\n")
-    with pytest.raises(SimulationError, match=message):
-        scan.run(ctx, path, CODES, {**INPUTS, **TRANSISTOR}, harness=STANDIN)
+    # both runs train on the same parameters, and only the rows' run drops the noise at the scan
+    quiet = (ctx.workdir / "scan_quiet" / "args.txt").read_text().split()
+    noisy = (ctx.workdir / "scan" / "args.txt").read_text().split()
+    assert "+quiet_scan=1" in quiet and "+quiet_scan=1" not in noisy
+    assert [arg for arg in quiet if arg.startswith("+params=")] == [arg for arg in noisy if arg.startswith("+params=")]
 
 
 def test_run_writes_the_grid(ctx):

@@ -141,6 +141,8 @@ def test_every_edge_point_is_run_and_recorded(tmp_path, monkeypatch):
     assert rows["delay_late_fail"][-1] == "failed: lane_pass2: only 12 settled words; see run.log"
     assert (out / "delay_late_fail" / "error.txt").is_file()
     assert (out / ".spiceinit").read_text().startswith("set num_threads=1")
+    # the edges come from the scan without the slicers' noise, as the rows take them
+    assert "+quiet_scan=1" in (out / "scan" / "args.txt").read_text().split()
 
 
 def test_all_points_passing_exit_zero(tmp_path, monkeypatch):

@@ -217,8 +217,9 @@ def read_grid(path):
 
 # RUNS
 
-def run_harness(folder, params_path, inputs, harness=HARNESS, words=None, grid=None, grid_steps=(1, 1)):
-    """One harness run that trains as the worst training case did and then scans."""
+def run_harness(folder, params_path, inputs, harness=HARNESS, words=None, grid=None, grid_steps=(1, 1), quiet=False):
+    """One harness run that trains as the worst training case did and then scans, without the
+    slicers' noise from the scan's start when quiet is set."""
     harness = Path(harness).resolve()
     if not harness.is_file():
         raise SimulationError(f"no training harness {harness} (make logic)")
@@ -234,6 +235,8 @@ def run_harness(folder, params_path, inputs, harness=HARNESS, words=None, grid=N
                                inputs["lock_worst_ppm"], inputs["lock_worst_ref_phase_ps"]) + ["+scan=1"]
     if words is not None:
         command.append(f"+scan_words={int(words)}")
+    if quiet:
+        command.append("+quiet_scan=1")
     if grid is not None:
         grid = Path(grid).resolve()
         grid.unlink(missing_ok=True)
@@ -264,30 +267,15 @@ def same_codes(trained, codes):
         raise SimulationError(f"scan: the harness trained to other {', '.join(differ)} than the lane ran at")
 
 
-def quiet_params(params_path, folder):
-    """A copy of the model parameters with the slicers' noise taken out."""
-    if not Path(params_path).is_file():
-        raise SimulationError(f"no model parameters {params_path}")
-    lines = Path(params_path).read_text().splitlines()
-    found = [k for k, line in enumerate(lines) if line.split()[:1] == ["slicer_noise_v"]]
-    if len(found) != 1:
-        raise SimulationError(f"{params_path}: {len(found)} slicer_noise_v lines, not one")
-    lines[found[0]] = "slicer_noise_v 0"
-    path = Path(folder) / "model_params_quiet.txt"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def run(ctx, params_path, codes, lane_figures, harness=HARNESS, words=None):
     """Scan figures of the lane run, from the worst training case repeated with +scan=1.
 
-    The rows take the scan on the model without its noise, so that both sides see the same
-    noiseless bits, and the scan with the noise is printed beside it."""
-    quiet = quiet_params(params_path, ctx.workdir / "scan_quiet")
+    The rows take the scan on the model without its slicers' noise, so that both sides see
+    noiseless decisions, and the scan with the noise is printed beside it. The noise goes only once
+    the harness has locked, because a training without it can end on another fine code."""
     with ThreadPoolExecutor(2) as pool:
-        jobs = [pool.submit(run_harness, ctx.workdir / name, path, lane_figures, harness, words)
-                for name, path in (("scan_quiet", quiet), ("scan", params_path))]
+        jobs = [pool.submit(run_harness, ctx.workdir / name, params_path, lane_figures, harness, words, quiet=quiet)
+                for name, quiet in (("scan_quiet", True), ("scan", False))]
     (trained, found), (trained_noise, found_noise) = (job.result() for job in jobs)
     table = model_fit.read(params_path)
     result = {}

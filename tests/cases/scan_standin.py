@@ -9,7 +9,7 @@ args = dict(arg[1:].split("=", 1) for arg in sys.argv[1:] if "=" in arg)
 Path("args.txt").write_text("\n".join(sys.argv[1:]) + "\n")
 text = Path(args["params"]).read_text()
 case = text.split()[2]
-noisy = "slicer_noise_v 0\n" not in text
+noisy = args.get("quiet_scan") != "1"
 if case == "crash":
     print("%Error: rtl/margin_scan.sv:88: Assertion failed", file=sys.stderr)
     sys.exit(1)
