@@ -2,19 +2,29 @@
 
 The RX lane is the receive half of a 2 GBd NRZ host link on SKY130 at 1.8 V. It receives a
 current-mode driver through a lossy board channel, recovers its own clock from the data and delivers
-32-bit words at 62.5 MHz. A PRBS7 and PRBS31 checker and an eye-margin scan are built in, so that a
-board can be qualified without a scope.
+32-bit words at 62.5 MHz. A PRBS7 and PRBS31 checker, an eye-margin scan and a signal detect are
+built in, so that a board can be qualified without a scope.
 
 The pad is terminated by a shunt-feedback TIA whose feedback resistor, divided by the loop gain, sets
 about 50 Ω. Its open-loop amplifier (a resistive-loaded pair, a unity-feedback source follower and an
 Rc1–Cc1 network) has a complex pole pair, after "Techniques for Simultaneous Optimization of
 Transimpedance Gain and Bandwidth for the Development of High-Speed, Low-Noise and Area-Efficient
 Transimpedance Amplifier Designs" (M. B. Babar, McGill University, 2023), section 4.2. Two CTLE stages
-follow, then four quarter-rate data slicers and four edge slicers with 8-bit trims, and two 4:8 demuxes
-to 250 MHz. A four-stage ring at 500 MHz with band and fine DACs gives the eight slicer clocks, and a
-7-bit delay moves the data clocks for the margin scan. The logic trains the lane from reset on its
-own: band and fine set against the reference, offset calibration with the front end muted, a
+follow, then four quarter-rate data slicers, four edge slicers and a ninth, monitor slicer, each with
+an 8-bit trim, and two 4:8 demuxes to 250 MHz. A four-stage ring at 500 MHz with band and fine DACs
+gives the eight slicer clocks through 7-bit delays, the data clocks at the host's delay code and the
+edge clocks at the middle code. The logic trains the lane from reset on its own: band and fine set
+against the reference, offset calibration of all nine slicers with the front end muted, a
 second-order bang-bang CDR on the fine code, and a PRBS7 check.
+
+The monitor slicer samples beside data slicer 0. It has its own trim and its own delay line on ring
+phase 0, so that at the data delay code it samples where data slicer 0 samples. Its decisions are
+retimed to `clk250` and leave on mq0 and mq1 with data slicer 0's bits on dq0 and dq4. The margin
+scan steps the monitor's trim and delay and counts the bits on which it differs from data slicer 0.
+The data and edge slicers, the data delay code and the CDR are never moved, so the scan runs on live
+traffic of any pattern (PRBS7, PRBS31 or payload) and `locked` holds through it. The signal detect
+uses the same slicer. It sets the monitor's threshold above and below its trim in turn and judges
+each pair of windows against data slicer 0, so that the lane tells a lost signal from a lost lock.
 
 ## Ports
 
@@ -29,11 +39,26 @@ second-order bang-bang CDR on the fine code, and a PRBS7 check.
 | bus_rdata | out | 32 | read data, one word clock after the address |
 | word_clk | out | 1 | 62.5 MHz word clock, recovered |
 | word | out | 32 | received word, word[0] earliest |
-| locked | out | 1 | training done, then the CDR's lock window |
+| locked | out | 1 | training done, then held until a loss (lock window, frequency check or signal detect), a rail retrain or a restart |
 
 The codes between the logic and the analog blocks (band, fine, trims, delay, CTLE, mute, demux
-reset) and the demux bits (dq, eq, clk250) are internal. They are listed in "Receive logic", section
-"Ports".
+reset, the monitor's trim and delay) and the demux and monitor bits (dq, eq, mq, clk250) are
+internal. They are listed in "Receive logic", section "Ports". The monitor's ports are new, so we
+list them here as well. On the analog lane (`rx_lane`) they are these.
+
+| Port | Dir | Width | Use |
+|---|---|---|---|
+| tm_0 to tm_7 | in | 8 | monitor trim, two's complement as each data trim |
+| mdly0 to mdly6 | in | 7 | monitor delay code, middle code 64 |
+| mq0, mq1 | out | 1, 1 | the monitor's decisions of the bits that leave on dq0 and dq4, on the same `clk250` edge |
+
+On the logic (`rx_logic`) they are these.
+
+| Port | Dir | Width | Use |
+|---|---|---|---|
+| mq | in | 2 | monitor decisions of the ring cycles whose data slicer 0 bits are dq[0] and dq[4], on the same clk250 edge |
+| monitor_trim | out | 8 | signed trim of the monitor, coded as each byte of `trim` |
+| monitor_delay | out | 7 | delay code of the monitor's clock, from data slicer 0's ring phase |
 
 ## Registers
 
@@ -41,18 +66,21 @@ Every register is on `word_clk`, at a word address, and read data follows one wo
 address. An override register reads back its override value in [7:0], the code on the port in
 [23:16] and the enable in bit 31. The scan's edge registers hold the average of the two
 previous-decision classes in [9:0] (signed half steps), the edge after a 0 in [19:10] and after a 1
-in [29:20] (signed steps), and in bit 31 whether the direction ended at its reach. Every edge is
-signed from the trained point. "Receive logic" describes the training, the scan and the error codes.
+in [29:20] (signed steps), and in bit 31 whether the direction ended at its reach with a class
+error-free. Every edge is signed from the data slicers' point, negative for trim low and delay early.
+The trim edges count monitor trim steps from the monitor's calibrated trim, and the delay edges count
+monitor delay codes from the data delay code. "Receive logic" describes the training, the signal
+detect, the scan and the error codes.
 
 | Addr | Name | Access | Fields | Reset |
 |---|---|---|---|---|
 | 0 | CONTROL | rw | 0 restart (pulse), 1 PRBS test mode, 2 pattern (0 PRBS7, 1 PRBS31), 3 loopback from the generator, 4 clear error counter (pulse), 5 inject one error in the generator (pulse) | 0 |
-| 1 | STATUS | r | 0 locked, 1 trained, 2 tracking gear, 3 checker in sync, 4 CDR lock window good, 5 edge word misaligned, 6 fine at a rail after the fine set, 7 fine near a rail while locked (since reset or restart), 15:8 relocks after a loss | 0 |
+| 1 | STATUS | r | 0 locked, 1 trained, 2 tracking gear, 3 checker in sync, 4 CDR lock window good, 5 edge word misaligned, 6 fine at a rail after the fine set, 7 fine near a rail while locked (since reset or restart), 15:8 relocks after a loss, 16 signal detected by the latest pair, 17 LOS waiting for a signal | 0 |
 | 2 | STATE | r | 3:0 sequencer state | 0 |
 | 3 | ERROR_CODE | r | 3:0 error code | 0 |
 | 4 | ERROR_COUNT | r | 31:0 checker errors, saturating | 0 |
 | 5 | LOCK_TIME | r | 15:0 ticks of 1.024 µs from reset to the end of training | 0 |
-| 6 | FREQ_COUNT | r | 15:0 latest ring count at the 1024-cycle scale (target 4096) | 0 |
+| 6 | FREQ_COUNT | r | 15:0 latest ring count at the 1024-cycle scale (target 4096), the frequency checks' included | 0 |
 | 7 | BAND | rw | 3:0 override value, 31 enable | 4, off |
 | 8 | FINE | rw | 7:0 override value, 31 enable | 128, off |
 | 9 | MUTE | rw | 0 override value, 31 enable | 0, off |
@@ -63,14 +91,29 @@ signed from the trained point. "Receive logic" describes the training, the scan 
 | 21 | SCAN_CONTROL | rw | 0 start (pulse), 1 point mode | 0 |
 | 22 | SCAN_STATUS | r | 0 busy, 1 done, 2 error, 5:4 error code, 11:8 end of reach (trim high, trim low, delay early, delay late) | 0 |
 | 23 | SCAN_WORDS | rw | 15:0 words counted at each point | 256 |
-| 24 | SCAN_POINT | rw | 8:0 signed trim offset in steps, 22:16 delay code, for the point mode | 0, 64 |
+| 24 | SCAN_POINT | rw | 8:0 signed offset from the monitor's trim in steps, 22:16 monitor delay code, for the point mode | 0, 64 |
 | 25 | SCAN_TRIM_HIGH | r | edge, see below | 0 |
 | 26 | SCAN_TRIM_LOW | r | edge | 0 |
 | 27 | SCAN_DELAY_EARLY | r | edge | 0 |
 | 28 | SCAN_DELAY_LATE | r | edge | 0 |
-| 29 | SCAN_ERRORS_PREV0 | r | 20:0 errors of the last point measured whose slicer had decided 0 four UI earlier | 0 |
+| 29 | SCAN_ERRORS_PREV0 | r | 20:0 bits of the last point measured on which the monitor differed from data slicer 0, after a monitor decision of 0 four UI earlier | 0 |
 | 30 | SCAN_ERRORS_PREV1 | r | 20:0 the same after a decided 1 | 0 |
-| 31 | EVENTS | r | 7:0 losses in LOCKED, 15:8 rail retrains, both saturating and cleared by restart | 0 |
+| 31 | EVENTS | r | 7:0 losses in LOCKED, 15:8 rail retrains, 23:16 signal losses, 31:24 trainings from FAILED on a new signal, all saturating and cleared by restart | 0 |
+| 32 | TRIM_M | rw | 7:0 signed override of the monitor's calibrated trim, 31 enable | 0, off |
+| 33 | DETECT_THRESHOLD | rw | 6:0 signal-detect threshold in trim steps, either side of the monitor's trim | 16 |
+
+The CTLE and delay codes have no logic-driven value, so their registers are the codes themselves.
+The logic keeps running under an override, and a released code returns to the logic's own value.
+TRIM_M reads the monitor's trim on the port in [23:16], which the detect and the scan step from the
+override value or the calibrated one. The monitor's delay follows DELAY except at the scan's own
+points. The host must hold DELAY, TRIM_M, SCAN_WORDS and SCAN_POINT steady while the scan is busy,
+since the scan reads them as it goes.
+
+Against the map before the monitor, STATUS gained bits 16 and 17, EVENTS bits 16 to 31, and
+addresses 32 and 33 are new. SCAN_POINT, the edge registers and the error counts now refer to the
+monitor. Scan error code 3 now means that a signal-detect point of the scan found no signal, where it
+meant a reference that could not be loaded. The sequencer's error code 12 is new and means a lost
+signal.
 
 ## Operating conditions
 
@@ -207,11 +250,19 @@ rows marked `lane` from its `lane` bench.
 | Data-clock delay code chosen on the model | 64 | 63 | 65 |
 | Band and fine code at lock, worst run | 9, 107 | 9, 163 | 8, 101 |
 | Trims at lock, data 0 to 3 and edge 0 to 3 | 0 0 0 0, 0 0 0 0 | 0 −1 0 0, −1 1 1 −1 | 0 0 0 0, 0 0 0 0 |
+| Monitor trim and delay code at lock | not run | not run | not run |
 | Model eye at the chosen code (mVppd, UI) | 161, 0.92 | 214, 0.92 | 173, 0.93 |
 | Transistor ring against the model's table at the trained codes (ppm, `lane`) | 410 | 408 | 339 |
 | Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.001 | −0.009 | +0.003 |
 | Transmitter boundaries against the ring's edge clock 0, worst (ps, `lane`) | 0.30 | 0.31 | 0.36 |
 | Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.24 | 1.13 to 1.18 | 1.25 to 1.30 |
+
+The monitor was built after that run, so its row reads "not run". At lock the monitor's delay code
+is the data delay code and its trim is its own calibrated one (or the override of TRIM_M), and the
+`lane` bench takes both from the training figures `lock_trim_m` and `lock_monitor_delay`. The
+training harness at commit 82fa8a7, with `+scan=1` on a copy of the typical set with a ninth slicer
+offset (CTLE 5 and 0), locked at tt with the monitor's trim at 0 and its delay code at 64 ("Receive
+logic", section "Monitor slicer on the model").
 
 ## Block figures
 
@@ -306,6 +357,11 @@ The lane spends 16.4 pJ/bit at tt (18.2 mA from 1.8 V) in the `.ci/run` of 622d8
 regulator included, against 16.3 in the `.ci/run` of 0e49d7c and against 21.1 pJ/bit in the `.ci/run` of 072afc4. Each block's current at tt
 is tabled in "RX lane, 2 GBd NRZ on SKY130" (the README), section "Energy by block".
 
+Those runs had no monitor. Its slicer with its bias mirror, its delay line at code 64 and its
+retiming add about 0.48 mA at tt in scratch runs, 0.32 mA of it in the delay, and a scratch
+compared pass at tt drew the same 0.48 mA more with the monitor than without it ("RX lane, 2 GBd
+NRZ on SKY130", section "Monitor slicer").
+
 The cuts and what each cost are recorded in notes:
 
 - Both CTLE stages run at half width and current with twice the load (note "CTLE at half width and
@@ -334,8 +390,13 @@ tt. "Logic flow", section "Results", splits the logic's power by block.
 ## Recovery and start-up
 
 The lane recovers by itself from what a board does to it. The logic's behaviour is described in
-"Receive logic", sections "Training", "Loss of lock" and "Fine code near a rail", and each case below
-is a case of the logic bench on the model, all passed in the `.ci/run` of 996cd28.
+"Receive logic", sections "Training", "Loss of lock", "Signal detect", "Fine code near a rail" and
+"Margin scan", and each case below is a case of the logic bench on the model. The cases from before
+the monitor all passed in the `.ci/run` of 996cd28. The monitor's cases came later, and their
+figures below come from the logic bench at commit 0dfdae3 on a copy of the typical set with a ninth
+slicer offset. On the typical set refitted with nine offsets (commit c08e2aa), the bench at b2cf695
+ran 46 cases with no failure and two listed misses, `scan_hysteresis` and `scan_payload` (section
+"Known shortfalls", and "Receive logic", section "Monitor slicer on the model").
 
 - A host restart during a frequency count can no longer merge two counts. Every request clears the
   counter and is answered by one tagged count, and a second request restarts the window. Cases
@@ -344,12 +405,43 @@ is a case of the logic bench on the model, all passed in the `.ci/run` of 996cd2
   a clean start. Case `restart_window_end` writes 17 restarts 0 to 16 reference cycles after a
   count has 8 cycles left, so that some answers cross the new request, and checks every count the
   search takes against the codes at which it was counted.
-- A failed lock window in LOCKED goes to a LOS state that alternates a relock on the held codes with
-  a new training, on a timer, until the lane locks, with no host write, and counts the loss in
-  EVENTS (register 31). Case `signal_loss` silences the transmitter for 100 µs with the model's noise
-  on at calibrated trims and ends locked with the words aligned. LOS can't yet tell a lost signal
-  from a lost lock. The amplitude detect that would tell them apart comes with the monitor slicer,
-  which is not built (`monitor_slicer` in `signoff/pending`).
+- A failed lock window or frequency check in LOCKED, or a signal-detect pair that finds no signal,
+  goes to a LOS state that alternates a relock on the held codes with a new training, on a timer,
+  until the lane locks, with no host write, and counts the loss in EVENTS (register 31).
+- The signal detect tells a lost signal from a lost lock. A pair without a signal in LOCKED, or in
+  LOS after a failed window or count, sets error code 12, counts a signal loss in EVENTS and raises
+  STATUS bit 17. LOS then holds its timer until a pair finds the signal again, so no attempt is made
+  on noise, and the first one comes 4 ticks after the signal is back. A loss with the signal present
+  leaves bit 17 low and the error code as it was, and a held line (case `data_stop`) keeps its level
+  beyond both thresholds, so it counts as a lost lock. Case `signal_loss` silences the transmitter
+  for 100 µs with the model's noise on at calibrated trims. It read code 12 with LOS waiting 5 µs
+  into the silence, made no attempt in the silence, and locked 15.9 µs after the data returned, with
+  the words aligned, one loss and one signal loss. In case `data_gap` the logic's dq and eq are held
+  low for 5 µs while the line goes on, the held ring may sample near the crossings in LOS, and the
+  detect still saw the signal. The lane relocked 13.0 µs after the gap with error code 0 (note "Signal
+  detect on the crossings after a loss").
+- A lane that fails its first training with a signal present stays in FAILED until the host writes
+  restart, so that a lane that cannot train on its signal does not loop. One that sees the signal go
+  and come back in FAILED trains again from the band search, once for every return, and counts a
+  retry in EVENTS. The pair without a signal must come after the failure, so a failure on a present
+  signal never retries by itself. A failure before the calibration has ended (a band time-out, or no
+  reference by then) leaves the front end muted and the detect stopped, so that lane waits for the
+  host. Case `powerup_no_signal` keeps the transmitter silent from time zero for 100 µs. Its first
+  training failed on noise with code 7, and the lane locked 35.8 µs after the data appeared, with one
+  retry and no host write beside the CTLE codes.
+- The margin scan moves only the monitor, so the lock windows, the frequency checks and the signal
+  detect stay live through a scan, the CDR keeps tracking and `locked` holds. In case `scan_eye` the
+  CDR's phase error stayed at most 0.123 UI during the points, against 0.116 UI in lock before the
+  scan, with no checker error. Before every point and after the last one, the scan hands the monitor
+  back to the detect for one pair of 76 words. A pair without a signal ends the scan with its error
+  code 3, and the sequencer sees the same pair and goes to LOS with code 12. A loss that a lock
+  window finds first ends the scan with code 1. Case `scan_detect_fail` writes DETECT_THRESHOLD to
+  127 steps at the fifth point of a full scan, beyond the eye while the data and the lock windows
+  stay good. The scan ended with code 3 after 5 points, the lane went to LOS with code 12, and it
+  locked again 16.7 µs after the threshold returned to 16. Case `scan_signal_loss` silences the
+  transmitter for 100 µs in the trim-high direction. The lock window ended the scan first, with code
+  1, 1.3 µs into the silence and after 21 points, and the lane waited in LOS for a signal with code 12
+  and one signal loss.
 - A relock after the ring has moved beyond the CDR's pull (0.1 to 0.2 % on the model) used to reach
   LOCKED with every word wrong, because a slipping bang-bang loop keeps its votes balanced and its
   edges clean (note "False lock on a relock after the ring has moved"). Every lock that skips the
@@ -361,9 +453,10 @@ is a case of the logic bench on the model, all passed in the `.ci/run` of 996cd2
 - The band never changes while locked. A fine code within 8 codes of a rail while locked sets STATUS
   bit 7 and error code 10 and retrains, and `locked` returns only with the edge word aligned (case
   `fine_drift`, a ring drift of 30 ppm/µs on the model).
-- Band, fine, trims, delay, CTLE and mute each leave the logic from a register of its own with an
-  asynchronous reset, so no combinational path drives a DAC. The sequencer decodes which of them
-  the CDR owns from its own state names, so a renumbered state can't move the fine code's source.
+- Band, fine, trims, delay, CTLE, mute and the monitor's trim and delay each leave the logic from a
+  register of its own with an asynchronous reset, so no combinational path drives a DAC. The
+  sequencer decodes which of them the CDR owns from its own state names, so a renumbered state can't
+  move the fine code's source.
 - The band search climbs from band 4, below the target at every corner, so `clk250` never goes far
   above its lock point. The flow times `clk250` at 270.3 MHz (3.70 ns) instead of 250 MHz. The highest
   `clk250` that training reached was 251.7, 262.6 and 252.5 MHz at tt, ss and ff (`training_clk250_max_mhz`,
@@ -403,10 +496,18 @@ is a case of the logic bench on the model, all passed in the `.ci/run` of 996cd2
   `restart_window_end` failed on 6 counts taken from the windows of earlier codes. With the check
   passing straight to LOCKED, `loss_ring_step` and `locked_ring_step` failed, and with the loss on
   a bad count in LOCKED removed as well, `locked_ring_step` stayed locked for 100 µs on counts of
-  4332 to 4342. None of the copies is kept as a planted fault.
+  4332 to 4342. Three scratch copies of 0dfdae3 did the same for the monitor's cases. With LOS deaf
+  to the detect, as before the monitor, `signal_loss` missed with 4 attempts in the silence and no
+  code 12, and `scan_signal_loss` missed in ACQUIRE with no signal loss counted. With FAILED never
+  retrying, `powerup_no_signal` never locked after the data appeared. With the scan deaf to a failed
+  detect point, `scan_detect_fail` ended on the sequencer's loss with code 1 instead of its own 3.
+  None of the copies is kept as a planted fault.
 - The logic bench asserts the 60 µs lock limit in its lock cases, drives every error code of the
-  sequencer (1 to 11) in some case, and calibrates eight unequal offsets of up to ±40 mV to within one
-  trim step (`offset_spread`).
+  sequencer in some case (1 to 11 in the `.ci/run` of 996cd28, and code 12 in `signal_loss`,
+  `scan_detect_fail` and `scan_signal_loss` since the monitor), and calibrates eight unequal offsets
+  of up to ±40 mV to within one trim step (`offset_spread`). In the bench at 0dfdae3 that case left
+  all nine trims within 0.48 steps of the ones that cancel the offsets, the monitor's at 11 against
+  10.8.
 
 ## Noise and jitter budget
 
@@ -487,7 +588,8 @@ should be read to about two search steps.
 
 ## Known shortfalls
 
-These are shortfalls against the plan's block targets, none of them a row:
+These are shortfalls against the plan's block targets and two listed misses of the logic bench,
+none of them a row of the specification:
 - The TIA's Rc1–Cc1 network gives the open-loop amplifier a complex pole pair, but its fitted zero lies
   at 7.6 to 14 GHz on the extracted layout rather than near 1/(Cin·RF), because the network bridges
   the follower and not the pair. A third attempt found no values that move it, and the thesis's bridge
@@ -501,7 +603,9 @@ These are shortfalls against the plan's block targets, none of them a row:
   after the supply is up.
 - The eye is tallest about 0.2 UI after the crossing, where the aggressors' edges are farthest, while
   the delay code the model picks keeps the data clocks near mid-UI at ff, so the height where the data
-  clocks sample is 158 mVppd against 190 at best there.
+  clocks sample is 158 mVppd against 190 at best there. The delay code is still chosen by the bench
+  on the model, and the logic does not yet scan the opening at each delay code with the monitor
+  (`sampling_phase` in `signoff/pending`).
 - The pulse responses are fitted by AC analysis and scaled to an isolated-bit transient, because the
   front end is not linear over a long run (note "Large-signal gain of the pulse responses").
 - The delay cells draw 0.34 to 0.36 mA each against the 0.25 mA budget (section "Power").
@@ -513,6 +617,14 @@ These are shortfalls against the plan's block targets, none of them a row:
   busy machine, the most at ff, so `.ci/run` took 59.7 minutes on 8 cores, just inside the
   project's limit of 60 and twice its aim of 30 (bench by bench in "RX lane, 2 GBd NRZ on SKY130",
   the README, section "Running it").
+- Two scan cases of the logic bench miss their tolerance of 2 codes against the model's eye at the
+  monitor, both on the typical parameters of c08e2aa, and stand as listed misses in `signoff/pending`.
+  With 8 mV of slicer hysteresis (`scan_hysteresis`, the case run alone at 3e9fa2b and 91aa927) the
+  early edge after a 1 reads −33 codes against an eye at −30, and on payload after a training on
+  PRBS7 (`scan_payload`, logic bench at b2cf695) the late edge after a 1 reads 33 codes against an
+  eye at 30. An eye measured on the words of each point is not tried yet (notes "Scan with
+  hysteresis against an eye of four times the words" and "Scan on payload against an eye of other
+  words").
 
 ## Plots
 
