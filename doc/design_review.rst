@@ -267,9 +267,9 @@ simulation that could show it.
        ignored while the scan is busy.
      - Logic bench cases ``scan_eye``, ``scan_hysteresis``, ``scan_point``, ``scan_prbs31`` and
        ``scan_reset`` (all passed in the ``.ci/run`` of 21b3cce), and the scan in every ``lane`` run.
-     - Open. The scan still moves the data slicers that the phase detector uses (F12), and its width
-       misses the transistor eye by 8.0 steps at tt in the ``.ci/run`` of 21b3cce. Pending as
-       ``scan_width``.
+     - Fixed by F12. The scan now moves the monitor slicer alone, and the CDR, its integrator and the
+       lock windows no longer take anything from it. Its width against the transistor eye is pending
+       as ``scan_width``.
 
 
 Third round: the built lane in the field
@@ -332,8 +332,11 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - breaks recovery after an unplug
      - A LOS state that retrains on a timer, and an amplitude signal detect from a monitor slicer.
      - Logic bench case ``signal_loss`` (noise at calibrated trims for 100 us, then PRBS again).
-     - Fixed for a lost lock, open for a lost signal. ``signal_loss`` passed in the ``.ci/run`` of 21b3cce, but LOS can't yet
-       tell a lost signal from a lost lock. Pending as ``monitor_slicer``. Every loss case then
+     - Fixed. The signal detect on the monitor slicer tells a lost signal (error code 12) from a lost
+       lock, LOS waits for a signal before it retrains, and FAILED retrains once a signal appears
+       after the failure. Cases ``signal_loss`` (noise at calibrated trims, then the signal again,
+       locked with no host write), ``powerup_no_signal``, ``scan_signal_loss`` and
+       ``scan_detect_fail`` passed in the ``.ci/run`` of 811e29f. Every loss case then
        recovered on the relock, so cases ``loss_ring_step`` and ``loss_ring_slow`` move the ring
        beyond the CDR's pull during the silence. The first showed a relock that reached LOCKED with
        every word wrong, and a frequency check before every lock that skips the PRBS step, run back
@@ -419,7 +422,13 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - the scan can't run on live traffic
      - A monitor slicer with its own trim and delay.
      - Scan cases with the CDR's phase error printed, and the scan's edges against the transistor eye.
-     - Open. Pending as ``monitor_slicer``, ``scan_height`` and ``scan_width``.
+     - Built. The monitor, a ninth slicer with its own trim, delay line and retiming, is in the
+       transistor lane and in the model, and the scan compares it bit by bit with data slicer 0. The
+       scan cases print the CDR's phase error at every point and hold it within 0.2 UI, with no data
+       code moved, and passed in the ``.ci/run`` of 811e29f, except ``scan_hysteresis`` and
+       ``scan_payload``, which stand as listed misses of the logic bench. The scan's edges against
+       the transistor eye at the monitor's sampling point are still missed, pending as
+       ``scan_height`` and ``scan_width``.
    * - F13
      - The jitter tolerance is read from four SJ periods on a ring without jitter.
      - overstates a stretch figure
@@ -553,4 +562,7 @@ monitor slicer were then read once more in the same way.
      - Lock windows stay live during monitor scans, signal-detect points are interleaved, and the clocks
        move only when the best opening wins by a set margin.
      - A logic bench case that loses the signal during a scan.
-     - Open, not built. Pending as ``sampling_phase``.
+     - Built for the scan, open for the clocks. Lock windows stay live during scans, a signal-detect
+       point runs before every scan point and a failed one ends the scan, and ``scan_signal_loss``
+       ended in LOS with the data codes where they were in the ``.ci/run`` of 811e29f. The data
+       clocks are not yet moved by the logic, pending as ``sampling_phase``.

@@ -26,21 +26,21 @@ stock OpenROAD flow (`flow/`). The jitter tolerance is estimated on the model.
 ## Two commands
 
 ```
-bash .ci/run     # the whole check as CI runs it, about 35 minutes on 8 cores
+bash .ci/run     # the whole check as CI runs it, about 41 minutes on 8 cores
 make lane-tt     # the transistor lane at tt through signoff sim, after its set-up
 ```
 
 `.ci/run` checks the tools, installs the packages, builds, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints the pending list. It calls `apt-get` for make and patch, so it
 needs the rights to install packages. A configuration whose failures all stand in `signoff/pending`
-ends in SIGNOFF OPEN and exits 0, as `signoff/lane.toml` did in the `.ci/run` of 622d80f (section
+ends in SIGNOFF OPEN and exits 0, as `signoff/lane.toml` did in the `.ci/run` of 4f45f8c (section
 "Running it").
 
 `make lane-tt` is the main working command. It installs the Python packages and builds the channel,
 the logic, the model, the layouts and the slicer's extraction, and then runs
 `signoff sim signoff/lane.toml lane --corner tt`, which prints every figure of the lane bench at tt.
-That takes about 30 minutes on 8 cores (the `lane` bench at tt took 26.3 minutes of wall time in the
-`.ci/run` of 622d80f, beside the other benches). It then ends in make's `Error 1`, because
+That takes about 30 minutes on 8 cores (the `lane` bench at tt took 27.7 minutes of wall time in the
+`.ci/run` of 4f45f8c, beside the other benches). It then ends in make's `Error 1`, because
 `signoff sim` exits 1 whenever a row that it runs misses, pending or not, and today `scan_height`,
 `scan_width` and `energy_target` do. That end is expected and does not mean a broken install. The
 figures printed above it are the result.
@@ -74,16 +74,17 @@ one more delay input, and data clock 2 and `clk250` with one minimum inverter ea
 | mdly0 to mdly6 | in | 7 | monitor delay code, middle code 64 |
 | mq0, mq1 | out | 1, 1 | the monitor's decisions of the bits that leave on dq0 and dq4, on the same `clk250` edge |
 
-The lane bench takes the monitor's codes from the training figures `lock_trim_m` and
-`lock_monitor_delay` and stops without them. The `blocks` bench runs data slicer 0, the data demux
-and the monitor on one input with the monitor at codes 0 and 127 against data code 64
-(`retime.py`, 166 to 194 CPU seconds a corner in scratch runs), and row `monitor_retime` holds the
-bits in which mq0 and mq1 differ from dq0 and dq4 at 0. In scratch runs of this deck on the cells
-that added the monitor, no bit differed at tt, ss or ff, mq0 and mq1 changed 259 to 501 ps after a
-rising edge of `clk250` and dq0 and dq4 275 to 506 ps after the same edge, the monitor
-clock lay 0.73 / 0.95 / 0.54 UI before and 0.75 / 0.98 / 0.55 UI after data clock 0 at tt / ss / ff,
-and the capture flop kept at least 259 ps of setup and 770 ps of hold (ss). The same deck at tt, with
-the monitor also at code 64, gave the monitor's own currents on separate supplies.
+The training harness prints the monitor's calibrated trim and its code once locked, which the lane
+bench runs at (`lock_trim_m`, `lock_monitor_delay`). The `blocks` bench runs data slicer 0, the data
+demux and the monitor on one input with the monitor at codes 0 and 127 against data code 64
+(`retime.py`, two decks of 127 CPU seconds at tt), and row `monitor_retime` holds the bits in which
+mq0 and mq1 differ from dq0 and dq4 at 0. In the `.ci/run` of 4f45f8c no bit of 18 differed at tt,
+ss or ff, the monitor clock lay 0.73 / 0.95 / 0.54 UI before and 0.75 / 0.98 / 0.55 UI after data
+clock 0 at tt / ss / ff, and the capture flop kept at least 259 ps of setup and 770 ps of hold (ss).
+The lane's compared pass holds the monitor at its calibrated trim and the data code to data slicer
+0's decisions (row `monitor_agreement`), and it differed on none of the 32 bits at any corner. In
+scratch runs of the same deck at tt, with the monitor also at code 64, the monitor's own currents
+on separate supplies were:
 
 | Part of the monitor at tt | Current (mA) |
 |---|---|
@@ -96,7 +97,9 @@ In a scratch compared pass at tt with the monitor at the data code and trim, the
 18.76 mA against 18.28 mA without the monitor, the same 0.48 mA, and the eye where the
 data clocks sample fell from 186.1 to 180.8 mVppd. The loss is spread over the bits of all four
 data slicers (2.1 to 5.5 mV each), not only over slicer 0's bits, beside which the monitor makes its
-decisions. The energy table below is from a run without the monitor.
+decisions, and it comes from the ninth slicer's input on the slicer input. In the `.ci/run` of
+4f45f8c the eyes at the best phase were 186 / 218 / 194 mVppd at tt / ss / ff, against 189 / 224 /
+199 in that of 622d80f without the monitor, and the lane's energy rose from 16.4 to 16.9 pJ/bit at tt.
 
 The compared pass prints the monitor's figures beside the lane's. In four scratch compared passes
 at tt (band 10, fine 175, data delay 64, every trim 0, 32 monitor bits each) they were:
@@ -116,7 +119,7 @@ with the monitor against 5.77 without it, run side by side. ngspice's own counts
 
 ## Results
 
-Every figure of this section comes from one run, `.ci/run` on a clean clone of commit 622d80f
+Every figure of this section comes from one run, `.ci/run` on a clean clone of commit 4f45f8c
 (2026-12-22, empty HOME, CI=true, 8 cores, nothing else running), which ran `signoff run` on the three configurations at
 the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, −40 °C, low R and C). The lane's energy comes from its `lane` bench and the routed logic's
@@ -125,13 +128,15 @@ row of the specification was met at every corner, and every planted fault was ca
 `signoff/lane.toml` ended SIGNOFF OPEN, because its project rows `slicer_resolution_margin` ("TIA
 and slicer layout", section "Decision time") and `energy_target` ("RX lane datasheet", section
 "Power") are missed and stand in `signoff/pending`. The stretch rows of the margin scan were missed
-too ("Margin scan on the lane"). The run took 35.5 minutes and 241 CPU minutes and exited 0. In this
-run the ring runs on its own regulated rail for the first time ("RX lane datasheet", section
-"Recovery and start-up"), so the ring, lock and clk250 figures moved, the jitter tolerance fell with
-the delay lines' supply jitter now in the budget, and the worst trimmed offset moved by up to
-1.3 mV. The offset deck's bias cell changed (its ring output is now an nfet sink, listed after the
-slicer outputs), which we take to have moved the fixed-seed mismatch draws, and we did not trace it
-further.
+too ("Margin scan on the lane"). The run took 37.6 minutes and 253 CPU minutes and exited 0. In this
+run the lane has its monitor slicer for the first time (section "Monitor slicer"), whose input on
+the slicer input lowered the eyes by 3 to 6 mVppd and the front end's peaking by about 0.2 dB, and
+the margin scan runs on it. The offset deck's bias cell gained an output for the monitor, which we
+take to have moved the fixed-seed mismatch draws again (the worst untrimmed offset moved from 38.1
+to 42.4 mV, the worst trimmed one stayed within 3.5 mV), and we did not trace it further. The logic
+bench ran 46 cases with no failure. Two of its scan cases, `scan_hysteresis` and `scan_payload`,
+missed their tolerance of 2 codes against the model's eye by one code and stand as listed misses,
+which the bench prints and counts apart (`listed_misses = 2`) and `signoff/pending` holds.
 
 `signoff/pending` holds the rows that gate nothing: the project's own rows and goals, the stretch
 scan rows, and the findings of the design review that are not built yet ("Design review of the lane
@@ -146,15 +151,15 @@ rate, and holds every row of the three configurations from the same run.
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, aggressors switching (bits compared) | extracted TIA and slicers | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
-| Eye height at the slicer input, best phase (mVppd) | extracted TIA and slicers | ≥ 50 | 189 | 224 | 199 |
-| Eye width at the slicer input (UI) | extracted TIA and slicers | ≥ 0.40 | 0.91 | 0.91 | 0.92 |
-| Eye height where the data clocks sample (mVppd, reported) | extracted TIA and slicers |  | 186 | 220 | 157 |
-| Energy per bit of the lane, clock buffers and the ring's regulator included (pJ/bit) | extracted TIA and slicers | ≤ 40 | 16.4 |  |  |
-| Routed logic at 2 Gb/s, 15.6 mW at tt from the activity of a locked lane (pJ/bit, `flow` bench) | routed logic |  | 7.8 |  |  |
-| Whole receiver, lane and routed logic (pJ/bit) | sum of the two rows above |  | 24.2 |  |  |
+| Eye height at the slicer input, best phase (mVppd) | extracted TIA and slicers | ≥ 50 | 186 | 218 | 194 |
+| Eye width at the slicer input (UI) | extracted TIA and slicers | ≥ 0.40 | 0.90 | 0.91 | 0.92 |
+| Eye height where the data clocks sample (mVppd, reported) | extracted TIA and slicers |  | 181 | 214 | 159 |
+| Energy per bit of the lane, clock buffers, the ring's regulator and the monitor included (pJ/bit) | extracted TIA and slicers | ≤ 40 | 16.9 |  |  |
+| Routed logic at 2 Gb/s, 15.8 mW at tt from the activity of a locked lane (pJ/bit, `flow` bench) | routed logic |  | 7.9 |  |  |
+| Whole receiver, lane and routed logic (pJ/bit) | sum of the two rows above |  | 24.8 |  |  |
 | Return loss at the pad, 10 MHz to 1 GHz (dB) | extracted TIA and slicers | ≥ 10 | 16.3 | 12.6 | 15.3 |
-| Front-end peaking at 1 GHz, least code (dB) | extracted TIA and slicers | ≤ 4 | 0.2 | 0.3 | 0.0 |
-| Front-end peaking at 1 GHz, greatest code (dB) | extracted TIA and slicers | ≥ 14 | 20.7 | 21.2 | 19.7 |
+| Front-end peaking at 1 GHz, least code (dB) | extracted TIA and slicers | ≤ 4 | 0.0 | 0.1 | −0.1 |
+| Front-end peaking at 1 GHz, greatest code (dB) | extracted TIA and slicers | ≥ 14 | 20.5 | 21.0 | 19.5 |
 | Ring, band 0 fine 0 (MHz) | schematic, on its regulator | ≤ 450 | 245 | 255 | 231 |
 | Ring, band 15 fine 255 (MHz) | schematic, on its regulator | ≥ 550 | 678 | 678 | 682 |
 | Least band overlap in the `ring` bench alone (MHz, project row) | schematic | ≥ 0 | 23.9 | 25.0 | 18.8 |
@@ -162,21 +167,21 @@ rate, and holds every row of the three configurations from the same run.
 | Delay reach before code 64 (UI) | schematic | ≥ 0.3 | 0.73 | 0.95 | 0.55 |
 | Delay reach after code 64 (UI) | schematic | ≥ 0.3 | 0.75 | 0.98 | 0.55 |
 | Largest delay step (UI) | schematic | ≤ 0.03125 | 0.012 | 0.016 | 0.009 |
-| Slicer offset after trim, worst of 20 mismatch samples (mV) | extracted slicer | ≤ 15 | 3.5 | 3.1 | 3.4 |
-| Slicer offset before trim, worst of 20 (mV, reported) | extracted slicer |  | 37.3 | 37.6 | 38.1 |
+| Slicer offset after trim, worst of 20 mismatch samples (mV) | extracted slicer | ≤ 15 | 3.5 | 3.4 | 2.8 |
+| Slicer offset before trim, worst of 20 (mV, reported) | extracted slicer |  | 41.0 | 42.1 | 42.4 |
 | Slicer resolution of ±10 mV at 1.12 V, `signoff/slicer.toml` (ps) | extracted slicer alone | ≤ 300 | 220.1 | 285.8 | 167.5 |
 | The same against 15 % of margin (ps, project row `slicer_resolution_margin`) | extracted slicer | ≤ 255 | 220.1 | 285.8 (missed) | 167.5 |
-| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.7 | 40.7 | 39.0 |
-| Model against transistors, eye height (%) | model | ≤ 20 | 14.8 | 4.8 | 8.8 |
-| Model against transistors, eye width (%) | model | ≤ 20 | 0.1 | 0.1 | 0.4 |
-| Logic bench, failed checks of 42 cases (4.8 million ownership checks among them) | model and RTL | 0 | 0 |  |  |
-| Reset test, unknown bits of 5749 checked, every flop | RTL (Icarus) | 0 | 0 |  |  |
-| Routed logic, worst setup slack at the slow and fast corners, clk250 at 270 MHz (ns) | routed logic | ≥ 0 | 0.227, 1.504 |  |  |
-| Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.513, 0.146 |  |  |
+| Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.7 | 40.7 | 37.0 |
+| Model against transistors, eye height (%) | model | ≤ 20 | 14.0 | 4.1 | 7.2 |
+| Model against transistors, eye width (%) | model | ≤ 20 | 0.1 | 0.0 | 0.4 |
+| Logic bench, failed cases of 46 (7.1 million ownership checks among them; 2 listed misses apart, see below) | model and RTL | 0 | 0 |  |  |
+| Reset test, unknown bits of 5913 checked, every flop | RTL (Icarus) | 0 | 0 |  |  |
+| Routed logic, worst setup slack at the slow and fast corners, clk250 at 270 MHz (ns) | routed logic | ≥ 0 | 0.165, 1.482 |  |  |
+| Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.258, 0.099 |  |  |
 | Routed logic, route DRC and antenna violations | routed logic | 0 | 0, 0 |  |  |
-| SJ tolerated at 1 MHz, estimate at 1e-12, the delay lines' supply jitter included (UIpp, stretch) | model | ≥ 0.3 | 0.44 | 0.34 | 0.55 |
-| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 20.2 | 18.6 | 23.7 |
-| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 10.5 | 9.4 | 16.2 |
+| SJ tolerated at 1 MHz, estimate at 1e-12, the delay lines' supply jitter included (UIpp, stretch) | model | ≥ 0.3 | 0.45 | 0.36 | 0.53 |
+| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 17.2 | 13.6 | 22.9 |
+| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 5.2 | 5.9 | 14.3 |
 | Highest clk250 in training (MHz, project row, flow times 270.3) | model | ≤ 270.27 | 258.7 | 263.6 | 254.7 |
 | Ring start after reset release, power-up bench (ns, reported) | schematic, on its regulator |  | 2.95 | 2.81 | 3.14 |
 | Fine range left after the worst drift over vdd ±5 % and −40 to 125 °C (%, project row `fine_range_drift`) | schematic, ring on its regulator | ≥ 0.5 | 3.32 | 4.08 | 4.04 |
@@ -185,34 +190,38 @@ rate, and holds every row of the three configurations from the same run.
 | Regulator level over vdd, temperature and load, (max − min) / (max + min) (%, project row `vreg_level_drift`) | schematic regulator | ≤ 0.3 | 0.20 | 0.20 | 0.21 |
 | Regulator's rejection of vdd, least from 1 kHz to 10 MHz (dB, project row `vreg_psrr`) | schematic regulator | ≥ 30 | 36.0 | 31.1 | 35.7 |
 | Regulator's own current (mA, project row `vreg_current`) | schematic regulator | ≤ 0.3 | 0.21 | 0.23 | 0.20 |
-| Energy per bit against the lane's goal (pJ/bit, project row `energy_target`) | extracted TIA and slicers | ≤ 12 | 16.4 (missed) |  |  |
+| Energy per bit against the lane's goal (pJ/bit, project row `energy_target`) | extracted TIA and slicers | ≤ 12 | 16.9 (missed) |  |  |
 | Delay start skew (ps, project row `delay_start_skew`) | schematic | ≤ 10 | 0.0 | 0.0 | 0.0 |
 | Open pad, residual after 20 ns (dB, project row `open_pad_ring`) | extracted TIA, CTLE1 load | ≥ 60 | 86.6 | 81.9 | 92.0 |
 | Open pad, ring-down, differential and common mode (ns, project rows `open_pad_ringdown_dm`, `_cm`) | extracted TIA, CTLE1 load | ≤ 0.9, ≤ 1.2 | 0.47, 0.72 | 0.56, 0.86 | 0.47, 0.56 |
 | TIA common-mode input impedance, peak a side (Ω, project row `tia_zin_cm_peak`) | extracted TIA, CTLE1 load | ≤ 350 | 300 | 334 | 241 |
+| Monitor retiming, bits of mq0 and mq1 against dq0 and dq4 at monitor codes 0 and 127 (project row `monitor_retime`) | schematic delays and demux, extracted slicers | 0 | 0 | 0 | 0 |
+| Monitor against data slicer 0 at its calibrated trim and the data code, bits that differ (bits compared, project row `monitor_agreement`) | extracted TIA and slicers | 0 | 0 (32) | 0 (32) | 0 (32) |
 
 ## Energy by block
 
 Each block's current at tt comes from its own deck in the `blocks` bench of the `.ci/run` of
-622d80f, and the lane's total from its `lane` bench. The blocks' sum is 0.9 mA above the lane's
+4f45f8c, and the lane's total from its `lane` bench. The blocks' sum is 0.8 mA above the lane's
 measured total, because each deck runs its block with its own loads and clock. The goal of 12
-pJ/bit (project row `energy_target`) is 13.3 mA at tt, so 4.9 mA must still go, and the TIA's
-10 mA is 55 % of the lane. The routed logic adds 15.6 mW (7.8 pJ/bit) from the activity of a locked
-lane. "RX lane datasheet", section "Power", records the cuts made and tried.
+pJ/bit (project row `energy_target`) is 13.3 mA at tt, so 5.4 mA must still go, and the TIA's
+10 mA is 54 % of the lane. The monitor (slicer, delay line and retiming) adds 0.49 mA. The routed
+logic adds 15.8 mW (7.9 pJ/bit) from the activity of a locked lane. "RX lane datasheet",
+section "Power", records the cuts made and tried.
 
 | Block | Count | Current each at tt (mA) | Total (mA) |
 |---|---|---|---|
 | TIA | 1 | 10.05 | 10.05 |
 | CTLE stage | 2 | 1.67 | 3.33 |
-| Delay line, 500 MHz clock, code 64 | 8 | 0.347 | 2.78 |
+| Delay line, 500 MHz clock, code 64 (the monitor's among them) | 9 | 0.347 | 3.12 |
 | Ring, on its 1.6 V rail | 1 | 0.91 | 0.91 |
 | Ring's regulator, its own current | 1 | 0.21 | 0.21 |
-| Slicer, 500 MHz clock | 8 | 0.112 | 0.90 |
+| Slicer, 500 MHz clock (the monitor's among them) | 9 | 0.112 | 1.01 |
 | Demux, data and edge | 2 | 0.216, 0.135 | 0.35 |
-| Bias, 14 mirror branches of 20 µA (computed, no deck) | 1 | 0.28 | 0.28 |
+| Monitor retiming | 1 | 0.039 | 0.04 |
+| Bias, 15 mirror branches of 20 µA (computed, no deck) | 1 | 0.30 | 0.30 |
 | Clock buffer | 8 | 0.020 | 0.16 |
-| Sum of the blocks | | | 19.1 |
-| Lane, measured (`energy_pj_per_bit`) | | | 18.2 |
+| Sum of the blocks | | | 19.5 |
+| Lane, measured (`energy_pj_per_bit`) | | | 18.7 |
 
 ## Layout of the repository
 
@@ -277,25 +286,29 @@ and fails on a file without it, and `make model-params-tt` writes the line from 
 `ring_drift_min_ppm` and `ring_drift_max_ppm`. The tracking loop loses lock above about 80 ppm/µs
 on the ring's earlier fine step (note "Supply and temperature drift faster than the tracking loop").
 
-CI's time in the `.ci/run` of 622d80f on 8 cores, with nothing else running, bench by bench. The
-benches of the spec group run side by side in one `signoff run`. The whole run took 35.5 minutes of
-wall time and 240.9 CPU minutes (`user` 237.3 and `sys` 3.6 of `time bash .ci/run`). CPU minutes of a
+CI's time in the `.ci/run` of 4f45f8c on 8 cores, with nothing else running, bench by bench. The
+benches of the spec group run side by side in one `signoff run`. The whole run took 37.6 minutes of
+wall time and 253.4 CPU minutes (`user` 249.5 and `sys` 3.9 of `time bash .ci/run`). CPU minutes of a
 bench are ngspice's own, summed over its decks, and the flow's from its own count. Wall times are
-read from the first and last files that each run left in its folder.
+read from the first and last files that each run left in its folder. Against the run of 622d80f
+(35.5 minutes), the monitor's slicer, delay and retiming made the compared pass 1 to 5 % dearer
+(6.42 / 5.38 / 7.76 CPU s a UI against 6.35 / 5.28 / 7.38), the `blocks` bench gained the two
+retiming decks (210 CPU s at tt), and the lane bench runs its training harness twice for the scan,
+with and without the slicers' noise (one such run took 8.7 CPU s at tt at 82fa8a7).
 
 | Bench | CPU at tt / ss / ff (min) | Wall (min) | Largest decks (CPU s at tt) |
 |---|---|---|---|
 | Tool checks, packages, build and tests | | 1.7 | |
-| `lane` | 30.5 / 27.2 / 34.9 | 26.3 / 23.0 / 30.4 | `lane_compared` 1107, `lane_early` 211, `ring_lane_load0` 102, `mute_00` 59, `pulse` 58 |
-| `blocks` | 22.6 / 22.4 / 23.4 | 24.2 / 24.1 / 24.9 | the nine drift tables 500 together, `ring_lane_load0` 110, `powerup` 100, `pulse` 78 |
-| `offset`, 20 samples a corner, two at a time | | 13.9, from the group's start | |
-| `flow`, after the offset samples | 23.4 | 15.7, from 13.9 to 29.6 | |
-| `ring`, after `logic` and `blocks` | 3.5 / 3.1 / 3.9 | 6.4 / 3.8 / 3.9 | `ring_lane_load0` |
-| `logic` | | 1.4 | |
-| Spec group of `signoff/lane.toml` | | 30.4, set by `lane` at ff | |
-| Faults of `signoff/lane.toml` (`ring` at three corners, `logic` once) | | 3.1 | |
+| `lane` | 32.5 / 29.5 / 37.8 | 27.7 / 24.3 / 32.7 | `lane_compared` 1103, `lane_early` 243, `ring_lane_load0` 120, `pulse` 78, `mute_00` 78 |
+| `blocks` | 25.4 / 25.1 / 25.9 | 26.1 / 26.0 / 27.1 | the nine drift tables 441 together, `ring_lane_load0` 117, `retime_127` 106, `retime_000` 104, `pulse` 87 |
+| `offset`, 20 samples a corner, two at a time | | 14.0, from the group's start | |
+| `flow`, after the offset samples | 21.9 | 17.0, from 14.0 to 31.0 | |
+| `ring`, after `logic` and `blocks` | 3.2 / 2.9 / 3.7 | 7.7 / 4.3 / 4.3 | `ring_lane_load0` |
+| `logic` | | 1.6 | |
+| Spec group of `signoff/lane.toml` | | 32.7, set by `lane` at ff | |
+| Faults of `signoff/lane.toml` (`ring` at three corners, `logic` once) | | 2.8 | |
 | `signoff/slicer.toml` and `signoff/tia.toml`, whole | | 0.4 | |
-| Whole `.ci/run` | 240.9 | 35.5 (2130 s) | |
+| Whole `.ci/run` | 253.4 | 37.6 (2256 s) | |
 
 The lanes' compared pass took 6.35 / 5.28 / 7.38 CPU seconds a UI, against 7.63 / 5.93 / 9.04 in the
 `.ci/run` of 0e49d7c on the same deck, which shows how far the machine's speed moves from run to run.

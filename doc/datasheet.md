@@ -149,7 +149,7 @@ found on the model, and at the CTLE and delay codes that the model chose. The tr
 noiseless and compare 128 bits, so they show correct decisions and not an error rate, which only the
 model estimates.
 
-The table was written from the `.ci/run` of commit 622d80f on a clean clone (2026-12-22), which ran
+The table was written from the `.ci/run` of commit 4f45f8c on a clean clone (2026-12-22), which ran
 `signoff run` on the three configurations. The conditions of that run and the verdict of each
 configuration are given in "RX lane, 2 GBd NRZ on SKY130" (the README), section "Results", and the
 note "CI time against its aim of 30 minutes" sets every figure beside that of the `.ci/run` of
@@ -159,8 +159,8 @@ state from their start.
 
 | Figure beside the rows | Value | Source and run |
 |---|---|---|
-| Routed logic | 14 279 cells, 129 480 µm² at 48 % utilization | OpenROAD, `flow` bench of the same run |
-| Routed logic power at tt | 15.6 mW from the activity of a locked lane (99.94 % of pins annotated), 18.9 mW with OpenSTA's default activity | OpenROAD, `flow` bench of the same run |
+| Routed logic | 14 355 cells, 130 327 µm² at 48 % utilization | OpenROAD, `flow` bench of the same run |
+| Routed logic power at tt | 15.8 mW from the activity of a locked lane (99.95 % of pins annotated), 16.2 mW with OpenSTA's default activity | OpenROAD, `flow` bench of the same run |
 | TIA layout | 3435.5 µm² | `signoff/tia.toml` of the same run |
 | Slicer layout | 13143 µm², 2420 fF of wiring | `signoff/slicer.toml` of the same run |
 
@@ -171,50 +171,52 @@ state from their start.
 | PRBS7 bits compared with those sent at typical (transistors) (`prbs_bits_tt`) | transistors, extracted TIA and slicers | ≥ 127 bits | 128 |  |  |
 | PRBS7 bit errors through pads and channel, aggressors switching (transistors) (`prbs`) | transistors, extracted TIA and slicers | ≤ 0 bits | 0 | 0 | 0 |
 | PRBS7 bits compared with those sent (transistors) (`prbs_bits`) | transistors, extracted TIA and slicers | ≥ 127 bits | 128 | 128 | 128 |
-| inner eye height at the slicer input, aggressors on (transistors) (`eye_height`) | transistors, extracted TIA and slicers | ≥ 50 mVppd | 189 | 224 | 199 |
-| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA and slicers | ≥ 0.4 UI | 0.907 | 0.908 | 0.921 |
-| supply energy per bit of the whole lane, clock buffers included (transistors) (`energy`) | transistors, extracted TIA and slicers | ≤ 40 pJ/bit | 16.4 |  |  |
+| inner eye height at the slicer input, aggressors on (transistors) (`eye_height`) | transistors, extracted TIA and slicers | ≥ 50 mVppd | 186 | 218 | 194 |
+| inner eye width at the slicer input, aggressors on (transistors) (`eye_width`) | transistors, extracted TIA and slicers | ≥ 0.4 UI | 0.904 | 0.909 | 0.919 |
+| supply energy per bit of the whole lane, clock buffers included (transistors) (`energy`) | transistors, extracted TIA and slicers | ≤ 40 pJ/bit | 16.9 |  |  |
 | differential return loss at the pad, worst from 10 MHz to 1 GHz (transistors) (`return_loss`) | transistors, extracted TIA and slicers | ≥ 10 dB | 16.3 | 12.6 | 15.3 |
-| front-end peaking at 1 GHz over DC, pad to slicer input, at the least CTLE code (transistors) (`peaking_low`) | transistors, extracted TIA and slicers | ≤ 4 dB | 0.168 | 0.338 | 0.0209 |
-| front-end peaking at 1 GHz over DC, pad to slicer input, at the greatest CTLE code (transistors) (`peaking_high`) | transistors, extracted TIA and slicers | ≥ 14 dB | 20.7 | 21.2 | 19.7 |
+| front-end peaking at 1 GHz over DC, pad to slicer input, at the least CTLE code (transistors) (`peaking_low`) | transistors, extracted TIA and slicers | ≤ 4 dB | -0.0213 | 0.111 | -0.134 |
+| front-end peaking at 1 GHz over DC, pad to slicer input, at the greatest CTLE code (transistors) (`peaking_high`) | transistors, extracted TIA and slicers | ≥ 14 dB | 20.5 | 21 | 19.5 |
 | lowest ring frequency, least band and fine code (transistors) (`ring_low`) | transistors, schematic, extracted slicer loads | ≤ 450 MHz | 245 | 255 | 231 |
 | highest ring frequency, greatest band and fine code (transistors) (`ring_high`) | transistors, schematic, extracted slicer loads | ≥ 550 MHz | 678 | 678 | 682 |
 | least overlap of adjacent bands' fine ranges between 450 and 550 MHz, negative for a gap (transistors) (`ring_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz | 23.9 | 25 | 18.8 |
 | data-clock delay reach before the middle code (transistors) (`delay_early`) | transistors, schematic, extracted slicer loads | ≥ 0.3 UI | 0.734 | 0.955 | 0.546 |
 | data-clock delay reach after the middle code (transistors) (`delay_late`) | transistors, schematic, extracted slicer loads | ≥ 0.3 UI | 0.747 | 0.979 | 0.552 |
 | largest data-clock delay step over all codes (transistors) (`delay_step`) | transistors, schematic, extracted slicer loads | ≤ 0.03125 UI | 0.0122 | 0.0158 | 0.0094 |
-| slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, extracted slicer, 20 mismatch samples | ≤ 15 mV | 3.5 | 3.12 | 3.38 |
-| slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, extracted slicer, 20 mismatch samples | reported (stretch) | 37.2 | 37.6 | 38.1 |
-| lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 38.7 | 40.7 | 39 |
-| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 14.8 | 4.79 | 8.84 |
-| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.0586 | 0.13 | 0.383 |
+| slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, extracted slicer, 20 mismatch samples | ≤ 15 mV | 3.5 | 3.38 | 2.75 |
+| slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, extracted slicer, 20 mismatch samples | reported (stretch) | 41 | 42.1 | 42.4 |
+| lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 38.7 | 40.7 | 37 |
+| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 14 | 4.11 | 7.18 |
+| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.066 | 0.039 | 0.421 |
 | failed checks and assertions of the logic's self-checking bench around the model (`logic_bench`) | RTL around the model | ≤ 0 checks | 0 |  |  |
-| bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 42 |  |  |
+| bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 46 |  |  |
 | output bits unknown after reset in the Icarus reset test (`logic_reset`) | RTL in Icarus | ≤ 0 bits | 0 |  |  |
-| output bits that the Icarus reset test checks (`logic_reset_bits`) | RTL in Icarus | ≥ 32 bits | 5749 |  |  |
-| worst setup slack of the routed logic at the slow corner, 5 % derate (`flow_setup_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.227 |  |  |
-| worst hold slack of the routed logic at the slow corner, 5 % derate (`flow_hold_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.513 |  |  |
-| worst setup slack of the routed logic at the fast corner, 5 % derate (`flow_setup_fast`) | routed logic, OpenROAD | ≥ 0 ns | 1.5 |  |  |
-| worst hold slack of the routed logic at the fast corner, 5 % derate (`flow_hold_fast`) | routed logic, OpenROAD | ≥ 0 ns | 0.146 |  |  |
+| output bits that the Icarus reset test checks (`logic_reset_bits`) | RTL in Icarus | ≥ 32 bits | 5913 |  |  |
+| worst setup slack of the routed logic at the slow corner, 5 % derate (`flow_setup_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.165 |  |  |
+| worst hold slack of the routed logic at the slow corner, 5 % derate (`flow_hold_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.258 |  |  |
+| worst setup slack of the routed logic at the fast corner, 5 % derate (`flow_setup_fast`) | routed logic, OpenROAD | ≥ 0 ns | 1.48 |  |  |
+| worst hold slack of the routed logic at the fast corner, 5 % derate (`flow_hold_fast`) | routed logic, OpenROAD | ≥ 0 ns | 0.0991 |  |  |
 | timing derate, early and late, applied in the flow's sign-off timing (`flow_derate`) | routed logic, OpenROAD | ≥ 5 % | 5 |  |  |
 | word clock frequency that the flow's constraints time (`flow_word_clock`) | routed logic, OpenROAD | ≥ 62.5 MHz | 67.6 |  |  |
 | demux clock frequency that the flow's constraints time (`flow_demux_clock`) | routed logic, OpenROAD | ≥ 250 MHz | 270 |  |  |
 | detailed-route DRC violations of the routed logic (`flow_route_drc`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
 | antenna violations of the routed logic (`flow_antenna`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
-| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.438 | 0.344 | 0.547 |
-| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 20.2 | 18.6 | 23.7 |
-| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 10.5 | 9.44 | 16.2 |
+| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.453 | 0.359 | 0.531 |
+| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 17.2 | 13.6 | 22.9 |
+| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 5.25 | 5.91 | 14.3 |
 | differential return loss at the pad of the drawn TIA, 200 fF of pad load, worst from 10 MHz to 1 GHz (extracted layout) (`tia_return_loss`) | transistors, extracted TIA alone | ≥ 10 dB | 15.8 | 12.1 | 15.5 |
 | clock's mid-rail crossing to the later output's mid-rail crossing, worst of +10 and -10 mV differential input at 1.12 V common mode, trims at zero, a demux flop as load (extracted layout) (`slicer_resolution`) | transistors, extracted slicer alone | ≤ 300 ps | 220 | 286 | 168 |
 | highest clk250 frequency (ring / 2 on the model) at any code that the logic drove in training, against the flow's 3.70 ns (`training_clk250_max`) | model | ≤ 270.27 MHz (project row) | 259 | 264 | 255 |
 | fine range left around 500 MHz +-300 ppm after the worst drift over vdd 1.71 to 1.89 V and -40 to 125 C from a lock anywhere on that grid, at the corner's process (transistors, ring on its regulator) (`fine_range_drift`) | transistors, schematic ring on its regulator with its clock buffers, nine supply and temperature points | ≥ 0.5 % (project row) | 3.32 | 4.08 | 4.04 |
 | largest move of the code nearest 500 MHz for vdd 1.71 to 1.89 V at the corner's temperature, against the corner's own supply (transistors, ring on its regulator) (`ring_drift_supply`) | transistors, schematic ring on its regulator with its clock buffers, nine supply and temperature points | ≤ 0.5 % (project row) | 0.208 | 0.371 | 0.295 |
 | clock to the later output's mid-rail crossing for +-10 mV at 1.12 V common mode, with 15 % of margin on the 300 ps of row slicer_resolution (extracted slicer) (`slicer_resolution_margin`) | transistors, extracted slicer in the blocks bench | ≤ 255 ps (project row) | 220 | 286 | 168 |
+| bits in which mq0 and mq1 differ from dq0 and dq4, monitor delay at codes 0 and 127 against data code 64, both slicers on one input (transistors) (`monitor_retime`) | transistors, schematic delays and demux, extracted slicers | ≤ 0 bits (project row) | 0 | 0 | 0 |
+| bits of the compared words in which the monitor's decision through mq0 and mq1 differs from data slicer 0's through dq0 and dq4, monitor at its calibrated trim and the data delay code (transistor lane) (`monitor_agreement`) | transistors, extracted TIA and slicers | ≤ 0 bits (project row) | 0 | 0 | 0 |
 | difference of the rising insertion delays of two delay lines at code 64 whose clocks start high and low (transistors) (`delay_start_skew`) | transistors, schematic, extracted slicer loads | ≤ 10 ps (project row) | 5.52e-10 | 8.6e-11 | 2.1e-08 |
 | (max - min) / (max + min) of the regulated level over supply, temperature and load at the corner's process (transistors) (`vreg_level_drift`) | transistors, schematic regulator alone | ≤ 0.3 % (project row) | 0.204 | 0.202 | 0.207 |
 | least rejection from vdd to the regulated rail from 1 kHz to 10 MHz, loads 0.1 and 2.0 mA as DC sinks and as resistors (transistors) (`vreg_psrr`) | transistors, schematic regulator alone | ≥ 30 dB (project row) | 36 | 31.1 | 35.7 |
 | regulator's own supply current, supply current less load current, worst of 0.1, 1.0 and 2.0 mA at the corner's condition (transistors) (`vreg_current`) | transistors, schematic regulator alone | ≤ 0.3 mA (project row) | 0.211 | 0.233 | 0.197 |
-| supply energy per bit of the whole lane, clock buffers included, against the lane's own goal (transistors) (`energy_target`) | transistors, extracted TIA and slicers | ≤ 12 pJ/bit (project row) | 16.4 |  |  |
+| supply energy per bit of the whole lane, clock buffers included, against the lane's own goal (transistors) (`energy_target`) | transistors, extracted TIA and slicers | ≤ 12 pJ/bit (project row) | 16.9 |  |  |
 | least overlap of adjacent bands' fine ranges between 450 and 550 MHz in the ring bench alone, negative for a gap (transistors) (`ring_bench_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz (project row) | 23.9 | 25 | 18.8 |
 | least frequency step between adjacent fine codes in the bands that reach into 450 to 550 MHz, in ppm of the band's fine-0 frequency, negative where the DAC steps back (transistors) (`ring_fine_step`) | transistors, schematic, extracted slicer loads | ≥ 0 ppm (project row) | 329 | 255 | 374 |
 | least frequency step between adjacent fine codes in the bands that reach into 450 to 550 MHz, in ppm of the band's fine-0 frequency, negative where the DAC steps back (ring bench, transistors) (`ring_bench_fine_step`) | transistors, schematic, extracted slicer loads | ≥ 0 ppm (project row) | 329 | 255 | 374 |
@@ -227,12 +229,13 @@ state from their start.
 ### Planted faults
 
 The planted faults in the same run were caught as follows. In `signoff/lane.toml`, `cdr_pd_swapped`
-fails `logic_bench` (32 failed checks), and `ring_fine_msb_halved` fails the project row
-`ring_bench_overlap` at ss and ff (−0.55 and −0.07 MHz). That row reads the bands' overlap from a
-`ring` bench that runs the ring's decks alone, so that the fault reruns about 3 CPU minutes of
-ngspice a corner instead of the whole `blocks` bench. The fault was first aimed at `lock_time`, but
-the logic with its band search from band 4 locks on the folded DAC (note "Halved fine MSB no longer
-fails the lock row"), and that blindness stands in `signoff/pending` as `fine_fold_blind`. In
+fails `logic_bench` (36 failed cases), and `ring_fine_msb_halved` fails the project row
+`ring_bench_fine_step` at every corner (−32270 to −33580 ppm). That
+row reads the fine steps from a `ring` bench that runs the ring's decks alone, so that the fault
+reruns about 3 CPU minutes of ngspice a corner instead of the whole `blocks` bench. The fault was
+first aimed at `lock_time`, but the logic with its band search from band 4 locks on the folded DAC
+(note "Halved fine MSB no longer fails the lock row"), and that blindness stands in
+`signoff/pending` as `fine_fold_blind`. In
 `signoff/tia.toml`, `tia_rf_doubled`, planted in the drawing and the schematic alike so that LVS
 still matches, fails `tia_return_loss` on the extracted TIA alone, and `tia_missing_via` leaves out
 the via2 between the fop strap and the head of RFP, so that LVS fails because fop splits into two
@@ -250,19 +253,17 @@ rows marked `lane` from its `lane` bench.
 | Data-clock delay code chosen on the model | 64 | 63 | 65 |
 | Band and fine code at lock, worst run | 9, 107 | 9, 163 | 8, 101 |
 | Trims at lock, data 0 to 3 and edge 0 to 3 | 0 0 0 0, 0 0 0 0 | 0 −1 0 0, −1 1 1 −1 | 0 0 0 0, 0 0 0 0 |
-| Monitor trim and delay code at lock | not run | not run | not run |
+| Monitor trim and delay code at lock (`.ci/run` of 4f45f8c) | 0, 64 | −1, 64 | 0, 65 |
 | Model eye at the chosen code (mVppd, UI) | 161, 0.92 | 214, 0.92 | 173, 0.93 |
 | Transistor ring against the model's table at the trained codes (ppm, `lane`) | 410 | 408 | 339 |
 | Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.001 | −0.009 | +0.003 |
 | Transmitter boundaries against the ring's edge clock 0, worst (ps, `lane`) | 0.30 | 0.31 | 0.36 |
 | Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.24 | 1.13 to 1.18 | 1.25 to 1.30 |
 
-The monitor was built after that run, so its row reads "not run". At lock the monitor's delay code
-is the data delay code and its trim is its own calibrated one (or the override of TRIM_M), and the
-`lane` bench takes both from the training figures `lock_trim_m` and `lock_monitor_delay`. The
-training harness at commit 82fa8a7, with `+scan=1` on a copy of the typical set with a ninth slicer
-offset (CTLE 5 and 0), locked at tt with the monitor's trim at 0 and its delay code at 64 ("Receive
-logic", section "Monitor slicer on the model").
+The monitor was built after that run, so its row comes from the `blocks` bench of the `.ci/run` of
+4f45f8c. At lock the monitor's delay code is the data delay code and its trim is its own calibrated
+one (or the override of TRIM_M), and the `lane` bench takes both from the training figures
+`lock_trim_m` and `lock_monitor_delay`.
 
 ## Block figures
 
@@ -353,14 +354,15 @@ the table (tt from band 8, fine 85 to band 9, fine 107).
 
 ## Power
 
-The lane spends 16.4 pJ/bit at tt (18.2 mA from 1.8 V) in the `.ci/run` of 622d80f, the ring's
-regulator included, against 16.3 in the `.ci/run` of 0e49d7c and against 21.1 pJ/bit in the `.ci/run` of 072afc4. Each block's current at tt
-is tabled in "RX lane, 2 GBd NRZ on SKY130" (the README), section "Energy by block".
+The lane spends 16.9 pJ/bit at tt (18.7 mA from 1.8 V) in the `.ci/run` of 4f45f8c, the ring's
+regulator and the monitor slicer included, against 16.4 without the monitor in the `.ci/run` of
+622d80f and 21.1 pJ/bit in the `.ci/run` of 072afc4. Each block's current at tt is tabled in "RX
+lane, 2 GBd NRZ on SKY130" (the README), section "Energy by block".
 
-Those runs had no monitor. Its slicer with its bias mirror, its delay line at code 64 and its
-retiming add about 0.48 mA at tt in scratch runs, 0.32 mA of it in the delay, and a scratch
-compared pass at tt drew the same 0.48 mA more with the monitor than without it ("RX lane, 2 GBd
-NRZ on SKY130", section "Monitor slicer").
+The monitor's slicer with its bias mirror, its delay line at code 64 and its retiming add about
+0.48 mA at tt in scratch runs, 0.32 mA of it in the delay, and a scratch compared pass at tt drew
+the same 0.48 mA more with the monitor than without it ("RX lane, 2 GBd NRZ on SKY130", section
+"Monitor slicer"). The CI runs agree: 0.5 mA more between the two runs above.
 
 The cuts and what each cost are recorded in notes:
 
@@ -380,12 +382,12 @@ The cuts and what each cost are recorded in notes:
   on the drawn TIA (pending `follower_long_run`).
 - The ring's stages were not halved. The ring now runs on its own regulated rail, which draws
   0.21 mA of its own (`.ci/run` of 622d80f). The TIA's
-  10 mA is now 55 % of the lane, so the goal of 12 pJ/bit needs the TIA cut, which needs the pad
+  10 mA is now 54 % of the lane, so the goal of 12 pJ/bit needs the TIA cut, which needs the pad
   common mode servoed first.
 
-The routed logic spends 15.6 mW at tt from the activity of a locked lane (`flow` bench of the
-`.ci/run` of 622d80f, section "Results"), which is 7.8 pJ/bit at 2 Gb/s, so the whole receiver spends 24.2 pJ/bit at
-tt. "Logic flow", section "Results", splits the logic's power by block.
+The routed logic spends 15.8 mW at tt from the activity of a locked lane (`flow` bench of the
+`.ci/run` of 4f45f8c, section "Results"), which is 7.9 pJ/bit at 2 Gb/s, so the whole receiver
+spends 24.8 pJ/bit at tt. "Logic flow", section "Results", splits the logic's power by block.
 
 ## Recovery and start-up
 
@@ -629,7 +631,7 @@ none of them a row of the specification:
 ## Plots
 
 The eye, training, scan-grid and bathtub plots were drawn from the tt `lane` folder of the `.ci/run`
-of 622d80f (the bathtub's noise budget from its tt `blocks` folder). The channel plot comes from the
+of 4f45f8c (the bathtub's noise budget from its tt `blocks` folder). The channel plot comes from the
 committed channel netlist, and the layout plots from `build/layout/tia.gds` and
 `build/layout/slicer.gds`. The scan grid and the bathtub are shown and explained in "Margin scan on
 the lane", section "Plots", and the two layouts in "TIA and slicer layout".
@@ -639,7 +641,7 @@ the lane", section "Plots", and the two layouts in "TIA and slicer layout".
 | Channel loss and crosstalk | `doc/channel.png` | `channel/plot_channel.py` |
 | Slicer-input eye at tt, transistors | `doc/eye_tt.png` | `doc/plots/eye.py` |
 | Training trace at tt, model, worst of eight runs (−300 ppm, reference phase 8 ns) | `doc/training_tt.png` | `doc/plots/training.py` |
-| Margin-scan grid at tt, model | `doc/scan_grid_tt.png` | `doc/plots/scan.py` |
+| Margin-scan grid of the monitor at tt, model | `doc/scan_grid_tt.png` | `doc/plots/scan.py` |
 | Bathtub at tt, model | `doc/bathtub_tt.png` | `doc/plots/scan.py` |
 | TIA layout | `doc/tia_layout.png` | `layout/plot.py` |
 | Slicer layout | `doc/slicer_layout.png` | `layout/plot.py` |

@@ -48,30 +48,35 @@ and `rst_n` has an 8 ns bound and no hold check.
 
 ## Results
 
-The `flow` bench of the `.ci/run` of ad34f2a met every flow row with `clk250` timed at 3.70 ns. Its
-slacks, clocks and violations are rows of the results table in "RX lane datasheet", section
-"Results", and its cell count, area and power stand beside them there. Every timing figure was the
-same as in the `.ci/run` of 996cd28.
+The `flow` bench of the `.ci/run` of 4f45f8c, the first with the monitor's logic (the signal detect,
+the scan on the monitor and the monitor's codes), met every flow row with `clk250` timed at 3.70 ns.
+Its slacks, clocks and violations are rows of the results table in "RX lane datasheet", section
+"Results", and its cell count, area and power stand beside them there. The worst setup slack at the
+slow corner fell from 0.227 ns in the `.ci/run` of 622d80f to 0.165 ns, and the worst hold slack
+there from 0.513 to 0.258 ns.
 
-The power of a locked lane by block in the `.ci/run` of ad34f2a (`power_blocks.md` in the flow's
+The power of a locked lane by block in the `.ci/run` of 4f45f8c (`power_blocks.md` in the flow's
 report folder) is given below. The flow flattens the design, so the cells that keep no module in
-their names are shared among the modules of the registers that they reach, by register count.
+their names are shared among the modules of the registers that they reach, by register count. The
+scan no longer keeps a PRBS reference of its own, so it fell from 216 registers and 1.87 mW (`.ci/run`
+of ad34f2a) to 148 and 0.81 mW, and the signal detect adds 43 registers and 0.36 mW.
 
 | Block | Registers | Sequential (mW) | Combinational (mW) | Clock (mW) | Total (mW) |
 |---|---|---|---|---|---|
-| `demux_words` | 114 | 1.53 | 0.34 | 1.50 | 3.37 |
-| `frequency` | 322 | 0.99 | 0.17 | 1.24 | 2.40 |
-| `pattern_check` | 168 | 0.62 | 1.23 | 0.49 | 2.34 |
-| `scan` | 216 | 0.55 | 0.68 | 0.64 | 1.87 |
-| `loop` | 166 | 0.51 | 0.83 | 0.43 | 1.77 |
-| `offsets` | 240 | 0.61 | 0.44 | 0.70 | 1.75 |
-| `host` | 173 | 0.44 | 0.00 | 0.53 | 0.97 |
-| `rx_logic`, top registers | 135 | 0.40 | 0.05 | 0.49 | 0.95 |
-| `control` | 81 | 0.21 | 0.00 | 0.22 | 0.44 |
-| Total | 1615 | 5.87 | 3.74 | 6.24 | 15.84 |
+| `demux_words` | 128 | 1.71 | 0.39 | 1.47 | 3.57 |
+| `frequency` | 322 | 0.99 | 0.14 | 1.25 | 2.38 |
+| `pattern_check` | 168 | 0.62 | 1.21 | 0.52 | 2.35 |
+| `offsets` | 268 | 0.68 | 0.48 | 0.77 | 1.93 |
+| `loop` | 166 | 0.51 | 0.80 | 0.50 | 1.81 |
+| `rx_logic`, top registers | 153 | 0.46 | 0.06 | 0.52 | 1.03 |
+| `host` | 189 | 0.48 | 0.00 | 0.54 | 1.02 |
+| `scan` | 148 | 0.38 | 0.03 | 0.41 | 0.81 |
+| `control` | 98 | 0.25 | 0.00 | 0.31 | 0.57 |
+| `detect` | 43 | 0.13 | 0.10 | 0.13 | 0.36 |
+| Total | 1683 | 6.20 | 3.21 | 6.41 | 15.82 |
 
-With the default activity OpenSTA gives the word clock's tree no activity and puts 16.3 of its 20 mW
-in combinational logic, so that figure is not a locked lane's (note "Default switching activity of
+With the default activity OpenSTA gives the word clock's tree no activity, and in the `.ci/run` of
+ad34f2a it put 16.3 of its 20 mW in combinational logic (16.2 mW in all in that of 4f45f8c), so that figure is not a locked lane's (note "Default switching activity of
 the flow").
 
 "Receive logic", section "Power at tt", describes the record, the replay and the sharing, with the

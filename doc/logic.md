@@ -527,7 +527,7 @@ against the codes in `rtl/sequencer.sv`.
 | band_timeout | the counter's answer forced low in `freq_acq`, as a failed crossing | FAILED with code 2 |
 | track_timeout | the transmitter sends 32 ones and 32 zeros, one transition a word | FAILED with code 8, never locked |
 | prbs_timeout | the transmitter sends payload from reset | FAILED with code 9, never locked |
-| offset_spread | slicer offsets 40, -35, 22, -8, 3, -40, 31 and -17 mV (data 0 to 3, edge 0 to 3) | every trim within one trim step of the one that cancels its offset, locked within 60 µs, error code 0 |
+| offset_spread | slicer offsets 40, -35, 22, -8, 3, -40, 31, -17 and -26 mV (data 0 to 3, edge 0 to 3, monitor) | every trim within one trim step of the one that cancels its offset, locked within 60 µs, error code 0 |
 | search_ss, search_ff | ring tables of the ss and ff corners, target 0.2 % above a band's middle code, so that the search counts a whole band step above it | as lock_0 |
 
 The restart cases run away from halfway between two band middles, because there the pick between

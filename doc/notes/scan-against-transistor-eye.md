@@ -44,3 +44,29 @@ attempts, each a diagnostic on the model rather than a change to the design. The
 fixes are a monitor slicer with its own trim and delay beside a data slicer, so that the scan never
 moves the data clocks, and pulses fitted to a transistor transient of the front end, so that the
 model's eye comes within 5 % of the transistor eye. Both rows stay in `signoff/pending` until then.
+
+## On the monitor slicer
+
+The scan now steps a monitor slicer beside data slicer 0 and leaves the data clocks and the CDR
+alone, and the rows compare a scan without the slicers' noise with the transistor eye at the
+monitor's sampling point (the fourth attempt, "Margin scan on the lane", section "Scan against the
+transistor eye"). In the `.ci/run` of 4f45f8c the height missed by 17.2 / 13.6 / 22.9 trim steps and
+the width by 5.2 / 5.9 / 14.3 delay codes at tt / ss / ff, against 20.2 / 18.6 / 23.7 and 10.5 / 9.4 /
+16.2 for the scan of the data slicers in the `.ci/run` of 622d80f. So the monitor took 1 to 5 trim steps
+off the height's miss and 2 to 5 codes off the width's, and the rest is the model's:
+- The model's eye at the data code over the 127 bits of its choice pattern lies 25 / 8 / 37 mVppd
+  below the transistor eye at the monitor (181 / 215 / 159 mVppd). That is the pulse fit, which a
+  model fitted to a front-end transient is meant to close.
+- The scan's long record loses a further 17 / 29 / 12 mVppd against those 127 bits, from other
+  aggressor patterns and from the CDR's phase wander.
+- The model's CDR wanders by up to 0.12 UI during the scan (11 / 8 / 14 delay codes), while the
+  transistor lane is held on the ring's own edges, and the scan's delay edges lie 2 to 8 codes inside
+  the transistor eye on each side, most at ff.
+
+The transistor lane at the scan's eight edge points at tt (`make scan-edges` on a lane run of 906ed27)
+agreed with data slicer 0 on every one of the 32 monitor bits at all four trim points and at both
+early points, and differed on one bit at both late points, codes 97 and 98. Moving the monitor never
+disturbed the data slicers (0 errors in 128 bits at every point).
+
+Not tried yet: a scan on a model whose CDR holds the ring's phase, which would separate the wander
+from the eye, and a comparison over the very words that the scan counts.
