@@ -77,7 +77,7 @@ one more delay input, and data clock 2 and `clk250` with one minimum inverter ea
 The training harness prints the monitor's calibrated trim and its code once locked, which the lane
 bench runs at (`lock_trim_m`, `lock_monitor_delay`). The `blocks` bench runs data slicer 0, the data
 demux and the monitor on one input with the monitor at codes 0 and 127 against data code 64
-(`retime.py`, two decks of 127 CPU seconds at tt), and row `monitor_retime` holds the bits in which
+(`retime.py`, two decks of 104 and 106 CPU seconds at tt), and row `monitor_retime` holds the bits in which
 mq0 and mq1 differ from dq0 and dq4 at 0. In the `.ci/run` of 4f45f8c no bit of 18 differed at tt,
 ss or ff, the monitor clock lay 0.73 / 0.95 / 0.54 UI before and 0.75 / 0.98 / 0.55 UI after data
 clock 0 at tt / ss / ff, and the capture flop kept at least 259 ps of setup and 770 ps of hold (ss).
@@ -174,7 +174,7 @@ rate, and holds every row of the three configurations from the same run.
 | Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.7 | 40.7 | 37.0 |
 | Model against transistors, eye height (%) | model | ≤ 20 | 14.0 | 4.1 | 7.2 |
 | Model against transistors, eye width (%) | model | ≤ 20 | 0.1 | 0.0 | 0.4 |
-| Logic bench, failed cases of 46 (7.1 million ownership checks among them; 2 listed misses apart, see below) | model and RTL | 0 | 0 |  |  |
+| Logic bench, failed cases of 46 (7.1 million ownership checks among them; 2 listed misses apart, see above) | model and RTL | 0 | 0 |  |  |
 | Reset test, unknown bits of 5913 checked, every flop | RTL (Icarus) | 0 | 0 |  |  |
 | Routed logic, worst setup slack at the slow and fast corners, clk250 at 270 MHz (ns) | routed logic | ≥ 0 | 0.165, 1.482 |  |  |
 | Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.258, 0.099 |  |  |
