@@ -176,3 +176,47 @@ def test_levels_and_own_current_are_read_in_order():
 def test_a_missing_or_garbled_level_file_fails(case, words):
     with pytest.raises(spice.SimulationError, match=words):
         vreg.read_levels(CASES / f"{case}.txt", POINTS)
+
+
+# SUPPLY RAMPS
+
+def test_rail_error_is_read_at_the_release_instant():
+    t = np.linspace(0, 4e-6, 4001)
+    v = np.where(t < 2e-6, 1.0, 1.6 + 8e-3 * (t - 2e-6) / 2e-6)  # 1.0 V, then 1.600 to 1.608 V
+    assert vreg.rail_error_pct(t, v, 3e-6, 1.6) == pytest.approx(0.25, abs=1e-6)
+    assert vreg.rail_error_pct(t, v, 1e-6, 1.6) == pytest.approx(37.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("rail", [1.584, 1.616])
+def test_rail_error_counts_either_side_of_the_level(rail):
+    t = np.linspace(0, 1e-6, 11)
+    assert vreg.rail_error_pct(t, np.full(t.size, rail), 0.5e-6, 1.6) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_rail_error_fails_outside_the_run_or_on_a_garbled_rail():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError, match="outside the run"):
+        vreg.rail_error_pct(t, np.full(t.size, 1.6), 2e-6, 1.6)
+    with pytest.raises(ValueError, match="NaN"):
+        vreg.rail_error_pct(t, np.where(t > 0.5e-6, np.nan, 1.6), 0.2e-6, 1.6)
+    with pytest.raises(ValueError, match="positive"):
+        vreg.rail_error_pct(t, np.full(t.size, 1.6), 0.5e-6, 0.0)
+
+
+def test_ramp_labels_name_each_ramp_in_its_own_unit():
+    assert [vreg.ramp_label(ramp) for ramp in (100e-9, 50e-6, 1e-3)] == ["100ns", "50us", "1ms"]
+    with pytest.raises(ValueError, match="shorter than 1 ns"):
+        vreg.ramp_label(1e-10)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ramp_figures_take_the_worst_temperature_of_each_ramp(order):
+    runs = [((-40, 1e-3), 33.4), ((125, 1e-3), 0.2), ((-40, 100e-9), 0.1), ((125, 100e-9), 0.3), ((27, 50e-6), 5.0)]
+    figures = vreg.ramp_figures(dict(runs[::order]))
+    assert figures == {"vreg_ramp_error_pct": 33.4, "vreg_ramp_100ns_error_pct": 0.3, "vreg_ramp_50us_error_pct": 5.0,
+                       "vreg_ramp_1ms_error_pct": 33.4}
+
+
+def test_ramp_figures_fail_without_runs():
+    with pytest.raises(ValueError, match="no ramp runs"):
+        vreg.ramp_figures({})

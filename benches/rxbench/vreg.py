@@ -18,8 +18,13 @@ STEP_HOLD = 1e-6  # every level of the step sequence is held this long
 STEP_MAX = 0.2e-9  # largest time step of the step deck
 STEP_FRACTION = 0.1  # a lobe counts as an overshoot above this share of the first excursion
 SETTLED = 3.2e-3  # V, 0.2 % of 1.60 V around the final level for the settling time
-RAMP = 100e-9  # supply from 0 to its value
-START_STOP = 10e-6
+RAMP = 100e-9  # supply from 0 to its value, for the start time
+# A board's supply may take from 100 ns to 1 ms to come up, and the lane's reset is released 2 us after
+# vdd reaches its level (datasheet, section "Operating conditions").
+RAMPS = (100e-9, 50e-6, 1e-3)
+RESET_HOLD = 2e-6
+RAMP_LOAD = 2e-12  # the ring's decoupling beside the 1 mA load
+START_STOP = 10e-6  # after the ramp
 START_BAND = 0.01
 START_AGREEMENT = 1e-3  # V, start-up end level against the DC level at the same condition
 WORKERS = 2
@@ -86,6 +91,35 @@ def step_response(t, v, start, stop, fraction=STEP_FRACTION, band=SETTLED):
 def start_time(t, v, final, band=START_BAND):
     """Time at which v enters and stays within band of final."""
     return measure.time_within(t, v, final, band)
+
+
+def rail_error_pct(t, v, at, level):
+    """Distance of v from level at time at, in percent of level."""
+    t, v = measure._series(t, v)
+    level = measure._scalar("level", level, positive=True)
+    at = measure._scalar("at", at)
+    if not t[0] <= at <= t[-1]:
+        raise ValueError(f"t: {at:.4g} s outside the run, {t[0]:.4g} to {t[-1]:.4g} s")
+    return float(abs(np.interp(at, t, v) - level) / level * 100)
+
+
+def ramp_figures(errors):
+    """Worst rail error of each ramp over its temperatures, and of all, from {(temp, ramp): percent}."""
+    if not errors:
+        raise ValueError("errors: no ramp runs")
+    figures = {"vreg_ramp_error_pct": max(errors.values())}
+    for ramp in sorted({ramp for _, ramp in errors}):
+        figures[f"vreg_ramp_{ramp_label(ramp)}_error_pct"] = max(pct for (_, each), pct in errors.items() if each == ramp)
+    return figures
+
+
+def ramp_label(ramp):
+    """Short name of a ramp time, as in the figure names (100ns, 50us, 1ms)."""
+    ramp = measure._scalar("ramp", ramp, positive=True)
+    for unit, scale in (("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
+        if ramp >= scale * (1 - 1e-9):
+            return f"{ramp / scale:.3g}{unit}"
+    raise ValueError(f"ramp: {ramp:g} s is shorter than 1 ns")
 
 
 # DECKS
@@ -203,19 +237,16 @@ def _step(ctx):
     return edges
 
 
-def _start(ctx, temp, level):
-    """Supply ramp from zero with no initial condition, on a header at the corner's supply and temp."""
-    here = spice.at_condition(ctx, f"vreg_start_{temp:g}", ctx.vdd, temp)
-    body = "\n".join([f"vvdd vdd 0 pwl(0 0 {RAMP:.4g} {{vdd}})", f"rload out 0 {level / LEVEL_LOAD:.6g}",
-                      _instance(here), ".control", spice.WRITE, "save v(out)", f"tran 1n {START_STOP:.4g} 0 5n",
-                      "wrdata start.txt v(out)", ".endc"])
+def _start(ctx, temp, ramp, level):
+    """Supply ramp from zero with no initial condition and no operating point, on a header at the
+    corner's supply and temp, the rail loaded by 1 mA and the ring's decoupling."""
+    here = spice.at_condition(ctx, f"vreg_ramp_{ramp_label(ramp)}_{temp:g}", ctx.vdd, temp)
+    step, largest = ("1n", "5n") if ramp <= RAMP else ("5n", "20n")
+    body = "\n".join([f"vvdd vdd 0 pwl(0 0 {ramp:.4g} {{vdd}})", f"rload out 0 {level / LEVEL_LOAD:.6g}",
+                      f"cload out 0 {RAMP_LOAD:.4g}", _instance(here), ".control", spice.WRITE, "save v(out)",
+                      f"tran {step} {ramp + START_STOP:.6g} 0 {largest} uic", "wrdata start.txt v(out)", ".endc"])
     data = spice.read(spice.run(here, "deck", body) / "start.txt")
-    t, v = data["time"], data["v(out)"]
-    final = float(v[t >= START_STOP - 1e-6].mean())
-    try:
-        return start_time(t, v, final), final
-    except ValueError as error:
-        raise spice.SimulationError(f"vreg_start_{temp:g}: {error}") from None
+    return data["time"], data["v(out)"]
 
 
 # FIGURES
@@ -227,22 +258,33 @@ def run(ctx):
     levels = np.array([row["level"] for row in grid])
 
     temperatures = sorted(set(TEMPERATURES) | {ctx.temp})
+    ramps = [(temp, ramp) for ramp in RAMPS for temp in temperatures]
     with ThreadPoolExecutor(WORKERS) as pool:
         rejection = pool.submit(_rejection, ctx, level)
         step = pool.submit(_step, ctx)
-        starts = [pool.submit(_start, ctx, temp, level) for temp in temperatures]
+        runs = [pool.submit(_start, ctx, temp, ramp, level) for temp, ramp in ramps]
     rejection, step = rejection.result(), step.result()
-    starts = dict(zip(temperatures, (start.result() for start in starts)))
+    runs = dict(zip(ramps, (run.result() for run in runs)))
 
-    # A start that ended away from the DC level at the same condition did not start, or the
-    # temperature set inside the DC deck did not take.
-    for temp, (_, final) in starts.items():
+    # Each ramp is judged at the instant that reset may be released, against the DC level at the same
+    # condition. A fast start that ends away from that level did not start, or the temperature set
+    # inside the DC deck did not take, so it stops the bench.
+    errors, starts = {}, {}
+    for (temp, ramp), (t, v) in runs.items():
         matching = [row for row in rows if row["temp"] == temp and row["vdd"] == ctx.vdd and row["load"] == LEVEL_LOAD]
         if not matching:
             raise spice.SimulationError(f"vreg: no DC level at {ctx.vdd:g} V and {temp:g} C")
-        if abs(final - matching[0]["level"]) > START_AGREEMENT:
-            raise spice.SimulationError(f"vreg: start-up at {temp:g} C ends at {final:.4f} V against "
-                                        f"{matching[0]['level']:.4f} V in the DC deck")
+        dc = matching[0]["level"]
+        try:
+            errors[temp, ramp] = rail_error_pct(t, v, ramp + RESET_HOLD, dc)
+            if ramp == RAMP:
+                final = float(v[t >= t[-1] - 1e-6].mean())
+                if abs(final - dc) > START_AGREEMENT:
+                    raise spice.SimulationError(f"vreg: start-up at {temp:g} C ends at {final:.4f} V against "
+                                                f"{dc:.4f} V in the DC deck")
+                starts[temp] = start_time(t, v, final)
+        except ValueError as error:
+            raise spice.SimulationError(f"vreg_ramp_{ramp_label(ramp)}_{temp:g}: {error}") from None
 
     return {
         "vreg_level_v": level,
@@ -257,6 +299,7 @@ def run(ctx):
         "vreg_step_peak_mv": max(abs(edge["peak"]) for edge in step["large"]) * 1e3,
         "vreg_step_settle_ns": max(edge["settle"] for edge in step["large"]) * 1e9,
         "vreg_small_step_mv": max(abs(edge["peak"]) for edge in step["small"]) * 1e3,
-        "vreg_start_us": starts[ctx.temp][0] * 1e6,
-        "vreg_start_worst_us": max(time for time, _ in starts.values()) * 1e6,
+        "vreg_start_us": starts[ctx.temp] * 1e6,
+        "vreg_start_worst_us": max(starts.values()) * 1e6,
+        **ramp_figures(errors),
     }
