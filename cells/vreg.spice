@@ -39,9 +39,18 @@ XQ1 vss vss ema sky130_fd_pr__pnp_05v5_W3p40L3p40 $ unit emitter
 XQ2 vss vss emb sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=8 m=8 $ eight units
 
 * START-UP
-XMS1 start vbg vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so it draws little once vbg is up
-XMS2 start vbg vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the start-up off as vbg rises
-XMS3 bggate start vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls bggate down while vbg is low
+* The start-up lets go of bggate on the core's current, not on vbg's level. At -40 C the zero-current
+* core sits with vbg near 0.64 V, above an nfet threshold, so an inverter on vbg released it there.
+XMS4 sense bggate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/8 of XMBP, 1.2 to 2.1 uA at work
+XMS5 sense bias vss vss sky130_fd_pr__nfet_01v8 L=12 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.2 to 0.4 uA, a quarter to an eighth of XMS4 at work
+XMS1 start sense vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter on sense, no current at rest
+XMS2 start sense vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMS1
+XMS3 bggate start vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls bggate down while the core is starved
+
+* The start-up's old inverter had its gates on vbg, about 20 fF to vdd, which took the rejection at
+* 10 MHz at ss from 30.2 to 31.1 dB. The supply fed onto vbg cancels part of the pass path's own at
+* 10 MHz, so XCS keeps that feed on purpose, sized for the least rejection over the three corners.
+XCS vbg vdd sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 43 fF, 32.8 dB at 10 MHz at ss
 
 * REFERENCE FILTER
 XRF vbg vref vss sky130_fd_pr__res_high_po w=0.5 l=383.6 $ 250 kohm

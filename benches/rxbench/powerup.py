@@ -6,9 +6,9 @@ RAMP = 100e-9  # supply from 0 to vdd
 # The logic releases demux_rst through two flops on the 62.5 MHz reference, so reset stays high for
 # two reference periods after the supply is up. The stage bias lines are still settling 20 ns after it.
 HOLD = 32e-9
-# The ring's rail is up 0.9 to 1.5 us after the supply at the three corners, so the lane's reset must
-# be held for 2 us after vdd reaches its level (datasheet, section "Recovery and start-up"), and the
-# deck releases it there.
+# The ring's rail is up 0.8 to 1.6 us after the start of a 100 ns supply ramp at the three corners, so
+# the lane's reset must be held for 2 us after vdd reaches its level (datasheet, section "Operating
+# conditions"), and the deck releases it there.
 RAIL_START = 2e-6
 RELEASE_EDGE = 100e-12
 RUN_AFTER = 30e-9  # after the release, so that the last periods have settled as in the ring bench
