@@ -29,7 +29,8 @@ def block_figures(ctx):
     # The longest steps go first.
     figures = {}
     steps = [ring.run, pulse.responses, demux.run, slicer.run, frontend.run, ring.drift, delay.run,
-             frontend.mute_residual_v, openpad.run, tia.run, ctle.run, powerup.run, vreg.run, retime.run]
+             frontend.mute_residual_v, openpad.run, tia.run, ctle.run, ring.kick_figures, powerup.run, vreg.run,
+             retime.run]
     for step, result in zip(steps, side_by_side([lambda step=step: step(ctx) for step in steps])):
         if step not in (pulse.responses, frontend.mute_residual_v):
             figures.update(result)
@@ -38,13 +39,15 @@ def block_figures(ctx):
 
 def fit_inputs(ctx):
     """What the model fit takes from the transistor benches, and nothing that only the blocks bench
-    prints: the ring and delay tables, the slicer's model figures, the mute residual, the demux
-    latency and the front end's pulse responses."""
+    prints: the ring and delay tables, the ring's fine-step gain, the slicer's model figures, the mute
+    residual, the demux latency and the front end's pulse responses."""
     from rxbench import delay, demux, frontend, pulse, ring, slicer
 
-    # The longest chains of decks go first, because the training waits for the last of them.
+    # The longest chains of decks go first, because the training waits for the last of them. The
+    # fine steps wait for the ring table, which picks their band.
     steps = [lambda: ring.table(ctx), lambda: pulse.responses(ctx), lambda: frontend.mute_residual_v(ctx),
-             lambda: demux.run(ctx), lambda: slicer.model_figures(ctx), lambda: delay.table(ctx)]
+             lambda: demux.run(ctx), lambda: slicer.model_figures(ctx), lambda: delay.table(ctx),
+             lambda: ring.kicks(ctx)]
     return {"demux_latency_ui": side_by_side(steps)[3]["demux_latency_ui"]}
 
 

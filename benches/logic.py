@@ -49,7 +49,8 @@ LISTED_MISSES = {
     "scan_hysteresis": "the model's eye over 1024 words meets a CDR phase peak on a worst pattern that the 256 words of a point miss",
 }
 EVENT_US = 70.0             # phase step or data stop, after lock in every case
-MEASURED_CODES = (64, 128)
+CARRY_BELOW_PPM = 25.0      # reference below fine code 127 in the carry cases
+MEASURED_CODES = (64, 127, 128)
 # the case that drives each error code of the sequencer
 ERROR_CASES = {
     1: "no_reference",
@@ -171,6 +172,10 @@ def ring_places(table):
     # just above a band's middle code, so that the search counts the next band up at its
     # middle code, a whole band step above the target
     above = middle[low] * 1.002
+    # code 127 of the band whose middle lies nearest the target a little above the reference, so that
+    # a transmitter from 0 to +300 ppm locks on the MSB carry and one at -300 ppm just below it
+    nearest = min(range(16), key=lambda b: abs(middle[b] - TARGET_MHZ))
+    carry = table[nearest, 127] * (1.0 - CARRY_BELOW_PPM * 1e-6)
     return {
         "worst": (worst / TARGET_MHZ - 1.0) * 1e6,
         "edge": (edge / TARGET_MHZ - 1.0) * 1e6,
@@ -179,6 +184,7 @@ def ring_places(table):
         "high": (worst * 0.995 / TARGET_MHZ - 1.0) * 1e6,
         "low": (worst * 1.005 / TARGET_MHZ - 1.0) * 1e6,
         "above": (above / TARGET_MHZ - 1.0) * 1e6,
+        "carry": (carry / TARGET_MHZ - 1.0) * 1e6,
     }
 
 
@@ -200,6 +206,9 @@ def case_plan(places, corner_places=None, drift_places=None):
         ("lock_p300", worst, 300.0, []),
         ("lock_m300", worst, -300.0, []),
         ("band_edge", edge, 0.0, []),
+        ("carry_p300", places["carry"], 300.0, []),
+        ("carry_0", places["carry"], 0.0, []),
+        ("carry_m300", places["carry"], -300.0, []),
         # the fine set's 400 ppm allowance plus the transmitter's 300 at the CDR's entry
         ("overshoot_p700", 0.0, 700.0, ["+tx_phase_ui=0.5"]),
         ("overshoot_m700", 0.0, -700.0, ["+tx_phase_ui=0.5"]),

@@ -14,7 +14,7 @@ package model_params;
     if (name == "ui_s" || name == "pulse_step_s" || name == "pulse_start_s" || name == "v_dc"
         || name == "mute_residual_v" || name == "slicer_trim_step_v" || name == "slicer_hysteresis_v"
         || name == "slicer_noise_v" || name == "slicer_sensitivity_v" || name == "slicer_aperture_s"
-        || name == "demux_latency_ui" || name == "tx_jitter_rms_s")
+        || name == "demux_latency_ui" || name == "tx_jitter_rms_s" || name == "ring_kick_ui_per_unit")
       return 1;
     return -2;
   endfunction
@@ -158,7 +158,7 @@ package model_params;
     split({"corner ui_s ctle pulse_step_s pulse_start_s pulse_victim pulse_aggressor_a pulse_aggressor_b ",
            "v_dc mute_residual_v ring_low_hz ring_high_hz delay_s slicer_offset_v slicer_trim_step_v ",
            "slicer_hysteresis_v slicer_noise_v slicer_sensitivity_v slicer_aperture_s demux_latency_ui ",
-           "tx_jitter_rms_s"});
+           "tx_jitter_rms_s ring_kick_ui_per_unit"});
     foreach (tokens[k])
       if (entry_index(tokens[k]) < 0)
         $fatal(1, "%s: required parameter %s is missing", file_name, tokens[k]);

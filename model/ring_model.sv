@@ -24,6 +24,7 @@ module ring_model (
   real curve_hz [16];                   // Hz per fine code squared
   bit  measured [16];
   real aperture_s;
+  real kick_ui_per_unit;                // phase gained per fine-DAC unit that a code change switches on
 
   function automatic real frequency_of(logic [3:0] b, logic [7:0] f);
     real sum;
@@ -104,9 +105,26 @@ module ring_model (
     return model_params::value("ring_drift_ppm", greatest ? 1 : 0);
   endfunction
 
+  // FINE-CODE STEPS
+  // A fine-code change moves the phase at once by the measured gain of the DAC units it switches
+  // on, beside the new code's frequency. A UI is a quarter of the ring period.
+  logic [7:0] last_fine;
+
+  function automatic int units_on(logic [7:0] from, logic [7:0] to);
+    int on = 0;
+    for (int k = 0; k < 8; k++)
+      if (to[k] && !from[k])
+        on += 1 << k;
+    return on;
+  endfunction
+
   always @(band or fine)
-    if (loaded)
+    if (loaded) begin
       retune();
+      if (!$isunknown(fine) && !$isunknown(last_fine))
+        phase += 0.25 * kick_ui_per_unit * units_on(last_fine, fine);
+      last_fine = fine;
+    end
 
   initial begin
     int  band_index;
@@ -129,12 +147,14 @@ module ring_model (
       curve_hz[band_index] = model_params::line_value("ring_weight_hz", line, 9);
     end
     aperture_s = model_params::value("slicer_aperture_s");
+    kick_ui_per_unit = model_params::value("ring_kick_ui_per_unit");
     void'($value$plusargs("ring_drift_ppm_per_us=%f", drift_ppm_per_us));
     if ($value$plusargs("ring_drift_at_us=%f", drift_from_s))
       drift_from_s *= 1e-6;
 
     frequency_hz = frequency_of(band, fine);
     ui_s = 0.25 / frequency_hz;
+    last_fine = fine;
     loaded = 1;
 
     // RING EDGES

@@ -613,6 +613,8 @@ module logic_tb;
   endfunction
 
   localparam logic [5:0] CONTROL = 6'd0, STATUS = 6'd1, EVENTS = 6'd31;
+  localparam int MEASURED_CODES [3] = '{64, 127, 128};
+  localparam real CARRY_WATCH_US = 20.0;   // clean traffic asked for after a lock on the MSB carry
 
   // restart_window_end starts each restart's bus write 0 to 16 reference cycles after its count
   // has 8 cycles left
@@ -922,8 +924,9 @@ module logic_tb;
 
       // ring table for the bench to place the target
       "measure": begin
-        for (int code = 64; code <= 128; code += 64)
+        foreach (MEASURED_CODES[i])
           for (int b = 0; b < 16; b++) begin
+            automatic int code = MEASURED_CODES[i];
             write_register(6'd7, 32'h8000_0000 | 32'(b));
             write_register(6'd8, 32'h8000_0000 | 32'(code));
             wait_us(0.3);
@@ -957,6 +960,30 @@ module logic_tb;
         $sformat(details, "lock_time_us=%.3f band=%0d fine=%0d slips_after_gear=%0d drops=%0d ring_ppm=%.0f error_code=%0d gear_us=%.3f fine_set_ppm=%.0f highest_clk250_mhz=%.1f",
                  lock_us, band, value, slips_seen, drops_seen, ppm, dut.error_code, gear_us, ring_ppm(),
                  highest_clk250_mhz());
+        report(pass, details);
+      end
+
+      // Lock code on the fine DAC's MSB carry, where the CDR's dither switches 127 or 128 units at a
+      // step: a lock within 60 us, then 20 us of traffic with no bit error and no lock drop.
+      "carry_p300", "carry_0", "carry_m300": begin
+        logic [31:0] errors_at_lock, errors_after;
+        int          lowest, highest;
+        wait_lock(LOCK_LIMIT_US);
+        pass = locked_in_time();
+        read_register(6'd4, errors_at_lock);
+        drops_seen = lock_drops;
+        lowest = 255;
+        highest = 0;
+        repeat (int'(CARRY_WATCH_US * 62.5)) begin
+          @(posedge word_clk);
+          if (int'(dut.cdr_level) < lowest) lowest = int'(dut.cdr_level);
+          if (int'(dut.cdr_level) > highest) highest = int'(dut.cdr_level);
+        end
+        read_register(6'd4, errors_after);
+        pass = pass && locked && lock_drops == drops_seen && dut.error_code == 0 && errors_after == errors_at_lock;
+        $sformat(details, "lock_time_us=%.3f band=%0d fine_low=%0d fine_high=%0d bit_errors=%0d drops=%0d error_code=%0d state=%0d",
+                 lock_us, band, lowest, highest, errors_after - errors_at_lock, lock_drops - drops_seen,
+                 dut.error_code, dut.state);
         report(pass, details);
       end
 

@@ -60,7 +60,8 @@ def stub_blocks(monkeypatch, name, figures):
              "demux.run": (demux, "run"), "slicer.run": (slicer, "run"), "frontend.run": (frontend, "run"),
              "delay.run": (delay, "run"), "frontend.mute_residual_v": (frontend, "mute_residual_v"),
              "tia.run": (tia, "run"), "ctle.run": (ctle, "run"), "powerup.run": (powerup, "run"),
-             "openpad.run": (openpad, "run"), "vreg.run": (vreg, "run"), "retime.run": (retime, "run")}
+             "openpad.run": (openpad, "run"), "vreg.run": (vreg, "run"), "retime.run": (retime, "run"),
+             "ring.kick_figures": (ring, "kick_figures")}
     for step, (module, function) in steps.items():
         monkeypatch.setattr(module, function, (lambda ctx: dict(figures)) if step == name else (lambda ctx: {}))
 
@@ -83,3 +84,20 @@ def test_blocks_print_the_retiming_figures(monkeypatch):
 def test_blocks_print_the_drift_figures(monkeypatch):
     stub_blocks(monkeypatch, "ring.drift", {"fine_margin_drift_pct": 3.3})
     assert lane.block_figures(None) == {"fine_margin_drift_pct": 3.3}
+
+
+def test_blocks_print_the_fine_step_figures(monkeypatch):
+    stub_blocks(monkeypatch, "ring.kick_figures", {"ring_kick_max_ui": 0.03, "ring_kick_cold_max_ui": 0.02})
+    assert lane.block_figures(None) == {"ring_kick_max_ui": 0.03, "ring_kick_cold_max_ui": 0.02}
+
+
+def test_the_model_fit_takes_the_fine_step_gain_from_the_lane_bench(monkeypatch):
+    from rxbench import delay, demux, frontend, pulse, ring, slicer
+
+    called = []
+    for module, function in ((ring, "table"), (pulse, "responses"), (frontend, "mute_residual_v"),
+                             (slicer, "model_figures"), (delay, "table"), (ring, "kicks")):
+        monkeypatch.setattr(module, function, lambda ctx, name=function, owner=module.__name__: called.append((owner, name)))
+    monkeypatch.setattr(demux, "run", lambda ctx: {"demux_latency_ui": 11.6})
+    assert lane.fit_inputs(None) == {"demux_latency_ui": 11.6}
+    assert ("rxbench.ring", "kicks") in called

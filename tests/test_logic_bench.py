@@ -189,6 +189,21 @@ def test_places_either_side_of_halfway_and_above_a_middle():
     assert 500.0 * (1 + places["above"] * 1e-6) == pytest.approx(table[6, 128] * 1.002, rel=1e-9)
 
 
+def test_carry_place_sits_just_below_code_127_of_the_band_nearest_the_target():
+    table = logic.parse_measure(text("measure.log"))
+    places = logic.ring_places(table)
+    # band 7's middle code, 506.1 MHz, lies nearer 500 MHz than band 6's 476.1 MHz
+    assert 500.0 * (1 + places["carry"] * 1e-6) == pytest.approx(table[7, 127] * (1 - 25e-6), rel=1e-9)
+    assert table[7, 127] == pytest.approx(506.1122 * 0.9996, abs=1e-4)
+
+
+def test_carry_cases_ride_on_the_carry_place():
+    places = logic.ring_places(logic.parse_measure(text("measure.log")))
+    plan = {name: (ref, tx) for name, ref, tx, _ in logic.case_plan(places)}
+    assert {name: plan[name] for name in ("carry_p300", "carry_0", "carry_m300")} == {
+        "carry_p300": (places["carry"], 300.0), "carry_0": (places["carry"], 0.0), "carry_m300": (places["carry"], -300.0)}
+
+
 def test_ring_places_do_not_depend_on_line_order():
     lines = text("measure.log").splitlines()
     shuffled = "\n".join(reversed(lines)) + "\n"

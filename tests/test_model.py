@@ -233,6 +233,25 @@ def test_halved_fine_msb_folds_the_ring_back(harness):
     assert above < below
 
 
+@pytest.mark.parametrize("start, step, units", [(127, 128, 128), (128, 127, 127), (144, 145, 1)])
+def test_a_fine_step_moves_the_phase_by_its_units_switched_on(harness, tmp_path, start, step, units):
+    kicked = variant(tmp_path, "kicked", {"ring_kick_ui_per_unit": "0.002"})
+    args = ["+band=7", f"+fine={start}", "+step_cycle=20", f"+step_fine={step}", "+cycles=200"]
+    plain = run(harness["ring"], f"+params={CASE}", *args)
+    moved = run(harness["ring"], f"+params={kicked}", *args)
+    # both end on the same edge at the new code's frequency, the kicked ring 0.002 UI a unit earlier,
+    # to within the 1 fs time step
+    ui = 0.25 / table_frequency(7, step)
+    assert (plain["last_edge_s"] - moved["last_edge_s"]) / ui == pytest.approx(0.002 * units, abs=1e-5)
+    assert moved["period_s"] < plain["period_s"]
+
+
+def test_a_ring_without_its_fine_step_gain_fails(harness, tmp_path):
+    output = run(harness["ring"], f"+params={variant(tmp_path, 'no_kick', drop='ring_kick_ui_per_unit')}",
+                 "+band=7", "+fine=100", fail=True)
+    assert "ring_kick_ui_per_unit is missing" in output
+
+
 @pytest.mark.parametrize("end, drift_ppm", [("least", -15000), ("greatest", 12000)])
 def test_ring_holds_at_an_end_of_its_drift(harness, end, drift_ppm):
     figures = run(harness["ring"], f"+params={CASE}", "+band=7", "+fine=181", f"+drift={end}")

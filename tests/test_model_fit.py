@@ -36,6 +36,7 @@ def single_pole_pulses(best=BEST, codes=CODES):
 @pytest.fixture
 def blocks(monkeypatch):
     monkeypatch.setattr(ring, "table", standin_blocks.ring_table, raising=False)
+    monkeypatch.setattr(ring, "kicks", standin_blocks.ring_kicks, raising=False)
     monkeypatch.setattr(delay, "table", standin_blocks.delay_table, raising=False)
     monkeypatch.setattr(slicer, "model_figures", standin_blocks.slicer_figures, raising=False)
     monkeypatch.setattr(frontend, "mute_residual_v", standin_blocks.mute_residual_v, raising=False)
@@ -94,7 +95,7 @@ def test_parameter_file_round_trip(tmp_path, ctx):
     pulses = single_pole_pulses()
     lines = model_fit.block_parameters(FIGURES, standin_blocks.ring_table(ctx),
                                        standin_blocks.delay_table(ctx), standin_blocks.slicer_figures(ctx),
-                                       1e-4, {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12})
+                                       1e-4, {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12}, 1e-3)
     path = model_fit.write(tmp_path / "params.txt", "tt", ["made by a test"], lines, pulses, (3, 4))
     table = model_fit.read(path)
     assert path.read_text().startswith("# made by a test\n")
@@ -108,6 +109,7 @@ def test_parameter_file_round_trip(tmp_path, ctx):
     assert table["slicer_offset_v"] == [1.5e-3] * 9
     assert table["demux_latency_ui"] == [6.5]
     assert table["ring_drift_ppm"] == [-4200.0, 3900.0]
+    assert table["ring_kick_ui_per_unit"] == [1e-3]
 
 
 @pytest.mark.parametrize("broken, message", [
@@ -118,6 +120,7 @@ def test_parameter_file_round_trip(tmp_path, ctx):
     ("drift_min", "no ring_drift_min_ppm"),
     ("drift_max", "no ring_drift_max_ppm"),
     ("drift_order", "ring_drift_min_ppm 500 lies above ring_drift_max_ppm -500"),
+    ("kick", "no phase gain per fine-DAC unit"),
 ])
 def test_block_parameters_fail_on_bad_tables(ctx, broken, message):
     table = standin_blocks.ring_table(ctx)
@@ -135,11 +138,12 @@ def test_block_parameters_fail_on_bad_tables(ctx, broken, message):
         del figures["ring_drift_min_ppm"]
     elif broken == "drift_max":
         del figures["ring_drift_max_ppm"]
-    else:
+    elif broken == "drift_order":
         figures.update(ring_drift_min_ppm=500.0, ring_drift_max_ppm=-500.0)
+    kick = float("nan") if broken == "kick" else 1e-3
     with pytest.raises(spice.SimulationError, match=message):
         model_fit.block_parameters(figures, table, delays, standin_blocks.slicer_figures(ctx), 1e-4,
-                                   {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12})
+                                   {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12}, kick)
 
 
 def test_read_fails_on_a_repeated_name(tmp_path):
@@ -264,8 +268,8 @@ def test_block_parameters_leave_the_drift_line_out_on_request(ctx):
     figures = {name: value for name, value in FIGURES.items() if not name.startswith("ring_drift")}
     lines = model_fit.block_parameters(figures, standin_blocks.ring_table(ctx), standin_blocks.delay_table(ctx),
                                        standin_blocks.slicer_figures(ctx), 1e-4, {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12},
-                                       with_drift=False)
+                                       1e-3, with_drift=False)
     assert not any(line.startswith("ring_drift_ppm") for line in lines)
     with pytest.raises(spice.SimulationError, match="no ring_drift_min_ppm"):
         model_fit.block_parameters(figures, standin_blocks.ring_table(ctx), standin_blocks.delay_table(ctx),
-                                   standin_blocks.slicer_figures(ctx), 1e-4, {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12})
+                                   standin_blocks.slicer_figures(ctx), 1e-4, {"slicer_noise_v": 1e-3, "tx_jitter_rms_s": 2e-12}, 1e-3)

@@ -283,3 +283,83 @@ def test_drift_grid_spans_supply_and_temperature():
     assert {supply for _, supply, _ in conditions} == {1.71, 1.8, 1.89}
     assert {temp for _, _, temp in conditions} == {-40.0, 27.0, 125.0}
     assert len({name for name, _, _ in conditions}) == 9
+
+
+# FINE-CODE STEPS
+
+def test_step_sources_move_only_the_bits_that_change():
+    lines = ring.step_sources(127, 128, 1.8).splitlines()
+    assert len(lines) == ring.FINE_BITS
+    for bit in range(7):
+        assert lines[bit] == f"vf{bit} f{bit} 0 pwl(0 1.8 {ring.KICK_AT:.6g} 1.8 {ring.KICK_AT + ring.KICK_EDGE:.6g} 0)"
+    assert lines[7] == f"vf7 f7 0 pwl(0 0 {ring.KICK_AT:.6g} 0 {ring.KICK_AT + ring.KICK_EDGE:.6g} 1.8)"
+    assert ring.step_sources(144, 145, 1.8).splitlines()[4] == "vf4 f4 0 1.8"
+    with pytest.raises(ValueError, match="outside 0 to 255"):
+        ring.step_sources(255, 256, 1.8)
+
+
+@pytest.mark.parametrize("before, after, on, off", [(127, 128, 128, 127), (128, 127, 127, 128), (63, 64, 64, 63),
+                                                    (144, 145, 1, 0), (145, 144, 0, 1)])
+def test_switched_units_count_each_bit_by_its_weight(before, after, on, off):
+    assert ring.switched_units(before, after) == (on, off)
+
+
+def edges(period, count, start=1e-9, gain_ui=0.0, at=ring.KICK_AT, settle=5e-9):
+    """Rising edges of a ring that runs at period and, from at, gains gain_ui over settle, evenly."""
+    times = start + period * np.arange(count)
+    pulled = np.clip((times - at) / settle, 0.0, 1.0) * gain_ui * period / 4
+    return times - pulled
+
+
+@pytest.mark.parametrize("gain", [0.8, -0.3])
+def test_phase_gain_of_a_known_kick_and_its_sign(gain):
+    held = edges(2.0e-9, 60)
+    stepped = edges(2.0e-9, 60, gain_ui=gain)
+    assert ring.phase_gain_ui(stepped, held) == pytest.approx(gain, abs=1e-9)
+
+
+def test_phase_gain_is_beyond_the_new_codes_own_frequency():
+    # the stepped ring ran 500 ppm slower before the step and follows the held ring's period after it
+    held = edges(2.0e-9, 60)
+    slow = 2.0e-9 * 1.0005
+    before = 1.5e-9 + slow * np.arange(12)
+    stepped = np.concatenate([before, before[-1] + 2.0e-9 * np.arange(1, 48)])
+    assert before[-1] < ring.KICK_AT < before[-1] + 2.0e-9
+    assert ring.phase_gain_ui(stepped, held) == pytest.approx(0.0, abs=1e-9)
+    # a factor of two on the UI would read half or twice the kick
+    kicked = stepped - np.where(stepped > ring.KICK_AT, 0.1e-9, 0.0)
+    assert ring.phase_gain_ui(kicked, held) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_phase_gain_fails_on_short_or_garbled_edges():
+    held = edges(2.0e-9, 60)
+    with pytest.raises(ValueError, match="edges end"):
+        ring.phase_gain_ui(held[held < 60e-9], held)
+    with pytest.raises(ValueError, match="no edge before"):
+        ring.phase_gain_ui(held[held > 30e-9], held)
+    with pytest.raises(ValueError, match="between"):
+        ring.phase_gain_ui(held, held[held < 26e-9])
+    with pytest.raises(ValueError, match="increase"):
+        ring.phase_gain_ui(held[::-1], held)
+    with pytest.raises(ValueError, match="NaN"):
+        ring.phase_gain_ui(np.where(held > 40e-9, np.nan, held), held)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kick_per_unit_is_a_line_through_zero_over_units_switched_on(order):
+    steps = [((127, 128), 1.28), ((128, 127), 1.27), ((31, 32), 0.32), ((144, 145), 0.01)]
+    slope, miss = ring.kick_per_unit(dict(steps[::order]))
+    assert slope == pytest.approx(0.01, rel=1e-9)
+    assert miss == pytest.approx(0.0, abs=1e-9)
+    slope, miss = ring.kick_per_unit(dict([((127, 128), 1.0), ((144, 145), 0.2)][::order]))
+    assert slope == pytest.approx((128 * 1.0 + 0.2) / (128**2 + 1), rel=1e-9)
+    assert miss == pytest.approx(abs(slope - 0.2), rel=1e-9)
+
+
+def test_kick_per_unit_fails_without_a_unit_switched_on_or_on_a_bad_gain():
+    with pytest.raises(ValueError, match="no steps"):
+        ring.kick_per_unit({})
+    with pytest.raises(ValueError, match="no step switches a unit on"):
+        ring.kick_per_unit({(145, 144): 0.1})
+    with pytest.raises(ValueError, match="NaN"):
+        ring.kick_per_unit({(127, 128): float("nan")})

@@ -36,9 +36,11 @@ def _line(name, values):
     return name + " " + " ".join(f"{float(value):.7g}" for value in values)
 
 
-def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual, noise, with_drift=True):
-    """Every parameter but the CTLE code and its pulses, in the model's names. Without with_drift the
-    ring's drift line is left out, for a bench that does not run the drift grid."""
+def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual, noise, ring_kick=None,
+                     with_drift=True):
+    """Every parameter but the CTLE code and its pulses, in the model's names. ring_kick is the ring's
+    phase gain per fine-DAC unit switched on, in UI. Without with_drift the ring's drift line is left
+    out, for a bench that does not run the drift grid."""
     low, high = np.asarray(ring_table["low"], float), np.asarray(ring_table["high"], float)
     delays = np.asarray(delays, float)
     if low.shape != (16,) or high.shape != (16,):
@@ -47,6 +49,8 @@ def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual,
         raise spice.SimulationError(f"delay.table: expected {DELAY_CODES} codes, got {delays.size}")
     if not ring_table["weights"]:
         raise spice.SimulationError("ring.table: no fine-bit weights for any band")
+    if ring_kick is None or not np.isfinite(ring_kick):
+        raise spice.SimulationError(f"ring.kicks: no phase gain per fine-DAC unit ({ring_kick})")
     needed = ("demux_latency_ui", "ring_drift_min_ppm", "ring_drift_max_ppm") if with_drift else ("demux_latency_ui",)
     for name in needed:
         if name not in figures:
@@ -64,6 +68,7 @@ def block_parameters(figures, ring_table, delays, slicer_figures, mute_residual,
         if weights.shape != (8,):
             raise spice.SimulationError(f"ring.table: band {band} has {weights.size} fine weights, not 8")
         lines.append(_line("ring_weight_hz", np.concatenate([[band], weights, [ring_table["curve"][band]]])))
+    lines.append(_line("ring_kick_ui_per_unit", ring_kick))
     # least and greatest change of a fixed code over supply and temperature, ppm of this table
     if with_drift:
         lines.append(_line("ring_drift_ppm", drift))
@@ -326,6 +331,7 @@ def collect(ctx):
 
     return dict(
         ring_table=ring.table(ctx),
+        ring_kick=ring.kicks(ctx)["per_unit"],
         delays=delay.table(ctx),
         slicer_figures=slicer.model_figures(ctx),
         mute_residual=frontend.mute_residual_v(ctx),

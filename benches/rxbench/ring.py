@@ -35,10 +35,22 @@ DRIFT_FIT_POINTS = 5
 DRIFT_FIT_DEGREE = 3
 DRIFT_GUARD_BANDS = 1  # bands beyond the lock bands of the corner's own table
 TX_OFFSETS_PPM = (-300.0, 300.0)  # transmitter against the reference, as the lock rows
+# FINE-CODE STEPS
+# The CDR moves the fine code by one a word, so a step that switches many DAC units must not move
+# the ring's phase beyond what the new code's frequency gives. Each step is run beside a run held at
+# the new code, and both carry the clock buffers as in the power-up deck.
+KICK_STEPS = ((127, 128), (128, 127), (63, 64), (31, 32), (144, 145))
+KICK_AT = 25e-9  # the code lines start to move
+KICK_EDGE = 100e-12
+KICK_WINDOW = 50e-9  # phase gained over this long after the step
+KICK_UI_PER_PERIOD = 4  # four bits a ring period
+KICK_COLD = ("ring_kick_cold", 1.89, -40.0)  # a crossing of the supply and temperature ranges, at tt
 SLICER_INPUT = (1.25, 0.05)  # CTLE output common mode, half the differential input
 
 _tables = {}
 _tables_lock = threading.Lock()  # the blocks bench asks for the table from several steps at once
+_kicks = {}
+_kicks_lock = threading.Lock()
 
 
 # LANE CLOCK LOAD
@@ -130,7 +142,8 @@ def vreg_nets(out, supply):
     return {"out": out, "vdd": supply, "vss": "0"}
 
 
-def _ring():
+def _ring(fine=None):
+    """The ring on its regulator with its bias cell, every code at 0, or the fine code lines given."""
     # Start is high in every operating point and falls early in the transient. It holds the ring
     # off its metastable point, so no deck sets an initial condition on a ring node.
     release = f"{RELEASE:.4g} {{vdd}} {RELEASE + RELEASE_RAMP:.4g} 0"
@@ -145,7 +158,7 @@ def _ring():
         f"iref vbias iref {REFERENCE}",
         _instance("xbias", "bias", bias_nets("vbias")),
         spice.code_sources("b", 0, 4, 0),
-        spice.code_sources("f", 0, FINE_BITS, 0),
+        fine or spice.code_sources("f", 0, FINE_BITS, 0),
         _instance("xring", "ring", ring_nets("vring")),
     ])
 
@@ -543,6 +556,133 @@ def drift(ctx):
         "ring_drift_temp_pct": 100.0 * max(abs(value) for value in temp_moved),
         "ring_drift_fit_residual_ppm": 1e6 * max(result[1] for result in results),
     }
+    return figures
+
+
+# FINE-CODE STEPS
+
+def step_sources(before, after, vdd, at=KICK_AT, edge=KICK_EDGE):
+    """Fine code lines that hold before and move to after at `at`, each bit that changes over `edge`."""
+    for code in (before, after):
+        if not 0 <= code < FINE:
+            raise ValueError(f"fine code {code} outside 0 to {FINE - 1}")
+    lines = []
+    for bit in range(FINE_BITS):
+        old, new = (vdd * (code >> bit & 1) for code in (before, after))
+        if old == new:
+            lines.append(f"vf{bit} f{bit} 0 {old:g}")
+        else:
+            lines.append(f"vf{bit} f{bit} 0 pwl(0 {old:g} {at:.6g} {old:g} {at + edge:.6g} {new:g})")
+    return "\n".join(lines)
+
+
+def switched_units(before, after):
+    """DAC units that a fine-code change switches on and off."""
+    on = sum(1 << bit for bit in range(FINE_BITS) if after >> bit & 1 and not before >> bit & 1)
+    off = sum(1 << bit for bit in range(FINE_BITS) if before >> bit & 1 and not after >> bit & 1)
+    return on, off
+
+
+def phase_gain_ui(stepped, held, at=KICK_AT, window=KICK_WINDOW, per_period=KICK_UI_PER_PERIOD):
+    """Phase in UI that a stepped ring gains over `window` after `at` beyond the frequency of a ring
+    held at the new code, from the rising edges of both. Positive where the stepped ring runs ahead.
+
+    The held ring's mean period over the window extends the stepped ring's last edge before `at`,
+    and the gain is how far the stepped edge nearest the window's end lies before that extension.
+    """
+    stepped = measure._vector("stepped", stepped)
+    held = measure._vector("held", held)
+    for name, edges in (("stepped", stepped), ("held", held)):
+        if np.any(np.diff(edges) <= 0):
+            raise ValueError(f"{name}: edge times must increase")
+    inside = held[(held >= at) & (held <= at + window)]
+    if inside.size < 3:
+        raise ValueError(f"held: {inside.size} edges between {at:.4g} and {at + window:.4g} s")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    before = stepped[stepped < at]
+    if before.size == 0:
+        raise ValueError(f"stepped: no edge before {at:.4g} s")
+    if stepped[-1] < at + window:
+        raise ValueError(f"stepped: the edges end at {stepped[-1]:.4g} s, before {at + window:.4g} s")
+    start = before[-1]
+    later = stepped[stepped > start]
+    count = np.arange(1, later.size + 1)
+    index = int(np.argmin(np.abs(later - (at + window))))
+    return float((start + count[index] * period - later[index]) / (period / per_period))
+
+
+def kick_per_unit(steps):
+    """UI of phase gained per DAC unit switched on, a least-squares line through zero over
+    {(before, after): UI}, and the largest miss of that line at a step. Units switched on and off
+    differ by one at every carry, so they can't be fitted apart."""
+    if not steps:
+        raise ValueError("no steps to fit")
+    units = np.array([switched_units(*step)[0] for step in steps], dtype=float)
+    gains = measure._vector("gains", list(steps.values()))
+    if not np.any(units):
+        raise ValueError("no step switches a unit on")
+    slope = float(units @ gains / (units @ units))
+    return slope, float(np.abs(slope * units - gains).max())
+
+
+def _kick_stop():
+    return KICK_AT + KICK_WINDOW + 4e-9
+
+
+def _kick_run(ctx, name, band, fine):
+    """Rising edges of clock buffer 0 in one run, the fine code lines as given."""
+    body = "\n".join([
+        _ring(fine), buffer_load(), ".options klu", ".control", spice.WRITE, "save v(bk0)",
+        *_alter(ctx, band, 0)[:4],
+        f"tran {STEP} {_kick_stop():.4g} 0 {MAX_STEP}", "wrdata kick.txt v(bk0)", ".endc",
+    ])
+    data = spice.read(spice.run(ctx, name, body) / "kick.txt")
+    return measure.crossings(data["time"], data["v(bk0)"], ctx.vdd / 2, +1)
+
+
+def _kicks_at(ctx, band):
+    """Phase gained at every step of KICK_STEPS, in UI, at one condition."""
+    held_codes = sorted({after for _, after in KICK_STEPS})
+    runs = [(f"ring_kick_{before}_{after}", step_sources(before, after, ctx.vdd)) for before, after in KICK_STEPS]
+    runs += [(f"ring_kick_held_{code}", spice.code_sources("f", code, FINE_BITS, ctx.vdd)) for code in held_codes]
+    with ThreadPoolExecutor(DECKS) as pool:
+        edges = list(pool.map(lambda run: _kick_run(ctx, run[0], band, run[1]), runs))
+    held = dict(zip(held_codes, edges[len(KICK_STEPS):]))
+    gains = {}
+    for (before, after), stepped in zip(KICK_STEPS, edges):
+        try:
+            gains[before, after] = phase_gain_ui(stepped, held[after])
+        except ValueError as error:
+            raise spice.SimulationError(f"ring_kick_{before}_{after}: {error}") from None
+    return gains
+
+
+def kicks(ctx):
+    """Phase gained at each fine-code step in the band nearest 500 MHz, and the fitted UI per unit
+    switched on with its largest miss, at the corner's condition."""
+    found, _ = _cached(ctx)
+    band = pick(found, TARGET)[0]
+    key = (str(ctx.workdir), str(ctx.netlist), ctx.corner)
+    with _kicks_lock:
+        if key not in _kicks:
+            gains = _kicks_at(ctx, band)
+            slope, miss = kick_per_unit(gains)
+            _kicks[key] = dict(band=band, gains=gains, per_unit=slope, miss=miss)
+        return _kicks[key]
+
+
+def kick_figures(ctx):
+    """The steps' figures at the corner, and at tt also at 1.89 V and -40 C."""
+    found = kicks(ctx)
+    figures = {f"ring_kick_{before}_{after}_ui": gain for (before, after), gain in found["gains"].items()}
+    figures["ring_kick_max_ui"] = max(abs(gain) for gain in found["gains"].values())
+    figures["ring_kick_ui_per_unit"] = found["per_unit"]
+    figures["ring_kick_fit_miss_ui"] = found["miss"]
+    if ctx.corner == "tt":
+        name, supply, temp = KICK_COLD
+        gains = _kicks_at(spice.at_condition(ctx, name, supply, temp), found["band"])
+        figures.update({f"ring_kick_cold_{before}_{after}_ui": gain for (before, after), gain in gains.items()})
+        figures["ring_kick_cold_max_ui"] = max(abs(gain) for gain in gains.values())
     return figures
 
 

@@ -26,6 +26,8 @@ module ring_tb;
   int cycles = 2000;
   int skip = 10;
   int value;
+  int step_cycle = -1;                  // +step_cycle and +step_fine move the fine code at that edge
+  int step_fine;
 
   initial begin
     if ($value$plusargs("band=%d", value)) band = 4'(value);
@@ -35,6 +37,8 @@ module ring_tb;
     void'($value$plusargs("cycles=%d", cycles));
     if (cycles < 1)
       $fatal(1, "+cycles must be 1 or more");
+    if ($value$plusargs("step_cycle=%d", step_cycle) != $value$plusargs("step_fine=%d", step_fine))
+      $fatal(1, "+step_cycle and +step_fine go together");
   end
 
   // +drift=least or +drift=greatest holds the ring at that end of ring_drift_ppm
@@ -59,8 +63,10 @@ module ring_tb;
 
   always @(posedge data_clock[0]) begin
     latest_s = $realtime * 1e-15;
+    if (seen == step_cycle) fine = 8'(step_fine);
     if (seen == skip) first_s = latest_s;
     if (seen == skip + cycles) begin
+      $display("last_edge_s = %.15e", latest_s);
       $display("period_s = %.12e", (latest_s - first_s) / cycles);
       $display("frequency_hz = %.9e", cycles / (latest_s - first_s));
       for (int k = 1; k < 4; k++)

@@ -10,6 +10,10 @@ def ring_table(ctx):
     return {"low": low, "high": high, "weights": weights, "curve": {band: 0.0 for band in weights}}
 
 
+def ring_kicks(ctx):
+    return {"band": 8, "gains": {(127, 128): 0.128, (31, 32): 0.032}, "per_unit": 1e-3, "miss": 0.0}
+
+
 def delay_table(ctx):
     return 150e-12 + 2.5e-12 * np.arange(128)
 
