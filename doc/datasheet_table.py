@@ -23,6 +23,7 @@ SOURCES = [
     (("slicer_",), "transistors, extracted slicer alone"),
     (("prbs", "eye_", "energy", "return_loss", "peaking", "monitor_agreement"), "transistors, extracted TIA and slicers"),
     (("fine_range_drift", "ring_drift_supply"), "transistors, schematic ring on its regulator with its clock buffers, nine supply and temperature points"),
+    (("ring_fine_kick",), "transistors, schematic ring on its regulator with its clock buffers"),
     (("ring_", "delay_"), "transistors, schematic, extracted slicer loads"),
     (("vreg_",), "transistors, schematic regulator alone"),
     (("monitor_retime",), "transistors, schematic delays and demux, extracted slicers"),

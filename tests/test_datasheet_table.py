@@ -52,7 +52,7 @@ def test_bench_output_fills_a_row_left_out(tmp_path):
 
 def test_every_configuration_fills_the_table(tmp_path):
     sheet = tmp_path / "datasheet.md"
-    sheet.write_text(f"# Sheet\n\n{datasheet_table.BEGIN}\nold\n{datasheet_table.END}\n\nafter\n")
+    sheet.write_text(f"# Sheet\n\n{datasheet_table.BEGIN}\nstale table\n{datasheet_table.END}\n\nafter\n")
     datasheet_table.main([
         str(CASES / "lane_values.csv"), str(CASES / "tia_values.csv"), str(CASES / "slicer_values.csv"),
         "--limits", str(CASES / "lane.limits.toml"),
@@ -61,7 +61,7 @@ def test_every_configuration_fills_the_table(tmp_path):
         "--datasheet", str(sheet),
     ])
     text = sheet.read_text()
-    assert "old" not in text and text.endswith("after\n")
+    assert "stale table" not in text and text.endswith("after\n")
     lines = [line for line in text.splitlines() if line.startswith("| ")]
     assert "(`return_loss`) | transistors, extracted TIA and slicers | ≥ 10 dB | 15.9 | 12.2 | 15.5 |" in lines[1]
     assert "(`tia_return_loss`) | transistors, extracted TIA alone | ≥ 10 dB | 15.4 | 11.7 | 15.3 |" in lines[2]

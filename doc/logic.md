@@ -470,11 +470,11 @@ the reset value of `freq_acq`'s slope register made unknown, the test counted 32
 the test before the flop list counted none.
 
 `benches/logic.py` (the signoff bench `logic`) first runs the `measure` case, which reads the
-model's ring at fine codes 64 and 128 in every band through the overrides. It then moves the bench
+model's ring at fine codes 64, 127 and 128 in every band through the overrides. It then moves the bench
 reference, and the transmitter with it, so that the target sits where a case needs it relative to
 the model's bands: halfway between two band middles for the worst first fine step, 0.5 % either
-side of that point, 0.5 % below a band's middle code, 0.2 % above one, or 1 % below the middle of a
-folded table. For search_ss and search_ff it runs the `measure` case again on copies of the
+side of that point, 0.5 % below a band's middle code, 0.2 % above one, 25 ppm below code 127 of the
+band whose middle code lies nearest 500 MHz, or 1 % below the middle of a folded table. For search_ss and search_ff it runs the `measure` case again on copies of the
 parameter file whose ring tables, fine weights included, are scaled band by band in a geometric
 series. The scaling puts band 0 at fine 0 and band 15 at fine 255 on the lowest and highest ring of
 the corner, 298 and 772 MHz for ss and 313 and 881 MHz for ff. Before any case it reads the
@@ -493,6 +493,7 @@ against the codes in `rtl/sequencer.sv`.
 |---|---|---|
 | lock_0, lock_p300, lock_m300 | target halfway between two band middles, transmitter 0, +300, -300 ppm | locked within 60 µs of reset, no slip after the gear change, no drop, ring within 150 ppm of the transmitter, fine code 16 to 239, error code 0, clk250 at most 270 MHz before lock |
 | band_edge | target 0.5 % below a band's middle code | as above, the fine code 16 codes or more from either rail |
+| carry_p300, carry_0, carry_m300 | reference 25 ppm below code 127 of the band nearest 500 MHz, transmitter +300, 0, -300 ppm, so that the CDR dithers on or beside the fine DAC's MSB carry, where the model's ring takes its fine-step phase gain | locked within 60 µs of reset, then 20 µs with no bit error, no drop and error code 0 |
 | overshoot_p700, overshoot_m700 | reference at nominal, transmitter +700 and -700 ppm against it (the fine set's 400 ppm allowance plus the transmitter's 300) and half a UI off | as lock_0 |
 | offset_rail | slicer data 2 offset by 400 mV | FAILED with code 5, never locked |
 | cannot_reach | band bits 3 and 2 stuck at zero between logic and model | FAILED with code 3 |

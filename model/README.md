@@ -25,7 +25,7 @@ v(t) = v_dc + Σ s_n p_v(t − t_n) + the same sums over each aggressor's bits a
 
 with s_n = 2 b_n − 1. With `mute` asserted the slicer input is ±`mute_residual_v` / 2, with the sign of the victim's own sum. Bits sent while the transmitter is silent have s_n = 0 on all three lanes, so the slicers see v_dc, the tails of the bits before and their own noise.
 
-The ring's phase advances at f(band, fine), and a code change takes effect at once. A drift scales every code's frequency by 1 + d × 1e-6, where d grows at the drift rate. It is brought up to date at every ring edge, and a harness may change the rate while it runs with `ring.set_drift(R)`, as a temperature ramp would change it, only much faster. `ring.hold_drift(D)` sets d to D at once and the rate to zero, and `ring.drift_end(0)` and `ring.drift_end(1)` give the least and greatest drift of the file's `ring_drift_ppm`, so that a harness can hold the ring at either end of its supply and temperature range. Data clock k rises at the ring edge + k UI + delay(code) + aperture and edge clock k at the ring edge + (k + 0.5) UI + delay(64) + aperture, with UI = 1 / (4 f). The edge clocks thus sit half a UI after the data clocks at the middle delay code, as in the lane, where the edge clocks pass through their own delay cell held at code 64. The monitor clock rises at the ring edge + delay(`monitor_delay`) + aperture, from the same table, so at `monitor_delay` = `delay` it samples where data slicer 0 samples. Both codes are read at each ring edge, so a change takes effect from the next one. Each slicer decides on its clock:
+The ring's phase advances at f(band, fine), and a code change takes effect at once. A fine-code change also moves the phase at once by `ring_kick_ui_per_unit` UI for every DAC unit that it switches on (128 from 127 to 128, 1 from 144 to 145), as the transistor ring's step deck measures it. A drift scales every code's frequency by 1 + d × 1e-6, where d grows at the drift rate. It is brought up to date at every ring edge, and a harness may change the rate while it runs with `ring.set_drift(R)`, as a temperature ramp would change it, only much faster. `ring.hold_drift(D)` sets d to D at once and the rate to zero, and `ring.drift_end(0)` and `ring.drift_end(1)` give the least and greatest drift of the file's `ring_drift_ppm`, so that a harness can hold the ring at either end of its supply and temperature range. Data clock k rises at the ring edge + k UI + delay(code) + aperture and edge clock k at the ring edge + (k + 0.5) UI + delay(64) + aperture, with UI = 1 / (4 f). The edge clocks thus sit half a UI after the data clocks at the middle delay code, as in the lane, where the edge clocks pass through their own delay cell held at code 64. The monitor clock rises at the ring edge + delay(`monitor_delay`) + aperture, from the same table, so at `monitor_delay` = `delay` it samples where data slicer 0 samples. Both codes are read at each ring edge, so a change takes effect from the next one. Each slicer decides on its clock:
 
 decision = (v + noise − threshold > 0), threshold = offset + trim × trim_step − h (after a 1) or + h (after a 0).
 
@@ -89,6 +89,7 @@ One `name value [value ...]` a line. A `#` starts a comment that runs to the end
 | `ring_low_hz` | 16 | Hz | Ring frequency at fine 0, band 0 first |
 | `ring_high_hz` | 16 | Hz | Ring frequency at fine 255 |
 | `ring_weight_hz` | 10 | band, Hz, Hz | One line a measured band: the band, the weights of fine bits 0 to 7, then the curve term in Hz per fine code squared |
+| `ring_kick_ui_per_unit` | 1 | UI | Phase that the ring gains at a fine-code change per DAC unit switched on, beyond the new code's frequency, a line through zero over the ring bench's fine-code steps |
 | `ring_drift_ppm` | 2 | ppm | Least and greatest change of a fixed code's frequency over supply 1.71 to 1.89 V and −40 to 125 °C at the corner's process, against this table |
 | `delay_s` | 128 | s | Delay of the delay cell from input to output, code 0 first |
 | `slicer_offset_v` | 9 | V | Input offsets, data 0 to 3, edge 0 to 3, then the monitor |
