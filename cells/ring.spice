@@ -75,83 +75,102 @@ XC4 nf nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 mult=84 m=84 ad=0.145 as=0.1
 * stays on and is steered into vp or into vpd, a replica of vp, so that its switch node stays near
 * vp's level. A unit left off would pull its node to vss, and switching it on would then charge the
 * node from vp and lift nf through the unit's drain, which kicked the ring's phase by up to 1.25 UI.
+* The vp switch's gate fp comes through two minimum inverters and the vpd switch's gate fn through one
+* longer one, so that the two edges nearly meet. With fn a minimum inverter, one edge ahead of fp, the
+* ring lost up to 0.028 UI at every step, and with fn one edge behind it gained up to 0.028 UI.
 XC0d vpd nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=19.2 ad=5.568 as=5.568 pd=39.38 ps=39.38 ; as XC0, so vpd carries vp's current at mid-scale
 XSD vpd vpd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=26.4 ad=7.656 as=7.656 pd=53.38 ps=53.38 ; as XS0, vpd equal to vp at mid-scale and within 21 mV at fine 0 and 255
 
-XG0p f0n f0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; complement of the code bit, minimum
-XG0n f0n f0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum
-XH0p f0p f0n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; buffer, so both switch gates swing on the ring's rail
-XH0n f0p f0n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum
+XA0p f0a f0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverted code bit for the buffer, minimum
+XA0n f0a f0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum
+XG0p f0n f0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.26 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; complement for the vpd switch, long enough that fn moves with fp
+XG0n f0n f0 vss vss sky130_fd_pr__nfet_01v8 L=0.26 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0p, L set for the least phase kick in simulation
+XH0p f0p f0a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fp, so both switch gates swing on the ring's rail
+XH0n f0p f0a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum
 XF0a sf0 nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one unit
 XF0s vp f0p sf0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vp, small drop at 128 units
 XF0d vpd f0n sf0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vpd, as XF0s
 XF0x vp f0n vp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy, takes back the gate charge that XF0s puts on vp
 XF0y vpd f0p vpd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the same for XF0d on vpd
 
-XG1p f1n f1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
-XG1n f1n f1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
-XH1p f1p f1n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
-XH1n f1p f1n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
+XA1p f1a f1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XA0p
+XA1n f1a f1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XA0n
+XG1p f1n f1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.26 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
+XG1n f1n f1 vss vss sky130_fd_pr__nfet_01v8 L=0.26 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
+XH1p f1p f1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
+XH1n f1p f1a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
 XF1a sf1 nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; two units
 XF1s vp f1p sf1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vp
 XF1d vpd f1n sf1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vpd
 XF1x vp f1n vp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy on vp
 XF1y vpd f1p vpd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy on vpd
 
-XG2p f2n f2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
-XG2n f2n f2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
-XH2p f2p f2n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
-XH2n f2p f2n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
+XA2p f2a f2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XA0p
+XA2n f2a f2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XA0n
+XG2p f2n f2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.26 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
+XG2n f2n f2 vss vss sky130_fd_pr__nfet_01v8 L=0.26 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
+XH2p f2p f2a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
+XH2n f2p f2a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
 XF2a sf2 nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; four units
 XF2s vp f2p sf2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vp
 XF2d vpd f2n sf2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vpd
 XF2x vp f2n vp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy on vp
 XF2y vpd f2p vpd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy on vpd
 
-XG3p f3n f3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
-XG3n f3n f3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
-XH3p f3p f3n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
-XH3n f3p f3n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
+XA3p f3a f3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XA0p
+XA3n f3a f3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XA0n
+XG3p f3n f3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.26 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
+XG3n f3n f3 vss vss sky130_fd_pr__nfet_01v8 L=0.26 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
+XH3p f3p f3a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
+XH3n f3p f3a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
 XF3a sf3 nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 8 units
 XF3s vp f3p sf3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vp
 XF3d vpd f3n sf3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vpd
 XF3x vp f3n vp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy on vp
 XF3y vpd f3p vpd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy on vpd
 
-XG4p f4n f4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
-XG4n f4n f4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
-XH4p f4p f4n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
-XH4n f4p f4n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
+XA4p f4a f4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XA0p
+XA4n f4a f4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XA0n
+XG4p f4n f4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.26 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
+XG4n f4n f4 vss vss sky130_fd_pr__nfet_01v8 L=0.26 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
+XH4p f4p f4a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
+XH4n f4p f4a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
 XF4a sf4 nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 mult=16 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 16 units
 XF4s vp f4p sf4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vp
 XF4d vpd f4n sf4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vpd
 XF4x vp f4n vp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy on vp
 XF4y vpd f4p vpd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy on vpd
 
-XG5p f5n f5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
-XG5n f5n f5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
-XH5p f5p f5n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
-XH5n f5p f5n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
+XA5p f5a f5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XA0p
+XA5n f5a f5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XA0n
+XG5p f5n f5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.26 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
+XG5n f5n f5 vss vss sky130_fd_pr__nfet_01v8 L=0.26 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
+XH5p f5p f5a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
+XH5n f5p f5a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
 XF5a sf5 nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 32 units
 XF5s vp f5p sf5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vp
 XF5d vpd f5n sf5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vpd
 XF5x vp f5n vp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy on vp
 XF5y vpd f5p vpd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy on vpd
 
-XG6p f6n f6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
-XG6n f6n f6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
-XH6p f6p f6n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
-XH6n f6p f6n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
+XA6p f6a f6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XA0p
+XA6n f6a f6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XA0n
+XG6p f6n f6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.26 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
+XG6n f6n f6 vss vss sky130_fd_pr__nfet_01v8 L=0.26 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
+XH6p f6p f6a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
+XH6n f6p f6a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
 XF6a sf6 nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 mult=64 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 64 units
 XF6s vp f6p sf6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vp
 XF6d vpd f6n sf6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vpd
 XF6x vp f6n vp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy on vp
 XF6y vpd f6p vpd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy on vpd
 
-XG7p f7n f7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
-XG7n f7n f7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
-XH7p f7p f7n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
-XH7n f7p f7n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
+XA7p f7a f7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XA0p
+XA7n f7a f7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XA0n
+XG7p f7n f7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.26 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XG0p
+XG7n f7n f7 vss vss sky130_fd_pr__nfet_01v8 L=0.26 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XG0n
+XH7p f7p f7a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XH0p
+XH7n f7p f7a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XH0n
 XF7a sf7 nf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 mult=128 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 128 units
 XF7s vp f7p sf7 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vp
 XF7d vpd f7n sf7 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vpd
