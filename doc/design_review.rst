@@ -351,10 +351,12 @@ A fourth reviewer read the plan of the second stage against the built lane.
      - Fixed. The ring runs on a 1.6 V rail from ``vreg`` (a bandgap on the kit's PNP, an error
        amplifier as the slow loop and a flipped-voltage-follower drive of the PMOS pass device), and
        its reference is sunk from that rail. The level holds within 0.20 / 0.20 / 0.21 %, the
-       regulator rejects vdd by at least 36.0 / 31.1 / 35.7 dB to 10 MHz and draws 0.21 / 0.23 /
-       0.20 mA, and a lane locked anywhere on vdd 1.71 to 1.89 V and -40 to 125 C keeps 3.32 / 4.08 /
-       4.04 % of fine range at tt / ss / ff (project rows ``fine_range_drift``, ``vreg_level_drift``,
-       ``vreg_psrr``, ``vreg_current``, ``.ci/run`` of 622d80f). The compensation was retuned on the
+       regulator rejects vdd by at least 34.3 / 32.8 / 34.0 dB to 10 MHz and draws 0.21 / 0.23 /
+       0.20 mA, its rail is within 0.2 % of its level 2 us after supply ramps of 100 ns, 50 us and
+       1 ms at -40, 27 and 125 C, and a lane locked anywhere on vdd 1.71 to 1.89 V and -40 to 125 C
+       keeps 3.31 / 4.07 / 4.04 % of fine range at tt / ss / ff (project rows ``fine_range_drift``,
+       ``vreg_level_drift``, ``vreg_psrr``, ``vreg_current``, ``vreg_ramp_start``, ``.ci/run`` of
+       a1ec9a5). The compensation was retuned on the
        rail and the fine range widened to 13 % (notes "Ring fine range against supply and
        temperature drift" and "Ring supply regulator").
    * - F6

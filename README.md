@@ -26,21 +26,21 @@ stock OpenROAD flow (`flow/`). The jitter tolerance is estimated on the model.
 ## Two commands
 
 ```
-bash .ci/run     # the whole check as CI runs it, about 41 minutes on 8 cores
+bash .ci/run     # the whole check as CI runs it, about 40 minutes on 8 cores
 make lane-tt     # the transistor lane at tt through signoff sim, after its set-up
 ```
 
 `.ci/run` checks the tools, installs the packages, builds, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints the pending list. It calls `apt-get` for make and patch, so it
 needs the rights to install packages. A configuration whose failures all stand in `signoff/pending`
-ends in SIGNOFF OPEN and exits 0, as `signoff/lane.toml` did in the `.ci/run` of 4f45f8c (section
+ends in SIGNOFF OPEN and exits 0, as `signoff/lane.toml` did in the `.ci/run` of a1ec9a5 (section
 "Running it").
 
 `make lane-tt` is the main working command. It installs the Python packages and builds the channel,
 the logic, the model, the layouts and the slicer's extraction, and then runs
 `signoff sim signoff/lane.toml lane --corner tt`, which prints every figure of the lane bench at tt.
 That takes about 30 minutes on 8 cores (the `lane` bench at tt took 27.7 minutes of wall time in the
-`.ci/run` of 4f45f8c, beside the other benches). It then ends in make's `Error 1`, because
+`.ci/run` of a1ec9a5, beside the other benches). It then ends in make's `Error 1`, because
 `signoff sim` exits 1 whenever a row that it runs misses, pending or not, and today `scan_height`,
 `scan_width` and `energy_target` do. That end is expected and does not mean a broken install. The
 figures printed above it are the result.
@@ -119,8 +119,8 @@ with the monitor against 5.77 without it, run side by side. ngspice's own counts
 
 ## Results
 
-Every figure of this section comes from one run, `.ci/run` on a clean clone of commit 4f45f8c
-(2026-12-22, empty HOME, CI=true, 8 cores, nothing else running), which ran `signoff run` on the three configurations at
+Every figure of this section comes from one run, `.ci/run` on a clean clone of commit a1ec9a5
+(2026-12-23, empty HOME, CI=true, 8 cores, nothing else running), which ran `signoff run` on the three configurations at
 the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, −40 °C, low R and C). The lane's energy comes from its `lane` bench and the routed logic's
 power from its `flow` bench. `signoff/tia.toml` and `signoff/slicer.toml` ended SIGNOFF PASS. Every
@@ -128,15 +128,18 @@ row of the specification was met at every corner, and every planted fault was ca
 `signoff/lane.toml` ended SIGNOFF OPEN, because its project rows `slicer_resolution_margin` ("TIA
 and slicer layout", section "Decision time") and `energy_target` ("RX lane datasheet", section
 "Power") are missed and stand in `signoff/pending`. The stretch rows of the margin scan were missed
-too ("Margin scan on the lane"). The run took 37.6 minutes and 253 CPU minutes and exited 0. In this
-run the lane has its monitor slicer for the first time (section "Monitor slicer"), whose input on
-the slicer input lowered the eyes by 3 to 6 mVppd and the front end's peaking by about 0.2 dB, and
-the margin scan runs on it. The offset deck's bias cell gained an output for the monitor, which we
-take to have moved the fixed-seed mismatch draws again (the worst untrimmed offset moved from 38.1
-to 42.4 mV, the worst trimmed one stayed within 3.5 mV), and we did not trace it further. The logic
-bench ran 46 cases with no failure. Two of its scan cases, `scan_hysteresis` and `scan_payload`,
-missed their tolerance of 2 codes against the model's eye by one code and stand as listed misses,
-which the bench prints and counts apart (`listed_misses = 2`) and `signoff/pending` holds.
+too ("Margin scan on the lane"). The run took 40.0 minutes and 286 CPU minutes and exited 0. In this
+run the ring's regulator has a start-up that releases on the bandgap core's current, so that it
+starts after supply ramps of up to 1 ms at every temperature (row `vreg_ramp_start`, note
+"Regulator start-up on a slow supply ramp"), and the ring's fine DAC steers every unit into vp or
+into a replica of vp, so that a fine-code step moves the ring's phase by at most 0.020 UI beyond
+its new frequency, against up to 1.2 UI before (rows
+`ring_fine_kick` and `ring_fine_kick_cold`, note "Ring phase kick at a fine-code step"). The model's
+ring takes the fitted phase gain of a fine-code step, and the logic bench has three cases with the
+lock code on the fine DAC's MSB carry. The logic bench ran 49 cases with no failure. Two of its scan
+cases, `scan_hysteresis` and `scan_payload`, missed their tolerance of 2 codes against the model's
+eye by one code and stand as listed misses, which the bench prints and counts apart
+(`listed_misses = 2`) and `signoff/pending` holds.
 
 `signoff/pending` holds the rows that gate nothing: the project's own rows and goals, the stretch
 scan rows, and the findings of the design review that are not built yet ("Design review of the lane
@@ -153,7 +156,7 @@ rate, and holds every row of the three configurations from the same run.
 | PRBS7 bit errors, aggressors switching (bits compared) | extracted TIA and slicers | 0 (≥ 127) | 0 (128) | 0 (128) | 0 (128) |
 | Eye height at the slicer input, best phase (mVppd) | extracted TIA and slicers | ≥ 50 | 186 | 218 | 194 |
 | Eye width at the slicer input (UI) | extracted TIA and slicers | ≥ 0.40 | 0.90 | 0.91 | 0.92 |
-| Eye height where the data clocks sample (mVppd, reported) | extracted TIA and slicers |  | 181 | 214 | 159 |
+| Eye height where the data clocks sample (mVppd, reported) | extracted TIA and slicers |  | 181 | 216 | 159 |
 | Energy per bit of the lane, clock buffers, the ring's regulator and the monitor included (pJ/bit) | extracted TIA and slicers | ≤ 40 | 16.9 |  |  |
 | Routed logic at 2 Gb/s, 15.8 mW at tt from the activity of a locked lane (pJ/bit, `flow` bench) | routed logic |  | 7.9 |  |  |
 | Whole receiver, lane and routed logic (pJ/bit) | sum of the two rows above |  | 24.8 |  |  |
@@ -172,24 +175,27 @@ rate, and holds every row of the three configurations from the same run.
 | Slicer resolution of ±10 mV at 1.12 V, `signoff/slicer.toml` (ps) | extracted slicer alone | ≤ 300 | 220.1 | 285.8 | 167.5 |
 | The same against 15 % of margin (ps, project row `slicer_resolution_margin`) | extracted slicer | ≤ 255 | 220.1 | 285.8 (missed) | 167.5 |
 | Lock from reset, worst of ±300 ppm and four reference phases (µs) | model | ≤ 60 | 38.7 | 40.7 | 37.0 |
-| Model against transistors, eye height (%) | model | ≤ 20 | 14.0 | 4.1 | 7.2 |
+| Model against transistors, eye height (%) | model | ≤ 20 | 14.0 | 4.3 | 7.3 |
 | Model against transistors, eye width (%) | model | ≤ 20 | 0.1 | 0.0 | 0.4 |
-| Logic bench, failed cases of 46 (7.1 million ownership checks among them; 2 listed misses apart, see above) | model and RTL | 0 | 0 |  |  |
+| Logic bench, failed cases of 49 (7.2 million ownership checks among them; 2 listed misses apart, see above) | model and RTL | 0 | 0 |  |  |
 | Reset test, unknown bits of 5913 checked, every flop | RTL (Icarus) | 0 | 0 |  |  |
 | Routed logic, worst setup slack at the slow and fast corners, clk250 at 270 MHz (ns) | routed logic | ≥ 0 | 0.165, 1.482 |  |  |
 | Routed logic, worst hold slack at the slow and fast corners (ns) | routed logic | ≥ 0 | 0.258, 0.099 |  |  |
 | Routed logic, route DRC and antenna violations | routed logic | 0 | 0, 0 |  |  |
-| SJ tolerated at 1 MHz, estimate at 1e-12, the delay lines' supply jitter included (UIpp, stretch) | model | ≥ 0.3 | 0.45 | 0.36 | 0.53 |
-| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 17.2 | 13.6 | 22.9 |
-| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 5.2 | 5.9 | 14.3 |
+| SJ tolerated at 1 MHz, estimate at 1e-12, the delay lines' supply jitter and the ring's fine-step gain included (UIpp, stretch) | model | ≥ 0.3 | 0.45 | 0.33 | 0.53 |
+| Margin scan against the transistor eye, height (trim steps, stretch) | model scan | ≤ 1 | 17.7 | 15.4 | 22.4 |
+| Margin scan against the transistor eye, width (delay steps, stretch) | model scan | ≤ 1 | 5.7 | 6.2 | 11.8 |
 | Highest clk250 in training (MHz, project row, flow times 270.3) | model | ≤ 270.27 | 258.7 | 263.6 | 254.7 |
 | Ring start after reset release, power-up bench (ns, reported) | schematic, on its regulator |  | 2.95 | 2.81 | 3.14 |
-| Fine range left after the worst drift over vdd ±5 % and −40 to 125 °C (%, project row `fine_range_drift`) | schematic, ring on its regulator | ≥ 0.5 | 3.32 | 4.08 | 4.04 |
+| Fine range left after the worst drift over vdd ±5 % and −40 to 125 °C (%, project row `fine_range_drift`) | schematic, ring on its regulator | ≥ 0.5 | 3.31 | 4.07 | 4.04 |
 | Code nearest 500 MHz against vdd 1.71 to 1.89 V (%, project row `ring_drift_supply`) | schematic, ring on its regulator | ≤ 0.5 | 0.21 | 0.37 | 0.30 |
-| Least fine step, blocks and `ring` bench (ppm, project rows `ring_fine_step`, `ring_bench_fine_step`) | schematic | ≥ 0 | 329 | 255 | 374 |
+| Least fine step, blocks and `ring` bench (ppm, project rows `ring_fine_step`, `ring_bench_fine_step`) | schematic | ≥ 0 | 298 | 205 | 353 |
+| Phase gained at a fine-code step beyond the new code's frequency, worst of five steps (UI, project row `ring_fine_kick`) | schematic, ring on its regulator | ≤ 0.05 | 0.012 | 0.009 | 0.020 |
+| The same at 1.89 V and −40 °C (UI, project row `ring_fine_kick_cold`) | schematic, ring on its regulator | ≤ 0.05 | 0.018 |  |  |
 | Regulator level over vdd, temperature and load, (max − min) / (max + min) (%, project row `vreg_level_drift`) | schematic regulator | ≤ 0.3 | 0.20 | 0.20 | 0.21 |
-| Regulator's rejection of vdd, least from 1 kHz to 10 MHz (dB, project row `vreg_psrr`) | schematic regulator | ≥ 30 | 36.0 | 31.1 | 35.7 |
+| Regulator's rejection of vdd, least from 1 kHz to 10 MHz (dB, project row `vreg_psrr`) | schematic regulator | ≥ 30 | 34.3 | 32.8 | 34.0 |
 | Regulator's own current (mA, project row `vreg_current`) | schematic regulator | ≤ 0.3 | 0.21 | 0.23 | 0.20 |
+| Rail's distance from its DC level 2 µs after vdd is up, ramps of 100 ns, 50 µs and 1 ms at −40, 27 and 125 °C (%, project row `vreg_ramp_start`) | schematic regulator | ≤ 1 | 0.02 | 0.19 | 0.00 |
 | Energy per bit against the lane's goal (pJ/bit, project row `energy_target`) | extracted TIA and slicers | ≤ 12 | 16.9 (missed) |  |  |
 | Delay start skew (ps, project row `delay_start_skew`) | schematic | ≤ 10 | 0.0 | 0.0 | 0.0 |
 | Open pad, residual after 20 ns (dB, project row `open_pad_ring`) | extracted TIA, CTLE1 load | ≥ 60 | 86.6 | 81.9 | 92.0 |
@@ -201,10 +207,11 @@ rate, and holds every row of the three configurations from the same run.
 ## Energy by block
 
 Each block's current at tt comes from its own deck in the `blocks` bench of the `.ci/run` of
-4f45f8c, and the lane's total from its `lane` bench. The blocks' sum is 0.8 mA above the lane's
+a1ec9a5, and the lane's total from its `lane` bench. The blocks' sum is 0.8 mA above the lane's
 measured total, because each deck runs its block with its own loads and clock. The goal of 12
-pJ/bit (project row `energy_target`) is 13.3 mA at tt, so 5.4 mA must still go, and the TIA's
-10 mA is 54 % of the lane. The monitor (slicer, delay line and retiming) adds 0.49 mA. The routed
+pJ/bit (project row `energy_target`) is 13.3 mA at tt, so 5.5 mA must still go, and the TIA's
+10 mA is 53 % of the lane. The ring's fine DAC now keeps every unit on and its replica of vp
+carries a copy of the ring's fixed control current, which added about 0.07 mA to the ring. The monitor (slicer, delay line and retiming) adds 0.49 mA. The routed
 logic adds 15.8 mW (7.9 pJ/bit) from the activity of a locked lane. "RX lane datasheet",
 section "Power", records the cuts made and tried.
 
@@ -213,15 +220,15 @@ section "Power", records the cuts made and tried.
 | TIA | 1 | 10.05 | 10.05 |
 | CTLE stage | 2 | 1.67 | 3.33 |
 | Delay line, 500 MHz clock, code 64 (the monitor's among them) | 9 | 0.347 | 3.12 |
-| Ring, on its 1.6 V rail | 1 | 0.91 | 0.91 |
+| Ring, on its 1.6 V rail | 1 | 0.98 | 0.98 |
 | Ring's regulator, its own current | 1 | 0.21 | 0.21 |
 | Slicer, 500 MHz clock (the monitor's among them) | 9 | 0.112 | 1.01 |
 | Demux, data and edge | 2 | 0.216, 0.135 | 0.35 |
 | Monitor retiming | 1 | 0.039 | 0.04 |
 | Bias, 15 mirror branches of 20 µA (computed, no deck) | 1 | 0.30 | 0.30 |
 | Clock buffer | 8 | 0.020 | 0.16 |
-| Sum of the blocks | | | 19.5 |
-| Lane, measured (`energy_pj_per_bit`) | | | 18.7 |
+| Sum of the blocks | | | 19.6 |
+| Lane, measured (`energy_pj_per_bit`) | | | 18.8 |
 
 ## Layout of the repository
 
@@ -286,34 +293,34 @@ and fails on a file without it, and `make model-params-tt` writes the line from 
 `ring_drift_min_ppm` and `ring_drift_max_ppm`. The tracking loop loses lock above about 80 ppm/µs
 on the ring's earlier fine step (note "Supply and temperature drift faster than the tracking loop").
 
-CI's time in the `.ci/run` of 4f45f8c on 8 cores, with nothing else running, bench by bench. The
-benches of the spec group run side by side in one `signoff run`. The whole run took 37.6 minutes of
-wall time and 253.4 CPU minutes (`user` 249.5 and `sys` 3.9 of `time bash .ci/run`). CPU minutes of a
+CI's time in the `.ci/run` of a1ec9a5 on 8 cores, with nothing else running, bench by bench. The
+benches of the spec group run side by side in one `signoff run`. The whole run took 40.0 minutes of
+wall time and 286.0 CPU minutes (`user` 281.8 and `sys` 4.2 of `time bash .ci/run`). CPU minutes of a
 bench are ngspice's own, summed over its decks, and the flow's from its own count. Wall times are
-read from the first and last files that each run left in its folder. Against the run of 622d80f
-(35.5 minutes), the monitor's slicer, delay and retiming made the compared pass 1 to 5 % dearer
-(6.42 / 5.38 / 7.76 CPU s a UI against 6.35 / 5.28 / 7.38), the `blocks` bench gained the two
-retiming decks (210 CPU s at tt), and the lane bench runs its training harness twice for the scan,
-with and without the slicers' noise (one such run took 8.7 CPU s at tt at 82fa8a7).
+read from the first and last files that each run left in its folder.
 
 | Bench | CPU at tt / ss / ff (min) | Wall (min) | Largest decks (CPU s at tt) |
 |---|---|---|---|
-| Tool checks, packages, build and tests | | 1.7 | |
-| `lane` | 32.5 / 29.5 / 37.8 | 27.7 / 24.3 / 32.7 | `lane_compared` 1103, `lane_early` 243, `ring_lane_load0` 120, `pulse` 78, `mute_00` 78 |
-| `blocks` | 25.4 / 25.1 / 25.9 | 26.1 / 26.0 / 27.1 | the nine drift tables 441 together, `ring_lane_load0` 117, `retime_127` 106, `retime_000` 104, `pulse` 87 |
-| `offset`, 20 samples a corner, two at a time | | 14.0, from the group's start | |
-| `flow`, after the offset samples | 21.9 | 17.0, from 14.0 to 31.0 | |
-| `ring`, after `logic` and `blocks` | 3.2 / 2.9 / 3.7 | 7.7 / 4.3 / 4.3 | `ring_lane_load0` |
-| `logic` | | 1.6 | |
-| Spec group of `signoff/lane.toml` | | 32.7, set by `lane` at ff | |
-| Faults of `signoff/lane.toml` (`ring` at three corners, `logic` once) | | 2.8 | |
+| Tool checks, packages, build and tests | | 1.8 | |
+| `lane` | 32.5 / 29.3 / 37.5 | 27.7 / 24.3 / 32.4 | `lane_compared` 1056, `lane_early` 217, the ten fine-step decks 138 together, `ring_lane_load0` 102, `pulse` 62 |
+| `blocks` | 36.0 / 33.2 / 33.6 | 32.5 / 32.5 / 32.0 | the nine drift tables 692 together, the fine-step decks 316 (two conditions), `powerup` 128, `retime_127` 112, `ring_lane_load0` 111 |
+| `offset`, 20 samples a corner, two at a time | | 13.7, from the group's start | |
+| `flow`, after the offset samples | 22.1 | 21.2, from 13.7 to 34.8 | |
+| `ring`, after `logic` and `blocks` | 4.1 / 3.8 / 4.4 | 10.1 / 7.2 / 7.0 | `ring_lane_load0` |
+| `logic` | | 1.8 | |
+| Spec group of `signoff/lane.toml` | | 34.9, set by `flow` | |
+| Faults of `signoff/lane.toml` (`ring` at three corners, `logic` once) | | 2.9 | |
 | `signoff/slicer.toml` and `signoff/tia.toml`, whole | | 0.4 | |
-| Whole `.ci/run` | 253.4 | 37.6 (2256 s) | |
+| Whole `.ci/run` | 286.0 | 40.0 (2401 s) | |
 
-The lanes' compared pass took 6.35 / 5.28 / 7.38 CPU seconds a UI, against 7.63 / 5.93 / 9.04 in the
-`.ci/run` of 0e49d7c on the same deck, which shows how far the machine's speed moves from run to run.
-The `blocks` bench grew by about 8.5 CPU minutes a corner: the drift tables of the ring on its
-regulator at nine supply and temperature points (8.3 minutes) and the power-up deck, which now holds
-reset for 2 µs while the regulator starts (1.5 minutes). It still ends before `lane` at every corner.
-The lane at ff (30.4 minutes) sets the group's end, and the whole run lies 5.5 minutes past the aim
-of 30. Note "CI time against its aim of 30 minutes" gives the cuts made before this run.
+Against the `.ci/run` of 4f45f8c (37.6 minutes, 253.4 CPU minutes), the `blocks` bench grew by 8 to
+11 CPU minutes a corner. The ring's fine DAC has 74 more devices, which made every ring deck about
+half as dear again (the nine drift tables 692 CPU s at tt against 441), the fine-step decks add about
+2.7 CPU minutes a corner and as much again at tt for 1.89 V and −40 °C, and the regulator's slow
+ramps add 0.4.
+The lane bench runs the fine-step decks too, for the model's fit, beside its other fit inputs, and
+its wall time did not move. The `blocks` benches and the flow now end after the lane at ff, and the
+flow, which shares the cores with them, sets the group's end. The compared pass took 6.15 / 5.11 /
+7.72 CPU seconds a UI, against 6.42 / 5.38 / 7.76 in the run of 4f45f8c. The whole run lies 10
+minutes past the aim of 30. Note "CI time against its aim of 30 minutes" gives the cuts made before
+this run.

@@ -124,12 +124,18 @@ signal.
 | ff | fast | 1.89 V | −40 °C | low |
 
 The lane's reset (`rst`) must stay asserted for at least 2 µs after vdd reaches its level, so that
-the ring's regulator is up before the ring starts. In the power-up bench of the `.ci/run` of 622d80f
-the rail was within 1 % of its level 1.17 / 1.39 / 0.90 µs after the start of a 100 ns supply ramp at
-tt / ss / ff (`vreg_powerup_ns`).
+the ring's regulator is up before the ring starts. The power-up rows cover supply ramps from 0 V of
+100 ns, 50 µs and 1 ms. After each of them, at −40, 27 and 125 °C and the corner's supply, the rail
+lay within 0.02 / 0.19 / 0.001 % of its DC level at tt / ss / ff 2 µs after vdd reached its level
+(row `vreg_ramp_start`, `.ci/run` of a1ec9a5). After the 100 ns ramp, with the ring as its load,
+the rail was within 1 % of its level 1.10 / 1.49 / 0.84 µs after the ramp's start (`vreg_powerup_ns`).
+Slower ramps are not run in CI.
 
 The transmitter is a bench current-mode model, 8 mA into 50 Ω with real edges and 2 ps rms of random
-jitter. The channel is the project's own coupled RLGC model with 14 dB of loss at 1 GHz and −32 dB
+jitter. Each line is back-terminated by 50 Ω to VTT = 0.79 V with DC coupling, and every row holds
+at that VTT. With VTT 0.1 V lower the return loss at ss falls to the 10 dB of its row (10.0 dB), and
+below it for any lower VTT (9.8 dB at 0.105 V lower, 9.2 dB at 0.12 V lower), in scratch runs of the
+TIA's small-signal deck on the extracted TIA at 1b1eec6. The channel is the project's own coupled RLGC model with 14 dB of loss at 1 GHz and −32 dB
 of far-end crosstalk at 1 GHz from a neighbour on each side, both switching uncorrelated PRBS31. No
 compliance with a standard is claimed.
 
@@ -149,7 +155,7 @@ found on the model, and at the CTLE and delay codes that the model chose. The tr
 noiseless and compare 128 bits, so they show correct decisions and not an error rate, which only the
 model estimates.
 
-The table was written from the `.ci/run` of commit 4f45f8c on a clean clone (2026-12-22), which ran
+The table was written from the `.ci/run` of commit a1ec9a5 on a clean clone (2026-12-23), which ran
 `signoff run` on the three configurations. The conditions of that run and the verdict of each
 configuration are given in "RX lane, 2 GBd NRZ on SKY130" (the README), section "Results", and the
 note "CI time against its aim of 30 minutes" sets every figure beside that of the `.ci/run` of
@@ -179,17 +185,17 @@ state from their start.
 | front-end peaking at 1 GHz over DC, pad to slicer input, at the greatest CTLE code (transistors) (`peaking_high`) | transistors, extracted TIA and slicers | ≥ 14 dB | 20.5 | 21 | 19.5 |
 | lowest ring frequency, least band and fine code (transistors) (`ring_low`) | transistors, schematic, extracted slicer loads | ≤ 450 MHz | 245 | 255 | 231 |
 | highest ring frequency, greatest band and fine code (transistors) (`ring_high`) | transistors, schematic, extracted slicer loads | ≥ 550 MHz | 678 | 678 | 682 |
-| least overlap of adjacent bands' fine ranges between 450 and 550 MHz, negative for a gap (transistors) (`ring_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz | 23.9 | 25 | 18.8 |
+| least overlap of adjacent bands' fine ranges between 450 and 550 MHz, negative for a gap (transistors) (`ring_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz | 23.9 | 24.9 | 18.8 |
 | data-clock delay reach before the middle code (transistors) (`delay_early`) | transistors, schematic, extracted slicer loads | ≥ 0.3 UI | 0.734 | 0.955 | 0.546 |
 | data-clock delay reach after the middle code (transistors) (`delay_late`) | transistors, schematic, extracted slicer loads | ≥ 0.3 UI | 0.747 | 0.979 | 0.552 |
 | largest data-clock delay step over all codes (transistors) (`delay_step`) | transistors, schematic, extracted slicer loads | ≤ 0.03125 UI | 0.0122 | 0.0158 | 0.0094 |
 | slicer input offset after trim, worst of a fixed-seed mismatch run (transistors) (`offset_trimmed`) | transistors, extracted slicer, 20 mismatch samples | ≤ 15 mV | 3.5 | 3.38 | 2.75 |
 | slicer input offset before trim, reported beside the trimmed figure (transistors) (`offset_untrimmed`) | transistors, extracted slicer, 20 mismatch samples | reported (stretch) | 41 | 42.1 | 42.4 |
 | lock from reset, worst of +300 and -300 ppm between transmitter and reference (model) (`lock_time`) | model | ≤ 60 us | 38.7 | 40.7 | 37 |
-| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 14 | 4.11 | 7.18 |
-| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.066 | 0.039 | 0.421 |
+| model against transistors on slicer-input eye height, \|model - transistors\| / transistors (`model_eye_height`) | model against transistors | ≤ 20 % | 14 | 4.31 | 7.26 |
+| model against transistors on slicer-input eye width, \|model - transistors\| / transistors (`model_eye_width`) | model against transistors | ≤ 20 % | 0.0661 | 0.027 | 0.427 |
 | failed checks and assertions of the logic's self-checking bench around the model (`logic_bench`) | RTL around the model | ≤ 0 checks | 0 |  |  |
-| bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 46 |  |  |
+| bench cases run to their end, the case where calibration can't succeed among them (`logic_cases`) | RTL around the model | ≥ 8 cases | 49 |  |  |
 | output bits unknown after reset in the Icarus reset test (`logic_reset`) | RTL in Icarus | ≤ 0 bits | 0 |  |  |
 | output bits that the Icarus reset test checks (`logic_reset_bits`) | RTL in Icarus | ≥ 32 bits | 5913 |  |  |
 | worst setup slack of the routed logic at the slow corner, 5 % derate (`flow_setup_slow`) | routed logic, OpenROAD | ≥ 0 ns | 0.165 |  |  |
@@ -201,25 +207,28 @@ state from their start.
 | demux clock frequency that the flow's constraints time (`flow_demux_clock`) | routed logic, OpenROAD | ≥ 250 MHz | 270 |  |  |
 | detailed-route DRC violations of the routed logic (`flow_route_drc`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
 | antenna violations of the routed logic (`flow_antenna`) | routed logic, OpenROAD | ≤ 0 violations | 0 |  |  |
-| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.453 | 0.359 | 0.531 |
-| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 17.2 | 13.6 | 22.9 |
-| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 5.25 | 5.91 | 14.3 |
+| sinusoidal jitter at 1 MHz tolerated at a BER of 1e-12, an estimate from the model with the stated noise and jitter (`jitter_tolerance`) | model | ≥ 0.3 UIpp (stretch) | 0.453 | 0.328 | 0.531 |
+| margin-scan eye height against the transistor eye, in trim steps (`scan_height`) | model scan against transistors | ≤ 1 steps (stretch) | 17.7 | 15.4 | 22.4 |
+| margin-scan eye width against the transistor eye, in delay steps (`scan_width`) | model scan against transistors | ≤ 1 steps (stretch) | 5.75 | 6.17 | 11.8 |
 | differential return loss at the pad of the drawn TIA, 200 fF of pad load, worst from 10 MHz to 1 GHz (extracted layout) (`tia_return_loss`) | transistors, extracted TIA alone | ≥ 10 dB | 15.8 | 12.1 | 15.5 |
 | clock's mid-rail crossing to the later output's mid-rail crossing, worst of +10 and -10 mV differential input at 1.12 V common mode, trims at zero, a demux flop as load (extracted layout) (`slicer_resolution`) | transistors, extracted slicer alone | ≤ 300 ps | 220 | 286 | 168 |
 | highest clk250 frequency (ring / 2 on the model) at any code that the logic drove in training, against the flow's 3.70 ns (`training_clk250_max`) | model | ≤ 270.27 MHz (project row) | 259 | 264 | 255 |
-| fine range left around 500 MHz +-300 ppm after the worst drift over vdd 1.71 to 1.89 V and -40 to 125 C from a lock anywhere on that grid, at the corner's process (transistors, ring on its regulator) (`fine_range_drift`) | transistors, schematic ring on its regulator with its clock buffers, nine supply and temperature points | ≥ 0.5 % (project row) | 3.32 | 4.08 | 4.04 |
-| largest move of the code nearest 500 MHz for vdd 1.71 to 1.89 V at the corner's temperature, against the corner's own supply (transistors, ring on its regulator) (`ring_drift_supply`) | transistors, schematic ring on its regulator with its clock buffers, nine supply and temperature points | ≤ 0.5 % (project row) | 0.208 | 0.371 | 0.295 |
+| fine range left around 500 MHz +-300 ppm after the worst drift over vdd 1.71 to 1.89 V and -40 to 125 C from a lock anywhere on that grid, at the corner's process (transistors, ring on its regulator) (`fine_range_drift`) | transistors, schematic ring on its regulator with its clock buffers, nine supply and temperature points | ≥ 0.5 % (project row) | 3.31 | 4.07 | 4.04 |
+| largest move of the code nearest 500 MHz for vdd 1.71 to 1.89 V at the corner's temperature, against the corner's own supply (transistors, ring on its regulator) (`ring_drift_supply`) | transistors, schematic ring on its regulator with its clock buffers, nine supply and temperature points | ≤ 0.5 % (project row) | 0.209 | 0.375 | 0.296 |
 | clock to the later output's mid-rail crossing for +-10 mV at 1.12 V common mode, with 15 % of margin on the 300 ps of row slicer_resolution (extracted slicer) (`slicer_resolution_margin`) | transistors, extracted slicer in the blocks bench | ≤ 255 ps (project row) | 220 | 286 | 168 |
 | bits in which mq0 and mq1 differ from dq0 and dq4, monitor delay at codes 0 and 127 against data code 64, both slicers on one input (transistors) (`monitor_retime`) | transistors, schematic delays and demux, extracted slicers | ≤ 0 bits (project row) | 0 | 0 | 0 |
 | bits of the compared words in which the monitor's decision through mq0 and mq1 differs from data slicer 0's through dq0 and dq4, monitor at its calibrated trim and the data delay code (transistor lane) (`monitor_agreement`) | transistors, extracted TIA and slicers | ≤ 0 bits (project row) | 0 | 0 | 0 |
 | difference of the rising insertion delays of two delay lines at code 64 whose clocks start high and low (transistors) (`delay_start_skew`) | transistors, schematic, extracted slicer loads | ≤ 10 ps (project row) | 5.52e-10 | 8.6e-11 | 2.1e-08 |
 | (max - min) / (max + min) of the regulated level over supply, temperature and load at the corner's process (transistors) (`vreg_level_drift`) | transistors, schematic regulator alone | ≤ 0.3 % (project row) | 0.204 | 0.202 | 0.207 |
-| least rejection from vdd to the regulated rail from 1 kHz to 10 MHz, loads 0.1 and 2.0 mA as DC sinks and as resistors (transistors) (`vreg_psrr`) | transistors, schematic regulator alone | ≥ 30 dB (project row) | 36 | 31.1 | 35.7 |
-| regulator's own supply current, supply current less load current, worst of 0.1, 1.0 and 2.0 mA at the corner's condition (transistors) (`vreg_current`) | transistors, schematic regulator alone | ≤ 0.3 mA (project row) | 0.211 | 0.233 | 0.197 |
+| least rejection from vdd to the regulated rail from 1 kHz to 10 MHz, loads 0.1 and 2.0 mA as DC sinks and as resistors (transistors) (`vreg_psrr`) | transistors, schematic regulator alone | ≥ 30 dB (project row) | 34.3 | 32.8 | 34 |
+| largest distance of the rail from its DC level 2 us after vdd reaches its level, ramps of 100 ns, 50 us and 1 ms from 0 V with no initial condition, at -40, 27 and 125 C and the corner's supply, 1 mA and 2 pF of load (transistors) (`vreg_ramp_start`) | transistors, schematic regulator alone | ≤ 1 % (project row) | 0.0214 | 0.194 | 0.000909 |
+| regulator's own supply current, supply current less load current, worst of 0.1, 1.0 and 2.0 mA at the corner's condition (transistors) (`vreg_current`) | transistors, schematic regulator alone | ≤ 0.3 mA (project row) | 0.211 | 0.233 | 0.198 |
 | supply energy per bit of the whole lane, clock buffers included, against the lane's own goal (transistors) (`energy_target`) | transistors, extracted TIA and slicers | ≤ 12 pJ/bit (project row) | 16.9 |  |  |
-| least overlap of adjacent bands' fine ranges between 450 and 550 MHz in the ring bench alone, negative for a gap (transistors) (`ring_bench_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz (project row) | 23.9 | 25 | 18.8 |
-| least frequency step between adjacent fine codes in the bands that reach into 450 to 550 MHz, in ppm of the band's fine-0 frequency, negative where the DAC steps back (transistors) (`ring_fine_step`) | transistors, schematic, extracted slicer loads | ≥ 0 ppm (project row) | 329 | 255 | 374 |
-| least frequency step between adjacent fine codes in the bands that reach into 450 to 550 MHz, in ppm of the band's fine-0 frequency, negative where the DAC steps back (ring bench, transistors) (`ring_bench_fine_step`) | transistors, schematic, extracted slicer loads | ≥ 0 ppm (project row) | 329 | 255 | 374 |
+| least overlap of adjacent bands' fine ranges between 450 and 550 MHz in the ring bench alone, negative for a gap (transistors) (`ring_bench_overlap`) | transistors, schematic, extracted slicer loads | ≥ 0 MHz (project row) | 23.9 | 24.9 | 18.8 |
+| least frequency step between adjacent fine codes in the bands that reach into 450 to 550 MHz, in ppm of the band's fine-0 frequency, negative where the DAC steps back (transistors) (`ring_fine_step`) | transistors, schematic, extracted slicer loads | ≥ 0 ppm (project row) | 298 | 205 | 353 |
+| least frequency step between adjacent fine codes in the bands that reach into 450 to 550 MHz, in ppm of the band's fine-0 frequency, negative where the DAC steps back (ring bench, transistors) (`ring_bench_fine_step`) | transistors, schematic, extracted slicer loads | ≥ 0 ppm (project row) | 298 | 205 | 353 |
+| largest phase that the ring gains over the 50 ns after a fine-code step beyond the new code's own frequency, steps 127 to 128 and back, 63 to 64, 31 to 32 and 144 to 145 in the band nearest 500 MHz, ring on its regulator with its bias and clock buffers (transistors) (`ring_fine_kick`) | transistors, schematic ring on its regulator with its clock buffers | ≤ 0.05 UI (project row) | 0.012 | 0.0089 | 0.0198 |
+| as ring_fine_kick, at 1.89 V and -40 C (transistors) (`ring_fine_kick_cold`) | transistors, schematic ring on its regulator with its clock buffers | ≤ 0.05 UI (project row) | 0.0183 |  |  |
 | peak pad deviation over the largest 20 to 21 ns after a 2 mA, 100 ps kick into open 200 fF pads, worse of the differential and common-mode kicks (transistors, extracted TIA, CTLE1 as load) (`open_pad_ring`) | transistors, extracted TIA with CTLE1 as load | ≥ 60 dB (project row) | 86.6 | 81.9 | 92 |
 | time from a 2 mA, 100 ps differential kick into open 200 fF pads until the pad ring last falls through -20 dB of its peak (transistors, extracted TIA, CTLE1 as load) (`open_pad_ringdown_dm`) | transistors, extracted TIA with CTLE1 as load | ≤ 0.9 ns (project row) | 0.473 | 0.555 | 0.473 |
 | time from a 2 mA, 100 ps common-mode kick into open 200 fF pads until the pad ring last falls through -20 dB of its peak (transistors, extracted TIA, CTLE1 as load) (`open_pad_ringdown_cm`) | transistors, extracted TIA with CTLE1 as load | ≤ 1.2 ns (project row) | 0.721 | 0.864 | 0.557 |
@@ -244,30 +253,29 @@ gates of the right regeneration pair, and LVS fails on it.
 
 ## Trained codes
 
-The codes and training figures come from the `blocks` bench of the `.ci/run` of ad34f2a, and the
+The codes and training figures come from the `blocks` bench of the `.ci/run` of a1ec9a5, and the
 rows marked `lane` from its `lane` bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | CTLE codes chosen on the model (stage 1, stage 2) | 5, 0 | 0, 4 | 6, 2 |
-| Data-clock delay code chosen on the model | 64 | 63 | 65 |
-| Band and fine code at lock, worst run | 9, 107 | 9, 163 | 8, 101 |
-| Trims at lock, data 0 to 3 and edge 0 to 3 | 0 0 0 0, 0 0 0 0 | 0 −1 0 0, −1 1 1 −1 | 0 0 0 0, 0 0 0 0 |
-| Monitor trim and delay code at lock (`.ci/run` of 4f45f8c) | 0, 64 | −1, 64 | 0, 65 |
-| Model eye at the chosen code (mVppd, UI) | 161, 0.92 | 214, 0.92 | 173, 0.93 |
-| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 410 | 408 | 339 |
-| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.001 | −0.009 | +0.003 |
-| Transmitter boundaries against the ring's edge clock 0, worst (ps, `lane`) | 0.30 | 0.31 | 0.36 |
-| Slicer-input common mode during the compared words (V, `lane`) | 1.19 to 1.24 | 1.13 to 1.18 | 1.25 to 1.30 |
+| Data-clock delay code chosen on the model | 64 | 64 | 65 |
+| Band and fine code at lock, worst run | 10, 175 | 10, 127 | 11, 87 |
+| Trims at lock, data 0 to 3 and edge 0 to 3 | 0 0 0 0, 0 0 0 0 | −1 1 0 −1, 1 1 1 −1 | 0 0 0 0, 0 0 0 0 |
+| Monitor trim and delay code at lock | 0, 64 | −1, 64 | 0, 65 |
+| Model eye at the chosen code (mVppd, UI) | 161, 0.92 | 210, 0.92 | 170, 0.92 |
+| Transistor ring against the model's table at the trained codes (ppm, `lane`) | 517 | 1 | 144 |
+| Edge clocks against the slicer-input crossings, worst (UI, `lane`) | −0.002 | −0.005 | −0.001 |
+| Transmitter boundaries against the ring's edge clock 0, worst (ps, `lane`) | 0.28 | 0.27 | 0.36 |
+| Slicer-input common mode during the compared words (V, `lane`) | 1.18 to 1.24 | 1.12 to 1.18 | 1.23 to 1.30 |
 
-The monitor was built after that run, so its row comes from the `blocks` bench of the `.ci/run` of
-4f45f8c. At lock the monitor's delay code is the data delay code and its trim is its own calibrated
-one (or the override of TRIM_M), and the `lane` bench takes both from the training figures
-`lock_trim_m` and `lock_monitor_delay`.
+At lock the monitor's delay code is the data delay code and its trim is its own calibrated one (or
+the override of TRIM_M), and the `lane` bench takes both from the training figures `lock_trim_m`
+and `lock_monitor_delay`. At ss the lane locks at fine 127, beside the fine DAC's MSB carry.
 
 ## Block figures
 
-The block figures come from the `blocks` bench of the `.ci/run` of ad34f2a. The TIA and slicer
+The block figures come from the `blocks` bench of the `.ci/run` of a1ec9a5. The TIA and slicer
 figures and the front-end figures that include them come from the extracted TIA and slicer, and the
 rest from the schematics ("TIA and slicer layout", section "Extraction beside the schematic", sets
 the slicer's extraction beside its schematic).
@@ -283,9 +291,9 @@ the slicer's extraction beside its schematic).
 | TIA bandwidth shift for RF +20 % / −20 % (%) | −4.5 / +5.7 | −4.2 / +5.4 | −4.8 / +6.0 |
 | TIA share of the front-end peaking (dB) | −0.4 | −0.6 | −0.2 |
 | TIA current (mA) | 10.0 | 9.9 | 10.3 |
-| Least vds − vdsat of the TIA and CTLE1 devices that must stay saturated, 31-bit run (mV) | 166 | 15 | 180 |
-| Front-end common-mode rejection at 1 GHz (dB) | 13.6 | 13.5 | 13.9 |
-| Front-end common-mode rejection, least from 10 MHz to 4 GHz (dB, at MHz) | 0.6 at 126 | 0.2 at 112 | 0.9 at 142 |
+| Least vds − vdsat of the TIA and CTLE1 devices that must stay saturated, 31-bit run (mV) | 166 | 17 | 180 |
+| Front-end common-mode rejection at 1 GHz (dB) | 13.7 | 14.0 | 13.9 |
+| Front-end common-mode rejection, least from 10 MHz to 4 GHz (dB, at MHz) | 0.6 at 126 | 0.3 at 112 | 0.9 at 142 |
 | TIA common-mode input impedance a side at 1 MHz and at its peak, open pads (Ω, peak at GHz) | 20.5, 300 at 3.0 | 24.6, 334 at 2.4 | 17.6, 241 at 4.0 |
 | Open pad, ring-down to −20 dB after a 2 mA kick of 100 ps, differential and common mode (ns) | 0.47, 0.72 | 0.56, 0.86 | 0.47, 0.56 |
 | Open pad, residual after 20 ns below the kick's peak, worse mode (dB) | 86.6 | 81.9 | 92.0 |
@@ -293,25 +301,31 @@ the slicer's extraction beside its schematic).
 | Delay line current at a 500 MHz clock, code 64 (µA) | 347 | 359 | 335 |
 | Delay start skew, two lines whose clocks start high and low (ps) | 0.0 | 0.0 | 0.0 |
 | Slicer resolution of ±10 mV at 1.2 V of common mode (ps) | 217 | 282 | 165 |
-| Slicer trim step (mV) and reach (mV) | 2.6, +249 / −251 | 2.9, +315 / −316 | 2.2, +222 / −223 |
+| Slicer trim step, mean over codes −4 to +4, the largest at input common modes of 1.03, 1.2 and 1.4 V (mV), and reach, the least at those common modes (mV) | 2.6, +249 / −251 | 2.9, +315 / −316 | 2.2, +222 / −223 |
+| Slicer trim step at 1.2 V of input common mode, mean over codes −4 to +4, the step that the model, the margin scan and the signal detect take (mV, `scan_trim_step_mv` of `lane`) | 2.41 | 2.75 | 2.17 |
 | Slicer hysteresis (mV) | 0.12 | 0.54 | 0.055 |
 | Slicer kickback (mV) | 2.4 | 2.4 | 2.1 |
 | Slicer clock pin (fF) | 17.0 | 16.9 | 17.1 |
-| Clock buffer duty, worst of eight (%) | 50.8 | 49.8 | 51.3 |
-| Worst phase error between the eight clock-buffer outputs, four periods after the start (°) | 0.83 | 1.13 | 0.71 |
+| Clock buffer duty, worst of eight (%) | 47.5 | 47.8 | 46.4 |
+| Worst phase error between the eight clock-buffer outputs, four periods after the start (°) | 1.14 | 1.59 | 0.90 |
 | Slowest delay node at code 127 (ps) | 147 | 221 | 113 |
-| Fine DAC step, worst measured band (ppm) | 383 | 396 | 391 |
+| Fine DAC step, worst measured band (ppm) | 526 | 544 | 526 |
+| Least step between adjacent fine codes, worst measured band (ppm) | 298 | 205 | 353 |
+| Ring phase gained at a fine-code step beyond the new code's frequency, worst of 127 to 128 and back, 63 to 64, 31 to 32 and 144 to 145 (UI) | 0.012 | 0.009 | 0.020 |
+| The model's fine-step gain fitted from those steps (UI a DAC unit switched on) | −0.0000085 | −0.000035 | +0.0000069 |
+| Regulator start, 100 ns supply ramp to within 1 % of the rail (µs from the ramp's start) | 1.11 | 1.59 | 0.83 |
 | Demux edge bits outside their data word, both divider start states | 0 | 0 | 0 |
 
 ### Figures that moved between runs
 
-The two tables above are from the `.ci/run` of ad34f2a. In the `.ci/run` of 622d80f the ring runs
-on its own 1.6 V rail with a wider fine range (section "Recovery and start-up"), and its figures
-moved: the band and fine code at lock to 10, 175 / 10, 124 / 11, 88 at tt / ss / ff (CTLE and delay
-codes as above), the fine DAC step to 526 / 543 / 526 ppm, the clock-buffer duty to 47.5 / 47.8 /
-46.5 % on the ring's lower swing, the worst phase error between the buffer outputs to 0.69 / 1.06 /
-0.49°, and the transistor ring against the model's table at the trained codes to 505 / −27 / 149 ppm,
-with the edge clocks −0.002 / −0.005 / −0.001 UI from the slicer-input crossings (`lane`).
+Against the `.ci/run` of 4f45f8c, the ring's fine DAC steers every unit into vp or into a replica of
+vp (note "Ring phase kick at a fine-code step"), and the least step between adjacent fine codes fell
+from 329 / 255 / 374 to 298 / 205 / 353 ppm at tt / ss / ff, the worst phase error between the
+buffer outputs rose from 0.69 / 1.06 / 0.49° (`.ci/run` of 622d80f) to 1.14 / 1.59 / 0.90°, the
+ring's current rose from 0.91 to 0.98 mA at tt, and the lock code at ss moved from fine 124 to 127.
+The regulator's start-up releases on the core's current (note "Regulator start-up on a slow supply
+ramp"), which moved its start after a 100 ns ramp from 1.17 / 1.46 / 0.90 µs to 1.11 / 1.59 /
+0.83 µs and its least supply rejection from 36.0 / 31.1 / 35.7 dB to 34.3 / 32.8 / 34.0 dB.
 
 Against the `.ci/run` of 072afc4, the CTLE stages and the delay lines of ad34f2a draw about half
 their current, the TIA's decks drive the pad through the transmitter's 50 Ω, and `blocks` measures
@@ -354,9 +368,10 @@ the table (tt from band 8, fine 85 to band 9, fine 107).
 
 ## Power
 
-The lane spends 16.9 pJ/bit at tt (18.7 mA from 1.8 V) in the `.ci/run` of 4f45f8c, the ring's
-regulator and the monitor slicer included, against 16.4 without the monitor in the `.ci/run` of
-622d80f and 21.1 pJ/bit in the `.ci/run` of 072afc4. Each block's current at tt is tabled in "RX
+The lane spends 16.9 pJ/bit at tt (18.8 mA from 1.8 V) in the `.ci/run` of a1ec9a5, the ring's
+regulator, the monitor slicer and the fine DAC's replica of vp included, against 16.4 without the
+monitor in the `.ci/run` of 622d80f and 21.1 pJ/bit in the `.ci/run` of 072afc4. The replica adds
+about 0.07 mA to the ring at tt. Each block's current at tt is tabled in "RX
 lane, 2 GBd NRZ on SKY130" (the README), section "Energy by block".
 
 The monitor's slicer with its bias mirror, its delay line at code 64 and its retiming add about
@@ -381,12 +396,12 @@ The cuts and what each cost are recorded in notes:
   with the pad's common mode 50 mV off VTT the followers keep only 0.17 to 0.65 mA, so F9 is open
   on the drawn TIA (pending `follower_long_run`).
 - The ring's stages were not halved. The ring now runs on its own regulated rail, which draws
-  0.21 mA of its own (`.ci/run` of 622d80f). The TIA's
-  10 mA is now 54 % of the lane, so the goal of 12 pJ/bit needs the TIA cut, which needs the pad
+  0.21 mA of its own (`.ci/run` of a1ec9a5). The TIA's
+  10 mA is now 53 % of the lane, so the goal of 12 pJ/bit needs the TIA cut, which needs the pad
   common mode servoed first.
 
 The routed logic spends 15.8 mW at tt from the activity of a locked lane (`flow` bench of the
-`.ci/run` of 4f45f8c, section "Results"), which is 7.9 pJ/bit at 2 Gb/s, so the whole receiver
+`.ci/run` of a1ec9a5, section "Results"), which is 7.9 pJ/bit at 2 Gb/s, so the whole receiver
 spends 24.8 pJ/bit at tt. "Logic flow", section "Results", splits the logic's power by block.
 
 ## Recovery and start-up
@@ -469,14 +484,17 @@ ran 46 cases with no failure and two listed misses, `scan_hysteresis` and `scan_
   bench of `blocks` ramps the supply from 0 in 100 ns with no `.ic` anywhere, the ring's regulator
   and its bandgap start from it, and reset is released 2.032 µs after the ramp. The ring swings
   fully 2.95, 2.81 and 3.14 ns after the release at tt, ss and ff (`ring_start_ns`, `.ci/run` of
-  622d80f), with its rail up 0.96, 0.74 and 1.23 µs before the release. The lane decks start from
+  a1ec9a5), with its rail up 1.03, 0.64 and 1.29 µs before the release. The regulator's bandgap
+  leaves its zero-current state on its core's current, so the regulator alone also starts after
+  ramps of 50 µs and 1 ms at −40, 27 and 125 °C (row `vreg_ramp_start`, note "Regulator start-up on
+  a slow supply ramp"). The lane decks start from
   their own operating point with reset asserted and release it at 2 ns.
 - The ring runs on its own 1.6 V rail (`vreg`: a bandgap on the kit's PNP, an error amplifier as the
   slow loop and a flipped-voltage-follower drive of a PMOS pass device, 26.9 pF of MIM on the rail), and its
   reference current is sunk from that rail, so that vdd reaches the ring only through the regulator
   (note "Ring supply regulator"). A lane locked anywhere on the grid of vdd 1.71 / 1.80 / 1.89 V and
-  −40 / 27 / 125 °C keeps at least 3.32, 4.08 and 4.04 % of fine range at the worst other point of
-  the grid at the tt, ss and ff processes (project row `fine_range_drift`, `.ci/run` of 622d80f),
+  −40 / 27 / 125 °C keeps at least 3.31, 4.07 and 4.04 % of fine range at the worst other point of
+  the grid at the tt, ss and ff processes (project row `fine_range_drift`, `.ci/run` of a1ec9a5),
   against 0.5 % asked. The code nearest 500 MHz moves by at most 0.21 / 0.37 / 0.30 % with supply and
   0.58 / 0.39 / 2.12 % with temperature (note "Ring fine range against supply and temperature
   drift"). Cases `supply_temp_drift` and `supply_temp_drift_down` of the logic bench drift the
@@ -599,10 +617,11 @@ none of them a row of the specification:
   RF still sets the bandwidth, which moves by 5 to 7 % for a 20 % step of RF. Rc1 was then chosen on
   the extraction (1.2 µm, about 390 Ω), the shortest that keeps the pair complex at every corner, and
   the slowest pole at ss is now 2.8 GHz against the 2.5 GHz target.
-- The ring's regulator holds its level within 0.21 % and rejects vdd by at least 31 dB, but the
-  pass device keeps only 110 mV at 1.71 V, and at ss its rejection is 1 dB above the plan's 30 dB
-  (note "Ring supply regulator"). Its start-up of up to 1.5 µs sets the 2 µs that reset must be held
-  after the supply is up.
+- The ring's regulator holds its level within 0.21 % and rejects vdd by at least 32.8 dB, but the
+  pass device keeps only 110 mV at 1.71 V, and at ss its rejection is 2.8 dB above the plan's 30 dB,
+  helped by a 43 fF feed of the supply onto vbg (notes "Ring supply regulator" and "Regulator
+  start-up on a slow supply ramp"). Its start-up of up to 1.6 µs after a 100 ns ramp sets the 2 µs
+  that reset must be held after the supply is up.
 - The eye is tallest about 0.2 UI after the crossing, where the aggressors' edges are farthest, while
   the delay code the model picks keeps the data clocks near mid-UI at ff, so the height where the data
   clocks sample is 158 mVppd against 190 at best there. The delay code is still chosen by the bench
@@ -611,20 +630,21 @@ none of them a row of the specification:
 - The pulse responses are fitted by AC analysis and scaled to an isolated-bit transient, because the
   front end is not linear over a long run (note "Large-signal gain of the pulse responses").
 - The delay cells draw 0.34 to 0.36 mA each against the 0.25 mA budget (section "Power").
-- The lane spends 16.3 pJ/bit at tt against the goal of 12 (project row `energy_target`, section "Power").
+- The lane spends 16.9 pJ/bit at tt against the goal of 12 (project row `energy_target`, section "Power").
 - The drawn slicer decides ±10 mV in 285.8 ps at ss, 4.7 % inside the 300 ps of its row, against
   the 15 % it was sized for on the schematic (project row `slicer_resolution_margin`, "TIA and
   slicer layout", section "Decision time"), and its clock pin is 17 fF against 10 fF on the schematic.
-- The transistor lane's compared pass took 7.0 to 10.7 CPU seconds a bit without device bypass on a
-  busy machine, the most at ff, so `.ci/run` took 59.7 minutes on 8 cores, just inside the
-  project's limit of 60 and twice its aim of 30 (bench by bench in "RX lane, 2 GBd NRZ on SKY130",
-  the README, section "Running it").
+- The transistor lane's compared pass took 5.1 to 7.7 CPU seconds a bit without device bypass, the
+  most at ff, so `.ci/run` took 40.0 minutes on 8 cores (`.ci/run` of a1ec9a5), inside CI's limit
+  of 120 and 10 minutes past its aim of 30 (bench by bench in "RX lane, 2 GBd NRZ on SKY130", the
+  README, section "Running it").
 - Two scan cases of the logic bench miss their tolerance of 2 codes against the model's eye at the
-  monitor, both on the typical parameters of c08e2aa, and stand as listed misses in `signoff/pending`.
-  With 8 mV of slicer hysteresis (`scan_hysteresis`, the case run alone at 3e9fa2b and 91aa927) the
-  early edge after a 1 reads −33 codes against an eye at −30, and on payload after a training on
-  PRBS7 (`scan_payload`, logic bench at b2cf695) the late edge after a 1 reads 33 codes against an
-  eye at 30. An eye measured on the words of each point is not tried yet (notes "Scan with
+  monitor, on the typical parameters refitted at 8fa5e32 (logic bench of the `.ci/run` of a1ec9a5),
+  and stand as listed misses in `signoff/pending`. With 8 mV of slicer hysteresis
+  (`scan_hysteresis`) the trim-high edge after a 0 reads 25 codes against an eye at 22, and on
+  payload after a training on PRBS7 (`scan_payload`) the early edge after a 1 reads −35 codes
+  against an eye at −32. On the set fitted at 1b1eec6 both met the tolerance with 2 codes, and on
+  that of c08e2aa both missed it by one code, so each sits at the edge of its tolerance. An eye measured on the words of each point is not tried yet (notes "Scan with
   hysteresis against an eye of four times the words" and "Scan on payload against an eye of other
   words").
 
