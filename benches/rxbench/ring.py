@@ -163,9 +163,12 @@ def _ring(fine=None):
     ])
 
 
+def _band_alter(ctx, band):
+    return [f"alter @vb{bit}[dc]={ctx.vdd if band >> bit & 1 else 0}" for bit in range(4)]
+
+
 def _alter(ctx, band, fine):
-    lines = [f"alter @vb{bit}[dc]={ctx.vdd if band >> bit & 1 else 0}" for bit in range(4)]
-    return lines + [f"alter @vf{bit}[dc]={ctx.vdd if fine >> bit & 1 else 0}" for bit in range(FINE_BITS)]
+    return _band_alter(ctx, band) + [f"alter @vf{bit}[dc]={ctx.vdd if fine >> bit & 1 else 0}" for bit in range(FINE_BITS)]
 
 
 def _current_deck(ctx, codes):
@@ -633,7 +636,7 @@ def _kick_run(ctx, name, band, fine):
     """Rising edges of clock buffer 0 in one run, the fine code lines as given."""
     body = "\n".join([
         _ring(fine), buffer_load(), ".options klu", ".control", spice.WRITE, "save v(bk0)",
-        *_alter(ctx, band, 0)[:4],
+        *_band_alter(ctx, band),
         f"tran {STEP} {_kick_stop():.4g} 0 {MAX_STEP}", "wrdata kick.txt v(bk0)", ".endc",
     ])
     data = spice.read(spice.run(ctx, name, body) / "kick.txt")
