@@ -176,7 +176,7 @@ separate script. Every fix is in the plan.
        catches the fault. It is now aimed at ``ring_bench_overlap``, the band overlap of the ``ring``
        bench, which the halved MSB fails at ss (-0.59 MHz) and ff (-0.07 MHz) in ``signoff sim`` of that
        bench on a patched copy of 15dbb72. Pending as ``fine_fold_blind``. The patch now halves the MSB of the steered fine
-       DAC, and ``ring_bench_fine_step`` caught it in the ``.ci/run`` of a1ec9a5.
+       DAC, and ``ring_bench_fine_step`` caught it in the ``.ci/run`` of 8c60182.
    * - R14
      - The trim reached +-131 to +-141 mV and the delay 0.32 to 0.81 UI against an eye of up to
        322 mVppd and 0.91 UI, and the slicer's hysteresis of up to 8 mV shortened a voltage scan.
@@ -357,7 +357,7 @@ A fourth reviewer read the plan of the second stage against the built lane.
        1 ms at -40, 27 and 125 C, and a lane locked anywhere on vdd 1.71 to 1.89 V and -40 to 125 C
        keeps 3.31 / 4.07 / 4.04 % of fine range at tt / ss / ff (project rows ``fine_range_drift``,
        ``vreg_level_drift``, ``vreg_psrr``, ``vreg_current``, ``vreg_ramp_start``, ``.ci/run`` of
-       a1ec9a5). The compensation was retuned on the
+       8c60182). The compensation was retuned on the
        rail and the fine range widened to 13 % (notes "Ring fine range against supply and
        temperature drift" and "Ring supply regulator").
    * - F6
@@ -380,7 +380,7 @@ A fourth reviewer read the plan of the second stage against the built lane.
        between the clock-buffer outputs to 1.7 to 2.5°, so every phase now carries the same pair of
        devices, held off on the other phases. In the ``.ci/run`` of 996cd28, ``ring_start_ns`` was
        2.74, 2.79 and 2.57 ns and ``ring_phase_error_deg`` 0.81, 1.14 and 0.75° at tt, ss and ff, read four periods after
-       the release, where the start's own transient still shows. In the ``.ci/run`` of a1ec9a5, with the steered
+       the release, where the start's own transient still shows. In the ``.ci/run`` of 8c60182, with the steered
        fine DAC, ``ring_start_ns`` was 2.95, 2.81 and 3.14 ns and ``ring_phase_error_deg`` 1.14, 1.59 and
        0.90°, and the regulator that feeds the ring comes up after supply ramps of 100 ns, 50 us and
        1 ms at -40, 27 and 125 C (project row ``vreg_ramp_start``).

@@ -26,21 +26,21 @@ stock OpenROAD flow (`flow/`). The jitter tolerance is estimated on the model.
 ## Two commands
 
 ```
-bash .ci/run     # the whole check as CI runs it, about 40 minutes on 8 cores
+bash .ci/run     # the whole check as CI runs it, about 42 minutes on 8 cores
 make lane-tt     # the transistor lane at tt through signoff sim, after its set-up
 ```
 
 `.ci/run` checks the tools, installs the packages, builds, runs the tests and `signoff run` on every
 configuration in `signoff/`, and prints the pending list. It calls `apt-get` for make and patch, so it
 needs the rights to install packages. A configuration whose failures all stand in `signoff/pending`
-ends in SIGNOFF OPEN and exits 0, as `signoff/lane.toml` did in the `.ci/run` of a1ec9a5 (section
+ends in SIGNOFF OPEN and exits 0, as `signoff/lane.toml` did in the `.ci/run` of 8c60182 (section
 "Running it").
 
 `make lane-tt` is the main working command. It installs the Python packages and builds the channel,
 the logic, the model, the layouts and the slicer's extraction, and then runs
 `signoff sim signoff/lane.toml lane --corner tt`, which prints every figure of the lane bench at tt.
-That takes about 30 minutes on 8 cores (the `lane` bench at tt took 27.7 minutes of wall time in the
-`.ci/run` of a1ec9a5, beside the other benches). It then ends in make's `Error 1`, because
+That takes about 30 minutes on 8 cores (the `lane` bench at tt took 29.9 minutes of wall time in the
+`.ci/run` of 8c60182, beside the other benches). It then ends in make's `Error 1`, because
 `signoff sim` exits 1 whenever a row that it runs misses, pending or not, and today `scan_height`,
 `scan_width` and `energy_target` do. That end is expected and does not mean a broken install. The
 figures printed above it are the result.
@@ -119,7 +119,7 @@ with the monitor against 5.77 without it, run side by side. ngspice's own counts
 
 ## Results
 
-Every figure of this section comes from one run, `.ci/run` on a clean clone of commit a1ec9a5
+Every figure of this section comes from one run, `.ci/run` on a clean clone of commit 8c60182
 (2026-12-23, empty HOME, CI=true, 8 cores, nothing else running), which ran `signoff run` on the three configurations at
 the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, −40 °C, low R and C). The lane's energy comes from its `lane` bench and the routed logic's
@@ -128,7 +128,7 @@ row of the specification was met at every corner, and every planted fault was ca
 `signoff/lane.toml` ended SIGNOFF OPEN, because its project rows `slicer_resolution_margin` ("TIA
 and slicer layout", section "Decision time") and `energy_target` ("RX lane datasheet", section
 "Power") are missed and stand in `signoff/pending`. The stretch rows of the margin scan were missed
-too ("Margin scan on the lane"). The run took 40.0 minutes and 286 CPU minutes and exited 0. In this
+too ("Margin scan on the lane"). The run took 41.8 minutes and 299 CPU minutes and exited 0. In this
 run the ring's regulator has a start-up that releases on the bandgap core's current, so that it
 starts after supply ramps of up to 1 ms at every temperature (row `vreg_ramp_start`, note
 "Regulator start-up on a slow supply ramp"), and the ring's fine DAC steers every unit into vp or
@@ -207,7 +207,7 @@ rate, and holds every row of the three configurations from the same run.
 ## Energy by block
 
 Each block's current at tt comes from its own deck in the `blocks` bench of the `.ci/run` of
-a1ec9a5, and the lane's total from its `lane` bench. The blocks' sum is 0.8 mA above the lane's
+8c60182, and the lane's total from its `lane` bench. The blocks' sum is 0.8 mA above the lane's
 measured total, because each deck runs its block with its own loads and clock. The goal of 12
 pJ/bit (project row `energy_target`) is 13.3 mA at tt, so 5.5 mA must still go, and the TIA's
 10 mA is 53 % of the lane. The ring's fine DAC now keeps every unit on and its replica of vp
@@ -293,34 +293,34 @@ and fails on a file without it, and `make model-params-tt` writes the line from 
 `ring_drift_min_ppm` and `ring_drift_max_ppm`. The tracking loop loses lock above about 80 ppm/µs
 on the ring's earlier fine step (note "Supply and temperature drift faster than the tracking loop").
 
-CI's time in the `.ci/run` of a1ec9a5 on 8 cores, with nothing else running, bench by bench. The
-benches of the spec group run side by side in one `signoff run`. The whole run took 40.0 minutes of
-wall time and 286.0 CPU minutes (`user` 281.8 and `sys` 4.2 of `time bash .ci/run`). CPU minutes of a
+CI's time in the `.ci/run` of 8c60182 on 8 cores, with nothing else running, bench by bench. The
+benches of the spec group run side by side in one `signoff run`. The whole run took 41.8 minutes of
+wall time and 298.6 CPU minutes (`user` 294.3 and `sys` 4.3 of `time bash .ci/run`). CPU minutes of a
 bench are ngspice's own, summed over its decks, and the flow's from its own count. Wall times are
 read from the first and last files that each run left in its folder.
 
 | Bench | CPU at tt / ss / ff (min) | Wall (min) | Largest decks (CPU s at tt) |
 |---|---|---|---|
-| Tool checks, packages, build and tests | | 1.8 | |
-| `lane` | 32.5 / 29.3 / 37.5 | 27.7 / 24.3 / 32.4 | `lane_compared` 1056, `lane_early` 217, the ten fine-step decks 138 together, `ring_lane_load0` 102, `pulse` 62 |
-| `blocks` | 36.0 / 33.2 / 33.6 | 32.5 / 32.5 / 32.0 | the nine drift tables 692 together, the fine-step decks 316 (two conditions), `powerup` 128, `retime_127` 112, `ring_lane_load0` 111 |
-| `offset`, 20 samples a corner, two at a time | | 13.7, from the group's start | |
-| `flow`, after the offset samples | 22.1 | 21.2, from 13.7 to 34.8 | |
-| `ring`, after `logic` and `blocks` | 4.1 / 3.8 / 4.4 | 10.1 / 7.2 / 7.0 | `ring_lane_load0` |
+| Tool checks, packages, build and tests | | 1.7 | |
+| `lane` | 35.1 / 31.5 / 39.8 | 29.9 / 26.0 / 34.1 | `lane_compared` 1167, `lane_early` 232, the ten fine-step decks 127 together, `ring_lane_load0` 103, `pulse` 68 |
+| `blocks` | 37.5 / 34.7 / 35.1 | 34.2 / 34.1 / 34.0 | the nine drift tables 712 together, the fine-step decks 349 (two conditions), `powerup` 142, `ring_lane_load0` 124, `retime_127` 102 |
+| `offset`, 20 samples a corner, two at a time | | 14.1, from the group's start | |
+| `flow`, after the offset samples | 22.5 | 22.3, from 14.1 to 36.4 | |
+| `ring`, after `logic` and `blocks` | 4.2 / 3.9 / 4.3 | 10.3 / 7.2 / 7.5 | `ring_lane_load0` |
 | `logic` | | 1.8 | |
-| Spec group of `signoff/lane.toml` | | 34.9, set by `flow` | |
-| Faults of `signoff/lane.toml` (`ring` at three corners, `logic` once) | | 2.9 | |
-| `signoff/slicer.toml` and `signoff/tia.toml`, whole | | 0.4 | |
-| Whole `.ci/run` | 286.0 | 40.0 (2401 s) | |
+| Spec group of `signoff/lane.toml` | | 36.5, set by `flow` | |
+| Faults of `signoff/lane.toml` (`ring` at three corners, `logic` once) | | 3.0 | |
+| `signoff/slicer.toml` and `signoff/tia.toml`, whole | | 0.6 | |
+| Whole `.ci/run` | 298.6 | 41.8 (2507 s) | |
 
-Against the `.ci/run` of 4f45f8c (37.6 minutes, 253.4 CPU minutes), the `blocks` bench grew by 8 to
-11 CPU minutes a corner. The ring's fine DAC has 74 more devices, which made every ring deck about
-half as dear again (the nine drift tables 692 CPU s at tt against 441), the fine-step decks add about
-2.7 CPU minutes a corner and as much again at tt for 1.89 V and −40 °C, and the regulator's slow
-ramps add 0.4.
-The lane bench runs the fine-step decks too, for the model's fit, beside its other fit inputs, and
-its wall time did not move. The `blocks` benches and the flow now end after the lane at ff, and the
-flow, which shares the cores with them, sets the group's end. The compared pass took 6.15 / 5.11 /
-7.72 CPU seconds a UI, against 6.42 / 5.38 / 7.76 in the run of 4f45f8c. The whole run lies 10
-minutes past the aim of 30. Note "CI time against its aim of 30 minutes" gives the cuts made before
-this run.
+Against the `.ci/run` of 4f45f8c (37.6 minutes, 253.4 CPU minutes), the `blocks` bench grew by 9 to
+12 CPU minutes a corner. The ring's fine DAC has 74 more devices, which made every ring deck about
+half as dear again (the nine drift tables 712 CPU s at tt against 441), the fine-step decks add about
+2.9 CPU minutes a corner and as much again at tt for 1.89 V and −40 °C, and the regulator's slow
+ramps add 0.4. The lane bench runs the fine-step decks too, for the model's fit, beside its other fit
+inputs. The `blocks` benches and the flow now end after the lane at ff, and the flow, which shares the
+cores with them, sets the group's end. The compared pass took 6.79 / 5.44 / 8.02 CPU seconds a UI,
+against 6.42 / 5.38 / 7.76 in the run of 4f45f8c, and the same code took 6.15 / 5.11 / 7.72 in a
+`.ci/run` of a1ec9a5 (40.0 minutes, 286.0 CPU minutes), which shows how far the machine's speed moves
+from run to run. The whole run lies 12 minutes past the aim of 30. Note "CI time against its aim of
+30 minutes" gives the cuts made before this run.

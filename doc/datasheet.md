@@ -127,7 +127,7 @@ The lane's reset (`rst`) must stay asserted for at least 2 µs after vdd reaches
 the ring's regulator is up before the ring starts. The power-up rows cover supply ramps from 0 V of
 100 ns, 50 µs and 1 ms. After each of them, at −40, 27 and 125 °C and the corner's supply, the rail
 lay within 0.02 / 0.19 / 0.001 % of its DC level at tt / ss / ff 2 µs after vdd reached its level
-(row `vreg_ramp_start`, `.ci/run` of a1ec9a5). After the 100 ns ramp, with the ring as its load,
+(row `vreg_ramp_start`, `.ci/run` of 8c60182). After the 100 ns ramp, with the ring as its load,
 the rail was within 1 % of its level 1.10 / 1.49 / 0.84 µs after the ramp's start (`vreg_powerup_ns`).
 Slower ramps are not run in CI.
 
@@ -155,7 +155,7 @@ found on the model, and at the CTLE and delay codes that the model chose. The tr
 noiseless and compare 128 bits, so they show correct decisions and not an error rate, which only the
 model estimates.
 
-The table was written from the `.ci/run` of commit a1ec9a5 on a clean clone (2026-12-23), which ran
+The table was written from the `.ci/run` of commit 8c60182 on a clean clone (2026-12-23), which ran
 `signoff run` on the three configurations. The conditions of that run and the verdict of each
 configuration are given in "RX lane, 2 GBd NRZ on SKY130" (the README), section "Results", and the
 note "CI time against its aim of 30 minutes" sets every figure beside that of the `.ci/run` of
@@ -253,7 +253,7 @@ gates of the right regeneration pair, and LVS fails on it.
 
 ## Trained codes
 
-The codes and training figures come from the `blocks` bench of the `.ci/run` of a1ec9a5, and the
+The codes and training figures come from the `blocks` bench of the `.ci/run` of 8c60182, and the
 rows marked `lane` from its `lane` bench.
 
 | Figure | tt | ss | ff |
@@ -275,7 +275,7 @@ and `lock_monitor_delay`. At ss the lane locks at fine 127, beside the fine DAC'
 
 ## Block figures
 
-The block figures come from the `blocks` bench of the `.ci/run` of a1ec9a5. The TIA and slicer
+The block figures come from the `blocks` bench of the `.ci/run` of 8c60182. The TIA and slicer
 figures and the front-end figures that include them come from the extracted TIA and slicer, and the
 rest from the schematics ("TIA and slicer layout", section "Extraction beside the schematic", sets
 the slicer's extraction beside its schematic).
@@ -368,7 +368,7 @@ the table (tt from band 8, fine 85 to band 9, fine 107).
 
 ## Power
 
-The lane spends 16.9 pJ/bit at tt (18.8 mA from 1.8 V) in the `.ci/run` of a1ec9a5, the ring's
+The lane spends 16.9 pJ/bit at tt (18.8 mA from 1.8 V) in the `.ci/run` of 8c60182, the ring's
 regulator, the monitor slicer and the fine DAC's replica of vp included, against 16.4 without the
 monitor in the `.ci/run` of 622d80f and 21.1 pJ/bit in the `.ci/run` of 072afc4. The replica adds
 about 0.07 mA to the ring at tt. Each block's current at tt is tabled in "RX
@@ -396,12 +396,12 @@ The cuts and what each cost are recorded in notes:
   with the pad's common mode 50 mV off VTT the followers keep only 0.17 to 0.65 mA, so F9 is open
   on the drawn TIA (pending `follower_long_run`).
 - The ring's stages were not halved. The ring now runs on its own regulated rail, which draws
-  0.21 mA of its own (`.ci/run` of a1ec9a5). The TIA's
+  0.21 mA of its own (`.ci/run` of 8c60182). The TIA's
   10 mA is now 53 % of the lane, so the goal of 12 pJ/bit needs the TIA cut, which needs the pad
   common mode servoed first.
 
 The routed logic spends 15.8 mW at tt from the activity of a locked lane (`flow` bench of the
-`.ci/run` of a1ec9a5, section "Results"), which is 7.9 pJ/bit at 2 Gb/s, so the whole receiver
+`.ci/run` of 8c60182, section "Results"), which is 7.9 pJ/bit at 2 Gb/s, so the whole receiver
 spends 24.8 pJ/bit at tt. "Logic flow", section "Results", splits the logic's power by block.
 
 ## Recovery and start-up
@@ -484,7 +484,7 @@ ran 46 cases with no failure and two listed misses, `scan_hysteresis` and `scan_
   bench of `blocks` ramps the supply from 0 in 100 ns with no `.ic` anywhere, the ring's regulator
   and its bandgap start from it, and reset is released 2.032 µs after the ramp. The ring swings
   fully 2.95, 2.81 and 3.14 ns after the release at tt, ss and ff (`ring_start_ns`, `.ci/run` of
-  a1ec9a5), with its rail up 1.03, 0.64 and 1.29 µs before the release. The regulator's bandgap
+  8c60182), with its rail up 1.03, 0.64 and 1.29 µs before the release. The regulator's bandgap
   leaves its zero-current state on its core's current, so the regulator alone also starts after
   ramps of 50 µs and 1 ms at −40, 27 and 125 °C (row `vreg_ramp_start`, note "Regulator start-up on
   a slow supply ramp"). The lane decks start from
@@ -494,7 +494,7 @@ ran 46 cases with no failure and two listed misses, `scan_hysteresis` and `scan_
   reference current is sunk from that rail, so that vdd reaches the ring only through the regulator
   (note "Ring supply regulator"). A lane locked anywhere on the grid of vdd 1.71 / 1.80 / 1.89 V and
   −40 / 27 / 125 °C keeps at least 3.31, 4.07 and 4.04 % of fine range at the worst other point of
-  the grid at the tt, ss and ff processes (project row `fine_range_drift`, `.ci/run` of a1ec9a5),
+  the grid at the tt, ss and ff processes (project row `fine_range_drift`, `.ci/run` of 8c60182),
   against 0.5 % asked. The code nearest 500 MHz moves by at most 0.21 / 0.37 / 0.30 % with supply and
   0.58 / 0.39 / 2.12 % with temperature (note "Ring fine range against supply and temperature
   drift"). Cases `supply_temp_drift` and `supply_temp_drift_down` of the logic bench drift the
@@ -634,12 +634,12 @@ none of them a row of the specification:
 - The drawn slicer decides ±10 mV in 285.8 ps at ss, 4.7 % inside the 300 ps of its row, against
   the 15 % it was sized for on the schematic (project row `slicer_resolution_margin`, "TIA and
   slicer layout", section "Decision time"), and its clock pin is 17 fF against 10 fF on the schematic.
-- The transistor lane's compared pass took 5.1 to 7.7 CPU seconds a bit without device bypass, the
-  most at ff, so `.ci/run` took 40.0 minutes on 8 cores (`.ci/run` of a1ec9a5), inside CI's limit
-  of 120 and 10 minutes past its aim of 30 (bench by bench in "RX lane, 2 GBd NRZ on SKY130", the
+- The transistor lane's compared pass took 5.4 to 8.0 CPU seconds a bit without device bypass, the
+  most at ff, so `.ci/run` took 41.8 minutes on 8 cores (`.ci/run` of 8c60182), inside CI's limit
+  of 120 and 12 minutes past its aim of 30 (bench by bench in "RX lane, 2 GBd NRZ on SKY130", the
   README, section "Running it").
 - Two scan cases of the logic bench miss their tolerance of 2 codes against the model's eye at the
-  monitor, on the typical parameters refitted at 8fa5e32 (logic bench of the `.ci/run` of a1ec9a5),
+  monitor, on the typical parameters refitted at 8fa5e32 (logic bench of the `.ci/run` of 8c60182),
   and stand as listed misses in `signoff/pending`. With 8 mV of slicer hysteresis
   (`scan_hysteresis`) the trim-high edge after a 0 reads 25 codes against an eye at 22, and on
   payload after a training on PRBS7 (`scan_payload`) the early edge after a 1 reads −35 codes
@@ -651,7 +651,7 @@ none of them a row of the specification:
 ## Plots
 
 The eye, training, scan-grid and bathtub plots were drawn from the tt `lane` folder of the `.ci/run`
-of 4f45f8c (the bathtub's noise budget from its tt `blocks` folder). The channel plot comes from the
+of 8c60182 (the bathtub's noise budget from its tt `blocks` folder). The channel plot comes from the
 committed channel netlist, and the layout plots from `build/layout/tia.gds` and
 `build/layout/slicer.gds`. The scan grid and the bathtub are shown and explained in "Margin scan on
 the lane", section "Plots", and the two layouts in "TIA and slicer layout".
@@ -660,7 +660,7 @@ the lane", section "Plots", and the two layouts in "TIA and slicer layout".
 |---|---|---|
 | Channel loss and crosstalk | `doc/channel.png` | `channel/plot_channel.py` |
 | Slicer-input eye at tt, transistors | `doc/eye_tt.png` | `doc/plots/eye.py` |
-| Training trace at tt, model, worst of eight runs (−300 ppm, reference phase 8 ns) | `doc/training_tt.png` | `doc/plots/training.py` |
+| Training trace at tt, model, worst of eight runs (−300 ppm, reference phase 12 ns) | `doc/training_tt.png` | `doc/plots/training.py` |
 | Margin-scan grid of the monitor at tt, model | `doc/scan_grid_tt.png` | `doc/plots/scan.py` |
 | Bathtub at tt, model | `doc/bathtub_tt.png` | `doc/plots/scan.py` |
 | TIA layout | `doc/tia_layout.png` | `layout/plot.py` |

@@ -53,34 +53,34 @@ transmitter follows the ring. The scan's eye is therefore expected to be the sma
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1), without and with noise | 17.2, 17.7 | 13.6, 13.6 | 22.9, 22.9 |
-| Scan width against the transistor eye (delay codes, row `scan_width`, ≤ 1), without and with noise | 5.2, 7.2 | 5.9, 5.9 | 14.3, 13.3 |
-| Scan height, noiseless (trim steps, mVppd) | 58, 140 | 64.5, 178 | 50.5, 109 |
-| Scan width, noiseless (delay codes, UI) | 69, 0.81 | 51, 0.78 | 90.5, 0.78 |
-| Transistor eye at the monitor in the same steps (trim steps, delay codes) | 75.2, 74.2 | 78.1, 56.9 | 73.4, 104.8 |
-| Transistor eye at the monitor (mVppd, and the monitor's phase in UI) | 181, 0.50 | 215, 0.50 | 159, 0.51 |
+| Scan height against the transistor eye (trim steps, row `scan_height`, ≤ 1), without and with noise | 17.7, 18.7 | 15.4, 15.4 | 22.4, 22.4 |
+| Scan width against the transistor eye (delay codes, row `scan_width`, ≤ 1), without and with noise | 5.7, 6.2 | 6.2, 6.2 | 11.8, 12.8 |
+| Scan height, noiseless (trim steps, mVppd) | 57.5, 139 | 63, 173 | 51, 110 |
+| Scan width, noiseless (delay codes, UI) | 68.5, 0.80 | 50.5, 0.77 | 93, 0.81 |
+| Transistor eye at the monitor in the same steps (trim steps, delay codes) | 75.2, 74.2 | 78.4, 56.7 | 73.4, 104.8 |
+| Transistor eye at the monitor (mVppd, and the monitor's phase in UI) | 181, 0.50 | 216, 0.50 | 159, 0.51 |
 | Model's own eye at the data code over the 127 bits of its choice pattern (mVppd) | 156 | 207 | 122 |
-| Trim edges, high and low (steps) | +29, −28 | +33, −30.5 | +24.5, −25 |
-| Trim edges after a 0 and after a 1 (steps) | +27 / +31, −29 / −27 | +32 / +34, −31 / −30 | +22 / +27, −27 / −23 |
-| Delay edges, early and late, scan and transistor (codes from the data code, in brackets) | −35, +33 and −36.7, +37.6 (64) | −25.5, +24.5 and −28.1, +28.8 (64) | −46.5, +43 and −54.4, +50.4 (65) |
-| Largest CDR phase error during the scan (UI) | 0.127 | 0.128 | 0.118 |
+| Trim edges, high and low (steps) | +28.5, −28 | +32.5, −29.5 | +25.5, −24.5 |
+| Trim edges after a 0 and after a 1 (steps) | +27 / +30, −28 / −28 | +31 / +34, −31 / −28 | +23 / +28, −27 / −22 |
+| Delay edges, early and late, scan and transistor (codes from the data code, in brackets) | −35, +32.5 and −36.7, +37.6 (64) | −25, +24.5 and −28.0, +28.7 (64) | −48, +44 and −54.4, +50.4 (65) |
+| Largest CDR phase error during the scan (UI) | 0.122 | 0.127 | 0.120 |
 | Trim step (mV) and mean delay step over the scan's eye (UI) | 2.41, 0.0117 | 2.75, 0.0153 | 2.17, 0.0087 |
 
-The figures come from the `lane` bench of the `.ci/run` of 4f45f8c at each corner, at 256 words a
+The figures come from the `lane` bench of the `.ci/run` of 8c60182 at each corner, at 256 words a
 point. The scan of the data slicers that this one replaced missed by 20.2 / 18.6 / 23.7 trim steps and
 10.5 / 9.4 / 16.2 delay steps in the `.ci/run` of 622d80f.
 
 Both rows still miss at every corner, and they are stretch rows that stay in `signoff/pending`. Two
 causes stand out, and both are the model's:
-- Height. The model's own eye at the data code is 25 / 8 / 37 mVppd below the transistor eye at the
+- Height. The model's own eye at the data code is 25 / 9 / 37 mVppd below the transistor eye at the
   monitor (10 / 3 / 17 trim steps), which is the pulse fit of the model (project goal
-  `model_eye_target`). The rest, 17 / 29 / 12 mVppd, is what the scan's long record meets beyond the
+  `model_eye_target`). The rest, 17 / 34 / 12 mVppd, is what the scan's long record meets beyond the
   127 bits of the choice pattern: other aggressor patterns and the CDR's phase wander.
-- Width. The model's CDR wanders by up to 0.12 UI while the scan counts, which is 11 / 8 / 14 delay
+- Width. The model's CDR wanders by up to 0.12 to 0.13 UI while the scan counts, which is 10 / 8 / 14 delay
   codes at tt / ss / ff, while the transistor lane is held on the ring's own edges. The scan's edges
   come in by less than that on each side, and most at ff, where a code is smallest.
-The model's slicer noise moved the edges by up to two codes at tt and ff and not at all at ss (the
-`_noise` figures). Note
+The model's slicer noise moved the edges by up to one code or step at tt and ff and not at all at ss
+(the `_noise` figures). Note
 "Margin scan against the transistor eye" records the attempts.
 
 ## Plots
@@ -94,10 +94,10 @@ words).
 ![Margin-scan grid of the model at tt](scan_grid_tt.png)
 
 Both committed plots were drawn by `doc/plots/scan.py` with grid steps of 4 and 4 from the model of
-the tt `lane` folder of the `.ci/run` of 4f45f8c, with the noise budget of the tt `blocks` folder of
+the tt `lane` folder of the `.ci/run` of 8c60182, with the noise budget of the tt `blocks` folder of
 the same run (`make scan-plots`). The grid counts the bits on which the monitor differed from data
 slicer 0 at each monitor trim and delay code, with the model's noise. That run's scan with the noise
-gave +29 and −27.5 trim steps and −33.5 and +32.5 delay codes from data code 64, and the transistor
+gave +27.5 and −28 trim steps and −34 and +33 delay codes from data code 64, and the transistor
 eye at the monitor was 181 mVppd. The dashed box is the scan's eye (half a step beyond each mean
 edge), and the cross is the data slicers' point.
 
@@ -119,7 +119,7 @@ the wrong side of a zero threshold. It assumes:
 When the bathtub was drawn from the `.ci/run` of 996cd28, the model chose CTLE codes 6 and 0 and
 delay code 64, and its budget gave 1.46 mV and 2.29 ps rms. The rate stayed below 1e-12 over 0.83 UI,
 and at the phase where the data clocks sampled (0.46 UI) it lay far below the plot's floor of 1e-24.
-The committed bathtub was redrawn from the `.ci/run` of 4f45f8c, whose model chose CTLE codes 5 and 0
+The committed bathtub was redrawn from the `.ci/run` of 8c60182, whose model chose CTLE codes 5 and 0
 and delay code 64 at tt, with a budget of 1.56 mV and 12.8 ps rms, the clock path's supply jitter
 included (note "Supply jitter of the delay lines"). The rate stayed below 1e-12 over 0.58 UI, and at
 the phase where the data clocks sampled (0.45 UI) it lay far below the plot's floor of 1e-24.

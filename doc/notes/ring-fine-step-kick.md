@@ -98,7 +98,7 @@ locked clean with −0.0006 to +0.001 UI a unit (−0.077 to +0.128 UI at the MS
 −0.001 and at +0.002 UI a unit, so rows `ring_fine_kick` and `ring_fine_kick_cold` hold the
 transistor ring to 0.05 UI.
 
-In the `.ci/run` of a1ec9a5 the `blocks` bench gave `ring_kick_max_ui` 0.012 / 0.009 / 0.020 UI at
+In the `.ci/run` of 8c60182 the `blocks` bench gave `ring_kick_max_ui` 0.012 / 0.009 / 0.020 UI at
 tt / ss / ff and `ring_kick_cold_max_ui` 0.018 UI, the model's jitter tolerance at 1 MHz was 0.45 /
 0.33 / 0.53 UIpp with the fitted gains, and the logic bench's carry cases locked clean on the typical
 set refitted at 8fa5e32.

@@ -2,7 +2,7 @@
 
 The regulator `vreg` (`cells/vreg.spice`) makes the ring's 1.60 V rail from vdd. A bandgap on the kit's PNP and an error amplifier set the level, and a flipped voltage follower drives the pass device's gate, so the rail answers a load step of 0.1 to 1.0 mA in 1 ns within 27.5 mV and settles within 3.2 mV in 14.3 ns at the three corners. The cell draws at most 0.23 mA of its own at the corners' conditions, holds its level within 0.21 % and rejects vdd by at least 31.0 dB from 1 kHz to 10 MHz (scratch runs of the regulator bench of 7d5a910 on its own cell, section "Attempt on the load step at 1.60 V").
 
-Its start-up lets go of the bandgap's drive on the core's current, and a 43 fF MIM feeds the supply onto vbg (note "Regulator start-up on a slow supply ramp"). The `blocks` bench of the `.ci/run` of a1ec9a5 gave level 1.600 / 1.596 / 1.594 V, drift 0.204 / 0.202 / 0.207 %, rejection at least 34.3 / 32.8 / 34.0 dB, own current 0.211 / 0.233 / 0.198 mA, start-up 1.11 / 1.59 / 0.83 µs after a 100 ns ramp and the rail within 0.19 % of its level 2 µs after ramps of 100 ns, 50 µs and 1 ms at tt / ss / ff. Before that start-up, the `blocks` bench of the `.ci/run` of 622d80f gave: level 1.600 / 1.596 / 1.594 V, drift 0.204 / 0.202 / 0.207 %, rejection at least 36.0 / 31.1 / 35.7 dB, own current 0.211 / 0.233 / 0.197 mA, step 24.8 / 27.4 / 22.2 mV and start-up 1.17 / 1.46 / 0.90 µs at tt / ss / ff, with the bias-node MOS capacitor already a MIM.
+Its start-up lets go of the bandgap's drive on the core's current, and a 43 fF MIM feeds the supply onto vbg (note "Regulator start-up on a slow supply ramp"). The `blocks` bench of the `.ci/run` of 8c60182 gave level 1.600 / 1.596 / 1.594 V, drift 0.204 / 0.202 / 0.207 %, rejection at least 34.3 / 32.8 / 34.0 dB, own current 0.211 / 0.233 / 0.198 mA, start-up 1.11 / 1.59 / 0.83 µs after a 100 ns ramp and the rail within 0.19 % of its level 2 µs after ramps of 100 ns, 50 µs and 1 ms at tt / ss / ff. Before that start-up, the `blocks` bench of the `.ci/run` of 622d80f gave: level 1.600 / 1.596 / 1.594 V, drift 0.204 / 0.202 / 0.207 %, rejection at least 36.0 / 31.1 / 35.7 dB, own current 0.211 / 0.233 / 0.197 mA, step 24.8 / 27.4 / 22.2 mV and start-up 1.17 / 1.46 / 0.90 µs at tt / ss / ff, with the bias-node MOS capacitor already a MIM.
 
 The sections from "Design of the first output stage" to "Supply rejection of the first output stage" describe the first cell at 1.50 V, whose pass device was driven as a mirror. The bandgap described there is the present one with a resistor added in its tail copy, and the divider keeps its ratio.
 

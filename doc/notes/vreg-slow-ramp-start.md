@@ -78,6 +78,6 @@ ramp set to 1 ms or 50 µs and its largest step to 20 ns, a scratch copy), the r
 release. Each 1 ms run took about 42 CPU seconds. These runs are not part of CI, whose power-up deck
 keeps its 100 ns ramp.
 
-In the `.ci/run` of a1ec9a5 the `blocks` bench gave the same at every corner: `vreg_ramp_error_pct`
+In the `.ci/run` of 8c60182 the `blocks` bench gave the same at every corner: `vreg_ramp_error_pct`
 0.021 / 0.194 / 0.001 %, `vreg_psrr_min_db` 34.3 / 32.8 / 34.0 dB and `vreg_current_ma` 0.211 /
 0.233 / 0.198 mA at tt / ss / ff.
